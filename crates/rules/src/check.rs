@@ -1,0 +1,258 @@
+//! The rule checker: every rule of the table applied to a flat layout, on merged polygons.
+
+use std::collections::HashMap;
+use std::fmt;
+
+use geom::{um, Layer, Layout, Rect};
+
+use crate::region::Region;
+use crate::table::{Check, Derived, Rule, RuleLayer, RuleTable};
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Violation {
+    pub rule: String,
+    pub layer: String,
+    pub at: Rect,
+    pub what: String,
+}
+
+impl fmt::Display for Violation {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{} on {} at {}: {}", self.rule, self.layer, self.at, self.what)
+    }
+}
+
+/// Shapes of one (drawn or derived) layer: the merged region and the pieces rules iterate over.
+struct Shapes {
+    region: Region,
+    /// Whole cuts for the licon-derived layers, otherwise the region's rectangles.
+    pieces: Vec<Rect>,
+}
+
+struct Ctx<'a> {
+    layout: &'a Layout,
+    cache: HashMap<RuleLayer, Shapes>,
+}
+
+impl<'a> Ctx<'a> {
+    fn get(&mut self, l: RuleLayer) -> &Shapes {
+        if !self.cache.contains_key(&l) {
+            let s = self.build(l);
+            self.cache.insert(l, s);
+        }
+        &self.cache[&l]
+    }
+
+    fn region(&mut self, l: RuleLayer) -> Region {
+        self.get(l).region.clone()
+    }
+
+    fn drawn(&mut self, l: Layer) -> Region {
+        self.region(RuleLayer::Drawn(l))
+    }
+
+    fn build(&mut self, l: RuleLayer) -> Shapes {
+        let from_region = |region: Region| Shapes { pieces: region.rects(), region };
+        let cuts_over = |ctx: &mut Ctx, over: &[Layer], not_over: &[Layer]| {
+            let over: Vec<Region> = over.iter().map(|&l| ctx.drawn(l)).collect();
+            let not_over: Vec<Region> = not_over.iter().map(|&l| ctx.drawn(l)).collect();
+            let pieces: Vec<Rect> = ctx
+                .layout
+                .rects(Layer::Licon1)
+                .filter(|c| over.iter().any(|r| r.meets(c)) && !not_over.iter().any(|r| r.meets(c)))
+                .copied()
+                .collect();
+            Shapes { region: Region::from_rects(pieces.iter()), pieces }
+        };
+        match l {
+            RuleLayer::Drawn(layer) => from_region(Region::from_rects(self.layout.rects(layer))),
+            RuleLayer::Derived(d) => match d {
+                Derived::Gate => from_region(self.drawn(Layer::Poly).and(&self.drawn(Layer::Diff))),
+                Derived::NGate => from_region(self.region(RuleLayer::Derived(Derived::Gate)).and(&self.drawn(Layer::Nsdm))),
+                Derived::PGate => from_region(self.region(RuleLayer::Derived(Derived::Gate)).and(&self.drawn(Layer::Psdm))),
+                Derived::NDiff => from_region(self.drawn(Layer::Diff).and(&self.drawn(Layer::Nsdm))),
+                Derived::PDiff => from_region(self.drawn(Layer::Diff).and(&self.drawn(Layer::Psdm))),
+                Derived::NTap => from_region(self.drawn(Layer::Tap).and(&self.drawn(Layer::Nsdm))),
+                Derived::PTap => from_region(self.drawn(Layer::Tap).and(&self.drawn(Layer::Psdm))),
+                Derived::FieldPoly => from_region(self.drawn(Layer::Poly).sub(&self.drawn(Layer::Diff))),
+                Derived::LvtGate => from_region(self.region(RuleLayer::Derived(Derived::Gate)).and(&self.drawn(Layer::Lvtn))),
+                Derived::HvtPGate => from_region(self.region(RuleLayer::Derived(Derived::PGate)).and(&self.drawn(Layer::Hvtp))),
+                Derived::LvtPGate => from_region(self.region(RuleLayer::Derived(Derived::PGate)).and(&self.drawn(Layer::Lvtn))),
+                Derived::DiffLicon => cuts_over(self, &[Layer::Diff], &[]),
+                Derived::TapLicon => cuts_over(self, &[Layer::Tap], &[]),
+                Derived::PolyLicon => cuts_over(self, &[Layer::Poly], &[Layer::Diff, Layer::Tap]),
+            },
+        }
+    }
+}
+
+/// Squared Euclidean distance between two rectangles and whether they touch or overlap.
+fn distance2(a: &Rect, b: &Rect) -> (i128, bool) {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as i128;
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as i128;
+    (dx * dx + dy * dy, a.touches(b))
+}
+
+/// Runs every rule of `table` on `layout`; an empty result means the layout is clean.
+pub fn check(table: &RuleTable, layout: &Layout) -> Vec<Violation> {
+    let mut ctx = Ctx { layout, cache: HashMap::new() };
+    let mut out = Vec::new();
+    for rule in &table.rules {
+        check_rule(&mut ctx, rule, &mut out);
+    }
+    out
+}
+
+fn check_rule(ctx: &mut Ctx, rule: &Rule, out: &mut Vec<Violation>) {
+    let mut flag = |at: Rect, what: String| {
+        out.push(Violation { rule: rule.id.clone(), layer: rule.layer.to_string(), at, what });
+    };
+    let region = ctx.region(rule.layer);
+    if region.is_empty() {
+        return;
+    }
+    match &rule.check {
+        Check::Width { nm } => {
+            for horizontal in [true, false] {
+                for r in region.runs(horizontal) {
+                    if r.hi - r.lo < *nm {
+                        flag(run_rect(&r, horizontal), format!("width {} < {}", um(r.hi - r.lo), um(*nm)));
+                    }
+                }
+            }
+        }
+        Check::TransistorWidth { nm } => {
+            let poly = ctx.drawn(Layer::Poly);
+            for g in region.shapes() {
+                let g = g.bbox;
+                // The poly runs on past the gate in the W direction.
+                let w = if poly.covers(&g.grow_xy(0, 1)) { g.height() } else { g.width() };
+                if w < *nm {
+                    flag(g, format!("transistor W {} < {}", um(w), um(*nm)));
+                }
+            }
+        }
+        Check::Spacing { other: None, nm, .. } => {
+            for horizontal in [true, false] {
+                for g in region.gaps(horizontal) {
+                    if g.hi - g.lo < *nm {
+                        flag(run_rect(&g, horizontal), format!("spacing {} < {}", um(g.hi - g.lo), um(*nm)));
+                    }
+                }
+            }
+            // Corner to corner: pieces apart in both x and y, with nothing of the layer between them.
+            let pieces = region.rects();
+            for (i, a) in pieces.iter().enumerate() {
+                for b in &pieces[i + 1..] {
+                    let (d2, _) = distance2(a, b);
+                    let apart_x = b.x0 > a.x1 || a.x0 > b.x1;
+                    let apart_y = b.y0 > a.y1 || a.y0 > b.y1;
+                    if apart_x && apart_y && d2 < (*nm as i128).pow(2) {
+                        let between = Rect::new(
+                            if b.x0 > a.x1 { a.x1 } else { a.x0 },
+                            if b.y0 > a.y1 { a.y1 } else { a.y0 },
+                            if b.x0 > a.x1 { b.x0 } else { b.x1 },
+                            if b.y0 > a.y1 { b.y0 } else { b.y1 },
+                        );
+                        if !region.meets(&between) {
+                            flag(between, format!("corner spacing {} < {}", um(isqrt(d2)), um(*nm)));
+                        }
+                    }
+                }
+            }
+        }
+        Check::Spacing { other: Some(other), nm, touching_illegal } => {
+            let a_pieces = ctx.get(rule.layer).pieces.clone();
+            let mut b_pieces = ctx.get(*other).pieces.clone();
+            b_pieces.sort_by_key(|r| r.x0);
+            for a in &a_pieces {
+                for b in &b_pieces {
+                    if b.x0 > a.x1 + nm {
+                        break;
+                    }
+                    let (d2, touching) = distance2(a, b);
+                    if touching && *touching_illegal {
+                        flag(a.bbox(b), format!("{} touches {}", rule.layer, other));
+                    } else if !touching && d2 < (*nm as i128).pow(2) {
+                        flag(a.bbox(b), format!("spacing to {other} {} < {}", um(isqrt(d2)), um(*nm)));
+                    }
+                }
+            }
+        }
+        Check::Enclosure { inner, nm, one_direction_nm } => {
+            for r in ctx.get(*inner).pieces.clone() {
+                let all = region.covers(&r.grow(*nm));
+                let one = one_direction_nm.map_or(true, |od| region.covers(&r.grow_xy(od, *nm)) || region.covers(&r.grow_xy(*nm, od)));
+                if !all || !one {
+                    let od = one_direction_nm.map(|od| format!(" (and {} on one pair of sides)", um(od))).unwrap_or_default();
+                    flag(r, format!("{} not enclosed by {} by {}{od}", inner, rule.layer, um(*nm)));
+                }
+            }
+        }
+        Check::Extension { past, nm } => {
+            for g in ctx.region(*past).shapes() {
+                let g = g.bbox;
+                let continues_y = region.covers(&g.grow_xy(0, 1));
+                let continues_x = region.covers(&g.grow_xy(1, 0));
+                let ok = (continues_y || continues_x)
+                    && (!continues_y || region.covers(&g.grow_xy(0, *nm)))
+                    && (!continues_x || region.covers(&g.grow_xy(*nm, 0)));
+                if !ok {
+                    flag(g, format!("{} extends past {past} by less than {}", rule.layer, um(*nm)));
+                }
+            }
+        }
+        Check::CutSize { nm } => {
+            for s in region.shapes() {
+                let b = s.bbox;
+                if s.rects.len() != 1 || b.width() != *nm || b.height() != *nm {
+                    flag(b, format!("cut {} x {} is not {} x {}", um(b.width()), um(b.height()), um(*nm), um(*nm)));
+                }
+            }
+        }
+        Check::Area { nm2 } => {
+            for s in region.shapes() {
+                if s.area < *nm2 as i128 {
+                    flag(s.bbox, format!("area {} nm2 < {} nm2", s.area, nm2));
+                }
+            }
+        }
+        Check::Contains { inner } => {
+            let inner = ctx.region(*inner);
+            for s in region.shapes() {
+                if !s.rects.iter().any(|r| inner.meets(r)) {
+                    flag(s.bbox, format!("{} contains no {}", rule.layer, rule_layer_name(&rule.check)));
+                }
+            }
+        }
+    }
+}
+
+fn rule_layer_name(c: &Check) -> String {
+    match c {
+        Check::Contains { inner } => inner.to_string(),
+        _ => String::new(),
+    }
+}
+
+fn run_rect(r: &crate::region::Run, horizontal: bool) -> Rect {
+    if horizontal {
+        Rect::new(r.lo, r.band_lo, r.hi, r.band_hi)
+    } else {
+        Rect::new(r.band_lo, r.lo, r.band_hi, r.hi)
+    }
+}
+
+/// Floor of the square root, by bisection (distances are printed in whole nanometres).
+fn isqrt(v: i128) -> i64 {
+    let (mut lo, mut hi) = (0i128, 1i128 << 32);
+    while lo < hi {
+        let mid = (lo + hi + 1) / 2;
+        if mid * mid <= v {
+            lo = mid;
+        } else {
+            hi = mid - 1;
+        }
+    }
+    lo as i64
+}
