@@ -11,7 +11,8 @@ if {[catch {
     # Check all names before doing any work, so a typo fails fast.
     set all [cellname list allcells]
     foreach c $::env(CELLS) {
-        if {[lsearch -exact $all $c] < 0} { error "cell $c not in GDS" }
+        # Magic reads a garbage file without a Tcl error: it then just has no such cell.
+        if {[lsearch -exact $all $c] < 0} { error "cell $c not in GDS (cells read: [lrange $all 0 5])" }
     }
     drc style drc(full)
     drc euclidean on

@@ -50,7 +50,7 @@ def _tool(name):
     return p
 
 
-def _run(cmd, cwd, timeout, env=None, log=None):
+def _run(cmd, cwd, timeout, env=None, log=None, what=None):
     """Run cmd; return (rc, combined output). Kills the whole process group on timeout."""
     os.makedirs(cwd, exist_ok=True)
     full_env = dict(os.environ, **(env or {}))
@@ -62,7 +62,7 @@ def _run(cmd, cwd, timeout, env=None, log=None):
         except subprocess.TimeoutExpired:
             os.killpg(p.pid, signal.SIGKILL)
             p.communicate()
-            raise SignoffError(f"{os.path.basename(cmd[0])} timed out after {timeout}s ({' '.join(cmd[1:3])}...)")
+            raise SignoffError(f"{what or os.path.basename(cmd[0])} timed out after {timeout}s (log {log})")
     if log:
         with open(log, "w") as f:
             f.write(out)
@@ -73,7 +73,7 @@ def _magic(script, env, cwd, timeout, log):
     """Run a flow/*.tcl Magic script; raise on sentinel or missing tool."""
     cmd = [_tool("magic"), "-dnull", "-noconsole", "-rcfile",
            _pdk("magic/sky130A.magicrc"), os.path.join(FLOW, script)]
-    rc, out = _run(cmd, cwd, timeout, env=env, log=log)
+    rc, out = _run(cmd, cwd, timeout, env=env, log=log, what=f"magic {script}")
     for line in out.splitlines():
         if line.startswith(SENTINEL):
             raise SignoffError(f"magic {script}: {line[len(SENTINEL) + 2:]} (log {log})")
@@ -83,6 +83,8 @@ def _magic(script, env, cwd, timeout, log):
 
 
 def _workdir(gds, workdir=None):
+    if not os.path.isfile(gds):   # fail before spawning any tool
+        raise SignoffError(f"GDS not found: {gds}")
     if workdir:
         return os.path.abspath(workdir)
     stem = os.path.splitext(os.path.basename(gds))[0]
@@ -132,7 +134,7 @@ def klayout_drc(gds, cell, workdir=None, timeout=900, threads=1):
            "-rd", f"input={gds}", "-rd", f"top_cell={cell}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
     log = os.path.join(wd, f"klayout_drc.{cell}.log")
-    rc, out = _run(cmd, wd, timeout, log=log)
+    rc, out = _run(cmd, wd, timeout, log=log, what=f"klayout DRC {cell}")
     if rc != 0 or not os.path.isfile(report):
         err = next((l for l in out.splitlines() if l.startswith("ERROR")), f"rc={rc}")
         raise SignoffError(f"klayout DRC {cell}: {err} (log {log})")
@@ -155,9 +157,14 @@ def parse_lyrdb(path, cell=None):
 def extract(gds, cell, outdir, timeout=600):
     """Magic extraction -> (outdir/cell.lvs.spice, outdir/cell.pex.spice)."""
     gds, outdir = os.path.abspath(gds), os.path.abspath(outdir)
+    _workdir(gds)   # existence check only
+    outs = (os.path.join(outdir, f"{cell}.lvs.spice"), os.path.join(outdir, f"{cell}.pex.spice"))
+    for f in outs:  # a failed run must not leave the previous netlist to be LVS'd
+        if os.path.exists(f):
+            os.remove(f)
     _magic("magic_extract.tcl", {"GDS": gds, "CELL": cell, "OUT_DIR": outdir}, outdir,
            timeout, os.path.join(outdir, f"magic_extract.{cell}.log"))
-    return (os.path.join(outdir, f"{cell}.lvs.spice"), os.path.join(outdir, f"{cell}.pex.spice"))
+    return outs
 
 
 def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None, timeout=300):
@@ -179,7 +186,8 @@ def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None, timeo
            f"{os.path.abspath(layout_spice)} {layout_cell}",
            f"{os.path.abspath(schematic)} {schematic_cell}",
            _pdk("netgen/sky130A_setup.tcl"), rpt]
-    _run(cmd, outdir, timeout, log=os.path.join(outdir, f"{layout_cell}.netgen.log"))
+    _run(cmd, outdir, timeout, log=os.path.join(outdir, f"{layout_cell}.netgen.log"),
+         what=f"netgen LVS {layout_cell}")
     if not os.path.isfile(rpt):
         raise SignoffError(f"netgen wrote no report {rpt} (log in {outdir})")
     text = open(rpt, errors="replace").read()

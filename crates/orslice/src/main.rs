@@ -1,1 +1,134 @@
-fn main(){}
+//! orslice: build cells and check GDS against the rule table.
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+mod cases;
+
+use rules::RuleTable;
+use views::Checked;
+
+const HELP: &str = "orslice — SKY130 cells and pitch-matched register slices
+
+usage:
+  orslice build TARGET... [--out DIR] [--rules FILE]   build targets into DIR (default build/)
+  orslice check FILE.gds [--rules FILE]                rule-check every cell of a flat GDS
+  orslice --help
+
+targets:
+  sweep      the PCell sweep (every device kind x fingers x W x L, taps, rings, via stacks)
+             -> DIR/pcell_sweep.gds, DIR/pcell_sweep.cells, DIR/pcell_sweep.spice
+  cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
+             -> DIR/rule_cases.gds, DIR/rule_cases.tsv
+";
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(code) => code,
+        Err(e) => {
+            eprintln!("orslice: {e}");
+            ExitCode::from(2)
+        }
+    }
+}
+
+fn opt(args: &[String], name: &str) -> Option<String> {
+    args.iter().position(|a| a == name).and_then(|i| args.get(i + 1).cloned())
+}
+
+fn positional(args: &[String]) -> Vec<String> {
+    let mut out = Vec::new();
+    let mut skip = false;
+    for a in args {
+        if skip {
+            skip = false;
+        } else if a == "--out" || a == "--rules" {
+            skip = true;
+        } else {
+            out.push(a.clone());
+        }
+    }
+    out
+}
+
+fn run(args: &[String]) -> Result<ExitCode, String> {
+    let table = match opt(args, "--rules") {
+        Some(p) => RuleTable::load(&p),
+        None => RuleTable::sky130a(),
+    }
+    .map_err(|e| e.to_string())?;
+    let pos = positional(args);
+    match pos.first().map(String::as_str) {
+        None | Some("--help") | Some("-h") | Some("help") => {
+            print!("{HELP}");
+            Ok(ExitCode::SUCCESS)
+        }
+        Some("build") => {
+            let out = PathBuf::from(opt(args, "--out").unwrap_or_else(|| "build".into()));
+            if pos.len() < 2 {
+                return Err("build: name at least one target (see --help)".into());
+            }
+            for target in &pos[1..] {
+                build(&table, target, &out)?;
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+        Some("check") => {
+            let file = pos.get(1).ok_or("check: give a GDS file")?;
+            let cells = views::read_gds(&table, Path::new(file)).map_err(|e| e.to_string())?;
+            let mut n = 0;
+            for c in &cells {
+                for v in rules::check(&table, c) {
+                    println!("{}: {v}", c.name);
+                    n += 1;
+                }
+            }
+            println!("{n} violation(s) in {} cell(s) of {file}", cells.len());
+            Ok(if n == 0 { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+        Some(other) => Err(format!("unknown command `{other}` (see --help)")),
+    }
+}
+
+fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
+    let start = std::time::Instant::now();
+    match target {
+        "sweep" => {
+            let mut cells = Vec::new();
+            let mut spice = String::from("* one-device reference netlists for the PCell sweep (generated from the parameters, not the layout)\n");
+            for p in pcell::sweep::sweep_params() {
+                let lay = pcell::sweep::device_cell(t, p).map_err(|e| e.to_string())?;
+                spice += &pcell::sweep::reference_netlist(&lay.name, &p);
+                cells.push(Checked::new(t, lay).map_err(|e| e.to_string())?);
+            }
+            for lay in pcell::sweep::support_cells(t) {
+                cells.push(Checked::new(t, lay).map_err(|e| e.to_string())?);
+            }
+            views::write_gds(t, &out.join("pcell_sweep.gds"), "pcell_sweep", &cells).map_err(|e| e.to_string())?;
+            let names: Vec<&str> = cells.iter().map(|c| c.layout().name.as_str()).collect();
+            write_atomic(&out.join("pcell_sweep.cells"), &(names.join("\n") + "\n"))?;
+            write_atomic(&out.join("pcell_sweep.spice"), &spice)?;
+            println!("sweep: {} cells generated and rule-checked in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
+        }
+        "cases" => {
+            let cases = cases::rule_cases(t).map_err(|e| e.to_string())?;
+            let mut tsv = String::from("cell\trule\texpect\n");
+            let mut cells = Vec::new();
+            for c in cases {
+                tsv += &format!("{}\t{}\t{}\n", c.cell.layout().name, c.rule, if c.violates { "fail" } else { "pass" });
+                cells.push(c.cell);
+            }
+            views::write_gds(t, &out.join("rule_cases.gds"), "rule_cases", &cells).map_err(|e| e.to_string())?;
+            write_atomic(&out.join("rule_cases.tsv"), &tsv)?;
+            println!("cases: {} structures in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
+        }
+        other => return Err(format!("unknown build target `{other}` (see --help)")),
+    }
+    Ok(())
+}
+
+fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
+    let tmp = path.with_extension("partial");
+    std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| format!("{}: {e}", path.display()))
+}
