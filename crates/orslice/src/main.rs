@@ -105,9 +105,12 @@ fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
             for lay in pcell::sweep::support_cells(t) {
                 cells.push(Checked::new(t, lay).map_err(|e| e.to_string())?);
             }
-            views::write_gds(t, &out.join("pcell_sweep.gds"), "pcell_sweep", &cells).map_err(|e| e.to_string())?;
             let names: Vec<&str> = cells.iter().map(|c| c.layout().name.as_str()).collect();
             write_atomic(&out.join("pcell_sweep.cells"), &(names.join("\n") + "\n"))?;
+            // All cells side by side in one top cell, so the KLayout deck runs once for the sweep.
+            let all = pcell::sweep::array("pcell_sweep_all", cells.iter().map(|c| c.layout()));
+            cells.push(Checked::new(t, all).map_err(|e| e.to_string())?);
+            views::write_gds(t, &out.join("pcell_sweep.gds"), "pcell_sweep", &cells).map_err(|e| e.to_string())?;
             write_atomic(&out.join("pcell_sweep.spice"), &spice)?;
             println!("sweep: {} cells generated and rule-checked in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
         }

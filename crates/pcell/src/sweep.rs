@@ -92,3 +92,26 @@ pub fn reference_netlist(name: &str, p: &MosParams) -> String {
     }
     s + ".ends\n"
 }
+
+/// Places layouts in rows, 3 um apart, as one flat top cell (labels dropped: it is a DRC vehicle).
+pub fn array<'a>(name: &str, cells: impl Iterator<Item = &'a Layout>) -> Layout {
+    const GAP: i64 = 3000;
+    const ROW_WIDTH: i64 = 60_000;
+    let mut top = Layout::new(name);
+    let (mut x, mut y, mut row_h) = (0, 0, 0);
+    for c in cells {
+        let b = c.bbox().unwrap();
+        if x > 0 && x + b.width() > ROW_WIDTH {
+            x = 0;
+            y += row_h + GAP;
+            row_h = 0;
+        }
+        let mut bare = c.clone();
+        bare.labels.clear();
+        bare.boundary = None;
+        top.place(&bare, Orient::N, x, y, "");
+        x += b.width() + GAP;
+        row_h = row_h.max(b.height());
+    }
+    top
+}

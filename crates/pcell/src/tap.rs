@@ -47,7 +47,8 @@ fn tap_size(t: &RuleTable, cuts: i64) -> (i64, i64) {
     let licon = t.nm("licon.1");
     let long = cuts * licon + (cuts - 1) * t.nm("licon.2") + 2 * t.one_direction_nm("licon.7");
     let area = t.nm("psd.10b").max(t.nm("nsd.10b"));
-    let short = grid((licon + 2 * t.nm("licon.7")).max((area + long - 1) / long));
+    // Even multiple of the grid, so the centred contact row stays on the grid.
+    let short = 2 * grid(((licon + 2 * t.nm("licon.7")).max((area + long - 1) / long) + 1) / 2);
     (long, short)
 }
 

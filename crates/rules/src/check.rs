@@ -97,6 +97,13 @@ fn distance2(a: &Rect, b: &Rect) -> (i128, bool) {
 pub fn check(table: &RuleTable, layout: &Layout) -> Vec<Violation> {
     let mut ctx = Ctx { layout, cache: HashMap::new() };
     let mut out = Vec::new();
+    let g = table.grid_nm;
+    for s in &layout.shapes {
+        let r = s.rect;
+        if [r.x0, r.y0, r.x1, r.y1].iter().any(|v| v.rem_euclid(g) != 0) {
+            out.push(Violation { rule: "grid".into(), layer: s.layer.to_string(), at: r, what: format!("off the {} nm grid", g) });
+        }
+    }
     for rule in &table.rules {
         check_rule(&mut ctx, rule, &mut out);
     }

@@ -108,6 +108,8 @@ pub struct LayerInfo {
 #[derive(Clone, Debug)]
 pub struct RuleTable {
     pub path: PathBuf,
+    /// Manufacturing grid: every coordinate must be a multiple of it.
+    pub grid_nm: i64,
     pub layers: BTreeMap<Layer, LayerInfo>,
     pub rules: Vec<Rule>,
 }
@@ -131,8 +133,17 @@ impl std::error::Error for TableError {}
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawTable {
+    grid: Spanned<RawGrid>,
     layer: BTreeMap<String, Spanned<RawLayer>>,
     rule: Vec<Spanned<RawRule>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawGrid {
+    nm: Spanned<i64>,
+    #[allow(dead_code)]
+    source: String,
 }
 
 #[derive(Deserialize)]
@@ -197,6 +208,11 @@ impl RuleTable {
             TableError { file: path.into(), line, key, msg }
         })?;
 
+        let g = &raw.grid.get_ref().nm;
+        if *g.get_ref() <= 0 {
+            return Err(err(g.span(), "nm", format!("grid must be positive, got {}", g.get_ref())));
+        }
+        let grid_nm = *g.get_ref();
         let mut layers = BTreeMap::new();
         for (name, l) in &raw.layer {
             let layer = Layer::from_name(name).ok_or_else(|| err(l.span(), name, "unknown layer".into()))?;
@@ -275,7 +291,7 @@ impl RuleTable {
                 }
             }
         }
-        Ok(RuleTable { path: path.into(), layers, rules })
+        Ok(RuleTable { path: path.into(), grid_nm, layers, rules })
     }
 
     pub fn rule(&self, id: &str) -> Option<&Rule> {
@@ -310,6 +326,9 @@ mod tests {
     use super::*;
 
     const GOOD: &str = r#"
+[grid]
+nm = 5
+source = "sky130A.tech:699"
 [layer.li1]
 gds = [67, 20]
 label = [67, 5]
@@ -338,26 +357,26 @@ source = "sky130A.tech:4432"
     #[test]
     fn missing_key_names_line_and_key() {
         let e = parse(&GOOD.replace("nm = 170\n", "")).unwrap_err();
-        assert_eq!((e.line, e.key.as_str()), (8, "nm"), "{e}");
+        assert_eq!((e.line, e.key.as_str()), (11, "nm"), "{e}");
     }
 
     #[test]
     fn negative_value_names_line() {
         let e = parse(&GOOD.replace("nm = 170", "nm = -170")).unwrap_err();
-        assert_eq!((e.line, e.key.as_str()), (12, "nm"), "{e}");
+        assert_eq!((e.line, e.key.as_str()), (15, "nm"), "{e}");
     }
 
     #[test]
     fn non_numeric_value_names_line() {
         let e = parse(&GOOD.replace("nm = 170", "nm = \"0.17\"")).unwrap_err();
-        assert_eq!((e.line, e.key.as_str()), (12, "nm"), "{e}");
-        assert!(e.to_string().starts_with("t.toml:12: nm:"), "{e}");
+        assert_eq!((e.line, e.key.as_str()), (15, "nm"), "{e}");
+        assert!(e.to_string().starts_with("t.toml:15: nm:"), "{e}");
     }
 
     #[test]
     fn unknown_layer_names_line() {
         let e = parse(&GOOD.replace("layer = \"li1\"", "layer = \"li2\"")).unwrap_err();
-        assert_eq!((e.line, e.key.as_str()), (11, "layer"), "{e}");
+        assert_eq!((e.line, e.key.as_str()), (14, "layer"), "{e}");
         assert!(e.msg.contains("li2"));
     }
 
