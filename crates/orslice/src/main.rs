@@ -18,6 +18,8 @@ usage:
 targets:
   sweep      the PCell sweep (every device kind x fingers x W x L, taps, rings, via stacks)
              -> DIR/pcell_sweep.gds, DIR/pcell_sweep.cells, DIR/pcell_sweep.spice
+  mos:KIND:W:L:NF   one device with its tap, W and L in nm (e.g. mos:nfet_01v8:650:150:2)
+             -> DIR/<name>.gds
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
              -> DIR/rule_cases.gds, DIR/rule_cases.tsv
 ";
@@ -93,6 +95,7 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
 
 fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
     let start = std::time::Instant::now();
+    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
     match target {
         "sweep" => {
             let mut cells = Vec::new();
@@ -126,9 +129,37 @@ fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
             write_atomic(&out.join("rule_cases.tsv"), &tsv)?;
             println!("cases: {} structures in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
         }
+        spec if spec.starts_with("mos:") => {
+            let p = parse_mos(spec)?;
+            let lay = pcell::sweep::device_cell(t, p).map_err(|e| format!("{spec}: {e}"))?;
+            let name = lay.name.clone();
+            let cell = Checked::new(t, lay).map_err(|e| e.to_string())?;
+            views::write_gds(t, &out.join(format!("{name}.gds")), &name, &[cell]).map_err(|e| e.to_string())?;
+            println!("{name}: written to {}", out.join(format!("{name}.gds")).display());
+        }
         other => return Err(format!("unknown build target `{other}` (see --help)")),
     }
     Ok(())
+}
+
+/// `mos:KIND:W:L:NF` with the kit's device name without prefix (nfet_01v8, pfet_01v8_hvt, ...) and W, L in nm.
+fn parse_mos(spec: &str) -> Result<pcell::MosParams, String> {
+    let f: Vec<&str> = spec.split(':').collect();
+    if f.len() != 5 {
+        return Err(format!("{spec}: expected mos:KIND:W_NM:L_NM:FINGERS"));
+    }
+    let kind = pcell::MosKind::ALL
+        .into_iter()
+        .find(|k| k.model().trim_start_matches("sky130_fd_pr__") == f[1])
+        .ok_or_else(|| format!("{spec}: unknown device `{}`", f[1]))?;
+    let num = |s: &str, what: &str| s.parse::<i64>().map_err(|_| format!("{spec}: {what} `{s}` is not an integer nm value"));
+    Ok(pcell::MosParams {
+        kind,
+        w: num(f[2], "W")?,
+        l: num(f[3], "L")?,
+        fingers: num(f[4], "fingers")?.try_into().map_err(|_| format!("{spec}: bad finger count"))?,
+        gate: pcell::GateSide::Top,
+    })
 }
 
 fn write_atomic(path: &Path, text: &str) -> Result<(), String> {

@@ -1,0 +1,34 @@
+# orslice — `make` builds every cell and view from source into build/; `make test` runs every test.
+# Both install what they need (Debian packages through apt, crates through cargo) and say so.
+
+CARGO   ?= cargo
+PYTHON  ?= python3
+ORSLICE := target/debug/orslice
+export ORSLICE := $(CURDIR)/$(ORSLICE)
+# One Magic/KLayout/netgen job per core; the flow scripts read this.
+JOBS    ?= $(shell nproc)
+export JOBS
+
+.PHONY: all deps build views test bench clean
+
+all: views
+
+deps:
+	@flow/deps.sh
+
+build: deps
+	@echo "== cargo build (workspace)"
+	$(CARGO) build --workspace --locked
+
+views: build
+	@echo "== generating PCell sweep and rule test cases into build/"
+	$(ORSLICE) build sweep cases --out build
+
+test: build
+	@tests/run_all.sh
+
+bench: build
+	@BENCH=1 $(PYTHON) tests/run_pcell_sweep.py | grep -E '^bench:|passed,'
+
+clean:
+	rm -rf build

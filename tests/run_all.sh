@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Runs every test: cargo's unit tests, then the flow tests (Magic, KLayout, netgen). Prints per-stage
+# times and one closing "N passed, N failed" line summed over all stages.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+total_pass=0; total_fail=0; stages=()
+run_stage() {   # name, command...
+  local name=$1; shift
+  local t0=$SECONDS log="build/test_logs/$name.log"
+  mkdir -p build/test_logs
+  echo "== [$name] $*"
+  "$@" 2>&1 | tee "$log"
+  local rc=${PIPESTATUS[0]}
+  local p f
+  if [ "$name" = cargo ]; then
+    p=$(grep -Eo '[0-9]+ passed' "$log" | awk '{s+=$1} END {print s+0}')
+    f=$(grep -Eo '[0-9]+ failed' "$log" | awk '{s+=$1} END {print s+0}')
+  else
+    p=$(tail -n 5 "$log" | grep -Eo '^[0-9]+ passed' | awk '{print $1}'); p=${p:-0}
+    f=$(tail -n 5 "$log" | grep -Eo ', [0-9]+ failed' | grep -Eo '[0-9]+'); f=${f:-0}
+  fi
+  # A stage that crashed or counted nothing is a failure, whatever it printed.
+  if [ "$rc" -ne 0 ] && [ "$f" -eq 0 ]; then f=1; fi
+  if [ "$p" -eq 0 ] && [ "$f" -eq 0 ]; then f=1; fi
+  total_pass=$((total_pass + p)); total_fail=$((total_fail + f))
+  stages+=("$(printf '%-14s %4ss  %s passed, %s failed' "$name" $((SECONDS - t0)) "$p" "$f")")
+}
+run_stage cargo       cargo test --workspace --locked
+run_stage cli-errors  python3 tests/run_cli_errors.py
+run_stage rule-cases  python3 tests/run_rule_cases.py
+run_stage pcell-sweep python3 tests/run_pcell_sweep.py
+echo "== stage times"
+printf '  %s\n' "${stages[@]}"
+echo "$total_pass passed, $total_fail failed"
+[ "$total_fail" -eq 0 ]

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Bad input gives one clear line, never a panic trace and never a half-written output:
+a rule table with a missing key / negative value / non-numeric value / unknown layer, a PCell parameter
+below a rule, an unreadable GDS, and a sign-off tool missing from PATH."""
+import os
+import re
+import subprocess
+import sys
+
+from checks import REPO, finish, record, step
+
+EXE = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
+WD = os.path.join(REPO, "build", "cli_errors")
+KIT = os.path.join(REPO, "rules", "sky130A.toml")
+
+
+def one_line_error(name, cmd, expect, env=None, must_not_exist=None):
+    r = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, env=env)
+    lines = [l for l in r.stderr.splitlines() if l.strip()]
+    ok = (r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) is not None
+          and "panicked" not in r.stderr and "Traceback" not in r.stderr)
+    if must_not_exist:
+        ok = ok and not os.path.exists(must_not_exist)
+    record(ok, name, lines[0] if len(lines) == 1 else f"rc={r.returncode} stderr={r.stderr.strip()[:300]!r}")
+
+
+def broken_table(name, old, new):
+    """A copy of the kit table with the first occurrence of `old` (after the li.3 entry) replaced."""
+    text = open(KIT).read()
+    at = text.index('id = "li.3"')
+    assert old in text[at:], old
+    bad = text[:at] + text[at:].replace(old, new, 1)
+    path = os.path.join(WD, f"{name}.toml")
+    with open(path, "w") as f:
+        f.write(bad)
+    line = text[:at].count("\n") + 1 + text[at:].split(old)[0].count("\n")
+    return path, line
+
+
+def main():
+    os.makedirs(WD, exist_ok=True)
+    step("rule-table errors")
+    for name, old, new, key in [
+        ("missing_key", "nm = 170\n", "", "nm"),
+        ("negative", "nm = 170", "nm = -170", "nm"),
+        ("non_numeric", "nm = 170", "nm = \"0.17\"", "nm"),
+        ("unknown_layer", 'layer = "li1"', 'layer = "li2"', "layer"),
+    ]:
+        path, line = broken_table(name, old, new)
+        out = os.path.join(WD, name + "_out")
+        if name == "missing_key":
+            line = None  # reported at the rule's [[rule]] header line
+        expect = re.escape(path) + (f":{line}:" if line else r":\d+:") + f" {key}:"
+        one_line_error(f"table {name}", [EXE, "build", "sweep", "--rules", path, "--out", out], expect,
+                       must_not_exist=os.path.join(out, "pcell_sweep.gds"))
+
+    step("PCell parameter errors")
+    one_line_error("W below rule", [EXE, "build", "mos:nfet_01v8:300:150:1", "--out", WD], r"difftap\.2: W 0\.300",
+                   must_not_exist=os.path.join(WD, "nfet_01v8_w300_l150_nf1.gds"))
+    one_line_error("L below rule", [EXE, "build", "mos:nfet_01v8:420:100:1", "--out", WD], r"poly\.1a: L 0\.100")
+    one_line_error("lvt pfet L", [EXE, "build", "mos:pfet_01v8_lvt:420:150:1", "--out", WD], r"poly\.1b")
+    one_line_error("GDS unreadable", [EXE, "check", os.path.join(WD, "nonexistent.gds")], r"nonexistent\.gds")
+
+    step("missing tool")
+    gds = os.path.join(WD, "dev.gds")
+    subprocess.run([EXE, "build", "mos:nfet_01v8:420:150:1", "--out", WD], check=True, capture_output=True)
+    os.replace(os.path.join(WD, "nfet_01v8_w420_l150_nf1.gds"), gds)
+    env = dict(os.environ, PATH="/usr/bin:/bin")  # the EDA tools live elsewhere (/usr/local, /opt)
+    one_line_error("magic missing", [sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", WD,
+                                     "drc", gds, "nfet_01v8_w420_l150_nf1"], r"tool 'magic' not found", env=env)
+    finish()
+
+
+if __name__ == "__main__":
+    main()
