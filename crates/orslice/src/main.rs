@@ -21,7 +21,7 @@ targets:
   mos:KIND:W:L:NF   one device with its tap, W and L in nm (e.g. mos:nfet_01v8:650:150:2)
              -> DIR/<name>.gds
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
-             -> DIR/rule_cases.gds, DIR/rule_cases.tsv
+             -> DIR/rule_cases.gds, DIR/rule_cases_pass.gds, DIR/rule_cases.tsv
 ";
 
 fn main() -> ExitCode {
@@ -118,16 +118,8 @@ fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
             println!("sweep: {} cells generated and rule-checked in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
         }
         "cases" => {
-            let cases = cases::rule_cases(t).map_err(|e| e.to_string())?;
-            let mut tsv = String::from("cell\trule\texpect\n");
-            let mut cells = Vec::new();
-            for c in cases {
-                tsv += &format!("{}\t{}\t{}\n", c.cell.layout().name, c.rule, if c.violates { "fail" } else { "pass" });
-                cells.push(c.cell);
-            }
-            views::write_gds(t, &out.join("rule_cases.gds"), "rule_cases", &cells).map_err(|e| e.to_string())?;
-            write_atomic(&out.join("rule_cases.tsv"), &tsv)?;
-            println!("cases: {} structures in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
+            let n = cases::build(t, out)?;
+            println!("cases: {n} structures in {:.2} s", start.elapsed().as_secs_f64());
         }
         spec if spec.starts_with("mos:") => {
             let p = parse_mos(spec)?;

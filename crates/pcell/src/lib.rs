@@ -6,7 +6,7 @@ mod mos;
 pub mod sweep;
 mod tap;
 
-pub use mos::{Mos, MosKind, MosParams, GateSide};
+pub use mos::{cut_row, Mos, MosKind, MosParams, GateSide};
 pub use tap::{guard_ring, tap, via_stack, TapKind, ViaStack};
 
 use std::fmt;

@@ -68,7 +68,7 @@ pub struct Mos {
 }
 
 /// Positions of `n` cuts of size `cut` at pitch `cut + space`, centred in [lo, hi]; at least one.
-pub(crate) fn cut_row(lo: i64, hi: i64, cut: i64, space: i64) -> Vec<i64> {
+pub fn cut_row(lo: i64, hi: i64, cut: i64, space: i64) -> Vec<i64> {
     let n = (((hi - lo) - cut) / (cut + space) + 1).max(1);
     let span = n * cut + (n - 1) * space;
     let start = lo + grid(((hi - lo) - span) / 2 - 4);

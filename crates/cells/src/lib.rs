@@ -1,0 +1,205 @@
+//! Library cells drawn in the bit-pitch template from their hand-written schematics: the devices come
+//! from the CDL, their order, orientation and wiring from the placement model, and the shapes from the
+//! template. Every cell is re-checked independently before it is returned: connectivity read back from
+//! the shapes must equal the schematic, and the rule checker must pass.
+
+pub mod connect;
+mod draw;
+pub mod template;
+
+use std::path::Path;
+
+use geom::Layout;
+use place::{EdgePin, Net, Problem, Row, Solution, Tracks, Transistor, Weights};
+use rules::RuleTable;
+
+pub use draw::{draw, tap_cell, VtBand};
+
+/// What a cell is: its schematic, its clock nets, which of them ride a met2 spine, its edge pins.
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub name: String,
+    pub cdl: String,
+    pub subckt: String,
+    pub clock_nets: Vec<String>,
+    pub spine_nets: Vec<String>,
+    pub edge_pins: Vec<(String, EdgePin)>,
+    pub max_right: Option<i64>,
+    pub time_limit_ms: u32,
+}
+
+impl CellSpec {
+    /// The CPSFF of the library: schematics/cpsff.cdl, CLK on a spine, D left, Q/QB right.
+    pub fn cpsff(repo: &Path) -> CellSpec {
+        CellSpec {
+            name: "orslice_cpsff".into(),
+            cdl: repo.join("schematics/cpsff.cdl").to_string_lossy().into_owned(),
+            subckt: "cpsff".into(),
+            clock_nets: vec!["CLK".into(), "CLKDB".into()],
+            spine_nets: vec!["CLK".into()],
+            edge_pins: vec![("D".into(), EdgePin::Left), ("Q".into(), EdgePin::RightN), ("QB".into(), EdgePin::RightP)],
+            max_right: None,
+            time_limit_ms: 60_000,
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub spec: CellSpec,
+    pub layout: Layout,
+    pub problem: Problem,
+    pub solution: Solution,
+    pub schematic: netlist::Subckt,
+    pub width: i64,
+    /// Spine x positions (nm), by net.
+    pub spines: Vec<(String, i64)>,
+}
+
+impl Cell {
+    pub fn clocked_count(&self) -> usize {
+        self.schematic.devices.iter().filter(|d| self.spec.clock_nets.iter().any(|c| c.eq_ignore_ascii_case(&d.g))).count()
+    }
+}
+
+pub const VGND: &str = "VGND";
+pub const VPWR: &str = "VPWR";
+
+/// Turns the schematic into the placement problem (devices, nets, template tracks and weights).
+pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<Problem, String> {
+    let mut names: Vec<String> = vec![VGND.into(), VPWR.into()];
+    let mut id = |n: &str| -> usize {
+        if let Some(i) = names.iter().position(|x| x == n) {
+            i
+        } else {
+            names.push(n.into());
+            names.len() - 1
+        }
+    };
+    let contact = t.nm("licon.1");
+    let to_gate = t.nm("licon.11");
+    let mut transistors = Vec::new();
+    for d in &sch.devices {
+        let row = if d.is_p() { Row::P } else { Row::N };
+        let (bulk, max_w) = match row {
+            Row::N => (VGND, template::NDIFF_TOP_MAX - template::NDIFF_BOTTOM),
+            Row::P => (VPWR, template::PDIFF_TOP - template::PDIFF_BOTTOM_MIN),
+        };
+        let at = format!("{}: device {}", spec.cdl, d.name);
+        if d.b != bulk {
+            return Err(format!("{at}: bulk {} (the template ties {} bulks to {bulk})", d.b, if row == Row::N { "nMOS" } else { "pMOS" }));
+        }
+        if d.w < t.nm("difftap.2") {
+            return Err(format!("{at}: W {} um below the minimum transistor width (difftap.2)", geom::um(d.w)));
+        }
+        if d.w > max_w {
+            return Err(format!("{at}: W {} um exceeds the template's {} um per finger; split it into fingers", geom::um(d.w), geom::um(max_w)));
+        }
+        // Gate columns the device needs: L plus a contact and two contact-to-gate spaces per pitch.
+        let span = (d.l + contact + 2 * to_gate + 2 * template::UNIT - 1) / (2 * template::UNIT);
+        transistors.push(Transistor {
+            name: d.name.clone(),
+            row,
+            gate: id(&d.g),
+            sd: [id(&d.d), id(&d.s)],
+            span,
+            w: d.w,
+            l: d.l,
+            clocked: spec.clock_nets.iter().any(|c| c == &d.g),
+        });
+    }
+    for (n, _) in &spec.edge_pins {
+        if !names.contains(n) {
+            return Err(format!("{}: edge pin {n} is not a net of .subckt {}", spec.cdl, sch.name));
+        }
+    }
+    let nets = names
+        .iter()
+        .map(|n| Net {
+            name: n.clone(),
+            supply: match n.as_str() {
+                VGND => Some(Row::N),
+                VPWR => Some(Row::P),
+                _ => None,
+            },
+            clock: spec.clock_nets.contains(n),
+            spine: spec.spine_nets.contains(n),
+            edge: spec.edge_pins.iter().find(|(p, _)| p == n).map(|(_, e)| *e),
+        })
+        .collect();
+    // Two devices may share a contact column when the wider one's diffusion, pulled back to keep
+    // poly.4 from the narrower one's gate, still extends past its own gate by poly.7.
+    let n = transistors.len();
+    let mut may_share = vec![vec![false; n]; n];
+    for i in 0..n {
+        for j in 0..n {
+            let (a, b) = (&transistors[i], &transistors[j]);
+            if i == j || a.row != b.row {
+                continue;
+            }
+            let gate_edge = |x: &Transistor| x.span * template::UNIT - x.l / 2;
+            let (wide, narrow) = if a.w >= b.w { (a, b) } else { (b, a) };
+            may_share[i][j] = a.w == b.w || gate_edge(wide) + gate_edge(narrow) - t.nm("poly.4") >= t.nm("poly.7");
+        }
+    }
+    let width_nm = 2 * template::TRUNK_HALF;
+    Ok(Problem {
+        transistors,
+        nets,
+        tracks: Tracks {
+            y: template::TRACKS.to_vec(),
+            mid_n: template::MID_N,
+            mid_p: template::MID_P,
+            vertical_gap: template::VERTICAL_GAP,
+            unit_nm: template::UNIT,
+            rail_y: (0, template::HEIGHT),
+        },
+        weights: Weights {
+            met1_per_nm: template::MET1_AREACAP * width_nm / 1000,
+            met2_per_nm: template::MET2_AREACAP * 2 * template::M2_HALF / 1000,
+            shared_clock_poly: template::POLY_AREACAP * (template::P_GATE_LICON_Y - template::N_GATE_LICON_Y) * 150 / 1000,
+        },
+        may_share,
+        max_right: spec.max_right,
+        time_limit_ms: spec.time_limit_ms,
+    })
+}
+
+/// The template draws threshold implants as row-wide bands, so a row's devices must agree on flavour.
+fn vt_bands(spec: &CellSpec, sch: &netlist::Subckt) -> Result<Vec<VtBand>, String> {
+    let mut out = Vec::new();
+    for (row, models) in [(Row::N, ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", ""]), (Row::P, ["sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"])] {
+        let used: std::collections::BTreeSet<&str> = sch.devices.iter().filter(|d| d.is_p() == (row == Row::P)).map(|d| d.model.as_str()).collect();
+        if let Some(bad) = used.iter().find(|m| !models.contains(m)) {
+            return Err(format!("{}: device model {bad} is not drawn by the template", spec.cdl));
+        }
+        if used.len() > 1 {
+            return Err(format!("{}: mixed threshold flavours in one row ({}) are not supported by the template", spec.cdl, used.into_iter().collect::<Vec<_>>().join(", ")));
+        }
+        match used.iter().next().copied() {
+            Some(m) if m.ends_with("_lvt") => out.push((geom::Layer::Lvtn, row)),
+            Some(m) if m.ends_with("_hvt") => out.push((geom::Layer::Hvtp, row)),
+            _ => {}
+        }
+    }
+    Ok(out)
+}
+
+/// Builds a cell: schematic -> model -> shapes -> independent connectivity check -> rule check.
+pub fn build(t: &RuleTable, spec: &CellSpec) -> Result<Cell, String> {
+    let sch = netlist::read_subckt(&spec.cdl, &spec.subckt).map_err(|e| e.to_string())?;
+    let problem = problem(t, spec, &sch)?;
+    let solution = place::solve(&problem).map_err(|e| format!("{}: {e}", spec.name))?;
+    let vt = vt_bands(spec, &sch)?;
+    let (layout, width, spines) = draw(t, spec, &problem, &solution, &vt);
+    let diffs = connect::compare(&layout, &sch);
+    if !diffs.is_empty() {
+        return Err(format!("{}: drawn connectivity differs from {}:\n  {}", spec.name, spec.cdl, diffs.join("\n  ")));
+    }
+    let violations = rules::check(t, &layout);
+    if !violations.is_empty() {
+        let v: Vec<String> = violations.iter().take(30).map(|v| v.to_string()).collect();
+        return Err(format!("{}: {} rule violation(s):\n  {}", spec.name, violations.len(), v.join("\n  ")));
+    }
+    Ok(Cell { spec: spec.clone(), layout, problem, solution, schematic: sch, width, spines })
+}

@@ -1,0 +1,232 @@
+"""Shared pieces of the flip-flop benches: port mapping by name, corners, stimulus, ngspice runs.
+
+stdlib only.  Used by sim/run_func.py and sim/margin.py.
+"""
+import os
+import random
+import re
+import shutil
+import signal
+import subprocess
+import tempfile
+
+SIM = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(SIM)
+
+# Corners.  ss follows the kit's liberty naming ss_100C_1v60 (libs.ref/.../sky130_fd_sc_hd__ss_100C_1v60.lib):
+# slow-slow models, 1.60 V, 100 C.  tt follows tt_025C_1v80.
+CORNERS = {
+    "tt": {"lib": "tt", "vdd": 1.80, "temp": 25.0},
+    "ss": {"lib": "ss", "vdd": 1.60, "temp": 100.0},
+    "ff": {"lib": "ff", "vdd": 1.95, "temp": -40.0},   # extra (ff_n40C_1v95): shortest window, fastest core
+}
+MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Bench signals a cell port may be connected to.  Supplies and their Magic well/body aliases.
+SIGNALS = ("D", "CLK", "CLKDB", "Q", "QB", "VPWR", "VGND")
+ALIASES = {"VPB": "VPWR", "VNB": "VGND", "VDD": "VPWR", "VSS": "VGND"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def subckt_ports(netlist, subckt):
+    """Port names of `.subckt SUBCKT ...` in NETLIST (handles '+' continuations)."""
+    try:
+        with open(netlist) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise BenchError(f"cannot read {netlist}: {e}")
+    joined = []
+    for ln in lines:
+        s = ln.strip()
+        if s.startswith("+") and joined:
+            joined[-1] += " " + s[1:]
+        else:
+            joined.append(s)
+    for s in joined:
+        tok = s.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == subckt.lower():
+            return [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
+    raise BenchError(f"no .subckt {subckt} in {netlist}")
+
+
+def parse_port_overrides(spec):
+    """'D=D,CLK=CLK' -> {'d': 'D', 'clk': 'CLK'}: cell port (left) -> bench signal (right)."""
+    out = {}
+    if not spec:
+        return out
+    for item in spec.split(","):
+        item = item.strip()
+        if not item:
+            continue
+        if "=" not in item:
+            raise BenchError(f"--ports item '{item}' is not PORT=SIGNAL")
+        p, s = (x.strip() for x in item.split("=", 1))
+        s = ALIASES.get(s.upper(), s.upper())
+        if s not in SIGNALS:
+            raise BenchError(f"--ports {p}={s}: unknown bench signal (have {', '.join(SIGNALS)})")
+        out[p.lower()] = s
+    return out
+
+
+def map_ports(ports, overrides, available):
+    """Bench signal for every cell port, by name.  `available` = signals this bench drives/observes.
+    Unknown ports, or a required signal left unconnected, are errors."""
+    for p in overrides:
+        if p not in [x.lower() for x in ports]:
+            raise BenchError(f"--ports names '{p}', which is not a port of the cell ({' '.join(ports)})")
+    conn = []
+    for p in ports:
+        s = overrides.get(p.lower())
+        if s is None:
+            u = p.upper()
+            s = ALIASES.get(u, u)
+        if s not in available:
+            raise BenchError(f"cell port '{p}' has no bench signal (known: {', '.join(available)}; "
+                             f"aliases {', '.join(f'{k}->{v}' for k, v in ALIASES.items())}); "
+                             f"map it with --ports {p}=SIGNAL")
+        conn.append(s)
+    return conn
+
+
+def net(sig):
+    """Bench node name of a signal."""
+    return {"VGND": "0"}.get(sig, sig.lower())
+
+
+def include_line(netlist):
+    return f".include {os.path.abspath(netlist)}"
+
+
+def lib_line(corner):
+    return f".lib {MODELS} {CORNERS[corner]['lib']}"
+
+
+def random_stimulus(seed, cycles, period, t0, tr, hold=1.0e-9):
+    """Random D for `cycles` rising edges at t0 + k*period (50 % points).
+
+    Per cycle k: D takes the value to be captured 1.1 ns before edge k (CLK low), and after the edge it
+    moves while CLK is high (at edge+hold, a random value, half the time the complement) and again while
+    CLK is low (at edge+period/2+0.3 ns, a random value), before the next capture value is set.
+    Returns (captured list, events [(t, value)]) with t the 50 % point of each D transition.
+    """
+    rng = random.Random(seed)
+    caps = [rng.randint(0, 1) for _ in range(cycles)]
+    # make sure every transition kind occurs at least once: 0->1, 1->0, 1->1, 0->0 (from Q=0)
+    if cycles >= 6:
+        caps[:6] = [1, 1, 0, 0, 1, 0] if rng.random() < 0.5 else [0, 1, 1, 0, 0, 1]
+    ev = []
+    for k, d in enumerate(caps):
+        e = t0 + k * period
+        ev.append((e - 1.1e-9, d))
+        ev.append((e + hold, rng.choice([1 - d, 1 - d, d])))       # D moves while CLK is high
+        ev.append((e + period / 2 + 0.3e-9, rng.randint(0, 1)))    # D moves while CLK is low
+    return caps, ev
+
+
+def pwl(events, vdd, tr, init=0):
+    """PWL source text from (t_50%, value) events, linear ramps of `tr` (0-100 %)."""
+    pts = [(0.0, init * vdd)]
+    cur = init
+    for t, v in events:
+        if v == cur:
+            continue
+        pts.append((t - tr / 2, cur * vdd))
+        pts.append((t + tr / 2, v * vdd))
+        cur = v
+    return "pwl(" + " ".join(f"{t:.4e} {v:.3f}" for t, v in pts) + ")"
+
+
+def run_ngspice(deck_text, workdir, name, timeout=900):
+    """Writes WORKDIR/NAME.sp, runs ngspice -b in its own process group. Returns (stdout, logpath)."""
+    if not shutil.which("ngspice"):
+        raise BenchError("ngspice not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    os.makedirs(workdir, exist_ok=True)
+    sp = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(sp, "w") as f:
+        f.write(deck_text)
+    with open(log, "w") as lf:
+        p = subprocess.Popen(["ngspice", "-b", sp], cwd=workdir, stdout=lf, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, start_new_session=True)
+        try:
+            p.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
+            raise BenchError(f"ngspice timed out after {timeout} s ({sp})")
+    with open(log) as f:
+        out = f.read()
+    errs = [ln for ln in out.splitlines()
+            if re.search(r"^\s*(error|Error)|no such subcircuit|unknown subckt|could not find|"
+                         r"Too few parameters|Unknown device|singular matrix|timestep too small", ln)]
+    if p.returncode != 0 or errs:
+        raise BenchError(f"ngspice failed (rc {p.returncode}) on {sp}:\n  " + "\n  ".join(errs[:8] or
+                         out.splitlines()[-8:]))
+    return out, log
+
+
+def read_wrdata(path):
+    """wrdata file with `set wr_singlescale` + `set wr_vecnames` -> (names, columns)."""
+    with open(path) as f:
+        head = f.readline().split()
+        cols = [[] for _ in head]
+        for ln in f:
+            v = ln.split()
+            if len(v) != len(head):
+                continue
+            for i, x in enumerate(v):
+                cols[i].append(float(x))
+    if not cols or not cols[0]:
+        raise BenchError(f"no waveform data in {path}")
+    return [h.lower() for h in head], cols
+
+
+def sample(t, y, ts):
+    """Linear interpolation of y(t) at time ts (t sorted)."""
+    lo, hi = 0, len(t) - 1
+    if ts <= t[0]:
+        return y[0]
+    if ts >= t[hi]:
+        return y[hi]
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if t[m] <= ts:
+            lo = m
+        else:
+            hi = m
+    f = (ts - t[lo]) / (t[hi] - t[lo]) if t[hi] > t[lo] else 0.0
+    return y[lo] + f * (y[hi] - y[lo])
+
+
+def crossing(t, y, level, t_from, t_to, rising=None):
+    """First time in [t_from, t_to] where y crosses `level` (either direction unless rising is set)."""
+    i = 0
+    n = len(t)
+    while i < n and t[i] < t_from:
+        i += 1
+    i = max(i, 1)
+    while i < n and t[i - 1] <= t_to:
+        a, b = y[i - 1] - level, y[i] - level
+        up, down = a < 0 <= b, a > 0 >= b
+        if (up and rising in (None, True)) or (down and rising in (None, False)):
+            if b == a:
+                return t[i]
+            return t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+        i += 1
+    return None
+
+
+def workdir(sub):
+    d = os.path.join(REPO, "build", "sim", sub)
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def tmpdir(prefix):
+    os.makedirs(os.path.join(REPO, "build", "sim"), exist_ok=True)
+    return tempfile.mkdtemp(prefix=prefix, dir=os.path.join(REPO, "build", "sim"))
