@@ -4,9 +4,9 @@
 XM1 X VGND VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 $ weak always-on load on X
 XM2 Q X VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=1.26 L=0.15 $ pulls Q up when X falls
 XM7 X D n1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 $ set path data device
-XM3 n1 QB Z VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 $ set path conditional device (off once Q=1)
-XM4 Q DB n2 VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ reset path data device (D=0)
-XM8 n2 Q Z VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ reset path conditional device (Q=1)
+XM3 n1 QB Z VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 $ set path conditional device (off once Q is high)
+XM4 Q DB n2 VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ reset path data device (D low)
+XM8 n2 Q Z VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 $ reset path conditional device (Q high)
 XM5 Z CLK n3 VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 $ shared clocked pair, upper
 XM6 n3 CLKDB VGND VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 $ shared clocked pair, lower
 XMIDN DB D VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ local D-bar inverter

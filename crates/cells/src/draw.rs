@@ -74,7 +74,9 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
     bands(t, &mut lay, w);
     lay.add(Layer::Npc, Rect::new(0, NPC.0, w, NPC.1));
     for &(layer, row) in vt {
-        let (y0, y1) = if row == Row::N { (TAP_IMPLANT_HALF, MID) } else { (MID, HEIGHT - TAP_IMPLANT_HALF) };
+        // To the cell edge, where the mirrored neighbour's band continues it (hvtp.3 / lvtn.4b: 180
+        // past every gate).
+        let (y0, y1) = if row == Row::N { (0, MID) } else { (MID, HEIGHT) };
         lay.add(layer, Rect::new(0, y0, w, y1));
     }
 

@@ -203,3 +203,45 @@ pub fn build(t: &RuleTable, spec: &CellSpec) -> Result<Cell, String> {
     }
     Ok(Cell { spec: spec.clone(), layout, problem, solution, schematic: sch, width, spines })
 }
+
+/// `tap | cell | tap`, labels kept: the cell as a user places it at a row end.
+pub fn between_taps(cell: &Layout, tap: &Layout) -> Layout {
+    let w_tap = tap.boundary.unwrap().width();
+    let w = cell.boundary.unwrap().width();
+    let mut top = Layout::new(format!("{}_tapped", cell.name));
+    top.place(tap, geom::Orient::N, 0, 0, "");
+    top.place(cell, geom::Orient::N, w_tap, 0, "");
+    top.place(tap, geom::Orient::N, w_tap + w, 0, "");
+    // The tap cells' supply labels duplicate the cell's; keep one of each.
+    let mut seen = std::collections::BTreeSet::new();
+    top.labels.retain(|l| seen.insert(l.text.clone()));
+    top.boundary = Some(geom::Rect::new(0, 0, 2 * w_tap + w, template::HEIGHT));
+    top
+}
+
+/// rows x cols copies abutted, odd rows flipped about x (sharing rails), odd columns flipped about y,
+/// framed by tap cells at both row ends. Labels dropped: a DRC vehicle.
+pub fn abutment_array(cell: &Layout, tap: &Layout, rows: i64, cols: i64) -> Layout {
+    use geom::Orient;
+    let w = cell.boundary.unwrap().width();
+    let w_tap = tap.boundary.unwrap().width();
+    let mut top = Layout::new(format!("{}_array{rows}x{cols}", cell.name));
+    for r in 0..rows {
+        let y = r * template::HEIGHT;
+        let flip_row = r % 2 == 1;
+        top.place(tap, if flip_row { Orient::FS } else { Orient::N }, 0, y, "");
+        for c in 0..cols {
+            let o = match (flip_row, c % 2 == 1) {
+                (false, false) => Orient::N,
+                (false, true) => Orient::FN,
+                (true, false) => Orient::FS,
+                (true, true) => Orient::S,
+            };
+            top.place(cell, o, w_tap + c * w, y, "");
+        }
+        top.place(tap, if flip_row { Orient::FS } else { Orient::N }, w_tap + cols * w, y, "");
+    }
+    top.labels.clear();
+    top.boundary = Some(geom::Rect::new(0, 0, 2 * w_tap + cols * w, rows * template::HEIGHT));
+    top
+}

@@ -45,7 +45,7 @@ fn positional(args: &[String]) -> Vec<String> {
     for a in args {
         if skip {
             skip = false;
-        } else if a == "--out" || a == "--rules" {
+        } else if a == "--out" || a == "--rules" || a == "--cdl" {
             skip = true;
         } else {
             out.push(a.clone());
@@ -72,7 +72,7 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
                 return Err("build: name at least one target (see --help)".into());
             }
             for target in &pos[1..] {
-                build(&table, target, &out)?;
+                build(&table, target, &out, opt(args, "--cdl").as_deref())?;
             }
             Ok(ExitCode::SUCCESS)
         }
@@ -93,7 +93,7 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
     }
 }
 
-fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
+fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) -> Result<(), String> {
     let start = std::time::Instant::now();
     std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
     match target {
@@ -120,6 +120,40 @@ fn build(t: &RuleTable, target: &str, out: &Path) -> Result<(), String> {
         "cases" => {
             let n = cases::build(t, out)?;
             println!("cases: {n} structures in {:.2} s", start.elapsed().as_secs_f64());
+        }
+        "cpsff" => {
+            let repo = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+            let mut spec = cells::CellSpec::cpsff(&repo);
+            if let Some(cdl) = cdl_override {
+                spec.cdl = cdl.to_string();
+            }
+            let cell = cells::build(t, &spec)?;
+            let tap = cells::tap_cell(t);
+            let views = [
+                cell.layout.clone(),
+                tap.clone(),
+                cells::between_taps(&cell.layout, &tap),
+                cells::abutment_array(&cell.layout, &tap, 3, 3),
+            ];
+            let checked: Vec<Checked> = views.into_iter().map(|l| Checked::new(t, l)).collect::<Result<_, _>>().map_err(|e| e.to_string())?;
+            let dir = out.join("cpsff");
+            views::write_gds(t, &dir.join("orslice_cpsff.gds"), "orslice_cpsff", &checked).map_err(|e| e.to_string())?;
+            let s = &cell.solution;
+            let report = format!(
+                "cell\t{}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\ntransistors\t{}\nclocked\t{}\nsolve_ms\t{}\noptimal\t{}\nclock_cost\t{}\nspines\t{}\n",
+                spec.name,
+                geom::um(cell.width),
+                geom::um(cells::template::HEIGHT),
+                geom::um(cell.width * cells::template::HEIGHT / 1000),
+                cell.schematic.devices.len(),
+                cell.clocked_count(),
+                s.solve_ms,
+                s.optimal,
+                s.clock_cost,
+                cell.spines.iter().map(|(n, x)| format!("{n}@{}", geom::um(*x))).collect::<Vec<_>>().join(",")
+            );
+            write_atomic(&dir.join("orslice_cpsff.tsv"), &report)?;
+            println!("cpsff: {} um wide, solved in {} ms, written in {:.2} s", geom::um(cell.width), s.solve_ms, start.elapsed().as_secs_f64());
         }
         spec if spec.starts_with("mos:") => {
             let p = parse_mos(spec)?;

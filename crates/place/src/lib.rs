@@ -267,6 +267,11 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
         assert_in(&mut groups, "device columns", half[t].ge(int(0)));
         assert_in(&mut groups, "device columns", right_pin.ge(&(&left[t] + int(2 * p.transistors[t].span + 2))));
     }
+    // A loose upper bound on the width: every device in one row with a break after each.
+    let bound: i64 = p.transistors.iter().map(|t| 2 * t.span + 4).sum::<i64>() + 4;
+    for t in 0..nt {
+        assert_in(&mut groups, "device columns", left[t].le(int(bound)));
+    }
     if let Some(cap) = p.max_right {
         assert_in(&mut groups, "width cap", right_pin.le(int(cap)));
     }
@@ -475,10 +480,16 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     for i in 0..verts.len() {
         for j in (i + 1)..verts.len() {
             let (a, b) = (&verts[i], &verts[j]);
-            if a.net == b.net {
-                continue;
-            }
-            let near = abs(&(&a.x - &b.x)).le(int(1));
+            // Same-net pieces may share a column (they merge) but not sit one half-column apart,
+            // where their cuts would be closer than the via spacing.
+            let near = if a.net == b.net {
+                if a.full && b.full {
+                    continue;
+                }
+                abs(&(&a.x - &b.x)).eq(int(1))
+            } else {
+                abs(&(&a.x - &b.x)).le(int(1))
+            };
             let clash = if a.full || b.full {
                 Bool::from_bool(true)
             } else {
@@ -513,14 +524,18 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     }
     let cost = Int::new_const("clock_cost");
     opt.assert(&cost.eq(&clock_cost));
-    opt.minimize(&cost);
-    opt.minimize(&right_pin);
+    if std::env::var_os("ORSLICE_PLACE_NO_OBJECTIVE").is_none() {
+        opt.minimize(&cost);
+        opt.minimize(&right_pin);
+    }
     // A tie-break that keeps every wire short, so the answer does not depend on solver whim.
     let mut wire = int(0);
     for v in &nv {
         wire = wire + v.en_n.ite(&(&v.hi_n - &v.lo_n), &int(0)) + v.en_p.ite(&(&v.hi_p - &v.lo_p), &int(0));
     }
-    opt.minimize(&wire);
+    if std::env::var_os("ORSLICE_PLACE_NO_OBJECTIVE").is_none() {
+        opt.minimize(&wire);
+    }
 
     match opt.check(&groups.lits) {
         SatResult::Sat => {}
