@@ -1,6 +1,6 @@
 * cpsff: clocked-pair shared flip-flop (Zhao et al., TVLSI 2011), hand-written from ../shared/CIRCUITS.md s1, with its local CLKDB chain
 * Sizing for low CLK-pin load with capture margin at tt and ss (sim/run_func.py, sim/margin.py). W/L in um; pFET bulk VPWR, nFET bulk VGND.
-* Clocked (gate on CLK or CLKDB): MI1N, MI1P, M5, M6 = 4.  Transistors: 20.
+* Clocked (gate on CLK or CLKDB): MI1N, MI1P, M5, M6 = 4.  Transistors: 21 (MQP in two fingers).
 .subckt cpsff D CLK Q QB VPWR VGND
 * set stage: pseudo-nMOS node X
 * M1: always-on weak load, keeps X charged so X never floats
@@ -29,8 +29,10 @@ XMIDP DB D VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * output latch
 * MQN: output inverter Q->QB pull-down (weak: high trip point)
 XMQN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* MQP: output inverter Q->QB pull-up (strong: QB rises early while Q is being discharged)
-XMQP QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+* MQP: output inverter Q->QB pull-up (strong: QB rises early while Q is being discharged);
+* 1.68 um drawn as two 0.84 um fingers (the template's pMOS row holds 1.645 um per finger)
+XMQPa QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMQPb QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * MKN: weak keeper QB->Q pull-down
 XMKN Q QB VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
 * MKP: weak keeper QB->Q pull-up

@@ -29,6 +29,8 @@ run_stage cargo       cargo test --workspace --locked
 run_stage cli-errors  python3 tests/run_cli_errors.py
 run_stage rule-cases  python3 tests/run_rule_cases.py
 run_stage pcell-sweep python3 tests/run_pcell_sweep.py
+run_stage cpsff-circuit python3 tests/run_cpsff_circuit.py
+run_stage cpsff       python3 tests/run_cpsff.py
 echo "== stage times"
 printf '  %s\n' "${stages[@]}"
 echo "$total_pass passed, $total_fail failed"

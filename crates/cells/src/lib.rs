@@ -26,6 +26,7 @@ pub struct CellSpec {
     pub edge_pins: Vec<(String, EdgePin)>,
     pub max_right: Option<i64>,
     pub time_limit_ms: u32,
+    pub step_effort: u32,
 }
 
 impl CellSpec {
@@ -39,7 +40,8 @@ impl CellSpec {
             spine_nets: vec!["CLK".into()],
             edge_pins: vec![("D".into(), EdgePin::Left), ("Q".into(), EdgePin::RightN), ("QB".into(), EdgePin::RightP)],
             max_right: None,
-            time_limit_ms: 60_000,
+            time_limit_ms: 600_000,
+            step_effort: 6_000_000,
         }
     }
 }
@@ -162,6 +164,7 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
         may_share,
         max_right: spec.max_right,
         time_limit_ms: spec.time_limit_ms,
+        step_effort: spec.step_effort,
     })
 }
 
@@ -244,4 +247,16 @@ pub fn abutment_array(cell: &Layout, tap: &Layout, rows: i64, cols: i64) -> Layo
     top.labels.clear();
     top.boundary = Some(geom::Rect::new(0, 0, 2 * w_tap + cols * w, rows * template::HEIGHT));
     top
+}
+
+/// One line per device: name, row, gate column x and gate contact centre y (nm), how the gate is
+/// reached. Tests use it to find a device's gate contact.
+pub fn device_table(cell: &Cell) -> String {
+    let (p, s) = (&cell.problem, &cell.solution);
+    let mut out = String::from("device\trow\tgate_x_nm\tgate_contact_y_nm\tgate_mode\n");
+    for (i, d) in p.transistors.iter().enumerate() {
+        let y = if d.row == Row::N { template::N_GATE_LICON_Y } else { template::P_GATE_LICON_Y } + 85;
+        out += &format!("{}\t{:?}\t{}\t{}\t{:?}\n", d.name, d.row, template::x_of(s.gate_col(p, i)), y, s.gate_mode[i]);
+    }
+    out
 }

@@ -13,6 +13,8 @@ const HELP: &str = "orslice — SKY130 cells and pitch-matched register slices
 usage:
   orslice build TARGET... [--out DIR] [--rules FILE]   build targets into DIR (default build/)
   orslice check FILE.gds [--rules FILE]                rule-check every cell of a flat GDS
+  orslice damage FILE.gds CELL LAYER X_NM Y_NM OUT.gds a copy of CELL without the LAYER shape at (x, y),
+                                                       rule-checked (planted-fault tests)
   orslice --help
 
 targets:
@@ -20,6 +22,8 @@ targets:
              -> DIR/pcell_sweep.gds, DIR/pcell_sweep.cells, DIR/pcell_sweep.spice
   mos:KIND:W:L:NF   one device with its tap, W and L in nm (e.g. mos:nfet_01v8:650:150:2)
              -> DIR/<name>.gds
+  cpsff      the CPSFF cell from schematics/cpsff.cdl (--cdl FILE to override), the tap cell, the cell
+             between taps and a 3x3 abutment array -> DIR/cpsff/orslice_cpsff.gds, .tsv, .devices.tsv
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
              -> DIR/rule_cases.gds, DIR/rule_cases_pass.gds, DIR/rule_cases.tsv
 ";
@@ -89,6 +93,27 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             println!("{n} violation(s) in {} cell(s) of {file}", cells.len());
             Ok(if n == 0 { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
+        Some("damage") => {
+            // damage FILE.gds CELL LAYER X_NM Y_NM OUT.gds: a copy of CELL without the LAYER shape at (x, y).
+            let [_, file, cell, layer, x, y, out_file] = pos.as_slice() else {
+                return Err("damage: FILE.gds CELL LAYER X_NM Y_NM OUT.gds".into());
+            };
+            let layer = geom::Layer::from_name(layer).ok_or_else(|| format!("damage: unknown layer {layer}"))?;
+            let num = |v: &str| v.parse::<i64>().map_err(|_| format!("damage: {v} is not an integer nm value"));
+            let (x, y) = (num(x)?, num(y)?);
+            let cells = views::read_gds(&table, Path::new(file)).map_err(|e| e.to_string())?;
+            let mut lay = cells.into_iter().find(|c| &c.name == cell).ok_or_else(|| format!("damage: no cell {cell} in {file}"))?;
+            let before = lay.shapes.len();
+            let p = geom::Rect::new(x, y, x, y);
+            lay.shapes.retain(|s| !(s.layer == layer && s.rect.touches(&p)));
+            if lay.shapes.len() != before - 1 {
+                return Err(format!("damage: {} {layer} shapes at ({x}, {y}) in {cell}, expected exactly 1", before - lay.shapes.len()));
+            }
+            let checked = Checked::new(&table, lay).map_err(|e| e.to_string())?;
+            views::write_gds(&table, Path::new(out_file), cell, &[checked]).map_err(|e| e.to_string())?;
+            println!("damage: removed the {layer} shape at ({x}, {y}) nm from {cell} -> {out_file}");
+            Ok(ExitCode::SUCCESS)
+        }
         Some(other) => Err(format!("unknown command `{other}` (see --help)")),
     }
 }
@@ -153,6 +178,7 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 cell.spines.iter().map(|(n, x)| format!("{n}@{}", geom::um(*x))).collect::<Vec<_>>().join(",")
             );
             write_atomic(&dir.join("orslice_cpsff.tsv"), &report)?;
+            write_atomic(&dir.join("orslice_cpsff.devices.tsv"), &cells::device_table(&cell))?;
             println!("cpsff: {} um wide, solved in {} ms, written in {:.2} s", geom::um(cell.width), s.solve_ms, start.elapsed().as_secs_f64());
         }
         spec if spec.starts_with("mos:") => {

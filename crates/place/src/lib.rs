@@ -15,7 +15,7 @@ use std::fmt;
 use std::time::Instant;
 
 use z3::ast::{Bool, Int};
-use z3::{Optimize, Params, SatResult};
+use z3::{Model, Params, SatResult, Solver};
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum Row {
@@ -94,7 +94,10 @@ pub struct Problem {
     pub may_share: Vec<Vec<bool>>,
     /// Largest allowed right pin index (a width cap), if any.
     pub max_right: Option<i64>,
+    /// Guard against a hang (a check that hits it makes the result depend on the machine).
     pub time_limit_ms: u32,
+    /// z3 resource units per improvement step (deterministic effort).
+    pub step_effort: u32,
 }
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -205,12 +208,12 @@ fn abs(x: &Int) -> Int {
     x.lt(int(0)).ite(&(int(0) - x), x)
 }
 
-/// One vertical met2 piece of the model: column, two track ends (as heights), net, existence.
+/// One vertical met2 piece of the model: column, two ends (as track levels), net, existence.
 struct Vertical {
     net: usize,
     x: Int,
-    y_a: Int,
-    y_b: Int,
+    l_a: Int,
+    l_b: Int,
     on: Bool,
     /// Full-height spine.
     full: bool,
@@ -240,19 +243,28 @@ impl Groups {
 pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     let start = Instant::now();
     validate(p)?;
-    let opt = Optimize::new();
-    let mut params = Params::new();
-    params.set_u32("timeout", p.time_limit_ms);
-    opt.set_params(&params);
+    // Linear integer arithmetic: the explicit logic picks a much faster solver set-up than the default.
+    let opt = Solver::new_for_logic("QF_LIA").expect("z3 knows QF_LIA");
     let mut groups = Groups::new();
     let assert_in = |g: &mut Groups, name: &'static str, c: Bool| opt.assert(&g.lit(name).implies(&c));
 
     let nt = p.transistors.len();
     let tr = &p.tracks;
+    // Track variables hold "levels", not indices: consecutive tracks closer than the vertical gap are
+    // one level apart, farther ones two, so "met2 ends of different nets in one column are far enough
+    // apart" becomes "their levels differ by two or more", which is linear.
+    let step = |a: i64, b: i64| if (b - a).abs() >= tr.vertical_gap { 2 } else { 1 };
+    let mut levels = vec![0i64];
+    for i in 1..tr.y.len() {
+        levels.push(levels[i - 1] + step(tr.y[i - 1], tr.y[i]));
+    }
+    let rail_level = (levels[0] - step(tr.rail_y.0, tr.y[0]), levels[tr.y.len() - 1] + step(tr.y[tr.y.len() - 1], tr.rail_y.1));
+    let lvl = |i: usize| int(levels[i]);
+    let level_index = |l: i64| levels.iter().position(|&x| x == l).expect("track level");
     let ys = |t: &Int| -> Int {
         let mut e = int(tr.y[tr.y.len() - 1]);
         for (i, y) in tr.y.iter().enumerate().rev().skip(1) {
-            e = t.eq(int(i as i64)).ite(&int(*y), &e);
+            e = t.eq(lvl(i)).ite(&int(*y), &e);
         }
         e
     };
@@ -272,6 +284,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     for t in 0..nt {
         assert_in(&mut groups, "device columns", left[t].le(int(bound)));
     }
+    assert_in(&mut groups, "device columns", right_pin.le(int(bound + 2)));
     if let Some(cap) = p.max_right {
         assert_in(&mut groups, "width cap", right_pin.le(int(cap)));
     }
@@ -307,9 +320,9 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
 
     // ---- routing variables per net
     let nn = p.nets.len();
-    let n_side_max = tr.mid_n as i64;
-    let p_side_min = tr.mid_p as i64;
-    let last_track = tr.y.len() as i64 - 1;
+    let n_side_max = tr.mid_n;
+    let p_side_min = tr.mid_p;
+    let last_track = tr.y.len() - 1;
     struct NetVars {
         en_n: Bool,
         en_p: Bool,
@@ -345,7 +358,9 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             assert_in(&mut groups, "net trunks", and(&[v.en_n.not(), v.en_p.not()]));
             continue;
         }
-        assert_in(&mut groups, "net trunks", and(&[v.t_n.ge(int(0)), v.t_n.le(int(n_side_max)), v.t_p.ge(int(p_side_min)), v.t_p.le(int(last_track))]));
+        let on_n_side: Vec<Bool> = (0..=n_side_max).map(|i| v.t_n.eq(lvl(i))).collect();
+        let on_p_side: Vec<Bool> = (p_side_min..=last_track).map(|i| v.t_p.eq(lvl(i))).collect();
+        assert_in(&mut groups, "net trunks", and(&[or(&on_n_side), or(&on_p_side)]));
         assert_in(&mut groups, "net trunks", and(&[v.lo_n.ge(int(-2)), v.hi_n.le(&right_pin), v.lo_n.le(&v.hi_n), v.lo_p.ge(int(-2)), v.hi_p.le(&right_pin), v.lo_p.le(&v.hi_p)]));
         // Two trunks are joined by a link (or by the spine, which crosses both).
         let both = and(&[v.en_n.clone(), v.en_p.clone()]);
@@ -363,8 +378,8 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
                 let on_p = and(&[v.edge_on_n.not(), v.en_p.clone(), v.lo_p.eq(int(-2))]);
                 assert_in(&mut groups, "edge pins", or(&[on_n, on_p]));
             }
-            Some(EdgePin::RightN) => assert_in(&mut groups, "edge pins", and(&[v.edge_on_n.clone(), v.en_n.clone(), v.hi_n.eq(&right_pin), v.t_n.lt(int(tr.mid_n as i64))])),
-            Some(EdgePin::RightP) => assert_in(&mut groups, "edge pins", and(&[v.edge_on_n.not(), v.en_p.clone(), v.hi_p.eq(&right_pin), v.t_p.gt(int(tr.mid_p as i64))])),
+            Some(EdgePin::RightN) => assert_in(&mut groups, "edge pins", and(&[v.edge_on_n.clone(), v.en_n.clone(), v.hi_n.eq(&right_pin), v.t_n.lt(lvl(tr.mid_n))])),
+            Some(EdgePin::RightP) => assert_in(&mut groups, "edge pins", and(&[v.edge_on_n.not(), v.en_p.clone(), v.hi_p.eq(&right_pin), v.t_p.gt(lvl(tr.mid_p))])),
             None => {}
         }
         // Source/drain pins: every terminal of this net lies on the trunk of its row.
@@ -381,8 +396,8 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
                 };
                 // Contact straps reach the tracks of their own row, not the mid tracks.
                 let row_track = match row {
-                    Row::N => tk.lt(int(tr.mid_n as i64)),
-                    Row::P => tk.gt(int(tr.mid_p as i64)),
+                    Row::N => tk.lt(lvl(tr.mid_n)),
+                    Row::P => tk.gt(lvl(tr.mid_p)),
                 };
                 assert_in(&mut groups, "net trunks", net_of(t, side).eq(int(n as i64)).implies(&and(&[en.clone(), covers(lo, hi, &x), row_track])));
             }
@@ -403,7 +418,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
         let one_hot: Vec<Int> = m.iter().map(|b| b.ite(&int(1), &int(0))).collect();
         let sum = one_hot.iter().fold(int(0), |a, b| a + b);
         assert_in(&mut groups, "gate connection", sum.eq(int(1)));
-        let own_mid = if tt.row == Row::N { tr.mid_n } else { tr.mid_p } as i64;
+        let own_mid = levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }];
         let (own_en, own_t, own_lo, own_hi) = if tt.row == Row::N { (&v.en_n, &v.t_n, &v.lo_n, &v.hi_n) } else { (&v.en_p, &v.t_p, &v.lo_p, &v.hi_p) };
         assert_in(&mut groups, "gate connection", m[0].implies(&and(&[own_en.clone(), own_t.eq(int(own_mid)), covers(own_lo, own_hi, &x)])));
         assert_in(&mut groups, "gate connection", m[1].implies(&and(&[v.en_n.clone(), covers(&v.lo_n, &v.hi_n, &x)])));
@@ -437,7 +452,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     for t in 0..nt {
         let tt = &p.transistors[t];
         let x = gate_col(t);
-        let mid = if tt.row == Row::N { tr.mid_n } else { tr.mid_p } as i64;
+        let mid = levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }];
         let has_pad = mode_vars[t][3].not();
         for (n, v) in nv.iter().enumerate() {
             if n == tt.gate || p.nets[n].supply.is_some() {
@@ -455,12 +470,12 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     for t in 0..nt {
         let tt = &p.transistors[t];
         let v = &nv[tt.gate];
-        let pad_y = int(tr.y[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }]);
-        verts.push(Vertical { net: tt.gate, x: gate_col(t), y_a: pad_y.clone(), y_b: ys(&v.t_n), on: mode_vars[t][1].clone(), full: false });
-        verts.push(Vertical { net: tt.gate, x: gate_col(t), y_a: pad_y.clone(), y_b: ys(&v.t_p), on: mode_vars[t][2].clone(), full: false });
+        let pad = lvl(if tt.row == Row::N { tr.mid_n } else { tr.mid_p });
+        verts.push(Vertical { net: tt.gate, x: gate_col(t), l_a: pad.clone(), l_b: v.t_n.clone(), on: mode_vars[t][1].clone(), full: false });
+        verts.push(Vertical { net: tt.gate, x: gate_col(t), l_a: pad.clone(), l_b: v.t_p.clone(), on: mode_vars[t][2].clone(), full: false });
         if let Some(row) = p.nets[tt.gate].supply {
-            let rail = int(if row == Row::N { p.tracks.rail_y.0 } else { p.tracks.rail_y.1 });
-            verts.push(Vertical { net: tt.gate, x: gate_col(t), y_a: pad_y, y_b: rail, on: mode_vars[t][5].clone(), full: false });
+            let rail = int(if row == Row::N { rail_level.0 } else { rail_level.1 });
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), l_a: pad, l_b: rail, on: mode_vars[t][5].clone(), full: false });
         }
     }
     for (n, net) in p.nets.iter().enumerate() {
@@ -469,12 +484,12 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             continue;
         }
         if net.spine {
-            verts.push(Vertical { net: n, x: v.spine.clone(), y_a: int(-1_000_000), y_b: int(1_000_000), on: Bool::from_bool(true), full: true });
+            verts.push(Vertical { net: n, x: v.spine.clone(), l_a: int(-1_000), l_b: int(1_000), on: Bool::from_bool(true), full: true });
         } else {
             // Links sit on gate columns (odd), like every other met2 piece.
             let k = Int::new_const(format!("linkhalf_{n}"));
             assert_in(&mut groups, "net trunks", v.link.eq(&(int(2) * &k + int(1))));
-            verts.push(Vertical { net: n, x: v.link.clone(), y_a: ys(&v.t_n), y_b: ys(&v.t_p), on: and(&[v.en_n.clone(), v.en_p.clone()]), full: false });
+            verts.push(Vertical { net: n, x: v.link.clone(), l_a: v.t_n.clone(), l_b: v.t_p.clone(), on: and(&[v.en_n.clone(), v.en_p.clone()]), full: false });
         }
     }
     for i in 0..verts.len() {
@@ -486,17 +501,16 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
                 if a.full && b.full {
                     continue;
                 }
-                abs(&(&a.x - &b.x)).eq(int(1))
+                or(&[(&a.x - &b.x).eq(int(1)), (&b.x - &a.x).eq(int(1))])
             } else {
-                abs(&(&a.x - &b.x)).le(int(1))
+                and(&[(&a.x - &b.x).le(int(1)), (&b.x - &a.x).le(int(1))])
             };
             let clash = if a.full || b.full {
                 Bool::from_bool(true)
             } else {
-                let (a0, a1) = (min(&a.y_a, &a.y_b), max(&a.y_a, &a.y_b));
-                let (b0, b1) = (min(&b.y_a, &b.y_b), max(&b.y_a, &b.y_b));
-                let g = int(tr.vertical_gap);
-                or(&[(&a1 + &g).le(&b0), (&b1 + &g).le(&a0)]).not()
+                // Apart when every end of one lies two levels below every end of the other.
+                let below = |u: &Vertical, w: &Vertical| and(&[(&u.l_a + int(2)).le(&w.l_a), (&u.l_a + int(2)).le(&w.l_b), (&u.l_b + int(2)).le(&w.l_a), (&u.l_b + int(2)).le(&w.l_b)]);
+                or(&[below(a, b), below(b, a)]).not()
             };
             assert_in(&mut groups, "vertical spacing", and(&[a.on.clone(), b.on.clone(), near, clash]).not());
         }
@@ -514,7 +528,8 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     }
     for vt in &verts {
         if p.nets[vt.net].clock && !vt.full {
-            clock_cost = clock_cost + vt.on.ite(&(abs(&(&vt.y_a - &vt.y_b)) * int(p.weights.met2_per_nm)), &int(0));
+            let y_of = |l: &Int| l.eq(int(rail_level.0)).ite(&int(tr.rail_y.0), &l.eq(int(rail_level.1)).ite(&int(tr.rail_y.1), &ys(l)));
+            clock_cost = clock_cost + vt.on.ite(&(abs(&(y_of(&vt.l_a) - y_of(&vt.l_b))) * int(p.weights.met2_per_nm)), &int(0));
         }
     }
     for t in 0..nt {
@@ -524,20 +539,11 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     }
     let cost = Int::new_const("clock_cost");
     opt.assert(&cost.eq(&clock_cost));
-    if std::env::var_os("ORSLICE_PLACE_NO_OBJECTIVE").is_none() {
-        opt.minimize(&cost);
-        opt.minimize(&right_pin);
-    }
-    // A tie-break that keeps every wire short, so the answer does not depend on solver whim.
-    let mut wire = int(0);
-    for v in &nv {
-        wire = wire + v.en_n.ite(&(&v.hi_n - &v.lo_n), &int(0)) + v.en_p.ite(&(&v.hi_p - &v.lo_p), &int(0));
-    }
-    if std::env::var_os("ORSLICE_PLACE_NO_OBJECTIVE").is_none() {
-        opt.minimize(&wire);
-    }
-
-    match opt.check(&groups.lits) {
+    // First a feasible answer (or the unsatisfiable core naming the groups in conflict) ... Every
+    // check runs under z3's resource limit, which counts work rather than time, so the same input
+    // gives the same answer on any machine; the wall-clock limit only guards against a hang.
+    set_limits(&opt, p.time_limit_ms, 0);
+    match opt.check_assumptions(&groups.lits) {
         SatResult::Sat => {}
         SatResult::Unsat => {
             let core = opt.get_unsat_core();
@@ -550,10 +556,49 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
                 .collect();
             return Err(PlaceError::Infeasible(if names.is_empty() { groups.names.iter().map(|s| s.to_string()).collect() } else { names }));
         }
-        SatResult::Unknown => {}
+        SatResult::Unknown => return Err(PlaceError::Timeout(p.time_limit_ms)),
     }
-    let optimal = opt.get_reason_unknown().is_none();
-    let model = opt.get_model().ok_or(PlaceError::Timeout(p.time_limit_ms))?;
+    let mut model = opt.get_model().unwrap();
+    for l in &groups.lits {
+        opt.assert(l);
+    }
+    // ... then each objective in turn by bisection, fixing it before the next: clock cost, width,
+    // total wire. An objective whose bisection runs out of time keeps the best answer found.
+    let mut optimal = true;
+    let objectives: Vec<(&Int, u32)> = if std::env::var_os("ORSLICE_PLACE_NO_OBJECTIVE").is_some() { vec![] } else { vec![(&cost, 2), (&right_pin, 2)] };
+    for (obj, share) in objectives {
+        let mut best = model.eval(obj, true).and_then(|v| v.as_i64()).unwrap();
+        let mut lo = 0i64;
+        // Bisection to within 1% of the value (integral objectives like the width go to the unit).
+        while lo < best && best - lo > best / 100 {
+            let mid = lo + (best - lo) / 2;
+            opt.push();
+            opt.assert(&obj.le(int(mid)));
+            set_limits(&opt, p.time_limit_ms, p.step_effort * share);
+            let r = opt.check();
+            if std::env::var_os("ORSLICE_PLACE_TRACE").is_some() {
+                eprintln!("[{:6} ms] objective <= {mid}: {r:?}", start.elapsed().as_millis());
+            }
+            match r {
+                SatResult::Sat => {
+                    model = opt.get_model().unwrap();
+                    best = model.eval(obj, true).and_then(|v| v.as_i64()).unwrap();
+                }
+                SatResult::Unsat => lo = mid + 1,
+                // Out of effort: treat the target as out of reach (the answer is then not proven optimal).
+                SatResult::Unknown => {
+                    optimal = false;
+                    if Instant::now() >= start + std::time::Duration::from_millis(p.time_limit_ms as u64) {
+                        return Err(PlaceError::Timeout(p.time_limit_ms));
+                    }
+                    lo = mid + 1;
+                }
+            }
+            opt.pop(1);
+        }
+        opt.assert(&obj.le(int(best)));
+    }
+    let model: Model = model;
     let iv = |x: &Int| model.eval(x, true).and_then(|v| v.as_i64()).unwrap();
     let bv = |x: &Bool| model.eval(x, true).and_then(|v| v.as_bool()).unwrap();
     let gate_mode = (0..nt)
@@ -566,7 +611,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
         .iter()
         .enumerate()
         .map(|(n, v)| {
-            let trunk = |en: &Bool, t: &Int, lo: &Int, hi: &Int| bv(en).then(|| Trunk { track: iv(t) as usize, lo: iv(lo), hi: iv(hi) });
+            let trunk = |en: &Bool, t: &Int, lo: &Int, hi: &Int| bv(en).then(|| Trunk { track: level_index(iv(t)), lo: iv(lo), hi: iv(hi) });
             let trunk_n = trunk(&v.en_n, &v.t_n, &v.lo_n, &v.hi_n);
             let trunk_p = trunk(&v.en_p, &v.t_p, &v.lo_p, &v.hi_p);
             NetRoute {
@@ -590,12 +635,13 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     })
 }
 
-fn min(a: &Int, b: &Int) -> Int {
-    a.le(b).ite(a, b)
+fn set_limits(s: &Solver, ms: u32, rlimit: u32) {
+    let mut params = Params::new();
+    params.set_u32("timeout", ms);
+    params.set_u32("rlimit", rlimit);
+    s.set_params(&params);
 }
-fn max(a: &Int, b: &Int) -> Int {
-    a.ge(b).ite(a, b)
-}
+
 
 fn validate(p: &Problem) -> Result<(), PlaceError> {
     let nn = p.nets.len();
