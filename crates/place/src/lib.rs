@@ -565,7 +565,8 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     // ... then each objective in turn by bisection, fixing it before the next: clock cost, width,
     // total wire. An objective whose bisection runs out of time keeps the best answer found.
     let mut optimal = true;
-    let objectives: Vec<(&Int, u32)> = if std::env::var_os("ORSLICE_PLACE_NO_OBJECTIVE").is_some() { vec![] } else { vec![(&cost, 2), (&right_pin, 2)] };
+    // Effort 0 asks for any feasible answer (tests of the template that do not need the optimum).
+    let objectives: Vec<(&Int, u32)> = if p.step_effort == 0 { vec![] } else { vec![(&cost, 2), (&right_pin, 2)] };
     for (obj, share) in objectives {
         let mut best = model.eval(obj, true).and_then(|v| v.as_i64()).unwrap();
         let mut lo = 0i64;
