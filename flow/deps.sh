@@ -8,8 +8,9 @@ if [ ${#need_apt[@]} -gt 0 ]; then
   if [ "$(id -u)" = 0 ]; then apt-get update -qq && apt-get install -y -qq "${need_apt[@]}" >/dev/null
   else echo "deps: need root to apt-get install ${need_apt[*]}" >&2; exit 2; fi
 fi
-for tool in cargo magic netgen klayout ngspice python3; do
+for tool in cargo magic netgen klayout ngspice iverilog openroad python3; do
   command -v "$tool" >/dev/null || { echo "deps: required tool '$tool' not found on PATH" >&2; exit 2; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "deps: PDK_ROOT does not point at a sky130A install" >&2; exit 2; }
-echo "== tools present: cargo magic netgen klayout ngspice python3; PDK_ROOT=$PDK_ROOT"
+[ -n "${FLOW_HOME:-}" ] && [ -d "$FLOW_HOME/platforms/sky130hd" ] || { echo "deps: FLOW_HOME does not point at OpenROAD-flow-scripts (platforms/sky130hd)" >&2; exit 2; }
+echo "== tools present: cargo magic netgen klayout ngspice iverilog openroad python3; PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME"

@@ -29,6 +29,18 @@ def tool(*args, timeout=900):
     return r.returncode, (r.stdout + r.stderr).strip()
 
 
+def openroad_block():
+    """OpenROAD reads the tech LEF and ours, then places and routes a 4-bit shift register of the cell."""
+    wd = os.path.join(WD, "openroad")
+    os.makedirs(wd, exist_ok=True)
+    env = {"LEF": os.path.join(DIR, f"{CELL}.lef"), "NETLIST": os.path.join(REPO, "flow", "openroad", "shift4.v"), "TOP": "shift4", "OUT": wd}
+    rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "pnr_small.tcl")],
+                           wd, 900, env=env, log=os.path.join(wd, "openroad.log"), what="openroad")
+    m = re.search(r"^DRVS (\d+)", out, re.M)
+    err = re.search(r"OPENROAD_SCRIPT_ERROR: .*", out)
+    return rc, (err.group(0) if err else f"routed, {m.group(1)} DRC violations" if m else "no DRVS line"), (int(m.group(1)) if m else None)
+
+
 def main():
     os.makedirs(WD, exist_ok=True)
     t0 = time.monotonic()
@@ -61,6 +73,7 @@ def main():
         ("count planted", tool, (os.path.join(REPO, "flow", "clock_count.py"), extra, "--subckt", CELL, "--expect", "4")),
         ("sim tt,ss", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "3", "--workdir", os.path.join(WD, "func"))),
         ("sim D/CLK swapped", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, CELL, "--corner", "tt", "--cycles", "32", "--seed", "3", "--ports", "D=CLK,CLK=D", "--workdir", os.path.join(WD, "swapped"))),
+        ("openroad", openroad_block, ()),
         ("margin ss", tool, (os.path.join(REPO, "sim", "margin.py"), "--corner", "ss", "--xclk", XSCH, "cpsff_xclk", "--full", pex, CELL, "--clkdb-node", "xf.CLKDB", "--workdir", os.path.join(WD, "margin"))),
     ]
     n = int(os.environ.get("JOBS", os.cpu_count() or 2))
@@ -103,6 +116,9 @@ def main():
     r = ok_or_fail("sim D/CLK swapped")
     if r is not None:
         record(r[0] != 0 and "FAIL" in r[1], "planted fault: D and CLK swapped -> simulation disagrees", r[1].splitlines()[-1] if r[1] else "")
+    r = ok_or_fail("openroad")
+    if r is not None:
+        record(r[0] == 0 and r[2] == 0, "OpenROAD reads the LEF and routes a 4-bit shift register with 0 DRC violations", r[1])
     r = ok_or_fail("margin ss")
     margin_line = "not measured"
     if r is not None:

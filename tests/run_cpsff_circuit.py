@@ -21,6 +21,8 @@ FUNC = os.path.join(REPO, "sim", "run_func.py")
 MARGIN = os.path.join(REPO, "sim", "margin.py")
 WD = os.path.join(REPO, "build", "test_cpsff")
 os.makedirs(WD, exist_ok=True)
+# Device count of the schematic, read from it so resizing (e.g. a device split into fingers) needs no edit here.
+NT = sum(1 for l in open(SCH) if l[:1] in "Xx")
 
 
 def run(*args, timeout=600):
@@ -91,7 +93,7 @@ jobs = {
 
 # ---- clock count (fast, while ngspice runs) ----
 rc, out = run(COUNT, SCH, "--expect", "4")
-record(rc == 0 and "cpsff: 4 clocked of 20 transistors" in out, "clock count schematic = 4 of 20", out.strip())
+record(rc == 0 and f"cpsff: 4 clocked of {NT} transistors" in out, f"clock count schematic = 4 of {NT}", out.strip())
 rc, out = run(COUNT, XSCH, "--expect", "2")
 record(rc == 0 and "cpsff_xclk: 2 clocked of 14 transistors" in out, "clock count cpsff_xclk = 2 of 14",
        out.strip())
@@ -100,21 +102,21 @@ record(rc == 0 and "cpsff: 4 clocked" in out, "clock count Magic-style netlist (
        out.strip())
 extra = sch.replace(".ends cpsff", "XMX9 Z CLK n9 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends cpsff")
 rc, out = run(COUNT, write("cpsff_extra_clk.cdl", extra), "--expect", "4")
-record(rc == 1 and "5 clocked of 21" in out, "planted fault: extra CLK-gated device fails --expect 4",
+record(rc == 1 and f"5 clocked of {NT + 1}" in out, "planted fault: extra CLK-gated device fails --expect 4",
        f"rc={rc}: {out.strip()}")
 extra_m = sch.replace(".ends cpsff", "MX9 Z clkdb\n+ n9 VGND nfet W=0.42 L=0.15\n.ends cpsff")
 rc, out = run(COUNT, write("cpsff_extra_m.sp", extra_m), "--expect", "4")
-record(rc == 1 and "5 clocked of 21" in out, "planted fault: extra M-form device on 'clkdb' (continued line) "
+record(rc == 1 and f"5 clocked of {NT + 1}" in out, "planted fault: extra M-form device on 'clkdb' (continued line) "
        "fails --expect 4", f"rc={rc}: {out.strip()}")
 inner = sch.replace(".ends cpsff", "XMX9 Z c1 n9 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends cpsff")
 rc, out = run(COUNT, write("cpsff_extra_c1.cdl", inner), "--expect", "4")
-record(rc == 0 and "4 clocked of 21" in out, "device gated by an inner chain net (c1) is not clocked", out.strip())
+record(rc == 0 and f"4 clocked of {NT + 1}" in out, "device gated by an inner chain net (c1) is not clocked", out.strip())
 rc, out = run(COUNT, SCH, "--clock-nets", "CLK,CLKDB,c1,c2", "--expect", "8")
 record(rc == 0 and "8 clocked" in out, "--clock-nets CLK,CLKDB,c1,c2 counts 8", out.strip())
 hier = sch + ".subckt two D CLK Q QB VPWR VGND\nX1 D CLK q1 qb1 VPWR VGND cpsff\n" \
              "X2 q1 CLK Q QB VPWR VGND cpsff\n.ends two\n"
 rc, out = run(COUNT, write("two.sp", hier))
-record(rc == 0 and out.strip() == "two: 8 clocked of 40 transistors", "hierarchy flattened (2 x cpsff = 8)",
+record(rc == 0 and out.strip() == f"two: 8 clocked of {2 * NT} transistors", "hierarchy flattened (2 x cpsff = 8)",
        out.strip())
 rc, out = run(COUNT, SCH, "--subckt", "nosuch")
 record(rc == 2 and "no subckt nosuch" in out, "unknown --subckt is an error (exit 2)", out.strip())

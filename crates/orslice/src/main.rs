@@ -163,6 +163,16 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
             let checked: Vec<Checked> = views.into_iter().map(|l| Checked::new(t, l)).collect::<Result<_, _>>().map_err(|e| e.to_string())?;
             let dir = out.join("cpsff");
             views::write_gds(t, &dir.join("orslice_cpsff.gds"), "orslice_cpsff", &checked).map_err(|e| e.to_string())?;
+            let pin_kind = |name: &str| match name {
+                "VPWR" => views::lef::PinKind::Power,
+                "VGND" => views::lef::PinKind::Ground,
+                n if spec.clock_nets.iter().any(|c| c == n) => views::lef::PinKind::Clock,
+                "Q" | "QB" => views::lef::PinKind::Output,
+                _ => views::lef::PinKind::Input,
+            };
+            let macros = checked[..2].iter().map(|c| views::lef::lef_macro(c, &pin_kind)).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?;
+            let lef = views::lef::lef_text(macros).map_err(|e| e.to_string())?;
+            views::write_text(&dir.join("orslice_cpsff.lef"), &lef).map_err(|e| e.to_string())?;
             let s = &cell.solution;
             let report = format!(
                 "cell\t{}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\ntransistors\t{}\nclocked\t{}\nsolve_ms\t{}\noptimal\t{}\nclock_cost\t{}\nspines\t{}\n",

@@ -1,6 +1,8 @@
 //! Views written from checked layouts: GDS through gds21 (LEF follows with the cells).
 //! Nothing reaches a file without passing the rule checker first.
 
+pub mod lef;
+
 use std::collections::BTreeSet;
 use std::fmt;
 use std::path::Path;
@@ -111,6 +113,16 @@ pub fn gds_library(t: &RuleTable, lib_name: &str, cells: &[Checked]) -> GdsLibra
         lib.structs.push(s);
     }
     lib
+}
+
+/// Writes text through a temporary file and a rename, so a failed write never leaves a half-written
+/// file that looks valid.
+pub fn write_text(path: &Path, text: &str) -> Result<(), ViewError> {
+    let tmp = path.with_extension("partial");
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).map_err(|e| ViewError::Io(format!("{}: {e}", dir.display())))?;
+    }
+    std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| ViewError::Io(format!("{}: {e}", path.display())))
 }
 
 /// Writes the cells to `path` through a temporary file and a rename, so a failed write never leaves a
