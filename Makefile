@@ -5,6 +5,10 @@ CARGO   ?= cargo
 PYTHON  ?= python3
 ORSLICE := target/debug/orslice
 export ORSLICE := $(CURDIR)/$(ORSLICE)
+# Where the image keeps the kit and OpenROAD-flow-scripts, unless the environment says otherwise.
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 # One Magic/KLayout/netgen job per core; the flow scripts read this.
 JOBS    ?= $(shell nproc)
 export JOBS
