@@ -25,8 +25,10 @@ pub struct CellSpec {
     pub spine_nets: Vec<String>,
     pub edge_pins: Vec<(String, EdgePin)>,
     pub max_right: Option<i64>,
-    pub time_limit_ms: u32,
-    pub step_effort: u32,
+    /// Solver effort (CP-SAT deterministic time, roughly seconds).
+    pub effort_s: f64,
+    /// Work directory for the solver's model and response.
+    pub workdir: std::path::PathBuf,
 }
 
 impl CellSpec {
@@ -40,8 +42,8 @@ impl CellSpec {
             spine_nets: vec!["CLK".into()],
             edge_pins: vec![("D".into(), EdgePin::Left), ("Q".into(), EdgePin::RightN), ("QB".into(), EdgePin::RightP)],
             max_right: None,
-            time_limit_ms: 600_000,
-            step_effort: 6_000_000,
+            effort_s: 60.0,
+            workdir: repo.join("build/place/orslice_cpsff"),
         }
     }
 }
@@ -163,8 +165,8 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
         },
         may_share,
         max_right: spec.max_right,
-        time_limit_ms: spec.time_limit_ms,
-        step_effort: spec.step_effort,
+        effort_s: spec.effort_s,
+        workdir: spec.workdir.clone(),
     })
 }
 

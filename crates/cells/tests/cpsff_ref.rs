@@ -8,7 +8,8 @@ fn spec() -> (rules::RuleTable, cells::CellSpec) {
     let t = rules::RuleTable::sky130a().unwrap();
     let mut spec = cells::CellSpec::cpsff(&repo);
     spec.cdl = repo.join("tests/cases/cpsff_ref.cdl").to_string_lossy().into_owned();
-    spec.step_effort = 0;
+    spec.effort_s = 5.0;
+    spec.workdir = repo.join("build/place/test_cpsff_ref");
     (t, spec)
 }
 
@@ -40,6 +41,19 @@ fn connectivity_check_catches_a_removed_contact() {
 fn width_cap_too_small_names_the_conflict() {
     let (t, mut spec) = spec();
     spec.max_right = Some(10);
+    spec.workdir = spec.workdir.join("cap");
     let e = cells::build(&t, &spec).unwrap_err();
     assert!(e.contains("infeasible") && e.contains("width cap"), "{e}");
+}
+
+#[test]
+#[ignore]
+fn scale_probe() {
+    let (t, mut spec) = spec();
+    spec.cdl = std::env::var("PROBE_CDL").unwrap();
+    spec.effort_s = 60.0;
+    spec.workdir = spec.workdir.join("probe");
+    let s = std::time::Instant::now();
+    let r = cells::build(&t, &spec);
+    eprintln!("probe: {:?} in {:?}", r.as_ref().map(|c| c.width).map_err(|e| e.clone()), s.elapsed());
 }

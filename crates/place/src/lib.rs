@@ -1,4 +1,4 @@
-//! The cell's placement and routing as one constraint model, solved with z3's optimiser.
+//! The cell's placement and routing as one constraint model, solved by OR-Tools CP-SAT.
 //!
 //! The cell template (drawn by the `cells` crate) is a gate matrix: nMOS in the lower row, pMOS in the
 //! upper row, vertical poly gates on a column grid, source/drain contact columns between them. Positions
@@ -14,8 +14,9 @@
 use std::fmt;
 use std::time::Instant;
 
-use z3::ast::{Bool, Int};
-use z3::{Model, Params, SatResult, Solver};
+mod cp;
+
+use cp::{Lin, Lit, Model, Outcome, Var};
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum Row {
@@ -94,10 +95,10 @@ pub struct Problem {
     pub may_share: Vec<Vec<bool>>,
     /// Largest allowed right pin index (a width cap), if any.
     pub max_right: Option<i64>,
-    /// Guard against a hang (a check that hits it makes the result depend on the machine).
-    pub time_limit_ms: u32,
-    /// z3 resource units per improvement step (deterministic effort).
-    pub step_effort: u32,
+    /// Deterministic time (CP-SAT's machine-independent effort unit, roughly seconds) for the search.
+    pub effort_s: f64,
+    /// Where the model and the solver's response are written.
+    pub workdir: std::path::PathBuf,
 }
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -163,11 +164,11 @@ impl Solution {
     }
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
+#[derive(Debug, Clone, PartialEq)]
 pub enum PlaceError {
     /// The model has no solution; names the constraint groups of an unsatisfiable core.
     Infeasible(Vec<String>),
-    Timeout(u32),
+    Timeout(f64),
     BadInput(String),
 }
 
@@ -175,307 +176,324 @@ impl fmt::Display for PlaceError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             PlaceError::Infeasible(g) => write!(f, "placement model infeasible: conflicting constraint groups {}", g.join(", ")),
-            PlaceError::Timeout(ms) => write!(f, "placement model found no solution within {ms} ms"),
+            PlaceError::Timeout(s) => write!(f, "placement model found no solution within {s} s of deterministic solver time"),
             PlaceError::BadInput(s) => write!(f, "placement model input: {s}"),
         }
     }
 }
 impl std::error::Error for PlaceError {}
 
-fn int(v: i64) -> Int {
-    Int::from_i64(v)
-}
-
-fn or(v: &[Bool]) -> Bool {
-    let r: Vec<&Bool> = v.iter().collect();
-    if r.is_empty() {
-        Bool::from_bool(false)
-    } else {
-        Bool::or(&r)
-    }
-}
-
-fn and(v: &[Bool]) -> Bool {
-    let r: Vec<&Bool> = v.iter().collect();
-    if r.is_empty() {
-        Bool::from_bool(true)
-    } else {
-        Bool::and(&r)
-    }
-}
-
-fn abs(x: &Int) -> Int {
-    x.lt(int(0)).ite(&(int(0) - x), x)
-}
-
-/// One vertical met2 piece of the model: column, two ends (as track levels), net, existence.
-struct Vertical {
-    net: usize,
-    x: Int,
-    l_a: Int,
-    l_b: Int,
-    on: Bool,
-    /// Full-height spine.
-    full: bool,
-}
-
-/// Named groups of constraints, each enabled by a literal so an unsat core can name them.
+/// Named groups of constraints: each constraint carries its group's literal as an enforcement literal
+/// and the literals are assumed true, so an infeasible model reports which groups conflict.
 struct Groups {
     names: Vec<&'static str>,
-    lits: Vec<Bool>,
+    lits: Vec<Lit>,
 }
 
 impl Groups {
-    fn new() -> Groups {
-        Groups { names: Vec::new(), lits: Vec::new() }
-    }
-    fn lit(&mut self, name: &'static str) -> Bool {
+    fn lit(&mut self, m: &mut Model, name: &'static str) -> Lit {
         if let Some(i) = self.names.iter().position(|n| *n == name) {
-            return self.lits[i].clone();
+            return self.lits[i];
         }
-        let b = Bool::new_const(format!("group:{name}"));
+        let l = m.bool(&format!("group:{name}"));
+        m.assume(l);
         self.names.push(name);
-        self.lits.push(b.clone());
-        b
+        self.lits.push(l);
+        l
     }
+}
+
+/// One vertical met2 piece: column, two ends as track levels, net, the literals that make it exist.
+struct Vertical {
+    net: usize,
+    x: Lin,
+    ends: [Lin; 2],
+    on: Vec<Lit>,
+    full: bool,
 }
 
 pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     let start = Instant::now();
     validate(p)?;
-    // Linear integer arithmetic: the explicit logic picks a much faster solver set-up than the default.
-    let opt = Solver::new_for_logic("QF_LIA").expect("z3 knows QF_LIA");
-    let mut groups = Groups::new();
-    let assert_in = |g: &mut Groups, name: &'static str, c: Bool| opt.assert(&g.lit(name).implies(&c));
-
+    let mut m = Model::default();
+    let mut g = Groups { names: vec![], lits: vec![] };
     let nt = p.transistors.len();
     let tr = &p.tracks;
-    // Track variables hold "levels", not indices: consecutive tracks closer than the vertical gap are
-    // one level apart, farther ones two, so "met2 ends of different nets in one column are far enough
-    // apart" becomes "their levels differ by two or more", which is linear.
+
+    // Track levels: consecutive tracks closer than the vertical gap are one level apart, farther ones
+    // two, so "met2 ends of different nets in one column are far enough apart" is "levels differ by 2".
     let step = |a: i64, b: i64| if (b - a).abs() >= tr.vertical_gap { 2 } else { 1 };
     let mut levels = vec![0i64];
     for i in 1..tr.y.len() {
         levels.push(levels[i - 1] + step(tr.y[i - 1], tr.y[i]));
     }
     let rail_level = (levels[0] - step(tr.rail_y.0, tr.y[0]), levels[tr.y.len() - 1] + step(tr.y[tr.y.len() - 1], tr.rail_y.1));
-    let lvl = |i: usize| int(levels[i]);
-    let level_index = |l: i64| levels.iter().position(|&x| x == l).expect("track level");
-    let ys = |t: &Int| -> Int {
-        let mut e = int(tr.y[tr.y.len() - 1]);
-        for (i, y) in tr.y.iter().enumerate().rev().skip(1) {
-            e = t.eq(lvl(i)).ite(&int(*y), &e);
-        }
-        e
-    };
+    let n_tracks: Vec<usize> = (0..=tr.mid_n).collect();
+    let p_tracks: Vec<usize> = (tr.mid_p..tr.y.len()).collect();
 
-    // ---- placement: left contact column (even), orientation
-    let left: Vec<Int> = (0..nt).map(|t| Int::new_const(format!("left_{t}"))).collect();
-    let half: Vec<Int> = (0..nt).map(|t| Int::new_const(format!("lefthalf_{t}"))).collect();
-    let flip: Vec<Bool> = (0..nt).map(|t| Bool::new_const(format!("flip_{t}"))).collect();
-    let right_pin = Int::new_const("right_pin");
-    for t in 0..nt {
-        assert_in(&mut groups, "device columns", left[t].eq(&(int(2) * &half[t])));
-        assert_in(&mut groups, "device columns", half[t].ge(int(0)));
-        assert_in(&mut groups, "device columns", right_pin.ge(&(&left[t] + int(2 * p.transistors[t].span + 2))));
-    }
-    // A loose upper bound on the width: every device in one row with a break after each.
+    // ---- placement
     let bound: i64 = p.transistors.iter().map(|t| 2 * t.span + 4).sum::<i64>() + 4;
+    let half: Vec<Var> = (0..nt).map(|t| m.int(0, bound / 2, &format!("lefthalf_{t}"))).collect();
+    let left: Vec<Lin> = half.iter().map(|h| Lin::v(*h).scale(2)).collect();
+    let flip: Vec<Lit> = (0..nt).map(|t| m.bool(&format!("flip_{t}"))).collect();
+    let right_pin = m.int(0, bound + 2, "right_pin");
+    let rp = Lin::v(right_pin);
+    let span = |t: usize| p.transistors[t].span;
+    let right_col = |t: usize| left[t].clone().add(2 * span(t));
+    let gate_col = |t: usize| left[t].clone().add(span(t));
+    let gc = g.lit(&mut m, "device columns");
     for t in 0..nt {
-        assert_in(&mut groups, "device columns", left[t].le(int(bound)));
+        m.le(&[gc], &right_col(t).add(2), &rp);
     }
-    assert_in(&mut groups, "device columns", right_pin.le(int(bound + 2)));
     if let Some(cap) = p.max_right {
-        assert_in(&mut groups, "width cap", right_pin.le(int(cap)));
+        let gw = g.lit(&mut m, "width cap");
+        m.le(&[gw], &rp, &Lin::c(cap));
     }
-    let net_of = |t: usize, side: usize| -> Int {
-        // side 0 = left terminal, 1 = right
-        let tt = &p.transistors[t];
-        let (a, b) = (int(tt.sd[0] as i64), int(tt.sd[1] as i64));
-        if side == 0 {
-            flip[t].ite(&b, &a)
-        } else {
-            flip[t].ite(&a, &b)
+    // "Terminal on this side of t is net n" as a literal (or a constant).
+    let side_is = |m: &mut Model, t: usize, side: usize, n: usize| -> Option<Lit> {
+        let [a, b] = p.transistors[t].sd;
+        match (a == n, b == n) {
+            (true, true) => Some(m.constant(true)),
+            (true, false) => Some(if side == 0 { flip[t].not() } else { flip[t] }),
+            (false, true) => Some(if side == 0 { flip[t] } else { flip[t].not() }),
+            (false, false) => None,
         }
     };
-    let gate_col = |t: usize| &left[t] + int(p.transistors[t].span);
-    let right_col = |t: usize| &left[t] + int(2 * p.transistors[t].span);
+    let gro = g.lit(&mut m, "row order");
+    let gds = g.lit(&mut m, "diffusion sharing");
     for i in 0..nt {
-        for j in 0..nt {
-            if i == j || p.transistors[i].row != p.transistors[j].row {
+        for j in (i + 1)..nt {
+            if p.transistors[i].row != p.transistors[j].row {
                 continue;
             }
-            // j to the right of i: either abutting with a shared column of the same net, or a
-            // diffusion break of two columns; i and j may not overlap.
-            let abut = and(&[right_col(i).eq(&left[j]), net_of(i, 1).eq(&net_of(j, 0)), Bool::from_bool(p.may_share[i][j])]);
-            let apart = left[j].ge(&(right_col(i) + int(4)));
-            let j_right = left[j].ge(&right_col(i));
-            if i < j {
-                let i_right = left[i].ge(&right_col(j));
-                assert_in(&mut groups, "row order", or(&[j_right.clone(), i_right]));
+            let o = m.bool(&format!("order_{i}_{j}"));
+            for (a, b, lit) in [(i, j, o), (j, i, o.not())] {
+                // b right of a: abutting with a shared column of one net, or two columns apart.
+                m.le(&[gro, lit], &right_col(a), &left[b]);
+                let abut = m.bool(&format!("abut_{a}_{b}"));
+                let apart = m_apart(&mut m, gds, lit, &right_col(a), &left[b]);
+                m.clause(&[gds, lit], &[abut, apart]);
+                if !p.may_share[a][b] {
+                    m.clause(&[gds], &[abut.not()]);
+                }
+                m.eq(&[gds, abut], &right_col(a), &left[b]);
+                // The facing terminals must be one net: forbid every orientation pair where they differ.
+                for fa in [false, true] {
+                    for fb in [false, true] {
+                        let net_a = p.transistors[a].sd[if fa { 0 } else { 1 }];
+                        let net_b = p.transistors[b].sd[if fb { 1 } else { 0 }];
+                        if net_a != net_b {
+                            let la = if fa { flip[a].not() } else { flip[a] };
+                            let lb = if fb { flip[b].not() } else { flip[b] };
+                            m.clause(&[gds, abut], &[la, lb]);
+                        }
+                    }
+                }
             }
-            assert_in(&mut groups, "diffusion sharing", j_right.implies(&or(&[abut, apart])));
         }
     }
 
     // ---- routing variables per net
-    let nn = p.nets.len();
-    let n_side_max = tr.mid_n;
-    let p_side_min = tr.mid_p;
-    let last_track = tr.y.len() - 1;
     struct NetVars {
-        en_n: Bool,
-        en_p: Bool,
-        t_n: Int,
-        t_p: Int,
-        lo_n: Int,
-        hi_n: Int,
-        lo_p: Int,
-        hi_p: Int,
-        link: Int,
-        spine: Int,
-        edge_on_n: Bool,
+        en: [Lit; 2],
+        track: [Vec<(usize, Lit)>; 2],
+        lo: [Var; 2],
+        hi: [Var; 2],
+        link: Var,
+        spine: Var,
+        edge_on_n: Lit,
     }
+    let nn = p.nets.len();
+    let xmax = bound + 2;
     let nv: Vec<NetVars> = (0..nn)
         .map(|n| NetVars {
-            en_n: Bool::new_const(format!("en_n_{n}")),
-            en_p: Bool::new_const(format!("en_p_{n}")),
-            t_n: Int::new_const(format!("tn_{n}")),
-            t_p: Int::new_const(format!("tp_{n}")),
-            lo_n: Int::new_const(format!("lon_{n}")),
-            hi_n: Int::new_const(format!("hin_{n}")),
-            lo_p: Int::new_const(format!("lop_{n}")),
-            hi_p: Int::new_const(format!("hip_{n}")),
-            link: Int::new_const(format!("link_{n}")),
-            spine: Int::new_const(format!("spine_{n}")),
-            edge_on_n: Bool::new_const(format!("edge_on_n_{n}")),
+            en: [m.bool(&format!("en_n_{n}")), m.bool(&format!("en_p_{n}"))],
+            track: [
+                n_tracks.iter().map(|&k| (k, m.bool(&format!("tn_{n}_{k}")))).collect(),
+                p_tracks.iter().map(|&k| (k, m.bool(&format!("tp_{n}_{k}")))).collect(),
+            ],
+            lo: [m.int(-2, xmax, &format!("lon_{n}")), m.int(-2, xmax, &format!("lop_{n}"))],
+            hi: [m.int(-2, xmax, &format!("hin_{n}")), m.int(-2, xmax, &format!("hip_{n}"))],
+            link: m.int(0, xmax / 2, &format!("linkhalf_{n}")),
+            spine: m.int(0, xmax, &format!("spine_{n}")),
+            edge_on_n: m.bool(&format!("edge_on_n_{n}")),
         })
         .collect();
-    let covers = |lo: &Int, hi: &Int, x: &Int| and(&[lo.le(x), hi.ge(x)]);
+    let level_of = |v: &NetVars, side: usize| -> Lin {
+        let mut l = Lin::c(0);
+        for (k, lit) in &v.track[side] {
+            l = l.plus(&Lin::lit(*lit).scale(levels[*k]));
+        }
+        l
+    };
+    let on_track = |v: &NetVars, side: usize, k: usize| v.track[side].iter().find(|(t, _)| *t == k).map(|(_, l)| *l);
+    let gnt = g.lit(&mut m, "net trunks");
+    let gep = g.lit(&mut m, "edge pins");
+    let gsp = g.lit(&mut m, "spines");
+    let covers = |m: &mut Model, enf: &[Lit], v: &NetVars, side: usize, x: &Lin| {
+        m.le(enf, &Lin::v(v.lo[side]), x);
+        m.le(enf, x, &Lin::v(v.hi[side]));
+    };
     for (n, net) in p.nets.iter().enumerate() {
         let v = &nv[n];
+        for side in 0..2 {
+            let lits: Vec<Lit> = v.track[side].iter().map(|t| t.1).collect();
+            m.exactly_one(&lits);
+            m.le(&[gnt], &Lin::v(v.lo[side]), &Lin::v(v.hi[side]));
+            m.le(&[gnt], &Lin::v(v.hi[side]), &rp);
+        }
         if net.supply.is_some() {
-            assert_in(&mut groups, "net trunks", and(&[v.en_n.not(), v.en_p.not()]));
+            m.clause(&[gnt], &[v.en[0].not()]);
+            m.clause(&[gnt], &[v.en[1].not()]);
             continue;
         }
-        let on_n_side: Vec<Bool> = (0..=n_side_max).map(|i| v.t_n.eq(lvl(i))).collect();
-        let on_p_side: Vec<Bool> = (p_side_min..=last_track).map(|i| v.t_p.eq(lvl(i))).collect();
-        assert_in(&mut groups, "net trunks", and(&[or(&on_n_side), or(&on_p_side)]));
-        assert_in(&mut groups, "net trunks", and(&[v.lo_n.ge(int(-2)), v.hi_n.le(&right_pin), v.lo_n.le(&v.hi_n), v.lo_p.ge(int(-2)), v.hi_p.le(&right_pin), v.lo_p.le(&v.hi_p)]));
-        // Two trunks are joined by a link (or by the spine, which crosses both).
-        let both = and(&[v.en_n.clone(), v.en_p.clone()]);
+        let link = Lin::v(v.link).scale(2).add(1);
         if net.spine {
-            assert_in(&mut groups, "spines", and(&[v.spine.ge(int(1)), v.spine.le(&(&right_pin - int(1)))]));
-            assert_in(&mut groups, "net trunks", v.en_n.implies(&covers(&v.lo_n, &v.hi_n, &v.spine)));
-            assert_in(&mut groups, "net trunks", v.en_p.implies(&covers(&v.lo_p, &v.hi_p, &v.spine)));
+            m.le(&[gsp], &Lin::c(1), &Lin::v(v.spine));
+            m.le(&[gsp], &Lin::v(v.spine), &rp.clone().add(-1));
+            for side in 0..2 {
+                covers(&mut m, &[gnt, v.en[side]], v, side, &Lin::v(v.spine));
+            }
         } else {
-            assert_in(&mut groups, "net trunks", both.implies(&and(&[covers(&v.lo_n, &v.hi_n, &v.link), covers(&v.lo_p, &v.hi_p, &v.link)])));
+            for side in 0..2 {
+                covers(&mut m, &[gnt, v.en[0], v.en[1]], v, side, &link);
+            }
         }
-        // Edge pins.
         match net.edge {
             Some(EdgePin::Left) => {
-                let on_n = and(&[v.edge_on_n.clone(), v.en_n.clone(), v.lo_n.eq(int(-2))]);
-                let on_p = and(&[v.edge_on_n.not(), v.en_p.clone(), v.lo_p.eq(int(-2))]);
-                assert_in(&mut groups, "edge pins", or(&[on_n, on_p]));
+                m.clause(&[gep, v.edge_on_n], &[v.en[0]]);
+                m.eq(&[gep, v.edge_on_n], &Lin::v(v.lo[0]), &Lin::c(-2));
+                m.clause(&[gep, v.edge_on_n.not()], &[v.en[1]]);
+                m.eq(&[gep, v.edge_on_n.not()], &Lin::v(v.lo[1]), &Lin::c(-2));
             }
-            Some(EdgePin::RightN) => assert_in(&mut groups, "edge pins", and(&[v.edge_on_n.clone(), v.en_n.clone(), v.hi_n.eq(&right_pin), v.t_n.lt(lvl(tr.mid_n))])),
-            Some(EdgePin::RightP) => assert_in(&mut groups, "edge pins", and(&[v.edge_on_n.not(), v.en_p.clone(), v.hi_p.eq(&right_pin), v.t_p.gt(lvl(tr.mid_p))])),
+            Some(EdgePin::RightN) => {
+                m.clause(&[gep], &[v.edge_on_n, ]);
+                m.clause(&[gep], &[v.en[0]]);
+                m.eq(&[gep], &Lin::v(v.hi[0]), &rp);
+                let mid = on_track(v, 0, tr.mid_n).unwrap();
+                m.clause(&[gep], &[mid.not()]);
+            }
+            Some(EdgePin::RightP) => {
+                m.clause(&[gep], &[v.edge_on_n.not()]);
+                m.clause(&[gep], &[v.en[1]]);
+                m.eq(&[gep], &Lin::v(v.hi[1]), &rp);
+                let mid = on_track(v, 1, tr.mid_p).unwrap();
+                m.clause(&[gep], &[mid.not()]);
+            }
             None => {}
         }
-        // Source/drain pins: every terminal of this net lies on the trunk of its row.
+        // Source/drain terminals of this net lie on the trunk of their row, away from the mid track.
         for t in 0..nt {
-            let row = p.transistors[t].row;
+            let side_row = if p.transistors[t].row == Row::N { 0 } else { 1 };
             for side in 0..2 {
-                if !p.transistors[t].sd.contains(&n) {
-                    continue;
-                }
+                let Some(is) = side_is(&mut m, t, side, n) else { continue };
                 let x = if side == 0 { left[t].clone() } else { right_col(t) };
-                let (en, lo, hi, tk) = match row {
-                    Row::N => (&v.en_n, &v.lo_n, &v.hi_n, &v.t_n),
-                    Row::P => (&v.en_p, &v.lo_p, &v.hi_p, &v.t_p),
-                };
-                // Contact straps reach the tracks of their own row, not the mid tracks.
-                let row_track = match row {
-                    Row::N => tk.lt(lvl(tr.mid_n)),
-                    Row::P => tk.gt(lvl(tr.mid_p)),
-                };
-                assert_in(&mut groups, "net trunks", net_of(t, side).eq(int(n as i64)).implies(&and(&[en.clone(), covers(lo, hi, &x), row_track])));
+                m.clause(&[gnt, is], &[v.en[side_row]]);
+                covers(&mut m, &[gnt, is], v, side_row, &x);
+                let mid = on_track(v, side_row, if side_row == 0 { tr.mid_n } else { tr.mid_p }).unwrap();
+                m.clause(&[gnt, is], &[mid.not()]);
             }
         }
     }
 
     // ---- gates: how each pad reaches its net
-    let mode_vars: Vec<[Bool; 6]> = (0..nt)
-        .map(|t| ["direct", "ton", "top", "shared", "spine", "rail"].map(|m| Bool::new_const(format!("gm_{m}_{t}"))))
-        .collect();
-    // A pMOS gate drawn through from the nMOS poly of the same column and gate net.
+    let ggc = g.lit(&mut m, "gate connection");
+    let modes: Vec<[Lit; 6]> = (0..nt).map(|t| ["direct", "ton", "top", "shared", "spine", "rail"].map(|k| m.bool(&format!("gm_{k}_{t}")))).collect();
     for t in 0..nt {
         let tt = &p.transistors[t];
         let n = tt.gate;
         let v = &nv[n];
         let x = gate_col(t);
-        let m = &mode_vars[t];
-        let one_hot: Vec<Int> = m.iter().map(|b| b.ite(&int(1), &int(0))).collect();
-        let sum = one_hot.iter().fold(int(0), |a, b| a + b);
-        assert_in(&mut groups, "gate connection", sum.eq(int(1)));
-        let own_mid = levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }];
-        let (own_en, own_t, own_lo, own_hi) = if tt.row == Row::N { (&v.en_n, &v.t_n, &v.lo_n, &v.hi_n) } else { (&v.en_p, &v.t_p, &v.lo_p, &v.hi_p) };
-        assert_in(&mut groups, "gate connection", m[0].implies(&and(&[own_en.clone(), own_t.eq(int(own_mid)), covers(own_lo, own_hi, &x)])));
-        assert_in(&mut groups, "gate connection", m[1].implies(&and(&[v.en_n.clone(), covers(&v.lo_n, &v.hi_n, &x)])));
-        assert_in(&mut groups, "gate connection", m[2].implies(&and(&[v.en_p.clone(), covers(&v.lo_p, &v.hi_p, &x)])));
-        let shared_partner: Vec<Bool> = (0..nt)
-            .filter(|&o| p.transistors[o].row == Row::N && p.transistors[o].gate == n && p.transistors[o].span == tt.span && p.transistors[o].l == tt.l)
-            .map(|o| gate_col(o).eq(&x))
-            .collect();
-        let shared_ok = if tt.row == Row::P { or(&shared_partner) } else { Bool::from_bool(false) };
-        assert_in(&mut groups, "gate connection", m[3].implies(&shared_ok));
-        let spine_ok = if p.nets[n].spine { v.spine.eq(&x) } else { Bool::from_bool(false) };
-        assert_in(&mut groups, "gate connection", m[4].implies(&spine_ok));
-        // A gate on a supply has only the rail segment; no other gate may use it.
-        assert_in(&mut groups, "gate connection", m[5].eq(&Bool::from_bool(p.nets[n].supply.is_some())));
+        let md = modes[t];
+        m.exactly_one(&md);
+        let own = if tt.row == Row::N { 0 } else { 1 };
+        let own_mid = on_track(v, own, if own == 0 { tr.mid_n } else { tr.mid_p }).unwrap();
+        m.clause(&[ggc, md[0]], &[v.en[own]]);
+        m.clause(&[ggc, md[0]], &[own_mid]);
+        covers(&mut m, &[ggc, md[0]], v, own, &x);
+        for side in 0..2 {
+            m.clause(&[ggc, md[1 + side]], &[v.en[side]]);
+            covers(&mut m, &[ggc, md[1 + side]], v, side, &x);
+        }
+        // Shared: a same-gate nMOS of equal span and length in this column carries the poly through.
+        let mut partners = Vec::new();
+        if tt.row == Row::P {
+            for o in 0..nt {
+                let ot = &p.transistors[o];
+                if ot.row == Row::N && ot.gate == n && ot.span == tt.span && ot.l == tt.l {
+                    let same = m.bool(&format!("samecol_{t}_{o}"));
+                    m.eq(&[ggc, same], &gate_col(o), &x);
+                    partners.push(same);
+                }
+            }
+        }
+        m.clause(&[ggc, md[3]], &partners);
+        if p.nets[n].spine {
+            m.eq(&[ggc, md[4]], &Lin::v(v.spine), &x);
+        } else {
+            m.clause(&[ggc], &[md[4].not()]);
+        }
+        let tied = p.nets[n].supply.is_some();
+        m.clause(&[ggc], &[if tied { md[5] } else { md[5].not() }]);
     }
 
-    // ---- tracks: trunks of different nets on one track keep two half-columns apart; a gate pad on a
-    // mid track belongs to its own net there.
+    // ---- tracks: trunks of different nets on one track keep two half-columns apart
+    let gtc = g.lit(&mut m, "track capacity");
     for a in 0..nn {
         for b in (a + 1)..nn {
-            let (va, vb) = (&nv[a], &nv[b]);
-            for (ea, ta, la, ha) in [(&va.en_n, &va.t_n, &va.lo_n, &va.hi_n), (&va.en_p, &va.t_p, &va.lo_p, &va.hi_p)] {
-                for (eb, tb, lb, hb) in [(&vb.en_n, &vb.t_n, &vb.lo_n, &vb.hi_n), (&vb.en_p, &vb.t_p, &vb.lo_p, &vb.hi_p)] {
-                    let same = and(&[ea.clone(), eb.clone(), ta.eq(tb)]);
-                    let apart = or(&[(ha + int(2)).le(lb), (hb + int(2)).le(la)]);
-                    assert_in(&mut groups, "track capacity", same.implies(&apart));
+            if p.nets[a].supply.is_some() || p.nets[b].supply.is_some() {
+                continue;
+            }
+            for side in 0..2 {
+                let (va, vb) = (&nv[a], &nv[b]);
+                let q = m.bool(&format!("trackorder_{a}_{b}_{side}"));
+                let ka: Vec<(usize, Lit)> = va.track[side].clone();
+                for (k, la) in ka {
+                    let lb = on_track(vb, side, k).unwrap();
+                    let enf = [gtc, va.en[side], vb.en[side], la, lb];
+                    let mut e1 = enf.to_vec();
+                    e1.push(q);
+                    m.le(&e1, &Lin::v(va.hi[side]).add(2), &Lin::v(vb.lo[side]));
+                    let mut e2 = enf.to_vec();
+                    e2.push(q.not());
+                    m.le(&e2, &Lin::v(vb.hi[side]).add(2), &Lin::v(va.lo[side]));
                 }
             }
         }
     }
+    // A gate pad on a mid track belongs to its own net there.
     for t in 0..nt {
         let tt = &p.transistors[t];
+        let own = if tt.row == Row::N { 0 } else { 1 };
+        let mid = if own == 0 { tr.mid_n } else { tr.mid_p };
         let x = gate_col(t);
-        let mid = levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }];
-        let has_pad = mode_vars[t][3].not();
         for (n, v) in nv.iter().enumerate() {
             if n == tt.gate || p.nets[n].supply.is_some() {
                 continue;
             }
-            for (e, tk, lo, hi) in [(&v.en_n, &v.t_n, &v.lo_n, &v.hi_n), (&v.en_p, &v.t_p, &v.lo_p, &v.hi_p)] {
-                let on_mid = and(&[has_pad.clone(), e.clone(), tk.eq(int(mid))]);
-                assert_in(&mut groups, "track capacity", on_mid.implies(&or(&[(hi + int(2)).le(&x), (&x + int(2)).le(lo)])));
-            }
+            let q = m.bool(&format!("padorder_{t}_{n}"));
+            let enf = [gtc, modes[t][3].not(), v.en[own], on_track(v, own, mid).unwrap()];
+            let mut e1 = enf.to_vec();
+            e1.push(q);
+            m.le(&e1, &Lin::v(v.hi[own]).add(2), &x);
+            let mut e2 = enf.to_vec();
+            e2.push(q.not());
+            m.le(&e2, &x.clone().add(2), &Lin::v(v.lo[own]));
         }
     }
 
-    // ---- verticals: met2 pieces of different nets in neighbouring columns keep their ends apart
+    // ---- verticals
     let mut verts: Vec<Vertical> = Vec::new();
     for t in 0..nt {
         let tt = &p.transistors[t];
         let v = &nv[tt.gate];
-        let pad = lvl(if tt.row == Row::N { tr.mid_n } else { tr.mid_p });
-        verts.push(Vertical { net: tt.gate, x: gate_col(t), l_a: pad.clone(), l_b: v.t_n.clone(), on: mode_vars[t][1].clone(), full: false });
-        verts.push(Vertical { net: tt.gate, x: gate_col(t), l_a: pad.clone(), l_b: v.t_p.clone(), on: mode_vars[t][2].clone(), full: false });
+        let pad = Lin::c(levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }]);
+        for side in 0..2 {
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad.clone(), level_of(v, side)], on: vec![modes[t][1 + side]], full: false });
+        }
         if let Some(row) = p.nets[tt.gate].supply {
-            let rail = int(if row == Row::N { rail_level.0 } else { rail_level.1 });
-            verts.push(Vertical { net: tt.gate, x: gate_col(t), l_a: pad, l_b: rail, on: mode_vars[t][5].clone(), full: false });
+            let rail = Lin::c(if row == Row::N { rail_level.0 } else { rail_level.1 });
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad, rail], on: vec![modes[t][5]], full: false });
         }
     }
     for (n, net) in p.nets.iter().enumerate() {
@@ -484,165 +502,152 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             continue;
         }
         if net.spine {
-            verts.push(Vertical { net: n, x: v.spine.clone(), l_a: int(-1_000), l_b: int(1_000), on: Bool::from_bool(true), full: true });
+            verts.push(Vertical { net: n, x: Lin::v(v.spine), ends: [Lin::c(-1000), Lin::c(1000)], on: vec![], full: true });
         } else {
-            // Links sit on gate columns (odd), like every other met2 piece.
-            let k = Int::new_const(format!("linkhalf_{n}"));
-            assert_in(&mut groups, "net trunks", v.link.eq(&(int(2) * &k + int(1))));
-            verts.push(Vertical { net: n, x: v.link.clone(), l_a: v.t_n.clone(), l_b: v.t_p.clone(), on: and(&[v.en_n.clone(), v.en_p.clone()]), full: false });
+            verts.push(Vertical { net: n, x: Lin::v(v.link).scale(2).add(1), ends: [level_of(v, 0), level_of(v, 1)], on: vec![v.en[0], v.en[1]], full: false });
         }
     }
+    let gvs = g.lit(&mut m, "vertical spacing");
     for i in 0..verts.len() {
         for j in (i + 1)..verts.len() {
             let (a, b) = (&verts[i], &verts[j]);
-            // Same-net pieces may share a column (they merge) but not sit one half-column apart,
-            // where their cuts would be closer than the via spacing.
-            let near = if a.net == b.net {
-                if a.full && b.full {
-                    continue;
+            if a.net == b.net && a.full && b.full {
+                continue;
+            }
+            let mut enf = vec![gvs];
+            enf.extend(a.on.iter().copied());
+            enf.extend(b.on.iter().copied());
+            // Far apart in x (two half-columns or more), or (same net) in the same column.
+            let f1 = m.bool(&format!("vx1_{i}_{j}"));
+            let f2 = m.bool(&format!("vx2_{i}_{j}"));
+            m.le(&[gvs, f1], &a.x.clone().add(2), &b.x);
+            m.le(&[gvs, f2], &b.x.clone().add(2), &a.x);
+            let mut ok = vec![f1, f2];
+            if a.net == b.net {
+                let same = m.bool(&format!("vsame_{i}_{j}"));
+                m.eq(&[gvs, same], &a.x, &b.x);
+                ok.push(same);
+            } else if !a.full && !b.full {
+                // Or one lies two levels below the other.
+                for (u, w, name) in [(a, b, "vab"), (b, a, "vba")] {
+                    let below = m.bool(&format!("{name}_{i}_{j}"));
+                    for eu in &u.ends {
+                        for ew in &w.ends {
+                            m.le(&[gvs, below], &eu.clone().add(2), ew);
+                        }
+                    }
+                    ok.push(below);
                 }
-                or(&[(&a.x - &b.x).eq(int(1)), (&b.x - &a.x).eq(int(1))])
-            } else {
-                and(&[(&a.x - &b.x).le(int(1)), (&b.x - &a.x).le(int(1))])
-            };
-            let clash = if a.full || b.full {
-                Bool::from_bool(true)
-            } else {
-                // Apart when every end of one lies two levels below every end of the other.
-                let below = |u: &Vertical, w: &Vertical| and(&[(&u.l_a + int(2)).le(&w.l_a), (&u.l_a + int(2)).le(&w.l_b), (&u.l_b + int(2)).le(&w.l_a), (&u.l_b + int(2)).le(&w.l_b)]);
-                or(&[below(a, b), below(b, a)]).not()
-            };
-            assert_in(&mut groups, "vertical spacing", and(&[a.on.clone(), b.on.clone(), near, clash]).not());
+            }
+            m.clause(&enf, &ok);
         }
     }
 
-    // ---- objective: clock wire and clocked poly, then width
-    let mut clock_cost = int(0);
+    // ---- objective: clock wire and clocked poly first, then width
+    let mut cost = Lin::c(0);
     for (n, net) in p.nets.iter().enumerate() {
         if !net.clock {
             continue;
         }
         let v = &nv[n];
-        let u = int(tr.unit_nm * p.weights.met1_per_nm);
-        clock_cost = clock_cost + v.en_n.ite(&((&v.hi_n - &v.lo_n) * &u), &int(0)) + v.en_p.ite(&((&v.hi_p - &v.lo_p) * &u), &int(0));
-    }
-    for vt in &verts {
-        if p.nets[vt.net].clock && !vt.full {
-            let y_of = |l: &Int| l.eq(int(rail_level.0)).ite(&int(tr.rail_y.0), &l.eq(int(rail_level.1)).ite(&int(tr.rail_y.1), &ys(l)));
-            clock_cost = clock_cost + vt.on.ite(&(abs(&(y_of(&vt.l_a) - y_of(&vt.l_b))) * int(p.weights.met2_per_nm)), &int(0));
+        for side in 0..2 {
+            let len = m.int(0, xmax + 2, &format!("clocklen_{n}_{side}"));
+            m.le(&[v.en[side]], &Lin::v(v.hi[side]).minus(&Lin::v(v.lo[side])), &Lin::v(len));
+            cost = cost.plus(&Lin::v(len).scale(tr.unit_nm * p.weights.met1_per_nm));
         }
+    }
+    let y_of = |e: &Lin| -> Lin {
+        // Levels map back to heights through the one-hot track literals; constants directly.
+        if e.terms.is_empty() {
+            let y = if e.constant == rail_level.0 {
+                tr.rail_y.0
+            } else if e.constant == rail_level.1 {
+                tr.rail_y.1
+            } else {
+                tr.y[levels.iter().position(|&l| l == e.constant).unwrap()]
+            };
+            return Lin::c(y);
+        }
+        let mut y = Lin::c(0);
+        for &(var, coef) in &e.terms {
+            let k = levels.iter().position(|&l| l == coef).unwrap();
+            y.terms.push((var, tr.y[k]));
+        }
+        y
+    };
+    for (i, vt) in verts.iter().enumerate() {
+        if !p.nets[vt.net].clock || vt.full {
+            continue;
+        }
+        let (ya, yb) = (y_of(&vt.ends[0]), y_of(&vt.ends[1]));
+        let len = m.int(0, 100_000, &format!("vlen_{i}"));
+        m.le(&vt.on, &ya.clone().minus(&yb), &Lin::v(len));
+        m.le(&vt.on, &yb.minus(&ya), &Lin::v(len));
+        cost = cost.plus(&Lin::v(len).scale(p.weights.met2_per_nm));
     }
     for t in 0..nt {
         if p.transistors[t].clocked {
-            clock_cost = clock_cost + mode_vars[t][3].ite(&int(p.weights.shared_clock_poly), &int(0));
+            cost = cost.plus(&Lin::lit(modes[t][3]).scale(p.weights.shared_clock_poly));
         }
     }
-    let cost = Int::new_const("clock_cost");
-    opt.assert(&cost.eq(&clock_cost));
-    // First a feasible answer (or the unsatisfiable core naming the groups in conflict) ... Every
-    // check runs under z3's resource limit, which counts work rather than time, so the same input
-    // gives the same answer on any machine; the wall-clock limit only guards against a hang.
-    set_limits(&opt, p.time_limit_ms, 0);
-    match opt.check_assumptions(&groups.lits) {
-        SatResult::Sat => {}
-        SatResult::Unsat => {
-            let core = opt.get_unsat_core();
-            let names: Vec<String> = groups
-                .lits
-                .iter()
-                .zip(&groups.names)
-                .filter(|(l, _)| core.iter().any(|c| c.to_string() == l.to_string()))
-                .map(|(_, n)| n.to_string())
-                .collect();
-            return Err(PlaceError::Infeasible(if names.is_empty() { groups.names.iter().map(|s| s.to_string()).collect() } else { names }));
-        }
-        SatResult::Unknown => return Err(PlaceError::Timeout(p.time_limit_ms)),
-    }
-    let mut model = opt.get_model().unwrap();
-    for l in &groups.lits {
-        opt.assert(l);
-    }
-    // ... then each objective in turn by bisection, fixing it before the next: clock cost, width,
-    // total wire. An objective whose bisection runs out of time keeps the best answer found.
-    let mut optimal = true;
-    // Effort 0 asks for any feasible answer (tests of the template that do not need the optimum).
-    let objectives: Vec<(&Int, u32)> = if p.step_effort == 0 { vec![] } else { vec![(&cost, 2), (&right_pin, 2)] };
-    for (obj, share) in objectives {
-        let mut best = model.eval(obj, true).and_then(|v| v.as_i64()).unwrap();
-        let mut lo = 0i64;
-        // Bisection to within 1% of the value (integral objectives like the width go to the unit).
-        while lo < best && best - lo > best / 100 {
-            let mid = lo + (best - lo) / 2;
-            opt.push();
-            opt.assert(&obj.le(int(mid)));
-            set_limits(&opt, p.time_limit_ms, p.step_effort * share);
-            let r = opt.check();
-            if std::env::var_os("ORSLICE_PLACE_TRACE").is_some() {
-                eprintln!("[{:6} ms] objective <= {mid}: {r:?}", start.elapsed().as_millis());
+    // Lexicographic: any clock-cost unit outweighs the whole width range.
+    m.minimize(cost.scale(xmax + 10).plus(&rp));
+
+    let outcome = m.solve(&p.workdir, p.effort_s).map_err(PlaceError::BadInput)?;
+    let (values, optimal) = match outcome {
+        Outcome::Solved { values, optimal, .. } => (values, optimal),
+        Outcome::Infeasible(core) => {
+            let mut names: Vec<String> = g.lits.iter().zip(&g.names).filter(|(l, _)| core.contains(l)).map(|(_, n)| n.to_string()).collect();
+            if names.is_empty() {
+                names = g.names.iter().map(|s| s.to_string()).collect();
             }
-            match r {
-                SatResult::Sat => {
-                    model = opt.get_model().unwrap();
-                    best = model.eval(obj, true).and_then(|v| v.as_i64()).unwrap();
-                }
-                SatResult::Unsat => lo = mid + 1,
-                // Out of effort: treat the target as out of reach (the answer is then not proven optimal).
-                SatResult::Unknown => {
-                    optimal = false;
-                    if Instant::now() >= start + std::time::Duration::from_millis(p.time_limit_ms as u64) {
-                        return Err(PlaceError::Timeout(p.time_limit_ms));
-                    }
-                    lo = mid + 1;
-                }
-            }
-            opt.pop(1);
+            return Err(PlaceError::Infeasible(names));
         }
-        opt.assert(&obj.le(int(best)));
-    }
-    let model: Model = model;
-    let iv = |x: &Int| model.eval(x, true).and_then(|v| v.as_i64()).unwrap();
-    let bv = |x: &Bool| model.eval(x, true).and_then(|v| v.as_bool()).unwrap();
+        Outcome::Unknown => return Err(PlaceError::Timeout(p.effort_s)),
+    };
+    let iv = |v: Var| values[v.0];
+    let eval = |e: &Lin| e.terms.iter().map(|&(v, c)| values[v] * c).sum::<i64>() + e.constant;
+    let bv = |l: Lit| eval(&Lin::lit(l)) == 1;
     let gate_mode = (0..nt)
-        .map(|t| {
-            let m = &mode_vars[t];
-            [GateMode::Direct, GateMode::ToN, GateMode::ToP, GateMode::Shared, GateMode::Spine, GateMode::Rail][(0..6).find(|&i| bv(&m[i])).unwrap()]
-        })
+        .map(|t| [GateMode::Direct, GateMode::ToN, GateMode::ToP, GateMode::Shared, GateMode::Spine, GateMode::Rail][(0..6).find(|&i| bv(modes[t][i])).unwrap()])
         .collect();
     let routes = nv
         .iter()
         .enumerate()
         .map(|(n, v)| {
-            let trunk = |en: &Bool, t: &Int, lo: &Int, hi: &Int| bv(en).then(|| Trunk { track: level_index(iv(t)), lo: iv(lo), hi: iv(hi) });
-            let trunk_n = trunk(&v.en_n, &v.t_n, &v.lo_n, &v.hi_n);
-            let trunk_p = trunk(&v.en_p, &v.t_p, &v.lo_p, &v.hi_p);
+            let trunk = |side: usize| {
+                bv(v.en[side]).then(|| Trunk { track: v.track[side].iter().find(|(_, l)| bv(*l)).unwrap().0, lo: iv(v.lo[side]), hi: iv(v.hi[side]) })
+            };
+            let (trunk_n, trunk_p) = (trunk(0), trunk(1));
             NetRoute {
-                link: (trunk_n.is_some() && trunk_p.is_some() && !p.nets[n].spine).then(|| iv(&v.link)),
-                spine: p.nets[n].spine.then(|| iv(&v.spine)),
-                edge_on_n: bv(&v.edge_on_n),
+                link: (trunk_n.is_some() && trunk_p.is_some() && !p.nets[n].spine).then(|| 2 * iv(v.link) + 1),
+                spine: p.nets[n].spine.then(|| iv(v.spine)),
+                edge_on_n: bv(v.edge_on_n),
                 trunk_n,
                 trunk_p,
             }
         })
         .collect();
+    let clock_cost = eval(&cost);
     Ok(Solution {
-        left: left.iter().map(|x| iv(x)).collect(),
-        flip: flip.iter().map(|x| bv(x)).collect(),
+        left: left.iter().map(eval).collect(),
+        flip: flip.iter().map(|l| bv(*l)).collect(),
         gate_mode,
         routes,
-        right: iv(&right_pin),
-        clock_cost: iv(&cost),
+        right: iv(right_pin),
+        clock_cost,
         solve_ms: start.elapsed().as_millis(),
         optimal,
     })
 }
 
-fn set_limits(s: &Solver, ms: u32, rlimit: u32) {
-    let mut params = Params::new();
-    params.set_u32("timeout", ms);
-    params.set_u32("rlimit", rlimit);
-    s.set_params(&params);
+/// A literal that, when true, puts `b` at least two contact columns right of the end of `a` (a
+/// diffusion break).
+fn m_apart(m: &mut Model, group: Lit, when: Lit, a_right: &Lin, b_left: &Lin) -> Lit {
+    let l = m.bool("apart");
+    m.le(&[group, when, l], &a_right.clone().add(4), b_left);
+    l
 }
-
 
 fn validate(p: &Problem) -> Result<(), PlaceError> {
     let nn = p.nets.len();

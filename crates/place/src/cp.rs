@@ -1,0 +1,232 @@
+//! A small CP-SAT model builder: integer and Boolean variables, linear constraints under enforcement
+//! literals, clauses, an objective and assumption literals; written as a CpModelProto in text form
+//! and solved by OR-Tools' `sat_runner` (single worker, deterministic time limit: the same model gives
+//! the same answer on any machine).
+
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+
+/// An integer variable.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct Var(pub usize);
+
+/// A Boolean literal: a 0/1 variable or its negation.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct Lit {
+    var: usize,
+    neg: bool,
+}
+
+impl Lit {
+    pub fn not(self) -> Lit {
+        Lit { var: self.var, neg: !self.neg }
+    }
+    fn proto(self) -> i64 {
+        if self.neg {
+            -(self.var as i64) - 1
+        } else {
+            self.var as i64
+        }
+    }
+}
+
+/// A linear expression sum(coef * var) + constant.
+#[derive(Clone, Debug, Default)]
+pub struct Lin {
+    pub terms: Vec<(usize, i64)>,
+    pub constant: i64,
+}
+
+impl Lin {
+    pub fn c(v: i64) -> Lin {
+        Lin { terms: vec![], constant: v }
+    }
+    pub fn v(x: Var) -> Lin {
+        Lin { terms: vec![(x.0, 1)], constant: 0 }
+    }
+    pub fn lit(l: Lit) -> Lin {
+        // A negated literal is 1 - x.
+        if l.neg {
+            Lin { terms: vec![(l.var, -1)], constant: 1 }
+        } else {
+            Lin { terms: vec![(l.var, 1)], constant: 0 }
+        }
+    }
+    pub fn plus(mut self, o: &Lin) -> Lin {
+        self.terms.extend(o.terms.iter().copied());
+        self.constant += o.constant;
+        self
+    }
+    pub fn minus(self, o: &Lin) -> Lin {
+        self.plus(&o.scale(-1))
+    }
+    pub fn add(mut self, k: i64) -> Lin {
+        self.constant += k;
+        self
+    }
+    pub fn scale(&self, k: i64) -> Lin {
+        Lin { terms: self.terms.iter().map(|&(v, c)| (v, c * k)).collect(), constant: self.constant * k }
+    }
+    /// Merges repeated variables and drops zero coefficients.
+    fn normal(&self) -> Lin {
+        let mut t: Vec<(usize, i64)> = Vec::new();
+        for &(v, c) in &self.terms {
+            match t.iter_mut().find(|(w, _)| *w == v) {
+                Some(e) => e.1 += c,
+                None => t.push((v, c)),
+            }
+        }
+        t.retain(|&(_, c)| c != 0);
+        Lin { terms: t, constant: self.constant }
+    }
+}
+
+#[derive(Default)]
+pub struct Model {
+    vars: Vec<(i64, i64, String)>,
+    text: String,
+    objective: Option<Lin>,
+    assumptions: Vec<Lit>,
+    always: Option<Lit>,
+}
+
+pub enum Outcome {
+    /// Values of every variable; `optimal` when the solver proved it.
+    Solved { values: Vec<i64>, optimal: bool },
+    /// Infeasible; the assumption literals (groups) sufficient for the conflict.
+    Infeasible(Vec<Lit>),
+    Unknown,
+}
+
+const MIN: i64 = i64::MIN;
+const MAX: i64 = i64::MAX;
+
+impl Model {
+    pub fn int(&mut self, lo: i64, hi: i64, name: &str) -> Var {
+        self.vars.push((lo, hi, name.to_string()));
+        Var(self.vars.len() - 1)
+    }
+    pub fn bool(&mut self, name: &str) -> Lit {
+        let v = self.int(0, 1, name);
+        Lit { var: v.0, neg: false }
+    }
+    pub fn constant(&mut self, b: bool) -> Lit {
+        let t = *self.always.get_or_insert_with(|| {
+            self.vars.push((1, 1, "true".into()));
+            Lit { var: self.vars.len() - 1, neg: false }
+        });
+        if b {
+            t
+        } else {
+            t.not()
+        }
+    }
+
+    fn push(&mut self, enf: &[Lit], body: String) {
+        let e: Vec<String> = enf.iter().map(|l| l.proto().to_string()).collect();
+        let _ = writeln!(self.text, "constraints {{ enforcement_literal: [{}] {body} }}", e.join(", "));
+    }
+
+    /// enf (all true) implies lo <= e <= hi.
+    pub fn linear(&mut self, enf: &[Lit], e: &Lin, lo: i64, hi: i64) {
+        let e = e.normal();
+        let lo = if lo == MIN { MIN } else { lo - e.constant };
+        let hi = if hi == MAX { MAX } else { hi - e.constant };
+        if e.terms.is_empty() {
+            if lo <= 0 && 0 <= hi {
+                return;
+            }
+            // A constant contradiction: the enforcement literals must not all hold.
+            let lits: Vec<Lit> = enf.iter().map(|l| l.not()).collect();
+            return self.clause(&[], &lits);
+        }
+        let vars: Vec<String> = e.terms.iter().map(|t| t.0.to_string()).collect();
+        let coefs: Vec<String> = e.terms.iter().map(|t| t.1.to_string()).collect();
+        self.push(enf, format!("linear {{ vars: [{}] coeffs: [{}] domain: [{lo}, {hi}] }}", vars.join(", "), coefs.join(", ")));
+    }
+    pub fn le(&mut self, enf: &[Lit], a: &Lin, b: &Lin) {
+        self.linear(enf, &a.clone().minus(b), MIN, 0);
+    }
+    pub fn eq(&mut self, enf: &[Lit], a: &Lin, b: &Lin) {
+        self.linear(enf, &a.clone().minus(b), 0, 0);
+    }
+    /// enf implies at least one of lits.
+    pub fn clause(&mut self, enf: &[Lit], lits: &[Lit]) {
+        let mut all: Vec<Lit> = enf.iter().map(|l| l.not()).collect();
+        all.extend_from_slice(lits);
+        let s: Vec<String> = all.iter().map(|l| l.proto().to_string()).collect();
+        self.push(&[], format!("bool_or {{ literals: [{}] }}", s.join(", ")));
+    }
+    pub fn exactly_one(&mut self, lits: &[Lit]) {
+        let s: Vec<String> = lits.iter().map(|l| l.proto().to_string()).collect();
+        self.push(&[], format!("exactly_one {{ literals: [{}] }}", s.join(", ")));
+    }
+    pub fn minimize(&mut self, e: Lin) {
+        self.objective = Some(e.normal());
+    }
+    pub fn assume(&mut self, l: Lit) {
+        self.assumptions.push(l);
+    }
+
+    pub fn to_text(&self) -> String {
+        let mut s = String::new();
+        for (lo, hi, name) in &self.vars {
+            let _ = writeln!(s, "variables {{ name: \"{name}\" domain: [{lo}, {hi}] }}");
+        }
+        s.push_str(&self.text);
+        if let Some(o) = &self.objective {
+            let vars: Vec<String> = o.terms.iter().map(|t| t.0.to_string()).collect();
+            let coefs: Vec<String> = o.terms.iter().map(|t| t.1.to_string()).collect();
+            let _ = writeln!(s, "objective {{ vars: [{}] coeffs: [{}] offset: {} }}", vars.join(", "), coefs.join(", "), o.constant);
+        }
+        if !self.assumptions.is_empty() {
+            let a: Vec<String> = self.assumptions.iter().map(|l| l.proto().to_string()).collect();
+            let _ = writeln!(s, "assumptions: [{}]", a.join(", "));
+        }
+        s
+    }
+
+    /// Solves with `sat_runner` (path from ORSLICE_SAT_RUNNER, else /opt/or-tools/bin/sat_runner),
+    /// one worker, `effort` seconds of deterministic time.
+    pub fn solve(&self, workdir: &Path, effort: f64) -> Result<Outcome, String> {
+        let runner = std::env::var("ORSLICE_SAT_RUNNER").unwrap_or_else(|_| "/opt/or-tools/bin/sat_runner".into());
+        if !Path::new(&runner).exists() {
+            return Err(format!("CP-SAT runner {runner} not found (OR-Tools; set ORSLICE_SAT_RUNNER)"));
+        }
+        std::fs::create_dir_all(workdir).map_err(|e| format!("{}: {e}", workdir.display()))?;
+        let input = workdir.join("model.pb.txt");
+        let output = workdir.join("response.pb.txt");
+        let _ = std::fs::remove_file(&output);
+        std::fs::write(&input, self.to_text()).map_err(|e| format!("{}: {e}", input.display()))?;
+        let params = format!("num_workers:1,max_deterministic_time:{effort},log_search_progress:false,random_seed:1");
+        let out = Command::new(&runner)
+            .arg(format!("--input={}", input.display()))
+            .arg(format!("--output={}", output.display()))
+            .arg(format!("--params={params}"))
+            .output()
+            .map_err(|e| format!("{runner}: {e}"))?;
+        let text = std::fs::read_to_string(&output).map_err(|_| {
+            format!("{runner} wrote no response (exit {:?}): {}", out.status.code(), String::from_utf8_lossy(&out.stderr).lines().last().unwrap_or(""))
+        })?;
+        let field = |k: &'static str| text.lines().filter_map(move |l| l.strip_prefix(k)).map(|v| v.trim().trim_matches('"').to_string()).collect::<Vec<String>>().into_iter();
+        let status = field("status:").next().unwrap_or_default();
+        match status.as_str() {
+            "OPTIMAL" | "FEASIBLE" => {
+                let values: Vec<i64> = field("solution:").map(|v| v.parse().unwrap_or(0)).collect();
+                if values.len() != self.vars.len() {
+                    return Err(format!("{runner}: {} solution values for {} variables", values.len(), self.vars.len()));
+                }
+                Ok(Outcome::Solved { values, optimal: status == "OPTIMAL" })
+            }
+            "INFEASIBLE" => {
+                let core = field("sufficient_assumptions_for_infeasibility:")
+                    .filter_map(|v| v.parse::<i64>().ok())
+                    .map(|p| if p < 0 { Lit { var: (-p - 1) as usize, neg: true } } else { Lit { var: p as usize, neg: false } })
+                    .collect();
+                Ok(Outcome::Infeasible(core))
+            }
+            _ => Ok(Outcome::Unknown),
+        }
+    }
+}
