@@ -1,7 +1,7 @@
 //! Shapes of a placed and routed cell in the template, and the tap cell of the same format.
 
 use geom::{Layer, Layout, Rect};
-use place::{EdgePin, GateMode, Problem, Row, Solution, Trunk};
+use place::{GateMode, Half, Problem, Row, Side, Solution, Trunk};
 use rules::RuleTable;
 
 use crate::template::*;
@@ -80,6 +80,8 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
         lay.add(layer, Rect::new(0, y0, w, y1));
     }
 
+    // li1 shapes per net, for pins inside the cell.
+    let mut li_of_net: Vec<(usize, Rect)> = Vec::new();
     let row_y = |row: Row, w: i64| match row {
         Row::N => (NDIFF_BOTTOM, NDIFF_BOTTOM + w),
         Row::P => (PDIFF_TOP - w, PDIFF_TOP),
@@ -124,6 +126,7 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
         lay.add(Layer::Poly, Rect::centered(xg, lc, pad_w, poly_pad_h));
         lay.add(Layer::Licon1, square(xg, lc, licon));
         lay.add(Layer::Li1, Rect::centered(xg, lc, li_w, licon + 2 * li_1d));
+        li_of_net.push((d.gate, Rect::centered(xg, lc, li_w, licon + 2 * li_1d)));
         lay.label(Layer::Li1, p.nets[d.gate].name.clone(), (xg, lc));
     }
     let mid_y = |row: Row| TRACKS[if row == Row::N { MID_N } else { MID_P }];
@@ -150,6 +153,7 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
             }
         }
         lay.add(Layer::Li1, Rect::new(x - li_w / 2, y0, x + li_w / 2, y1));
+        li_of_net.push((c.net, Rect::new(x - li_w / 2, y0, x + li_w / 2, y1)));
         lay.label(Layer::Li1, net.name.clone(), (x, (cuts[0] + licon / 2)));
     }
 
@@ -184,10 +188,11 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
         }
         if let Some(e) = net.edge {
             let tr = if r.edge_on_n { r.trunk_n } else { r.trunk_p }.expect("edge pin trunk");
-            let (x, y_lo, y_hi) = match e {
-                EdgePin::Left => (EDGE_PIN_X, TRACKS[0], TRACKS[TRACKS.len() - 1]),
-                EdgePin::RightN => (right_pin_x, TRACKS[0], TRACKS[MID_N - 1]),
-                EdgePin::RightP => (right_pin_x, TRACKS[MID_P + 1], TRACKS[TRACKS.len() - 1]),
+            let x = if e.side == Side::Left { EDGE_PIN_X } else { right_pin_x };
+            let (y_lo, y_hi) = match e.half {
+                Half::Any => (TRACKS[0], TRACKS[TRACKS.len() - 1]),
+                Half::N => (TRACKS[0], TRACKS[MID_N - 1]),
+                Half::P => (TRACKS[MID_P + 1], TRACKS[TRACKS.len() - 1]),
             };
             let strip = Rect::new(x - li_w / 2, y_lo - mcon / 2, x + li_w / 2, y_hi + mcon / 2);
             lay.add(Layer::Li1, strip);
@@ -221,6 +226,11 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
             }
             GateMode::Shared => {}
         }
+    }
+    for name in &spec.internal_pins {
+        let n = p.nets.iter().position(|x| &x.name == name).expect("internal pin is a net");
+        let (_, r) = li_of_net.iter().find(|(k, _)| *k == n).expect("every signal net has an li1 pad or strap");
+        lay.pin(Layer::Li1, name.clone(), *r);
     }
     dedup(&mut lay);
     (lay, w, spines)

@@ -10,7 +10,7 @@ pub mod template;
 use std::path::Path;
 
 use geom::Layout;
-use place::{EdgePin, Net, Problem, Row, Solution, Tracks, Transistor, Weights};
+use place::{EdgePin, Half, Net, Problem, Row, Side, Solution, Tracks, Transistor, Weights};
 use rules::RuleTable;
 
 pub use draw::{draw, tap_cell, VtBand};
@@ -24,6 +24,8 @@ pub struct CellSpec {
     pub clock_nets: Vec<String>,
     pub spine_nets: Vec<String>,
     pub edge_pins: Vec<(String, EdgePin)>,
+    /// Pins on an li1 gate pad or contact strap inside the cell (cells with more pins than edges).
+    pub internal_pins: Vec<String>,
     pub max_right: Option<i64>,
     /// Solver effort (CP-SAT deterministic time, roughly seconds).
     pub effort_s: f64,
@@ -31,20 +33,54 @@ pub struct CellSpec {
     pub workdir: std::path::PathBuf,
 }
 
+/// Shorthand for an edge pin.
+fn pin(name: &str, side: Side, half: Half) -> (String, EdgePin) {
+    (name.to_string(), EdgePin { side, half })
+}
+
 impl CellSpec {
+    fn new(repo: &Path, name: &str, subckt: &str, clocks: &[&str], spines: &[&str], edge: Vec<(String, EdgePin)>, internal: &[&str]) -> CellSpec {
+        let strings = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        CellSpec {
+            name: name.into(),
+            cdl: repo.join(format!("schematics/{subckt}.cdl")).to_string_lossy().into_owned(),
+            subckt: subckt.into(),
+            clock_nets: strings(clocks),
+            spine_nets: strings(spines),
+            edge_pins: edge,
+            internal_pins: strings(internal),
+            max_right: None,
+            effort_s: 30.0,
+            workdir: repo.join("build/place").join(name),
+        }
+    }
+
+    /// Every cell of the library, by name: flops with D on the left edge and Q/QB on the right, clock
+    /// nets on spines; combinational cells with inputs and outputs on the edges where they fit.
+    pub fn library(repo: &Path) -> Vec<CellSpec> {
+        use Half::*;
+        use Side::*;
+        let flop = |name: &str, sub: &str, clocks: &[&str], spines: &[&str]| {
+            CellSpec::new(repo, name, sub, clocks, spines, vec![pin("D", Left, Any), pin("Q", Right, N), pin("QB", Right, P)], &[])
+        };
+        vec![
+            flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]),
+            flop("orslice_cdmff", "cdmff", &["CLK", "CLKDB"], &["CLK"]),
+            flop("orslice_cdff", "cdff", &["CLK", "CLKDB", "PULSE", "PULSEB"], &["CLK"]),
+            CellSpec::new(repo, "orslice_xor2", "xor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &[]),
+            CellSpec::new(repo, "orslice_xnor2", "xnor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("Y", Right, Any)], &[]),
+            CellSpec::new(repo, "orslice_xor3", "xor3", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &["C"]),
+            CellSpec::new(repo, "orslice_eq4", "eq4", &[], &[], vec![pin("EQ", Right, Any)], &["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]),
+        ]
+    }
+
+    pub fn named(repo: &Path, name: &str) -> Option<CellSpec> {
+        CellSpec::library(repo).into_iter().find(|c| c.name == name || c.subckt == name)
+    }
+
     /// The CPSFF of the library: schematics/cpsff.cdl, CLK on a spine, D left, Q/QB right.
     pub fn cpsff(repo: &Path) -> CellSpec {
-        CellSpec {
-            name: "orslice_cpsff".into(),
-            cdl: repo.join("schematics/cpsff.cdl").to_string_lossy().into_owned(),
-            subckt: "cpsff".into(),
-            clock_nets: vec!["CLK".into(), "CLKDB".into()],
-            spine_nets: vec!["CLK".into()],
-            edge_pins: vec![("D".into(), EdgePin::Left), ("Q".into(), EdgePin::RightN), ("QB".into(), EdgePin::RightP)],
-            max_right: None,
-            effort_s: 60.0,
-            workdir: repo.join("build/place/orslice_cpsff"),
-        }
+        CellSpec::named(repo, "orslice_cpsff").expect("cpsff is in the library")
     }
 }
 
@@ -112,9 +148,9 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
             clocked: spec.clock_nets.iter().any(|c| c == &d.g),
         });
     }
-    for (n, _) in &spec.edge_pins {
+    for n in spec.edge_pins.iter().map(|(n, _)| n).chain(&spec.internal_pins) {
         if !names.contains(n) {
-            return Err(format!("{}: edge pin {n} is not a net of .subckt {}", spec.cdl, sch.name));
+            return Err(format!("{}: pin {n} is not a net of .subckt {}", spec.cdl, sch.name));
         }
     }
     let nets = names

@@ -22,8 +22,9 @@ targets:
              -> DIR/pcell_sweep.gds, DIR/pcell_sweep.cells, DIR/pcell_sweep.spice
   mos:KIND:W:L:NF   one device with its tap, W and L in nm (e.g. mos:nfet_01v8:650:150:2)
              -> DIR/<name>.gds
-  cpsff      the CPSFF cell from schematics/cpsff.cdl (--cdl FILE to override), the tap cell, the cell
-             between taps and a 3x3 abutment array -> DIR/cpsff/orslice_cpsff.gds, .tsv, .devices.tsv
+  CELL       a library cell (cpsff, cdmff, cdff, xor2, xnor2, xor3, eq4, or its orslice_ name) from its
+             schematic (--cdl FILE to override), with the tap cell, the cell between taps and a 3x3
+             abutment array -> DIR/<cell>/orslice_<cell>.gds, .lef, .tsv, .devices.tsv
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
              -> DIR/rule_cases.gds, DIR/rule_cases_pass.gds, DIR/rule_cases.tsv
 ";
@@ -146,9 +147,9 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
             let n = cases::build(t, out)?;
             println!("cases: {n} structures in {:.2} s", start.elapsed().as_secs_f64());
         }
-        "cpsff" => {
+        name if cells::CellSpec::named(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../.."), name).is_some() => {
             let repo = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-            let mut spec = cells::CellSpec::cpsff(&repo);
+            let mut spec = cells::CellSpec::named(&repo, name).unwrap();
             if let Some(cdl) = cdl_override {
                 spec.cdl = cdl.to_string();
             }
@@ -161,18 +162,21 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 cells::abutment_array(&cell.layout, &tap, 3, 3),
             ];
             let checked: Vec<Checked> = views.into_iter().map(|l| Checked::new(t, l)).collect::<Result<_, _>>().map_err(|e| e.to_string())?;
-            let dir = out.join("cpsff");
-            views::write_gds(t, &dir.join("orslice_cpsff.gds"), "orslice_cpsff", &checked).map_err(|e| e.to_string())?;
+            let dir = out.join(&spec.subckt);
+            let stem = spec.name.clone();
+            views::write_gds(t, &dir.join(format!("{stem}.gds")), &stem, &checked).map_err(|e| e.to_string())?;
+            // Outputs: nets driven by a transistor's source/drain that are pins.
+            let outputs: Vec<String> = cell.schematic.ports.iter().filter(|p| p.as_str() != "VPWR" && p.as_str() != "VGND" && cell.schematic.devices.iter().any(|d| &d.d == *p || &d.s == *p)).cloned().collect();
             let pin_kind = |name: &str| match name {
                 "VPWR" => views::lef::PinKind::Power,
                 "VGND" => views::lef::PinKind::Ground,
                 n if spec.clock_nets.iter().any(|c| c == n) => views::lef::PinKind::Clock,
-                "Q" | "QB" => views::lef::PinKind::Output,
+                n if outputs.iter().any(|o| o == n) => views::lef::PinKind::Output,
                 _ => views::lef::PinKind::Input,
             };
             let macros = checked[..2].iter().map(|c| views::lef::lef_macro(c, &pin_kind)).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?;
             let lef = views::lef::lef_text(macros).map_err(|e| e.to_string())?;
-            views::write_text(&dir.join("orslice_cpsff.lef"), &lef).map_err(|e| e.to_string())?;
+            views::write_text(&dir.join(format!("{stem}.lef")), &lef).map_err(|e| e.to_string())?;
             let s = &cell.solution;
             let report = format!(
                 "cell\t{}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\ntransistors\t{}\nclocked\t{}\nsolve_ms\t{}\noptimal\t{}\nclock_cost\t{}\nspines\t{}\n",
@@ -187,9 +191,9 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 s.clock_cost,
                 cell.spines.iter().map(|(n, x)| format!("{n}@{}", geom::um(*x))).collect::<Vec<_>>().join(",")
             );
-            write_atomic(&dir.join("orslice_cpsff.tsv"), &report)?;
-            write_atomic(&dir.join("orslice_cpsff.devices.tsv"), &cells::device_table(&cell))?;
-            println!("cpsff: {} um wide, solved in {} ms, written in {:.2} s", geom::um(cell.width), s.solve_ms, start.elapsed().as_secs_f64());
+            write_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
+            write_atomic(&dir.join(format!("{stem}.devices.tsv")), &cells::device_table(&cell))?;
+            println!("{stem}: {} um wide, solved in {} ms, written in {:.2} s", geom::um(cell.width), s.solve_ms, start.elapsed().as_secs_f64());
         }
         spec if spec.starts_with("mos:") => {
             let p = parse_mos(spec)?;

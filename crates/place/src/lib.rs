@@ -41,12 +41,25 @@ pub struct Transistor {
 }
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
-pub enum EdgePin {
-    /// A pin strip on the left edge, reachable from every track.
+pub enum Side {
     Left,
-    /// On the right edge, lower (n) half / upper (p) half.
-    RightN,
-    RightP,
+    Right,
+}
+
+/// Which part of the edge a pin strip covers: the whole height (reachable from every track), or the
+/// nMOS / pMOS half (reachable from that half's tracks).
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Half {
+    Any,
+    N,
+    P,
+}
+
+/// An li1 pin strip on a cell edge.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct EdgePin {
+    pub side: Side,
+    pub half: Half,
 }
 
 #[derive(Clone, Debug)]
@@ -359,28 +372,28 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
                 covers(&mut m, &[gnt, v.en[0], v.en[1]], v, side, &link);
             }
         }
-        match net.edge {
-            Some(EdgePin::Left) => {
-                m.clause(&[gep, v.edge_on_n], &[v.en[0]]);
-                m.eq(&[gep, v.edge_on_n], &Lin::v(v.lo[0]), &Lin::c(-2));
-                m.clause(&[gep, v.edge_on_n.not()], &[v.en[1]]);
-                m.eq(&[gep, v.edge_on_n.not()], &Lin::v(v.lo[1]), &Lin::c(-2));
+        if let Some(e) = net.edge {
+            // The trunk that reaches the strip ends at the edge column (-2 on the left, the right pin).
+            let ends_at_edge = |m: &mut Model, enf: &[Lit], side: usize| match e.side {
+                Side::Left => m.eq(enf, &Lin::v(v.lo[side]), &Lin::c(-2)),
+                Side::Right => m.eq(enf, &Lin::v(v.hi[side]), &rp),
+            };
+            match e.half {
+                Half::Any => {
+                    m.clause(&[gep, v.edge_on_n], &[v.en[0]]);
+                    ends_at_edge(&mut m, &[gep, v.edge_on_n], 0);
+                    m.clause(&[gep, v.edge_on_n.not()], &[v.en[1]]);
+                    ends_at_edge(&mut m, &[gep, v.edge_on_n.not()], 1);
+                }
+                Half::N | Half::P => {
+                    let side = if e.half == Half::N { 0 } else { 1 };
+                    m.clause(&[gep], &[if side == 0 { v.edge_on_n } else { v.edge_on_n.not() }]);
+                    m.clause(&[gep], &[v.en[side]]);
+                    ends_at_edge(&mut m, &[gep], side);
+                    let mid = on_track(v, side, if side == 0 { tr.mid_n } else { tr.mid_p }).unwrap();
+                    m.clause(&[gep], &[mid.not()]);
+                }
             }
-            Some(EdgePin::RightN) => {
-                m.clause(&[gep], &[v.edge_on_n, ]);
-                m.clause(&[gep], &[v.en[0]]);
-                m.eq(&[gep], &Lin::v(v.hi[0]), &rp);
-                let mid = on_track(v, 0, tr.mid_n).unwrap();
-                m.clause(&[gep], &[mid.not()]);
-            }
-            Some(EdgePin::RightP) => {
-                m.clause(&[gep], &[v.edge_on_n.not()]);
-                m.clause(&[gep], &[v.en[1]]);
-                m.eq(&[gep], &Lin::v(v.hi[1]), &rp);
-                let mid = on_track(v, 1, tr.mid_p).unwrap();
-                m.clause(&[gep], &[mid.not()]);
-            }
-            None => {}
         }
         // Source/drain terminals of this net lie on the trunk of their row, away from the mid track.
         for t in 0..nt {
@@ -661,6 +674,14 @@ fn validate(p: &Problem) -> Result<(), PlaceError> {
                     return Err(PlaceError::BadInput(format!("device {} ties {} in the wrong row", t.name, p.nets[s].name)));
                 }
             }
+        }
+    }
+    // Pin strips on one edge may not overlap: one whole-height strip, or one per half.
+    for side in [Side::Left, Side::Right] {
+        let on: Vec<Half> = p.nets.iter().filter_map(|n| n.edge).filter(|e| e.side == side).map(|e| e.half).collect();
+        let clash = on.len() > 2 || (on.len() == 2 && (on.contains(&Half::Any) || on[0] == on[1]));
+        if clash {
+            return Err(PlaceError::BadInput(format!("edge pins {on:?} on the {side:?} edge overlap")));
         }
     }
     if p.may_share.len() != p.transistors.len() {

@@ -1,7 +1,7 @@
 # orslice
 
 ```
-make         # build every cell and view from source into build/ (installs libz3-dev via apt if missing; crates via cargo)
+make         # build every cell and view from source into build/ (fetches crates via cargo; checks the image's EDA tools and OR-Tools)
 make test    # run every test: cargo unit tests, rule cases vs Magic/KLayout, PCell sweep DRC + LVS
 ```
 `make bench` prints how long the PCell sweep takes to generate and rule-check, and how long Magic,
@@ -31,7 +31,30 @@ one 5 nm step (`orslice build cases`, `tests/run_rule_cases.py`); the implant, n
 does not check are compared with the KLayout deck (`sky130A_mr.drc`, feol/beol/offgrid). A planted fault
 (li1 spacing loosened to 0.14 um in a copy of the table) passes our checker and fails Magic, both halves asserted.
 
+## Cells: template, placement model, independent re-check
+Cells are drawn in one bit-pitch template (`crates/cells/src/template.rs`): 5.44 um tall, width in
+0.46 um `unithddbl` sites, met1 rails on both edges, tap/li1/implant bands along the edges (one substrate
+and one well tap per cell; cells abut themselves and their mirrors), nMOS below and pMOS above the
+mid-line, a gate-contact row on each side of it, li1 data pins on the left/right edges, clock nets on
+full-height met2 spines. The devices come from the hand-written CDL (`schematics/`); device order,
+orientation (diffusion sharing), gate connection, met1 track use and met2 columns are one constraint
+model (`crates/place`), minimising clock-net wire capacitance (met1/met2 area x tech area cap) and
+clocked gate poly first, then cell width.
+
+**Solver: OR-Tools CP-SAT** through its `sat_runner` binary (`/opt/or-tools/bin/sat_runner` on the image;
+the model is written as a CpModelProto text file by `crates/place/src/cp.rs`). The z3 crate was tried
+first: with the system libz3 it needed ~2 min for the 21-device CPSFF without proving optimality, and
+found no feasible answer at all for a 40-device cell within 10 minutes; CP-SAT proves the CPSFF optimum.
+CP-SAT runs with one worker and a *deterministic* time limit, so the same source gives the same cell
+(and byte-identical GDS/LEF) on any machine. An infeasible model (e.g. a width cap too small) reports
+the constraint groups in conflict, from CP-SAT's assumptions.
+
+Every solution is re-checked independently of the model: `crates/cells/src/connect.rs` reads the
+connectivity back from the drawn shapes (conductors, cuts, gates) and compares it with the CDL by net
+name, and the rule checker runs on every shape.
+
 ## Dependencies
-gds21 `=3.0.0-pre.2` (GDS), toml + serde (rule table). lef21 and the z3 crate (system libz3 from
-`libz3-dev`) come in with the cells' views and the placement model. Tools from the image: Magic 8.3,
-netgen 1.5, KLayout 0.30, ngspice 45, OpenROAD; the kit under `$PDK_ROOT/sky130A`.
+gds21 and lef21 `=3.0.0-pre.2` (GDS, LEF; lef21's writer emits `MACRO x ;` / `CLASS CORE;`, repaired in
+`crates/views/src/lef.rs` so lef21 and OpenROAD read the file back), toml + serde (rule table). Tools from
+the image: Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, Icarus, OpenROAD/OpenSTA, OR-Tools CP-SAT;
+the kit under `$PDK_ROOT/sky130A`.
