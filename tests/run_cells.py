@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Cell sign-off, rebuilt from source, for every library cell named on the command line (default: all):
+the cell from its schematic through the placement model; Magic DRC (full) and the KLayout deck on the
+cell, the cell between tap cells and a 3x3 abutment array; netgen LVS of the Magic-extracted netlist
+against the schematic; the clocked-transistor count on both; ngspice on the extracted netlist with
+parasitic C at tt and ss against the Verilog model (flops: random D; combinational cells: exhaustive).
+CPSFF adds the CLK/CLKDB overlap margin at ss, OpenROAD placing and routing a 4-bit shift register from
+the LEF, and planted faults that must fail: D and CLK swapped (simulation), M3's gate contact removed
+(LVS), an extra clocked device (count). Writes reports/<cell>.md."""
+import os
+import re
+import subprocess
+import sys
+import time
+
+from checks import REPO, finish, orslice, record, step
+import signoff
+
+PY = sys.executable
+OUT = os.path.join(REPO, "build")
+
+# cell: (clocked transistors expected, kind, Verilog model)
+CELLS = {
+    "cpsff": (4, "flop", "models/cpsff.v"),
+    "xor2": (0, "comb", "models/xor2.v"),
+    "xnor2": (0, "comb", "models/xnor2.v"),
+    "xor3": (0, "comb", "models/xor3.v"),
+    "eq4": (0, "comb", "models/eq4.v"),
+}
+
+
+def tool(*args, timeout=1800):
+    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=timeout, cwd=REPO)
+    return r.returncode, (r.stdout + r.stderr).strip()
+
+
+def openroad_block(d, cell, wd):
+    """OpenROAD reads the tech LEF and ours, then places and routes a 4-bit shift register of the cell."""
+    wd = os.path.join(wd, "openroad")
+    os.makedirs(wd, exist_ok=True)
+    env = {"LEF": os.path.join(d, f"{cell}.lef"), "NETLIST": os.path.join(REPO, "flow", "openroad", "shift4.v"), "TOP": "shift4", "OUT": wd}
+    rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "pnr_small.tcl")],
+                           wd, 900, env=env, log=os.path.join(wd, "openroad.log"), what="openroad")
+    m = re.search(r"^DRVS (\d+)", out, re.M)
+    err = re.search(r"OPENROAD_SCRIPT_ERROR: .*", out)
+    return rc, (err.group(0) if err else f"routed, {m.group(1)} DRC violations" if m else "no DRVS line"), (int(m.group(1)) if m else None)
+
+
+def build(name):
+    """Builds one cell; returns its directory, cell name, report fields and device table."""
+    d = os.path.join(OUT, name)
+    cell = f"orslice_{name}"
+    t0 = time.monotonic()
+    print(orslice("build", name, "--out", OUT).strip(), flush=True)
+    info = dict(l.split("\t", 1) for l in open(os.path.join(d, f"{cell}.tsv")).read().splitlines())
+    info["build_s"] = f"{time.monotonic() - t0:.1f}"
+    devices = [l.split("\t") for l in open(os.path.join(d, f"{cell}.devices.tsv")).read().splitlines()[1:]]
+    return d, cell, info, devices
+
+
+def signoff_jobs(name, d, cell, devices):
+    """The tool runs for one cell as (label, fn, args) jobs; results are judged in judge()."""
+    clocked, kind, model = CELLS[name]
+    wd = os.path.join(d, "work")
+    gds = os.path.join(d, f"{cell}.gds")
+    sch = os.path.join(REPO, "schematics", f"{name}.cdl")
+    lay, pex = signoff.extract(gds, cell, wd)
+    views = [cell, f"{cell}_tapped", f"{cell}_array3x3"]
+    j = [(f"{name} magic-drc", signoff.magic_drc, (gds, views, wd))]
+    j += [(f"{name} klayout-drc {v}", signoff.klayout_drc, (gds, v, wd, 900, 1)) for v in views]
+    j += [(f"{name} lvs", signoff.lvs, (lay, cell, sch, name, wd))]
+    count = os.path.join(REPO, "flow", "clock_count.py")
+    j += [(f"{name} count schematic", tool, (count, sch, "--subckt", name, "--expect", str(clocked)))]
+    j += [(f"{name} count extracted", tool, (count, lay, "--subckt", cell, "--expect", str(clocked)))]
+    if kind == "flop":
+        j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3",
+                                            "--model", os.path.join(REPO, model), "--module", name, "--workdir", os.path.join(wd, "func")))]
+    else:
+        j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_comb.py"), pex, cell, "--corner", "tt,ss", "--model", os.path.join(REPO, model),
+                                            "--module", name, "--workdir", os.path.join(wd, "comb")))]
+    if name == "cpsff":
+        damaged = os.path.join(wd, f"{cell}_m3_gate_open.gds")
+        m3 = next(x for x in devices if x[0] == "XM3")
+        orslice("damage", gds, cell, "licon1", m3[2], m3[3], damaged)
+        extra = os.path.join(wd, f"{cell}.extra_clocked.spice")
+        with open(extra, "w") as f:
+            f.write(re.sub(r"(\.ends)", "Xplanted Q CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n\\1", open(lay).read(), count=1))
+        dmg = os.path.join(wd, "damaged")
+        j += [
+            ("cpsff lvs m3-gate-open", lambda: (signoff.extract(damaged, cell, dmg), signoff.lvs(os.path.join(dmg, f"{cell}.lvs.spice"), cell, sch, name, dmg))[1], ()),
+            ("cpsff count planted", tool, (count, extra, "--subckt", cell, "--expect", str(clocked))),
+            ("cpsff sim D/CLK swapped", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, cell, "--corner", "tt", "--cycles", "32", "--seed", "3",
+                                                "--ports", "D=CLK,CLK=D", "--workdir", os.path.join(wd, "swapped"))),
+            ("cpsff openroad", openroad_block, (d, cell, wd)),
+            ("cpsff margin ss", tool, (os.path.join(REPO, "sim", "margin.py"), "--corner", "ss", "--xclk", os.path.join(REPO, "schematics", "cpsff_xclk.cdl"),
+                                       "cpsff_xclk", "--full", pex, cell, "--clkdb-node", "xf.CLKDB", "--workdir", os.path.join(wd, "margin"))),
+        ]
+    return j
+
+
+def judge(name, cell, info, res):
+    def get(label):
+        r = res[f"{name} {label}"]
+        if isinstance(r, Exception):
+            record(False, f"{name} {label}", str(r))
+            return None
+        return r
+
+    views = [cell, f"{cell}_tapped", f"{cell}_array3x3"]
+    drc = get("magic-drc")
+    if drc is not None:
+        for v in views:
+            errs = drc.get(v, [])
+            record(not errs, f"magic-drc {v}", f"{len(errs)} errors " + "; ".join(sorted({r for r, _ in errs}))[:300])
+    for v in views:
+        r = get(f"klayout-drc {v}")
+        if r is not None:
+            record(not r, f"klayout-drc {v}", f"{len(r)} errors " + "; ".join(sorted({k for k, _ in r}))[:300])
+    r = get("lvs")
+    if r is not None:
+        record(r[0], f"{name} lvs against schematics/{name}.cdl", r[1])
+    counts = {}
+    for label in ("count schematic", "count extracted"):
+        r = get(label)
+        if r is not None:
+            counts[label] = r[1].splitlines()[-1] if r[1] else ""
+            record(r[0] == 0, f"{name} {label}: {CELLS[name][0]} clocked transistors", counts[label])
+    r = get("sim tt,ss")
+    if r is not None:
+        for corner in ("tt", "ss"):
+            line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {corner}\b", l)), "no result line: " + r[1][-200:])
+            record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted (with C) vs Verilog at {corner}", line)
+    margin_line = None
+    if name == "cpsff":
+        r = get("lvs m3-gate-open")
+        if r is not None:
+            record(not r[0], "planted fault: M3 gate contact removed -> LVS fails", r[1])
+        r = get("count planted")
+        if r is not None:
+            record(r[0] == 1, "planted fault: extra clocked device -> count invariant breaks", r[1].splitlines()[-1] if r[1] else "")
+        r = get("sim D/CLK swapped")
+        if r is not None:
+            record(r[0] != 0 and "FAIL" in r[1], "planted fault: D and CLK swapped -> simulation disagrees", r[1].splitlines()[-1] if r[1] else "")
+        r = get("openroad")
+        if r is not None:
+            record(r[0] == 0 and r[2] == 0, "OpenROAD reads the LEF and routes a 4-bit shift register with 0 DRC violations", r[1])
+        r = get("margin ss")
+        if r is not None:
+            margin_line = next((l for l in r[1].splitlines() if l.startswith(("PASS", "FAIL"))), r[1][-300:])
+            record(r[0] == 0 and margin_line.startswith("PASS"), "ss: the cell's own chain gives a wider overlap than the narrowest that captures", margin_line)
+    write_report(name, cell, info, counts, margin_line)
+
+
+def write_report(name, cell, info, counts, margin_line):
+    os.makedirs(os.path.join(REPO, "reports"), exist_ok=True)
+    rows = [
+        ("cell", f"{cell}, {info['width_um']} x {info['height_um']} um = {info['area_um2']} um2"),
+        ("transistors (schematic)", info["transistors"]),
+        ("clocked transistors", f"schematic: {counts.get('count schematic', '?')}; extracted: {counts.get('count extracted', '?')}"),
+        ("placement model", f"OR-Tools CP-SAT, proven optimal: {info['optimal']}"),
+        ("objective: clock-net wire capacitance proxy", f"{info['clock_cost']} (met1/met2 area x length x tech areacap)"),
+        ("clock spines", info["spines"] or "none"),
+    ]
+    if margin_line:
+        rows.append(("overlap margin at ss (ideal CLKDB bisection on cpsff_xclk vs the cell's own chain, extracted with C)", margin_line))
+    with open(os.path.join(REPO, "reports", f"{name}.md"), "w") as f:
+        f.write(f"# {cell}\n\nRebuilt and measured by `tests/run_cells.py` (part of `make test`).\n\n| quantity | value |\n|---|---|\n")
+        for k, v in rows:
+            f.write(f"| {k} | {v} |\n")
+
+
+def main():
+    names = sys.argv[1:] or list(CELLS)
+    for n in names:
+        if n not in CELLS:
+            raise SystemExit(f"run_cells: unknown cell {n} (known: {', '.join(CELLS)})")
+    n_jobs = int(os.environ.get("JOBS", os.cpu_count() or 2))
+    step(f"building {', '.join(names)} (placement model, drawing, connectivity and rule checks), {n_jobs} at a time")
+    built = signoff.run_parallel([(n, build, (n,)) for n in names], n_jobs)
+    jobs, ok = [], []
+    for n in names:
+        if isinstance(built[n], Exception):
+            record(False, f"{n} build", str(built[n]))
+            continue
+        d, cell, info, devices = built[n]
+        print(f"bench: {cell} built in {info['build_s']} s (solver optimal: {info['optimal']})")
+        jobs += signoff_jobs(n, d, cell, devices)
+        ok.append((n, cell, info))
+    step("DRC, LVS, counts, simulations in parallel")
+    res = signoff.run_parallel(jobs, n_jobs)
+    for n, cell, info in ok:
+        judge(n, cell, info, res)
+    finish()
+
+
+if __name__ == "__main__":
+    main()
