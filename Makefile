@@ -24,9 +24,11 @@ build: deps
 	@echo "== cargo build (workspace)"
 	$(CARGO) build --workspace --locked
 
+CELLS ?= cpsff xor2 xnor2 xor3
+
 views: build
-	@echo "== generating PCell sweep and rule test cases into build/"
-	$(ORSLICE) build sweep cases --out build
+	@echo "== generating PCell sweep, rule test cases and the library cells ($(CELLS)) into build/"
+	$(ORSLICE) build sweep cases $(CELLS) --out build
 
 test: build
 	@tests/run_all.sh

@@ -223,6 +223,10 @@ struct Vertical {
     ends: [Lin; 2],
     on: Vec<Lit>,
     full: bool,
+    /// Lowest and highest level the piece can ever reach (pairs that can never meet need no constraint).
+    reach: (i64, i64),
+    /// The device whose gate it connects (its alternative pieces exclude each other).
+    owner: Option<usize>,
 }
 
 pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
@@ -500,13 +504,17 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     for t in 0..nt {
         let tt = &p.transistors[t];
         let v = &nv[tt.gate];
-        let pad = Lin::c(levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }]);
+        let pad_level = levels[if tt.row == Row::N { tr.mid_n } else { tr.mid_p }];
+        let pad = Lin::c(pad_level);
+        let side_span = [(levels[0], levels[tr.mid_n]), (levels[tr.mid_p], levels[tr.y.len() - 1])];
         for side in 0..2 {
-            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad.clone(), level_of(v, side)], on: vec![modes[t][1 + side]], full: false });
+            let reach = (pad_level.min(side_span[side].0), pad_level.max(side_span[side].1));
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad.clone(), level_of(v, side)], on: vec![modes[t][1 + side]], full: false, reach, owner: Some(t) });
         }
         if let Some(row) = p.nets[tt.gate].supply {
-            let rail = Lin::c(if row == Row::N { rail_level.0 } else { rail_level.1 });
-            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad, rail], on: vec![modes[t][5]], full: false });
+            let rail_l = if row == Row::N { rail_level.0 } else { rail_level.1 };
+            let rail = Lin::c(rail_l);
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad, rail], on: vec![modes[t][5]], full: false, reach: (rail_l.min(pad_level), rail_l.max(pad_level)), owner: Some(t) });
         }
     }
     for (n, net) in p.nets.iter().enumerate() {
@@ -515,16 +523,21 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             continue;
         }
         if net.spine {
-            verts.push(Vertical { net: n, x: Lin::v(v.spine), ends: [Lin::c(-1000), Lin::c(1000)], on: vec![], full: true });
+            verts.push(Vertical { net: n, x: Lin::v(v.spine), ends: [Lin::c(-1000), Lin::c(1000)], on: vec![], full: true, reach: (-1000, 1000), owner: None });
         } else {
-            verts.push(Vertical { net: n, x: Lin::v(v.link).scale(2).add(1), ends: [level_of(v, 0), level_of(v, 1)], on: vec![v.en[0], v.en[1]], full: false });
+            let reach = (levels[0], levels[tr.y.len() - 1]);
+            verts.push(Vertical { net: n, x: Lin::v(v.link).scale(2).add(1), ends: [level_of(v, 0), level_of(v, 1)], on: vec![v.en[0], v.en[1]], full: false, reach, owner: None });
         }
     }
     let gvs = g.lit(&mut m, "vertical spacing");
     for i in 0..verts.len() {
         for j in (i + 1)..verts.len() {
             let (a, b) = (&verts[i], &verts[j]);
-            if a.net == b.net && a.full && b.full {
+            if (a.net == b.net && a.full && b.full) || (a.owner.is_some() && a.owner == b.owner) {
+                continue;
+            }
+            // Pieces that can never reach within two levels of each other never clash.
+            if a.reach.1 + 2 <= b.reach.0 || b.reach.1 + 2 <= a.reach.0 {
                 continue;
             }
             let mut enf = vec![gvs];
@@ -540,7 +553,8 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
                 let same = m.bool(&format!("vsame_{i}_{j}"));
                 m.eq(&[gvs, same], &a.x, &b.x);
                 ok.push(same);
-            } else if !a.full && !b.full {
+            }
+            if !a.full && !b.full {
                 // Or one lies two levels below the other.
                 for (u, w, name) in [(a, b, "vab"), (b, a, "vba")] {
                     let below = m.bool(&format!("{name}_{i}_{j}"));
