@@ -30,7 +30,8 @@ def orslice(*args):
     exe = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
     r = subprocess.run([exe, *args], cwd=REPO, capture_output=True, text=True)
     if r.returncode != 0:
-        raise SystemExit(f"orslice {' '.join(args)} failed: {r.stderr.strip() or r.stdout.strip()}")
+        # An ordinary exception: a job pool records it as that job's failure and carries on.
+        raise RuntimeError(f"orslice {' '.join(args)} failed: {r.stderr.strip() or r.stdout.strip()}")
     return r.stdout
 
 

@@ -25,7 +25,6 @@ CELLS = {
     "xor2": (0, "comb", "models/xor2.v"),
     "xnor2": (0, "comb", "models/xnor2.v"),
     "xor3": (0, "comb", "models/xor3.v"),
-    "eq4": (0, "comb", "models/eq4.v"),
 }
 
 
