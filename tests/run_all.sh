@@ -30,6 +30,7 @@ run_stage cli-errors  python3 tests/run_cli_errors.py
 run_stage rule-cases  python3 tests/run_rule_cases.py
 run_stage pcell-sweep python3 tests/run_pcell_sweep.py
 run_stage cpsff-circuit python3 tests/run_cpsff_circuit.py
+run_stage xor-circuit python3 tests/run_xor_circuit.py
 run_stage cells       python3 tests/run_cells.py
 echo "== stage times"
 printf '  %s\n' "${stages[@]}"
