@@ -25,7 +25,15 @@ CELLS = {
     "xor2": (0, "comb", "models/xor2.v"),
     "xnor2": (0, "comb", "models/xnor2.v"),
     "xor3": (0, "comb", "models/xor3.v"),
+    # chgdet: layout is DRC/LVS clean, but the extracted detector breaks the schematic-derived protocol
+    # window (setup 250 / hold 500 ps) in the phase sweep; run `tests/run_cells.py chgdet` to see it.
+    # It stays out of the default set until the cell is fixed (the window is not widened to pass).
+    "chgdet": (3, "chgdet", "models/chgdet.v"),
 }
+
+
+# Cells that are built and checked on request but not yet in the default (CI) set.
+NOT_YET = {"chgdet"}
 
 
 def tool(*args, timeout=1800):
@@ -74,6 +82,13 @@ def signoff_jobs(name, d, cell, devices):
     if kind == "flop":
         j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3",
                                             "--model", os.path.join(REPO, model), "--module", name, "--workdir", os.path.join(wd, "func")))]
+    elif kind == "chgdet":
+        # The extracted detector clocking the CPSFF schematic: glitch-freedom with D moved at every
+        # phase of CLK, and a random sequence against the Verilog models of detector and flop.
+        chg = os.path.join(REPO, "sim", "run_chgdet.py")
+        common = ("--det", pex, "--det-subckt", cell, "--corner", "tt,ss", "--tsu", "250", "--th", "500")
+        j += [(f"{name} sim tt,ss", tool, (chg, "random", *common, "--cycles", "48", "--seed", "7", "--workdir", os.path.join(wd, "random")))]
+        j += [(f"{name} sweep tt,ss", tool, (chg, "sweep", *common, "--step", "25", "--chunks", "4", "--workdir", os.path.join(wd, "sweep")))]
     else:
         j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_comb.py"), pex, cell, "--corner", "tt,ss", "--model", os.path.join(REPO, model),
                                             "--module", name, "--workdir", os.path.join(wd, "comb")))]
@@ -129,6 +144,12 @@ def judge(name, cell, info, res):
         for corner in ("tt", "ss"):
             line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {corner}\b", l)), "no result line: " + r[1][-200:])
             record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted (with C) vs Verilog at {corner}", line)
+    if CELLS[name][1] == "chgdet":
+        r = get("sweep tt,ss")
+        if r is not None:
+            for corner in ("tt", "ss"):
+                line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {corner}\b", l)), "no result line: " + r[1][-200:])
+                record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted: no GCLK glitch with D moved at every phase of CLK at {corner}", line)
     margin_line = None
     if name == "cpsff":
         r = get("lvs m3-gate-open")
@@ -169,7 +190,7 @@ def write_report(name, cell, info, counts, margin_line):
 
 
 def main():
-    names = sys.argv[1:] or list(CELLS)
+    names = sys.argv[1:] or [n for n in CELLS if n not in NOT_YET]
     for n in names:
         if n not in CELLS:
             raise SystemExit(f"run_cells: unknown cell {n} (known: {', '.join(CELLS)})")

@@ -70,6 +70,7 @@ impl CellSpec {
             CellSpec::new(repo, "orslice_xor2", "xor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xnor2", "xnor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("Y", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xor3", "xor3", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &["C"]),
+            CellSpec::new(repo, "orslice_chgdet", "chgdet", &["CLK", "GCLK"], &["CLK"], vec![pin("D", Left, N), pin("QB", Left, P), pin("GCLK", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_eq4", "eq4", &[], &[], vec![pin("EQ", Right, Any)], &["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]),
         ]
     }
