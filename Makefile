@@ -35,6 +35,7 @@ test: build
 
 bench: build
 	@BENCH=1 $(PYTHON) tests/run_pcell_sweep.py | grep -E '^bench:|passed,'
+	@BENCH=1 $(PYTHON) tests/run_views.py | grep -E '^bench:'
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ run_stage pcell-sweep python3 tests/run_pcell_sweep.py
 run_stage cpsff-circuit python3 tests/run_cpsff_circuit.py
 run_stage xor-circuit python3 tests/run_xor_circuit.py
 run_stage cells       python3 tests/run_cells.py
+run_stage views       python3 tests/run_views.py
 echo "== stage times"
 printf '  %s\n' "${stages[@]}"
 echo "$total_pass passed, $total_fail failed"

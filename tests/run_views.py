@@ -8,7 +8,10 @@
   * The committed Liberty equals a regenerated one: sim/characterize.py --check. By default a deterministic
     subset (--subset ci: tt, one input-slew row of every table incl. pin caps and pin power, one clock-slew
     row of setup/hold and one min-pulse-width point, all leakage states) because the full tt+ss run is too
-    slow for every CI run (see README); CHAR_FULL=1 regenerates and compares everything. A planted fault
+    slow for every CI run (measured on the shared 8-core machine: about 2000 s of ngspice CPU, 7.7 min wall
+    with 8 jobs, so well over 10 min on 2 cores; the subset: 77 s CPU, 35 s wall with 2 jobs). The subset's
+    decks are the full run's decks, so its numbers must be byte-identical. CHAR_FULL=1 regenerates and
+    compares everything (tt+ss). A planted fault
     (one committed value changed) must fail the same comparison.
   * One arc (sim/cells.json "check_arc") re-simulated from scratch by an independent single-instance deck
     lands within 10 % of the Liberty table value; a copy of the Liberty with that value halved must fail.
@@ -100,27 +103,28 @@ module tb;
   wire q3;
   shift4 dut(.clk(clk), .din(din), .q3(q3));
   reg [15:0] pat = 16'b1011_0010_1110_0101;
-  integer k, errors = 0;
-  real t_edge, t_q;
+  integer k, m, errors = 0;
+  real t_edge, d_q;
   always #5 clk = ~clk;
   initial begin
-    for (k = 0; k < 16; k = k + 1) begin
-      @(negedge clk) din = pat[k];
+    for (m = 0; m < 16; m = m + 1) begin
+      @(negedge clk) din = pat[m];
     end
   end
   always @(posedge clk) t_edge = $realtime;
-  always @(dut.q0) t_q = $realtime;
+  always @(dut.q0) d_q = $realtime - t_edge;   // CLK->Q of u0 (the specify path delay)
   initial begin
-    // sample q3 just before each rising edge from cycle 5 on: it must be din of 4 edges earlier
+    // rising edges k = 0, 1, ... at 5 + 10k ns; din = pat[m] is set at the negedge before edge m+1, so
+    // u0 takes it at edge m+1 and q3 carries it after edge m+4: after edge k, q3 must be pat[k-4]
     for (k = 0; k < 20; k = k + 1) begin
       @(posedge clk);
       #4.0;
-      if (k >= 4 && k < 20 && q3 !== pat[k - 3]) begin
+      if (k >= 4 && q3 !== pat[k - 4]) begin
         errors = errors + 1;
-        $display("MISMATCH cycle %0d q3=%b expected %b", k, q3, pat[k - 3]);
+        $display("MISMATCH cycle %0d q3=%b expected %b", k, q3, pat[k - 4]);
       end
     end
-    $display("RESULT errors=%0d last_clk_to_q0=%0.4f", errors, t_q - t_edge);
+    $display("RESULT errors=%0d last_clk_to_q0=%0.4f", errors, d_q);
     $finish;
   end
 endmodule
@@ -136,9 +140,12 @@ def icarus(vfile):
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile,
                         os.path.join(REPO, "flow", "openroad", "shift4.v"), tb],
                        capture_output=True, text=True, timeout=120)
-    comp = r.returncode == 0 and not re.search(r"warning|error", r.stdout + r.stderr, re.I)
+    # Icarus parses but does not run timing checks, and says so once per check: that warning is expected
+    msgs = [l for l in (r.stdout + r.stderr).splitlines()
+            if l.strip() and "Timing checks are not supported" not in l]
+    comp = r.returncode == 0 and not msgs
     record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
-           (r.stdout + r.stderr).strip()[:300])
+           "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
     if not comp:
         return
     r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120, cwd=WD)

@@ -1,0 +1,826 @@
+#!/usr/bin/env python3
+"""NLDM characterization of orslice cells from our own ngspice runs on the Magic-extracted netlist (with C
+parasitics), written as Liberty in the kit's corner naming.
+
+usage: sim/characterize.py [--cells orslice_cpsff,...] [--corner tt,ss] [--out lib/liberty]
+                           [--subset ci] [--check] [--results FILE.json] [-j N]
+
+  default: every cell of sim/cells.json "library", corners tt and ss, writes
+  lib/liberty/orslice__tt_025C_1v80.lib and lib/liberty/orslice__ss_100C_1v60.lib and lib/verilog/<cell>.v.
+  --subset ci   characterize only a deterministic subset (tt; one input-slew row of every output table, which
+                also holds the pin capacitances and input/clock power; one related-pin-slew row of the
+                setup/hold tables and one min-pulse-width point; all leakage states). The decks of the subset
+                are the very decks of the full run, so its numbers are byte-identical to the full run's.
+  --check       compare against the committed Liberty instead of writing: every value that was (re)computed
+                must equal the committed text (after the fixed formatting); exit 1 on any difference.
+  --cells X     also works for kit cells in sim/cells.json (e.g. sky130_fd_sc_hd__dfxtp_1, a sanity check of
+                the method against the kit's own Liberty); use --out build/... for those.
+
+Method (stated in the Liberty header too):
+  * Pins are connected by name from the .subckt line; every instance has its own VPWR, CLK and D sources so
+    supply energy and input charge are measured per instance. Inputs are linear ramps whose 20-80 % time is
+    the table's slew (0-100 % = slew / 0.6). Delays 50 % -> 50 %; transitions 20 % -> 80 % (slew_derate 1).
+  * Output tables (one ngspice process per input slew, all loads as parallel instances in ONE transient):
+    edge 0 initialises Q=0, edge 1 captures D=1, edge 2 captures D=0; D moves in the middle of CLK-low with
+    the same slew. Each output is loaded in turn (the other outputs carry the first load index).
+  * Internal power (pJ): supply energy in the window of the capturing edge minus the no-change clock energy
+    at the same slew (that is the CLK pin's own internal power) minus 1/2 C V^2 of every switching load,
+    split evenly over the outputs that switch on that edge (so STA does not count it twice). CLK pin
+    internal power: supply energy of a clock edge with D = Q (no output change), mean of Q=0 and Q=1.
+    D pin internal power: supply energy of a D transition while CLK is low.
+  * Pin capacitance: charge through the pin's source over the transition / VDD, at slew index cap_slew_index.
+  * Setup / hold / min pulse width (one ngspice process per clock slew, every probe a parallel instance,
+    bisected in lockstep in a .control loop, 1 ps resolution): the passing bound where the captured
+    value is right at the end and CLK->Q is at most 10 % above its value with a relaxed constraint (the
+    kit's violation_delay_degrade_pct 10).
+  * An output that crosses a threshold more than once (the CPSFF's Q hovers near mid-rail at ss when it
+    captures a 0) is timed by its LAST crossing; such arcs are listed on stdout.
+  * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, for each CLK, D, Q state.
+Ngspice jobs run in a pool of JOBS (env) or os.cpu_count() processes; the models load once per process.
+"""
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
+import liberty  # noqa: E402
+
+REPO = bench.REPO
+CELLS_JSON = os.path.join(bench.SIM, "cells.json")
+LIB_NAMES = {"tt": "orslice__tt_025C_1v80", "ss": "orslice__ss_100C_1v60", "ff": "orslice__ff_n40C_1v95"}
+GUARD = 20e-12        # window guard before a ramp starts
+TMAX = float(os.environ.get("CHAR_TMAX", "10e-12"))       # transient max step (output tables)
+TMAX_CON = float(os.environ.get("CHAR_TMAX_CON", "50e-12"))  # transient max step (constraint bisection)
+DEGRADE = 1.10        # constraint pass: CLK->Q at most 10 % above the relaxed value
+CON_RANGE = (-3e-9, 3e-9)   # setup / hold bisection bracket (s)
+MPW_HI = 3e-9
+RES = 1e-12           # bisection resolution (s)
+
+
+class CharError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------- cells
+def load_cells(path=CELLS_JSON):
+    with open(path) as f:
+        return json.load(f)
+
+
+def cell_spec(cfg, name):
+    if name not in cfg["cells"]:
+        raise CharError(f"cell {name} not in {CELLS_JSON} (have {', '.join(cfg['cells'])})")
+    c = dict(cfg["cells"][name])
+    c["name"] = name
+    if c.get("kind") != "flop":
+        raise CharError(f"{name}: kind {c.get('kind')!r} is not characterized yet (only 'flop')")
+    c["netlist_abs"] = os.path.join(REPO, c["netlist"])
+    if not os.path.isfile(c["netlist_abs"]):
+        raise CharError(f"{name}: netlist {c['netlist']} not found (build and extract the cell first)")
+    ports = bench.subckt_ports(c["netlist_abs"], c["subckt"])
+    pins = {k.upper(): v for k, v in c["pins"].items()}
+    for p in ports:
+        if p.upper() not in pins:
+            raise CharError(f"{name}: subckt port {p} has no role in cells.json 'pins'")
+    for p in pins:
+        if p not in [x.upper() for x in ports]:
+            raise CharError(f"{name}: cells.json pin {p} is not a port of .subckt {c['subckt']} ({' '.join(ports)})")
+    c["ports"] = ports
+    c["pins_u"] = pins
+    c["outs"] = list(c["outputs"].keys())
+    return c
+
+
+def netlist_hash(path):
+    with open(path, "rb") as f:
+        return hashlib.sha256(f.read()).hexdigest()
+
+
+# ---------------------------------------------------------------------------------------------- decks
+def node(pin, inst):
+    return f"{pin.lower()}_{inst}"
+
+
+def instance_lines(c, inst, vdd, clk_pwl, d_pwl, loads):
+    """Subckt call with pins by name, its own VPWR/CLK/D sources and output loads (pF)."""
+    nets = []
+    for p in c["ports"]:
+        role = c["pins_u"][p.upper()]
+        if role in ("power", "nwell"):
+            nets.append(f"vpwr_{inst}")
+        elif role in ("ground", "pwell"):
+            nets.append("0")
+        elif role in ("input", "clock", "output"):
+            nets.append(node(p, inst))
+        else:
+            raise CharError(f"{c['name']}: pin {p} has unknown role {role}")
+    L = [f"X{inst} {' '.join(nets)} {c['subckt']}",
+         f"Vvpwr_{inst} vpwr_{inst} 0 {vdd}",
+         f"Vclk_{inst} {node(c['clock'], inst)} 0 {clk_pwl}",
+         f"Vd_{inst} {node(c['data'], inst)} 0 {d_pwl}"]
+    for o in c["outs"]:
+        L.append(f"C{o.lower()}_{inst} {node(o, inst)} 0 {loads[o] * 1e-12:.6e}")
+    return L
+
+
+def pwl(events, vdd, ramp, init):
+    """(t50, value) events -> pwl text; ramps of `ramp` (0-100 %)."""
+    pts = [(0.0, init * vdd)]
+    cur = init
+    for t, v in events:
+        if v == cur:
+            continue
+        pts.append((t - ramp / 2, cur * vdd))
+        pts.append((t + ramp / 2, v * vdd))
+        cur = v
+    for a, b in zip(pts, pts[1:]):
+        if b[0] <= a[0]:
+            raise CharError(f"internal: non-increasing pwl times {pts}")
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+
+
+def head(c, corner, title):
+    cc = bench.CORNERS[corner]
+    return [f"* {title}: {c['name']} corner {corner} ({cc['vdd']:.2f} V, {cc['temp']:g} C)",
+            bench.lib_line(corner), bench.include_line(c["netlist_abs"]), f".temp {cc['temp']}",
+            ".option nomod"]
+
+
+# ---------------------------------------------------------------------------------------------- arc job
+def ramp(slew_ns):
+    """0-100 % time (s) of a linear ramp whose 20-80 % time is slew_ns (ns)."""
+    return slew_ns * 1e-9 / 0.6
+
+
+def arc_timeline(c, slew):
+    r = ramp(slew)
+    H = 5e-9 + 2 * r + max(c["loads"]) * 30e-9     # loads in pF: 0.162 pF -> +4.9 ns
+    e = [0.5e-9 + r + k * 2 * H for k in range(3)]
+    return r, H, e, e[2] + 2 * H
+
+
+def arc_deck(c, corner, si, wr):
+    vdd = bench.CORNERS[corner]["vdd"]
+    slew = c["slews"][si]
+    r, H, e, tstop = arc_timeline(c, slew)
+    clk = pwl([(x, v) for k in e for x, v in ((k, 1), (k + H, 0))], vdd, r, 0)
+    d_cap = pwl([(e[0] + 1.5 * H, 1), (e[1] + 1.5 * H, 0)], vdd, r, 0)
+    L = head(c, corner, f"output tables, slew {slew} ns")
+    insts = []
+    for o in c["outs"]:
+        for j, ld in enumerate(c["loads"]):
+            loads = {x: c["loads"][0] for x in c["outs"]}
+            loads[o] = ld
+            inst = f"a{o.lower()}{j}"
+            insts.append((inst, o, j))
+            L += instance_lines(c, inst, vdd, clk, d_cap, loads)
+    for h in (0, 1):
+        loads = {x: c["loads"][0] for x in c["outs"]}
+        L += instance_lines(c, f"h{h}", vdd, clk, f"dc {h * vdd}", loads)
+    vecs = ["v(" + node(c["clock"], "h0") + ")"]
+    for inst in [i[0] for i in insts] + ["h0", "h1"]:
+        vecs += [f"v({node(o, inst)})" for o in c["outs"]]
+        vecs += [f"vvpwr_{inst}#branch", f"vclk_{inst}#branch", f"vd_{inst}#branch"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 1p {tstop:.6e} 0 {TMAX:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo ARC_DONE", ".endc", ".end"]
+    return "\n".join(L) + "\n", insts
+
+
+def integ(t, y, a, b):
+    """Trapezoid integral of y over [a, b] (linear interpolation at the ends)."""
+    s = 0.0
+    for i in range(1, len(t)):
+        x0, x1 = t[i - 1], t[i]
+        if x1 <= a or x0 >= b:
+            continue
+        lo, hi = max(x0, a), min(x1, b)
+        ya = bench.sample(t, y, lo)
+        yb = bench.sample(t, y, hi)
+        s += (ya + yb) / 2 * (hi - lo)
+    return s
+
+
+def last_crossing(t, y, level, t_from, t_to, rising):
+    """Last time in [t_from, t_to] where y crosses `level` in the given direction: from there on the output
+    stays on the new side (an output that crosses, comes back and crosses again is timed by its last crossing)."""
+    last = None
+    for i in range(1, len(t)):
+        if t[i] < t_from or t[i - 1] > t_to:
+            continue
+        a, b = y[i - 1] - level, y[i] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            tc = t[i] if b == a else t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+            if t_from <= tc <= t_to:
+                last = tc
+    return last
+
+
+def run_arc(c, corner, si, wd):
+    vdd = bench.CORNERS[corner]["vdd"]
+    slew = c["slews"][si]
+    r, H, e, tstop = arc_timeline(c, slew)
+    wr = os.path.join(wd, f"arc_{c['name']}_{corner}_{si}.dat")
+    deck, insts = arc_deck(c, corner, si, wr)
+    bench.run_ngspice(deck, wd, f"arc_{c['name']}_{corner}_{si}", timeout=3600)
+    names, cols = bench.read_wrdata(wr)
+    col = dict(zip(names, cols))
+    t = col["time"]
+
+    def V(pin, inst):
+        return col[f"v({node(pin, inst)})"]
+
+    def I(src, inst):
+        return col[f"v{src}_{inst}#branch"]
+
+    def energy(inst, a, b):          # J from VPWR
+        return -integ(t, I("vpwr", inst), a, b) * vdd
+
+    def charge(src, inst, a, b):     # C delivered by the source
+        return -integ(t, I(src, inst), a, b)
+
+    g = GUARD
+    w_rise = [(k - r / 2 - g, k + H - r / 2 - g) for k in e]                 # CLK rising edge windows
+    w_fall = [(k + H - r / 2 - g, k + 1.5 * H - r / 2 - g) for k in e]       # CLK falling edge windows
+    w_d = [(e[0] + 1.5 * H - r / 2 - g, e[1] - r / 2 - g), (e[1] + 1.5 * H - r / 2 - g, e[2] - r / 2 - g)]
+    fails = []
+    res = {"slew": slew, "out": {}, "clk": {}, "d": {}}
+    # no-change clock edges (h0: D=Q=0, h1: D=Q=1), edges 1 and 2
+    er, ef, qr, qf = [], [], [], []
+    for h in ("h0", "h1"):
+        want = 0 if h == "h0" else 1
+        for o in c["outs"]:
+            pol = c["outputs"][o]
+            lvl = (want if pol else 1 - want) * vdd
+            for a, b in w_rise[1:] + w_fall[1:]:
+                if abs(bench.sample(t, V(o, h), b) - lvl) > 0.1 * vdd:
+                    fails.append(f"hold state {h}: {o} not at {lvl:.2f} V at {b * 1e9:.2f} ns")
+        for k in (1, 2):
+            er.append(energy(h, *w_rise[k]))
+            ef.append(energy(h, *w_fall[k]))
+            qr.append(charge("clk", h, *w_rise[k]))
+            qf.append(charge("clk", h, *w_fall[k]))
+    e_clk_r, e_clk_f = sum(er) / len(er), sum(ef) / len(ef)
+    res["clk"] = {"rise_power": e_clk_r * 1e12, "fall_power": e_clk_f * 1e12,
+                  "rise_capacitance": abs(sum(qr) / len(qr)) / vdd * 1e12,
+                  "fall_capacitance": abs(sum(qf) / len(qf)) / vdd * 1e12}
+    # D transitions while CLK is low (instance with the first output at the first load)
+    d_inst = insts[0][0]
+    res["d"] = {"rise_power": energy(d_inst, *w_d[0]) * 1e12, "fall_power": energy(d_inst, *w_d[1]) * 1e12,
+                "rise_capacitance": abs(charge("d", d_inst, *w_d[0])) / vdd * 1e12,
+                "fall_capacitance": abs(charge("d", d_inst, *w_d[1])) / vdd * 1e12}
+    n_sw = len(c["outs"])
+    for inst, o, j in insts:
+        pol = c["outputs"][o]
+        ld = c["loads"][j]
+        c_sw = (ld + (n_sw - 1) * c["loads"][0]) * 1e-12
+        for k, dval in ((1, 1), (2, 0)):
+            val = dval if pol else 1 - dval
+            rising = val == 1
+            a, b = w_rise[k]
+            y = V(o, inst)
+            end_v = bench.sample(t, y, b)
+            if abs(end_v - val * vdd) > 0.02 * vdd:
+                fails.append(f"{o} load {ld} pF edge {k}: {'no capture' if abs(end_v - val * vdd) > 0.5 * vdd else 'not settled'}"
+                             f" ({end_v:.3f} V before CLK falls)")
+                continue
+            t50 = last_crossing(t, y, vdd / 2, e[k] - r / 2, b, rising)
+            t20 = last_crossing(t, y, 0.2 * vdd, e[k] - r / 2, b, rising)
+            t80 = last_crossing(t, y, 0.8 * vdd, e[k] - r / 2, b, rising)
+            first = bench.crossing(t, y, vdd / 2, e[k] - r / 2, b)
+            if first is not None and t50 is not None and t50 - first > 1e-12:
+                res.setdefault("nonmono", []).append(f"{o} {'rise' if rising else 'fall'} load {ld} pF: crosses 50 % "
+                                                     f"at {(first - e[k]) * 1e12:.0f} ps, stays past it from "
+                                                     f"{(t50 - e[k]) * 1e12:.0f} ps")
+            if None in (t50, t20, t80):
+                fails.append(f"{o} load {ld} pF edge {k}: no clean output transition")
+                continue
+            tr = (t80 - t20) if rising else (t20 - t80)
+            e_int = (energy(inst, a, b) - e_clk_r - 0.5 * c_sw * vdd * vdd) / n_sw
+            d = res["out"].setdefault(o, {})
+            key = "rise" if rising else "fall"
+            d.setdefault(f"cell_{key}", {})[j] = (t50 - e[k]) * 1e9
+            d.setdefault(f"{key}_transition", {})[j] = tr * 1e9
+            d.setdefault(f"{key}_power", {})[j] = e_int * 1e12
+    if fails:
+        raise CharError(f"{c['name']} {corner} slew {slew} ns:\n  " + "\n  ".join(fails))
+    try:
+        os.remove(wr)      # large; the deck and log stay
+    except OSError:
+        pass
+    return res
+
+
+# ---------------------------------------------------------------------------------------------- constraints
+def run_deck(deck, wd, name, timeout=3600):
+    """bench.run_ngspice without its error filter: a failing .measure is an expected outcome here (it leaves
+    the preset -1), so only ngspice's exit code, hard errors and the closing RES lines decide."""
+    try:
+        return bench.run_ngspice(deck, wd, name, timeout=timeout)
+    except bench.BenchError:
+        log = os.path.join(wd, name + ".log")
+        if not os.path.isfile(log):
+            raise
+        with open(log) as f:
+            out = f.read()
+        hard = [ln for ln in out.splitlines() if re.search(r"rror", ln) and "measure" not in ln]
+        if hard or "RES " not in out:
+            raise bench.BenchError(f"ngspice failed on {name}.sp:\n  " + "\n  ".join(hard[:8] or out.splitlines()[-8:]))
+        return out, log
+
+class Probe:
+    """One instance bisected on x: CLK and D are PWLs whose times are base + coef * x."""
+
+    def __init__(self, name, kind, cdir, b, lo, hi, lo_may_pass, clk_pts, d_pts, init_d, t_from, edge_expr):
+        self.name, self.kind, self.cdir, self.b = name, kind, cdir, b
+        self.lo, self.hi, self.lo_may_pass = lo, hi, lo_may_pass
+        self.clk_pts, self.d_pts, self.init_d = clk_pts, d_pts, init_d
+        self.t_from = t_from
+        self.edge_expr = edge_expr
+
+
+def ramp_pts(events, ramp, init):
+    """(t50 base, coef, value) events -> [(base, coef, v01)] PWL points."""
+    pts = [(0.0, 0.0, init)]
+    cur = init
+    for base, coef, v in events:
+        if v == cur:
+            continue
+        pts.append((base - ramp / 2, coef, cur))
+        pts.append((base + ramp / 2, coef, v))
+        cur = v
+    return pts
+
+
+def con_probes(c, ci, dj):
+    """Probes of one constraint job: setup and hold (rise, fall) at clock slew ci and data slew dj, or with
+    dj None the four min-pulse-width probes at clock slew ci."""
+    rc = ramp(c["constraint_slews"][ci])
+    probes = []
+    e0 = 0.5e-9 + rc
+    if dj is not None:
+        rd = ramp(c["constraint_slews"][dj])
+        Hc = 3.5e-9 + rc + rd
+        e1 = e0 + 2 * Hc
+        clk = ramp_pts([(e0, 0, 1), (e0 + Hc, 0, 0), (e1, 0, 1)], rc, 0)
+        for cdir in ("rise", "fall"):
+            v_new = 1 if cdir == "rise" else 0
+            # setup: D moves to the captured value b = v_new at e1 - x
+            b = v_new
+            probes.append(Probe(f"s{cdir[0]}{dj}", "setup", cdir, b, *CON_RANGE, False, clk,
+                                ramp_pts([(e1, -1, b)], rd, 1 - b), 1 - b, e0 + Hc + rc, e1))
+            # hold: captures b = 1 - v_new (set early), D moves to v_new at e1 + x
+            b = 1 - v_new
+            early = e1 - (CON_RANGE[1] + rd + 0.5e-9)
+            probes.append(Probe(f"h{cdir[0]}{dj}", "hold", cdir, b, *CON_RANGE, False, clk,
+                                ramp_pts([(early, 0, b), (e1, 1, 1 - b)], rd, 1 - b), 1 - b, e0 + Hc + rc, e1))
+        return probes, e1 + CON_RANGE[1] + rd + 5e-9
+    # min pulse width: high pulse (the capturing pulse is x wide) and low pulse (x low before the capture)
+    Hn = 3.5e-9 + 2 * rc
+    for b in (1, 0):
+        e1 = e0 + 2 * Hn
+        clk = ramp_pts([(e0, 0, 1), (e0 + Hn, 0, 0), (e1, 0, 1), (e1, 1, 0)], rc, 0)
+        d = ramp_pts([(e0 + 1.5 * Hn, 0, b)], rc, 1 - b)
+        probes.append(Probe(f"wh{b}", "mpw", "rise", b, rc + 1e-12, MPW_HI, True, clk, d, 1 - b, e0 + Hn + rc, e1))
+        clk = ramp_pts([(e0, 0, 1), (e0 + Hn, 0, 0), (e0 + Hn, 1, 1)], rc, 0)
+        d = ramp_pts([(e0 + 2e-9 + rc, 0, b)], rc, 1 - b)
+        probes.append(Probe(f"wl{b}", "mpw", "fall", b, rc + 1e-12, MPW_HI, True, clk, d, 1 - b,
+                            e0 + Hn + rc / 2 + 1e-12, ("x", e0 + Hn)))
+    return probes, e0 + 2 * Hn + MPW_HI + 5e-9
+
+
+def con_deck(c, corner, ci, dj):
+    vdd = bench.CORNERS[corner]["vdd"]
+    probes, tstop = con_probes(c, ci, dj)
+    obs = next(o for o in c["outs"] if c["outputs"][o] == 1)
+    L = head(c, corner, f"min pulse width, clock slew {c['constraint_slews'][ci]} ns" if dj is None else
+             f"setup/hold, clock slew {c['constraint_slews'][ci]} ns, data slew {c['constraint_slews'][dj]} ns")
+
+    def static_pwl(pts, x):
+        return "pwl(" + " ".join(f"{b + k * x:.6e} {v * vdd:.4f}" for b, k, v in pts) + ")"
+
+    for p in probes:
+        loads = {o: c["loads"][0] for o in c["outs"]}
+        L += instance_lines(c, p.name, vdd, static_pwl(p.clk_pts, p.hi), static_pwl(p.d_pts, p.hi), loads)
+    vh = vdd / 2
+    C = [".control", "option numdgt=9"]
+    n_iter = int(math.ceil(math.log2((CON_RANGE[1] - CON_RANGE[0]) / RES)))
+
+    def set_sources(p):
+        out = []
+        for src, pts in (("vclk", p.clk_pts), ("vd", p.d_pts)):
+            vals = []
+            for n, (b, k, v) in enumerate(pts):
+                if k:
+                    out.append(f"let t_{p.name}_{src}_{n} = {b:.6e} + {k} * x_{p.name}")
+                    vals.append(f"$&t_{p.name}_{src}_{n}")
+                else:
+                    vals.append(f"{b:.6e}")
+                vals.append(f"{v * vdd:.4f}")
+            out.append(f"alter @{src}_{p.name}[pwl] = [ {' '.join(vals)} ]")
+        return out
+
+    def measure(p):
+        o = node(obs, p.name)
+        ck = node(c["clock"], p.name)
+        want = p.b
+        edge = "rise" if want else "fall"
+        return [f"let dl_{p.name} = -1",
+                f"let xc_{p.name} = -1",
+                f"let fin_{p.name} = -1",
+                f"meas tran dl_{p.name} trig v({ck}) val={vh} rise=1 td={p.t_from:.6e} targ v({o}) val={vh} {edge}=last",
+                f"meas tran xc_{p.name} when v({o})={vh} cross=2 td={p.t_from:.6e}",
+                f"meas tran fin_{p.name} find v({o}) at={tstop - 10e-12:.6e}",
+                f"let ok_{p.name} = (dl_{p.name} gt 0) and "
+                + (f"(fin_{p.name} gt {0.8 * vdd})" if want else f"(fin_{p.name} lt {0.2 * vdd}) and (fin_{p.name} gt -1)")]
+
+    tran = f"tran 1p {tstop:.6e} 0 {TMAX_CON:.3e}"
+    # vectors that live across transients must exist before the first one (they then sit in the 'const'
+    # plot; each tran makes a new plot, destroyed after its bookkeeping to bound memory)
+    for p in probes:
+        C += [f"let {v}_{p.name} = 0" for v in ("x", "ref", "okhi", "oklo", "lo", "hi")]
+    C.append("let it = 0")
+    # 1: x = hi (reference delay, must pass); 2: x = lo (must fail, except a min pulse width may pass there)
+    for phase, which in (("HI", "hi"), ("LO", "lo")):
+        for p in probes:
+            C.append(f"let x_{p.name} = {getattr(p, which):.6e}")
+            C += set_sources(p)
+        C.append(tran)
+        for p in probes:
+            C += measure(p)
+            if phase == "HI":
+                C.append(f"let ref_{p.name} = dl_{p.name}")
+            C.append(f"let ok{phase.lower()}_{p.name} = ok_{p.name}")
+            C.append(f"echo {phase} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
+        C.append("destroy all")
+    for p in probes:
+        C.append(f"let lo_{p.name} = {p.lo:.6e}")
+        C.append(f"let hi_{p.name} = {p.hi:.6e}")
+    C.append(f"while it < {n_iter}")
+    for p in probes:
+        C.append(f"  let x_{p.name} = (lo_{p.name} + hi_{p.name}) / 2")
+        C += ["  " + s for s in set_sources(p)]
+    C.append("  " + tran)
+    for p in probes:
+        C += ["  " + s for s in measure(p)]
+        C.append(f"  let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})")
+        C.append(f"  if ok_{p.name}")
+        C.append(f"    let hi_{p.name} = x_{p.name}")
+        C.append("  else")
+        C.append(f"    let lo_{p.name} = x_{p.name}")
+        C.append("  end")
+    C.append("  destroy all")
+    C.append("  let it = it + 1")
+    C.append("end")
+    for p in probes:
+        C.append(f"echo RES {p.name} $&lo_{p.name} $&hi_{p.name} $&ref_{p.name}")
+    C += [".endc", ".end"]
+    return "\n".join(L + C) + "\n", probes
+
+
+def run_con(c, corner, ci, dj, wd):
+    deck, probes = con_deck(c, corner, ci, dj)
+    name = f"con_{c['name']}_{corner}_{ci}_{'mpw' if dj is None else dj}"
+    out, log = run_deck(deck, wd, name)
+    num = r"([-+0-9.eE]+)"
+    hi = {m[0]: m for m in re.findall(rf"^HI (\S+) {num} {num} {num} {num} {num}", out, re.M)}
+    lo = {m[0]: m for m in re.findall(rf"^LO (\S+) {num} {num} {num} {num} {num}", out, re.M)}
+    rs = {m[0]: m for m in re.findall(rf"^RES (\S+) {num} {num} {num}", out, re.M)}
+    errs, res = [], {}
+    for p in probes:
+        if p.name not in hi or p.name not in lo or p.name not in rs:
+            errs.append(f"{p.name}: no result (see {log})")
+            continue
+        if float(hi[p.name][5]) != 1:
+            errs.append(f"{p.name} ({p.kind} {p.cdir}): fails even at x = {p.hi * 1e9:.2f} ns "
+                        f"(delay to the last 50 % crossing {hi[p.name][2]}, final {hi[p.name][4]} V); see {log}")
+            continue
+        lo_ok = float(lo[p.name][5]) == 1
+        if lo_ok and not p.lo_may_pass:
+            errs.append(f"{p.name} ({p.kind} {p.cdir}): passes even at x = {p.lo * 1e9:.2f} ns; bracket too small; see {log}")
+            continue
+        # lo passing (only a min pulse width): the ramp itself is the limit; the kit reports the same
+        val = p.lo if lo_ok else float(rs[p.name][2])
+        res[p.name] = {"kind": p.kind, "dir": p.cdir, "value": val * 1e9, "ref": float(rs[p.name][3]) * 1e9,
+                       "at_ramp": lo_ok}
+    if errs:
+        raise CharError(f"{c['name']} {corner} {name}:\n  " + "\n  ".join(errs))
+    return res
+
+
+# ---------------------------------------------------------------------------------------------- leakage
+LEAK_T = float(os.environ.get("LEAK_T", "20e-6"))
+
+
+def leak_deck(c, corner, wr):
+    vdd = bench.CORNERS[corner]["vdd"]
+    r = ramp(c["slews"][0])
+    e0 = 0.5e-9 + r
+    L = head(c, corner, "state-dependent leakage") + [".option method=gear"]
+    states = []
+    for ck in (0, 1):
+        for d in (0, 1):
+            for q in (0, 1):
+                inst = f"l{ck}{d}{q}"
+                states.append((inst, ck, d, q))
+                clk_ev = [(e0, 1)] + ([] if ck else [(e0 + 2e-9, 0)])
+                clk = pwl(clk_ev, vdd, r, 0)
+                dp = pwl([(e0 + 3e-9, d)], vdd, r, q)
+                L += instance_lines(c, inst, vdd, clk, dp, {o: c["loads"][0] for o in c["outs"]})
+    vecs = []
+    for inst, *_ in states:
+        vecs += [f"v({node(o, inst)})" for o in c["outs"]] + [f"vvpwr_{inst}#branch"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 10p {LEAK_T:.3e} 0 {LEAK_T / 200:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo LEAK_DONE",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n", states
+
+
+def run_leak(c, corner, wd):
+    vdd = bench.CORNERS[corner]["vdd"]
+    wr = os.path.join(wd, f"leak_{c['name']}_{corner}.dat")
+    deck, states = leak_deck(c, corner, wr)
+    bench.run_ngspice(deck, wd, f"leak_{c['name']}_{corner}", timeout=3600)
+    names, cols = bench.read_wrdata(wr)
+    col = dict(zip(names, cols))
+    t = col["time"]
+    res, errs = {}, []
+    for inst, ck, d, q in states:
+        for o in c["outs"]:
+            want = (q if c["outputs"][o] else 1 - q) * vdd
+            if abs(bench.sample(t, col[f"v({node(o, inst)})"], t[-1]) - want) > 0.1 * vdd:
+                errs.append(f"state CLK={ck} D={d} Q={q}: {o} not held")
+        a, b = 0.9 * LEAK_T, LEAK_T
+        p = -integ(t, col[f"vvpwr_{inst}#branch"], a, b) / (b - a) * vdd
+        a2, b2 = 0.4 * LEAK_T, 0.5 * LEAK_T
+        p2 = -integ(t, col[f"vvpwr_{inst}#branch"], a2, b2) / (b2 - a2) * vdd
+        if abs(p - p2) > 0.05 * abs(p) + 1e-12:
+            errs.append(f"state CLK={ck} D={d} Q={q}: leakage not settled ({p2 * 1e9:.4f} -> {p * 1e9:.4f} nW)")
+        res[(ck, d, q)] = p * 1e9
+    if errs:
+        raise CharError(f"{c['name']} {corner} leakage:\n  " + "\n  ".join(errs))
+    try:
+        os.remove(wr)
+    except OSError:
+        pass
+    return res
+
+
+# ---------------------------------------------------------------------------------------------- driver
+def subset_plan(c, subset):
+    """Job list [(kind, index)] of a cell: 'con' (clock slew i, data slew j), 'mpw' i, 'arc' i, 'leak' 0.
+    Longest first: constraint decks, then arc decks (slow slews first), then leakage."""
+    nc, ns = len(c["constraint_slews"]), len(c["slews"])
+    if subset is None:
+        return ([("con", (i, j)) for i in range(nc) for j in range(nc)] + [("mpw", i) for i in range(nc)]
+                + [("arc", i) for i in reversed(range(ns))] + [("leak", 0)])
+    if subset == "ci":
+        return [("con", (0, 0)), ("mpw", 0), ("arc", c["cap_slew_index"]), ("leak", 0)]
+    raise CharError(f"unknown --subset {subset} (have: ci)")
+
+
+def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
+    # one thread per ngspice process: the pool already fills the cores, and OpenMP threads of many
+    # processes only fight each other
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    jobs = jobs or int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
+    wd = os.path.abspath(wd or bench.workdir("char"))
+    os.makedirs(wd, exist_ok=True)
+    work = []
+    for corner in corners:
+        for c in cells:
+            for kind, i in subset_plan(c, subset):
+                if kind == "con":
+                    work.append(((c["name"], corner, kind, i), run_con, (c, corner, i[0], i[1], wd)))
+                elif kind == "mpw":
+                    work.append(((c["name"], corner, kind, i), run_con, (c, corner, i, None, wd)))
+                elif kind == "arc":
+                    work.append(((c["name"], corner, kind, i), run_arc, (c, corner, i, wd)))
+                else:
+                    work.append(((c["name"], corner, kind, i), run_leak, (c, corner, wd)))
+    t0 = time.monotonic()
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    hashes = {c["name"]: netlist_hash(c["netlist_abs"]) for c in cells}
+    out, errs, times = {}, [], {}
+
+    def one(item):
+        key, fn, args = item
+        ts = time.monotonic()
+        try:
+            r = fn(*args)
+        except (CharError, bench.BenchError) as e:
+            return key, e, time.monotonic() - ts
+        return key, r, time.monotonic() - ts
+
+    with ThreadPoolExecutor(jobs) as ex:
+        for key, r, dt in ex.map(one, work):
+            times[key] = dt
+            if isinstance(r, Exception):
+                errs.append(f"{'/'.join(map(str, key))}: {r}")
+                log(f"  FAILED {'/'.join(map(str, key))} [{dt:.1f} s]")
+            else:
+                out[key] = r
+                log(f"  done {'/'.join(map(str, key))} [{dt:.1f} s, {time.monotonic() - t0:.1f} s elapsed]")
+    for c in cells:
+        if netlist_hash(c["netlist_abs"]) != hashes[c["name"]]:
+            errs.append(f"{c['netlist']} changed while it was being characterized; run again")
+    if errs:
+        raise CharError("characterization failed:\n" + "\n".join(errs))
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    times["cpu"] = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+    return out, times, time.monotonic() - t0
+
+
+def assemble(c, corner, raw):
+    """Per-cell result dict for the Liberty writer (missing parts stay None)."""
+    n_s, n_l, n_c = len(c["slews"]), len(c["loads"]), len(c["constraint_slews"])
+    R = {"out": {}, "clk": {}, "d": {}, "con": {}, "mpw": {}, "leak": None, "caps": None}
+    for o in c["outs"]:
+        R["out"][o] = {k: [[None] * n_l for _ in range(n_s)] for k in
+                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    for k in ("rise_power", "fall_power"):
+        R["clk"][k] = [None] * n_s
+        R["d"][k] = [None] * n_s
+    for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        R["con"][k] = [[None] * n_c for _ in range(n_c)]
+    R["mpw"] = {"rise": [None] * n_c, "fall": [None] * n_c}
+    for (cell, cn, kind, i), r in raw.items():
+        if cell != c["name"] or cn != corner:
+            continue
+        if kind == "arc":
+            for o, tabs in r["out"].items():
+                for k, row in tabs.items():
+                    for j, v in row.items():
+                        R["out"][o][k][i][j] = v
+            for k in ("rise_power", "fall_power"):
+                R["clk"][k][i] = r["clk"][k]
+                R["d"][k][i] = r["d"][k]
+            if i == c["cap_slew_index"]:
+                R["caps"] = {"clock": (r["clk"]["rise_capacitance"], r["clk"]["fall_capacitance"]),
+                             "data": (r["d"]["rise_capacitance"], r["d"]["fall_capacitance"])}
+            R.setdefault("nonmono", []).extend(f"slew {c['slews'][i]} ns: {x}" for x in r.get("nonmono", []))
+        elif kind == "con":
+            ci, dj = i
+            for name, p in r.items():
+                R["con"][f"{p['kind']}_{p['dir']}"][ci][dj] = p["value"]
+        elif kind == "mpw":
+            for d in ("rise", "fall"):
+                # min pulse width: the wider of the capture-1 and capture-0 probes
+                pre = "wh" if d == "rise" else "wl"
+                R["mpw"][d][i] = max(r[f"{pre}1"]["value"], r[f"{pre}0"]["value"])
+        elif kind == "leak":
+            R["leak"] = r
+    return R
+
+
+def cell_area(c):
+    lay = c.get("layout", {})
+    tsv = lay.get("tsv")
+    if not tsv:
+        return None
+    with open(os.path.join(REPO, tsv)) as f:
+        info = dict(l.split("\t", 1) for l in f.read().splitlines() if "\t" in l)
+    return float(info["area_um2"])
+
+
+def write_outputs(cells, corners, raw, out_dir, check=False):
+    """Writes (or with check=True compares) one Liberty per corner. Returns a list of differences."""
+    diffs = []
+    for corner in corners:
+        lib_name = LIB_NAMES[corner]
+        per_cell = [(c, assemble(c, corner, raw), cell_area(c), netlist_hash(c["netlist_abs"])) for c in cells]
+        text = liberty.write_library(lib_name, corner, per_cell)
+        path = os.path.join(out_dir, lib_name + ".lib")
+        if check:
+            if not os.path.isfile(path):
+                diffs.append(f"{path}: missing")
+                continue
+            with open(path) as f:
+                committed = f.read()
+            diffs += [f"{os.path.relpath(path, REPO)}: {d}" for d in liberty.compare(committed, text)]
+        else:
+            if "MISSING" in text:
+                raise CharError(f"{lib_name}: incomplete results (a subset cannot be written as a Liberty file)")
+            os.makedirs(out_dir, exist_ok=True)
+            with open(path, "w") as f:
+                f.write(text)
+    return diffs
+
+
+def load_results(path):
+    """Raw results from a --results JSON (the inverse of its dump)."""
+    import ast
+    with open(path) as f:
+        js = json.load(f)
+    raw = {}
+    for k, v in js["results"].items():
+        cell, corner, kind, idx = k.split("/", 3)
+        idx = ast.literal_eval(idx)
+        if kind == "arc":
+            for o in v["out"]:
+                v["out"][o] = {t: {int(j): x for j, x in row.items()} for t, row in v["out"][o].items()}
+        elif kind == "leak":
+            v = {ast.literal_eval(s): x for s, x in v.items()}
+        raw[(cell, corner, kind, idx)] = v
+    return raw, js["netlists"]
+
+
+def c_slew(cells, name, i):
+    return next(c for c in cells if c["name"] == name)["slews"][i]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--cells", help="comma list (default: the 'library' list of sim/cells.json)")
+    ap.add_argument("--corner", default="tt,ss")
+    ap.add_argument("--out", default=os.path.join(REPO, "lib", "liberty"))
+    ap.add_argument("--verilog-out", default=os.path.join(REPO, "lib", "verilog"))
+    ap.add_argument("--subset", choices=["ci"])
+    ap.add_argument("--check", action="store_true", help="compare with the files in --out instead of writing")
+    ap.add_argument("--results", help="also dump the raw results as JSON here")
+    ap.add_argument("--from-results", help="no simulation: write the views from a --results JSON of an earlier run")
+    ap.add_argument("--workdir")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                    help="use another extracted netlist for CELL (default: cells.json)")
+    ap.add_argument("-j", type=int)
+    a = ap.parse_args(argv)
+    cfg = load_cells()
+    names = a.cells.split(",") if a.cells else cfg["library"]
+    corners = [x.strip() for x in a.corner.split(",") if x.strip()]
+    try:
+        for cn in corners:
+            if cn not in LIB_NAMES:
+                raise CharError(f"unknown corner {cn}")
+        if a.subset and not a.check:
+            raise CharError("--subset only makes sense with --check")
+        for item in a.netlist:
+            cn_, _, path = item.partition("=")
+            if cn_ not in cfg["cells"] or not path:
+                raise CharError(f"--netlist {item}: expected CELL=PATH with CELL in cells.json")
+            cfg["cells"][cn_]["netlist"] = os.path.relpath(os.path.abspath(path), REPO)
+        cells = [cell_spec(cfg, n) for n in names]
+        print(f"characterize {', '.join(names)} at {', '.join(corners)}"
+              f"{' (subset ' + a.subset + ')' if a.subset else ''}; "
+              f"{a.j or os.environ.get('JOBS') or os.cpu_count()} parallel ngspice jobs", flush=True)
+        if a.from_results:
+            raw, used = load_results(a.from_results)
+            for c in cells:
+                if used.get(c["name"], [None, None])[1] != netlist_hash(c["netlist_abs"]):
+                    raise CharError(f"{a.from_results} was made from another netlist than {c['netlist']} "
+                                    f"(sha256 {used.get(c['name'])})")
+            times, total = {"cpu": 0.0}, 0.0
+        else:
+            raw, times, total = characterize(cells, corners, a.subset, a.j, a.workdir,
+                                             log=lambda s: print(s, flush=True))
+        for c in cells:
+            for cn in corners:
+                jt = sum(v for k, v in times.items() if k != "cpu" and k[0] == c["name"] and k[1] == cn)
+                print(f"  {c['name']} {cn}: {jt:.1f} s of ngspice job wall time")
+        print(f"bench: characterize {', '.join(names)} at {', '.join(corners)}: {total:.1f} s wall, "
+              f"{times['cpu']:.1f} s CPU (ngspice), {a.j or os.environ.get('JOBS') or os.cpu_count()} jobs, "
+              f"load average {os.getloadavg()[0]:.1f}", flush=True)
+        for (cn_, corner, kind, i), r in sorted(raw.items(), key=lambda kv: str(kv[0])):
+            for x in (r.get("nonmono", []) if kind == "arc" else []):
+                print(f"  note: {cn_} {corner} slew {c_slew(cells, cn_, i)} ns: {x}")
+        if a.results:
+            def plain(o):
+                if isinstance(o, dict):
+                    return {str(k): plain(v) for k, v in o.items()}
+                if isinstance(o, (list, tuple)):
+                    return [plain(v) for v in o]
+                return o
+            with open(a.results, "w") as f:
+                json.dump({"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"])] for c in cells},
+                           "results": {"/".join(map(str, k)): plain(v) for k, v in raw.items()}},
+                          f, indent=1, sort_keys=True)
+        diffs = write_outputs(cells, corners, raw, a.out, check=a.check)
+        if a.check:
+            if diffs:
+                print(f"FAIL: {len(diffs)} values differ from the committed Liberty:")
+                for d in diffs[:20]:
+                    print("  " + d)
+                return 1
+            print("PASS: every regenerated value equals the committed Liberty")
+            return 0
+        for cn in corners:
+            print(f"wrote {os.path.relpath(os.path.join(a.out, LIB_NAMES[cn] + '.lib'), REPO)}")
+        if "tt" in corners and not any(c.get("kit") for c in cells):
+            import verilog_view
+            for c in cells:
+                p = verilog_view.write(c, os.path.join(a.out, LIB_NAMES["tt"] + ".lib"), a.verilog_out)
+                print(f"wrote {os.path.relpath(p, REPO)}")
+    except (CharError, bench.BenchError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Side-by-side bench of an orslice flip-flop and the kit's flip-flop, both Magic-extracted with C parasitics,
+measured by the identical deck (sim/cells.json "compare" pairs; default orslice_cpsff vs
+sky130_fd_sc_hd__dfxtp_1), at tt and ss.
+
+usage: sim/compare.py [--pair orslice_cpsff,sky130_fd_sc_hd__dfxtp_1] [--corner tt,ss] [--json OUT.json]
+                      [--netlist CELL=PATH]
+
+Bench (one ngspice process per cell and corner, three instances with their own VPWR, CLK and D sources,
+pins connected by name):
+  * CLK 200 MHz (5 ns), 50 % duty, linear ramps of 50 ps 10-90 % (62.5 ps 0-100 %) on CLK and D.
+  * 2 fF on Q; other outputs (QB) unloaded. Two warm-up cycles, then 4 measured cycles.
+  * instance h0: D held 0; h1: D held 1; tg: D toggles every cycle, moved in the middle of CLK low
+    (3.75 ns after the rising edge), so Q toggles every cycle.
+  * energy per cycle = VDD x charge drawn from VPWR over the measured cycles / 4 (the clock and D sources'
+    own energy is not included).
+  * clock-pin capacitance = charge delivered by the CLK source over a full rising edge (from the start of
+    the ramp to the start of the falling ramp) / VDD, and likewise for the falling edge (charge returned);
+    C(CLK) is the mean of the two, over h0 and h1 and the measured cycles. The cell has one clock pin
+    (the CPSFF makes CLKDB inside), so nothing is summed.
+  * CLK->Q (50 % -> last 50 % crossing, as in the Liberty) of the toggling instance, rise and fall.
+The kit netlist is extracted from $PDK_ROOT/.../sky130_fd_sc_hd.gds with Magic (flow/signoff.py extract)
+into build/kit/ when missing; kit files are only read.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
+import characterize as ch  # noqa: E402
+
+REPO = bench.REPO
+PER = 5e-9
+RAMP = 50e-12 / 0.8          # 10-90 % = 50 ps -> 0-100 % = 62.5 ps
+CQ = 2e-15
+WARM, MEAS = 2, 4
+KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+
+def ensure_netlist(c):
+    if os.path.isfile(c["netlist_abs"]) or not c.get("extract_from_kit_gds"):
+        return
+    gds = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_GDS)
+    out = os.path.dirname(c["netlist_abs"])
+    r = subprocess.run([sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", out, "extract",
+                        gds, c["subckt"]], capture_output=True, text=True, cwd=REPO, timeout=1800)
+    if r.returncode != 0 or not os.path.isfile(c["netlist_abs"]):
+        raise ch.CharError(f"kit extraction of {c['subckt']} failed: {(r.stdout + r.stderr)[-600:]}")
+
+
+def spec(cfg, name):
+    c = dict(cfg["cells"][name])
+    c["netlist_abs"] = os.path.join(REPO, c["netlist"])
+    ensure_netlist(c)
+    return ch.cell_spec({"cells": {name: cfg["cells"][name]}}, name)
+
+
+def deck(c, corner, wr):
+    vdd = bench.CORNERS[corner]["vdd"]
+    n = WARM + MEAS + 1
+    e = [0.5e-9 + RAMP + k * PER for k in range(n)]
+    clk = ch.pwl([(x, v) for k in e for x, v in ((k, 1), (k + PER / 2, 0))], vdd, RAMP, 0)
+    tog = ch.pwl([(k + 0.75 * PER, (i + 1) % 2) for i, k in enumerate(e[:-1])], vdd, RAMP, 0)
+    L = ch.head(c, corner, "kit comparison bench")
+    for inst, dp in (("h0", f"dc 0"), ("h1", f"dc {vdd}"), ("tg", tog)):
+        loads = {o: 0.0 for o in c["outs"]}
+        loads[next(o for o in c["outs"] if c["outputs"][o] == 1)] = CQ * 1e12
+        L += ch.instance_lines(c, inst, vdd, clk, dp, loads)
+    vecs = [f"v({ch.node(c['clock'], 'h0')})"]
+    for inst in ("h0", "h1", "tg"):
+        vecs += [f"v({ch.node(o, inst)})" for o in c["outs"]] + [f"vvpwr_{inst}#branch", f"vclk_{inst}#branch"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 1p {e[-1] + PER / 2:.6e} 0 {ch.TMAX:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
+    return "\n".join(L) + "\n", e
+
+
+def run(c, corner, wd):
+    t0 = time.monotonic()
+    vdd = bench.CORNERS[corner]["vdd"]
+    wr = os.path.join(wd, f"cmp_{c['name']}_{corner}.dat")
+    text, e = deck(c, corner, wr)
+    bench.run_ngspice(text, wd, f"cmp_{c['name']}_{corner}", timeout=3600)
+    names, cols = bench.read_wrdata(wr)
+    col = dict(zip(names, cols))
+    t = col["time"]
+    q = next(o for o in c["outs"] if c["outputs"][o] == 1)
+    g = ch.GUARD
+    a, b = e[WARM] - RAMP / 2 - g, e[WARM + MEAS] - RAMP / 2 - g
+    res = {"cell": c["name"], "corner": corner, "vdd": vdd}
+    errs = []
+    for inst, key in (("h0", "e_hold0"), ("h1", "e_hold1"), ("tg", "e_toggle")):
+        res[key] = -ch.integ(t, col[f"vvpwr_{inst}#branch"], a, b) * vdd / MEAS * 1e15     # fJ
+    # function: held instances keep Q, the toggling one follows D every cycle
+    qv = lambda inst, ts: bench.sample(t, col[f"v({ch.node(q, inst)})"], ts)  # noqa: E731
+    for k in range(WARM, WARM + MEAS):
+        ts = e[k] + PER / 2 - RAMP
+        if qv("h0", ts) > 0.2 * vdd or qv("h1", ts) < 0.8 * vdd:
+            errs.append(f"held Q lost at edge {k}")
+        want = k % 2      # edge k captures D=(k % 2) (D toggles after edge k-1 to ((k-1)+1) % 2)
+        if abs(qv("tg", ts) - want * vdd) > 0.2 * vdd:
+            errs.append(f"toggling instance: Q={qv('tg', ts):.2f} V after edge {k}, expected {want}")
+    cr, cf = [], []
+    for inst in ("h0", "h1"):
+        for k in range(WARM, WARM + MEAS):
+            cr.append(-ch.integ(t, col[f"vclk_{inst}#branch"], e[k] - RAMP / 2 - g, e[k] + PER / 2 - RAMP / 2 - g))
+            cf.append(ch.integ(t, col[f"vclk_{inst}#branch"], e[k] + PER / 2 - RAMP / 2 - g, e[k + 1] - RAMP / 2 - g))
+    res["c_clk_rise"] = sum(cr) / len(cr) / vdd * 1e15
+    res["c_clk_fall"] = sum(cf) / len(cf) / vdd * 1e15
+    res["c_clk"] = (res["c_clk_rise"] + res["c_clk_fall"]) / 2
+    rise, fall = [], []
+    y = col[f"v({ch.node(q, 'tg')})"]
+    for k in range(WARM, WARM + MEAS):
+        up = k % 2 == 1
+        tc = ch.last_crossing(t, y, vdd / 2, e[k] - RAMP / 2, e[k] + PER / 2 - RAMP / 2, up)
+        if tc is None:
+            errs.append(f"no Q transition after edge {k}")
+            continue
+        (rise if up else fall).append((tc - e[k]) * 1e12)
+    res["clk_q_rise_ps"] = sum(rise) / len(rise) if rise else None
+    res["clk_q_fall_ps"] = sum(fall) / len(fall) if fall else None
+    res["seconds"] = time.monotonic() - t0
+    if errs:
+        raise ch.CharError(f"{c['name']} {corner}: " + "; ".join(errs))
+    try:
+        os.remove(wr)
+    except OSError:
+        pass
+    return res
+
+
+ROWS = [("c_clk", "clock-pin capacitance C(CLK) (fF)", "{:.2f}"),
+        ("c_clk_rise", "  of which: rising edge / falling edge (fF)", None),
+        ("e_hold0", "energy per cycle, D held 0 (fJ)", "{:.1f}"),
+        ("e_hold1", "energy per cycle, D held 1 (fJ)", "{:.1f}"),
+        ("e_toggle", "energy per cycle, D toggling (fJ)", "{:.1f}"),
+        ("clk_q", "CLK->Q rise / fall at 2 fF (ps)", None)]
+
+
+def table(results, ours, kit, corners):
+    L = ["| quantity | corner | " + ours + " | " + kit + " | ratio ours/kit |", "|---|---|---|---|---|"]
+    for key, label, fmt in ROWS:
+        for cn in corners:
+            a, b = results[(ours, cn)], results[(kit, cn)]
+            if key == "c_clk_rise":
+                L.append(f"| {label} | {cn} | {a['c_clk_rise']:.2f} / {a['c_clk_fall']:.2f} | "
+                         f"{b['c_clk_rise']:.2f} / {b['c_clk_fall']:.2f} | "
+                         f"{a['c_clk_rise'] / b['c_clk_rise']:.2f} / {a['c_clk_fall'] / b['c_clk_fall']:.2f} |")
+            elif key == "clk_q":
+                L.append(f"| {label} | {cn} | {a['clk_q_rise_ps']:.0f} / {a['clk_q_fall_ps']:.0f} | "
+                         f"{b['clk_q_rise_ps']:.0f} / {b['clk_q_fall_ps']:.0f} | "
+                         f"{a['clk_q_rise_ps'] / b['clk_q_rise_ps']:.2f} / {a['clk_q_fall_ps'] / b['clk_q_fall_ps']:.2f} |")
+            else:
+                L.append(f"| {label} | {cn} | {fmt.format(a[key])} | {fmt.format(b[key])} | {a[key] / b[key]:.2f} |")
+    return "\n".join(L)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--pair", help="OURS,KIT (default: the first 'compare' pair of sim/cells.json)")
+    ap.add_argument("--corner", default="tt,ss")
+    ap.add_argument("--json", default=os.path.join(REPO, "build", "compare", "compare.json"))
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
+    ap.add_argument("--workdir")
+    a = ap.parse_args(argv)
+    cfg = ch.load_cells()
+    ours, kit = (a.pair.split(",") if a.pair else cfg["compare"][0])
+    corners = [x for x in a.corner.split(",") if x]
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    try:
+        for item in a.netlist:
+            cn_, _, path = item.partition("=")
+            cfg["cells"][cn_]["netlist"] = os.path.relpath(os.path.abspath(path), REPO)
+        cells = {n: spec(cfg, n) for n in (ours, kit)}
+        wd = os.path.abspath(a.workdir or bench.workdir("compare"))
+        jobs = [(n, cn) for n in (ours, kit) for cn in corners]
+        with ThreadPoolExecutor(len(jobs)) as ex:
+            res = dict(zip(jobs, ex.map(lambda j: run(cells[j[0]], j[1], wd), jobs)))
+    except (ch.CharError, bench.BenchError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+    print(f"{ours} vs {kit}: 200 MHz, 50 ps (10-90) ramps, 2 fF on Q, D moved while CLK is low; "
+          f"C(CLK) = charge through the CLK source over a full edge / VDD (mean of rise and fall)")
+    print(table(res, ours, kit, corners))
+    os.makedirs(os.path.dirname(a.json), exist_ok=True)
+    with open(a.json, "w") as f:
+        json.dump({"pair": [ours, kit], "corners": corners,
+                   "netlists": {n: cells[n]["netlist"] for n in cells},
+                   "results": {f"{n}/{cn}": {k: v for k, v in r.items() if k != "seconds"}
+                               for (n, cn), r in res.items()}}, f, indent=1, sort_keys=True)
+    print(f"wrote {os.path.relpath(a.json, REPO)} [{max(r['seconds'] for r in res.values()):.1f} s]")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

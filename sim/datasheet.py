@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+"""One-page datasheet per cell: reports/datasheet/<cell>.md and a layout picture <cell>.png drawn by KLayout
+in batch. Everything is read from generated views and re-run benches, so CI can regenerate it:
+  * function and pins: sim/cells.json; pin capacitances, timing, power, leakage: lib/liberty/*.lib;
+  * area: build/<cell>/<cell>.tsv (written by `orslice build`);
+  * transistor and clocked-transistor counts: flow/clock_count.py on the Magic-extracted netlist;
+  * CLK/CLKDB overlap margin: sim/margin.py at tt and ss (ideal-CLKDB bisection vs the cell's own chain);
+  * the kit comparison: sim/compare.py (same bench on the cell and on the kit's dfxtp_1, both extracted).
+
+usage: sim/datasheet.py [--cell orslice_cpsff] [--out reports/datasheet] [--compare-json FILE] [--margin-log FILE]
+                        [--netlist CELL=PATH] [--no-png]
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
+import characterize as ch  # noqa: E402
+import liberty  # noqa: E402
+
+REPO = bench.REPO
+PNG_SCRIPT = os.path.join(bench.SIM, "layout_png.py")
+
+
+def run(cmd, timeout=3600):
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=REPO, timeout=timeout)
+    return r.returncode, r.stdout + r.stderr
+
+
+def png(c, out):
+    gds = os.path.join(REPO, c["layout"]["gds"])
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    env = dict(os.environ, GDS=gds, CELL=c["subckt"], OUT=out, LYP=lyp)
+    r = subprocess.run(["klayout", "-zz", "-r", PNG_SCRIPT], capture_output=True, text=True, env=env,
+                       timeout=600, stdin=subprocess.DEVNULL)
+    if r.returncode != 0 or not os.path.isfile(out):
+        raise ch.CharError(f"klayout picture failed: {(r.stdout + r.stderr)[-400:]}")
+    return os.path.getsize(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--cell", default="orslice_cpsff")
+    ap.add_argument("--out", default=os.path.join(REPO, "reports", "datasheet"))
+    ap.add_argument("--lib-dir", default=os.path.join(REPO, "lib", "liberty"))
+    ap.add_argument("--compare-json", help="use this sim/compare.py result instead of running it")
+    ap.add_argument("--margin-log", help="use this sim/margin.py output instead of running it")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
+    ap.add_argument("--no-png", action="store_true")
+    a = ap.parse_args(argv)
+    cfg = ch.load_cells()
+    try:
+        for item in a.netlist:
+            cn_, _, path = item.partition("=")
+            cfg["cells"][cn_]["netlist"] = os.path.relpath(os.path.abspath(path), REPO)
+        c = ch.cell_spec(cfg, a.cell)
+        pair = next((p for p in cfg["compare"] if p[0] == a.cell), None)
+        os.makedirs(a.out, exist_ok=True)
+        # --- Liberty
+        libs = {}
+        for cn in ("tt", "ss"):
+            with open(os.path.join(a.lib_dir, ch.LIB_NAMES[cn] + ".lib")) as f:
+                libs[cn] = liberty.flatten(f.read())
+        # --- kit comparison
+        if pair:
+            if a.compare_json:
+                cj = a.compare_json
+            else:
+                cj = os.path.join(REPO, "build", "compare", f"{a.cell}.json")
+                nl = [x for item in a.netlist for x in ("--netlist", item)]
+                rc, out = run([sys.executable, os.path.join(bench.SIM, "compare.py"), "--pair", ",".join(pair),
+                               "--json", cj] + nl)
+                if rc != 0:
+                    raise ch.CharError(f"sim/compare.py failed:\n{out[-1500:]}")
+            with open(cj) as f:
+                cmpres = json.load(f)
+        # --- overlap margin (tt and ss)
+        if a.margin_log:
+            with open(a.margin_log) as f:
+                mout = f.read()
+        else:
+            rc, mout = run([sys.executable, os.path.join(bench.SIM, "margin.py"), "--corner", "tt,ss",
+                            "--full", c["netlist_abs"], c["subckt"], "--clkdb-node", "xf.CLKDB",
+                            "--workdir", os.path.join(REPO, "build", "sim", "datasheet_margin")])
+        margins = {}
+        for ln in mout.splitlines():
+            m = re.match(r"(PASS|FAIL) (tt|ss) .*?min overlap ([\d.]+) ps.*own overlap ([\d.]+) ps, ratio ([\d.]+), "
+                         r"slack ([-\d.]+) ps", ln)
+            if m:
+                margins[m.group(2)] = m.groups()
+        # --- counts
+        lvs = c["netlist_abs"].replace(".pex.spice", ".lvs.spice")
+        counts = {}
+        for what, path, sub in (("extracted", lvs if os.path.isfile(lvs) else c["netlist_abs"], c["subckt"]),):
+            rc, out = run([sys.executable, os.path.join(REPO, "flow", "clock_count.py"), path, "--subckt", sub,
+                           "--clock-nets", c.get("clock_nets", "CLK")])
+            m = re.search(r"(\d+) clocked of (\d+) transistors", out)
+            if not m:
+                raise ch.CharError(f"clock_count.py: {out[-300:]}")
+            counts[what] = (int(m.group(1)), int(m.group(2)))
+        with open(os.path.join(REPO, c["layout"]["tsv"])) as f:
+            info = dict(l.split("\t", 1) for l in f.read().splitlines() if "\t" in l)
+        # --- picture
+        pic = os.path.join(a.out, f"{a.cell}.png")
+        if not a.no_png:
+            size = png(c, pic)
+            if size > 100_000:
+                raise ch.CharError(f"{pic} is {size} bytes (limit 100 kB)")
+    except (ch.CharError, bench.BenchError, OSError, KeyError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+
+    name, ck, dp = a.cell, c["clock"], c["data"]
+    outs = c["outs"]
+    S, LD, CS = c["slews"], c["loads"], c["constraint_slews"]
+    si = c["cap_slew_index"]
+
+    def lv(cn, pin, timing, tab, i, j=None):
+        return liberty.table_value(libs[cn], name, pin, timing, tab, i, j)
+
+    def attr(cn, pin, key):
+        lib = liberty.flat_lib(libs[cn])
+        return float(libs[cn][f"library({lib})/cell({name})/pin({pin})/{key}"])
+
+    def cellattr(cn, key):
+        lib = liberty.flat_lib(libs[cn])
+        return libs[cn][f"library({lib})/cell({name})/{key}"]
+
+    L = [f"# {name}", "",
+         f"Generated by `python3 sim/datasheet.py --cell {name}` from lib/liberty/, sim/cells.json, the cell's build "
+         "and re-run benches (sim/compare.py, sim/margin.py); do not edit by hand.", "",
+         f"![layout of {name}]({name}.png)", "",
+         f"**Function.** {c['function']}: on the rising edge of {ck}, "
+         + ", ".join(f"{o} = {'D' if c['outputs'][o] else '!D'}" for o in outs) + ".", "",
+         "## Pins", "", "| pin | direction | capacitance tt / ss (fF) | notes |", "|---|---|---|---|"]
+    for p, role in c["pins"].items():
+        if role in ("input", "clock"):
+            capt = f"{attr('tt', p, 'capacitance') * 1e3:.2f} / {attr('ss', p, 'capacitance') * 1e3:.2f}"
+            note = "clock, rising edge" if role == "clock" else "data"
+            L.append(f"| {p} | input | {capt} | {note} |")
+        elif role == "output":
+            L.append(f"| {p} | output | - | {'Q' if c['outputs'][p] else 'complement of Q'}; "
+                     f"max_capacitance {attr('tt', p, 'max_capacitance') * 1e3:.1f} fF |")
+        else:
+            L.append(f"| {p} | supply | - | {role} |")
+    cq = counts["extracted"]
+    L += ["", "## Layout and devices", "", "| quantity | value |", "|---|---|",
+          f"| size | {info['width_um']} x {info['height_um']} um = {info['area_um2']} um2 |",
+          f"| transistors (Magic-extracted netlist) | {cq[1]} |",
+          f"| clocked transistors (gate on {c.get('clock_nets', 'CLK').replace(',', ' or ')}) | {cq[0]} |",
+          f"| netlist | {c['netlist']} (Magic, C parasitics) |", ""]
+    L += ["## Timing and power (from the Liberty files)", "",
+          f"Input slew {S[si]} ns (20-80 %), loads as stated; delays 50 % -> 50 %.", "",
+          "| quantity | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) |", "|---|---|---|"]
+
+    def both(fn, fmt):
+        return " | ".join(fmt.format(*fn(cn)) if isinstance(fn(cn), tuple) else fmt.format(fn(cn))
+                          for cn in ("tt", "ss"))
+
+    for o in outs:
+        for j in (0, len(LD) - 1):
+            L.append(f"| {ck}->{o} rise / fall at {LD[j] * 1e3:.1f} fF (ps) | " + both(
+                lambda cn: (lv(cn, o, (ck, "rising_edge"), "cell_rise", si, j) * 1e3,
+                            lv(cn, o, (ck, "rising_edge"), "cell_fall", si, j) * 1e3), "{:.0f} / {:.0f}") + " |")
+        L.append(f"| {o} transition rise / fall at {LD[0] * 1e3:.1f} fF (ps) | " + both(
+            lambda cn: (lv(cn, o, (ck, "rising_edge"), "rise_transition", si, 0) * 1e3,
+                        lv(cn, o, (ck, "rising_edge"), "fall_transition", si, 0) * 1e3), "{:.0f} / {:.0f}") + " |")
+    for kind in ("setup", "hold"):
+        L.append(f"| {kind} {dp} rise / fall, fastest slews (ps) | " + both(
+            lambda cn: (lv(cn, dp, (ck, f"{kind}_rising"), "rise_constraint", 0, 0) * 1e3,
+                        lv(cn, dp, (ck, f"{kind}_rising"), "fall_constraint", 0, 0) * 1e3), "{:.0f} / {:.0f}") + " |")
+        L.append(f"| {kind} {dp}, worst over the {len(CS)}x{len(CS)} table (ps) | " + both(
+            lambda cn: max(lv(cn, dp, (ck, f"{kind}_rising"), f"{d}_constraint", i, j) * 1e3
+                           for d in ("rise", "fall") for i in range(len(CS)) for j in range(len(CS))), "{:.0f}") + " |")
+    L.append(f"| min pulse width {ck} high / low, fastest slew (ps) | " + both(
+        lambda cn: (lv(cn, ck, (ck, "min_pulse_width"), "rise_constraint", 0) * 1e3,
+                    lv(cn, ck, (ck, "min_pulse_width"), "fall_constraint", 0) * 1e3), "{:.0f} / {:.0f}") + " |")
+    L.append(f"| {ck} pin internal energy rise / fall, no output change (fJ) | " + both(
+        lambda cn: (lv(cn, ck, None, "internal_power()/rise_power", si) * 1e3,
+                    lv(cn, ck, None, "internal_power()/fall_power", si) * 1e3), "{:.1f} / {:.1f}") + " |")
+    o0 = outs[0]
+    L.append(f"| internal energy of a capture, {o0} rise / fall at {LD[0] * 1e3:.1f} fF (fJ, per output) | " + both(
+        lambda cn: (lv(cn, o0, None, f"internal_power({ck})/rise_power", si, 0) * 1e3,
+                    lv(cn, o0, None, f"internal_power({ck})/fall_power", si, 0) * 1e3), "{:.1f} / {:.1f}") + " |")
+    L.append("| leakage, mean over CLK/D/Q states (nW) | " + both(
+        lambda cn: float(cellattr(cn, "cell_leakage_power")), "{:.3f}") + " |")
+    L.append(f"| max_transition on inputs (ns) / max_capacitance on outputs (fF) | " + both(
+        lambda cn: (attr(cn, ck, "max_transition"), attr(cn, o0, "max_capacitance") * 1e3), "{:.3f} / {:.1f}") + " |")
+    L += ["", "## CLK/CLKDB overlap margin (sim/margin.py)", "",
+          "Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection on an ideal CLKDB source driving "
+          "schematics/cpsff_xclk.cdl) against the overlap the cell's own chain makes (extracted netlist).", "",
+          "| corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |",
+          "|---|---|---|---|---|"]
+    for cn in ("tt", "ss"):
+        if cn in margins:
+            v = margins[cn]
+            L.append(f"| {cn} | {v[2]} | {v[3]} | {v[4]} | {v[5]}{'' if v[0] == 'PASS' else ' (FAIL)'} |")
+        else:
+            L.append(f"| {cn} | not measured | | | |")
+    if pair:
+        ours, kit = cmpres["pair"]
+        R = cmpres["results"]
+        L += ["", f"## Beside the kit ({kit}, extracted by Magic from the kit GDS, same bench)", "",
+              "200 MHz clock, 50 ps (10-90 %) ramps, 2 fF on Q, D moved while CLK is low. C(CLK): charge through the "
+              "CLK source over a full edge / VDD, mean of the rising and the falling edge (the cell has a single clock "
+              "pin; its CLKDB is made inside). Energy: drawn from VPWR per cycle (the clock driver's own C V^2 is "
+              "not included).", "",
+              f"| quantity | corner | {ours} | {kit} | ratio |", "|---|---|---|---|---|"]
+        rows = [("C(CLK) (fF)", "c_clk", "{:.2f}"), ("energy per cycle, D held 0 (fJ)", "e_hold0", "{:.1f}"),
+                ("energy per cycle, D held 1 (fJ)", "e_hold1", "{:.1f}"),
+                ("energy per cycle, D toggling (fJ)", "e_toggle", "{:.1f}")]
+        for label, key, fmt in rows:
+            for cn in cmpres["corners"]:
+                x, y = R[f"{ours}/{cn}"][key], R[f"{kit}/{cn}"][key]
+                L.append(f"| {label} | {cn} | {fmt.format(x)} | {fmt.format(y)} | {x / y:.2f} |")
+        for cn in cmpres["corners"]:
+            x, y = R[f"{ours}/{cn}"], R[f"{kit}/{cn}"]
+            L.append(f"| CLK->Q rise / fall at 2 fF (ps, for reference) | {cn} | {x['clk_q_rise_ps']:.0f} / "
+                     f"{x['clk_q_fall_ps']:.0f} | {y['clk_q_rise_ps']:.0f} / {y['clk_q_fall_ps']:.0f} | "
+                     f"{x['clk_q_rise_ps'] / y['clk_q_rise_ps']:.2f} / {x['clk_q_fall_ps'] / y['clk_q_fall_ps']:.2f} |")
+    L += ["", "## Limits", "",
+          f"The Liberty tables stop at {LD[-1] * 1e3:.1f} fF and {S[-1]} ns input slew (sim/cells.json). "
+          "Characterization fails loudly (no table is written) if any table point does not capture or settle.", ""]
+    for n in c.get("notes", []):
+        L.append(f"- {n}")
+    # consequences read off the Liberty numbers
+    for cn in ("tt", "ss"):
+        dcap = attr(cn, dp, "capacitance")
+        mc = attr(cn, o0, "max_capacitance")
+        if dcap > mc:
+            L.append(f"- {cn}: the {dp} pin ({dcap * 1e3:.2f} fF) is larger than max_capacitance of {o0} "
+                     f"({mc * 1e3:.1f} fF): {o0} cannot drive the {dp} of another {name} inside the tables.")
+        hold = max(lv(cn, dp, (ck, "hold_rising"), f"{d}_constraint", i, j)
+                   for d in ("rise", "fall") for i in range(len(CS)) for j in range(len(CS)))
+        cq_min = min(lv(cn, o, (ck, "rising_edge"), t, i, j) for o in outs for t in ("cell_rise", "cell_fall")
+                     for i in range(len(S)) for j in range(len(LD)))
+        if hold > cq_min:
+            L.append(f"- {cn}: the worst hold ({hold * 1e3:.0f} ps) exceeds the fastest {ck}->output delay "
+                     f"({cq_min * 1e3:.0f} ps): flops of this cell in direct succession (a shift register) "
+                     "violate hold without added delay.")
+    L.append("")
+    path = os.path.join(a.out, f"{name}.md")
+    with open(path, "w") as f:
+        f.write("\n".join(L))
+    print(f"wrote {os.path.relpath(path, REPO)}" + ("" if a.no_png else f" and {os.path.relpath(pic, REPO)}"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
