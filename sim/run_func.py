@@ -17,11 +17,16 @@ usage: sim/run_func.py NETLIST SUBCKT [--corner tt|ss|tt,ss] [--cycles 40] [--se
 * Q (and QB) are sampled 0.1 ns before every rising edge; a SPICE level is 1 above 0.8 VDD, 0 below
   0.2 VDD, otherwise X (a mismatch).  The same stimulus runs through the Verilog model under Icarus.
   Prints `PASS`/`FAIL <corner>` with the first mismatch; exit 0 only if every corner passes.
+--glitch adds: Q crosses VDD/2 exactly once between the samples around an edge that changes it, and never
+around an edge that holds it (catches a dip that recovers before the sample); the worst held-Q excursion
+from its rail is printed.
 Also printed (information): CLK->Q (50 %-50 %) min/max for rising and falling Q, and the CLK-pin
 capacitance = charge drawn from the CLK source over each rising edge (edge -0.1 ns .. +1.5 ns) / VDD.
 """
 import argparse
+import bisect
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -64,7 +69,7 @@ def build_deck(netlist, subckt, conn, corner, period, cycles, events, wr):
     return "\n".join(lines) + "\n"
 
 
-def verilog_q(model, module, period, cycles, events, wd):
+def verilog_q(model, module, period, cycles, events, wd, tie=""):
     """Runs the stimulus through the Verilog model; returns [(Q, QB)] at the sample times."""
     for exe in ("iverilog", "vvp"):
         if not shutil.which(exe):
@@ -89,7 +94,7 @@ def verilog_q(model, module, period, cycles, events, wd):
         "module tb;",
         "  reg D = 1'b0, CLK = 1'b0;",
         "  wire Q, QB;",
-        f"  {module} dut(.D(D), .CLK(CLK), .Q(Q), .QB(QB));",
+        f"  {module} dut(.D(D), .CLK(CLK), .Q(Q), .QB(QB){tie});",
         "  initial begin",
         *body,
         "    $finish;",
@@ -152,6 +157,26 @@ def run_corner(a, conn, corner, caps, events, ref, wd):
             what = "initial state" if k == 0 else f"after edge {k - 1} (t={(T0 + (k - 1) * a.period) * 1e9:.1f} ns, captured D={caps[k - 1]})"
             first = (f"sample {k} {what}: ngspice Q,QB={g[0]},{g[1]} "
                      f"(V={bench.sample(t, q, ts):.3f},{bench.sample(t, qb, ts):.3f}) vs Verilog {ref[k][0]},{ref[k][1]}")
+    if a.glitch and first is None:
+        # Q may cross mid-rail once in a cycle whose captured value differs from the held one, never otherwise
+        half = vdd / 2
+        xs = [t[i] for i in range(1, len(t)) if (q[i] > half) != (q[i - 1] > half)]
+        worst = None
+        for k in range(a.cycles):
+            ta, tb = T0 + k * a.period - SAMPLE_BEFORE, T0 + (k + 1) * a.period - SAMPLE_BEFORE
+            n = bisect.bisect_right(xs, tb) - bisect.bisect_left(xs, ta)
+            want = int(ref[k][0] != ref[k + 1][0])
+            if n != want:
+                first = (f"glitch after edge {k} (t={(T0 + k * a.period) * 1e9:.1f} ns): Q crosses mid-rail "
+                         f"{n} times, expected {want}")
+                break
+            if not want:
+                seg = q[bisect.bisect_left(t, ta):bisect.bisect_right(t, tb)]
+                dev = (max(seg) if ref[k][0] == "0" else vdd - min(seg))
+                worst = dev if worst is None else max(worst, dev)
+        glitch_info = f"held-Q worst excursion {worst:.2f} V" if worst is not None and first is None else None
+    else:
+        glitch_info = None
     # CLK->Q and clock-pin charge (information)
     rise, fall, cclk = [], [], []
     for k in range(a.cycles):
@@ -180,6 +205,8 @@ def run_corner(a, conn, corner, caps, events, ref, wd):
     if cclk:
         info.append(f"C(CLK) {sum(cclk) / len(cclk) * 1e15:.2f} fF")
     info.append(f"E {e_cyc * 1e15:.1f} fJ/cycle")
+    if glitch_info:
+        info.append(glitch_info)
     dt = time.monotonic() - t_start
     return corner, first, seq_s, seq_v, info, dt
 
@@ -196,6 +223,11 @@ def main(argv=None):
     ap.add_argument("--model", default=os.path.join(bench.REPO, "models", "cpsff.v"))
     ap.add_argument("--module", default="cpsff")
     ap.add_argument("--workdir", help="default: a fresh directory under build/sim/")
+    ap.add_argument("--verilog-tie", default="", help="PORT=0|1,...: extra model ports tied to constants "
+                    "(e.g. S=1 for a sleep pin held active)")
+    ap.add_argument("--glitch", action="store_true",
+                    help="also fail if Q crosses mid-rail in a cycle where it should hold (or more than once "
+                         "where it changes), between the samples before consecutive edges")
     a = ap.parse_args(argv)
     a.period *= 1e-9
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
@@ -211,10 +243,16 @@ def main(argv=None):
         for need in ("D", "CLK", "Q", "QB", "VPWR", "VGND"):
             if need not in conn:
                 raise bench.BenchError(f"no cell port is connected to bench signal {need}")
-        wd = a.workdir or bench.tmpdir(f"func_{a.subckt}_")
+        wd = os.path.abspath(a.workdir) if a.workdir else bench.tmpdir(f"func_{a.subckt}_")
         os.makedirs(wd, exist_ok=True)
         caps, events = bench.random_stimulus(a.seed, a.cycles, a.period, T0, TR)
-        ref = verilog_q(a.model, a.module, a.period, a.cycles, events, wd)
+        tie = ""
+        for item in filter(None, (x.strip() for x in a.verilog_tie.split(","))):
+            port, _, val = item.partition("=")
+            if not re.fullmatch(r"[A-Za-z_]\w*", port) or val not in ("0", "1"):
+                raise bench.BenchError(f"--verilog-tie item '{item}' is not PORT=0 or PORT=1")
+            tie += f", .{port}(1'b{val})"
+        ref = verilog_q(a.model, a.module, a.period, a.cycles, events, wd, tie)
         print(f"{a.subckt}: ports {' '.join(f'{p}={s}' for p, s in zip(ports, conn))}; "
               f"seed {a.seed}, {a.cycles} cycles, period {a.period * 1e9:g} ns; work dir {wd}", flush=True)
         with ThreadPoolExecutor(len(corners)) as ex:
