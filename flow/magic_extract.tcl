@@ -21,6 +21,10 @@ if {[catch {
     load $cell
     select top cell
     extract path $out/ext/$cell
+    # Same-named labels on unconnected geometry must stay separate nets (name_uq0, ...): without
+    # this, ext2spice joins them by name and an open on a labelled net (a cut wire, a gate labelled on
+    # both sides) extracts as connected -- found by tests/run_damage.py (cut damage passed LVS).
+    extract unique
     extract all
     # One extraction, two netlists: the .ext already holds the caps, ext2spice filters them.
     ext2spice lvs

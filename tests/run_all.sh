@@ -32,6 +32,8 @@ run_stage pcell-sweep python3 tests/run_pcell_sweep.py
 run_stage cpsff-circuit python3 tests/run_cpsff_circuit.py
 run_stage xor-circuit python3 tests/run_xor_circuit.py
 run_stage cells       python3 tests/run_cells.py
+run_stage damage      python3 tests/run_damage.py
+run_stage kit-xor     python3 tests/run_kit_xor.py
 # tests/run_views.py (issue 4) is not in the default run: lib/liberty and the datasheet were characterized
 # from an earlier CPSFF layout (14.26 um), and characterizing the current one (15.18 um) fails to capture
 # at 3 fF / 0.65 ns clock slew; see README "Views".

@@ -1,74 +1,0 @@
-* mt_cpsff_hdrs: header variant of mt_cpsff with a STANDARD-Vt header (alternative to mt_cpsff_hdr, which uses
-* pfet_01v8_hvt as the issue asks).  The CPSFF of schematics/cpsff.cdl (same devices and sizes, all pMOS
-* pfet_01v8) with every pFET source that went to VPWR (M1, M2, MIDP, MQP, MKP, MI1P..MI3P) moved to the virtual
-* supply VPWRV, fed by the header MH; pin S keeps the mt_cpsff polarity (S 1 active, S 0 sleep) through the
-* inverter MSIN/MSIP on the real supplies.  The state is NOT retained in sleep.
-* Why this variant exists: with the layout template's one-flavour rule an hvt header forces an all-hvt core, whose
-* ACTIVE leakage (about 0.025 to 0.039 nA, tt and ss) is already at the junction floor, so its sleep leakage
-* (0.017 to 0.034 nA, dominated by the pMOS junctions to the VPWR-biased n-well and the S inverter) is not below
-* it at ss (sim/sleep.py).  pfet_01v8 reaches the same off-current floor at L 0.25 (W 1.645: 1.8 pA tt, 2.4 pA ss,
-* against 338 pA / 1.85 nA at L 0.15; on-current 28 / 21 uA at Vds 0.1), so the header is pfet_01v8 W 2 x 1.645,
-* L 0.25, and the core keeps the cpsff sizes.
-* Counting rule (CIRCUITS.md): gate on CLK or CLKDB.  Clocked: MI1N, MI1P, M5, M6 = 4.  Transistors: 25.
-* W/L in um; pFET bulk VPWR, nFET bulk VGND.
-.subckt mt_cpsff_hdrs D CLK S Q QB VPWR VGND
-* set stage: pseudo-nMOS node X
-* M1: always-on weak load, keeps X charged so X never floats
-XM1 X VGND VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-* M2: pulls Q up when X is discharged (captures D=1)
-XM2 Q X VPWRV VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* M7: data device of the set path (D)
-XM7 X D n1 VGND sky130_fd_pr__nfet_01v8 W=0.7 L=0.15
-* M3: conditional set device, gate QB: off once Q=1
-XM3 n1 QB Z VGND sky130_fd_pr__nfet_01v8 W=0.7 L=0.15
-* reset stage on Q
-* M4: reset device, gate DB (D inverted, the paper's Y): pulls Q down when D=0
-XM4 Q DB n2 VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
-* M8: conditional reset device, gate Q: conducts only while Q is high (self-limiting)
-XM8 n2 Q Z VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
-* shared clocked pair (implicit pulse CLK=1 and CLKDB=1)
-* M5: clocked pair, upper device, gate CLK (minimum width: CLK-pin load)
-XM5 Z CLK n3 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* M6: clocked pair, lower device, gate CLKDB (wide: sets the pair current without loading CLK)
-XM6 n3 CLKDB VGND VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
-* local D inverter
-* MIDN: D inverter pull-down (DB)
-XMIDN DB D VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* MIDP: D inverter pull-up (DB)
-XMIDP DB D VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* output latch
-* MQN: output inverter Q->QB pull-down (weak: high trip point)
-XMQN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* MQP: output inverter Q->QB pull-up (strong: QB rises early while Q is being discharged);
-* 1.68 um drawn as two 0.84 um fingers (the template's pMOS row holds 1.645 um per finger)
-XMQPa QB Q VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MQPb: output inverter pull-up, finger b of 2
-XMQPb QB Q VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MKN: weak keeper QB->Q pull-down
-XMKN Q QB VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
-* MKP: weak keeper QB->Q pull-up
-XMKP Q QB VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-* local CLKDB generator: 3 inverting stages CLK->c1->c2->CLKDB
-* MI1N: chain stage 1 pull-down, gate CLK (minimum size: CLK-pin load)
-XMI1N c1 CLK VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* MI1P: chain stage 1 pull-up, gate CLK (minimum size: CLK-pin load)
-XMI1P c1 CLK VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* MI2N: chain stage 2 pull-down (long L widens the window)
-XMI2N c2 c1 VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
-* MI2P: chain stage 2 pull-up (long L widens the window)
-XMI2P c2 c1 VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
-* MI3N: chain stage 3 pull-down, drives CLKDB (M6 gate)
-XMI3N CLKDB c2 VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
-* MI3P: chain stage 3 pull-up, drives CLKDB
-XMI3P CLKDB c2 VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
-* sleep header MH: VPWR to the virtual supply VPWRV, gate SB (low while S is 1, active); two fingers
-* MHa: sleep header finger a (pfet_01v8 at L 0.25: off-current at the junction floor)
-XMHa VPWRV SB VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.645 L=0.25
-* MHb: sleep header finger b
-XMHb VPWRV SB VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.645 L=0.25
-* sleep-pin inverter on the real supplies (S 1 active, as in mt_cpsff): SB = not S
-* MSIN: sleep inverter pull-down (L 0.25 cuts its off-current while S is 0)
-XMSIN SB S VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.25
-* MSIP: sleep inverter pull-up (L 0.25 cuts its off-current while S is 1)
-XMSIP SB S VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.25
-.ends mt_cpsff_hdrs
