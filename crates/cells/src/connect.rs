@@ -59,8 +59,8 @@ fn pieces(lay: &Layout) -> Vec<(Layer, Rect)> {
     out
 }
 
-/// Net name of every piece (from labels), devices found, and problems (opens, shorts, unlabeled nets).
-pub fn extract(lay: &Layout) -> (Vec<FoundDevice>, Vec<String>) {
+/// The conductor pieces and their grouping into nets (same-layer touch, then the cuts).
+fn conductors(lay: &Layout) -> (Vec<(Layer, Rect)>, Dsu) {
     let ps = pieces(lay);
     let mut dsu = Dsu((0..ps.len()).collect());
     // Same-layer touching pieces are one conductor.
@@ -83,6 +83,34 @@ pub fn extract(lay: &Layout) -> (Vec<FoundDevice>, Vec<String>) {
             }
         }
     }
+    (ps, dsu)
+}
+
+/// The li1, met1 and met2 pieces of every labelled net, by net name: what a LEF pin may offer the
+/// router (an edge pin's whole net, not only its label shape).
+pub fn net_shapes(lay: &Layout) -> BTreeMap<String, Vec<(Layer, Rect)>> {
+    let (ps, mut dsu) = conductors(lay);
+    let mut root_name: BTreeMap<usize, String> = BTreeMap::new();
+    for l in &lay.labels {
+        let p = Rect::new(l.at.0, l.at.1, l.at.0, l.at.1);
+        if let Some(i) = ps.iter().position(|(pl, r)| *pl == l.layer && r.touches(&p)) {
+            root_name.entry(dsu.find(i)).or_insert_with(|| l.text.clone());
+        }
+    }
+    let mut out: BTreeMap<String, Vec<(Layer, Rect)>> = BTreeMap::new();
+    for i in 0..ps.len() {
+        if matches!(ps[i].0, Layer::Li1 | Layer::Met1 | Layer::Met2) {
+            if let Some(name) = root_name.get(&dsu.find(i)) {
+                out.entry(name.clone()).or_default().push(ps[i]);
+            }
+        }
+    }
+    out
+}
+
+/// Net name of every piece (from labels), devices found, and problems (opens, shorts, unlabeled nets).
+pub fn extract(lay: &Layout) -> (Vec<FoundDevice>, Vec<String>) {
+    let (ps, mut dsu) = conductors(lay);
     // Name nets from labels; two names on one net is a short, one name on two nets an open.
     let mut problems = Vec::new();
     let mut name_of: BTreeMap<usize, String> = BTreeMap::new();

@@ -37,9 +37,19 @@ fn bands(t: &RuleTable, lay: &mut Layout, w: i64) {
 
 /// The tap cell: one site of bands only (taps, rails, wells), to end rows and to flank a cell.
 pub fn tap_cell(t: &RuleTable) -> Layout {
-    let mut lay = Layout::new("orslice_tap");
-    bands(t, &mut lay, SITE);
-    lay.boundary = Some(Rect::new(0, 0, SITE, HEIGHT));
+    bands_only(t, "orslice_tap", 1)
+}
+
+/// A fill cell of `sites` sites for the gaps a placer leaves: the same bands as every cell (so rails,
+/// wells and implants stay continuous, and it ties the wells like every cell does), nothing else.
+pub fn fill_cell(t: &RuleTable, sites: i64) -> Layout {
+    bands_only(t, &format!("orslice_fill_{sites}"), sites)
+}
+
+fn bands_only(t: &RuleTable, name: &str, sites: i64) -> Layout {
+    let mut lay = Layout::new(name);
+    bands(t, &mut lay, sites * SITE);
+    lay.boundary = Some(Rect::new(0, 0, sites * SITE, HEIGHT));
     lay
 }
 

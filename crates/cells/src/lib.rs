@@ -13,7 +13,7 @@ use geom::Layout;
 use place::{EdgePin, Half, Net, Problem, Row, Side, Solution, Tracks, Transistor, Weights};
 use rules::RuleTable;
 
-pub use draw::{draw, tap_cell, VtBand};
+pub use draw::{draw, fill_cell, tap_cell, VtBand};
 
 /// What a cell is: its schematic, its clock nets, which of them ride a met2 spine, its edge pins.
 #[derive(Clone, Debug)]

@@ -25,6 +25,8 @@ targets:
   CELL       a library cell (cpsff, cdmff, cdff, xor2, xnor2, xor3, eq4, or its orslice_ name) from its
              schematic (--cdl FILE to override), with the tap cell, the cell between taps and a 3x3
              abutment array -> DIR/<cell>/orslice_<cell>.gds, .lef, .tsv, .devices.tsv
+  phys       tap cell and fill cells (1, 2, 4, 8 sites) for placed blocks
+             -> DIR/phys/orslice_phys.gds, .lef
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
              -> DIR/rule_cases.gds, DIR/rule_cases_pass.gds, DIR/rule_cases.tsv
 ";
@@ -119,6 +121,9 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
     }
 }
 
+/// Widths (in sites) of the fill cells.
+const FILL_SITES: [i64; 4] = [1, 2, 4, 8];
+
 fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) -> Result<(), String> {
     let start = std::time::Instant::now();
     std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
@@ -142,6 +147,27 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
             views::write_gds(t, &out.join("pcell_sweep.gds"), "pcell_sweep", &cells).map_err(|e| e.to_string())?;
             write_atomic(&out.join("pcell_sweep.spice"), &spice)?;
             println!("sweep: {} cells generated and rule-checked in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
+        }
+        "phys" => {
+            // Tap and fill cells for placed blocks, plus a 2x2 mirrored array of the widest fill
+            // between taps as their DRC vehicle -> DIR/phys/orslice_phys.gds, .lef
+            let tap = cells::tap_cell(t);
+            let mut lays = vec![tap.clone()];
+            lays.extend(FILL_SITES.iter().map(|&n| cells::fill_cell(t, n)));
+            let widest = lays.last().unwrap().clone();
+            lays.push(cells::abutment_array(&widest, &tap, 2, 2));
+            let checked: Vec<Checked> = lays.into_iter().map(|l| Checked::new(t, l)).collect::<Result<_, _>>().map_err(|e| e.to_string())?;
+            let dir = out.join("phys");
+            views::write_gds(t, &dir.join("orslice_phys.gds"), "orslice_phys", &checked).map_err(|e| e.to_string())?;
+            let power = |name: &str| if name == "VGND" { views::lef::PinKind::Ground } else { views::lef::PinKind::Power };
+            let n = checked.len() - 1;
+            let mut macros = checked[..n].iter().map(|c| views::lef::lef_macro(c, &power, &Default::default())).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?;
+            for (i, m) in macros.iter_mut().enumerate() {
+                let tp = if i == 0 { views::lef::LefCoreClassType::WellTap } else { views::lef::LefCoreClassType::Spacer };
+                views::lef::set_core_class(m, tp);
+            }
+            views::write_text(&dir.join("orslice_phys.lef"), &views::lef::lef_text(macros).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+            println!("phys: tap and {} fill cells written in {:.2} s", FILL_SITES.len(), start.elapsed().as_secs_f64());
         }
         "cases" => {
             let n = cases::build(t, out)?;
@@ -174,7 +200,7 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 n if outputs.iter().any(|o| o == n) => views::lef::PinKind::Output,
                 _ => views::lef::PinKind::Input,
             };
-            let macros = checked[..2].iter().map(|c| views::lef::lef_macro(c, &pin_kind)).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?;
+            let macros = checked[..2].iter().map(|c| views::lef::lef_macro(c, &pin_kind, &cells::connect::net_shapes(c.layout()))).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?;
             let lef = views::lef::lef_text(macros).map_err(|e| e.to_string())?;
             views::write_text(&dir.join(format!("{stem}.lef")), &lef).map_err(|e| e.to_string())?;
             let s = &cell.solution;

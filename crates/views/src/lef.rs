@@ -1,12 +1,18 @@
 //! LEF through lef21, with its writer's known defects repaired in the text (see `repair`), so that
 //! lef21 itself and OpenROAD read the file back.
 
+use std::collections::BTreeMap;
+
 use geom::{Layer, Layout, Rect};
+use rules::region::Region;
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
 use crate::{Checked, ViewError};
+
+/// For callers that set a macro's class (tap and fill cells: CORE WELLTAP / CORE SPACER).
+pub use lef21::LefCoreClassType;
 
 /// The placement site of the bit-pitch cells (the tech LEF's `unithddbl`: 0.46 x 5.44 um).
 pub const SITE: &str = "unithddbl";
@@ -18,6 +24,14 @@ pub enum PinKind {
     Output,
     Power,
     Ground,
+}
+
+fn layer_index(l: Layer) -> usize {
+    match l {
+        Layer::Li1 => 0,
+        Layer::Met1 => 1,
+        _ => 2,
+    }
 }
 
 fn dec(nm: i64) -> LefDecimal {
@@ -34,13 +48,17 @@ fn lef_layer(l: Layer) -> &'static str {
         Layer::Li1 => "li1",
         Layer::Met1 => "met1",
         Layer::Met2 => "met2",
-        _ => unreachable!("only routing layers reach the LEF"),
+        Layer::Mcon => "mcon",
+        Layer::Via => "via",
+        _ => unreachable!("only routing layers and their cuts reach the LEF"),
     }
 }
 
 /// A macro for a checked cell: its boundary, pins from its pin labels, and every other routing shape
-/// as an obstruction.
-pub fn lef_macro(cell: &Checked, kind: &dyn Fn(&str) -> PinKind) -> Result<LefMacro, ViewError> {
+/// as an obstruction. `nets` gives the li1/met1/met2 shapes of each net: a signal pin's port holds its
+/// whole net (the router may land on the met1 wire that already joins an edge pin to its gates, instead
+/// of finding that wire as an obstruction over the pin); supply pins keep their labelled rails.
+pub fn lef_macro(cell: &Checked, kind: &dyn Fn(&str) -> PinKind, nets: &BTreeMap<String, Vec<(Layer, Rect)>>) -> Result<LefMacro, ViewError> {
     let lay: &Layout = cell.layout();
     let b = lay.boundary.ok_or_else(|| ViewError::Io(format!("{}: no boundary for the LEF outline", lay.name)))?;
     let mut m = LefMacro::new(lay.name.clone());
@@ -50,6 +68,7 @@ pub fn lef_macro(cell: &Checked, kind: &dyn Fn(&str) -> PinKind) -> Result<LefMa
     m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
     m.site = Some(SITE.into());
     let pins: Vec<(&str, Layer, Rect)> = lay.labels.iter().filter_map(|l| l.pin.map(|r| (l.text.as_str(), l.layer, r))).collect();
+    let mut pin_region: [Region; 3] = Default::default();
     let mut names: Vec<&str> = pins.iter().map(|p| p.0).collect();
     names.sort();
     names.dedup();
@@ -67,24 +86,43 @@ pub fn lef_macro(cell: &Checked, kind: &dyn Fn(&str) -> PinKind) -> Result<LefMa
             PinKind::Ground => LefPinUse::Ground,
             _ => LefPinUse::Signal,
         });
+        let mut shapes: Vec<(Layer, Rect)> = pins.iter().filter(|p| p.0 == name).map(|p| (p.1, p.2)).collect();
+        if !matches!(k, PinKind::Power | PinKind::Ground) {
+            shapes.extend(nets.get(name).into_iter().flatten().copied());
+        }
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
-        for (_, layer, r) in pins.iter().filter(|p| p.0 == name) {
-            layers.push(LefLayerGeometries { layer_name: lef_layer(*layer).into(), geometries: vec![rect(r)], ..Default::default() });
+        for layer in [Layer::Li1, Layer::Met1, Layer::Met2] {
+            let on: Vec<Rect> = shapes.iter().filter(|s| s.0 == layer).map(|s| s.1).collect();
+            let region = Region::from_rects(on.iter());
+            pin_region[layer_index(layer)] = pin_region[layer_index(layer)].or(&region);
+            let geometries: Vec<LefGeometry> = region.rects().iter().map(rect).collect();
+            if !geometries.is_empty() {
+                layers.push(LefLayerGeometries { layer_name: lef_layer(layer).into(), geometries, ..Default::default() });
+            }
         }
         pin.ports.push(LefPort { class: None, layers });
         m.pins.push(pin);
     }
     for layer in [Layer::Li1, Layer::Met1, Layer::Met2] {
-        let geometries: Vec<LefGeometry> = lay
-            .rects(layer)
-            .filter(|r| !pins.iter().any(|(_, pl, pr)| *pl == layer && pr.overlaps(r)))
-            .map(rect)
-            .collect();
+        let geometries: Vec<LefGeometry> = Region::from_rects(lay.rects(layer)).sub(&pin_region[layer_index(layer)]).rects().iter().map(rect).collect();
+        if !geometries.is_empty() {
+            m.obs.push(LefLayerGeometries { layer_name: lef_layer(layer).into(), geometries, ..Default::default() });
+        }
+    }
+    // The cuts too: a router's via landing on a pin's met1/met2 must keep its distance from (or not
+    // half-overlap) the cell's own mcon and via1.
+    for layer in [Layer::Mcon, Layer::Via] {
+        let geometries: Vec<LefGeometry> = lay.rects(layer).map(rect).collect();
         if !geometries.is_empty() {
             m.obs.push(LefLayerGeometries { layer_name: lef_layer(layer).into(), geometries, ..Default::default() });
         }
     }
     Ok(m)
+}
+
+/// Sets a macro's class to CORE with a sub-type (WELLTAP, SPACER, ...).
+pub fn set_core_class(m: &mut LefMacro, tp: LefCoreClassType) {
+    m.class = Some(LefMacroClass::Core { tp: Some(tp) });
 }
 
 /// LEF text for the macros (the site itself is the tech LEF's, which every flow reads first).
@@ -143,7 +181,7 @@ mod roundtrip {
         lay.add(Layer::Li1, r);
         lay.pin(Layer::Li1, "A", r);
         let cell = Checked::new(&t, lay).unwrap();
-        let text = lef_text(vec![lef_macro(&cell, &|_| PinKind::Input).unwrap()]).unwrap();
+        let text = lef_text(vec![lef_macro(&cell, &|_| PinKind::Input, &BTreeMap::new()).unwrap()]).unwrap();
         let path = std::env::temp_dir().join(format!("orslice_probe_{}.lef", std::process::id()));
         std::fs::write(&path, &text).unwrap();
         let back = LefLibrary::open(&path).unwrap_or_else(|e| panic!("{e:?}\n{text}"));

@@ -1,0 +1,93 @@
+# Places and routes a block of orslice cells with plain OpenROAD commands (no ORFS platform copy):
+# the kit's tech LEF (site unithddbl, 0.46 x 5.44), our cell LEFs, our tap and fill cells, a power grid,
+# global/detailed placement, global/detailed routing (signals on met1-met3, met4 holds the straps). The clock is routed as an ordinary signal net:
+# the library has no buffer or inverter, so CTS has nothing to build a tree from.
+# env: LEFS (space-separated, our macros), LIB (Liberty, for pin directions and parasitics estimation),
+#      NETLIST (structural Verilog), TOP, OUT (work dir), DIE (um, square), TAP_DIST (um),
+#      FILLERS (fill masters).
+# Writes OUT/TOP.def, OUT/TOP.pwr.v (netlist with supplies, taps and fills), OUT/TOP.spef (RC from the
+# global routes), OUT/drc.rpt. Prints "DRVS n", "UNROUTED n" and "OPENROAD_SCRIPT_ERROR: ..." on failure.
+set P $::env(FLOW_HOME)/platforms/sky130hd
+set out $::env(OUT)
+set top $::env(TOP)
+if {[catch {
+    read_lef $P/lef/sky130_fd_sc_hd.tlef
+    foreach l $::env(LEFS) { read_lef $l }
+    foreach l $::env(LIB) { read_liberty $l }
+    read_verilog $::env(NETLIST)
+    link_design $top
+    set d $::env(DIE)
+    initialize_floorplan -die_area "0 0 $d $d" -core_area "5.52 5.44 [expr {$d - 5.52}] [expr {$d - 5.44}]" -site unithddbl
+    source $P/make_tracks.tcl
+    tapcell -distance $::env(TAP_DIST) -tapcell_master orslice_tap -endcap_master orslice_tap
+    # tapcell staggers its taps (a column every TAP_DIST, each row using every other one). Fill in the
+    # other rows too, so every tap column is a tap in every row: the met4 straps run over these columns
+    # and their via stacks to the met1 rails land on tap cells, away from the cells' met2 (the clock
+    # spines reach the cell edges, where a via stack between two other cells would meet them).
+    set block [ord::get_db_block]
+    set dbu [$block getDefUnits]
+    set tap [[ord::get_db] findMaster orslice_tap]
+    set tap_w [$tap getWidth]
+    set core [$block getCoreArea]
+    set dist [expr {round($::env(TAP_DIST) * $dbu)}]
+    set columns {}
+    for {set x [expr {[$core xMin] + $dist}]} {$x + 2 * $tap_w <= [$core xMax]} {incr x $dist} { lappend columns $x }
+    set added 0
+    foreach row [$block getRows] {
+        set y [lindex [$row getOrigin] 1]
+        foreach x $columns {
+            set taken 0
+            foreach i [$block getInsts] {
+                if {[lindex [$i getLocation] 0] == $x && [lindex [$i getLocation] 1] == $y} { set taken 1; break }
+            }
+            if {$taken} { continue }
+            set i [odb::dbInst_create $block $tap "TAP_COLUMN_${x}_${y}"]
+            $i setOrient [$row getOrient]
+            $i setLocation $x $y
+            $i setPlacementStatus FIRM
+            incr added
+        }
+    }
+    puts "TAP_COLUMNS [llength $columns] at [lmap x $columns {expr {double($x) / $dbu}}] um, $added taps added"
+
+    # Power: met1 rails of the cells (follow-pins) and met4 vertical straps (the block's supply pins;
+    # met5 straps would need met4 wide enough for via4, which the tap columns do not leave room for).
+    add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+    add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+    global_connect
+    set_voltage_domain -name CORE -power VPWR -ground VGND
+    define_pdn_grid -name grid -voltage_domains CORE -pins met4
+    add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+    # VGND and VPWR straps alternate over the tap columns, centred on the taps; 0.48 um wide (the rail
+    # width), so their via stacks stay within the tap cell.
+    set tap_um [expr {double($tap_w) / $dbu}]
+    add_pdn_stripe -grid grid -layer met4 -width 0.48 -pitch [expr {2 * $::env(TAP_DIST)}] -offset [expr {$::env(TAP_DIST) + $tap_um / 2}] -spacing [expr {$::env(TAP_DIST) - 0.48}]
+    add_pdn_connect -grid grid -layers {met1 met4}
+    pdngen
+
+    place_pins -hor_layers met3 -ver_layers met2
+    global_placement -density 0.45 -skip_io
+    detailed_placement
+    optimize_mirroring
+    check_placement -verbose
+    filler_placement $::env(FILLERS)
+    check_placement -verbose
+
+    source $P/setRC.tcl
+    set_routing_layers -signal met1-met3
+    global_route
+    detailed_route -output_drc $out/drc.rpt
+    puts "DRVS [detailed_route_num_drvs]"
+    # Every signal net must be routed (a net left out would also pass a DRC count of 0).
+    set unrouted 0
+    foreach net [[ord::get_db_block] getNets] {
+        if {[$net getSigType] in {POWER GROUND}} { continue }
+        if {[llength [$net getITerms]] + [llength [$net getBTerms]] < 2} { continue }
+        if {[$net getWire] == "NULL"} { incr unrouted; puts "UNROUTED_NET [$net getName]" }
+    }
+    puts "UNROUTED $unrouted"
+    estimate_parasitics -global_routing -spef_file $out/$top.spef
+    write_def $out/$top.def
+    write_verilog -include_pwr_gnd $out/$top.pwr.v
+} err]} { puts "OPENROAD_SCRIPT_ERROR: $err"; exit 2 }
+exit

@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""A real block in orslice cells, signed off (issue 8): tests/cases/block.v placed and routed by OpenROAD
+(flow/openroad/block.tcl: site unithddbl, our tap and fill cells, met1/met4 power grid, clock routed
+as a signal), OpenSTA on our Liberty (tt, ss) with the SPEF OpenROAD wrote, the routed DEF merged with our
+cell GDS by Magic, Magic DRC (full) and the KLayout deck on the merged GDS, and netgen LVS of the
+extracted block against the block netlist expanded with our hand-written CDLs. Writes reports/block.md.
+Routed results stay under build/block/.
+
+The block's cells come from CELLS: a cell joins the block by an entry there and its instances in
+tests/cases/block.v. Cells are reused from build/<cell>/ when that build is newer than the orslice
+binary and the schematic (as `make test`'s cells stage leaves them), else rebuilt into build/block/cells."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+from checks import REPO, finish, orslice, record, step
+import signoff
+
+sys.path.insert(0, os.path.join(REPO, "sim"))
+from bench import subckt_ports  # noqa: E402
+
+OUT = os.path.join(REPO, "build", "block")
+TOP = "block"
+VERILOG = os.path.join(REPO, "tests", "cases", "block.v")
+# Row cells of the block: name -> schematic subckt (schematics/<subckt>.cdl). Add cdmff, cdff,
+# pulsegen, mt_cpsff, eq4, chgdet here as they are signed off, with instances in block.v.
+CELLS = {
+    "cpsff": "cpsff",
+    "xor2": "xor2",
+    "xnor2": "xnor2",
+    "xor3": "xor3",
+}
+FILLERS = ["orslice_fill_8", "orslice_fill_4", "orslice_fill_2", "orslice_fill_1"]
+PHYS_ARRAY = "orslice_fill_8_array2x2"   # widest fill between taps, 2 x 2 mirrored (orslice build phys)
+CORNERS = {"tt": "orslice__tt_025C_1v80.lib", "ss": "orslice__ss_100C_1v60.lib"}
+CLOCK_PERIOD_NS = 5.0
+DIE_UM = 70
+TAP_DIST_UM = 18.4      # tap columns every 40 sites (in every row; a CPSFF is 33 sites); met4 straps over them
+
+
+def binary():
+    return os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
+
+
+def cell_views(name):
+    """(gds, lef) of one cell: the cells stage's build if it is current, else a fresh build."""
+    cell = f"orslice_{name}"
+    src = [binary(), os.path.join(REPO, "schematics", f"{CELLS[name]}.cdl")]
+    newest_src = max(os.path.getmtime(p) for p in src)
+    for base in (os.path.join(REPO, "build"), os.path.join(OUT, "cells")):
+        d = os.path.join(base, name)
+        files = [os.path.join(d, f"{cell}.{e}") for e in ("gds", "lef")]
+        if all(os.path.isfile(f) and os.path.getmtime(f) > newest_src for f in files):
+            return files[0], files[1], f"reused {os.path.relpath(d, REPO)}"
+    t0 = time.monotonic()
+    orslice("build", name, "--out", os.path.join(OUT, "cells"))
+    d = os.path.join(OUT, "cells", name)
+    return os.path.join(d, f"{cell}.gds"), os.path.join(d, f"{cell}.lef"), f"built in {time.monotonic() - t0:.0f} s"
+
+
+def macro_text(lef, macro):
+    m = re.search(rf"^MACRO {macro}\n.*?^END {macro}\n", open(lef).read(), re.S | re.M)
+    if not m:
+        raise RuntimeError(f"{lef}: no MACRO {macro}")
+    return m.group(0)
+
+
+def merged_lef(phys_lef, cell_lefs, path):
+    """One LEF: the tap and fill macros, then each cell's own macro (each cell LEF repeats the tap)."""
+    text = open(phys_lef).read()
+    text = text[: text.rindex("END LIBRARY")]
+    for name, lef in cell_lefs.items():
+        text += macro_text(lef, f"orslice_{name}")
+    with open(path, "w") as f:
+        f.write(text + "END LIBRARY\n")
+
+
+# ---- the block netlist, read from our structural Verilog (one module, named connections)
+def read_verilog(path):
+    """Returns (module, ports in order, {port: dir}, [(master, inst, {pin: net})]), buses bit-blasted."""
+    text = re.sub(r"//[^\n]*", "", open(path).read())
+    m = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not m:
+        raise RuntimeError(f"{path}: no module")
+    name, header, body = m.group(1), [p.strip() for p in m.group(2).split(",")], m.group(3)
+    width, dirs = {}, {}
+    for kind, rng, names in re.findall(r"\b(input|output|wire)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
+        bits = None
+        if rng:
+            hi, lo = map(int, re.findall(r"\d+", rng))
+            bits = list(range(min(hi, lo), max(hi, lo) + 1))
+        for n in (x.strip() for x in names.split(",")):
+            width[n] = bits
+            if kind != "wire":
+                dirs[n] = kind
+    ports = []
+    for p in header:
+        ports += [p] if width.get(p) is None else [f"{p}[{b}]" for b in width[p]]
+    insts = []
+    for master, inst, conns in re.findall(r"\b(orslice_\w+)\s+(\w+)\s*\((.*?)\)\s*;", body, re.S):
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", conns))
+        insts.append((master, inst, pins))
+    return name, ports, dirs, insts
+
+
+def block_spice(path, cdl_names):
+    """The block as a SPICE top subckt (with supplies) after our CDLs, each subckt renamed orslice_<cell>."""
+    top, ports, _, insts = read_verilog(VERILOG)
+    out = ["* block netlist: tests/cases/block.v expanded with schematics/*.cdl (hand-written)"]
+    pin_order = {}
+    for name, sub in cdl_names.items():
+        cdl = os.path.join(REPO, "schematics", f"{sub}.cdl")
+        pin_order[f"orslice_{name}"] = subckt_ports(cdl, sub)
+        body = open(cdl).read()
+        out.append(re.sub(rf"^(\.subckt\s+){sub}\b", rf"\1orslice_{name}", body, flags=re.M | re.I))
+    out.append(f".subckt {top} {' '.join(ports)} VPWR VGND")
+    for master, inst, pins in insts:
+        nets = []
+        for p in pin_order[master]:
+            nets.append(p if p in ("VPWR", "VGND") else pins.get(p, f"{inst}_{p}_open"))
+        out.append(f"X{inst} {' '.join(nets)} {master}")
+    out.append(".ends")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
+
+
+# ---- tools
+def openroad(lef, libs, wd):
+    env = {"LEFS": lef, "LIB": libs, "NETLIST": VERILOG, "TOP": TOP, "OUT": wd, "DIE": str(DIE_UM),
+           "TAP_DIST": str(TAP_DIST_UM), "FILLERS": " ".join(FILLERS)}
+    rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "block.tcl")],
+                           wd, 1200, env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
+    return rc, out
+
+
+def sta(corner, lib, spef, wd):
+    """OpenSTA on the routed block: worst setup/hold slack, clock-net pin and wire load."""
+    tcl = os.path.join(wd, f"sta_{corner}.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"""if {{[catch {{
+read_liberty {lib}
+read_verilog {VERILOG}
+link_design {TOP}
+read_spef {spef}
+create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]
+set_input_transition 0.1 [all_inputs]
+set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 0.5 -clock clk [all_outputs]
+set_load 0.002 [all_outputs]
+report_checks -path_delay max -digits 3 -format end
+report_checks -path_delay min -digits 3 -format end
+puts "WORST_SETUP [sta::format_time [sta::worst_slack_cmd max] 3]"
+puts "WORST_HOLD [sta::format_time [sta::worst_slack_cmd min] 3]"
+report_net -digits 5 clk
+report_check_types -max_capacitance -max_slew -violators -digits 4
+}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
+exit
+""")
+    return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, 300, log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
+
+
+def magic_merge(gds_files, lef, defp, gds_out, wd):
+    sizes = re.findall(r"^MACRO (\S+)\n.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", open(lef).read(), re.S | re.M)
+    env = {"GDS_FILES": " ".join(gds_files), "CELL_SIZES": " ".join(" ".join(t) for t in sizes), "TLEF": os.path.join(os.environ["FLOW_HOME"], "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"),
+           "DEF": defp, "TOP": TOP, "OUT": gds_out}
+    if os.path.exists(gds_out):
+        os.remove(gds_out)
+    return signoff._magic("magic_def.tcl", env, wd, 900, os.path.join(wd, "magic_def.log"))
+
+
+def main():
+    t_start, cpu0 = time.monotonic(), os.times()
+    shutil.rmtree(os.path.join(OUT, "pnr"), ignore_errors=True)
+    os.makedirs(os.path.join(OUT, "pnr"), exist_ok=True)
+    wd = os.path.join(OUT, "pnr")
+    n_jobs = int(os.environ.get("JOBS", 3))
+
+    # 1. cells, tap and fill
+    step(f"cells {', '.join(CELLS)}: reuse or build")
+    got = signoff.run_parallel([(n, cell_views, (n,)) for n in CELLS], n_jobs)
+    bad = [n for n in CELLS if isinstance(got[n], Exception)]
+    for n in CELLS:
+        record(n not in bad, f"cell {n} views", str(got[n]) if n in bad else got[n][2])
+    if bad:
+        finish()
+    orslice("build", "phys", "--out", OUT)
+    phys = os.path.join(OUT, "phys")
+    _, _, dirs, insts = read_verilog(VERILOG)
+    used = {m for m, _, _ in insts}
+    missing = [n for n in CELLS if f"orslice_{n}" not in used]
+    record(not missing, "block.v instantiates every cell of the table", f"missing: {missing}" if missing else f"{len(insts)} instances of {len(used)} cells")
+    lef = os.path.join(OUT, "orslice_block.lef")
+    merged_lef(os.path.join(phys, "orslice_phys.lef"), {n: got[n][1] for n in CELLS}, lef)
+
+    # 2. place and route
+    libs = os.path.join(REPO, "lib", "liberty", CORNERS["tt"])
+    step("OpenROAD: floorplan, taps, power grid, placement, fill, routing")
+    rc, out = openroad(lef, libs, wd)
+    err = re.search(r"OPENROAD_SCRIPT_ERROR: .*", out)
+    drvs = re.search(r"^DRVS (\d+)", out, re.M)
+    unrouted = re.search(r"^UNROUTED (\d+)", out, re.M)
+    routed = rc == 0 and not err and drvs is not None
+    record(routed and int(drvs.group(1)) == 0, "OpenROAD detailed route: 0 DRC violations",
+           err.group(0) if err else f"{drvs.group(1) if drvs else '?'} violations (log {wd}/openroad.log)")
+    record(routed and unrouted is not None and int(unrouted.group(1)) == 0, "every signal net routed",
+           ", ".join(re.findall(r"^UNROUTED_NET (\S+)", out, re.M)) or (unrouted.group(0) if unrouted else "no UNROUTED line"))
+    if not routed:
+        finish()
+    pwr_v = open(os.path.join(wd, f"{TOP}.pwr.v")).read()
+    masters = {m: len(re.findall(rf"^\s*{m}\s", pwr_v, re.M)) for m in ["orslice_tap"] + FILLERS + [f"orslice_{n}" for n in CELLS]}
+    record(masters["orslice_tap"] > 0 and sum(masters[f] for f in FILLERS) > 0, "routed block has our tap and fill cells",
+           ", ".join(f"{m} {c}" for m, c in masters.items()))
+
+    # 3. timing
+    step("OpenSTA tt, ss with OpenROAD's parasitics")
+    timing = {}
+    no_lib = []
+    for corner, libname in CORNERS.items():
+        lib = os.path.join(REPO, "lib", "liberty", libname)
+        text = open(lib).read()
+        no_lib = [n for n in CELLS if not re.search(rf'cell\s*\(\s*"?orslice_{n}"?\s*\)', text)]
+        rc, out = sta(corner, lib, os.path.join(wd, f"{TOP}.spef"), wd)
+        e = re.search(r"STA_SCRIPT_ERROR: .*", out)
+        setup = re.search(r"^WORST_SETUP (\S+)", out, re.M)
+        hold = re.search(r"^WORST_HOLD (\S+)", out, re.M)
+        net = lambda key: (re.search(rf"^ {key}:\s*(\S+)", out, re.M) or [None, "?"])[1]
+        npins = re.search(r"^ Number of pins:\s*(\d+)", out, re.M)
+        clk_loads = re.findall(r"^ (\w+)/CLK input \(orslice_\w+\)", out, re.M)
+        ok = rc == 0 and not e and setup and hold and npins
+        timing[corner] = dict(setup=setup.group(1) if setup else "?", hold=hold.group(1) if hold else "?",
+                              pins=npins.group(1) if npins else "?", pin_c=net("Pin capacitance"), wire_c=net("Wire capacitance"),
+                              total_c=net("Total capacitance"),
+                              viol=[f"{p} {c * 1000:.1f} fF > {l * 1000:.1f} fF" for p, l, c in
+                                    ((p, float(l), float(c)) for p, l, c in re.findall(r"^(\S+)\s+([\d.]+)\s+([\d.]+)\s+-[\d.]+ \(VIOLATED\)", out, re.M))])
+        record(bool(ok), f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported",
+               e.group(0) if e else f"worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns; clk {timing[corner]['pins']} pins, "
+               f"pin C {timing[corner]['pin_c']} pF, wire C {timing[corner]['wire_c']} pF")
+        # The clock reaches every flop (as a Liberty clock pin) and nothing else.
+        flops = sorted(i for m, i, _ in insts if m == "orslice_cpsff")
+        record(sorted(clk_loads) == flops, f"{corner}: clock net loads are exactly the flops' CLK pins", f"{len(clk_loads)} of {len(flops)}")
+    if no_lib:
+        print(f"NOTE cells without Liberty (timing arcs through them are not timed): {', '.join('orslice_' + n for n in no_lib)}")
+
+    # 4. merged GDS, DRC, LVS
+    step("Magic: cell GDS under the routed DEF")
+    merged = os.path.join(wd, f"{TOP}.gds")
+    try:
+        magic_merge([os.path.join(phys, "orslice_phys.gds")] + [got[n][0] for n in CELLS], lef, os.path.join(wd, f"{TOP}.def"), merged, wd)
+        merged_ok = os.path.isfile(merged)
+    except signoff.SignoffError as e:
+        merged_ok = False
+        record(False, "merged GDS", str(e))
+    if merged_ok:
+        step("Magic DRC, KLayout deck, extraction + LVS in parallel")
+        spice = block_spice(os.path.join(wd, f"{TOP}.sch.spice"), CELLS)
+        lvs_dir = os.path.join(wd, "lvs")
+        jobs = [("magic-drc", signoff.magic_drc, (merged, [TOP], wd, 1800)),
+                ("klayout-drc", signoff.klayout_drc, (merged, TOP, wd, 1800, 2)),
+                ("lvs", lambda: signoff.lvs(signoff.extract(merged, TOP, lvs_dir, 1800)[0], TOP, spice, TOP, lvs_dir, 900), ())]
+        phys_gds = os.path.join(phys, "orslice_phys.gds")
+        phys_cells = ["orslice_tap"] + FILLERS + [PHYS_ARRAY]
+        jobs += [("phys magic-drc", signoff.magic_drc, (phys_gds, phys_cells, os.path.join(wd, "phys"))),
+                 ("phys klayout-drc", signoff.klayout_drc, (phys_gds, PHYS_ARRAY, os.path.join(wd, "phys"), 900, 1))]
+        res = signoff.run_parallel(jobs, n_jobs)
+        r = res["phys magic-drc"]
+        for c in phys_cells:
+            errs = r if isinstance(r, Exception) else r.get(c, [])
+            record(not errs, f"Magic DRC (full) {c}", str(r) if isinstance(r, Exception) else f"{len(errs)} errors")
+        r = res["phys klayout-drc"]
+        record(not r, f"KLayout deck {PHYS_ARRAY}", str(r) if isinstance(r, Exception) else f"{len(r)} errors")
+        r = res["magic-drc"]
+        if isinstance(r, Exception):
+            record(False, "Magic DRC (full) on the merged block", str(r))
+        else:
+            errs = r.get(TOP, [])
+            record(not errs, "Magic DRC (full) on the merged block", f"{len(errs)} errors " + "; ".join(sorted({x for x, _ in errs}))[:400])
+        r = res["klayout-drc"]
+        if isinstance(r, Exception):
+            record(False, "KLayout deck on the merged block", str(r))
+        else:
+            record(not r, "KLayout deck on the merged block", f"{len(r)} errors " + "; ".join(sorted({k for k, _ in r}))[:400])
+        r = res["lvs"]
+        if isinstance(r, Exception):
+            record(False, "netgen LVS: extracted block vs block.v + schematics/*.cdl", str(r))
+        else:
+            record(r[0], "netgen LVS: extracted block vs block.v + schematics/*.cdl", r[1])
+    else:
+        res = {}
+
+    wall = time.monotonic() - t_start
+    cpu1 = os.times()
+    cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
+    write_report(drvs.group(1), masters, timing, no_lib, res, wall, cpu)
+    print(f"bench: block stage {wall:.0f} s wall, {cpu:.0f} s CPU (children)")
+    finish()
+
+
+def write_report(drvs, masters, timing, no_lib, res, wall, cpu):
+    def verdict(k):
+        r = res.get(k)
+        if r is None or isinstance(r, Exception):
+            return f"not run: {r}" if r is not None else "not run"
+        if k == "magic-drc":
+            return f"{len(r.get(TOP, []))} errors"
+        if k == "klayout-drc":
+            return f"{len(r)} errors"
+        return r[1].split(" (")[0]
+    lines = [
+        "# Block: tests/cases/block.v in orslice cells, placed, routed and signed off",
+        "",
+        "Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed results in build/block/pnr/.",
+        "",
+        "| quantity | value |",
+        "|---|---|",
+        f"| instances | " + ", ".join(f"{m} {c}" for m, c in masters.items()) + " |",
+        f"| floorplan | {DIE_UM} x {DIE_UM} um die, site unithddbl, tap columns every {TAP_DIST_UM} um, met1 rails + 0.48 um met4 straps over the tap columns (VGND/VPWR alternating), signals on met1-met3 |",
+        "| clock | routed as a signal net (the library has no buffer or inverter: no clock tree can be built) |",
+        f"| detailed route DRC violations | {drvs} |",
+    ]
+    for corner, t in timing.items():
+        lines.append(f"| {corner}: worst setup / hold slack (ns), clock {CLOCK_PERIOD_NS} ns | {t['setup']} / {t['hold']} |")
+        lines.append(f"| {corner}: clock net load (pF, min-max) | {t['pins']} pins: pin {t['pin_c']}, wire {t['wire_c']}, total {t['total_c']} |")
+        if t["viol"]:
+            lines.append(f"| {corner}: max_capacitance violations (Q/QB unbuffered; black-box xor inputs count 0 fF) | {', '.join(t['viol'])} |")
+    if no_lib:
+        lines.append(f"| cells without Liberty (arcs through them untimed) | {', '.join('orslice_' + n for n in no_lib)} |")
+    lines += [
+        f"| Magic DRC (full), merged GDS | {verdict('magic-drc')} |",
+        f"| KLayout sky130A_mr.drc, merged GDS | {verdict('klayout-drc')} |",
+        f"| netgen LVS | {verdict('lvs')} |",
+        f"| stage time | {wall:.0f} s wall, {cpu:.0f} s CPU (tools) |",
+    ]
+    with open(os.path.join(REPO, "reports", "block.md"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
