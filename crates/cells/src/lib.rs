@@ -23,10 +23,15 @@ pub struct CellSpec {
     pub subckt: String,
     pub clock_nets: Vec<String>,
     pub spine_nets: Vec<String>,
+    /// Timing-critical internal nets whose wire capacitance the objective weighs like a clock net's
+    /// (their gates are not clocked).
+    pub critical_nets: Vec<String>,
     pub edge_pins: Vec<(String, EdgePin)>,
     /// Pins on an li1 gate pad or contact strap inside the cell (cells with more pins than edges).
     pub internal_pins: Vec<String>,
     pub max_right: Option<i64>,
+    /// Floorplan of a large cell: blocks of device names, left to right (empty: one free block).
+    pub blocks: Vec<Vec<String>>,
     /// Solver effort (CP-SAT deterministic time, roughly seconds).
     pub effort_s: f64,
     /// Work directory for the solver's model and response.
@@ -47,9 +52,11 @@ impl CellSpec {
             subckt: subckt.into(),
             clock_nets: strings(clocks),
             spine_nets: strings(spines),
+            critical_nets: vec![],
             edge_pins: edge,
             internal_pins: strings(internal),
             max_right: None,
+            blocks: vec![],
             effort_s: 30.0,
             workdir: repo.join("build/place").join(name),
         }
@@ -63,6 +70,23 @@ impl CellSpec {
         let flop = |name: &str, sub: &str, clocks: &[&str], spines: &[&str]| {
             CellSpec::new(repo, name, sub, clocks, spines, vec![pin("D", Left, Any), pin("Q", Right, N), pin("QB", Right, P)], &[])
         };
+        let named = |v: &[&str]| v.iter().map(|d| format!("X{d}")).collect::<Vec<_>>();
+        // eq4 floorplan: bit 0, bit 1, NAND(E0,E1), bit 2, bit 3, NAND(E2,E3) + output NOR: each E net
+        // and F01 cross at most one neighbouring block, and the four identical bit blocks keep their order
+        // (52 devices as six small placement problems in one model).
+        let mut eq4 = CellSpec::new(repo, "orslice_eq4", "eq4", &[], &[], vec![pin("EQ", Right, Any)], &["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]);
+        let bit = |i: usize| ["MN1", "MN2", "MP1", "MP2", "YN1", "YN2", "YN3", "YP1", "YP2", "YP3"].iter().map(|d| format!("X{d}_{i}")).collect::<Vec<_>>();
+        eq4.blocks = vec![bit(0), bit(1), named(&["RAN1", "RAN2", "RAP1", "RAP2"]), bit(2), bit(3), named(&["RBN1", "RBN2", "RBP1", "RBP2", "ON1", "ON2", "OP1", "OP2"])];
+        // chgdet floorplan: the comparator next to its D/QB pins, then the enable latch, clock AND,
+        // keepers and GCLK inverter; the enable X and the precharged Y are weighed like clock nets, so the
+        // model keeps the setup path (D -> EQL -> X) and the CLK -> GCLK path short instead of trading
+        // them for CLK wire (the first layout stretched Y over 7.7 um: setup and hold failed extracted).
+        let mut chgdet = CellSpec::new(repo, "orslice_chgdet", "chgdet", &["CLK", "GCLK"], &["CLK"], vec![pin("D", Left, N), pin("QB", Left, P), pin("GCLK", Right, Any)], &[]);
+        chgdet.critical_nets = vec!["X".into(), "Y".into(), "EQL".into()];
+        chgdet.blocks = vec![
+            named(&["MN1", "MN2", "MP1", "MP2", "EN1", "EN2", "EN3", "EP1", "EP2", "EP3"]),
+            named(&["P1E", "P1C", "N1E", "P2C", "N2X", "N2C", "KP", "KN", "GN", "GP"]),
+        ];
         vec![
             flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]),
             flop("orslice_cdmff", "cdmff", &["CLK", "CLKDB"], &["CLK"]),
@@ -70,8 +94,8 @@ impl CellSpec {
             CellSpec::new(repo, "orslice_xor2", "xor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xnor2", "xnor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("Y", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xor3", "xor3", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &["C"]),
-            CellSpec::new(repo, "orslice_chgdet", "chgdet", &["CLK", "GCLK"], &["CLK"], vec![pin("D", Left, N), pin("QB", Left, P), pin("GCLK", Right, Any)], &[]),
-            CellSpec::new(repo, "orslice_eq4", "eq4", &[], &[], vec![pin("EQ", Right, Any)], &["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]),
+            chgdet,
+            eq4,
         ]
     }
 
@@ -147,6 +171,11 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
             w: d.w,
             l: d.l,
             clocked: spec.clock_nets.iter().any(|c| c == &d.g),
+            block: if spec.blocks.is_empty() {
+                0
+            } else {
+                spec.blocks.iter().position(|b| b.contains(&d.name)).ok_or_else(|| format!("{at}: in no block of the floorplan of {}", spec.name))?
+            },
         });
     }
     for n in spec.edge_pins.iter().map(|(n, _)| n).chain(&spec.internal_pins) {
@@ -163,7 +192,7 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
                 VPWR => Some(Row::P),
                 _ => None,
             },
-            clock: spec.clock_nets.contains(n),
+            clock: spec.clock_nets.contains(n) || spec.critical_nets.contains(n),
             spine: spec.spine_nets.contains(n),
             edge: spec.edge_pins.iter().find(|(p, _)| p == n).map(|(_, e)| *e),
         })

@@ -38,6 +38,9 @@ pub struct Transistor {
     pub l: i64,
     /// True when the gate is on a clock net (its gate poly counts in the objective).
     pub clocked: bool,
+    /// Block index: devices of a lower block lie left of those of a higher block (the designer's
+    /// floorplan of a large cell as an assembly of sub-blocks); all 0 for one free block.
+    pub block: usize,
 }
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -227,6 +230,13 @@ struct Vertical {
     reach: (i64, i64),
     /// The device whose gate it connects (its alternative pieces exclude each other).
     owner: Option<usize>,
+    /// Floorplan blocks the piece stays within (first, last).
+    blocks: (usize, usize),
+}
+
+/// Two block ranges with a whole block between them: their shapes are always two half-columns apart.
+fn apart_blocks(a: (usize, usize), b: (usize, usize)) -> bool {
+    a.1 + 1 < b.0 || b.1 + 1 < a.0
 }
 
 pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
@@ -283,7 +293,9 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             if p.transistors[i].row != p.transistors[j].row {
                 continue;
             }
-            let o = m.bool(&format!("order_{i}_{j}"));
+            // Devices of different blocks keep the floorplan order: no order decision left to search.
+            let (bi, bj) = (p.transistors[i].block, p.transistors[j].block);
+            let o = if bi == bj { m.bool(&format!("order_{i}_{j}")) } else { m.constant(bi < bj) };
             for (a, b, lit) in [(i, j, o), (j, i, o.not())] {
                 // b right of a: abutting with a shared column of one net, or two columns apart.
                 m.le(&[gro, lit], &right_col(a), &left[b]);
@@ -309,6 +321,41 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             }
         }
     }
+
+    // ---- floorplan: each block spans [bl, br]; blocks follow each other left to right
+    let nb = p.transistors.iter().map(|t| t.block).max().map_or(1, |b| b + 1);
+    // (One block adds nothing to the model, so single-block cells keep their exact model.)
+    let (mut bl, mut br): (Vec<Lin>, Vec<Lin>) = (vec![], vec![]);
+    if nb > 1 {
+        let gfp = g.lit(&mut m, "floorplan blocks");
+        bl = (0..nb).map(|b| Lin::v(m.int(0, bound + 2, &format!("blockleft_{b}")))).collect();
+        br = (0..nb).map(|b| Lin::v(m.int(0, bound + 2, &format!("blockright_{b}")))).collect();
+        for t in 0..nt {
+            let b = p.transistors[t].block;
+            m.le(&[gfp], &bl[b], &left[t]);
+            m.le(&[gfp], &right_col(t), &br[b]);
+        }
+        for b in 1..nb {
+            m.le(&[gfp], &br[b - 1], &bl[b]);
+        }
+    }
+    // Blocks each net touches; an edge pin stretches it to that edge, a spine to the whole cell.
+    let net_blocks: Vec<(usize, usize)> = (0..p.nets.len())
+        .map(|n| {
+            let net = &p.nets[n];
+            let bs: Vec<usize> = p.transistors.iter().filter(|t| t.gate == n || t.sd.contains(&n)).map(|t| t.block).collect();
+            let (mut lo, mut hi) = (bs.iter().copied().min().unwrap_or(0), bs.iter().copied().max().unwrap_or(nb - 1));
+            if net.spine || net.supply.is_some() {
+                (lo, hi) = (0, nb - 1);
+            }
+            match net.edge.map(|e| e.side) {
+                Some(Side::Left) => lo = 0,
+                Some(Side::Right) => hi = nb - 1,
+                None => {}
+            }
+            (lo, hi)
+        })
+        .collect();
 
     // ---- routing variables per net
     struct NetVars {
@@ -365,6 +412,19 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             continue;
         }
         let link = Lin::v(v.link).scale(2).add(1);
+        if nb > 1 && !net.spine {
+            // A net's wires stay within the blocks it connects (to the edge for an edge pin).
+            let gfp = g.lit(&mut m, "floorplan blocks");
+            let (b0, b1) = net_blocks[n];
+            for side in 0..2 {
+                if net.edge.map(|e| e.side) != Some(Side::Left) {
+                    m.le(&[gfp], &bl[b0], &Lin::v(v.lo[side]));
+                }
+                if net.edge.map(|e| e.side) != Some(Side::Right) {
+                    m.le(&[gfp], &Lin::v(v.hi[side]), &br[b1]);
+                }
+            }
+        }
         if net.spine {
             m.le(&[gsp], &Lin::c(1), &Lin::v(v.spine));
             m.le(&[gsp], &Lin::v(v.spine), &rp.clone().add(-1));
@@ -458,7 +518,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     let gtc = g.lit(&mut m, "track capacity");
     for a in 0..nn {
         for b in (a + 1)..nn {
-            if p.nets[a].supply.is_some() || p.nets[b].supply.is_some() {
+            if p.nets[a].supply.is_some() || p.nets[b].supply.is_some() || apart_blocks(net_blocks[a], net_blocks[b]) {
                 continue;
             }
             for side in 0..2 {
@@ -485,7 +545,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
         let mid = if own == 0 { tr.mid_n } else { tr.mid_p };
         let x = gate_col(t);
         for (n, v) in nv.iter().enumerate() {
-            if n == tt.gate || p.nets[n].supply.is_some() {
+            if n == tt.gate || p.nets[n].supply.is_some() || apart_blocks((tt.block, tt.block), net_blocks[n]) {
                 continue;
             }
             let q = m.bool(&format!("padorder_{t}_{n}"));
@@ -509,12 +569,12 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
         let side_span = [(levels[0], levels[tr.mid_n]), (levels[tr.mid_p], levels[tr.y.len() - 1])];
         for side in 0..2 {
             let reach = (pad_level.min(side_span[side].0), pad_level.max(side_span[side].1));
-            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad.clone(), level_of(v, side)], on: vec![modes[t][1 + side]], full: false, reach, owner: Some(t) });
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad.clone(), level_of(v, side)], on: vec![modes[t][1 + side]], full: false, reach, owner: Some(t), blocks: (tt.block, tt.block) });
         }
         if let Some(row) = p.nets[tt.gate].supply {
             let rail_l = if row == Row::N { rail_level.0 } else { rail_level.1 };
             let rail = Lin::c(rail_l);
-            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad, rail], on: vec![modes[t][5]], full: false, reach: (rail_l.min(pad_level), rail_l.max(pad_level)), owner: Some(t) });
+            verts.push(Vertical { net: tt.gate, x: gate_col(t), ends: [pad, rail], on: vec![modes[t][5]], full: false, reach: (rail_l.min(pad_level), rail_l.max(pad_level)), owner: Some(t), blocks: (tt.block, tt.block) });
         }
     }
     for (n, net) in p.nets.iter().enumerate() {
@@ -523,10 +583,10 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             continue;
         }
         if net.spine {
-            verts.push(Vertical { net: n, x: Lin::v(v.spine), ends: [Lin::c(-1000), Lin::c(1000)], on: vec![], full: true, reach: (-1000, 1000), owner: None });
+            verts.push(Vertical { net: n, x: Lin::v(v.spine), ends: [Lin::c(-1000), Lin::c(1000)], on: vec![], full: true, reach: (-1000, 1000), owner: None, blocks: (0, nb - 1) });
         } else {
             let reach = (levels[0], levels[tr.y.len() - 1]);
-            verts.push(Vertical { net: n, x: Lin::v(v.link).scale(2).add(1), ends: [level_of(v, 0), level_of(v, 1)], on: vec![v.en[0], v.en[1]], full: false, reach, owner: None });
+            verts.push(Vertical { net: n, x: Lin::v(v.link).scale(2).add(1), ends: [level_of(v, 0), level_of(v, 1)], on: vec![v.en[0], v.en[1]], full: false, reach, owner: None, blocks: net_blocks[n] });
         }
     }
     let gvs = g.lit(&mut m, "vertical spacing");
@@ -538,6 +598,10 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
             }
             // Pieces that can never reach within two levels of each other never clash.
             if a.reach.1 + 2 <= b.reach.0 || b.reach.1 + 2 <= a.reach.0 {
+                continue;
+            }
+            // Pieces in blocks with a whole block between them never meet.
+            if apart_blocks(a.blocks, b.blocks) {
                 continue;
             }
             let mut enf = vec![gvs];
