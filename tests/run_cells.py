@@ -29,11 +29,26 @@ CELLS = {
     # window (setup 250 / hold 500 ps) in the phase sweep; run `tests/run_cells.py chgdet` to see it.
     # It stays out of the default set until the cell is fixed (the window is not widened to pass).
     "chgdet": (3, "chgdet", "models/chgdet.v"),
+    # Issue 5.  pulsegen first: the chain-less variants are simulated in an 8-bit slice on its extracted netlist.
+    "pulsegen": (8, "gen", None),
+    "cdmff": (7, "flop", "models/cdmff.v"),
+    "cdff": (13, "flop", "models/cdff.v"),
+    "cpsff_sh": (2, "sh", "models/cpsff.v"),
+    "cdmff_sh": (5, "sh", "models/cdmff.v"),
+    "cdff_sh": (5, "sh", "models/cdff.v"),
+    "mt_cpsff": (4, "mt", "models/mt_cpsff.v"),
+    "mt_cpsff_hdr": (4, "mt", "models/mt_cpsff.v"),
 }
+# Schematic file of a subcircuit kept in another cell's CDL (default schematics/<cell>.cdl).
+CDL = {"cpsff_sh": "pulsegen", "cdmff_sh": "cdmff", "cdff_sh": "cdff"}
+# The one counting rule (CIRCUITS.md): a transistor is clocked when its gate is on one of these nets.
+CLOCK_NETS = "CLK,CLKDB,PULSE,PULSEB"
+# Bits of the slice the chain-less variants are simulated in (pulsegen is sized for 8).
+NBITS = 8
 
 
 # Cells that are built and checked on request but not yet in the default (CI) set.
-NOT_YET = {"chgdet"}
+NOT_YET = {"chgdet", "pulsegen", "cdff", "cpsff_sh", "cdmff_sh", "cdff_sh", "mt_cpsff", "mt_cpsff_hdr"}
 
 
 def tool(*args, timeout=1800):
@@ -65,22 +80,63 @@ def build(name):
     return d, cell, info, devices
 
 
+def pex_path(name):
+    return os.path.join(OUT, name, "work", f"orslice_{name}.pex.spice")
+
+
+def extracted_slice(name, path):
+    """Writes `slice_<name>`: the extracted pulsegen driving NBITS extracted <name> bits on one D (ports D CLK Q
+    QB VPWR VGND; bit 0 drives Q/QB, the others load the clock nets).  Ports are connected by name."""
+    gen, bit = pex_path("pulsegen"), pex_path(name)
+    sys.path.insert(0, os.path.join(REPO, "sim"))
+    import bench
+
+    def call(inst, netlist, sub, nets):
+        return f"{inst} {' '.join(nets[bench.ALIASES.get(p.upper(), p.upper())] for p in bench.subckt_ports(netlist, sub))} {sub}"
+    sup = {"VPWR": "VPWR", "VGND": "VGND"}
+    lines = [f"* slice_{name}: extracted orslice_pulsegen + {NBITS} x extracted orslice_{name} (written by tests/run_cells.py)",
+             f".include {gen}", f".include {bit}", f".subckt slice_{name} D CLK Q QB VPWR VGND",
+             call("XG", gen, "orslice_pulsegen", {"CLK": "CLK", "CLKDB": "CLKDB", "PULSE": "PULSE", "PULSEB": "PULSEB", **sup})]
+    for i in range(NBITS):
+        q, qb = ("Q", "QB") if i == 0 else (f"q{i}", f"qb{i}")
+        nets = {"D": "D", "CLK": "CLK", "CLKDB": "CLKDB", "PULSE": "PULSE", "PULSEB": "PULSEB", "Q": q, "QB": qb, **sup}
+        lines.append(call(f"XB{i}", bit, f"orslice_{name}", nets))
+    lines.append(f".ends slice_{name}")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path
+
+
 def signoff_jobs(name, d, cell, devices):
     """The tool runs for one cell as (label, fn, args) jobs; results are judged in judge()."""
     clocked, kind, model = CELLS[name]
     wd = os.path.join(d, "work")
     gds = os.path.join(d, f"{cell}.gds")
-    sch = os.path.join(REPO, "schematics", f"{name}.cdl")
+    sch = os.path.join(REPO, "schematics", f"{CDL.get(name, name)}.cdl")
     lay, pex = signoff.extract(gds, cell, wd)
     views = [cell, f"{cell}_tapped", f"{cell}_array3x3"]
     j = [(f"{name} magic-drc", signoff.magic_drc, (gds, views, wd))]
     j += [(f"{name} klayout-drc {v}", signoff.klayout_drc, (gds, v, wd, 900, 1)) for v in views]
     j += [(f"{name} lvs", signoff.lvs, (lay, cell, sch, name, wd))]
     count = os.path.join(REPO, "flow", "clock_count.py")
-    j += [(f"{name} count schematic", tool, (count, sch, "--subckt", name, "--expect", str(clocked)))]
-    j += [(f"{name} count extracted", tool, (count, lay, "--subckt", cell, "--expect", str(clocked)))]
+    j += [(f"{name} count schematic", tool, (count, sch, "--subckt", name, "--clock-nets", CLOCK_NETS, "--expect", str(clocked)))]
+    j += [(f"{name} count extracted", tool, (count, lay, "--subckt", cell, "--clock-nets", CLOCK_NETS, "--expect", str(clocked)))]
+    func = os.path.join(REPO, "sim", "run_func.py")
+    if kind == "sh":
+        # NBITS extracted bits on the extracted pulsegen, bit 0 against the Verilog model (C(CLK) is the slice's).
+        net = extracted_slice(name, os.path.join(wd, f"slice_{name}.spice"))
+        j += [(f"{name} sim tt,ss", tool, (func, net, f"slice_{name}", "--corner", "tt,ss", "--cycles", "40", "--seed", "3", "--glitch",
+                                            "--model", os.path.join(REPO, model), "--module", name.removesuffix("_sh"), "--workdir", os.path.join(wd, "func")))]
+    elif kind == "mt":
+        tie = ("--ports", "S=VPWR", "--verilog-tie", "S=1")
+        j += [(f"{name} sim tt,ss", tool, (func, pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3", "--glitch", *tie,
+                                            "--model", os.path.join(REPO, model), "--module", "mt_cpsff", "--workdir", os.path.join(wd, "func")))]
+        j += [(f"{name} sleep tt,ss", tool, (os.path.join(REPO, "sim", "sleep.py"), pex, cell, "--corner", "tt,ss", "--workdir", os.path.join(wd, "sleep")))]
+        rail = os.path.join(REPO, "flow", "rail_clear.py")
+        j += [(f"{name} sleep rail", tool, (rail, gds, "S", cell)), (f"{name} sleep rail planted", tool, (rail, "--plant", gds, "S", cell))]
     if kind == "flop":
-        j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3",
+        j += [(f"{name} sim tt,ss", tool, (func, pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3",
+                                            *(("--glitch",) if name != "cpsff" else ()),
                                             "--model", os.path.join(REPO, model), "--module", name, "--workdir", os.path.join(wd, "func")))]
     elif kind == "chgdet":
         # The extracted detector clocking the CPSFF schematic: glitch-freedom with D moved at every
@@ -89,7 +145,7 @@ def signoff_jobs(name, d, cell, devices):
         common = ("--det", pex, "--det-subckt", cell, "--corner", "tt,ss", "--tsu", "250", "--th", "500")
         j += [(f"{name} sim tt,ss", tool, (chg, "random", *common, "--cycles", "48", "--seed", "7", "--workdir", os.path.join(wd, "random")))]
         j += [(f"{name} sweep tt,ss", tool, (chg, "sweep", *common, "--step", "25", "--chunks", "4", "--workdir", os.path.join(wd, "sweep")))]
-    else:
+    elif kind == "comb":
         j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_comb.py"), pex, cell, "--corner", "tt,ss", "--model", os.path.join(REPO, model),
                                             "--module", name, "--workdir", os.path.join(wd, "comb")))]
     if name == "cpsff":
@@ -139,11 +195,29 @@ def judge(name, cell, info, res):
         if r is not None:
             counts[label] = r[1].splitlines()[-1] if r[1] else ""
             record(r[0] == 0, f"{name} {label}: {CELLS[name][0]} clocked transistors", counts[label])
-    r = get("sim tt,ss")
+    kind = CELLS[name][1]
+    r = get("sim tt,ss") if kind != "gen" else None
+    sims = {}
     if r is not None:
+        what = f"{NBITS} x {name} on the extracted pulsegen, bit 0" if kind == "sh" else name
         for corner in ("tt", "ss"):
             line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {corner}\b", l)), "no result line: " + r[1][-200:])
-            record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted (with C) vs Verilog at {corner}", line)
+            sims[corner] = line
+            record(r[0] == 0 and line.startswith("PASS"), f"{what} extracted (with C) vs Verilog at {corner}", line)
+    if kind == "mt":
+        r = get("sleep tt,ss")
+        if r is not None:
+            for corner in ("tt", "ss"):
+                for what, title in (("leakage", "sleep leakage below active leakage"), ("wake", "Q right on the first edges after wake")):
+                    line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {what} {corner}\b", l)), "no result line: " + r[1][-200:])
+                    sims[f"{what} {corner}"] = line
+                    record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted, {corner}: {title}", line)
+        r = get("sleep rail")
+        if r is not None:
+            record(r[0] == 0 and r[1].startswith("PASS"), f"{name}: S on its own met2 spine, never touching a met1 rail (geometric)", r[1])
+        r = get("sleep rail planted")
+        if r is not None:
+            record(r[0] == 1 and r[1].startswith("FAIL"), f"planted fault: a via from {name}'s S spine to the VGND rail is caught", r[1][:300])
     if CELLS[name][1] == "chgdet":
         r = get("sweep tt,ss")
         if r is not None:
@@ -168,10 +242,16 @@ def judge(name, cell, info, res):
         if r is not None:
             margin_line = next((l for l in r[1].splitlines() if l.startswith(("PASS", "FAIL"))), r[1][-300:])
             record(r[0] == 0 and margin_line.startswith("PASS"), "ss: the cell's own chain gives a wider overlap than the narrowest that captures", margin_line)
-    write_report(name, cell, info, counts, margin_line)
+    write_report(name, cell, info, counts, margin_line, sims)
 
 
-def write_report(name, cell, info, counts, margin_line):
+def clock_load(sims, kind):
+    """Per-bit C(CLK) (fF) from run_func's line; a slice's total is divided by its bits."""
+    m = re.search(r"C\(CLK\) ([0-9.]+) fF", sims or "")
+    return None if not m else float(m.group(1)) / (NBITS if kind == "sh" else 1)
+
+
+def write_report(name, cell, info, counts, margin_line, sims=None):
     os.makedirs(os.path.join(REPO, "reports"), exist_ok=True)
     rows = [
         ("cell", f"{cell}, {info['width_um']} x {info['height_um']} um = {info['area_um2']} um2"),
@@ -181,6 +261,12 @@ def write_report(name, cell, info, counts, margin_line):
         ("objective: clock-net wire capacitance proxy", f"{info['clock_cost']} (met1/met2 area x length x tech areacap)"),
         ("clock spines", info["spines"] or "none"),
     ]
+    for k, v in (sims or {}).items():
+        rows.append((f"extracted (with C), {k}", v))
+        c = clock_load(v, CELLS[name][1]) if k in ("tt", "ss") else None
+        if c is not None:
+            per = f"per bit in an {NBITS}-bit slice sharing the extracted pulsegen" if CELLS[name][1] == "sh" else "standalone (own chain)"
+            rows.append((f"clock load at {k}", f"C(CLK) {c:.2f} fF {per}"))
     if margin_line:
         rows.append(("overlap margin at ss (ideal CLKDB bisection on cpsff_xclk vs the cell's own chain, extracted with C)", margin_line))
     with open(os.path.join(REPO, "reports", f"{name}.md"), "w") as f:
@@ -194,6 +280,9 @@ def main():
     for n in names:
         if n not in CELLS:
             raise SystemExit(f"run_cells: unknown cell {n} (known: {', '.join(CELLS)})")
+    if any(CELLS[n][1] == "sh" for n in names):
+        # the chain-less variants are simulated on the extracted pulsegen, whose jobs must come first
+        names = ["pulsegen"] + [n for n in names if n != "pulsegen"]
     n_jobs = int(os.environ.get("JOBS", os.cpu_count() or 2))
     step(f"building {', '.join(names)} (placement model, drawing, connectivity and rule checks), {n_jobs} at a time")
     built = signoff.run_parallel([(n, build, (n,)) for n in names], n_jobs)
@@ -204,7 +293,11 @@ def main():
             continue
         d, cell, info, devices = built[n]
         print(f"bench: {cell} built in {info['build_s']} s (solver optimal: {info['optimal']})")
-        jobs += signoff_jobs(n, d, cell, devices)
+        try:
+            jobs += signoff_jobs(n, d, cell, devices)
+        except (OSError, RuntimeError) as e:
+            record(False, f"{n} extraction / set-up", str(e)[:300])
+            continue
         ok.append((n, cell, info))
     step("DRC, LVS, counts, simulations in parallel")
     res = signoff.run_parallel(jobs, n_jobs)
