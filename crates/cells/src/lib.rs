@@ -258,7 +258,7 @@ fn vt_bands(spec: &CellSpec, sch: &netlist::Subckt) -> Result<Vec<VtBand>, Strin
 
 /// Builds a cell: schematic -> model -> shapes -> independent connectivity check -> rule check.
 pub fn build(t: &RuleTable, spec: &CellSpec) -> Result<Cell, String> {
-    let sch = netlist::read_subckt(&spec.cdl, &spec.subckt).map_err(|e| e.to_string())?;
+    let sch = netlist::read_flat(&spec.cdl, &spec.subckt).map_err(|e| e.to_string())?;
     let problem = problem(t, spec, &sch)?;
     let solution = place::solve(&problem).map_err(|e| format!("{}: {e}", spec.name))?;
     let vt = vt_bands(spec, &sch)?;

@@ -30,6 +30,17 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// Instances of other subcircuits (hierarchical CDL), flattened by `read_flat`.
+    pub instances: Vec<Instance>,
+}
+
+/// `Xname net... subckt`: an instance of another subcircuit, nets in the callee's port order.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub subckt: String,
+    pub line: usize,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -127,7 +138,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Vec<Subckt>, ParseError> {
                 return Err(err(line, "nested .subckt (missing .ends)".into()));
             }
             let name = toks.get(1).ok_or_else(|| err(line, ".subckt without a name".into()))?;
-            cur = Some(Subckt { name: name.to_string(), ports: toks[2..].iter().map(|s| s.to_string()).collect(), devices: Vec::new() });
+            cur = Some(Subckt { name: name.to_string(), ports: toks[2..].iter().map(|s| s.to_string()).collect(), devices: Vec::new(), instances: Vec::new() });
         } else if head == ".ends" {
             out.push(cur.take().ok_or_else(|| err(line, ".ends without .subckt".into()))?);
         } else if head.starts_with('.') {
@@ -135,6 +146,11 @@ pub fn parse(path: &Path, text: &str) -> Result<Vec<Subckt>, ParseError> {
         } else if head.starts_with('x') || head.starts_with('m') {
             let sub = cur.as_mut().ok_or_else(|| err(line, "device outside a .subckt".into()))?;
             let pos: Vec<&str> = toks.iter().copied().filter(|t| !t.contains('=')).collect();
+            let last = pos[pos.len() - 1];
+            if head.starts_with('x') && pos.len() >= 2 && pos.len() == toks.len() && !last.starts_with("sky130_fd_pr__") {
+                sub.instances.push(Instance { name: pos[0].to_string(), nets: pos[1..pos.len() - 1].iter().map(|s| s.to_string()).collect(), subckt: last.to_string(), line });
+                continue;
+            }
             if pos.len() != 6 {
                 return Err(err(line, format!("device {} needs: name d g s b model (found {} fields)", toks[0], pos.len())));
             }
@@ -179,6 +195,63 @@ pub fn read_subckt(path: impl AsRef<Path>, name: &str) -> Result<Subckt, ParseEr
         .ok_or_else(|| ParseError { file: path.into(), line: 0, msg: format!("no .subckt {name}") })
 }
 
+/// Every subcircuit of a CDL file and of the files it `.include`s (paths relative to the including file).
+pub fn read_all(path: impl AsRef<Path>) -> Result<Vec<Subckt>, ParseError> {
+    let path = path.as_ref();
+    let text = std::fs::read_to_string(path).map_err(|e| ParseError { file: path.into(), line: 0, msg: format!("cannot read: {e}") })?;
+    let mut out = parse(path, &text)?;
+    for (i, raw) in text.lines().enumerate() {
+        let toks: Vec<&str> = raw.split_whitespace().collect();
+        if toks.len() == 2 && toks[0].eq_ignore_ascii_case(".include") {
+            let inc = path.parent().unwrap_or(Path::new(".")).join(toks[1].trim_matches('"'));
+            if !inc.exists() {
+                return Err(ParseError { file: path.into(), line: i + 1, msg: format!(".include {}: no such file", inc.display()) });
+            }
+            out.extend(read_all(&inc)?);
+        }
+    }
+    Ok(out)
+}
+
+/// The subcircuit `name` with every instance expanded down to kit devices. A device of instance
+/// `Xa` inside instance `Xb` is named `Xb_a_<device without its X>`; internal nets of an instance
+/// become `<instance without X>_<net>` (names that Magic labels and netgen accept).
+pub fn read_flat(path: impl AsRef<Path>, name: &str) -> Result<Subckt, ParseError> {
+    let path = path.as_ref();
+    let all = read_all(path)?;
+    let top = all.iter().find(|s| s.name == name).ok_or_else(|| ParseError { file: path.into(), line: 0, msg: format!("no .subckt {name}") })?;
+    let mut flat = Subckt { name: top.name.clone(), ports: top.ports.clone(), devices: Vec::new(), instances: Vec::new() };
+    expand(path, &all, top, "", "", &|n: &str| n.to_string(), &mut flat.devices, 0)?;
+    Ok(flat)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn expand(path: &Path, all: &[Subckt], s: &Subckt, dev_prefix: &str, net_prefix: &str, map: &dyn Fn(&str) -> String, out: &mut Vec<Device>, depth: usize) -> Result<(), ParseError> {
+    let net = |n: &str| if s.ports.iter().any(|p| p == n) || dev_prefix.is_empty() { map(n) } else if matches!(n, "VPWR" | "VGND") { n.to_string() } else { format!("{net_prefix}{n}") };
+    for d in &s.devices {
+        let strip = d.name.strip_prefix(['X', 'x']).unwrap_or(&d.name);
+        out.push(Device { name: if dev_prefix.is_empty() { d.name.clone() } else { format!("{dev_prefix}{strip}") }, d: net(&d.d), g: net(&d.g), s: net(&d.s), b: net(&d.b), ..d.clone() });
+    }
+    for inst in &s.instances {
+        let err = |msg: String| ParseError { file: path.into(), line: inst.line, msg };
+        if depth > 16 {
+            return Err(err(format!("instance {}: hierarchy deeper than 16 (recursive .subckt?)", inst.name)));
+        }
+        let callee = all.iter().find(|c| c.name == inst.subckt).ok_or_else(|| err(format!("instance {}: no .subckt {}", inst.name, inst.subckt)))?;
+        if callee.ports.len() != inst.nets.len() {
+            return Err(err(format!("instance {}: {} nets for the {} ports of {}", inst.name, inst.nets.len(), callee.ports.len(), callee.name)));
+        }
+        let strip = inst.name.strip_prefix(['X', 'x']).unwrap_or(&inst.name);
+        let outer: Vec<String> = inst.nets.iter().map(|n| net(n)).collect();
+        let ports = callee.ports.clone();
+        let inner = |n: &str| -> String { ports.iter().position(|p| p == n).map(|i| outer[i].clone()).unwrap_or_else(|| n.to_string()) };
+        let dp = if dev_prefix.is_empty() { format!("X{strip}_") } else { format!("{dev_prefix}{strip}_") };
+        let np = format!("{net_prefix}{strip}_");
+        expand(path, all, callee, &dp, &np, &inner, out, depth + 1)?;
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -200,6 +273,22 @@ mod tests {
         assert_eq!(s[0].devices[0].role, "pull-down");
         assert_eq!(s[0].devices[1].w, 840);
         assert!(s[0].devices[1].is_p());
+    }
+
+    #[test]
+    fn flattens_instances() {
+        let dir = std::env::temp_dir().join(format!("netlist_flat_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("inv.cdl"), ".subckt inv A Y VPWR VGND\nXN Y A VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\nXP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15\n.ends\n").unwrap();
+        std::fs::write(dir.join("buf.cdl"), ".include inv.cdl\n.subckt buf A Y VPWR VGND\nX1 A m VPWR VGND inv\nX2 m Y VPWR VGND inv\n.ends\n.subckt bad A\nX1 A inv\n.ends\n").unwrap();
+        let f = read_flat(dir.join("buf.cdl"), "buf").unwrap();
+        let names: Vec<&str> = f.devices.iter().map(|d| d.name.as_str()).collect();
+        assert_eq!(names, ["X1_N", "X1_P", "X2_N", "X2_P"]);
+        assert_eq!((f.devices[0].d.as_str(), f.devices[0].g.as_str()), ("m", "A"));
+        assert_eq!((f.devices[2].d.as_str(), f.devices[2].g.as_str()), ("Y", "m"));
+        let e = read_flat(dir.join("buf.cdl"), "bad").unwrap_err();
+        assert_eq!(e.line, 7, "{e}");
+        std::fs::remove_dir_all(&dir).ok();
     }
 
     #[test]

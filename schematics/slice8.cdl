@@ -1,0 +1,29 @@
+* slice8: the 8-bit pitch-matched register slice (issue 7), hand-written from the cell schematics.
+* Bits 0..7 (schematics/slicebit.cdl: change detector + chain-less CPSFF), one shared CLKDB generator
+* (schematics/slicegen.cdl), and a parity column: a ripple of seven XOR2 (schematics/xor2.cdl) over the
+* bits' QB outputs.  PAR = QB0 xor ... xor QB7 = Q0 xor ... xor Q7 (an even number of inversions).
+* Ports: data D0..D7 in, Q0..Q7 out, CLK, PAR, supplies.
+.include slicebit.cdl
+.include slicegen.cdl
+.include xor2.cdl
+.subckt slice8 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CLK PAR VPWR VGND
+* shared CLKDB generator
+Xgen CLK CLKDB VPWR VGND slicegen
+* bits: D Q QB CLK CLKDB
+Xb0 D0 Q0 QB0 CLK CLKDB VPWR VGND slicebit
+Xb1 D1 Q1 QB1 CLK CLKDB VPWR VGND slicebit
+Xb2 D2 Q2 QB2 CLK CLKDB VPWR VGND slicebit
+Xb3 D3 Q3 QB3 CLK CLKDB VPWR VGND slicebit
+Xb4 D4 Q4 QB4 CLK CLKDB VPWR VGND slicebit
+Xb5 D5 Q5 QB5 CLK CLKDB VPWR VGND slicebit
+Xb6 D6 Q6 QB6 CLK CLKDB VPWR VGND slicebit
+Xb7 D7 Q7 QB7 CLK CLKDB VPWR VGND slicebit
+* parity ripple: P1 = QB1 xor QB0, Pk = QBk xor P(k-1), PAR = P7
+Xp1 QB1 QB0 P1 VPWR VGND xor2
+Xp2 QB2 P1 P2 VPWR VGND xor2
+Xp3 QB3 P2 P3 VPWR VGND xor2
+Xp4 QB4 P3 P4 VPWR VGND xor2
+Xp5 QB5 P4 P5 VPWR VGND xor2
+Xp6 QB6 P5 P6 VPWR VGND xor2
+Xp7 QB7 P6 PAR VPWR VGND xor2
+.ends slice8
