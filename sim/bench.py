@@ -100,8 +100,54 @@ def include_line(netlist):
     return f".include {os.path.abspath(netlist)}"
 
 
-def lib_line(corner):
-    return f".lib {MODELS} {CORNERS[corner]['lib']}"
+# The kit's .lib section also loads the bipolar, diode, resistor, capacitor and legacy discrete (RF, SONOS,
+# SRAM) models: about 8.5 s of CPU per ngspice start, against well under 1 s for the rest of a typical deck.
+# Our decks hold only MOSFETs (and plain C), so by default they include just the FET part of the same section:
+# its .param lines and the continuous/ parameter and FET model files, in the kit's order (written once to
+# build/models/).  The MOSFET model cards and parameters are the same files; tests/run_models.py checks that
+# a deck gives byte-identical waveforms with both.  A deck with another kit device fails loudly
+# ("unknown subckt"): set ORSLICE_FULL_MODELS=1 to load the whole section.
+NON_FET = ("models_bjt.spice", "models_diodes.spice", "models_resistors.spice", "models_capacitors.spice")
+
+
+def fet_models(lib, out_dir=None):
+    """Path of the FET-only include for kit section LIB (written on first use, atomically)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    src = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    out_dir = out_dir or os.path.join(REPO, "build", "models")
+    out = os.path.join(out_dir, f"sky130_fet_{lib}.spice")
+    if os.path.isfile(out) and os.path.getmtime(out) >= os.path.getmtime(src):
+        return out
+    lines, inside = [], False
+    for ln in open(src):
+        t = ln.split()
+        if t[:2] == [".lib", lib]:
+            inside = True
+        elif inside and t[:1] == [".endl"]:
+            break
+        elif inside and t[:1] == [".param"]:
+            lines.append(ln.strip())
+        elif inside and t[:1] == [".include"]:
+            rel = t[1].strip('"')
+            if rel.startswith("continuous/") and os.path.basename(rel) not in NON_FET:
+                lines.append(f".include {os.path.join(os.path.dirname(src), rel)}")
+    if not inside or not any("models_fet" in ln for ln in lines):
+        raise BenchError(f"{src}: no section .lib {lib} with continuous/models_fet.spice")
+    os.makedirs(out_dir, exist_ok=True)
+    tmp = f"{out}.{os.getpid()}.tmp"
+    with open(tmp, "w") as f:
+        f.write(f"* FET models of section {lib} of {src} (written by sim/bench.py)\n" + "\n".join(lines) + "\n")
+    os.replace(tmp, out)
+    return out
+
+
+def lib_line(corner, full=None):
+    lib = CORNERS[corner]["lib"]
+    if full if full is not None else os.environ.get("ORSLICE_FULL_MODELS"):
+        return f".lib {MODELS} {lib}"
+    return f".include {fet_models(lib)}"
 
 
 def random_stimulus(seed, cycles, period, t0, tr, hold=1.0e-9):
