@@ -19,6 +19,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from checks import REPO, finish, record, step  # noqa: E402
@@ -47,20 +49,29 @@ def write(name, text):
     return path
 
 
-def start(name, *args):
-    log = open(os.path.join(WD, name + ".log"), "w")
-    return subprocess.Popen([PY, *args], stdout=log, stderr=subprocess.STDOUT, cwd=REPO), log.name
+# The ngspice jobs run JOBS at a time (each may run its corners/chunks in parallel itself): started all at once
+# on a 2-core machine they overran the 900 s ngspice timeout.
+POOL = ThreadPoolExecutor(max_workers=max(1, int(os.environ.get("JOBS", os.cpu_count() or 2))))
 
 
-def collect(job, timeout=1800):
-    p, logname = job
-    try:
-        p.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        p.kill()
-        p.wait()
-    with open(logname) as f:
+def _run_logged(name, args):
+    t0 = time.monotonic()
+    with open(os.path.join(WD, name + ".log"), "w") as log:
+        p = subprocess.run([PY, *args], stdout=log, stderr=subprocess.STDOUT, cwd=REPO, timeout=3600)
+    step(f"{name} done in {time.monotonic() - t0:.1f} s")
+    with open(os.path.join(WD, name + ".log")) as f:
         return p.returncode, f.read()
+
+
+def start(name, *args):
+    return POOL.submit(_run_logged, name, args)
+
+
+def collect(job):
+    try:
+        return job.result()
+    except subprocess.TimeoutExpired as e:
+        return 2, f"ERROR: timed out: {e}"
 
 
 def lines_of(out, *prefixes):
