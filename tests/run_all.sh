@@ -1,12 +1,18 @@
 #!/usr/bin/env bash
 # Runs every test: cargo's unit tests, then the flow tests (Magic, KLayout, netgen). Prints per-stage
-# times and one closing "N passed, N failed" line summed over all stages.
+# wall and CPU times and one closing "N passed, N failed" line summed over all stages.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 total_pass=0; total_fail=0; stages=()
+mkdir -p build/test_logs
+cpu_s() {       # user+sys CPU seconds of every finished child process so far (bash `times` in THIS shell)
+  times > build/test_logs/.times
+  tail -n 1 build/test_logs/.times | awk '{ s = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); s += a[1] * 60 + a[2] } printf "%d", s }'
+}
 run_stage() {   # name, command...
   local name=$1; shift
-  local t0=$SECONDS log="build/test_logs/$name.log"
+  local t0=$SECONDS c0 c1 log="build/test_logs/$name.log"
+  cpu_s > build/test_logs/.c0; c0=$(cat build/test_logs/.c0)
   mkdir -p build/test_logs
   echo "== [$name] $*"
   "$@" 2>&1 | tee "$log"
@@ -22,8 +28,9 @@ run_stage() {   # name, command...
   # A stage that crashed or counted nothing is a failure, whatever it printed.
   if [ "$rc" -ne 0 ] && [ "$f" -eq 0 ]; then f=1; fi
   if [ "$p" -eq 0 ] && [ "$f" -eq 0 ]; then f=1; fi
+  cpu_s > build/test_logs/.c1; c1=$(cat build/test_logs/.c1)
   total_pass=$((total_pass + p)); total_fail=$((total_fail + f))
-  stages+=("$(printf '%-14s %4ss  %s passed, %s failed' "$name" $((SECONDS - t0)) "$p" "$f")")
+  stages+=("$(printf '%-14s %4ss wall %5ss CPU  %s passed, %s failed' "$name" $((SECONDS - t0)) $((c1 - c0)) "$p" "$f")")
 }
 run_stage cargo       cargo test --workspace --locked
 run_stage cli-errors  python3 tests/run_cli_errors.py
