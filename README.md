@@ -67,3 +67,30 @@ sha256 1bf56531...). The current layout (15.18 um, CP-SAT effort 30) extracts to
 characterizing it fails (no capture of a 0 at 3 fF load with a 0.65 ns clock slew at tt), so
 `tests/run_views.py` - which compares the committed views with regenerated ones and would report the
 mismatch - is not in `make test` until the cell or the table ranges are fixed.
+
+## Checks that bite (issue 9)
+- `tests/run_damage.py` (stage `damage`): on COPIES of the freshly built cells in `build/damage/<cell>/`,
+  for every cell family (one line in `FAMILIES`; a cell of the default set without a line is a failure):
+  a li1 box li.3 - 50 nm from a li1 shape (Magic DRC and the KLayout deck must both report li.3 at the
+  gap); the only licon of a gate removed (LVS); two input nets swapped (all their labels exchanged) and an
+  internal net's wire cut in two (both rule-clean per our checker: LVS and/or the extracted simulation vs
+  the Verilog model); a LEF pin moved off its shape (the LEF-versus-GDS pin check, which must first pass on
+  the undamaged LEF); a Liberty delay halved for cells with a `check_arc` in `sim/cells.json` (the one-arc
+  re-simulation of `tests/run_views.py`, which must first pass on the committed Liberty). Simulation runs
+  where LVS did not already catch the damage (`DAMAGE_SIM=all`: always). Catch table: `reports/damage.md`.
+  The cut damage found a hole: Magic's ext2spice joined same-named labels on unconnected metal, so a cut
+  labelled wire extracted as connected and passed LVS; `flow/magic_extract.tcl` now runs `extract unique`.
+- `flow/pins.py`: connectivity of a cell GDS (KLayout LayoutToNetlist: diffusion, poly, li1, met1-3 through
+  licon/mcon/via/via2, nets named by their labels) and the LEF-versus-GDS pin check: every LEF pin rectangle
+  lies wholly on same-layer metal whose net carries the pin's label and no other pin's.
+- `tests/run_kit_xor.py` (stage `kit-xor`): XOR of diff, poly, li1 and met1 of every orslice cell against all
+  437 sky130_fd_sc_hd cells at the origin, and in each of our two rows (R0 and mirrored) against kit cells of
+  the same width (kit LEF SIZE); none may be equal. Planted: a cell against its copy, and a double-height cell
+  holding kit xor2_1 mirrored in its upper row, must be reported equal. About 5 s CPU.
+- Simulation models: the kit's `.lib combined/sky130.lib.spice <corner>` section also loads bipolar, diode,
+  resistor, capacitor and legacy RF/SONOS models, about 8.5 s of CPU per ngspice start against well under
+  1 s for a typical deck here. `sim/bench.py` now includes only the FET part of the same section (its
+  `.param` lines and the `continuous/` parameter and FET model files, written to `build/models/`);
+  `tests/run_models.py` (stage `models`) checks byte-identical waveforms with both at tt/ss/ff, and that the
+  wrong corner differs. `ORSLICE_FULL_MODELS=1` loads the whole section.
+- `tests/run_all.sh` prints wall and CPU seconds per stage (on a shared machine wall time alone misleads).
