@@ -246,6 +246,18 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
     (lay, w, spines)
 }
 
+/// hvtp over single pFETs (by device name): the gate grown by hvtp.3 sideways, the pMOS half of the cell
+/// in height (as the row band: hvtp.3 above and below the gate).
+pub fn hvtp_islands(t: &RuleTable, lay: &mut Layout, p: &Problem, s: &Solution, names: &[String]) {
+    for (i, d) in p.transistors.iter().enumerate() {
+        if d.row == Row::P && names.contains(&d.name) {
+            let xg = x_of(s.gate_col(p, i));
+            let half = d.l / 2 + t.nm("hvtp.3");
+            lay.add(Layer::Hvtp, Rect::new(xg - half, MID, xg + half, HEIGHT));
+        }
+    }
+}
+
 /// Identical shapes drawn twice (vias at a shared point) are kept once.
 fn dedup(lay: &mut Layout) {
     let mut seen = std::collections::BTreeSet::new();

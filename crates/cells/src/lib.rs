@@ -67,6 +67,8 @@ impl CellSpec {
     pub fn library(repo: &Path) -> Vec<CellSpec> {
         use Half::*;
         use Side::*;
+        // A subcircuit kept in another cell's schematic file (the chain-less flop variants).
+        let cdl = |file: &str| repo.join(format!("schematics/{file}.cdl")).to_string_lossy().into_owned();
         let flop = |name: &str, sub: &str, clocks: &[&str], spines: &[&str]| {
             CellSpec::new(repo, name, sub, clocks, spines, vec![pin("D", Left, Any), pin("Q", Right, N), pin("QB", Right, P)], &[])
         };
@@ -87,15 +89,29 @@ impl CellSpec {
             named(&["MN1", "MN2", "MP1", "MP2", "EN1", "EN2", "EN3", "EP1", "EP2", "EP3"]),
             named(&["P1E", "P1C", "N1E", "P2C", "N2X", "N2C", "KP", "KN", "GN", "GP"]),
         ];
+        // cdff floorplan: its pulse generator (chain, NAND, driver) left of the flop core (27 devices in one
+        // free block found no placement in 30 s of solver time).
+        let mut cdff = flop("orslice_cdff", "cdff", &["CLK", "CLKDB", "PULSE", "PULSEB"], &["CLK"]);
+        let gen = ["MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P", "MPG1", "MPG2", "MPG3", "MPG4", "MPG5N", "MPG5P"];
+        let core = ["P1", "N1", "N2", "N3", "P2", "N4", "N5", "MIDN", "MIDP", "MQN", "MQP", "MKP", "MKCP", "MKCN", "MKN"];
+        cdff.blocks = vec![gen.iter().map(|d| format!("X{d}")).collect(), core.iter().map(|d| format!("X{d}")).collect()];
         vec![
             flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]),
             flop("orslice_cdmff", "cdmff", &["CLK", "CLKDB"], &["CLK"]),
-            flop("orslice_cdff", "cdff", &["CLK", "CLKDB", "PULSE", "PULSEB"], &["CLK"]),
+            cdff,
             CellSpec::new(repo, "orslice_xor2", "xor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xnor2", "xnor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("Y", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xor3", "xor3", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &["C"]),
             chgdet,
             eq4,
+            // Issue 5: the pulse generator a slice shares (CLKDB, PULSE, PULSEB on spines for the bits), the
+            // flop variants without their own chain, and MT-CPSFF with its sleep pin S on its own met2 spine.
+            CellSpec::new(repo, "orslice_pulsegen", "pulsegen", &["CLK", "CLKDB", "PULSE", "PULSEB"], &["CLK", "CLKDB", "PULSE", "PULSEB"], vec![], &[]),
+            CellSpec { cdl: cdl("pulsegen"), ..flop("orslice_cpsff_sh", "cpsff_sh", &["CLK", "CLKDB"], &["CLK", "CLKDB"]) },
+            CellSpec { cdl: cdl("cdmff"), ..flop("orslice_cdmff_sh", "cdmff_sh", &["CLK", "CLKDB"], &["CLK", "CLKDB"]) },
+            CellSpec { cdl: cdl("cdff"), ..flop("orslice_cdff_sh", "cdff_sh", &["PULSE", "PULSEB"], &["PULSE", "PULSEB"]) },
+            flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]),
+            flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]),
         ]
     }
 
@@ -161,7 +177,12 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
             return Err(format!("{at}: W {} um exceeds the template's {} um per finger; split it into fingers", geom::um(d.w), geom::um(max_w)));
         }
         // Gate columns the device needs: L plus a contact and two contact-to-gate spaces per pitch.
-        let span = (d.l + contact + 2 * to_gate + 2 * template::UNIT - 1) / (2 * template::UNIT);
+        let mut span = (d.l + contact + 2 * to_gate + 2 * template::UNIT - 1) / (2 * template::UNIT);
+        if hvt_islands(sch).contains(&d.name) {
+            // An hvt pFET among standard ones: one pitch of diffusion either side of its gate keeps the
+            // hvtp island (gate + hvtp.3) hvtp.3 away from any neighbour's gate (Magic's 360 nm FET rule).
+            span = span.max(2);
+        }
         transistors.push(Transistor {
             name: d.name.clone(),
             row,
@@ -236,11 +257,24 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
     })
 }
 
-/// The template draws threshold implants as row-wide bands, so a row's devices must agree on flavour.
+/// pFETs drawn with their own hvtp island: the pfet_01v8_hvt devices of a row that also has pfet_01v8
+/// (an hvt sleep header over a standard-Vt core).
+pub fn hvt_islands(sch: &netlist::Subckt) -> Vec<String> {
+    let hvt = |d: &&netlist::Device| d.is_p() && d.model == "sky130_fd_pr__pfet_01v8_hvt";
+    let std = sch.devices.iter().any(|d| d.is_p() && d.model == "sky130_fd_pr__pfet_01v8");
+    if !std {
+        return vec![];
+    }
+    sch.devices.iter().filter(hvt).map(|d| d.name.clone()).collect()
+}
+
+/// The template draws threshold implants as row-wide bands, so a row's devices must agree on flavour
+/// (except hvt pFETs among standard ones, drawn as islands: `hvt_islands`).
 fn vt_bands(spec: &CellSpec, sch: &netlist::Subckt) -> Result<Vec<VtBand>, String> {
     let mut out = Vec::new();
     for (row, models) in [(Row::N, ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", ""]), (Row::P, ["sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt"])] {
-        let used: std::collections::BTreeSet<&str> = sch.devices.iter().filter(|d| d.is_p() == (row == Row::P)).map(|d| d.model.as_str()).collect();
+        let islands = hvt_islands(sch);
+        let used: std::collections::BTreeSet<&str> = sch.devices.iter().filter(|d| d.is_p() == (row == Row::P) && !islands.contains(&d.name)).map(|d| d.model.as_str()).collect();
         if let Some(bad) = used.iter().find(|m| !models.contains(m)) {
             return Err(format!("{}: device model {bad} is not drawn by the template", spec.cdl));
         }
@@ -262,7 +296,8 @@ pub fn build(t: &RuleTable, spec: &CellSpec) -> Result<Cell, String> {
     let problem = problem(t, spec, &sch)?;
     let solution = place::solve(&problem).map_err(|e| format!("{}: {e}", spec.name))?;
     let vt = vt_bands(spec, &sch)?;
-    let (layout, width, spines) = draw(t, spec, &problem, &solution, &vt);
+    let (mut layout, width, spines) = draw(t, spec, &problem, &solution, &vt);
+    draw::hvtp_islands(t, &mut layout, &problem, &solution, &hvt_islands(&sch));
     let diffs = connect::compare(&layout, &sch);
     if !diffs.is_empty() {
         return Err(format!("{}: drawn connectivity differs from {}:\n  {}", spec.name, spec.cdl, diffs.join("\n  ")));
