@@ -25,10 +25,3 @@ module mt_cpsff_hdr(D, CLK, S, Q, QB);
   output Q, QB;
   mt_cpsff u(.D(D), .CLK(CLK), .S(S), .Q(Q), .QB(QB));
 endmodule
-
-// Same behaviour, module name of the standard-Vt header variant (schematics/mt_cpsff_hdrs.cdl).
-module mt_cpsff_hdrs(D, CLK, S, Q, QB);
-  input D, CLK, S;
-  output Q, QB;
-  mt_cpsff u(.D(D), .CLK(CLK), .S(S), .Q(Q), .QB(QB));
-endmodule

@@ -55,7 +55,7 @@ GLITCH = {"cdmff", "cdff", "cdmff_sh", "cdff_sh"}
 
 
 # Cells that are built and checked on request but not yet in the default (CI) set.
-NOT_YET = {"chgdet", "pulsegen", "cpsff_sh", "cdmff_sh", "cdff_sh", "mt_cpsff", "mt_cpsff_hdr"}
+NOT_YET = {"chgdet", "pulsegen", "cpsff_sh", "cdmff_sh", "cdff_sh", "mt_cpsff"}
 
 
 def tool(*args, timeout=1800):

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-"""Circuit tests of CDMFF, CDFF, the shared pulse generator with its flop variants, and MT-CPSFF (footer, hvt
-header, standard-Vt header), on the hand-written schematics:
+"""Circuit tests of CDMFF, CDFF, the shared pulse generator with its flop variants, and MT-CPSFF (footer, and
+header: pfet_01v8_hvt over a standard-Vt core), on the hand-written schematics:
 
-  * template lint of every schematic (bulks, W per finger, L, one flavour per polarity, supply names, a `*` role
+  * template lint of every schematic (bulks, W per finger, L, one flavour per polarity except hvt pFETs among standard ones, supply names, a `*` role
     comment before every device, no `$` comments), with a planted violation that must be caught;
   * clocked counts under CIRCUITS.md's one rule (gate on CLK, CLKDB, PULSE or PULSEB): cdmff 7, cdff 13,
-    mt_cpsff / mt_cpsff_hdr / mt_cpsff_hdrs 4, shared variants cpsff_sh 2, cdmff_sh 5, cdff_sh 5, pulsegen 8;
+    mt_cpsff / mt_cpsff_hdr 4, shared variants cpsff_sh 2, cdmff_sh 5, cdff_sh 5, pulsegen 8;
     planted: CIRCUITS.md's CDFF form (ungated keeper) counts 11 and fails --expect 13;
   * ngspice = Verilog at tt and ss (sim/run_func.py --glitch: random D, D moved while CLK is high, and Q may
     not cross mid-rail where it should hold) for every standalone cell and for 8-bit slices on one pulsegen;
   * margins at ss: CDMFF overlap (own chain and pulsegen with 8 bits) and CPSFF overlap on pulsegen with 8 bits,
-    CDFF pulse width (own generator and pulsegen with 8 bits), MT-CPSFF overlap (footer and both headers);
+    CDFF pulse width (own generator and pulsegen with 8 bits), MT-CPSFF overlap (footer and header);
   * MT-CPSFF, every variant, tt and ss (sim/sleep.py): sleep leakage below active leakage, and Q right on the
     first edges after a wake-up;
   * planted faults that must fail: cdff_n4x (N4 gated by X: glitch), cdmff_dtop (data devices on top: X charge
@@ -62,6 +62,7 @@ def run(*args, timeout=600):
 
 # ---------------------------------------------------------------- template lint
 FINGER = {"n": (0.42, 1.94), "p": (0.42, 1.645)}
+ISLAND_MIX = {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
 
 
 def lint(path):
@@ -101,12 +102,15 @@ def lint(path):
             bad.append(f"{t[0]}: W {w} outside {lo}..{hi}")
         if ln_ < 0.15 - 1e-9:
             bad.append(f"{t[0]}: L {ln_} < 0.15")
-        if flavours.setdefault(pol, model) != model:
-            bad.append(f"{t[0]}: {model} mixed with {flavours[pol]} in one cell")
+        # one flavour per polarity, except hvt pFETs among standard ones (the template's hvtp islands)
+        seen = flavours.setdefault(pol, set())
+        if model not in seen and len(seen | {model}) > 1 and seen | {model} != ISLAND_MIX:
+            bad.append(f"{t[0]}: {model} mixed with {', '.join(sorted(seen))} in one cell")
+        seen.add(model)
     return bad
 
 
-FILES = ["cdmff.cdl", "cdff.cdl", "pulsegen.cdl", "mt_cpsff.cdl", "mt_cpsff_hdr.cdl", "mt_cpsff_hdrs.cdl"]
+FILES = ["cdmff.cdl", "cdff.cdl", "pulsegen.cdl", "mt_cpsff.cdl", "mt_cpsff_hdr.cdl"]
 for f in FILES:
     probs = lint(sch(f))
     record(not probs, f"template lint {f}", "; ".join(probs[:4]) or "clean")
@@ -119,7 +123,7 @@ record(any("W 2.0" in p for p in probs) and any("mixed" in p for p in probs),
 
 # ---------------------------------------------------------------- clocked counts
 for f, sub, n in [("cdmff.cdl", "cdmff", 7), ("cdff.cdl", "cdff", 13), ("mt_cpsff.cdl", "mt_cpsff", 4),
-                  ("mt_cpsff_hdr.cdl", "mt_cpsff_hdr", 4), ("mt_cpsff_hdrs.cdl", "mt_cpsff_hdrs", 4),
+                  ("mt_cpsff_hdr.cdl", "mt_cpsff_hdr", 4),
                   ("pulsegen.cdl", "cpsff_sh", 2), ("cdmff.cdl", "cdmff_sh", 5), ("cdff.cdl", "cdff_sh", 5),
                   ("pulsegen.cdl", "pulsegen", 8)]:
     rc, out = run(COUNT, sch(f), "--subckt", sub, "--clock-nets", CLOCKS, "--expect", str(n))
@@ -157,7 +161,6 @@ def drop_chain(src, sub, newsub):
 
 mt_x = drop_chain(sch("mt_cpsff.cdl"), "mt_cpsff", "mt_cpsff_xclk")
 hdr_x = drop_chain(sch("mt_cpsff_hdr.cdl"), "mt_cpsff_hdr", "mt_cpsff_hdr_xclk")
-hdrs_x = drop_chain(sch("mt_cpsff_hdrs.cdl"), "mt_cpsff_hdrs", "mt_cpsff_hdrs_xclk")
 n4x = write("cdff_n4x.cdl", "\n".join(ln for ln in cd.replace("XN4 Q DB b1", "XN4 Q X b1").replace(
     ".subckt cdff ", ".subckt cdff_n4x ").replace(".ends cdff\n", ".ends cdff_n4x\n").splitlines()
     if not ln.startswith("XMID")) + "\n")
@@ -190,12 +193,10 @@ JOBS = {
     "func_cdff": F(sch("cdff.cdl"), "cdff", f"{M}/cdff.v", "cdff"),
     "func_mt": F(sch("mt_cpsff.cdl"), "mt_cpsff", f"{M}/mt_cpsff.v", "mt_cpsff", *MTF),
     "func_hdr": F(sch("mt_cpsff_hdr.cdl"), "mt_cpsff_hdr", f"{M}/mt_cpsff.v", "mt_cpsff_hdr", *MTF),
-    "func_hdrs": F(sch("mt_cpsff_hdrs.cdl"), "mt_cpsff_hdrs", f"{M}/mt_cpsff.v", "mt_cpsff_hdrs", *MTF),
     "func_s_cpsff": F(*slices["cpsff"], f"{M}/cpsff.v", "cpsff"),
     "func_s_cdmff": F(*slices["cdmff"], f"{M}/cdmff.v", "cdmff"),
     "func_s_cdff": F(*slices["cdff"], f"{M}/cdff.v", "cdff"),
-    "sleep": [SLEEP, sch("mt_cpsff.cdl"), "mt_cpsff", sch("mt_cpsff_hdr.cdl"), "mt_cpsff_hdr",
-              sch("mt_cpsff_hdrs.cdl"), "mt_cpsff_hdrs", "--corner", "tt,ss"],
+    "sleep": [SLEEP, sch("mt_cpsff.cdl"), "mt_cpsff", sch("mt_cpsff_hdr.cdl"), "mt_cpsff_hdr", "--corner", "tt,ss"],
     "margin_cdmff": [MARGIN, "--xclk", sch("cdmff.cdl"), "cdmff_sh", "--full", sch("cdmff.cdl"), "cdmff"],
     "margin_s_cdmff": [MARGIN, "--xclk", sch("cdmff.cdl"), "cdmff_sh", "--full", *slices["cdmff"],
                        "--clkdb-node", "xf.clkdb"],
@@ -205,8 +206,6 @@ JOBS = {
                   "--ports-xclk", "S=VPWR", "--ports-full", "S=VPWR"],
     "margin_hdr": [MARGIN, "--xclk", hdr_x, "mt_cpsff_hdr_xclk", "--full", sch("mt_cpsff_hdr.cdl"), "mt_cpsff_hdr",
                    "--ports-xclk", "S=VPWR", "--ports-full", "S=VPWR"],
-    "margin_hdrs": [MARGIN, "--xclk", hdrs_x, "mt_cpsff_hdrs_xclk", "--full", sch("mt_cpsff_hdrs.cdl"),
-                    "mt_cpsff_hdrs", "--ports-xclk", "S=VPWR", "--ports-full", "S=VPWR"],
     "pmargin": [PMARGIN, "--gen", sch("cdff.cdl"), "cdff", "pulse", "--gen", *slices["cdff"], "pulse"],
     # planted faults
     "n4x": [FUNC, n4x, "cdff_n4x", "--corner", "tt", "--cycles", "32", "--seed", "21", "--glitch",
@@ -253,12 +252,11 @@ both_corners("func_cdmff", "cdmff: ngspice = Verilog at tt and ss (40 cycles, gl
 both_corners("func_cdff", "cdff: ngspice = Verilog at tt and ss (40 cycles, glitch check)")
 both_corners("func_mt", "mt_cpsff (S=1): ngspice = Verilog at tt and ss")
 both_corners("func_hdr", "mt_cpsff_hdr (S=1): ngspice = Verilog at tt and ss")
-both_corners("func_hdrs", "mt_cpsff_hdrs (S=1): ngspice = Verilog at tt and ss")
 for fam in ("cpsff", "cdmff", "cdff"):
     both_corners(f"func_s_{fam}", f"8 x {fam}_sh on one pulsegen: bit 0 ngspice = Verilog at tt and ss")
 
 rc, out = results["sleep"]
-for cell in ("mt_cpsff", "mt_cpsff_hdr", "mt_cpsff_hdrs"):
+for cell in ("mt_cpsff", "mt_cpsff_hdr"):
     for corner in ("tt", "ss"):
         for what in ("leakage", "wake"):
             ln = next((x for x in out.splitlines() if re.match(rf"^(PASS|FAIL) {what} {corner} .*? {cell}:", x)),
@@ -271,8 +269,7 @@ for k, name in [("margin_cdmff", "cdmff ss: own CLK/CLKDB overlap wider than the
                 ("margin_s_cdmff", "8 x cdmff_sh on pulsegen, ss: pulsegen overlap wider than the minimum"),
                 ("margin_s_cpsff", "8 x cpsff_sh on pulsegen, ss: pulsegen overlap wider than the minimum"),
                 ("margin_mt", "mt_cpsff ss: own overlap wider than the minimum"),
-                ("margin_hdr", "mt_cpsff_hdr ss: own overlap wider than the minimum"),
-                ("margin_hdrs", "mt_cpsff_hdrs ss: own overlap wider than the minimum")]:
+                ("margin_hdr", "mt_cpsff_hdr ss: own overlap wider than the minimum")]:
     rc, out = results[k]
     record(rc == 0 and re.search(r"^PASS ss", out, re.M) is not None, name, " | ".join(lines(k)) or out[-300:])
 rc, out = results["pmargin"]
