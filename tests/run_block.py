@@ -106,9 +106,13 @@ def read_verilog(path):
     return name, ports, dirs, insts
 
 
-def block_spice(path, cdl_names):
-    """The block as a SPICE top subckt (with supplies) after our CDLs, each subckt renamed orslice_<cell>."""
+def block_spice(path, cdl_names, swap_d=False):
+    """The block as a SPICE top subckt (with supplies) after our CDLs, each subckt renamed orslice_<cell>.
+    swap_d: a planted fault, the D nets of the first two flops exchanged."""
     top, ports, _, insts = read_verilog(VERILOG)
+    if swap_d:
+        flops = [pins for m, _, pins in insts if "D" in pins][:2]
+        flops[0]["D"], flops[1]["D"] = flops[1]["D"], flops[0]["D"]
     out = ["* block netlist: tests/cases/block.v expanded with schematics/*.cdl (hand-written)"]
     pin_order = {}
     for name, sub in cdl_names.items():
@@ -239,6 +243,11 @@ def main():
         record(bool(ok), f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported",
                e.group(0) if e else f"worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns; clk {timing[corner]['pins']} pins, "
                f"pin C {timing[corner]['pin_c']} pF, wire C {timing[corner]['wire_c']} pF")
+        if ok:
+            record(float(setup.group(1)) >= 0, f"{corner}: setup met at a {CLOCK_PERIOD_NS} ns clock (timed paths only)", f"worst setup slack {setup.group(1)} ns")
+            if float(hold.group(1)) < 0:
+                # Not asserted: the CPSFF's hold time exceeds its CLK->Q (a known cell limit, README); reported.
+                print(f"NOTE {corner}: hold violated, worst slack {hold.group(1)} ns (CPSFF hold time; see reports/block.md)")
         # The clock reaches every flop (as a Liberty clock pin) and nothing else.
         flops = sorted(i for m, i, _ in insts if m == "orslice_cpsff")
         record(sorted(clk_loads) == flops, f"{corner}: clock net loads are exactly the flops' CLK pins", f"{len(clk_loads)} of {len(flops)}")
@@ -261,6 +270,7 @@ def main():
         jobs = [("magic-drc", signoff.magic_drc, (merged, [TOP], wd, 1800)),
                 ("klayout-drc", signoff.klayout_drc, (merged, TOP, wd, 1800, 2)),
                 ("lvs", lambda: signoff.lvs(signoff.extract(merged, TOP, lvs_dir, 1800)[0], TOP, spice, TOP, lvs_dir, 900), ())]
+        planted = block_spice(os.path.join(wd, f"{TOP}.sch_swapped.spice"), CELLS, swap_d=True)
         phys_gds = os.path.join(phys, "orslice_phys.gds")
         phys_cells = ["orslice_tap"] + FILLERS + [PHYS_ARRAY]
         jobs += [("phys magic-drc", signoff.magic_drc, (phys_gds, phys_cells, os.path.join(wd, "phys"))),
@@ -288,6 +298,11 @@ def main():
             record(False, "netgen LVS: extracted block vs block.v + schematics/*.cdl", str(r))
         else:
             record(r[0], "netgen LVS: extracted block vs block.v + schematics/*.cdl", r[1])
+            try:
+                bad = signoff.lvs(os.path.join(lvs_dir, f"{TOP}.lvs.spice"), TOP, planted, TOP, os.path.join(wd, "lvs_planted"), 900)
+                record(not bad[0], "planted fault: two flops' D nets swapped in the block netlist -> LVS fails", bad[1])
+            except signoff.SignoffError as e:
+                record(False, "planted fault: two flops' D nets swapped in the block netlist -> LVS fails", str(e))
     else:
         res = {}
 

@@ -190,4 +190,28 @@ mod roundtrip {
         assert_eq!(back.macros[0].pins[0].name, "A");
         assert_eq!(back.macros[0].size, Some((dec(920), dec(5440))));
     }
+
+    #[test]
+    fn signal_pin_carries_its_net_and_cuts_are_obstructions() {
+        let t = rules::RuleTable::sky130a().unwrap();
+        let mut lay = Layout::new("probe2");
+        lay.boundary = Some(Rect::new(0, 0, 920, 5440));
+        let pin = Rect::new(100, 400, 400, 1000);
+        let wire = Rect::new(100, 600, 800, 860);
+        let cut = Rect::new(160, 645, 330, 815);
+        lay.add(Layer::Li1, pin);
+        lay.pin(Layer::Li1, "A", pin);
+        lay.add(Layer::Met1, wire);
+        lay.add(Layer::Mcon, cut);
+        let other = Rect::new(100, 2000, 800, 2260);
+        lay.add(Layer::Met1, other);
+        let cell = Checked::new(&t, lay).unwrap();
+        let nets = BTreeMap::from([("A".to_string(), vec![(Layer::Li1, pin), (Layer::Met1, wire)])]);
+        let m = lef_macro(&cell, &|_| PinKind::Input, &nets).unwrap();
+        let port_layers: Vec<&str> = m.pins[0].ports[0].layers.iter().map(|l| l.layer_name.as_str()).collect();
+        assert_eq!(port_layers, ["li1", "met1"]);
+        let obs: Vec<(&str, usize)> = m.obs.iter().map(|l| (l.layer_name.as_str(), l.geometries.len())).collect();
+        // The unconnected met1 stays an obstruction, the pin's wire does not; the mcon is one.
+        assert_eq!(obs, [("met1", 1), ("mcon", 1)]);
+    }
 }

@@ -68,6 +68,28 @@ characterizing it fails (no capture of a 0 at 3 fF load with a 0.65 ns clock sle
 `tests/run_views.py` - which compares the committed views with regenerated ones and would report the
 mismatch - is not in `make test` until the cell or the table ranges are fixed.
 
+## Block (issue 8): a placed, routed and signed-off block
+`tests/run_block.py` (stage `block` of `make test`) places and routes `tests/cases/block.v` - a registered
+4-bit datapath (input register, key scramble in xor2/xnor2, output register, parity register via xor3 +
+xnor2, change-parity register) - with plain OpenROAD commands in `flow/openroad/block.tcl`: the kit's tech
+LEF (site `unithddbl`), our cell LEFs, our tap and fill cells (`orslice build phys`: `orslice_tap` CORE
+WELLTAP, `orslice_fill_{1,2,4,8}` CORE SPACER, same edge bands as every cell), tap columns in every row
+with 0.48 um met4 VGND/VPWR straps over them (their via stacks to the met1 rails land on tap cells: the
+CPSFF clock spines reach the cell edges, and a via stack between two cells met one of them), global and
+detailed placement, fill, global and detailed routing on met1-met3. The clock is routed as a signal: the
+library has no buffer or inverter, so there is nothing to build a clock tree from. OpenSTA then reads our
+Liberty (tt, ss) with the SPEF OpenROAD estimates from the global routes; Magic merges our cell GDS under
+the routed DEF (`flow/magic_def.tcl`; FIXED_BBOX from the LEF size, else `def read` places cells by their
+bounding box, which our rails and wells overhang); Magic DRC (full) and the KLayout deck run on the merged
+GDS, and netgen compares the extracted block with `block.v` expanded with `schematics/*.cdl`. Results are
+in `reports/block.md`. A cell joins the block by an entry in `CELLS` of `tests/run_block.py` and its
+instances in `block.v`.
+
+LEF pins (all cells): a signal pin's port holds every li1/met1/met2 shape of its net, not only the
+labelled edge strip (the met1 wire joining an edge pin to its gates lay over the pin as an obstruction,
+leaving the router no access point), and mcon/via1 are obstructions (a router via landing on a pin's
+metal must not half-overlap the cell's own cut).
+
 ## Checks that bite (issue 9)
 - `tests/run_damage.py` (stage `damage`): on COPIES of the freshly built cells in `build/damage/<cell>/`,
   for every cell family (one line in `FAMILIES`; a cell of the default set without a line is a failure):
