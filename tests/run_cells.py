@@ -6,7 +6,13 @@ against the schematic; the clocked-transistor count on both; ngspice on the extr
 parasitic C at tt and ss against the Verilog model (flops: random D; combinational cells: exhaustive).
 CPSFF adds the CLK/CLKDB overlap margin at ss, OpenROAD placing and routing a 4-bit shift register from
 the LEF, and planted faults that must fail: D and CLK swapped (simulation), M3's gate contact removed
-(LVS), an extra clocked device (count). Writes reports/<cell>.md."""
+(LVS), an extra clocked device (count). Issue 5: CDMFF and CDFF as CPSFF (with run_func --glitch); the chain-less
+variants (cpsff_sh, cdmff_sh, cdff_sh) simulated as 8 extracted bits on the extracted pulsegen (bit 0 against the
+model; C(CLK) per bit = the slice's / 8); MT-CPSFF (footer, hvt header) with S tied active against the model, the
+sleep bench on the extracted netlist (sleep leakage below active, Q right on the first edges after wake, tt and
+ss) and the geometric check that S rides its own met2 spine clear of the met1 rails (flow/rail_clear.py, with a
+planted via that must be caught). Counts use one rule for every cell: gate on CLK, CLKDB, PULSE or PULSEB.
+Writes reports/<cell>.md."""
 import os
 import re
 import subprocess
@@ -55,7 +61,7 @@ GLITCH = {"cdmff", "cdff", "cdmff_sh", "cdff_sh"}
 
 
 # Cells that are built and checked on request but not yet in the default (CI) set.
-NOT_YET = {"chgdet", "pulsegen", "cpsff_sh", "cdmff_sh", "cdff_sh", "mt_cpsff"}
+NOT_YET = {"chgdet", "pulsegen", "cpsff_sh", "cdmff_sh", "cdff_sh"}
 
 
 def tool(*args, timeout=1800):
