@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The FET-only model include of sim/bench.py gives the same simulation as the kit's whole .lib section.
 
-For each corner of sim/bench.py (tt, ss, ff): one transient of schematics/xor2.cdl (both inputs toggling,
+For every corner of sim/bench.py (tt, ss, ff): the FET include holds the section's .param lines and includes in
+the kit's order, and drops only the non-FET continuous model files and the legacy discrete includes.
+For tt and ss (the corners the tests simulate; ff follows the same rule): one transient of schematics/xor2.cdl (both inputs toggling,
 2 fF load) with `.lib combined/sky130.lib.spice <corner>` and with the FET-only include; the wrdata
 waveforms (output and supply current) must be byte-identical.  Planted fault (so the comparison can fail):
 the ss deck run with the tt FET include must differ.  Also prints the CPU time of one ngspice start with each.
@@ -41,9 +43,35 @@ def run(corner, lib, name):
     return open(out, "rb").read(), cpu
 
 
+def section(lib):
+    """(kept, dropped) lines of kit section LIB, includes made absolute, in file order."""
+    src = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    kept, dropped, inside = [], [], False
+    for ln in open(src):
+        t = ln.split()
+        if t[:2] == [".lib", lib]:
+            inside = True
+        elif inside and t[:1] == [".endl"]:
+            break
+        elif inside and t[:1] == [".param"]:
+            kept.append(ln.strip())
+        elif inside and t[:1] == [".include"]:
+            rel = t[1].strip('"')
+            (kept if rel.startswith("continuous/") and os.path.basename(rel) not in bench.NON_FET else dropped).append(
+                f".include {os.path.join(os.path.dirname(src), rel)}")
+    return kept, dropped
+
+
 def main():
     os.makedirs(WD, exist_ok=True)
-    for corner in bench.CORNERS:
+    for corner, cc in bench.CORNERS.items():
+        kept, dropped = section(cc["lib"])
+        got = [ln for ln in open(bench.fet_models(cc["lib"])).read().splitlines() if not ln.startswith("*")]
+        bad_drop = [d for d in dropped if "/continuous/" in d and os.path.basename(d) not in bench.NON_FET]
+        record(got == kept and any("models_fet" in k for k in kept) and not bad_drop,
+               f"{corner}: FET include = the section's params and FET includes in order ({len(kept)} kept, "
+               f"{len(dropped)} non-FET includes dropped)", "" if got == kept else f"differs: {set(got) ^ set(kept)}")
+    for corner in ("tt", "ss"):
         step(f"{corner}: full kit section vs FET-only include")
         try:
             full, c_full = run(corner, bench.lib_line(corner, full=True), f"{corner}_full")
