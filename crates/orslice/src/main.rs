@@ -27,6 +27,9 @@ targets:
              abutment array -> DIR/<cell>/orslice_<cell>.gds, .lef, .tsv, .devices.tsv
   phys       tap cell and fill cells (1, 2, 4, 8 sites) for placed blocks
              -> DIR/phys/orslice_phys.gds, .lef
+  slice8     the 8-bit register slice (slicebit x 8, slicegen, parity column of xor2) assembled from cells
+             of the same placement model, with its abutment views
+             -> DIR/slice8/orslice_slice8.gds (+ _self_x, _mirror_x, _mirror_y, and its three cells), .lef, .tsv
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
              -> DIR/rule_cases.gds, DIR/rule_cases_pass.gds, DIR/rule_cases.tsv
 ";
@@ -169,6 +172,7 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
             views::write_text(&dir.join("orslice_phys.lef"), &views::lef::lef_text(macros).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
             println!("phys: tap and {} fill cells written in {:.2} s", FILL_SITES.len(), start.elapsed().as_secs_f64());
         }
+        "slice8" => build_slice(t, out, start)?,
         "cases" => {
             let n = cases::build(t, out)?;
             println!("cases: {n} structures in {:.2} s", start.elapsed().as_secs_f64());
@@ -231,6 +235,62 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
         }
         other => return Err(format!("unknown build target `{other}` (see --help)")),
     }
+    Ok(())
+}
+
+/// The register slice: its three cells through the placement model, the assembly, its abutment views;
+/// every layout rule-checked before anything is written.
+fn build_slice(t: &RuleTable, out: &Path, start: std::time::Instant) -> Result<(), String> {
+    let repo = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let dir = out.join("slice8");
+    let [bit_spec, xor_spec, gen_spec] = slice::specs(&repo, &dir.join("place"));
+    let cell = |spec: &cells::CellSpec| -> Result<cells::Cell, String> {
+        let c = cells::build(t, spec)?;
+        println!("slice8: {} {} um wide, solved in {} ms, optimal {} ({:.1} s)", spec.name, geom::um(c.width), c.solution.solve_ms, c.solution.optimal, start.elapsed().as_secs_f64());
+        Ok(c)
+    };
+    let (bit, xor, gen) = (cell(&bit_spec)?, cell(&xor_spec)?, cell(&gen_spec)?);
+    let tap = cells::tap_cell(t);
+    let s = slice::assemble(t, &slice::Parts { bit: &bit, xor: &xor, gen: &gen, tap: &tap })?;
+    let rails = slice::spine_clear_of_rails(&s);
+    if !rails.is_empty() {
+        return Err(format!("slice8: {}", rails.join("; ")));
+    }
+    let mut lays = vec![s.layout.clone()];
+    lays.extend(slice::abutments(&s.layout));
+    lays.extend([bit.layout.clone(), xor.layout.clone(), gen.layout.clone()]);
+    let checked: Vec<Checked> = lays.into_iter().map(|l| Checked::new(t, l)).collect::<Result<_, _>>().map_err(|e| e.to_string())?;
+    println!("slice8: assembled and rule-checked ({:.1} s)", start.elapsed().as_secs_f64());
+    let stem = "orslice_slice8";
+    views::write_gds(t, &dir.join(format!("{stem}.gds")), stem, &checked).map_err(|e| e.to_string())?;
+    let pin_kind = |name: &str| match name {
+        "VPWR" => views::lef::PinKind::Power,
+        "VGND" => views::lef::PinKind::Ground,
+        "CLK" => views::lef::PinKind::Clock,
+        n if n.starts_with('Q') || n == "PAR" => views::lef::PinKind::Output,
+        _ => views::lef::PinKind::Input,
+    };
+    let m = views::lef::lef_macro(&checked[0], &pin_kind, &cells::connect::net_shapes(checked[0].layout())).map_err(|e| e.to_string())?;
+    views::write_text(&dir.join(format!("{stem}.lef")), &views::lef::lef_text(vec![m]).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+    let transistors = slice::BITS * bit.schematic.devices.len() + (slice::BITS - 1) * xor.schematic.devices.len() + gen.schematic.devices.len();
+    let report = format!(
+        "cell\t{stem}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\nbits\t{}\nbit_width_um\t{}\nparxor_width_um\t{}\ngen_width_um\t{}\nclk_spine_x_um\t{}\nclkdb_spine_x_um\t{}\ngen_x_um\t{}\nparity_x_um\t{}\ntransistors\t{}\nbit_optimal\t{}\n",
+        geom::um(s.width),
+        geom::um(s.height),
+        geom::um(s.width * s.height / 1000),
+        slice::BITS,
+        geom::um(bit.width),
+        geom::um(xor.width),
+        geom::um(gen.width),
+        geom::um(s.x_clk),
+        geom::um(s.x_clkdb),
+        geom::um(s.x_gen),
+        geom::um(s.x_parity),
+        transistors,
+        bit.solution.optimal
+    );
+    write_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
+    println!("slice8: {} x {} um written in {:.1} s", geom::um(s.width), geom::um(s.height), start.elapsed().as_secs_f64());
     Ok(())
 }
 
