@@ -17,8 +17,11 @@ XM4 Q DB n2 VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
 * M8: conditional reset device, gate Q: conducts only while Q is high (self-limiting)
 XM8 n2 Q Z VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
 * shared clocked pair (implicit pulse CLK=1 and CLKDB=1)
-* M5: clocked pair, upper device, gate CLK (minimum width: CLK-pin load)
-XM5 Z CLK n3 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* M5: clocked pair, upper device, gate CLK. 0.84 um, not the minimum 0.42: after extraction, with a slow CLK
+* (0.65 ns 20-80 %) the minimum device no longer discharges Q into 3 fF within the pulse at tt and leaves Q
+* near mid-rail for ~1.5 ns at ss (sweep in reports/datasheet/orslice_cpsff.md, Limits); 0.84 captures at
+* both corners for about 0.5 fF more CLK load.
+XM5 Z CLK n3 VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * M6: clocked pair, lower device, gate CLKDB (wide: sets the pair current without loading CLK)
 XM6 n3 CLKDB VGND VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
 * local D inverter

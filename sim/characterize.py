@@ -36,6 +36,14 @@ Method (stated in the Liberty header too):
   * An output that crosses a threshold more than once (the CPSFF's Q hovers near mid-rail at ss when it
     captures a 0) is timed by its LAST crossing; such arcs are listed on stdout.
   * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, for each CLK, D, Q state.
+Combinational cells (sim/cells.json kind 'comb'; the function of each output is its Liberty function text):
+  * One ngspice process per input slew: every (input, state of the other inputs that lets it switch an
+    output, load) is a parallel instance; the input rises, then falls. Each (input, output, timing_sense)
+    table holds the worst over those states; internal power per related input is the mean (supply energy
+    of the edge minus the C V^2 put into the load on an output rise); input capacitance is the charge
+    through the input's source over its edge / VDD (mean over the states, first load).
+  * Leakage: one DC operating point per input state.
+Netlists are put in a canonical order first (canonical_netlist: Magic writes them in a run-dependent order).
 Ngspice jobs run in a pool of JOBS (env) or os.cpu_count() processes; the models load once per process.
 """
 import argparse
@@ -58,11 +66,15 @@ CELLS_JSON = os.path.join(bench.SIM, "cells.json")
 LIB_NAMES = {"tt": "orslice__tt_025C_1v80", "ss": "orslice__ss_100C_1v60", "ff": "orslice__ff_n40C_1v95"}
 GUARD = 20e-12        # window guard before a ramp starts
 TMAX = float(os.environ.get("CHAR_TMAX", "10e-12"))       # transient max step (output tables)
+TMAX_COMB = float(os.environ.get("CHAR_TMAX_COMB", "50e-12"))  # transient max step (combinational tables)
 TMAX_CON = float(os.environ.get("CHAR_TMAX_CON", "50e-12"))  # transient max step (constraint bisection)
 DEGRADE = 1.10        # constraint pass: CLK->Q at most 10 % above the relaxed value
 CON_RANGE = (-3e-9, 3e-9)   # setup / hold bisection bracket (s)
 MPW_HI = 3e-9
 RES = 1e-12           # bisection resolution (s)
+
+
+KINDS = ("flop", "comb")
 
 
 class CharError(Exception):
@@ -80,11 +92,12 @@ def cell_spec(cfg, name):
         raise CharError(f"cell {name} not in {CELLS_JSON} (have {', '.join(cfg['cells'])})")
     c = dict(cfg["cells"][name])
     c["name"] = name
-    if c.get("kind") != "flop":
-        raise CharError(f"{name}: kind {c.get('kind')!r} is not characterized yet (only 'flop')")
+    if c.get("kind") not in KINDS:
+        raise CharError(f"{name}: kind {c.get('kind')!r} is not characterized (kinds: {', '.join(KINDS)})")
     c["netlist_abs"] = os.path.join(REPO, c["netlist"])
     if not os.path.isfile(c["netlist_abs"]):
         raise CharError(f"{name}: netlist {c['netlist']} not found (build and extract the cell first)")
+    canonical_netlist(c["netlist_abs"])
     ports = bench.subckt_ports(c["netlist_abs"], c["subckt"])
     pins = {k.upper(): v for k, v in c["pins"].items()}
     for p in ports:
@@ -96,7 +109,124 @@ def cell_spec(cfg, name):
     c["ports"] = ports
     c["pins_u"] = pins
     c["outs"] = list(c["outputs"].keys())
+    if c["kind"] == "comb":
+        for o, fn in c["outputs"].items():
+            try:
+                for v in input_states(c):
+                    logic(fn, v)
+            except Exception as e:  # noqa: BLE001 - any parse error of the function text
+                raise CharError(f"{name}: output {o} function {fn!r} does not evaluate over {c['inputs']}: {e}")
     return c
+
+
+# ---------------------------------------------------------------------------------------------- logic
+def logic(fn, values):
+    """Value (0/1) of a Liberty function text for {pin: 0/1}. Operators by precedence: ! (not), ^ (xor),
+    & (and), | (or); parentheses."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!^&|()]", fn)
+    if "".join(toks) != re.sub(r"\s+", "", fn):
+        raise ValueError(f"unexpected character in {fn!r}")
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def binary(op, sub, f):
+        v = sub()
+        while peek() == op:
+            take()
+            v = f(v, sub())
+        return v
+
+    def factor():
+        t = take()
+        if t == "!":
+            return 1 - factor()
+        if t == "(":
+            v = expr()
+            if take() != ")":
+                raise ValueError(f"missing ) in {fn!r}")
+            return v
+        return int(values[t])
+
+    def expr():
+        return binary("|", lambda: binary("&", lambda: binary("^", factor, lambda a, b: a ^ b),
+                                          lambda a, b: a & b), lambda a, b: a | b)
+
+    v = expr()
+    if peek() is not None:
+        raise ValueError(f"trailing {peek()!r} in {fn!r}")
+    return v
+
+
+def input_states(c, skip=None):
+    """Every assignment {pin: 0/1} of the inputs (or of all inputs except `skip`), in binary order."""
+    pins = [p for p in c["inputs"] if p != skip]
+    return [{p: (k >> (len(pins) - 1 - n)) & 1 for n, p in enumerate(pins)} for k in range(2 ** len(pins))]
+
+
+def comb_arcs(c):
+    """[(input, output, side state, sense)]: every input transition that switches an output, with the
+    sense positive_unate (output follows the input) or negative_unate."""
+    arcs = []
+    for p in c["inputs"]:
+        for side in input_states(c, skip=p):
+            for o, fn in c["outputs"].items():
+                lo, hi = logic(fn, dict(side, **{p: 0})), logic(fn, dict(side, **{p: 1}))
+                if lo != hi:
+                    arcs.append((p, o, side, "positive_unate" if hi else "negative_unate"))
+    return arcs
+
+
+def canonical_netlist(path):
+    """Rewrites a Magic-extracted netlist in a canonical order (in place): Magic writes the same devices and
+    parasitic capacitors in a run-dependent order, which would change the netlist hash and the
+    simulator's summation order. Devices (X...) and capacitors (C...) inside the .subckt are sorted by
+    their connections and values (a capacitor's two nodes in name order) and renumbered; nothing else
+    changes. Returns True when the file changed."""
+    with open(path) as f:
+        lines = []
+        for ln in f.read().split("\n"):
+            if ln.startswith("+") and lines:      # continuation: one logical line
+                lines[-1] += " " + ln[1:].strip()
+            else:
+                lines.append(ln)
+    out, devs, caps, inside = [], [], [], False
+
+    def flush():
+        devs.sort()
+        caps.sort(key=lambda x: (x[0], x[1], x[2]))
+        return ([f"X{k} {d}" for k, d in enumerate(devs)]
+                + [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps)])
+
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = True
+        elif tok and tok[0].lower() == ".ends" and inside:
+            out += flush()
+            devs, caps, inside = [], [], False
+        elif inside and tok and tok[0][:1] in "Xx":
+            devs.append(ln.split(None, 1)[1])
+            continue
+        elif inside and len(tok) == 4 and tok[0][:1] in "Cc":
+            a, b = sorted(tok[1:3])
+            caps.append((a, b, tok[3]))
+            continue
+        out.append(ln)
+    text = "\n".join(out)
+    with open(path) as f:
+        if f.read() == text:
+            return False
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+    return True
 
 
 def netlist_hash(path):
@@ -110,7 +240,15 @@ def node(pin, inst):
 
 
 def instance_lines(c, inst, vdd, clk_pwl, d_pwl, loads):
-    """Subckt call with pins by name, its own VPWR/CLK/D sources and output loads (pF)."""
+    """Flip-flop instance: subckt call with pins by name, its own VPWR/CLK/D sources and output loads (pF)."""
+    return instance_src(c, inst, vdd, {c["clock"]: clk_pwl, c["data"]: d_pwl}, loads,
+                        names={c["clock"]: "clk", c["data"]: "d"})
+
+
+def instance_src(c, inst, vdd, srcs, loads, names=None):
+    """Subckt call with pins by name, its own VPWR source, one source per input pin (V<pin>_<inst>, or the
+    name given in `names`) and output loads (pF)."""
+    names = names or {}
     nets = []
     for p in c["ports"]:
         role = c["pins_u"][p.upper()]
@@ -123,9 +261,9 @@ def instance_lines(c, inst, vdd, clk_pwl, d_pwl, loads):
         else:
             raise CharError(f"{c['name']}: pin {p} has unknown role {role}")
     L = [f"X{inst} {' '.join(nets)} {c['subckt']}",
-         f"Vvpwr_{inst} vpwr_{inst} 0 {vdd}",
-         f"Vclk_{inst} {node(c['clock'], inst)} 0 {clk_pwl}",
-         f"Vd_{inst} {node(c['data'], inst)} 0 {d_pwl}"]
+         f"Vvpwr_{inst} vpwr_{inst} 0 {vdd}"]
+    for p, w in srcs.items():
+        L.append(f"V{names.get(p, p.lower())}_{inst} {node(p, inst)} 0 {w}")
     for o in c["outs"]:
         L.append(f"C{o.lower()}_{inst} {node(o, inst)} 0 {loads[o] * 1e-12:.6e}")
     return L
@@ -147,10 +285,10 @@ def pwl(events, vdd, ramp, init):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
 
 
-def head(c, corner, title):
+def head(c, corner, title, full_models=None):
     cc = bench.CORNERS[corner]
     return [f"* {title}: {c['name']} corner {corner} ({cc['vdd']:.2f} V, {cc['temp']:g} C)",
-            bench.lib_line(corner), bench.include_line(c["netlist_abs"]), f".temp {cc['temp']}",
+            bench.lib_line(corner, full_models), bench.include_line(c["netlist_abs"]), f".temp {cc['temp']}",
             ".option nomod"]
 
 
@@ -315,6 +453,122 @@ def run_arc(c, corner, si, wd):
         os.remove(wr)      # large; the deck and log stay
     except OSError:
         pass
+    return res
+
+
+# ---------------------------------------------------------------------------------------------- combinational
+def comb_timeline(c, slew):
+    """Ramp, half period and edge times of a combinational deck: the input rises at e[0] and falls at e[1];
+    H leaves the slowest output (the largest load) time to settle."""
+    r = ramp(slew)
+    H = 3e-9 + 2 * r + max(c["loads"]) * 80e-9     # loads in pF: 0.077 pF -> +6.2 ns
+    e = [0.5e-9 + r, 0.5e-9 + r + H]
+    return r, H, e, e[1] + H
+
+
+def comb_deck(c, corner, si, wr):
+    """One transient per input slew: every arc (input, side state) x every load as a parallel instance; the
+    input rises, then falls; the other inputs sit at their side state."""
+    vdd = bench.CORNERS[corner]["vdd"]
+    r, H, e, tstop = comb_timeline(c, c["slews"][si])
+    L = head(c, corner, f"combinational tables, slew {c['slews'][si]} ns")
+    insts = []
+    for n, (p, o, side, sense) in enumerate(comb_arcs(c)):
+        for j, ld in enumerate(c["loads"]):
+            inst = f"c{n}l{j}"
+            insts.append((inst, p, o, side, sense, j))
+            srcs = {q: (pwl([(e[0], 1), (e[1], 0)], vdd, r, 0) if q == p else f"dc {side[q] * vdd}")
+                    for q in c["inputs"]}
+            loads = {x: c["loads"][0] for x in c["outs"]}
+            loads[o] = ld
+            L += instance_src(c, inst, vdd, srcs, loads)
+    vecs = []
+    for inst, p, o, *_ in insts:
+        vecs += [f"v({node(o, inst)})", f"vvpwr_{inst}#branch", f"v{p.lower()}_{inst}#branch"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 1p {tstop:.6e} 0 {TMAX_COMB:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo ARC_DONE", ".endc", ".end"]
+    return "\n".join(L) + "\n", insts
+
+
+def run_comb(c, corner, si, wd):
+    """Delay, transition and internal energy of every arc at one input slew, and the input pin charge.
+    Internal energy (pJ) = supply energy of the edge minus the energy put into the load (C V^2 when the
+    output rises, nothing when it falls)."""
+    vdd = bench.CORNERS[corner]["vdd"]
+    r, H, e, tstop = comb_timeline(c, c["slews"][si])
+    tag = f"comb_{c['name']}_{corner}_{si}"
+    wr = os.path.join(wd, tag + ".dat")
+    deck, insts = comb_deck(c, corner, si, wr)
+    bench.run_ngspice(deck, wd, tag, timeout=3600)
+    names, cols = bench.read_wrdata(wr)
+    col = dict(zip(names, cols))
+    t = col["time"]
+    g = GUARD
+    win = [(k - r / 2 - g, k + H - r / 2 - g) for k in e]
+    res, fails = {"slew": c["slews"][si], "arcs": [], "pin": {}}, []
+    for inst, p, o, side, sense, j in insts:
+        y = col[f"v({node(o, inst)})"]
+        ld = c["loads"][j] * 1e-12
+        for k, vin in ((0, 1), (1, 0)):
+            val = vin if sense == "positive_unate" else 1 - vin
+            a, b = win[k]
+            end_v = bench.sample(t, y, b)
+            where = f"{p}{'rise' if vin else 'fall'} ({'/'.join(f'{q}={v}' for q, v in side.items())}) load {c['loads'][j]} pF"
+            if abs(end_v - val * vdd) > 0.02 * vdd:
+                fails.append(f"{o} after {where}: not settled ({end_v:.3f} V at the end of the window)")
+                continue
+            rising = val == 1
+            t50 = last_crossing(t, y, vdd / 2, e[k] - r / 2, b, rising)
+            t20 = last_crossing(t, y, 0.2 * vdd, e[k] - r / 2, b, rising)
+            t80 = last_crossing(t, y, 0.8 * vdd, e[k] - r / 2, b, rising)
+            if None in (t50, t20, t80):
+                fails.append(f"{o} after {where}: no clean output transition")
+                continue
+            e_sup = -integ(t, col[f"vvpwr_{inst}#branch"], a, b) * vdd
+            res["arcs"].append({"pin": p, "out": o, "sense": sense, "side": side, "load": j,
+                                "in_rise": bool(vin), "out_rise": rising, "delay": (t50 - e[k]) * 1e9,
+                                "transition": ((t80 - t20) if rising else (t20 - t80)) * 1e9,
+                                "energy": (e_sup - (ld * vdd * vdd if rising else 0.0)) * 1e12})
+            if j == 0:
+                q = abs(integ(t, col[f"v{p.lower()}_{inst}#branch"], a, b)) / vdd * 1e12
+                res["pin"].setdefault(p, {"rise": [], "fall": []})["rise" if vin else "fall"].append(q)
+    if fails:
+        raise CharError(f"{c['name']} {corner} slew {c['slews'][si]} ns:\n  " + "\n  ".join(fails))
+    res["pin"] = {p: {k: sum(v) / len(v) for k, v in d.items()} for p, d in res["pin"].items()}
+    try:
+        os.remove(wr)
+    except OSError:
+        pass
+    return res
+
+
+def comb_leak(c, corner, wd):
+    """Leakage (nW) of every input state: one DC operating point, one instance per state."""
+    vdd = bench.CORNERS[corner]["vdd"]
+    states = input_states(c)
+    L = head(c, corner, "state-dependent leakage (DC)")
+    for n, st in enumerate(states):
+        L += instance_src(c, f"s{n}", vdd, {q: f"dc {v * vdd}" for q, v in st.items()},
+                          {o: c["loads"][0] for o in c["outs"]})
+    C = [".control", "option numdgt=9", "op"]
+    for n, st in enumerate(states):
+        C += [f"let i_s{n} = vvpwr_s{n}#branch"] + [f"let v_s{n}_{o.lower()} = v({node(o, f's{n}')})" for o in c["outs"]]
+        C.append(f"echo LEAK s{n} $&i_s{n} " + " ".join(f"$&v_s{n}_{o.lower()}" for o in c["outs"]))
+    tag = f"leak_{c['name']}_{corner}"
+    out, log = bench.run_ngspice("\n".join(L + C + [".endc", ".end"]) + "\n", wd, tag)
+    got = {m[0]: m[1].split() for m in re.findall(r"^LEAK (s\d+) (.*)$", out, re.M)}
+    res, errs = {}, []
+    for n, st in enumerate(states):
+        if f"s{n}" not in got:
+            errs.append(f"state {st}: no result in {log}")
+            continue
+        i_sup, *vo = [float(x) for x in got[f"s{n}"]]
+        for o, v in zip(c["outs"], vo):
+            if abs(v - logic(c["outputs"][o], st) * vdd) > 0.1 * vdd:
+                errs.append(f"state {st}: {o} = {v:.3f} V, function {c['outputs'][o]} says {logic(c['outputs'][o], st)}")
+        res[tuple(st[q] for q in c["inputs"])] = -i_sup * vdd * 1e9
+    if errs:
+        raise CharError(f"{c['name']} {corner} leakage:\n  " + "\n  ".join(errs))
     return res
 
 
@@ -577,7 +831,14 @@ def run_leak(c, corner, wd):
 def subset_plan(c, subset):
     """Job list [(kind, index)] of a cell: 'con' (clock slew i, data slew j), 'mpw' i, 'arc' i, 'leak' 0.
     Longest first: constraint decks, then arc decks (slow slews first), then leakage."""
-    nc, ns = len(c["constraint_slews"]), len(c["slews"])
+    ns = len(c["slews"])
+    if c["kind"] == "comb":
+        if subset is None:
+            return [("comb", i) for i in reversed(range(ns))] + [("leak", 0)]
+        if subset == "ci":
+            return [("comb", c["cap_slew_index"]), ("leak", 0)]
+        raise CharError(f"unknown --subset {subset} (have: ci)")
+    nc = len(c["constraint_slews"])
     if subset is None:
         return ([("con", (i, j)) for i in range(nc) for j in range(nc)] + [("mpw", i) for i in range(nc)]
                 + [("arc", i) for i in reversed(range(ns))] + [("leak", 0)])
@@ -603,6 +864,10 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
                     work.append(((c["name"], corner, kind, i), run_con, (c, corner, i, None, wd)))
                 elif kind == "arc":
                     work.append(((c["name"], corner, kind, i), run_arc, (c, corner, i, wd)))
+                elif kind == "comb":
+                    work.append(((c["name"], corner, kind, i), run_comb, (c, corner, i, wd)))
+                elif c["kind"] == "comb":
+                    work.append(((c["name"], corner, kind, i), comb_leak, (c, corner, wd)))
                 else:
                     work.append(((c["name"], corner, kind, i), run_leak, (c, corner, wd)))
     t0 = time.monotonic()
@@ -638,8 +903,40 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
     return out, times, time.monotonic() - t0
 
 
+def assemble_comb(c, corner, raw):
+    """Combinational cell: per (input, output, sense) the worst delay/transition over the side states, per
+    (output, input) the mean internal energy, input caps at cap_slew_index, leakage per input state."""
+    n_s, n_l = len(c["slews"]), len(c["loads"])
+    R = {"timing": {}, "power": {}, "caps": None, "leak": None}
+    for p, o, side, sense in comb_arcs(c):
+        R["timing"].setdefault((p, o, sense), {k: [[None] * n_l for _ in range(n_s)] for k in
+                                               ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+        R["power"].setdefault((o, p), {k: [[None] * n_l for _ in range(n_s)] for k in ("rise_power", "fall_power")})
+    acc = {}
+    for (cell, cn, kind, i), r in raw.items():
+        if cell != c["name"] or cn != corner:
+            continue
+        if kind == "leak":
+            R["leak"] = r
+            continue
+        for a in r["arcs"]:
+            d = "rise" if a["out_rise"] else "fall"
+            T = R["timing"][(a["pin"], a["out"], a["sense"])]
+            for tab, v in ((f"cell_{d}", a["delay"]), (f"{d}_transition", a["transition"])):
+                old = T[tab][i][a["load"]]
+                T[tab][i][a["load"]] = v if old is None else max(old, v)
+            acc.setdefault((a["out"], a["pin"], f"{d}_power", i, a["load"]), []).append(a["energy"])
+        if i == c["cap_slew_index"]:
+            R["caps"] = {p: (v["rise"], v["fall"]) for p, v in r["pin"].items()}
+    for (o, p, tab, i, j), v in acc.items():
+        R["power"][(o, p)][tab][i][j] = sum(v) / len(v)
+    return R
+
+
 def assemble(c, corner, raw):
     """Per-cell result dict for the Liberty writer (missing parts stay None)."""
+    if c["kind"] == "comb":
+        return assemble_comb(c, corner, raw)
     n_s, n_l, n_c = len(c["slews"]), len(c["loads"]), len(c["constraint_slews"])
     R = {"out": {}, "clk": {}, "d": {}, "con": {}, "mpw": {}, "leak": None, "caps": None}
     for o in c["outs"]:
@@ -745,7 +1042,8 @@ def main(argv=None):
     ap.add_argument("--subset", choices=["ci"])
     ap.add_argument("--check", action="store_true", help="compare with the files in --out instead of writing")
     ap.add_argument("--results", help="also dump the raw results as JSON here")
-    ap.add_argument("--from-results", help="no simulation: write the views from a --results JSON of an earlier run")
+    ap.add_argument("--from-results", action="append", default=[],
+                    help="no simulation: write the views from --results JSONs of earlier runs (repeatable)")
     ap.add_argument("--workdir")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="use another extracted netlist for CELL (default: cells.json)")
@@ -770,11 +1068,15 @@ def main(argv=None):
               f"{' (subset ' + a.subset + ')' if a.subset else ''}; "
               f"{a.j or os.environ.get('JOBS') or os.cpu_count()} parallel ngspice jobs", flush=True)
         if a.from_results:
-            raw, used = load_results(a.from_results)
+            raw, used = {}, {}
+            for fr in a.from_results:
+                r_, u_ = load_results(fr)
+                raw.update(r_)
+                used.update({k: (v, fr) for k, v in u_.items()})
             for c in cells:
-                if used.get(c["name"], [None, None])[1] != netlist_hash(c["netlist_abs"]):
-                    raise CharError(f"{a.from_results} was made from another netlist than {c['netlist']} "
-                                    f"(sha256 {used.get(c['name'])})")
+                u, fr = used.get(c["name"], ([None, None], "no --from-results file"))
+                if u[1] != netlist_hash(c["netlist_abs"]):
+                    raise CharError(f"{fr} was made from another netlist than {c['netlist']} (sha256 {u[1]})")
             times, total = {"cpu": 0.0}, 0.0
         else:
             raw, times, total = characterize(cells, corners, a.subset, a.j, a.workdir,

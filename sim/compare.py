@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Side-by-side bench of an orslice flip-flop and the kit's flip-flop, both Magic-extracted with C parasitics,
-measured by the identical deck (sim/cells.json "compare" pairs; default orslice_cpsff vs
-sky130_fd_sc_hd__dfxtp_1), at tt and ss.
+"""Side-by-side bench of an orslice cell and the kit's nearest cell, both Magic-extracted with C parasitics,
+measured by the identical deck (sim/cells.json "compare" pairs: orslice_cpsff vs sky130_fd_sc_hd__dfxtp_1,
+the XOR cells vs xor2_1 / xnor2_1 / xor3_1), at tt and ss. Flip-flops and combinational cells (kind
+'comb': one input toggling every 5 ns, the others at 0, 2 fF on the output; input capacitance, energy per
+input transition, delay) have one bench each, described below for the flip-flop.
 
 usage: sim/compare.py [--pair orslice_cpsff,sky130_fd_sc_hd__dfxtp_1] [--corner tt,ss] [--json OUT.json]
                       [--netlist CELL=PATH]
@@ -19,6 +21,8 @@ pins connected by name):
     C(CLK) is the mean of the two, over h0 and h1 and the measured cycles. The cell has one clock pin
     (the CPSFF makes CLKDB inside), so nothing is summed.
   * CLK->Q (50 % -> last 50 % crossing, as in the Liberty) of the toggling instance, rise and fall.
+Both cells load the kit's whole .lib section (the kit's flip-flop holds special_nfet_01v8 devices, which the
+FET-only include of sim/bench.py lacks), so both run on the very same models.
 The kit netlist is extracted from $PDK_ROOT/.../sky130_fd_sc_hd.gds with Magic (flow/signoff.py extract)
 into build/kit/ when missing; kit files are only read.
 """
@@ -42,6 +46,13 @@ WARM, MEAS = 2, 4
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 
+BENCH_FLOP = ("200 MHz, 50 ps (10-90) ramps, 2 fF on Q, D moved while CLK is low; "
+              "C(CLK) = charge through the CLK source over a full edge / VDD (mean of rise and fall)")
+BENCH_COMB = ("one input toggling every 5 ns with 50 ps (10-90) ramps, the other inputs at 0, 2 fF on the output; "
+              "C(pin) = charge through the input's source over an edge / VDD (mean of rise and fall); energy from "
+              "VPWR per input transition (mean of rise and fall, incl. charging the 2 fF)")
+
+
 def ensure_netlist(c):
     if os.path.isfile(c["netlist_abs"]) or not c.get("extract_from_kit_gds"):
         return
@@ -51,6 +62,7 @@ def ensure_netlist(c):
                         gds, c["subckt"]], capture_output=True, text=True, cwd=REPO, timeout=1800)
     if r.returncode != 0 or not os.path.isfile(c["netlist_abs"]):
         raise ch.CharError(f"kit extraction of {c['subckt']} failed: {(r.stdout + r.stderr)[-600:]}")
+    ch.canonical_netlist(c["netlist_abs"])
 
 
 def spec(cfg, name):
@@ -66,7 +78,7 @@ def deck(c, corner, wr):
     e = [0.5e-9 + RAMP + k * PER for k in range(n)]
     clk = ch.pwl([(x, v) for k in e for x, v in ((k, 1), (k + PER / 2, 0))], vdd, RAMP, 0)
     tog = ch.pwl([(k + 0.75 * PER, (i + 1) % 2) for i, k in enumerate(e[:-1])], vdd, RAMP, 0)
-    L = ch.head(c, corner, "kit comparison bench")
+    L = ch.head(c, corner, "kit comparison bench", full_models=True)
     for inst, dp in (("h0", f"dc 0"), ("h1", f"dc {vdd}"), ("tg", tog)):
         loads = {o: 0.0 for o in c["outs"]}
         loads[next(o for o in c["outs"] if c["outputs"][o] == 1)] = CQ * 1e12
@@ -79,15 +91,81 @@ def deck(c, corner, wr):
     return "\n".join(L) + "\n", e
 
 
-def run(c, corner, wd):
-    t0 = time.monotonic()
+def comb_deck(c, corner, wr):
+    """One instance per input: that input toggles every PER (50 ps ramps), the others sit at 0, CQ on the output."""
     vdd = bench.CORNERS[corner]["vdd"]
+    n = WARM + MEAS + 1
+    e = [0.5e-9 + RAMP + k * PER for k in range(n)]
+    L = ch.head(c, corner, "kit comparison bench (combinational)", full_models=True)
+    tog = ch.pwl([(x, (k + 1) % 2) for k, x in enumerate(e[:-1])], vdd, RAMP, 0)
+    vecs = []
+    for p in c["inputs"]:
+        inst = f"i{p.lower()}"
+        L += ch.instance_src(c, inst, vdd, {q: tog if q == p else "dc 0" for q in c["inputs"]},
+                             {o: CQ * 1e12 for o in c["outs"]})
+        vecs += [f"v({ch.node(o, inst)})" for o in c["outs"]] + [f"vvpwr_{inst}#branch", f"v{p.lower()}_{inst}#branch"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 1p {e[-1]:.6e} 0 {ch.TMAX:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
+    return "\n".join(L) + "\n", e
+
+
+def simulate(c, corner, wd, deck_fn):
+    """Runs deck_fn's deck; returns (data file, time, {vector: values}, edge times)."""
     wr = os.path.join(wd, f"cmp_{c['name']}_{corner}.dat")
-    text, e = deck(c, corner, wr)
+    text, e = deck_fn(c, corner, wr)
     bench.run_ngspice(text, wd, f"cmp_{c['name']}_{corner}", timeout=3600)
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
-    t = col["time"]
+    return wr, col["time"], col, e
+
+
+def run_comb(c, corner, wd):
+    """Per input pin: C(pin) = charge through its source over an edge / VDD (mean of rise and fall),
+    energy per input transition from VPWR (incl. the output load's charge), delay to the output (rise, fall)."""
+    t0 = time.monotonic()
+    vdd = bench.CORNERS[corner]["vdd"]
+    wr, t, col, e = simulate(c, corner, wd, comb_deck)
+    g = ch.GUARD
+    o = c["outs"][0]
+    res = {"cell": c["name"], "corner": corner, "vdd": vdd, "pins": {}}
+    errs = []
+    for p in c["inputs"]:
+        inst = f"i{p.lower()}"
+        y = col[f"v({ch.node(o, inst)})"]
+        q, en, rise, fall = [], [], [], []
+        for k in range(WARM, WARM + MEAS):
+            a, b = e[k] - RAMP / 2 - g, e[k + 1] - RAMP / 2 - g
+            vin = (k + 1) % 2
+            want = ch.logic(c["outputs"][o], {x: (vin if x == p else 0) for x in c["inputs"]})
+            if abs(bench.sample(t, y, b) - want * vdd) > 0.1 * vdd:
+                errs.append(f"{p} edge {k}: {o} not at {want}")
+                continue
+            q.append(abs(ch.integ(t, col[f"v{p.lower()}_{inst}#branch"], a, b)))
+            en.append(-ch.integ(t, col[f"vvpwr_{inst}#branch"], a, b) * vdd)
+            tc = ch.last_crossing(t, y, vdd / 2, e[k] - RAMP / 2, b, want == 1)
+            if tc is None:
+                errs.append(f"{p} edge {k}: no {o} transition")
+                continue
+            (rise if want else fall).append((tc - e[k]) * 1e12)
+        if q and rise and fall:
+            res["pins"][p] = {"c_pin": sum(q) / len(q) / vdd * 1e15, "e_tr": sum(en) / len(en) * 1e15,
+                              "d_rise_ps": sum(rise) / len(rise), "d_fall_ps": sum(fall) / len(fall)}
+    res["seconds"] = time.monotonic() - t0
+    if errs:
+        raise ch.CharError(f"{c['name']} {corner}: " + "; ".join(errs))
+    try:
+        os.remove(wr)
+    except OSError:
+        pass
+    return res
+
+
+def run(c, corner, wd):
+    if c["kind"] == "comb":
+        return run_comb(c, corner, wd)
+    t0 = time.monotonic()
+    vdd = bench.CORNERS[corner]["vdd"]
+    wr, t, col, e = simulate(c, corner, wd, deck)
     q = next(o for o in c["outs"] if c["outputs"][o] == 1)
     g = ch.GUARD
     a, b = e[WARM] - RAMP / 2 - g, e[WARM + MEAS] - RAMP / 2 - g
@@ -141,7 +219,30 @@ ROWS = [("c_clk", "clock-pin capacitance C(CLK) (fF)", "{:.2f}"),
         ("clk_q", "CLK->Q rise / fall at 2 fF (ps)", None)]
 
 
+COMB_ROWS = [("c_pin", "input capacitance C({p}) (fF)", "{:.2f}"),
+             ("e_tr", "energy per {p} transition (fJ)", "{:.1f}")]
+
+
+def table_comb(results, ours, kit, corners):
+    L = ["| quantity | corner | " + ours + " | " + kit + " | ratio ours/kit |", "|---|---|---|---|---|"]
+    pins = list(results[(ours, corners[0])]["pins"])
+    for key, label, fmt in COMB_ROWS:
+        for p in pins:
+            for cn in corners:
+                a, b = results[(ours, cn)]["pins"][p][key], results[(kit, cn)]["pins"][p][key]
+                L.append(f"| {label.format(p=p)} | {cn} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
+    for p in pins:
+        for cn in corners:
+            a, b = results[(ours, cn)]["pins"][p], results[(kit, cn)]["pins"][p]
+            L.append(f"| {p}->output delay rise / fall at {CQ * 1e15:.0f} fF (ps) | {cn} | {a['d_rise_ps']:.0f} / "
+                     f"{a['d_fall_ps']:.0f} | {b['d_rise_ps']:.0f} / {b['d_fall_ps']:.0f} | "
+                     f"{a['d_rise_ps'] / b['d_rise_ps']:.2f} / {a['d_fall_ps'] / b['d_fall_ps']:.2f} |")
+    return "\n".join(L)
+
+
 def table(results, ours, kit, corners):
+    if "pins" in results[(ours, corners[0])]:
+        return table_comb(results, ours, kit, corners)
     L = ["| quantity | corner | " + ours + " | " + kit + " | ratio ours/kit |", "|---|---|---|---|---|"]
     for key, label, fmt in ROWS:
         for cn in corners:
@@ -183,8 +284,7 @@ def main(argv=None):
     except (ch.CharError, bench.BenchError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
-    print(f"{ours} vs {kit}: 200 MHz, 50 ps (10-90) ramps, 2 fF on Q, D moved while CLK is low; "
-          f"C(CLK) = charge through the CLK source over a full edge / VDD (mean of rise and fall)")
+    print(f"{ours} vs {kit}: " + (BENCH_COMB if cells[ours]["kind"] == "comb" else BENCH_FLOP))
     print(table(res, ours, kit, corners))
     os.makedirs(os.path.dirname(a.json), exist_ok=True)
     with open(a.json, "w") as f:

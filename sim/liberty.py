@@ -45,7 +45,8 @@ def header(lib_name, corner, per_cell):
          " * Netlists: Magic extraction with C parasitics (flow/signoff.py extract), per cell:"]
     for c, _, _, h in per_cell:
         L.append(f" *   {c['name']}: {c['netlist']} (.subckt {c['subckt']}), sha256 {h}")
-    L += [f" * Models: {bench.MODELS} section {cc['lib']}; .temp {cc['temp']:g}; VPWR {cc['vdd']:.2f} V.",
+    L += [f" * Models: {bench.MODELS} section {cc['lib']} (its FET models: sim/bench.py fet_models); .temp {cc['temp']:g};",
+          f" *   VPWR {cc['vdd']:.2f} V.",
           " * Thresholds (the kit's): delay 50 % input -> 50 % output; transition 20 % -> 80 %, slew_derate 1.0.",
           " *   An output that crosses a threshold more than once is timed by its LAST crossing (from there on it",
           " *   stays on the new side).",
@@ -59,6 +60,12 @@ def header(lib_name, corner, per_cell):
           " * Setup/hold/min_pulse_width: bisection (1 ps) to the passing bound where the captured value is",
           " *   right at the end and CLK->Q (last 50 % crossing) is at most 10 % above its relaxed value.",
           " * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, per CLK/D/Q state.",
+          " * Combinational cells: one transient per input slew, one instance per (input, state of the other",
+          " *   inputs, load); the input rises then falls. Each table holds the worst over the other inputs' states",
+          " *   of that timing_sense; internal power (pJ, per related input): supply energy of the edge minus the",
+          " *   C V^2 put into the load on an output rise, mean over the states. Input capacitance: charge through",
+          " *   the input's source over its edge / VDD, mean over the states, at 'cap_slew_index', first load.",
+          " *   Leakage: DC operating point per input state.",
           " * No date or host in this file: it is a pure function of the netlists, the models and the scripts.",
           " */"]
     return L
@@ -108,11 +115,13 @@ def write_library(lib_name, corner, per_cell):
           '    voltage_map("VPB", %.4f);' % vdd,
           '    voltage_map("VNB", 0.0000);']
     # templates: one per table shape in use
-    shapes = set()
+    shapes, cons = set(), set()
     for c, *_ in per_cell:
-        shapes.add((len(c["slews"]), len(c["loads"]), len(c["constraint_slews"])))
-    for ns, nl, nc in sorted(shapes):
-        seq = lambda n: ", ".join(str(i + 1) for i in range(n))  # noqa: E731
+        shapes.add((len(c["slews"]), len(c["loads"])))
+        if c["kind"] == "flop":
+            cons.add(len(c["constraint_slews"]))
+    seq = lambda n: ", ".join(str(i + 1) for i in range(n))  # noqa: E731
+    for ns, nl in sorted(shapes):
         L += [f'    lu_table_template ("delay_{ns}x{nl}") {{',
               '        variable_1 : "input_net_transition";',
               '        variable_2 : "total_output_net_capacitance";',
@@ -123,8 +132,9 @@ def write_library(lib_name, corner, per_cell):
               f'        index_1("{seq(ns)}");', f'        index_2("{seq(nl)}");', '    }',
               f'    power_lut_template ("power_in_{ns}") {{',
               '        variable_1 : "input_transition_time";',
-              f'        index_1("{seq(ns)}");', '    }',
-              f'    lu_table_template ("constraint_{nc}x{nc}") {{',
+              f'        index_1("{seq(ns)}");', '    }']
+    for nc in sorted(cons):
+        L += [f'    lu_table_template ("constraint_{nc}x{nc}") {{',
               '        variable_1 : "related_pin_transition";',
               '        variable_2 : "constrained_pin_transition";',
               f'        index_1("{seq(nc)}");', f'        index_2("{seq(nc)}");', '    }',
@@ -132,7 +142,7 @@ def write_library(lib_name, corner, per_cell):
               '        variable_1 : "related_pin_transition";',
               f'        index_1("{seq(nc)}");', '    }']
     for c, R, area, _ in per_cell:
-        L += cell_text(c, R, area)
+        L += (comb_cell_text if c["kind"] == "comb" else cell_text)(c, R, area)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -157,15 +167,7 @@ def cell_text(c, R, area):
     L += ['        ff ("IQ","IQ_N") {', f'            clocked_on : "{ck}";', f'            next_state : "{dp}";',
           '        }']
     roles = c["pins_u"]
-    for p in sorted(roles):
-        role = roles[p]
-        if role in ("power", "ground", "nwell", "pwell"):
-            typ = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}[role]
-            L += [f'        pg_pin ("{p}") {{', f'            pg_type : "{typ}";',
-                  f'            voltage_name : "{p}";']
-            if role in ("nwell", "pwell"):
-                L.append('            physical_connection : "device_layer";')
-            L.append('        }')
+    L += pg_lines(c)
     pwr = next(p for p in sorted(roles) if roles[p] == "power")
     gnd = next(p for p in sorted(roles) if roles[p] == "ground")
     caps = R["caps"]
@@ -223,6 +225,76 @@ def cell_text(c, R, area):
         for k in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
             L += table(16, k, f"delay_{ns}x{nl}", S, LD, T[k], "time")
         L += ['            }', '        }']
+    L.append('    }')
+    return L
+
+
+def pg_lines(c):
+    L = []
+    for p in sorted(c["pins_u"]):
+        role = c["pins_u"][p]
+        if role in ("power", "ground", "nwell", "pwell"):
+            typ = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}[role]
+            L += [f'        pg_pin ("{p}") {{', f'            pg_type : "{typ}";',
+                  f'            voltage_name : "{p}";']
+            if role in ("nwell", "pwell"):
+                L.append('            physical_connection : "device_layer";')
+            L.append('        }')
+    return L
+
+
+def comb_cell_text(c, R, area):
+    """A combinational cell: state-dependent leakage, input pins with capacitance, each output with its
+    function, internal power per related input and one timing group per (input, sense) as the kit writes
+    them (e.g. an XOR input has a positive_unate and a negative_unate group)."""
+    ns, nl = len(c["slews"]), len(c["loads"])
+    S, LD = c["slews"], c["loads"]
+    roles = c["pins_u"]
+    pwr = next(p for p in sorted(roles) if roles[p] == "power")
+    gnd = next(p for p in sorted(roles) if roles[p] == "ground")
+    L = [f'    cell ("{c["name"]}") {{']
+    if area is not None:
+        L.append(f'        area : {f("area", area)};')
+    leak = R["leak"]
+    if leak is None:
+        L.append(f'        cell_leakage_power : {MISSING};')
+    else:
+        L.append(f'        cell_leakage_power : {f("leak", sum(leak.values()) / len(leak))};')
+        for st in sorted(leak):
+            w = "&".join(("" if v else "!") + p for p, v in zip(c["inputs"], st))
+            L += ['        leakage_power () {', f'            value : {f("leak", leak[st])};',
+                  f'            when : "{w}";', '        }']
+    L += pg_lines(c)
+    for p in c["inputs"]:
+        rc, fc = (None, None) if R["caps"] is None else R["caps"][p]
+        L += [f'        pin ("{p}") {{', '            direction : "input";',
+              f'            capacitance : {f("cap", None if rc is None else (rc + fc) / 2)};',
+              f'            rise_capacitance : {f("cap", rc)};', f'            fall_capacitance : {f("cap", fc)};',
+              f'            max_transition : {f("index", S[-1])};',
+              f'            related_ground_pin : "{gnd}";', f'            related_power_pin : "{pwr}";', '        }']
+    for o, fn in c["outputs"].items():
+        L += [f'        pin ("{o}") {{', '            direction : "output";', f'            function : "{fn}";',
+              f'            max_capacitance : {f("index", LD[-1])};',
+              f'            related_ground_pin : "{gnd}";', f'            related_power_pin : "{pwr}";']
+        for p in c["inputs"]:
+            if (o, p) not in R["power"]:
+                continue
+            P = R["power"][(o, p)]
+            L += ['            internal_power () {', f'                related_pin : "{p}";']
+            L += table(16, "fall_power", f"power_out_{ns}x{nl}", S, LD, P["fall_power"], "energy")
+            L += table(16, "rise_power", f"power_out_{ns}x{nl}", S, LD, P["rise_power"], "energy")
+            L.append('            }')
+        # the kit's order: per input, positive_unate before negative_unate
+        for (p, oo, sense), T in sorted(R["timing"].items(), key=lambda kv: (c["inputs"].index(kv[0][0]),
+                                                                             kv[0][2] != "positive_unate")):
+            if oo != o:
+                continue
+            L += ['            timing () {', f'                related_pin : "{p}";',
+                  f'                timing_sense : "{sense}";', '                timing_type : "combinational";']
+            for k in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
+                L += table(16, k, f"delay_{ns}x{nl}", S, LD, T[k], "time")
+            L.append('            }')
+        L.append('        }')
     L.append('    }')
     return L
 
@@ -324,6 +396,8 @@ def _gkey(g):
     if g.name in TABLES:
         return g.name
     if g.name == "timing":
+        if g.attr("timing_type") == "combinational":
+            return f"timing({g.attr('related_pin')},combinational,{g.attr('timing_sense')})"
         return f"timing({g.attr('related_pin')},{g.attr('timing_type')})"
     if g.name == "internal_power":
         return f"internal_power({g.attr('related_pin', '')})"

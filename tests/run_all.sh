@@ -43,9 +43,7 @@ run_stage cells       python3 tests/run_cells.py
 run_stage damage      python3 tests/run_damage.py
 run_stage kit-xor     python3 tests/run_kit_xor.py
 run_stage block       python3 tests/run_block.py
-# tests/run_views.py (issue 4) is not in the default run: lib/liberty and the datasheet were characterized
-# from an earlier CPSFF layout (14.26 um), and characterizing the current one (15.18 um) fails to capture
-# at 3 fF / 0.65 ns clock slew; see README "Views".
+run_stage views       python3 tests/run_views.py
 echo "== stage times"
 printf '  %s\n' "${stages[@]}"
 echo "$total_pass passed, $total_fail failed"

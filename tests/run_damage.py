@@ -309,21 +309,28 @@ def lef_damage(name, lef, gds, cell, wd):
 
 
 def liberty_damage(cellname, wd):
-    """tests/run_views.py's re-simulation check (arc_deck / arc_within): within 10 % on the committed Liberty,
-    outside on a copy with that delay halved."""
+    """tests/run_views.py's re-simulation check (its arc decks and arc_within): within 10 % on the committed tt
+    Liberty, outside on a copy with that delay halved."""
     import run_views as rv
     cfg = rv.ch.load_cells()
     c = rv.ch.cell_spec(cfg, cellname)
     ca = c["check_arc"]
+    si, lj = ca["slew_index"], ca["load_index"]
     lib = open(os.path.join(rv.LIBDIR, rv.ch.LIB_NAMES["tt"] + ".lib")).read()
-    meas = rv.arc_deck(c, "tt", ca["slew_index"], ca["load_index"], wd)
-    ok, v = rv.arc_within(lib, c, meas, ca["slew_index"], ca["load_index"])
+    if c.get("kind") == "comb":
+        meas = rv.comb_arc_deck(c, "tt", wd)
+    else:
+        meas = rv.arc_deck(c, "tt", si, lj, wd)
+    ok, v = rv.arc_within(lib, c, meas, si, lj)
     if not ok:
         return None, f"undamaged Liberty {v * 1e3:.1f} ps is not within 10 % of the re-simulated {meas * 1e3:.1f} ps"
-    bad = rv.edit_table_value(lib, ca["pin"], ca["table"], ca["slew_index"], ca["load_index"], lambda x: f"{float(x) / 2:.4f}")
-    with open(os.path.join(wd, "halved.lib"), "w") as f:
-        f.write(bad)
-    ok2, v2 = rv.arc_within(bad, c, meas, ca["slew_index"], ca["load_index"])
+    # the arc's own table (a combinational pin has one per related input)
+    flat = rv.liberty.flatten(lib)
+    pin, timing = rv.arc_key(c)
+    key = (f"library({rv.liberty.flat_lib(flat)})/cell({c['name']})/pin({pin})/timing({timing[0]},{timing[1]})/"
+           f"{ca['table']}/values[{si}][{lj}]")
+    bad = dict(flat, **{key: f"{float(flat[key]) / 2:.4f}"})
+    ok2, v2 = rv.arc_within(bad, c, meas, si, lj)
     return (["arc re-simulation (10 %)"] if not ok2 else []), (f"re-simulated {meas * 1e3:.1f} ps: committed {v * 1e3:.1f} ps "
                                                                f"within 10 %, halved {v2 * 1e3:.1f} ps " + ("rejected" if not ok2 else "accepted"))
 

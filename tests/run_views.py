@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
-"""Views of the library cells (issue 4): Liberty, Verilog, datasheet. PASS/FAIL lines and `N passed, N failed`.
+"""Views of the library cells (issue 4): LEF, Liberty, Verilog, datasheets. PASS/FAIL lines and `N passed, N failed`.
 
-  * OpenSTA reads each Liberty file (tt, ss) with no warning and times flow/openroad/shift4.v (4 CPSFFs, a
-    5 ns clock): setup and hold reports with the cell's arcs in them.
-  * Icarus compiles lib/verilog/<cell>.v (-g2012 -gspecify) and simulates the shift register on it: the
-    data arrives 4 clocks later, and the specify path delay of CLK->Q is applied.
+The cells are sim/cells.json "library" (flip-flops and combinational cells alike); their layouts and
+Magic-extracted netlists are the cells stage's (build/<cell>/, build/<cell>/work/), made here when missing or
+older than the orslice binary or the schematic.
+  * lib/lef/orslice.lef equals the one flow/lef_lib.py assembles from the cells' LEF files, byte for byte;
+    OpenROAD reads it after the ORFS tech LEF with no warning and finds every cell on the unithddbl site;
+    a copy with one coordinate changed fails the comparison.
+  * OpenSTA reads each Liberty file (tt, ss) with no warning and times flow/openroad/shift4.v (4 CPSFFs,
+    setup and hold reports with the cell's arcs) and tests/cases/views_paths.v (CPSFF -> XOR2 -> XNOR2 ->
+    XOR3 -> CPSFF: the path must go through every combinational cell's arc).
+  * Icarus compiles every lib/verilog/<cell>.v (-g2012 -gspecify) with no message; the shift register on
+    the CPSFF model shifts with the specify CLK->Q delay; every combinational model gives its function on
+    every input state.
   * The committed Liberty equals a regenerated one: sim/characterize.py --check. By default a deterministic
-    subset (--subset ci: tt, one input-slew row of every table incl. pin caps and pin power, one clock-slew
-    row of setup/hold and one min-pulse-width point, all leakage states) because the full tt+ss run is too
-    slow for every CI run (measured on the shared 8-core machine: about 2000 s of ngspice CPU, 7.7 min wall
-    with 8 jobs, so well over 10 min on 2 cores; the subset: 77 s CPU, 35 s wall with 2 jobs). The subset's
-    decks are the full run's decks, so its numbers must be byte-identical. CHAR_FULL=1 regenerates and
-    compares everything (tt+ss). A planted fault
-    (one committed value changed) must fail the same comparison.
-  * One arc (sim/cells.json "check_arc") re-simulated from scratch by an independent single-instance deck
-    lands within 10 % of the Liberty table value; a copy of the Liberty with that value halved must fail.
-  * The datasheet regenerates (sim/datasheet.py into build/) equal to reports/datasheet/<cell>.md.
+    subset (--subset ci: tt; flip-flops: one input-slew row of every table incl. pin caps and pin power,
+    one clock-slew row of setup/hold, one min-pulse-width point, all leakage states; combinational cells:
+    the cap_slew_index row of every table and all leakage states), because the full tt+ss run is too slow
+    for every CI run. The subset's decks are the full run's decks, so its numbers must be byte-identical.
+    CHAR_FULL=1 regenerates and compares everything (tt+ss). A planted fault (one committed value changed)
+    must fail the same comparison.
+  * One arc per cell (sim/cells.json "check_arc") re-simulated from scratch by an independent deck lands
+    within 10 % of the Liberty table value; a copy of the Liberty with that value halved must fail.
+  * Each cell's datasheet regenerates (sim/datasheet.py into build/) equal to reports/datasheet/<cell>.md.
 BENCH=1: only characterize one flip-flop at one corner (full tables, tt) and print the time.
 """
 import os
@@ -24,6 +31,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from checks import REPO, finish, orslice, record, step
 
@@ -36,17 +44,85 @@ import signoff  # noqa: E402
 PY = sys.executable
 WD = os.path.join(REPO, "build", "views")
 LIBDIR = os.path.join(REPO, "lib", "liberty")
-CELL = "orslice_cpsff"
+LEF = os.path.join(REPO, "lib", "lef", "orslice.lef")
+TECH_LEF = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "sky130hd", "lef",
+                        "sky130_fd_sc_hd.tlef")
+JOBS = int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
+FLOP = "orslice_cpsff"       # the flip-flop of BENCH=1 and of the shift-register checks
+
+
+def stem(c):
+    return c["subckt"][len("orslice_"):] if c["subckt"].startswith("orslice_") else c["subckt"]
 
 
 def ensure_cell(c):
-    """The extracted netlist the Liberty was made from: build it if this run has none yet."""
-    if os.path.isfile(c["netlist_abs"]):
-        return
-    step(f"{c['name']}: building and extracting (no {c['netlist']} yet)")
-    orslice("build", "cpsff", "--out", os.path.join(REPO, "build"))
-    gds = os.path.join(REPO, c["layout"]["gds"])
-    signoff.extract(gds, c["subckt"], os.path.dirname(c["netlist_abs"]))
+    """The cell's layout (build/<cell>/: gds, lef, tsv, as the cells stage leaves it) and its Magic-extracted
+    netlist (build/<cell>/work/): built when missing or older than the orslice binary or the schematic,
+    extracted when missing or older than the layout, then put in canonical order."""
+    files = [os.path.join(REPO, c["layout"][k]) for k in ("gds", "lef", "tsv")]
+    exe = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
+    sch = os.path.join(REPO, "schematics", f"{stem(c)}.cdl")
+    newest_src = max(os.path.getmtime(x) for x in (exe, sch) if os.path.exists(x))
+    how = "layout kept"
+    if not all(os.path.isfile(f) and os.path.getmtime(f) >= newest_src for f in files):
+        orslice("build", stem(c), "--out", os.path.dirname(os.path.dirname(files[0])))
+        how = "layout built"
+    pex = c["netlist_abs"]
+    if not os.path.isfile(pex) or os.path.getmtime(pex) < os.path.getmtime(files[0]):
+        signoff.extract(files[0], c["subckt"], os.path.dirname(pex))
+        how += ", extracted"
+    ch.canonical_netlist(pex)
+    return how
+
+
+# ------------------------------------------------------------------------------------------- LEF
+OR_TCL = """read_lef {tech}
+read_lef {lef}
+foreach lib [[ord::get_db] getLibs] {{
+  foreach m [$lib getMasters] {{ puts "MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName]" }}
+}}
+exit
+"""
+
+
+def lef_checks(cells):
+    r = subprocess.run([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--check"], capture_output=True, text=True,
+                       cwd=REPO, timeout=300)
+    record(r.returncode == 0, "lib/lef/orslice.lef equals the regenerated library LEF",
+           (r.stdout + r.stderr).strip()[:300])
+    planted = os.path.join(WD, "planted_lef", "orslice.lef")
+    os.makedirs(os.path.dirname(planted), exist_ok=True)
+    text = open(LEF).read() if os.path.isfile(LEF) else ""
+    m = re.search(r"RECT (\d+\.\d+) ", text)
+    if m:
+        bad = text[:m.start(1)] + f"{float(m.group(1)) + 0.005:.3f}" + text[m.end(1):]
+        with open(planted, "w") as f:
+            f.write(bad)
+        r2 = subprocess.run([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--check", "--out", planted],
+                            capture_output=True, text=True, cwd=REPO, timeout=300)
+        record(r2.returncode == 1, "planted fault: one LEF coordinate moved by 5 nm -> the comparison fails",
+               (r2.stdout + r2.stderr).strip()[:200])
+    else:
+        record(False, "planted LEF fault", "no RECT in lib/lef/orslice.lef")
+    tcl = os.path.join(WD, "or_read_lef.tcl")
+    with open(tcl, "w") as f:
+        f.write(OR_TCL.format(tech=TECH_LEF, lef=LEF))
+    r = subprocess.run(["openroad", "-no_init", "-exit", tcl], capture_output=True, text=True, timeout=300,
+                       stdin=subprocess.DEVNULL, cwd=WD)
+    out = r.stdout + r.stderr
+    warn = [l for l in out.splitlines() if re.search(r"\b(WARNING|ERROR)\b|^Error", l)]
+    masters = {m[0]: m[1:] for m in re.findall(r"^MASTER (\S+) (\d+) (\d+) (\S+)", out, re.M)}
+    bad = []
+    for c in cells:
+        info = dict(l.split("\t", 1) for l in open(os.path.join(REPO, c["layout"]["tsv"])).read().splitlines()
+                    if "\t" in l)
+        w = round(float(info["width_um"]) * 1000)
+        got = masters.get(c["name"])
+        if got is None or got != (str(w), "5440", "unithddbl"):
+            bad.append(f"{c['name']}: {got} (want {w} x 5440 on unithddbl)")
+    record(r.returncode == 0 and not warn and not bad,
+           f"OpenROAD reads the tech LEF and lib/lef/orslice.lef with no warning; all {len(cells)} cells on unithddbl",
+           "; ".join(warn[:3] + bad[:3]) or f"{len(masters)} masters: {', '.join(sorted(masters))}")
 
 
 # ------------------------------------------------------------------------------------------- OpenSTA
@@ -66,11 +142,24 @@ exit
 """
 
 
-def sta(lib):
+PATHS_TCL = """read_liberty {lib}
+read_verilog {netlist}
+link_design views_paths
+create_clock -name clk -period 10.0 [get_ports clk]
+set_input_delay 0.5 -clock clk [get_ports {{a b c}}]
+set_output_delay 0.5 -clock clk [get_ports q]
+set_input_transition 0.05 [all_inputs]
+set_load 0.001 [get_ports q]
+report_checks -path_delay max -from [get_pins r0/CLK] -to [get_pins r1/D] -digits 4
+exit
+"""
+
+
+def sta(lib, script=STA_TCL, netlist=os.path.join(REPO, "flow", "openroad", "shift4.v"), tag="shift4"):
     os.makedirs(WD, exist_ok=True)
-    tcl = os.path.join(WD, f"sta_{os.path.basename(lib)}.tcl")
+    tcl = os.path.join(WD, f"sta_{tag}_{os.path.basename(lib)}.tcl")
     with open(tcl, "w") as f:
-        f.write(STA_TCL.format(lib=lib, netlist=os.path.join(REPO, "flow", "openroad", "shift4.v")))
+        f.write(script.format(lib=lib, netlist=netlist))
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True,
                        timeout=300, stdin=subprocess.DEVNULL, cwd=WD)
     out = r.stdout + r.stderr
@@ -94,6 +183,21 @@ def sta_checks(lib):
     record(ok, f"OpenSTA times shift4 (u0/CLK -> u1/D) with {name}",
            (f"CLK->Q {float(cq.group(1)) * 1e3:.1f} ps, setup slack {slacks[0][0]} ns ({slacks[0][1]}), "
             f"hold slack {slacks[1][0]} ns ({slacks[1][1]})") if ok else "no timed path in the report")
+
+
+def sta_paths(lib, cells):
+    """CPSFF -> XOR2 -> XNOR2 -> XOR3 -> CPSFF: the timed path goes through every combinational cell."""
+    name = os.path.basename(lib)
+    rc, out = sta(lib, PATHS_TCL, os.path.join(REPO, "tests", "cases", "views_paths.v"), "paths")
+    warn = [l for l in out.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
+    hops = {m[1]: float(m[0]) for m in re.findall(r"([-\d.]+)\s+[-\d.]+\s+[v^]\s+\S+/\S+ \((\S+)\)", out)}
+    comb = [c["name"] for c in cells if c["kind"] == "comb"]
+    missing = [n for n in comb if n not in hops]
+    slack = re.search(r"([-\d.]+)\s+slack \((MET|VIOLATED)\)", out)
+    ok = rc == 0 and not warn and not missing and slack is not None
+    record(ok, f"OpenSTA times CPSFF -> {' -> '.join(comb)} -> CPSFF with {name}",
+           "; ".join(warn[:3]) if warn else (f"missing {', '.join(missing)}" if missing else
+           ", ".join(f"{n} {hops[n] * 1e3:.0f} ps" for n in comb) + (f"; slack {slack.group(1)} ns" if slack else "")))
 
 
 # ------------------------------------------------------------------------------------------- Icarus
@@ -160,9 +264,44 @@ def icarus(vfile):
            f"{m.group(1)} mismatches; u0 CLK->Q {d:.4f} ns (specify rise/fall {spec.group(1)}/{spec.group(2)})")
 
 
+def icarus_comb(c, vfile):
+    """Every input state applied in turn; after 5 ns the model's outputs must equal the cell's function."""
+    n = len(c["inputs"])
+    states = ch.input_states(c)
+    checks = []
+    for k, st in enumerate(states):
+        assign = " ".join(f"{p.lower()}_i = 1'b{v};" for p, v in st.items())
+        want = " || ".join(f"{o.lower()}_o !== 1'b{ch.logic(fn, st)}" for o, fn in c["outputs"].items())
+        checks.append(f"    {assign} #5; if ({want}) begin errors = errors + 1; $display(\"MISMATCH state {k}\"); end")
+    conn = ", ".join([f".{p}({p.lower()}_i)" for p in c["inputs"]] + [f".{o}({o.lower()}_o)" for o in c["outs"]])
+    tb = (f"`timescale 1ns/1ps\nmodule tb;\n  reg {', '.join(p.lower() + '_i' for p in c['inputs'])};\n"
+          f"  wire {', '.join(o.lower() + '_o' for o in c['outs'])};\n  integer errors = 0;\n"
+          f"  {c['name']} dut({conn});\n  initial begin\n" + "\n".join(checks)
+          + f"\n    $display(\"RESULT errors=%0d states={len(states)}\", errors);\n    $finish;\n  end\nendmodule\n")
+    path = os.path.join(WD, f"tb_{c['name']}.v")
+    with open(path, "w") as f:
+        f.write(tb)
+    exe = path[:-2] + ".vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, path], capture_output=True, text=True,
+                       timeout=120)
+    msgs = [l for l in (r.stdout + r.stderr).splitlines() if l.strip()]
+    comp = r.returncode == 0 and not msgs
+    record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify) with no message", "; ".join(msgs)[:300])
+    if not comp:
+        return
+    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120, cwd=WD)
+    m = re.search(r"RESULT errors=(\d+) states=(\d+)", r.stdout)
+    record(bool(m) and m.group(1) == "0" and int(m.group(2)) == 2 ** n,
+           f"Icarus: {c['name']} model gives {', '.join(c['outputs'].values())} on all {2 ** n} input states",
+           m.group(0) if m else (r.stdout + r.stderr)[-300:])
+
+
 # ------------------------------------------------------------------------------------------- one arc
 def arc_deck(c, corner, si, lj, wd):
-    """Independent single-instance deck: Q=0 set by a first edge, then CLK rises with D=1; Q load lj."""
+    """Independent single-instance deck: Q=0 set by a first edge, then CLK rises with D=1; Q load lj.
+    A combinational cell's check_arc goes to comb_arc_deck (its slew and load from check_arc)."""
+    if c["kind"] == "comb":
+        return comb_arc_deck(c, corner, wd)
     vdd = bench.CORNERS[corner]["vdd"]
     ports = bench.subckt_ports(c["netlist_abs"], c["subckt"])
     r = c["slews"][si] * 1e-9 / 0.6
@@ -191,104 +330,192 @@ def arc_deck(c, corner, si, lj, wd):
     return float(m.group(1)) * 1e9
 
 
-def arc_within(lib_text, c, measured, si, lj):
+def comb_arc_deck(c, corner, wd):
+    """Independent deck for a combinational check_arc: one instance per state of the other inputs that
+    gives the arc's sense; the related input rises (cell_rise of a positive_unate arc, cell_fall of a
+    negative one) or falls; the delay is the slowest instance's, as the Liberty table keeps the worst."""
     ca = c["check_arc"]
-    v = liberty.table_value(lib_text, c["name"], ca["pin"], (c["clock"], "rising_edge"), ca["table"], si, lj)
+    vdd = bench.CORNERS[corner]["vdd"]
+    ports = bench.subckt_ports(c["netlist_abs"], c["subckt"])
+    r = c["slews"][ca["slew_index"]] * 1e-9 / 0.6
+    out_rise = ca["table"] == "cell_rise"
+    in_rise = out_rise == (ca["sense"] == "positive_unate")
+    t_in = 2e-9
+    lines = [f"* arc re-simulation {c['name']} {corner}", bench.lib_line(corner), bench.include_line(c["netlist_abs"]),
+             f".temp {bench.CORNERS[corner]['temp']}", f"Vdd vdd 0 {vdd}"]
+    v0, v1 = (0, vdd) if in_rise else (vdd, 0)
+    lines.append(f"Vin in 0 pwl(0 {v0} {t_in - r / 2:.6e} {v0} {t_in + r / 2:.6e} {v1})")
+    meas = []
+    for k, side in enumerate(ch.input_states(c, skip=ca["related"])):
+        fn = c["outputs"][ca["pin"]]
+        lo, hi = ch.logic(fn, dict(side, **{ca["related"]: 0})), ch.logic(fn, dict(side, **{ca["related"]: 1}))
+        if lo == hi or (hi == 1) != (ca["sense"] == "positive_unate"):
+            continue
+        conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", ca["related"].upper(): "in",
+                ca["pin"].upper(): f"y{k}"}
+        conn.update({q.upper(): ("vdd" if v else "0") for q, v in side.items()})
+        lines.append(f"X{k} {' '.join(conn[p.upper()] for p in ports)} {c['subckt']}")
+        lines.append(f"Cy{k} y{k} 0 {c['loads'][ca['load_index']] * 1e-12:.6e}")
+        meas.append(f"meas tran d{k} trig v(in) val={vdd / 2} {'rise' if in_rise else 'fall'}=1 "
+                    f"targ v(y{k}) val={vdd / 2} {'rise' if out_rise else 'fall'}=last")
+        meas.append(f"echo ARC $&d{k}")
+    lines += [".control", "tran 1p 20n 0 5p"] + meas + [".endc", ".end"]
+    out, log = bench.run_ngspice("\n".join(lines) + "\n", wd, f"arc_check_{c['name']}_{corner}")
+    got = [float(x) for x in re.findall(r"^ARC ([-+0-9.eE]+)", out, re.M)]
+    if not got or len(got) * 2 != len(meas):
+        raise bench.BenchError(f"missing ARC lines in {log}")
+    return max(got) * 1e9
+
+
+def arc_key(c):
+    """(pin, timing) of the check_arc in Liberty terms."""
+    ca = c["check_arc"]
+    if c["kind"] == "comb":
+        return ca["pin"], (ca["related"], "combinational," + ca["sense"])
+    return ca["pin"], (c["clock"], "rising_edge")
+
+
+def arc_within(lib, c, measured, si, lj):
+    pin, timing = arc_key(c)
+    v = liberty.table_value(lib, c["name"], pin, timing, c["check_arc"]["table"], si, lj)
     return abs(measured - v) <= 0.10 * v, v
+
+
+def arc_check(c, lib_text):
+    ca = c["check_arc"]
+    si, lj = ca["slew_index"], ca["load_index"]
+    wd = os.path.join(WD, "arc")
+    meas = arc_deck(c, "tt", si, lj, wd)
+    ok, v = arc_within(lib_text, c, meas, si, lj)
+    pin, timing = arc_key(c)
+    what = (f"{c['name']} {timing[0]}->{pin} {ca['table']}{' (' + ca['sense'] + ')' if 'sense' in ca else ''} tt at "
+            f"slew {c['slews'][si]} ns, load {c['loads'][lj]} pF")
+    record(ok, f"re-simulated {what} within 10 % of the Liberty",
+           f"simulated {meas * 1e3:.1f} ps, Liberty {v * 1e3:.1f} ps ({(meas / v - 1) * 100:+.1f} %)")
+    # planted fault: the same value halved in a copy of the (flattened) Liberty must fail the same check
+    flat = liberty.flatten(lib_text)
+    key = (f"library({liberty.flat_lib(flat)})/cell({c['name']})/pin({pin})/timing({timing[0]},{timing[1]})/"
+           f"{ca['table']}/values[{si}][{lj}]")
+    bad = dict(flat, **{key: f"{float(flat[key]) / 2:.4f}"})
+    ok2, v2 = arc_within(bad, c, meas, si, lj)
+    record(not ok2, f"planted fault: {c['name']} Liberty delay halved -> the 10 % check fails",
+           f"Liberty copy {v2 * 1e3:.1f} ps vs simulated {meas * 1e3:.1f} ps")
 
 
 # ------------------------------------------------------------------------------------------- main
 def main():
     os.makedirs(WD, exist_ok=True)
     cfg = ch.load_cells()
-    c0 = cfg["cells"][CELL]
-    c_abs = os.path.join(REPO, c0["netlist"])
-    if not os.path.isfile(c_abs):
-        ensure_cell(dict(c0, name=CELL, netlist_abs=c_abs))
-    c = ch.cell_spec(cfg, CELL)
+    names = cfg["library"]
+    step(f"library cells ({', '.join(names)}): layouts and Magic extraction into build/views/")
+    specs = {}
+    for n in names:
+        c0 = dict(cfg["cells"][n], name=n)
+        c0["netlist_abs"] = os.path.join(REPO, c0["netlist"])
+        specs[n] = c0
+    bench_only = bool(os.environ.get("BENCH"))
+    todo = [FLOP] if bench_only else names
+    with ThreadPoolExecutor(min(JOBS, len(todo))) as ex:
+        for n, r in zip(todo, ex.map(lambda n: _try(ensure_cell, specs[n]), todo)):
+            if isinstance(r, Exception):
+                record(False, f"{n}: layout and extraction", str(r)[:300])
+            else:
+                step(f"  {n}: {r}")
+    try:
+        cells = [ch.cell_spec(cfg, n) for n in todo]
+    except ch.CharError as e:
+        record(False, "cells.json describes the extracted cells", str(e)[:300])
+        finish()
     libs = [os.path.join(LIBDIR, ch.LIB_NAMES[cn] + ".lib") for cn in ("tt", "ss")]
 
-    if os.environ.get("BENCH"):
-        step(f"bench: characterize {CELL} at tt (full tables), JOBS={os.environ.get('JOBS', os.cpu_count())}")
+    if bench_only:
+        c = cells[0]
+        step(f"bench: characterize {c['name']} at tt (full tables), JOBS={JOBS}")
         raw, times, total = ch.characterize([c], ["tt"], None, None, os.path.join(WD, "bench"), log=lambda s: None)
-        print(f"bench: characterize {CELL} tt: {total:.1f} s wall, {times['cpu']:.1f} s CPU in ngspice, "
-              f"{len(times) - 1} jobs, JOBS={os.environ.get('JOBS', os.cpu_count())}, load average "
-              f"{os.getloadavg()[0]:.1f}")
+        print(f"bench: characterize {c['name']} tt: {total:.1f} s wall, {times['cpu']:.1f} s CPU in ngspice, "
+              f"{len(times) - 1} jobs, JOBS={JOBS}, load average {os.getloadavg()[0]:.1f}")
         return
+
+    step("LEF: lib/lef/orslice.lef regenerated and read by OpenROAD")
+    lef_checks(cells)
 
     step("OpenSTA on both Liberty files")
     for lib in libs:
         sta_checks(lib)
+        sta_paths(lib, cells)
 
-    step("Icarus on the Verilog view")
-    icarus(os.path.join(REPO, "lib", "verilog", f"{CELL}.v"))
+    step("Icarus on the Verilog views")
+    for c in cells:
+        vfile = os.path.join(REPO, "lib", "verilog", f"{c['name']}.v")
+        if c["kind"] == "comb":
+            icarus_comb(c, vfile)
+        elif c["name"] == FLOP:
+            icarus(vfile)
 
     full = bool(os.environ.get("CHAR_FULL"))
     corners = ["tt", "ss"] if full else ["tt"]
-    step(f"regenerating the Liberty ({'full, tt+ss' if full else 'subset ci: tt'}) and comparing with lib/liberty/")
+    step(f"regenerating the Liberty ({'full, tt+ss' if full else 'subset ci: tt'}) of {len(cells)} cells and "
+         "comparing with lib/liberty/")
     t0 = time.monotonic()
     try:
-        raw, times, total = ch.characterize([c], corners, None if full else "ci", None, os.path.join(WD, "char"),
+        raw, times, total = ch.characterize(cells, corners, None if full else "ci", None, os.path.join(WD, "char"),
                                             log=lambda s: None)
-        diffs = ch.write_outputs([c], corners, raw, LIBDIR, check=True)
-        n_vals = sum(1 for _ in raw)
+        diffs = ch.write_outputs(cells, corners, raw, LIBDIR, check=True)
         record(not diffs, f"committed Liberty equals the regenerated {'files' if full else 'subset'}",
                f"{len(diffs)} differences" + (": " + "; ".join(diffs[:3]) if diffs else "")
-               + f" [{total:.1f} s, {n_vals} ngspice jobs]")
+               + f" [{total:.1f} s wall, {times['cpu']:.0f} s ngspice CPU, {len(raw)} ngspice jobs]")
         # planted fault: the comparison must see one changed committed value
         planted = os.path.join(WD, "planted_lib")
         shutil.rmtree(planted, ignore_errors=True)
         os.makedirs(planted)
         for lib in libs:
             shutil.copy(lib, planted)
+        fl = next(c for c in cells if c["name"] == FLOP)
         tt = os.path.join(planted, ch.LIB_NAMES["tt"] + ".lib")
-        txt = edit_table_value(open(tt).read(), c["outs"][0], "cell_rise", c["cap_slew_index"], 0,
+        txt = edit_table_value(open(tt).read(), fl["outs"][0], "cell_rise", fl["cap_slew_index"], 0,
                                lambda v: f"{float(v) + 0.0001:.4f}")
         with open(tt, "w") as f:
             f.write(txt)
-        pd = ch.write_outputs([c], corners, raw, planted, check=True)
+        pd = ch.write_outputs(cells, corners, raw, planted, check=True)
         record(len(pd) >= 1, "planted fault: one committed Liberty value changed by 0.1 ps -> comparison fails",
                pd[0] if pd else "not detected")
     except (ch.CharError, bench.BenchError) as e:
         record(False, "committed Liberty equals the regenerated one", str(e)[:500])
     print(f"bench: Liberty regeneration ({'tt+ss full' if full else 'subset ci'}) {time.monotonic() - t0:.1f} s")
 
-    step("one arc re-simulated from scratch vs its Liberty table value")
-    ca = c["check_arc"]
-    try:
-        meas = arc_deck(c, "tt", ca["slew_index"], ca["load_index"], os.path.join(WD, "arc"))
-        lib_text = open(libs[0]).read()
-        ok, v = arc_within(lib_text, c, meas, ca["slew_index"], ca["load_index"])
-        what = (f"{CELL} {c['clock']}->{ca['pin']} {ca['table']} tt at slew {c['slews'][ca['slew_index']]} ns, "
-                f"load {c['loads'][ca['load_index']]} pF")
-        record(ok, f"re-simulated {what} within 10 % of the Liberty",
-               f"simulated {meas * 1e3:.1f} ps, Liberty {v * 1e3:.1f} ps ({(meas / v - 1) * 100:+.1f} %)")
-        # planted fault: the same value halved in a copy of the Liberty must fail the same check
-        flat_key_val = f"{v:.4f}"
-        bad = edit_table_value(lib_text, ca["pin"], ca["table"], ca["slew_index"], ca["load_index"],
-                               lambda v: f"{float(v) / 2:.4f}")
-        ok2, v2 = arc_within(bad, c, meas, ca["slew_index"], ca["load_index"])
-        record(not ok2, "planted fault: that Liberty delay halved -> the 10 % check fails",
-               f"Liberty copy {v2 * 1e3:.1f} ps vs simulated {meas * 1e3:.1f} ps (was {flat_key_val} ns)")
-    except (bench.BenchError, KeyError, ValueError) as e:
-        record(False, "arc re-simulation", str(e)[:300])
+    step("one arc per cell re-simulated from scratch vs its Liberty table value")
+    lib_text = open(libs[0]).read()
+    for c in cells:
+        try:
+            arc_check(c, lib_text)
+        except (bench.BenchError, KeyError, ValueError) as e:
+            record(False, f"{c['name']}: arc re-simulation", str(e)[:300])
 
-    step("datasheet regenerates equal to the committed one")
+    step("datasheets regenerate equal to the committed ones")
     dsd = os.path.join(WD, "datasheet")
-    r = subprocess.run([PY, os.path.join(REPO, "sim", "datasheet.py"), "--cell", CELL, "--out", dsd],
-                       capture_output=True, text=True, cwd=REPO, timeout=3600)
-    committed = os.path.join(REPO, "reports", "datasheet", f"{CELL}.md")
-    new = os.path.join(dsd, f"{CELL}.md")
-    if r.returncode != 0 or not os.path.isfile(new):
-        record(False, "datasheet regenerates", (r.stdout + r.stderr)[-400:])
-    else:
+    for c in cells:
+        name = c["name"]
+        r = subprocess.run([PY, os.path.join(REPO, "sim", "datasheet.py"), "--cell", name, "--out", dsd],
+                           capture_output=True, text=True, cwd=REPO, timeout=3600)
+        committed = os.path.join(REPO, "reports", "datasheet", f"{name}.md")
+        new = os.path.join(dsd, f"{name}.md")
+        if r.returncode != 0 or not os.path.isfile(new):
+            record(False, f"{name}: datasheet regenerates", (r.stdout + r.stderr)[-400:])
+            continue
         a, b = open(committed).read() if os.path.isfile(committed) else "", open(new).read()
         diff = [f"{x!r} != {y!r}" for x, y in zip(a.splitlines(), b.splitlines()) if x != y]
-        record(a == b, f"reports/datasheet/{CELL}.md equals the regenerated datasheet",
+        record(a == b, f"reports/datasheet/{name}.md equals the regenerated datasheet",
                (diff[0][:300] if diff else "") or ("" if a == b else "length differs"))
-        png_size = os.path.getsize(os.path.join(dsd, f"{CELL}.png"))
-        record(png_size < 100_000, "datasheet layout picture drawn by KLayout, under 100 kB", f"{png_size} bytes")
+        png_size = os.path.getsize(os.path.join(dsd, f"{name}.png"))
+        record(png_size < 100_000, f"{name}: datasheet layout picture drawn by KLayout, under 100 kB", f"{png_size} bytes")
     finish()
+
+
+def _try(fn, *args):
+    try:
+        return fn(*args)
+    except Exception as e:  # noqa: BLE001 - reported as that cell's failure
+        return e
 
 
 def edit_table_value(text, pin, table, row_i, col_j, fn):

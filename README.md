@@ -59,14 +59,38 @@ gds21 and lef21 `=3.0.0-pre.2` (GDS, LEF; lef21's writer emits `MACRO x ;` / `CL
 the image: Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, Icarus, OpenROAD/OpenSTA, OR-Tools CP-SAT;
 the kit under `$PDK_ROOT/sky130A`.
 
-## Views (issue 4, in progress)
-`lib/liberty/orslice__{tt_025C_1v80,ss_100C_1v60}.lib`, `lib/verilog/orslice_cpsff.v` and
-`reports/datasheet/orslice_cpsff.md` come from `sim/characterize.py` and `sim/datasheet.py` (our ngspice runs
-on the Magic-extracted netlist with C). They were made from an earlier CPSFF layout (14.26 um, netlist
-sha256 1bf56531...). The current layout (15.18 um, CP-SAT effort 30) extracts to another netlist, and
-characterizing it fails (no capture of a 0 at 3 fF load with a 0.65 ns clock slew at tt), so
-`tests/run_views.py` - which compares the committed views with regenerated ones and would report the
-mismatch - is not in `make test` until the cell or the table ranges are fixed.
+## Views (issue 4)
+Committed: `lib/liberty/orslice__{tt_025C_1v80,ss_100C_1v60}.lib` (every library cell), `lib/verilog/<cell>.v`,
+`lib/lef/orslice.lef`, `reports/datasheet/<cell>.md` + `.png`. The cells are `sim/cells.json` "library"
+(orslice_cpsff, orslice_xor2, orslice_xnor2, orslice_xor3); adding a cell to the views is an entry there (kind
+`flop` or `comb`, pins, index points, the arc CI re-simulates) plus its name in "library" (and a "compare"
+pair for the kit comparison).
+
+| piece | what it does |
+|---|---|
+| `sim/characterize.py` | NLDM tables from our ngspice runs on the Magic-extracted netlist (C parasitics), jobs in parallel; flip-flops: delay/transition/power over slew x load, setup/hold, min pulse width, pin caps, CLK/D/Q leakage states; combinational cells: one timing group per (input, sense) as the kit writes them, internal power per related input, input caps, leakage per input state |
+| `sim/liberty.py`, `sim/verilog_view.py` | the Liberty writer/reader and the Verilog model with a `specify` block naming the same arcs |
+| `sim/compare.py` | the same bench on our cell and the kit's (extracted by Magic from the kit GDS into build/views/kit/) |
+| `sim/datasheet.py` | one page per cell from the Liberty files, the build and re-run benches; KLayout draws the PNG |
+| `flow/lef_lib.py` | lib/lef/orslice.lef: the site plus the macros of the per-cell LEFs `orslice build` writes |
+| `tests/run_views.py` | the `views` stage of `make test` (see its docstring) |
+
+Magic writes an extracted netlist's devices and capacitors in a run-dependent order; `canonical_netlist`
+sorts them, so the netlist hash in the Liberty header and the simulated numbers repeat exactly. The views
+are a function of the layout: a change to the placement model, the drawing or a schematic changes the
+extracted netlist, and the `views` stage then fails until the views are regenerated:
+`python3 sim/characterize.py` (tt+ss, all cells; `--results F.json` keeps the raw numbers,
+`--from-results` rewrites the files from them), `python3 flow/lef_lib.py`, `python3 sim/datasheet.py --cell X`.
+
+`tests/run_views.py` (35 checks) took 645 s wall / 845 s CPU with JOBS=3 on a machine at load ~25 (8 cores): the ci
+Liberty subset 143 s, the datasheet re-runs (kit comparison at tt+ss, CPSFF overlap margin) ~460 s. A full tt+ss
+characterization of the four cells: CPSFF 1375 s ngspice CPU, the three XOR cells 668 s; the XOR results of two
+full runs are identical.
+
+CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.42 um the extracted
+15.18 um layout did not capture a 0 into 3 fF at a 0.65 ns CLK slew at tt and left Q near mid-rail for up to
+2.6 ns at ss; with 0.84 um it captures over the whole table at both corners (the datasheet's Limits section
+has the measured numbers), for about 0.5 fF more CLK load.
 
 ## Block (issue 8): a placed, routed and signed-off block
 `tests/run_block.py` (stage `block` of `make test`) places and routes `tests/cases/block.v` - a registered
