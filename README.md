@@ -5,7 +5,9 @@ make         # build every cell and view from source into build/ (fetches crates
 make test    # run every test: cargo unit tests, rule cases vs Magic/KLayout, PCell sweep DRC + LVS
 ```
 `make bench` prints how long the PCell sweep takes to generate and rule-check, and how long Magic,
-KLayout and extraction + netgen take on it. `.ci/run` calls `make test`.
+KLayout and extraction + netgen take on it, and how long characterizing one flip-flop (orslice_cpsff,
+full tables, tt: 19 ngspice jobs) takes: 98 s wall, 340 s ngspice CPU with JOBS=3 on cores 2-7 at load ~12
+(2026-12-16). `.ci/run` calls `make test`.
 
 orslice is a Rust generator of SKY130 (sky130A) standard cells and pitch-matched register slices for low
 clock load: implicit-pulse flip-flops (CPSFF, CDMFF, CDFF, MT-CPSFF) and XOR-based change detectors,
