@@ -1,6 +1,6 @@
 * slice8: the 8-bit pitch-matched register slice (issue 7), hand-written from the cell schematics.
 * Bits 0..7 (schematics/slicebit.cdl: change detector + chain-less CPSFF), one shared CLKDB generator
-* (schematics/slicegen.cdl), and a parity column: a ripple of seven XOR2 (schematics/xor2.cdl) over the
+* (schematics/slicegen.cdl), and a parity column: a tree of seven XOR2 (schematics/xor2.cdl) over the
 * bits' QB outputs.  PAR = QB0 xor ... xor QB7 = Q0 xor ... xor Q7 (an even number of inversions).
 * Ports: data D0..D7 in, Q0..Q7 out, CLK, PAR, supplies.
 .include slicebit.cdl
@@ -18,12 +18,13 @@ Xb4 D4 Q4 QB4 CLK CLKDB VPWR VGND slicebit
 Xb5 D5 Q5 QB5 CLK CLKDB VPWR VGND slicebit
 Xb6 D6 Q6 QB6 CLK CLKDB VPWR VGND slicebit
 Xb7 D7 Q7 QB7 CLK CLKDB VPWR VGND slicebit
-* parity ripple: P1 = QB1 xor QB0, Pk = QBk xor P(k-1), PAR = P7
-Xp1 QB1 QB0 P1 VPWR VGND xor2
-Xp2 QB2 P1 P2 VPWR VGND xor2
-Xp3 QB3 P2 P3 VPWR VGND xor2
-Xp4 QB4 P3 P4 VPWR VGND xor2
-Xp5 QB5 P4 P5 VPWR VGND xor2
-Xp6 QB6 P5 P6 VPWR VGND xor2
-Xp7 QB7 P6 PAR VPWR VGND xor2
+* parity tree (depth 3: the ripple of seven XOR2 settled 2.8 ns after the edge at tt, extracted): leaves
+* P01 = QB1 xor QB0, P23, P45, P67; P03 = P01 xor P23, P47 = P45 xor P67; PAR = P03 xor P47
+Xp1 QB1 QB0 P01 VPWR VGND xor2
+Xp3 QB3 QB2 P23 VPWR VGND xor2
+Xp5 QB5 QB4 P45 VPWR VGND xor2
+Xp7 QB7 QB6 P67 VPWR VGND xor2
+Xq2 P01 P23 P03 VPWR VGND xor2
+Xq6 P45 P67 P47 VPWR VGND xor2
+Xr4 P03 P47 PAR VPWR VGND xor2
 .ends slice8

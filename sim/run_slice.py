@@ -74,8 +74,9 @@ def stimulus(seed, cycles):
     return edges, ev
 
 
-def verilog_ref(edges, ev, wd):
-    """Q[7:0] and PAR from models/slice8.v sampled where the SPICE run is sampled."""
+def verilog_ref(edges, ev, wd, tag=""):
+    """Q[7:0] and PAR from models/slice8.v sampled where the SPICE run is sampled (files tagged per corner:
+    the corners run in parallel threads in one work directory)."""
     for exe in ("iverilog", "vvp"):
         if not subprocess.run(["which", exe], capture_output=True).returncode == 0:
             raise bench.BenchError(f"{exe} not on PATH")
@@ -96,10 +97,10 @@ def verilog_ref(edges, ev, wd):
             now = ps
         lines.append(f"  {a}")
     lines += ["  $finish;", "end", "endmodule"]
-    tb = os.path.join(wd, "tb_slice8.v")
+    tb = os.path.join(wd, f"tb_slice8{tag}.v")
     with open(tb, "w") as f:
         f.write("\n".join(lines) + "\n")
-    exe = os.path.join(wd, "tb_slice8.vvp")
+    exe = os.path.join(wd, f"tb_slice8{tag}.vvp")
     r = subprocess.run(["iverilog", "-g2005", "-o", exe, tb, MODEL], capture_output=True, text=True)
     if r.returncode:
         raise bench.BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
@@ -123,7 +124,7 @@ def func(a, corner, wd):
     t0 = time.monotonic()
     vdd = bench.CORNERS[corner]["vdd"]
     edges, ev = stimulus(a.seed, a.cycles)
-    ref = verilog_ref(edges, ev, wd)
+    ref = verilog_ref(edges, ev, wd, f"_{corner}")
     order = pin_map(a.netlist, a.subckt)
     L = head(a.netlist, corner, "slice func")
     L += [f"Vvpwr vpwr 0 {vdd}", f"Vclk clk 0 {clock_pwl(edges, vdd)}"]

@@ -27,7 +27,7 @@ targets:
              abutment array -> DIR/<cell>/orslice_<cell>.gds, .lef, .tsv, .devices.tsv
   phys       tap cell and fill cells (1, 2, 4, 8 sites) for placed blocks
              -> DIR/phys/orslice_phys.gds, .lef
-  slice8     the 8-bit register slice (slicebit x 8, slicegen, parity column of xor2) assembled from cells
+  slice8     the 8-bit register slice (slicebit x 8, slicegen, parity tree of xor2) assembled from cells
              of the same placement model, with its abutment views
              -> DIR/slice8/orslice_slice8.gds (+ _self_x, _mirror_x, _mirror_y, and its three cells), .lef, .tsv
   cases      rule test cases (one structure per rule: meets it exactly / breaks it by one grid step)
@@ -274,7 +274,7 @@ fn build_slice(t: &RuleTable, out: &Path, start: std::time::Instant) -> Result<(
     views::write_text(&dir.join(format!("{stem}.lef")), &views::lef::lef_text(vec![m]).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
     let transistors = slice::BITS * bit.schematic.devices.len() + (slice::BITS - 1) * xor.schematic.devices.len() + gen.schematic.devices.len();
     let report = format!(
-        "cell\t{stem}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\nbits\t{}\nbit_width_um\t{}\nparxor_width_um\t{}\ngen_width_um\t{}\nclk_spine_x_um\t{}\nclkdb_spine_x_um\t{}\ngen_x_um\t{}\nparity_x_um\t{}\ntransistors\t{}\nbit_optimal\t{}\n",
+        "cell\t{stem}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\nbits\t{}\nbit_width_um\t{}\nxor_width_um\t{}\ngen_width_um\t{}\nclk_spine_x_um\t{}\nclkdb_spine_x_um\t{}\ngen_x_um\t{}\nspacer_x_um\t{}\nparity_x_um\t{}\ntransistors\t{}\nbit_optimal\t{}\n",
         geom::um(s.width),
         geom::um(s.height),
         geom::um(s.width * s.height / 1000),
@@ -285,6 +285,7 @@ fn build_slice(t: &RuleTable, out: &Path, start: std::time::Instant) -> Result<(
         geom::um(s.x_clk),
         geom::um(s.x_clkdb),
         geom::um(s.x_gen),
+        geom::um(s.x_spacer),
         geom::um(s.x_parity),
         transistors,
         bit.solution.optimal

@@ -7,8 +7,14 @@
 //!
 //! ```text
 //!   row 8      fill (clk, clkb spines continue) | slicegen | fill               <- CLK pin (met2, top edge)
-//!   row 1..7   slicebit i | parxor i | channel (2 met2 columns; PAR pin in row 7)
-//!   row 0      slicebit 0 | fill     | channel
+//!   row 7      slicebit 7 | spacer | xor2 P67 (leaf)      | channel
+//!   row 6      slicebit 6 | spacer | xor2 P47, mirrored   | channel
+//!   row 5      slicebit 5 | spacer | xor2 P45 (leaf)      | channel
+//!   row 4      slicebit 4 | spacer | xor2 PAR (root)      | channel  -> PAR pin (li1, right edge)
+//!   row 3      slicebit 3 | spacer | xor2 P23 (leaf)      | channel
+//!   row 2      slicebit 2 | spacer | xor2 P03, mirrored   | channel
+//!   row 1      slicebit 1 | spacer | xor2 P01 (leaf)      | channel
+//!   row 0      slicebit 0 | spacer | fill                 | channel
 //! ```
 //!
 //! * slicebit (schematics/slicebit.cdl, one cell: change detector + chain-less CPSFF, three floorplan
@@ -16,12 +22,14 @@
 //!   met2 spines at the same x in every row, so the eight bits' spines are the slice's clk and clkb spines.
 //! * slicegen (schematics/slicegen.cdl): the shared CLKDB generator in row 8, right of the spines; li1
 //!   wires join its CLK / CLKDB edge pins to the spines (mcon, met1 pad, via).
-//! * parity column: parxor (schematics/xor2.cdl with A on the left edge, B and X on the right) in rows
-//!   1..7; A abuts the bit's QB strip (one li1 wire between the facing strips). The ripple
-//!   P_k = QB_k xor P_(k-1) (P_0 = QB0, P_7 = PAR) runs up the channel on two alternating met2 columns.
+//! * parity tree (schematics/slice8.cdl), seven copies of the library's orslice_xor2 (A left/N, B left/P,
+//!   X right): a leaf in each odd row takes its own bit's QB (li1 across the spacer) and the QB of the
+//!   bit below (met2 column a of the spacer); the two middle nodes, mirrored about y so their inputs face
+//!   the channel, take two leaves from the channel's met2 column and send their outputs into the spacer,
+//!   where met2 column b carries them to the root in row 4; the root's output is the PAR pin.
 //! * every row keeps its cells' own tap bands (at least one substrate and one well tap per bit); the fill
-//!   is tap cells. The spines stop 70 nm inside the slice's bottom and top edges, so slices abutted in y
-//!   keep their clock nets apart.
+//!   is tap cells; one met2 strap per supply in the channel joins every row's rail. The spines stop 70 nm
+//!   inside the slice's bottom and top edges, so slices abutted in y keep their clock nets apart.
 
 use std::path::Path;
 
@@ -34,9 +42,11 @@ use rules::RuleTable;
 pub const BITS: usize = 8;
 /// met2 kept inside the slice's top and bottom edges (half of m2.2, so abutted slices keep 140 nm).
 pub const EDGE_KEEP: i64 = 70;
-/// Channel right of the parity column, in sites: two met2 columns of the parity ripple, the VGND and
-/// VPWR straps, the PAR pin strip.
-pub const CHANNEL_SITES: i64 = 6;
+/// Spacer between the bits and the parity column, in sites: met2 columns a and b.
+pub const SPACER_SITES: i64 = 3;
+/// Channel right of the parity column, in sites: one met2 column of the tree, the VGND and VPWR straps,
+/// the PAR pin strip.
+pub const CHANNEL_SITES: i64 = 5;
 
 fn pin(name: &str, side: Side, half: Half) -> (String, EdgePin) {
     (name.to_string(), EdgePin { side, half })
@@ -82,7 +92,8 @@ pub fn specs(repo: &Path, work: &Path) -> [CellSpec; 3] {
         effort_s: 60.0,
         ..base("orslice_slicebit", "slicebit", "slicebit")
     };
-    let xor = CellSpec { edge_pins: vec![pin("A", Left, Any), pin("B", Right, N), pin("X", Right, P)], ..base("orslice_parxor", "xor2", "xor2") };
+    // the library's xor2 (same pins, so the same placement problem and the same layout)
+    let xor = CellSpec { edge_pins: vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], ..base("orslice_xor2", "xor2", "xor2") };
     let gen = CellSpec {
         clock_nets: strings(&["CLK", "CLKDB"]),
         edge_pins: vec![pin("CLK", Left, N), pin("CLKDB", Left, P)],
@@ -107,8 +118,9 @@ pub struct Slice {
     /// x of the clk and clkb spines.
     pub x_clk: i64,
     pub x_clkdb: i64,
-    /// x of the generator and of the parity column.
+    /// x of the generator, of the spacer and of the parity column.
     pub x_gen: i64,
+    pub x_spacer: i64,
     pub x_parity: i64,
 }
 
@@ -135,10 +147,21 @@ fn pin_rect(cell: &Layout, name: &str) -> Result<Rect, String> {
     cell.labels.iter().find(|l| l.text == name && l.pin.is_some()).and_then(|l| l.pin).ok_or_else(|| format!("{}: no pin {name}", cell.name))
 }
 
-/// Centre x of a pin strip after placing the cell at `dx` (orientations N/FS keep x).
-fn strip_x(cell: &Layout, name: &str, dx: i64) -> Result<i64, String> {
+/// Centre x of a pin strip after placing the cell at `dx`, mirrored about y when `flip`.
+fn strip_x(cell: &Layout, name: &str, dx: i64, flip: bool) -> Result<i64, String> {
     let r = pin_rect(cell, name)?;
-    Ok((r.x0 + r.x1) / 2 + dx)
+    let w = cell.boundary.ok_or_else(|| format!("{}: no boundary", cell.name))?.width();
+    Ok(if flip { w - (r.x0 + r.x1) / 2 } else { (r.x0 + r.x1) / 2 } + dx)
+}
+
+/// Row orientation, mirrored about y as well when `flip`.
+fn orient_in(row: usize, flip: bool) -> Orient {
+    match (row % 2 == 1, flip) {
+        (false, false) => Orient::N,
+        (true, false) => Orient::FS,
+        (false, true) => Orient::FN,
+        (true, true) => Orient::S,
+    }
 }
 
 /// Checks that an li1 wire of half-width `h` at absolute height `y` lands inside the pin strip `name`
@@ -205,19 +228,22 @@ fn bit_name(i: usize, n: &str) -> (String, bool) {
     }
 }
 
-/// The parity chain net leaving row k (P_0 = QB0, P_7 = PAR).
-pub fn chain(k: usize) -> String {
-    match k {
-        0 => "QB0".into(),
-        k if k == BITS - 1 => "PAR".into(),
-        k => format!("P{k}"),
-    }
-}
+/// The parity tree of schematics/slice8.cdl: (row, A, B, X), left to right in the .cdl; the middle
+/// nodes (rows 2 and 6) are drawn mirrored about y.
+pub const TREE: [(usize, &str, &str, &str); 7] = [
+    (1, "QB1", "QB0", "P01"),
+    (3, "QB3", "QB2", "P23"),
+    (5, "QB5", "QB4", "P45"),
+    (7, "QB7", "QB6", "P67"),
+    (2, "P01", "P23", "P03"),
+    (6, "P45", "P67", "P47"),
+    (4, "P03", "P47", "PAR"),
+];
 
 pub fn assemble(t: &RuleTable, p: &Parts) -> Result<Slice, String> {
     let (bit, xor, gen) = (&p.bit.layout, &p.xor.layout, &p.gen.layout);
     let w_bit = bit.boundary.ok_or("slicebit has no boundary")?.width();
-    let w_xor = xor.boundary.ok_or("parxor has no boundary")?.width();
+    let w_xor = xor.boundary.ok_or("xor2 has no boundary")?.width();
     let w_gen = gen.boundary.ok_or("slicegen has no boundary")?.width();
     let spine = |n: &str| p.bit.spines.iter().find(|(s, _)| s == n).map(|(_, x)| *x).ok_or_else(|| format!("slicebit: no {n} spine"));
     let (x_clk, x_clkdb) = (spine("CLK")?, spine("CLKDB")?);
@@ -226,28 +252,33 @@ pub fn assemble(t: &RuleTable, p: &Parts) -> Result<Slice, String> {
     // inside the cell); our met1 pads on the spines end TRUNK_END right of them; m1.2 between.
     let x_gen_min = x_clk.max(x_clkdb) + 2 * TRUNK_END + t.nm("m1.2");
     let x_gen = (x_gen_min + SITE - 1) / SITE * SITE;
-    let x_par = w_bit;
-    let x_ch = w_bit + w_xor;
+    let x_sp = w_bit;
+    let x_par = x_sp + SPACER_SITES * SITE;
+    let x_ch = x_par + w_xor;
     let width = (x_ch + CHANNEL_SITES * SITE).max(x_gen + w_gen);
+    let x_parpin = width - SITE / 2;
+    if x_gen + w_gen > x_ch {
+        return Err(format!("slice8: the generator row ({} um) reaches into the channel at {} um", geom::um(x_gen + w_gen), geom::um(x_ch)));
+    }
     let height = (BITS as i64 + 1) * HEIGHT;
     let mut top = Layout::new("orslice_slice8");
     top.boundary = Some(Rect::new(0, 0, width, height));
 
-    // ---- bits, parity column, channel fill
+    // ---- bits, spacer, parity column, channel fill
+    let node = |row: usize| TREE.iter().find(|n| n.0 == row);
     for i in 0..BITS {
         let y0 = i as i64 * HEIGHT;
         put(&mut top, bit, orient(i), 0, y0, &|n| bit_name(i, n));
-        if i == 0 {
-            fill(&mut top, p.tap, i, x_par, x_ch);
-        } else {
-            let (b, x) = (chain(i - 1), chain(i));
-            put(&mut top, xor, orient(i), x_par, y0, &|n| match n {
-                "A" => (format!("QB{i}"), false),
-                "B" => (b.clone(), false),
-                "X" => (x.clone(), false),
+        fill(&mut top, p.tap, i, x_sp, x_par);
+        match node(i) {
+            None => fill(&mut top, p.tap, i, x_par, x_ch),
+            Some(&(row, a, b, x)) => put(&mut top, xor, orient_in(row, row % 2 == 0 && row != 4), x_par, y0, &|n| match n {
+                "A" => (a.to_string(), false),
+                "B" => (b.to_string(), false),
+                "X" => (x.to_string(), false),
                 "VPWR" | "VGND" => (n.to_string(), true),
-                _ => (format!("p{i}_{n}"), false),
-            });
+                _ => (format!("p{row}_{n}"), false),
+            }),
         }
         fill(&mut top, p.tap, i, x_ch, width);
     }
@@ -269,7 +300,7 @@ pub fn assemble(t: &RuleTable, p: &Parts) -> Result<Slice, String> {
             }
         }
     }
-    let gen_pin_x = strip_x(gen, "CLK", x_gen)?;
+    let gen_pin_x = strip_x(gen, "CLK", x_gen, false)?;
     let y_clk = row_y(gr, TRACKS[1]);
     let y_clkdb = row_y(gr, TRACKS[9]);
     for (name, x, y) in [("CLK", x_clk, y_clk), ("CLKDB", x_clkdb, y_clkdb)] {
@@ -282,48 +313,54 @@ pub fn assemble(t: &RuleTable, p: &Parts) -> Result<Slice, String> {
     top.pin(Layer::Met2, "CLK", Rect::new(x_clk - M2_HALF, height - EDGE_KEEP - 2 * M2_END, x_clk + M2_HALF, height - EDGE_KEEP));
     top.add(Layer::Met2, Rect::new(x_clkdb - M2_HALF, gen_y0, x_clkdb + M2_HALF, y_clkdb + M2_END));
 
-    // ---- parity: QB_i -> A_i across the abutment, the ripple up the channel, the PAR pin
-    let qb_x = strip_x(bit, "QB", 0)?;
-    let a_x = strip_x(xor, "A", x_par)?;
-    let xr = strip_x(xor, "X", x_par)?;
-    if strip_x(xor, "B", x_par)? != xr {
-        return Err("parxor: pins B and X are not in one right-edge column".into());
+    // ---- parity tree. Heights by track index inside a row (mirrored rows count from their top): N-half
+    // pins are reached at TRACKS[2], P-half pins at TRACKS[8], whole-height strips at either.
+    let qb_x = strip_x(bit, "QB", 0, false)?;
+    let (col_a, col_b, col_ch) = (x_sp + SITE, x_sp + 2 * SITE, x_ch + SITE);
+    let (lo, hi) = (TRACKS[2], TRACKS[8]);
+    // one met2 column segment from (x_a, y_a) to (x_b, y_b) through column `col`, li1 at both ends
+    let jumper = |top: &mut Layout, col: i64, (xa, ya): (i64, i64), (xb, yb): (i64, i64)| {
+        li_wire(t, top, xa, col, ya);
+        drop_to_met2(t, top, col, ya);
+        m2_vertical(top, col, ya, yb);
+        drop_to_met2(t, top, col, yb);
+        li_wire(t, top, col, xb, yb);
+    };
+    for &(row, _, _, _) in TREE.iter().filter(|n| n.0 % 2 == 1) {
+        // leaf in an odd row: own QB on A (li1 across the spacer), QB of the row below on B (column a)
+        let ya = row_y(row, lo);
+        lands(bit, "QB", row, ya, li_half)?;
+        lands(xor, "A", row, ya, li_half)?;
+        li_wire(t, &mut top, qb_x, strip_x(xor, "A", x_par, false)?, ya);
+        let (y_from, y_to) = (row_y(row - 1, hi), row_y(row, hi));
+        lands(bit, "QB", row - 1, y_from, li_half)?;
+        lands(xor, "B", row, y_to, li_half)?;
+        jumper(&mut top, col_a, (qb_x, y_from), (strip_x(xor, "B", x_par, false)?, y_to));
     }
-    let cols = [x_ch + SITE, x_ch + 2 * SITE];
-    let x_parpin = width - SITE / 2;
-    if x_gen + w_gen > cols[0] - SITE {
-        return Err(format!("slice8: the generator row ({} um) reaches into the channel at {} um", geom::um(x_gen + w_gen), geom::um(x_ch)));
+    for (mid, below, above) in [(2usize, 1usize, 3usize), (6, 5, 7)] {
+        // middle node (mirrored about y): A from the leaf below, B from the leaf above, via the channel
+        let xr = strip_x(xor, "X", x_par, false)?;
+        let (ya, yb) = (row_y(mid, lo), row_y(mid, hi));
+        lands(xor, "A", mid, ya, li_half)?;
+        lands(xor, "B", mid, yb, li_half)?;
+        let (y_below, y_above) = (row_y(below, lo), row_y(above, hi));
+        lands(xor, "X", below, y_below, li_half)?;
+        lands(xor, "X", above, y_above, li_half)?;
+        jumper(&mut top, col_ch, (xr, y_below), (strip_x(xor, "A", x_par, true)?, ya));
+        jumper(&mut top, col_ch, (xr, y_above), (strip_x(xor, "B", x_par, true)?, yb));
     }
-    for i in 1..BITS {
-        let y = row_y(i, TRACKS[5]);
-        lands(bit, "QB", i, y, li_half)?;
-        lands(xor, "A", i, y, li_half)?;
-        li_wire(t, &mut top, qb_x, a_x, y);
-    }
-    for k in 0..BITS - 1 {
-        let col = cols[k % 2];
-        // leaving row k: QB0 (row 0, across the empty parity slot) or X of row k; entering row k+1 at B
-        let (y_out, from_x) = if k == 0 {
-            let y = row_y(0, TRACKS[5]);
-            lands(bit, "QB", 0, y, li_half)?;
-            (y, qb_x)
-        } else {
-            let y = row_y(k, TRACKS[8]);
-            lands(xor, "X", k, y, li_half)?;
-            (y, xr)
-        };
-        let y_in = row_y(k + 1, TRACKS[2]);
-        lands(xor, "B", k + 1, y_in, li_half)?;
-        li_wire(t, &mut top, from_x, col, y_out);
-        drop_to_met2(t, &mut top, col, y_out);
-        m2_vertical(&mut top, col, y_out, y_in);
-        drop_to_met2(t, &mut top, col, y_in);
-        li_wire(t, &mut top, xr, col, y_in);
+    // the root in row 4: A from row 2's node, B from row 6's node, through column b of the spacer
+    let x_mid_out = strip_x(xor, "X", x_par, true)?;
+    for (mid, pin, y_pin) in [(2usize, "A", lo), (6, "B", hi)] {
+        let y_out = row_y(mid, if mid == 2 { hi } else { lo });
+        lands(xor, "X", mid, y_out, li_half)?;
+        lands(xor, pin, 4, row_y(4, y_pin), li_half)?;
+        jumper(&mut top, col_b, (x_mid_out, y_out), (strip_x(xor, pin, x_par, false)?, row_y(4, y_pin)));
     }
     // ---- supply straps: every row's rails are separate met1 shapes; one met2 strap per supply, with a
     // via on each of its rails, makes VGND and VPWR one net each inside the slice.
     let via = t.nm("via.1a");
-    for (k, x) in [(0, x_ch + 3 * SITE), (1, x_ch + 4 * SITE)] {
+    for (k, x) in [(0, x_ch + 2 * SITE), (1, x_ch + 3 * SITE)] {
         let ys: Vec<i64> = (0..=BITS as i64 + 1).filter(|r| r % 2 == k).map(|r| r * HEIGHT).collect();
         for &y in &ys {
             top.add(Layer::Via, Rect::centered(x, y, via, via));
@@ -331,14 +368,14 @@ pub fn assemble(t: &RuleTable, p: &Parts) -> Result<Slice, String> {
         let (y0, y1) = (ys[0], ys[ys.len() - 1]);
         top.add(Layer::Met2, Rect::new(x - M2_HALF, y0 - M2_END, x + M2_HALF, y1 + M2_END));
     }
-    let y_par = row_y(BITS - 1, TRACKS[8]);
-    lands(xor, "X", BITS - 1, y_par, li_half)?;
-    li_wire(t, &mut top, xr, x_parpin, y_par);
+    let y_par = row_y(4, TRACKS[5]);
+    lands(xor, "X", 4, y_par, li_half)?;
+    li_wire(t, &mut top, strip_x(xor, "X", x_par, false)?, x_parpin, y_par);
     let par = Rect::new(x_parpin - li_half, y_par - 400, x_parpin + li_half, y_par + 400);
     top.add(Layer::Li1, par);
     top.pin(Layer::Li1, "PAR", par);
     dedup(&mut top);
-    Ok(Slice { layout: top, width, height, x_clk, x_clkdb, x_gen, x_parity: x_par })
+    Ok(Slice { layout: top, width, height, x_clk, x_clkdb, x_gen, x_spacer: x_sp, x_parity: x_par })
 }
 
 fn dedup(lay: &mut Layout) {
@@ -399,7 +436,7 @@ mod tests {
         lay.add(Layer::Met2, Rect::new(x_clk - M2_HALF, EDGE_KEEP, x_clk + M2_HALF, 2 * HEIGHT));
         // a via on the spine at a track, away from the rails: allowed
         lay.add(Layer::Via, Rect::centered(x_clk, HEIGHT + TRACKS[3], 150, 150));
-        Slice { layout: lay, width: 10_000, height: (BITS as i64 + 1) * HEIGHT, x_clk, x_clkdb: x_clk + 2000, x_gen: 0, x_parity: 0 }
+        Slice { layout: lay, width: 10_000, height: (BITS as i64 + 1) * HEIGHT, x_clk, x_clkdb: x_clk + 2000, x_gen: 0, x_spacer: 0, x_parity: 0 }
     }
 
     #[test]
@@ -416,10 +453,19 @@ mod tests {
     }
 
     #[test]
-    fn chain_names_follow_the_schematic() {
-        assert_eq!(chain(0), "QB0");
-        assert_eq!(chain(3), "P3");
-        assert_eq!(chain(BITS - 1), "PAR");
+    fn tree_is_the_schematic_parity() {
+        // every QB is a leaf input once, every internal node feeds exactly one xor, PAR is the root
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../schematics/slice8.cdl")).unwrap();
+        let xors: Vec<Vec<&str>> = text.lines().filter(|l| l.ends_with(" xor2")).map(|l| l.split_whitespace().collect()).collect();
+        assert_eq!(xors.len(), TREE.len());
+        for (x, &(_, a, b, o)) in xors.iter().zip(TREE.iter()) {
+            assert_eq!((x[1], x[2], x[3]), (a, b, o), "{x:?}");
+        }
+        let ins: Vec<&str> = TREE.iter().flat_map(|n| [n.1, n.2]).collect();
+        for i in 0..BITS {
+            assert_eq!(ins.iter().filter(|n| **n == format!("QB{i}")).count(), 1);
+        }
+        assert!(TREE.iter().all(|n| n.3 == "PAR" || ins.iter().filter(|i| **i == n.3).count() == 1));
     }
 
     #[test]
