@@ -13,7 +13,7 @@ export PDK_ROOT FLOW_HOME
 JOBS    ?= $(shell nproc)
 export JOBS
 
-.PHONY: all deps build views test bench clean
+.PHONY: all deps build views test bench place clean
 
 all: views
 
@@ -29,6 +29,14 @@ CELLS ?= cpsff xor2 xnor2 xor3
 views: build
 	@echo "== generating PCell sweep, rule test cases and the library cells ($(CELLS)) into build/"
 	$(ORSLICE) build sweep cases $(CELLS) --out build
+
+# Every library cell whose placement is kept as a record (crates/cells/placements/<cell>.place).
+LIBRARY ?= cpsff cdmff cdff xor2 xnor2 xor3 chgdet eq4 pulsegen cpsff_sh cdmff_sh cdff_sh mt_cpsff mt_cpsff_hdr
+
+# Searches every library cell's placement model again (CP-SAT, deterministic effort) and rewrites its record;
+# a build replays a record while its model is unchanged. Commit the records this changes.
+place: build
+	printf '%s\n' $(LIBRARY) | xargs -P $(JOBS) -I{} env ORSLICE_RESOLVE=1 $(ORSLICE) build {} --out build/place_search
 
 test: build
 	@tests/run_all.sh

@@ -31,6 +31,12 @@ class BenchError(Exception):
     pass
 
 
+def parallel_jobs():
+    """ngspice processes a bench may run at once: JOBS from the environment (the caller's share of the
+    machine), else the cores this process may run on (taskset/cgroup aware, unlike os.cpu_count)."""
+    return max(1, int(os.environ.get("JOBS") or 0) or len(os.sched_getaffinity(0)))
+
+
 def subckt_ports(netlist, subckt):
     """Port names of `.subckt SUBCKT ...` in NETLIST (handles '+' continuations)."""
     try:

@@ -181,7 +181,7 @@ def main(argv=None):
         for fam in FAMS:    # written once, before the corner threads read them
             p = os.path.join(wd, f"slice8_{fam}.cdl")
             slices[fam] = (p, slice_wrapper(fam, p))
-        with ThreadPoolExecutor(len(corners)) as ex:
+        with ThreadPoolExecutor(min(len(corners), bench.parallel_jobs())) as ex:
             res = list(ex.map(lambda c: run(c, wd, slices), corners))
     except bench.BenchError as e:
         print(f"ERROR: {e}", file=sys.stderr)

@@ -162,7 +162,7 @@ def main(argv=None):
             if need not in cf:
                 raise bench.BenchError(f"{a.full[1]}: no port connected to {need}")
         wd = a.workdir or bench.tmpdir("margin_")
-        with ThreadPoolExecutor(len(corners)) as ex:
+        with ThreadPoolExecutor(min(len(corners), bench.parallel_jobs())) as ex:
             res = list(ex.map(lambda c: run(a, c, cx, cf, wd), corners))
     except bench.BenchError as e:
         print(f"ERROR: {e}", file=sys.stderr)

@@ -139,7 +139,7 @@ def main(argv=None):
                     raise bench.BenchError(f"{g[1]}: no port connected to {need}")
             gens.append((conn, g))
         wd = a.workdir or bench.tmpdir("pulse_margin_")
-        with ThreadPoolExecutor(len(corners)) as ex:
+        with ThreadPoolExecutor(min(len(corners), bench.parallel_jobs())) as ex:
             res = list(ex.map(lambda c: run(a, c, cx, gens, wd), corners))
     except bench.BenchError as e:
         print(f"ERROR: {e}", file=sys.stderr)

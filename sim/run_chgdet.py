@@ -327,7 +327,7 @@ def main(argv=None):
         print(f"{a.det_subckt} [{' '.join(f'{p}={n}' for p, n in zip(dports, det_nodes))}] -> "
               f"{a.ff_subckt} [{' '.join(f'{p}={n}' for p, n in zip(fports, ff_nodes))}]; {what}; "
               f"period {a.period * 1e9:g} ns; window -{a.tsu:g}/+{a.th:g} ps; work dir {wd}", flush=True)
-        with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as ex:
+        with ThreadPoolExecutor(min(len(jobs), bench.parallel_jobs())) as ex:
             res = list(ex.map(lambda j: run_job(a, j[0], j[1], det_nodes, ff_nodes, j[2], j[3], wd), jobs))
     except bench.BenchError as e:
         print(f"ERROR: {e}", file=sys.stderr)

@@ -267,7 +267,7 @@ def main(argv=None):
         table = verilog_table(a.model, a.module, ins, outs, wd)
         print(f"{a.subckt}: ports {' '.join(f'{p}={s}' for p, s in zip(ports, conn))}; "
               f"{1 << len(ins)} combinations, step {a.step * 1e9:g} ns, {a.cload:g} fF; work dir {wd}", flush=True)
-        with ThreadPoolExecutor(len(corners)) as ex:
+        with ThreadPoolExecutor(min(len(corners), bench.parallel_jobs())) as ex:
             res = list(ex.map(lambda c: run_corner(a, conn, ins, outs, table, c, wd), corners))
     except bench.BenchError as e:
         print(f"ERROR: {e}", file=sys.stderr)

@@ -255,7 +255,7 @@ def main(argv=None):
         ref = verilog_q(a.model, a.module, a.period, a.cycles, events, wd, tie)
         print(f"{a.subckt}: ports {' '.join(f'{p}={s}' for p, s in zip(ports, conn))}; "
               f"seed {a.seed}, {a.cycles} cycles, period {a.period * 1e9:g} ns; work dir {wd}", flush=True)
-        with ThreadPoolExecutor(len(corners)) as ex:
+        with ThreadPoolExecutor(min(len(corners), bench.parallel_jobs())) as ex:
             res = list(ex.map(lambda c: run_corner(a, conn, c, caps, events, ref, wd), corners))
     except bench.BenchError as e:
         print(f"ERROR: {e}", file=sys.stderr)

@@ -271,7 +271,7 @@ def write_report(name, cell, info, counts, margin_line, sims=None):
         ("cell", f"{cell}, {info['width_um']} x {info['height_um']} um = {info['area_um2']} um2"),
         ("transistors (schematic)", info["transistors"]),
         ("clocked transistors", f"schematic: {counts.get('count schematic', '?')}; extracted: {counts.get('count extracted', '?')}"),
-        ("placement model", f"OR-Tools CP-SAT, solved in {int(info['solve_ms']) / 1000:.1f} s (deterministic effort; wall time depends on the machine), proven optimal: {info['optimal']}"),
+        ("placement model", f"OR-Tools CP-SAT (deterministic effort), proven optimal: {info['optimal']}; this build: {info.get('placement', 'searched')}, {int(info['solve_ms']) / 1000:.1f} s"),
         ("objective: clock-net wire capacitance proxy", f"{info['clock_cost']} (met1/met2 area x length x tech areacap)"),
         ("clock spines", info["spines"] or "none"),
     ]

@@ -13,6 +13,7 @@
 * Planted faults: detector without the enable latch (sweep and random fail), xor2 against the XNOR
   model, eq4 with bit 1 dropped from the reduction, xor3 with its TG mux select inverted, a pMOS finger
   wider than the template row; Magic-style port order with VPB/VNB must still pass.
+Without --full (make test) the eq4 simulations (exhaustive and the planted bit-1 fault) are left out.
 Prints PASS/FAIL lines and a closing `N passed, N failed` line.  Work files under build/test_xor/.
 """
 import os
@@ -34,6 +35,11 @@ COUNT = os.path.join(REPO, "flow", "clock_count.py")
 WD = os.path.join(REPO, "build", "test_xor")
 os.makedirs(WD, exist_ok=True)
 CELLS = ("xor2", "xnor2", "xor3", "eq4")
+# make test leaves out the eq4 runs at this level (--full runs them): eq4 is simulated exhaustively at tt and
+# ss on its extracted netlist by tests/run_cells.py (and damaged there by tests/run_damage.py), and its
+# 256-combination schematic runs cost more CPU than the rest of this file.
+FULL = "--full" in sys.argv[1:]
+SIM_CELLS = CELLS if FULL else ("xor2", "xnor2", "xor3")
 # Declared setup/hold window of the detector + CPSFF protocol (reports/chgdet_protocol.md), ps.
 TSU, TH = "250", "500"
 
@@ -49,15 +55,17 @@ def write(name, text):
     return path
 
 
-# The ngspice jobs run JOBS at a time (each may run its corners/chunks in parallel itself): started all at once
-# on a 2-core machine they overran the 900 s ngspice timeout.
-POOL = ThreadPoolExecutor(max_workers=max(1, int(os.environ.get("JOBS", os.cpu_count() or 2))))
+# The benches run JOBS at a time and each is told JOBS=1 for its own corners/chunks: nested pools put 8
+# ngspice processes on a 2-core machine and ran them past the 900 s ngspice timeout.
+JOBS = max(1, int(os.environ.get("JOBS") or 0) or len(os.sched_getaffinity(0)))
+POOL = ThreadPoolExecutor(max_workers=JOBS)
+CHILD_ENV = dict(os.environ, JOBS="1")
 
 
 def _run_logged(name, args):
     t0 = time.monotonic()
     with open(os.path.join(WD, name + ".log"), "w") as log:
-        p = subprocess.run([PY, *args], stdout=log, stderr=subprocess.STDOUT, cwd=REPO, timeout=3600)
+        p = subprocess.run([PY, *args], stdout=log, stderr=subprocess.STDOUT, cwd=REPO, timeout=3600, env=CHILD_ENV)
     step(f"{name} done in {time.monotonic() - t0:.1f} s")
     with open(os.path.join(WD, name + ".log")) as f:
         return p.returncode, f.read()
@@ -160,7 +168,7 @@ wide = write("xor2_wide_p.cdl", mutate(xor2_txt, "XXP3 X M x2 VPWR sky130_fd_pr_
 
 step("ngspice jobs started (4 cells exhaustive tt+ss, detector sweep/random tt+ss, planted faults)")
 jobs = {}
-for c in CELLS:
+for c in SIM_CELLS:
     jobs[c] = start(f"comb_{c}", COMB, sch(c), c, "--model", os.path.join(MOD, c + ".v"), "--corner", "tt,ss",
                     "--step", "1" if c == "eq4" else "2", "--workdir", os.path.join(WD, f"comb_{c}"))
 jobs["magic_xor2"] = start("magic_xor2", COMB, magic_xor2, "xor2", "--model", os.path.join(MOD, "xor2.v"),
@@ -168,9 +176,9 @@ jobs["magic_xor2"] = start("magic_xor2", COMB, magic_xor2, "xor2", "--model", os
 jobs["xor2_as_xnor"] = start("xor2_as_xnor", COMB, sch("xor2"), "xor2", "--model", os.path.join(MOD, "xnor2.v"),
                              "--module", "xnor2", "--ports", "X=Y", "--corner", "tt",
                              "--workdir", os.path.join(WD, "xor2_as_xnor"))
-jobs["eq4_bad"] = start("eq4_bad", COMB, eq4_bad, "eq4", "--model", os.path.join(MOD, "eq4.v"), "--corner", "tt",
-                        "--step", "1",
-                        "--workdir", os.path.join(WD, "eq4_bad"))
+if FULL:
+    jobs["eq4_bad"] = start("eq4_bad", COMB, eq4_bad, "eq4", "--model", os.path.join(MOD, "eq4.v"), "--corner", "tt",
+                            "--step", "1", "--workdir", os.path.join(WD, "eq4_bad"))
 jobs["xor3_bad"] = start("xor3_bad", COMB, xor3_bad, "xor3", "--model", os.path.join(MOD, "xor3.v"),
                          "--corner", "ss", "--workdir", os.path.join(WD, "xor3_bad"))
 jobs["sweep"] = start("chg_sweep", CHG, "sweep", "--corner", "tt,ss", "--step", "25", "--chunks", "4",
@@ -197,7 +205,7 @@ record(any("W=1.8 outside the pMOS finger range" in p for p in probs),
        "planted fault: a 1.8 um pMOS finger is outside the template row", "; ".join(probs) or "no problem found")
 r = subprocess.run([PY, COUNT, sch("chgdet"), "--expect", "3"], capture_output=True, text=True, cwd=REPO)
 out = (r.stdout + r.stderr).strip()
-record(r.returncode == 0 and "chgdet: 3 clocked of 20 transistors" in out, "chgdet clocked devices = 3 of 20", out)
+record(r.returncode == 0 and "chgdet: 3 clocked of 18 transistors" in out, "chgdet clocked devices = 3 of 18", out)
 bad = write("xor2_badport.spice", xor2_txt.replace(".subckt xor2 A B X VPWR VGND", ".subckt xor2 A B X SLEEP VPWR VGND"))
 r = subprocess.run([PY, COMB, bad, "xor2", "--model", os.path.join(MOD, "xor2.v"), "--corner", "tt"],
                    capture_output=True, text=True, cwd=REPO)
@@ -205,7 +213,7 @@ out = (r.stdout + r.stderr).strip().replace("\n", " / ")
 record(r.returncode == 2 and "SLEEP" in out, "run_comb: a cell port matching no model pin fails clearly (exit 2)", out)
 
 # ---------------- ngspice results ----------------
-for c in CELLS:
+for c in SIM_CELLS:
     rc, out = collect(jobs[c])
     ok = rc == 0 and len(re.findall(r"^PASS (tt|ss) .*all \d+ combinations match, full swing", out, re.M)) == 2
     record(ok, f"{c}: exhaustive ngspice = Verilog, full swing, tt and ss", lines_of(out, "PASS", "FAIL", "ERROR"))
@@ -215,9 +223,10 @@ record(rc == 0 and "PASS tt" in out, "run_comb: Magic-style port order + VPB/VNB
 rc, out = collect(jobs["xor2_as_xnor"])
 record(rc == 1 and "FAIL tt" in out, "planted fault: xor2 checked against the XNOR truth table fails",
        lines_of(out, "PASS", "FAIL", "ERROR"))
-rc, out = collect(jobs["eq4_bad"])
-record(rc == 1 and "FAIL tt" in out, "planted fault: eq4 with bit 1 dropped from the reduction fails",
-       lines_of(out, "PASS", "FAIL", "ERROR"))
+if FULL:
+    rc, out = collect(jobs["eq4_bad"])
+    record(rc == 1 and "FAIL tt" in out, "planted fault: eq4 with bit 1 dropped from the reduction fails",
+           lines_of(out, "PASS", "FAIL", "ERROR"))
 rc, out = collect(jobs["xor3_bad"])
 record(rc == 1 and "FAIL ss" in out, "planted fault: xor3 with the TG mux select inverted fails",
        lines_of(out, "PASS", "FAIL", "ERROR"))

@@ -10,6 +10,7 @@ pub mod template;
 use std::path::Path;
 
 use geom::Layout;
+pub use place::RecordUse;
 use place::{EdgePin, Half, Net, Problem, Row, Side, Solution, Tracks, Transistor, Weights};
 use rules::RuleTable;
 
@@ -290,11 +291,34 @@ fn vt_bands(spec: &CellSpec, sch: &netlist::Subckt) -> Result<Vec<VtBand>, Strin
     Ok(out)
 }
 
+/// The committed placement record of a library cell (crates/cells/placements/<cell>.place), for a spec
+/// equal to the library's only: a test's variant or a damage run's schematic never overwrites it.
+pub fn library_record(spec: &CellSpec) -> Option<std::path::PathBuf> {
+    let here = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let same_file = |a: &str, b: &str| std::fs::canonicalize(a).ok().is_some_and(|a| std::fs::canonicalize(b).ok() == Some(a));
+    let same = |l: &CellSpec| {
+        l.name == spec.name
+            && l.subckt == spec.subckt
+            && same_file(&l.cdl, &spec.cdl)
+            && (&l.clock_nets, &l.spine_nets, &l.critical_nets, &l.internal_pins, &l.blocks) == (&spec.clock_nets, &spec.spine_nets, &spec.critical_nets, &spec.internal_pins, &spec.blocks)
+            && l.edge_pins == spec.edge_pins
+            && l.max_right == spec.max_right
+            && l.effort_s == spec.effort_s
+    };
+    CellSpec::library(&here.join("../..")).iter().any(same).then(|| here.join("placements").join(format!("{}.place", spec.name)))
+}
+
 /// Builds a cell: schematic -> model -> shapes -> independent connectivity check -> rule check.
+/// A library cell's placement comes from its record while the model is unchanged (`library_record`).
 pub fn build(t: &RuleTable, spec: &CellSpec) -> Result<Cell, String> {
+    build_recorded(t, spec, library_record(spec).as_deref())
+}
+
+/// `build` with the placement record at `record` (None: always search).
+pub fn build_recorded(t: &RuleTable, spec: &CellSpec, record: Option<&Path>) -> Result<Cell, String> {
     let sch = netlist::read_flat(&spec.cdl, &spec.subckt).map_err(|e| e.to_string())?;
     let problem = problem(t, spec, &sch)?;
-    let solution = place::solve(&problem).map_err(|e| format!("{}: {e}", spec.name))?;
+    let solution = place::solve_recorded(&problem, record).map_err(|e| format!("{}: {e}", spec.name))?;
     let vt = vt_bands(spec, &sch)?;
     let (mut layout, width, spines) = draw(t, spec, &problem, &solution, &vt);
     draw::hvtp_islands(t, &mut layout, &problem, &solution, &hvt_islands(&sch));

@@ -209,7 +209,7 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
             views::write_text(&dir.join(format!("{stem}.lef")), &lef).map_err(|e| e.to_string())?;
             let s = &cell.solution;
             let report = format!(
-                "cell\t{}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\ntransistors\t{}\nclocked\t{}\nsolve_ms\t{}\noptimal\t{}\nclock_cost\t{}\nspines\t{}\n",
+                "cell\t{}\nwidth_um\t{}\nheight_um\t{}\narea_um2\t{}\ntransistors\t{}\nclocked\t{}\nsolve_ms\t{}\noptimal\t{}\nplacement\t{}\nclock_cost\t{}\nspines\t{}\n",
                 spec.name,
                 geom::um(cell.width),
                 geom::um(cells::template::HEIGHT),
@@ -218,12 +218,16 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 cell.clocked_count(),
                 s.solve_ms,
                 s.optimal,
+                match &s.record {
+                    cells::RecordUse::Replayed => "replayed from its record".to_string(),
+                    cells::RecordUse::Searched(why) => format!("searched ({why})"),
+                },
                 s.clock_cost,
                 cell.spines.iter().map(|(n, x)| format!("{n}@{}", geom::um(*x))).collect::<Vec<_>>().join(",")
             );
             write_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
             write_atomic(&dir.join(format!("{stem}.devices.tsv")), &cells::device_table(&cell))?;
-            println!("{stem}: {} um wide, solved in {} ms, written in {:.2} s", geom::um(cell.width), s.solve_ms, start.elapsed().as_secs_f64());
+            println!("{stem}: {} um wide, placement {:?} in {} ms, written in {:.2} s", geom::um(cell.width), s.record, s.solve_ms, start.elapsed().as_secs_f64());
         }
         spec if spec.starts_with("mos:") => {
             let p = parse_mos(spec)?;

@@ -4,7 +4,7 @@
 //! the same answer on any machine).
 
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 /// An integer variable.
@@ -190,6 +190,51 @@ impl Model {
     /// Solves with `sat_runner` (path from ORSLICE_SAT_RUNNER, else /opt/or-tools/bin/sat_runner),
     /// one worker, `effort` seconds of deterministic time.
     pub fn solve(&self, workdir: &Path, effort: f64) -> Result<Outcome, String> {
+        self.run(workdir, &self.to_text(), effort, "")
+    }
+
+    /// `solve`, through a placement record: when `record` holds a solution of this very model (same text,
+    /// same effort), the solver only checks it with every variable fixed to its recorded value (seconds
+    /// instead of the search); otherwise it searches and the record is (re)written. ORSLICE_RESOLVE=1
+    /// always searches; ORSLICE_RECORD=strict makes a missing or stale record an error (CI: every committed
+    /// record must be current). A record that does not parse or that the solver rejects is an error, not a
+    /// silent re-search: it is a committed source file.
+    pub fn solve_recorded(&self, workdir: &Path, effort: f64, record: &Path) -> Result<(Outcome, RecordUse), String> {
+        let text = self.to_text();
+        let key = format!("{:016x}", fnv64(text.as_bytes()));
+        let resolve = std::env::var("ORSLICE_RESOLVE").is_ok_and(|v| v == "1");
+        let why = match read_record(record)? {
+            _ if resolve => RecordUse::Searched("ORSLICE_RESOLVE=1"),
+            None => RecordUse::Searched("no record"),
+            Some(r) if r.model != key || r.effort != effort => RecordUse::Searched("the model changed"),
+            Some(r) => {
+                if r.values.len() != self.vars.len() {
+                    return Err(format!("{}:1: record of {} variables for a model of {}", record.display(), r.values.len(), self.vars.len()));
+                }
+                let hint = format!(
+                    "solution_hint {{ vars: [{}] values: [{}] }}\n",
+                    (0..r.values.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "),
+                    r.values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ")
+                );
+                return match self.run(workdir, &(text + &hint), effort, ",fix_variables_to_their_hinted_value:true")? {
+                    Outcome::Solved { values, .. } if values == r.values => Ok((Outcome::Solved { values, optimal: r.optimal }, RecordUse::Replayed)),
+                    _ => Err(format!("{}:1: the recorded solution violates the placement model (remove the record to search again)", record.display())),
+                };
+            }
+        };
+        if let RecordUse::Searched(reason) = &why {
+            if std::env::var("ORSLICE_RECORD").is_ok_and(|v| v == "strict") && !resolve {
+                return Err(format!("{}: placement record not current ({reason}; ORSLICE_RECORD=strict): run `make place` and commit it", record.display()));
+            }
+        }
+        let outcome = self.run(workdir, &text, effort, "")?;
+        if let Outcome::Solved { values, optimal } = &outcome {
+            write_record(record, &Record { model: key, effort, optimal: *optimal, values: values.clone() })?;
+        }
+        Ok((outcome, why))
+    }
+
+    fn run(&self, workdir: &Path, model_text: &str, effort: f64, extra_params: &str) -> Result<Outcome, String> {
         let runner = std::env::var("ORSLICE_SAT_RUNNER").unwrap_or_else(|_| "/opt/or-tools/bin/sat_runner".into());
         if !Path::new(&runner).exists() {
             return Err(format!("CP-SAT runner {runner} not found (OR-Tools; set ORSLICE_SAT_RUNNER)"));
@@ -198,8 +243,8 @@ impl Model {
         let input = workdir.join("model.pb.txt");
         let output = workdir.join("response.pb.txt");
         let _ = std::fs::remove_file(&output);
-        std::fs::write(&input, self.to_text()).map_err(|e| format!("{}: {e}", input.display()))?;
-        let params = format!("num_workers:1,max_deterministic_time:{effort},log_search_progress:false,random_seed:1");
+        std::fs::write(&input, model_text).map_err(|e| format!("{}: {e}", input.display()))?;
+        let params = format!("num_workers:1,max_deterministic_time:{effort},log_search_progress:false,random_seed:1{extra_params}");
         let out = Command::new(&runner)
             .arg(format!("--input={}", input.display()))
             .arg(format!("--output={}", output.display()))
@@ -229,4 +274,76 @@ impl Model {
             _ => Ok(Outcome::Unknown),
         }
     }
+}
+
+/// How `solve_recorded` got its answer.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum RecordUse {
+    Replayed,
+    /// Searched, and why (the record was then written).
+    Searched(&'static str),
+}
+
+/// A solver answer kept as a source file: the model's hash, the effort, whether it was proven optimal, and
+/// the non-zero variable values (most of a placement model's literals are 0).
+struct Record {
+    model: String,
+    effort: f64,
+    optimal: bool,
+    values: Vec<i64>,
+}
+
+const RECORD_HEAD: &str = "# orslice placement record: a CP-SAT answer of the placement model (crates/place), replayed while\n\
+# the model is unchanged; rewritten by a search when it changes or with ORSLICE_RESOLVE=1 (make place).\n";
+
+fn fnv64(bytes: &[u8]) -> u64 {
+    bytes.iter().fold(0xcbf2_9ce4_8422_2325u64, |h, &b| (h ^ b as u64).wrapping_mul(0x0100_0000_01b3))
+}
+
+/// None when there is no record; an error naming the file and line when it does not parse.
+fn read_record(path: &Path) -> Result<Option<Record>, String> {
+    let text = match std::fs::read_to_string(path) {
+        Ok(t) => t,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(e) => return Err(format!("{}: {e}", path.display())),
+    };
+    let bad = |n: usize, what: &str| format!("{}:{}: {what}", path.display(), n + 1);
+    let (mut model, mut effort, mut optimal, mut count) = (None, None, None, None);
+    let mut nonzero = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        let f: Vec<&str> = line.split_whitespace().collect();
+        match f.as_slice() {
+            [] => {}
+            [c, ..] if c.starts_with('#') => {}
+            ["model", h] => model = Some(h.to_string()),
+            ["effort", e] => effort = Some(e.parse::<f64>().map_err(|_| bad(n, "effort is not a number"))?),
+            ["optimal", o] => optimal = Some(o.parse::<bool>().map_err(|_| bad(n, "optimal is not true/false"))?),
+            ["variables", c] => count = Some(c.parse::<usize>().map_err(|_| bad(n, "variables is not a count"))?),
+            [i, v] => nonzero.push((
+                i.parse::<usize>().map_err(|_| bad(n, "expected `index value`"))?,
+                v.parse::<i64>().map_err(|_| bad(n, "expected `index value`"))?,
+            )),
+            _ => return Err(bad(n, "expected `model H`, `effort E`, `optimal B`, `variables N` or `index value`")),
+        }
+    }
+    let missing = |k: &str| format!("{}: no `{k}` line", path.display());
+    let count = count.ok_or_else(|| missing("variables"))?;
+    let mut values = vec![0; count];
+    for (i, v) in nonzero {
+        *values.get_mut(i).ok_or_else(|| format!("{}: variable {i} beyond the {count} recorded", path.display()))? = v;
+    }
+    Ok(Some(Record { model: model.ok_or_else(|| missing("model"))?, effort: effort.ok_or_else(|| missing("effort"))?, optimal: optimal.ok_or_else(|| missing("optimal"))?, values }))
+}
+
+/// Written whole to a temporary file, then renamed: never a half-written record.
+fn write_record(path: &Path, r: &Record) -> Result<(), String> {
+    let mut s = format!("{RECORD_HEAD}model {}\neffort {}\noptimal {}\nvariables {}\n", r.model, r.effort, r.optimal, r.values.len());
+    for (i, v) in r.values.iter().enumerate().filter(|(_, v)| **v != 0) {
+        let _ = writeln!(s, "{i} {v}");
+    }
+    let tmp: PathBuf = path.with_extension(format!("tmp{}", std::process::id()));
+    if let Some(d) = path.parent() {
+        std::fs::create_dir_all(d).map_err(|e| format!("{}: {e}", d.display()))?;
+    }
+    std::fs::write(&tmp, s).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| format!("{}: {e}", path.display()))
 }

@@ -16,6 +16,7 @@ use std::time::Instant;
 
 mod cp;
 
+pub use cp::RecordUse;
 use cp::{Lin, Lit, Model, Outcome, Var};
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -163,6 +164,8 @@ pub struct Solution {
     pub solve_ms: u128,
     /// True when the optimiser proved the optimum within the time limit.
     pub optimal: bool,
+    /// Whether a placement record was replayed, or why the model was searched.
+    pub record: RecordUse,
 }
 
 impl Solution {
@@ -240,6 +243,12 @@ fn apart_blocks(a: (usize, usize), b: (usize, usize)) -> bool {
 }
 
 pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
+    solve_recorded(p, None)
+}
+
+/// `solve` through a placement record (see `cp::Model::solve_recorded`): a committed answer of the same
+/// model is checked by the solver and reused instead of searched again.
+pub fn solve_recorded(p: &Problem, record: Option<&std::path::Path>) -> Result<Solution, PlaceError> {
     let start = Instant::now();
     validate(p)?;
     let mut m = Model::default();
@@ -684,7 +693,10 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     // Lexicographic: any clock-cost unit outweighs the whole width range.
     m.minimize(cost.scale(xmax + 10).plus(&rp));
 
-    let outcome = m.solve(&p.workdir, p.effort_s).map_err(PlaceError::BadInput)?;
+    let (outcome, record_use) = match record {
+        Some(r) => m.solve_recorded(&p.workdir, p.effort_s, r).map_err(PlaceError::BadInput)?,
+        None => (m.solve(&p.workdir, p.effort_s).map_err(PlaceError::BadInput)?, RecordUse::Searched("no record kept")),
+    };
     let (values, optimal) = match outcome {
         Outcome::Solved { values, optimal, .. } => (values, optimal),
         Outcome::Infeasible(core) => {
@@ -729,6 +741,7 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
         clock_cost,
         solve_ms: start.elapsed().as_millis(),
         optimal,
+        record: record_use,
     })
 }
 

@@ -51,6 +51,19 @@ CP-SAT runs with one worker and a *deterministic* time limit, so the same source
 (and byte-identical GDS/LEF) on any machine. An infeasible model (e.g. a width cap too small) reports
 the constraint groups in conflict, from CP-SAT's assumptions.
 
+**Placement records** (`crates/cells/placements/<cell>.place`): the search costs 30 s of CP-SAT
+deterministic time per large cell, which is 200-480 s of CPU here (eq4, cdmff, cdff, the MT-CPSFFs: about
+1900 s for the library, a third of the 60-minute CI budget on 2 cores). A search's answer is kept as a
+committed source file, like a floorplan: the model's hash, the effort, whether it was proven optimal and
+the non-zero variable values. A build whose model hashes the same hands the record to the solver with
+every variable fixed (`fix_variables_to_their_hinted_value`), so CP-SAT itself checks it against every
+constraint (about 1 s); when the schematic, the spec or the model code changes, the hash differs and the
+build searches and rewrites the record. `make place` searches every library cell again
+(`ORSLICE_RESOLVE=1`). CI (`crates/cells/tests/records.rs`, ORSLICE_RECORD=strict) fails on a missing or
+stale record, checks that a search from scratch gives the recorded answer (xor2, xnor2), and that a
+zeroed or malformed record is refused naming its file and line. Only a spec equal to the library's uses
+the record: a test's variant or a damage run's schematic never overwrites it.
+
 Every solution is re-checked independently of the model: `crates/cells/src/connect.rs` reads the
 connectivity back from the drawn shapes (conductors, cuts, gates) and compares it with the CDL by net
 name, and the rule checker runs on every shape.
