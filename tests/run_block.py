@@ -9,6 +9,7 @@ Routed results stay under build/block/.
 The block's cells come from CELLS: a cell joins the block by an entry there and its instances in
 tests/cases/block.v. Cells are reused from build/<cell>/ when that build is newer than the orslice
 binary and the schematic (as `make test`'s cells stage leaves them), else rebuilt into build/block/cells."""
+import math
 import os
 import re
 import shutil
@@ -25,20 +26,25 @@ from bench import subckt_ports  # noqa: E402
 OUT = os.path.join(REPO, "build", "block")
 TOP = "block"
 VERILOG = os.path.join(REPO, "tests", "cases", "block.v")
-# Row cells of the block: name -> schematic subckt (schematics/<subckt>.cdl). Add cdmff, cdff,
-# pulsegen, mt_cpsff, eq4, chgdet here as they are signed off, with instances in block.v.
+# Row cells of the block: name -> schematic subckt (schematics/<subckt>.cdl). Add pulsegen, chgdet,
+# the shared-chain flops and the slice macro here as they are signed off, with instances in block.v.
 CELLS = {
     "cpsff": "cpsff",
     "xor2": "xor2",
     "xnor2": "xnor2",
     "xor3": "xor3",
+    "eq4": "eq4",
+    "cdff": "cdff",
+    "cdmff": "cdmff",
+    "mt_cpsff_hdr": "mt_cpsff_hdr",
 }
 FILLERS = ["orslice_fill_8", "orslice_fill_4", "orslice_fill_2", "orslice_fill_1"]
 PHYS_ARRAY = "orslice_fill_8_array2x2"   # widest fill between taps, 2 x 2 mirrored (orslice build phys)
 CORNERS = {"tt": "orslice__tt_025C_1v80.lib", "ss": "orslice__ss_100C_1v60.lib"}
 CLOCK_PERIOD_NS = 5.0
-DIE_UM = 70
-TAP_DIST_UM = 18.4      # tap columns every 40 sites (in every row; a CPSFF is 33 sites); met4 straps over them
+SITE_UM = 0.46
+UTILISATION = 0.35      # placed cell area / core area
+MARGIN_UM = 5.52        # die edge to core (block.tcl)
 
 
 def binary():
@@ -132,10 +138,21 @@ def block_spice(path, cdl_names, swap_d=False):
     return path
 
 
+def floorplan(lef, insts):
+    """(die side, tap column distance) in um from the cells' LEF sizes: the core holds the cells at
+    UTILISATION; tap columns leave the widest cell and two sites between them (at least 40 sites)."""
+    size = {m: (float(w), float(h)) for m, w, h in re.findall(r"^MACRO (\S+)\n.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", open(lef).read(), re.S | re.M)}
+    area = sum(size[m][0] * size[m][1] for m, _, _ in insts)
+    widest = max(size[m][0] for m, _, _ in insts)
+    sites = max(40, math.ceil(widest / SITE_UM) + 3)
+    die = max(70, math.ceil(math.sqrt(area / UTILISATION) + 2 * MARGIN_UM))
+    return die, round(sites * SITE_UM, 2)
+
+
 # ---- tools
-def openroad(lef, libs, wd):
-    env = {"LEFS": lef, "LIB": libs, "NETLIST": VERILOG, "TOP": TOP, "OUT": wd, "DIE": str(DIE_UM),
-           "TAP_DIST": str(TAP_DIST_UM), "FILLERS": " ".join(FILLERS)}
+def openroad(lef, libs, wd, die, tap_dist):
+    env = {"LEFS": lef, "LIB": libs, "NETLIST": VERILOG, "TOP": TOP, "OUT": wd, "DIE": str(die),
+           "TAP_DIST": str(tap_dist), "FILLERS": " ".join(FILLERS)}
     rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "block.tcl")],
                            wd, 1200, env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
     return rc, out
@@ -203,7 +220,9 @@ def main():
     # 2. place and route
     libs = os.path.join(REPO, "lib", "liberty", CORNERS["tt"])
     step("OpenROAD: floorplan, taps, power grid, placement, fill, routing")
-    rc, out = openroad(lef, libs, wd)
+    die, tap_dist = floorplan(lef, insts)
+    step(f"floorplan: {die} x {die} um die, tap columns every {tap_dist} um")
+    rc, out = openroad(lef, libs, wd, die, tap_dist)
     err = re.search(r"OPENROAD_SCRIPT_ERROR: .*", out)
     drvs = re.search(r"^DRVS (\d+)", out, re.M)
     unrouted = re.search(r"^UNROUTED (\d+)", out, re.M)
@@ -248,9 +267,9 @@ def main():
             if float(hold.group(1)) < 0:
                 # Not asserted: the CPSFF's hold time exceeds its CLK->Q (a known cell limit, README); reported.
                 print(f"NOTE {corner}: hold violated, worst slack {hold.group(1)} ns (CPSFF hold time; see reports/block.md)")
-        # The clock reaches every flop (as a Liberty clock pin) and nothing else.
-        flops = sorted(i for m, i, _ in insts if m == "orslice_cpsff")
-        record(sorted(clk_loads) == flops, f"{corner}: clock net loads are exactly the flops' CLK pins", f"{len(clk_loads)} of {len(flops)}")
+        # The clock reaches every flop with a Liberty view (as a clock pin) and nothing else.
+        flops = sorted(i for m, i, pins in insts if "CLK" in pins and m[len("orslice_"):] not in no_lib)
+        record(sorted(clk_loads) == flops, f"{corner}: clock net loads are exactly the CLK pins of the flops with Liberty", f"{len(clk_loads)} of {len(flops)}")
     if no_lib:
         print(f"NOTE cells without Liberty (timing arcs through them are not timed): {', '.join('orslice_' + n for n in no_lib)}")
 
@@ -309,12 +328,12 @@ def main():
     wall = time.monotonic() - t_start
     cpu1 = os.times()
     cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
-    write_report(drvs.group(1), masters, timing, no_lib, res, wall, cpu)
+    write_report(drvs.group(1), masters, timing, no_lib, res, wall, cpu, die, tap_dist)
     print(f"bench: block stage {wall:.0f} s wall, {cpu:.0f} s CPU (children)")
     finish()
 
 
-def write_report(drvs, masters, timing, no_lib, res, wall, cpu):
+def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
     def verdict(k):
         r = res.get(k)
         if r is None or isinstance(r, Exception):
@@ -332,7 +351,7 @@ def write_report(drvs, masters, timing, no_lib, res, wall, cpu):
         "| quantity | value |",
         "|---|---|",
         f"| instances | " + ", ".join(f"{m} {c}" for m, c in masters.items()) + " |",
-        f"| floorplan | {DIE_UM} x {DIE_UM} um die, site unithddbl, tap columns every {TAP_DIST_UM} um, met1 rails + 0.48 um met4 straps over the tap columns (VGND/VPWR alternating), signals on met1-met3 |",
+        f"| floorplan | {die} x {die} um die, site unithddbl, tap columns every {tap_dist} um, met1 rails + 0.48 um met4 straps over the tap columns (VGND/VPWR alternating), signals on met1-met3 |",
         "| clock | routed as a signal net (the library has no buffer or inverter: no clock tree can be built) |",
         f"| detailed route DRC violations | {drvs} |",
     ]

@@ -2,16 +2,18 @@
 //   stage A registers the data word d; the key k scrambles it (xor2 on bits 0-1, xnor2 on bits 2-3);
 //   stage B registers the scrambled word as q; a parity register holds the parity of q (xor3 + xnor2,
 //   from the QB outputs); a change register holds the parity of the bits that will change in q at the
-//   next clock edge (s xor q per bit, folded by xor3 and xor2).
+//   next clock edge (s xor q per bit, folded by xor3 and xor2); eq4 compares stage A with q and a CDFF
+//   registers the result; a CDMFF registers the change parity of bits 0-2; a sleepable MT-CPSFF (header
+//   variant, S = sleep) keeps a second copy of the parity.
 // Every row cell of the block cell table (tests/run_block.py CELLS) is instantiated at least once;
 // a cell joins the block by an entry there and its instances here.
-module block (clk, d, k, q, par_n, chg);
-  input clk;
+module block (clk, sleep, d, k, q, par_n, chg, same, odd3, par_s);
+  input clk, sleep;
   input [3:0] d, k;
   output [3:0] q;
-  output par_n, chg;
+  output par_n, chg, same, odd3, par_s;
   wire [3:0] a, s, qn, e;
-  wire p012, pe, e012, chgp, par, chg_n;
+  wire p012, pe, e012, chgp, par, chg_n, eq, same_n, odd3_n, par_s_n;
   wire [3:0] an;
 
   // stage A
@@ -41,4 +43,10 @@ module block (clk, d, k, q, par_n, chg);
   orslice_xor3  cx  (.A(e[0]), .B(e[1]), .C(e[2]), .X(e012));
   orslice_xor2  cf  (.A(e012), .B(e[3]), .X(chgp));
   orslice_cpsff rc  (.D(chgp), .CLK(clk), .Q(chg), .QB(chg_n));
+  // equality of stage A and q (eq4), registered by a CDFF
+  orslice_eq4   ce (.A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .B0(q[0]), .B1(q[1]), .B2(q[2]), .B3(q[3]), .EQ(eq));
+  orslice_cdff  re (.D(eq), .CLK(clk), .Q(same), .QB(same_n));
+  // change parity of bits 0-2 in a CDMFF; parity copy in a sleepable MT-CPSFF
+  orslice_cdmff rx (.D(e012), .CLK(clk), .Q(odd3), .QB(odd3_n));
+  orslice_mt_cpsff_hdr rs (.D(pe), .CLK(clk), .S(sleep), .Q(par_s), .QB(par_s_n));
 endmodule
