@@ -80,15 +80,17 @@ impl CellSpec {
         let mut eq4 = CellSpec::new(repo, "orslice_eq4", "eq4", &[], &[], vec![pin("EQ", Right, Any)], &["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]);
         let bit = |i: usize| ["MN1", "MN2", "MP1", "MP2", "YN1", "YN2", "YN3", "YP1", "YP2", "YP3"].iter().map(|d| format!("X{d}_{i}")).collect::<Vec<_>>();
         eq4.blocks = vec![bit(0), bit(1), named(&["RAN1", "RAN2", "RAP1", "RAP2"]), bit(2), bit(3), named(&["RBN1", "RBN2", "RBP1", "RBP2", "ON1", "ON2", "OP1", "OP2"])];
-        // chgdet floorplan: the comparator next to its D/QB pins, then the enable latch, clock AND,
-        // keepers and GCLK inverter; the enable X and the precharged Y are weighed like clock nets, so the
-        // model keeps the setup path (D -> EQL -> X) and the CLK -> GCLK path short instead of trading
-        // them for CLK wire (the first layout stretched Y over 7.7 um: setup and hold failed extracted).
+        // chgdet floorplan: the NAND next to its D/QB pins, then the clocked OAI (enable X), then the clock
+        // AND, keepers and GCLK inverter; the enable X, the NAND output N and the precharged Y are weighed
+        // like clock nets, so the model keeps the setup path (D -> N -> X) and the CLK -> GCLK path short
+        // instead of trading them for CLK wire (the first layout stretched Y over 7.7 um: setup and hold
+        // failed extracted).
         let mut chgdet = CellSpec::new(repo, "orslice_chgdet", "chgdet", &["CLK", "GCLK"], &["CLK"], vec![pin("D", Left, N), pin("QB", Left, P), pin("GCLK", Right, Any)], &[]);
-        chgdet.critical_nets = vec!["X".into(), "Y".into(), "EQL".into()];
+        chgdet.critical_nets = vec!["X".into(), "Y".into(), "N".into()];
         chgdet.blocks = vec![
-            named(&["MN1", "MN2", "MP1", "MP2", "EN1", "EN2", "EN3", "EP1", "EP2", "EP3"]),
-            named(&["P1E", "P1C", "N1E", "P2C", "N2X", "N2C", "KP", "KN", "GN", "GP"]),
+            named(&["MN1", "MN2", "MP1", "MP2"]),
+            named(&["ON1", "ON2", "N1E", "OP1", "OP2", "OP3", "P1C"]),
+            named(&["P2C", "N2X", "N2C", "KP", "KN", "GN", "GP"]),
         ];
         // cdff floorplan: its pulse generator (chain, NAND, driver) left of the flop core (27 devices in one
         // free block found no placement in 30 s of solver time).
