@@ -15,6 +15,8 @@ header: pfet_01v8_hvt over a standard-Vt core), on the hand-written schematics:
     first edges after a wake-up;
   * planted faults that must fail: cdff_n4x (N4 gated by X: glitch), cdmff_dtop (data devices on top: X charge
     sharing, fails at ss), a one-stage pulse chain (short pulse), the footer gate tied on (no sleep).
+Without --full (make test) only the margins of cdmff, mt_cpsff and cdff (own and pulsegen) and the planted faults
+run: the other simulations are repeated on the extracted cells by tests/run_cells.py.
 Prints PASS/FAIL lines and a closing `N passed, N failed`.  Work files under build/test_flops/.
 """
 import os
@@ -215,6 +217,11 @@ JOBS = {
     "pshort": [PMARGIN, "--gen", short, "cdff_short", "pulse"],
     "sleep_on": [SLEEP, mt_on, "mt_cpsff_on", "--corner", "tt"],
 }
+# make test runs the checks that only this file makes (timing margins of each family at ss, planted faults): the
+# schematic-level func and sleep runs are repeated on the extracted cells by tests/run_cells.py.  --full runs all.
+QUICK = ("margin_cdmff", "margin_mt", "pmargin", "n4x", "dtop", "pshort", "sleep_on")
+if "--full" not in sys.argv[1:]:
+    JOBS = {k: v for k, v in JOBS.items() if k in QUICK}
 step(f"{len(JOBS)} ngspice jobs, {PAR} at a time")
 procs, logs, pending, results = {}, {}, list(JOBS), {}
 while pending or procs:
@@ -243,6 +250,8 @@ def lines(k, pat=r"^(PASS|FAIL|ERROR)"):
 
 
 def both_corners(k, name):
+    if k not in results:
+        return
     rc, out = results[k]
     ok = rc == 0 and re.search(r"^PASS tt:", out, re.M) and re.search(r"^PASS ss:", out, re.M)
     record(bool(ok), name, " | ".join(lines(k)) or out[-300:])
@@ -255,8 +264,8 @@ both_corners("func_hdr", "mt_cpsff_hdr (S=1): ngspice = Verilog at tt and ss")
 for fam in ("cpsff", "cdmff", "cdff"):
     both_corners(f"func_s_{fam}", f"8 x {fam}_sh on one pulsegen: bit 0 ngspice = Verilog at tt and ss")
 
-rc, out = results["sleep"]
-for cell in ("mt_cpsff", "mt_cpsff_hdr"):
+rc, out = results.get("sleep", (None, None))
+for cell in ("mt_cpsff", "mt_cpsff_hdr") if out is not None else ():
     for corner in ("tt", "ss"):
         for what in ("leakage", "wake"):
             ln = next((x for x in out.splitlines() if re.match(rf"^(PASS|FAIL) {what} {corner} .*? {cell}:", x)),
@@ -270,6 +279,8 @@ for k, name in [("margin_cdmff", "cdmff ss: own CLK/CLKDB overlap wider than the
                 ("margin_s_cpsff", "8 x cpsff_sh on pulsegen, ss: pulsegen overlap wider than the minimum"),
                 ("margin_mt", "mt_cpsff ss: own overlap wider than the minimum"),
                 ("margin_hdr", "mt_cpsff_hdr ss: own overlap wider than the minimum")]:
+    if k not in results:
+        continue
     rc, out = results[k]
     record(rc == 0 and re.search(r"^PASS ss", out, re.M) is not None, name, " | ".join(lines(k)) or out[-300:])
 rc, out = results["pmargin"]
