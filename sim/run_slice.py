@@ -11,8 +11,9 @@ an error.  CLK period 4 ns, 50 ps ramps, 2 fF on every Q and on PAR; corners of 
 func: random 8-bit data for CYCLES rising edges; per cycle every bit is held (D = Q) or toggled at random
   (at least 2 held and 2 toggling bits per cycle after the first), set 1.2 ns before the edge and moved to
   random values 1.2 ns after it (outside the declared window, reports/chgdet_protocol.md).  Q0..Q7 and PAR
-  are sampled 1.5 ns before each next edge and compared with models/slice8.v run by Icarus on the same
-  events.  One line per corner, `PASS`/`FAIL`.
+  are sampled 1.5 ns (--sample-before) before each next edge and compared with models/slice8.v run by Icarus
+  on the same events.  One line per corner, `PASS`/`FAIL`, with the worst time after an edge at which any Q
+  and PAR last cross VDD/2 (settling, informative).
 window: the capture window of bit 0 (schematic only: needs the hierarchical nodes): GCLK high and CLKDB high
   after the rising edge (ps, 50 % points), and the falling-edge overlap (must be none).
 energy: C(CLK) per bit (charge from the CLK source over the rising edges / VDD / 8) and energy per cycle
@@ -141,8 +142,22 @@ def func(a, corner, wd):
     t = col["time"]
     errs, toggles, holds = [], 0, 0
     prev = None
+    settle = {"Q": 0.0, "PAR": 0.0}
+    late = 0
+    lv = lambda v: 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None  # noqa: E731
     for k, e in enumerate(edges):
-        ts = e + PER - 1.5e-9
+        ts = e + PER - a.sample_before
+        # valid-after time (informative): the last moment after the edge at which an output is outside the
+        # logic band it holds 0.1 ns before the next edge (catches slow edges and dips alike)
+        t_end = e + PER - 0.1e-9
+        fin = {}
+        for key, vecs in (("Q", [f"v(q{b})" for b in range(NB)]), ("PAR", ["v(par)"])):
+            for v in vecs:
+                fin[v] = lv(bench.sample(t, col[v], t_end))
+                last = _last_outside(t, col[v], lv, fin[v], e, t_end)
+                settle[key] = max(settle[key], last - e)
+        if [fin[f"v(q{b})"] for b in range(NB)] != ref[k][0] or fin["v(par)"] != ref[k][1]:
+            late += 1
         got = []
         for b in range(NB):
             v = bench.sample(t, col[f"v(q{b})"], ts)
@@ -158,11 +173,26 @@ def func(a, corner, wd):
             errs.append(f"edge {k}: Q7..0 {''.join('x' if g is None else str(g) for g in reversed(got))} PAR {gp}, "
                         f"model {''.join(map(str, reversed(want)))} PAR {wp}")
     ok = not errs
-    print(f"func {corner}: {len(edges)} cycles, {toggles} bit captures and {holds} held bit-cycles checked; "
+    print(f"func {corner}: {len(edges)} cycles, {toggles} bit captures and {holds} held bit-cycles checked at "
+          f"{a.sample_before * 1e9:.1f} ns before each next edge; valid after the edge (worst): Q {settle['Q'] * 1e12:.0f} ps, "
+          f"PAR {settle['PAR'] * 1e12:.0f} ps; (informative: {late} mismatching edges at 0.1 ns before the next edge); "
           f"{len(errs)} mismatches; {time.monotonic() - t0:.0f} s: {'PASS' if ok else 'FAIL'}")
     for e in errs[:6]:
         print("  " + e)
     return ok
+
+
+def _last_outside(t, y, level, final, t_from, t_to):
+    """Last sample time in [t_from, t_to] at which level(y) differs from `final` (t_from if never)."""
+    last = t_from
+    for i in range(len(t)):
+        if t[i] < t_from:
+            continue
+        if t[i] > t_to:
+            break
+        if level(y[i]) != final:
+            last = t[i]
+    return last
 
 
 def window(a, corner, wd):
@@ -266,6 +296,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt,ss")
     ap.add_argument("--cycles", type=int, default=40)
     ap.add_argument("--seed", type=int, default=7)
+    ap.add_argument("--sample-before", type=float, default=1.5e-9, help="func: sample Q and PAR this long (s) before each next edge")
     ap.add_argument("--kit", help="netlist holding sky130_fd_sc_hd__dfxtp_1 (energy mode)")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)

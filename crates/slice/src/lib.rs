@@ -76,19 +76,22 @@ pub fn specs(repo: &Path, work: &Path) -> [CellSpec; 3] {
         effort_s: 30.0,
         workdir: work.join(name),
     };
-    // slicebit: flop core | enable latch + clock AND | comparator. GCLK (flop M5) and the enable chain
-    // EQL -> X -> Y stay between neighbouring blocks; X, Y and EQL are weighed like clock nets, as in
-    // the chgdet cell (setup and the CLK -> GCLK delay).
+    // slicebit: flop core | the change detector's floorplan blocks mirrored (its clock stage next to the
+    // flop's M5 on GCLK, its D/QB input stage at the far end), and the detector's critical nets weighed
+    // like clock nets, both taken from the library's chgdet cell (CellSpec::library), so the slice follows
+    // that cell's floorplan.
     let ff = ["M1", "M2", "M7", "M3", "M4", "M8", "M5", "M6", "MIDN", "MIDP", "MQN", "MQPa", "MQPb", "MKN", "MKP"];
-    let latch = ["P1E", "P1C", "N1E", "P2C", "N2X", "N2C", "KP", "KN", "GN", "GP"];
-    let comp = ["MN1", "MN2", "MP1", "MP2", "EN1", "EN2", "EN3", "EP1", "EP2", "EP3"];
-    let names = |pre: &str, v: &[&str]| v.iter().map(|d| format!("X{pre}_{d}")).collect::<Vec<_>>();
+    let det = CellSpec::named(repo, "orslice_chgdet");
+    let in_cd = |d: &String| format!("Xcd_{}", d.strip_prefix('X').unwrap_or(d));
+    let mut blocks = vec![ff.iter().map(|d| format!("Xff_{d}")).collect::<Vec<_>>()];
+    blocks.extend(det.iter().flat_map(|c| c.blocks.iter().rev()).map(|b| b.iter().map(in_cd).collect::<Vec<_>>()));
+    let critical = det.iter().flat_map(|c| c.critical_nets.iter()).map(|n| format!("cd_{n}")).collect::<Vec<_>>();
     let bit = CellSpec {
         clock_nets: strings(&["CLK", "CLKDB", "GCLK"]),
         spine_nets: strings(&["CLK", "CLKDB"]),
-        critical_nets: strings(&["cd_X", "cd_Y", "cd_EQL"]),
+        critical_nets: critical,
         edge_pins: vec![pin("D", Left, N), pin("Q", Left, P), pin("QB", Right, Any)],
-        blocks: vec![names("ff", &ff), names("cd", &latch), names("cd", &comp)],
+        blocks,
         effort_s: 60.0,
         ..base("orslice_slicebit", "slicebit", "slicebit")
     };

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Sign-off of the 8-bit register slice layout (issue 7), rebuilt from source.
+
+`orslice build slice8` (its three cells through the placement model, the assembly, every shape
+rule-checked, the clock spines checked clear of the met1 rails); Magic DRC (full) and the KLayout deck
+on the slice, on the slice abutted to itself and to its mirror about x and about y; netgen LVS of the
+Magic-extracted slice against schematics/slice8.cdl; a planted fault (the li1 wire from QB3 to the
+parity column removed) that LVS must catch; ngspice on the extracted slice with parasitic C at tt and ss,
+random 8-bit data with held and toggling bits for 40 cycles against models/slice8.v (Q0..Q7 and PAR);
+the LEF read back by OpenROAD; C(CLK) per bit and energy per cycle (all held, all toggling) beside
+8 x sky130_fd_sc_hd__dfxtp_1 (Magic-extracted from the kit GDS) on the same bench.
+Writes reports/slice8.md.  Heavy tools run JOBS (default 3) at a time."""
+import os
+import re
+import subprocess
+import sys
+import time
+
+from checks import REPO, finish, orslice, record, step
+import signoff
+
+PY = sys.executable
+OUT = os.path.join(REPO, "build")
+D = os.path.join(OUT, "slice8")
+CELL = "orslice_slice8"
+SCH = os.path.join(REPO, "schematics", "slice8.cdl")
+VIEWS = [CELL, f"{CELL}_self_x", f"{CELL}_mirror_x", f"{CELL}_mirror_y"]
+KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT = "sky130_fd_sc_hd__dfxtp_1"
+HEIGHT_NM = 5440
+TRACK2_NM = 1310  # cells/src/template.rs TRACKS[2]: the height of the QB -> leaf A wires (crates/slice)
+
+
+def tool(*args, timeout=3600, env=None):
+    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=timeout, cwd=REPO,
+                       env=dict(os.environ, **(env or {})))
+    return r.returncode, (r.stdout + r.stderr).strip()
+
+
+def kit_netlist():
+    """8 x dfxtp_1 need the kit cell itself: Magic-extracted (with C) from the kit GDS, as our slice is."""
+    kd = os.path.join(D, "kit")
+    net = os.path.join(kd, f"{KIT}.pex.spice")
+    if not os.path.isfile(net):
+        gds = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_GDS)
+        signoff.extract(gds, KIT, kd)
+    return net
+
+
+def spine_caps(pex):
+    """Extracted capacitance (fF) of the CLK and CLKDB nets to every other net (C elements; gates excluded)."""
+    caps = {"CLK": 0.0, "CLKDB": 0.0}
+    for line in open(pex):
+        t = line.split()
+        if len(t) >= 4 and t[0][:1] in "Cc" and t[3].lower().endswith("f"):
+            for n in caps:
+                if n in (t[1], t[2]) and t[1] != t[2]:
+                    caps[n] += float(t[3][:-1])
+    return caps
+
+
+def planted(gds, info, wd):
+    """The slice without the li1 wire from QB3 to its parity leaf's A (across the spacer): LVS must not match."""
+    x = int(round(float(info["spacer_x_um"]) * 1000)) + 230
+    y = 3 * HEIGHT_NM + HEIGHT_NM - TRACK2_NM     # row 3 is mirrored: TRACKS[2] counted from its top
+    dmg = os.path.join(wd, f"{CELL}_qb3_open.gds")
+    orslice("damage", gds, CELL, "li1", str(x), str(y), dmg)
+    pd = os.path.join(wd, "planted")
+    lay, _ = signoff.extract(dmg, CELL, pd)
+    return signoff.lvs(lay, CELL, SCH, "slice8", pd)
+
+
+def openroad_reads(lef, wd):
+    """OpenROAD reads the kit's tech LEF and the slice LEF and finds the macro with its pins."""
+    os.makedirs(wd, exist_ok=True)
+    tech = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+    tcl = os.path.join(wd, "read_lef.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"read_lef {tech}\nread_lef {lef}\n"
+                f"set m [[ord::get_db] findMaster {CELL}]\n"
+                "if {$m eq \"NULL\"} { puts \"NO_MACRO\"; exit 1 }\n"
+                "puts \"MACRO [$m getName] [expr {[$m getWidth] / 1000.0}] [expr {[$m getHeight] / 1000.0}] "
+                "pins [llength [$m getMTerms]]\"\nexit 0\n")
+    rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", tcl], wd, 300, log=os.path.join(wd, "openroad.log"), what="openroad")
+    m = re.search(r"^MACRO .*", out, re.M)
+    return rc, (m.group(0) if m else out[-400:])
+
+
+def main():
+    n_jobs = min(3, int(os.environ.get("JOBS", os.cpu_count() or 2)))
+    t0 = time.monotonic()
+    step("building slice8 (cells through the placement model, assembly, rule checks)")
+    try:
+        print(orslice("build", "slice8", "--out", OUT).strip(), flush=True)
+    except RuntimeError as e:
+        record(False, "slice8 build", str(e)[:3000])
+        finish()
+    build_s = time.monotonic() - t0
+    record(True, "slice8 built, every shape rule-checked by orslice, clock spines clear of the met1 rails", f"{build_s:.0f} s")
+    info = dict(l.split("\t", 1) for l in open(os.path.join(D, f"{CELL}.tsv")).read().splitlines())
+    gds = os.path.join(D, f"{CELL}.gds")
+    lef = os.path.join(D, f"{CELL}.lef")
+    wd = os.path.join(D, "work")
+    step("extraction")
+    lay, pex = signoff.extract(gds, CELL, wd)
+    sim = os.path.join(REPO, "sim", "run_slice.py")
+    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd, 1800))]
+    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1800, 1)) for v in VIEWS]
+    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8", wd, 900))]
+    jobs += [("planted", planted, (gds, info, wd))]
+    jobs += [("func", tool, (sim, "func", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "7",
+                             "--workdir", os.path.join(wd, "func")))]
+    # the kit flop holds special_nfet devices: the energy benches load the kit's whole model section
+    jobs += [("energy", lambda: tool(sim, "energy", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--kit", kit_netlist(),
+                                     "--workdir", os.path.join(wd, "energy"), env={"ORSLICE_FULL_MODELS": "1"}), ())]
+    jobs += [("openroad", openroad_reads, (lef, os.path.join(wd, "openroad")))]
+    step(f"DRC, LVS, simulations, {n_jobs} at a time")
+    res = signoff.run_parallel(jobs, n_jobs)
+
+    def get(label):
+        r = res[label]
+        if isinstance(r, Exception):
+            record(False, label, str(r)[:500])
+            return None
+        return r
+
+    drc = get("magic-drc")
+    drc_n, kl_n = {}, {}
+    if drc is not None:
+        for v in VIEWS:
+            errs = drc.get(v, [])
+            drc_n[v] = len(errs)
+            record(not errs, f"magic-drc (full) {v}", f"{len(errs)} errors " + "; ".join(sorted({r for r, _ in errs}))[:300])
+    for v in VIEWS:
+        r = get(f"klayout {v}")
+        if r is not None:
+            kl_n[v] = len(r)
+            record(not r, f"klayout-drc {v}", f"{len(r)} errors " + "; ".join(sorted({k for k, _ in r}))[:300])
+    lvs = get("lvs")
+    if lvs is not None:
+        record(lvs[0], "slice8 extracted: LVS against schematics/slice8.cdl", lvs[1])
+    p = get("planted")
+    if p is not None:
+        record(not p[0], "planted fault: QB3 -> parity wire removed, LVS fails", p[1])
+    func = get("func")
+    lines = {}
+    if func is not None:
+        for c in ("tt", "ss"):
+            line = next((l for l in func[1].splitlines() if l.startswith(f"func {c}:")), "no result line: " + func[1][-300:])
+            lines[c] = line
+            # one exit code covers both corners (2: a bench error); each corner is judged by its own line
+            record(func[0] in (0, 1) and line.endswith("PASS"), f"extracted slice (with C) vs models/slice8.v at {c}", line)
+    en = get("energy")
+    energy = []
+    if en is not None:
+        energy = [l for l in en[1].splitlines() if l.startswith("energy ")]
+        record(en[0] == 0 and len(energy) == 4, "energy bench: slice and 8 x dfxtp_1 at tt and ss, Q follows D", "; ".join(energy) or en[1][-300:])
+    orr = get("openroad")
+    if orr is not None:
+        record(orr[0] == 0 and orr[1].startswith(f"MACRO {CELL}"), "OpenROAD reads the slice LEF (with the kit tech LEF)", orr[1])
+    caps = spine_caps(pex)
+    record(caps["CLK"] > 0 and caps["CLKDB"] > 0, "extracted wire C on the clk / clkb spines", f"CLK {caps['CLK']:.2f} fF, CLKDB {caps['CLKDB']:.2f} fF")
+    write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, time.monotonic() - t0)
+    finish()
+
+
+def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, total_s):
+    w_sp = float(info["parity_x_um"]) - float(info["spacer_x_um"])
+    w_ch = float(info["width_um"]) - float(info["parity_x_um"]) - float(info["xor_width_um"])
+    L = ["# orslice_slice8: 8-bit pitch-matched register slice (layout)", "",
+         "Written by `tests/run_slice.py` from the run it reports (layout from `orslice build slice8`, crates/slice).", "",
+         "## Layout", "",
+         f"* {info['width_um']} x {info['height_um']} um = **{info['area_um2']} um2**: 9 rows of 5.44 um (8 bits, neighbours "
+         f"mirrored sharing rails, and one row for the shared CLKDB generator); {info['transistors']} transistors.",
+         f"* per bit: orslice_slicebit {info['bit_width_um']} um wide (change detector + chain-less CPSFF, one placement model "
+         f"with a 3-block floorplan: flop core | enable latch + clock AND | comparator; solver proven optimal: {info['bit_optimal']}), "
+         f"a {w_sp:.2f} um spacer (met2 columns of the parity tree), the parity column of orslice_xor2 ({info['xor_width_um']} um, the "
+         f"library cell): a depth-3 tree, leaves in rows 1, 3, 5, 7, middle nodes in rows 2 and 6 (mirrored), root in row 4; "
+         f"channel {w_ch:.2f} um (met2 column of the tree, VGND/VPWR straps, PAR pin).",
+         f"* clk spine at x = {info['clk_spine_x_um']} um, clkb spine at x = {info['clkdb_spine_x_um']} um (met2 through every row; "
+         f"no via on a rail); orslice_slicegen ({info['gen_width_um']} um) at x = {info['gen_x_um']} um in the top row.",
+         "* pins: D0..D7 and Q0..Q7 on li1 at the left edge (row i), PAR on li1 at the right edge (row 4), CLK on met2 at the top "
+         "edge, VPWR/VGND rails. The circuit (schematics/slice8.cdl) has no sleep net, so there is no sleep spine.",
+         f"* LEF: build/slice8/{CELL}.lef; OpenROAD: {orr[1] if orr else 'n/a'}.",
+         f"* build (3 placements + assembly + rule checks): {build_s:.0f} s.", "",
+         "## Sign-off", "",
+         "| check | " + " | ".join(v.replace(CELL, "slice") for v in VIEWS) + " |", "|---" * (len(VIEWS) + 1) + "|",
+         "| Magic DRC (full) errors | " + " | ".join(str(drc_n.get(v, "n/a")) for v in VIEWS) + " |",
+         "| KLayout deck errors | " + " | ".join(str(kl_n.get(v, "n/a")) for v in VIEWS) + " |", "",
+         f"* LVS against schematics/slice8.cdl: {lvs[1] if lvs else 'n/a'}"]
+    for c, l in lines.items():
+        L.append(f"* {l}")
+    L += ["", "## Clock load and energy (extracted with C, 4 ns clock, 50 ps edges, 2 fF per Q; same bench for both)", "",
+          "| bench | C(CLK) per bit | energy / cycle, all 8 bits held | all 8 toggling |", "|---|---|---|---|"]
+    for l in energy:
+        m = re.match(r"energy (\S+) (\S+): C\(CLK\) per bit ([\d.-]+) fF; per cycle \(8 bits\) held ([\d.-]+) fJ, toggling ([\d.-]+) fJ", l)
+        if m:
+            who = "slice8" if m.group(1) == "slice" else f"8 x {KIT}"
+            L.append(f"| {who} {m.group(2)} | {m.group(3)} fF | {m.group(4)} fJ | {m.group(5)} fJ |")
+    L += ["", "Energy per cycle = VPWR charge x VDD over 4 measured cycles / 4 (the clock source's own C x VDD^2 not included).",
+          "C(CLK) per bit = charge drawn from the CLK source over the rising edges / VDD / 8: for the slice, the three CLK gates",
+          "of each bit's detector, the generator's first stage shared by 8, and the spine wiring.", "",
+          f"Spine wiring alone (Magic extraction, C elements on the net, gates excluded): clk {caps['CLK']:.2f} fF = "
+          f"{caps['CLK'] / 8:.2f} fF per bit, clkb {caps['CLKDB']:.2f} fF = {caps['CLKDB'] / 8:.2f} fF per bit.", "",
+          f"Stage time: {total_s:.0f} s wall."]
+    with open(os.path.join(REPO, "reports", "slice8.md"), "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    main()
