@@ -194,6 +194,12 @@ pub fn draw(t: &RuleTable, spec: &CellSpec, p: &Problem, s: &Solution, vt: &[VtB
             for tr in [r.trunk_n, r.trunk_p].into_iter().flatten() {
                 lay.add(Layer::Via, square(xs, TRACKS[tr.track], via));
             }
+            if net.supply.is_none() && (net.name == crate::VGND || net.name == crate::VPWR) {
+                // A supply reached from the other row (`VGND@P`, lib.rs): the spine joins that rail with a via.
+                let y = if net.name == crate::VGND { 0 } else { HEIGHT };
+                lay.add(Layer::Via, square(xs, y, via));
+                lay.add(Layer::Met2, Rect::new(xs - M2_HALF, y - M2_END, xs + M2_HALF, y + M2_END));
+            }
             spines.push((net.name.clone(), xs));
         }
         if let Some(e) = net.edge {

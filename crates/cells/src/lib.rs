@@ -115,6 +115,8 @@ impl CellSpec {
             CellSpec { cdl: cdl("cdff"), ..flop("orslice_cdff_sh", "cdff_sh", &["PULSE", "PULSEB"], &["PULSE", "PULSEB"]) },
             flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]),
             flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]),
+            // Issue 10: CPSFF with a Type-2 SVL footer (m = 4 p-SW), its enable ACT on its own met2 spine as S.
+            flop("orslice_cpsff_svl2", "cpsff_svl2", &["CLK", "CLKDB"], &["CLK", "ACT"]),
         ]
     }
 
@@ -186,11 +188,15 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
             // hvtp island (gate + hvtp.3) hvtp.3 away from any neighbour's gate (Magic's 360 nm FET rule).
             span = span.max(2);
         }
+        // A diffusion on the other row's supply (the SVL footer's p-SW chain ends on VGND) is its own net
+        // `VGND@P` / `VPWR@N`: routed in its row to a met2 spine that the drawing joins to that rail.
+        let mut sd_id = |n: &str| if (row == Row::P && n == VGND) || (row == Row::N && n == VPWR) { id(&format!("{n}@{row:?}")) } else { id(n) };
+        let sd = [sd_id(&d.d), sd_id(&d.s)];
         transistors.push(Transistor {
             name: d.name.clone(),
             row,
             gate: id(&d.g),
-            sd: [id(&d.d), id(&d.s)],
+            sd,
             span,
             w: d.w,
             l: d.l,
@@ -210,14 +216,14 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
     let nets = names
         .iter()
         .map(|n| Net {
-            name: n.clone(),
+            name: n.split('@').next().unwrap_or(n).to_string(),
             supply: match n.as_str() {
                 VGND => Some(Row::N),
                 VPWR => Some(Row::P),
                 _ => None,
             },
             clock: spec.clock_nets.contains(n) || spec.critical_nets.contains(n),
-            spine: spec.spine_nets.contains(n),
+            spine: spec.spine_nets.contains(n) || n.contains('@'),
             edge: spec.edge_pins.iter().find(|(p, _)| p == n).map(|(_, e)| *e),
         })
         .collect();
