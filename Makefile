@@ -31,7 +31,7 @@ views: build
 	$(ORSLICE) build sweep cases $(CELLS) --out build
 
 # Every library cell whose placement is kept as a record (crates/cells/placements/<cell>.place).
-LIBRARY ?= cpsff cdmff cdff xor2 xnor2 xor3 chgdet eq4 pulsegen cpsff_sh cdmff_sh cdff_sh mt_cpsff mt_cpsff_hdr
+LIBRARY ?= cpsff cdmff cdff xor2 xnor2 xor3 chgdet eq4 pulsegen cpsff_sh cdmff_sh cdff_sh mt_cpsff mt_cpsff_hdr cpsff_svl2
 
 # Searches every library cell's placement model again (CP-SAT, deterministic effort) and rewrites its record;
 # a build replays a record while its model is unchanged. Commit the records this changes.

@@ -46,6 +46,10 @@ CELLS = {
     "cdff_sh": (5, "sh", "models/cdff.v"),
     "mt_cpsff": (4, "mt", "models/mt_cpsff.v"),
     "mt_cpsff_hdr": (4, "mt", "models/mt_cpsff.v"),
+    # Issue 10: CPSFF with a Type-2 SVL footer (m = 4): ACT tied active against the model, the standby bench on the
+    # extracted netlist (sim/standby.py: standby leakage below active and beside the extracted mt_cpsff asleep, the
+    # state retained through 2 ms of standby, tt and ss), ACT's spine clear of the rails, planted faults.
+    "cpsff_svl2": (4, "svl", "models/cpsff_svl2.v"),
 }
 # Schematic file of a subcircuit kept in another cell's CDL (default schematics/<cell>.cdl).
 CDL = {"cpsff_sh": "pulsegen", "cdmff_sh": "cdmff", "cdff_sh": "cdff"}
@@ -148,6 +152,30 @@ def signoff_jobs(name, d, cell, devices):
         j += [(f"{name} sleep tt,ss", tool, (os.path.join(REPO, "sim", "sleep.py"), pex, cell, "--corner", "tt,ss", "--workdir", os.path.join(wd, "sleep")))]
         rail = os.path.join(REPO, "flow", "rail_clear.py")
         j += [(f"{name} sleep rail", tool, (rail, gds, "S", cell)), (f"{name} sleep rail planted", tool, (rail, "--plant", gds, "S", cell))]
+    elif kind == "svl":
+        tie = ("--ports", "ACT=VPWR", "--verilog-tie", "ACT=1")
+        j += [(f"{name} sim tt,ss", tool, (func, pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3", *tie,
+                                            "--model", os.path.join(REPO, model), "--module", name, "--workdir", os.path.join(wd, "func")))]
+        mt = pex_path("mt_cpsff")
+        if not os.path.isfile(mt):
+            # the reference: the extracted MT-CPSFF (its placement record replays in about a second)
+            md, mcell, _, _ = build("mt_cpsff")
+            signoff.extract(os.path.join(md, f"{mcell}.gds"), mcell, os.path.join(md, "work"))
+        sb = os.path.join(REPO, "sim", "standby.py")
+        ref = ("--ref", mt, "orslice_mt_cpsff", "--ref-enable", "S")
+        j += [(f"{name} standby tt,ss", tool, (sb, pex, cell, "--corner", "tt,ss", *ref, "--workdir", os.path.join(wd, "standby")))]
+        # planted faults: the p-SW chain's top device removed (VGNDV floats in standby), and ACT tied active
+        nochain = os.path.join(wd, f"{cell}.no_psw.spice")
+        with open(pex) as f:
+            txt = f.read()
+        top = [ln for ln in txt.splitlines() if "pfet" in ln and "VGNDV" in ln.split()[1:4]]
+        with open(nochain, "w") as f:
+            f.write("\n".join(ln for ln in txt.splitlines() if ln not in top) + "\n")
+        j += [(f"{name} standby planted no-psw", lambda: (len(top), *tool(sb, nochain, cell, "--corner", "tt", "--workdir", os.path.join(wd, "standby_nopsw"))), ())]
+        j += [(f"{name} standby planted act-tied", tool, (sb, pex, cell, "--corner", "tt", "--tie-enable", "--workdir", os.path.join(wd, "standby_tied")))]
+        rail = os.path.join(REPO, "flow", "rail_clear.py")
+        j += [(f"{name} act rail", tool, (rail, gds, "ACT", cell)), (f"{name} act rail planted", tool, (rail, "--plant", gds, "ACT", cell))]
+        j += [(f"{name} m generator", tool, (os.path.join(REPO, "flow", "svl_cdl.py"), "4", os.path.join(wd, "cpsff_svl2_m4.cdl"), "--check"))]
     if kind == "flop":
         j += [(f"{name} sim tt,ss", tool, (func, pex, cell, "--corner", "tt,ss", "--cycles", "40", "--seed", "3",
                                             *glitch,
@@ -232,6 +260,32 @@ def judge(name, cell, info, res):
         r = get("sleep rail planted")
         if r is not None:
             record(r[0] == 1 and r[1].startswith("FAIL"), f"planted fault: a via from {name}'s S spine to the VGND rail is caught", r[1][:300])
+    if kind == "svl":
+        r = get("standby tt,ss")
+        if r is not None:
+            for corner in ("tt", "ss"):
+                for what, title in (("leakage", "standby leakage below active leakage (mt_cpsff asleep beside it)"),
+                                    ("retained", "Q=0 and Q=1 retained through standby, right after wake without a capture")):
+                    line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {what} {corner}\b", l)), "no result line: " + r[1][-200:])
+                    sims[f"{what} {corner}"] = line
+                    record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted, {corner}: {title}", line)
+        r = get("standby planted no-psw")
+        if r is not None:
+            line = next((l for l in r[2].splitlines() if l.startswith("FAIL retained")), r[2][-300:])
+            record(r[0] == 1 and r[1] == 1 and "FAIL retained" in r[2], "planted fault: p-SW chain's top device removed (VGNDV floats) -> retention fails", line[:400])
+        r = get("standby planted act-tied")
+        if r is not None:
+            line = next((l for l in r[1].splitlines() if l.startswith("FAIL leakage")), r[1][-300:])
+            record(r[0] == 1 and "FAIL leakage" in r[1], "planted fault: ACT tied active in standby -> the leakage check fails", line[:400])
+        r = get("act rail")
+        if r is not None:
+            record(r[0] == 0 and r[1].startswith("PASS"), f"{name}: ACT on its own met2 spine, never touching a met1 rail (geometric)", r[1])
+        r = get("act rail planted")
+        if r is not None:
+            record(r[0] == 1 and r[1].startswith("FAIL"), f"planted fault: a via from {name}'s ACT spine to the VGND rail is caught", r[1][:300])
+        r = get("m generator")
+        if r is not None:
+            record(r[0] == 0 and r[1].startswith("PASS"), "flow/svl_cdl.py (m a parameter) reproduces the hand-written m = 4 chain", r[1])
     if CELLS[name][1] == "chgdet":
         r = get("sweep tt,ss")
         if r is not None:
@@ -287,6 +341,21 @@ def write_report(name, cell, info, counts, margin_line, sims=None):
         f.write(f"# {cell}\n\nRebuilt and measured by `tests/run_cells.py` (part of `make test`).\n\n| quantity | value |\n|---|---|\n")
         for k, v in rows:
             f.write(f"| {k} | {v} |\n")
+        if CELLS[name][1] == "svl":
+            f.write(SVL_NOTE)
+
+
+SVL_NOTE = """
+Standby rows (sim/standby.py on the extracted netlists): `sb0`/`sb1` this cell holding Q = 0 / 1 with ACT = 0
+(captured by a real CLK edge, then D moved to the complement, CLK parked low, 2 ms of standby, ACT back to 1, Q
+sampled 3 ns later without an edge, then one edge must capture the new D); `ac` the same cell and stimulus with
+ACT held at VDD (active leakage in the same state); `rf0`/`rf1` the extracted orslice_mt_cpsff with the same
+stimulus on S, for comparison only. Currents are the mean I(VPWR) over the last 200 us of standby. "0-node max /
+1-node min" are the extreme levels of the latch pair Q/QB over the standby interval: retention requires them to
+stay on their own side of VDD/2 and the wake samples to equal the Verilog model (models/cpsff_svl2.v).
+MT-CPSFF's footer leaves VGNDV floating (it rises past 1 V): less standby current, but its latch pair may cross
+mid-rail and wake with the wrong Q (its rf rows show whether it did); the SVL's p-SW chain holds VGNDV near 0.5 V.
+"""
 
 
 def main():
