@@ -190,12 +190,14 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
         }
         // A diffusion on the other row's supply (the SVL footer's p-SW chain ends on VGND) is its own net
         // `VGND@P` / `VPWR@N`: routed in its row to a met2 spine that the drawing joins to that rail.
+        // (Nets are numbered in first-use order, gate before drains: the order every record was solved in.)
+        let gate = id(&d.g);
         let mut sd_id = |n: &str| if (row == Row::P && n == VGND) || (row == Row::N && n == VPWR) { id(&format!("{n}@{row:?}")) } else { id(n) };
         let sd = [sd_id(&d.d), sd_id(&d.s)];
         transistors.push(Transistor {
             name: d.name.clone(),
             row,
-            gate: id(&d.g),
+            gate,
             sd,
             span,
             w: d.w,
