@@ -59,6 +59,7 @@ FAMILIES = {
     "cdff_sh": {"swap": ("D", "PULSE")},
     "mt_cpsff": {"swap": ("D", "S")},
     "mt_cpsff_hdr": {"swap": ("D", "S")},
+    "cpsff_svl2": {"swap": ("D", "ACT")},
 }
 SIM_KINDS = ("flop", "comb")
 # DAMAGE_SIM=all simulates every swap/cut copy; by default only those LVS did not already catch ("and/or").
