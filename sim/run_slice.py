@@ -14,8 +14,9 @@ func: random 8-bit data for CYCLES rising edges; per cycle every bit is held (D 
   are sampled 1.5 ns (--sample-before) before each next edge and compared with models/slice8.v run by Icarus
   on the same events.  One line per corner, `PASS`/`FAIL`, with the worst time after an edge at which any Q
   and PAR last cross VDD/2 (settling, informative).
-window: the capture window of bit 0 (schematic only: needs the hierarchical nodes): GCLK high and CLKDB high
-  after the rising edge (ps, 50 % points), and the falling-edge overlap (must be none).
+window: the capture window of bit 0: GCLK high and CLKDB high after the rising edge (ps, 50 % points), and
+  the falling-edge overlap (must be none); node names by --gclk-node / --clkdb-node (extracted: x1.b0_gclk,
+  x1.clkdb).
 energy: C(CLK) per bit (charge from the CLK source over the rising edges / VDD / 8) and energy per cycle
   (VPWR, 4 measured cycles / 4) with all bits held and all bits toggling; with --kit, the same bench on
   8 x sky130_fd_sc_hd__dfxtp_1 (ports D CLK Q VPWR VGND VPB VNB by name) sharing one clock.
@@ -196,7 +197,8 @@ def _last_outside(t, y, level, final, t_from, t_to):
 
 
 def window(a, corner, wd):
-    """Bit 0's window from the schematic's hierarchical nodes x1.xb0.gclk / x1.clkdb (ngspice names)."""
+    """Bit 0's window from its GCLK and the shared CLKDB (ngspice node names: --gclk-node, --clkdb-node;
+    the defaults are the schematic's hierarchical x1.xb0.gclk / x1.clkdb)."""
     vdd = bench.CORNERS[corner]["vdd"]
     edges = [T0 + k * PER for k in range(3)]
     order = pin_map(a.netlist, a.subckt)
@@ -208,7 +210,7 @@ def window(a, corner, wd):
     L += [f"X1 {' '.join(order)} {a.subckt}"] + [f"Cq{b} q{b} 0 {CL}" for b in range(NB)] + [f"Cpar par 0 {CL}"]
     wr = os.path.join(wd, f"window_{corner}.dat")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran 2p {edges[-1] + PER:.5e} 0 5p", f"wrdata {wr} v(clk) v(x1.xb0.gclk) v(x1.clkdb)", ".endc", ".end"]
+          f"tran 2p {edges[-1] + PER:.5e} 0 5p", f"wrdata {wr} v(clk) v({a.gclk_node}) v({a.clkdb_node})", ".endc", ".end"]
     bench.run_ngspice("\n".join(L) + "\n", wd, f"window_{corner}")
     names, cols = bench.read_wrdata(wr)
     t, clk, g, cb = cols[0], cols[1], cols[2], cols[3]
@@ -297,6 +299,8 @@ def main(argv=None):
     ap.add_argument("--cycles", type=int, default=40)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--sample-before", type=float, default=1.5e-9, help="func: sample Q and PAR this long (s) before each next edge")
+    ap.add_argument("--gclk-node", default="x1.xb0.gclk", help="window: bit 0's GCLK node")
+    ap.add_argument("--clkdb-node", default="x1.clkdb", help="window: the shared CLKDB node")
     ap.add_argument("--kit", help="netlist holding sky130_fd_sc_hd__dfxtp_1 (energy mode)")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)

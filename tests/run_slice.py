@@ -28,6 +28,8 @@ VIEWS = [CELL, f"{CELL}_self_x", f"{CELL}_mirror_x", f"{CELL}_mirror_y"]
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 HEIGHT_NM = 5440
+# sim/run_slice.py stimulus(): D moves to its next random value 1.2 ns after each edge
+DATA_MOVES_PS = 1200
 TRACK2_NM = 1310  # cells/src/template.rs TRACKS[2]: the height of the QB -> leaf A wires (crates/slice)
 
 
@@ -114,6 +116,8 @@ def main():
     jobs += [("energy", lambda: tool(sim, "energy", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--kit", kit_netlist(),
                                      "--workdir", os.path.join(wd, "energy"), env={"ORSLICE_FULL_MODELS": "1"}), ())]
     jobs += [("openroad", openroad_reads, (lef, os.path.join(wd, "openroad")))]
+    jobs += [("window", tool, (sim, "window", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--gclk-node", "x1.b0_gclk",
+                               "--clkdb-node", "x1.clkdb", "--workdir", os.path.join(wd, "window")))]
     step(f"DRC, LVS, simulations, {n_jobs} at a time")
     res = signoff.run_parallel(jobs, n_jobs)
 
@@ -155,16 +159,28 @@ def main():
     if en is not None:
         energy = [l for l in en[1].splitlines() if l.startswith("energy ")]
         record(en[0] == 0 and len(energy) == 4, "energy bench: slice and 8 x dfxtp_1 at tt and ss, Q follows D", "; ".join(energy) or en[1][-300:])
+    win = get("window")
+    wins = {}
+    if win is not None:
+        for c in ("tt", "ss"):
+            line = next((l for l in win[1].splitlines() if l.startswith(f"window {c}:")), None)
+            m = line and re.search(r"CLKDB fall (-?\d+) ps, window (-?\d+) ps;.*separation (-?\d+) ps", line)
+            wins[c] = line or win[1][-300:]
+            record(bool(m) and int(m.group(2)) > 0 and int(m.group(3)) > 0,
+                   f"extracted capture window of bit 0 (GCLK and the shared CLKDB) at {c}, none on the falling edge", wins[c])
+            if m:
+                record(int(m.group(1)) < DATA_MOVES_PS, f"extracted window closes before the bench moves D ({DATA_MOVES_PS} ps after the edge) at {c}",
+                       f"CLK -> CLKDB fall {m.group(1)} ps")
     orr = get("openroad")
     if orr is not None:
         record(orr[0] == 0 and orr[1].startswith(f"MACRO {CELL}"), "OpenROAD reads the slice LEF (with the kit tech LEF)", orr[1])
     caps = spine_caps(pex)
     record(caps["CLK"] > 0 and caps["CLKDB"] > 0, "extracted wire C on the clk / clkb spines", f"CLK {caps['CLK']:.2f} fF, CLKDB {caps['CLKDB']:.2f} fF")
-    write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, time.monotonic() - t0)
+    write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, time.monotonic() - t0)
     finish()
 
 
-def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, total_s):
+def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, total_s):
     w_sp = float(info["parity_x_um"]) - float(info["spacer_x_um"])
     w_ch = float(info["width_um"]) - float(info["parity_x_um"]) - float(info["xor_width_um"])
     L = ["# orslice_slice8: 8-bit pitch-matched register slice (layout)", "",
@@ -173,7 +189,7 @@ def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, tota
          f"* {info['width_um']} x {info['height_um']} um = **{info['area_um2']} um2**: 9 rows of 5.44 um (8 bits, neighbours "
          f"mirrored sharing rails, and one row for the shared CLKDB generator); {info['transistors']} transistors.",
          f"* per bit: orslice_slicebit {info['bit_width_um']} um wide (change detector + chain-less CPSFF, one placement model "
-         f"with a 3-block floorplan: flop core | enable latch + clock AND | comparator; solver proven optimal: {info['bit_optimal']}), "
+         f"with a floorplan of the flop core then the library chgdet's blocks mirrored; solver proven optimal: {info['bit_optimal']}), "
          f"a {w_sp:.2f} um spacer (met2 columns of the parity tree), the parity column of orslice_xor2 ({info['xor_width_um']} um, the "
          f"library cell): a depth-3 tree, leaves in rows 1, 3, 5, 7, middle nodes in rows 2 and 6 (mirrored), root in row 4; "
          f"channel {w_ch:.2f} um (met2 column of the tree, VGND/VPWR straps, PAR pin).",
@@ -190,6 +206,11 @@ def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, tota
          f"* LVS against schematics/slice8.cdl: {lvs[1] if lvs else 'n/a'}"]
     for c, l in lines.items():
         L.append(f"* {l}")
+    for c, l in wins.items():
+        L.append(f"* extracted {l}")
+    if wins:
+        L.append(f"* the func bench moves D {DATA_MOVES_PS} ps after each edge: a window still open then lets the flop start "
+                 "capturing the next D (Q sags and recovers before the next edge)")
     L += ["", "## Clock load and energy (extracted with C, 4 ns clock, 50 ps edges, 2 fF per Q; same bench for both)", "",
           "| bench | C(CLK) per bit | energy / cycle, all 8 bits held | all 8 toggling |", "|---|---|---|---|"]
     for l in energy:

@@ -155,3 +155,19 @@ metal must not half-overlap the cell's own cut).
   `tests/run_models.py` (stage `models`) checks byte-identical waveforms with both at tt/ss/ff, and that the
   wrong corner differs. `ORSLICE_FULL_MODELS=1` loads the whole section.
 - `tests/run_all.sh` prints wall and CPU seconds per stage (on a shared machine wall time alone misleads).
+
+## Register slice (issue 7): `orslice build slice8`
+`crates/slice` assembles the 8-bit slice from cells of the same placement model and drawing code
+(`cells::build`), then draws only the short wires between their edge pins: 9 rows of 5.44 um (bits 0-7,
+odd rows mirrored so neighbours share rails, and a top row for the shared CLKDB generator). Per bit one
+cell, `orslice_slicebit` (schematics/slicebit.cdl: the change detector gating a chain-less CPSFF core, placed
+as one model with the flop core and the detector's floorplan blocks), with D and Q on li1 at the left edge
+and QB at the right; its CLK and CLKDB spines line up in every row, so they are the slice's met2 clk and
+clkb spines (no via on a rail; `spine_clear_of_rails`). The parity column is seven copies of the library
+`orslice_xor2` as a depth-3 tree (schematics/slice8.cdl; the extracted ripple of seven settled 2.8 ns after the
+edge at tt), with met2 columns in a spacer and a channel; one met2 strap per supply joins every row's rail.
+`orslice build slice8` writes `build/slice8/orslice_slice8.gds` (with the slice abutted to itself and to its
+mirror in x and in y) and its LEF. `tests/run_slice.py` signs it off and writes `reports/slice8.md`.
+Not yet in `make test`: at ss the extracted shared CLKDB falls 1.4 ns after CLK (0.94 ns at tt), after the
+bench moves D (1.2 ns), so a bit starts capturing the next D and Q sags past the 1.5 ns-before-edge sample
+(`reports/slice8.md`); tt passes. The slicebit placement takes about 10 min of solver CPU.
