@@ -98,6 +98,12 @@ impl CellSpec {
         let gen = ["MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P", "MPG1", "MPG2", "MPG3", "MPG4", "MPG5N", "MPG5P"];
         let core = ["P1", "N1", "N2", "N3", "P2", "N4", "N5", "MIDN", "MIDP", "MQN", "MQP", "MKP", "MKCP", "MKCN", "MKN"];
         cdff.blocks = vec![gen.iter().map(|d| format!("X{d}")).collect(), core.iter().map(|d| format!("X{d}")).collect()];
+        // cpsff_svl2 floorplan: the SVL footer (n-SW fingers, p-SW chain), the CLKDB chain, the rest of the CPSFF
+        // core, left to right.  Searched on this machine: the 27 devices in one free block, and footer | core,
+        // found no placement in 30 s of solver time; this floorplan did (17.94 um).
+        let mut svl2 = flop("orslice_cpsff_svl2", "cpsff_svl2", &["CLK", "CLKDB"], &["CLK", "ACT"]);
+        let core = ["M1", "M2", "M7", "M3", "M4", "M8", "M5", "M6", "MIDN", "MIDP", "MQN", "MQPa", "MQPb", "MKN", "MKP"];
+        svl2.blocks = vec![named(&["MSWa", "MSWb", "MRS1", "MRS2", "MRS3", "MRS4"]), named(&["MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P"]), named(&core)];
         vec![
             flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]),
             flop("orslice_cdmff", "cdmff", &["CLK", "CLKDB"], &["CLK"]),
@@ -116,7 +122,7 @@ impl CellSpec {
             flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]),
             flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]),
             // Issue 10: CPSFF with a Type-2 SVL footer (m = 4 p-SW), its enable ACT on its own met2 spine as S.
-            flop("orslice_cpsff_svl2", "cpsff_svl2", &["CLK", "CLKDB"], &["CLK", "ACT"]),
+            svl2,
         ]
     }
 
