@@ -171,3 +171,18 @@ mirror in x and in y) and its LEF. `tests/run_slice.py` signs it off and writes 
 Not yet in `make test`: at ss the extracted shared CLKDB falls 1.4 ns after CLK (0.94 ns at tt), after the
 bench moves D (1.2 ns), so a bit starts capturing the next D and Q sags past the 1.5 ns-before-edge sample
 (`reports/slice8.md`); tt passes. The slicebit placement takes about 10 min of solver CPU.
+
+## SVL footer (issue 10): `orslice_cpsff_svl2`
+The CPSFF core on a virtual ground VGNDV (as MT-CPSFF) with a Type-2 lower SVL (seed 001, CIRCUITS.md s5): an n-SW
+(two nfet fingers, gate ACT, 1 = active; the same footer as mt_cpsff's) in parallel with m = 4 series pfet p-SW
+devices with their gates on VGND (`schematics/cpsff_svl2.cdl`, hand-written, 27 T, 4 clocked). In standby the
+chain holds VGNDV near 0.5 V, so the latch keeps logic-valid levels and the state survives (`models/cpsff_svl2.v`:
+retained; a CLK edge in standby gives X). `flow/svl_cdl.py M OUT` writes the variant with M p-SW devices
+(`--check`: M = 4 reproduces the hand-written chain); only m = 4 is drawn. Drawing: a diffusion on the other row's
+supply (the chain's VGND end is a pMOS) is placed as its own net `VGND@P` with a met2 spine, which the drawing joins
+to the VGND rail with a via. `sim/standby.py` (run by `tests/run_cells.py` on the extracted netlists, tt and ss):
+standby against active leakage and against the extracted mt_cpsff asleep, Q = 0 and Q = 1 held through 2 ms of
+standby and right after wake without a capture; planted faults (p-SW chain's top device removed, ACT tied active)
+must fail it. Results: `reports/cpsff_svl2.md`. Schematic-level m sweep (tt, standby max / active min, VGNDV):
+m = 2 0.205 / 0.453 nA, 0.45 V; m = 3 0.199 / 0.456, 0.465 V; m = 4 0.196 / 0.459, 0.48 V; m = 6 0.193 / 0.465,
+0.50 V: m moves VGNDV by tens of mV and the standby current by a few percent.
