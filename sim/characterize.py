@@ -35,7 +35,8 @@ Method (stated in the Liberty header too):
     kit's violation_delay_degrade_pct 10).
   * An output that crosses a threshold more than once (the CPSFF's Q hovers near mid-rail at ss when it
     captures a 0) is timed by its LAST crossing; such arcs are listed on stdout.
-  * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, for each CLK, D, Q state.
+  * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold (or the cell's "leak_hold"), for
+    each CLK, D, Q state; it must have settled (within 5 % of the mean over 40-50 % of the hold).
 Combinational cells (sim/cells.json kind 'comb'; the function of each output is its Liberty function text):
   * One ngspice process per input slew: every (input, state of the other inputs that lets it switch an
     output, load) is a parallel instance; the input rises, then falls. Each (input, output, timing_sense)
@@ -169,12 +170,22 @@ def input_states(c, skip=None):
     return [{p: (k >> (len(pins) - 1 - n)) & 1 for n, p in enumerate(pins)} for k in range(2 ** len(pins))]
 
 
+def side_states(c, p):
+    """States of the other inputs while input p switches: all of them, or, for a cell with 'partners'
+    (sim/cells.json: input -> its partner input, e.g. A0 -> B0 of a comparator bit), the partner at 0 and at 1
+    with every other input at 0 (a documented subset: all states of a many-input cell cost too much)."""
+    if "partners" not in c:
+        return input_states(c, skip=p)
+    q = c["partners"][p]
+    return [{x: (v if x == q else 0) for x in c["inputs"] if x != p} for v in (0, 1)]
+
+
 def comb_arcs(c):
     """[(input, output, side state, sense)]: every input transition that switches an output, with the
     sense positive_unate (output follows the input) or negative_unate."""
     arcs = []
     for p in c["inputs"]:
-        for side in input_states(c, skip=p):
+        for side in side_states(c, p):
             for o, fn in c["outputs"].items():
                 lo, hi = logic(fn, dict(side, **{p: 0})), logic(fn, dict(side, **{p: 1}))
                 if lo != hi:
@@ -247,12 +258,17 @@ def instance_lines(c, inst, vdd, clk_pwl, d_pwl, loads):
 
 def instance_src(c, inst, vdd, srcs, loads, names=None):
     """Subckt call with pins by name, its own VPWR source, one source per input pin (V<pin>_<inst>, or the
-    name given in `names`) and output loads (pF)."""
+    name given in `names`) and output loads (pF). A 'sleep_n' pin (active-high enable of an MTCMOS cell) is
+    tied to the instance's VPWR (awake) unless `srcs` drives it."""
     names = names or {}
     nets = []
     for p in c["ports"]:
         role = c["pins_u"][p.upper()]
-        if role in ("power", "nwell"):
+        if role == "sleep_n" and p not in srcs:
+            nets.append(f"vpwr_{inst}")
+        elif role == "sleep_n":
+            nets.append(node(p, inst))
+        elif role in ("power", "nwell"):
             nets.append(f"vpwr_{inst}")
         elif role in ("ground", "pwell"):
             nets.append("0")
@@ -466,14 +482,17 @@ def comb_timeline(c, slew):
     return r, H, e, e[1] + H
 
 
-def comb_deck(c, corner, si, wr):
-    """One transient per input slew: every arc (input, side state) x every load as a parallel instance; the
-    input rises, then falls; the other inputs sit at their side state."""
+def comb_deck(c, corner, si, wr, only=None):
+    """One transient per input slew (or per input slew and input `only`, an index into c['inputs'], for cells
+    with 'split_inputs'): every arc (input, side state) x every load as a parallel instance; the input rises,
+    then falls; the other inputs sit at their side state."""
     vdd = bench.CORNERS[corner]["vdd"]
     r, H, e, tstop = comb_timeline(c, c["slews"][si])
     L = head(c, corner, f"combinational tables, slew {c['slews'][si]} ns")
     insts = []
     for n, (p, o, side, sense) in enumerate(comb_arcs(c)):
+        if only is not None and p != c["inputs"][only]:
+            continue
         for j, ld in enumerate(c["loads"]):
             inst = f"c{n}l{j}"
             insts.append((inst, p, o, side, sense, j))
@@ -490,15 +509,15 @@ def comb_deck(c, corner, si, wr):
     return "\n".join(L) + "\n", insts
 
 
-def run_comb(c, corner, si, wd):
+def run_comb(c, corner, si, wd, only=None):
     """Delay, transition and internal energy of every arc at one input slew, and the input pin charge.
     Internal energy (pJ) = supply energy of the edge minus the energy put into the load (C V^2 when the
     output rises, nothing when it falls)."""
     vdd = bench.CORNERS[corner]["vdd"]
     r, H, e, tstop = comb_timeline(c, c["slews"][si])
-    tag = f"comb_{c['name']}_{corner}_{si}"
+    tag = f"comb_{c['name']}_{corner}_{si}" + ("" if only is None else f"_{c['inputs'][only]}")
     wr = os.path.join(wd, tag + ".dat")
-    deck, insts = comb_deck(c, corner, si, wr)
+    deck, insts = comb_deck(c, corner, si, wr, only)
     bench.run_ngspice(deck, wd, tag, timeout=3600)
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
@@ -542,25 +561,33 @@ def run_comb(c, corner, si, wd):
     return res
 
 
+LEAK_CHUNK = 16   # input states per DC deck (one operating point of 256 eq4 instances ran past 900 s)
+
+
 def comb_leak(c, corner, wd):
-    """Leakage (nW) of every input state: one DC operating point, one instance per state."""
+    """Leakage (nW) of every input state: DC operating points, one instance per state, LEAK_CHUNK states per
+    ngspice run."""
     vdd = bench.CORNERS[corner]["vdd"]
     states = input_states(c)
-    L = head(c, corner, "state-dependent leakage (DC)")
-    for n, st in enumerate(states):
-        L += instance_src(c, f"s{n}", vdd, {q: f"dc {v * vdd}" for q, v in st.items()},
-                          {o: c["loads"][0] for o in c["outs"]})
-    C = [".control", "option numdgt=9", "op"]
-    for n, st in enumerate(states):
-        C += [f"let i_s{n} = vvpwr_s{n}#branch"] + [f"let v_s{n}_{o.lower()} = v({node(o, f's{n}')})" for o in c["outs"]]
-        C.append(f"echo LEAK s{n} $&i_s{n} " + " ".join(f"$&v_s{n}_{o.lower()}" for o in c["outs"]))
-    tag = f"leak_{c['name']}_{corner}"
-    out, log = bench.run_ngspice("\n".join(L + C + [".endc", ".end"]) + "\n", wd, tag)
-    got = {m[0]: m[1].split() for m in re.findall(r"^LEAK (s\d+) (.*)$", out, re.M)}
+    got, logs = {}, []
+    chunks = [list(range(k, min(k + LEAK_CHUNK, len(states)))) for k in range(0, len(states), LEAK_CHUNK)]
+    for ci, idx in enumerate(chunks):
+        L = head(c, corner, "state-dependent leakage (DC)")
+        for n in idx:
+            L += instance_src(c, f"s{n}", vdd, {q: f"dc {v * vdd}" for q, v in states[n].items()},
+                              {o: c["loads"][0] for o in c["outs"]})
+        C = [".control", "option numdgt=9", "op"]
+        for n in idx:
+            C += [f"let i_s{n} = vvpwr_s{n}#branch"] + [f"let v_s{n}_{o.lower()} = v({node(o, f's{n}')})" for o in c["outs"]]
+            C.append(f"echo LEAK s{n} $&i_s{n} " + " ".join(f"$&v_s{n}_{o.lower()}" for o in c["outs"]))
+        tag = f"leak_{c['name']}_{corner}" + ("" if len(chunks) == 1 else f"_{ci}")
+        out, log = bench.run_ngspice("\n".join(L + C + [".endc", ".end"]) + "\n", wd, tag)
+        logs.append(log)
+        got.update({m[0]: m[1].split() for m in re.findall(r"^LEAK (s\d+) (.*)$", out, re.M)})
     res, errs = {}, []
     for n, st in enumerate(states):
         if f"s{n}" not in got:
-            errs.append(f"state {st}: no result in {log}")
+            errs.append(f"state {st}: no result in {logs[n // LEAK_CHUNK]}")
             continue
         i_sup, *vo = [float(x) for x in got[f"s{n}"]]
         for o, v in zip(c["outs"], vo):
@@ -663,6 +690,12 @@ def con_deck(c, corner, ci, dj):
     for p in probes:
         loads = {o: c["loads"][0] for o in c["outs"]}
         L += instance_lines(c, p.name, vdd, static_pwl(p.clk_pts, p.hi), static_pwl(p.d_pts, p.hi), loads)
+        if c.get("ic_from_d"):
+            # start the outputs at the value D has at t = 0 (the first edge captures it): the cell's DC
+            # operating point at t = 0 is not a valid state (sim/cells.json notes)
+            d0 = p.init_d
+            L.append(".ic " + " ".join(f"v({node(o, p.name)})={(d0 if c['outputs'][o] else 1 - d0) * vdd:.4f}"
+                                       for o in c["outs"]))
     vh = vdd / 2
     C = [".control", "option numdgt=9"]
     n_iter = int(math.ceil(math.log2((CON_RANGE[1] - CON_RANGE[0]) / RES)))
@@ -773,8 +806,15 @@ def run_con(c, corner, ci, dj, wd):
 LEAK_T = float(os.environ.get("LEAK_T", "20e-6"))
 
 
+def leak_hold(c):
+    """Hold time of the leakage deck: LEAK_T, or the cell's 'leak_hold' (s) in sim/cells.json for a cell with a
+    node that floats in some state and takes longer to reach its steady state."""
+    return float(c.get("leak_hold", LEAK_T))
+
+
 def leak_deck(c, corner, wr):
     vdd = bench.CORNERS[corner]["vdd"]
+    T = leak_hold(c)
     r = ramp(c["slews"][0])
     e0 = 0.5e-9 + r
     L = head(c, corner, "state-dependent leakage") + [".option method=gear"]
@@ -788,11 +828,15 @@ def leak_deck(c, corner, wr):
                 clk = pwl(clk_ev, vdd, r, 0)
                 dp = pwl([(e0 + 3e-9, d)], vdd, r, q)
                 L += instance_lines(c, inst, vdd, clk, dp, {o: c["loads"][0] for o in c["outs"]})
+                if c.get("ic_from_d"):
+                    # as in con_deck: start the outputs at the state the first edge captures
+                    L.append(".ic " + " ".join(f"v({node(o, inst)})={(q if c['outputs'][o] else 1 - q) * vdd:.4f}"
+                                               for o in c["outs"]))
     vecs = []
     for inst, *_ in states:
         vecs += [f"v({node(o, inst)})" for o in c["outs"]] + [f"vvpwr_{inst}#branch"]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-          f"tran 10p {LEAK_T:.3e} 0 {LEAK_T / 200:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo LEAK_DONE",
+          f"tran 10p {T:.3e} 0 {T / 200:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo LEAK_DONE",
           ".endc", ".end"]
     return "\n".join(L) + "\n", states
 
@@ -811,9 +855,10 @@ def run_leak(c, corner, wd):
             want = (q if c["outputs"][o] else 1 - q) * vdd
             if abs(bench.sample(t, col[f"v({node(o, inst)})"], t[-1]) - want) > 0.1 * vdd:
                 errs.append(f"state CLK={ck} D={d} Q={q}: {o} not held")
-        a, b = 0.9 * LEAK_T, LEAK_T
+        T = leak_hold(c)
+        a, b = 0.9 * T, T
         p = -integ(t, col[f"vvpwr_{inst}#branch"], a, b) / (b - a) * vdd
-        a2, b2 = 0.4 * LEAK_T, 0.5 * LEAK_T
+        a2, b2 = 0.4 * T, 0.5 * T
         p2 = -integ(t, col[f"vvpwr_{inst}#branch"], a2, b2) / (b2 - a2) * vdd
         if abs(p - p2) > 0.05 * abs(p) + 1e-12:
             errs.append(f"state CLK={ck} D={d} Q={q}: leakage not settled ({p2 * 1e9:.4f} -> {p * 1e9:.4f} nW)")
@@ -827,27 +872,100 @@ def run_leak(c, corner, wd):
     return res
 
 
+def sleep_pin(c):
+    return next((p for p, r in c["pins"].items() if r == "sleep_n"), None)
+
+
+def run_sleep(c, corner, wd):
+    """MTCMOS cell (a 'sleep_n' pin S): one instance per CLK, D state (CLK and D static, Q = 0 first). S falls
+    at 2 ns (sleep), is held low for the leakage hold, and rises again (wake). Sleep leakage (nW): VDD x mean
+    supply current over the last 10 % of the sleep hold (settled as run_leak checks). Pin capacitance of S:
+    one more instance (CLK = D = 0) whose S falls at 2 ns and rises at 12 ns: charge through its source over
+    each edge / VDD (fall: going to sleep, rise: waking up)."""
+    vdd = bench.CORNERS[corner]["vdd"]
+    sp = sleep_pin(c)
+    r = ramp(c["slews"][c["cap_slew_index"]])
+    T = leak_hold(c)
+    t_sl, t_wk = 2e-9, 2e-9 + T
+    tstop = t_wk + 5e-9
+    wr = os.path.join(wd, f"sleep_{c['name']}_{corner}.dat")
+    L = head(c, corner, "sleep leakage and S pin capacitance") + [".option method=gear"]
+    states = []
+    for ck in (0, 1):
+        for d in (0, 1):
+            inst = f"s{ck}{d}"
+            states.append((inst, ck, d))
+            L += instance_src(c, inst, vdd, {c["clock"]: f"dc {ck * vdd}", c["data"]: f"dc {d * vdd}",
+                                             sp: pwl([(t_sl, 0), (t_wk, 1)], vdd, r, 1)},
+                              {o: c["loads"][0] for o in c["outs"]})
+    t_cw = t_sl + 10e-9
+    L += instance_src(c, "sc", vdd, {c["clock"]: "dc 0", c["data"]: "dc 0", sp: pwl([(t_sl, 0), (t_cw, 1)], vdd, r, 1)},
+                      {o: c["loads"][0] for o in c["outs"]})
+    vecs = [f"v{sp.lower()}_sc#branch"]
+    for inst, *_ in states:
+        vecs += [f"vvpwr_{inst}#branch"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 10p {tstop:.3e} 0 {T / 200:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
+    bench.run_ngspice("\n".join(L) + "\n", wd, f"sleep_{c['name']}_{corner}", timeout=3600)
+    names, cols = bench.read_wrdata(wr)
+    col = dict(zip(names, cols))
+    t = col["time"]
+    res, errs = {"leak": {}}, []
+    for inst, ck, d in states:
+        i_sup = col[f"vvpwr_{inst}#branch"]
+        a, b = t_sl + 0.9 * T, t_wk - r
+        p = -integ(t, i_sup, a, b) / (b - a) * vdd
+        a2, b2 = t_sl + 0.4 * T, t_sl + 0.5 * T
+        p2 = -integ(t, i_sup, a2, b2) / (b2 - a2) * vdd
+        if abs(p - p2) > 0.05 * abs(p) + 1e-12:
+            errs.append(f"sleep CLK={ck} D={d}: leakage not settled ({p2 * 1e9:.4f} -> {p * 1e9:.4f} nW)")
+        res["leak"][(ck, d)] = p * 1e9
+    i_s = col[f"v{sp.lower()}_sc#branch"]
+    qf = abs(integ(t, i_s, t_sl - r / 2 - GUARD, t_sl + 4e-9)) / vdd * 1e12
+    qr = abs(integ(t, i_s, t_cw - r / 2 - GUARD, t_cw + 4e-9)) / vdd * 1e12
+    if errs:
+        raise CharError(f"{c['name']} {corner}:\n  " + "\n  ".join(errs))
+    res["cap"] = (qr, qf)
+    try:
+        os.remove(wr)
+    except OSError:
+        pass
+    return res
+
+
 # ---------------------------------------------------------------------------------------------- driver
 def subset_plan(c, subset):
     """Job list [(kind, index)] of a cell: 'con' (clock slew i, data slew j), 'mpw' i, 'arc' i, 'leak' 0.
     Longest first: constraint decks, then arc decks (slow slews first), then leakage."""
     ns = len(c["slews"])
     if c["kind"] == "comb":
+        if c.get("split_inputs"):
+            # one deck per (slew, input): cells with many inputs (eq4) would otherwise hold hundreds of
+            # instances in one transient; the ci subset is one such deck (the first input)
+            if subset is None:
+                return [("comb", (i, k)) for i in reversed(range(ns)) for k in range(len(c["inputs"]))] + [("leak", 0)]
+            if subset == "ci":
+                return [("comb", (c["cap_slew_index"], 0)), ("leak", 0)]
+            raise CharError(f"unknown --subset {subset} (have: ci)")
         if subset is None:
             return [("comb", i) for i in reversed(range(ns))] + [("leak", 0)]
         if subset == "ci":
             return [("comb", c["cap_slew_index"]), ("leak", 0)]
         raise CharError(f"unknown --subset {subset} (have: ci)")
     nc = len(c["constraint_slews"])
+    sl = [("sleep", 0)] if sleep_pin(c) else []
     if subset is None:
         return ([("con", (i, j)) for i in range(nc) for j in range(nc)] + [("mpw", i) for i in range(nc)]
-                + [("arc", i) for i in reversed(range(ns))] + [("leak", 0)])
+                + [("arc", i) for i in reversed(range(ns))] + [("leak", 0)] + sl)
     if subset == "ci":
-        return [("con", (0, 0)), ("mpw", 0), ("arc", c["cap_slew_index"]), ("leak", 0)]
+        return [("con", (0, 0)), ("mpw", 0), ("arc", c["cap_slew_index"]), ("leak", 0)] + sl
     raise CharError(f"unknown --subset {subset} (have: ci)")
 
 
-def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
+def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print, reuse=None):
+    """Runs every job of the plan in a pool of `jobs` ngspice processes. `reuse`: raw results of an earlier run
+    of the same netlists (load_results) whose jobs are taken as they are instead of being run again. On a
+    failure the CharError carries the finished jobs as .partial."""
     # one thread per ngspice process: the pool already fills the cores, and OpenMP threads of many
     # processes only fight each other
     os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -855,9 +973,12 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
     wd = os.path.abspath(wd or bench.workdir("char"))
     os.makedirs(wd, exist_ok=True)
     work = []
+    reuse = reuse or {}
     for corner in corners:
         for c in cells:
             for kind, i in subset_plan(c, subset):
+                if (c["name"], corner, kind, i) in reuse:
+                    continue
                 if kind == "con":
                     work.append(((c["name"], corner, kind, i), run_con, (c, corner, i[0], i[1], wd)))
                 elif kind == "mpw":
@@ -865,7 +986,10 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
                 elif kind == "arc":
                     work.append(((c["name"], corner, kind, i), run_arc, (c, corner, i, wd)))
                 elif kind == "comb":
-                    work.append(((c["name"], corner, kind, i), run_comb, (c, corner, i, wd)))
+                    si, only = (i if isinstance(i, tuple) else (i, None))
+                    work.append(((c["name"], corner, kind, i), run_comb, (c, corner, si, wd, only)))
+                elif kind == "sleep":
+                    work.append(((c["name"], corner, kind, i), run_sleep, (c, corner, wd)))
                 elif c["kind"] == "comb":
                     work.append(((c["name"], corner, kind, i), comb_leak, (c, corner, wd)))
                 else:
@@ -874,6 +998,13 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     hashes = {c["name"]: netlist_hash(c["netlist_abs"]) for c in cells}
     out, errs, times = {}, [], {}
+    for c in cells:
+        for corner in corners:
+            for kind, i in subset_plan(c, subset):
+                k = (c["name"], corner, kind, i)
+                if k in reuse:
+                    out[k] = reuse[k]
+                    times[k] = 0.0
 
     def one(item):
         key, fn, args = item
@@ -897,7 +1028,9 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print):
         if netlist_hash(c["netlist_abs"]) != hashes[c["name"]]:
             errs.append(f"{c['netlist']} changed while it was being characterized; run again")
     if errs:
-        raise CharError("characterization failed:\n" + "\n".join(errs))
+        e = CharError("characterization failed:\n" + "\n".join(errs))
+        e.partial = out
+        raise e
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     times["cpu"] = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
     return out, times, time.monotonic() - t0
@@ -919,6 +1052,8 @@ def assemble_comb(c, corner, raw):
         if kind == "leak":
             R["leak"] = r
             continue
+        if isinstance(i, tuple):
+            i = i[0]
         for a in r["arcs"]:
             d = "rise" if a["out_rise"] else "fall"
             T = R["timing"][(a["pin"], a["out"], a["sense"])]
@@ -927,7 +1062,7 @@ def assemble_comb(c, corner, raw):
                 T[tab][i][a["load"]] = v if old is None else max(old, v)
             acc.setdefault((a["out"], a["pin"], f"{d}_power", i, a["load"]), []).append(a["energy"])
         if i == c["cap_slew_index"]:
-            R["caps"] = {p: (v["rise"], v["fall"]) for p, v in r["pin"].items()}
+            R["caps"] = dict(R["caps"] or {}, **{p: (v["rise"], v["fall"]) for p, v in r["pin"].items()})
     for (o, p, tab, i, j), v in acc.items():
         R["power"][(o, p)][tab][i][j] = sum(v) / len(v)
     return R
@@ -974,6 +1109,8 @@ def assemble(c, corner, raw):
                 R["mpw"][d][i] = max(r[f"{pre}1"]["value"], r[f"{pre}0"]["value"])
         elif kind == "leak":
             R["leak"] = r
+        elif kind == "sleep":
+            R["sleep"] = r
     return R
 
 
@@ -1025,8 +1162,24 @@ def load_results(path):
                 v["out"][o] = {t: {int(j): x for j, x in row.items()} for t, row in v["out"][o].items()}
         elif kind == "leak":
             v = {ast.literal_eval(s): x for s, x in v.items()}
+        elif kind == "sleep":
+            v = {"leak": {ast.literal_eval(s): x for s, x in v["leak"].items()}, "cap": tuple(v["cap"])}
         raw[(cell, corner, kind, idx)] = v
     return raw, js["netlists"]
+
+
+def dump_results(path, cells, raw):
+    """Raw results as JSON (the inverse of load_results), with each cell's netlist and its sha256."""
+    def plain(o):
+        if isinstance(o, dict):
+            return {str(k): plain(v) for k, v in o.items()}
+        if isinstance(o, (list, tuple)):
+            return [plain(v) for v in o]
+        return o
+    with open(path, "w") as f:
+        json.dump({"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"])] for c in cells},
+                   "results": {"/".join(map(str, k)): plain(v) for k, v in raw.items()}},
+                  f, indent=1, sort_keys=True)
 
 
 def c_slew(cells, name, i):
@@ -1044,6 +1197,9 @@ def main(argv=None):
     ap.add_argument("--results", help="also dump the raw results as JSON here")
     ap.add_argument("--from-results", action="append", default=[],
                     help="no simulation: write the views from --results JSONs of earlier runs (repeatable)")
+    ap.add_argument("--reuse", action="append", default=[],
+                    help="take the jobs found in this --results (or .partial) JSON of the same netlists instead of "
+                         "running them again (repeatable; only valid while the decks of those jobs are unchanged)")
     ap.add_argument("--workdir")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="use another extracted netlist for CELL (default: cells.json)")
@@ -1079,8 +1235,20 @@ def main(argv=None):
                     raise CharError(f"{fr} was made from another netlist than {c['netlist']} (sha256 {u[1]})")
             times, total = {"cpu": 0.0}, 0.0
         else:
-            raw, times, total = characterize(cells, corners, a.subset, a.j, a.workdir,
-                                             log=lambda s: print(s, flush=True))
+            reuse = {}
+            for fr in a.reuse:
+                r_, u_ = load_results(fr)
+                ok = {c["name"] for c in cells if u_.get(c["name"], [None, None])[1] == netlist_hash(c["netlist_abs"])}
+                reuse.update({k: v for k, v in r_.items() if k[0] in ok})
+                print(f"reusing {sum(1 for k in r_ if k[0] in ok)} job results of {fr} ({', '.join(sorted(ok)) or 'none'})")
+            try:
+                raw, times, total = characterize(cells, corners, a.subset, a.j, a.workdir,
+                                                 log=lambda s: print(s, flush=True), reuse=reuse)
+            except CharError as e:
+                if a.results and getattr(e, "partial", None):
+                    dump_results(a.results + ".partial", cells, e.partial)
+                    print(f"finished jobs kept in {a.results}.partial (--reuse it)", file=sys.stderr)
+                raise
         for c in cells:
             for cn in corners:
                 jt = sum(v for k, v in times.items() if k != "cpu" and k[0] == c["name"] and k[1] == cn)
@@ -1092,16 +1260,7 @@ def main(argv=None):
             for x in (r.get("nonmono", []) if kind == "arc" else []):
                 print(f"  note: {cn_} {corner} slew {c_slew(cells, cn_, i)} ns: {x}")
         if a.results:
-            def plain(o):
-                if isinstance(o, dict):
-                    return {str(k): plain(v) for k, v in o.items()}
-                if isinstance(o, (list, tuple)):
-                    return [plain(v) for v in o]
-                return o
-            with open(a.results, "w") as f:
-                json.dump({"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"])] for c in cells},
-                           "results": {"/".join(map(str, k)): plain(v) for k, v in raw.items()}},
-                          f, indent=1, sort_keys=True)
+            dump_results(a.results, cells, raw)
         diffs = write_outputs(cells, corners, raw, a.out, check=a.check)
         if a.check:
             if diffs:

@@ -74,27 +74,44 @@ def main(argv=None):
                 cj = os.path.join(REPO, "build", "views", "compare", f"{a.cell}.json")
                 nl = [x for item in a.netlist for x in ("--netlist", item)]
                 rc, out = run([sys.executable, os.path.join(bench.SIM, "compare.py"), "--pair", ",".join(pair),
-                               "--json", cj] + nl)
+                               "--json", cj, "--workdir", os.path.join(REPO, "build", "sim", f"compare_{a.cell}")] + nl)
                 if rc != 0:
                     raise ch.CharError(f"sim/compare.py failed:\n{out[-1500:]}")
             with open(cj) as f:
                 cmpres = json.load(f)
-        # --- overlap margin (tt and ss; flip-flops with an internal CLKDB only)
-        if c["kind"] != "flop":
+        # --- timing margin of the cell's own clock pulse (tt and ss; flip-flops only), sim/cells.json "margin":
+        #     kind 'overlap' (sim/margin.py: CLK/CLKDB overlap, ideal CLKDB on the 'xclk' netlist, default
+        #     schematics/cpsff_xclk.cdl) or 'pulse' (sim/pulse_margin.py: ideal PULSE on the 'core' netlist)
+        mg = dict(c.get("margin", {}))
+        mg.setdefault("kind", "overlap")
+        if c["kind"] != "flop" or mg["kind"] == "none":
             mout = ""
         elif a.margin_log:
             with open(a.margin_log) as f:
                 mout = f.read()
+        elif mg["kind"] == "pulse":
+            rc, mout = run([sys.executable, os.path.join(bench.SIM, "pulse_margin.py"), "--corner", "tt,ss",
+                            "--core", os.path.join(REPO, mg["core"][0]), mg["core"][1],
+                            "--gen", c["netlist_abs"], c["subckt"], mg["node"],
+                            "--workdir", os.path.join(REPO, "build", "sim", f"datasheet_margin_{c['name']}")])
         else:
-            rc, mout = run([sys.executable, os.path.join(bench.SIM, "margin.py"), "--corner", "tt,ss",
-                            "--full", c["netlist_abs"], c["subckt"], "--clkdb-node", "xf.CLKDB",
-                            "--workdir", os.path.join(REPO, "build", "sim", "datasheet_margin")])
+            xclk = (["--xclk", os.path.join(REPO, mg["xclk"][0]), mg["xclk"][1]] if "xclk" in mg else [])
+            wdir = "datasheet_margin" if not mg else f"datasheet_margin_{c['name']}"
+            rc, mout = run([sys.executable, os.path.join(bench.SIM, "margin.py"), "--corner", "tt,ss"] + xclk
+                           + ["--full", c["netlist_abs"], c["subckt"], "--clkdb-node", mg.get("clkdb_node", "xf.CLKDB"),
+                              "--workdir", os.path.join(REPO, "build", "sim", wdir)])
         margins = {}
         for ln in mout.splitlines():
             m = re.match(r"(PASS|FAIL) (tt|ss) .*?min overlap ([\d.]+) ps.*own overlap ([\d.]+) ps, ratio ([\d.]+), "
                          r"slack ([-\d.]+) ps", ln)
             if m:
                 margins[m.group(2)] = m.groups()
+            m = re.match(r"(PASS|FAIL) (tt|ss) .*?min pulse ([\d.]+) ps.*makes ([\d.]+) ps .*ratio ([\d.]+)", ln)
+            if m:
+                margins[m.group(2)] = m.groups() + (f"{float(m.group(4)) - float(m.group(3)):.1f}",)
+        if c["kind"] == "flop" and mg["kind"] != "none" and set(margins) != {"tt", "ss"}:
+            raise ch.CharError(f"margin run gave no result for {sorted({'tt', 'ss'} - set(margins))}:\n{mout[-800:]}")
+        c["margin_spec"] = mg
         # --- counts
         lvs = c["netlist_abs"].replace(".pex.spice", ".lvs.spice")
         counts = {}
@@ -246,6 +263,9 @@ def flop_sheet(c, libs, counts, info, margins, cmpres):
         elif role == "output":
             L.append(f"| {p} | output | - | {'Q' if c['outputs'][p] else 'complement of Q'}; "
                      f"max_capacitance {attr('tt', p, 'max_capacitance') * 1e3:.1f} fF |")
+        elif role == "sleep_n":
+            L.append(f"| {p} | input | {attr('tt', p, 'capacitance') * 1e3:.2f} / {attr('ss', p, 'capacitance') * 1e3:.2f} "
+                     "| sleep enable: 1 awake (every table), 0 asleep (state lost) |")
         else:
             L.append(f"| {p} | supply | - | {role} |")
     L += head_lines(c, counts, info)
@@ -278,16 +298,35 @@ def flop_sheet(c, libs, counts, info, margins, cmpres):
     L.append(f"| internal energy of a capture, {o0} rise / fall at {LD[0] * 1e3:.1f} fF (fJ, per output) | " + both(
         lambda cn: (lv(cn, o0, None, f"internal_power({ck})/rise_power", si, 0) * 1e3,
                     lv(cn, o0, None, f"internal_power({ck})/fall_power", si, 0) * 1e3), "{:.1f} / {:.1f}") + " |")
-    L.append("| leakage, mean over CLK/D/Q states (nW) | " + both(
+    sp = next((p for p, r in c["pins"].items() if r == "sleep_n"), None)
+    L.append(f"| leakage{' awake' if sp else ''}, mean over CLK/D/Q states (nW) | " + both(
         lambda cn: float(cellattr(cn, "cell_leakage_power")), "{:.3f}") + " |")
+    if sp:
+        def asleep(cn):
+            v = [float(cellattr(cn, f"leakage_power(!{sp}&{'' if a else '!'}{ck}&{'' if b else '!'}{dp})/value"))
+                 for a in (0, 1) for b in (0, 1)]
+            return min(v), max(v)
+        L.append(f"| leakage asleep ({sp} = 0), min - max over CLK/D states (nW) | " + both(asleep, "{:.3f} - {:.3f}") + " |")
     L.append(f"| max_transition on inputs (ns) / max_capacitance on outputs (fF) | " + both(
         lambda cn: (attr(cn, ck, "max_transition"), attr(cn, o0, "max_capacitance") * 1e3), "{:.3f} / {:.1f}") + " |")
-    L += ["", "## CLK/CLKDB overlap margin (sim/margin.py)", "",
-          "Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection on an ideal CLKDB source driving "
-          "schematics/cpsff_xclk.cdl) against the overlap the cell's own chain makes (extracted netlist).", "",
-          "| corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |",
-          "|---|---|---|---|---|"]
-    for cn in ("tt", "ss"):
+    mg = c.get("margin_spec", {"kind": "overlap"})
+    if mg["kind"] == "none":
+        L += ["", "## Clock-pulse margin", "", mg["reason"]]
+    elif mg["kind"] == "pulse":
+        L += ["", "## Pulse-width margin (sim/pulse_margin.py)", "",
+              f"Narrowest pulse that still captures 0 and 1 (bisection on an ideal PULSE/PULSEB source driving "
+              f"{mg['core'][0]} {mg['core'][1]}) against the pulse the cell's own generator makes (node {mg['node']} "
+              "of the extracted netlist, 50 % width).", "",
+              "| corner | narrowest pulse that captures (ps) | own generator's pulse (ps) | ratio | slack (ps) |",
+              "|---|---|---|---|---|"]
+    else:
+        xclk = " ".join(mg["xclk"]) if "xclk" in mg else "schematics/cpsff_xclk.cdl"
+        L += ["", "## CLK/CLKDB overlap margin (sim/margin.py)", "",
+              "Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection on an ideal CLKDB source driving "
+              f"{xclk}) against the overlap the cell's own chain makes (extracted netlist).", "",
+              "| corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |",
+              "|---|---|---|---|---|"]
+    for cn in (("tt", "ss") if mg["kind"] != "none" else ()):
         if cn in margins:
             v = margins[cn]
             L.append(f"| {cn} | {v[2]} | {v[3]} | {v[4]} | {v[5]}{'' if v[0] == 'PASS' else ' (FAIL)'} |")

@@ -59,14 +59,29 @@ def header(lib_name, corner, per_cell):
           " *   pin's source over its transition / VDD, at the input slew index 'cap_slew_index' of sim/cells.json.",
           " * Setup/hold/min_pulse_width: bisection (1 ps) to the passing bound where the captured value is",
           " *   right at the end and CLK->Q (last 50 % crossing) is at most 10 % above its relaxed value.",
-          " * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, per CLK/D/Q state.",
-          " * Combinational cells: one transient per input slew, one instance per (input, state of the other",
+          " * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, per CLK/D/Q state."]
+    for c, *_ in per_cell:
+        if "leak_hold" in c:
+            L.append(f" *   {c['name']}: held {float(c['leak_hold']) * 1e3:g} ms instead (sim/cells.json leak_hold: a node "
+                     "floats in some states and settles slowly).")
+    L += [" * Combinational cells: one transient per input slew, one instance per (input, state of the other",
           " *   inputs, load); the input rises then falls. Each table holds the worst over the other inputs' states",
           " *   of that timing_sense; internal power (pJ, per related input): supply energy of the edge minus the",
           " *   C V^2 put into the load on an output rise, mean over the states. Input capacitance: charge through",
           " *   the input's source over its edge / VDD, mean over the states, at 'cap_slew_index', first load.",
-          " *   Leakage: DC operating point per input state.",
-          " * No date or host in this file: it is a pure function of the netlists, the models and the scripts.",
+          " *   Leakage: DC operating point per input state."]
+    for c, *_ in per_cell:
+        if "partners" in c:
+            L.append(f" *   {c['name']}: its tables hold the worst over a subset of the other inputs' states: the switching")
+            L.append(" *   input's partner (sim/cells.json partners) at 0 and at 1, every other input at 0; one transient")
+            L.append(" *   per input slew and switching input.")
+    sl = [c["name"] for c, *_ in per_cell if "sleep_n" in c["pins"].values()]
+    if sl:
+        L += [f" * MTCMOS cells ({', '.join(sl)}): every table is measured awake (the sleep enable S tied to VPWR).",
+              " *   Leakage asleep (when !S): S falls with CLK and D static, VDD x mean supply current over the last",
+              " *   10 % of the leakage hold. S capacitance: charge through its source over a sleep (fall) and a wake",
+              " *   (rise) edge / VDD, at the input slew 'cap_slew_index'."]
+    L += [" * No date or host in this file: it is a pure function of the netlists, the models and the scripts.",
           " */"]
     return L
 
@@ -152,6 +167,7 @@ def cell_text(c, R, area):
     S, LD, CS = c["slews"], c["loads"], c["constraint_slews"]
     ck, dp = c["clock"], c["data"]
     obs = next(o for o in c["outs"] if c["outputs"][o] == 1)
+    sp = next((p for p, r in c["pins"].items() if r == "sleep_n"), None)
     L = [f'    cell ("{c["name"]}") {{']
     if area is not None:
         L.append(f'        area : {f("area", area)};')
@@ -161,13 +177,31 @@ def cell_text(c, R, area):
     else:
         L.append(f'        cell_leakage_power : {f("leak", sum(leak.values()) / len(leak))};')
         for (cv, dv, qv) in sorted(leak):
-            w = "&".join([("" if cv else "!") + ck, ("" if dv else "!") + dp, ("" if qv else "!") + obs])
+            w = "&".join(([sp] if sp else []) + [("" if cv else "!") + ck, ("" if dv else "!") + dp,
+                                                 ("" if qv else "!") + obs])
             L += ['        leakage_power () {', f'            value : {f("leak", leak[(cv, dv, qv)])};',
+                  f'            when : "{w}";', '        }']
+    if sp:
+        # asleep (S low): the state is lost, so the states are CLK and D only
+        sl = (R.get("sleep") or {}).get("leak")
+        for (cv, dv) in ([(a, b) for a in (0, 1) for b in (0, 1)] if sl is None else sorted(sl)):
+            w = "&".join(["!" + sp, ("" if cv else "!") + ck, ("" if dv else "!") + dp])
+            L += ['        leakage_power () {', f'            value : {f("leak", None if sl is None else sl[(cv, dv)])};',
                   f'            when : "{w}";', '        }']
     L += ['        ff ("IQ","IQ_N") {', f'            clocked_on : "{ck}";', f'            next_state : "{dp}";',
           '        }']
     roles = c["pins_u"]
     L += pg_lines(c)
+    if sp:
+        # the sleep enable: a static input (1 = awake); every table above was measured awake
+        sc = (R.get("sleep") or {}).get("cap")
+        rc_, fc_ = (None, None) if sc is None else sc
+        pwr_ = next(p for p in sorted(roles) if roles[p] == "power")
+        gnd_ = next(p for p in sorted(roles) if roles[p] == "ground")
+        L += [f'        pin ("{sp}") {{', '            direction : "input";',
+              f'            capacitance : {f("cap", None if rc_ is None else (rc_ + fc_) / 2)};',
+              f'            rise_capacitance : {f("cap", rc_)};', f'            fall_capacitance : {f("cap", fc_)};',
+              f'            related_ground_pin : "{gnd_}";', f'            related_power_pin : "{pwr_}";', '        }']
     pwr = next(p for p in sorted(roles) if roles[p] == "power")
     gnd = next(p for p in sorted(roles) if roles[p] == "ground")
     caps = R["caps"]
@@ -266,7 +300,7 @@ def comb_cell_text(c, R, area):
                   f'            when : "{w}";', '        }']
     L += pg_lines(c)
     for p in c["inputs"]:
-        rc, fc = (None, None) if R["caps"] is None else R["caps"][p]
+        rc, fc = (None, None) if R["caps"] is None else R["caps"].get(p, (None, None))
         L += [f'        pin ("{p}") {{', '            direction : "input";',
               f'            capacitance : {f("cap", None if rc is None else (rc + fc) / 2)};',
               f'            rise_capacitance : {f("cap", rc)};', f'            fall_capacitance : {f("cap", fc)};',

@@ -8,11 +8,12 @@ older than the orslice binary or the schematic.
     OpenROAD reads it after the ORFS tech LEF with no warning and finds every cell on the unithddbl site;
     a copy with one coordinate changed fails the comparison.
   * OpenSTA reads each Liberty file (tt, ss) with no warning and times flow/openroad/shift4.v (4 CPSFFs,
-    setup and hold reports with the cell's arcs) and tests/cases/views_paths.v (CPSFF -> XOR2 -> XNOR2 ->
-    XOR3 -> CPSFF: the path must go through every combinational cell's arc).
-  * Icarus compiles every lib/verilog/<cell>.v (-g2012 -gspecify) with no message; the shift register on
-    the CPSFF model shifts with the specify CLK->Q delay; every combinational model gives its function on
-    every input state.
+    setup and hold reports with the cell's arcs), a copy of it for every other flip-flop (in build/views/;
+    an MTCMOS cell's S tied to 1) and tests/cases/views_paths.v (CPSFF -> XOR2 -> XNOR2 -> XOR3 -> EQ4 -> CPSFF:
+    the path must go through every combinational cell's arc).
+  * Icarus compiles every lib/verilog/<cell>.v (-g2012 -gspecify) with no message; the shift register of
+    every flip-flop model shifts with the specify CLK->Q delay; every combinational model gives its function
+    on every input state.
   * The committed Liberty equals a regenerated one: sim/characterize.py --check. By default a deterministic
     subset (--subset ci: tt; flip-flops: one input-slew row of every table incl. pin caps and pin power,
     one clock-slew row of setup/hold, one min-pulse-width point, all leakage states; combinational cells:
@@ -168,19 +169,38 @@ def sta(lib, script=STA_TCL, netlist=os.path.join(REPO, "flow", "openroad", "shi
     return r.returncode, out
 
 
-def sta_checks(lib):
+def shift4_for(cell):
+    """flow/openroad/shift4.v (4 orslice_cpsff in a chain) with another flip-flop cell in its place, in build/views/
+    (an MTCMOS cell's sleep enable tied to 1: awake)."""
+    src = os.path.join(REPO, "flow", "openroad", "shift4.v")
+    if cell == FLOP:
+        return src
+    text = open(src).read()
+    if text.count(f"{FLOP} u") != 4:
+        raise RuntimeError(f"{src}: expected four {FLOP} instances")
+    path = os.path.join(WD, f"shift4_{cell}.v")
+    text = text.replace(f"{FLOP} u", f"{cell} u")
+    sp = next((p for p, r in ch.load_cells()["cells"][cell]["pins"].items() if r == "sleep_n"), None)
+    if sp:
+        text = text.replace(".CLK(clk)", f".CLK(clk), .{sp}(1'b1)")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def sta_checks(lib, cell=FLOP):
     name = os.path.basename(lib)
-    rc, out = sta(lib)
+    rc, out = sta(lib, netlist=shift4_for(cell), tag=f"shift4_{cell}")
     warn = [l for l in out.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
-    record(rc == 0 and not warn, f"OpenSTA reads {name} with no warning",
+    record(rc == 0 and not warn, f"OpenSTA reads {name} with no warning" + ("" if cell == FLOP else f" (shift4 of {cell})"),
            "; ".join(warn[:3]) if warn else f"rc {rc}")
     # the reg-to-reg paths must be timed through the cell's arcs: CLK->Q from the table, setup and hold from D
     setup = re.search(r"library setup time", out)
     hold = re.search(r"library hold time", out)
-    cq = re.search(r"([-\d.]+)\s+([-\d.]+)\s+[v^]\s+u0/Q \(orslice_cpsff\)", out)
+    cq = re.search(rf"([-\d.]+)\s+([-\d.]+)\s+[v^]\s+u0/Q \({cell}\)", out)
     slacks = re.findall(r"([-\d.]+)\s+slack \((MET|VIOLATED)\)", out)
     ok = bool(setup and hold and cq and len(slacks) == 2)
-    record(ok, f"OpenSTA times shift4 (u0/CLK -> u1/D) with {name}",
+    record(ok, f"OpenSTA times shift4{'' if cell == FLOP else ' of ' + cell} (u0/CLK -> u1/D) with {name}",
            (f"CLK->Q {float(cq.group(1)) * 1e3:.1f} ps, setup slack {slacks[0][0]} ns ({slacks[0][1]}), "
             f"hold slack {slacks[1][0]} ns ({slacks[1][1]})") if ok else "no timed path in the report")
 
@@ -235,14 +255,13 @@ endmodule
 """
 
 
-def icarus(vfile):
+def icarus(vfile, cell=FLOP):
     os.makedirs(WD, exist_ok=True)
     tb = os.path.join(WD, "tb_shift4.v")
     with open(tb, "w") as f:
         f.write(TB)
-    exe = os.path.join(WD, "tb_shift4.vvp")
-    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile,
-                        os.path.join(REPO, "flow", "openroad", "shift4.v"), tb],
+    exe = os.path.join(WD, f"tb_shift4_{cell}.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, shift4_for(cell), tb],
                        capture_output=True, text=True, timeout=120)
     # Icarus parses but does not run timing checks, and says so once per check: that warning is expected
     msgs = [l for l in (r.stdout + r.stderr).splitlines()
@@ -260,7 +279,7 @@ def icarus(vfile):
         return
     d = float(m.group(2))
     okd = min(abs(d - float(spec.group(1))), abs(d - float(spec.group(2)))) < 0.002
-    record(m.group(1) == "0" and okd, "Icarus: shift register on the model shifts, specify CLK->Q applied",
+    record(m.group(1) == "0" and okd, f"Icarus: shift register of {cell} models shifts, specify CLK->Q applied",
            f"{m.group(1)} mismatches; u0 CLK->Q {d:.4f} ns (specify rise/fall {spec.group(1)}/{spec.group(2)})")
 
 
@@ -307,6 +326,7 @@ def arc_deck(c, corner, si, lj, wd):
     r = c["slews"][si] * 1e-9 / 0.6
     e0, e1 = 1e-9, 9e-9
     conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", c["clock"].upper(): "ck", c["data"].upper(): "dd"}
+    conn.update({p.upper(): "vdd" for p, r in c["pins"].items() if r == "sleep_n"})   # awake
     for o in c["outs"]:
         conn[o.upper()] = o.lower()
     nets = " ".join(conn[p.upper()] for p in ports)
@@ -346,7 +366,7 @@ def comb_arc_deck(c, corner, wd):
     v0, v1 = (0, vdd) if in_rise else (vdd, 0)
     lines.append(f"Vin in 0 pwl(0 {v0} {t_in - r / 2:.6e} {v0} {t_in + r / 2:.6e} {v1})")
     meas = []
-    for k, side in enumerate(ch.input_states(c, skip=ca["related"])):
+    for k, side in enumerate(ch.side_states(c, ca["related"])):
         fn = c["outputs"][ca["pin"]]
         lo, hi = ch.logic(fn, dict(side, **{ca["related"]: 0})), ch.logic(fn, dict(side, **{ca["related"]: 1}))
         if lo == hi or (hi == 1) != (ca["sense"] == "positive_unate"):
@@ -441,7 +461,9 @@ def main():
 
     step("OpenSTA on both Liberty files")
     for lib in libs:
-        sta_checks(lib)
+        for c in cells:
+            if c["kind"] == "flop":
+                sta_checks(lib, c["name"])
         sta_paths(lib, cells)
 
     step("Icarus on the Verilog views")
@@ -449,8 +471,8 @@ def main():
         vfile = os.path.join(REPO, "lib", "verilog", f"{c['name']}.v")
         if c["kind"] == "comb":
             icarus_comb(c, vfile)
-        elif c["name"] == FLOP:
-            icarus(vfile)
+        else:
+            icarus(vfile, c["name"])
 
     full = bool(os.environ.get("CHAR_FULL"))
     corners = ["tt", "ss"] if full else ["tt"]
@@ -493,10 +515,15 @@ def main():
 
     step("datasheets regenerate equal to the committed ones")
     dsd = os.path.join(WD, "datasheet")
-    for c in cells:
+
+    def sheet(name):
+        return subprocess.run([PY, os.path.join(REPO, "sim", "datasheet.py"), "--cell", name, "--out", dsd],
+                              capture_output=True, text=True, cwd=REPO, timeout=3600)
+    # each datasheet runs its own ngspice benches (two corners at once): JOBS // 2 sheets at a time
+    with ThreadPoolExecutor(max(1, JOBS // 2)) as ex:
+        runs = list(ex.map(sheet, [c["name"] for c in cells]))
+    for c, r in zip(cells, runs):
         name = c["name"]
-        r = subprocess.run([PY, os.path.join(REPO, "sim", "datasheet.py"), "--cell", name, "--out", dsd],
-                           capture_output=True, text=True, cwd=REPO, timeout=3600)
         committed = os.path.join(REPO, "reports", "datasheet", f"{name}.md")
         new = os.path.join(dsd, f"{name}.md")
         if r.returncode != 0 or not os.path.isfile(new):

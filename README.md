@@ -77,7 +77,7 @@ the kit under `$PDK_ROOT/sky130A`.
 ## Views (issue 4)
 Committed: `lib/liberty/orslice__{tt_025C_1v80,ss_100C_1v60}.lib` (every library cell), `lib/verilog/<cell>.v`,
 `lib/lef/orslice.lef`, `reports/datasheet/<cell>.md` + `.png`. The cells are `sim/cells.json` "library"
-(orslice_cpsff, orslice_xor2, orslice_xnor2, orslice_xor3); adding a cell to the views is an entry there (kind
+(orslice_cpsff, orslice_xor2, orslice_xnor2, orslice_xor3, orslice_cdmff, orslice_cdff); adding a cell to the views is an entry there (kind
 `flop` or `comb`, pins, index points, the arc CI re-simulates) plus its name in "library" (and a "compare"
 pair for the kit comparison).
 
@@ -100,7 +100,12 @@ extracted netlist, and the `views` stage then fails until the views are regenera
 `tests/run_views.py` (35 checks) took 645 s wall / 845 s CPU with JOBS=3 on a machine at load ~25 (8 cores): the ci
 Liberty subset 143 s, the datasheet re-runs (kit comparison at tt+ss, CPSFF overlap margin) ~460 s. A full tt+ss
 characterization of the four cells: CPSFF 1375 s ngspice CPU, the three XOR cells 668 s; the XOR results of two
-full runs are identical.
+full runs are identical (CPSFF likewise: two full tt+ss runs gave identical results). With CDMFF and CDFF added
+(full tt+ss: 2049 s and 2400 s ngspice CPU), the stage took 2340 s wall / 2219 s CPU at load ~38: the ci subset
+739 s, the datasheets (two margin runs and four kit comparisons more) 1317 s. Each cell's table range is where it
+captures at both corners (sim/cells.json notes, the datasheet's Limits): CPSFF 3 fF / 0.65 ns, CDMFF 5.5 fF /
+0.65 ns, CDFF 23.6 fF / 1.5 ns (the kit's slew index). `characterize.py --results F` keeps the finished jobs in
+F.partial when a job fails, and `--reuse F` takes them instead of running them again.
 
 CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.42 um the extracted
 15.18 um layout did not capture a 0 into 3 fF at a 0.65 ns CLK slew at tt and left Q near mid-rail for up to
