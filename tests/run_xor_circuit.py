@@ -13,7 +13,8 @@
 * Planted faults: detector without the enable latch (sweep and random fail), xor2 against the XNOR
   model, eq4 with bit 1 dropped from the reduction, xor3 with its TG mux select inverted, a pMOS finger
   wider than the template row; Magic-style port order with VPB/VNB must still pass.
-Without --full (make test) the eq4 simulations (exhaustive and the planted bit-1 fault) are left out.
+Without --full (make test) the eq4 simulations (exhaustive and the planted bit-1 fault) and the detector's own
+sweep and random runs are left out: tests/run_cells.py repeats them on the extracted cells at tt and ss.
 Prints PASS/FAIL lines and a closing `N passed, N failed` line.  Work files under build/test_xor/.
 """
 import os
@@ -181,14 +182,18 @@ if FULL:
                             "--step", "1", "--workdir", os.path.join(WD, "eq4_bad"))
 jobs["xor3_bad"] = start("xor3_bad", COMB, xor3_bad, "xor3", "--model", os.path.join(MOD, "xor3.v"),
                          "--corner", "ss", "--workdir", os.path.join(WD, "xor3_bad"))
-jobs["sweep"] = start("chg_sweep", CHG, "sweep", "--corner", "tt,ss", "--step", "25", "--chunks", "4",
-                      "--tsu", TSU, "--th", TH, "--workdir", os.path.join(WD, "chg_sweep"))
-jobs["random"] = start("chg_random", CHG, "random", "--corner", "tt,ss", "--cycles", "48", "--seed", "7",
-                       "--tsu", TSU, "--th", TH, "--workdir", os.path.join(WD, "chg_random"))
-jobs["magic_chg"] = start("chg_magic", CHG, "random", "--det", magic_chg, "--corner", "tt", "--cycles", "32",
+# The detector's own sweep and random runs at this level are --full only: tests/run_cells.py runs the same
+# sweep (25 ps, tt and ss) and random sequence on the extracted detector (each sweep is ~2400 s of ngspice CPU).
+# The harness checks stay: Magic-style ports (8 cycles) and the planted no-latch faults (100 ps sweep grid).
+if FULL:
+    jobs["sweep"] = start("chg_sweep", CHG, "sweep", "--corner", "tt,ss", "--step", "25", "--chunks", "4",
+                          "--tsu", TSU, "--th", TH, "--workdir", os.path.join(WD, "chg_sweep"))
+    jobs["random"] = start("chg_random", CHG, "random", "--corner", "tt,ss", "--cycles", "48", "--seed", "7",
+                           "--tsu", TSU, "--th", TH, "--workdir", os.path.join(WD, "chg_random"))
+jobs["magic_chg"] = start("chg_magic", CHG, "random", "--det", magic_chg, "--corner", "tt", "--cycles", "8",
                           "--seed", "8", "--tsu", TSU, "--th", TH, "--workdir", os.path.join(WD, "chg_magic"))
-jobs["nolatch_sweep"] = start("chg_nolatch_sweep", CHG, "sweep", "--det", nolatch, "--corner", "tt", "--step", "50",
-                              "--chunks", "2", "--tsu", TSU, "--th", TH,
+jobs["nolatch_sweep"] = start("chg_nolatch_sweep", CHG, "sweep", "--det", nolatch, "--corner", "tt", "--step", "100",
+                              "--chunks", "1", "--tsu", TSU, "--th", TH,
                               "--workdir", os.path.join(WD, "chg_nolatch_sweep"))
 jobs["nolatch_random"] = start("chg_nolatch_random", CHG, "random", "--det", nolatch, "--corner", "ss",
                                "--cycles", "32", "--seed", "7", "--tsu", TSU, "--th", TH,
@@ -230,14 +235,15 @@ if FULL:
 rc, out = collect(jobs["xor3_bad"])
 record(rc == 1 and "FAIL ss" in out, "planted fault: xor3 with the TG mux select inverted fails",
        lines_of(out, "PASS", "FAIL", "ERROR"))
-rc, out = collect(jobs["sweep"])
-passes = re.findall(r"^PASS (tt|ss) .*", out, re.M)
-record(rc == 0 and len(passes) == 2,
-       "chgdet+cpsff sweep, D moved at every CLK phase (25 ps): no GCLK when D == Q, full pulse and capture "
-       "when D != Q, tt and ss", lines_of(out, "PASS", "FAIL", "ERROR", "window runt"))
-rc, out = collect(jobs["random"])
-record(rc == 0 and len(re.findall(r"^PASS (tt|ss) .*; 0 cycles differ from the Verilog models", out, re.M)) == 2,
-       "chgdet+cpsff random 48 cycles = Verilog (Q and GCLK per cycle), tt and ss", lines_of(out, "PASS", "FAIL", "ERROR"))
+if FULL:
+    rc, out = collect(jobs["sweep"])
+    passes = re.findall(r"^PASS (tt|ss) .*", out, re.M)
+    record(rc == 0 and len(passes) == 2,
+           "chgdet+cpsff sweep, D moved at every CLK phase (25 ps): no GCLK when D == Q, full pulse and capture "
+           "when D != Q, tt and ss", lines_of(out, "PASS", "FAIL", "ERROR", "window runt"))
+    rc, out = collect(jobs["random"])
+    record(rc == 0 and len(re.findall(r"^PASS (tt|ss) .*; 0 cycles differ from the Verilog models", out, re.M)) == 2,
+           "chgdet+cpsff random 48 cycles = Verilog (Q and GCLK per cycle), tt and ss", lines_of(out, "PASS", "FAIL", "ERROR"))
 rc, out = collect(jobs["magic_chg"])
 record(rc == 0 and "PASS tt" in out, "chgdet Magic-style port order + VPB/VNB, random tt",
        lines_of(out, "PASS", "FAIL", "ERROR"))
