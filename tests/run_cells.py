@@ -33,9 +33,8 @@ CELLS = {
     "xor3": (0, "comb", "models/xor3.v"),
     # eq4: 52 devices placed as six floorplan blocks (CellSpec::library); exhaustive over its 256 inputs.
     "eq4": (0, "comb", "models/eq4.v"),
-    # chgdet: layout is DRC/LVS clean, but the extracted detector breaks the schematic-derived protocol
-    # window (setup 250 / hold 500 ps) in the phase sweep; run `tests/run_cells.py chgdet` to see it.
-    # It stays out of the default set until the cell is fixed (the window is not widened to pass).
+    # chgdet: the extracted detector clocking the CPSFF schematic, D moved at every phase of CLK, inside the
+    # declared window of reports/chgdet_protocol.md (setup 250 / hold 500 ps), and random vs the Verilog models.
     "chgdet": (3, "chgdet", "models/chgdet.v"),
     # Issue 5.  pulsegen first: the chain-less variants are simulated in an 8-bit slice on its extracted netlist.
     "pulsegen": (8, "gen", None),
@@ -65,7 +64,7 @@ GLITCH = {"cdmff", "cdff", "cdmff_sh", "cdff_sh"}
 
 
 # Cells that are built and checked on request but not yet in the default (CI) set.
-NOT_YET = {"chgdet", "pulsegen", "cpsff_sh", "cdmff_sh", "cdff_sh"}
+NOT_YET = {"pulsegen", "cpsff_sh", "cdmff_sh", "cdff_sh"}
 
 
 def tool(*args, timeout=1800):
@@ -186,7 +185,10 @@ def signoff_jobs(name, d, cell, devices):
         chg = os.path.join(REPO, "sim", "run_chgdet.py")
         common = ("--det", pex, "--det-subckt", cell, "--corner", "tt,ss", "--tsu", "250", "--th", "500")
         j += [(f"{name} sim tt,ss", tool, (chg, "random", *common, "--cycles", "48", "--seed", "7", "--workdir", os.path.join(wd, "random")))]
-        j += [(f"{name} sweep tt,ss", tool, (chg, "sweep", *common, "--step", "25", "--chunks", "4", "--workdir", os.path.join(wd, "sweep")))]
+        # 8 ngspice runs (4 chunks x tt/ss, 1,920 ns of transient per corner), JOBS at a time: with JOBS=3 at
+        # load ~30 they ran past the default 1800 s, so this job gets 3600 s (a wall-clock limit, not a check).
+        sweep = lambda *args: tool(*args, timeout=3600)  # noqa: E731
+        j += [(f"{name} sweep tt,ss", sweep, (chg, "sweep", *common, "--step", "25", "--chunks", "4", "--workdir", os.path.join(wd, "sweep")))]
     elif kind == "comb":
         j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_comb.py"), pex, cell, "--corner", "tt,ss", "--model", os.path.join(REPO, model),
                                             "--module", name, "--workdir", os.path.join(wd, "comb")))]
@@ -292,6 +294,7 @@ def judge(name, cell, info, res):
             for corner in ("tt", "ss"):
                 line = next((l for l in r[1].splitlines() if re.match(rf"(PASS|FAIL) {corner}\b", l)), "no result line: " + r[1][-200:])
                 record(r[0] == 0 and line.startswith("PASS"), f"{name} extracted: no GCLK glitch with D moved at every phase of CLK at {corner}", line)
+                sims[f"phase sweep {corner}"] = line
     margin_line = None
     if name == "cpsff":
         r = get("lvs m3-gate-open")
