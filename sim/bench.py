@@ -31,6 +31,21 @@ class BenchError(Exception):
     pass
 
 
+def icarus(tb_text, tb_path, *models):
+    """Writes the testbench, compiles it with the models under Icarus (-g2005) and runs it; vvp's stdout.
+    A compile or run error is a BenchError with the tool's own message."""
+    with open(tb_path, "w") as f:
+        f.write(tb_text)
+    exe = os.path.splitext(tb_path)[0] + ".vvp"
+    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tb_path, *models], capture_output=True, text=True, timeout=120)
+    if r.returncode:
+        raise BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
+    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
+    if r.returncode:
+        raise BenchError(f"vvp failed:\n{r.stdout}{r.stderr}")
+    return r.stdout
+
+
 def parallel_jobs():
     """ngspice processes a bench may run at once: JOBS from the environment (the caller's share of the
     machine), else the cores this process may run on (taskset/cgroup aware, unlike os.cpu_count)."""

@@ -36,7 +36,6 @@ Prints `PASS <corner>` / `FAIL <corner>: ...`; exit 0 only if every corner passe
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -240,19 +239,9 @@ def verilog_ref(a, events, cycles, wd):
                     f"  {a.det_module} det(.D(D), .QB(QB), .CLK(CLK), .GCLK(GCLK));",
                     f"  {a.ff_module} ff(.D(D), .CLK(GCLK), .Q(Q), .QB(QB));",
                     "  initial begin", *body, "    $finish;", "  end", "endmodule"]) + "\n"
-    tbf = os.path.join(wd, "tb_chgdet.v")
-    with open(tbf, "w") as f:
-        f.write(tb)
-    exe = os.path.join(wd, "tb_chgdet.vvp")
-    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tbf, a.det_model, a.ff_model], capture_output=True,
-                       text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"vvp failed:\n{r.stdout}{r.stderr}")
+    stdout = bench.icarus(tb, os.path.join(wd, "tb_chgdet.v"), a.det_model, a.ff_model)
     out = {}
-    for ln in r.stdout.splitlines():
+    for ln in stdout.splitlines():
         p = ln.split()
         if len(p) == 4 and p[0] == "S":
             out[int(p[1])] = (p[2], int(p[3]))

@@ -25,7 +25,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -146,23 +145,14 @@ def verilog_table(model, module, ins, outs, wd):
     lines.append("    $finish;")
     lines.append("  end")
     lines.append("endmodule")
-    tbf = os.path.join(wd, "tb_comb.v")
-    with open(tbf, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    exe = os.path.join(wd, "tb_comb.vvp")
-    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tbf, model], capture_output=True, text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"vvp failed:\n{r.stdout}{r.stderr}")
+    stdout = bench.icarus("\n".join(lines) + "\n", os.path.join(wd, "tb_comb.v"), model)
     table = {}
-    for ln in r.stdout.splitlines():
+    for ln in stdout.splitlines():
         p = ln.split()
         if len(p) == 2 + len(outs) and p[0] == "T":
             table[int(p[1])] = tuple(p[2:])
     if sorted(table) != list(range(1 << n)):
-        raise bench.BenchError(f"Verilog run gave {len(table)} rows, expected {1 << n}:\n{r.stdout[-400:]}")
+        raise bench.BenchError(f"Verilog run gave {len(table)} rows, expected {1 << n}:\n{stdout[-400:]}")
     for k, row in table.items():
         if any(b not in "01" for b in row):
             raise bench.BenchError(f"model output is not 0/1 for combination {k}: {row}")

@@ -28,7 +28,6 @@ import bisect
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -101,24 +100,14 @@ def verilog_q(model, module, period, cycles, events, wd, tie=""):
         "  end",
         "endmodule",
     ]) + "\n"
-    tbf = os.path.join(wd, "tb.v")
-    with open(tbf, "w") as f:
-        f.write(tb)
-    exe = os.path.join(wd, "tb.vvp")
-    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tbf, model], capture_output=True, text=True,
-                       timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"vvp failed:\n{r.stdout}{r.stderr}")
+    stdout = bench.icarus(tb, os.path.join(wd, "tb.v"), model)
     out = {}
-    for ln in r.stdout.splitlines():
+    for ln in stdout.splitlines():
         p = ln.split()
         if len(p) == 4 and p[0] == "S":
             out[int(p[1])] = (p[2], p[3])
     if sorted(out) != list(range(cycles + 1)):
-        raise bench.BenchError(f"Verilog run gave {len(out)} samples, expected {cycles + 1}:\n{r.stdout[-500:]}")
+        raise bench.BenchError(f"Verilog run gave {len(out)} samples, expected {cycles + 1}:\n{stdout[-500:]}")
     return [out[k] for k in range(cycles + 1)]
 
 

@@ -27,7 +27,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -135,20 +134,14 @@ def verilog(model, module, wake_delay, wd):
                     f"  {module} u0(.D(D0), .CLK(CLK), .S(S), .Q(Q0), .QB(QB0));",
                     f"  {module} u1(.D(D1), .CLK(CLK), .S(S), .Q(Q1), .QB(QB1));",
                     "  initial begin", *body, "    $finish;", "  end", "endmodule"]) + "\n"
-    tbf, exe = os.path.join(wd, "sleep_tb.v"), os.path.join(wd, "sleep_tb.vvp")
-    with open(tbf, "w") as f:
-        f.write(tb)
-    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tbf, model], capture_output=True, text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
+    stdout = bench.icarus(tb, os.path.join(wd, "sleep_tb.v"), model)
     out = {}
-    for ln in r.stdout.splitlines():
+    for ln in stdout.splitlines():
         p = ln.split()
         if len(p) == 6 and p[0] == "S":
             out[p[1]] = {0: (p[2], p[3]), 1: (p[4], p[5])}
     if set(out) != {"a", "0", "1", "2"}:
-        raise bench.BenchError(f"Verilog sleep run incomplete:\n{r.stdout[-400:]}{r.stderr[-400:]}")
+        raise bench.BenchError(f"Verilog sleep run incomplete:\n{stdout[-400:]}")
     return out
 
 

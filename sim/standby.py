@@ -33,7 +33,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -127,20 +126,14 @@ def verilog(model, module, standby, wd):
                     f"  {module} u0(.D(D0), .CLK(CLK), .ACT(EN), .Q(Q0), .QB(QB0));",
                     f"  {module} u1(.D(D1), .CLK(CLK), .ACT(EN), .Q(Q1), .QB(QB1));",
                     "  initial begin", *body, "    $finish;", "  end", "endmodule"]) + "\n"
-    tbf, exe = os.path.join(wd, "standby_tb.v"), os.path.join(wd, "standby_tb.vvp")
-    with open(tbf, "w") as f:
-        f.write(tb)
-    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tbf, model], capture_output=True, text=True, timeout=120)
-    if r.returncode:
-        raise bench.BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
+    stdout = bench.icarus(tb, os.path.join(wd, "standby_tb.v"), model)
     out = {}
-    for ln in r.stdout.splitlines():
+    for ln in stdout.splitlines():
         p = ln.split()
         if len(p) == 6 and p[0] == "S":
             out[p[1]] = {0: (p[2], p[3]), 1: (p[4], p[5])}
     if set(out) != {"s", "w", "e"}:
-        raise bench.BenchError(f"Verilog standby run incomplete:\n{r.stdout[-400:]}{r.stderr[-400:]}")
+        raise bench.BenchError(f"Verilog standby run incomplete:\n{stdout[-400:]}")
     return out
 
 
