@@ -77,7 +77,8 @@ the kit under `$PDK_ROOT/sky130A`.
 ## Views (issue 4)
 Committed: `lib/liberty/orslice__{tt_025C_1v80,ss_100C_1v60}.lib` (every library cell), `lib/verilog/<cell>.v`,
 `lib/lef/orslice.lef`, `reports/datasheet/<cell>.md` + `.png`. The cells are `sim/cells.json` "library"
-(orslice_cpsff, orslice_xor2, orslice_xnor2, orslice_xor3, orslice_cdmff, orslice_cdff); adding a cell to the views is an entry there (kind
+(orslice_cpsff, orslice_xor2, orslice_xnor2, orslice_xor3, orslice_cdmff, orslice_cdff, orslice_mt_cpsff,
+orslice_mt_cpsff_hdr); adding a cell to the views is an entry there (kind
 `flop` or `comb`, pins, index points, the arc CI re-simulates) plus its name in "library" (and a "compare"
 pair for the kit comparison).
 
@@ -106,6 +107,15 @@ full runs are identical (CPSFF likewise: two full tt+ss runs gave identical resu
 captures at both corners (sim/cells.json notes, the datasheet's Limits): CPSFF 3 fF / 0.65 ns, CDMFF 5.5 fF /
 0.65 ns, CDFF 23.6 fF / 1.5 ns (the kit's slew index). `characterize.py --results F` keeps the finished jobs in
 F.partial when a job fails, and `--reuse F` takes them instead of running them again.
+With the two MT-CPSFFs (8 cells) the stage took 591 s wall / 1283 s CPU at load ~10 (75 checks; ci subset 91 s).
+MTCMOS cells (a `sleep_n` pin S in sim/cells.json) are characterized awake (S tied to VPWR); their Liberty adds
+pin S (capacitance from a sleep and a wake edge) and leakage when !S per CLK/D state (20 ms hold: the virtual
+rail settles slowly). Both MT cells keep the minimum 0.42 um M5 that CPSFF left: at ss a captured 0 leaves Q near
+mid-rail for up to 1.5 ns (footer) / 2.5 ns (header) after the edge, and the header variant fails the kit bench at
+ss (Q 0.51 V 2.45 ns after the edge), so its datasheet has no kit comparison. eq4 (`partners`, `split_inputs`
+in sim/cells.json) has tables from a full tt+ss run in build/ but no leakage yet: one DC operating point of its
+256 states ran past the 900 s ngspice limit; the leakage decks now take 16 states each (about 50 s per deck at
+load ~38), not yet run through.
 
 CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.42 um the extracted
 15.18 um layout did not capture a 0 into 3 fF at a 0.65 ns CLK slew at tt and left Q near mid-rail for up to
