@@ -564,14 +564,21 @@ def run_comb(c, corner, si, wd, only=None):
 LEAK_CHUNK = 16   # input states per DC deck (one operating point of 256 eq4 instances ran past 900 s)
 
 
-def comb_leak(c, corner, wd):
-    """Leakage (nW) of every input state: DC operating points, one instance per state, LEAK_CHUNK states per
-    ngspice run."""
+def leak_chunks(c):
+    n = 2 ** len(c["inputs"])
+    return [list(range(k, min(k + LEAK_CHUNK, n))) for k in range(0, n, LEAK_CHUNK)]
+
+
+def comb_leak(c, corner, wd, only=None):
+    """Leakage (nW) of every input state (or of chunk `only`): DC operating points, one instance per state,
+    LEAK_CHUNK states per ngspice run."""
     vdd = bench.CORNERS[corner]["vdd"]
     states = input_states(c)
-    got, logs = {}, []
-    chunks = [list(range(k, min(k + LEAK_CHUNK, len(states)))) for k in range(0, len(states), LEAK_CHUNK)]
+    got, logs = {}, {}
+    chunks = leak_chunks(c)
     for ci, idx in enumerate(chunks):
+        if only is not None and ci != only:
+            continue
         L = head(c, corner, "state-dependent leakage (DC)")
         for n in idx:
             L += instance_src(c, f"s{n}", vdd, {q: f"dc {v * vdd}" for q, v in states[n].items()},
@@ -582,12 +589,14 @@ def comb_leak(c, corner, wd):
             C.append(f"echo LEAK s{n} $&i_s{n} " + " ".join(f"$&v_s{n}_{o.lower()}" for o in c["outs"]))
         tag = f"leak_{c['name']}_{corner}" + ("" if len(chunks) == 1 else f"_{ci}")
         out, log = bench.run_ngspice("\n".join(L + C + [".endc", ".end"]) + "\n", wd, tag)
-        logs.append(log)
+        logs.update({n: log for n in idx})
         got.update({m[0]: m[1].split() for m in re.findall(r"^LEAK (s\d+) (.*)$", out, re.M)})
     res, errs = {}, []
     for n, st in enumerate(states):
+        if n not in logs:
+            continue
         if f"s{n}" not in got:
-            errs.append(f"state {st}: no result in {logs[n // LEAK_CHUNK]}")
+            errs.append(f"state {st}: no result in {logs[n]}")
             continue
         i_sup, *vo = [float(x) for x in got[f"s{n}"]]
         for o, v in zip(c["outs"], vo):
@@ -942,8 +951,11 @@ def subset_plan(c, subset):
         if c.get("split_inputs"):
             # one deck per (slew, input): cells with many inputs (eq4) would otherwise hold hundreds of
             # instances in one transient; the ci subset is one such deck (the first input)
+            # and one leakage job per LEAK_CHUNK input states (the ci subset: the first chunk)
+            nl = len(leak_chunks(c))
             if subset is None:
-                return [("comb", (i, k)) for i in reversed(range(ns)) for k in range(len(c["inputs"]))] + [("leak", 0)]
+                return ([("comb", (i, k)) for i in reversed(range(ns)) for k in range(len(c["inputs"]))]
+                        + [("leak", k) for k in range(nl)])
             if subset == "ci":
                 return [("comb", (c["cap_slew_index"], 0)), ("leak", 0)]
             raise CharError(f"unknown --subset {subset} (have: ci)")
@@ -991,7 +1003,8 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print, reu
                 elif kind == "sleep":
                     work.append(((c["name"], corner, kind, i), run_sleep, (c, corner, wd)))
                 elif c["kind"] == "comb":
-                    work.append(((c["name"], corner, kind, i), comb_leak, (c, corner, wd)))
+                    work.append(((c["name"], corner, kind, i), comb_leak,
+                                 (c, corner, wd, i if c.get("split_inputs") else None)))
                 else:
                     work.append(((c["name"], corner, kind, i), run_leak, (c, corner, wd)))
     t0 = time.monotonic()
@@ -1050,7 +1063,7 @@ def assemble_comb(c, corner, raw):
         if cell != c["name"] or cn != corner:
             continue
         if kind == "leak":
-            R["leak"] = r
+            R["leak"] = {**(R["leak"] or {}), **r}
             continue
         if isinstance(i, tuple):
             i = i[0]

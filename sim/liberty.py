@@ -293,7 +293,9 @@ def comb_cell_text(c, R, area):
     if leak is None:
         L.append(f'        cell_leakage_power : {MISSING};')
     else:
-        L.append(f'        cell_leakage_power : {f("leak", sum(leak.values()) / len(leak))};')
+        # the mean only over every input state (a ci subset has some of them)
+        full = len(leak) == 2 ** len(c["inputs"])
+        L.append(f'        cell_leakage_power : {f("leak", sum(leak.values()) / len(leak)) if full else MISSING};')
         for st in sorted(leak):
             w = "&".join(("" if v else "!") + p for p, v in zip(c["inputs"], st))
             L += ['        leakage_power () {', f'            value : {f("leak", leak[st])};',

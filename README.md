@@ -78,7 +78,7 @@ the kit under `$PDK_ROOT/sky130A`.
 Committed: `lib/liberty/orslice__{tt_025C_1v80,ss_100C_1v60}.lib` (every library cell), `lib/verilog/<cell>.v`,
 `lib/lef/orslice.lef`, `reports/datasheet/<cell>.md` + `.png`. The cells are `sim/cells.json` "library"
 (orslice_cpsff, orslice_xor2, orslice_xnor2, orslice_xor3, orslice_cdmff, orslice_cdff, orslice_mt_cpsff,
-orslice_mt_cpsff_hdr); adding a cell to the views is an entry there (kind
+orslice_mt_cpsff_hdr, orslice_eq4); adding a cell to the views is an entry there (kind
 `flop` or `comb`, pins, index points, the arc CI re-simulates) plus its name in "library" (and a "compare"
 pair for the kit comparison).
 
@@ -108,14 +108,16 @@ captures at both corners (sim/cells.json notes, the datasheet's Limits): CPSFF 3
 0.65 ns, CDFF 23.6 fF / 1.5 ns (the kit's slew index). `characterize.py --results F` keeps the finished jobs in
 F.partial when a job fails, and `--reuse F` takes them instead of running them again.
 With the two MT-CPSFFs (8 cells) the stage took 591 s wall / 1283 s CPU at load ~10 (75 checks; ci subset 91 s).
+With eq4 (9 cells): 547 s wall / 1415 s CPU at load ~10 (81 checks; ci subset 209 s, 671 s ngspice CPU).
 MTCMOS cells (a `sleep_n` pin S in sim/cells.json) are characterized awake (S tied to VPWR); their Liberty adds
 pin S (capacitance from a sleep and a wake edge) and leakage when !S per CLK/D state (20 ms hold: the virtual
 rail settles slowly). Both MT cells keep the minimum 0.42 um M5 that CPSFF left: at ss a captured 0 leaves Q near
 mid-rail for up to 1.5 ns (footer) / 2.5 ns (header) after the edge, and the header variant fails the kit bench at
 ss (Q 0.51 V 2.45 ns after the edge), so its datasheet has no kit comparison. eq4 (`partners`, `split_inputs`
-in sim/cells.json) has tables from a full tt+ss run in build/ but no leakage yet: one DC operating point of its
-256 states ran past the 900 s ngspice limit; the leakage decks now take 16 states each (about 50 s per deck at
-load ~38), not yet run through.
+in sim/cells.json): one deck per (slew, input), the tables over a subset of the other inputs' states (the
+partner bit 0 and 1, all others 0; stated in the Liberty header and the datasheet), leakage over all 256 states in
+16 decks of 16 (one operating point of 256 instances ran past the 900 s ngspice limit); full tt+ss: the 80 table decks
+2900 s wall with 2 jobs at load ~35, the leakage 557 s wall / 764 s CPU; its ci subset is one table deck and one leakage deck. No kit comparison for eq4.
 
 CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.42 um the extracted
 15.18 um layout did not capture a 0 into 3 fF at a 0.65 ns CLK slew at tt and left Q near mid-rail for up to
