@@ -43,6 +43,7 @@ run_stage cells       python3 tests/run_cells.py
 run_stage damage      python3 tests/run_damage.py
 run_stage kit-xor     python3 tests/run_kit_xor.py
 run_stage block       python3 tests/run_block.py
+run_stage slice       python3 tests/run_slice.py
 run_stage views       python3 tests/run_views.py
 echo "== stage times"
 printf '  %s\n' "${stages[@]}"
