@@ -1,36 +1,79 @@
 # Damage suite: which check caught which damage
 
-Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of freshly built cells in build/damage/. Each damage must be reported by the named check, else the test fails. Simulation = the Magic-extracted netlist with C at tt vs the Verilog model (Icarus).
+Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of freshly built cells in build/damage/. Each damage must be reported by the named check, else the test fails. Simulation = the Magic-extracted netlist with C at tt vs the Verilog model (Icarus); run only where LVS did not catch the damage (DAMAGE_SIM=all runs it on every swap/cut copy).
 
-| damage | orslice_cpsff | orslice_xor2 | orslice_xnor2 | orslice_xor3 |
-|---|---|---|---|---|
-| spacing | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck |
-| contact | LVS | LVS | LVS | LVS |
-| swap | LVS, extracted sim | LVS | LVS | LVS |
-| cut | LVS, extracted sim | LVS, extracted sim | LVS, extracted sim | LVS, extracted sim |
-| lef-pin | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check |
-| liberty | arc re-simulation (10 %) | not applicable (no Liberty view) | not applicable (no Liberty view) | not applicable (no Liberty view) |
+| damage | orslice_cpsff | orslice_xor2 | orslice_xnor2 | orslice_xor3 | orslice_eq4 | orslice_chgdet | orslice_cdmff | orslice_cdff | orslice_mt_cpsff | orslice_mt_cpsff_hdr | orslice_cpsff_svl2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| spacing | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck | Magic DRC, KLayout deck |
+| contact | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS |
+| swap | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS |
+| cut | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS | LVS |
+| lef-pin | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check | LEF-vs-GDS pin check |
+| liberty | arc re-simulation (10 %) | arc re-simulation (10 %) | arc re-simulation (10 %) | arc re-simulation (10 %) | arc re-simulation (10 %) | not applicable (no Liberty view) | arc re-simulation (10 %) | arc re-simulation (10 %) | arc re-simulation (10 %) | arc re-simulation (10 %) | not applicable (no Liberty view) |
 
 ## Details
 
+- cdff contact: licon (1115,2490;1285,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- cdff cut: li1 box (2075,405;2245,2195) of net c1 cut at (2075,1215;2245,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cdff lef-pin: undamaged: 44 rects pass; pin CLK moved 670 nm right: orslice_cdff pin CLK li1 (2505 2410 2675 2740) nm: 56100 nm2 not on drawn li1
+- cdff liberty: re-simulated 399.6 ps: committed 399.3 ps within 10 %, halved 199.6 ps rejected
+- cdff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- cdff swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cdmff contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- cdmff cut: li1 box (14075,405;14245,2195) of net CLKDB cut at (14075,1215;14245,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cdmff lef-pin: undamaged: 61 rects pass; pin CLK moved 670 nm right: orslice_cdmff pin CLK li1 (3465 2410 3635 2740) nm: 56100 nm2 not on drawn li1
+- cdmff liberty: re-simulated 263.5 ps: committed 263.2 ps within 10 %, halved 131.6 ps rejected
+- cdmff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- cdmff swap: D <-> CLK (10 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- chgdet contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- chgdet cut: li1 box (1595,350;1765,2195) of net N cut at (1595,1185;1765,1355); rule-clean. LVS: Netlists do not match.; sim: none for kind chgdet
+- chgdet lef-pin: undamaged: 46 rects pass; pin CLK moved 670 nm right: orslice_chgdet pin CLK li1 (5865 2950 6035 3280) nm: 56100 nm2 not on drawn li1
+- chgdet spacing: li1 box (445,1835;615,2185) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- chgdet swap: D <-> QB (10 labels). LVS: Top level cell failed pin matching.; sim: none for kind chgdet
 - cpsff contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- cpsff cut: li1 box (2075,405;2245,2195) of net c1 cut at (2075,1215;2245,1385); rule-clean. LVS: Netlists do not match.; sim: FAIL tt: first mismatch at sample 1 after edge 0 (t=2.0 ns, captured D=1): ngspice Q,QB=0,1 (V=0.003,1.800) vs Verilog 1,0 [524.3 s]
-- cpsff lef-pin: undamaged: 6 rects pass; pin CLK moved 760 nm right: orslice_cpsff pin CLK met2 (1590 0 1850 5440) nm: 1307300 nm2 not on drawn met2
-- cpsff liberty: re-simulated 338.7 ps: committed 336.5 ps within 10 %, halved 168.3 ps rejected
+- cpsff cut: li1 box (2075,405;2245,2195) of net c1 cut at (2075,1215;2245,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cpsff lef-pin: undamaged: 52 rects pass; pin CLK moved 670 nm right: orslice_cpsff pin CLK li1 (1545 2410 1715 2740) nm: 56100 nm2 not on drawn li1
+- cpsff liberty: re-simulated 275.4 ps: committed 274.6 ps within 10 %, halved 137.3 ps rejected
 - cpsff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- cpsff swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: FAIL tt: first mismatch at sample 1 after edge 0 (t=2.0 ns, captured D=1): ngspice Q,QB=0,1 (V=0.001,1.800) vs Verilog 1,0 [491.2 s]
+- cpsff swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cpsff_svl2 contact: licon (875,3030;1045,3200) removed (the only contact of its poly). LVS: Netlists do not match.
+- cpsff_svl2 cut: li1 box (11195,375;11365,2195) of net Z cut at (11195,1200;11365,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind svl
+- cpsff_svl2 lef-pin: undamaged: 58 rects pass; pin ACT moved 670 nm right: orslice_cpsff_svl2 pin ACT li1 (1785 2410 1955 2740) nm: 56100 nm2 not on drawn li1
+- cpsff_svl2 spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- cpsff_svl2 swap: D <-> ACT (7 labels). LVS: Top level cell failed pin matching.; sim: none for kind svl
+- eq4 contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- eq4 cut: li1 box (1595,350;1765,2195) of net y1_0 cut at (1595,1185;1765,1355); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- eq4 lef-pin: undamaged: 101 rects pass; pin A0 moved 670 nm right: orslice_eq4 pin A0 li1 (1545 2410 1715 2740) nm: 56100 nm2 not on drawn li1
+- eq4 liberty: re-simulated 405.7 ps: committed 410.8 ps within 10 %, halved 205.4 ps rejected
+- eq4 spacing: li1 box (345,510;515,860) at 120 nm. Magic 22 errors (10 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- eq4 swap: A0 <-> B1 (10 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- mt_cpsff contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- mt_cpsff cut: li1 box (2555,405;2725,2195) of net c2 cut at (2555,1215;2725,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind mt
+- mt_cpsff lef-pin: undamaged: 57 rects pass; pin CLK moved 670 nm right: orslice_mt_cpsff pin CLK li1 (6825 2410 6995 2740) nm: 56100 nm2 not on drawn li1
+- mt_cpsff liberty: re-simulated 356.9 ps: committed 356.3 ps within 10 %, halved 178.2 ps rejected
+- mt_cpsff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- mt_cpsff swap: D <-> S (7 labels). LVS: Top level cell failed pin matching.; sim: none for kind mt
+- mt_cpsff_hdr contact: licon (875,3030;1045,3200) removed (the only contact of its poly). LVS: Top level cell failed pin matching.
+- mt_cpsff_hdr cut: li1 box (6875,375;7045,2195) of net n1 cut at (6875,1200;7045,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind mt
+- mt_cpsff_hdr lef-pin: undamaged: 64 rects pass; pin CLK moved 670 nm right: orslice_mt_cpsff_hdr pin CLK li1 (5385 2410 5555 2740) nm: 56100 nm2 not on drawn li1
+- mt_cpsff_hdr liberty: re-simulated 379.5 ps: committed 378.8 ps within 10 %, halved 189.4 ps rejected
+- mt_cpsff_hdr spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
+- mt_cpsff_hdr swap: D <-> S (7 labels). LVS: Top level cell failed pin matching.; sim: none for kind mt
 - xnor2 contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- xnor2 cut: li1 box (3995,3890;4165,5035) of net N cut at (3995,4375;4165,4545); rule-clean. LVS: Netlists do not match.; sim: FAIL tt (1.80 V, 25 C): 1 bad samples; first: Y at combination 10 (B/A, step 9): 1.800 V, model 0 [104.2 s]
-- xnor2 lef-pin: undamaged: 5 rects pass; pin A moved 670 nm right: orslice_xnor2 pin A li1 (825 425 995 2195) nm: 300900 nm2 not on drawn li1
+- xnor2 cut: li1 box (3995,3890;4165,5035) of net N cut at (3995,4375;4165,4545); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- xnor2 lef-pin: undamaged: 32 rects pass; pin A moved 670 nm right: orslice_xnor2 pin A li1 (825 425 995 2195) nm: 300900 nm2 not on drawn li1
+- xnor2 liberty: re-simulated 189.7 ps: committed 191.5 ps within 10 %, halved 95.8 ps rejected
 - xnor2 spacing: li1 box (925,1435;1095,1785) at 120 nm. Magic 9 errors (6 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- xnor2 swap: A <-> B (9 labels). LVS: Top level cell failed pin matching.; sim: PASS tt (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 134-154 ps (single-input toggles); Y fall 77-275 ps (single-input toggles); E 20.31 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [120.4 s]
+- xnor2 swap: A <-> B (9 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
 - xor2 contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- xor2 cut: li1 box (635,405;805,1795) of net M cut at (635,1015;805,1185); rule-clean. LVS: Netlists do not match.; sim: FAIL tt (1.80 V, 25 C): 1 bad samples; first: X at combination 10 (B/A, step 5): -0.000 V, model 1 [113.4 s]
-- xor2 lef-pin: undamaged: 5 rects pass; pin A moved 670 nm right: orslice_xor2 pin A li1 (825 425 995 2195) nm: 300900 nm2 not on drawn li1
+- xor2 cut: li1 box (635,405;805,1795) of net M cut at (635,1015;805,1185); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- xor2 lef-pin: undamaged: 41 rects pass; pin A moved 670 nm right: orslice_xor2 pin A li1 (825 425 995 2195) nm: 300900 nm2 not on drawn li1
+- xor2 liberty: re-simulated 255.2 ps: committed 255.0 ps within 10 %, halved 127.5 ps rejected
 - xor2 spacing: li1 box (445,3500;615,3850) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- xor2 swap: A <-> B (10 labels). LVS: Top level cell failed pin matching.; sim: PASS tt (1.80 V, 25 C): all 4 combinations match, full swing; X rise 138-207 ps (single-input toggles); X fall 73-254 ps (single-input toggles); E 20.70 fJ per input toggle (14 toggles); full-swing margin X 180 mV [25.0 s]
+- xor2 swap: A <-> B (10 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
 - xor3 contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- xor3 cut: li1 box (6875,405;7045,2195) of net CB cut at (6875,1215;7045,1385); rule-clean. LVS: Netlists do not match.; sim: FAIL tt (1.80 V, 25 C): 16 bad samples; first: X at combination 100 (C/B/A, step 4): 0.371 V, model 1 [127.7 s]
-- xor3 lef-pin: undamaged: 6 rects pass; pin A moved 670 nm right: orslice_xor3 pin A li1 (825 425 995 2195) nm: 300900 nm2 not on drawn li1
+- xor3 cut: li1 box (6875,405;7045,2195) of net CB cut at (6875,1215;7045,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- xor3 lef-pin: undamaged: 46 rects pass; pin A moved 670 nm right: orslice_xor3 pin A li1 (825 425 995 2195) nm: 300900 nm2 not on drawn li1
+- xor3 liberty: re-simulated 487.0 ps: committed 483.1 ps within 10 %, halved 241.5 ps rejected
 - xor3 spacing: li1 box (445,3500;615,3850) at 120 nm. Magic 8 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- xor3 swap: A <-> C (9 labels). LVS: Top level cell failed pin matching.; sim: PASS tt (1.80 V, 25 C): all 8 combinations match, full swing; X rise 83-432 ps (single-input toggles); X fall 47-425 ps (single-input toggles); E 37.86 fJ per input toggle (38 toggles); full-swing margin X 179 mV [180.1 s]
+- xor3 swap: A <-> C (9 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
