@@ -46,6 +46,27 @@ def icarus(tb_text, tb_path, *models):
     return r.stdout
 
 
+def two_flop_reference(model, module, enable_pin, enable_init, acts, tb_path):
+    """The Verilog reference of a sleep/standby bench: two instances (D0 = 0, D1 = 1) sharing CLK and an enable,
+    driven by `acts` [(time ps, order, statement)] (ties by order); returns {label: {0: (Q, QB), 1: (Q, QB)}}
+    from the `$display("S label ...")` statements among them."""
+    body, now = [], 0
+    for t, _, st in sorted(acts, key=lambda a: (a[0], a[1])):
+        body.append(f"    #{t - now} {st}")
+        now = t
+    tb = "\n".join(["`timescale 1ps/1ps", "module tb;", f"  reg D0 = 1'b0, D1 = 1'b1, CLK = 1'b0, EN = 1'b{enable_init};",
+                    "  wire Q0, QB0, Q1, QB1;",
+                    f"  {module} u0(.D(D0), .CLK(CLK), .{enable_pin}(EN), .Q(Q0), .QB(QB0));",
+                    f"  {module} u1(.D(D1), .CLK(CLK), .{enable_pin}(EN), .Q(Q1), .QB(QB1));",
+                    "  initial begin", *body, "    $finish;", "  end", "endmodule"]) + "\n"
+    out = {}
+    for ln in icarus(tb, tb_path, model).splitlines():
+        p = ln.split()
+        if len(p) == 6 and p[0] == "S":
+            out[p[1]] = {0: (p[2], p[3]), 1: (p[4], p[5])}
+    return out
+
+
 def parallel_jobs():
     """ngspice processes a bench may run at once: JOBS from the environment (the caller's share of the
     machine), else the cores this process may run on (taskset/cgroup aware, unlike os.cpu_count)."""

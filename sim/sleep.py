@@ -117,31 +117,16 @@ def verilog(model, module, wake_delay, wd):
         if not shutil.which(exe):
             raise bench.BenchError(f"{exe} not on PATH")
     e, samples, dm = times(wake_delay)
-    acts = [(0.5e-9, 2, '$display("S a %b %b %b %b", Q0, QB0, Q1, QB1);'), (T_WAKE, 1, "S = 1'b1;")]
+    acts = [(0.5e-9, 2, '$display("S a %b %b %b %b", Q0, QB0, Q1, QB1);'), (T_WAKE, 1, "EN = 1'b1;")]
     for t in e:
         acts += [(t, 1, "CLK = 1'b1;"), (t + PER / 2, 1, "CLK = 1'b0;")]
     acts += [(dm[0], 0, "D0 = 1'b1; D1 = 1'b0;"), (dm[1], 0, "D0 = 1'b0; D1 = 1'b1;")]
     for i, t in enumerate(samples):
         acts.append((t, 2, f'$display("S {i} %b %b %b %b", Q0, QB0, Q1, QB1);'))
-    acts.sort(key=lambda a: (round(a[0] * 1e12), a[1]))
-    body, now = [], 0
-    for t, _, st in acts:
-        ps = round(t * 1e12)
-        body.append(f"    #{ps - now} {st}")
-        now = ps
-    tb = "\n".join(["`timescale 1ps/1ps", "module tb;", "  reg D0 = 1'b0, D1 = 1'b1, CLK = 1'b0, S = 1'b0;",
-                    "  wire Q0, QB0, Q1, QB1;",
-                    f"  {module} u0(.D(D0), .CLK(CLK), .S(S), .Q(Q0), .QB(QB0));",
-                    f"  {module} u1(.D(D1), .CLK(CLK), .S(S), .Q(Q1), .QB(QB1));",
-                    "  initial begin", *body, "    $finish;", "  end", "endmodule"]) + "\n"
-    stdout = bench.icarus(tb, os.path.join(wd, "sleep_tb.v"), model)
-    out = {}
-    for ln in stdout.splitlines():
-        p = ln.split()
-        if len(p) == 6 and p[0] == "S":
-            out[p[1]] = {0: (p[2], p[3]), 1: (p[4], p[5])}
+    acts = [(round(t * 1e12), k, st) for t, k, st in acts]
+    out = bench.two_flop_reference(model, module, "S", 0, acts, os.path.join(wd, "sleep_tb.v"))
     if set(out) != {"a", "0", "1", "2"}:
-        raise bench.BenchError(f"Verilog sleep run incomplete:\n{stdout[-400:]}")
+        raise bench.BenchError(f"Verilog sleep run incomplete: samples {sorted(out)}")
     return out
 
 

@@ -117,23 +117,9 @@ def verilog(model, module, standby, wd):
             (ps((T_SB + tm["wake"]) / 2), '$display("S s %b %b %b %b", Q0, QB0, Q1, QB1);'),
             (ps(tm["wake"]), "EN = 1'b1;"), (ps(tm["s_wake"]), '$display("S w %b %b %b %b", Q0, QB0, Q1, QB1);'),
             (ps(tm["edge2"]), "CLK = 1'b1;"), (ps(tm["s_edge"]), '$display("S e %b %b %b %b", Q0, QB0, Q1, QB1);')]
-    body, now = [], 0
-    for t, st in sorted(acts, key=lambda a: a[0]):
-        body.append(f"    #{t - now} {st}")
-        now = t
-    tb = "\n".join(["`timescale 1ps/1ps", "module tb;", "  reg D0 = 1'b0, D1 = 1'b1, CLK = 1'b0, EN = 1'b1;",
-                    "  wire Q0, QB0, Q1, QB1;",
-                    f"  {module} u0(.D(D0), .CLK(CLK), .ACT(EN), .Q(Q0), .QB(QB0));",
-                    f"  {module} u1(.D(D1), .CLK(CLK), .ACT(EN), .Q(Q1), .QB(QB1));",
-                    "  initial begin", *body, "    $finish;", "  end", "endmodule"]) + "\n"
-    stdout = bench.icarus(tb, os.path.join(wd, "standby_tb.v"), model)
-    out = {}
-    for ln in stdout.splitlines():
-        p = ln.split()
-        if len(p) == 6 and p[0] == "S":
-            out[p[1]] = {0: (p[2], p[3]), 1: (p[4], p[5])}
+    out = bench.two_flop_reference(model, module, "ACT", 1, [(t, 0, st) for t, st in acts], os.path.join(wd, "standby_tb.v"))
     if set(out) != {"s", "w", "e"}:
-        raise bench.BenchError(f"Verilog standby run incomplete:\n{stdout[-400:]}")
+        raise bench.BenchError(f"Verilog standby run incomplete: samples {sorted(out)}")
     return out
 
 
