@@ -1,7 +1,19 @@
-"""Shared bookkeeping for the flow test scripts: PASS/FAIL lines, elapsed times, the closing count."""
+"""Shared bookkeeping for the flow test scripts: PASS/FAIL lines, elapsed times, the closing count, and the
+results of this run that tests/unmet.py reads to tell which rows of tests/targets.toml are met.
+
+Two kinds of check:
+  * record(ok, name, detail): a gate. A failure fails the stage.
+  * target(ok, name, measured): a figure of the list of unmet figures (tests/targets.toml) that is not met
+    yet. A miss prints `UNMET name: measured` and does not fail the stage, but tests/unmet.py fails the run
+    if no row of the list names the check: the list is the only place where a miss may pass.
+With ORSLICE_RESULTS set (tests/run_all.sh), every check is also appended to that file as one JSON line
+(run id, test script, name, kind, ok, detail); a row is met only by results of the run that wrote them.
+"""
+import json
 import os
 import subprocess
 import sys
+import threading
 import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -9,6 +21,8 @@ sys.path.insert(0, os.path.join(REPO, "flow"))
 
 T0 = time.monotonic()
 _results = []
+_unmet = []
+_lock = threading.Lock()
 
 
 def elapsed():
@@ -19,9 +33,36 @@ def step(msg):
     print(f"{elapsed()} {msg}", flush=True)
 
 
+def _script():
+    return os.path.relpath(os.path.abspath(sys.argv[0]), REPO)
+
+
+def _log(kind, ok, name, detail):
+    path = os.environ.get("ORSLICE_RESULTS")
+    if not path:
+        return
+    line = json.dumps({"run": os.environ.get("ORSLICE_RUN_ID", ""), "test": _script(), "name": name,
+                       "kind": kind, "ok": bool(ok), "detail": str(detail)[:400]}, sort_keys=True)
+    with _lock, open(path, "a") as f:    # one short line per write: O_APPEND keeps lines of processes whole
+        f.write(line + "\n")
+
+
 def record(ok, name, detail=""):
-    _results.append(ok)
+    ok = bool(ok)
+    with _lock:
+        _results.append(ok)
+    _log("gate", ok, name, detail)
     print(f"{'PASS' if ok else 'FAIL'} {name}{': ' + detail if detail else ''}", flush=True)
+    return ok
+
+
+def target(ok, name, measured=""):
+    """A figure of the list of unmet figures: met counts as passed, a miss is listed, not failed."""
+    ok = bool(ok)
+    with _lock:
+        (_results if ok else _unmet).append(ok)
+    _log("target", ok, name, measured)
+    print(f"{'PASS' if ok else 'UNMET'} {name}{': ' + measured if measured else ''}", flush=True)
     return ok
 
 
@@ -39,5 +80,7 @@ def finish():
     passed = sum(_results)
     failed = len(_results) - passed
     step("done")
+    if _unmet:
+        print(f"{len(_unmet)} unmet (rows of the list of unmet figures, tests/targets.toml)")
     print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed or not _results else 0)
+    sys.exit(1 if failed or not (_results or _unmet) else 0)
