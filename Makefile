@@ -13,7 +13,7 @@ export PDK_ROOT FLOW_HOME
 JOBS    ?= $(shell nproc)
 export JOBS
 
-.PHONY: all deps build cells views test bench place corners clean
+.PHONY: all deps build cells views test release bench place corners clean
 
 all: views
 
@@ -46,6 +46,12 @@ place: build
 
 test: build
 	@tests/run_all.sh
+
+# Tags v<version> only when the last complete `make test` ran on this commit, clean, and met every row of the
+# list of unmet figures (tests/targets.toml); otherwise refuses, printing the unmet rows (tests/unmet.py --release).
+RELEASE_ARGS ?=
+release:
+	@$(PYTHON) tests/unmet.py --release $(RELEASE_ARGS)
 
 # Issue 10: every library cell at ff, sf, fs and the tt models at -40 C and 125 C: Liberty per corner (build-only,
 # build/corners/liberty/) and the extracted-simulation functional check; reports/corners.md. Not in `make test`

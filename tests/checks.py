@@ -34,7 +34,8 @@ def step(msg):
 
 
 def _script():
-    return os.path.relpath(os.path.abspath(sys.argv[0]), REPO)
+    """The test a result belongs to: the running script, or ORSLICE_TEST for a check made outside one."""
+    return os.environ.get("ORSLICE_TEST") or os.path.relpath(os.path.abspath(sys.argv[0]), REPO)
 
 
 def _log(kind, ok, name, detail):

@@ -64,9 +64,6 @@ NBITS = 8
 # mt_cpsff_hdr at tt and ss; README, issue 5).
 GLITCH = {"cdmff", "cdff", "cdmff_sh", "cdff_sh"}
 
-
-# Cells that are built and checked on request but not yet in the default (CI) set.
-NOT_YET = set()
 # Per-bit clock load of both arrangements (issue 5): the standalone flops (own chain) and 8 chain-less bits sharing
 # the pulsegen, all extracted (sim/clock_load.py --extracted); needs every one of these cells in the run.
 CLOCK_LOAD_CELLS = ("pulsegen", "cpsff", "cdmff", "cdff", "cpsff_sh", "cdmff_sh", "cdff_sh")
@@ -367,7 +364,7 @@ mid-rail and wake with the wrong Q (its rf rows show whether it did); the SVL's 
 
 
 def main():
-    names = sys.argv[1:] or [n for n in CELLS if n not in NOT_YET]
+    names = sys.argv[1:] or list(CELLS)
     for n in names:
         if n not in CELLS:
             raise SystemExit(f"run_cells: unknown cell {n} (known: {', '.join(CELLS)})")

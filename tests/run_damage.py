@@ -430,8 +430,7 @@ def write_table(results, names):
 
 
 def main():
-    default = [n for n in run_cells.CELLS if n not in run_cells.NOT_YET]
-    names = sys.argv[1:] or default
+    names = sys.argv[1:] or list(run_cells.CELLS)
     for n in names:
         if n not in FAMILIES:
             record(False, f"{n}: no damage entry", "add the cell to FAMILIES in tests/run_damage.py")

@@ -97,8 +97,6 @@ def our_cells(names):
     for n in names or run_cells.CELLS:
         g = os.path.join(REPO, "build", n, f"orslice_{n}.gds")
         if not os.path.isfile(g):
-            if n in run_cells.NOT_YET and not names:
-                continue
             orslice("build", n, "--out", os.path.join(REPO, "build"))
         ly = db.Layout()
         ly.read(g)

@@ -27,10 +27,10 @@ import subprocess
 import sys
 import time
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-REPO = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(REPO, "flow"))
-import signoff  # noqa: E402
+from checks import REPO, finish, record, step, target
+import signoff
+
+HERE = os.path.join(REPO, "tests")
 
 KIT = os.path.join(REPO, "rules", "sky130A.toml")
 LOOSE = os.path.join(HERE, "cases", "sky130A_li_spacing_loosened.toml")
@@ -44,24 +44,12 @@ LOOSE_HEADER = (
     "# passes an li1 pair at 140 nm which Magic DRC flags as li.3.\n"
 )
 
-T0 = time.monotonic()
-
-
-def step(msg):
-    print(f"[{time.monotonic() - T0:6.1f}s] {msg}", flush=True)
-
 
 class Tally:
-    def __init__(self):
-        self.passed = 0
-        self.failed = 0
-
+    """The stage's checks (tests/checks.py record): NAME is the case and what was asked, DETAIL what was found."""
     def check(self, ok, cell, what):
-        print(f"{'PASS' if ok else 'FAIL'} {cell} {what}", flush=True)
-        if ok:
-            self.passed += 1
-        else:
-            self.failed += 1
+        name, _, detail = what.partition(": ")
+        record(ok, f"{cell} {name}", detail)
 
 
 def loosened_text():
@@ -233,11 +221,12 @@ def main():
     tally.check(ml == ["li.3"], "li_3_pass(loosened)", f"magic: {ml or 'clean'} (expected ['li.3'])")
     step("compared")
 
-    if unverified:
-        print(f"UNVERIFIED (no external deck checks these rules; our checker is the only check): {' '.join(sorted(set(unverified)))}")
-    print(f"{tally.passed} passed, {tally.failed} failed")
-    return 1 if tally.failed else 0
+    # A rule no external deck checks rests on our checker alone: a figure of the list of unmet figures.
+    target(not unverified, "every rule of the table confirmed by Magic or the KLayout deck",
+           f"{len(set(unverified))} rules on our checker alone: {' '.join(sorted(set(unverified)))}" if unverified
+           else f"{len(rules_seen)} rules")
+    finish()
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -53,15 +53,3 @@ fn width_cap_too_small_names_the_conflict() {
     let e = cells::build(&t, &spec).unwrap_err();
     assert!(e.contains("infeasible") && e.contains("width cap"), "{e}");
 }
-
-#[test]
-#[ignore]
-fn scale_probe() {
-    let (t, mut spec) = spec();
-    spec.cdl = std::env::var("PROBE_CDL").unwrap();
-    spec.effort_s = 60.0;
-    spec.workdir = spec.workdir.join("probe");
-    let s = std::time::Instant::now();
-    let r = cells::build(&t, &spec);
-    eprintln!("probe: {:?} in {:?}", r.as_ref().map(|c| c.width).map_err(|e| e.clone()), s.elapsed());
-}

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""The `cargo` stage: `cargo test --workspace --locked`, every Rust test one PASS/FAIL line named
+<source file>::<test path> (e.g. crates/cells/tests/records.rs::every_library_cell_replays_its_record), so the
+list of unmet figures (tests/targets.toml) can name Rust tests as it names the flow checks. An ignored test is a
+failure: a skip is allowed only through the list. cargo's own output is passed through."""
+import json
+import os
+import re
+import subprocess
+import sys
+
+from checks import REPO, finish, record, step
+
+
+def executables():
+    """{test executable path: source file relative to the repository}, from cargo's build messages."""
+    r = subprocess.run(["cargo", "test", "--workspace", "--locked", "--no-run", "--message-format=json"], cwd=REPO,
+                       capture_output=True, text=True)
+    out = {}
+    for ln in r.stdout.splitlines():
+        try:
+            m = json.loads(ln)
+        except json.JSONDecodeError:
+            continue
+        if m.get("reason") == "compiler-artifact" and m.get("executable") and m.get("profile", {}).get("test"):
+            out[os.path.realpath(m["executable"])] = os.path.relpath(m["target"]["src_path"], REPO)
+    return out, r
+
+
+def main():
+    step("cargo test --no-run (executables of every test target)")
+    exes, r = executables()
+    if r.returncode != 0:
+        print(r.stderr[-3000:])
+        record(False, "cargo test builds", r.stderr.strip().splitlines()[-1] if r.stderr.strip() else f"rc={r.returncode}")
+        finish()
+    step(f"cargo test --workspace --locked ({len(exes)} test executables)")
+    p = subprocess.Popen(["cargo", "test", "--workspace", "--locked"], cwd=REPO, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
+    src, seen = None, 0
+    for ln in p.stdout:
+        print(ln, end="", flush=True)
+        m = re.match(r"\s+Running (\S+) \((.+)\)$", ln)
+        if m:
+            exe = os.path.realpath(os.path.join(REPO, m.group(2)))
+            src = exes.get(exe)
+            if src is None:
+                record(False, f"cargo: test executable {m.group(2)} is known", "not in cargo's build messages")
+                src = m.group(1)
+            continue
+        m = re.match(r"\s+Doc-tests (\S+)$", ln)
+        if m:
+            src = f"doc:{m.group(1)}"
+            continue
+        m = re.match(r"test (.+?) \.\.\. (ok|FAILED|ignored)\b", ln)
+        if m and src:
+            seen += 1
+            name, verdict = m.groups()
+            record(verdict == "ok", f"{src}::{name}", "ignored: a skipped test (only the list may hold a skip)"
+                   if verdict == "ignored" else ("" if verdict == "ok" else "FAILED"))
+    rc = p.wait()
+    record(rc == 0 and seen > 0, "cargo test --workspace exits 0", f"rc={rc}, {seen} tests")
+    finish()
+
+
+if __name__ == "__main__":
+    main()

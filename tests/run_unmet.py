@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""The list of unmet figures, tested (the `unmet-list` stage):
+  * tests/unmet.py on tests/cases/unmet/: a row whose checks passed in this run is met; one whose check missed,
+    one whose check passed only in another run, one with no check (not built) and one whose `each` cell has no
+    result are listed with their measured value or why; a cut results line is no result;
+  * a target() check that no row names is reported (the list is the only place a miss may pass);
+  * a malformed list, a row with a verdict key (`met = true`) and a row missing its limit each give one line
+    naming file and line;
+  * the skip / expect-fail marker scan finds planted markers (#[ignore], pytest.mark.skip, NOT_YET, xfail) and
+    passes a clean file;
+  * `make release` refuses today, printing the unmet rows of tests/targets.toml and creating no tag; with a list
+    that every result meets (tests/cases/unmet/met.toml, --dry-run) it would tag.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+from checks import REPO, finish, record, step
+import unmet
+
+CASES = os.path.join(REPO, "tests", "cases", "unmet")
+WD = os.path.join(REPO, "build", "unmet_list")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def one_line_error(name, path, expect):
+    r = subprocess.run([sys.executable, os.path.join(REPO, "tests", "unmet.py"), "--targets", path,
+                        "--results", case("results.jsonl"), "--run-id", "A", "--report", os.path.join(WD, "x.md")],
+                       cwd=REPO, capture_output=True, text=True, env=dict(os.environ, ORSLICE_RESULTS=""))
+    lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
+    ok = r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) and "Traceback" not in r.stderr
+    record(bool(ok), name, lines[0] if len(lines) == 1 else f"rc={r.returncode} stderr={r.stderr.strip()[:300]!r}")
+
+
+def main():
+    shutil.rmtree(WD, ignore_errors=True)
+    os.makedirs(WD)
+    step("rows of the case list against synthetic results (run A)")
+    rows = unmet.load_targets(case("targets.toml"))
+    evals, orphans = unmet.evaluate(rows, unmet.load_results(case("results.jsonl"), "A"))
+    got = {row["id"]: (ok, m) for row, ok, m in evals}
+    record(got["case.met"][0], "a row whose checks passed in this run is met", got["case.met"][1])
+    record(not got["case.failed"][0] and "141 ps > 100 ps" in got["case.failed"][1],
+           "a row whose check missed is unmet with its measured value", got["case.failed"][1])
+    record(not got["case.not_run"][0] and got["case.not_run"][1].startswith("not run"),
+           "a check that passed only in another run (or in another test) does not meet its row", got["case.not_run"][1])
+    record(not got["case.not_built"][0] and got["case.not_built"][1] == "not built",
+           "a row with no check is not built", got["case.not_built"][1])
+    record(not got["case.each"][0] and "drc orslice_xor2" in got["case.each"][1],
+           "a row over cells is unmet while one cell has no result", got["case.each"][1])
+    text, listed = unmet.render(evals)
+    record([r["id"] for r, _ in listed] == ["case.failed", "case.not_run", "case.not_built", "case.each"]
+           and text.startswith("# Unmet figures: 4 of 5 rows"), "the report lists exactly the unmet rows",
+           text.splitlines()[0])
+    record(not orphans, "no orphan target among the case results", f"{len(orphans)} orphans")
+    _, orph = unmet.evaluate(rows, unmet.load_results(case("orphan.jsonl"), "A"))
+    record([r["name"] for r in orph] == ["delta"], "a target() check on no row is reported",
+           ", ".join(r["name"] for r in orph) or "none reported")
+
+    step("malformed lists")
+    one_line_error("malformed list: one line naming file and line", case("malformed.toml"),
+                   re.escape(case("malformed.toml")) + r":3: ")
+    one_line_error("a row cannot mark itself met (unknown key 'met')", case("verdict.toml"),
+                   re.escape(case("verdict.toml")) + r":2: .*unknown key 'met'")
+    one_line_error("a row missing its limit is refused", case("missing.toml"),
+                   re.escape(case("missing.toml")) + r":1: .*missing key 'limit'")
+
+    step("skip / expect-fail marker scan")
+    planted = os.path.join(WD, "planted")
+    os.makedirs(planted)
+    marks = {"a.rs": "#[test]\n#[ignore]\nfn slow() {}\n", "b.py": "import pytest\n@pytest.mark.skip\ndef test_x(): pass\n",
+             "c.py": "NOT_YET = {'cdff'}\n", "d.py": "@pytest.mark.xfail(strict=True)\ndef test_y(): pass\n"}
+    for n, t in marks.items():
+        with open(os.path.join(planted, n), "w") as f:
+            f.write(t)
+    hits = unmet.skip_markers([planted])
+    record(sorted({os.path.basename(p) for p, _, _ in hits}) == sorted(marks), "planted skip markers are all found",
+           "; ".join(f"{os.path.basename(p)}:{i}" for p, i, _ in hits))
+    clean = os.path.join(WD, "clean.py")
+    with open(clean, "w") as f:
+        f.write("# a comment about a skipped step is prose, not a marker\nglobal_placement = '-skip_io'\n")
+    record(unmet.skip_markers([clean]) == [], "a file without markers passes the scan", "0 markers")
+
+    step("make release")
+    tags0 = subprocess.run(["git", "tag", "-l"], cwd=REPO, capture_output=True, text=True).stdout
+    r = subprocess.run(["make", "--no-print-directory", "release"], cwd=REPO, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    tags1 = subprocess.run(["git", "tag", "-l"], cwd=REPO, capture_output=True, text=True).stdout
+    n = re.search(r"release refused: (\d+) unmet rows", out)
+    ids = {row["id"] for row in unmet.load_targets()}
+    printed = [ln.split("|")[1].strip() for ln in out.splitlines() if ln.startswith("| ") and ln.split("|")[1].strip() in ids]
+    record(r.returncode != 0 and n is not None and int(n.group(1)) > 0 and len(printed) == int(n.group(1))
+           and tags0 == tags1,
+           "make release refuses while the list holds rows, printing them, and tags nothing",
+           (n.group(0) if n else out.strip().splitlines()[-1] if out.strip() else f"rc={r.returncode}"))
+    args = (f"--targets {case('met.toml')} --results {case('met.jsonl')} --run {case('met_run.json')} --dry-run")
+    r = subprocess.run(["make", "--no-print-directory", "release", f"RELEASE_ARGS={args}"], cwd=REPO,
+                       capture_output=True, text=True)
+    out = (r.stdout + r.stderr).strip()
+    record(r.returncode == 0 and "release allowed" in out, "make release goes ahead when every row is met (dry run)",
+           out.splitlines()[-1] if out else f"rc={r.returncode}")
+    finish()
+
+
+if __name__ == "__main__":
+    main()
