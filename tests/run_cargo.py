@@ -40,7 +40,7 @@ def main():
     src, seen = None, 0
     for ln in p.stdout:
         print(ln, end="", flush=True)
-        m = re.match(r"\s+Running (\S+) \((.+)\)$", ln)
+        m = re.match(r"\s+Running (.+?) \((.+)\)$", ln)
         if m:
             exe = os.path.realpath(os.path.join(REPO, m.group(2)))
             src = exes.get(exe)
