@@ -16,6 +16,8 @@ import os
 import re
 import sys
 
+from atomic import write_atomic
+
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS_JSON = os.path.join(REPO, "sim", "cells.json")
 SITE = ["SITE unithddbl", "  SYMMETRY Y ;", "  CLASS CORE ;", "  SIZE 0.46 BY 5.44 ;", "END unithddbl"]
@@ -100,10 +102,7 @@ def main(argv=None):
         print(f"PASS: {os.path.relpath(a.out, REPO)} equals the regenerated LEF ({len(text)} bytes)")
         return 0
     os.makedirs(os.path.dirname(a.out), exist_ok=True)
-    tmp = a.out + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, a.out)
+    write_atomic(a.out, text)
     print(f"wrote {os.path.relpath(a.out, REPO)} ({len(text)} bytes)")
     return 0
 

@@ -87,8 +87,8 @@ def main(argv=None):
         for n in names:
             c = ch.cell_spec(cfg, n)          # canonical order; a wrapped bit's wrapper written
             dst = os.path.join(nl, os.path.basename(c["netlist_abs"]))
-            with open(c["netlist_abs"]) as f, open(dst, "w") as g:
-                g.write(f.read())
+            with open(c["netlist_abs"]) as f:
+                ch.bench.write_atomic(dst, f.read())
             over += ["--netlist", f"{n}={dst}"]
 
         def lib():

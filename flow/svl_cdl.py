@@ -14,6 +14,8 @@ import os
 import re
 import sys
 
+from atomic import write_atomic
+
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = os.path.join(REPO, "schematics", "cpsff_svl2.cdl")
 DEV = re.compile(r"^XMRS(\d+) (\S+) VGND (\S+) VPWR (sky130_fd_pr__pfet_01v8 .*)$")
@@ -58,10 +60,7 @@ def main(argv):
     except (OSError, ValueError) as e:
         print(f"svl_cdl: {e}")
         return 2
-    tmp = out + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(new)
-    os.replace(tmp, out)
+    write_atomic(out, new)
     if check:
         four, _ = generate(4, text)
         got = [ln for ln in four.splitlines() if ln.startswith("XMRS")]

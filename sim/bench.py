@@ -8,11 +8,14 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import tempfile
-import threading
 
 SIM = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(SIM)
+if os.path.join(REPO, "flow") not in sys.path:
+    sys.path.append(os.path.join(REPO, "flow"))
+from atomic import write_atomic  # noqa: E402  (the one whole-file writer; sim/ modules use bench.write_atomic)
 
 # Corners.  ss follows the kit's liberty naming ss_100C_1v60 (libs.ref/.../sky130_fd_sc_hd__ss_100C_1v60.lib):
 # slow-slow models, 1.60 V, 100 C.  tt follows tt_025C_1v80.
@@ -202,10 +205,8 @@ def fet_models(lib, out_dir=None):
     if not inside or not any("models_fet" in ln for ln in lines):
         raise BenchError(f"{src}: no section .lib {lib} with continuous/models_fet.spice")
     os.makedirs(out_dir, exist_ok=True)
-    tmp = f"{out}.{os.getpid()}.tmp"
-    with open(tmp, "w") as f:
-        f.write(f"* FET models of section {lib} of {src} (written by sim/bench.py)\n" + "\n".join(lines) + "\n")
-    os.replace(tmp, out)
+    # characterize's benches call this from threads, other stages from processes, all on an empty folder at first
+    write_atomic(out, f"* FET models of section {lib} of {src} (written by sim/bench.py)\n" + "\n".join(lines) + "\n")
     return out
 
 
@@ -268,10 +269,7 @@ def single_thread_init(workdir):
                 return
     except OSError:
         pass
-    tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
-    with open(tmp, "w") as f:
-        f.write(SPICEINIT)
-    os.replace(tmp, path)
+    write_atomic(path, SPICEINIT)
 
 
 def run_ngspice(deck_text, workdir, name, timeout=900):

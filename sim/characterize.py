@@ -247,10 +247,7 @@ def canonical_netlist(path):
     with open(path) as f:
         if f.read() == text:
             return False
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
+    bench.write_atomic(path, text)     # called from the bench threads: each writes its own temporary file
     return True
 
 
@@ -1472,8 +1469,7 @@ def write_outputs(cells, corners, raw, out_dir, check=False, merge=None):
             if "MISSING" in text:
                 raise CharError(f"{lib_name}: incomplete results (a subset cannot be written as a Liberty file)")
             os.makedirs(out_dir, exist_ok=True)
-            with open(path, "w") as f:
-                f.write(text)
+            bench.write_atomic(path, text)
     return diffs
 
 
@@ -1508,10 +1504,9 @@ def dump_results(path, cells, raw):
         if isinstance(o, (list, tuple)):
             return [plain(v) for v in o]
         return o
-    with open(path, "w") as f:
-        json.dump({"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"])] for c in cells},
-                   "results": {"/".join(map(str, k)): plain(v) for k, v in raw.items()}},
-                  f, indent=1, sort_keys=True)
+    bench.write_atomic(path, json.dumps(
+        {"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"])] for c in cells},
+         "results": {"/".join(map(str, k)): plain(v) for k, v in raw.items()}}, indent=1, sort_keys=True))
 
 
 def c_slew(cells, name, i):

@@ -89,8 +89,7 @@ def compose(cfg, c):
                      + [f".ends {c['subckt']}", ""])
     os.makedirs(os.path.dirname(c["netlist_abs"]), exist_ok=True)
     if not os.path.isfile(c["netlist_abs"]) or open(c["netlist_abs"]).read() != text:
-        with open(c["netlist_abs"], "w") as f:
-            f.write(text)
+        bench.write_atomic(c["netlist_abs"], text)
 
 
 def spec(cfg, name):
@@ -402,10 +401,7 @@ def run_once(c, corner, wd):
             return json.load(f)
     res = run(c, corner, wd)
     os.makedirs(KIT_RESULTS, exist_ok=True)
-    tmp = f"{path}.{os.getpid()}.tmp"
-    with open(tmp, "w") as f:
-        json.dump(res, f)
-    os.replace(tmp, path)
+    bench.write_atomic(path, json.dumps(res))
     return res
 
 
@@ -436,11 +432,10 @@ def main(argv=None):
     print(f"{ours} vs {kit}: " + {"comb": BENCH_COMB, "cg": BENCH_CG}.get(cells[ours]["kind"], BENCH_FLOP))
     print(table(res, ours, kit, corners))
     os.makedirs(os.path.dirname(a.json), exist_ok=True)
-    with open(a.json, "w") as f:
-        json.dump({"pair": [ours, kit], "corners": corners,
-                   "netlists": {n: cells[n]["netlist"] for n in cells},
-                   "results": {f"{n}/{cn}": {k: v for k, v in r.items() if k != "seconds"}
-                               for (n, cn), r in res.items()}}, f, indent=1, sort_keys=True)
+    bench.write_atomic(a.json, json.dumps({"pair": [ours, kit], "corners": corners,
+                                           "netlists": {n: cells[n]["netlist"] for n in cells},
+                                           "results": {f"{n}/{cn}": {k: v for k, v in r.items() if k != "seconds"}
+                                                       for (n, cn), r in res.items()}}, indent=1, sort_keys=True))
     print(f"wrote {os.path.relpath(a.json, REPO)} [{max(r['seconds'] for r in res.values()):.1f} s]")
     return 0
 

@@ -154,8 +154,7 @@ def main(argv=None):
     else:
         L = flop_sheet(c, libs, counts, info, margins, cmpres)
     path = os.path.join(a.out, f"{a.cell}.md")
-    with open(path, "w") as f:
-        f.write("\n".join(L))
+    bench.write_atomic(path, "\n".join(L))
     print(f"wrote {os.path.relpath(path, REPO)}" + ("" if a.no_png else f" and {os.path.relpath(pic, REPO)}"))
     return 0
 

@@ -110,10 +110,7 @@ def write(cell, mode, out, share=0.0, bit_net=None, gen_net=None):
     L += [f".ends {name}", ""]
     text = "\n".join(L)
     if not os.path.isfile(out) or open(out).read() != text:
-        tmp = out + ".tmp"
-        with open(tmp, "w") as f:
-            f.write(text)
-        os.replace(tmp, out)
+        bench.write_atomic(out, text)
     return name
 
 
@@ -162,8 +159,7 @@ def measure_pulse(corner, wd=None):
     if None in (up, dn, r20, r80, f80, f20):
         raise bench.BenchError(f"pulsegen at {corner}: no full PULSE after the CLK edge (see {wd}/pulse_{corner}.log)")
     res = {"key": key, "width": dn - up, "rise": r80 - r20, "fall": f20 - f80, "delay": up - k}
-    with open(cache, "w") as f:
-        json.dump(res, f, indent=1, sort_keys=True)
+    bench.write_atomic(cache, json.dumps(res, indent=1, sort_keys=True))
     return res["width"], res["rise"], res["fall"]
 
 

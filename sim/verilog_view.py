@@ -10,6 +10,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
 import liberty  # noqa: E402
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -160,8 +161,7 @@ def write(c, lib_path, out_dir):
         text = {"comb": write_comb, "gen": write_gen, "cg": write_cg}[c["kind"]](c, flat, lib_path, lib)
         os.makedirs(out_dir, exist_ok=True)
         path = os.path.join(out_dir, f"{c['name']}.v")
-        with open(path, "w") as f:
-            f.write(text)
+        bench.write_atomic(path, text)
         return path
     name, ck, dp = c["name"], c["clock"], c["data"]
     si, lj = c["cap_slew_index"], 0
@@ -229,8 +229,7 @@ endmodule
 """
     os.makedirs(out_dir, exist_ok=True)
     path = os.path.join(out_dir, f"{name}.v")
-    with open(path, "w") as f:
-        f.write(text)
+    bench.write_atomic(path, text)
     return path
 
 

@@ -18,6 +18,7 @@ import sys
 import time
 
 from checks import REPO, finish, orslice, record, step
+from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
@@ -410,8 +411,7 @@ def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
         f"| netgen LVS | {verdict('lvs')} |",
         f"| stage time | {wall:.0f} s wall, {cpu:.0f} s CPU (tools) |",
     ]
-    with open(os.path.join(REPO, "reports", "block.md"), "w") as f:
-        f.write("\n".join(lines) + "\n")
+    write_atomic(os.path.join(REPO, "reports", "block.md"), "\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ import sys
 import time
 
 from checks import REPO, finish, orslice, record, step
+from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 
 PY = sys.executable
@@ -345,12 +346,9 @@ def write_report(name, cell, info, counts, margin_line, sims=None):
             rows.append((f"clock load at {k}", f"C(CLK) {c:.2f} fF {per}"))
     if margin_line:
         rows.append(("overlap margin at ss (ideal CLKDB bisection on cpsff_xclk vs the cell's own chain, extracted with C)", margin_line))
-    with open(os.path.join(REPO, "reports", f"{name}.md"), "w") as f:
-        f.write(f"# {cell}\n\nRebuilt and measured by `tests/run_cells.py` (part of `make test`).\n\n| quantity | value |\n|---|---|\n")
-        for k, v in rows:
-            f.write(f"| {k} | {v} |\n")
-        if CELLS[name][1] == "svl":
-            f.write(SVL_NOTE)
+    write_atomic(os.path.join(REPO, "reports", f"{name}.md"),
+                 f"# {cell}\n\nRebuilt and measured by `tests/run_cells.py` (part of `make test`).\n\n| quantity | value |\n|---|---|\n"
+                 + "".join(f"| {k} | {v} |\n" for k, v in rows) + (SVL_NOTE if CELLS[name][1] == "svl" else ""))
 
 
 SVL_NOTE = """
@@ -431,8 +429,9 @@ def clock_load_report(r):
         for cn in corners:
             a, b = per[(cn, fam, "standalone")], per[(cn, fam, "slice/8")]
             L.append(f"| {fam} | {cn} | {a[0]:.2f} | {b[0]:.2f} | {a[1]:.1f} | {b[1]:.1f} |")
-    with open(os.path.join(REPO, "reports", "pulsegen.md"), "a") as f:
-        f.write("\n".join(L) + "\n")
+    path = os.path.join(REPO, "reports", "pulsegen.md")
+    with open(path) as f:
+        write_atomic(path, f.read() + "\n".join(L) + "\n")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from checks import REPO, finish, record, step
+from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
@@ -158,8 +159,8 @@ def main():
         try:
             c = ch.cell_spec(cfg, n)          # canonical order; a wrapped bit's wrapper written (again at the copy)
             dst = os.path.join(nl, os.path.basename(c["netlist_abs"]))
-            with open(c["netlist_abs"]) as f, open(dst, "w") as g:
-                g.write(f.read())
+            with open(c["netlist_abs"]) as f:
+                write_atomic(dst, f.read())
             cfg["cells"][n] = dict(cfg["cells"][n], netlist=os.path.relpath(dst, REPO))
             cells.append(ch.cell_spec(cfg, n))
         except (ch.CharError, OSError) as e:
@@ -376,8 +377,7 @@ def write_report(cells, corners, info, libs, errs, wall, cpu, final):
           f"{wall:.0f} s wall, {cpu:.0f} s CPU (the driver and all its children: ngspice, Icarus, Magic when a cell is "
           f"rebuilt), JOBS={JOBS}, load average at the end {os.getloadavg()[0]:.1f}, {os.cpu_count()} cores. "
           "Not part of `make test`."]
-    with open(os.path.join(REPO, "reports", "corners.md"), "w") as f:
-        f.write("\n".join(L) + "\n")
+    write_atomic(os.path.join(REPO, "reports", "corners.md"), "\n".join(L) + "\n")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ import sys
 import tomllib
 
 from checks import REPO, finish, orslice, record, step
+from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 import pins
 import run_cells
@@ -425,8 +426,7 @@ def write_table(results, names):
     rows += ["", "## Details", ""]
     for (n, k), (caught, detail, note) in sorted(results.items()):
         rows.append(f"- {n} {k}: {note + '. ' if note else ''}{detail}")
-    with open(os.path.join(REPO, "reports", "damage.md"), "w") as f:
-        f.write("\n".join(rows) + "\n")
+    write_atomic(os.path.join(REPO, "reports", "damage.md"), "\n".join(rows) + "\n")
 
 
 def main():

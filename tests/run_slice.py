@@ -25,6 +25,7 @@ import sys
 import time
 
 from checks import REPO, finish, orslice, record, step
+from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 
 PY = sys.executable
@@ -305,8 +306,7 @@ def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins
           f"Spine wiring alone (Magic extraction, C elements on the net, gates excluded): clk {caps['CLK']:.2f} fF = "
           f"{caps['CLK'] / 8:.2f} fF per bit, clkb {caps['CLKDB']:.2f} fF = {caps['CLKDB'] / 8:.2f} fF per bit.", "",
           f"Stage time: {total_s:.0f} s wall."]
-    with open(os.path.join(REPO, "reports", "slice8.md"), "w") as f:
-        f.write("\n".join(L) + "\n")
+    write_atomic(os.path.join(REPO, "reports", "slice8.md"), "\n".join(L) + "\n")
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ import sys
 import time
 
 from checks import REPO, finish, orslice, record, step
+from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 import run_slice
 
@@ -249,8 +250,7 @@ def write_report(info, build_s, sch, drc_n, kl_n, lvs, lines, energy, caps, orr,
           f"Spine wiring alone (Magic extraction, C elements on the net, gates excluded): P {caps['P']:.2f} fF = "
           f"{caps['P'] / 8:.2f} fF per bit (both spines and the generator row), CLK {caps['CLK']:.2f} fF.", "",
           f"Stage time: {total_s:.0f} s wall."]
-    with open(os.path.join(REPO, "reports", "slice8_det.md"), "w") as f:
-        f.write("\n".join(L) + "\n")
+    write_atomic(os.path.join(REPO, "reports", "slice8_det.md"), "\n".join(L) + "\n")
 
 
 if __name__ == "__main__":
