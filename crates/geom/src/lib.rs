@@ -3,6 +3,8 @@
 
 use std::fmt;
 
+pub mod atomic;
+
 /// The drawn kit layers orslice uses, by the kit's own names. GDS numbers live in the rule table
 /// (rules/sky130A.toml), not here, so there is one place to check them against the kit.
 #[derive(Copy, Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]

@@ -861,7 +861,7 @@ pub fn build(t: &RuleTable, out: &Path) -> Result<usize, String> {
     views::write_gds(t, &out.join("rule_cases.gds"), "rule_cases", &cells).map_err(|e| e.to_string())?;
     views::write_gds(t, &out.join("rule_cases_all.gds"), "rule_cases_all", &with_all).map_err(|e| e.to_string())?;
     views::write_gds(t, &out.join("rule_cases_pass.gds"), "rule_cases_pass", &pass).map_err(|e| e.to_string())?;
-    super::write_atomic(&out.join("rule_cases.tsv"), &tsv)?;
+    geom::atomic::write_file_atomic(&out.join("rule_cases.tsv"), &tsv)?;
     Ok(cases.len())
 }
 

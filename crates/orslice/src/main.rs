@@ -5,6 +5,7 @@ use std::process::ExitCode;
 
 mod cases;
 
+use geom::atomic::write_file_atomic;
 use rules::RuleTable;
 use views::Checked;
 
@@ -145,12 +146,12 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 cells.push(Checked::new(t, lay).map_err(|e| e.to_string())?);
             }
             let names: Vec<&str> = cells.iter().map(|c| c.layout().name.as_str()).collect();
-            write_atomic(&out.join("pcell_sweep.cells"), &(names.join("\n") + "\n"))?;
+            write_file_atomic(&out.join("pcell_sweep.cells"), &(names.join("\n") + "\n"))?;
             // All cells side by side in one top cell, so the KLayout deck runs once for the sweep.
             let all = pcell::sweep::array("pcell_sweep_all", cells.iter().map(|c| c.layout()));
             cells.push(Checked::new(t, all).map_err(|e| e.to_string())?);
             views::write_gds(t, &out.join("pcell_sweep.gds"), "pcell_sweep", &cells).map_err(|e| e.to_string())?;
-            write_atomic(&out.join("pcell_sweep.spice"), &spice)?;
+            write_file_atomic(&out.join("pcell_sweep.spice"), &spice)?;
             println!("sweep: {} cells generated and rule-checked in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
         }
         "phys" => {
@@ -228,8 +229,8 @@ fn build(t: &RuleTable, target: &str, out: &Path, cdl_override: Option<&str>) ->
                 s.clock_cost,
                 cell.spines.iter().map(|(n, x)| format!("{n}@{}", geom::um(*x))).collect::<Vec<_>>().join(",")
             );
-            write_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
-            write_atomic(&dir.join(format!("{stem}.devices.tsv")), &cells::device_table(&cell))?;
+            write_file_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
+            write_file_atomic(&dir.join(format!("{stem}.devices.tsv")), &cells::device_table(&cell))?;
             println!("{stem}: {} um wide, placement {:?} in {} ms, written in {:.2} s", geom::um(cell.width), s.record, s.solve_ms, start.elapsed().as_secs_f64());
         }
         spec if spec.starts_with("mos:") => {
@@ -324,7 +325,7 @@ fn build_slice(t: &RuleTable, out: &Path, start: std::time::Instant, edges: slic
         transistors,
         bit.solution.optimal
     );
-    write_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
+    write_file_atomic(&dir.join(format!("{stem}.tsv")), &report)?;
     println!("{target}: {} x {} um written in {:.1} s", geom::um(s.width), geom::um(s.height), start.elapsed().as_secs_f64());
     Ok(())
 }
@@ -347,9 +348,4 @@ fn parse_mos(spec: &str) -> Result<pcell::MosParams, String> {
         fingers: num(f[4], "fingers")?.try_into().map_err(|_| format!("{spec}: bad finger count"))?,
         gate: pcell::GateSide::Top,
     })
-}
-
-fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
-    let tmp = path.with_extension("partial");
-    std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| format!("{}: {e}", path.display()))
 }

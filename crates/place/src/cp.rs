@@ -360,9 +360,5 @@ fn write_record(path: &Path, r: &Record) -> Result<(), String> {
     for (i, v) in r.values.iter().enumerate().filter(|(_, v)| **v != 0) {
         let _ = writeln!(s, "{i} {v}");
     }
-    let tmp: PathBuf = path.with_extension(format!("tmp{}", std::process::id()));
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d).map_err(|e| format!("{}: {e}", d.display()))?;
-    }
-    std::fs::write(&tmp, s).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| format!("{}: {e}", path.display()))
+    geom::atomic::write_file_atomic(path, s)
 }

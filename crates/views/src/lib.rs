@@ -118,23 +118,14 @@ pub fn gds_library(t: &RuleTable, lib_name: &str, cells: &[Checked]) -> GdsLibra
 /// Writes text through a temporary file and a rename, so a failed write never leaves a half-written
 /// file that looks valid.
 pub fn write_text(path: &Path, text: &str) -> Result<(), ViewError> {
-    let tmp = path.with_extension("partial");
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).map_err(|e| ViewError::Io(format!("{}: {e}", dir.display())))?;
-    }
-    std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| ViewError::Io(format!("{}: {e}", path.display())))
+    geom::atomic::write_file_atomic(path, text).map_err(ViewError::Io)
 }
 
 /// Writes the cells to `path` through a temporary file and a rename, so a failed write never leaves a
 /// half-written GDS that looks valid.
 pub fn write_gds(t: &RuleTable, path: &Path, lib_name: &str, cells: &[Checked]) -> Result<(), ViewError> {
     let lib = gds_library(t, lib_name, cells);
-    let tmp = path.with_extension("gds.partial");
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).map_err(|e| ViewError::Io(format!("{}: {e}", dir.display())))?;
-    }
-    lib.save(&tmp).map_err(|e| ViewError::Io(format!("{}: {e:?}", tmp.display())))?;
-    std::fs::rename(&tmp, path).map_err(|e| ViewError::Io(format!("{}: {e}", path.display())))
+    geom::atomic::write_atomic(path, |tmp| lib.save(tmp).map_err(|e| format!("{}: {e:?}", path.display()))).map_err(ViewError::Io)
 }
 
 /// Reads every struct of a flat GDS back into layouts (rectangles on the table's layers; labels on
