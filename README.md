@@ -2,7 +2,8 @@
 
 ```
 make         # build every cell and view from source (fetches crates via cargo; checks the image's EDA tools and OR-Tools)
-make test    # run every test (the stages of tests/run_all.sh; about 20 min on 2 cores)
+make test    # run every test (the stages of tests/run_all.sh), then print the list of unmet figures
+make release # tag v<version>: refused while the list holds a row
 ```
 `make` is `make cells` (every layout into build/: PCell sweep, rule cases, the 16 library cells with their tap and
 abutment views, tap/fill cells, slice8 and slice8_det; about 4 min) and then `make views` (flow/regen_views.py: the
@@ -17,6 +18,21 @@ full tables, tt: 19 ngspice jobs) takes: 98 s wall, 340 s ngspice CPU with JOBS=
 orslice is a Rust generator of SKY130 (sky130A) standard cells and pitch-matched register slices for low
 clock load: implicit-pulse flip-flops (CPSFF, CDMFF, CDFF, MT-CPSFF) and XOR-based change detectors,
 drawn from device primitives up and signed off with the kit's own tools.
+
+## The list of unmet figures (issue 15)
+`tests/targets.toml` has one row per item of the brief (input, PCell kind, placement-model property, cell, view,
+invariant, proof, planted fault, CI check, next-release item) and one per target an open issue sets; each row
+names its figure, limit, the test that measures it and that test's checks. Every check of a `make test` run is
+appended to `build/test_logs/results.jsonl` under the run's id (`tests/checks.py`); `tests/unmet.py`, the last
+stage, counts a row met only when every one of its checks ran in that run and passed (the file holds no verdict:
+a key such as `met = true` is refused), writes `reports/unmet.md` and prints the unmet rows just before the
+closing `N passed, N failed`. A row with no check yet is "not built". A figure not met yet is checked with
+`checks.target()` (printed `UNMET`, not counted as failed) and must be named by a row, or the `unmet` stage
+fails; outside that mechanism no skip or expect-fail marker may appear in tests/ or the crates (`#[ignore]`,
+`NOT_YET`, `xfail`, ...: the `unmet` stage scans for them), and an ignored Rust test is a failure
+(`tests/run_cargo.py` reports every Rust test as `<source>::<test>`). `make release` refuses, printing the unmet
+rows, unless the last complete `make test` ran on this commit with a clean tree and met every row; the
+`unmet-list` stage runs it and expects the refusal today, and checks the mechanism on `tests/cases/unmet/`.
 
 ## Layout of the repository (follows the data flow)
 | path | what |
