@@ -6,6 +6,12 @@ cell GDS by Magic, Magic DRC (full) and the KLayout deck on the merged GDS, and 
 extracted block against the block netlist expanded with our hand-written CDLs. Writes reports/block.md.
 Routed results stay under build/block/.
 
+OpenSTA's design-rule checks (max slew, max capacitance, and max fanout where the Liberty sets it) are read
+section by section by flow/sta_checks.py; each kind's count per corner is a figure of the list of unmet figures.
+That parser is checked first on tests/cases/sta_check_types.txt, real reports (the routed block at tt; the
+small tests/cases/sta_check_types.v with every limit just met and just missed), captured by
+`python3 tests/run_block.py --capture-check-types` (needs a routed block in build/block/pnr).
+
 The block's cells come from CELLS: a cell joins the block by an entry there and its instances in
 tests/cases/block.v. Cells are reused from build/<cell>/ when that build is newer than the orslice
 binary and the schematic (as `make test`'s cells stage leaves them), else rebuilt into build/block/cells."""
@@ -17,8 +23,9 @@ import subprocess
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, step, target
 import signoff
+import sta_checks
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 from bench import subckt_ports  # noqa: E402
@@ -26,6 +33,14 @@ from bench import subckt_ports  # noqa: E402
 OUT = os.path.join(REPO, "build", "block")
 TOP = "block"
 VERILOG = os.path.join(REPO, "tests", "cases", "block.v")
+CHECK_TYPES_CASES = os.path.join(REPO, "tests", "cases", "sta_check_types.txt")
+CHECK_TYPES_V = os.path.join(REPO, "tests", "cases", "sta_check_types.v")
+# sta_check_types.v's two cases: input transition on d (into b0/A, limit 1.5 ns), load on q0 (r0/Q, limit 3 fF),
+# max fanout of the design (b0/X drives 2): every limit just met, every limit just missed.
+CHECK_TYPES_LIMITS = {"limits_met": (1.49, 0.0029, 2), "limits_missed": (1.51, 0.0031, 1)}
+# what limits_missed must name, one pin of each kind
+CHECK_TYPES_MISSED = {"max_slew": "b0/A 1.5100 ns > 1.5000 ns", "max_capacitance": "r0/Q 3.1 fF > 3.0 fF",
+                      "max_fanout": "b0/X fanout 2 > 1"}
 # Cells of the block: name -> (schematic file, subckt) in schematics/. MACROS are placed by block.tcl
 # at fixed spots (MACRO_SPOTS, in rows from the core's lower left), everything else by global placement.
 CELLS = {
@@ -201,8 +216,9 @@ def openroad(lef, libs, wd, die, tap_dist):
     return rc, out
 
 
-def sta(corner, lib, spef, wd):
-    """OpenSTA on the routed block: worst setup/hold slack, clock-net pin and wire load."""
+def sta(corner, lib, spef, wd, case=None):
+    """OpenSTA on the routed block: worst setup/hold slack, clock-net pin and wire load, the design-rule
+    checks (report `case`, default the corner)."""
     tcl = os.path.join(wd, f"sta_{corner}.tcl")
     with open(tcl, "w") as f:
         f.write(f"""if {{[catch {{
@@ -220,11 +236,110 @@ report_checks -path_delay min -digits 3 -format end
 puts "WORST_SETUP [sta::format_time [sta::worst_slack_cmd max] 3]"
 puts "WORST_HOLD [sta::format_time [sta::worst_slack_cmd min] 3]"
 report_net -digits 5 clk
-report_check_types -max_capacitance -max_slew -violators -digits 4
-}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
+{sta_checks.check_types_tcl(case or corner)}}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
 exit
 """)
     return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, 300, log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
+
+
+def cells_without_liberty(liberty_text, cells):
+    return [n for n in cells if not re.search(rf'cell\s*\(\s*"?orslice_{n}"?\s*\)', liberty_text)]
+
+
+# ---- the design-rule check parser (flow/sta_checks.py) and its cases
+def capture_check_types():
+    """Writes tests/cases/sta_check_types.txt from OpenSTA runs: the routed block at tt (build/block/pnr)
+    and sta_check_types.v in each of CHECK_TYPES_LIMITS (tt Liberty)."""
+    wd = os.path.join(OUT, "check_types")
+    spef = os.path.join(OUT, "pnr", f"{TOP}.spef")
+    if not os.path.isfile(spef):
+        sys.exit(f"{os.path.relpath(spef, REPO)}: missing: route the block first (python3 tests/run_block.py)")
+    os.makedirs(wd, exist_ok=True)
+    lib = os.path.join(REPO, "lib", "liberty", CORNERS["tt"])
+    _, block_out = sta("tt", lib, spef, wd, case="block_tt")
+    tcl = os.path.join(wd, "sta_check_types.tcl")
+    lines = [f"read_liberty {lib}", f"read_verilog {CHECK_TYPES_V}", "link_design sta_check_types",
+             "create_clock -name clk -period 5 [get_ports clk]", "set_input_transition 0.1 [all_inputs]",
+             "set_load 0.001 [all_outputs]"]
+    for case, (slew, load, fanout) in CHECK_TYPES_LIMITS.items():
+        lines += [f"set_input_transition {slew} [get_ports d]", f"set_load {load} [get_ports q0]",
+                  f"set_max_fanout {fanout} [current_design]", sta_checks.check_types_tcl(case)]
+    with open(tcl, "w") as f:
+        f.write("if {[catch {\n" + "\n".join(lines) + '\n} err]} { puts "STA_SCRIPT_ERROR: $err"; exit 2 }\nexit\n')
+    _, small_out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, 300,
+                                log=os.path.join(wd, "sta_check_types.log"), what="sta check types")
+    version = subprocess.run([signoff._tool("sta"), "-version"], capture_output=True, text=True).stdout.strip()
+    text = ["# OpenSTA report_check_types listings (flow/sta_checks.py check_types_tcl), read by tests/run_block.py.",
+            f"# Captured by `python3 tests/run_block.py --capture-check-types` with OpenSTA {version}, tt Liberty:",
+            "#   block_tt: the routed block (tests/cases/block.v with the SPEF of build/block/pnr), as the block stage runs it;",
+            "#   limits_met / limits_missed: tests/cases/sta_check_types.v with every limit just met / just missed",
+            f"#   (run_block.py CHECK_TYPES_LIMITS: {CHECK_TYPES_LIMITS})."]
+    for case, out in [("block_tt", block_out)] + [(c, small_out) for c in CHECK_TYPES_LIMITS]:
+        m = re.search(rf"^CHECK_TYPES_BEGIN {case} .*?^CHECK_TYPES_END {case} [^\n]*\n", out, re.S | re.M)
+        if not m:
+            sys.exit(f"{os.path.relpath(tcl if case != 'block_tt' else wd, REPO)}: OpenSTA printed no report {case} (log in {os.path.relpath(wd, REPO)})")
+        text.append(m.group(0).rstrip("\n"))
+    tmp = CHECK_TYPES_CASES + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("\n".join(text) + "\n")
+    os.replace(tmp, CHECK_TYPES_CASES)
+    print(f"wrote {os.path.relpath(CHECK_TYPES_CASES, REPO)}")
+
+
+def check_parser():
+    """The parser on the committed reports: both sides of every limit, and each way a report can be unreadable."""
+    where = os.path.relpath(CHECK_TYPES_CASES, REPO)
+    text = open(CHECK_TYPES_CASES).read()
+    parse = lambda t, case, required=sta_checks.KINDS[:2]: sta_checks.parse(t, case, required, where)
+    try:
+        p = parse(text, "block_tt")
+        ok = all(len(p[k]["violations"]) == p[k]["sta_count"] for k in p) and set(p) == set(sta_checks.KINDS[:2])
+        detail = "; ".join(f"{k} {len(p[k]['violations'])} VIOLATED of {len(p[k]['rows'])} rows (OpenSTA {p[k]['sta_count']}), "
+                           f"worst {sta_checks.fmt(k, p[k]['rows'][0])}" for k in p)
+    except sta_checks.CheckTypesError as e:
+        ok, detail = False, str(e)
+    record(ok, "sta check types: block report (tt) read by section, VIOLATED rows = OpenSTA's counts", detail)
+    sides = {}
+    for case in CHECK_TYPES_LIMITS:
+        try:
+            sides[case] = {kind: (ok, m) for kind, ok, _, m in sta_checks.targets(case, parse(text, case, sta_checks.KINDS))}
+        except sta_checks.CheckTypesError as e:
+            sides[case] = str(e)
+    slew, load, fanout = CHECK_TYPES_LIMITS["limits_met"]
+    met_case = {"max_slew": f"{slew} ns into b0/A", "max_capacitance": f"{load * 1000:g} fF on r0/Q", "max_fanout": f"b0/X fanout 2, limit {fanout}"}
+    for kind in sta_checks.KINDS:
+        got = sides["limits_met"]
+        r = got if isinstance(got, str) else got.get(kind, (False, "no section"))
+        record(not isinstance(r, str) and r[0], f"sta check types: {kind} just met ({met_case[kind]}) -> target met", r if isinstance(r, str) else r[1])
+        got = sides["limits_missed"]
+        r = got if isinstance(got, str) else got.get(kind, (True, "no section"))
+        record(not isinstance(r, str) and not r[0] and r[1].startswith(f"count 1, worst {CHECK_TYPES_MISSED[kind]}"),
+               f"sta check types: {kind} just missed -> target unmet, {CHECK_TYPES_MISSED[kind]}", r if isinstance(r, str) else r[1])
+    # each fault planted in the first report of the file (block_tt), so errors name the file's own lines
+    first_row = re.search(r"^max slew\n\n.*\n-+\n(.*)\n", text, re.M).group(1)
+    broken = [
+        ("a row that does not parse -> error naming its line", text.replace(first_row, first_row.replace("(", "(("), 1),
+         sta_checks.KINDS[:2], rf"^{re.escape(where)}:{text[: text.index(first_row)].count(chr(10)) + 1}: max_slew: row does not parse"),
+        ("no max slew section -> error", re.sub(r"^max slew\n.*?(?=^max capacitance$)", "", text, count=1, flags=re.S | re.M), sta_checks.KINDS[:2], r"no max slew section"),
+        ("report cut short (no CHECK_TYPES_END) -> error", re.sub(r"^CHECK_TYPES_END block_tt .*\n", "", text, flags=re.M), sta_checks.KINDS[:2], r"cut short"),
+        ("unknown capacitance unit -> error", text.replace(" capacitance 1pF\n", " capacitance 1xF\n", 1), sta_checks.KINDS[:2], r"unknown capacitance unit"),
+        ("a VIOLATED row missing (OpenSTA counts one more) -> error", re.sub(r"^\S+[ \t].*\(VIOLATED\)\n", "", text, count=1, flags=re.M), sta_checks.KINDS[:2], r"max_slew of block_tt: 18 rows VIOLATED, OpenSTA counts 19"),
+        ("Liberty sets max_fanout, no max fanout section -> error", text, sta_checks.KINDS, r"no max fanout section"),
+        ("listing cut at max_count -> error", re.sub(r"max_count \d+", "max_count 2", text, count=1), sta_checks.KINDS[:2], r"listing cut"),
+    ]
+    for name, t, required, want in broken:
+        try:
+            parse(t, "block_tt", required)
+            ok, detail = False, "parsed"
+        except sta_checks.CheckTypesError as e:
+            ok, detail = re.search(want, str(e)) is not None, str(e)
+        record(ok, f"sta check types: {name}", detail)
+    # which cells have Liberty: the real tt file lacks the slice; with a cell group added it has it
+    lib = open(os.path.join(REPO, "lib", "liberty", CORNERS["tt"])).read()
+    without = cells_without_liberty(lib, CELLS)
+    with_slice = cells_without_liberty(lib + '\ncell ("orslice_slice8") {\n}\n', CELLS)
+    record(without == ["slice8"] and with_slice == [], "Liberty cells: a block cell with no cell group is listed, one with a group is not",
+           f"tt: {without}; with a slice8 group: {with_slice}")
 
 
 def magic_merge(gds_files, lef, defp, gds_out, wd):
@@ -242,6 +357,9 @@ def main():
     os.makedirs(os.path.join(OUT, "pnr"), exist_ok=True)
     wd = os.path.join(OUT, "pnr")
     n_jobs = int(os.environ.get("JOBS", 3))
+
+    step("the design-rule check parser on tests/cases/sta_check_types.txt")
+    check_parser()
 
     # 1. cells, tap and fill
     step(f"cells {', '.join(CELLS)}: reuse or build")
@@ -284,11 +402,11 @@ def main():
     # 3. timing
     step("OpenSTA tt, ss with OpenROAD's parasitics")
     timing = {}
-    no_lib = []
+    no_lib = {}
     for corner, libname in CORNERS.items():
         lib = os.path.join(REPO, "lib", "liberty", libname)
         text = open(lib).read()
-        no_lib = [n for n in CELLS if not re.search(rf'cell\s*\(\s*"?orslice_{n}"?\s*\)', text)]
+        no_lib[corner] = cells_without_liberty(text, CELLS)
         rc, out = sta(corner, lib, os.path.join(wd, f"{TOP}.spef"), wd)
         e = re.search(r"STA_SCRIPT_ERROR: .*", out)
         setup = re.search(r"^WORST_SETUP (\S+)", out, re.M)
@@ -299,9 +417,7 @@ def main():
         ok = rc == 0 and not e and setup and hold and npins
         timing[corner] = dict(setup=setup.group(1) if setup else "?", hold=hold.group(1) if hold else "?",
                               pins=npins.group(1) if npins else "?", pin_c=net("Pin capacitance"), wire_c=net("Wire capacitance"),
-                              total_c=net("Total capacitance"),
-                              viol=[f"{p} {c * 1000:.1f} fF > {l * 1000:.1f} fF" for p, l, c in
-                                    ((p, float(l), float(c)) for p, l, c in re.findall(r"^(\S+)\s+([\d.]+)\s+([\d.]+)\s+-[\d.]+ \(VIOLATED\)", out, re.M))])
+                              total_c=net("Total capacitance"), checks=None)
         record(bool(ok), f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported",
                e.group(0) if e else f"worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns; clk {timing[corner]['pins']} pins, "
                f"pin C {timing[corner]['pin_c']} pF, wire C {timing[corner]['wire_c']} pF")
@@ -310,10 +426,22 @@ def main():
             # The flops' hold time exceeds their CLK->Q; block.v's orslice_buf_2 chains delay the paths that violated it.
             record(float(hold.group(1)) >= 0, f"{corner}: hold met (timed paths only)", f"worst hold slack {hold.group(1)} ns")
         # The clock reaches the CLK pin of every cell on clk with a Liberty view, and nothing else.
-        flops = sorted(i for m, i, pins in insts if pins.get("CLK") == "clk" and m[len("orslice_"):] not in no_lib)
+        flops = sorted(i for m, i, pins in insts if pins.get("CLK") == "clk" and m[len("orslice_"):] not in no_lib[corner])
         record(sorted(clk_loads) == flops, f"{corner}: clock net loads are exactly the CLK pins on clk of the cells with Liberty", f"{len(clk_loads)} of {len(flops)}")
-    if no_lib:
-        print(f"NOTE cells without Liberty (timing arcs through them are not timed): {', '.join('orslice_' + n for n in no_lib)}")
+        # design-rule checks: a report that does not read is a failure; each kind's count is a figure of the list
+        try:
+            timing[corner]["checks"] = sta_checks.parse(out, corner, sta_checks.required_kinds(text), os.path.relpath(os.path.join(wd, f"sta_{corner}.log"), REPO))
+            p = timing[corner]["checks"]
+            record(True, f"{corner}: OpenSTA design-rule checks read by section", ", ".join(f"{k} {len(p[k]['violations'])} of {len(p[k]['rows'])} pins" for k in p))
+        except sta_checks.CheckTypesError as err:
+            record(False, f"{corner}: OpenSTA design-rule checks read by section", str(err))
+            continue
+        for _, ok_t, name, measured in sta_checks.targets(corner, timing[corner]["checks"]):
+            target(ok_t, name, measured)
+    missing_lib = sorted({n for c in no_lib for n in no_lib[c]})
+    target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
+           "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or
+           f"all {len(CELLS)} cells in {', '.join(no_lib)}")
 
     # 4. merged GDS, DRC, LVS
     step("Magic: cell GDS under the routed DEF")
@@ -375,6 +503,28 @@ def main():
     finish()
 
 
+DRC_NOTE = {"max_slew": " (ns)", "max_capacitance": " (fF; flop Q/QB drive their routes unbuffered)"}
+
+
+def check_rows(checks):
+    """[(kind, text)] of the report: count and every violating pin with value, limit and unit, per kind."""
+    if checks is None:
+        return [("design-rule check", "not read (see the stage's FAIL line)")]
+    rows = []
+    for kind in sta_checks.KINDS:
+        p = checks.get(kind)
+        if p is None:
+            rows.append((kind, "not checked: no limit in the Liberty or the constraints"))
+            continue
+        v = p["violations"]
+        text = f"{len(v)}: " + ", ".join(sta_checks.fmt(kind, c) for c in v) if v else \
+            f"0 (worst {sta_checks.fmt(kind, min(p['rows'], key=lambda c: c.limit - c.value))})"
+        if p["sta_count"] != len(v):
+            text += f" (OpenSTA's own count, {p['sta_count']}, drops overloads within 1e-15 SI units of the limit)"
+        rows.append((kind, text))
+    return rows
+
+
 def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
     def verdict(k):
         r = res.get(k)
@@ -400,10 +550,11 @@ def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
     for corner, t in timing.items():
         lines.append(f"| {corner}: worst setup / hold slack (ns), clock {CLOCK_PERIOD_NS} ns | {t['setup']} / {t['hold']} |")
         lines.append(f"| {corner}: clock net load (pF, min-max) | {t['pins']} pins: pin {t['pin_c']}, wire {t['wire_c']}, total {t['total_c']} |")
-        if t["viol"]:
-            lines.append(f"| {corner}: max_capacitance violations (Q/QB unbuffered; black-box xor inputs count 0 fF) | {', '.join(t['viol'])} |")
-    if no_lib:
-        lines.append(f"| cells without Liberty (arcs through them untimed) | {', '.join('orslice_' + n for n in no_lib)} |")
+        lines += [f"| {corner}: {k} violations{DRC_NOTE.get(k, '')} | {v} |" for k, v in check_rows(t["checks"])]
+    missing = sorted({n for c in no_lib for n in no_lib[c]})
+    if missing:
+        lines.append("| cells without Liberty (arcs through them untimed, their pins load nets with 0 fF) | "
+                     + ", ".join(f"orslice_{n} ({', '.join(c for c in no_lib if n in no_lib[c])})" for n in missing) + " |")
     lines += [
         f"| Magic DRC (full), merged GDS | {verdict('magic-drc')} |",
         f"| KLayout sky130A_mr.drc, merged GDS | {verdict('klayout-drc')} |",
@@ -415,4 +566,9 @@ def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--capture-check-types"]:
+        capture_check_types()
+    elif sys.argv[1:]:
+        sys.exit(f"usage: {sys.argv[0]} [--capture-check-types]")
+    else:
+        main()

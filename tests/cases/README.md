@@ -66,3 +66,19 @@ both halves of the fault:
 
 - `orslice check --rules sky130A_li_spacing_loosened.toml` passes the pair (exit 0);
 - Magic DRC flags it as li.3.
+
+## OpenSTA design-rule check reports
+
+`sta_check_types.txt` holds real `report_check_types` listings (max slew, max capacitance, max fanout; every
+checked pin) that `tests/run_block.py` feeds to the parser in `flow/sta_checks.py` before it routes anything:
+
+- `block_tt`: the routed block at tt, as the block stage runs it (slew and capacitance violations; no fanout limit);
+- `limits_met` / `limits_missed`: `sta_check_types.v` (a buffer driving two CPSFF D pins) with every limit just met
+  and just missed: 1.49 / 1.51 ns into the buffer's A (limit 1.5 ns), 2.9 / 3.1 fF on a Q (limit 3 fF), fanout 2
+  against a limit of 2 / 1. OpenSTA's own capacitance count says 0 for the 3.1 fF case (its fuzzy zero is 1 fF);
+  the parser must count 1.
+
+The test also plants faults in `block_tt` (a row that does not parse, a missing section, a cut report, an unknown
+unit, a VIOLATED row gone, a listing cut at max_count) and each must be an error. Regenerate the file, after the
+Liberty or the block changes, with `python3 tests/run_block.py --capture-check-types` (it needs a routed block in
+build/block/pnr/).
