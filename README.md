@@ -115,6 +115,7 @@ groups go into the committed files beside the other cells', which stay byte for 
 | `sim/compare.py` | the same bench on our cell and the kit's (extracted by Magic from the kit GDS into build/views/kit/) |
 | `sim/datasheet.py` | one page per cell from the Liberty files, the build and re-run benches; KLayout draws the PNG |
 | `flow/lef_lib.py` | lib/lef/orslice.lef: the site plus the macros of the per-cell LEFs `orslice build` writes |
+| `flow/sta_checks.py` | OpenSTA's max slew / max capacitance / max fanout checks read by section, values in ns, fF and counts (the block stage) |
 | `tests/run_views.py` | the `views` stage of `make test` (see its docstring) |
 
 Magic writes an extracted netlist's devices and capacitors in a run-dependent order; `canonical_netlist`
@@ -246,9 +247,15 @@ ss 0.704 -> 0.762 ns), so the chains are longer than violation / buffer delay. R
 hold +1.759 / +0.271 ns, ss +0.444 / +0.107 (worst hold ra1, worst setup rc), 0 DRVs, Magic 0, KLayout 0, LVS
 unique; `tests/run_block.py` asserts hold >= 0 at tt and ss (it printed a NOTE before), 40 passed, 0 failed.
 Open: flop Q outputs (CPSFF Q max_capacitance 3 fF) still drive 10-33 fF of route and gates unbuffered (the
-max_capacitance list in reports/block.md). A buffer there adds its delay to the setup paths (ss setup +0.444 ns on
+max_capacitance row in reports/block.md: 27 pins at tt and ss). A buffer there adds its delay to the setup paths (ss setup +0.444 ns on
 rc), and its own C(A) of 2.69 fF leaves 0.3 fF of wire under CPSFF Q's 3 fF: it would have to sit against its flop,
-which the flow has no constraint for.
+which the flow has no constraint for. The max_slew row (19 pins at tt, 22 at ss) is the other end of such nets:
+eq4/xor inputs on flop Q nets over their 1.5 ns, flop D pins on xor/xnor outputs and gd/QB (on rg/QB) over 0.65 ns.
+`flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
+`-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
+fuzzy zero of 1e-15 F); each corner and kind is a figure of the list of unmet figures (`tt: 0 max_slew violations`
+...), as is `every cell of the block has Liberty (all arcs timed)` (orslice_slice8 has none). The Liberty sets no
+max_fanout, so OpenSTA checks none.
 
 LEF pins (all cells): a signal pin's port holds every li1/met1/met2 shape of its net, not only the
 labelled edge strip (the met1 wire joining an edge pin to its gates lay over the pin as an obstruction,
