@@ -16,6 +16,9 @@ net; the same check on a copy with a via planted where the spine crosses the VGN
 extracted sleep bench (sim/run_slice.py sleep) at tt and ss: sleep leakage below awake leakage (both stated),
 and Q/PAR after wake-up = models/slice8.v on the first three edges (the first one captures); the same bench on a
 planted schematic (every bit's footer gates on VPWR instead of S, tt) must fail.
+The slice spec (bit pitch, shared met1 rails, data pins on li1 at the edges, met2 spines across every bit, nwell and
+implant edges on the mid-lines, one substrate and one well tap per bit): flow/slice_spec.py on the GDS read back,
+one gate per item, and each of its planted faults (an edited copy) must fail its item.
 Writes reports/slice8.md.  Heavy tools run JOBS (default 3) at a time."""
 import os
 import re
@@ -104,6 +107,52 @@ def rail_clear(gds, wd):
     return (good.returncode, (good.stdout + good.stderr).strip()), (bad.returncode, (bad.stdout + bad.stderr).strip())
 
 
+# the slice spec's six items (flow/slice_spec.py prints them by number), as the gates name them
+SPEC = {1: "bit pitch 5.44 um (16 x 0.34 um) for every bit",
+        2: "0.48 um met1 rails shared by mirrored neighbour bits",
+        3: "data pins on li1 at the slice edges",
+        4: "clk, clkb and sleep on vertical met2 spines crossing every bit",
+        5: "nwell and implant edges on each bit's mid-line",
+        6: "one substrate tap and one well tap per bit"}
+
+
+def _spec_run(gds, cell, spines, *extra):
+    r = subprocess.run([PY, os.path.join(REPO, "flow", "slice_spec.py"), "--spines", spines, *extra, gds, cell],
+                       capture_output=True, text=True, timeout=600, cwd=REPO)
+    out = (r.stdout + r.stderr).strip()
+    return r.returncode, out, {int(m.group(2)): m.group(0) for m in re.finditer(r"^(PASS|FAIL) (\d) .*$", out, re.M)}
+
+
+def _pin_gap(line, pin):
+    m = re.search(rf"(\d+) nm from the side: [^;]*\b{pin}\b", line)
+    return int(m.group(1)) if m else 0
+
+
+def spec_gates(gds, cell, who, wd, spines="CLK,CLKDB,S"):
+    """flow/slice_spec.py on the slice's GDS: one gate per item of the slice spec ("<who> spec: ..."); then each
+    of its planted faults on a copy of the GDS must fail the item it is planted against (and, for an item the
+    slice itself fails, move its figure by the planted amount).  Returns the slice's six result lines."""
+    from slice_spec import PLANTS    # flow/ is on the path (tests/checks.py)
+    rc, out, good = _spec_run(gds, cell, spines)
+    for n, name in SPEC.items():
+        line = good.get(n, "")
+        record(rc in (0, 1) and line.startswith("PASS"), f"{who} spec: {name}", line[5:] or out[-300:])
+    pd = os.path.join(wd, "slice_spec")
+    os.makedirs(pd, exist_ok=True)
+    for fault, (n, what) in PLANTS.items():
+        brc, bout, bad = _spec_run(gds, cell, spines, "--plant", fault, "--out", os.path.join(pd, f"{fault}.gds"))
+        line = bad.get(n, "")
+        ok = brc == 1 and line.startswith("FAIL") and line != good.get(n)
+        m = re.match(r"data pin (\S+) (moved 10 nm|on met1)", what)
+        if m and m.group(2) == "on met1":
+            ok &= f"{m.group(1)} on met1" in line
+        elif m:
+            ok &= _pin_gap(line, m.group(1)) == _pin_gap(good.get(n, ""), m.group(1)) + 10
+        planted = next((l for l in bout.splitlines() if l.startswith("planted: ")), "")
+        record(ok, f"planted fault: {what} -> {who} spec fails", f"{planted[9:]}: {line[:400] or bout[-300:]}")
+    return [good.get(n, "") for n in SPEC]
+
+
 def planted_sleep(wd):
     """The sleep bench on a copy of the schematic whose footers (XMS* in slicebit.cdl) never turn off: must fail."""
     pd = os.path.join(wd, "planted_sleep")
@@ -165,6 +214,8 @@ def main():
     gds = os.path.join(D, f"{CELL}.gds")
     lef = os.path.join(D, f"{CELL}.lef")
     wd = os.path.join(D, "work")
+    step("slice spec, read back from the GDS (flow/slice_spec.py), and its planted faults")
+    spec = spec_gates(gds, CELL, "slice", wd)
     step("extraction")
     lay, pex = signoff.extract(gds, CELL, wd)
     sim = os.path.join(REPO, "sim", "run_slice.py")
@@ -244,11 +295,17 @@ def main():
         record(ps[0] == 1 and "footer conducts" in ps[1], "planted fault: footers always on (gate VPWR, schematic, tt), the sleep bench fails", line)
     caps = spine_caps(pex)
     record(caps["CLK"] > 0 and caps["CLKDB"] > 0, "extracted wire C on the clk / clkb spines", f"CLK {caps['CLK']:.2f} fF, CLKDB {caps['CLKDB']:.2f} fF")
-    write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, time.monotonic() - t0, rails, sleeps, lef_pin_x(lef, "S"), ps_line)
+    write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, time.monotonic() - t0, rails, sleeps, lef_pin_x(lef, "S"), ps_line, spec)
     finish()
 
 
-def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, total_s, rails, sleeps, x_s, planted_sleep):
+def spec_section(spec):
+    """The slice spec's six result lines as a report section."""
+    return (["## Slice spec (flow/slice_spec.py on the GDS read back)", ""]
+            + [f"* {SPEC[n]}: {l or 'no result'}" for n, l in zip(SPEC, spec)] + [""])
+
+
+def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, total_s, rails, sleeps, x_s, planted_sleep, spec):
     w_sp = float(info["parity_x_um"]) - float(info["spacer_x_um"])
     w_ch = float(info["width_um"]) - float(info["parity_x_um"]) - float(info["xor_width_um"])
     L = ["# orslice_slice8: 8-bit pitch-matched register slice (layout)", "",
@@ -270,6 +327,7 @@ def write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins
          "edge, VPWR/VGND rails.",
          f"* LEF: build/slice8/{CELL}.lef; OpenROAD: {orr[1] if orr else 'n/a'}.",
          f"* build (3 placements + assembly + rule checks): {build_s:.0f} s.", "",
+         *spec_section(spec),
          "## Sign-off", "",
          "| check | " + " | ".join(v.replace(CELL, "slice") for v in VIEWS) + " |", "|---" * (len(VIEWS) + 1) + "|",
          "| Magic DRC (full) errors | " + " | ".join(str(drc_n.get(v, "n/a")) for v in VIEWS) + " |",

@@ -9,7 +9,7 @@ slice8 (tests/run_slice.py): `orslice build slice8_det`; Magic DRC (full) and th
 abutted to itself and to its mirror about x and y; netgen LVS of the Magic-extracted slice against
 schematics/slice8_det.cdl and a planted open (the via joining the clkb spine to P) that LVS must catch;
 the same func bench on the extracted slice with parasitic C at tt and ss; the LEF read by OpenROAD; the
-spine wire C; energy per cycle at an 8 ns clock beside the single-edge slice8 at 4 ns (same data rate),
+spine wire C; the slice spec (flow/slice_spec.py, both clock spines on P) with its planted faults; energy per cycle at an 8 ns clock beside the single-edge slice8 at 4 ns (same data rate),
 both extracted (slice8 from build/slice8/orslice_slice8.gds, built first if absent).
 Writes reports/slice8_det.md.  Heavy tools run JOBS (default 3) at a time."""
 import os
@@ -140,6 +140,9 @@ def main():
     info = dict(l.split("\t", 1) for l in open(os.path.join(D, f"{CELL}.tsv")).read().splitlines())
     gds = os.path.join(D, f"{CELL}.gds")
     lef = os.path.join(D, f"{CELL}.lef")
+    # both clock spines carry P (the bits' CLK and CLKDB pins); CLK is the generator's own column
+    step("slice spec, read back from the GDS (flow/slice_spec.py), and its planted faults")
+    spec = run_slice.spec_gates(gds, CELL, "slice8_det", wd, "P,P,S")
     step("extraction")
     lay, pex = signoff.extract(gds, CELL, wd)
     jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd, 1800))]
@@ -192,11 +195,11 @@ def main():
         record(orr[0] == 0 and orr[1].startswith(f"MACRO {CELL}"), "OpenROAD reads the slice LEF (with the kit tech LEF)", orr[1])
     caps = run_slice.spine_caps(pex, ("P", "CLK"))
     record(caps["P"] > 0, "extracted wire C on the P spines and the CLK column", f"P {caps['P']:.2f} fF, CLK {caps['CLK']:.2f} fF")
-    write_report(info, build_s, sch, drc_n, kl_n, lvs, lines, energy, caps, orr, time.monotonic() - t0)
+    write_report(info, build_s, sch, drc_n, kl_n, lvs, lines, energy, caps, orr, time.monotonic() - t0, spec)
     finish()
 
 
-def write_report(info, build_s, sch, drc_n, kl_n, lvs, lines, energy, caps, orr, total_s):
+def write_report(info, build_s, sch, drc_n, kl_n, lvs, lines, energy, caps, orr, total_s, spec):
     L = ["# orslice_slice8_det: double-edge 8-bit register slice (layout)", "",
          "Written by `tests/run_slice_det.py` from the run it reports (layout from `orslice build slice8_det`, crates/slice with "
          "`Edges::Double`; circuit schematics/slice8_det.cdl, generator schematics/slicegen_det.cdl, model models/slice8_det.v).", "",
@@ -216,6 +219,7 @@ def write_report(info, build_s, sch, drc_n, kl_n, lvs, lines, energy, caps, orr,
          "(every bit's footer, schematics/slicebit.cdl) rides the bits' third spine to its pin at the top edge, as in slice8.",
          f"* LEF: build/slice8_det/{CELL}.lef; OpenROAD: {orr[1] if orr else 'n/a'}.",
          f"* build (3 placements + assembly + rule checks, beside the schematic runs): {build_s:.0f} s.", "",
+         *run_slice.spec_section(spec),
          "## Sign-off", "",
          "Schematic (the proof before layout, with the planted faults of tests/run_slice_det.py caught):", ""]
     L += [f"* schematic {l}" for l in sch.values()]

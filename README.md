@@ -317,6 +317,12 @@ rail) and runs `sim/run_slice.py sleep` on the extracted slice (leakage asleep/a
 edge at tt), with met2 columns in a spacer and a channel; one met2 strap per supply joins every row's rail.
 `orslice build slice8` writes `build/slice8/orslice_slice8.gds` (with the slice abutted to itself and to its
 mirror in x and in y) and its LEF. `tests/run_slice.py` signs it off and writes `reports/slice8.md`.
+The slice spec (5.44 um bit pitch, 0.48 um met1 rails shared by mirrored neighbours, data pins on li1 at the
+slice edges, clk/clkb/sleep on met2 spines crossing every bit, nwell and implant edges on each bit's mid-line,
+one substrate and one well tap per bit) is measured on the GDS read back by `flow/slice_spec.py GDS CELL`
+(KLayout; one PASS/FAIL line per item with the figures; `--plant FAULT` first edits a copy with one of its
+planted faults); both slice stages gate every item and every planted fault. As drawn, the data pins fail
+"at the edge": their li1 strips stand 155 nm (left) and 145 nm (PAR, right) inside the slice's sides.
 The slice is stage `slice` of `make test` (tt and ss pass; PAR settles 32 ps before its sample at ss, see
 `reports/slice8.md`). Its cells replay placement records (`crates/slice/placements`, checked strictly by
 `crates/slice/tests/records.rs`); a changed slicebit schematic is searched again (about 10 min of solver CPU).
