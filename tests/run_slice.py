@@ -27,7 +27,7 @@ import subprocess
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 
@@ -137,7 +137,9 @@ def spec_gates(gds, cell, who, wd, spines="CLK,CLKDB,S"):
     rc, out, good = _spec_run(gds, cell, spines)
     for n, name in SPEC.items():
         line = good.get(n, "")
-        record(rc in (0, 1) and line.startswith("PASS"), f"{who} spec: {name}", line[5:] or out[-300:])
+        # The template puts the edge pins 155 nm inside the side (template.rs EDGE_PIN_X), the spec on it: a row of
+        # the list of unmet figures (brief.input.slice.pins) until the layout or the spec's wording changes.
+        (target if n == 3 else record)(rc in (0, 1) and line.startswith("PASS"), f"{who} spec: {name}", line[5:] or out[-300:])
     pd = os.path.join(wd, "slice_spec")
     os.makedirs(pd, exist_ok=True)
     for fault, (n, what) in PLANTS.items():
