@@ -24,20 +24,39 @@ build: deps
 	@echo "== cargo build (workspace)"
 	$(CARGO) build --workspace --locked
 
-# Every library cell whose placement is kept as a record (crates/cells/placements/<cell>.place).
-LIBRARY ?= cpsff cdmff cdff xor2 xnor2 xor3 chgdet eq4 pulsegen cpsff_sh cdmff_sh cdff_sh mt_cpsff mt_cpsff_hdr cpsff_svl2 buf_2
+# Every library cell whose placement is kept as a record (crates/cells/placements/<cell>.place); cell X is
+# orslice_X in sim/cells.json.
+LIBRARY_ALL := cpsff cdmff cdff xor2 xnor2 xor3 chgdet eq4 pulsegen cpsff_sh cdmff_sh cdff_sh mt_cpsff mt_cpsff_hdr cpsff_svl2 buf_2
+# The library cells `make cells` and `make views` build (and `make place` searches): all of them unless named.
+LIBRARY ?= $(LIBRARY_ALL)
+# The layouts `make cells` builds beside the library cells: the PCell sweep and the rule test cases (before the
+# cells), the tap and fill cells and both register slices (after them). The reduced form below leaves them out.
+LAYOUTS ?= sweep cases phys slice8 slice8_det
+# VIEWS=full: `make views` rewrites the committed views. VIEWS=ci, the reduced form (tests/run_fresh_make.py runs
+# `make views LIBRARY="cpsff xor2" LAYOUTS= VIEWS=ci` in a fresh copy of the tree): the LIBRARY cells' views are
+# regenerated into build/views/ci/ (Liberty by the ci subset, tt) and compared with the committed ones; nothing
+# committed is written and a difference fails (flow/regen_views.py --ci).
+VIEWS ?= full
+ifeq ($(filter $(VIEWS),full ci),)
+$(error VIEWS=$(VIEWS): use full or ci)
+endif
+comma := ,
+empty :=
+space := $(empty) $(empty)
+VIEWS_ARGS := $(if $(filter-out $(LIBRARY),$(LIBRARY_ALL)),--cells $(subst $(space),$(comma),$(addprefix orslice_,$(strip $(LIBRARY))))) $(if $(filter ci,$(VIEWS)),--ci)
 
 # Every layout: the PCell sweep, the rule test cases, the library cells (each with its tap, between-taps and 3x3
 # abutment views), the tap and fill cells, and both register slices with their abutment views.
+BUILD_TARGETS = $(strip $(filter sweep cases,$(LAYOUTS)) $(LIBRARY) $(filter-out sweep cases,$(LAYOUTS)))
 cells: build
-	@echo "== generating the PCell sweep, rule test cases, library cells, tap/fill cells and slices into build/"
-	$(ORSLICE) build sweep cases $(LIBRARY) phys slice8 slice8_det --out build
+	@echo "== orslice build into build/: $(BUILD_TARGETS)"
+	$(ORSLICE) build $(BUILD_TARGETS) --out build
 
 # Every view of the library from the layouts: extraction, Liberty (tt, ss) and Verilog by our ngspice runs, the
 # library LEF, the datasheets (flow/regen_views.py; about 2 h of ngspice CPU, JOBS at a time). The committed views
 # are these files: a rebuild that changes one shows up in `git diff` (and fails the views stage of `make test`).
 views: cells
-	$(PYTHON) flow/regen_views.py
+	$(PYTHON) $(strip flow/regen_views.py $(VIEWS_ARGS))
 
 # Searches every library cell's placement model again (CP-SAT, deterministic effort) and rewrites its record;
 # a build replays a record while its model is unchanged. Commit the records this changes.

@@ -11,13 +11,13 @@ With ORSLICE_RESULTS set (tests/run_all.sh), every check is also appended to tha
 """
 import json
 import os
-import subprocess
 import sys
 import threading
 import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "flow"))
+from views import orslice  # noqa: E402,F401  (the stages run the binary through checks.orslice)
 
 T0 = time.monotonic()
 _results = []
@@ -64,16 +64,6 @@ def target(ok, name, measured=""):
     _log("target", ok, name, measured)
     print(f"{'PASS' if ok else 'UNMET'} {name}{': ' + measured if measured else ''}", flush=True)
     return ok
-
-
-def orslice(*args):
-    """Runs the orslice binary (ORSLICE env, else the debug build), raising on failure."""
-    exe = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
-    r = subprocess.run([exe, *args], cwd=REPO, capture_output=True, text=True)
-    if r.returncode != 0:
-        # An ordinary exception: a job pool records it as that job's failure and carries on.
-        raise RuntimeError(f"orslice {' '.join(args)} failed: {r.stderr.strip() or r.stdout.strip()}")
-    return r.stdout
 
 
 def finish():

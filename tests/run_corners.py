@@ -2,7 +2,7 @@
 """`make corners` (issue 10): every library cell at the extra corners. PASS/FAIL lines and `N passed, N failed`.
 
 The cells are sim/cells.json "library" (the list the views use; a cell joins the views and this run together),
-their layouts and Magic-extracted netlists the views stage's (tests/run_views.py ensure_cell: built/extracted
+their layouts and Magic-extracted netlists the views stage's (flow/views.py ensure_cell: built/extracted
 when missing or stale). The corners are sim/bench.py's (CORNER_LIST, default below), each written as the kit
 names its Liberty files (sim/bench.py corner_name):
   * Liberty per corner (build/corners/liberty/orslice__<corner>.lib, or CORNERS_OUT): sim/characterize.py on
@@ -35,6 +35,7 @@ import characterize as ch  # noqa: E402
 import liberty  # noqa: E402
 import run_cells  # noqa: E402
 import run_views  # noqa: E402
+import views  # noqa: E402
 
 PY = sys.executable
 WD = os.path.join(REPO, "build", "corners")
@@ -71,7 +72,7 @@ def kit_names(corners):
 
 def func_cmd(c, corner, wd):
     """The functional bench of tests/run_cells.py for cell spec c at one corner: [argv]."""
-    stem = run_views.stem(c)
+    stem = views.stem(c)
     if stem not in run_cells.CELLS:
         raise RuntimeError(f"{c['name']}: no entry in tests/run_cells.py CELLS (its model and kind)")
     _, kind, model = run_cells.CELLS[stem]
@@ -144,7 +145,7 @@ def main():
         if not group:
             continue
         with ThreadPoolExecutor(min(JOBS, len(group))) as ex:
-            for n, r in zip(group, ex.map(lambda n: run_views._try(run_views.ensure_cell, specs[n]), group)):
+            for n, r in zip(group, ex.map(lambda n: views.attempt(views.ensure_cell, specs[n]), group)):
                 if isinstance(r, Exception):
                     record(False, f"{n}: layout and extraction", str(r)[:300])
                 else:
@@ -168,7 +169,7 @@ def main():
     # ---- functional checks: one job per (cell, corner)
     step(f"functional checks on the extracted netlists: {len(cells)} cells x {len(corners)} corners")
     # run_cells simulates the pulse generator only inside the chain-less flip-flops' slices (kind 'gen')
-    alone = [c for c in cells if run_cells.CELLS.get(run_views.stem(c), (0, None))[1] != "gen"]
+    alone = [c for c in cells if run_cells.CELLS.get(views.stem(c), (0, None))[1] != "gen"]
     for c in cells:
         if c not in alone:
             step(f"  {c['name']}: no functional check of its own (tests/run_cells.py simulates it in the _sh slices)")
@@ -329,13 +330,13 @@ def write_report(cells, corners, info, libs, errs, wall, cpu, final):
           "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     # the pulse generator has no bench of its own: its verdict at a corner is that of the chain-less flip-flops'
     # slices it clocks there (tests/run_cells.py simulates it only inside them)
-    sh = [c["name"] for c in cells if run_cells.CELLS.get(run_views.stem(c), (0, None))[1] == "sh"]
+    sh = [c["name"] for c in cells if run_cells.CELLS.get(views.stem(c), (0, None))[1] == "sh"]
 
     def verdict(c, cn):
         line = info.get((c["name"], cn))
         if line is not None:
             return ("PASS" if line.startswith("PASS") else "FAIL"), line
-        if run_cells.CELLS.get(run_views.stem(c), (0, None))[1] == "gen" and sh:
+        if run_cells.CELLS.get(views.stem(c), (0, None))[1] == "gen" and sh:
             ok = all(info.get((n, cn), "").startswith("PASS") for n in sh)
             return ("PASS" if ok else "FAIL") + " (in the _sh slices)", \
                 f"no bench of its own; clocks the 8-bit extracted slices of {', '.join(sh)}: " + \

@@ -38,13 +38,13 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, record, step
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
 import characterize as ch  # noqa: E402
 import liberty  # noqa: E402
-import signoff  # noqa: E402
+from views import attempt, ensure_cell, file_difference  # noqa: E402
 
 PY = sys.executable
 WD = os.path.join(REPO, "build", "views")
@@ -54,34 +54,6 @@ TECH_LEF = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platform
                         "sky130_fd_sc_hd.tlef")
 JOBS = int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
 FLOP = "orslice_cpsff"       # the flip-flop of BENCH=1 and of the shift-register checks
-
-
-def stem(c):
-    """The cell's build name (build/<stem>/): from its layout (a chain-less flip-flop's netlist is a wrapper)."""
-    return os.path.basename(os.path.dirname(c["layout"]["gds"]))
-
-
-def ensure_cell(c):
-    """The cell's layout (build/<cell>/: gds, lef, tsv, as the cells stage leaves it) and its Magic-extracted
-    netlist (build/<cell>/work/): built when missing or older than the orslice binary or the schematic,
-    extracted when missing or older than the layout, then put in canonical order."""
-    files = [os.path.join(REPO, c["layout"][k]) for k in ("gds", "lef", "tsv")]
-    exe = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
-    sch = os.path.join(REPO, "schematics", f"{stem(c)}.cdl")
-    newest_src = max(os.path.getmtime(x) for x in (exe, sch) if os.path.exists(x))
-    how = "layout kept"
-    if not all(os.path.isfile(f) and os.path.getmtime(f) >= newest_src for f in files):
-        orslice("build", stem(c), "--out", os.path.dirname(os.path.dirname(files[0])))
-        how = "layout built"
-    # the Magic-extracted netlist of the layout (a wrapped chain-less bit's own: sim/characterize.py writes the
-    # wrapper from it and from the pulsegen's when it reads the cell)
-    sub = f"orslice_{stem(c)}"
-    pex = os.path.join(os.path.dirname(files[0]), "work", f"{sub}.pex.spice")
-    if not os.path.isfile(pex) or os.path.getmtime(pex) < os.path.getmtime(files[0]):
-        signoff.extract(files[0], sub, os.path.dirname(pex))
-        how += ", extracted"
-    ch.canonical_netlist(pex)
-    return how
 
 
 # ------------------------------------------------------------------------------------------- LEF
@@ -541,7 +513,7 @@ def main():
     bench_only = bool(os.environ.get("BENCH"))
     todo = [FLOP] if bench_only else names
     with ThreadPoolExecutor(min(JOBS, len(todo))) as ex:
-        for n, r in zip(todo, ex.map(lambda n: _try(ensure_cell, specs[n]), todo)):
+        for n, r in zip(todo, ex.map(lambda n: attempt(ensure_cell, specs[n]), todo)):
             if isinstance(r, Exception):
                 record(False, f"{n}: layout and extraction", str(r)[:300])
             else:
@@ -639,10 +611,8 @@ def main():
         if r.returncode != 0 or not os.path.isfile(new):
             record(False, f"{name}: datasheet regenerates", (r.stdout + r.stderr)[-400:])
             continue
-        a, b = open(committed).read() if os.path.isfile(committed) else "", open(new).read()
-        diff = [f"{x!r} != {y!r}" for x, y in zip(a.splitlines(), b.splitlines()) if x != y]
-        record(a == b, f"reports/datasheet/{name}.md equals the regenerated datasheet",
-               (diff[0][:300] if diff else "") or ("" if a == b else "length differs"))
+        diff = file_difference(committed, new)
+        record(not diff, f"reports/datasheet/{name}.md equals the regenerated datasheet", diff[:300])
         png_size = os.path.getsize(os.path.join(dsd, f"{name}.png"))
         record(png_size < 100_000, f"{name}: datasheet layout picture drawn by KLayout, under 100 kB", f"{png_size} bytes")
     finish()
@@ -661,13 +631,6 @@ def merge_keeps_cells():
                    "byte-identical" if same else "differs")
         except (ch.CharError, OSError) as e:
             record(False, f"--merge rewrites {os.path.basename(path)}", str(e)[:300])
-
-
-def _try(fn, *args):
-    try:
-        return fn(*args)
-    except Exception as e:  # noqa: BLE001 - reported as that cell's failure
-        return e
 
 
 def edit_table_value(text, pin, table, row_i, col_j, fn):
