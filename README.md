@@ -107,6 +107,13 @@ orslice_chgdet, orslice_cpsff_svl2, orslice_buf_2); adding a cell to the views i
 points, the arc CI re-simulates) plus its name in "library" (and a "compare" pair for the kit comparison).
 `python3 flow/regen_views.py` regenerates all of them in order; `--cells a,b` only those cells' views (their Liberty
 groups go into the committed files beside the other cells', which stay byte for byte: `sim/characterize.py --merge`).
+The reduced form of `make`: `make views LIBRARY="cpsff xor2" LAYOUTS= VIEWS=ci` builds only those library cells
+(LAYOUTS= leaves out the sweep, rule cases, tap/fill cells and slices) and, writing nothing committed, regenerates
+their views into build/views/ci/ and compares them with the committed ones (`regen_views.py --ci`: the ci Liberty
+subset at tt, Verilog from the committed tt Liberty, their LEF MACROs, their datasheets); a difference fails.
+`tests/run_fresh_make.py` (stage `fresh-make`) runs exactly that in a fresh copy of the working tree with its own
+target/ (build/fresh_make/tree/), so a `make` broken on a fresh clone fails CI: 113-182 s wall, 173-195 s CPU with
+JOBS=2 on cores 0-1 at load 5-9 (cargo build 51-96 s, Liberty subset 19 s, datasheets 46-49 s, the planted make 12 s).
 
 | piece | what it does |
 |---|---|
