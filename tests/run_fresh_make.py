@@ -126,13 +126,20 @@ def planted_copy(src, name, edit):
 
 
 def tool(*args):
-    """A script of the copy, run in the copy: (exit code, output)."""
-    r = subprocess.run([PY, *args], cwd=TREE, capture_output=True, text=True, timeout=1800)
+    """A script of the copy (text comparisons, seconds), run in the copy: (exit code, output); None when it hung."""
+    try:
+        r = subprocess.run([PY, *args], cwd=TREE, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        return None, f"killed: {' '.join(args)[:200]} still running after 1800 s (hung)"
     return r.returncode, (r.stdout + r.stderr).strip()
 
 
 def liberty_checks():
     res = os.path.join(TREE, "build", "views", "ci", "liberty.json")
+    if not os.path.isfile(res):
+        record(False, "fresh make: the Liberty subset's raw results", f"{os.path.relpath(res, REPO)} missing: the "
+               "make's characterization did not finish (its output is in build/fresh_make/make.log)")
+        return
     base = [os.path.join(TREE, "sim", "characterize.py"), "--cells", ",".join(CELLS), "--corner", "tt",
             "--subset", "ci", "--check", "--merge", "--from-results", res]
     rc, out = tool(*base)
