@@ -37,6 +37,7 @@ run_stage() {   # name, command...
 run_stage cargo       python3 tests/run_cargo.py
 run_stage cli-errors  python3 tests/run_cli_errors.py
 run_stage models      python3 tests/run_models.py
+run_stage fresh-make  python3 tests/run_fresh_make.py
 run_stage rule-cases  python3 tests/run_rule_cases.py
 run_stage pcell-sweep python3 tests/run_pcell_sweep.py
 run_stage cpsff-circuit python3 tests/run_cpsff_circuit.py
