@@ -5,10 +5,26 @@ CARGO   ?= cargo
 PYTHON  ?= python3
 ORSLICE := target/debug/orslice
 export ORSLICE := $(CURDIR)/$(ORSLICE)
-# Where the image keeps the kit and OpenROAD-flow-scripts, unless the environment says otherwise.
+# The kit (flow/deps.sh names the one orslice supports) and where the image keeps it and OpenROAD-flow-scripts,
+# unless the environment says otherwise. A wrong kit stops make here, in one line naming it.
+ifeq ($(origin PDK),undefined)
+PDK := $(shell flow/deps.sh --kit)
+endif
 PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
-export PDK_ROOT FLOW_HOME
+export PDK PDK_ROOT FLOW_HOME
+KIT_ERROR := $(shell PDK='$(PDK)' PDK_ROOT='$(PDK_ROOT)' flow/deps.sh --check-kit 2>&1 >/dev/null)
+ifneq ($(KIT_ERROR),)
+$(error $(KIT_ERROR))
+endif
+# rustup's proxies (the image's cargo in /root/.cargo/bin) find their toolchains in $HOME/.rustup; under another
+# HOME (CI's empty one, or one where a proxy left an empty .rustup) they use the image's. CARGO_HOME stays under
+# HOME: crates then come from crates.io.
+ifeq ($(RUSTUP_HOME)$(wildcard $(HOME)/.rustup/toolchains/*),)
+ifneq ($(wildcard /root/.rustup),)
+export RUSTUP_HOME := /root/.rustup
+endif
+endif
 # One Magic/KLayout/netgen job per core; the flow scripts read this.
 JOBS    ?= $(shell nproc)
 export JOBS
@@ -21,7 +37,7 @@ deps:
 	@flow/deps.sh
 
 build: deps
-	@echo "== cargo build (workspace)"
+	@echo "== cargo build (workspace): $$($(CARGO) --version)"
 	$(CARGO) build --workspace --locked
 
 # Every library cell whose placement is kept as a record (crates/cells/placements/<cell>.place).

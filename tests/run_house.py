@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+"""House rules, each with its test (the `house` stage).
+
+(a) `.gitignore` hides *.spef, *.def and *.log (routed and extracted results, logs), and every file under
+    tests/cases and tests/fixtures is tracked: `git ls-files --others` there, with and without the ignored
+    files, is empty. The same function run on a scratch repository (build/house/scratch_git) holding an untracked
+    input and an ignored log in tests/cases must report both, and not its committed (force-added) fixture.
+(b) `.ci/run` works with HOME set to an empty folder: flow/deps.sh installs the Debian packages the project's
+    scripts call (its --list) and checks the image's tools. Every command the sources run (the Makefile,
+    .ci/run, tests/run_all.sh, the shell, Python, Tcl and Rust sources git knows, their #! interpreters) that
+    resolves to a file a Debian package owns (`dpkg -S`) must be a package on that list; the scan must report a
+    planted Python, shell and Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
+    empty passes and installs nothing on this machine (the dpkg database before and after is compared), and
+    `make build` with HOME empty (the Makefile's environment: RUSTUP_HOME for rustup's proxies; CARGO_HOME under
+    the empty HOME, so crates come from crates.io) prints `cargo --version` and builds the workspace
+    (--locked, into a target folder of its own: about 2 min with JOBS=2).
+"""
+import ast
+import os
+import re
+import shutil
+import subprocess
+import time
+
+from checks import REPO, finish, record, step
+
+WD = os.path.join(REPO, "build", "house")
+JOBS = os.environ.get("JOBS") or "2"
+IGNORED = ("*.spef", "*.def", "*.log")
+TRACKED_DIRS = ("tests/cases", "tests/fixtures")
+PLANTED_CMD, PLANTED_PKG = "diff", "diffutils"   # a command every Debian has (Priority: required) and we never run
+
+
+def git(*args, cwd=REPO):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("GIT_")}
+    return subprocess.run(["git", *args], cwd=cwd, env=env, capture_output=True, text=True)
+
+
+# ---------------------------------------------------------------- (a) .gitignore and tracked test inputs
+
+def untracked(repo, dirs=TRACKED_DIRS):
+    """Files under `dirs` git does not track: untracked ones and ignored ones."""
+    found = set()
+    for extra in ([], ["--ignored"]):
+        r = git("ls-files", "--others", *extra, "--exclude-standard", "--", *dirs, cwd=repo)
+        if r.returncode != 0:
+            raise RuntimeError(f"git ls-files in {repo}: {r.stderr.strip()}")
+        found |= {ln for ln in r.stdout.splitlines() if ln}
+    return sorted(found)
+
+
+def ignored(repo, path):
+    return git("check-ignore", "-q", "--no-index", path, cwd=repo).returncode == 0
+
+
+def check_gitignore():
+    step("(a) .gitignore and tracked test inputs")
+    samples = [p.replace("*", stem) for p in IGNORED for stem in ("top", "tests/cases/x", "build_elsewhere/y")]
+    missed = [s for s in samples if not ignored(REPO, s)]
+    record(not missed, "gitignore hides *.spef *.def *.log", f"{len(samples) - len(missed)} of {len(samples)} sample "
+           f"names ignored" + (f"; not ignored: {', '.join(missed)}" if missed else ""))
+    # The same check on names that must stay visible: it can tell the two apart.
+    kept = ["lib/lef/orslice.lef", "lib/liberty/x.lib", "tests/cases/x.toml", "x.deflate", "x.logic"]
+    wrong = [s for s in kept if ignored(REPO, s)]
+    record(not wrong, "gitignore keeps sources visible", f"ignored: {', '.join(wrong)}" if wrong else
+           f"{len(kept)} source names not ignored")
+    tracked_hidden = git("ls-files", "-ci", "--exclude-standard").stdout.split()
+    step(f"committed files the patterns match (they stay tracked): {', '.join(tracked_hidden) or 'none'}")
+    left = untracked(REPO)
+    record(not left, "tests/cases and tests/fixtures fully tracked",
+           f"untracked or ignored: {', '.join(left)}" if left else f"git ls-files --others (with --ignored) under "
+           f"{' '.join(TRACKED_DIRS)}: empty")
+
+    # The same function on a scratch repository with one tracked input, one force-added fixture, and then an
+    # untracked input and an ignored log: it must report exactly the last two.
+    sg = os.path.join(WD, "scratch_git")
+    shutil.rmtree(sg, ignore_errors=True)
+    os.makedirs(os.path.join(sg, "tests", "cases"))
+    shutil.copy(os.path.join(REPO, ".gitignore"), sg)
+    ident = ["-c", "user.name=orslice tests", "-c", "user.email=tests@orslice.invalid"]
+    for name in ("kept.toml", "fixture.log"):
+        with open(os.path.join(sg, "tests", "cases", name), "w") as f:
+            f.write("committed\n")
+    steps = [git("init", "-q", cwd=sg), git("add", ".gitignore", "tests/cases/kept.toml", cwd=sg),
+             git("add", "-f", "tests/cases/fixture.log", cwd=sg), git(*ident, "commit", "-q", "-m", "scratch", cwd=sg)]
+    bad = [r.stderr.strip() for r in steps if r.returncode != 0]
+    for name in ("new_input.toml", "run.log"):
+        with open(os.path.join(sg, "tests", "cases", name), "w") as f:
+            f.write("not committed\n")
+    got = untracked(sg) if not bad else []
+    want = ["tests/cases/new_input.toml", "tests/cases/run.log"]
+    record(not bad and got == want, "untracked check reports a scratch repo's untracked input and ignored log",
+           f"git: {bad}" if bad else f"reported {got}, expected {want}")
+
+
+# ---------------------------------------------------------------- (b) Debian packages and an empty HOME
+
+def deps_list():
+    r = subprocess.run([os.path.join(REPO, "flow", "deps.sh"), "--list"], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"flow/deps.sh --list: {r.stderr.strip()}")
+    return r.stdout.split()
+
+
+_builtin = {}
+
+
+def shell_builtin(word):
+    if word not in _builtin:
+        r = subprocess.run(["bash", "-c", f"type -t -- {word}"], capture_output=True, text=True)
+        _builtin[word] = r.stdout.strip() in ("builtin", "keyword")
+    return _builtin[word]
+
+
+def _skeleton(s):
+    """Shell text with quoted literals, ${...} and $((...)) reduced to placeholder words, and command
+    substitutions ($(...), backquotes, also inside double quotes) opened as separate commands."""
+    out, i, n, dq = [], 0, len(s), False
+    while i < n:
+        c = s[i]
+        if c == "\\":
+            i += 2
+            continue
+        if not dq and c == "'":
+            j = s.find("'", i + 1)
+            i = n if j < 0 else j + 1
+            out.append("Q")
+            continue
+        if c == '"':
+            dq = not dq
+            out.append("Q" if dq else "")
+            i += 1
+            continue
+        if s.startswith("$((", i):
+            j = s.find("))", i)
+            i = n if j < 0 else j + 2
+            out.append("V")
+            continue
+        if s.startswith("${", i):
+            j = s.find("}", i)
+            i = n if j < 0 else j + 1
+            out.append("V")
+            continue
+        if s.startswith("$(", i):
+            depth, j = 1, i + 2
+            while j < n and depth:
+                depth += {"(": 1, ")": -1}.get(s[j], 0)
+                j += 1
+            out.append(" ; " + _skeleton(s[i + 2:j - 1]) + " ; ")
+            i = j
+            continue
+        if dq:
+            i += 1              # literal text inside double quotes: not a command
+            continue
+        out.append(c)
+        i += 1
+    return "".join(out).replace("{}", "Q")
+
+
+WRAPPERS = {"env": (), "xargs": ("-P", "-n", "-I", "-L", "-s", "-d", "-E", "-a"), "nice": ("-n",),
+            "nohup": (), "timeout": ("-s", "-k"), "taskset": (), "exec": ()}
+KEYWORDS = {"if", "then", "else", "elif", "do", "while", "until", "!", "time"}
+
+
+def shell_commands(text):
+    """Command names (and absolute paths) a shell text runs, by position: first word of every simple command,
+    after assignments, keywords and wrappers (env, xargs, exec, nice, timeout ...), which count themselves."""
+    found = []
+    for seg in re.split(r"[;&|(){}`\n]", _skeleton(text)):
+        words = seg.split()
+        while words:
+            w = words.pop(0)
+            if re.fullmatch(r"[A-Za-z_]\w*\+?=.*", w) or w in KEYWORDS or re.fullmatch(r"\d*[<>].*", w):
+                continue
+            if w in WRAPPERS:
+                if w != "exec":
+                    found.append(w)
+                takes = WRAPPERS[w]
+                while words and (words[0].startswith("-") or "=" in words[0] or w == "timeout" and words[0][:1].isdigit()):
+                    opt = words.pop(0)
+                    if opt in takes and words:
+                        words.pop(0)
+                if w == "taskset" and words:
+                    words.pop(0)    # the CPU mask
+                continue
+            if w.startswith("/") or re.fullmatch(r"[A-Za-z][\w.+-]*", w) and not shell_builtin(w):
+                found.append(w)
+            break
+    return found
+
+
+def _strip_comments(text):
+    keep = []
+    for ln in text.splitlines():
+        if ln.lstrip().startswith("#"):
+            continue
+        keep.append(re.sub(r"(^|\s)#[^'\"]*$", "", ln))   # a trailing comment without quotes in it
+    return "\n".join(keep).replace("\\\n", " ")
+
+
+def make_commands(text):
+    """Commands a Makefile runs: its recipes and $(shell ...) calls (by /bin/sh), with its variables expanded."""
+    text = text.replace("\\\n", " ")
+    var = {}
+    for m in re.finditer(r"^(?:export\s+)?([A-Za-z_]\w*)\s*(?:\?=|:=|::=|=)[ \t]*(.*)$", text, re.M):
+        var.setdefault(m.group(1), m.group(2).split("#")[0].strip())
+
+    def expand(s, depth=0):
+        s = s.replace("$$", "\0")
+        s = re.sub(r"\$\(shell\s", "$(", s)          # make's shell call is a command substitution
+        for _ in range(4):
+            s = re.sub(r"\$[({]([A-Za-z_]\w*)[)}]", lambda m: var.get(m.group(1), "V").replace("$(shell ", "$("), s)
+        return s.replace("\0", "$")
+
+    found = ["/bin/sh"]        # make runs every recipe and $(shell) through it
+    for ln in text.splitlines():
+        if ln.startswith("\t"):
+            found += shell_commands(expand(ln.lstrip("\t").lstrip("@+-")))
+        elif "$(shell" in ln:
+            for m in re.finditer(r"\$\(shell\s+([^)]*)\)", ln):
+                found += shell_commands(expand(m.group(1)))
+    return found
+
+
+SUBPROCESS = {"run", "Popen", "call", "check_call", "check_output", "execv", "execvp", "execl", "execlp", "spawnv",
+              "spawnvp"}
+SHELL_TEXT = {"system", "popen", "getoutput", "getstatusoutput"}     # os.* / subprocess.* taking one command line
+
+
+def _runs_process(f, wrappers=()):
+    """Is `f` (a Call's func) subprocess.X / os.X, or a project function passing its first argument to one?"""
+    if isinstance(f, ast.Attribute):
+        if isinstance(f.value, ast.Name) and f.value.id in ("subprocess", "os"):
+            return f.attr in SUBPROCESS | SHELL_TEXT
+        return f.attr in wrappers
+    return isinstance(f, ast.Name) and f.id in wrappers
+
+
+def python_wrappers(text):
+    """Functions whose first parameter is the argv of a subprocess call in their body (signoff._run, run(cmd))."""
+    names = set()
+    for fn in ast.walk(ast.parse(text)):
+        if isinstance(fn, ast.FunctionDef) and fn.args.args:
+            p0 = fn.args.args[0].arg
+            if any(isinstance(c, ast.Call) and _runs_process(c.func) and c.args and isinstance(c.args[0], ast.Name)
+                   and c.args[0].id == p0 for c in ast.walk(fn)):
+                names.add(fn.name)
+    return names
+
+
+def python_commands(text, wrappers=()):
+    """Commands a Python source runs: the first element of the argv of a subprocess call or of a wrapper's (a
+    literal, or a name bound to one), the command line of os.system / shell=True, the names given to which/_tool."""
+    tree = ast.parse(text)
+    consts, lists = {}, {}
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Assign):
+            for t in node.targets:
+                if isinstance(t, ast.Name):
+                    if isinstance(node.value, ast.Constant) and isinstance(node.value.value, str):
+                        consts.setdefault(t.id, []).append(node.value.value)
+                    elif isinstance(node.value, (ast.List, ast.Tuple)):
+                        lists.setdefault(t.id, []).append(node.value)
+        elif isinstance(node, ast.For) and isinstance(node.target, ast.Name) and isinstance(node.iter, (ast.List, ast.Tuple)):
+            consts.setdefault(node.target.id, []).extend(
+                e.value for e in node.iter.elts if isinstance(e, ast.Constant) and isinstance(e.value, str))
+
+    def strings(e):
+        if isinstance(e, ast.Constant) and isinstance(e.value, str):
+            return [e.value]
+        if isinstance(e, ast.Name):
+            return consts.get(e.id, [])
+        return []
+
+    found = []
+    for node in ast.walk(tree):
+        if not isinstance(node, ast.Call) or not node.args:
+            continue
+        f = node.func
+        name = f.attr if isinstance(f, ast.Attribute) else f.id if isinstance(f, ast.Name) else ""
+        arg = node.args[0]
+        if name in ("which", "_tool"):
+            found += strings(arg)
+            continue
+        if not _runs_process(f, wrappers):
+            continue
+        argv = [arg] if isinstance(arg, (ast.List, ast.Tuple)) else lists.get(arg.id, []) if isinstance(arg, ast.Name) else []
+        for lst in argv:
+            if lst.elts:
+                found += strings(lst.elts[0])
+        shell = name in SHELL_TEXT or any(k.arg == "shell" and isinstance(k.value, ast.Constant) and k.value.value
+                                          for k in node.keywords)
+        if shell:
+            for s in strings(arg):
+                found += shell_commands(s)
+    return [c.split()[0] for c in found if c.strip()]
+
+
+def commands_in(path, wrappers=()):
+    """The commands one source file runs, by its kind (and its #! line)."""
+    with open(path, errors="replace") as f:
+        text = f.read()
+    base = os.path.basename(path)
+    found = []
+    first = text.split("\n", 1)[0]
+    if first.startswith("#!"):
+        words = first[2:].split()
+        found += words[:1] + (words[1:2] if words[:1] == ["/usr/bin/env"] else [])
+    if base == "Makefile" or base.endswith(".mk"):
+        found += make_commands(text)
+    elif base.endswith(".py"):
+        found += python_commands(text, wrappers)
+    elif base.endswith(".tcl"):
+        found += re.findall(r"\bexec\s+([^\s\];]+)", _strip_comments(text))
+    elif base.endswith(".rs"):
+        found += re.findall(r'Command::new\("([^"]+)"\)', text)
+    elif base.endswith(".sh") or re.match(r"#!.*\b(ba)?sh\b", first):
+        found += shell_commands(_strip_comments(text))
+    return found
+
+
+_owner = {}
+
+
+def debian_package(cmd):
+    """The Debian package owning the file `cmd` runs (PATH lookup, symlinks and alternatives followed), or None."""
+    if cmd in _owner:
+        return _owner[cmd]
+    path = cmd if cmd.startswith("/") else shutil.which(cmd)
+    pkg = None
+    if path and os.path.isfile(path):
+        cands = [path, os.path.realpath(path)]
+        for p in list(cands):     # merged /usr: dpkg knows a file under one of its two names
+            for a, b in (("/bin/", "/usr/bin/"), ("/sbin/", "/usr/sbin/")):
+                if p.startswith(a):
+                    cands.append(b + p[len(a):])
+                elif p.startswith(b):
+                    cands.append(a + p[len(b):])
+        for p in cands:
+            r = subprocess.run(["dpkg", "-S", p], capture_output=True, text=True)
+            owners = [ln.split(": ", 1)[0] for ln in r.stdout.splitlines() if ": " in ln and not ln.startswith("diversion")]
+            if r.returncode == 0 and owners:
+                pkg = owners[0].split(",")[0].split(":")[0].strip()
+                break
+    _owner[cmd] = pkg
+    return pkg
+
+
+def scan(paths, listed):
+    """({command: package} of the Debian commands found, [(command, package, file) not on the list])."""
+    deb, missing, wrappers = {}, [], set()
+    for p in paths:
+        if p.endswith(".py"):
+            with open(p) as f:
+                wrappers |= python_wrappers(f.read())
+    for p in paths:
+        for c in commands_in(p, wrappers):
+            pkg = debian_package(c)
+            if pkg is None:
+                continue
+            deb[c] = pkg
+            if pkg not in listed:
+                missing.append((c, pkg, os.path.relpath(p, REPO)))
+    return deb, sorted(set(missing))
+
+
+def project_sources():
+    r = git("ls-files", "--cached", "--others", "--exclude-standard")
+    out = []
+    for rel in sorted(set(r.stdout.splitlines())):
+        p = os.path.join(REPO, rel)
+        if not os.path.isfile(p) or rel.startswith("tests/cases/"):
+            continue
+        if rel in ("Makefile", ".ci/run") or rel.endswith((".py", ".sh", ".tcl", ".rs")):
+            out.append(p)
+    return out
+
+
+def check_debian_list():
+    step("(b) Debian packages the sources run")
+    listed = deps_list()
+    srcs = project_sources()
+    deb, missing = scan(srcs, listed)
+    for c in sorted(deb):
+        step(f"  {c} -> {deb[c]}")
+    record(not missing and deb, "every Debian command the sources run is on deps.sh's list",
+           "; ".join(f"{c} ({p}) in {f}" for c, p, f in missing) if missing else
+           f"{len(deb)} commands from {len(srcs)} sources, packages {' '.join(sorted(set(deb.values())))}; list: "
+           f"{' '.join(listed)}")
+
+    # Planted: the same scan on sources running a Debian command that is not on the list.
+    pd = os.path.join(WD, "planted")
+    os.makedirs(pd, exist_ok=True)
+    planted = {
+        "planted.py": f'import subprocess\ncmd = ["{PLANTED_CMD}", "-u", "a", "b"]\nsubprocess.run(cmd, check=False)\n',
+        "planted.sh": f'#!/bin/sh\nchanged=$({PLANTED_CMD} -q a b) || echo "differ: $changed"\n',
+        "Makefile": f"CMP ?= {PLANTED_CMD}\ncheck:\n\t@$(CMP) -u a b | tee report.txt\n",
+    }
+    for name, text in planted.items():
+        path = os.path.join(pd, name)
+        with open(path, "w") as f:
+            f.write(text)
+        _, miss = scan([path], listed)
+        hit = [m for m in miss if m[0] == PLANTED_CMD]
+        record(PLANTED_PKG not in listed and hit and hit[0][1] == PLANTED_PKG and len(miss) == 1,
+               f"scan reports a planted {name} running {PLANTED_CMD}",
+               f"reported {miss}" + (f"; {PLANTED_PKG} is on the list: the plant proves nothing" if PLANTED_PKG in listed else ""))
+
+
+def dpkg_state():
+    r = subprocess.run(["dpkg-query", "-W", "-f", "${Package} ${Version} ${db:Status-Status}\\n"],
+                       capture_output=True, text=True)
+    return r.stdout
+
+
+def empty_home_env(home):
+    """The environment CI gives `.ci/run` with HOME empty: no rustup/cargo homes, no enclosing make's flags."""
+    env = {k: v for k, v in os.environ.items()
+           if k not in ("RUSTUP_HOME", "CARGO_HOME", "CARGO_TARGET_DIR", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["HOME"] = home
+    return env
+
+
+def check_empty_home():
+    step("(b) deps.sh and the build with HOME empty")
+    home = os.path.join(WD, "empty_home")
+    shutil.rmtree(home, ignore_errors=True)
+    os.makedirs(home)
+    env = empty_home_env(home)
+    listed = deps_list()
+    before = dpkg_state()
+    r = subprocess.run([os.path.join(REPO, "flow", "deps.sh")], cwd=REPO, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    after = dpkg_state()
+    installed = {ln.split()[0] for ln in after.splitlines() if ln.endswith(" installed")}
+    absent = [p for p in listed if p not in installed]
+    said = "nothing to install" in r.stdout
+    record(r.returncode == 0 and before == after and not absent and said,
+           "deps.sh with HOME empty installs nothing here",
+           f"rc={r.returncode}; dpkg database {'unchanged' if before == after else 'CHANGED'}; "
+           f"{len(listed) - len(absent)} of {len(listed)} listed packages installed"
+           + (f" (not: {' '.join(absent)})" if absent else "") + f"; {(r.stdout + r.stderr).strip().splitlines()[:1]}")
+
+    # Not a gate (a property of the image): rustup's proxy alone does not find its toolchain under an empty HOME.
+    # In a HOME of its own: the proxy leaves an empty .rustup behind.
+    bare_home = os.path.join(WD, "empty_home_bare")
+    shutil.rmtree(bare_home, ignore_errors=True)
+    os.makedirs(bare_home)
+    bare = subprocess.run(["cargo", "--version"], env=dict(env, HOME=bare_home), capture_output=True, text=True)
+    shutil.rmtree(bare_home, ignore_errors=True)
+    why = [ln for ln in (bare.stdout + bare.stderr).splitlines() if ln.startswith(("error", "cargo"))][:1]
+    step(f"note: cargo --version with HOME empty and no RUSTUP_HOME: rc={bare.returncode} {why}")
+
+    # The Makefile's own environment: make build (deps, cargo --version, cargo build --workspace --locked).
+    target = os.path.join(home, "target")
+    env = dict(env, CARGO_TARGET_DIR=target, CARGO_BUILD_JOBS=JOBS)
+    t0 = time.monotonic()
+    r = subprocess.run(["make", "-s", "build"], cwd=REPO, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, timeout=3600)
+    wall = time.monotonic() - t0
+    out = r.stdout + r.stderr
+    with open(os.path.join(WD, "make_build_empty_home.txt"), "w") as f:
+        f.write(out)
+    ver = re.search(r"== cargo build \(workspace\): (cargo \d+\.\d+\.\d+\S*)", out)
+    record(r.returncode == 0 and ver is not None, "cargo --version with HOME empty under the Makefile's environment",
+           ver.group(1) if ver else f"rc={r.returncode}: {out.strip()[-300:]}")
+    exe = os.path.join(target, "debug", "orslice")
+    runs = os.path.isfile(exe) and subprocess.run([exe, "--help"], capture_output=True).returncode == 0
+    crates = os.path.isdir(os.path.join(home, ".cargo", "registry"))
+    record(r.returncode == 0 and runs and crates, "make build with HOME empty builds the workspace",
+           f"{wall:.0f} s wall, CARGO_BUILD_JOBS={JOBS}; orslice --help {'runs' if runs else 'MISSING'}; crates "
+           f"{'fetched into the empty HOME' if crates else 'NOT under the empty HOME'} (log build/house/"
+           f"make_build_empty_home.txt)" + ("" if r.returncode == 0 else f"; rc={r.returncode}: {out.strip()[-300:]}"))
+    if r.returncode == 0:
+        shutil.rmtree(home, ignore_errors=True)   # ~400 MB of crates and objects
+
+
+def main():
+    os.makedirs(WD, exist_ok=True)
+    check_gitignore()
+    check_debian_list()
+    check_empty_home()
+    finish()
+
+
+if __name__ == "__main__":
+    main()
