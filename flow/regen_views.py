@@ -55,6 +55,7 @@ def main(argv=None):
     ap.add_argument("--skip-liberty", action="store_true")
     ap.add_argument("--skip-datasheets", action="store_true")
     a = ap.parse_args(argv)
+    ch.bench.require_kit()
     cfg = ch.load_cells()
     names = a.cells.split(",") if a.cells else cfg["library"]
     import run_views     # noqa: E402  (its ensure_cell: build when stale, extract, canonical order)

@@ -24,6 +24,8 @@ import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 
+import kit
+
 FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
 SENTINEL = "MAGIC_SCRIPT_ERROR"
@@ -34,10 +36,10 @@ class SignoffError(Exception):
 
 
 def _pdk(rel):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SignoffError("PDK_ROOT is not set")
-    p = os.path.join(root, "sky130A", "libs.tech", rel)
+    try:
+        p = kit.kit_path("libs.tech", rel)
+    except kit.KitError as e:
+        raise SignoffError(str(e)) from None
     if not os.path.isfile(p):
         raise SignoffError(f"PDK file missing: {p}")
     return p
@@ -72,7 +74,7 @@ def _run(cmd, cwd, timeout, env=None, log=None, what=None):
 def _magic(script, env, cwd, timeout, log):
     """Run a flow/*.tcl Magic script; raise on sentinel or missing tool."""
     cmd = [_tool("magic"), "-dnull", "-noconsole", "-rcfile",
-           _pdk("magic/sky130A.magicrc"), os.path.join(FLOW, script)]
+           _pdk(f"magic/{kit.NAME}.magicrc"), os.path.join(FLOW, script)]
     rc, out = _run(cmd, cwd, timeout, env=env, log=log, what=f"magic {script}")
     for line in out.splitlines():
         if line.startswith(SENTINEL):
@@ -130,7 +132,7 @@ def klayout_drc(gds, cell, workdir=None, timeout=900, threads=1):
     report = os.path.join(wd, f"{cell}.lyrdb")
     if os.path.exists(report):
         os.remove(report)   # a failed run must not leave a stale (clean) report behind
-    cmd = [_tool("klayout"), "-b", "-r", _pdk("klayout/drc/sky130A_mr.drc"),
+    cmd = [_tool("klayout"), "-b", "-r", _pdk(f"klayout/drc/{kit.NAME}_mr.drc"),
            "-rd", f"input={gds}", "-rd", f"top_cell={cell}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
     log = os.path.join(wd, f"klayout_drc.{cell}.log")
@@ -185,7 +187,7 @@ def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None, timeo
     cmd = [_tool("netgen"), "-batch", "lvs",
            f"{os.path.abspath(layout_spice)} {layout_cell}",
            f"{os.path.abspath(schematic)} {schematic_cell}",
-           _pdk("netgen/sky130A_setup.tcl"), rpt]
+           _pdk(f"netgen/{kit.NAME}_setup.tcl"), rpt]
     _run(cmd, outdir, timeout, log=os.path.join(outdir, f"{layout_cell}.netgen.log"),
          what=f"netgen LVS {layout_cell}")
     if not os.path.isfile(rpt):
@@ -297,8 +299,9 @@ def main(argv=None):
     p.set_defaults(fn=_cli_lvs)
     a = ap.parse_args(argv)
     try:
+        kit.kit_dir()   # a wrong kit is one error line before any job starts, not one per job
         return a.fn(a)
-    except SignoffError as e:
+    except (SignoffError, kit.KitError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
 

@@ -8,11 +8,15 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import tempfile
 import threading
 
 SIM = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(SIM)
+if os.path.join(REPO, "flow") not in sys.path:
+    sys.path.insert(0, os.path.join(REPO, "flow"))
+import kit  # noqa: E402
 
 # Corners.  ss follows the kit's liberty naming ss_100C_1v60 (libs.ref/.../sky130_fd_sc_hd__ss_100C_1v60.lib):
 # slow-slow models, 1.60 V, 100 C.  tt follows tt_025C_1v80.
@@ -44,7 +48,7 @@ def corner_name(corner):
     v = round(c["vdd"] * 100)
     temp = f"n{-t}" if t < 0 else f"{t:03d}"       # the kit writes n40C, 025C, 100C
     return f"{c['lib']}_{temp}C_{v // 100}v{v % 100:02d}"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = f"$PDK_ROOT/{kit.NAME}/libs.tech/combined/sky130.lib.spice"   # as the Liberty header names it
 
 # Bench signals a cell port may be connected to.  Supplies and their Magic well/body aliases.
 SIGNALS = ("D", "CLK", "CLKDB", "Q", "QB", "VPWR", "VGND")
@@ -53,6 +57,24 @@ ALIASES = {"VPB": "VPWR", "VNB": "VGND", "VDD": "VPWR", "VSS": "VGND"}
 
 class BenchError(Exception):
     pass
+
+
+def require_kit():
+    """For a bench's main, after its arguments: a wrong PDK or PDK_ROOT is one error line and exit 2, before any
+    deck or output is written."""
+    try:
+        kit.kit_dir()
+    except kit.KitError as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
+def kit_file(*rel):
+    """A path inside the kit (flow/kit.py); a wrong PDK or PDK_ROOT is a BenchError like any bench failure."""
+    try:
+        return kit.kit_path(*rel)
+    except kit.KitError as e:
+        raise BenchError(str(e)) from None
 
 
 def icarus(tb_text, tb_path, *models):
@@ -178,10 +200,7 @@ NON_FET = ("models_bjt.spice", "models_diodes.spice", "models_resistors.spice", 
 
 def fet_models(lib, out_dir=None):
     """Path of the FET-only include for kit section LIB (written on first use, atomically)."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    src = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    src = kit_file("libs.tech", "combined", "sky130.lib.spice")
     out_dir = out_dir or os.path.join(REPO, "build", "models")
     out = os.path.join(out_dir, f"sky130_fet_{lib}.spice")
     if os.path.isfile(out) and os.path.getmtime(out) >= os.path.getmtime(src):
@@ -278,8 +297,7 @@ def run_ngspice(deck_text, workdir, name, timeout=900):
     """Writes WORKDIR/NAME.sp, runs ngspice -b in its own process group. Returns (stdout, logpath)."""
     if not shutil.which("ngspice"):
         raise BenchError("ngspice not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set")
+    kit_file()
     os.makedirs(workdir, exist_ok=True)
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")

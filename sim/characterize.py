@@ -1539,6 +1539,7 @@ def main(argv=None):
                     help="use another extracted netlist for CELL (default: cells.json)")
     ap.add_argument("-j", type=int)
     a = ap.parse_args(argv)
+    bench.require_kit()
     cfg = load_cells()
     names = a.cells.split(",") if a.cells else cfg["library"]
     corners = [x.strip() for x in a.corner.split(",") if x.strip()]

@@ -190,6 +190,7 @@ def main(argv=None):
     ap.add_argument("--extracted", action="store_true",
                     help="the Magic-extracted cells of the cells stage (build/<cell>/work/) instead of the schematics")
     a = ap.parse_args(argv)
+    bench.require_kit()
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     global FAMS, SH_FILE, GEN
     if a.extracted:

@@ -44,7 +44,7 @@ PER = 5e-9
 RAMP = 50e-12 / 0.8          # 10-90 % = 50 ps -> 0-100 % = 62.5 ps
 CQ = 2e-15
 WARM, MEAS = 2, 4
-KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_GDS = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")   # inside the kit folder
 
 
 BENCH_FLOP = ("200 MHz, 50 ps (10-90) ramps, 2 fF on Q, D moved while CLK is low; "
@@ -59,7 +59,7 @@ BENCH_COMB = ("one input toggling every 5 ns with 50 ps (10-90) ramps, the other
 def ensure_netlist(c):
     if os.path.isfile(c["netlist_abs"]) or not c.get("extract_from_kit_gds"):
         return
-    gds = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_GDS)
+    gds = bench.kit_file(*KIT_GDS)
     out = os.path.dirname(c["netlist_abs"])
     r = subprocess.run([sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", out, "extract",
                         gds, c["subckt"]], capture_output=True, text=True, cwd=REPO, timeout=1800)
@@ -417,6 +417,7 @@ def main(argv=None):
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     cfg = ch.load_cells()
     ours, kit = (a.pair.split(",") if a.pair else cfg["compare"][0])
     corners = [x for x in a.corner.split(",") if x]

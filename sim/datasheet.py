@@ -33,7 +33,7 @@ def run(cmd, timeout=3600):
 
 def png(c, out):
     gds = os.path.join(REPO, c["layout"]["gds"])
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    lyp = bench.kit_file("libs.tech", "klayout", "tech", f"{bench.kit.NAME}.lyp")
     cell = f"orslice_{c['wrap']['cell']}" if c.get("wrap") else c["subckt"]     # a wrapped bit: its own layout
     env = dict(os.environ, GDS=gds, CELL=cell, OUT=out, LYP=lyp)
     r = subprocess.run(["klayout", "-zz", "-r", PNG_SCRIPT], capture_output=True, text=True, env=env,
@@ -53,6 +53,7 @@ def main(argv=None):
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
     ap.add_argument("--no-png", action="store_true")
     a = ap.parse_args(argv)
+    bench.require_kit()
     cfg = ch.load_cells()
     try:
         for item in a.netlist:

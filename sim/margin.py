@@ -146,6 +146,7 @@ def main(argv=None):
     ap.add_argument("--ports-full", default="")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     try:
         for c in corners:

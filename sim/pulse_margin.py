@@ -119,6 +119,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="ss")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     if not a.gen:
         a.gen = [[os.path.join(S, "cdff.cdl"), "cdff", "pulse"]]
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]

@@ -283,6 +283,7 @@ def main(argv=None):
     ap.add_argument("--maxstep", type=float, default=10.0, help="ngspice maximum time step, ps")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     a.period *= 1e-9
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     try:

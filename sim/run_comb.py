@@ -240,6 +240,7 @@ def main(argv=None):
     ap.add_argument("--maxstep", type=float, default=10.0, help="ngspice maximum time step, ps")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     a.step *= 1e-9
     a.module = a.module or a.subckt
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]

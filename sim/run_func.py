@@ -218,6 +218,7 @@ def main(argv=None):
                     help="also fail if Q crosses mid-rail in a cycle where it should hold (or more than once "
                          "where it changes), between the samples before consecutive edges")
     a = ap.parse_args(argv)
+    bench.require_kit()
     a.period *= 1e-9
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     try:

@@ -456,6 +456,7 @@ def main(argv=None):
     ap.add_argument("--kit", help="netlist holding sky130_fd_sc_hd__dfxtp_1 (energy mode)")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     a.wake_delay *= 1e-9
     corners = [c for c in a.corner.split(",") if c]
     wd = os.path.abspath(a.workdir) if a.workdir else bench.tmpdir("slice_")

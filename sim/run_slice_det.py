@@ -226,6 +226,7 @@ def main(argv=None):
                     "the single-edge slice's CLK period; energy: both slices at this data rate)")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     PER = rs.PER = a.period
     corners = [c for c in a.corner.split(",") if c]
     wd = os.path.abspath(a.workdir) if a.workdir else bench.tmpdir("slice_det_")

@@ -187,6 +187,7 @@ def main(argv=None):
     ap.add_argument("--wake-delay", type=float, default=2.0, help="ns from S rising to the first CLK edge")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     a.wake_delay *= 1e-9
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     try:

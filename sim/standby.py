@@ -181,6 +181,7 @@ def main(argv=None):
     ap.add_argument("--tie-enable", action="store_true")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
+    bench.require_kit()
     a.standby = a.standby_us * 1e-6
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
 

@@ -18,6 +18,13 @@ import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "flow"))
+import kit  # noqa: E402
+
+try:
+    kit.kit_dir()   # every stage works in the kit: a wrong PDK or PDK_ROOT is one line, not a failure per check
+except kit.KitError as _e:
+    print(f"ERROR: {_e}", file=sys.stderr)
+    sys.exit(2)
 
 T0 = time.monotonic()
 _results = []

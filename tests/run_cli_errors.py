@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Bad input gives one clear line, never a panic trace and never a half-written output:
 a rule table with a missing key / negative value / non-numeric value / unknown layer, a PCell parameter
-below a rule, an unreadable GDS, and a sign-off tool missing from PATH."""
+below a rule, an unreadable GDS, a sign-off tool missing from PATH, and a wrong kit: PDK=nokit (a made-up
+name) or PDK_ROOT at an empty folder for make, flow/signoff.py, sim/characterize.py and a test stage, and a
+rule table whose `source` names the kit nokit."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -68,6 +71,32 @@ def main():
     env = dict(os.environ, PATH="/usr/bin:/bin")  # the EDA tools live elsewhere (/usr/local, /opt)
     one_line_error("magic missing", [sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", WD,
                                      "drc", gds, "nfet_01v8_w420_l150_nf1"], r"tool 'magic' not found", env=env)
+
+    step("wrong kit")
+    empty = os.path.join(WD, "empty_pdk_root")
+    os.makedirs(empty, exist_ok=True)
+    # A make called from `make test` must decide for itself: no enclosing make's flags.
+    base = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    char_out = os.path.join(WD, "kit_liberty")
+    shutil.rmtree(char_out, ignore_errors=True)
+    for what, env, expect in [("PDK=nokit", dict(base, PDK="nokit"), r"PDK=nokit\b"),
+                              ("PDK_ROOT empty", dict(base, PDK_ROOT=empty), "PDK_ROOT=" + re.escape(empty) + r"\b")]:
+        one_line_error(f"{what}: make deps", ["make", "-s", "deps"], expect, env=env)
+        one_line_error(f"{what}: flow/signoff.py", [sys.executable, os.path.join(REPO, "flow", "signoff.py"),
+                                                    "--workdir", WD, "drc", gds, "nfet_01v8_w420_l150_nf1"],
+                       expect, env=env)
+        one_line_error(f"{what}: sim/characterize.py", [sys.executable, os.path.join(REPO, "sim", "characterize.py"),
+                                                        "--cells", "orslice_xor2", "--corner", "tt", "--out", char_out,
+                                                        "--verilog-out", char_out], expect, env=env,
+                       must_not_exist=char_out)
+        one_line_error(f"{what}: test stage", [sys.executable, os.path.join(REPO, "tests", "run_models.py")], expect,
+                       env=env)
+    path, line = broken_table("kit_nokit", 'source = "sky130A.tech:', 'source = "nokit.tech:')
+    out = os.path.join(WD, "kit_nokit_out")
+    shutil.rmtree(out, ignore_errors=True)
+    one_line_error("table names kit nokit", [EXE, "build", "sweep", "--rules", path, "--out", out],
+                   re.escape(path) + f":{line}: source: .*names the kit nokit\\b",
+                   must_not_exist=os.path.join(out, "pcell_sweep.gds"))
     finish()
 
 

@@ -46,7 +46,7 @@ JOBS = int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
 def kit_names(corners):
     """Every corner of sim/bench.py the kit has a sky130_fd_sc_hd Liberty file for is named as that file; the rest
     follow its pattern (<models>_<n>NNC_<V>vNN) and are not among the kit's files under another name."""
-    kit_dir = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+    kit_dir = bench.kit_file("libs.ref", "sky130_fd_sc_hd", "lib")
     try:
         kit = {f[len("sky130_fd_sc_hd__"):-4] for f in os.listdir(kit_dir) if f.endswith(".lib")}
     except OSError as e:

@@ -16,12 +16,13 @@ import sys
 import time
 
 from checks import REPO, finish, orslice, record, step
+import kit
 import run_cells
 
 import klayout.db as db
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+KIT = kit.kit_path("libs.ref", "sky130_fd_sc_hd")
 ROW = 2720   # nm, one kit row (ours are 2 rows)
 PLANT_KIT = "sky130_fd_sc_hd__xor2_1"
 

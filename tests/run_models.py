@@ -45,7 +45,7 @@ def run(corner, lib, name):
 
 def section(lib):
     """(kept, dropped) lines of kit section LIB, includes made absolute, in file order."""
-    src = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    src = bench.kit_file("libs.tech", "combined", "sky130.lib.spice")
     kept, dropped, inside = [], [], False
     for ln in open(src):
         t = ln.split()

@@ -25,6 +25,7 @@ import sys
 import time
 
 from checks import REPO, finish, orslice, record, step
+import kit
 import signoff
 
 PY = sys.executable
@@ -33,7 +34,7 @@ D = os.path.join(OUT, "slice8")
 CELL = "orslice_slice8"
 SCH = os.path.join(REPO, "schematics", "slice8.cdl")
 VIEWS = [CELL, f"{CELL}_self_x", f"{CELL}_mirror_x", f"{CELL}_mirror_y"]
-KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_GDS = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")   # inside the kit folder
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 HEIGHT_NM = 5440
 # sim/run_slice.py stimulus(): D moves to its next random value 1.2 ns after each edge
@@ -52,7 +53,7 @@ def kit_netlist():
     kd = os.path.join(D, "kit")
     net = os.path.join(kd, f"{KIT}.pex.spice")
     if not os.path.isfile(net):
-        gds = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_GDS)
+        gds = kit.kit_path(*KIT_GDS)
         signoff.extract(gds, KIT, kd)
     return net
 
@@ -83,7 +84,7 @@ def planted(gds, info, wd):
 def openroad_reads(lef, wd, cell=CELL):
     """OpenROAD reads the kit's tech LEF and the slice LEF and finds the macro (`cell`) with its pins."""
     os.makedirs(wd, exist_ok=True)
-    tech = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+    tech = kit.kit_path("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
     tcl = os.path.join(wd, "read_lef.tcl")
     with open(tcl, "w") as f:
         f.write(f"read_lef {tech}\nread_lef {lef}\n"

@@ -6,4 +6,4 @@ pub mod region;
 pub mod table;
 
 pub use check::{check, Violation};
-pub use table::{Check, Derived, Rule, RuleLayer, RuleTable, TableError};
+pub use table::{Check, Derived, Rule, RuleLayer, RuleTable, TableError, KIT};

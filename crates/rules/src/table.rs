@@ -9,6 +9,10 @@ use geom::Layer;
 use serde::Deserialize;
 use toml::Spanned;
 
+/// The kit the table is transcribed from, and the only one orslice supports: every `source` names a line of
+/// its Magic tech file (`<KIT>.tech:<line>`), and the kit's table is rules/<KIT>.toml.
+pub const KIT: &str = "sky130A";
+
 /// A layer a rule can name: a drawn kit layer or one derived from drawn layers by the checker.
 #[derive(Copy, Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum RuleLayer {
@@ -142,8 +146,7 @@ struct RawTable {
 #[serde(deny_unknown_fields)]
 struct RawGrid {
     nm: Spanned<i64>,
-    #[allow(dead_code)]
-    source: String,
+    source: Spanned<String>,
 }
 
 #[derive(Deserialize)]
@@ -152,8 +155,7 @@ struct RawLayer {
     gds: Spanned<Vec<i64>>,
     label: Option<Spanned<Vec<i64>>>,
     pin: Option<Spanned<Vec<i64>>>,
-    #[allow(dead_code)]
-    source: String,
+    source: Spanned<String>,
 }
 
 #[derive(Deserialize)]
@@ -187,7 +189,7 @@ impl RuleTable {
 
     /// The kit table shipped in the repository (rules/sky130A.toml).
     pub fn sky130a() -> Result<RuleTable, TableError> {
-        RuleTable::load(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../rules/sky130A.toml"))
+        RuleTable::load(Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("../../rules/{KIT}.toml")))
     }
 
     pub fn parse(path: &Path, text: &str) -> Result<RuleTable, TableError> {
@@ -207,6 +209,27 @@ impl RuleTable {
             let key = msg.split('`').nth(1).map(str::to_string).or(on_line).unwrap_or_else(|| "-".into());
             TableError { file: path.into(), line, key, msg }
         })?;
+
+        // Every `source` is a line of the kit's tech file: a table transcribed from another kit is refused at
+        // the first source naming it, before any of its values is used.
+        let source = |s: &Spanned<String>| -> Result<(), TableError> {
+            let (kit, line) = s.get_ref().split_once(".tech:").unwrap_or(("", ""));
+            if kit != KIT {
+                let named = if kit.is_empty() { String::new() } else { format!("names the kit {kit}; ") };
+                return Err(err(s.span(), "source", format!("\"{}\" {named}expected \"{KIT}.tech:<line>\" (orslice supports only {KIT})", s.get_ref())));
+            }
+            match line.parse::<u32>() {
+                Ok(n) if n > 0 => Ok(()),
+                _ => Err(err(s.span(), "source", format!("\"{}\": expected \"{KIT}.tech:<line>\" with a line number", s.get_ref()))),
+            }
+        };
+        source(&raw.grid.get_ref().source)?;
+        for l in raw.layer.values() {
+            source(&l.get_ref().source)?;
+        }
+        for r in &raw.rule {
+            source(&r.get_ref().source)?;
+        }
 
         let g = &raw.grid.get_ref().nm;
         if *g.get_ref() <= 0 {
@@ -269,9 +292,6 @@ impl RuleTable {
                 "contains" => Check::Contains { inner: need_layer(&r.inner, "inner")? },
                 k => return Err(err(r.kind.span(), "kind", format!("unknown rule kind `{k}`"))),
             };
-            if !r.source.get_ref().starts_with("sky130A.tech:") {
-                return Err(err(r.source.span(), "source", "expected \"sky130A.tech:<line>\"".into()));
-            }
             if rules.iter().any(|x: &Rule| &x.id == r.id.get_ref()) {
                 return Err(err(r.id.span(), "id", format!("duplicate rule id {}", r.id.get_ref())));
             }
@@ -381,11 +401,24 @@ source = "sky130A.tech:4432"
     }
 
     #[test]
+    fn another_kit_names_line_and_kit() {
+        // The grid's source (line 4) is the first one read; a layer's or a rule's is refused the same way.
+        for (from, line) in [("sky130A.tech:699", 4), ("sky130A.tech:1\"", 9), ("sky130A.tech:4432", 16)] {
+            let e = parse(&GOOD.replacen(from, &from.replace("sky130A", "nokit"), 1)).unwrap_err();
+            assert_eq!((e.line, e.key.as_str()), (line, "source"), "{e}");
+            assert!(e.to_string().starts_with(&format!("t.toml:{line}: source: \"nokit.tech:")), "{e}");
+            assert!(e.msg.contains("names the kit nokit"), "{e}");
+        }
+        let e = parse(&GOOD.replace("sky130A.tech:4432", "sky130A.tech:")).unwrap_err();
+        assert_eq!((e.line, e.key.as_str()), (16, "source"), "{e}");
+    }
+
+    #[test]
     fn kit_table_loads() {
         let t = RuleTable::sky130a().unwrap_or_else(|e| panic!("{e}"));
         assert!(t.rules.len() > 40);
         for r in &t.rules {
-            assert!(r.source.trim_start_matches("sky130A.tech:").parse::<u32>().is_ok(), "{}: bad source {}", r.id, r.source);
+            assert!(r.source.strip_prefix(&format!("{KIT}.tech:")).is_some_and(|n| n.parse::<u32>().is_ok()), "{}: bad source {}", r.id, r.source);
         }
     }
 }

@@ -98,6 +98,18 @@ gds21 and lef21 `=3.0.0-pre.2` (GDS, LEF; lef21's writer emits `MACRO x ;` / `CL
 the image: Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, Icarus, OpenROAD/OpenSTA, OR-Tools CP-SAT;
 the kit under `$PDK_ROOT/sky130A`.
 
+`make deps` (`flow/deps.sh`) installs the Debian packages the scripts run (`flow/deps.sh --list`: git, make, mawk,
+coreutils, ...) with `apt-get install --no-install-recommends`, only those `dpkg-query` reports missing (apt-get
+update only then), and checks the image's own tools (EDA tools under /usr/local and /opt, rustup's cargo). The kit is
+named by PDK (default and only supported value sky130A: `flow/deps.sh` for make and shell, `flow/kit.py` `kit_dir()`
+for sim/, flow/ and tests/, `rules::KIT` for the rule table's sources) under PDK_ROOT; another name, or a PDK_ROOT
+without it, stops make, `flow/signoff.py`, the benches and every test stage with one line naming the variable and
+its value. `.ci/run` works with HOME an empty folder: the Makefile points rustup's proxies at the image's
+toolchains (RUSTUP_HOME=/root/.rustup when HOME has none); CARGO_HOME stays under HOME, so crates come from crates.io.
+`tests/run_house.py` (the `house` stage) checks these house rules: `.gitignore` hides *.spef, *.def and *.log (a
+fixture with such a name is added with `git add -f`), nothing under tests/cases or tests/fixtures is untracked,
+every Debian command the sources run is on the deps list, and deps.sh and `make build` pass with HOME empty.
+
 ## Views (issue 4)
 Committed: `lib/liberty/orslice__{tt_025C_1v80,ss_100C_1v60}.lib` (every library cell), `lib/verilog/<cell>.v`,
 `lib/lef/orslice.lef`, `reports/datasheet/<cell>.md` + `.png`. The cells are `sim/cells.json` "library"

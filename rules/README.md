@@ -3,6 +3,8 @@
 Drawn GDS geometry of the sky130A rules orslice needs, transcribed from
 `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`. All lengths are integer nanometres (`nm`), areas
 integer square nanometres (`nm2`). No value has a default: a missing key is an error naming file, line, key.
+Every `source` (grid, layers, rules) is `sky130A.tech:<line>`, a line of the kit's Magic tech file: a table whose
+source names another kit (`nokit.tech:1`) or no line is refused at that source's line (`crates/rules` `KIT`).
 
 Our cells carry no `areaid.sc` marker, so the unrelaxed (non-standard-cell) values apply.
 
