@@ -36,6 +36,7 @@ run_stage() {   # name, command...
 }
 run_stage cargo       python3 tests/run_cargo.py
 run_stage cli-errors  python3 tests/run_cli_errors.py
+run_stage house       python3 tests/run_house.py
 run_stage models      python3 tests/run_models.py
 run_stage fresh-make  python3 tests/run_fresh_make.py
 run_stage rule-cases  python3 tests/run_rule_cases.py
