@@ -20,7 +20,7 @@ cpu_s() {       # user+sys CPU seconds of every finished child process so far (b
 run_stage() {   # name, command...
   local name=$1; shift
   local t0=$SECONDS c0 c1 log="$LOGS/$name.log"
-  c0=$(cpu_s)
+  cpu_s > "$LOGS/.c0"; c0=$(cat "$LOGS/.c0")     # not $(cpu_s): a subshell's `times` counts only its own children
   echo "== [$name] $*"
   "$@" 2>&1 | tee "$log"
   local rc=${PIPESTATUS[0]}
@@ -30,7 +30,7 @@ run_stage() {   # name, command...
   # A stage that crashed or counted nothing is a failure, whatever it printed.
   if [ "$rc" -ne 0 ] && [ "$f" -eq 0 ]; then f=1; fi
   if [ "$p" -eq 0 ] && [ "$f" -eq 0 ]; then f=1; fi
-  c1=$(cpu_s)
+  cpu_s > "$LOGS/.c1"; c1=$(cat "$LOGS/.c1")
   total_pass=$((total_pass + p)); total_fail=$((total_fail + f))
   stages+=("$(printf '%-14s %4ss wall %5ss CPU  %s passed, %s failed' "$name" $((SECONDS - t0)) $((c1 - c0)) "$p" "$f")")
 }

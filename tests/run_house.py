@@ -208,8 +208,12 @@ def make_commands(text):
     def expand(s, depth=0):
         s = s.replace("$$", "\0")
         s = re.sub(r"\$\(shell\s", "$(", s)          # make's shell call is a command substitution
-        for _ in range(4):
+        for _ in range(12):                         # until nested variables and functions are all expanded
             s = re.sub(r"\$[({]([A-Za-z_]\w*)[)}]", lambda m: var.get(m.group(1), "V").replace("$(shell ", "$("), s)
+            # make's own text functions run no command: $(strip X) is X, any other one a word
+            s = re.sub(r"\$\((strip|if|filter|filter-out|subst|patsubst|addprefix|addsuffix|sort|word|words|firstword"
+                       r"|lastword|findstring|notdir|dir|basename|join|or|and|foreach|wildcard|error|warning|info)\s([^()]*)\)",
+                       lambda m: m.group(2) if m.group(1) == "strip" else "V", s)
         return s.replace("\0", "$")
 
     found = ["/bin/sh"]        # make runs every recipe and $(shell) through it

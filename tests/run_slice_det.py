@@ -22,7 +22,9 @@ import time
 from checks import REPO, finish, orslice, record, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
-import run_slice
+# tests/run_slice.py, not sim/run_slice.py (sim/ modules put their folder first on the path)
+sys.path.insert(0, os.path.join(REPO, "tests"))
+import run_slice  # noqa: E402
 
 PY = sys.executable
 OUT = os.path.join(REPO, "build")

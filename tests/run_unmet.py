@@ -83,7 +83,8 @@ def main():
            "; ".join(f"{os.path.basename(p)}:{i}" for p, i, _ in hits))
     clean = os.path.join(WD, "clean.py")
     with open(clean, "w") as f:
-        f.write("# a comment about a skipped step is prose, not a marker\nglobal_placement = '-skip_io'\n")
+        f.write("# a comment about a skipped step is prose, not a marker\nglobal_placement = '-skip_io'\n"
+                "rows = iter(lines).skip(1)  # an iterator's skip is no marker\n")
     record(unmet.skip_markers([clean]) == [], "a file without markers passes the scan", "0 markers")
 
     step("make release")

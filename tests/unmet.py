@@ -38,7 +38,7 @@ REQUIRED = ("id", "from", "item", "figure", "limit", "test", "checks")
 # Words that skip or expect-fail a test; only this mechanism (tests/checks.py target(), this file and the list)
 # may hold them. Scanned in tests/ and every crate.
 MARKERS = re.compile(r"#\[ignore\b|\bNOT_YET\b|\bx(?:fail|pass)\b|\bmark\.skip|\bunittest\.skip|\bskipTest\b"
-                     r"|\bSkipTest\b|\bskip(?:ped|_if|_unless)?\s*\(", re.I)
+                     r"|\bSkipTest\b|\bpytest\.skip\b|(?<![.\w])@?skip(?:_if|_unless)?\s*\(", re.I)
 MECHANISM = {"tests/checks.py", "tests/unmet.py", "tests/targets.toml", "tests/run_unmet.py"}
 
 
@@ -86,7 +86,7 @@ def load_targets(path=TARGETS):
         seen.add(r["id"])
         if r["checks"] and not r["test"]:
             raise ListError(f"{where}: row {r['id']}: checks without a test")
-        if r["test"] and r["test"] != "cargo" and not os.path.isfile(os.path.join(REPO, r["test"])):
+        if r["test"] and not os.path.isfile(os.path.join(REPO, r["test"])):
             raise ListError(f"{where}: row {r['id']}: test {r['test']} does not exist")
         if any(not isinstance(c, str) or not c for c in r["checks"]):
             raise ListError(f"{where}: row {r['id']}: every check is a non-empty name pattern")
