@@ -25,7 +25,9 @@ from concurrent.futures import ThreadPoolExecutor
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "sim"))
 sys.path.insert(0, os.path.join(REPO, "tests"))
+sys.path.insert(0, os.path.join(REPO, "flow"))
 import characterize as ch  # noqa: E402
+import guards  # noqa: E402
 
 PY = sys.executable
 JOBS = int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
@@ -43,8 +45,13 @@ def timed(what, fn):
     return ok
 
 
-def run(cmd, timeout=36000):
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=REPO, timeout=timeout)
+def run(cmd, kind="script"):
+    """(rc, output) of a child script under the hang guard of KIND (flow/guards.py); a guard that fires is a
+    failed step (rc 1 and its one line), never a pass."""
+    try:
+        r = guards.run(cmd, kind, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=REPO)
+    except guards.HangGuardError as e:
+        return 1, f"FAIL {e}"
     return r.returncode, r.stdout + r.stderr
 
 
@@ -97,7 +104,7 @@ def main(argv=None):
                    "--verilog-out", os.path.join(nl, "verilog")] + over
             for x in reuse:
                 cmd += ["--reuse", x]
-            rc, out = run(cmd)
+            rc, out = run(cmd, "library")
             print("\n".join(l for l in out.splitlines() if not l.startswith("  done")))
             if rc != 0:
                 return False

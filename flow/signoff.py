@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Sign-off drivers for orslice: Magic DRC, KLayout DRC, Magic extraction, netgen LVS.
 
-stdlib only.  Every tool run has a timeout, stdin=/dev/null (Magic waits on stdin after a
-Tcl error, see RECIPES s2) and runs in its own process group, because magic/klayout/netgen
-are shell wrappers: killing only the wrapper on timeout would leave the real tool running.
+stdlib only.  Every tool run has stdin=/dev/null (Magic waits on stdin after a Tcl error, see RECIPES s2) and
+runs under its hang guard (flow/guards.py) in its own process group, because magic/klayout/netgen are shell
+wrappers: killing only the wrapper would leave the real tool running.  A guard that fires fails the run.
 
 CLI:
   python3 flow/signoff.py drc FILE.gds CELL...              exit 0 clean, 1 violations, 2 tool error
@@ -16,7 +16,6 @@ import argparse
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 import threading
@@ -26,11 +25,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
+sys.path.insert(0, FLOW)
+import guards  # noqa: E402
 SENTINEL = "MAGIC_SCRIPT_ERROR"
 
 
 class SignoffError(Exception):
     """A tool could not produce a trustworthy result (not: the design has violations)."""
+
+
+class SignoffHang(SignoffError, guards.HangGuardError):
+    """A tool was killed by its hang guard (flow/guards.py): the run fails."""
 
 
 def _pdk(rel):
@@ -50,30 +55,28 @@ def _tool(name):
     return p
 
 
-def _run(cmd, cwd, timeout, env=None, log=None, what=None):
-    """Run cmd; return (rc, combined output). Kills the whole process group on timeout."""
+def _run(cmd, cwd, kind, env=None, log=None, what=None):
+    """Run cmd under the hang guard of KIND (flow/guards.py: magic, klayout, netgen, openroad); return (rc,
+    combined output).  A guard that fires kills the whole process group and raises SignoffHang."""
     os.makedirs(cwd, exist_ok=True)
     full_env = dict(os.environ, **(env or {}))
-    with subprocess.Popen(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace", start_new_session=True) as p:
-        try:
-            out, _ = p.communicate(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(p.pid, signal.SIGKILL)
-            p.communicate()
-            raise SignoffError(f"{what or os.path.basename(cmd[0])} timed out after {timeout}s (log {log})")
+    what = what or os.path.basename(cmd[0])
+    try:
+        r = guards.run(cmd, kind, what, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, errors="replace")
+    except guards.HangGuardError as e:
+        raise SignoffHang(f"{e} (log {log})" if log else str(e)) from None
     if log:
         with open(log, "w") as f:
-            f.write(out)
-    return p.returncode, out
+            f.write(r.stdout)
+    return r.returncode, r.stdout
 
 
-def _magic(script, env, cwd, timeout, log):
+def _magic(script, env, cwd, log):
     """Run a flow/*.tcl Magic script; raise on sentinel or missing tool."""
     cmd = [_tool("magic"), "-dnull", "-noconsole", "-rcfile",
            _pdk("magic/sky130A.magicrc"), os.path.join(FLOW, script)]
-    rc, out = _run(cmd, cwd, timeout, env=env, log=log, what=f"magic {script}")
+    rc, out = _run(cmd, cwd, "magic", env=env, log=log, what=f"magic {script}")
     for line in out.splitlines():
         if line.startswith(SENTINEL):
             raise SignoffError(f"magic {script}: {line[len(SENTINEL) + 2:]} (log {log})")
@@ -91,13 +94,13 @@ def _workdir(gds, workdir=None):
     return os.path.join(REPO, "build", "signoff", stem)
 
 
-def magic_drc(gds, cells, workdir=None, timeout=600):
+def magic_drc(gds, cells, workdir=None):
     """Full-style Magic DRC of several top cells in one Magic run.
     Returns {cell: [(rule, (x0, y0, x1, y1) in um), ...]}."""
     gds = os.path.abspath(gds)
     wd = _workdir(gds, workdir)
     tag = cells[0] if len(cells) == 1 else f"{len(cells)}cells"
-    out = _magic("magic_drc.tcl", {"GDS": gds, "CELLS": " ".join(cells)}, wd, timeout,
+    out = _magic("magic_drc.tcl", {"GDS": gds, "CELLS": " ".join(cells)}, wd,
                  os.path.join(wd, f"magic_drc.{tag}.log"))
     res, counts, cur, rule = {}, {}, None, None
     for line in out.splitlines():
@@ -119,7 +122,7 @@ def magic_drc(gds, cells, workdir=None, timeout=600):
     return res
 
 
-def klayout_drc(gds, cell, workdir=None, timeout=900, threads=1):
+def klayout_drc(gds, cell, workdir=None, threads=1):
     """KLayout sky130A_mr.drc (feol+beol+offgrid) on ONE top cell (the deck's source()
     takes a single top cell; a GDS with several tops and no top_cell is an error).
     Returns [(category, value), ...], one entry per lyrdb item."""
@@ -134,7 +137,7 @@ def klayout_drc(gds, cell, workdir=None, timeout=900, threads=1):
            "-rd", f"input={gds}", "-rd", f"top_cell={cell}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
     log = os.path.join(wd, f"klayout_drc.{cell}.log")
-    rc, out = _run(cmd, wd, timeout, log=log, what=f"klayout DRC {cell}")
+    rc, out = _run(cmd, wd, "klayout", log=log, what=f"klayout DRC {cell}")
     if rc != 0 or not os.path.isfile(report):
         err = next((l for l in out.splitlines() if l.startswith("ERROR")), f"rc={rc}")
         raise SignoffError(f"klayout DRC {cell}: {err} (log {log})")
@@ -154,7 +157,7 @@ def parse_lyrdb(path, cell=None):
     return items
 
 
-def extract(gds, cell, outdir, timeout=600):
+def extract(gds, cell, outdir):
     """Magic extraction -> (outdir/cell.lvs.spice, outdir/cell.pex.spice)."""
     gds, outdir = os.path.abspath(gds), os.path.abspath(outdir)
     _workdir(gds)   # existence check only
@@ -163,11 +166,11 @@ def extract(gds, cell, outdir, timeout=600):
         if os.path.exists(f):
             os.remove(f)
     _magic("magic_extract.tcl", {"GDS": gds, "CELL": cell, "OUT_DIR": outdir}, outdir,
-           timeout, os.path.join(outdir, f"magic_extract.{cell}.log"))
+           os.path.join(outdir, f"magic_extract.{cell}.log"))
     return outs
 
 
-def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None, timeout=300):
+def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None):
     """netgen LVS. Returns (ok, one-line summary). netgen exits 0 whatever happens,
     so the verdict comes from the report text only (RECIPES s4)."""
     for f in (layout_spice, schematic):
@@ -186,7 +189,7 @@ def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None, timeo
            f"{os.path.abspath(layout_spice)} {layout_cell}",
            f"{os.path.abspath(schematic)} {schematic_cell}",
            _pdk("netgen/sky130A_setup.tcl"), rpt]
-    _run(cmd, outdir, timeout, log=os.path.join(outdir, f"{layout_cell}.netgen.log"),
+    _run(cmd, outdir, "netgen", log=os.path.join(outdir, f"{layout_cell}.netgen.log"),
          what=f"netgen LVS {layout_cell}")
     if not os.path.isfile(rpt):
         raise SignoffError(f"netgen wrote no report {rpt} (log in {outdir})")
@@ -230,7 +233,7 @@ def _cli_drc(a):
     jobs = [("magic-drc", magic_drc, (a.gds, a.cells, wd))]
     # klayout runs one top cell per process; split the cores between the parallel runs.
     thr = max(1, (os.cpu_count() or 1) // max(1, len(a.cells)))
-    jobs += [(f"{c} klayout-drc", klayout_drc, (a.gds, c, wd, 900, thr)) for c in a.cells]
+    jobs += [(f"{c} klayout-drc", klayout_drc, (a.gds, c, wd, thr)) for c in a.cells]
     res = run_parallel(jobs, a.j)
     errors = [(k, v) for k, v in res.items() if isinstance(v, Exception)]
     dirty = False

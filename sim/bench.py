@@ -6,13 +6,15 @@ import os
 import random
 import re
 import shutil
-import signal
 import subprocess
+import sys
 import tempfile
 import threading
 
 SIM = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(SIM)
+sys.path.insert(0, os.path.join(REPO, "flow"))
+import guards  # noqa: E402
 
 # Corners.  ss follows the kit's liberty naming ss_100C_1v60 (libs.ref/.../sky130_fd_sc_hd__ss_100C_1v60.lib):
 # slow-slow models, 1.60 V, 100 C.  tt follows tt_025C_1v80.
@@ -28,8 +30,9 @@ CORNERS = {
     # leak_hold (s): the leakage decks hold at least this long at the corner (sim/characterize.py leak_hold): at
     # sf the CPSFF's supply current still drifted 10 % between 8-10 us and 18-20 us of the default 20 us hold
     # (0.147 -> 0.133 nW with Q=1), and was within 2 % of the 2 ms value after 200 us. 200 us, not 2 ms: cdff_sh's
-    # leakage deck (the pulse wrapper) reached only 1.5 ms of a 2 ms hold at ff in the 3600 s limit; the deck's own
-    # check (the mean over 40-50 % of the hold within 5 % of the last 10 %) still refuses an unsettled value.
+    # leakage deck (the pulse wrapper) had reached only 1.5 ms of a 2 ms hold at ff after 3600 s (then a wall-clock
+    # limit; decks are bounded by TRAN_POINTS now); the deck's own check (the mean over 40-50 % of the hold within
+    # 5 % of the last 10 %) still refuses an unsettled value.
     "sf": {"lib": "sf", "vdd": 1.80, "temp": 25.0, "leak_hold": 2e-4},
     "fs": {"lib": "fs", "vdd": 1.80, "temp": 25.0, "leak_hold": 2e-4},
     "tt_n40C": {"lib": "tt", "vdd": 1.80, "temp": -40.0, "leak_hold": 2e-4},
@@ -55,19 +58,37 @@ class BenchError(Exception):
     pass
 
 
+class CountLimitError(BenchError):
+    """A deck met one of its count limits (NGSPICE_OPTIONS, TRAN_POINTS): its results are not to be read."""
+
+
+class HangError(BenchError, guards.HangGuardError):
+    """ngspice was killed by its wall-clock hang guard (flow/guards.py): the run fails."""
+
+
 def icarus(tb_text, tb_path, *models):
     """Writes the testbench, compiles it with the models under Icarus (-g2005) and runs it; vvp's stdout.
     A compile or run error is a BenchError with the tool's own message."""
     with open(tb_path, "w") as f:
         f.write(tb_text)
     exe = os.path.splitext(tb_path)[0] + ".vvp"
-    r = subprocess.run(["iverilog", "-g2005", "-o", exe, tb_path, *models], capture_output=True, text=True, timeout=120)
+    r = tool_run(["iverilog", "-g2005", "-o", exe, tb_path, *models], "icarus")
     if r.returncode:
         raise BenchError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120)
+    r = tool_run(["vvp", "-n", exe], "icarus")
     if r.returncode:
         raise BenchError(f"vvp failed:\n{r.stdout}{r.stderr}")
     return r.stdout
+
+
+def tool_run(cmd, kind, **kw):
+    """cmd run to its end (output captured as text, stdin /dev/null, **kw) under the hang guard of KIND
+    (flow/guards.py); a hang is a HangError (a BenchError naming the tool and the guard): the run fails."""
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    try:
+        return guards.run(cmd, kind, capture_output=True, text=True, **kw)
+    except guards.HangGuardError as e:
+        raise HangError(str(e)) from None
 
 
 def two_flop_reference(model, module, enable_pin, enable_init, acts, tb_path):
@@ -274,8 +295,48 @@ def single_thread_init(workdir):
     os.replace(tmp, path)
 
 
-def run_ngspice(deck_text, workdir, name, timeout=900):
-    """Writes WORKDIR/NAME.sp, runs ngspice -b in its own process group. Returns (stdout, logpath)."""
+# Count limits of every deck (issue 15: no verdict depends on wall-clock seconds).  run_ngspice writes them into
+# each deck it runs, so they are stated once, here, and are in every .sp file on disk.  What ngspice 45 enforces
+# (measured on small decks; tests/run_guards.py checks the options it lists and both sides of TRAN_POINTS):
+#  * itl1 / itl4: Newton iterations of the operating-point solve / of one time point, exact (an operating point
+#    that needs 172 is solved with itl1=172, not with 171), but ngspice raises any value below 100 to 100 (NIiter),
+#    so the defaults written here (100, 10) both enforce 100: a 76-iteration solve passes with itl1=50, and itl4=10,
+#    100 and 1000 give byte-identical waveforms.  A time point past it is retried with a step 8x smaller; a step
+#    below delmin = 1e-11 x tmax (every deck gives tmax) ends the run ("timestep too small").
+#  * itl2 / gminsteps / srcsteps: ngspice's defaults for what follows a failed operating-point solve (a gmin ramp,
+#    a source ramp, then ngspice 45's transient op, each a bounded number of steps of at most 100 iterations).
+#    Written as they are: other values change the ramps and so the answer of a deck that needs them.
+#  * TRAN_POINTS: a `stop after N` breakpoint, counted per transient in accepted time points (the rows of its
+#    output); past it ngspice prints "tran simulation interrupted" and the run fails (CountLimitError).  Longest
+#    measured need: 581,142 points (the cdff_sh leakage deck at ff, 200 us hold, `make corners`: its pulse wrapper
+#    keeps the step small); in `make test` 52,995 (the eq4 comb deck).  5,000,000 is 8.6x the longest.
+#  * itl5 (SPICE2's total-iteration limit) is accepted and ignored by ngspice 45 (itl5=20 let 20,260 through): not
+#    written.
+NGSPICE_OPTIONS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
+TRAN_POINTS = 5_000_000
+COUNT_LIMIT_MSG = "simulation interrupted"
+
+
+def with_count_limits(deck_text, tran_points=TRAN_POINTS):
+    """DECK_TEXT with the count limits: NGSPICE_OPTIONS after the title line, `stop after TRAN_POINTS` first in its
+    .control section.  A deck without a .control section (its analyses would carry no time-point bound) or one
+    that sets a limit itself is refused."""
+    lines = deck_text.split("\n")
+    ctl = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".control"]
+    if not ctl:
+        raise BenchError("deck has no .control section: its analyses would have no time-point limit")
+    for ln in lines:
+        t = ln.strip().lower()
+        if t.startswith((".option", "option ", "stop ")) and any(k in t for k in ("itl", "gminsteps", "srcsteps", "after")):
+            raise BenchError(f"deck sets a count limit itself ({ln.strip()}): they are set once, in sim/bench.py")
+    out = lines[:1] + [NGSPICE_OPTIONS] + lines[1:ctl[0] + 1] + [f"stop after {tran_points}"] + lines[ctl[0] + 1:]
+    return "\n".join(out)
+
+
+def run_ngspice(deck_text, workdir, name, tran_points=TRAN_POINTS):
+    """Writes WORKDIR/NAME.sp (the deck with its count limits, with_count_limits), runs ngspice -b in its own
+    process group under the 'ngspice' hang guard. Returns (stdout, logpath).  A deck that meets a count limit
+    raises CountLimitError; a hung ngspice HangError."""
     if not shutil.which("ngspice"):
         raise BenchError("ngspice not on PATH")
     if not os.environ.get("PDK_ROOT"):
@@ -284,24 +345,26 @@ def run_ngspice(deck_text, workdir, name, timeout=900):
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
-        f.write(deck_text)
+        f.write(with_count_limits(deck_text, tran_points))
     single_thread_init(workdir)
     with open(log, "w") as lf:
-        p = subprocess.Popen(["ngspice", "-b", sp], cwd=workdir, stdout=lf, stderr=subprocess.STDOUT,
-                             stdin=subprocess.DEVNULL, start_new_session=True)
+        p = guards.start(["ngspice", "-b", sp], "ngspice", f"ngspice {sp}", cwd=workdir, stdout=lf,
+                         stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
-            p.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(p.pid, signal.SIGKILL)
-            p.wait()
-            raise BenchError(f"ngspice timed out after {timeout} s ({sp})")
+            rc = guards.wait(p)
+        except guards.HangGuardError as e:
+            raise HangError(str(e)) from None
     with open(log) as f:
         out = f.read()
+    hit = [ln.strip() for ln in out.splitlines() if COUNT_LIMIT_MSG in ln]
+    if hit:
+        raise CountLimitError(f"ngspice met the time-point limit of {sp} ({tran_points} accepted points per "
+                              f"transient, sim/bench.py TRAN_POINTS): '{hit[0]}'")
     errs = [ln for ln in out.splitlines()
             if re.search(r"^\s*(error|Error)|no such subcircuit|unknown subckt|could not find|"
                          r"Too few parameters|Unknown device|singular matrix|timestep too small", ln)]
-    if p.returncode != 0 or errs:
-        raise BenchError(f"ngspice failed (rc {p.returncode}) on {sp}:\n  " + "\n  ".join(errs[:8] or
+    if rc != 0 or errs:
+        raise BenchError(f"ngspice failed (rc {rc}) on {sp}:\n  " + "\n  ".join(errs[:8] or
                          out.splitlines()[-8:]))
     return out, log
 

@@ -452,7 +452,7 @@ def run_arc(c, corner, si, wd):
     r, H, e, tstop = arc_timeline(c, slew)
     wr = os.path.join(wd, f"arc_{c['name']}_{corner}_{si}.dat")
     deck, insts = arc_deck(c, corner, si, wr)
-    bench.run_ngspice(deck, wd, f"arc_{c['name']}_{corner}_{si}", timeout=3600)
+    bench.run_ngspice(deck, wd, f"arc_{c['name']}_{corner}_{si}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]
@@ -621,7 +621,7 @@ def run_comb(c, corner, si, wd, only=None):
     tag = f"comb_{c['name']}_{corner}_{si}" + ("" if only is None else f"_{c['inputs'][only]}")
     wr = os.path.join(wd, tag + ".dat")
     deck, insts = comb_deck(c, corner, si, wr, only)
-    bench.run_ngspice(deck, wd, tag, timeout=3600)
+    bench.run_ngspice(deck, wd, tag)
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]
@@ -690,7 +690,7 @@ def run_comb(c, corner, si, wd, only=None):
     return res
 
 
-LEAK_CHUNK = 16   # input states per DC deck (one operating point of 256 eq4 instances ran past 900 s)
+LEAK_CHUNK = 16   # input states per DC deck (one operating point of 256 eq4 instances took more than 900 s)
 
 
 def leak_chunks(c):
@@ -740,11 +740,14 @@ def comb_leak(c, corner, wd, only=None):
 
 
 # ---------------------------------------------------------------------------------------------- constraints
-def run_deck(deck, wd, name, timeout=3600):
+def run_deck(deck, wd, name):
     """bench.run_ngspice without its error filter: a failing .measure is an expected outcome here (it leaves
-    the preset -1), so only ngspice's exit code, hard errors and the closing RES lines decide."""
+    the preset -1), so only ngspice's exit code, hard errors and the closing RES lines decide.  A count limit met
+    or a hang guard fired is never read as a result (their partial RES lines would be)."""
     try:
-        return bench.run_ngspice(deck, wd, name, timeout=timeout)
+        return bench.run_ngspice(deck, wd, name)
+    except (bench.CountLimitError, bench.HangError):
+        raise
     except bench.BenchError:
         log = os.path.join(wd, name + ".log")
         if not os.path.isfile(log):
@@ -755,6 +758,7 @@ def run_deck(deck, wd, name, timeout=3600):
         if hard or "RES " not in out:
             raise bench.BenchError(f"ngspice failed on {name}.sp:\n  " + "\n  ".join(hard[:8] or out.splitlines()[-8:]))
         return out, log
+
 
 class Probe:
     """One instance bisected on x: CLK and D are PWLs whose times are base + coef * x."""
@@ -1017,7 +1021,7 @@ def run_leak(c, corner, wd):
     vdd = bench.CORNERS[corner]["vdd"]
     wr = os.path.join(wd, f"leak_{c['name']}_{corner}.dat")
     deck, states = leak_deck(c, corner, wr)
-    bench.run_ngspice(deck, wd, f"leak_{c['name']}_{corner}", timeout=3600)
+    bench.run_ngspice(deck, wd, f"leak_{c['name']}_{corner}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]
@@ -1074,7 +1078,7 @@ def run_cg_leak(c, corner, wd):
         vecs += [f"v({node(o, inst)})", f"vvpwr_{inst}#branch"]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
           f"tran 10p {T:.3e} 0 {T / 200:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
-    bench.run_ngspice("\n".join(L) + "\n", wd, f"cgleak_{c['name']}_{corner}", timeout=3600)
+    bench.run_ngspice("\n".join(L) + "\n", wd, f"cgleak_{c['name']}_{corner}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]
@@ -1156,7 +1160,7 @@ def run_sleep(c, corner, wd):
             vecs += [f"v({node(o, inst)})" for o in c["outs"]]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
           f"tran 10p {tstop:.3e} 0 {T / 200:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
-    bench.run_ngspice("\n".join(L) + "\n", wd, f"sleep_{c['name']}_{corner}", timeout=3600)
+    bench.run_ngspice("\n".join(L) + "\n", wd, f"sleep_{c['name']}_{corner}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]

@@ -30,7 +30,6 @@ import argparse
 import hashlib
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -61,8 +60,8 @@ def ensure_netlist(c):
         return
     gds = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_GDS)
     out = os.path.dirname(c["netlist_abs"])
-    r = subprocess.run([sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", out, "extract",
-                        gds, c["subckt"]], capture_output=True, text=True, cwd=REPO, timeout=1800)
+    r = bench.tool_run([sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", out, "extract",
+                        gds, c["subckt"]], "script", cwd=REPO)
     if r.returncode != 0 or not os.path.isfile(c["netlist_abs"]):
         raise ch.CharError(f"kit extraction of {c['subckt']} failed: {(r.stdout + r.stderr)[-600:]}")
     ch.canonical_netlist(c["netlist_abs"])
@@ -221,7 +220,7 @@ def simulate(c, corner, wd, deck_fn):
     """Runs deck_fn's deck; returns (data file, time, {vector: values}, edge times)."""
     wr = os.path.join(wd, f"cmp_{c['name']}_{corner}.dat")
     text, e = deck_fn(c, corner, wr)
-    bench.run_ngspice(text, wd, f"cmp_{c['name']}_{corner}", timeout=3600)
+    bench.run_ngspice(text, wd, f"cmp_{c['name']}_{corner}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     return wr, col["time"], col, e

@@ -14,7 +14,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -26,8 +25,9 @@ REPO = bench.REPO
 PNG_SCRIPT = os.path.join(bench.SIM, "layout_png.py")
 
 
-def run(cmd, timeout=3600):
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=REPO, timeout=timeout)
+def run(cmd):
+    """A sim/ or flow/ script as a child (its tools run under their own hang guards, under the 'script' one)."""
+    r = bench.tool_run(cmd, "script", cwd=REPO)
     return r.returncode, r.stdout + r.stderr
 
 
@@ -36,8 +36,7 @@ def png(c, out):
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     cell = f"orslice_{c['wrap']['cell']}" if c.get("wrap") else c["subckt"]     # a wrapped bit: its own layout
     env = dict(os.environ, GDS=gds, CELL=cell, OUT=out, LYP=lyp)
-    r = subprocess.run(["klayout", "-zz", "-r", PNG_SCRIPT], capture_output=True, text=True, env=env,
-                       timeout=600, stdin=subprocess.DEVNULL)
+    r = bench.tool_run(["klayout", "-zz", "-r", PNG_SCRIPT], "klayout", env=env)
     if r.returncode != 0 or not os.path.isfile(out):
         raise ch.CharError(f"klayout picture failed: {(r.stdout + r.stderr)[-400:]}")
     return os.path.getsize(out)

@@ -159,7 +159,7 @@ def func(a, corner, wd):
     vecs = [f"v(q{b})" for b in range(NB)] + ["v(par)"]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6",
           f"tran 10p {edges[-1] + PER:.5e} 0 40p", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
-    bench.run_ngspice("\n".join(L) + "\n", wd, f"func_{corner}", timeout=3600)
+    bench.run_ngspice("\n".join(L) + "\n", wd, f"func_{corner}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]
@@ -295,7 +295,7 @@ def energy_deck(netlist, subckt, corner, wd, tag, kit, double=False):
     wr = os.path.join(wd, f"energy_{tag}_{corner}.dat")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
           f"tran 2p {edges[-1]:.5e} 0 10p", f"wrdata {wr} vclk#branch vp_held#branch vp_tog#branch v(q0_tog)", ".endc", ".end"]
-    bench.run_ngspice("\n".join(L) + "\n", wd, f"energy_{tag}_{corner}", timeout=3600)
+    bench.run_ngspice("\n".join(L) + "\n", wd, f"energy_{tag}_{corner}")
     names, cols = bench.read_wrdata(wr)
     col = dict(zip(names, cols))
     t = col["time"]
@@ -378,7 +378,7 @@ def sleep(a, corner, wd):
           "echo SLEEPOP_END",
           f"tran 10p {tstop:.5e} 0 40p", f"wrdata {wr} {' '.join(vecs)}",
           f"tran 10p {hold:.5e} 0 {hold / 200:.5e}", f"wrdata {wr2} i(vp0) i(vp1) {' '.join(vecs)}", ".endc", ".end"]
-    out, log = bench.run_ngspice("\n".join(L) + "\n", wd, f"sleep_{corner}", timeout=3600)
+    out, log = bench.run_ngspice("\n".join(L) + "\n", wd, f"sleep_{corner}")
     num = r"([-+0-9.eE]+)"
     head_ = out.split("SLEEPOP_END", 1)[0]
     asleep = {int(k): -float(v) for k, v in re.findall(rf"^i\(vp(\d)\)\s*=\s*{num}", head_, re.M | re.I)}

@@ -119,7 +119,7 @@ def func(a, corner, wd):
         vecs = [f"v(q{b})" for b in range(NB)] + ["v(par)", f"v({a.p_node})"] + [f"v({g})" for g in gnodes]
         L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6",
               f"tran 5p {edges[-1] + PER - 50e-12:.6e} 0 20p", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
-        bench.run_ngspice("\n".join(L) + "\n", wd, f"func_{corner}_{ci}", timeout=3600)
+        bench.run_ngspice("\n".join(L) + "\n", wd, f"func_{corner}_{ci}")
         names, cols = bench.read_wrdata(wr)
         col = dict(zip(names, cols))
         t = col["time"]

@@ -131,8 +131,7 @@ def run(a, cell, ref, corner, want, wd):
     t0 = time.monotonic()
     vdd = bench.CORNERS[corner]["vdd"]
     wr = os.path.join(wd, f"standby_{corner}.dat")
-    out, log = bench.run_ngspice(deck(cell, ref, corner, a.standby, a.tie_enable, wr), wd, f"standby_{corner}",
-                                 timeout=1800)
+    out, log = bench.run_ngspice(deck(cell, ref, corner, a.standby, a.tie_enable, wr), wd, f"standby_{corner}")
     num = r"([-+0-9.eE]+)"
     m = {k.lower(): float(v) for k, v in re.findall(rf"^(\w+)\s*=\s*{num}", out, re.M)}
     names, cols = bench.read_wrdata(wr)

@@ -18,6 +18,7 @@ import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "flow"))
+import guards  # noqa: E402
 
 T0 = time.monotonic()
 _results = []
@@ -66,10 +67,28 @@ def target(ok, name, measured=""):
     return ok
 
 
+def run_tool(cmd, kind, **kw):
+    """cmd run to its end (output captured as text, stdin /dev/null, **kw) under the hang guard of KIND
+    (flow/guards.py).  A guard that fires raises guards.HangGuardError: the check or the stage fails."""
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    return guards.run(cmd, kind, capture_output=True, text=True, **kw)
+
+
+def _hang_hook(tp, e, tb, _default=sys.excepthook):
+    """A hang guard that reaches the top of a stage ends it with its one line (and exit 1), not a trace."""
+    if issubclass(tp, guards.HangGuardError):
+        print(f"FAIL {e}", flush=True)
+    else:
+        _default(tp, e, tb)
+
+
+sys.excepthook = _hang_hook
+
+
 def orslice(*args):
     """Runs the orslice binary (ORSLICE env, else the debug build), raising on failure."""
     exe = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
-    r = subprocess.run([exe, *args], cwd=REPO, capture_output=True, text=True)
+    r = run_tool([exe, *args], "orslice", cwd=REPO)
     if r.returncode != 0:
         # An ordinary exception: a job pool records it as that job's failure and carries on.
         raise RuntimeError(f"orslice {' '.join(args)} failed: {r.stderr.strip() or r.stdout.strip()}")

@@ -197,7 +197,7 @@ def openroad(lef, libs, wd, die, tap_dist):
            "TAP_DIST": str(tap_dist), "FILLERS": " ".join(FILLERS),
            "MACROS": " ".join(f"{inst} {c} {r}" for inst, (c, r) in MACRO_SPOTS.items())}
     rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "block.tcl")],
-                           wd, 1200, env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
+                           wd, "openroad", env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
     return rc, out
 
 
@@ -224,7 +224,7 @@ report_check_types -max_capacitance -max_slew -violators -digits 4
 }} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
 exit
 """)
-    return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, 300, log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
+    return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad", log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
 
 
 def magic_merge(gds_files, lef, defp, gds_out, wd):
@@ -233,7 +233,7 @@ def magic_merge(gds_files, lef, defp, gds_out, wd):
            "DEF": defp, "TOP": TOP, "OUT": gds_out}
     if os.path.exists(gds_out):
         os.remove(gds_out)
-    return signoff._magic("magic_def.tcl", env, wd, 900, os.path.join(wd, "magic_def.log"))
+    return signoff._magic("magic_def.tcl", env, wd, os.path.join(wd, "magic_def.log"))
 
 
 def main():
@@ -328,14 +328,14 @@ def main():
         step("Magic DRC, KLayout deck, extraction + LVS in parallel")
         spice = block_spice(os.path.join(wd, f"{TOP}.sch.spice"), CELLS)
         lvs_dir = os.path.join(wd, "lvs")
-        jobs = [("magic-drc", signoff.magic_drc, (merged, [TOP], wd, 1800)),
-                ("klayout-drc", signoff.klayout_drc, (merged, TOP, wd, 1800, 2)),
-                ("lvs", lambda: signoff.lvs(signoff.extract(merged, TOP, lvs_dir, 1800)[0], TOP, spice, TOP, lvs_dir, 900), ())]
+        jobs = [("magic-drc", signoff.magic_drc, (merged, [TOP], wd)),
+                ("klayout-drc", signoff.klayout_drc, (merged, TOP, wd, 2)),
+                ("lvs", lambda: signoff.lvs(signoff.extract(merged, TOP, lvs_dir)[0], TOP, spice, TOP, lvs_dir), ())]
         planted = block_spice(os.path.join(wd, f"{TOP}.sch_swapped.spice"), CELLS, swap_d=True)
         phys_gds = os.path.join(phys, "orslice_phys.gds")
         phys_cells = ["orslice_tap"] + FILLERS + [PHYS_ARRAY]
         jobs += [("phys magic-drc", signoff.magic_drc, (phys_gds, phys_cells, os.path.join(wd, "phys"))),
-                 ("phys klayout-drc", signoff.klayout_drc, (phys_gds, PHYS_ARRAY, os.path.join(wd, "phys"), 900, 1))]
+                 ("phys klayout-drc", signoff.klayout_drc, (phys_gds, PHYS_ARRAY, os.path.join(wd, "phys"), 1))]
         res = signoff.run_parallel(jobs, n_jobs)
         r = res["phys magic-drc"]
         for c in phys_cells:
@@ -360,7 +360,7 @@ def main():
         else:
             record(r[0], "netgen LVS: extracted block vs block.v + schematics/*.cdl", r[1])
             try:
-                bad = signoff.lvs(os.path.join(lvs_dir, f"{TOP}.lvs.spice"), TOP, planted, TOP, os.path.join(wd, "lvs_planted"), 900)
+                bad = signoff.lvs(os.path.join(lvs_dir, f"{TOP}.lvs.spice"), TOP, planted, TOP, os.path.join(wd, "lvs_planted"))
                 record(not bad[0], "planted fault: two flops' D nets swapped in the block netlist -> LVS fails", bad[1])
             except signoff.SignoffError as e:
                 record(False, "planted fault: two flops' D nets swapped in the block netlist -> LVS fails", str(e))

@@ -19,7 +19,7 @@ import subprocess
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, run_tool, step
 import signoff
 
 PY = sys.executable
@@ -72,8 +72,8 @@ NOT_YET = set()
 CLOCK_LOAD_CELLS = ("pulsegen", "cpsff", "cdmff", "cdff", "cpsff_sh", "cdmff_sh", "cdff_sh")
 
 
-def tool(*args, timeout=1800):
-    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=timeout, cwd=REPO)
+def tool(*args):
+    r = run_tool([PY, *args], "script", cwd=REPO)
     return r.returncode, (r.stdout + r.stderr).strip()
 
 
@@ -83,7 +83,7 @@ def openroad_block(d, cell, wd):
     os.makedirs(wd, exist_ok=True)
     env = {"LEF": os.path.join(d, f"{cell}.lef"), "NETLIST": os.path.join(REPO, "flow", "openroad", "shift4.v"), "TOP": "shift4", "OUT": wd}
     rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "pnr_small.tcl")],
-                           wd, 900, env=env, log=os.path.join(wd, "openroad.log"), what="openroad")
+                           wd, "openroad", env=env, log=os.path.join(wd, "openroad.log"), what="openroad")
     m = re.search(r"^DRVS (\d+)", out, re.M)
     err = re.search(r"OPENROAD_SCRIPT_ERROR: .*", out)
     return rc, (err.group(0) if err else f"routed, {m.group(1)} DRC violations" if m else "no DRVS line"), (int(m.group(1)) if m else None)
@@ -137,7 +137,7 @@ def signoff_jobs(name, d, cell, devices):
     lay, pex = signoff.extract(gds, cell, wd)
     views = [cell, f"{cell}_tapped", f"{cell}_array3x3"]
     j = [(f"{name} magic-drc", signoff.magic_drc, (gds, views, wd))]
-    j += [(f"{name} klayout-drc {v}", signoff.klayout_drc, (gds, v, wd, 900, 1)) for v in views]
+    j += [(f"{name} klayout-drc {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in views]
     j += [(f"{name} lvs", signoff.lvs, (lay, cell, sch, name, wd))]
     count = os.path.join(REPO, "flow", "clock_count.py")
     j += [(f"{name} count schematic", tool, (count, sch, "--subckt", name, "--clock-nets", CLOCK_NETS, "--expect", str(clocked)))]
@@ -190,10 +190,8 @@ def signoff_jobs(name, d, cell, devices):
         chg = os.path.join(REPO, "sim", "run_chgdet.py")
         common = ("--det", pex, "--det-subckt", cell, "--corner", "tt,ss", "--tsu", "250", "--th", "500")
         j += [(f"{name} sim tt,ss", tool, (chg, "random", *common, "--cycles", "48", "--seed", "7", "--workdir", os.path.join(wd, "random")))]
-        # 8 ngspice runs (4 chunks x tt/ss, 1,920 ns of transient per corner), JOBS at a time: with JOBS=3 at
-        # load ~30 they ran past the default 1800 s, so this job gets 3600 s (a wall-clock limit, not a check).
-        sweep = lambda *args: tool(*args, timeout=3600)  # noqa: E731
-        j += [(f"{name} sweep tt,ss", sweep, (chg, "sweep", *common, "--step", "25", "--chunks", "4", "--workdir", os.path.join(wd, "sweep")))]
+        # 8 ngspice runs (4 chunks x tt/ss, 1,920 ns of transient per corner), JOBS at a time
+        j += [(f"{name} sweep tt,ss", tool, (chg, "sweep", *common, "--step", "25", "--chunks", "4", "--workdir", os.path.join(wd, "sweep")))]
     elif kind == "comb":
         j += [(f"{name} sim tt,ss", tool, (os.path.join(REPO, "sim", "run_comb.py"), pex, cell, "--corner", "tt,ss", "--model", os.path.join(REPO, model),
                                             "--module", name, "--workdir", os.path.join(wd, "comb")))]

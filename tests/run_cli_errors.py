@@ -4,10 +4,9 @@ a rule table with a missing key / negative value / non-numeric value / unknown l
 below a rule, an unreadable GDS, and a sign-off tool missing from PATH."""
 import os
 import re
-import subprocess
 import sys
 
-from checks import REPO, finish, record, step
+from checks import REPO, finish, record, step, run_tool
 
 EXE = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
 WD = os.path.join(REPO, "build", "cli_errors")
@@ -15,7 +14,7 @@ KIT = os.path.join(REPO, "rules", "sky130A.toml")
 
 
 def one_line_error(name, cmd, expect, env=None, must_not_exist=None):
-    r = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, env=env)
+    r = tool(cmd, "script" if cmd[0] == sys.executable else "orslice", cwd=REPO, env=env)
     lines = [l for l in r.stderr.splitlines() if l.strip()]
     ok = (r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) is not None
           and "panicked" not in r.stderr and "Traceback" not in r.stderr)
@@ -63,7 +62,9 @@ def main():
 
     step("missing tool")
     gds = os.path.join(WD, "dev.gds")
-    subprocess.run([EXE, "build", "mos:nfet_01v8:420:150:1", "--out", WD], check=True, capture_output=True)
+    r = run_tool([EXE, "build", "mos:nfet_01v8:420:150:1", "--out", WD], "orslice")
+    if r.returncode:
+        raise SystemExit(f"ERROR: orslice build of the test device failed: {r.stderr.strip()}")
     os.replace(os.path.join(WD, "nfet_01v8_w420_l150_nf1.gds"), gds)
     env = dict(os.environ, PATH="/usr/bin:/bin")  # the EDA tools live elsewhere (/usr/local, /opt)
     one_line_error("magic missing", [sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", WD,

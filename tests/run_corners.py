@@ -27,7 +27,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from checks import REPO, finish, record, step
+from checks import REPO, finish, record, run_tool, step
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
@@ -113,8 +113,7 @@ def run_func(c, corner):
     except RuntimeError as e:
         return 2, str(e), 0.0
     # one ngspice process per job: the pool is the parallelism
-    r = subprocess.run([PY, *argv], capture_output=True, text=True, cwd=REPO, timeout=3600,
-                       env=dict(os.environ, JOBS="1"))
+    r = run_tool([PY, *argv], "script", cwd=REPO, env=dict(os.environ, JOBS="1"))
     return r.returncode, (r.stdout + r.stderr).strip(), time.monotonic() - t0
 
 

@@ -11,7 +11,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from checks import REPO, finish, record, step  # noqa: E402
+from checks import REPO, finish, record, step, run_tool  # noqa: E402
+import guards  # noqa: E402
 
 PY = sys.executable
 SCH = os.path.join(REPO, "schematics", "cpsff.cdl")
@@ -25,25 +26,25 @@ os.makedirs(WD, exist_ok=True)
 NT = sum(1 for l in open(SCH) if l[:1] in "Xx")
 
 
-def run(*args, timeout=600):
-    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=timeout, cwd=REPO)
+def run(*args):
+    r = run_tool([PY, *args], "script", cwd=REPO)
     return r.returncode, (r.stdout + r.stderr).strip().replace("\n", " / ")
 
 
 def start(name, *args):
     log = open(os.path.join(WD, name + ".log"), "w")
-    return subprocess.Popen([PY, *args], stdout=log, stderr=subprocess.STDOUT, cwd=REPO), log.name
+    return guards.start([PY, *args], "script", name, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                        cwd=REPO), log.name
 
 
 def collect(job):
     p, logname = job
     try:
-        p.wait(timeout=900)
-    except subprocess.TimeoutExpired:
-        p.kill()
-        p.wait()
+        rc = guards.wait(p)
+    except guards.HangGuardError as e:     # a failure of that bench, never a pass
+        return 2, f"ERROR: {e}"
     with open(logname) as f:
-        return p.returncode, f.read()
+        return rc, f.read()
 
 
 def write(name, text):

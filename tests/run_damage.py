@@ -30,7 +30,7 @@ import subprocess
 import sys
 import tomllib
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, run_tool, step
 import signoff
 import pins
 import run_cells
@@ -243,7 +243,7 @@ def simulate(name, pex, cell, wd):
     else:
         args = [os.path.join(REPO, "sim", "run_comb.py"), pex, cell, "--corner", "tt"]
     args += ["--model", os.path.join(REPO, model), "--module", name, "--workdir", wd]
-    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=1800, cwd=REPO)
+    r = run_tool([PY, *args], "script", cwd=REPO)
     out = r.stdout + r.stderr
     line = next((l for l in out.splitlines() if re.match(r"(PASS|FAIL) tt\b", l)), out.strip()[-200:])
     return r.returncode, line
@@ -278,7 +278,7 @@ def drc_damage(gds, cell, gapbox, wd):
         return x0 <= gap_um[2] + e and x1 >= gap_um[0] - e and y0 <= gap_um[3] + e and y1 >= gap_um[1] - e
 
     mg = signoff.magic_drc(gds, [cell], os.path.join(wd, "magic"))[cell]
-    kl = signoff.klayout_drc(gds, cell, os.path.join(wd, "klayout"), 900, 1)
+    kl = signoff.klayout_drc(gds, cell, os.path.join(wd, "klayout"), 1)
     m_hit = [r for r, box in mg if "li.3" in r and at_gap(*box)]
     k_hit = []
     for cat, val in kl:

@@ -27,7 +27,8 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from checks import REPO, finish, record, step  # noqa: E402
+from checks import REPO, finish, record, step, run_tool  # noqa: E402
+import guards  # noqa: E402
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 from clock_load import slice_wrapper  # noqa: E402
@@ -58,8 +59,8 @@ def write(name, text):
     return path
 
 
-def run(*args, timeout=600):
-    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=timeout, cwd=REPO)
+def run(*args):
+    r = run_tool([PY, *args], "script", cwd=REPO)
     return r.returncode, (r.stdout + r.stderr).strip()
 
 
@@ -236,15 +237,18 @@ while pending or procs:
         os.makedirs(wdir, exist_ok=True)
         logs[k] = os.path.join(WD, k + ".log")
         with open(logs[k], "w") as lf:
-            procs[k] = (subprocess.Popen([PY, *JOBS[k], "--workdir", wdir], stdout=lf, stderr=subprocess.STDOUT,
-                                         cwd=REPO), time.monotonic())
-    for k, (p, t0) in list(procs.items()):
-        if p.poll() is None and time.monotonic() - t0 > 1800:
-            p.kill()
-            p.wait()
-        if p.poll() is not None:
+            procs[k] = guards.start([PY, *JOBS[k], "--workdir", wdir], "script", k, stdout=lf,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=REPO)
+    for k, p in list(procs.items()):
+        try:
+            rc = guards.poll(p)
+        except guards.HangGuardError as e:     # a failure of that job, never a pass
+            results[k] = (2, f"ERROR: {e}")
+            del procs[k]
+            continue
+        if rc is not None:
             with open(logs[k]) as f:
-                results[k] = (p.returncode, f.read())
+                results[k] = (rc, f.read())
             del procs[k]
     time.sleep(0.5)
 step("ngspice jobs done")

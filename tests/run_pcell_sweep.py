@@ -41,7 +41,7 @@ def main():
     step("DRC: Magic (every cell, one session) and KLayout (the sweep array)")
     t = time.monotonic()
     jobs = [("magic-drc", signoff.magic_drc, (gds, cells + ["pcell_sweep_all"], wd)),
-            ("klayout-drc", signoff.klayout_drc, (gds, "pcell_sweep_all", wd, 900, 2))]
+            ("klayout-drc", signoff.klayout_drc, (gds, "pcell_sweep_all", wd, 2))]
     res = signoff.run_parallel(jobs, 2)
     drc_s = time.monotonic() - t
     for label in ("magic-drc", "klayout-drc"):

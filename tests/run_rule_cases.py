@@ -30,6 +30,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(REPO, "flow"))
+import guards  # noqa: E402
 import signoff  # noqa: E402
 
 KIT = os.path.join(REPO, "rules", "sky130A.toml")
@@ -76,7 +77,7 @@ def orslice_bin():
     if b:
         return os.path.abspath(b)
     t = time.monotonic()
-    r = subprocess.run(["cargo", "build", "--quiet", "--bin", "orslice"], cwd=REPO)
+    r = guards.run(["cargo", "build", "--quiet", "--bin", "orslice"], "cargo", cwd=REPO, stdin=subprocess.DEVNULL)
     if r.returncode != 0:
         raise SystemExit("ERROR: cargo build failed")
     step(f"cargo build ({time.monotonic() - t:.1f}s)")
@@ -84,7 +85,7 @@ def orslice_bin():
 
 
 def run(cmd):
-    return subprocess.run(cmd, cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    return guards.run(cmd, "orslice", cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
 def checker_findings(orslice, gds, rules=None):
@@ -175,9 +176,9 @@ def main():
     magic_cells = [r["cell"] for r in rows if r["gds"] == "rule_cases.gds"]
     wd = os.path.join(REPO, "build", "signoff", "rule_cases")
     jobs = [
-        ("magic", signoff.magic_drc, (gds, magic_cells, wd, 120)),
-        ("klayout", signoff.klayout_drc, (gds_all, "rule_cases_all", wd, 120, 1)),
-        ("magic-loosened", signoff.magic_drc, (loose_pass, ["li_3_pass"], os.path.join(wd, "loosened"), 120)),
+        ("magic", signoff.magic_drc, (gds, magic_cells, wd)),
+        ("klayout", signoff.klayout_drc, (gds_all, "rule_cases_all", wd, 1)),
+        ("magic-loosened", signoff.magic_drc, (loose_pass, ["li_3_pass"], os.path.join(wd, "loosened"))),
     ]
     t = time.monotonic()
     res = signoff.run_parallel(jobs, 3)

@@ -24,7 +24,7 @@ import subprocess
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, run_tool, step
 import signoff
 
 PY = sys.executable
@@ -41,9 +41,8 @@ DATA_MOVES_PS = 1200
 TRACK2_NM = 1310  # cells/src/template.rs TRACKS[2]: the height of the QB -> leaf A wires (crates/slice)
 
 
-def tool(*args, timeout=3600, env=None):
-    r = subprocess.run([PY, *args], capture_output=True, text=True, timeout=timeout, cwd=REPO,
-                       env=dict(os.environ, **(env or {})))
+def tool(*args, env=None):
+    r = run_tool([PY, *args], "script", cwd=REPO, env=dict(os.environ, **(env or {})))
     return r.returncode, (r.stdout + r.stderr).strip()
 
 
@@ -91,7 +90,7 @@ def openroad_reads(lef, wd, cell=CELL):
                 "if {$m eq \"NULL\"} { puts \"NO_MACRO\"; exit 1 }\n"
                 "puts \"MACRO [$m getName] [expr {[$m getWidth] / 1000.0}] [expr {[$m getHeight] / 1000.0}] "
                 "pins [llength [$m getMTerms]]\"\nexit 0\n")
-    rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", tcl], wd, 300, log=os.path.join(wd, "openroad.log"), what="openroad")
+    rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", tcl], wd, "openroad", log=os.path.join(wd, "openroad.log"), what="openroad")
     m = re.search(r"^MACRO .*", out, re.M)
     return rc, (m.group(0) if m else out[-400:])
 
@@ -99,8 +98,8 @@ def openroad_reads(lef, wd, cell=CELL):
 def rail_clear(gds, wd):
     """flow/rail_clear.py on the slice (S must pass) and on a planted copy (must fail); returns both outputs."""
     script = os.path.join(REPO, "flow", "rail_clear.py")
-    good = subprocess.run([PY, script, gds, "S", CELL], capture_output=True, text=True, timeout=600, cwd=wd)
-    bad = subprocess.run([PY, script, "--plant", gds, "S", CELL], capture_output=True, text=True, timeout=600, cwd=wd)
+    good = run_tool([PY, script, gds, "S", CELL], "script", cwd=wd)
+    bad = run_tool([PY, script, "--plant", gds, "S", CELL], "script", cwd=wd)
     return (good.returncode, (good.stdout + good.stderr).strip()), (bad.returncode, (bad.stdout + bad.stderr).strip())
 
 
@@ -168,9 +167,9 @@ def main():
     step("extraction")
     lay, pex = signoff.extract(gds, CELL, wd)
     sim = os.path.join(REPO, "sim", "run_slice.py")
-    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd, 1800))]
-    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1800, 1)) for v in VIEWS]
-    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8", wd, 900))]
+    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd))]
+    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in VIEWS]
+    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8", wd))]
     jobs += [("planted", planted, (gds, info, wd))]
     jobs += [("func", tool, (sim, "func", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "7",
                              "--workdir", os.path.join(wd, "func")))]

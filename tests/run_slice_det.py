@@ -19,7 +19,7 @@ import subprocess
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, run_tool, step
 import signoff
 import run_slice
 
@@ -91,7 +91,7 @@ def rail_clear(gds, wd):
     script = os.path.join(REPO, "flow", "rail_clear.py")
     out = []
     for extra in ([], ["--plant"]):
-        r = subprocess.run([PY, script, *extra, gds, "S", CELL], capture_output=True, text=True, timeout=600, cwd=wd)
+        r = run_tool([PY, script, *extra, gds, "S", CELL], "script", cwd=wd)
         out.append((r.returncode, (r.stdout + r.stderr).strip()))
     return out
 
@@ -142,9 +142,9 @@ def main():
     lef = os.path.join(D, f"{CELL}.lef")
     step("extraction")
     lay, pex = signoff.extract(gds, CELL, wd)
-    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd, 1800))]
-    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1800, 1)) for v in VIEWS]
-    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8_det", wd, 900))]
+    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd))]
+    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in VIEWS]
+    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8_det", wd))]
     jobs += [("planted", planted_open, (gds, info, wd))]
     jobs += [("func", run_slice.tool, (SIM, "func", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "7",
                                        "--gclk-node", "x1.b{b}_gclk", "--p-node", "x1.p", "--workdir", os.path.join(wd, "func")))]

@@ -38,7 +38,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from checks import REPO, finish, orslice, record, step
+from checks import REPO, finish, orslice, record, run_tool, step
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
@@ -95,8 +95,7 @@ exit
 
 
 def lef_checks(cells):
-    r = subprocess.run([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--check"], capture_output=True, text=True,
-                       cwd=REPO, timeout=300)
+    r = run_tool([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--check"], "script", cwd=REPO)
     record(r.returncode == 0, "lib/lef/orslice.lef equals the regenerated library LEF",
            (r.stdout + r.stderr).strip()[:300])
     planted = os.path.join(WD, "planted_lef", "orslice.lef")
@@ -107,8 +106,8 @@ def lef_checks(cells):
         bad = text[:m.start(1)] + f"{float(m.group(1)) + 0.005:.3f}" + text[m.end(1):]
         with open(planted, "w") as f:
             f.write(bad)
-        r2 = subprocess.run([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--check", "--out", planted],
-                            capture_output=True, text=True, cwd=REPO, timeout=300)
+        r2 = run_tool([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--check", "--out", planted], "script",
+                         cwd=REPO)
         record(r2.returncode == 1, "planted fault: one LEF coordinate moved by 5 nm -> the comparison fails",
                (r2.stdout + r2.stderr).strip()[:200])
     else:
@@ -116,8 +115,7 @@ def lef_checks(cells):
     tcl = os.path.join(WD, "or_read_lef.tcl")
     with open(tcl, "w") as f:
         f.write(OR_TCL.format(tech=TECH_LEF, lef=LEF))
-    r = subprocess.run(["openroad", "-no_init", "-exit", tcl], capture_output=True, text=True, timeout=300,
-                       stdin=subprocess.DEVNULL, cwd=WD)
+    r = run_tool(["openroad", "-no_init", "-exit", tcl], "openroad", cwd=WD)
     out = r.stdout + r.stderr
     warn = [l for l in out.splitlines() if re.search(r"\b(WARNING|ERROR)\b|^Error", l)]
     masters = {m[0]: m[1:] for m in re.findall(r"^MASTER (\S+) (\d+) (\d+) (\S+)", out, re.M)}
@@ -184,8 +182,7 @@ def sta(lib, script=STA_TCL, netlist=os.path.join(REPO, "flow", "openroad", "shi
     tcl = os.path.join(WD, f"sta_{tag}_{os.path.basename(lib)}.tcl")
     with open(tcl, "w") as f:
         f.write(script.format(lib=lib, netlist=netlist, ck=ck))
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True,
-                       timeout=300, stdin=subprocess.DEVNULL, cwd=WD)
+    r = run_tool(["sta", "-no_init", "-no_splash", "-exit", tcl], "openroad", cwd=WD)
     out = r.stdout + r.stderr
     with open(tcl + ".log", "w") as f:
         f.write(out)
@@ -310,8 +307,7 @@ def icarus(vfile, cell=FLOP):
     exe = os.path.join(WD, f"tb_shift4_{cell}.vvp")
     spec = ch.load_cells()["cells"][cell]
     gen = [os.path.join(REPO, "lib", "verilog", "orslice_pulsegen.v")] if spec.get("aux_pins") else []
-    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, *gen, shift4_for(cell), tb],
-                       capture_output=True, text=True, timeout=120)
+    r = run_tool(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, *gen, shift4_for(cell), tb], "icarus")
     # Icarus parses but does not run timing checks, and says so once per check: that warning is expected
     msgs = [l for l in (r.stdout + r.stderr).splitlines()
             if l.strip() and "Timing checks are not supported" not in l]
@@ -320,7 +316,7 @@ def icarus(vfile, cell=FLOP):
            "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
     if not comp:
         return
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120, cwd=WD)
+    r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
     m = re.search(r"RESULT errors=(\d+) last_clk_to_q0=([-\d.]+)", r.stdout)
     spec_c = spec
     spec = re.search(rf"\(posedge {spec_c['clock']} => \(Q \+: D\)\) = \(([\d.]+), ([\d.]+)\)", open(vfile).read())
@@ -372,15 +368,14 @@ def icarus_cg(c, vfile):
     with open(tb, "w") as f:
         f.write(CG_TB.replace("{cell}", c["name"]))
     exe = tb[:-2] + ".vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, tb], capture_output=True, text=True,
-                       timeout=120)
+    r = run_tool(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, tb], "icarus")
     msgs = [l for l in (r.stdout + r.stderr).splitlines() if l.strip() and "Timing checks are not supported" not in l]
     comp = r.returncode == 0 and not msgs
     record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
            "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
     if not comp:
         return
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120, cwd=WD)
+    r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
     m = re.search(r"RESULT errors=(\d+)", r.stdout)
     record(bool(m) and m.group(1) == "0", f"Icarus: {c['name']} model gates CLK by the enable latched at the rising edge",
            m.group(0) if m else (r.stdout + r.stderr)[-300:])
@@ -404,14 +399,13 @@ def icarus_comb(c, vfile):
     with open(path, "w") as f:
         f.write(tb)
     exe = path[:-2] + ".vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, path], capture_output=True, text=True,
-                       timeout=120)
+    r = run_tool(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, path], "icarus")
     msgs = [l for l in (r.stdout + r.stderr).splitlines() if l.strip()]
     comp = r.returncode == 0 and not msgs
     record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify) with no message", "; ".join(msgs)[:300])
     if not comp:
         return
-    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=120, cwd=WD)
+    r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
     m = re.search(r"RESULT errors=(\d+) states=(\d+)", r.stdout)
     record(bool(m) and m.group(1) == "0" and int(m.group(2)) == 2 ** n,
            f"Icarus: {c['name']} model gives {', '.join(c['outputs'].values())} on all {2 ** n} input states",
@@ -627,8 +621,8 @@ def main():
     dsd = os.path.join(WD, "datasheet")
 
     def sheet(name):
-        return subprocess.run([PY, os.path.join(REPO, "sim", "datasheet.py"), "--cell", name, "--out", dsd],
-                              capture_output=True, text=True, cwd=REPO, timeout=3600)
+        return run_tool([PY, os.path.join(REPO, "sim", "datasheet.py"), "--cell", name, "--out", dsd], "script",
+                           cwd=REPO)
     # each datasheet runs its own ngspice benches (two corners at once): JOBS // 2 sheets at a time
     with ThreadPoolExecutor(max(1, JOBS // 2)) as ex:
         runs = list(ex.map(sheet, [c["name"] for c in cells]))

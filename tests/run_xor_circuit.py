@@ -25,7 +25,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from checks import REPO, finish, record, step  # noqa: E402
+from checks import REPO, finish, record, step, run_tool  # noqa: E402
+import guards  # noqa: E402
 
 PY = sys.executable
 SCH = os.path.join(REPO, "schematics")
@@ -57,7 +58,7 @@ def write(name, text):
 
 
 # The benches run JOBS at a time and each is told JOBS=1 for its own corners/chunks: nested pools put 8
-# ngspice processes on a 2-core machine and ran them past the 900 s ngspice timeout.
+# ngspice processes on a 2-core machine.
 JOBS = max(1, int(os.environ.get("JOBS") or 0) or len(os.sched_getaffinity(0)))
 POOL = ThreadPoolExecutor(max_workers=JOBS)
 CHILD_ENV = dict(os.environ, JOBS="1")
@@ -66,7 +67,8 @@ CHILD_ENV = dict(os.environ, JOBS="1")
 def _run_logged(name, args):
     t0 = time.monotonic()
     with open(os.path.join(WD, name + ".log"), "w") as log:
-        p = subprocess.run([PY, *args], stdout=log, stderr=subprocess.STDOUT, cwd=REPO, timeout=3600, env=CHILD_ENV)
+        p = guards.run([PY, *args], "script", stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=REPO,
+                       env=CHILD_ENV)
     step(f"{name} done in {time.monotonic() - t0:.1f} s")
     with open(os.path.join(WD, name + ".log")) as f:
         return p.returncode, f.read()
@@ -79,8 +81,8 @@ def start(name, *args):
 def collect(job):
     try:
         return job.result()
-    except subprocess.TimeoutExpired as e:
-        return 2, f"ERROR: timed out: {e}"
+    except guards.HangGuardError as e:     # a failure of that bench, never a pass
+        return 2, f"ERROR: {e}"
 
 
 def lines_of(out, *prefixes):
@@ -208,12 +210,11 @@ for c in (*CELLS, "chgdet"):
 probs, _ = cdl_lint(wide)
 record(any("W=1.8 outside the pMOS finger range" in p for p in probs),
        "planted fault: a 1.8 um pMOS finger is outside the template row", "; ".join(probs) or "no problem found")
-r = subprocess.run([PY, COUNT, sch("chgdet"), "--expect", "3"], capture_output=True, text=True, cwd=REPO)
+r = run_tool([PY, COUNT, sch("chgdet"), "--expect", "3"], "script", cwd=REPO)
 out = (r.stdout + r.stderr).strip()
 record(r.returncode == 0 and "chgdet: 3 clocked of 18 transistors" in out, "chgdet clocked devices = 3 of 18", out)
 bad = write("xor2_badport.spice", xor2_txt.replace(".subckt xor2 A B X VPWR VGND", ".subckt xor2 A B X SLEEP VPWR VGND"))
-r = subprocess.run([PY, COMB, bad, "xor2", "--model", os.path.join(MOD, "xor2.v"), "--corner", "tt"],
-                   capture_output=True, text=True, cwd=REPO)
+r = run_tool([PY, COMB, bad, "xor2", "--model", os.path.join(MOD, "xor2.v"), "--corner", "tt"], "script", cwd=REPO)
 out = (r.stdout + r.stderr).strip().replace("\n", " / ")
 record(r.returncode == 2 and "SLEEP" in out, "run_comb: a cell port matching no model pin fails clearly (exit 2)", out)
 

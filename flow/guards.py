@@ -1,0 +1,184 @@
+"""Wall-clock hang guards: the one table of how long a child process may run before it is taken to be hung.
+
+House rule (issue 15): no verdict depends on wall-clock seconds.  What a run may do is bounded by counts: ngspice by
+time points and Newton iterations (sim/bench.py NGSPICE_LIMITS), CP-SAT by deterministic time (crates/place).  A
+guard here only kills a process that is hung; that run then FAILS with HangGuardError, a one-line message naming the
+tool and the guard.  No caller may turn it into a pass, a skip or a retry.
+
+Every child process of sim/, flow/ and tests/ is started through run() or start() below, and no other file of those
+folders holds a wall-clock limit: tests/run_guards.py scans them (scan()).  An outer guard (a script that runs tools)
+is above every tool guard, so a hung tool is reported by its own guard first.
+
+stdlib only.  ORSLICE_GUARD_LOG=FILE appends one line per finished run (kind, seconds, what) to FILE: the measured
+needs below came from such runs.
+"""
+import os
+import re
+import signal
+import subprocess
+import threading
+import time
+
+# kind: (guard seconds, measured need seconds).  The need is the longest run of that kind measured, with
+# ORSLICE_GUARD_LOG, on 2026-12-16: `make test` (tests/run_all.sh) with JOBS=2 on 8 shared cores at load ~8-10, and
+# the longest ngspice deck of `make corners`, run alone at the same load.  Every guard is at least MARGIN times its
+# need (tests/run_guards.py checks it); most are far more, as a loaded machine may be several times slower.
+MARGIN = 5
+GUARDS = {
+    # one ngspice deck: 299 s, cdff_sh's leakage deck at ff (200 us hold, 581k time points, make corners);
+    # in make test 89 s (pulsegen clock_load_ss)
+    "ngspice": (7200, 299),
+    # one Magic run (DRC or extraction of a cell, a slice, the block): 8.9 s (DRC of a cell's three views)
+    "magic": (600, 8.9),
+    # one KLayout run (sky130A_mr.drc on a cell, a slice or the block; a datasheet picture): 10.4 s (eq4 3x3)
+    "klayout": (600, 10.4),
+    # one netgen LVS (a cell, a slice, the block): 0.2 s (the block)
+    "netgen": (300, 0.2),
+    # one OpenROAD or OpenSTA run: 217 s (the block's place and route)
+    "openroad": (2400, 217),
+    # one iverilog compile or vvp run: under 0.1 s each
+    "icarus": (300, 0.1),
+    # one orslice CLI run: 30.7 s replaying placement records (a cell whose record is stale searches again, bounded
+    # by CP-SAT deterministic time: 200-480 s CPU for a large cell, README)
+    "orslice": (3600, 30.7),
+    # cargo build of the orslice binary: 93 s from scratch (a no-op after `make build`)
+    "cargo": (3600, 93),
+    # one sim/ or flow/ Python script run as a child for one cell or bench (run_func, run_comb, run_chgdet,
+    # datasheet, compare, rail_clear, lef_lib, signoff.py ...): 90 s.  Its tools run under their own guards, so this
+    # one is above the ngspice guard (a script of one long deck is not cut short by it)
+    "script": (14400, 90),
+    # one whole-library characterization (sim/characterize.py from flow/regen_views.py): not in make test; README:
+    # about 2 h of ngspice CPU, JOBS at a time (7200 s at JOBS=1)
+    "library": (86400, 7200),
+}
+
+_log_lock = threading.Lock()
+
+
+def below_margin(table=None):
+    """'kind: guard s < MARGIN x need s' for every guard of TABLE (default GUARDS) too close to its measured need."""
+    return [f"{k}: {g} s < {MARGIN} x {n} s" for k, (g, n) in (table or GUARDS).items() if g < MARGIN * n]
+
+
+class HangGuardError(RuntimeError):
+    """A hang guard fired: the process group was killed and the run fails."""
+
+
+def seconds(kind):
+    """The guard of KIND (a key of GUARDS); an unknown kind is a programming error."""
+    if kind not in GUARDS:
+        raise ValueError(f"flow/guards.py: no hang guard for kind {kind!r} (have {', '.join(GUARDS)})")
+    return GUARDS[kind][0]
+
+
+def message(kind, what, secs):
+    return (f"hang guard: {what} still running after {secs} s (guard '{kind}' of flow/guards.py): "
+            f"killed, this run fails")
+
+
+def _record(kind, dt, what):
+    path = os.environ.get("ORSLICE_GUARD_LOG")
+    if not path:
+        return
+    with _log_lock, open(path, "a") as f:     # one short line per write (O_APPEND)
+        f.write(f"{kind} {dt:.1f} {what}\n")
+
+
+def _kill(p):
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def start(cmd, kind, what=None, **kw):
+    """subprocess.Popen(cmd, **kw) in its own session (so the guard kills the tools a shell wrapper starts too),
+    under the guard of KIND; finish it with wait() or poll()."""
+    secs = seconds(kind)
+    if not what:
+        what = " ".join(os.path.basename(str(c)) for c in cmd[:2 if "python" in os.path.basename(str(cmd[0])) else 1])
+    p = subprocess.Popen(cmd, start_new_session=True, **kw)
+    p.guard = (kind, what, secs, time.monotonic())
+    return p
+
+
+def _expired(p):
+    kind, what, secs, t0 = p.guard
+    _kill(p)
+    p.wait()
+    _record(kind, time.monotonic() - t0, what + " (HANG GUARD)")
+    raise HangGuardError(message(kind, what, secs))
+
+
+def wait(p):
+    """Return code of a start()ed process; kills it and raises HangGuardError past its guard."""
+    kind, what, secs, t0 = p.guard
+    try:
+        rc = p.wait(timeout=max(0.0, t0 + secs - time.monotonic()))
+    except subprocess.TimeoutExpired:
+        _expired(p)
+    _record(kind, time.monotonic() - t0, what)
+    return rc
+
+
+def poll(p):
+    """p.poll() of a start()ed process; kills it and raises HangGuardError past its guard."""
+    kind, what, secs, t0 = p.guard
+    rc = p.poll()
+    if rc is None and time.monotonic() - t0 > secs:
+        _expired(p)
+    if rc is not None:
+        _record(kind, time.monotonic() - t0, what)
+    return rc
+
+
+def run(cmd, kind, what=None, input=None, capture_output=False, **kw):
+    """subprocess.run(cmd, ...) under the guard of KIND (start()); raises HangGuardError past it."""
+    if capture_output:
+        kw["stdout"] = kw["stderr"] = subprocess.PIPE
+    if input is not None:
+        kw["stdin"] = subprocess.PIPE
+    p = start(cmd, kind, what, **kw)
+    kind, what, secs, t0 = p.guard
+    with p:
+        try:
+            out, err = p.communicate(input, timeout=max(0.0, t0 + secs - time.monotonic()))
+        except subprocess.TimeoutExpired:
+            _kill(p)
+            p.communicate()
+            _record(kind, time.monotonic() - t0, what + " (HANG GUARD)")
+            raise HangGuardError(message(kind, what, secs)) from None
+    _record(kind, time.monotonic() - t0, what)
+    return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+# ------------------------------------------------------------------------------------------------ the source scan
+# A wall-clock limit written anywhere but here: a timeout argument, a wait/communicate timeout, or a child process
+# started by subprocess itself (it would carry no guard, or its own).
+_WALL_CLOCK = re.compile(r"\btimeout\s*=|\.wait\(\s*timeout|communicate\([^)]*timeout|"
+                         r"\bsubprocess\.(run|Popen|call|check_call|check_output)\(|\bos\.(system|popen)\(|"
+                         r"monotonic\(\)\s*-\s*\w+\s*[<>]=?\s*\d")
+
+
+def scan_text(text, name="<text>"):
+    """'NAME:LINE: text' of every line of Python source TEXT that sets a wall-clock limit or starts a child process
+    without this module (comments and this module's own calls are not findings)."""
+    bad = []
+    for n, ln in enumerate(text.splitlines(), 1):
+        code = ln.split("#", 1)[0]
+        if _WALL_CLOCK.search(code):
+            bad.append(f"{name}:{n}: {ln.strip()}")
+    return bad
+
+
+def scan(root, folders=("sim", "flow", "tests")):
+    """scan_text() over every .py file under ROOT/FOLDERS except this one."""
+    bad, me = [], os.path.abspath(__file__)
+    for folder in folders:
+        for d, _, files in sorted(os.walk(os.path.join(root, folder))):
+            for fn in sorted(files):
+                path = os.path.join(d, fn)
+                if fn.endswith(".py") and os.path.abspath(path) != me:
+                    with open(path, errors="replace") as f:
+                        bad += scan_text(f.read(), os.path.relpath(path, root))
+    return bad

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Issue 15: no verdict depends on wall-clock seconds.
+
+  * count limits of every ngspice deck (sim/bench.py NGSPICE_OPTIONS, TRAN_POINTS, written into each deck by
+    run_ngspice): ngspice 45 applies the options as written; a transient that needs one time point more than the
+    limit fails through it with ngspice's own message, at exactly the limit, and one that needs fewer passes;
+  * hang guards (flow/guards.py): a hung process is killed by its guard and the run FAILS with one line naming the
+    tool and the guard (ngspice through bench.run_ngspice and characterize.run_deck, which would otherwise read
+    the partial RES lines a hung deck printed; Magic through signoff; a script through guards.run / start+wait /
+    start+poll; a guard that reaches the top of a stage); the same guards pass a process that ends in time;
+  * the table: every guard at least guards.MARGIN times its measured need;
+  * source scan: no timeout, wait/communicate timeout or subprocess call in sim/, flow/, tests/ outside
+    flow/guards.py; planted lines of each form are reported by the same scan.
+"""
+import os
+import re
+import shutil
+import sys
+import tempfile
+import time
+
+from checks import REPO, finish, record, step
+import guards
+
+sys.path.insert(0, os.path.join(REPO, "sim"))
+import bench  # noqa: E402
+import characterize as ch  # noqa: E402
+import signoff  # noqa: E402
+
+WD = os.path.join(REPO, "build", "guards")
+os.makedirs(WD, exist_ok=True)
+TMAX = 1e-12        # the count-limit decks' max step: one accepted time point per TMAX of a quiet RC
+
+
+def rc_deck(points):
+    """A quiet RC whose transient takes about POINTS accepted time points (max step TMAX), printing its count."""
+    return "\n".join(["* count-limit case: RC, max step 1 ps", "V1 a 0 1", "R1 a b 1k", "C1 b 0 1p", ".control",
+                      f"tran 1p {points * TMAX:.6e} 0 {TMAX:.0e}", "print length(time)", ".endc", ".end"]) + "\n"
+
+
+def rows(log):
+    m = re.search(r"^length\(time\) = ([0-9.e+]+)", open(log).read(), re.M)
+    return int(float(m.group(1))) if m else None
+
+
+def count_limits():
+    step("count limits: the options ngspice applies")
+    deck = "\n".join(["* options listing", "V1 a 0 1", "R1 a 0 1k", ".control", "op", "option", ".endc", ".end"]) + "\n"
+    out, log = bench.run_ngspice(deck, WD, "options")
+    want = dict(re.findall(r"(itl1|itl2|itl4|gminsteps|srcsteps)=(\d+)", bench.NGSPICE_OPTIONS))
+    got = dict(re.findall(r"^(itl1|itl2|itl4|gminsteps|srcsteps)\b[^=]*= (\d+)", out, re.M))
+    record(len(want) == 5 and got == want, "ngspice 45 applies NGSPICE_OPTIONS as written",
+           f"written {want}, listed {got}")
+    text = open(os.path.join(WD, "options.sp")).read().splitlines()
+    record(text[1] == bench.NGSPICE_OPTIONS and f"stop after {bench.TRAN_POINTS}" in text,
+           "the deck on disk carries the options and the time-point limit", f"{text[1]!r}")
+    for name, bad in (("no .control section", "* x\nV1 a 0 1\nR1 a 0 1\n.op\n.end\n"),
+                      ("its own itl4", "* x\n.options itl4=50\nV1 a 0 1\nR1 a 0 1\n.control\nop\n.endc\n.end\n")):
+        try:
+            bench.run_ngspice(bad, WD, "refused")
+            record(False, f"a deck with {name} is refused", "ran")
+        except bench.BenchError as e:
+            record("bench.py" in str(e) or ".control" in str(e), f"a deck with {name} is refused", str(e))
+
+    n = bench.TRAN_POINTS
+    step(f"count limits: a transient of {n} - 100 and of {n} + 100 time points (TRAN_POINTS = {n})")
+    t0 = time.monotonic()
+    try:
+        _, log = bench.run_ngspice(rc_deck(n - 100), WD, "points_under")
+        got = rows(log)
+        record(got is not None and n - 200 < got <= n, f"a transient of {n - 100} points passes the limit",
+               f"{got} accepted points ({time.monotonic() - t0:.1f} s)")
+    except bench.BenchError as e:
+        record(False, f"a transient of {n - 100} points passes the limit", str(e))
+    t0 = time.monotonic()
+    try:
+        bench.run_ngspice(rc_deck(n + 100), WD, "points_over")
+        record(False, f"a transient of {n + 100} points fails through the time-point limit", "passed")
+    except bench.CountLimitError as e:
+        got = rows(os.path.join(WD, "points_over.log"))
+        record(bench.COUNT_LIMIT_MSG in str(e) and got == n, f"a transient of {n + 100} points fails through the "
+               f"time-point limit, at exactly {n} points", f"{e}; stopped at {got} points, "
+               f"{time.monotonic() - t0:.1f} s (guard {guards.seconds('ngspice')} s)")
+    except bench.BenchError as e:
+        record(False, f"a transient of {n + 100} points fails through the time-point limit", str(e))
+    # characterize.run_deck reads partial RES lines of a failed deck: a count limit must not be one of them (the
+    # same deck again: it stops at the same count)
+    deck = rc_deck(n + 100).replace(".endc", "echo RES p0 1 2 3\n.endc")
+    try:
+        ch.run_deck(deck, WD, "points_over_res")
+        record(False, "characterize.run_deck: a deck past its time-point limit fails though it printed RES", "passed")
+    except bench.CountLimitError as e:
+        got = rows(os.path.join(WD, "points_over_res.log"))
+        record(got == n, "characterize.run_deck: a deck past its time-point limit fails though it printed RES, "
+               f"at exactly {n} points again", f"{e}; stopped at {got} points")
+
+
+def fake_tool(name, body):
+    """A directory holding an executable NAME that runs BODY (sh); returns the directory."""
+    d = tempfile.mkdtemp(prefix=f"fake_{name}_", dir=WD)
+    with open(os.path.join(d, name), "w") as f:
+        f.write("#!/bin/sh\n" + body + "\n")
+    os.chmod(os.path.join(d, name), 0o755)
+    return d
+
+
+def dead(pid_file):
+    """True when the pid written to PID_FILE is gone (or a zombie) within 5 s."""
+    pid = int(open(pid_file).read().split()[0])
+    for _ in range(50):
+        try:
+            with open(f"/proc/{pid}/stat") as f:
+                if f.read().split(")")[-1].split()[0] == "Z":
+                    return True
+        except FileNotFoundError:
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def expect_hang(name, fn, exc, tool):
+    """FN must raise EXC (a hang guard) with one line naming TOOL and the guard, well after the 1 s guard only."""
+    t0 = time.monotonic()
+    try:
+        r = fn()
+        record(False, name, f"returned {r!r}")
+        return
+    except exc as e:
+        msg, dt = str(e), time.monotonic() - t0
+        ok = isinstance(e, guards.HangGuardError) and "hang guard" in msg and tool in msg and "\n" not in msg
+        record(ok and 1.0 <= dt < 30, name, f"{msg} [{dt:.1f} s]")
+    except Exception as e:  # noqa: BLE001 - any other outcome is this check's failure
+        record(False, name, f"{type(e).__name__}: {e}")
+
+
+def hang_guards():
+    saved = dict(guards.GUARDS)
+    path0 = os.environ["PATH"]
+    try:
+        for k in ("ngspice", "magic", "script"):
+            guards.GUARDS[k] = (1, saved[k][1])      # a tiny guard: a 1 s hang is caught in this test
+        step("hang guards: a fake ngspice that prints RES and hangs, under a 1 s guard")
+        pid = os.path.join(WD, "ngspice.pid")
+        d = fake_tool("ngspice", f'echo "RES p0 1 2 3"\nsleep 60 &\necho $! > {pid}\nwait')
+        os.environ["PATH"] = d + os.pathsep + path0
+        deck = "* x\nV1 a 0 1\nR1 a 0 1\n.control\nop\n.endc\n.end\n"
+        expect_hang("bench.run_ngspice: a hung ngspice fails through its hang guard",
+                    lambda: bench.run_ngspice(deck, WD, "hung"), bench.HangError, "ngspice")
+        record(dead(pid), "the hung ngspice's child process is killed with it", pid)
+        expect_hang("characterize.run_deck: a hung deck that printed RES fails, never read as a result",
+                    lambda: ch.run_deck(deck, WD, "hung_res"), bench.HangError, "ngspice")
+        shutil.rmtree(d)
+        os.environ["PATH"] = path0
+
+        step("hang guards: Magic through signoff, a script through guards.run / start + wait / start + poll")
+        expect_hang("signoff: a hung Magic fails through its hang guard",
+                    lambda: signoff._run(["sh", "-c", "sleep 60"], WD, "magic", what="magic hung.tcl"),
+                    signoff.SignoffHang, "magic")
+        res = signoff.run_parallel([("hung magic", signoff._run, (["sh", "-c", "sleep 60"], WD, "magic"))], 1)
+        record(isinstance(res["hung magic"], guards.HangGuardError),
+               "signoff.run_parallel: a hung job's result is its hang-guard error (a failure)", str(res["hung magic"]))
+        expect_hang("guards.run: a hung script fails", lambda: guards.run(["sleep", "60"], "script", "sleep 60"),
+                    guards.HangGuardError, "sleep 60")
+        expect_hang("guards.start + wait: a hung script fails",
+                    lambda: guards.wait(guards.start(["sleep", "60"], "script", "sleep 60")),
+                    guards.HangGuardError, "sleep 60")
+
+        def poll_loop():
+            p = guards.start(["sleep", "60"], "script", "sleep 60")
+            while guards.poll(p) is None:
+                time.sleep(0.1)
+            return p.returncode
+        expect_hang("guards.start + poll: a hung script fails", poll_loop, guards.HangGuardError, "sleep 60")
+        r = guards.run(["sh", "-c", "exit 3"], "script", capture_output=True)
+        record(r.returncode == 3, "the same 1 s guard passes a process that ends in time (its own exit code kept)",
+               f"rc {r.returncode}")
+        try:
+            guards.run(["true"], "nokit")
+            record(False, "an unknown guard kind is refused", "ran")
+        except ValueError as e:
+            record("nokit" in str(e), "an unknown guard kind is refused", str(e))
+    finally:
+        guards.GUARDS.clear()
+        guards.GUARDS.update(saved)
+        os.environ["PATH"] = path0
+
+    step("hang guards: a guard that reaches the top of a stage")
+    child = ("import sys; sys.path.insert(0, 'tests'); import checks, guards\n"
+             "guards.GUARDS['script'] = (1, 1)\n"
+             "checks.run_tool(['sleep', '60'], 'script')\n"
+             "print('PASS not reached')\n")
+    r = guards.run([sys.executable, "-c", child], "script", cwd=REPO, capture_output=True, text=True)
+    lines = [ln for ln in (r.stdout + r.stderr).splitlines() if ln.strip()]
+    record(r.returncode == 1 and len(lines) == 1 and lines[0].startswith("FAIL hang guard") and "script" in lines[0],
+           "a hang guard at the top of a stage: exit 1, one FAIL line naming the guard, no trace",
+           f"rc {r.returncode}: {' | '.join(lines)[:300]}")
+
+
+def table():
+    step("guard table: each guard at least MARGIN x its measured need")
+    record(not guards.below_margin(), f"every guard is at least {guards.MARGIN} x its measured need",
+           "; ".join(f"{k} {g} s / {n} s" for k, (g, n) in guards.GUARDS.items()))
+    planted = dict(guards.GUARDS, ngspice=(guards.MARGIN * guards.GUARDS["ngspice"][1] - 1, guards.GUARDS["ngspice"][1]))
+    bad = guards.below_margin(planted)
+    record(len(bad) == 1 and bad[0].startswith("ngspice:"),
+           "planted: an ngspice guard 1 s below MARGIN x its need is reported", "; ".join(bad))
+
+
+def source_scan():
+    step("source scan: wall-clock limits only in flow/guards.py")
+    bad = guards.scan(REPO)
+    record(not bad, "no timeout, wait/communicate timeout or subprocess call in sim/, flow/, tests/ outside "
+           "flow/guards.py", "; ".join(bad)[:600])
+    t = "time" + "out"      # joined here so this file's own text holds none of the planted forms
+    plants = {"a literal timeout argument": f"    r = run(cmd, {t}=120)",
+              "a wait with a timeout": f"    p.wait({t}=900)",
+              "a communicate with a timeout": f"    out, _ = p.communicate(input, {t}=t)",
+              "a subprocess call": "    r = subprocess." + "run(['true'])",
+              "a Popen": "    p = subprocess." + "Popen(['sleep', '1'])",
+              "a polled wall-clock limit": "        if time.monotonic() - t0 > " + "1800:"}
+    root = tempfile.mkdtemp(prefix="scan_", dir=WD)
+    os.makedirs(os.path.join(root, "sim"))
+    with open(os.path.join(root, "sim", "planted.py"), "w") as f:
+        f.write("import subprocess\n\n\ndef f(cmd):\n" + "\n".join(plants.values()) + "\n")
+    found = guards.scan(root)
+    for n, (what, line) in enumerate(plants.items(), 5):
+        record(any(b.startswith(f"sim/planted.py:{n}:") for b in found), f"planted: {what} is reported by the scan",
+               line.strip())
+    record(not guards.scan_text("    r = guards.run(cmd, 'script')  # no timeout= here\n"),
+           "a guards.run call (and a comment) is not a finding", "")
+    shutil.rmtree(root)
+
+
+if __name__ == "__main__":
+    count_limits()
+    hang_guards()
+    table()
+    source_scan()
+    finish()

@@ -147,7 +147,7 @@ from a long sleep at Q 0.93 V / QB 0.69 V, the latch's balance point, and its fi
 (tt); with 0.84 Q/QB reach a rail before the first edge, CLK->Q within 1 %. eq4 (`partners`, `split_inputs`
 in sim/cells.json): one deck per (slew, input), the tables over a subset of the other inputs' states (the
 partner bit 0 and 1, all others 0; stated in the Liberty header and the datasheet), leakage over all 256 states in
-16 decks of 16 (one operating point of 256 instances ran past the 900 s ngspice limit); full tt+ss: the 80 table decks
+16 decks of 16 (one operating point of 256 instances took more than 900 s); full tt+ss: the 80 table decks
 2900 s wall with 2 jobs at load ~35, the leakage 557 s wall / 764 s CPU; its ci subset is one table deck and one leakage deck. No kit comparison for eq4.
 
 CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.42 um the extracted
@@ -300,6 +300,36 @@ metal must not half-overlap the cell's own cut).
 - `sim/compare.py` simulates a kit cell once per build tree (`build/sim/kit_results/`, keyed by deck, netlist and
   the analysing code): the datasheets compare eight flip-flops with the same dfxtp_1.
 
+## Limits are counts, not seconds (issue 15)
+No verdict depends on wall-clock seconds. What a run may do is bounded by counts; a wall-clock guard only kills a
+hung process, and that run then fails.
+- ngspice: `bench.run_ngspice` writes the count limits into every deck it runs (`sim/bench.py` NGSPICE_OPTIONS and
+  TRAN_POINTS; the `.sp` files on disk carry them): `.options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`
+  after the title and `stop after 5000000` first in the `.control` section. Measured on ngspice 45: a Newton
+  limit is exact (an operating point that needs 172 iterations is solved with itl1=172 and not with 171, which
+  hands it to the gmin/source/transient-op fallbacks, each a bounded number of steps), but NIiter raises any limit
+  below 100 to 100 (a 76-iteration solve passes with itl1=50; itl4=10, 100 and 1000 give byte-identical waveforms
+  of a 17k-point deck), so the written defaults enforce 100 iterations per solve and leave every result as it was
+  (`sim/characterize.py --subset ci --check`: 0 differences); a step below delmin = 1e-11 x tmax ends a run with "timestep too small" (every deck gives tmax);
+  `itl5`, SPICE2's total-iteration limit, is accepted and ignored (itl5=20 let 20,260 iterations through). The
+  time-point bound is a `stop after N` breakpoint, counted per transient in accepted time points (also in a
+  `.control` loop): past it ngspice says "tran simulation interrupted" and `run_ngspice` raises CountLimitError,
+  which `characterize.run_deck` never reads as a result. Longest need: 581,142 points (cdff_sh's leakage deck at ff,
+  200 us hold, `make corners`); in `make test` 52,995 (eq4's comb deck); the limit is 8.6x the longest.
+- Hang guards: `flow/guards.py` holds the one table, kind -> (guard s, measured need s): ngspice 7200 / 299,
+  magic 600 / 8.9, klayout 600 / 10.4, netgen 300 / 0.2, openroad 2400 / 217, icarus 300 / 0.1, orslice 3600 / 30.7,
+  cargo 3600 / 93, script 14400 / 90, library 86400 / 7200 (make test, JOBS=2 at load ~8-10, 2026-12-16; every
+  guard at least 5x its need). Every child process of sim/, flow/ and tests/ starts through `guards.run` or
+  `guards.start` (its own session, the whole group killed); a guard that fires raises HangGuardError, one line
+  naming the tool and the guard (`bench.HangError`, `signoff.SignoffHang`; a stage it reaches prints `FAIL hang
+  guard: ...` and exits 1). `ORSLICE_GUARD_LOG=FILE` appends kind, seconds and tool of every finished run to FILE.
+- `tests/run_guards.py` (stage `guards`, about 1 min): the options ngspice lists are the ones written; a transient
+  of TRAN_POINTS - 100 points passes and one of TRAN_POINTS + 100 fails with ngspice's own message at exactly
+  TRAN_POINTS points (also through `characterize.run_deck` with RES lines printed); a fake ngspice, Magic and
+  script that hang under a 1 s guard fail with the guard's line (their child killed too) and the same guard passes
+  a process that ends; each guard against its need; a source scan finds no `timeout=`, wait/communicate timeout
+  or subprocess call in sim/, flow/, tests/ outside `flow/guards.py`, and reports a planted line of each form.
+
 ## Register slice (issue 7): `orslice build slice8`
 `crates/slice` assembles the 8-bit slice from cells of the same placement model and drawing code
 (`cells::build`), then draws only the short wires between their edge pins: 9 rows of 5.44 um (bits 0-7,
@@ -385,8 +415,8 @@ VPWR and .temp), one corner after the other, JOBS ngspice processes at a time; `
 after each corner. Names follow the kit (`bench.corner_name`): `ff` is its ff_n40C_1v95; the kit's hd Liberty has no
 sf/fs and nothing above 100 C, so those are written in its pattern: orslice__sf_025C_1v80, orslice__fs_025C_1v80
 (nominal V and T, only the n/p skew differs from tt), orslice__tt_n40C_1v80, orslice__tt_125C_1v80. At these corners
-a leakage deck holds 200 us (CPSFF at sf still drifted 10 % inside the 20 us default; 2 ms made cdff_sh's deck run
-past the 3600 s limit at ff).
+a leakage deck holds 200 us (CPSFF at sf still drifted 10 % inside the 20 us default; at 2 ms cdff_sh's deck
+at ff had not finished after 3600 s).
 The corner Liberty files are build-only (`build/corners/liberty/`, not committed): one corner of the 15-cell library
 is about an hour of two ngspice jobs, so keeping five committed files equal to the layout would cost hours of
 simulation on every template change, and even a ci-subset check per corner would add ~5x the tt subset to `make
