@@ -1,9 +1,9 @@
 """Wall-clock hang guards: the one table of how long a child process may run before it is taken to be hung.
 
 House rule (issue 15): no verdict depends on wall-clock seconds.  What a run may do is bounded by counts: ngspice by
-time points and Newton iterations (sim/bench.py NGSPICE_LIMITS), CP-SAT by deterministic time (crates/place).  A
-guard here only kills a process that is hung; that run then FAILS with HangGuardError, a one-line message naming the
-tool and the guard.  No caller may turn it into a pass, a skip or a retry.
+time points and Newton iterations (sim/bench.py NGSPICE_OPTIONS, TRAN_POINTS), CP-SAT by deterministic time
+(crates/place).  A guard here only kills a process that is hung; that run then FAILS with HangGuardError, a one-line
+message naming the tool and the guard.  No caller may turn it into a pass, a skip or a retry.
 
 Every child process of sim/, flow/ and tests/ is started through run() or start() below, and no other file of those
 folders holds a wall-clock limit: tests/run_guards.py scans them (scan()).  An outer guard (a script that runs tools)

@@ -327,7 +327,8 @@ def with_count_limits(deck_text, tran_points=TRAN_POINTS):
         raise BenchError("deck has no .control section: its analyses would have no time-point limit")
     for ln in lines:
         t = ln.strip().lower()
-        if t.startswith((".option", "option ", "stop ")) and any(k in t for k in ("itl", "gminsteps", "srcsteps", "after")):
+        limits = ("itl", "gminsteps", "srcsteps", "after")
+        if t.startswith((".option", "option ", "stop ")) and any(k in t for k in limits):
             raise BenchError(f"deck sets a count limit itself ({ln.strip()}): they are set once, in sim/bench.py")
     out = lines[:1] + [NGSPICE_OPTIONS] + lines[1:ctl[0] + 1] + [f"stop after {tran_points}"] + lines[ctl[0] + 1:]
     return "\n".join(out)

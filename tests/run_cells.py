@@ -15,7 +15,6 @@ planted via that must be caught). Counts use one rule for every cell: gate on CL
 Writes reports/<cell>.md."""
 import os
 import re
-import subprocess
 import sys
 import time
 

@@ -14,7 +14,7 @@ KIT = os.path.join(REPO, "rules", "sky130A.toml")
 
 
 def one_line_error(name, cmd, expect, env=None, must_not_exist=None):
-    r = tool(cmd, "script" if cmd[0] == sys.executable else "orslice", cwd=REPO, env=env)
+    r = run_tool(cmd, "script" if cmd[0] == sys.executable else "orslice", cwd=REPO, env=env)
     lines = [l for l in r.stderr.splitlines() if l.strip()]
     ok = (r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) is not None
           and "panicked" not in r.stderr and "Traceback" not in r.stderr)

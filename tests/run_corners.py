@@ -22,7 +22,6 @@ corner's Liberty file (and FAILs); the finished jobs are kept in build/corners/r
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor

@@ -200,7 +200,8 @@ def table():
     step("guard table: each guard at least MARGIN x its measured need")
     record(not guards.below_margin(), f"every guard is at least {guards.MARGIN} x its measured need",
            "; ".join(f"{k} {g} s / {n} s" for k, (g, n) in guards.GUARDS.items()))
-    planted = dict(guards.GUARDS, ngspice=(guards.MARGIN * guards.GUARDS["ngspice"][1] - 1, guards.GUARDS["ngspice"][1]))
+    need = guards.GUARDS["ngspice"][1]
+    planted = dict(guards.GUARDS, ngspice=(guards.MARGIN * need - 1, need))
     bad = guards.below_margin(planted)
     record(len(bad) == 1 and bad[0].startswith("ngspice:"),
            "planted: an ngspice guard 1 s below MARGIN x its need is reported", "; ".join(bad))

@@ -20,7 +20,6 @@ Writes reports/slice8.md.  Heavy tools run JOBS (default 3) at a time."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 

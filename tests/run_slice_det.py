@@ -15,7 +15,6 @@ Writes reports/slice8_det.md.  Heavy tools run JOBS (default 3) at a time."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 

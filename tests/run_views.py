@@ -33,7 +33,6 @@ BENCH=1: only characterize one flip-flop at one corner (full tables, tt) and pri
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
