@@ -11,6 +11,7 @@ FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import characterize as ch  # noqa: E402
+import guards  # noqa: E402
 import signoff  # noqa: E402
 
 
@@ -21,7 +22,8 @@ def orslice_exe():
 
 def orslice(*args):
     """Runs the orslice binary, raising on failure."""
-    r = subprocess.run([orslice_exe(), *args], cwd=REPO, capture_output=True, text=True)
+    r = guards.run([orslice_exe(), *args], "orslice", cwd=REPO, capture_output=True, text=True,
+                   stdin=subprocess.DEVNULL)
     if r.returncode != 0:
         # An ordinary exception: a job pool records it as that job's failure and carries on.
         raise RuntimeError(f"orslice {' '.join(args)} failed: {r.stderr.strip() or r.stdout.strip()}")

@@ -11,6 +11,7 @@ With ORSLICE_RESULTS set (tests/run_all.sh), every check is also appended to tha
 """
 import json
 import os
+import subprocess
 import sys
 import threading
 import time
@@ -18,6 +19,7 @@ import time
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "flow"))
 from views import orslice  # noqa: E402,F401  (the stages run the binary through checks.orslice)
+import guards  # noqa: E402
 import kit  # noqa: E402
 
 try:
@@ -41,8 +43,8 @@ def step(msg):
 
 
 def _script():
-    """The test a result belongs to: the running script, or ORSLICE_TEST for a check made outside one."""
-    return os.environ.get("ORSLICE_TEST") or os.path.relpath(os.path.abspath(sys.argv[0]), REPO)
+    """The test a result belongs to: the running script."""
+    return os.path.relpath(os.path.abspath(sys.argv[0]), REPO)
 
 
 def _log(kind, ok, name, detail):
@@ -72,6 +74,24 @@ def target(ok, name, measured=""):
     _log("target", ok, name, measured)
     print(f"{'PASS' if ok else 'UNMET'} {name}{': ' + measured if measured else ''}", flush=True)
     return ok
+
+
+def run_tool(cmd, kind, **kw):
+    """cmd run to its end (output captured as text, stdin /dev/null, **kw) under the hang guard of KIND
+    (flow/guards.py).  A guard that fires raises guards.HangGuardError: the check or the stage fails."""
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    return guards.run(cmd, kind, capture_output=True, text=True, **kw)
+
+
+def _hang_hook(tp, e, tb, _default=sys.excepthook):
+    """A hang guard that reaches the top of a stage ends it with its one line (and exit 1), not a trace."""
+    if issubclass(tp, guards.HangGuardError):
+        print(f"FAIL {e}", flush=True)
+    else:
+        _default(tp, e, tb)
+
+
+sys.excepthook = _hang_hook
 
 
 def finish():

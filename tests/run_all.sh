@@ -37,6 +37,7 @@ run_stage() {   # name, command...
 run_stage cargo       python3 tests/run_cargo.py
 run_stage cli-errors  python3 tests/run_cli_errors.py
 run_stage house       python3 tests/run_house.py
+run_stage guards      python3 tests/run_guards.py
 run_stage models      python3 tests/run_models.py
 run_stage fresh-make  python3 tests/run_fresh_make.py
 run_stage rule-cases  python3 tests/run_rule_cases.py
@@ -52,11 +53,8 @@ run_stage slice       python3 tests/run_slice.py
 run_stage slice-det   python3 tests/run_slice_det.py
 run_stage views       python3 tests/run_views.py
 run_stage unmet-list  python3 tests/run_unmet.py
-# The brief's budget: CI ends within 60 minutes (a row of the list, measured on this run's wall time so far).
-ORSLICE_TEST=tests/run_all.sh python3 -c "import sys; sys.path.insert(0, 'tests'); import checks, os; w = int(sys.argv[1]); \
-checks.target(w <= 3600, 'make test ends within 60 minutes', f'{w} s wall on {len(os.sched_getaffinity(0))} cores')" \
-  $((SECONDS - t_run)) > /dev/null
-run_stage unmet       python3 tests/unmet.py --block "$LOGS/unmet.txt"
+# --wall: the brief's budget (CI ends within 60 minutes), a row of the list measured on this run's wall time so far
+run_stage unmet       python3 tests/unmet.py --block "$LOGS/unmet.txt" --wall $((SECONDS - t_run))
 printf '{"run": "%s", "head": "%s", "dirty": %s, "complete": true, "passed": %d, "failed": %d}\n' \
   "$ORSLICE_RUN_ID" "$(git rev-parse HEAD 2>/dev/null)" \
   "$([ -z "$(git status --porcelain --untracked-files=no 2>/dev/null)" ] && echo false || echo true)" \

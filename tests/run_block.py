@@ -25,6 +25,7 @@ import time
 
 from checks import REPO, finish, orslice, record, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
+import guards
 import signoff
 import sta_checks
 
@@ -213,7 +214,7 @@ def openroad(lef, libs, wd, die, tap_dist):
            "TAP_DIST": str(tap_dist), "FILLERS": " ".join(FILLERS),
            "MACROS": " ".join(f"{inst} {c} {r}" for inst, (c, r) in MACRO_SPOTS.items())}
     rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "block.tcl")],
-                           wd, 1200, env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
+                           wd, "openroad", env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
     return rc, out
 
 
@@ -240,7 +241,7 @@ report_net -digits 5 clk
 {sta_checks.check_types_tcl(case or corner)}}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
 exit
 """)
-    return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, 300, log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
+    return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad", log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
 
 
 def cells_without_liberty(liberty_text, cells):
@@ -267,9 +268,10 @@ def capture_check_types():
                   f"set_max_fanout {fanout} [current_design]", sta_checks.check_types_tcl(case)]
     with open(tcl, "w") as f:
         f.write("if {[catch {\n" + "\n".join(lines) + '\n} err]} { puts "STA_SCRIPT_ERROR: $err"; exit 2 }\nexit\n')
-    _, small_out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, 300,
+    _, small_out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad",
                                 log=os.path.join(wd, "sta_check_types.log"), what="sta check types")
-    version = subprocess.run([signoff._tool("sta"), "-version"], capture_output=True, text=True).stdout.strip()
+    version = guards.run([signoff._tool("sta"), "-version"], "openroad", capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL).stdout.strip()
     text = ["# OpenSTA report_check_types listings (flow/sta_checks.py check_types_tcl), read by tests/run_block.py.",
             f"# Captured by `python3 tests/run_block.py --capture-check-types` with OpenSTA {version}, tt Liberty:",
             "#   block_tt: the routed block (tests/cases/block.v with the SPEF of build/block/pnr), as the block stage runs it;",
@@ -349,7 +351,7 @@ def magic_merge(gds_files, lef, defp, gds_out, wd):
            "DEF": defp, "TOP": TOP, "OUT": gds_out}
     if os.path.exists(gds_out):
         os.remove(gds_out)
-    return signoff._magic("magic_def.tcl", env, wd, 900, os.path.join(wd, "magic_def.log"))
+    return signoff._magic("magic_def.tcl", env, wd, os.path.join(wd, "magic_def.log"))
 
 
 def main():
@@ -457,14 +459,14 @@ def main():
         step("Magic DRC, KLayout deck, extraction + LVS in parallel")
         spice = block_spice(os.path.join(wd, f"{TOP}.sch.spice"), CELLS)
         lvs_dir = os.path.join(wd, "lvs")
-        jobs = [("magic-drc", signoff.magic_drc, (merged, [TOP], wd, 1800)),
-                ("klayout-drc", signoff.klayout_drc, (merged, TOP, wd, 1800, 2)),
-                ("lvs", lambda: signoff.lvs(signoff.extract(merged, TOP, lvs_dir, 1800)[0], TOP, spice, TOP, lvs_dir, 900), ())]
+        jobs = [("magic-drc", signoff.magic_drc, (merged, [TOP], wd)),
+                ("klayout-drc", signoff.klayout_drc, (merged, TOP, wd, 2)),
+                ("lvs", lambda: signoff.lvs(signoff.extract(merged, TOP, lvs_dir)[0], TOP, spice, TOP, lvs_dir), ())]
         planted = block_spice(os.path.join(wd, f"{TOP}.sch_swapped.spice"), CELLS, swap_d=True)
         phys_gds = os.path.join(phys, "orslice_phys.gds")
         phys_cells = ["orslice_tap"] + FILLERS + [PHYS_ARRAY]
         jobs += [("phys magic-drc", signoff.magic_drc, (phys_gds, phys_cells, os.path.join(wd, "phys"))),
-                 ("phys klayout-drc", signoff.klayout_drc, (phys_gds, PHYS_ARRAY, os.path.join(wd, "phys"), 900, 1))]
+                 ("phys klayout-drc", signoff.klayout_drc, (phys_gds, PHYS_ARRAY, os.path.join(wd, "phys"), 1))]
         res = signoff.run_parallel(jobs, n_jobs)
         r = res["phys magic-drc"]
         for c in phys_cells:
@@ -489,7 +491,7 @@ def main():
         else:
             record(r[0], "netgen LVS: extracted block vs block.v + schematics/*.cdl", r[1])
             try:
-                bad = signoff.lvs(os.path.join(lvs_dir, f"{TOP}.lvs.spice"), TOP, planted, TOP, os.path.join(wd, "lvs_planted"), 900)
+                bad = signoff.lvs(os.path.join(lvs_dir, f"{TOP}.lvs.spice"), TOP, planted, TOP, os.path.join(wd, "lvs_planted"))
                 record(not bad[0], "planted fault: two flops' D nets swapped in the block netlist -> LVS fails", bad[1])
             except signoff.SignoffError as e:
                 record(False, "planted fault: two flops' D nets swapped in the block netlist -> LVS fails", str(e))

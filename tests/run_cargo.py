@@ -10,12 +10,13 @@ import subprocess
 import sys
 
 from checks import REPO, finish, record, step
+import guards
 
 
 def executables():
     """{test executable path: source file relative to the repository}, from cargo's build messages."""
-    r = subprocess.run(["cargo", "test", "--workspace", "--locked", "--no-run", "--message-format=json"], cwd=REPO,
-                       capture_output=True, text=True)
+    r = guards.run(["cargo", "test", "--workspace", "--locked", "--no-run", "--message-format=json"], "cargo",
+                   cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = {}
     for ln in r.stdout.splitlines():
         try:
@@ -35,30 +36,30 @@ def main():
         record(False, "cargo test builds", r.stderr.strip().splitlines()[-1] if r.stderr.strip() else f"rc={r.returncode}")
         finish()
     step(f"cargo test --workspace --locked ({len(exes)} test executables)")
-    p = subprocess.Popen(["cargo", "test", "--workspace", "--locked"], cwd=REPO, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
-    src, seen = None, 0
-    for ln in p.stdout:
+    at = {"src": None, "seen": 0}
+
+    def each(ln):
         print(ln, end="", flush=True)
         m = re.match(r"\s+Running (.+?) \((.+)\)$", ln)
         if m:
             exe = os.path.realpath(os.path.join(REPO, m.group(2)))
-            src = exes.get(exe)
-            if src is None:
+            at["src"] = exes.get(exe)
+            if at["src"] is None:
                 record(False, f"cargo: test executable {m.group(2)} is known", "not in cargo's build messages")
-                src = m.group(1)
-            continue
+                at["src"] = m.group(1)
+            return
         m = re.match(r"\s+Doc-tests (\S+)$", ln)
         if m:
-            src = f"doc:{m.group(1)}"
-            continue
+            at["src"] = f"doc:{m.group(1)}"
+            return
         m = re.match(r"test (.+?) \.\.\. (ok|FAILED|ignored)\b", ln)
-        if m and src:
-            seen += 1
+        if m and at["src"]:
+            at["seen"] += 1
             name, verdict = m.groups()
-            record(verdict == "ok", f"{src}::{name}", "ignored: a skipped test (only the list may hold a skip)"
+            record(verdict == "ok", f"{at['src']}::{name}", "ignored: a skipped test (only the list may hold a skip)"
                    if verdict == "ignored" else ("" if verdict == "ok" else "FAILED"))
-    rc = p.wait()
+    rc = guards.stream(["cargo", "test", "--workspace", "--locked"], "cargo", each, cwd=REPO, stdin=subprocess.DEVNULL)
+    seen = at["seen"]
     record(rc == 0 and seen > 0, "cargo test --workspace exits 0", f"rc={rc}, {seen} tests")
     finish()
 

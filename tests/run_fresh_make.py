@@ -22,21 +22,20 @@ one value changed by one unit of its last digit (a Liberty delay by 0.1 ps, a Ve
 LEF coordinate by 5 nm, a datasheet figure) must report that difference; and the make gate's: the same make, for
 the combinational cell alone, with a specify delay of its committed Verilog model changed in the copy, must exit
 non-zero and name the file.
-Prints each line of make's output with the elapsed time. A hung make is killed after GUARD_S (a wall-clock guard
+Prints each line of make's output with the elapsed time. A hung make is killed by its hang guard ('make' in flow/guards.py; a wall-clock guard
 only against a hang; the stage then fails).
 """
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import threading
 import time
 
 from checks import REPO, finish, record, step
 from run_views import edit_table_value
 from views import file_difference
+import guards
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import characterize as ch  # noqa: E402
@@ -47,14 +46,13 @@ TREE = os.path.join(WD, "tree")
 STEMS = ("cpsff", "xor2")                 # one flip-flop, one combinational cell
 CELLS = [f"orslice_{s}" for s in STEMS]
 FLOP = CELLS[0]
-GUARD_S = 3 * 3600
 
 
 def copy_tree():
     """The working tree's files into TREE (removed first); returns the number of files."""
     shutil.rmtree(WD, ignore_errors=True)
-    r = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=REPO,
-                       capture_output=True, text=True)
+    r = guards.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], "command", cwd=REPO,
+                   capture_output=True, text=True)
     if r.returncode != 0:
         raise OSError(f"git ls-files in {REPO}: {r.stderr.strip()[:200]}")
     n = 0
@@ -75,25 +73,22 @@ def copy_tree():
 
 def run_make(jobs, stems, log):
     """make views, reduced to `stems`, in TREE; every output line printed with the elapsed time and kept in
-    WD/<log>. Returns (exit code, output); a make still running after GUARD_S is killed (exit code None)."""
+    WD/<log>. Returns (exit code, output); a make killed by its hang guard gives exit code None."""
     cmd = ["make", "views", f"LIBRARY={' '.join(stems)}", "LAYOUTS=", "VIEWS=ci", f"JOBS={jobs}"]
     step(f"in {os.path.relpath(TREE, REPO)}: {' '.join(cmd)}")
     # as a fresh shell would: no target dir or binary of the main tree, nothing of a calling make's command line
     env = {k: v for k, v in os.environ.items()
            if k not in ("CARGO_TARGET_DIR", "ORSLICE", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     out = []
-    with subprocess.Popen(cmd, cwd=TREE, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, errors="replace", start_new_session=True) as p:
-        guard = threading.Timer(GUARD_S, os.killpg, (p.pid, signal.SIGKILL))
-        guard.start()
-        for ln in p.stdout:
-            out.append(ln)
-            step(f"  make: {ln.rstrip()}")
-        rc = p.wait()
-        hung = not guard.is_alive()
-        guard.cancel()
-    if hung:
-        out.append(f"killed: still running after {GUARD_S} s (hung)\n")
+
+    def each(ln):
+        out.append(ln)
+        step(f"  make: {ln.rstrip()}")
+    try:
+        rc, hung = guards.stream(cmd, "make", each, cwd=TREE, env=env, stdin=subprocess.DEVNULL), False
+    except guards.HangGuardError as e:
+        rc, hung = None, True
+        out.append(f"{e}\n")
     with open(os.path.join(WD, log), "w") as f:
         f.write("".join(out))
     return (None if hung else rc), "".join(out)
@@ -128,9 +123,9 @@ def planted_copy(src, name, edit):
 def tool(*args):
     """A script of the copy (text comparisons, seconds), run in the copy: (exit code, output); None when it hung."""
     try:
-        r = subprocess.run([PY, *args], cwd=TREE, capture_output=True, text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        return None, f"killed: {' '.join(args)[:200]} still running after 1800 s (hung)"
+        r = guards.run([PY, *args], "script", cwd=TREE, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except guards.HangGuardError as e:
+        return None, str(e)
     return r.returncode, (r.stdout + r.stderr).strip()
 
 

@@ -26,6 +26,7 @@ import threading
 
 from checks import REPO, finish, record, step
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
+import guards
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
@@ -144,20 +145,19 @@ def fet_processes(lib, want):
             f"print(bench.fet_models({lib!r}, out_dir=sys.argv[1]))")
 
     def run_round(d):
-        ps = [subprocess.Popen([sys.executable, "-c", code, d], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True) for _ in range(WRITERS)]
+        ps = [guards.start([sys.executable, "-c", code, d], "script", stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                           stderr=subprocess.PIPE, text=True) for _ in range(WRITERS)]
         for p in ps:
             p.stdin.write("go\n")
-            p.stdin.flush()
+            p.stdin.close()
         results = []
         for p in ps:
             try:
-                out, err = p.communicate(timeout=300)     # a guard against a hung child only: it then fails
-            except subprocess.TimeoutExpired:
-                p.kill()
-                out, err = p.communicate()
-                err = "killed: hung\n" + err
-            results.append(out.strip() if p.returncode == 0 else RuntimeError(err.strip() or f"exit {p.returncode}"))
+                rc = guards.wait(p)                       # its output is one short line: no pipe fills
+                out, err = p.stdout.read(), p.stderr.read()
+            except guards.HangGuardError as e:            # a hung writer fails the round
+                rc, out, err = -1, "", str(e)
+            results.append(out.strip() if rc == 0 else RuntimeError(err.strip() or f"exit {rc}"))
         return results, os.path.join(d, os.path.basename(want)), {open(want, "rb").read()}
     return rounds("processes", PROCESS_ROUNDS, run_round)
 

@@ -28,6 +28,7 @@ import sys
 import time
 
 from checks import REPO, finish, record, step, target
+import guards
 import signoff
 
 HERE = os.path.join(REPO, "tests")
@@ -64,7 +65,7 @@ def orslice_bin():
     if b:
         return os.path.abspath(b)
     t = time.monotonic()
-    r = subprocess.run(["cargo", "build", "--quiet", "--bin", "orslice"], cwd=REPO)
+    r = guards.run(["cargo", "build", "--quiet", "--bin", "orslice"], "cargo", cwd=REPO, stdin=subprocess.DEVNULL)
     if r.returncode != 0:
         raise SystemExit("ERROR: cargo build failed")
     step(f"cargo build ({time.monotonic() - t:.1f}s)")
@@ -72,7 +73,7 @@ def orslice_bin():
 
 
 def run(cmd):
-    return subprocess.run(cmd, cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    return guards.run(cmd, "orslice", cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
 def checker_findings(orslice, gds, rules=None):
@@ -163,9 +164,9 @@ def main():
     magic_cells = [r["cell"] for r in rows if r["gds"] == "rule_cases.gds"]
     wd = os.path.join(REPO, "build", "signoff", "rule_cases")
     jobs = [
-        ("magic", signoff.magic_drc, (gds, magic_cells, wd, 120)),
-        ("klayout", signoff.klayout_drc, (gds_all, "rule_cases_all", wd, 120, 1)),
-        ("magic-loosened", signoff.magic_drc, (loose_pass, ["li_3_pass"], os.path.join(wd, "loosened"), 120)),
+        ("magic", signoff.magic_drc, (gds, magic_cells, wd)),
+        ("klayout", signoff.klayout_drc, (gds_all, "rule_cases_all", wd, 1)),
+        ("magic-loosened", signoff.magic_drc, (loose_pass, ["li_3_pass"], os.path.join(wd, "loosened"))),
     ]
     t = time.monotonic()
     res = signoff.run_parallel(jobs, 3)

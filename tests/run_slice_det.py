@@ -15,11 +15,10 @@ Writes reports/slice8_det.md.  Heavy tools run JOBS (default 3) at a time."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, step, target
+from checks import REPO, finish, orslice, record, run_tool, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 # tests/run_slice.py, not sim/run_slice.py (sim/ modules put their folder first on the path)
@@ -94,7 +93,7 @@ def rail_clear(gds, wd):
     script = os.path.join(REPO, "flow", "rail_clear.py")
     out = []
     for extra in ([], ["--plant"]):
-        r = subprocess.run([PY, script, *extra, gds, "S", CELL], capture_output=True, text=True, timeout=600, cwd=wd)
+        r = run_tool([PY, script, *extra, gds, "S", CELL], "script", cwd=wd)
         out.append((r.returncode, (r.stdout + r.stderr).strip()))
     return out
 
@@ -148,9 +147,9 @@ def main():
     spec = run_slice.spec_gates(gds, CELL, "slice8_det", wd, "P,P,S")
     step("extraction")
     lay, pex = signoff.extract(gds, CELL, wd)
-    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd, 1800))]
-    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1800, 1)) for v in VIEWS]
-    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8_det", wd, 900))]
+    jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd))]
+    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in VIEWS]
+    jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8_det", wd))]
     jobs += [("planted", planted_open, (gds, info, wd))]
     jobs += [("func", run_slice.tool, (SIM, "func", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "7",
                                        "--gclk-node", "x1.b{b}_gclk", "--p-node", "x1.p", "--workdir", os.path.join(wd, "func")))]

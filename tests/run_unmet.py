@@ -14,10 +14,9 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 
-from checks import REPO, finish, record, step
+from checks import REPO, finish, record, run_tool, step
 import unmet
 
 CASES = os.path.join(REPO, "tests", "cases", "unmet")
@@ -29,9 +28,9 @@ def case(name):
 
 
 def one_line_error(name, path, expect):
-    r = subprocess.run([sys.executable, os.path.join(REPO, "tests", "unmet.py"), "--targets", path,
-                        "--results", case("results.jsonl"), "--run-id", "A", "--report", os.path.join(WD, "x.md")],
-                       cwd=REPO, capture_output=True, text=True, env=dict(os.environ, ORSLICE_RESULTS=""))
+    r = run_tool([sys.executable, os.path.join(REPO, "tests", "unmet.py"), "--targets", path,
+                  "--results", case("results.jsonl"), "--run-id", "A", "--report", os.path.join(WD, "x.md")],
+                 "command", cwd=REPO, env=dict(os.environ, ORSLICE_RESULTS=""))
     lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
     ok = r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) and "Traceback" not in r.stderr
     record(bool(ok), name, lines[0] if len(lines) == 1 else f"rc={r.returncode} stderr={r.stderr.strip()[:300]!r}")
@@ -88,10 +87,10 @@ def main():
     record(unmet.skip_markers([clean]) == [], "a file without markers passes the scan", "0 markers")
 
     step("make release")
-    tags0 = subprocess.run(["git", "tag", "-l"], cwd=REPO, capture_output=True, text=True).stdout
-    r = subprocess.run(["make", "--no-print-directory", "release"], cwd=REPO, capture_output=True, text=True)
+    tags0 = run_tool(["git", "tag", "-l"], "command", cwd=REPO).stdout
+    r = run_tool(["make", "--no-print-directory", "release"], "command", cwd=REPO)
     out = r.stdout + r.stderr
-    tags1 = subprocess.run(["git", "tag", "-l"], cwd=REPO, capture_output=True, text=True).stdout
+    tags1 = run_tool(["git", "tag", "-l"], "command", cwd=REPO).stdout
     n = re.search(r"release refused: (\d+) unmet rows", out)
     ids = {row["id"] for row in unmet.load_targets()}
     printed = [ln.split("|")[1].strip() for ln in out.splitlines() if ln.startswith("| ") and ln.split("|")[1].strip() in ids]
@@ -100,8 +99,7 @@ def main():
            "make release refuses while the list holds rows, printing them, and tags nothing",
            (n.group(0) if n else out.strip().splitlines()[-1] if out.strip() else f"rc={r.returncode}"))
     args = (f"--targets {case('met.toml')} --results {case('met.jsonl')} --run {case('met_run.json')} --dry-run")
-    r = subprocess.run(["make", "--no-print-directory", "release", f"RELEASE_ARGS={args}"], cwd=REPO,
-                       capture_output=True, text=True)
+    r = run_tool(["make", "--no-print-directory", "release", f"RELEASE_ARGS={args}"], "command", cwd=REPO)
     out = (r.stdout + r.stderr).strip()
     record(r.returncode == 0 and "release allowed" in out, "make release goes ahead when every row is met (dry run)",
            out.splitlines()[-1] if out else f"rc={r.returncode}")

@@ -25,6 +25,7 @@ import tomllib
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "flow"))
+import guards  # noqa: E402
 LOGS = os.path.join(REPO, "build", "test_logs")
 TARGETS = os.path.join(REPO, "tests", "targets.toml")
 RESULTS = os.path.join(LOGS, "results.jsonl")
@@ -207,7 +208,7 @@ def skip_markers(roots):
 
 
 def git(*args):
-    r = subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True)
+    r = guards.run(["git", *args], "command", cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return r.stdout.strip() if r.returncode == 0 else None
 
 
@@ -248,8 +249,8 @@ def release(a):
     if a.dry_run:
         print(f"release allowed: every row of {os.path.relpath(a.targets, REPO)} met; would tag {tag}")
         return 0
-    r = subprocess.run(["git", "tag", "-a", tag, "-m", f"orslice {tag}: every row of the list met (run {run['run']})"],
-                       cwd=REPO, capture_output=True, text=True)
+    r = guards.run(["git", "tag", "-a", tag, "-m", f"orslice {tag}: every row of the list met (run {run['run']})"],
+                   "command", cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if r.returncode:
         print(f"release failed: git tag {tag}: {r.stderr.strip()}")
         return 1
@@ -265,12 +266,13 @@ def main(argv=None):
     ap.add_argument("--run-id", default=os.environ.get("ORSLICE_RUN_ID"))
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--block", help="also write the printed block here")
+    ap.add_argument("--wall", type=int, help="make test's wall time so far (s): the 60-minute row")
     ap.add_argument("--release", action="store_true")
     ap.add_argument("--dry-run", action="store_true")
     a = ap.parse_args(argv)
     if a.release:
         return release(a)
-    from checks import finish, record      # the stage's own PASS/FAIL lines
+    from checks import finish, record, target      # the stage's own PASS/FAIL lines
     import atomic
     try:
         rows = load_targets(a.targets)
@@ -279,6 +281,8 @@ def main(argv=None):
         print(f"unmet: {e}", file=sys.stderr)
         record(False, "the list of unmet figures is well-formed", str(e))
         finish()
+    if a.wall is not None:
+        target(a.wall <= 3600, "make test ends within 60 minutes", f"{a.wall} s wall on {len(os.sched_getaffinity(0))} cores")
     results = load_results(a.results, a.run_id)
     record(bool(a.run_id) and bool(results), "this run's results found",
            f"{len(results)} results of run {a.run_id}")
