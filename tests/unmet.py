@@ -283,15 +283,17 @@ def main(argv=None):
         finish()
     if a.wall is not None:
         target(a.wall <= 3600, "make test ends within 60 minutes", f"{a.wall} s wall on {len(os.sched_getaffinity(0))} cores")
-    results = load_results(a.results, a.run_id)
-    record(bool(a.run_id) and bool(results), "this run's results found",
-           f"{len(results)} results of run {a.run_id}")
-    evals, orphans = evaluate(rows, results)
-    record(not orphans, "every target() check is a row of the list",
-           "; ".join(f"{r['test']}: {r['name']}" for r in orphans[:5]) or f"{sum(r['kind'] == 'target' for r in results)} target checks")
     hits = skip_markers([os.path.join(REPO, "tests"), os.path.join(REPO, "crates")])
     record(not hits, "no skip or expect-fail marker in tests/ or crates/ outside the list",
            "; ".join(f"{p}:{i}: {t[:80]}" for p, i, t in hits[:5]) or "none")
+    results = load_results(a.results, a.run_id)
+    record(bool(a.run_id) and bool(results), "this run's results found",
+           f"{len(results)} results of run {a.run_id}")
+    _, orphans = evaluate(rows, results)
+    record(not orphans, "every target() check is a row of the list",
+           "; ".join(f"{r['test']}: {r['name']}" for r in orphans[:5]) or f"{sum(r['kind'] == 'target' for r in results)} target checks")
+    # again with this stage's own checks, which rows name too
+    evals, _ = evaluate(rows, load_results(a.results, a.run_id))
     text, unmet = render(evals)
     atomic.write_atomic(a.report, text)
     block = f"== unmet figures: {len(unmet)} of {len(evals)} rows (reports/unmet.md)\n" + "".join(
