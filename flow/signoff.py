@@ -29,6 +29,7 @@ FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
 sys.path.insert(0, FLOW)
 import guards  # noqa: E402
+from atomic import write_atomic  # noqa: E402
 SENTINEL = "MAGIC_SCRIPT_ERROR"
 
 
@@ -169,7 +170,55 @@ def extract(gds, cell, outdir):
             os.remove(f)
     _magic("magic_extract.tcl", {"GDS": gds, "CELL": cell, "OUT_DIR": outdir}, outdir,
            os.path.join(outdir, f"magic_extract.{cell}.log"))
+    # Magic writes devices and parasitics in a run-dependent order: every simulation of the netlist, and its hash,
+    # must not depend on the run that extracted it
+    if os.path.isfile(outs[1]):
+        canonical_netlist(outs[1])
     return outs
+
+
+def canonical_netlist(path):
+    """Rewrites a Magic-extracted netlist in a canonical order (in place): Magic writes the same devices and
+    parasitic capacitors in a run-dependent order, which would change the netlist hash and the
+    simulator's summation order. Devices (X...) and capacitors (C...) inside the .subckt are sorted by
+    their connections and values (a capacitor's two nodes in name order) and renumbered; nothing else
+    changes. extract() applies it to every netlist it writes. Returns True when the file changed."""
+    with open(path) as f:
+        lines = []
+        for ln in f.read().split("\n"):
+            if ln.startswith("+") and lines:      # continuation: one logical line
+                lines[-1] += " " + ln[1:].strip()
+            else:
+                lines.append(ln)
+    out, devs, caps, inside = [], [], [], False
+
+    def flush():
+        devs.sort()
+        caps.sort(key=lambda x: (x[0], x[1], x[2]))
+        return ([f"X{k} {d}" for k, d in enumerate(devs)]
+                + [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps)])
+
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = True
+        elif tok and tok[0].lower() == ".ends" and inside:
+            out += flush()
+            devs, caps, inside = [], [], False
+        elif inside and tok and tok[0][:1] in "Xx":
+            devs.append(ln.split(None, 1)[1])
+            continue
+        elif inside and len(tok) == 4 and tok[0][:1] in "Cc":
+            a, b = sorted(tok[1:3])
+            caps.append((a, b, tok[3]))
+            continue
+        out.append(ln)
+    text = "\n".join(out)
+    with open(path) as f:
+        if f.read() == text:
+            return False
+    write_atomic(path, text)     # called from threads: each writes its own temporary file
+    return True
 
 
 def lvs(layout_spice, layout_cell, schematic, schematic_cell, outdir=None):

@@ -53,7 +53,7 @@ def ensure_cell(c):
     if not os.path.isfile(pex) or os.path.getmtime(pex) < os.path.getmtime(files[0]):
         signoff.extract(files[0], sub, os.path.dirname(pex))
         how += ", extracted"
-    ch.canonical_netlist(pex)
+    signoff.canonical_netlist(pex)
     return how
 
 

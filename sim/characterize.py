@@ -63,6 +63,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 import liberty  # noqa: E402
+from signoff import canonical_netlist  # noqa: E402,F401  (flow/: every extraction is put in this order)
 
 REPO = bench.REPO
 CELLS_JSON = os.path.join(bench.SIM, "cells.json")
@@ -205,50 +206,6 @@ def comb_arcs(c):
                 if lo != hi:
                     arcs.append((p, o, side, "positive_unate" if hi else "negative_unate"))
     return arcs
-
-
-def canonical_netlist(path):
-    """Rewrites a Magic-extracted netlist in a canonical order (in place): Magic writes the same devices and
-    parasitic capacitors in a run-dependent order, which would change the netlist hash and the
-    simulator's summation order. Devices (X...) and capacitors (C...) inside the .subckt are sorted by
-    their connections and values (a capacitor's two nodes in name order) and renumbered; nothing else
-    changes. Returns True when the file changed."""
-    with open(path) as f:
-        lines = []
-        for ln in f.read().split("\n"):
-            if ln.startswith("+") and lines:      # continuation: one logical line
-                lines[-1] += " " + ln[1:].strip()
-            else:
-                lines.append(ln)
-    out, devs, caps, inside = [], [], [], False
-
-    def flush():
-        devs.sort()
-        caps.sort(key=lambda x: (x[0], x[1], x[2]))
-        return ([f"X{k} {d}" for k, d in enumerate(devs)]
-                + [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps)])
-
-    for ln in lines:
-        tok = ln.split()
-        if tok and tok[0].lower() == ".subckt":
-            inside = True
-        elif tok and tok[0].lower() == ".ends" and inside:
-            out += flush()
-            devs, caps, inside = [], [], False
-        elif inside and tok and tok[0][:1] in "Xx":
-            devs.append(ln.split(None, 1)[1])
-            continue
-        elif inside and len(tok) == 4 and tok[0][:1] in "Cc":
-            a, b = sorted(tok[1:3])
-            caps.append((a, b, tok[3]))
-            continue
-        out.append(ln)
-    text = "\n".join(out)
-    with open(path) as f:
-        if f.read() == text:
-            return False
-    bench.write_atomic(path, text)     # called from the bench threads: each writes its own temporary file
-    return True
 
 
 def netlist_hash(path):

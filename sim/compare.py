@@ -36,6 +36,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
+import signoff  # noqa: E402  (flow/, on the path through bench)
 import characterize as ch  # noqa: E402
 
 REPO = bench.REPO
@@ -64,7 +65,7 @@ def ensure_netlist(c):
                         gds, c["subckt"]], "script", cwd=REPO)
     if r.returncode != 0 or not os.path.isfile(c["netlist_abs"]):
         raise ch.CharError(f"kit extraction of {c['subckt']} failed: {(r.stdout + r.stderr)[-600:]}")
-    ch.canonical_netlist(c["netlist_abs"])
+    signoff.canonical_netlist(c["netlist_abs"])
 
 
 def compose(cfg, c):
@@ -77,7 +78,7 @@ def compose(cfg, c):
         k = dict(cfg["cells"][kit])
         k["netlist_abs"] = os.path.join(REPO, k["netlist"])
         ensure_netlist(k)
-        ch.canonical_netlist(k["netlist_abs"])
+        signoff.canonical_netlist(k["netlist_abs"])
         with open(k["netlist_abs"]) as f:
             texts.append("\n".join(ln for ln in f.read().split("\n") if ln.strip().lower() != ".end"))
         ports = bench.subckt_ports(k["netlist_abs"], k["subckt"])

@@ -36,6 +36,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
+import signoff  # noqa: E402  (flow/, on the path through bench)
 
 REPO = bench.REPO
 NBITS = 8
@@ -119,12 +120,11 @@ def measure_pulse(corner, wd=None):
     """50 % width (s) and 20-80 % rise / fall (s) of the extracted pulsegen's PULSE at `corner`, CLK 50 ps
     (20-80 %) ramps, with NBITS extracted cdff_sh bits on PULSE/PULSEB (one bit plus a mirror of NBITS-1).
     Cached in build/sh/pulse_<corner>.json under the sha256 of the (canonical) wrapper holding both netlists."""
-    import characterize
     wd = wd or os.path.join(REPO, "build", "sh")
     os.makedirs(wd, exist_ok=True)
     wrap = os.path.join(wd, f"cdff_sh_gen_{corner}.spice")
     sub = write("cdff_sh", "gen", wrap)
-    characterize.canonical_netlist(wrap)     # Magic's run-dependent order must not change the measurement
+    signoff.canonical_netlist(wrap)     # Magic's run-dependent order must not change the measurement
     with open(wrap, "rb") as f:
         key = hashlib.sha256(f.read()).hexdigest()
     cache = os.path.join(wd, f"pulse_{corner}.json")
