@@ -82,3 +82,17 @@ The test also plants faults in `block_tt` (a row that does not parse, a missing 
 unit, a VIOLATED row gone, a listing cut at max_count) and each must be an error. Regenerate the file, after the
 Liberty or the block changes, with `python3 tests/run_block.py --capture-check-types` (it needs a routed block in
 build/block/pnr/).
+
+## The list of unmet figures (`unmet/`)
+
+Inputs of `tests/run_unmet.py`, which tests `tests/unmet.py` itself (the real list is `tests/targets.toml`):
+
+- `targets.toml` with `results.jsonl`: one row of each verdict against synthetic results of run `A` (met; a
+  check that missed, with its measured value; a check that passed only in run `B` or in another test; a row with
+  no check, "not built"; a row over two cells with one cell's result missing). The results end with a line cut
+  short, as a killed writer leaves it: it must count as no result.
+- `orphan.jsonl`: a target() result no row names, which must be reported.
+- `malformed.toml` (a string never closed on line 3), `verdict.toml` (a row with `met = true`) and `missing.toml`
+  (a row without its limit): each must be refused in one line naming the file and line.
+- `met.toml`, `met.jsonl`, `met_run.json`: a list every result meets, from a complete run: `make release
+  RELEASE_ARGS="... --dry-run"` must go ahead (the real list must be refused).
