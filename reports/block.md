@@ -22,4 +22,4 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | Magic DRC (full), merged GDS | 0 errors |
 | KLayout sky130A_mr.drc, merged GDS | 0 errors |
 | netgen LVS | Circuits match uniquely. |
-| stage time | 309 s wall, 242 s CPU (tools) |
+| stage time | 218 s wall, 228 s CPU (tools) |
