@@ -2,7 +2,7 @@
 
 ```
 make         # build every cell and view from source (fetches crates via cargo; checks the image's EDA tools and OR-Tools)
-make test    # run every test (the stages of tests/run_all.sh), then print the list of unmet figures
+make test    # run every test (the stages of tests/run_all.sh; about 27 min on 2 cores), then the unmet figures
 make release # tag v<version>: refused while the list holds a row
 ```
 `make` is `make cells` (every layout into build/: PCell sweep, rule cases, the 16 library cells with their tap and
@@ -323,10 +323,15 @@ metal must not half-overlap the cell's own cut).
   `tests/run_models.py` (stage `models`) checks byte-identical waveforms with both at tt/ss/ff, and that the
   wrong corner differs. `ORSLICE_FULL_MODELS=1` loads the whole section.
 - `tests/run_all.sh` prints wall and CPU seconds per stage (on a shared machine wall time alone misleads).
-- Budget (60 min on 2 cores): `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 48131bf (2026-12-16, 16
-  library cells, the block with its hold buffers): 1429 passed, 0 failed in 20.3 min wall, the cargo build included.
-  Stages (wall / CPU s): cells 306 / 597, views 275 / 487, block 238 / 244, slice 174 / 320, pcell-sweep 66 / 127,
-  damage 39 / 74, the rest under 20 s each. (a59d87f, 15 cells, with the other six cores busy: 23.4 min.)
+- Budget (60 min on 2 cores): `HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of cf5103a
+  (2026-12-17, with the stages of issue 15: house, guards, fresh-make, flops-circuit, slice-det, unmet-list, unmet):
+  1633 passed, 0 failed and 73 of 163 rows of the list unmet, in 26.7 min wall (43 min CPU), the cargo build
+  included, with four other cores busy. Stages (wall / CPU s): cells 337 / 660, views 251 / 442, slice-det 239 / 450,
+  block 186 / 193, slice 147 / 259, fresh-make 105 / 178, pcell-sweep 56 / 106, guards 53 / 44, damage 51 / 98, house
+  40 / 67, the rest under 30 s each. (48131bf, before issue 15: 1429 passed in 20.3 min.)
+- A fresh clone's `make` (`HOME=<empty folder> JOBS=8 taskset -c 4-7 make`, cf5103a's tree): 20.9 min wall, 78 min
+  CPU (characterization 1063 s wall / 4191 s CPU, datasheets 92 / 360 s); afterwards `git status` is clean: every
+  committed view rewritten byte for byte.
 - One thread per ngspice: the image's ngspice is built with OpenMP and starts 2 device-load threads whatever
   OMP_NUM_THREADS says (only `set num_threads` in an init file sets it). With JOBS ngspice processes side by side
   on 2 cores, each spun in the other's barriers: a 100 ns chgdet+cpsff deck, two copies on cores 5,6, took 200 s
