@@ -329,7 +329,7 @@ metal must not half-overlap the cell's own cut).
   included, with four other cores busy. Stages (wall / CPU s): cells 337 / 660, views 251 / 442, slice-det 239 / 450,
   block 186 / 193, slice 147 / 259, fresh-make 105 / 178, pcell-sweep 56 / 106, guards 53 / 44, damage 51 / 98, house
   40 / 67, the rest under 30 s each. (48131bf, before issue 15: 1429 passed in 20.3 min.)
-- A fresh clone's `make` (`HOME=<empty folder> JOBS=8 taskset -c 4-7 make`, cf5103a's tree): 20.9 min wall, 78 min
+- A fresh clone's `make` (`HOME=<empty folder> JOBS=8 taskset -c 4-7 make`, 3954155, the same code): 20.9 min wall, 78 min
   CPU (characterization 1063 s wall / 4191 s CPU, datasheets 92 / 360 s); afterwards `git status` is clean: every
   committed view rewritten byte for byte.
 - One thread per ngspice: the image's ngspice is built with OpenMP and starts 2 device-load threads whatever
