@@ -13,6 +13,10 @@ export ORSLICE_RUN_ID="$(date -u +%Y%m%dT%H%M%SZ)-$$"
 export ORSLICE_RESULTS="$PWD/$LOGS/results.jsonl"
 : > "$ORSLICE_RESULTS"
 t_run=$SECONDS
+# What was tested: the commit, and whether the tracked files differed from it when the run began (the stages
+# rewrite reports/ themselves, so the tree at the end says nothing about the tested sources).
+run_head=$(git rev-parse HEAD 2>/dev/null)
+run_dirty=$([ -z "$(git status --porcelain --untracked-files=no 2>/dev/null)" ] && echo false || echo true)
 cpu_s() {       # user+sys CPU seconds of every finished child process so far (bash `times` in THIS shell)
   times > "$LOGS/.times"
   tail -n 1 "$LOGS/.times" | awk '{ s = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); s += a[1] * 60 + a[2] } printf "%d", s }'
@@ -56,9 +60,7 @@ run_stage unmet-list  python3 tests/run_unmet.py
 # --wall: the brief's budget (CI ends within 60 minutes), a row of the list measured on this run's wall time so far
 run_stage unmet       python3 tests/unmet.py --block "$LOGS/unmet.txt" --wall $((SECONDS - t_run))
 printf '{"run": "%s", "head": "%s", "dirty": %s, "complete": true, "passed": %d, "failed": %d}\n' \
-  "$ORSLICE_RUN_ID" "$(git rev-parse HEAD 2>/dev/null)" \
-  "$([ -z "$(git status --porcelain --untracked-files=no 2>/dev/null)" ] && echo false || echo true)" \
-  "$total_pass" "$total_fail" > "$LOGS/run.json"
+  "$ORSLICE_RUN_ID" "$run_head" "$run_dirty" "$total_pass" "$total_fail" > "$LOGS/run.json"
 echo "== stage times"
 printf '  %s\n' "${stages[@]}"
 cat "$LOGS/unmet.txt" 2>/dev/null || echo "== unmet figures: the list could not be computed (see the unmet stage)"

@@ -8,9 +8,12 @@
     naming file and line;
   * the skip / expect-fail marker scan finds planted markers (#[ignore], pytest.mark.skip, NOT_YET, xfail) and
     passes a clean file;
-  * `make release` refuses today, printing the unmet rows of tests/targets.toml and creating no tag; with a list
-    that every result meets (tests/cases/unmet/met.toml, --dry-run) it would tag.
+  * `make release` refuses today, printing the unmet rows of tests/targets.toml and creating no tag; in a scratch
+    repository, with a list that every result meets (tests/cases/unmet/met.toml), it goes ahead (dry run, then a
+    real tag), and refuses when the run began on another HEAD, with uncommitted changes, failed a check or did not
+    complete.
 """
+import json
 import os
 import re
 import shutil
@@ -98,11 +101,38 @@ def main():
            and tags0 == tags1,
            "make release refuses while the list holds rows, printing them, and tags nothing",
            (n.group(0) if n else out.strip().splitlines()[-1] if out.strip() else f"rc={r.returncode}"))
-    args = (f"--targets {case('met.toml')} --results {case('met.jsonl')} --run {case('met_run.json')} --dry-run")
-    r = run_tool(["make", "--no-print-directory", "release", f"RELEASE_ARGS={args}"], "command", cwd=REPO)
-    out = (r.stdout + r.stderr).strip()
-    record(r.returncode == 0 and "release allowed" in out, "make release goes ahead when every row is met (dry run)",
-           out.splitlines()[-1] if out else f"rc={r.returncode}")
+
+    # The go-ahead and the other refusals in a scratch repository (its HEAD is what a release would tag): a list that
+    # met.jsonl (run M) meets, and a run record written here for each case.
+    scratch = os.path.join(WD, "repo")
+    os.makedirs(scratch)
+    for cmd in (["init", "-q"], ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "--allow-empty", "-m", "c"]):
+        run_tool(["git", *cmd], "command", cwd=scratch)
+    head = run_tool(["git", "rev-parse", "HEAD"], "command", cwd=scratch).stdout.strip()
+
+    def release(name, dry=True, **run):
+        rec = os.path.join(WD, f"{name}.json")
+        with open(rec, "w") as f:
+            json.dump(dict({"run": "M", "head": head, "dirty": False, "complete": True, "passed": 1, "failed": 0}, **run), f)
+        args = (f"--targets {case('met.toml')} --results {case('met.jsonl')} --run {rec} --repo {scratch}"
+                + (" --dry-run" if dry else ""))
+        r = run_tool(["make", "--no-print-directory", "release", f"RELEASE_ARGS={args}"], "command", cwd=REPO)
+        tags = run_tool(["git", "tag", "-l"], "command", cwd=scratch).stdout.split()
+        return r.returncode, (r.stdout + r.stderr).strip(), tags
+
+    rc, out, tags = release("met")
+    record(rc == 0 and "release allowed" in out and not tags, "make release goes ahead when every row is met (dry run)",
+           out.splitlines()[-1] if out else f"rc={rc}")
+    rc, out, tags = release("met_tag", dry=False)
+    record(rc == 0 and tags == ["v" + unmet.version()], "make release tags HEAD when every row is met",
+           f"rc={rc}, tags {tags}: {out.splitlines()[-1] if out else ''}")
+    for name, run, why in [("other_head", {"head": "0" * 40}, "ran on 000000000000"),
+                           ("dirty", {"dirty": True}, "with uncommitted changes"),
+                           ("failed", {"failed": 1}, "had 1 failed checks"),
+                           ("incomplete", {"complete": False}, "no complete `make test` run")]:
+        rc, out, _ = release(name, **run)
+        record(rc != 0 and why in out, f"make release refuses a met list when the run {name.replace('_', ' ')}",
+               next((ln for ln in out.splitlines() if why in ln), out.splitlines()[-1] if out else f"rc={rc}"))
     finish()
 
 

@@ -10,8 +10,9 @@ of THIS run (the run id of tests/run_all.sh) from that test and every matched re
 holds no verdict: a key it does not define (`met = true`) is an error, and results of another run are ignored.
 A row with no checks is "not built". A target() check that no row names fails the run: the list is the only
 place where a miss may pass.
---release refuses (exit 1), printing the unmet rows, unless the last complete `make test` ran on this commit with
-a clean tree and met every row; then it tags v<version> (--dry-run: says so and tags nothing).
+--release refuses (exit 1), printing the unmet rows, unless the last complete `make test` (build/test_logs/run.json)
+began on this HEAD with no uncommitted change, failed no check and met every row; then it tags v<version> (--dry-run:
+every check the same, then it says the tag instead of making it).
 Errors in the list are one line naming file and line.
 """
 import argparse
@@ -207,8 +208,8 @@ def skip_markers(roots):
     return hits
 
 
-def git(*args):
-    r = guards.run(["git", *args], "command", cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def git(repo, *args):
+    r = guards.run(["git", *args], "command", cwd=repo, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return r.stdout.strip() if r.returncode == 0 else None
 
 
@@ -228,13 +229,15 @@ def release(a):
         run = json.load(open(a.run))
     except (OSError, json.JSONDecodeError):
         run = {}
-    head, dirty = git("rev-parse", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
+    head = git(a.repo, "rev-parse", "HEAD")
     why = []
     if not run.get("complete"):
         why.append(f"no complete `make test` run recorded in {os.path.relpath(a.run, REPO)}")
-    if not a.dry_run and (run.get("head") != head or run.get("dirty") or dirty):
-        why.append(f"the last `make test` ran on {str(run.get('head'))[:12]}{' (dirty)' if run.get('dirty') else ''}, "
-                   f"this tree is {str(head)[:12]}{' (dirty)' if dirty else ''}")
+    elif run.get("failed", 1):
+        why.append(f"the last `make test` had {run.get('failed', '?')} failed checks")
+    if run.get("complete") and (run.get("head") != head or run.get("dirty", True)):
+        why.append(f"the last `make test` ran on {str(run.get('head'))[:12]}"
+                   f"{' with uncommitted changes' if run.get('dirty', True) else ''}, HEAD is {str(head)[:12]}")
     evals, orphans = evaluate(rows, load_results(a.results, run.get("run")))
     text, unmet = render(evals)
     if unmet or orphans or why:
@@ -250,7 +253,7 @@ def release(a):
         print(f"release allowed: every row of {os.path.relpath(a.targets, REPO)} met; would tag {tag}")
         return 0
     r = guards.run(["git", "tag", "-a", tag, "-m", f"orslice {tag}: every row of the list met (run {run['run']})"],
-                   "command", cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                   "command", cwd=a.repo, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if r.returncode:
         print(f"release failed: git tag {tag}: {r.stderr.strip()}")
         return 1
@@ -268,7 +271,8 @@ def main(argv=None):
     ap.add_argument("--block", help="also write the printed block here")
     ap.add_argument("--wall", type=int, help="make test's wall time so far (s): the 60-minute row")
     ap.add_argument("--release", action="store_true")
-    ap.add_argument("--dry-run", action="store_true")
+    ap.add_argument("--dry-run", action="store_true", help="release: every check, then say the tag instead of making it")
+    ap.add_argument("--repo", default=REPO, help="release: the git repository whose HEAD is tagged")
     a = ap.parse_args(argv)
     if a.release:
         return release(a)

@@ -94,5 +94,6 @@ Inputs of `tests/run_unmet.py`, which tests `tests/unmet.py` itself (the real li
 - `orphan.jsonl`: a target() result no row names, which must be reported.
 - `malformed.toml` (a string never closed on line 3), `verdict.toml` (a row with `met = true`) and `missing.toml`
   (a row without its limit): each must be refused in one line naming the file and line.
-- `met.toml`, `met.jsonl`, `met_run.json`: a list every result meets, from a complete run: `make release
-  RELEASE_ARGS="... --dry-run"` must go ahead (the real list must be refused).
+- `met.toml`, `met.jsonl`: a list every result (run `M`) meets. With a run record the test writes, in a scratch
+  repository, `make release` must go ahead (dry run, then a real tag there), and refuse when the run began on another
+  HEAD, with uncommitted changes, failed a check or did not complete (the real list must be refused).
