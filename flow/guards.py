@@ -53,9 +53,9 @@ GUARDS = {
     # the README's `make` in its reduced form on a fresh copy (tests/run_fresh_make.py: cargo build from scratch,
     # two cells' views): 182 s wall at JOBS=2 on 2 loaded cores
     "make": (7200, 182),
-    # one whole-library characterization (sim/characterize.py from flow/regen_views.py): not in make test; README:
-    # about 2 h of ngspice CPU, JOBS at a time (7200 s at JOBS=1)
-    "library": (86400, 7200),
+    # one whole-library characterization (sim/characterize.py from flow/regen_views.py, not in make test): 1063 s
+    # wall, 4191 s CPU on a fresh clone with JOBS=8 on 4 cores (2026-12-17); at JOBS=1 about its CPU time
+    "library": (86400, 4191),
 }
 
 _log_lock = threading.Lock()
