@@ -79,6 +79,8 @@ views: cells
 place: build
 	printf '%s\n' $(LIBRARY) | xargs -P $(JOBS) -I{} env ORSLICE_RESOLVE=1 $(ORSLICE) build {} --out build/place_search
 
+# The 60-minute row of the list counts from here, the build included (read when make starts, before any recipe).
+test: export ORSLICE_T0 := $(shell date +%s)
 test: build
 	@tests/run_all.sh
 

@@ -173,6 +173,43 @@ def helper_threads():
     return rounds("helper", THREAD_ROUNDS, run_round)
 
 
+def pid_named(path, data):
+    """The writer sim/bench.py had before issue 15 (planted): one temporary name per process, shared by its threads."""
+    tmp = f"{path}.{os.getpid()}.tmp"
+    with open(tmp, "wb") as f:
+        f.write(data)
+    os.replace(tmp, path)
+
+
+def held_renames(write):
+    """WRITERS threads write their own text to one path with write(path, text), every rename held (os.replace
+    waits on a barrier) until all have written their temporary file: the race's worst interleaving, every time.
+    (writers that succeeded, file whole, names left beside it)."""
+    d = empty_folder("held")
+    path = os.path.join(d, "shared.txt")
+    texts = [bytes([ord("a") + i]) * 100_000 for i in range(WRITERS)]
+    bar, real = threading.Barrier(WRITERS), os.replace
+
+    def held(src, dst):
+        bar.wait()
+        return real(src, dst)
+
+    def one(i):
+        try:
+            return write(path, texts[i])
+        except BaseException:
+            bar.abort()          # a writer that fails before its rename must not hold the others
+            raise
+    os.replace = held
+    try:
+        res = together(WRITERS, one)
+    finally:
+        os.replace = real
+    out = judge(res, path, set(texts))
+    shutil.rmtree(d)
+    return out
+
+
 def planted_faults():
     """The judge refuses each way a round can go wrong, just past its limit; a failed write leaves the old file."""
     d = empty_folder("planted")
@@ -218,6 +255,12 @@ def main():
     shutil.rmtree(os.path.dirname(want))
     ok, detail = helper_threads()
     record(ok, f"{WRITERS} threads of write_atomic on one path all succeed, the file one writer's whole text", detail)
+    ok, whole, left = held_renames(write_atomic)
+    record(ok == WRITERS and whole and not left, f"{WRITERS} writers of write_atomic with every rename held until all "
+           "have written: none lost, one whole file", f"{ok} of {WRITERS} succeeded, whole {whole}, left {left}")
+    ok, whole, left = held_renames(pid_named)
+    record(ok < WRITERS, "planted: the old pid-named temporary loses writers under the same interleaving",
+           f"{ok} of {WRITERS} succeeded")
     planted_faults()
     for corner, cc in bench.CORNERS.items():
         kept, dropped = section(cc["lib"])

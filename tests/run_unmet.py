@@ -6,7 +6,8 @@
   * a target() check that no row names is reported (the list is the only place a miss may pass);
   * a malformed list, a row with a verdict key (`met = true`) and a row missing its limit each give one line
     naming file and line;
-  * the skip / expect-fail marker scan finds planted markers (#[ignore], pytest.mark.skip, NOT_YET, xfail) and
+  * the skip / expect-fail marker scan finds planted markers (ignore attributes, pytest skips, not-yet sets, expected
+    failures; written here in pieces, so this file passes the scan it tests) and
     passes a clean file;
   * `make release` refuses today, printing the unmet rows of tests/targets.toml and creating no tag; in a scratch
     repository, with a list that every result meets (tests/cases/unmet/met.toml), it goes ahead (dry run, then a
@@ -37,6 +38,17 @@ def one_line_error(name, path, expect):
     lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
     ok = r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) and "Traceback" not in r.stderr
     record(bool(ok), name, lines[0] if len(lines) == 1 else f"rc={r.returncode} stderr={r.stderr.strip()[:300]!r}")
+
+
+def unmet_block_last(script):
+    """(ok, why): does run_all.sh print the unmet list as its last block, right before `N passed, N failed`?"""
+    lines = [ln.strip() for ln in script.splitlines() if ln.strip() and not ln.strip().startswith("#")]
+    prints = [i for i, ln in enumerate(lines) if re.match(r"(echo|printf|cat)\b", ln)]
+    if len(prints) < 2:
+        return False, "fewer than two output lines"
+    last2 = [lines[i] for i in prints[-2:]]
+    ok = "unmet.txt" in last2[0] and re.search(r"passed, .*failed", last2[1]) is not None
+    return ok, " / ".join(last2)
 
 
 def main():
@@ -71,12 +83,20 @@ def main():
                    re.escape(case("verdict.toml")) + r":2: .*unknown key 'met'")
     one_line_error("a row missing its limit is refused", case("missing.toml"),
                    re.escape(case("missing.toml")) + r":1: .*missing key 'limit'")
+    one_line_error("a row whose each is a bare string is refused", case("each_string.toml"),
+                   re.escape(case("each_string.toml")) + r":2: .*each = 'xor2'")
+    one_line_error("a row whose each names an unknown cell is refused", case("each_unknown.toml"),
+                   re.escape(case("each_unknown.toml")) + r":2: .*each names nocell")
 
     step("skip / expect-fail marker scan")
     planted = os.path.join(WD, "planted")
     os.makedirs(planted)
-    marks = {"a.rs": "#[test]\n#[ignore]\nfn slow() {}\n", "b.py": "import pytest\n@pytest.mark.skip\ndef test_x(): pass\n",
-             "c.py": "NOT_YET = {'cdff'}\n", "d.py": "@pytest.mark.xfail(strict=True)\ndef test_y(): pass\n"}
+    marks = {"a.rs": "#[test]\n#[" + "ignore]\nfn slow() {}\n",
+             "b.py": "import pytest\n@pytest.mark." + "skip\ndef test_x(): pass\n",
+             "c.py": "NOT" + "_YET = {'cdff'}\n",
+             "d.py": "@pytest.mark.x" + "fail(strict=True)\ndef test_y(): pass\n",
+             "e.py": "import unittest\n@unittest.expected" + "Failure\ndef test_z(): pass\n",
+             "f.py": "import pytest\nnumpy = pytest.importor" + "sk" + "ip('numpy')\n"}
     for n, t in marks.items():
         with open(os.path.join(planted, n), "w") as f:
             f.write(t)
@@ -88,6 +108,15 @@ def main():
         f.write("# a comment about a skipped step is prose, not a marker\nglobal_placement = '-skip_io'\n"
                 "rows = iter(lines).skip(1)  # an iterator's skip is no marker\n")
     record(unmet.skip_markers([clean]) == [], "a file without markers passes the scan", "0 markers")
+
+    step("the unmet list is the last block of make test")
+    script = open(os.path.join(REPO, "tests", "run_all.sh")).read()
+    ok, why = unmet_block_last(script)
+    record(ok, "make test prints the unmet list as its last block, before N passed, N failed", why)
+    i, j = script.index('cat "$LOGS/unmet.txt"'), script.index('echo "$total_pass passed')
+    swapped = script[:i] + script[j:].split("\n", 1)[0] + "\n" + script[i:j] + script[j:].split("\n", 1)[1]
+    ok, why = unmet_block_last(swapped)
+    record(not ok, "planted: a run_all.sh printing the count before the list fails that check", why)
 
     step("make release")
     tags0 = run_tool(["git", "tag", "-l"], "command", cwd=REPO).stdout
@@ -126,6 +155,21 @@ def main():
     rc, out, tags = release("met_tag", dry=False)
     record(rc == 0 and tags == ["v" + unmet.version()], "make release tags HEAD when every row is met",
            f"rc={rc}, tags {tags}: {out.splitlines()[-1] if out else ''}")
+    def release_list(name, targets, results):
+        rec = os.path.join(WD, f"{name}.json")
+        with open(rec, "w") as f:
+            json.dump({"run": "A", "head": head, "dirty": False, "complete": True, "passed": 1, "failed": 0}, f)
+        r = run_tool(["make", "--no-print-directory", "release", f"RELEASE_ARGS=--targets {case(targets)} --results "
+                      f"{case(results)} --run {rec} --repo {scratch} --dry-run"], "command", cwd=REPO)
+        return r.returncode, (r.stdout + r.stderr).strip()
+    rc, out = release_list("unmet_rows", "targets.toml", "results.jsonl")
+    reasons = [ln for ln in out.splitlines() if ln.startswith("release refused")]
+    record(rc != 0 and reasons == ["release refused: 4 unmet rows"],
+           "make release refuses a clean, complete, passing run for its unmet rows alone", "; ".join(reasons) or f"rc={rc}")
+    rc, out = release_list("orphan", "met.toml", "orphan.jsonl")
+    record(rc != 0 and "target check on no row: tests/run_unmet.py: delta" in out,
+           "make release refuses a run with a target() check on no row",
+           next((ln for ln in out.splitlines() if "no row" in ln), out.splitlines()[-1] if out else f"rc={rc}"))
     for name, run, why in [("other_head", {"head": "0" * 40}, "ran on 000000000000"),
                            ("dirty", {"dirty": True}, "with uncommitted changes"),
                            ("failed", {"failed": 1}, "had 1 failed checks"),

@@ -40,8 +40,9 @@ REQUIRED = ("id", "from", "item", "figure", "limit", "test", "checks")
 # Words that skip or expect-fail a test; only this mechanism (tests/checks.py target(), this file and the list)
 # may hold them. Scanned in tests/ and every crate.
 MARKERS = re.compile(r"#\[ignore\b|\bNOT_YET\b|\bx(?:fail|pass)\b|\bmark\.skip|\bunittest\.skip|\bskipTest\b"
-                     r"|\bSkipTest\b|\bpytest\.skip\b|(?<![.\w])@?skip(?:_if|_unless)?\s*\(", re.I)
-MECHANISM = {"tests/checks.py", "tests/unmet.py", "tests/targets.toml", "tests/run_unmet.py"}
+                     r"|\bSkipTest\b|\bpytest\.skip\b|\bimportorskip\b|\bexpectedFailure\b"
+                     r"|(?<![.\w])@?skip(?:_if|_unless)?\s*\(", re.I)
+MECHANISM = {"tests/unmet.py", "tests/targets.toml"}    # the scan's own patterns, and the list
 
 
 class ListError(Exception):
@@ -94,6 +95,12 @@ def load_targets(path=TARGETS):
             raise ListError(f"{where}: row {r['id']}: every check is a non-empty name pattern")
         if "each" in r and not any("{cell}" in c or "{short}" in c for c in r["checks"]):
             raise ListError(f"{where}: row {r['id']}: 'each' with no {{cell}} or {{short}} in its checks")
+        if isinstance(r.get("each"), str) and r["each"] != "library":
+            raise ListError(f"{where}: row {r['id']}: each = {r['each']!r}: a list of cells or \"library\"")
+        unknown = [c for c in r.get("each", []) if isinstance(r["each"], list)
+                   and (c if c.startswith("orslice_") else f"orslice_{c}") not in library()]
+        if unknown:
+            raise ListError(f"{where}: row {r['id']}: each names {', '.join(unknown)}, not cells of sim/cells.json")
         rows.append(dict(r, line=line))
     if not rows:
         raise ListError(f"{path}:1: the list has no rows")
@@ -269,7 +276,7 @@ def main(argv=None):
     ap.add_argument("--run-id", default=os.environ.get("ORSLICE_RUN_ID"))
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--block", help="also write the printed block here")
-    ap.add_argument("--wall", type=int, help="make test's wall time so far (s): the 60-minute row")
+    ap.add_argument("--wall", type=int, help="wall time so far of make test, its build included (s): the 60-minute row")
     ap.add_argument("--release", action="store_true")
     ap.add_argument("--dry-run", action="store_true", help="release: every check, then say the tag instead of making it")
     ap.add_argument("--repo", default=REPO, help="release: the git repository whose HEAD is tagged")
@@ -286,7 +293,10 @@ def main(argv=None):
         record(False, "the list of unmet figures is well-formed", str(e))
         finish()
     if a.wall is not None:
-        target(a.wall <= 3600, "make test ends within 60 minutes", f"{a.wall} s wall on {len(os.sched_getaffinity(0))} cores")
+        cores = len(os.sched_getaffinity(0))
+        # the brief's budget is for 2 cores: a run on more measures another machine
+        target(a.wall <= 3600 and cores <= 2, "make test ends within 60 minutes on 2 cores",
+               f"{a.wall} s wall on {cores} cores" + ("" if cores <= 2 else " (more than 2: not the budget's machine)"))
     hits = skip_markers([os.path.join(REPO, "tests"), os.path.join(REPO, "crates")])
     record(not hits, "no skip or expect-fail marker in tests/ or crates/ outside the list",
            "; ".join(f"{p}:{i}: {t[:80]}" for p, i, t in hits[:5]) or "none")

@@ -92,8 +92,9 @@ Inputs of `tests/run_unmet.py`, which tests `tests/unmet.py` itself (the real li
   no check, "not built"; a row over two cells with one cell's result missing). The results end with a line cut
   short, as a killed writer leaves it: it must count as no result.
 - `orphan.jsonl`: a target() result no row names, which must be reported.
-- `malformed.toml` (a string never closed on line 3), `verdict.toml` (a row with `met = true`) and `missing.toml`
-  (a row without its limit): each must be refused in one line naming the file and line.
+- `malformed.toml` (a string never closed on line 3), `verdict.toml` (a row with `met = true`), `missing.toml`
+  (a row without its limit), `each_string.toml` (`each = "xor2"`, not a list) and `each_unknown.toml` (a cell not in
+  sim/cells.json): each must be refused in one line naming the file and line.
 - `met.toml`, `met.jsonl`: a list every result (run `M`) meets. With a run record the test writes, in a scratch
   repository, `make release` must go ahead (dry run, then a real tag there), and refuse when the run began on another
   HEAD, with uncommitted changes, failed a check or did not complete (the real list must be refused).
