@@ -1,8 +1,9 @@
 """The process kit, named in one place for the Python side (sim/, flow/, tests/).
 
 orslice is drawn, checked and simulated for one kit: sky130A (rules/sky130A.toml is its rule table). The
-environment names the kit as the kit's own installs do: PDK (the kit) and PDK_ROOT (the folder holding it);
-the Makefile sets PDK ?= sky130A and flow/deps.sh checks it. Every path into the kit is kit_path(...).
+environment names the kit as the kit's own installs do: PDK (the kit) and PDK_ROOT (the folder holding it). PDK
+unset or empty means this kit, as in flow/deps.sh (`${PDK:-$KIT}`), which checks it for the Makefile and gives the
+Makefile its PDK default (`flow/deps.sh --kit`). Every path into the kit is kit_path(...).
 """
 import os
 
@@ -15,7 +16,7 @@ class KitError(Exception):
 
 def kit_dir():
     """$PDK_ROOT/$PDK, after checking PDK is the kit orslice supports and the folder exists."""
-    pdk = os.environ.get("PDK", NAME)
+    pdk = os.environ.get("PDK") or NAME     # empty is unset, as flow/deps.sh reads it
     if pdk != NAME:
         raise KitError(f"PDK={pdk}: orslice supports only the kit {NAME}")
     root = os.environ.get("PDK_ROOT")
