@@ -12,10 +12,12 @@ is above every tool guard, so a hung tool is reported by its own guard first.
 stdlib only.  ORSLICE_GUARD_LOG=FILE appends one line per finished run (kind, seconds, what) to FILE: the measured
 needs below came from such runs.
 """
+import ast
 import os
 import re
 import signal
 import subprocess
+import textwrap
 import threading
 import time
 
@@ -182,22 +184,87 @@ def stream(cmd, kind, each, what=None, **kw):
 
 
 # ------------------------------------------------------------------------------------------------ the source scan
-# A wall-clock limit written anywhere but here: a timeout argument, a wait/communicate timeout, or a child process
-# started by subprocess itself (it would carry no guard, or its own).
-_WALL_CLOCK = re.compile(r"\btimeout\s*=|\.wait\(\s*timeout|communicate\([^)]*timeout|"
-                         r"\bsubprocess\.(run|Popen|call|check_call|check_output)\(|\bos\.(system|popen)\(|"
-                         r"monotonic\(\)\s*-\s*\w+\s*[<>]=?\s*\d")
+# What starts a child process, read from the syntax tree (by any name a module gives subprocess and os, or their
+# functions imported by name); tests/run_house.py reads the commands a source runs from the same calls.
+PROCESS = ({f"subprocess.{f}" for f in ("run", "Popen", "call", "check_call", "check_output", "getoutput",
+                                        "getstatusoutput")}
+           | {f"os.{f}" for f in ("system", "popen", "posix_spawn", "posix_spawnp")}
+           | {f"os.exec{f}" for f in ("l", "le", "lp", "lpe", "v", "ve", "vp", "vpe")}
+           | {f"os.spawn{f}" for f in ("l", "le", "lp", "lpe", "v", "ve", "vp", "vpe")})
+SHELL_TEXT = {"os.system", "os.popen", "subprocess.getoutput", "subprocess.getstatusoutput"}  # one command line
+CLOCKS = {f"time.{f}{ns}" for f in ("monotonic", "time", "perf_counter") for ns in ("", "_ns")}
+# a wall-clock limit as text: a timeout argument, a wait or communicate given a timeout
+_TIMEOUT_TEXT = re.compile(r"\btimeout\s*=|\.wait\(\s*timeout|communicate\([^)]*timeout")
+
+
+def imported_names(tree):
+    """{local name: what it names} of the imports in TREE: 'subprocess' for sp after `import subprocess as sp`,
+    'subprocess.run' for run after `from subprocess import run` (subprocess, os and time name themselves)."""
+    names = {"subprocess": "subprocess", "os": "os", "time": "time"}
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            for a in node.names:
+                if a.asname:
+                    names[a.asname] = a.name
+                else:
+                    top = a.name.split(".")[0]
+                    names[top] = top
+        elif isinstance(node, ast.ImportFrom) and node.module and not node.level:
+            for a in node.names:
+                names[a.asname or a.name] = f"{node.module}.{a.name}"
+    return names
+
+
+def called(func, names):
+    """'module.function' that a Call's FUNC names through NAMES (imported_names), or None."""
+    if isinstance(func, ast.Name):
+        return names.get(func.id)
+    if isinstance(func, ast.Attribute) and isinstance(func.value, ast.Name) and func.value.id in names:
+        return f"{names[func.value.id]}.{func.attr}"
+    return None
+
+
+def process_call(func, names, wrappers=()):
+    """What a Call's FUNC runs a process through: the function of PROCESS ('subprocess.run', 'os.execvp' ...), or
+    the name of one of WRAPPERS (project functions passing their first argument to one: tests/run_house.py), or
+    None."""
+    q = called(func, names)
+    if q in PROCESS:
+        return q
+    name = func.attr if isinstance(func, ast.Attribute) else func.id if isinstance(func, ast.Name) else None
+    return name if name in wrappers else None
+
+
+def _reads_clock(node, names):
+    return any(isinstance(n, ast.Call) and called(n.func, names) in CLOCKS for n in ast.walk(node))
 
 
 def scan_text(text, name="<text>"):
-    """'NAME:LINE: text' of every line of Python source TEXT that sets a wall-clock limit or starts a child process
-    without this module (comments and this module's own calls are not findings)."""
-    bad = []
-    for n, ln in enumerate(text.splitlines(), 1):
-        code = ln.split("#", 1)[0]
-        if _WALL_CLOCK.search(code):
-            bad.append(f"{name}:{n}: {ln.strip()}")
-    return bad
+    """'NAME:LINE: text' of every line of Python source TEXT that starts a child process without this module
+    (subprocess or os, by any name), sets a timeout (an argument, a wait or communicate given one) or decides
+    on the clock (a comparison reading time.monotonic / time / perf_counter, or a deadline: a clock plus a
+    number).  A source that does not parse is a finding; comments and strings are not read."""
+    try:
+        tree = ast.parse(textwrap.dedent(text))
+    except SyntaxError as e:
+        return [f"{name}:{e.lineno}: does not parse ({e.msg})"]
+    names = imported_names(tree)
+    hits = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Call):
+            f = node.func
+            if (process_call(f, names) or any(k.arg == "timeout" for k in node.keywords)
+                    or isinstance(f, ast.Attribute) and called(f, names) is None
+                    and (f.attr == "wait" and node.args or f.attr == "communicate" and len(node.args) > 1)):
+                hits.add(node.lineno)
+        elif isinstance(node, ast.Compare) and _reads_clock(node, names):
+            hits.add(node.lineno)
+        elif (isinstance(node, ast.BinOp) and isinstance(node.op, ast.Add)
+              and any(isinstance(x, ast.Call) and called(x.func, names) in CLOCKS for x in (node.left, node.right))):
+            hits.add(node.lineno)
+    lines = text.splitlines()
+    hits |= {n for n, ln in enumerate(lines, 1) if _TIMEOUT_TEXT.search(ln.split("#", 1)[0])}
+    return [f"{name}:{n}: {lines[n - 1].strip()}" for n in sorted(hits)]
 
 
 def scan(root, folders=("sim", "flow", "tests")):

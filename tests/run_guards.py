@@ -9,8 +9,11 @@
     the partial RES lines a hung deck printed; Magic through signoff; a script through guards.run / start+wait /
     start+poll; a guard that reaches the top of a stage); the same guards pass a process that ends in time;
   * the table: every guard at least guards.MARGIN times its measured need;
-  * source scan: no timeout, wait/communicate timeout or subprocess call in sim/, flow/, tests/ outside
-    flow/guards.py; planted lines of each form are reported by the same scan.
+  * source scan (flow/guards.py scan, on the syntax tree): no child process started without flow/guards.py
+    (subprocess or os, by any name), no timeout, wait/communicate timeout or decision on the clock in sim/, flow/,
+    tests/ outside flow/guards.py; planted lines of each form are reported by the same scan, and only they;
+  * CP-SAT runs are bounded by deterministic time: crates/place/src/cp.rs passes max_deterministic_time, and no
+    Rust source of crates/ holds a wall-clock limit (planted copies of cp.rs are reported).
 """
 import os
 import re
@@ -212,23 +215,45 @@ def source_scan():
     bad = guards.scan(REPO)
     record(not bad, "no timeout, wait/communicate timeout or subprocess call in sim/, flow/, tests/ outside "
            "flow/guards.py", "; ".join(bad)[:600])
-    t = "time" + "out"      # joined here so this file's own text holds none of the planted forms
-    plants = {"a literal timeout argument": f"    r = run(cmd, {t}=120)",
+    t = "time" + "out"      # joined here so this file's own text holds none of the planted forms as code
+    head = ["import os", "import subprocess", "import subprocess as sp", "import time", "from subprocess import run",
+            "LIMIT = 1800", "", "", "def f(cmd, t0, p):"]
+    plants = {"a literal timeout argument": f"    r = tool(cmd, {t}=120)",
               "a wait with a timeout": f"    p.wait({t}=900)",
+              "a wait with a positional timeout": "    p.wait(900)",
               "a communicate with a timeout": f"    out, _ = p.communicate(input, {t}=t)",
               "a subprocess call": "    r = subprocess." + "run(['true'])",
               "a Popen": "    p = subprocess." + "Popen(['sleep', '1'])",
-              "a polled wall-clock limit": "        if time.monotonic() - t0 > " + "1800:"}
+              "a subprocess function imported by name (from subprocess import run; run([...]))": "    r = run(['true'])",
+              "an os.execvp call": "    os.execvp('true', ['true'])",
+              "a call through an aliased subprocess module": "    out = sp.check_output(['true'])",
+              "a subprocess.getoutput call": "    out = subprocess.getoutput('true')",
+              "a polled wall-clock limit": "    if time.monotonic() - t0 > 1800:",
+              "a polled wall-clock limit against a named constant": "    while time.monotonic() - t0 < LIMIT:"}
+    lines, at = list(head), {}
+    for what, line in plants.items():
+        at[what] = len(lines) + 1
+        lines += [line] + (["        pass"] if line.endswith(":") else [])     # a block's body: not a finding
     root = tempfile.mkdtemp(prefix="scan_", dir=WD)
     os.makedirs(os.path.join(root, "sim"))
     with open(os.path.join(root, "sim", "planted.py"), "w") as f:
-        f.write("import subprocess\n\n\ndef f(cmd):\n" + "\n".join(plants.values()) + "\n")
+        f.write("\n".join(lines) + "\n")
     found = guards.scan(root)
-    for n, (what, line) in enumerate(plants.items(), 5):
+    for what, n in at.items():
         record(any(b.startswith(f"sim/planted.py:{n}:") for b in found), f"planted: {what} is reported by the scan",
-               line.strip())
+               lines[n - 1].strip())
+    clean = [ln for ln in found if not any(ln.startswith(f"sim/planted.py:{n}:") for n in at.values())]
+    record(not clean, "the scan reports the planted lines only (imports, constants, bodies are not findings)",
+           "; ".join(clean))
     record(not guards.scan_text("    r = guards.run(cmd, 'script')  # no timeout= here\n"),
            "a guards.run call (and a comment) is not a finding", "")
+    own = ["import time", "", "", "def run(cmd):", "    return cmd", "", "", "t0 = time.monotonic()", "run(['true'])",
+           "print(f'{time.monotonic() - t0:.1f} s')"]
+    got = guards.scan_text("\n".join(own) + "\n")
+    record(not got, "a project function named run and an elapsed time printed are not findings", "; ".join(got))
+    got = guards.scan_text("def f(:\n", "broken.py")
+    record(len(got) == 1 and got[0].startswith("broken.py:1: does not parse"),
+           "planted: a source that does not parse is reported by the scan", "; ".join(got))
     shutil.rmtree(root)
 
 

@@ -9,7 +9,8 @@
     scripts call (its --list) and checks the image's tools. Every command the sources run (the Makefile,
     .ci/run, tests/run_all.sh, the shell, Python, Tcl and Rust sources git knows, their #! interpreters) that
     resolves to a file a Debian package owns (`dpkg -S`) must be a package on that list; the scan must report a
-    planted Python, shell and Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
+    planted Python (subprocess.run, a function imported from subprocess under another name, os.execvp), shell and
+    Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
     empty passes and installs nothing on this machine (the dpkg database before and after is compared), and
     `make build` with HOME empty (the Makefile's environment: RUSTUP_HOME for rustup's proxies; CARGO_HOME under
     the empty HOME, so crates come from crates.io) prints `cargo --version` and builds the workspace
@@ -229,37 +230,26 @@ def make_commands(text):
     return found
 
 
-SUBPROCESS = {"run", "Popen", "call", "check_call", "check_output", "execv", "execvp", "execl", "execlp", "spawnv",
-              "spawnvp"}
-SHELL_TEXT = {"system", "popen", "getoutput", "getstatusoutput"}     # os.* / subprocess.* taking one command line
-
-
-def _runs_process(f, wrappers=()):
-    """Is `f` (a Call's func) subprocess.X / os.X, or a project function passing its first argument to one?"""
-    if isinstance(f, ast.Attribute):
-        if isinstance(f.value, ast.Name) and f.value.id in ("subprocess", "os"):
-            return f.attr in SUBPROCESS | SHELL_TEXT
-        return f.attr in wrappers
-    return isinstance(f, ast.Name) and f.id in wrappers
-
-
 def python_wrappers(text, known=()):
-    """Functions whose first parameter is the argv of a subprocess call, or of a call of a KNOWN wrapper, in their
-    body (guards.start, guards.run -> start, checks.run_tool -> guards.run, signoff._run)."""
-    names = set()
-    for fn in ast.walk(ast.parse(text)):
+    """Functions whose first parameter is the argv of a process call (flow/guards.py process_call), or of a call of
+    a KNOWN wrapper, in their body (guards.start, guards.run -> start, checks.run_tool -> guards.run, signoff._run)."""
+    tree = ast.parse(text)
+    names = guards.imported_names(tree)
+    found = set()
+    for fn in ast.walk(tree):
         if isinstance(fn, ast.FunctionDef) and fn.args.args:
             p0 = fn.args.args[0].arg
-            if any(isinstance(c, ast.Call) and _runs_process(c.func, known) and c.args and isinstance(c.args[0], ast.Name)
-                   and c.args[0].id == p0 for c in ast.walk(fn)):
-                names.add(fn.name)
-    return names
+            if any(isinstance(c, ast.Call) and guards.process_call(c.func, names, known) and c.args
+                   and isinstance(c.args[0], ast.Name) and c.args[0].id == p0 for c in ast.walk(fn)):
+                found.add(fn.name)
+    return found
 
 
 def python_commands(text, wrappers=()):
     """Commands a Python source runs: the first element of the argv of a subprocess call or of a wrapper's (a
     literal, or a name bound to one), the command line of os.system / shell=True, the names given to which/_tool."""
     tree = ast.parse(text)
+    names = guards.imported_names(tree)
     consts, lists = {}, {}
     for node in ast.walk(tree):
         if isinstance(node, ast.Assign):
@@ -290,14 +280,20 @@ def python_commands(text, wrappers=()):
         if name in ("which", "_tool"):
             found += strings(arg)
             continue
-        if not _runs_process(f, wrappers):
+        how = guards.process_call(f, names, wrappers)
+        if not how:
+            continue
+        # os.exec* / os.posix_spawn* name the program first, os.spawn* after the mode; the others take an argv
+        at = 0 if how.startswith(("os.exec", "os.posix_spawn")) else 1 if how.startswith("os.spawn") else None
+        if at is not None:
+            found += strings(node.args[at]) if len(node.args) > at else []
             continue
         argv = [arg] if isinstance(arg, (ast.List, ast.Tuple)) else lists.get(arg.id, []) if isinstance(arg, ast.Name) else []
         for lst in argv:
             if lst.elts:
                 found += strings(lst.elts[0])
-        shell = name in SHELL_TEXT or any(k.arg == "shell" and isinstance(k.value, ast.Constant) and k.value.value
-                                          for k in node.keywords)
+        shell = how in guards.SHELL_TEXT or any(k.arg == "shell" and isinstance(k.value, ast.Constant) and k.value.value
+                                                for k in node.keywords)
         if shell:
             for s in strings(arg):
                 found += shell_commands(s)
@@ -408,6 +404,8 @@ def check_debian_list():
     planted = {
         # (the call written in two pieces so that this file itself holds no bare subprocess call: flow/guards.py scan)
         "planted.py": f'import subprocess\ncmd = ["{PLANTED_CMD}", "-u", "a", "b"]\nsubprocess.' + 'run(cmd, check=False)\n',
+        "planted_import.py": f'from subprocess import run as go\ngo(["{PLANTED_CMD}", "a", "b"])\n',
+        "planted_exec.py": f'import os\nos.execvp("{PLANTED_CMD}", ["{PLANTED_CMD}", "a", "b"])\n',
         "planted.sh": f'#!/bin/sh\nchanged=$({PLANTED_CMD} -q a b) || echo "differ: $changed"\n',
         "Makefile": f"CMP ?= {PLANTED_CMD}\ncheck:\n\t@$(CMP) -u a b | tee report.txt\n",
     }
