@@ -160,6 +160,16 @@ def run(cmd, kind, what=None, input=None, capture_output=False, **kw):
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)
 
 
+def capture(cmd, kind, what=None, **kw):
+    """run() to its end with stdin /dev/null (a tool that asks for input gets end-of-file, never waits) and its
+    output captured as text: stdout and stderr apart, or as one with stderr=subprocess.STDOUT; **kw as run()'s."""
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    kw.setdefault("stdout", subprocess.PIPE)
+    kw.setdefault("stderr", subprocess.PIPE)
+    kw.setdefault("text", True)
+    return run(cmd, kind, what, **kw)
+
+
 def stream(cmd, kind, each, what=None, **kw):
     """Runs cmd under the guard of KIND with its stdout and stderr read line by line as it prints them (each(line)
     for every line: a stage's progress); returns its exit code, or kills it and raises HangGuardError past the

@@ -28,7 +28,6 @@ import argparse
 import os
 import resource
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -60,7 +59,7 @@ def run(cmd, kind="script"):
     """(rc, output) of a child script under the hang guard of KIND (flow/guards.py); a guard that fires is a
     failed step (rc 1 and its one line), never a pass."""
     try:
-        r = guards.run(cmd, kind, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=REPO)
+        r = guards.capture(cmd, kind, cwd=REPO)
     except guards.HangGuardError as e:
         return 1, f"FAIL {e}"
     return r.returncode, r.stdout + r.stderr

@@ -65,8 +65,7 @@ def _run(cmd, cwd, kind, env=None, log=None, what=None):
     full_env = dict(os.environ, **(env or {}))
     what = what or os.path.basename(cmd[0])
     try:
-        r = guards.run(cmd, kind, what, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, errors="replace")
+        r = guards.capture(cmd, kind, what, cwd=cwd, env=full_env, stderr=subprocess.STDOUT, errors="replace")
     except guards.HangGuardError as e:
         raise SignoffHang(f"{e} (log {log})" if log else str(e)) from None
     if log:

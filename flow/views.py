@@ -4,7 +4,6 @@ tests/run_fresh_make.py, so a check in CI and the build share one piece of code 
 stdlib only.
 """
 import os
-import subprocess
 import sys
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
@@ -22,8 +21,7 @@ def orslice_exe():
 
 def orslice(*args):
     """Runs the orslice binary, raising on failure."""
-    r = guards.run([orslice_exe(), *args], "orslice", cwd=REPO, capture_output=True, text=True,
-                   stdin=subprocess.DEVNULL)
+    r = guards.capture([orslice_exe(), *args], "orslice", cwd=REPO)
     if r.returncode != 0:
         # An ordinary exception: a job pool records it as that job's failure and carries on.
         raise RuntimeError(f"orslice {' '.join(args)} failed: {r.stderr.strip() or r.stdout.strip()}")

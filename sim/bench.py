@@ -102,11 +102,9 @@ def icarus(tb_text, tb_path, *models):
 
 
 def tool_run(cmd, kind, **kw):
-    """cmd run to its end (output captured as text, stdin /dev/null, **kw) under the hang guard of KIND
-    (flow/guards.py); a hang is a HangError (a BenchError naming the tool and the guard): the run fails."""
-    kw.setdefault("stdin", subprocess.DEVNULL)
+    """guards.capture(cmd, kind, **kw) with a hang as a HangError (a BenchError naming the tool and the guard)."""
     try:
-        return guards.run(cmd, kind, capture_output=True, text=True, **kw)
+        return guards.capture(cmd, kind, **kw)
     except guards.HangGuardError as e:
         raise HangError(str(e)) from None
 

@@ -11,7 +11,6 @@ With ORSLICE_RESULTS set (tests/run_all.sh), every check is also appended to tha
 """
 import json
 import os
-import subprocess
 import sys
 import threading
 import time
@@ -76,11 +75,9 @@ def target(ok, name, measured=""):
     return ok
 
 
-def run_tool(cmd, kind, **kw):
-    """cmd run to its end (output captured as text, stdin /dev/null, **kw) under the hang guard of KIND
-    (flow/guards.py).  A guard that fires raises guards.HangGuardError: the check or the stage fails."""
-    kw.setdefault("stdin", subprocess.DEVNULL)
-    return guards.run(cmd, kind, capture_output=True, text=True, **kw)
+# cmd run to its end (output captured as text, stdin /dev/null) under the hang guard of KIND (flow/guards.py).  A
+# guard that fires raises guards.HangGuardError: the check or the stage fails.
+run_tool = guards.capture
 
 
 def _hang_hook(tp, e, tb, _default=sys.excepthook):

@@ -19,7 +19,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 
@@ -270,8 +269,7 @@ def capture_check_types():
         f.write("if {[catch {\n" + "\n".join(lines) + '\n} err]} { puts "STA_SCRIPT_ERROR: $err"; exit 2 }\nexit\n')
     _, small_out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad",
                                 log=os.path.join(wd, "sta_check_types.log"), what="sta check types")
-    version = guards.run([signoff._tool("sta"), "-version"], "openroad", capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout.strip()
+    version = guards.capture([signoff._tool("sta"), "-version"], "openroad").stdout.strip()
     text = ["# OpenSTA report_check_types listings (flow/sta_checks.py check_types_tcl), read by tests/run_block.py.",
             f"# Captured by `python3 tests/run_block.py --capture-check-types` with OpenSTA {version}, tt Liberty:",
             "#   block_tt: the routed block (tests/cases/block.v with the SPEF of build/block/pnr), as the block stage runs it;",

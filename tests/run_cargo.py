@@ -7,7 +7,6 @@ import json
 import os
 import re
 import subprocess
-import sys
 
 from checks import REPO, finish, record, step
 import guards
@@ -15,8 +14,8 @@ import guards
 
 def executables():
     """{test executable path: source file relative to the repository}, from cargo's build messages."""
-    r = guards.run(["cargo", "test", "--workspace", "--locked", "--no-run", "--message-format=json"], "cargo",
-                   cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    r = guards.capture(["cargo", "test", "--workspace", "--locked", "--no-run", "--message-format=json"], "cargo",
+                       cwd=REPO)
     out = {}
     for ln in r.stdout.splitlines():
         try:

@@ -20,7 +20,6 @@ import ast
 import os
 import re
 import shutil
-import subprocess
 import time
 
 from checks import REPO, finish, record, step
@@ -35,7 +34,7 @@ PLANTED_CMD, PLANTED_PKG = "diff", "diffutils"   # a command every Debian has (P
 
 def git(*args, cwd=REPO):
     env = {k: v for k, v in os.environ.items() if not k.startswith("GIT_")}
-    return guards.run(["git", *args], "command", cwd=cwd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return guards.capture(["git", *args], "command", cwd=cwd, env=env)
 
 
 # ---------------------------------------------------------------- (a) .gitignore and tracked test inputs
@@ -98,8 +97,7 @@ def check_gitignore():
 # ---------------------------------------------------------------- (b) Debian packages and an empty HOME
 
 def deps_list():
-    r = guards.run([os.path.join(REPO, "flow", "deps.sh"), "--list"], "command", capture_output=True, text=True,
-                   stdin=subprocess.DEVNULL)
+    r = guards.capture([os.path.join(REPO, "flow", "deps.sh"), "--list"], "command")
     if r.returncode != 0:
         raise RuntimeError(f"flow/deps.sh --list: {r.stderr.strip()}")
     return r.stdout.split()
@@ -110,8 +108,7 @@ _builtin = {}
 
 def shell_builtin(word):
     if word not in _builtin:
-        r = guards.run(["bash", "-c", f"type -t -- {word}"], "command", capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+        r = guards.capture(["bash", "-c", f"type -t -- {word}"], "command")
         _builtin[word] = r.stdout.strip() in ("builtin", "keyword")
     return _builtin[word]
 
@@ -232,11 +229,15 @@ def make_commands(text):
 
 def python_wrappers(text, known=()):
     """Functions whose first parameter is the argv of a process call (flow/guards.py process_call), or of a call of
-    a KNOWN wrapper, in their body (guards.start, guards.run -> start, checks.run_tool -> guards.run, signoff._run)."""
+    a KNOWN wrapper, in their body (guards.start, guards.run -> start, guards.capture -> run, signoff._run), and
+    names bound to a KNOWN wrapper (checks.run_tool = guards.capture)."""
     tree = ast.parse(text)
     names = guards.imported_names(tree)
     found = set()
     for fn in ast.walk(tree):
+        if (isinstance(fn, ast.Assign) and len(fn.targets) == 1 and isinstance(fn.targets[0], ast.Name)
+                and isinstance(fn.value, (ast.Name, ast.Attribute)) and guards.process_call(fn.value, names, known)):
+            found.add(fn.targets[0].id)
         if isinstance(fn, ast.FunctionDef) and fn.args.args:
             p0 = fn.args.args[0].arg
             if any(isinstance(c, ast.Call) and guards.process_call(c.func, names, known) and c.args
@@ -341,7 +342,7 @@ def debian_package(cmd):
                 elif p.startswith(b):
                     cands.append(a + p[len(b):])
         for p in cands:
-            r = guards.run(["dpkg", "-S", p], "command", capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            r = guards.capture(["dpkg", "-S", p], "command")
             owners = [ln.split(": ", 1)[0] for ln in r.stdout.splitlines() if ": " in ln and not ln.startswith("diversion")]
             if r.returncode == 0 and owners:
                 pkg = owners[0].split(",")[0].split(":")[0].strip()
@@ -402,8 +403,7 @@ def check_debian_list():
     pd = os.path.join(WD, "planted")
     os.makedirs(pd, exist_ok=True)
     planted = {
-        # (the call written in two pieces so that this file itself holds no bare subprocess call: flow/guards.py scan)
-        "planted.py": f'import subprocess\ncmd = ["{PLANTED_CMD}", "-u", "a", "b"]\nsubprocess.' + 'run(cmd, check=False)\n',
+        "planted.py": f'import subprocess\ncmd = ["{PLANTED_CMD}", "-u", "a", "b"]\nsubprocess.run(cmd, check=False)\n',
         "planted_import.py": f'from subprocess import run as go\ngo(["{PLANTED_CMD}", "a", "b"])\n',
         "planted_exec.py": f'import os\nos.execvp("{PLANTED_CMD}", ["{PLANTED_CMD}", "a", "b"])\n',
         "planted.sh": f'#!/bin/sh\nchanged=$({PLANTED_CMD} -q a b) || echo "differ: $changed"\n',
@@ -421,8 +421,7 @@ def check_debian_list():
 
 
 def dpkg_state():
-    r = guards.run(["dpkg-query", "-W", "-f", "${Package} ${Version} ${db:Status-Status}\\n"], "command",
-                   capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    r = guards.capture(["dpkg-query", "-W", "-f", "${Package} ${Version} ${db:Status-Status}\\n"], "command")
     return r.stdout
 
 
@@ -442,8 +441,7 @@ def check_empty_home():
     env = empty_home_env(home)
     listed = deps_list()
     before = dpkg_state()
-    r = guards.run([os.path.join(REPO, "flow", "deps.sh")], "command", cwd=REPO, env=env, capture_output=True,
-                   text=True, stdin=subprocess.DEVNULL)
+    r = guards.capture([os.path.join(REPO, "flow", "deps.sh")], "command", cwd=REPO, env=env)
     after = dpkg_state()
     installed = {ln.split()[0] for ln in after.splitlines() if ln.endswith(" installed")}
     absent = [p for p in listed if p not in installed]
@@ -459,8 +457,7 @@ def check_empty_home():
     bare_home = os.path.join(WD, "empty_home_bare")
     shutil.rmtree(bare_home, ignore_errors=True)
     os.makedirs(bare_home)
-    bare = guards.run(["cargo", "--version"], "cargo", env=dict(env, HOME=bare_home), capture_output=True, text=True,
-                      stdin=subprocess.DEVNULL)
+    bare = guards.capture(["cargo", "--version"], "cargo", env=dict(env, HOME=bare_home))
     shutil.rmtree(bare_home, ignore_errors=True)
     why = [ln for ln in (bare.stdout + bare.stderr).splitlines() if ln.startswith(("error", "cargo"))][:1]
     step(f"note: cargo --version with HOME empty and no RUSTUP_HOME: rc={bare.returncode} {why}")
@@ -469,8 +466,7 @@ def check_empty_home():
     target = os.path.join(home, "target")
     env = dict(env, CARGO_TARGET_DIR=target, CARGO_BUILD_JOBS=JOBS)
     t0 = time.monotonic()
-    r = guards.run(["make", "-s", "build"], "cargo", cwd=REPO, env=env, capture_output=True, text=True,
-                   stdin=subprocess.DEVNULL)
+    r = guards.capture(["make", "-s", "build"], "cargo", cwd=REPO, env=env)
     wall = time.monotonic() - t0
     out = r.stdout + r.stderr
     with open(os.path.join(WD, "make_build_empty_home.txt"), "w") as f:
@@ -479,8 +475,7 @@ def check_empty_home():
     record(r.returncode == 0 and ver is not None, "cargo --version with HOME empty under the Makefile's environment",
            ver.group(1) if ver else f"rc={r.returncode}: {out.strip()[-300:]}")
     exe = os.path.join(target, "debug", "orslice")
-    runs = os.path.isfile(exe) and guards.run([exe, "--help"], "orslice", capture_output=True,
-                                              stdin=subprocess.DEVNULL).returncode == 0
+    runs = os.path.isfile(exe) and guards.capture([exe, "--help"], "orslice").returncode == 0
     crates = os.path.isdir(os.path.join(home, ".cargo", "registry"))
     record(r.returncode == 0 and runs and crates, "make build with HOME empty builds the workspace",
            f"{wall:.0f} s wall, CARGO_BUILD_JOBS={JOBS}; orslice --help {'runs' if runs else 'MISSING'}; crates "

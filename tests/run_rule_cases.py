@@ -73,7 +73,7 @@ def orslice_bin():
 
 
 def run(cmd):
-    return guards.run(cmd, "orslice", cwd=REPO, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return guards.capture(cmd, "orslice", cwd=REPO)
 
 
 def checker_findings(orslice, gds, rules=None):
