@@ -4,14 +4,12 @@ tests/run_fresh_make.py, so a check in CI and the build share one piece of code 
 stdlib only.
 """
 import os
-import sys
+
+import guards
+import signoff
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
-sys.path.insert(0, os.path.join(REPO, "sim"))
-import characterize as ch  # noqa: E402
-import guards  # noqa: E402
-import signoff  # noqa: E402
 
 
 def orslice_exe():
@@ -36,7 +34,7 @@ def stem(c):
 def ensure_cell(c):
     """The cell's layout (build/<cell>/: gds, lef, tsv, as the cells stage leaves it) and its Magic-extracted
     netlist (build/<cell>/work/): built when missing or older than the orslice binary or the schematic,
-    extracted when missing or older than the layout, then put in canonical order."""
+    extracted (in canonical order: signoff.extract) when missing or older than the layout."""
     files = [os.path.join(REPO, c["layout"][k]) for k in ("gds", "lef", "tsv")]
     sch = os.path.join(REPO, "schematics", f"{stem(c)}.cdl")
     newest_src = max(os.path.getmtime(x) for x in (orslice_exe(), sch) if os.path.exists(x))
@@ -51,7 +49,6 @@ def ensure_cell(c):
     if not os.path.isfile(pex) or os.path.getmtime(pex) < os.path.getmtime(files[0]):
         signoff.extract(files[0], sub, os.path.dirname(pex))
         how += ", extracted"
-    signoff.canonical_netlist(pex)
     return how
 
 

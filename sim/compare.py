@@ -59,13 +59,12 @@ BENCH_COMB = ("one input toggling every 5 ns with 50 ps (10-90) ramps, the other
 def ensure_netlist(c):
     if os.path.isfile(c["netlist_abs"]) or not c.get("extract_from_kit_gds"):
         return
-    gds = bench.kit_file(*KIT_GDS)
-    out = os.path.dirname(c["netlist_abs"])
-    r = bench.tool_run([sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", out, "extract",
-                        gds, c["subckt"]], "script", cwd=REPO)
-    if r.returncode != 0 or not os.path.isfile(c["netlist_abs"]):
-        raise ch.CharError(f"kit extraction of {c['subckt']} failed: {(r.stdout + r.stderr)[-600:]}")
-    signoff.canonical_netlist(c["netlist_abs"])
+    try:
+        signoff.extract(bench.kit_file(*KIT_GDS), c["subckt"], os.path.dirname(c["netlist_abs"]))  # canonical order
+    except signoff.SignoffError as e:
+        raise ch.CharError(f"kit extraction of {c['subckt']} failed: {e}") from None
+    if not os.path.isfile(c["netlist_abs"]):
+        raise ch.CharError(f"kit extraction of {c['subckt']} wrote no {c['netlist']}")
 
 
 def compose(cfg, c):
@@ -77,8 +76,7 @@ def compose(cfg, c):
     for inst, (kit, conn) in sorted(cp["instances"].items()):
         k = dict(cfg["cells"][kit])
         k["netlist_abs"] = os.path.join(REPO, k["netlist"])
-        ensure_netlist(k)
-        signoff.canonical_netlist(k["netlist_abs"])
+        ensure_netlist(k)     # the composed file, these subckts in it, is put in canonical order by ch.cell_spec
         with open(k["netlist_abs"]) as f:
             texts.append("\n".join(ln for ln in f.read().split("\n") if ln.strip().lower() != ".end"))
         ports = bench.subckt_ports(k["netlist_abs"], k["subckt"])
