@@ -33,8 +33,10 @@ import tomllib
 
 import klayout.db as db
 
+import kit
+
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RULES = os.path.join(REPO, "rules", "sky130A.toml")
+RULES = os.path.join(REPO, "rules", f"{kit.NAME}.toml")
 PITCH = 16 * 340          # the spec's bit pitch
 RAIL = 480                # the spec's met1 rail width
 MID = PITCH // 2          # the spec's mid-line, above a row's bottom edge
@@ -163,7 +165,7 @@ def row_name(k, bits):
     return f"bit {b[0]}" if b else f"row {k}"
 
 
-def check_pitch(s, rows, bits, bit_bad):
+def check_pitch(rows, bits, bit_bad):
     if not rows:
         return False, "no two full-width met1 rails: no rows"
     h = [b - a for a, b in rows]
@@ -388,6 +390,10 @@ def plant(s, fault, spines):
         raise BadInput(f"unknown fault {fault} (one of {', '.join(PLANTS)})")
     rows = s.rows()
     bits, _ = s.bit_rows(rows)
+    missing = [i for i in range(PLANT_BITS) if i not in bits]
+    if missing:
+        raise BadInput(f"--plant {fault}: the faults are planted in bits 0-{PLANT_BITS - 1}; {s.top.name} has "
+                       f"{'bits ' + ', '.join(map(str, sorted(bits))) if bits else 'no bit rows'}")
     row = lambda i: rows[bits[i]]
     m1, m1_pin, li, m2 = s.L["met1"]["gds"], s.L["met1"]["pin"], s.L["li1"], s.L["met2"]
     if fault.startswith("rail-"):
@@ -481,7 +487,9 @@ def plant(s, fault, spines):
     return what
 
 
-# planted faults: the item each must fail, and what it is (tests name their gates by it)
+# planted faults: the item each must fail, and what it is (tests name their gates by it); they are planted in
+# bits 0 to PLANT_BITS - 1
+PLANT_BITS = 7
 PLANTS = {
     "row-taller": (1, "bit 5's row 10 nm taller"),
     "row-shorter": (1, "bit 5's row 10 nm shorter"),
@@ -522,7 +530,7 @@ def run(gds, cell, spines, fault=None, out=None):
     rows = s.rows()
     bits, bit_bad = s.bit_rows(rows)
     items = [
-        (1, "bit pitch", check_pitch(s, rows, bits, bit_bad)),
+        (1, "bit pitch", check_pitch(rows, bits, bit_bad)),
         (2, "met1 rails", check_rails(s)),
         (3, "data pins", check_pins(s, spines)),
         (4, "met2 spines", check_spines(s, rows, bits, spines) if rows else (False, "no rows")),
@@ -543,7 +551,7 @@ def main(argv):
         if a in ("--spines", "--plant", "--out"):
             v = next(it, None)
             if v is None:
-                print(f"{a} needs a value")
+                print(f"ERROR: {a} needs a value", file=sys.stderr)
                 return 2
             if a == "--spines":
                 spines = v.split(",")
@@ -554,12 +562,12 @@ def main(argv):
         else:
             pos.append(a)
     if len(pos) != 2:
-        print(__doc__.strip().split("usage: ")[1].splitlines()[0])
+        print("usage: " + __doc__.strip().split("usage: ")[1].splitlines()[0], file=sys.stderr)
         return 2
     try:
         ok, lines = run(pos[0], pos[1], spines, fault, out)
     except BadInput as e:
-        print(e)
+        print(f"ERROR: {e}", file=sys.stderr)
         return 2
     print("\n".join(lines))
     return 0 if ok else 1

@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
 """Bad input gives one clear line, never a panic trace and never a half-written output:
 a rule table with a missing key / negative value / non-numeric value / unknown layer, a PCell parameter
-below a rule, an unreadable GDS, a sign-off tool missing from PATH, and a wrong kit: PDK=nokit (a made-up
+below a rule, an unreadable GDS, a sign-off tool missing from PATH, a slice-spec fault planted in a layout without
+the bits it needs, and a wrong kit: PDK=nokit (a made-up
 name) or PDK_ROOT at an empty folder for make, flow/signoff.py, sim/characterize.py and a test stage, and a
 rule table whose `source` names the kit nokit."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 from checks import REPO, finish, record, step, run_tool
+from views import orslice_exe  # flow/ (on the path through checks)
 
-EXE = os.environ.get("ORSLICE", os.path.join(REPO, "target", "debug", "orslice"))
+EXE = orslice_exe()
 WD = os.path.join(REPO, "build", "cli_errors")
 KIT = os.path.join(REPO, "rules", "sky130A.toml")
 
@@ -74,6 +75,11 @@ def main():
     one_line_error("magic missing", [sys.executable, os.path.join(REPO, "flow", "signoff.py"), "--workdir", WD,
                                      "drc", gds, "nfet_01v8_w420_l150_nf1"], r"tool 'magic' not found", env=env)
 
+    step("slice spec: a fault planted in a layout without bits 0-6")
+    one_line_error("flow/slice_spec.py --plant on a layout without bits 0-6",
+                   [sys.executable, os.path.join(REPO, "flow", "slice_spec.py"), "--plant", "nwell", gds,
+                    "nfet_01v8_w420_l150_nf1"], r"--plant nwell: the faults are planted in bits 0-6; \S+ has no bit rows")
+
     step("wrong kit")
     empty = os.path.join(WD, "empty_pdk_root")
     os.makedirs(empty, exist_ok=True)
@@ -91,8 +97,9 @@ def main():
                                                         "--cells", "orslice_xor2", "--corner", "tt", "--out", char_out,
                                                         "--verilog-out", char_out], expect, env=env,
                        must_not_exist=char_out)
+        # its results must not join this run's (tests/checks.py appends to ORSLICE_RESULTS when it is set)
         one_line_error(f"{what}: test stage", [sys.executable, os.path.join(REPO, "tests", "run_models.py")], expect,
-                       env=env)
+                       env=dict(env, ORSLICE_RESULTS=""))
     path, line = broken_table("kit_nokit", 'source = "sky130A.tech:', 'source = "nokit.tech:')
     out = os.path.join(WD, "kit_nokit_out")
     shutil.rmtree(out, ignore_errors=True)
