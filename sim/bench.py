@@ -310,9 +310,10 @@ def single_thread_init(workdir):
 # (measured on small decks; tests/run_guards.py checks the options it lists and both sides of TRAN_POINTS):
 #  * itl1 / itl4: Newton iterations of the operating-point solve / of one time point, exact (an operating point
 #    that needs 172 is solved with itl1=172, not with 171), but ngspice raises any value below 100 to 100 (NIiter),
-#    so the defaults written here (100, 10) both enforce 100: a 76-iteration solve passes with itl1=50, and itl4=10,
-#    100 and 1000 give byte-identical waveforms.  A time point past it is retried with a step 8x smaller; a step
-#    below delmin = 1e-11 x tmax (every deck gives tmax) ends the run ("timestep too small").
+#    so both are written as the 100 it enforces (ngspice's own itl4 default, 10, is raised the same way: a
+#    76-iteration solve passes with itl1=50; itl4=10, 100 and 1000 give byte-identical waveforms).  A time point
+#    past it is retried with a step 8x smaller; a step below delmin = 1e-11 x tmax (every deck gives tmax) ends the
+#    run ("timestep too small").
 #  * itl2 / gminsteps / srcsteps: ngspice's defaults for what follows a failed operating-point solve (a gmin ramp,
 #    a source ramp, then ngspice 45's transient op, each a bounded number of steps of at most 100 iterations).
 #    Written as they are: other values change the ramps and so the answer of a deck that needs them.
@@ -322,12 +323,12 @@ def single_thread_init(workdir):
 #    keeps the step small); in `make test` 52,995 (the eq4 comb deck).  5,000,000 is 8.6x the longest.
 #  * itl5 (SPICE2's total-iteration limit) is accepted and ignored by ngspice 45 (itl5=20 let 20,260 through): not
 #    written.
-NGSPICE_OPTIONS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
+NGSPICE_OPTIONS = ".options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1"
 TRAN_POINTS = 5_000_000
 COUNT_LIMIT_MSG = "simulation interrupted"
 
 
-def with_count_limits(deck_text, tran_points=TRAN_POINTS):
+def with_count_limits(deck_text):
     """DECK_TEXT with the count limits: NGSPICE_OPTIONS after the title line, `stop after TRAN_POINTS` first in its
     .control section.  A deck without a .control section (its analyses would carry no time-point bound) or one
     that sets a limit itself is refused."""
@@ -340,11 +341,11 @@ def with_count_limits(deck_text, tran_points=TRAN_POINTS):
         limits = ("itl", "gminsteps", "srcsteps", "after")
         if t.startswith((".option", "option ", "stop ")) and any(k in t for k in limits):
             raise BenchError(f"deck sets a count limit itself ({ln.strip()}): they are set once, in sim/bench.py")
-    out = lines[:1] + [NGSPICE_OPTIONS] + lines[1:ctl[0] + 1] + [f"stop after {tran_points}"] + lines[ctl[0] + 1:]
+    out = lines[:1] + [NGSPICE_OPTIONS] + lines[1:ctl[0] + 1] + [f"stop after {TRAN_POINTS}"] + lines[ctl[0] + 1:]
     return "\n".join(out)
 
 
-def run_ngspice(deck_text, workdir, name, tran_points=TRAN_POINTS):
+def run_ngspice(deck_text, workdir, name):
     """Writes WORKDIR/NAME.sp (the deck with its count limits, with_count_limits), runs ngspice -b in its own
     process group under the 'ngspice' hang guard. Returns (stdout, logpath).  A deck that meets a count limit
     raises CountLimitError; a hung ngspice HangError."""
@@ -355,7 +356,7 @@ def run_ngspice(deck_text, workdir, name, tran_points=TRAN_POINTS):
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
-        f.write(with_count_limits(deck_text, tran_points))
+        f.write(with_count_limits(deck_text))
     single_thread_init(workdir)
     with open(log, "w") as lf:
         p = guards.start(["ngspice", "-b", sp], "ngspice", f"ngspice {sp}", cwd=workdir, stdout=lf,
@@ -368,7 +369,7 @@ def run_ngspice(deck_text, workdir, name, tran_points=TRAN_POINTS):
         out = f.read()
     hit = [ln.strip() for ln in out.splitlines() if COUNT_LIMIT_MSG in ln]
     if hit:
-        raise CountLimitError(f"ngspice met the time-point limit of {sp} ({tran_points} accepted points per "
+        raise CountLimitError(f"ngspice met the time-point limit of {sp} ({TRAN_POINTS} accepted points per "
                               f"transient, sim/bench.py TRAN_POINTS): '{hit[0]}'")
     errs = [ln for ln in out.splitlines()
             if re.search(r"^\s*(error|Error)|no such subcircuit|unknown subckt|could not find|"

@@ -351,12 +351,12 @@ metal must not half-overlap the cell's own cut).
 No verdict depends on wall-clock seconds. What a run may do is bounded by counts; a wall-clock guard only kills a
 hung process, and that run then fails.
 - ngspice: `bench.run_ngspice` writes the count limits into every deck it runs (`sim/bench.py` NGSPICE_OPTIONS and
-  TRAN_POINTS; the `.sp` files on disk carry them): `.options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`
+  TRAN_POINTS; the `.sp` files on disk carry them): `.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1`
   after the title and `stop after 5000000` first in the `.control` section. Measured on ngspice 45: a Newton
   limit is exact (an operating point that needs 172 iterations is solved with itl1=172 and not with 171, which
   hands it to the gmin/source/transient-op fallbacks, each a bounded number of steps), but NIiter raises any limit
   below 100 to 100 (a 76-iteration solve passes with itl1=50; itl4=10, 100 and 1000 give byte-identical waveforms
-  of a 17k-point deck), so the written defaults enforce 100 iterations per solve and leave every result as it was
+  of a 17k-point deck), so both are written as the 100 iterations per solve ngspice enforces and leave every result as it was
   (`sim/characterize.py --subset ci --check`: 0 differences); a step below delmin = 1e-11 x tmax ends a run with "timestep too small" (every deck gives tmax);
   `itl5`, SPICE2's total-iteration limit, is accepted and ignored (itl5=20 let 20,260 iterations through). The
   time-point bound is a `stop after N` breakpoint, counted per transient in accepted time points (also in a
