@@ -135,8 +135,8 @@ def main(argv=None):
             print(out[-1500:])
             return rc == 0
         ok &= timed("Liberty and Verilog (characterize tt+ss)", lib)
-        if ok:
-            ok &= timed("library LEF", lambda: run([PY, os.path.join(REPO, "flow", "lef_lib.py")])[0] == 0)
+    if ok:      # from the layouts: with --skip-liberty too
+        ok &= timed("library LEF", lambda: run([PY, os.path.join(REPO, "flow", "lef_lib.py")])[0] == 0)
     if not a.skip_datasheets and ok:
         ok &= timed("datasheets", lambda: datasheets(names, None))
     print("PASS all views regenerated" if ok else "FAIL (see above)")
@@ -181,23 +181,24 @@ def ci_views(a, cfg, names):
             return report(rc == 0, "Liberty (subset ci, tt) equals lib/liberty/")
         timed("Liberty (characterize --subset ci --check)", lib)
 
-        def verilog():
-            import verilog_view
-            tt = os.path.join(REPO, "lib", "liberty", ch.LIB_NAMES["tt"] + ".lib")
-            for n in names:
-                try:
-                    new = verilog_view.write(ch.cell_spec(cfg, n), tt, vdir)
-                    d = views.file_difference(os.path.join(REPO, "lib", "verilog", f"{n}.v"), new)
-                except (ch.CharError, KeyError, OSError, ValueError) as e:
-                    d = f"not written: {e}"
-                report(not d, f"lib/verilog/{n}.v equals the regenerated model", d)
-        timed("Verilog (from the committed tt Liberty)", verilog)
+    # the Verilog comes from the committed tt Liberty and the LEF from the layouts: both run with --skip-liberty too
+    def verilog():
+        import verilog_view
+        tt = os.path.join(REPO, "lib", "liberty", ch.LIB_NAMES["tt"] + ".lib")
+        for n in names:
+            try:
+                new = verilog_view.write(ch.cell_spec(cfg, n), tt, vdir)
+                d = views.file_difference(os.path.join(REPO, "lib", "verilog", f"{n}.v"), new)
+            except (ch.CharError, KeyError, OSError, ValueError) as e:
+                d = f"not written: {e}"
+            report(not d, f"lib/verilog/{n}.v equals the regenerated model", d)
+    timed("Verilog (from the committed tt Liberty)", verilog)
 
-        def lef():
-            rc, out = run([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--cells", ",".join(names), "--check"])
-            print(out.strip())
-            return report(rc == 0, "LEF MACROs equal lib/lef/orslice.lef's")
-        timed("library LEF (the cells' MACROs)", lef)
+    def lef():
+        rc, out = run([PY, os.path.join(REPO, "flow", "lef_lib.py"), "--cells", ",".join(names), "--check"])
+        print(out.strip())
+        return report(rc == 0, "LEF MACROs equal lib/lef/orslice.lef's")
+    timed("library LEF (the cells' MACROs)", lef)
     if not a.skip_datasheets:
         def sheets():
             if not datasheets(names, ddir):
