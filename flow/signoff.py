@@ -23,13 +23,12 @@ import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 
+import guards
 import kit
+from atomic import write_atomic
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
-sys.path.insert(0, FLOW)
-import guards  # noqa: E402
-from atomic import write_atomic  # noqa: E402
 SENTINEL = "MAGIC_SCRIPT_ERROR"
 
 

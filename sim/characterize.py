@@ -63,7 +63,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 import liberty  # noqa: E402
-from signoff import canonical_netlist  # noqa: E402,F401  (flow/: every extraction is put in this order)
+from signoff import canonical_netlist  # noqa: E402  (flow/: every extraction is put in this order)
 
 REPO = bench.REPO
 CELLS_JSON = os.path.join(bench.SIM, "cells.json")

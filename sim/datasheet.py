@@ -19,6 +19,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 import characterize as ch  # noqa: E402
+import kit  # noqa: E402  (flow/, on the path through bench)
 import liberty  # noqa: E402
 
 REPO = bench.REPO
@@ -33,7 +34,7 @@ def run(cmd):
 
 def png(c, out):
     gds = os.path.join(REPO, c["layout"]["gds"])
-    lyp = bench.kit_file("libs.tech", "klayout", "tech", f"{bench.kit.NAME}.lyp")
+    lyp = bench.kit_file("libs.tech", "klayout", "tech", f"{kit.NAME}.lyp")
     cell = f"orslice_{c['wrap']['cell']}" if c.get("wrap") else c["subckt"]     # a wrapped bit: its own layout
     env = dict(os.environ, GDS=gds, CELL=cell, OUT=out, LYP=lyp)
     r = bench.tool_run(["klayout", "-zz", "-r", PNG_SCRIPT], "klayout", env=env)
