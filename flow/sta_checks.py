@@ -159,6 +159,11 @@ def fmt(kind, c):
     return f"{c.pin} {c.value} {UNIT[kind]} {rel} {c.limit} {UNIT[kind]}"
 
 
+def worst(rows):
+    """The row nearest its limit, or furthest past it (the least limit - value)."""
+    return min(rows, key=lambda c: c.limit - c.value)
+
+
 def targets(corner, parsed):
     """[(kind, ok, name, measured)]: per kind of the report, the figure `<corner>: 0 <kind> violations`."""
     out = []
@@ -167,8 +172,7 @@ def targets(corner, parsed):
             continue
         p = parsed[kind]
         v = p["violations"]
-        worst = min(p["rows"], key=lambda c: c.limit - c.value)
-        measured = f"count {len(v)}, worst {fmt(kind, worst)}"
+        measured = f"count {len(v)}, worst {fmt(kind, worst(p['rows']))}"
         if p["sta_count"] != len(v):
             measured += f" (OpenSTA's own count {p['sta_count']}: it drops overloads within 1e-15 SI of the limit)"
         out.append((kind, not v, f"{corner}: 0 {kind} violations", measured))

@@ -280,10 +280,7 @@ def capture_check_types():
         if not m:
             sys.exit(f"{os.path.relpath(tcl if case != 'block_tt' else wd, REPO)}: OpenSTA printed no report {case} (log in {os.path.relpath(wd, REPO)})")
         text.append(m.group(0).rstrip("\n"))
-    tmp = CHECK_TYPES_CASES + ".tmp"
-    with open(tmp, "w") as f:
-        f.write("\n".join(text) + "\n")
-    os.replace(tmp, CHECK_TYPES_CASES)
+    write_atomic(CHECK_TYPES_CASES, "\n".join(text) + "\n")
     print(f"wrote {os.path.relpath(CHECK_TYPES_CASES, REPO)}")
 
 
@@ -296,7 +293,7 @@ def check_parser():
         p = parse(text, "block_tt")
         ok = all(len(p[k]["violations"]) == p[k]["sta_count"] for k in p) and set(p) == set(sta_checks.KINDS[:2])
         detail = "; ".join(f"{k} {len(p[k]['violations'])} VIOLATED of {len(p[k]['rows'])} rows (OpenSTA {p[k]['sta_count']}), "
-                           f"worst {sta_checks.fmt(k, p[k]['rows'][0])}" for k in p)
+                           f"worst {sta_checks.fmt(k, sta_checks.worst(p[k]['rows']))}" for k in p)
     except sta_checks.CheckTypesError as e:
         ok, detail = False, str(e)
     record(ok, "sta check types: block report (tt) read by section, VIOLATED rows = OpenSTA's counts", detail)
@@ -335,12 +332,16 @@ def check_parser():
         except sta_checks.CheckTypesError as e:
             ok, detail = re.search(want, str(e)) is not None, str(e)
         record(ok, f"sta check types: {name}", detail)
-    # which cells have Liberty: the real tt file lacks the slice; with a cell group added it has it
-    lib = open(os.path.join(REPO, "lib", "liberty", CORNERS["tt"])).read()
-    without = cells_without_liberty(lib, CELLS)
-    with_slice = cells_without_liberty(lib + '\ncell ("orslice_slice8") {\n}\n', CELLS)
-    record(without == ["slice8"] and with_slice == [], "Liberty cells: a block cell with no cell group is listed, one with a group is not",
-           f"tt: {without}; with a slice8 group: {with_slice}")
+    # which cells have Liberty, on a made-up Liberty text (the real files' figure is the stage's target): a cell
+    # with a group is not listed, one without is, and a group whose name only starts with the cell's does not count
+    made_up = 'library (made_up) {\n  cell ("orslice_cpsff") {\n  }\n  cell ("orslice_xor2_x") {\n  }\n}\n'
+    cells = ["cpsff", "xor2"]
+    got = cells_without_liberty(made_up, cells)
+    record(got == ["xor2"], "Liberty cells: a block cell with no cell group is listed, one with a group is not",
+           f"cells {cells} in a made-up Liberty with groups orslice_cpsff and orslice_xor2_x: listed {got}")
+    got = cells_without_liberty(made_up.replace("orslice_xor2_x", "orslice_xor2"), cells)
+    record(got == [], "Liberty cells: with a group for each cell none is listed",
+           f"the same Liberty with the group orslice_xor2: listed {got}")
 
 
 def magic_merge(gds_files, lef, defp, gds_out, wd):
@@ -519,7 +520,7 @@ def check_rows(checks):
             continue
         v = p["violations"]
         text = f"{len(v)}: " + ", ".join(sta_checks.fmt(kind, c) for c in v) if v else \
-            f"0 (worst {sta_checks.fmt(kind, min(p['rows'], key=lambda c: c.limit - c.value))})"
+            f"0 (worst {sta_checks.fmt(kind, sta_checks.worst(p['rows']))})"
         if p["sta_count"] != len(v):
             text += f" (OpenSTA's own count, {p['sta_count']}, drops overloads within 1e-15 SI units of the limit)"
         rows.append((kind, text))
