@@ -11,8 +11,6 @@ layer in the GDS, and that metal's net carries a label with the pin's name and n
 CLI:  python3 flow/pins.py FILE.lef FILE.gds [CELL...]      exit 0 all pins on their shapes, 1 a pin is not,
                                                             2 unreadable input (one line naming the file)
 """
-import os
-import re
 import sys
 
 import klayout.db as db

@@ -46,13 +46,6 @@ LOOSE_HEADER = (
 )
 
 
-class Tally:
-    """The stage's checks (tests/checks.py record): NAME is the case and what was asked, DETAIL what was found."""
-    def check(self, ok, cell, what):
-        name, _, detail = what.partition(": ")
-        record(ok, f"{cell} {name}", detail)
-
-
 def loosened_text():
     kit = open(KIT).read()
     if kit.count(LI3_KIT) != 1:
@@ -139,7 +132,6 @@ def main():
         open(LOOSE, "w").write(loosened_text())
         print(f"wrote {LOOSE}")
         return 0
-    tally = Tally()
     orslice = orslice_bin()
     out = os.path.join(REPO, "build", "cases")
     out_loose = os.path.join(REPO, "build", "cases_loosened")
@@ -193,33 +185,33 @@ def main():
         c, fail = r["cell"], r["expect"] == "fail"
         got = sorted(found.get(c, set()))
         want = [r["rule"]] if fail else []
-        tally.check(got == want, c, f"checker: {'flags ' + str(got) if got else 'clean'}"
-                    + ("" if got == want else f" (expected {want or 'clean'})"))
+        record(got == want, f"{c} checker", f"{'flags ' + str(got) if got else 'clean'}"
+               + ("" if got == want else f" (expected {want or 'clean'})"))
         if r["gds"] == "rule_cases.gds":
             ok, msg = verdict(r["magic"], [magic_name(w) for w, _ in magic[c]])
-            tally.check(ok, c, f"magic: {msg}")
+            record(ok, f"{c} magic", msg)
         ok, msg = verdict(r["klayout"], kl[c])
-        tally.check(ok, c, f"klayout: {msg}")
+        record(ok, f"{c} klayout", msg)
         if fail and not r["magic"] and not r["klayout"]:
             unverified.append(r["rule"])
-    tally.check(not stray, "rule_cases_all", f"klayout: every marker inside a case cell"
-                + ("" if not stray else f" (stray: {stray[:5]})"))
-    tally.check(rc_pass == 0, "rule_cases_pass.gds", f"orslice check exit {rc_pass} (every pass cell passes)")
+    record(not stray, "rule_cases_all klayout", "every marker inside a case cell"
+           + ("" if not stray else f" (stray: {stray[:5]})"))
+    record(rc_pass == 0, f"rule_cases_pass.gds orslice check exit {rc_pass} (every pass cell passes)")
     rules_seen = {r["rule"] for r in rows}
-    tally.check(all(any(r["rule"] == x and r["expect"] == e for r in rows) for x in rules_seen for e in ("pass", "fail")),
-                "rule_cases.tsv", f"{len(rules_seen)} rules, each with a pass and a fail case")
+    record(all(any(r["rule"] == x and r["expect"] == e for r in rows) for x in rules_seen for e in ("pass", "fail")),
+           f"rule_cases.tsv {len(rules_seen)} rules, each with a pass and a fail case")
 
     # 5. Planted fault: the loosened table passes an li1 pair that Magic fails.
-    tally.check(open(LOOSE).read() == loosened_text(), os.path.relpath(LOOSE, REPO),
-                "is the kit table with only li.3 170 -> 140 (else: --regen-loosened)")
+    record(open(LOOSE).read() == loosened_text(),
+           f"{os.path.relpath(LOOSE, REPO)} is the kit table with only li.3 170 -> 140 (else", "--regen-loosened)")
     rc, loose_found = checker_findings(orslice, loose_pass, LOOSE)
-    tally.check(rc == 0 and not loose_found, "li_3_pass(loosened)",
-                f"checker with the loosened table: exit {rc}, {sorted(loose_found.get('li_3_pass', [])) or 'clean'}")
+    record(rc == 0 and not loose_found, "li_3_pass(loosened) checker with the loosened table",
+           f"exit {rc}, {sorted(loose_found.get('li_3_pass', [])) or 'clean'}")
     rc, kit_found = checker_findings(orslice, loose_pass)
-    tally.check(rc == 1 and kit_found == {"li_3_pass": {"li.3"}}, "li_3_pass(loosened)",
-                f"checker with the kit table: {kit_found or 'clean'} (the pair really is closer than 170)")
+    record(rc == 1 and kit_found == {"li_3_pass": {"li.3"}}, "li_3_pass(loosened) checker with the kit table",
+           f"{kit_found or 'clean'} (the pair really is closer than 170)")
     ml = sorted({magic_name(w) for w, _ in res["magic-loosened"]["li_3_pass"]})
-    tally.check(ml == ["li.3"], "li_3_pass(loosened)", f"magic: {ml or 'clean'} (expected ['li.3'])")
+    record(ml == ["li.3"], "li_3_pass(loosened) magic", f"{ml or 'clean'} (expected ['li.3'])")
     step("compared")
 
     # A rule no external deck checks rests on our checker alone: a figure of the list of unmet figures.

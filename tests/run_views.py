@@ -37,7 +37,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from checks import REPO, finish, orslice, record, run_tool, step
+from checks import REPO, finish, record, run_tool, step
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
