@@ -288,3 +288,81 @@ def scan(root, folders=("sim", "flow", "tests")):
                     with open(path, errors="replace") as f:
                         bad += scan_text(f.read(), os.path.relpath(path, root))
     return bad
+
+
+# The Rust side (crates/): CP-SAT runs are bounded by deterministic time (crates/place/src/cp.rs passes
+# max_deterministic_time to sat_runner); a wall-clock limit is CP-SAT's max_time_in_seconds, a timeout function,
+# field or constant (a Command's wait_timeout, a channel's recv_timeout, TIMEOUT ...: a type or variant such as
+# PlaceError::Timeout, the deterministic limit's error, is a name, not a limit), or the clock deciding: an Instant or its elapsed time
+# compared or tested in a condition, or a deadline Instant::now() + d.  An Instant only printed is not one.
+_CLOCK_RS = r"(?:\.elapsed\(\)|Instant::now\(\)|SystemTime::now\(\)|duration_since\([^()]*\))"
+_WALL_CLOCK_RS = re.compile(
+    r"max_time_in_seconds|\b[a-z_]*timeout[a-z_]*\b|\b[A-Z_]*TIMEOUT[A-Z_]*\b"
+    rf"|{_CLOCK_RS}(?:\.\w+\([^()]*\))*(?:\s+as\s+\w+)?\)?\s*(?<![-=])(?:<=?|>=?|==|!=)"
+    rf"|(?<![-=])(?:<=?|>=?|==|!=)\s*\(?&?[\w.:]*?{_CLOCK_RS}"
+    rf"|\b(?:if|while)\b[^{{;]*{_CLOCK_RS}"
+    r"|Instant::now\(\)\s*\+")
+
+
+def rust_code(text):
+    """TEXT with its comments blanked (string and char literals kept, line numbers kept)."""
+    out, i, n = [], 0, len(text)
+    while i < n:
+        c = text[i]
+        if text.startswith("//", i):
+            j = text.find("\n", i)
+            i = n if j < 0 else j
+        elif text.startswith("/*", i):
+            j = text.find("*/", i + 2)
+            j = n if j < 0 else j + 2
+            out.append("\n" * text.count("\n", i, j))
+            i = j
+        elif c == '"':
+            j = i + 1
+            while j < n and text[j] != '"':
+                j += 2 if text[j] == "\\" else 1
+            out.append(text[i:j + 1])
+            i = j + 1
+        elif c == "'" and (text[i + 1:i + 2] == "\\" or text[i + 2:i + 3] == "'"):     # a char literal, not a lifetime
+            j = text.find("'", i + 3 if text[i + 1] == "\\" else i + 2)
+            out.append(text[i:j + 1])
+            i = j + 1
+        else:
+            out.append(c)
+            i += 1
+    return "".join(out)
+
+
+def scan_rust_text(text, name="<text>"):
+    """'NAME:LINE: text' of every line of Rust source TEXT that holds a wall-clock limit (above; comments are not
+    read)."""
+    lines = text.splitlines()
+    return [f"{name}:{k}: {lines[k - 1].strip()}" for k, ln in enumerate(rust_code(text).splitlines(), 1)
+            if _WALL_CLOCK_RS.search(ln)]
+
+
+def scan_rust(root, folder="crates"):
+    """scan_rust_text() over every .rs file under ROOT/FOLDER; returns (findings, number of files)."""
+    bad, count = [], 0
+    for d, _, files in sorted(os.walk(os.path.join(root, folder))):
+        for fn in sorted(files):
+            if fn.endswith(".rs"):
+                path = os.path.join(d, fn)
+                with open(path, errors="replace") as f:
+                    bad += scan_rust_text(f.read(), os.path.relpath(path, root))
+                count += 1
+    return bad, count
+
+
+def cp_sat_unbounded(text):
+    """'' when the CP-SAT driver TEXT (crates/place/src/cp.rs) gives sat_runner max_deterministic_time in its
+    --params, else what is missing."""
+    m = re.search(r'let params = format!\("([^"]*)"', rust_code(text))
+    if not m:
+        return "no `let params = format!(...)`: the sat_runner parameters not found"
+    if not re.search(r"(?:^|,)max_deterministic_time:\{\w+\}", m.group(1)):
+        return f"the sat_runner params {m.group(1)!r} set no max_deterministic_time"
+    if "--params={params}" not in text:
+        return "the params are not passed to sat_runner (--params={params})"
+    return ""
+

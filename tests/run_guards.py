@@ -257,9 +257,53 @@ def source_scan():
     shutil.rmtree(root)
 
 
+CP_RS = os.path.join(REPO, "crates", "place", "src", "cp.rs")
+CP_SAT_GATE = ("CP-SAT runs are bounded by deterministic time: max_deterministic_time in crates/place, no wall-clock "
+               "limit in crates/")
+
+
+def rust_scan():
+    step("CP-SAT and the Rust sources: deterministic time only")
+    text = open(CP_RS).read()
+    why = guards.cp_sat_unbounded(text)
+    bad, files = guards.scan_rust(REPO)
+    params = re.search(r'let params = format!\("([^"]*)"', text)
+    record(not why and not bad and files > 0, CP_SAT_GATE,
+           "; ".join([why] + bad)[:600] if why or bad else
+           f"cp.rs gives sat_runner --params={params.group(1)}; {files} .rs files under crates/ hold no wall-clock limit")
+    # planted: copies of cp.rs (text only, never built), each with one fault; the scan must report it at its line
+    rel = os.path.relpath(CP_RS, REPO)
+    timed = text.replace("max_deterministic_time:{effort},", "max_deterministic_time:{effort},max_time_in_seconds:60,", 1)
+    found = guards.scan_rust_text(timed, rel)
+    line = timed[:timed.index("max_time_in_seconds")].count("\n") + 1
+    record(timed != text and [b.split(":")[1] for b in found] == [str(line)],
+           "planted: a CP-SAT call with max_time_in_seconds is reported", "; ".join(found) or "not reported")
+    untimed = text.replace("max_deterministic_time:{effort},", "", 1)
+    got = guards.cp_sat_unbounded(untimed)
+    record(untimed != text and "no max_deterministic_time" in got,
+           "planted: a CP-SAT call without max_deterministic_time is reported", got or "not reported")
+    at = text.index("        let out = Command::new(&runner)")
+    plants = {"a Command waited on with wait_timeout": "        let st = child.wait_timeout(Duration::from_secs(600));",
+              "an Instant's elapsed time compared to a Duration": "        if start.elapsed() > Duration::from_secs(60) {}",
+              "a deadline Instant::now() + a Duration": "        let deadline = Instant::now() + Duration::from_secs(60);"}
+    for what, ln in plants.items():
+        copy = text[:at] + ln + "\n" + text[at:]
+        found = guards.scan_rust_text(copy, rel)
+        n = text[:at].count("\n") + 1
+        record([b.split(":")[1] for b in found] == [str(n)], f"planted: {what} is reported by the Rust scan",
+               "; ".join(found) or "not reported")
+    quiet = ['        println!("{:.2} s", start.elapsed().as_secs_f64());   // not max_time_in_seconds',
+             "        let solve_ms = start.elapsed().as_millis();", "    /* a timeout would be wall clock */"]
+    copy = text[:at] + "\n".join(quiet) + "\n" + text[at:]
+    found = guards.scan_rust_text(copy, rel)
+    record(not found, "an Instant used only to print elapsed time, and a comment naming a limit, are not findings",
+           "; ".join(found))
+
+
 if __name__ == "__main__":
     count_limits()
     hang_guards()
     table()
     source_scan()
+    rust_scan()
     finish()
