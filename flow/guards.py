@@ -5,8 +5,9 @@ time points and Newton iterations (sim/bench.py NGSPICE_OPTIONS, TRAN_POINTS), C
 (crates/place).  A guard here only kills a process that is hung; that run then FAILS with HangGuardError, a one-line
 message naming the tool and the guard.  No caller may turn it into a pass, a skip or a retry.
 
-Every child process of sim/, flow/ and tests/ is started through run() or start() below, and no other file of those
-folders holds a wall-clock limit: tests/run_guards.py scans them (scan()).  An outer guard (a script that runs tools)
+Every child process of sim/, flow/ and tests/ is started through run(), capture() or start() below, and no other
+file of those folders holds a wall-clock limit: tests/run_guards.py scans them (scan()), and the Rust sources of
+crates/ for one (scan_rust()).  An outer guard (a script that runs tools)
 is above every tool guard, so a hung tool is reported by its own guard first.
 
 stdlib only.  ORSLICE_GUARD_LOG=FILE appends one line per finished run (kind, seconds, what) to FILE: the measured
@@ -252,8 +253,8 @@ def _reads_clock(node, names):
 def scan_text(text, name="<text>"):
     """'NAME:LINE: text' of every line of Python source TEXT that starts a child process without this module
     (subprocess or os, by any name), sets a timeout (an argument, a wait or communicate given one) or decides
-    on the clock (a comparison reading time.monotonic / time / perf_counter, or a deadline: a clock plus a
-    number).  A source that does not parse is a finding; comments and strings are not read."""
+    on the clock (a comparison reading time.monotonic / time / perf_counter, or a deadline: a clock plus
+    anything).  A source that does not parse is a finding; comments and strings are not read."""
     try:
         tree = ast.parse(textwrap.dedent(text))
     except SyntaxError as e:
@@ -293,8 +294,9 @@ def scan(root, folders=("sim", "flow", "tests")):
 # The Rust side (crates/): CP-SAT runs are bounded by deterministic time (crates/place/src/cp.rs passes
 # max_deterministic_time to sat_runner); a wall-clock limit is CP-SAT's max_time_in_seconds, a timeout function,
 # field or constant (a Command's wait_timeout, a channel's recv_timeout, TIMEOUT ...: a type or variant such as
-# PlaceError::Timeout, the deterministic limit's error, is a name, not a limit), or the clock deciding: an Instant or its elapsed time
-# compared or tested in a condition, or a deadline Instant::now() + d.  An Instant only printed is not one.
+# PlaceError::Timeout, the deterministic limit's error, is a name, not a limit), or the clock deciding: an Instant
+# or its elapsed time compared or tested in a condition, or a deadline Instant::now() + d.  An Instant only printed
+# is not one.
 _CLOCK_RS = r"(?:\.elapsed\(\)|Instant::now\(\)|SystemTime::now\(\)|duration_since\([^()]*\))"
 _WALL_CLOCK_RS = re.compile(
     r"max_time_in_seconds|\b[a-z_]*timeout[a-z_]*\b|\b[A-Z_]*TIMEOUT[A-Z_]*\b"
