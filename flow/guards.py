@@ -5,17 +5,20 @@ time points and Newton iterations (sim/bench.py NGSPICE_OPTIONS, TRAN_POINTS), C
 (crates/place).  A guard here only kills a process that is hung; that run then FAILS with HangGuardError, a one-line
 message naming the tool and the guard.  No caller may turn it into a pass, a skip or a retry.
 
-Every child process of sim/, flow/ and tests/ is started through run() or start() below, and no other file of those
-folders holds a wall-clock limit: tests/run_guards.py scans them (scan()).  An outer guard (a script that runs tools)
+Every child process of sim/, flow/ and tests/ is started through run(), capture() or start() below, and no other
+file of those folders holds a wall-clock limit: tests/run_guards.py scans them (scan()), and the Rust sources of
+crates/ for one (scan_rust()).  An outer guard (a script that runs tools)
 is above every tool guard, so a hung tool is reported by its own guard first.
 
 stdlib only.  ORSLICE_GUARD_LOG=FILE appends one line per finished run (kind, seconds, what) to FILE: the measured
 needs below came from such runs.
 """
+import ast
 import os
 import re
 import signal
 import subprocess
+import textwrap
 import threading
 import time
 
@@ -158,6 +161,16 @@ def run(cmd, kind, what=None, input=None, capture_output=False, **kw):
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)
 
 
+def capture(cmd, kind, what=None, **kw):
+    """run() to its end with stdin /dev/null (a tool that asks for input gets end-of-file, never waits) and its
+    output captured as text: stdout and stderr apart, or as one with stderr=subprocess.STDOUT; **kw as run()'s."""
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    kw.setdefault("stdout", subprocess.PIPE)
+    kw.setdefault("stderr", subprocess.PIPE)
+    kw.setdefault("text", True)
+    return run(cmd, kind, what, **kw)
+
+
 def stream(cmd, kind, each, what=None, **kw):
     """Runs cmd under the guard of KIND with its stdout and stderr read line by line as it prints them (each(line)
     for every line: a stage's progress); returns its exit code, or kills it and raises HangGuardError past the
@@ -182,22 +195,87 @@ def stream(cmd, kind, each, what=None, **kw):
 
 
 # ------------------------------------------------------------------------------------------------ the source scan
-# A wall-clock limit written anywhere but here: a timeout argument, a wait/communicate timeout, or a child process
-# started by subprocess itself (it would carry no guard, or its own).
-_WALL_CLOCK = re.compile(r"\btimeout\s*=|\.wait\(\s*timeout|communicate\([^)]*timeout|"
-                         r"\bsubprocess\.(run|Popen|call|check_call|check_output)\(|\bos\.(system|popen)\(|"
-                         r"monotonic\(\)\s*-\s*\w+\s*[<>]=?\s*\d")
+# What starts a child process, read from the syntax tree (by any name a module gives subprocess and os, or their
+# functions imported by name); tests/run_house.py reads the commands a source runs from the same calls.
+PROCESS = ({f"subprocess.{f}" for f in ("run", "Popen", "call", "check_call", "check_output", "getoutput",
+                                        "getstatusoutput")}
+           | {f"os.{f}" for f in ("system", "popen", "posix_spawn", "posix_spawnp")}
+           | {f"os.exec{f}" for f in ("l", "le", "lp", "lpe", "v", "ve", "vp", "vpe")}
+           | {f"os.spawn{f}" for f in ("l", "le", "lp", "lpe", "v", "ve", "vp", "vpe")})
+SHELL_TEXT = {"os.system", "os.popen", "subprocess.getoutput", "subprocess.getstatusoutput"}  # one command line
+CLOCKS = {f"time.{f}{ns}" for f in ("monotonic", "time", "perf_counter") for ns in ("", "_ns")}
+# a wall-clock limit as text: a timeout argument, a wait or communicate given a timeout
+_TIMEOUT_TEXT = re.compile(r"\btimeout\s*=|\.wait\(\s*timeout|communicate\([^)]*timeout")
+
+
+def imported_names(tree):
+    """{local name: what it names} of the imports in TREE: 'subprocess' for sp after `import subprocess as sp`,
+    'subprocess.run' for run after `from subprocess import run` (subprocess, os and time name themselves)."""
+    names = {"subprocess": "subprocess", "os": "os", "time": "time"}
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            for a in node.names:
+                if a.asname:
+                    names[a.asname] = a.name
+                else:
+                    top = a.name.split(".")[0]
+                    names[top] = top
+        elif isinstance(node, ast.ImportFrom) and node.module and not node.level:
+            for a in node.names:
+                names[a.asname or a.name] = f"{node.module}.{a.name}"
+    return names
+
+
+def called(func, names):
+    """'module.function' that a Call's FUNC names through NAMES (imported_names), or None."""
+    if isinstance(func, ast.Name):
+        return names.get(func.id)
+    if isinstance(func, ast.Attribute) and isinstance(func.value, ast.Name) and func.value.id in names:
+        return f"{names[func.value.id]}.{func.attr}"
+    return None
+
+
+def process_call(func, names, wrappers=()):
+    """What a Call's FUNC runs a process through: the function of PROCESS ('subprocess.run', 'os.execvp' ...), or
+    the name of one of WRAPPERS (project functions passing their first argument to one: tests/run_house.py), or
+    None."""
+    q = called(func, names)
+    if q in PROCESS:
+        return q
+    name = func.attr if isinstance(func, ast.Attribute) else func.id if isinstance(func, ast.Name) else None
+    return name if name in wrappers else None
+
+
+def _reads_clock(node, names):
+    return any(isinstance(n, ast.Call) and called(n.func, names) in CLOCKS for n in ast.walk(node))
 
 
 def scan_text(text, name="<text>"):
-    """'NAME:LINE: text' of every line of Python source TEXT that sets a wall-clock limit or starts a child process
-    without this module (comments and this module's own calls are not findings)."""
-    bad = []
-    for n, ln in enumerate(text.splitlines(), 1):
-        code = ln.split("#", 1)[0]
-        if _WALL_CLOCK.search(code):
-            bad.append(f"{name}:{n}: {ln.strip()}")
-    return bad
+    """'NAME:LINE: text' of every line of Python source TEXT that starts a child process without this module
+    (subprocess or os, by any name), sets a timeout (an argument, a wait or communicate given one) or decides
+    on the clock (a comparison reading time.monotonic / time / perf_counter, or a deadline: a clock plus
+    anything).  A source that does not parse is a finding; comments and strings are not read."""
+    try:
+        tree = ast.parse(textwrap.dedent(text))
+    except SyntaxError as e:
+        return [f"{name}:{e.lineno}: does not parse ({e.msg})"]
+    names = imported_names(tree)
+    hits = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Call):
+            f = node.func
+            if (process_call(f, names) or any(k.arg == "timeout" for k in node.keywords)
+                    or isinstance(f, ast.Attribute) and called(f, names) is None
+                    and (f.attr == "wait" and node.args or f.attr == "communicate" and len(node.args) > 1)):
+                hits.add(node.lineno)
+        elif isinstance(node, ast.Compare) and _reads_clock(node, names):
+            hits.add(node.lineno)
+        elif (isinstance(node, ast.BinOp) and isinstance(node.op, ast.Add)
+              and any(isinstance(x, ast.Call) and called(x.func, names) in CLOCKS for x in (node.left, node.right))):
+            hits.add(node.lineno)
+    lines = text.splitlines()
+    hits |= {n for n, ln in enumerate(lines, 1) if _TIMEOUT_TEXT.search(ln.split("#", 1)[0])}
+    return [f"{name}:{n}: {lines[n - 1].strip()}" for n in sorted(hits)]
 
 
 def scan(root, folders=("sim", "flow", "tests")):
@@ -211,3 +289,82 @@ def scan(root, folders=("sim", "flow", "tests")):
                     with open(path, errors="replace") as f:
                         bad += scan_text(f.read(), os.path.relpath(path, root))
     return bad
+
+
+# The Rust side (crates/): CP-SAT runs are bounded by deterministic time (crates/place/src/cp.rs passes
+# max_deterministic_time to sat_runner); a wall-clock limit is CP-SAT's max_time_in_seconds, a timeout function,
+# field or constant (a Command's wait_timeout, a channel's recv_timeout, TIMEOUT ...: a type or variant such as
+# PlaceError::Timeout, the deterministic limit's error, is a name, not a limit), or the clock deciding: an Instant
+# or its elapsed time compared or tested in a condition, or a deadline Instant::now() + d.  An Instant only printed
+# is not one.
+_CLOCK_RS = r"(?:\.elapsed\(\)|Instant::now\(\)|SystemTime::now\(\)|duration_since\([^()]*\))"
+_WALL_CLOCK_RS = re.compile(
+    r"max_time_in_seconds|\b[a-z_]*timeout[a-z_]*\b|\b[A-Z_]*TIMEOUT[A-Z_]*\b"
+    rf"|{_CLOCK_RS}(?:\.\w+\([^()]*\))*(?:\s+as\s+\w+)?\)?\s*(?<![-=])(?:<=?|>=?|==|!=)"
+    rf"|(?<![-=])(?:<=?|>=?|==|!=)\s*\(?&?[\w.:]*?{_CLOCK_RS}"
+    rf"|\b(?:if|while)\b[^{{;]*{_CLOCK_RS}"
+    r"|Instant::now\(\)\s*\+")
+
+
+def rust_code(text):
+    """TEXT with its comments blanked (string and char literals kept, line numbers kept)."""
+    out, i, n = [], 0, len(text)
+    while i < n:
+        c = text[i]
+        if text.startswith("//", i):
+            j = text.find("\n", i)
+            i = n if j < 0 else j
+        elif text.startswith("/*", i):
+            j = text.find("*/", i + 2)
+            j = n if j < 0 else j + 2
+            out.append("\n" * text.count("\n", i, j))
+            i = j
+        elif c == '"':
+            j = i + 1
+            while j < n and text[j] != '"':
+                j += 2 if text[j] == "\\" else 1
+            out.append(text[i:j + 1])
+            i = j + 1
+        elif c == "'" and (text[i + 1:i + 2] == "\\" or text[i + 2:i + 3] == "'"):     # a char literal, not a lifetime
+            j = text.find("'", i + 3 if text[i + 1] == "\\" else i + 2)
+            out.append(text[i:j + 1])
+            i = j + 1
+        else:
+            out.append(c)
+            i += 1
+    return "".join(out)
+
+
+def scan_rust_text(text, name="<text>"):
+    """'NAME:LINE: text' of every line of Rust source TEXT that holds a wall-clock limit (above; comments are not
+    read)."""
+    lines = text.splitlines()
+    return [f"{name}:{k}: {lines[k - 1].strip()}" for k, ln in enumerate(rust_code(text).splitlines(), 1)
+            if _WALL_CLOCK_RS.search(ln)]
+
+
+def scan_rust(root, folder="crates"):
+    """scan_rust_text() over every .rs file under ROOT/FOLDER; returns (findings, number of files)."""
+    bad, count = [], 0
+    for d, _, files in sorted(os.walk(os.path.join(root, folder))):
+        for fn in sorted(files):
+            if fn.endswith(".rs"):
+                path = os.path.join(d, fn)
+                with open(path, errors="replace") as f:
+                    bad += scan_rust_text(f.read(), os.path.relpath(path, root))
+                count += 1
+    return bad, count
+
+
+def cp_sat_unbounded(text):
+    """'' when the CP-SAT driver TEXT (crates/place/src/cp.rs) gives sat_runner max_deterministic_time in its
+    --params, else what is missing."""
+    m = re.search(r'let params = format!\("([^"]*)"', rust_code(text))
+    if not m:
+        return "no `let params = format!(...)`: the sat_runner parameters not found"
+    if not re.search(r"(?:^|,)max_deterministic_time:\{\w+\}", m.group(1)):
+        return f"the sat_runner params {m.group(1)!r} set no max_deterministic_time"
+    if "--params={params}" not in text:
+        return "the params are not passed to sat_runner (--params={params})"
+    return ""
+

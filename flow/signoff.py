@@ -23,13 +23,12 @@ import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 
+import guards
 import kit
+from atomic import write_atomic
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(FLOW)
-sys.path.insert(0, FLOW)
-import guards  # noqa: E402
-from atomic import write_atomic  # noqa: E402
 SENTINEL = "MAGIC_SCRIPT_ERROR"
 
 
@@ -65,8 +64,7 @@ def _run(cmd, cwd, kind, env=None, log=None, what=None):
     full_env = dict(os.environ, **(env or {}))
     what = what or os.path.basename(cmd[0])
     try:
-        r = guards.run(cmd, kind, what, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, errors="replace")
+        r = guards.capture(cmd, kind, what, cwd=cwd, env=full_env, stderr=subprocess.STDOUT, errors="replace")
     except guards.HangGuardError as e:
         raise SignoffHang(f"{e} (log {log})" if log else str(e)) from None
     if log:

@@ -19,7 +19,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 
@@ -270,8 +269,7 @@ def capture_check_types():
         f.write("if {[catch {\n" + "\n".join(lines) + '\n} err]} { puts "STA_SCRIPT_ERROR: $err"; exit 2 }\nexit\n')
     _, small_out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad",
                                 log=os.path.join(wd, "sta_check_types.log"), what="sta check types")
-    version = guards.run([signoff._tool("sta"), "-version"], "openroad", capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout.strip()
+    version = guards.capture([signoff._tool("sta"), "-version"], "openroad").stdout.strip()
     text = ["# OpenSTA report_check_types listings (flow/sta_checks.py check_types_tcl), read by tests/run_block.py.",
             f"# Captured by `python3 tests/run_block.py --capture-check-types` with OpenSTA {version}, tt Liberty:",
             "#   block_tt: the routed block (tests/cases/block.v with the SPEF of build/block/pnr), as the block stage runs it;",
@@ -282,10 +280,7 @@ def capture_check_types():
         if not m:
             sys.exit(f"{os.path.relpath(tcl if case != 'block_tt' else wd, REPO)}: OpenSTA printed no report {case} (log in {os.path.relpath(wd, REPO)})")
         text.append(m.group(0).rstrip("\n"))
-    tmp = CHECK_TYPES_CASES + ".tmp"
-    with open(tmp, "w") as f:
-        f.write("\n".join(text) + "\n")
-    os.replace(tmp, CHECK_TYPES_CASES)
+    write_atomic(CHECK_TYPES_CASES, "\n".join(text) + "\n")
     print(f"wrote {os.path.relpath(CHECK_TYPES_CASES, REPO)}")
 
 
@@ -298,7 +293,7 @@ def check_parser():
         p = parse(text, "block_tt")
         ok = all(len(p[k]["violations"]) == p[k]["sta_count"] for k in p) and set(p) == set(sta_checks.KINDS[:2])
         detail = "; ".join(f"{k} {len(p[k]['violations'])} VIOLATED of {len(p[k]['rows'])} rows (OpenSTA {p[k]['sta_count']}), "
-                           f"worst {sta_checks.fmt(k, p[k]['rows'][0])}" for k in p)
+                           f"worst {sta_checks.fmt(k, sta_checks.worst(p[k]['rows']))}" for k in p)
     except sta_checks.CheckTypesError as e:
         ok, detail = False, str(e)
     record(ok, "sta check types: block report (tt) read by section, VIOLATED rows = OpenSTA's counts", detail)
@@ -337,12 +332,16 @@ def check_parser():
         except sta_checks.CheckTypesError as e:
             ok, detail = re.search(want, str(e)) is not None, str(e)
         record(ok, f"sta check types: {name}", detail)
-    # which cells have Liberty: the real tt file lacks the slice; with a cell group added it has it
-    lib = open(os.path.join(REPO, "lib", "liberty", CORNERS["tt"])).read()
-    without = cells_without_liberty(lib, CELLS)
-    with_slice = cells_without_liberty(lib + '\ncell ("orslice_slice8") {\n}\n', CELLS)
-    record(without == ["slice8"] and with_slice == [], "Liberty cells: a block cell with no cell group is listed, one with a group is not",
-           f"tt: {without}; with a slice8 group: {with_slice}")
+    # which cells have Liberty, on a made-up Liberty text (the real files' figure is the stage's target): a cell
+    # with a group is not listed, one without is, and a group whose name only starts with the cell's does not count
+    made_up = 'library (made_up) {\n  cell ("orslice_cpsff") {\n  }\n  cell ("orslice_xor2_x") {\n  }\n}\n'
+    cells = ["cpsff", "xor2"]
+    got = cells_without_liberty(made_up, cells)
+    record(got == ["xor2"], "Liberty cells: a block cell with no cell group is listed, one with a group is not",
+           f"cells {cells} in a made-up Liberty with groups orslice_cpsff and orslice_xor2_x: listed {got}")
+    got = cells_without_liberty(made_up.replace("orslice_xor2_x", "orslice_xor2"), cells)
+    record(got == [], "Liberty cells: with a group for each cell none is listed",
+           f"the same Liberty with the group orslice_xor2: listed {got}")
 
 
 def magic_merge(gds_files, lef, defp, gds_out, wd):
@@ -521,7 +520,7 @@ def check_rows(checks):
             continue
         v = p["violations"]
         text = f"{len(v)}: " + ", ".join(sta_checks.fmt(kind, c) for c in v) if v else \
-            f"0 (worst {sta_checks.fmt(kind, min(p['rows'], key=lambda c: c.limit - c.value))})"
+            f"0 (worst {sta_checks.fmt(kind, sta_checks.worst(p['rows']))})"
         if p["sta_count"] != len(v):
             text += f" (OpenSTA's own count, {p['sta_count']}, drops overloads within 1e-15 SI units of the limit)"
         rows.append((kind, text))

@@ -9,8 +9,11 @@
     the partial RES lines a hung deck printed; Magic through signoff; a script through guards.run / start+wait /
     start+poll; a guard that reaches the top of a stage); the same guards pass a process that ends in time;
   * the table: every guard at least guards.MARGIN times its measured need;
-  * source scan: no timeout, wait/communicate timeout or subprocess call in sim/, flow/, tests/ outside
-    flow/guards.py; planted lines of each form are reported by the same scan.
+  * source scan (flow/guards.py scan, on the syntax tree): no child process started without flow/guards.py
+    (subprocess or os, by any name), no timeout, wait/communicate timeout or decision on the clock in sim/, flow/,
+    tests/ outside flow/guards.py; planted lines of each form are reported by the same scan, and only they;
+  * CP-SAT runs are bounded by deterministic time: crates/place/src/cp.rs passes max_deterministic_time, and no
+    Rust source of crates/ holds a wall-clock limit (planted copies of cp.rs are reported).
 """
 import os
 import re
@@ -212,24 +215,89 @@ def source_scan():
     bad = guards.scan(REPO)
     record(not bad, "no timeout, wait/communicate timeout or subprocess call in sim/, flow/, tests/ outside "
            "flow/guards.py", "; ".join(bad)[:600])
-    t = "time" + "out"      # joined here so this file's own text holds none of the planted forms
-    plants = {"a literal timeout argument": f"    r = run(cmd, {t}=120)",
+    t = "time" + "out"      # joined here so this file's own text holds none of the planted forms as code
+    head = ["import os", "import subprocess", "import subprocess as sp", "import time", "from subprocess import run",
+            "LIMIT = 1800", "", "", "def f(cmd, t0, p):"]
+    plants = {"a literal timeout argument": f"    r = tool(cmd, {t}=120)",
               "a wait with a timeout": f"    p.wait({t}=900)",
+              "a wait with a positional timeout": "    p.wait(900)",
               "a communicate with a timeout": f"    out, _ = p.communicate(input, {t}=t)",
               "a subprocess call": "    r = subprocess." + "run(['true'])",
               "a Popen": "    p = subprocess." + "Popen(['sleep', '1'])",
-              "a polled wall-clock limit": "        if time.monotonic() - t0 > " + "1800:"}
+              "a subprocess function imported by name (from subprocess import run; run([...]))": "    r = run(['true'])",
+              "an os.execvp call": "    os.execvp('true', ['true'])",
+              "a call through an aliased subprocess module": "    out = sp.check_output(['true'])",
+              "a subprocess.getoutput call": "    out = subprocess.getoutput('true')",
+              "a polled wall-clock limit": "    if time.monotonic() - t0 > 1800:",
+              "a polled wall-clock limit against a named constant": "    while time.monotonic() - t0 < LIMIT:"}
+    lines, at = list(head), {}
+    for what, line in plants.items():
+        at[what] = len(lines) + 1
+        lines += [line] + (["        pass"] if line.endswith(":") else [])     # a block's body: not a finding
     root = tempfile.mkdtemp(prefix="scan_", dir=WD)
     os.makedirs(os.path.join(root, "sim"))
     with open(os.path.join(root, "sim", "planted.py"), "w") as f:
-        f.write("import subprocess\n\n\ndef f(cmd):\n" + "\n".join(plants.values()) + "\n")
+        f.write("\n".join(lines) + "\n")
     found = guards.scan(root)
-    for n, (what, line) in enumerate(plants.items(), 5):
+    for what, n in at.items():
         record(any(b.startswith(f"sim/planted.py:{n}:") for b in found), f"planted: {what} is reported by the scan",
-               line.strip())
+               lines[n - 1].strip())
+    clean = [ln for ln in found if not any(ln.startswith(f"sim/planted.py:{n}:") for n in at.values())]
+    record(not clean, "the scan reports the planted lines only (imports, constants, bodies are not findings)",
+           "; ".join(clean))
     record(not guards.scan_text("    r = guards.run(cmd, 'script')  # no timeout= here\n"),
            "a guards.run call (and a comment) is not a finding", "")
+    own = ["import time", "", "", "def run(cmd):", "    return cmd", "", "", "t0 = time.monotonic()", "run(['true'])",
+           "print(f'{time.monotonic() - t0:.1f} s')"]
+    got = guards.scan_text("\n".join(own) + "\n")
+    record(not got, "a project function named run and an elapsed time printed are not findings", "; ".join(got))
+    got = guards.scan_text("def f(:\n", "broken.py")
+    record(len(got) == 1 and got[0].startswith("broken.py:1: does not parse"),
+           "planted: a source that does not parse is reported by the scan", "; ".join(got))
     shutil.rmtree(root)
+
+
+CP_RS = os.path.join(REPO, "crates", "place", "src", "cp.rs")
+CP_SAT_GATE = ("CP-SAT runs are bounded by deterministic time: max_deterministic_time in crates/place, no wall-clock "
+               "limit in crates/")
+
+
+def rust_scan():
+    step("CP-SAT and the Rust sources: deterministic time only")
+    text = open(CP_RS).read()
+    why = guards.cp_sat_unbounded(text)
+    bad, files = guards.scan_rust(REPO)
+    params = re.search(r'let params = format!\("([^"]*)"', text)
+    record(not why and not bad and files > 0, CP_SAT_GATE,
+           "; ".join([why] + bad)[:600] if why or bad else
+           f"cp.rs gives sat_runner --params={params.group(1)}; {files} .rs files under crates/ hold no wall-clock limit")
+    # planted: copies of cp.rs (text only, never built), each with one fault; the scan must report it at its line
+    rel = os.path.relpath(CP_RS, REPO)
+    timed = text.replace("max_deterministic_time:{effort},", "max_deterministic_time:{effort},max_time_in_seconds:60,", 1)
+    found = guards.scan_rust_text(timed, rel)
+    line = timed[:timed.index("max_time_in_seconds")].count("\n") + 1
+    record(timed != text and [b.split(":")[1] for b in found] == [str(line)],
+           "planted: a CP-SAT call with max_time_in_seconds is reported", "; ".join(found) or "not reported")
+    untimed = text.replace("max_deterministic_time:{effort},", "", 1)
+    got = guards.cp_sat_unbounded(untimed)
+    record(untimed != text and "no max_deterministic_time" in got,
+           "planted: a CP-SAT call without max_deterministic_time is reported", got or "not reported")
+    at = text.index("        let out = Command::new(&runner)")
+    plants = {"a Command waited on with wait_timeout": "        let st = child.wait_timeout(Duration::from_secs(600));",
+              "an Instant's elapsed time compared to a Duration": "        if start.elapsed() > Duration::from_secs(60) {}",
+              "a deadline Instant::now() + a Duration": "        let deadline = Instant::now() + Duration::from_secs(60);"}
+    for what, ln in plants.items():
+        copy = text[:at] + ln + "\n" + text[at:]
+        found = guards.scan_rust_text(copy, rel)
+        n = text[:at].count("\n") + 1
+        record([b.split(":")[1] for b in found] == [str(n)], f"planted: {what} is reported by the Rust scan",
+               "; ".join(found) or "not reported")
+    quiet = ['        println!("{:.2} s", start.elapsed().as_secs_f64());   // not max_time_in_seconds',
+             "        let solve_ms = start.elapsed().as_millis();", "    /* a timeout would be wall clock */"]
+    copy = text[:at] + "\n".join(quiet) + "\n" + text[at:]
+    found = guards.scan_rust_text(copy, rel)
+    record(not found, "an Instant used only to print elapsed time, and a comment naming a limit, are not findings",
+           "; ".join(found))
 
 
 if __name__ == "__main__":
@@ -237,4 +305,5 @@ if __name__ == "__main__":
     hang_guards()
     table()
     source_scan()
+    rust_scan()
     finish()

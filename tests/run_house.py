@@ -9,7 +9,8 @@
     scripts call (its --list) and checks the image's tools. Every command the sources run (the Makefile,
     .ci/run, tests/run_all.sh, the shell, Python, Tcl and Rust sources git knows, their #! interpreters) that
     resolves to a file a Debian package owns (`dpkg -S`) must be a package on that list; the scan must report a
-    planted Python, shell and Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
+    planted Python (subprocess.run, a function imported from subprocess under another name, os.execvp), shell and
+    Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
     empty passes and installs nothing on this machine (the dpkg database before and after is compared), and
     `make build` with HOME empty (the Makefile's environment: RUSTUP_HOME for rustup's proxies; CARGO_HOME under
     the empty HOME, so crates come from crates.io) prints `cargo --version` and builds the workspace
@@ -19,7 +20,6 @@ import ast
 import os
 import re
 import shutil
-import subprocess
 import time
 
 from checks import REPO, finish, record, step
@@ -34,7 +34,7 @@ PLANTED_CMD, PLANTED_PKG = "diff", "diffutils"   # a command every Debian has (P
 
 def git(*args, cwd=REPO):
     env = {k: v for k, v in os.environ.items() if not k.startswith("GIT_")}
-    return guards.run(["git", *args], "command", cwd=cwd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return guards.capture(["git", *args], "command", cwd=cwd, env=env)
 
 
 # ---------------------------------------------------------------- (a) .gitignore and tracked test inputs
@@ -97,8 +97,7 @@ def check_gitignore():
 # ---------------------------------------------------------------- (b) Debian packages and an empty HOME
 
 def deps_list():
-    r = guards.run([os.path.join(REPO, "flow", "deps.sh"), "--list"], "command", capture_output=True, text=True,
-                   stdin=subprocess.DEVNULL)
+    r = guards.capture([os.path.join(REPO, "flow", "deps.sh"), "--list"], "command")
     if r.returncode != 0:
         raise RuntimeError(f"flow/deps.sh --list: {r.stderr.strip()}")
     return r.stdout.split()
@@ -109,8 +108,7 @@ _builtin = {}
 
 def shell_builtin(word):
     if word not in _builtin:
-        r = guards.run(["bash", "-c", f"type -t -- {word}"], "command", capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+        r = guards.capture(["bash", "-c", f"type -t -- {word}"], "command")
         _builtin[word] = r.stdout.strip() in ("builtin", "keyword")
     return _builtin[word]
 
@@ -229,37 +227,30 @@ def make_commands(text):
     return found
 
 
-SUBPROCESS = {"run", "Popen", "call", "check_call", "check_output", "execv", "execvp", "execl", "execlp", "spawnv",
-              "spawnvp"}
-SHELL_TEXT = {"system", "popen", "getoutput", "getstatusoutput"}     # os.* / subprocess.* taking one command line
-
-
-def _runs_process(f, wrappers=()):
-    """Is `f` (a Call's func) subprocess.X / os.X, or a project function passing its first argument to one?"""
-    if isinstance(f, ast.Attribute):
-        if isinstance(f.value, ast.Name) and f.value.id in ("subprocess", "os"):
-            return f.attr in SUBPROCESS | SHELL_TEXT
-        return f.attr in wrappers
-    return isinstance(f, ast.Name) and f.id in wrappers
-
-
 def python_wrappers(text, known=()):
-    """Functions whose first parameter is the argv of a subprocess call, or of a call of a KNOWN wrapper, in their
-    body (guards.start, guards.run -> start, checks.run_tool -> guards.run, signoff._run)."""
-    names = set()
-    for fn in ast.walk(ast.parse(text)):
+    """Functions whose first parameter is the argv of a process call (flow/guards.py process_call), or of a call of
+    a KNOWN wrapper, in their body (guards.start, guards.run -> start, guards.capture -> run, signoff._run), and
+    names bound to a KNOWN wrapper (checks.run_tool = guards.capture)."""
+    tree = ast.parse(text)
+    names = guards.imported_names(tree)
+    found = set()
+    for fn in ast.walk(tree):
+        if (isinstance(fn, ast.Assign) and len(fn.targets) == 1 and isinstance(fn.targets[0], ast.Name)
+                and isinstance(fn.value, (ast.Name, ast.Attribute)) and guards.process_call(fn.value, names, known)):
+            found.add(fn.targets[0].id)
         if isinstance(fn, ast.FunctionDef) and fn.args.args:
             p0 = fn.args.args[0].arg
-            if any(isinstance(c, ast.Call) and _runs_process(c.func, known) and c.args and isinstance(c.args[0], ast.Name)
-                   and c.args[0].id == p0 for c in ast.walk(fn)):
-                names.add(fn.name)
-    return names
+            if any(isinstance(c, ast.Call) and guards.process_call(c.func, names, known) and c.args
+                   and isinstance(c.args[0], ast.Name) and c.args[0].id == p0 for c in ast.walk(fn)):
+                found.add(fn.name)
+    return found
 
 
 def python_commands(text, wrappers=()):
     """Commands a Python source runs: the first element of the argv of a subprocess call or of a wrapper's (a
     literal, or a name bound to one), the command line of os.system / shell=True, the names given to which/_tool."""
     tree = ast.parse(text)
+    names = guards.imported_names(tree)
     consts, lists = {}, {}
     for node in ast.walk(tree):
         if isinstance(node, ast.Assign):
@@ -290,14 +281,20 @@ def python_commands(text, wrappers=()):
         if name in ("which", "_tool"):
             found += strings(arg)
             continue
-        if not _runs_process(f, wrappers):
+        how = guards.process_call(f, names, wrappers)
+        if not how:
+            continue
+        # os.exec* / os.posix_spawn* name the program first, os.spawn* after the mode; the others take an argv
+        at = 0 if how.startswith(("os.exec", "os.posix_spawn")) else 1 if how.startswith("os.spawn") else None
+        if at is not None:
+            found += strings(node.args[at]) if len(node.args) > at else []
             continue
         argv = [arg] if isinstance(arg, (ast.List, ast.Tuple)) else lists.get(arg.id, []) if isinstance(arg, ast.Name) else []
         for lst in argv:
             if lst.elts:
                 found += strings(lst.elts[0])
-        shell = name in SHELL_TEXT or any(k.arg == "shell" and isinstance(k.value, ast.Constant) and k.value.value
-                                          for k in node.keywords)
+        shell = how in guards.SHELL_TEXT or any(k.arg == "shell" and isinstance(k.value, ast.Constant) and k.value.value
+                                                for k in node.keywords)
         if shell:
             for s in strings(arg):
                 found += shell_commands(s)
@@ -345,7 +342,7 @@ def debian_package(cmd):
                 elif p.startswith(b):
                     cands.append(a + p[len(b):])
         for p in cands:
-            r = guards.run(["dpkg", "-S", p], "command", capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            r = guards.capture(["dpkg", "-S", p], "command")
             owners = [ln.split(": ", 1)[0] for ln in r.stdout.splitlines() if ": " in ln and not ln.startswith("diversion")]
             if r.returncode == 0 and owners:
                 pkg = owners[0].split(",")[0].split(":")[0].strip()
@@ -406,8 +403,9 @@ def check_debian_list():
     pd = os.path.join(WD, "planted")
     os.makedirs(pd, exist_ok=True)
     planted = {
-        # (the call written in two pieces so that this file itself holds no bare subprocess call: flow/guards.py scan)
-        "planted.py": f'import subprocess\ncmd = ["{PLANTED_CMD}", "-u", "a", "b"]\nsubprocess.' + 'run(cmd, check=False)\n',
+        "planted.py": f'import subprocess\ncmd = ["{PLANTED_CMD}", "-u", "a", "b"]\nsubprocess.run(cmd, check=False)\n',
+        "planted_import.py": f'from subprocess import run as go\ngo(["{PLANTED_CMD}", "a", "b"])\n',
+        "planted_exec.py": f'import os\nos.execvp("{PLANTED_CMD}", ["{PLANTED_CMD}", "a", "b"])\n',
         "planted.sh": f'#!/bin/sh\nchanged=$({PLANTED_CMD} -q a b) || echo "differ: $changed"\n',
         "Makefile": f"CMP ?= {PLANTED_CMD}\ncheck:\n\t@$(CMP) -u a b | tee report.txt\n",
     }
@@ -423,8 +421,7 @@ def check_debian_list():
 
 
 def dpkg_state():
-    r = guards.run(["dpkg-query", "-W", "-f", "${Package} ${Version} ${db:Status-Status}\\n"], "command",
-                   capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    r = guards.capture(["dpkg-query", "-W", "-f", "${Package} ${Version} ${db:Status-Status}\\n"], "command")
     return r.stdout
 
 
@@ -444,8 +441,7 @@ def check_empty_home():
     env = empty_home_env(home)
     listed = deps_list()
     before = dpkg_state()
-    r = guards.run([os.path.join(REPO, "flow", "deps.sh")], "command", cwd=REPO, env=env, capture_output=True,
-                   text=True, stdin=subprocess.DEVNULL)
+    r = guards.capture([os.path.join(REPO, "flow", "deps.sh")], "command", cwd=REPO, env=env)
     after = dpkg_state()
     installed = {ln.split()[0] for ln in after.splitlines() if ln.endswith(" installed")}
     absent = [p for p in listed if p not in installed]
@@ -461,8 +457,7 @@ def check_empty_home():
     bare_home = os.path.join(WD, "empty_home_bare")
     shutil.rmtree(bare_home, ignore_errors=True)
     os.makedirs(bare_home)
-    bare = guards.run(["cargo", "--version"], "cargo", env=dict(env, HOME=bare_home), capture_output=True, text=True,
-                      stdin=subprocess.DEVNULL)
+    bare = guards.capture(["cargo", "--version"], "cargo", env=dict(env, HOME=bare_home))
     shutil.rmtree(bare_home, ignore_errors=True)
     why = [ln for ln in (bare.stdout + bare.stderr).splitlines() if ln.startswith(("error", "cargo"))][:1]
     step(f"note: cargo --version with HOME empty and no RUSTUP_HOME: rc={bare.returncode} {why}")
@@ -471,8 +466,7 @@ def check_empty_home():
     target = os.path.join(home, "target")
     env = dict(env, CARGO_TARGET_DIR=target, CARGO_BUILD_JOBS=JOBS)
     t0 = time.monotonic()
-    r = guards.run(["make", "-s", "build"], "cargo", cwd=REPO, env=env, capture_output=True, text=True,
-                   stdin=subprocess.DEVNULL)
+    r = guards.capture(["make", "-s", "build"], "cargo", cwd=REPO, env=env)
     wall = time.monotonic() - t0
     out = r.stdout + r.stderr
     with open(os.path.join(WD, "make_build_empty_home.txt"), "w") as f:
@@ -481,8 +475,7 @@ def check_empty_home():
     record(r.returncode == 0 and ver is not None, "cargo --version with HOME empty under the Makefile's environment",
            ver.group(1) if ver else f"rc={r.returncode}: {out.strip()[-300:]}")
     exe = os.path.join(target, "debug", "orslice")
-    runs = os.path.isfile(exe) and guards.run([exe, "--help"], "orslice", capture_output=True,
-                                              stdin=subprocess.DEVNULL).returncode == 0
+    runs = os.path.isfile(exe) and guards.capture([exe, "--help"], "orslice").returncode == 0
     crates = os.path.isdir(os.path.join(home, ".cargo", "registry"))
     record(r.returncode == 0 and runs and crates, "make build with HOME empty builds the workspace",
            f"{wall:.0f} s wall, CARGO_BUILD_JOBS={JOBS}; orslice --help {'runs' if runs else 'MISSING'}; crates "
