@@ -203,7 +203,8 @@ def main():
 
     # 5. Planted fault: the loosened table passes an li1 pair that Magic fails.
     record(open(LOOSE).read() == loosened_text(),
-           f"{os.path.relpath(LOOSE, REPO)} is the kit table with only li.3 170 -> 140 (else", "--regen-loosened)")
+           f"{os.path.relpath(LOOSE, REPO)} is the kit table with only li.3 170 -> 140",
+           "else regenerate it: python3 tests/run_rule_cases.py --regen-loosened")
     rc, loose_found = checker_findings(orslice, loose_pass, LOOSE)
     record(rc == 0 and not loose_found, "li_3_pass(loosened) checker with the loosened table",
            f"exit {rc}, {sorted(loose_found.get('li_3_pass', [])) or 'clean'}")
