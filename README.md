@@ -31,8 +31,11 @@ closing `N passed, N failed`. A row with no check yet is "not built". A figure n
 fails; outside that mechanism no skip or expect-fail marker may appear in tests/ or the crates (`#[ignore]`,
 `NOT_YET`, `xfail`, ...: the `unmet` stage scans for them), and an ignored Rust test is a failure
 (`tests/run_cargo.py` reports every Rust test as `<source>::<test>`). `make release` refuses, printing the unmet
-rows, unless the last complete `make test` ran on this commit with a clean tree and met every row; the
-`unmet-list` stage runs it and expects the refusal today, and checks the mechanism on `tests/cases/unmet/`.
+rows, unless the last complete `make test` began on this commit with no uncommitted change (the stages rewrite
+reports/ themselves, so the state at the start is what was tested), failed no check and met every row; the
+`unmet-list` stage runs it and expects the refusal today, and checks the mechanism on `tests/cases/unmet/` (the
+go-ahead, a real tag and each refusal in a scratch repository). The 60-minute row counts from the start of
+`make test`, the build included, and is met only on a machine of 2 cores or fewer (the budget's machine).
 
 ## Layout of the repository (follows the data flow)
 | path | what |
