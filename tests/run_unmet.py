@@ -135,7 +135,9 @@ def main():
     # met.jsonl (run M) meets, and a run record written here for each case.
     scratch = os.path.join(WD, "repo")
     os.makedirs(scratch)
-    for cmd in (["init", "-q"], ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "--allow-empty", "-m", "c"]):
+    # the scratch repository's own identity: a tag is annotated, and CI's empty HOME has no git identity
+    for cmd in (["init", "-q"], ["config", "user.name", "orslice test"], ["config", "user.email", "test@orslice.invalid"],
+                ["commit", "-q", "--allow-empty", "-m", "c"]):
         run_tool(["git", *cmd], "command", cwd=scratch)
     head = run_tool(["git", "rev-parse", "HEAD"], "command", cwd=scratch).stdout.strip()
 
