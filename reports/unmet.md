@@ -1,4 +1,4 @@
-# Unmet figures: 73 of 163 rows
+# Unmet figures: 74 of 165 rows
 
 Written by tests/unmet.py at the end of `make test` (rows: tests/targets.toml). A row is met only when its
 checks ran in that run and passed; `not built` rows have no check yet.
@@ -10,7 +10,8 @@ checks ran in that run and passed; `not built` rows have no check yet.
 | brief.input.slice.det | The double-edge slice keeps the same slice spec (P on both clock spines) | the six spec items on slice8_det and their planted faults | every item met; every fault caught | slice8_det spec: data pins on li1 at the slice edges: 3 data pins: left 155 nm from the side: D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7; right 145 nm from the side: PAR; 17 data pins, pin shape to the nearest slice side: left side 155 nm: 16 pins; right side 145 nm: 1 pins |
 | brief.place.objective | The objective minimises clock-net wire and clocked gate area | clock-net wire capacitance and clocked gate area of the solved placement against a placement the objective did not prefer | the solved placement is no worse on either (a test that can fail) | not built |
 | brief.next.det_slice | a double-edge slice | slice8_det: DRC, LVS, extracted sim vs models/slice8_det.v (every Q and PAR at every edge) at tt and ss | pass at tt and ss | extracted slice8_det (with C) vs models/slice8_det.v, gating, pulse at ss: func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.685 V (>0.9 VDD for >= 800 ps), held GCLK  |
-| brief.next.corners | ff, sf and fs corners and -40/125 C runs behind a make target | every library cell's Liberty and functional check at ff, sf, fs, tt -40 C, tt 125 C (make corners), run in make test | every cell at every corner | not run: no check '*' in tests/run_corners.py this run |
+| brief.next.corners | ff, sf and fs corners and -40/125 C runs behind a make target | every library cell's Liberty and functional check at ff, sf, fs, tt -40 C, tt 125 C (make corners), run in make test | every cell at every corner | not run: no check 'orslice_cpsff: Liberty at ff (*), every job finished' in tests/run_corners.py this run (and 84 more) |
+| issue15.full_make | A fresh clone's `make` (every cell and view, full characterization) passes with JOBS=8 and rewrites every committed view byte for byte | make's exit status and `git status` of the committed views after it, on a fresh clone with JOBS=8 | 0; unchanged | not built |
 | block.max_slew.tt | The block meets the library's max_transition at tt | pins of tests/cases/block.v over max_transition at tt (OpenSTA on the routed block) | 0 | tt: 0 max_slew violations: count 19, worst ce/A0 1.8455 ns > 1.5000 ns |
 | block.max_slew.ss | The block meets the library's max_transition at ss | pins over max_transition at ss | 0 | ss: 0 max_slew violations: count 22, worst ce/A0 3.3176 ns > 1.5000 ns |
 | block.max_cap.tt | The block meets the library's max_capacitance at tt (flop Q max_capacitance 3 fF) | pins over max_capacitance at tt | 0 | tt: 0 max_capacitance violations: count 27, worst ra0/Q 32.3 fF > 3.0 fF |
