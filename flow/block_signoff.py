@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+"""Timing sign-off of a block at one corner (issue 28): OpenSTA on a structural Verilog netlist with one of the
+committed Liberty files (and the routed block's SPEF, if given) under CONSTRAINTS, read into a verdict.
+
+The verdict lists every violation: each pin past a max_slew, max_capacitance or max_fanout limit (the Liberty's or
+the constraints': OpenSTA's report_check_types, read by flow/sta_checks.py), worst setup slack < 0, worst hold slack
+< 0, and a report that does not read. A limit is a limit: no kind is a note.
+
+    python3 flow/block_signoff.py NETLIST --top TOP --corner tt|ss [--spef FILE] [--set KEY=VALUE]... [--workdir DIR]
+        [--black-box CELL]...
+prints one line per violation; exit 0 none, 1 violations, 2 bad input (`ERROR: file:line: ...`, one line: a netlist
+that does not exist, does not read or does not link, a corner without a committed Liberty, a SPEF that does not
+read, a constraint naming what the design does not have) or a tool that could not run.
+An instance whose cell has no Liberty is not linked (it would be a black box: untimed, no limits on its pins)
+unless its cell is named by --black-box (black_boxes=), as the block's slice is while it has no Liberty.
+
+sign_off() is the one function both the CLI and tests/run_block.py call; sign_off_corners() is the sign-off over
+several corners (it fails if any corner fails). Every tool run goes through flow/signoff.py _run (flow/guards.py).
+stdlib only.
+"""
+import argparse
+import collections
+import os
+import re
+import sys
+
+import guards
+import signoff
+import sta_checks
+
+FLOW = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(FLOW)
+# the committed Liberty of each corner a block is signed off at
+CORNERS = {"tt": "orslice__tt_025C_1v80.lib", "ss": "orslice__ss_100C_1v60.lib"}
+# The block's constraints, in the Liberty's units (ns, pF): every caller takes them from here (a later issue moves
+# them to a spec file). The optional keys: per-port input transition and load, and design limits on top of the
+# Liberty's (set_max_fanout, set_max_transition, set_max_capacitance on the design).
+CONSTRAINTS = {
+    "clock": "clk",             # clock port
+    "period": 5.0,              # ns
+    "input_transition": 0.1,    # ns, every input
+    "input_delay": 0.5,         # ns, every input but the clock
+    "output_delay": 0.5,        # ns, every output
+    "output_load": 0.002,       # pF, every output
+}
+OPTIONAL = {"port_transition": dict, "port_load": dict, "max_fanout": int, "max_transition": float,
+            "max_capacitance": float}
+# the design limit of the constraints on each kind of sta_checks
+LIMIT_KEY = {"max_slew": "max_transition", "max_capacitance": "max_capacitance", "max_fanout": "max_fanout"}
+# the kinds of a violation besides the limits of sta_checks.KINDS
+TIMING = ("setup", "hold")
+REPORT = "report"
+
+Violation = collections.namedtuple("Violation", "kind pin value limit unit text")
+
+
+class InputError(Exception):
+    """Bad input: 'file:line: what' (the CLI's exit 2)."""
+
+
+class Verdict(collections.namedtuple("Verdict", "corner violations setup hold checks out log black_boxes")):
+    """One corner's sign-off: violations [Violation]; setup, hold: (worst slack ns, endpoint) or None (no timed
+    path); checks: sta_checks.parse() of the design-rule report (None if it did not read); out: OpenSTA's output."""
+
+    @property
+    def ok(self):
+        return not self.violations
+
+    def lines(self):
+        return [f"{self.corner}: {v.text}" for v in self.violations]
+
+
+def _where_line(needle):
+    """'flow/block_signoff.py:N' of the first line of this file holding NEEDLE (an error names the table it breaks)."""
+    with open(__file__) as f:
+        n = next((k for k, ln in enumerate(f, 1) if needle in ln), 1)
+    return f"{os.path.relpath(__file__, REPO)}:{n}"
+
+
+def liberty(corner):
+    """The committed Liberty file of CORNER."""
+    if corner not in CORNERS:
+        raise InputError(f"{_where_line('CORNERS = {')}: corner {corner!r} has no committed Liberty "
+                         f"(corners: {', '.join(CORNERS)})")
+    return os.path.join(REPO, "lib", "liberty", CORNERS[corner])
+
+
+def checked_constraints(constraints):
+    """CONSTRAINTS with CONSTRAINTS' keys all given and the optional ones of the right type; else InputError."""
+    c = dict(constraints)
+    where = _where_line("CONSTRAINTS = {")
+    missing = [k for k in CONSTRAINTS if k not in c]
+    unknown = [k for k in c if k not in CONSTRAINTS and k not in OPTIONAL]
+    if missing or unknown:
+        raise InputError(f"{where}: constraints: " + "; ".join(
+            ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unknown {', '.join(unknown)}"] if unknown else [])))
+    for k, v in c.items():
+        want = OPTIONAL.get(k, str if k == "clock" else float)
+        ok = isinstance(v, want) or want is float and isinstance(v, int) and not isinstance(v, bool)
+        if not ok or want is dict and not all(isinstance(x, (int, float)) for x in v.values()):
+            raise InputError(f"{where}: constraint {k} = {v!r}: not a {want.__name__}")
+    return c
+
+
+def _tcl_ports(names):
+    return "[get_ports {" + " ".join(names) + "}]"
+
+
+def constraints_tcl(c):
+    """The SDC lines of constraints C (checked_constraints); a port they name that the design lacks is an error."""
+    ports = [c["clock"], *c.get("port_transition", {}), *c.get("port_load", {})]
+    lines = [f'foreach p {{{" ".join(ports)}}} {{ if {{[get_ports -quiet $p] eq ""}} {{ error "no port $p in the design" }} }}',
+             f"create_clock -name {c['clock']} -period {c['period']} [get_ports {c['clock']}]",
+             f"set_input_transition {c['input_transition']} [all_inputs]"]
+    lines += [f"set_input_transition {v} {_tcl_ports([p])}" for p, v in c.get("port_transition", {}).items()]
+    lines += [f"set_input_delay {c['input_delay']} -clock {c['clock']} [delete_from_list [all_inputs] [get_ports {c['clock']}]]",
+              f"set_output_delay {c['output_delay']} -clock {c['clock']} [all_outputs]",
+              f"set_load {c['output_load']} [all_outputs]"]
+    lines += [f"set_load {v} {_tcl_ports([p])}" for p, v in c.get("port_load", {}).items()]
+    lines += [f"set_{k} {c[k]} [current_design]" for k in LIMIT_KEY.values() if k in c]
+    return "\n".join(lines)
+
+
+def sta_tcl(netlist, top, lib, spef, c, case):
+    """The OpenSTA script: inputs (each failure a SIGNOFF_INPUT_ERROR line), constraints, then the reports: worst
+    setup and hold slack with their endpoints, the clock net's load, the design-rule report (case CASE)."""
+    inputs = [("liberty", f"read_liberty {{{lib}}}"), ("netlist", f"read_verilog {{{netlist}}}"),
+              ("link", f"link_design {{{top}}}")]
+    if spef:
+        inputs.append(("spef", f"read_spef {{{spef}}}"))
+    inputs.append(("constraints", constraints_tcl(c)))
+    text = "".join(f'if {{[catch {{\n{body}\n}} err]}} {{ puts "SIGNOFF_INPUT_ERROR {what}: $err"; exit 2 }}\n'
+                   f'puts "SIGNOFF_DONE {what}"\n' for what, body in inputs)
+    # get_property gives a path end's slack in user units (ns)
+    worst = "\n".join(f"""set pe [lindex [find_timing_paths -path_delay {side} -group_path_count 1 -sort_by_slack] 0]
+if {{$pe eq ""}} {{ puts "WORST_{name} none" }} else {{ puts "WORST_{name} [get_property $pe slack] [get_full_name [get_property $pe endpoint]]" }}"""
+                      for side, name in (("max", "SETUP"), ("min", "HOLD")))
+    return f"""{text}if {{[catch {{
+report_checks -path_delay max -digits 3 -format end
+report_checks -path_delay min -digits 3 -format end
+{worst}
+report_net -digits 5 {c['clock']}
+{sta_checks.check_types_tcl(case)}}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
+exit
+"""
+
+
+# the inputs in the order the script reads them: the first that fails is the error
+INPUTS = ("liberty", "netlist", "link", "spef", "constraints")
+
+
+def _input_error(out, lib, netlist, spef, top, black_boxes):
+    """InputError for OpenSTA's output OUT when an input did not read or link, else None. A warning on the netlist's
+    own lines (a cell with no Liberty: a black box, a pin the cell does not have) is a netlist that does not link.
+    (OpenSTA's warnings and our markers come through two pipes: their order in OUT is not the order printed.)"""
+    place = {"liberty": lib, "netlist": netlist, "link": netlist, "spef": spef, "constraints": netlist}
+    found = []
+    for m in re.finditer(r"^SIGNOFF_INPUT_ERROR (\w+): (?:Error:? (?:\d+ )?)?(.*)$", out, re.M):
+        at = re.match(r"(\S+) line (\d+), (.*)", m.group(2))
+        msg = f"{at.group(1)}:{at.group(2)}: {at.group(3)}" if at else f"{place[m.group(1)]}:1: {m.group(1)} ({top}): {m.group(2)}"
+        found.append((INPUTS.index(m.group(1)), msg))
+    for w in re.finditer(r"^Warning:? (?:\d+: )?(\S+) line (\d+), (.*)$", out, re.M):
+        bb = re.match(r"module (\S+) not found\. Creating black box for (\S+)\.", w.group(3))
+        if os.path.abspath(w.group(1)) != netlist or bb and bb.group(1) in black_boxes:
+            continue
+        msg = f"instance {bb.group(2)}: cell {bb.group(1)} has no Liberty (not linked)" if bb else w.group(3)
+        found.append((INPUTS.index("link"), f"{w.group(1)}:{w.group(2)}: {msg}"))
+    return InputError(min(found, key=lambda f: f[0])[1]) if found else None
+
+
+def run_sta(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=None, case=None, black_boxes=()):
+    """OpenSTA on NETLIST at CORNER; returns (output, log path). Raises InputError for bad input, signoff.SignoffError
+    when the tool cannot run (a hang guard that fires: signoff.SignoffHang)."""
+    lib = liberty(corner)
+    c = checked_constraints(constraints)
+    for path, what in ((netlist, "netlist"), (spef, "SPEF")):
+        if path is not None and not os.path.isfile(path):
+            raise InputError(f"{path}:1: {what} does not exist")
+    netlist = os.path.abspath(netlist)
+    spef = os.path.abspath(spef) if spef else None
+    wd = os.path.abspath(workdir or os.path.join(REPO, "build", "block_signoff", top))
+    os.makedirs(wd, exist_ok=True)
+    tcl, log = os.path.join(wd, f"sta_{corner}.tcl"), os.path.join(wd, f"sta_{corner}.log")
+    with open(tcl, "w") as f:
+        f.write(sta_tcl(netlist, top, lib, spef, c, case or corner))
+    _, out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad", log=log,
+                          what=f"sta {top} {corner}")
+    err = _input_error(out, lib, netlist, spef, top, set(black_boxes))
+    if err:
+        raise err
+    return out, log
+
+
+def verdict_of(out, corner, c, where, case=None, black_boxes=()):
+    """The Verdict of OpenSTA's output OUT (run_sta) under constraints C; WHERE names the output in errors."""
+    violations = []
+
+    def report(msg):
+        violations.append(Violation(REPORT, None, None, None, None, f"report does not read: {msg}"))
+    tool_err = re.search(r"^STA_SCRIPT_ERROR: .*", out, re.M)
+    if tool_err:
+        report(f"{where}: {tool_err.group(0)}")
+    worst = {}
+    for kind in TIMING:
+        m = re.search(rf"^WORST_{kind.upper()} (?:none|(-?[\d.]+(?:e[-+]?\d+)?) (\S+))$", out, re.M)
+        if not m:
+            report(f"{where}: no WORST_{kind.upper()} line")
+            worst[kind] = None
+            continue
+        worst[kind] = (float(m.group(1)), m.group(2)) if m.group(1) else None
+        if worst[kind] and worst[kind][0] < 0:
+            violations.append(Violation(kind, m.group(2), worst[kind][0], 0.0, "ns",
+                                        f"{kind} slack {m.group(1)} ns < 0 at {m.group(2)}"))
+    lib_text = open(liberty(corner)).read()
+    # a limit set by the constraints is checked as one of the Liberty's: its section must be there
+    required = sorted(set(sta_checks.required_kinds(lib_text)) | {k for k, key in LIMIT_KEY.items() if key in c})
+    try:
+        checks = sta_checks.parse(out, case or corner, required, where)
+    except sta_checks.CheckTypesError as e:
+        checks = None
+        report(str(e))
+    for kind in sta_checks.KINDS:
+        for chk in (checks or {}).get(kind, {}).get("violations", []):
+            violations.append(Violation(kind, chk.pin, chk.value, chk.limit, sta_checks.UNIT[kind],
+                                        f"{kind} {sta_checks.fmt(kind, chk)}"))
+    boxes = sorted(set(re.findall(r"module (\S+) not found\. Creating black box for (\S+)\.", out)))
+    return Verdict(corner, violations, worst["setup"], worst["hold"], checks, out, where, boxes)
+
+
+def sign_off(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=None, black_boxes=(), case=None):
+    """The Verdict of NETLIST (module TOP) at CORNER (tt or ss), with SPEF if given (else pin loads only)."""
+    c = checked_constraints(constraints)
+    out, log = run_sta(netlist, top, corner, spef, c, workdir, case, black_boxes)
+    return verdict_of(out, corner, c, os.path.relpath(log, REPO), case, black_boxes)
+
+
+def sign_off_corners(verdicts):
+    """The sign-off over several corners ({corner: Verdict}): (ok, [corners that fail], lines of their violations).
+    One corner that fails fails it."""
+    failing = [cn for cn, v in verdicts.items() if not v.ok]
+    return not failing and bool(verdicts), failing, [ln for cn in failing for ln in verdicts[cn].lines()]
+
+
+def _setting(text):
+    """--set KEY=VALUE: a scalar constraint or PORT entry of port_transition / port_load (port_load.q0=0.003)."""
+    key, sep, value = text.partition("=")
+    if not sep:
+        raise InputError(f"--set {text}:1: not KEY=VALUE")
+    try:
+        v = int(value) if key == "max_fanout" else value if key == "clock" else float(value)
+    except ValueError:
+        raise InputError(f"--set {text}:1: {value!r} is not a number") from None
+    return key.split(".", 1), v
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("netlist")
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--corner", required=True, help=f"one of {', '.join(CORNERS)}")
+    ap.add_argument("--spef", help="parasitics of the routed block (default: none, pin loads only)")
+    ap.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
+                    help=f"a constraint other than the block's ({', '.join(list(CONSTRAINTS) + list(OPTIONAL))}; "
+                         "port_transition.PORT=ns, port_load.PORT=pF)")
+    ap.add_argument("--black-box", action="append", default=[], metavar="CELL",
+                    help="a cell allowed without Liberty (its instances untimed)")
+    ap.add_argument("--workdir", help="work dir (default build/block_signoff/<top>)")
+    a = ap.parse_args(argv)
+    try:
+        c = dict(CONSTRAINTS)
+        for s in a.set:
+            key, v = _setting(s)
+            if len(key) == 2:
+                c.setdefault(key[0], {})[key[1]] = v
+            else:
+                c[key[0]] = v
+        v = sign_off(a.netlist, a.top, a.corner, a.spef, c, a.workdir, a.black_box)
+    except (InputError, signoff.SignoffError, guards.HangGuardError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+    for ln in v.lines():
+        print(ln)
+    # the count on stderr: stdout holds the violations alone
+    print(f"{a.corner}: {'PASS' if v.ok else 'FAIL'} {a.top}: {len(v.violations)} violations (log {v.log})", file=sys.stderr)
+    return 0 if v.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
