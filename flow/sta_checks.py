@@ -4,7 +4,7 @@
 check_types_tcl(case) is the Tcl that prints one report between two marker lines:
   CHECK_TYPES_BEGIN <case> max_count <N>
   report_units                      (the units every value below is printed in)
-  report_check_types -max_slew -max_capacitance -max_fanout -max_count N -digits 4
+  report_check_types -max_slew -max_capacitance -max_fanout -max_count N -digits DIGITS
   CHECK_TYPES_END <case> max_slew <n> max_capacitance <n> max_fanout <n>   (OpenSTA's own violation counts)
 N is one more than the design's pins and ports, so every checked pin is listed with its MET/VIOLATED status.
 Not -violators: OpenSTA 3.1 drops from that list (and from sta::max_capacitance_violation_count) a pin whose
@@ -32,6 +32,8 @@ UNIT = {k: u for k, _, _, u, _ in SECTIONS.values()}
 EXP = {k: e for k, _, _, _, e in SECTIONS.values()}
 PREFIX = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
 SUFFIX = {"time": "s", "capacitance": "F"}
+# digits of every value of the report (in the report's units: one printed digit is 10**-DIGITS ns or pF)
+DIGITS = 4
 # OpenSTA's fuzzyEqual: |v| < 1e-15 (SI units) counts as zero
 FUZZY_SI = -15
 
@@ -46,7 +48,7 @@ def check_types_tcl(case):
     return f"""set ct_max_count [expr {{[llength [get_pins -hierarchical *]] + [llength [get_ports *]] + 1}}]
 puts "CHECK_TYPES_BEGIN {case} max_count $ct_max_count"
 report_units
-report_check_types -max_slew -max_capacitance -max_fanout -max_count $ct_max_count -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -max_count $ct_max_count -digits {DIGITS}
 puts "CHECK_TYPES_END {case} max_slew [sta::max_slew_violation_count] max_capacitance [sta::max_capacitance_violation_count] max_fanout [sta::max_fanout_violation_count]"
 """
 
@@ -164,8 +166,14 @@ def worst(rows):
     return min(rows, key=lambda c: c.limit - c.value)
 
 
-def targets(corner, parsed):
-    """[(kind, ok, name, measured)]: per kind of the report, the figure `<corner>: 0 <kind> violations`."""
+def kind_check(corner, kind):
+    """The name of one kind's check at one corner."""
+    return f"{corner}: 0 {kind} violations"
+
+
+def per_kind(corner, parsed):
+    """[(kind, ok, name, measured)]: per kind of the report, the check kind_check() (a gate of the block stage: any
+    pin past its limit fails it)."""
     out = []
     for kind in KINDS:
         if kind not in parsed:
@@ -175,5 +183,5 @@ def targets(corner, parsed):
         measured = f"count {len(v)}, worst {fmt(kind, worst(p['rows']))}"
         if p["sta_count"] != len(v):
             measured += f" (OpenSTA's own count {p['sta_count']}: it drops overloads within 1e-15 SI of the limit)"
-        out.append((kind, not v, f"{corner}: 0 {kind} violations", measured))
+        out.append((kind, not v, kind_check(corner, kind), measured))
     return out

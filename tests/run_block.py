@@ -6,36 +6,50 @@ cell GDS by Magic, Magic DRC (full) and the KLayout deck on the merged GDS, and 
 extracted block against the block netlist expanded with our hand-written CDLs. Writes reports/block.md.
 Routed results stay under build/block/.
 
-OpenSTA's design-rule checks (max slew, max capacitance, and max fanout where the Liberty sets it) are read
-section by section by flow/sta_checks.py; each kind's count per corner is a figure of the list of unmet figures.
-That parser is checked first on tests/cases/sta_check_types.txt, real reports (the routed block at tt; the
-small tests/cases/sta_check_types.v with every limit just met and just missed), captured by
-`python3 tests/run_block.py --capture-check-types` (needs a routed block in build/block/pnr).
+The timing sign-off is flow/block_signoff.py at each corner (issue 28): OpenSTA's design-rule checks (max slew,
+max capacitance, and max fanout where the Liberty or the constraints set it), read section by section by
+flow/sta_checks.py, and the worst setup and hold slack; any pin past any limit, a negative slack or a report that
+does not read fails the corner's gate, and each kind's count is a gate of its own. The parser is checked first on
+tests/cases/sta_check_types.txt, real reports (the routed block at tt; the small tests/cases/sta_check_types.v with
+every limit just met and just missed), captured by `python3 tests/run_block.py --capture-check-types` (needs a
+routed block in build/block/pnr). The sign-off itself is then run live on small designs before the block: the
+c-flopload case (tests/fixtures/c-flopload, a flop Q loaded past its max_capacitance) must fail at tt and at ss,
+each on its own; sta_check_types.v just inside and one printed digit past each limit read from each corner's
+Liberty must pass and fail; the sign-off over both corners fails when one corner fails.
 
 The block's cells come from CELLS: a cell joins the block by an entry there and its instances in
 tests/cases/block.v. Cells are reused from build/<cell>/ when that build is newer than the orslice
 binary and the schematic (as `make test`'s cells stage leaves them), else rebuilt into build/block/cells."""
+import collections
 import math
 import os
 import re
 import shutil
 import sys
 import time
+from decimal import Decimal
 
 from checks import REPO, finish, orslice, record, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
+import block_signoff
 import guards
 import signoff
 import sta_checks
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 from bench import subckt_ports  # noqa: E402
+import liberty  # noqa: E402
 
 OUT = os.path.join(REPO, "build", "block")
 TOP = "block"
 VERILOG = os.path.join(REPO, "tests", "cases", "block.v")
 CHECK_TYPES_CASES = os.path.join(REPO, "tests", "cases", "sta_check_types.txt")
 CHECK_TYPES_V = os.path.join(REPO, "tests", "cases", "sta_check_types.v")
+# the live sign-off cases: sta_check_types.v's net of each kind (the input transition on d into b0/A, the load on q0
+# from r0/Q, the fanout of n from b0/X), and c-flopload (tests/fixtures/README.md)
+CHECK_TYPES_NETS = {"max_slew": "d", "max_capacitance": "q0", "max_fanout": "n"}
+FLOPLOAD = os.path.join(REPO, "tests", "fixtures", "c-flopload", "flopload.v")
+CASES_WD = os.path.join(OUT, "signoff_cases")
 # sta_check_types.v's two cases: input transition on d (into b0/A, limit 1.5 ns), load on q0 (r0/Q, limit 3 fF),
 # max fanout of the design (b0/X drives 2): every limit just met, every limit just missed.
 CHECK_TYPES_LIMITS = {"limits_met": (1.49, 0.0029, 2), "limits_missed": (1.51, 0.0031, 1)}
@@ -71,8 +85,9 @@ MACROS = {"slice8"}
 MACRO_SPOTS = {"slice": ("right", "top")}
 FILLERS = ["orslice_fill_8", "orslice_fill_4", "orslice_fill_2", "orslice_fill_1"]
 PHYS_ARRAY = "orslice_fill_8_array2x2"   # widest fill between taps, 2 x 2 mirrored (orslice build phys)
-CORNERS = {"tt": "orslice__tt_025C_1v80.lib", "ss": "orslice__ss_100C_1v60.lib"}
-CLOCK_PERIOD_NS = 5.0
+# Cells the sign-off may leave unlinked (no Liberty: untimed, no limits on their pins); any other cell without
+# Liberty stops the sign-off. The slice has none yet (its figure: "every cell of the block has Liberty").
+BLACK_BOXES = {f"orslice_{m}" for m in MACROS}
 SITE_UM = 0.46
 UTILISATION = 0.5       # placed row-cell area / core area (a macro counts at its own area)
 MARGIN_UM = 5.52        # die edge to core (block.tcl)
@@ -217,32 +232,6 @@ def openroad(lef, libs, wd, die, tap_dist):
     return rc, out
 
 
-def sta(corner, lib, spef, wd, case=None):
-    """OpenSTA on the routed block: worst setup/hold slack, clock-net pin and wire load, the design-rule
-    checks (report `case`, default the corner)."""
-    tcl = os.path.join(wd, f"sta_{corner}.tcl")
-    with open(tcl, "w") as f:
-        f.write(f"""if {{[catch {{
-read_liberty {lib}
-read_verilog {VERILOG}
-link_design {TOP}
-read_spef {spef}
-create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]
-set_input_transition 0.1 [all_inputs]
-set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-set_output_delay 0.5 -clock clk [all_outputs]
-set_load 0.002 [all_outputs]
-report_checks -path_delay max -digits 3 -format end
-report_checks -path_delay min -digits 3 -format end
-puts "WORST_SETUP [sta::format_time [sta::worst_slack_cmd max] 3]"
-puts "WORST_HOLD [sta::format_time [sta::worst_slack_cmd min] 3]"
-report_net -digits 5 clk
-{sta_checks.check_types_tcl(case or corner)}}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
-exit
-""")
-    return signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad", log=os.path.join(wd, f"sta_{corner}.log"), what=f"sta {corner}")
-
-
 def cells_without_liberty(liberty_text, cells):
     return [n for n in cells if not re.search(rf'cell\s*\(\s*"?orslice_{n}"?\s*\)', liberty_text)]
 
@@ -256,8 +245,11 @@ def capture_check_types():
     if not os.path.isfile(spef):
         sys.exit(f"{os.path.relpath(spef, REPO)}: missing: route the block first (python3 tests/run_block.py)")
     os.makedirs(wd, exist_ok=True)
-    lib = os.path.join(REPO, "lib", "liberty", CORNERS["tt"])
-    _, block_out = sta("tt", lib, spef, wd, case="block_tt")
+    lib = block_signoff.liberty("tt")
+    try:
+        block_out, _ = block_signoff.run_sta(VERILOG, TOP, "tt", spef, workdir=wd, case="block_tt", black_boxes=BLACK_BOXES)
+    except (block_signoff.InputError, signoff.SignoffError) as e:
+        sys.exit(f"ERROR: {e}")
     tcl = os.path.join(wd, "sta_check_types.tcl")
     lines = [f"read_liberty {lib}", f"read_verilog {CHECK_TYPES_V}", "link_design sta_check_types",
              "create_clock -name clk -period 5 [get_ports clk]", "set_input_transition 0.1 [all_inputs]",
@@ -300,7 +292,7 @@ def check_parser():
     sides = {}
     for case in CHECK_TYPES_LIMITS:
         try:
-            sides[case] = {kind: (ok, m) for kind, ok, _, m in sta_checks.targets(case, parse(text, case, sta_checks.KINDS))}
+            sides[case] = {kind: (ok, m) for kind, ok, _, m in sta_checks.per_kind(case, parse(text, case, sta_checks.KINDS))}
         except sta_checks.CheckTypesError as e:
             sides[case] = str(e)
     slew, load, fanout = CHECK_TYPES_LIMITS["limits_met"]
@@ -308,11 +300,11 @@ def check_parser():
     for kind in sta_checks.KINDS:
         got = sides["limits_met"]
         r = got if isinstance(got, str) else got.get(kind, (False, "no section"))
-        record(not isinstance(r, str) and r[0], f"sta check types: {kind} just met ({met_case[kind]}) -> target met", r if isinstance(r, str) else r[1])
+        record(not isinstance(r, str) and r[0], f"sta check types: {kind} just met ({met_case[kind]}) -> no violation", r if isinstance(r, str) else r[1])
         got = sides["limits_missed"]
         r = got if isinstance(got, str) else got.get(kind, (True, "no section"))
         record(not isinstance(r, str) and not r[0] and r[1].startswith(f"count 1, worst {CHECK_TYPES_MISSED[kind]}"),
-               f"sta check types: {kind} just missed -> target unmet, {CHECK_TYPES_MISSED[kind]}", r if isinstance(r, str) else r[1])
+               f"sta check types: {kind} just missed -> one violation, {CHECK_TYPES_MISSED[kind]}", r if isinstance(r, str) else r[1])
     # each fault planted in the first report of the file (block_tt), so errors name the file's own lines
     first_row = re.search(r"^max slew\n\n.*\n-+\n(.*)\n", text, re.M).group(1)
     broken = [
@@ -344,6 +336,108 @@ def check_parser():
            f"the same Liberty with the group orslice_xor2: listed {got}")
 
 
+# ---- the sign-off (flow/block_signoff.py) live on small designs
+def net_pins(insts, net):
+    """[(instance, cell, pin)] on NET of read_verilog()'s instances."""
+    return [(inst, master, pin) for master, inst, pins in insts for pin, n in pins.items() if n == net]
+
+
+def edge_cases(corner):
+    """sta_check_types.v on each side of each limit at CORNER: {(kind, side): (constraints, pin, value, limit)}, side
+    "met" (one printed digit of the report inside the limit) or "past" (one digit past it), value and limit as the
+    report prints them (ns, fF, count). The slew and capacitance limits are read from the corner's Liberty; the fanout
+    limit is the constraints' (set_max_fanout), at b0/X's fanout in the netlist or one under it. Every output is loaded
+    one digit inside its limit, so that a case is past its own limit at most."""
+    flat = liberty.flatten(open(block_signoff.liberty(corner)).read())
+    lib = liberty.flat_lib(flat)
+    unit_t, unit_c = flat[f"library({lib})/time_unit"], flat[f"library({lib})/capacitive_load_unit"].split(",")
+    if unit_t != "1ns" or float(unit_c[0]) != 1 or unit_c[1].lower() != "pf":
+        raise RuntimeError(f"{block_signoff.liberty(corner)}: units {unit_t}, {unit_c}: the cases are written in ns and pF")
+    attr = lambda cell, pin, key: Decimal(flat[f"library({lib})/cell({cell})/pin({pin})/{key}"])   # noqa: E731
+    insts = read_verilog(CHECK_TYPES_V)[3]
+    digit = Decimal(1).scaleb(-sta_checks.DIGITS)
+    printed = lambda d, shift=0: d.quantize(digit).scaleb(shift)    # noqa: E731  (pF -> fF: shift 3)
+    (si, sc, sp), = net_pins(insts, CHECK_TYPES_NETS["max_slew"])
+    (ci, cc, cp), = net_pins(insts, CHECK_TYPES_NETS["max_capacitance"])
+    on_n = net_pins(insts, CHECK_TYPES_NETS["max_fanout"])
+    (fi, _, fp), = [(i, c, p) for i, c, p in on_n if flat.get(f"library({lib})/cell({c})/pin({p})/direction") == "output"]
+    slew, cap, fanout = attr(sc, sp, "max_transition"), attr(cc, cp, "max_capacitance"), len(on_n) - 1
+    base = dict(block_signoff.CONSTRAINTS, output_load=float(cap - digit))
+    cases = {}
+    for side, sign in (("met", -1), ("past", 1)):
+        cases["max_slew", side] = (dict(base, port_transition={CHECK_TYPES_NETS["max_slew"]: float(slew + sign * digit)}),
+                                   f"{si}/{sp}", printed(slew + sign * digit), printed(slew))
+        cases["max_capacitance", side] = (dict(base, port_load={CHECK_TYPES_NETS["max_capacitance"]: float(cap + sign * digit)}),
+                                          f"{ci}/{cp}", printed(cap + sign * digit, 3), printed(cap, 3))
+        limit = fanout if side == "met" else fanout - 1
+        cases["max_fanout", side] = (dict(base, max_fanout=limit), f"{fi}/{fp}", Decimal(fanout), Decimal(limit))
+    return cases
+
+
+def verdict_text(v):
+    return "pass" if v.ok else f"FAIL: {'; '.join(v.lines())}"
+
+
+def signoff_cases(n_jobs):
+    """flow/block_signoff.py live: c-flopload through the CLI at tt and at ss (each must fail on u0/Q
+    max_capacitance); sta_check_types.v just inside and just past each limit at each corner; the sign-off over the
+    corners with one corner failing; a report cut short and a negative slack planted in a report."""
+    top = read_verilog(FLOPLOAD)[0]
+    for corner in block_signoff.CORNERS:
+        r = guards.capture([sys.executable, os.path.join(REPO, "flow", "block_signoff.py"), FLOPLOAD, "--top", top,
+                            "--corner", corner, "--workdir", os.path.join(CASES_WD, f"flopload_{corner}")], "script")
+        hit = [ln for ln in r.stdout.splitlines() if re.fullmatch(rf"{corner}: max_capacitance u0/Q \S+ fF > \S+ fF", ln)]
+        record(r.returncode == 1 and len(hit) == 1, f"c-flopload: signoff at {corner} fails on u0/Q max_capacitance",
+               f"exit {r.returncode}; " + (hit[0] if hit else f"no u0/Q max_capacitance line: {(r.stdout + r.stderr).strip()[-300:]}")
+               + f" ({len(r.stdout.splitlines())} violations)")
+    cases = {corner: edge_cases(corner) for corner in block_signoff.CORNERS}
+    jobs = [(f"{corner} {kind} {side}", block_signoff.sign_off,
+             (CHECK_TYPES_V, "sta_check_types", corner, None, c, os.path.join(CASES_WD, f"{corner}_{kind}_{side}")))
+            for corner in cases for (kind, side), (c, *_) in cases[corner].items()]
+    got = signoff.run_parallel(jobs, n_jobs)
+    for corner in cases:
+        for (kind, side), (c, pin, value, limit) in cases[corner].items():
+            v = got[f"{corner} {kind} {side}"]
+            name = (f"signoff {corner}: {kind} just met ({pin}) -> verdict passes" if side == "met" else
+                    f"signoff {corner}: {kind} just past ({pin}) -> verdict fails on {pin} {kind} alone")
+            if isinstance(v, Exception):
+                record(False, name, str(v))
+                continue
+            row = next((x for x in (v.checks or {}).get(kind, {}).get("rows", []) if x.pin == pin), None)
+            # the case is what it says: the report shows the value and limit it planted
+            planted = row is not None and (row.value, row.limit) == (value, limit)
+            named = [(x.kind, x.pin) for x in v.violations]
+            record(planted and (v.ok if side == "met" else named == [(kind, pin)]), name,
+                   f"{sta_checks.fmt(kind, row) if row else f'no {kind} row for {pin}'} (planted {value} against {limit}); "
+                   f"verdict {verdict_text(v)}")
+    # the sign-off over both corners: one failing corner fails it, and only that corner is named
+    pair = lambda a, b: {"tt": got[f"tt max_capacitance {a}"], "ss": got[f"ss max_capacitance {b}"]}   # noqa: E731
+    for tt, ss in (("met", "past"), ("past", "met"), ("met", "met")):
+        verdicts = pair(tt, ss)
+        name = f"signoff over tt and ss: tt max_capacitance just {tt}, ss just {ss} -> " + \
+            ("passes" if tt == ss == "met" else f"fails naming {'ss' if ss == 'past' else 'tt'} only")
+        if any(isinstance(v, Exception) for v in verdicts.values()):
+            record(False, name, "a corner's run failed")
+            continue
+        ok, failing, lines = block_signoff.sign_off_corners(verdicts)
+        want = [cn for cn, side in (("tt", tt), ("ss", ss)) if side == "past"]
+        record(ok == (not want) and failing == want and all(ln.split(":")[0] in want for ln in lines),
+               name, f"{'pass' if ok else 'FAIL'}; failing corners {failing}; {'; '.join(lines) or 'no violation'}")
+    # a report that does not read, and a negative setup or hold slack, planted in a just-met run's output
+    v = got["tt max_capacitance met"]
+    if isinstance(v, Exception):
+        record(False, "signoff: planted faults in a report", str(v))
+        return
+    c = cases["tt"]["max_capacitance", "met"][0]
+    planted = [("a design-rule report cut short -> verdict fails (report does not read)",
+                re.sub(r"^CHECK_TYPES_END .*\n", "", v.out, flags=re.M), block_signoff.REPORT)]
+    planted += [(f"a negative worst {k} slack -> verdict fails on {k}",
+                 re.sub(rf"^WORST_{k.upper()} \S+", f"WORST_{k.upper()} -0.001", v.out, flags=re.M), k) for k in block_signoff.TIMING]
+    for name, out, kind in planted:
+        pv = block_signoff.verdict_of(out, "tt", c, "planted")
+        record(not pv.ok and [x.kind for x in pv.violations] == [kind], f"signoff: {name}", verdict_text(pv))
+
+
 def magic_merge(gds_files, lef, defp, gds_out, wd):
     sizes = re.findall(r"^MACRO (\S+)\n.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", open(lef).read(), re.S | re.M)
     env = {"GDS_FILES": " ".join(gds_files), "CELL_SIZES": " ".join(" ".join(t) for t in sizes), "TLEF": os.path.join(os.environ["FLOW_HOME"], "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"),
@@ -362,6 +456,8 @@ def main():
 
     step("the design-rule check parser on tests/cases/sta_check_types.txt")
     check_parser()
+    step("the sign-off (flow/block_signoff.py) live: c-flopload, every limit just met and just past, tt and ss")
+    signoff_cases(n_jobs)
 
     # 1. cells, tap and fill
     step(f"cells {', '.join(CELLS)}: reuse or build")
@@ -381,7 +477,7 @@ def main():
     merged_lef(os.path.join(phys, "orslice_phys.lef"), {n: got[n][1] for n in CELLS}, lef)
 
     # 2. place and route
-    libs = os.path.join(REPO, "lib", "liberty", CORNERS["tt"])
+    libs = block_signoff.liberty("tt")
     step("OpenROAD: floorplan, taps, power grid, placement, fill, routing")
     die, tap_dist = floorplan(lef, insts)
     step(f"floorplan: {die} x {die} um die, tap columns every {tap_dist} um")
@@ -401,45 +497,54 @@ def main():
     record(masters["orslice_tap"] > 0 and sum(masters[f] for f in FILLERS) > 0, "routed block has our tap and fill cells",
            ", ".join(f"{m} {c}" for m, c in masters.items()))
 
-    # 3. timing
-    step("OpenSTA tt, ss with OpenROAD's parasitics")
+    # 3. timing: flow/block_signoff.py at each corner, its verdict a gate
+    step("OpenSTA tt, ss with OpenROAD's parasitics (flow/block_signoff.py)")
     timing = {}
     no_lib = {}
-    for corner, libname in CORNERS.items():
-        lib = os.path.join(REPO, "lib", "liberty", libname)
-        text = open(lib).read()
-        no_lib[corner] = cells_without_liberty(text, CELLS)
-        rc, out = sta(corner, lib, os.path.join(wd, f"{TOP}.spef"), wd)
-        e = re.search(r"STA_SCRIPT_ERROR: .*", out)
-        setup = re.search(r"^WORST_SETUP (\S+)", out, re.M)
-        hold = re.search(r"^WORST_HOLD (\S+)", out, re.M)
+    verdicts = {}
+    period = block_signoff.CONSTRAINTS["period"]
+    for corner in block_signoff.CORNERS:
+        no_lib[corner] = cells_without_liberty(open(block_signoff.liberty(corner)).read(), CELLS)
+        gate = f"{corner}: block signoff: no pin past a Liberty limit, setup and hold met"
+        timing[corner] = dict(setup="?", hold="?", pins="?", pin_c="?", wire_c="?", total_c="?", checks=None, verdict=None)
+        try:
+            v = block_signoff.sign_off(VERILOG, TOP, corner, os.path.join(wd, f"{TOP}.spef"), workdir=wd, black_boxes=BLACK_BOXES)
+        except (block_signoff.InputError, signoff.SignoffError) as err:
+            record(False, f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported", str(err))
+            record(False, gate, f"no verdict: {err}")
+            continue
+        verdicts[corner] = v
+        out = v.out
         net = lambda key: (re.search(rf"^ {key}:\s*(\S+)", out, re.M) or [None, "?"])[1]
         npins = re.search(r"^ Number of pins:\s*(\d+)", out, re.M)
         clk_loads = re.findall(r"^ (\w+)/CLK input \(orslice_\w+\)", out, re.M)
-        ok = rc == 0 and not e and setup and hold and npins
-        timing[corner] = dict(setup=setup.group(1) if setup else "?", hold=hold.group(1) if hold else "?",
-                              pins=npins.group(1) if npins else "?", pin_c=net("Pin capacitance"), wire_c=net("Wire capacitance"),
-                              total_c=net("Total capacitance"), checks=None)
-        record(bool(ok), f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported",
-               e.group(0) if e else f"worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns; clk {timing[corner]['pins']} pins, "
-               f"pin C {timing[corner]['pin_c']} pF, wire C {timing[corner]['wire_c']} pF")
-        if ok:
-            record(float(setup.group(1)) >= 0, f"{corner}: setup met at a {CLOCK_PERIOD_NS} ns clock (timed paths only)", f"worst setup slack {setup.group(1)} ns")
+        slack = lambda w: "none (no timed path)" if w is None else f"{w[0]:.3f}"
+        timing[corner].update(setup=slack(v.setup), hold=slack(v.hold), pins=npins.group(1) if npins else "?",
+                              pin_c=net("Pin capacitance"), wire_c=net("Wire capacitance"), total_c=net("Total capacitance"),
+                              checks=v.checks, verdict=v)
+        unread = [x.text for x in v.violations if x.kind == block_signoff.REPORT]
+        record(not unread and npins is not None, f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported",
+               "; ".join(unread) or f"worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns; clk "
+               f"{timing[corner]['pins']} pins, pin C {timing[corner]['pin_c']} pF, wire C {timing[corner]['wire_c']} pF"
+               + (f"; untimed (no Liberty): {', '.join(f'{i} ({m})' for m, i in v.black_boxes)}" if v.black_boxes else ""))
+        if not unread:
+            record(v.setup is None or v.setup[0] >= 0, f"{corner}: setup met at a {period} ns clock (timed paths only)",
+                   f"worst setup slack {timing[corner]['setup']} ns" + (f" at {v.setup[1]}" if v.setup else ""))
             # The flops' hold time exceeds their CLK->Q; block.v's orslice_buf_2 chains delay the paths that violated it.
-            record(float(hold.group(1)) >= 0, f"{corner}: hold met (timed paths only)", f"worst hold slack {hold.group(1)} ns")
+            record(v.hold is None or v.hold[0] >= 0, f"{corner}: hold met (timed paths only)",
+                   f"worst hold slack {timing[corner]['hold']} ns" + (f" at {v.hold[1]}" if v.hold else ""))
         # The clock reaches the CLK pin of every cell on clk with a Liberty view, and nothing else.
         flops = sorted(i for m, i, pins in insts if pins.get("CLK") == "clk" and m[len("orslice_"):] not in no_lib[corner])
         record(sorted(clk_loads) == flops, f"{corner}: clock net loads are exactly the CLK pins on clk of the cells with Liberty", f"{len(clk_loads)} of {len(flops)}")
-        # design-rule checks: a report that does not read is a failure; each kind's count is a figure of the list
-        try:
-            timing[corner]["checks"] = sta_checks.parse(out, corner, sta_checks.required_kinds(text), os.path.relpath(os.path.join(wd, f"sta_{corner}.log"), REPO))
-            p = timing[corner]["checks"]
-            record(True, f"{corner}: OpenSTA design-rule checks read by section", ", ".join(f"{k} {len(p[k]['violations'])} of {len(p[k]['rows'])} pins" for k in p))
-        except sta_checks.CheckTypesError as err:
-            record(False, f"{corner}: OpenSTA design-rule checks read by section", str(err))
-            continue
-        for _, ok_t, name, measured in sta_checks.targets(corner, timing[corner]["checks"]):
-            target(ok_t, name, measured)
+        p = v.checks
+        record(p is not None, f"{corner}: OpenSTA design-rule checks read by section",
+               ", ".join(f"{k} {len(p[k]['violations'])} of {len(p[k]['rows'])} pins" for k in p) if p else "; ".join(unread))
+        # each kind's count a gate, then the corner's verdict (every violation of every kind, setup, hold)
+        for _, ok_k, name, measured in sta_checks.per_kind(corner, p) if p else \
+                [(k, False, sta_checks.kind_check(corner, k), "; ".join(unread)) for k in sta_checks.KINDS[:2]]:
+            record(ok_k, name, measured)
+        record(v.ok, gate, f"{len(v.violations)} violations: " + "; ".join(x.text for x in v.violations) if v.violations else
+               f"0 violations; worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns")
     missing_lib = sorted({n for c in no_lib for n in no_lib[c]})
     target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
            "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or
@@ -550,9 +655,17 @@ def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
         f"| detailed route DRC violations | {drvs} |",
     ]
     for corner, t in timing.items():
-        lines.append(f"| {corner}: worst setup / hold slack (ns), clock {CLOCK_PERIOD_NS} ns | {t['setup']} / {t['hold']} |")
+        lines.append(f"| {corner}: worst setup / hold slack (ns), clock {block_signoff.CONSTRAINTS['period']} ns | {t['setup']} / {t['hold']} |")
         lines.append(f"| {corner}: clock net load (pF, min-max) | {t['pins']} pins: pin {t['pin_c']}, wire {t['wire_c']}, total {t['total_c']} |")
         lines += [f"| {corner}: {k} violations{DRC_NOTE.get(k, '')} | {v} |" for k, v in check_rows(t["checks"])]
+        v = t["verdict"]
+        lines.append(f"| {corner}: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | "
+                     + ("no verdict (see the stage's FAIL line)" if v is None else "pass" if v.ok else
+                        f"FAIL, {len(v.violations)} violations ({', '.join(f'{n} {k}' for k, n in collections.Counter(x.kind for x in v.violations).items())})")
+                     + " |")
+    ok, failing, _ = block_signoff.sign_off_corners({c: t["verdict"] for c, t in timing.items() if t["verdict"]})
+    lines.append(f"| timing sign-off over {', '.join(timing)} | "
+                 + ("pass" if ok and all(t["verdict"] for t in timing.values()) else f"FAIL at {', '.join(failing) or 'a corner without a verdict'}") + " |")
     missing = sorted({n for c in no_lib for n in no_lib[c]})
     if missing:
         lines.append("| cells without Liberty (arcs through them untimed, their pins load nets with 0 fF) | "

@@ -2,7 +2,8 @@
 """Bad input gives one clear line, never a panic trace and never a half-written output:
 a rule table with a missing key / negative value / non-numeric value / unknown layer, a PCell parameter
 below a rule, an unreadable GDS, a sign-off tool missing from PATH, a slice-spec fault planted in a layout without
-the bits it needs, and a wrong kit: PDK=nokit (a made-up
+the bits it needs, bad input to the block sign-off (flow/block_signoff.py: a netlist that does not exist, does not
+read or does not link, a corner with no committed Liberty; exit 2), and a wrong kit: PDK=nokit (a made-up
 name) or PDK_ROOT at an empty folder for make, flow/signoff.py, sim/characterize.py and a test stage, and a
 rule table whose `source` names the kit nokit."""
 import os
@@ -18,10 +19,11 @@ WD = os.path.join(REPO, "build", "cli_errors")
 KIT = os.path.join(REPO, "rules", "sky130A.toml")
 
 
-def one_line_error(name, cmd, expect, env=None, must_not_exist=None):
+def one_line_error(name, cmd, expect, env=None, must_not_exist=None, rc=None):
+    """CMD fails (with exit code RC if given) printing one line on stderr that matches EXPECT, and no trace."""
     r = run_tool(cmd, "script" if cmd[0] == sys.executable else "orslice", cwd=REPO, env=env)
     lines = [l for l in r.stderr.splitlines() if l.strip()]
-    ok = (r.returncode != 0 and len(lines) == 1 and re.search(expect, lines[0]) is not None
+    ok = (r.returncode != 0 and rc in (None, r.returncode) and len(lines) == 1 and re.search(expect, lines[0]) is not None
           and "panicked" not in r.stderr and "Traceback" not in r.stderr)
     if must_not_exist:
         ok = ok and not os.path.exists(must_not_exist)
@@ -79,6 +81,28 @@ def main():
     one_line_error("flow/slice_spec.py --plant on a layout without bits 0-6",
                    [sys.executable, os.path.join(REPO, "flow", "slice_spec.py"), "--plant", "nwell", gds,
                     "nfet_01v8_w420_l150_nf1"], r"--plant nwell: the faults are planted in bits 0-6; \S+ has no bit rows")
+
+    step("block sign-off: bad input (exit 2)")
+    signoff_cmd = [sys.executable, os.path.join(REPO, "flow", "block_signoff.py"), "--workdir", os.path.join(WD, "block_signoff")]
+    small = os.path.join(REPO, "tests", "cases", "sta_check_types.v")
+    text = open(small).read()
+    missing = os.path.join(WD, "nonexistent.v")
+    one_line_error("block sign-off: a netlist that does not exist -> exit 2, file and line",
+                   signoff_cmd + [missing, "--top", "x", "--corner", "tt"], rf"^ERROR: {re.escape(missing)}:1: netlist does not exist$", rc=2)
+    one_line_error("block sign-off: corner ff (no committed Liberty) -> exit 2, file and line",
+                   signoff_cmd + [small, "--top", "sta_check_types", "--corner", "ff"],
+                   r"^ERROR: flow/block_signoff\.py:\d+: corner 'ff' has no committed Liberty", rc=2)
+    # planted: a cell with no Liberty (the buffer renamed), and a connection without its comma
+    for stem, what, old, new, expect in [
+            ("nolib", "a netlist that does not link (a cell with no Liberty)", "orslice_buf_2 b0", "orslice_buf_2_nolib b0",
+             "instance b0: cell orslice_buf_2_nolib has no Liberty"),
+            ("syntax", "a netlist that does not read (syntax)", ".A(d), .X(n)", ".A(d) .X(n)", "syntax error")]:
+        bad = os.path.join(WD, f"sta_check_types_{stem}.v")
+        with open(bad, "w") as f:
+            f.write(text.replace(old, new, 1))
+        line = text[:text.index(old)].count("\n") + 1
+        one_line_error(f"block sign-off: {what} -> exit 2, file and line", signoff_cmd + [bad, "--top", "sta_check_types", "--corner", "tt"],
+                       rf"^ERROR: {re.escape(bad)}:{line}: {expect}", rc=2)
 
     step("wrong kit")
     empty = os.path.join(WD, "empty_pdk_root")
