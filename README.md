@@ -154,6 +154,7 @@ JOBS=2 on cores 0-1 at load 5-9 (cargo build 51-96 s, Liberty subset 19 s, datas
 | `sim/datasheet.py` | one page per cell from the Liberty files, the build and re-run benches; KLayout draws the PNG |
 | `flow/lef_lib.py` | lib/lef/orslice.lef: the site plus the macros of the per-cell LEFs `orslice build` writes |
 | `flow/sta_checks.py` | OpenSTA's max slew / max capacitance / max fanout checks read by section, values in ns, fF and counts (the block stage) |
+| `flow/block_signoff.py` | a block's timing sign-off at one corner: every limit, setup and hold slack in one verdict (the block stage's gate) |
 | `tests/run_views.py` | the `views` stage of `make test` (see its docstring) |
 
 Magic writes an extracted netlist's devices and capacitors in a run-dependent order; `canonical_netlist`
@@ -291,9 +292,16 @@ which the flow has no constraint for. The max_slew row (19 pins at tt, 22 at ss)
 eq4/xor inputs on flop Q nets over their 1.5 ns, flop D pins on xor/xnor outputs and gd/QB (on rg/QB) over 0.65 ns.
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
-fuzzy zero of 1e-15 F); each corner and kind is a figure of the list of unmet figures (`tt: 0 max_slew violations`
-...), as is `every cell of the block has Liberty (all arcs timed)` (orslice_slice8 has none). The Liberty sets no
-max_fanout, so OpenSTA checks none.
+fuzzy zero of 1e-15 F). Issue 28: these limits are gates, not notes. `flow/block_signoff.py` signs a block off at
+one corner (tt or ss: the committed Liberty; the routed block's SPEF, or pin loads alone; the constraints of its
+`CONSTRAINTS`): its verdict lists every pin past a max_slew, max_capacitance or max_fanout limit, the Liberty's or
+the constraints', a negative worst setup or hold slack, and a report that does not read (CLI: one line each, exit 1;
+bad input exit 2 with `ERROR: file:line: ...`). The block stage makes each corner's verdict a gate, and each kind's
+count (`tt: 0 max_slew violations` ...) too; it first runs the sign-off on tests/fixtures/c-flopload (a flop Q
+loaded past its 3 fF: must fail at tt and at ss) and on `tests/cases/sta_check_types.v` one printed digit inside and
+past each limit read from each corner's Liberty. `every cell of the block has Liberty (all arcs timed)` stays a
+figure of the list (orslice_slice8 has none: the sign-off leaves it unlinked by name, any other cell without Liberty
+stops it). The Liberty sets no max_fanout, so OpenSTA checks none unless the constraints set one.
 
 LEF pins (all cells): a signal pin's port holds every li1/met1/met2 shape of its net, not only the
 labelled edge strip (the met1 wire joining an edge pin to its gates lay over the pin as an obstruction,
