@@ -102,21 +102,17 @@ def checked_constraints(constraints):
     return c
 
 
-def _tcl_ports(names):
-    return "[get_ports {" + " ".join(names) + "}]"
-
-
 def constraints_tcl(c):
     """The SDC lines of constraints C (checked_constraints); a port they name that the design lacks is an error."""
     ports = [c["clock"], *c.get("port_transition", {}), *c.get("port_load", {})]
     lines = [f'foreach p {{{" ".join(ports)}}} {{ if {{[get_ports -quiet $p] eq ""}} {{ error "no port $p in the design" }} }}',
              f"create_clock -name {c['clock']} -period {c['period']} [get_ports {c['clock']}]",
              f"set_input_transition {c['input_transition']} [all_inputs]"]
-    lines += [f"set_input_transition {v} {_tcl_ports([p])}" for p, v in c.get("port_transition", {}).items()]
+    lines += [f"set_input_transition {v} [get_ports {{{p}}}]" for p, v in c.get("port_transition", {}).items()]
     lines += [f"set_input_delay {c['input_delay']} -clock {c['clock']} [delete_from_list [all_inputs] [get_ports {c['clock']}]]",
               f"set_output_delay {c['output_delay']} -clock {c['clock']} [all_outputs]",
               f"set_load {c['output_load']} [all_outputs]"]
-    lines += [f"set_load {v} {_tcl_ports([p])}" for p, v in c.get("port_load", {}).items()]
+    lines += [f"set_load {v} [get_ports {{{p}}}]" for p, v in c.get("port_load", {}).items()]
     lines += [f"set_{k} {c[k]} [current_design]" for k in LIMIT_KEY.values() if k in c]
     return "\n".join(lines)
 
@@ -131,9 +127,12 @@ def sta_tcl(netlist, top, lib, spef, c, case):
     inputs.append(("constraints", constraints_tcl(c)))
     text = "".join(f'if {{[catch {{\n{body}\n}} err]}} {{ puts "SIGNOFF_INPUT_ERROR {what}: $err"; exit 2 }}\n'
                    f'puts "SIGNOFF_DONE {what}"\n' for what, body in inputs)
-    # get_property gives a path end's slack in user units (ns)
-    worst = "\n".join(f"""set pe [lindex [find_timing_paths -path_delay {side} -group_path_count 1 -sort_by_slack] 0]
-if {{$pe eq ""}} {{ puts "WORST_{name} none" }} else {{ puts "WORST_{name} [get_property $pe slack] [get_full_name [get_property $pe endpoint]]" }}"""
+    # the design's worst slack (ns) and the endpoint of its worst path; none without a timed path
+    # (OpenSTA 3.1 crashes in worst_slack_cmd called while a path end of find_timing_paths is held: slack first)
+    worst = "\n".join(f"""set ws [sta::format_time [sta::worst_slack_cmd {side}] 3]
+set pe [lindex [find_timing_paths -path_delay {side} -group_path_count 1 -sort_by_slack] 0]
+if {{$pe eq ""}} {{ puts "WORST_{name} none" }} else {{ puts "WORST_{name} $ws [get_full_name [get_property $pe endpoint]]" }}
+unset pe"""
                       for side, name in (("max", "SETUP"), ("min", "HOLD")))
     return f"""{text}if {{[catch {{
 report_checks -path_delay max -digits 3 -format end
@@ -141,6 +140,7 @@ report_checks -path_delay min -digits 3 -format end
 {worst}
 report_net -digits 5 {c['clock']}
 {sta_checks.check_types_tcl(case)}}} err]}} {{ puts "STA_SCRIPT_ERROR: $err"; exit 2 }}
+puts "SIGNOFF_END"
 exit
 """
 
@@ -200,6 +200,8 @@ def verdict_of(out, corner, c, where, case=None, black_boxes=()):
     tool_err = re.search(r"^STA_SCRIPT_ERROR: .*", out, re.M)
     if tool_err:
         report(f"{where}: {tool_err.group(0)}")
+    elif not re.search(r"^SIGNOFF_END$", out, re.M):
+        report(f"{where}: OpenSTA stopped before the end of its script (no SIGNOFF_END line: it crashed or was cut)")
     worst = {}
     for kind in TIMING:
         m = re.search(rf"^WORST_{kind.upper()} (?:none|(-?[\d.]+(?:e[-+]?\d+)?) (\S+))$", out, re.M)

@@ -430,12 +430,14 @@ def signoff_cases(n_jobs):
         return
     c = cases["tt"]["max_capacitance", "met"][0]
     planted = [("a design-rule report cut short -> verdict fails (report does not read)",
-                re.sub(r"^CHECK_TYPES_END .*\n", "", v.out, flags=re.M), block_signoff.REPORT)]
+                re.sub(r"^CHECK_TYPES_END .*\n", "", v.out, flags=re.M), block_signoff.REPORT),
+               ("OpenSTA stopped after its setup slack (a crash) -> verdict fails (report does not read)",
+                v.out[:v.out.index("WORST_HOLD")], block_signoff.REPORT)]
     planted += [(f"a negative worst {k} slack -> verdict fails on {k}",
                  re.sub(rf"^WORST_{k.upper()} \S+", f"WORST_{k.upper()} -0.001", v.out, flags=re.M), k) for k in block_signoff.TIMING]
     for name, out, kind in planted:
         pv = block_signoff.verdict_of(out, "tt", c, "planted")
-        record(not pv.ok and [x.kind for x in pv.violations] == [kind], f"signoff: {name}", verdict_text(pv))
+        record(not pv.ok and {x.kind for x in pv.violations} == {kind}, f"signoff: {name}", verdict_text(pv))
 
 
 def magic_merge(gds_files, lef, defp, gds_out, wd):
