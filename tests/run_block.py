@@ -347,7 +347,9 @@ def edge_cases(corner):
     "met" (one printed digit of the report inside the limit) or "past" (one digit past it), value and limit as the
     report prints them (ns, fF, count). The slew and capacitance limits are read from the corner's Liberty; the fanout
     limit is the constraints' (set_max_fanout), at b0/X's fanout in the netlist or one under it. Every output is loaded
-    one digit inside its limit, so that a case is past its own limit at most."""
+    one digit inside its limit, so that a case is past its own limit at most. Side "design": the just-met case with
+    the slew or capacitance limit of the constraints (set_max_transition / set_max_capacitance on the design) one
+    digit under the planted value, tighter than the Liberty's."""
     flat = liberty.flatten(open(block_signoff.liberty(corner)).read())
     lib = liberty.flat_lib(flat)
     unit_t, unit_c = flat[f"library({lib})/time_unit"], flat[f"library({lib})/capacitive_load_unit"].split(",")
@@ -371,6 +373,10 @@ def edge_cases(corner):
                                           f"{ci}/{cp}", printed(cap + sign * digit, 3), printed(cap, 3))
         limit = fanout if side == "met" else fanout - 1
         cases["max_fanout", side] = (dict(base, max_fanout=limit), f"{fi}/{fp}", Decimal(fanout), Decimal(limit))
+    for kind, limit, shift in (("max_slew", slew, 0), ("max_capacitance", cap, 3)):
+        c, pin, value, _ = cases[kind, "met"]
+        cases[kind, "design"] = (dict(c, **{block_signoff.LIMIT_KEY[kind]: float(limit - 2 * digit)}), pin, value,
+                                 printed(limit - 2 * digit, shift))
     return cases
 
 
@@ -398,8 +404,10 @@ def signoff_cases(n_jobs):
     for corner in cases:
         for (kind, side), (c, pin, value, limit) in cases[corner].items():
             v = got[f"{corner} {kind} {side}"]
-            name = (f"signoff {corner}: {kind} just met ({pin}) -> verdict passes" if side == "met" else
-                    f"signoff {corner}: {kind} just past ({pin}) -> verdict fails on {pin} {kind} alone")
+            name = {"met": f"signoff {corner}: {kind} just met ({pin}) -> verdict passes",
+                    "past": f"signoff {corner}: {kind} just past ({pin}) -> verdict fails on {pin} {kind} alone",
+                    "design": f"signoff {corner}: {kind} limit of the constraints, one digit under {pin}'s value -> verdict "
+                              f"fails on {pin} {kind}"}[side]
             if isinstance(v, Exception):
                 record(False, name, str(v))
                 continue
@@ -407,7 +415,10 @@ def signoff_cases(n_jobs):
             # the case is what it says: the report shows the value and limit it planted
             planted = row is not None and (row.value, row.limit) == (value, limit)
             named = [(x.kind, x.pin) for x in v.violations]
-            record(planted and (v.ok if side == "met" else named == [(kind, pin)]), name,
+            # a design limit binds every pin of its kind: others may be past it too, no other kind
+            as_meant = {"met": v.ok, "past": named == [(kind, pin)],
+                     "design": (kind, pin) in named and {k for k, _ in named} == {kind}}[side]
+            record(planted and as_meant, name,
                    f"{sta_checks.fmt(kind, row) if row else f'no {kind} row for {pin}'} (planted {value} against {limit}); "
                    f"verdict {verdict_text(v)}")
     # the sign-off over both corners: one failing corner fails it, and only that corner is named
