@@ -246,13 +246,17 @@ def sign_off_corners(verdicts):
 def _setting(text):
     """--set KEY=VALUE: a scalar constraint or PORT entry of port_transition / port_load (port_load.q0=0.003)."""
     key, sep, value = text.partition("=")
+    where = _where_line("CONSTRAINTS = {")
     if not sep:
-        raise InputError(f"--set {text}:1: not KEY=VALUE")
+        raise InputError(f"{where}: --set {text}: not KEY=VALUE")
     try:
         v = int(value) if key == "max_fanout" else value if key == "clock" else float(value)
     except ValueError:
-        raise InputError(f"--set {text}:1: {value!r} is not a number") from None
-    return key.split(".", 1), v
+        raise InputError(f"{where}: --set {text}: {value!r} is not a number") from None
+    key = key.split(".", 1)
+    if len(key) == 2 and OPTIONAL.get(key[0]) is not dict:
+        raise InputError(f"{where}: --set {text}: only {', '.join(k for k, t in OPTIONAL.items() if t is dict)} take .PORT")
+    return key, v
 
 
 def main(argv=None):
