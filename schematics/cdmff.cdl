@@ -11,7 +11,9 @@
 * The keeper is gated by Q, not by a clock net: it turns off once Q = 1 (no static current after capturing a 1,
 * when X may float low harmlessly: P2 then only pulls Q where it already is), and the clocked count is unchanged.
 * Counting rule (CIRCUITS.md): a transistor is clocked when its gate is on CLK or on CLKDB; the inner chain
-* nets c1, c2 are not clock nets.  Clocked here: MI1N, MI1P, P1, N3, N4, N7, N8 = 7.  Transistors: 25.
+* nets c1, c2 are not clock nets.  Clocked here: MI1N, MI1P, P1, N3, N4, N7, N8 = 7.  Transistors: 31
+* (6 in the output stage: static inverters drive Q and QB from the latch node QL, as in schematics/cpsff.cdl,
+* whose header says why; CDMFF's QL had the same slow fall: 0.7-1.05 ns 20-80 % at tt).
 * Sizing for low CLK-pin load: every CLK-gated device (MI1N, MI1P, P1, N3, N7) is minimum size (0.42/0.15 um).
 * The CLKDB-gated N4, N8 load only the local chain; at 1.0 um the ss overlap margin (sim/margin.py, ideal CLKDB on
 * cdmff_sh) is 1.45 x with the X keeper (min 184 ps, own 266 ps; 1.48 x before it), close to cpsff's 1.55; without the
@@ -19,7 +21,7 @@
 * C(CLK) 2.67 fF tt (sim/run_func.py), against 1.5 fF for cpsff: 5 minimum devices on CLK instead of 3.
 * W/L in um; pFET bulk VPWR, nFET bulk VGND.
 .subckt cdmff D CLK Q QB VPWR VGND
-* set stage (node X, precharged while CLK is low, kept while Q = 0)
+* set stage (node X, precharged while CLK is low, kept while QL = 0)
 * P1: precharges X while CLK is low (clocked, gate CLK, minimum width)
 XP1 X CLK VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * N4: set stack, clocked device next to X, gate CLKDB (isolates X outside the window)
@@ -28,44 +30,44 @@ XN4 X CLKDB a1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XN3 a1 CLK a2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * N1: set stack, data device, gate D
 XN1 a2 D a3 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-* N2: set stack, mapping device, gate QB (conducts only while Q is 0)
-XN2 a3 QB VGND VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+* N2: set stack, mapping device, gate QBL (conducts only while QL is 0)
+XN2 a3 QBL VGND VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * X keeper (see the header): PKL is the weak part, PKQ the switch.  Schematic sweep (sim/run_func.py --glitch seed 21,
-* sim/margin.py; ss CLK->Q rise / min overlap; no keeper 166 ps / 178.7 ps): one Q-gated device of L 1.0 (the suggested
-* form) puts 3.7 fF of gate on Q and gave 218 ps / 194.3 ps, L 0.5 212 / 187.5, L 0.2 241 / 184.6; the series pair
+* sim/margin.py; ss CLK->QL rise / min overlap; no keeper 166 ps / 178.7 ps): one QL-gated device of L 1.0 (the suggested
+* form) puts 3.7 fF of gate on QL and gave 218 ps / 194.3 ps, L 0.5 212 / 187.5, L 0.2 241 / 184.6; the series pair
 * with the long device on VPWR gave 202 / 183.6 (L 1.0), 204 / 183.6 (L 0.5), 209 / 182.6 (L 2.0).  Leakage at ff
-* with CLK = 1, Q = 0 (schematic): 53.3 uW without the keeper, 0.18 nW with it.
+* with CLK = 1, QL = 0 (schematic): 53.3 uW without the keeper, 0.18 nW with it.
 * PKL: keeper load, always on (gate VGND), long L = weak: the set stack overrides it when it discharges X
 XPKL k1 VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-* PKQ: keeper switch, gate Q (on only while Q = 0); minimum size: 0.56 fF of gate on Q
-XPKQ X Q k1 VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* P2: Q pull-up, gate X (captures D 1)
-XP2 Q X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* reset stage on Q
-* N8: reset stack, clocked device next to Q, gate CLKDB
-XN8 Q CLKDB b1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+* PKQ: keeper switch, gate QL (on only while QL = 0); minimum size: 0.56 fF of gate on QL
+XPKQ X QL k1 VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* P2: QL pull-up, gate X (captures D 1)
+XP2 QL X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* reset stage on QL
+* N8: reset stack, clocked device next to QL, gate CLKDB
+XN8 QL CLKDB b1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * N7: reset stack, clocked device, gate CLK (minimum width: CLK-pin load)
 XN7 b1 CLK b2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * N5: reset stack, data device, gate DB (D inverted)
 XN5 b2 DB b3 VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* N6: reset stack, mapping device, gate Q (conducts only while Q is 1)
-XN6 b3 Q VGND VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* N6: reset stack, mapping device, gate QL (conducts only while QL is 1)
+XN6 b3 QL VGND VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * local D inverter
 * MIDN: D inverter pull-down (DB)
 XMIDN DB D VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MIDP: D inverter pull-up (DB)
 XMIDP DB D VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * output latch
-* MQN: output inverter Q->QB pull-down (weak: high trip point)
-XMQN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* MQPa: output inverter Q->QB pull-up, finger a of 2 (strong: QB rises early while Q is discharged)
-XMQPa QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MQPb: output inverter Q->QB pull-up, finger b of 2
-XMQPb QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MKN: weak keeper QB->Q pull-down
-XMKN Q QB VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
-* MKP: weak keeper QB->Q pull-up
-XMKP Q QB VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+* MQN: output inverter QL->QBL pull-down (weak: high trip point)
+XMQN QBL QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MQPa: output inverter QL->QBL pull-up, finger a of 2 (strong: QBL rises early while QL is discharged)
+XMQPa QBL QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* MQPb: output inverter QL->QBL pull-up, finger b of 2
+XMQPb QBL QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* MKN: weak keeper QBL->QL pull-down
+XMKN QL QBL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+* MKP: weak keeper QBL->QL pull-up
+XMKP QL QBL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
 * local CLKDB generator: 3 inverting stages CLK->c1->c2->CLKDB
 * MI1N: chain stage 1 pull-down, gate CLK (minimum size: CLK-pin load)
 XMI1N c1 CLK VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
@@ -79,13 +81,27 @@ XMI2P c2 c1 VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 XMI3N CLKDB c2 VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 * MI3P: chain stage 3 pull-up, drives CLKDB
 XMI3P CLKDB c2 VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
+* output stage: static inverters drive the pins from the latch node QL, so a pin's load never reaches the
+* self-limiting node (schematics/cpsff.cdl says why and how it was sized); QL carries MOY's gate only
+* MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
+XMOYN QLN QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MOYP: QL inverter pull-up, strong
+XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* MOQN: Q driver pull-down, gate QLN (Q = QL)
+XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+* MOQP: Q driver pull-up, gate QLN
+XMOQP Q QLN VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* MOBN: QB driver pull-down, gate Q (QB = not Q)
+XMOBN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MOBP: QB driver pull-up, gate Q
+XMOBP QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends cdmff
 
 * cdmff_sh: the cdmff core above WITHOUT its delay chain, for a slice sharing schematics/pulsegen.cdl (CLKDB is a port).
 * Same devices and sizes as cdmff minus MI1..MI3 (with the X keeper PKL/PKQ).  Clocked (gate on CLK or CLKDB): P1, N3, N4,
-* N7, N8 = 5.  Transistors: 19.
+* N7, N8 = 5.  Transistors: 25 (with the output stage).
 .subckt cdmff_sh D CLK CLKDB Q QB VPWR VGND
-* set stage (node X, precharged while CLK is low, kept while Q = 0)
+* set stage (node X, precharged while CLK is low, kept while QL = 0)
 * P1: precharges X while CLK is low (clocked, gate CLK, minimum width)
 XP1 X CLK VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * N4: set stack, clocked device next to X, gate CLKDB (isolates X outside the window)
@@ -94,38 +110,52 @@ XN4 X CLKDB a1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XN3 a1 CLK a2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * N1: set stack, data device, gate D
 XN1 a2 D a3 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-* N2: set stack, mapping device, gate QB (conducts only while Q is 0)
-XN2 a3 QB VGND VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+* N2: set stack, mapping device, gate QBL (conducts only while QL is 0)
+XN2 a3 QBL VGND VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * X keeper: as in cdmff above (sizing and sweep there)
 * PKL: keeper load, always on (gate VGND), long L = weak: the set stack overrides it when it discharges X
 XPKL k1 VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-* PKQ: keeper switch, gate Q (on only while Q = 0); minimum size: 0.56 fF of gate on Q
-XPKQ X Q k1 VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* P2: Q pull-up, gate X (captures D 1)
-XP2 Q X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* reset stage on Q
-* N8: reset stack, clocked device next to Q, gate CLKDB
-XN8 Q CLKDB b1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+* PKQ: keeper switch, gate QL (on only while QL = 0); minimum size: 0.56 fF of gate on QL
+XPKQ X QL k1 VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* P2: QL pull-up, gate X (captures D 1)
+XP2 QL X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* reset stage on QL
+* N8: reset stack, clocked device next to QL, gate CLKDB
+XN8 QL CLKDB b1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * N7: reset stack, clocked device, gate CLK (minimum width: CLK-pin load)
 XN7 b1 CLK b2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * N5: reset stack, data device, gate DB (D inverted)
 XN5 b2 DB b3 VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* N6: reset stack, mapping device, gate Q (conducts only while Q is 1)
-XN6 b3 Q VGND VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* N6: reset stack, mapping device, gate QL (conducts only while QL is 1)
+XN6 b3 QL VGND VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * local D inverter
 * MIDN: D inverter pull-down (DB)
 XMIDN DB D VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MIDP: D inverter pull-up (DB)
 XMIDP DB D VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * output latch
-* MQN: output inverter Q->QB pull-down (weak: high trip point)
-XMQN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* MQPa: output inverter Q->QB pull-up, finger a of 2 (strong: QB rises early while Q is discharged)
-XMQPa QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MQPb: output inverter Q->QB pull-up, finger b of 2
-XMQPb QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MKN: weak keeper QB->Q pull-down
-XMKN Q QB VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
-* MKP: weak keeper QB->Q pull-up
-XMKP Q QB VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+* MQN: output inverter QL->QBL pull-down (weak: high trip point)
+XMQN QBL QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MQPa: output inverter QL->QBL pull-up, finger a of 2 (strong: QBL rises early while QL is discharged)
+XMQPa QBL QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* MQPb: output inverter QL->QBL pull-up, finger b of 2
+XMQPb QBL QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* MKN: weak keeper QBL->QL pull-down
+XMKN QL QBL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+* MKP: weak keeper QBL->QL pull-up
+XMKP QL QBL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+* output stage: static inverters drive the pins from the latch node QL, so a pin's load never reaches the
+* self-limiting node (schematics/cpsff.cdl says why and how it was sized); QL carries MOY's gate only
+* MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
+XMOYN QLN QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MOYP: QL inverter pull-up, strong
+XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* MOQN: Q driver pull-down, gate QLN (Q = QL)
+XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+* MOQP: Q driver pull-up, gate QLN
+XMOQP Q QLN VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* MOBN: QB driver pull-down, gate Q (QB = not Q)
+XMOBN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MOBP: QB driver pull-up, gate Q
+XMOBP QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends cdmff_sh

@@ -15,26 +15,27 @@
 * so an all-hvt core cannot have sleep below active.  With the standard core and the hvt header the figures are
 * 0.017 to 0.032 nA asleep against 0.32 to 4.2 nA awake (sim/sleep.py, tt and ss).  The template draws hvtp
 * as islands over the header fingers only (crates/cells: mixed flavours in a row).
-* Counting rule (CIRCUITS.md): gate on CLK or CLKDB.  Clocked: MI1N, MI1P, M5, M6 = 4.  Transistors: 25.
+* Counting rule (CIRCUITS.md): gate on CLK or CLKDB.  Clocked: MI1N, MI1P, M5, M6 = 4.  Transistors: 31 (with
+* cpsff.cdl's output stage, its pull-ups on VPWRV).
 * W/L in um; pFET bulk VPWR, nFET bulk VGND.
 .subckt mt_cpsff_hdr D CLK S Q QB VPWR VGND
 * set stage: pseudo-nMOS node X
 * M1: always-on weak load, keeps X charged so X never floats
 XM1 X VGND VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-* M2: pulls Q up when X is discharged (captures D=1)
-XM2 Q X VPWRV VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* M2: pulls QL up when X is discharged (captures D=1)
+XM2 QL X VPWRV VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 * M7: data device of the set path (D)
 XM7 X D n1 VGND sky130_fd_pr__nfet_01v8 W=0.7 L=0.15
-* M3: conditional set device, gate QB: off once Q=1
-XM3 n1 QB Z VGND sky130_fd_pr__nfet_01v8 W=0.7 L=0.15
-* reset stage on Q
-* M4: reset device, gate DB (D inverted, the paper's Y): pulls Q down when D=0
-XM4 Q DB n2 VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
-* M8: conditional reset device, gate Q: conducts only while Q is high (self-limiting)
-XM8 n2 Q Z VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
+* M3: conditional set device, gate QBL: off once QL=1
+XM3 n1 QBL Z VGND sky130_fd_pr__nfet_01v8 W=0.7 L=0.15
+* reset stage on QL
+* M4: reset device, gate DB (D inverted, the paper's Y): pulls QL down when D=0
+XM4 QL DB n2 VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
+* M8: conditional reset device, gate QL: conducts only while QL is high (self-limiting)
+XM8 n2 QL Z VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.15
 * shared clocked pair (implicit pulse CLK=1 and CLKDB=1)
 * M5: clocked pair, upper device, gate CLK. 0.84 um as in cpsff.cdl, not the minimum 0.42: with 0.42 the extracted
-* cell left Q near mid-rail after capturing a 0 at ss (up to 1.5 ns footer / 2.5 ns header after the edge; the header
+* cell left QL near mid-rail after capturing a 0 at ss (up to 1.5 ns footer / 2.5 ns header after the edge; the header
 * failed the kit bench at ss).  It is still the only CLK-gated device of the pair (count unchanged).
 XM5 Z CLK n3 VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * M6: clocked pair, lower device, gate CLKDB (wide: sets the pair current without loading CLK)
@@ -45,20 +46,20 @@ XMIDN DB D VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MIDP: D inverter pull-up (DB)
 XMIDP DB D VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * output latch
-* MQN: output inverter Q->QB pull-down (weak: high trip point).  0.84 um, not cpsff's 0.42: after a wake-up from a long
-* sleep the extracted header cell with 0.42 sat at Q 0.93 V / QB 0.69 V (tt, the latch's balance point) until the first
-* edge, which then captured 0 instead of D = 1; with 0.84 Q/QB reach a rail before the first edge (2 ns after the wake)
-* at tt and ss, CLK->Q within 1 % (a stronger keeper MKN cost +40 % (W 0.84) to +100 % (L 0.3) on the rise).
-XMQN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-* MQP: output inverter Q->QB pull-up (strong: QB rises early while Q is being discharged);
+* MQN: output inverter QL->QBL pull-down (weak: high trip point).  0.84 um, not cpsff's 0.42: after a wake-up from a long
+* sleep the extracted header cell with 0.42 sat at QL 0.93 V / QBL 0.69 V (tt, the latch's balance point) until the first
+* edge, which then captured 0 instead of D = 1; with 0.84 QL/QBL reach a rail before the first edge (2 ns after the wake)
+* at tt and ss, CLK->QL within 1 % (a stronger keeper MKN cost +40 % (W 0.84) to +100 % (L 0.3) on the rise).
+XMQN QBL QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* MQP: output inverter QL->QBL pull-up (strong: QBL rises early while QL is being discharged);
 * 1.68 um drawn as two 0.84 um fingers (the template's pMOS row holds 1.645 um per finger)
-XMQPa QB Q VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMQPa QBL QL VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * MQPb: output inverter pull-up, finger b of 2
-XMQPb QB Q VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* MKN: weak keeper QB->Q pull-down
-XMKN Q QB VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
-* MKP: weak keeper QB->Q pull-up
-XMKP Q QB VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+XMQPb QBL QL VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* MKN: weak keeper QBL->QL pull-down
+XMKN QL QBL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+* MKP: weak keeper QBL->QL pull-up
+XMKP QL QBL VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
 * local CLKDB generator: 3 inverting stages CLK->c1->c2->CLKDB
 * MI1N: chain stage 1 pull-down, gate CLK (minimum size: CLK-pin load)
 XMI1N c1 CLK VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
@@ -82,4 +83,18 @@ XMHb VPWRV SB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=1.645 L=0.15
 XMSIN SB S VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.25
 * MSIP: sleep inverter pull-up (L 0.25 cuts its off-current while S is 1)
 XMSIP SB S VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.25
+* output stage: static inverters drive the pins from the latch node QL, so a pin's load never reaches the
+* self-limiting node (schematics/cpsff.cdl says why and how it was sized); QL carries MOY's gate only
+* MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
+XMOYN QLN QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MOYP: QL inverter pull-up, strong
+XMOYP QLN QL VPWRV VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* MOQN: Q driver pull-down, gate QLN (Q = QL)
+XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+* MOQP: Q driver pull-up, gate QLN
+XMOQP Q QLN VPWRV VPWR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* MOBN: QB driver pull-down, gate Q (QB = not Q)
+XMOBN QB Q VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* MOBP: QB driver pull-up, gate Q
+XMOBP QB Q VPWRV VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends mt_cpsff_hdr

@@ -157,6 +157,69 @@ def subckt_ports(netlist, subckt):
     raise BenchError(f"no .subckt {subckt} in {netlist}")
 
 
+# A flip-flop whose pins are driven by an output stage (schematics/cpsff.cdl) keeps its state on the latch nodes QL and
+# QBL inside it.  A bench that starts a flop in a stored state sets them: an .ic on the pins alone leaves the latch at
+# its DC operating point, which can be the other state or the latch's balance point.
+LATCH = ("ql", "qbl")
+
+
+def _subckts(netlist, seen=None):
+    """{name: [body lines]} of every .subckt in NETLIST and the files it includes (lower case, '+' continuations
+    joined)."""
+    seen = seen if seen is not None else set()
+    seen.add(os.path.abspath(netlist))
+    try:
+        with open(netlist) as f:
+            text = f.read()
+    except OSError as e:
+        raise BenchError(f"cannot read {netlist}: {e}")
+    out = {}
+    for inc in re.findall(r"^\.include\s+\"?([^\s\"]+)", text, re.M | re.I):
+        inc = os.path.join(os.path.dirname(os.path.abspath(netlist)), os.path.expandvars(inc))
+        if os.path.abspath(inc) not in seen and os.path.isfile(inc):
+            out.update(_subckts(inc, seen))
+    lines = text.lower().splitlines()
+    joined = []
+    for ln in lines:
+        s = ln.strip()
+        if s.startswith("+") and joined:
+            joined[-1] += " " + s[1:]
+        else:
+            joined.append(s)
+    cur = None
+    for s in joined:
+        tok = s.split()
+        if tok[:1] == [".subckt"] and len(tok) > 1:
+            cur = out.setdefault(tok[1], [])
+        elif tok[:1] == [".ends"]:
+            cur = None
+        elif cur is not None and tok:
+            cur.append(s)
+    return out
+
+
+def latch_paths(netlist, subckt):
+    """Paths from an instance of SUBCKT to every latch (QL and QBL) inside it, as ngspice names them: '' when SUBCKT
+    has the nodes itself, 'xbit.' for one inside its instance Xbit, and so on (subckts defined in NETLIST)."""
+    subs = _subckts(netlist)
+
+    def walk(name, seen):
+        body = subs.get(name.lower(), [])
+        nets = {t for s in body for t in s.split()[1:]}
+        out = [""] if all(n in nets for n in LATCH) else []
+        for s in body:
+            tok = [t for t in s.split() if "=" not in t]
+            if tok[0].startswith("x") and tok[-1] in subs and tok[-1] not in seen:
+                out += [f"{tok[0]}.{p}" for p in walk(tok[-1], seen | {tok[-1]})]
+        return out
+    return walk(subckt, {subckt.lower()})
+
+
+def latch_ic(netlist, subckt, inst, q, vdd):
+    """.ic terms putting every latch inside instance INST (as the deck names it, e.g. Xdut) of SUBCKT at stored Q = q."""
+    return [f"v({inst.lower()}.{p}{n})={(q if n == 'ql' else 1 - q) * vdd:.4f}" for p in latch_paths(netlist, subckt) for n in LATCH]
+
+
 def parse_port_overrides(spec):
     """'D=D,CLK=CLK' -> {'d': 'D', 'clk': 'CLK'}: cell port (left) -> bench signal (right)."""
     out = {}

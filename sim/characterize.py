@@ -229,8 +229,10 @@ def starts_captured(c):
 
 
 def captured_ic(c, inst, q, vdd):
-    """The .ic line putting instance inst's outputs at stored state q."""
-    return ".ic " + " ".join(f"v({node(o, inst)})={(q if c['outputs'][o] else 1 - q) * vdd:.4f}" for o in c["outs"])
+    """The .ic line putting instance inst's outputs, and the latch behind an output stage (bench.latch_ic), at stored
+    state q."""
+    return ".ic " + " ".join([f"v({node(o, inst)})={(q if c['outputs'][o] else 1 - q) * vdd:.4f}" for o in c["outs"]]
+                             + bench.latch_ic(c["netlist_abs"], c["subckt"], f"X{inst}", q, vdd))
 
 def instance_lines(c, inst, vdd, clk_pwl, d_pwl, loads):
     """Flip-flop instance: subckt call with pins by name, its own VPWR/CLK/D sources and output loads (pF)."""

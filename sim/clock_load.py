@@ -133,7 +133,7 @@ def build(corner, wd, slices):
                 order = bench.subckt_ports(path, sub)
                 L.append(f"X{k} {' '.join(conn[bench.ALIASES.get(x.upper(), x.upper())] for x in order)} {sub}")
                 L.append(f"Cq{k} {k}q 0 2f")
-                ics.append(f"v({k}q)=0 v({k}qb)={vdd}")
+                ics += [f"v({k}q)=0 v({k}qb)={vdd}"] + bench.latch_ic(path, sub, f"X{k}", 0, vdd)
                 insts.append((mode, fam, kind, div, srcs, f"vp{k}"))
     L.append(".ic " + " ".join(ics))
     wr = os.path.join(wd, f"clock_load_{corner}.dat")

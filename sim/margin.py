@@ -66,7 +66,8 @@ def deck(a, corner, cx, cf):
         f"XF {nets(cf, 'f')} {a.full[1]}",
         "Cqx xq 0 2f",
         "Cqf fq 0 2f",
-        f".ic v(xq)=0 v(xqb)={vdd} v(fq)=0 v(fqb)={vdd}",
+        " ".join([f".ic v(xq)=0 v(xqb)={vdd} v(fq)=0 v(fqb)={vdd}"] + bench.latch_ic(a.xclk[0], a.xclk[1], "XX", 0, vdd)
+                 + bench.latch_ic(a.full[0], a.full[1], "XF", 0, vdd)),
         ".control",
         "option numdgt=7",
         f"let vdd = {vdd}",

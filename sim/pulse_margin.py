@@ -57,12 +57,12 @@ def deck(a, corner, cx, gens, wr):
         f"XX {' '.join(m_core[s] for s in cx)} {a.core[1]}",
         "Cqx xq 0 2f",
     ]
-    ics = [f"v(xq)=0 v(xqb)={vdd}"]
-    for i, (conn, (_, sub, _)) in enumerate(gens):
+    ics = [f"v(xq)=0 v(xqb)={vdd}"] + bench.latch_ic(a.core[0], a.core[1], "XX", 0, vdd)
+    for i, (conn, (path, sub, _)) in enumerate(gens):
         m = {"D": "d", "CLK": "clk", "Q": f"g{i}q", "QB": f"g{i}qb", "VPWR": "vpwr", "VGND": "0"}
         L.append(f"XG{i} {' '.join(m[s] for s in conn)} {sub}")
         L.append(f"Cg{i} g{i}q 0 2f")
-        ics.append(f"v(g{i}q)=0 v(g{i}qb)={vdd}")
+        ics += [f"v(g{i}q)=0 v(g{i}qb)={vdd}"] + bench.latch_ic(path, sub, f"XG{i}", 0, vdd)
     L.append(".ic " + " ".join(ics))
 
     def trial(tag, wexpr):

@@ -108,7 +108,7 @@ def build_deck(a, corner, det_nodes, ff_nodes, events, cycles, wr):
               f"Xdet {' '.join(det_nodes)} {a.det_subckt}",
               f"Xff {' '.join(ff_nodes)} {a.ff_subckt}",
               "Cq q 0 2f",
-              f".ic v(q)=0 v(qb)={vdd}",
+              " ".join([f".ic v(q)=0 v(qb)={vdd}"] + bench.latch_ic(a.ff, a.ff_subckt, "Xff", 0, vdd)),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran 5p {tstop:.4e} 0 {a.maxstep}p",
               f"wrdata {wr} v(clk) v(d) v(q) v(gclk) i(vclk) i(vvpwr)", ".endc", ".end"]

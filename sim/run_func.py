@@ -12,7 +12,8 @@ usage: sim/run_func.py NETLIST SUBCKT [--corner tt|ss|tt,ss] [--cycles 40] [--se
 * Stimulus: CLK period 4 ns (--period), first rising edge (50 %) at 2 ns, 50 ps 0-100 % ramps on CLK and D.
   Random D per cycle (seeded), set 1.1 ns before each edge, then moved while CLK is high (edge + 1.0 ns)
   and while CLK is low (edge + 2.3 ns).  2 fF load on Q.
-* Initial state: Q = 0.  SPICE: `.ic v(q)=0 v(qb)=VDD` at the operating point (CLK low); Verilog: the
+* Initial state: Q = 0.  SPICE: `.ic v(q)=0 v(qb)=VDD` (and QL, QBL of a latch behind an output stage: bench.latch_ic) at
+  the operating point (CLK low); Verilog: the
   model's `initial Q = 0`.  The sample before the first edge checks that both start at 0.
 * Q (and QB) are sampled 0.1 ns before every rising edge; a SPICE level is 1 above 0.8 VDD, 0 below
   0.2 VDD, otherwise X (a mismatch).  The same stimulus runs through the Verilog model under Icarus.
@@ -55,7 +56,7 @@ def build_deck(netlist, subckt, conn, corner, period, cycles, events, wr):
         f"Vd d 0 {bench.pwl(events, vdd, TR)}",
         f"Xdut {' '.join(bench.net(s) for s in conn)} {subckt}",
         "Cq q 0 2f",
-        f".ic v(q)=0 v(qb)={vdd}",
+        " ".join([f".ic v(q)=0 v(qb)={vdd}"] + bench.latch_ic(netlist, subckt, "Xdut", 0, vdd)),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

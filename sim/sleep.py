@@ -94,14 +94,14 @@ def deck(cells, corner, wake_delay, wr):
             k = wkey(ci, kind, q0, d0)
             inst(k, {"D": f"d{d0}", "CLK": "clk", "S": "sl" if kind == "long" else "ss"})
             if kind == "short":
-                ics.append(f"v({k}q)={vdd * q0} v({k}qb)={vdd * (1 - q0)}")
+                ics += [f"v({k}q)={vdd * q0} v({k}qb)={vdd * (1 - q0)}"] + bench.latch_ic(cell[0], sub, f"X{k}", q0, vdd)
             else:
                 leak_s.append(f"i(vp{k})")
             wrv += [f"v({k}q)", f"v({k}qb)"]
         for q, d in ACTIVE:
             k = f"c{ci}a{q}d{d}"
             inst(k, {"D": "hi" if d else "0", "CLK": "0", "S": "hi"})
-            ics.append(f"v({k}q)={vdd * q} v({k}qb)={vdd * (1 - q)}")
+            ics += [f"v({k}q)={vdd * q} v({k}qb)={vdd * (1 - q)}"] + bench.latch_ic(cell[0], sub, f"X{k}", q, vdd)
             L.append(f".meas tran leak_{k} avg i(vp{k}) from={tstop - AVG:.5e} to={tstop:.5e}")
     L.append(".ic " + " ".join(ics))
     rails = [f"v(x{wkey(ci, 'long', None, 0)}.{n})" for ci, cell in enumerate(cells) for n in cell[3:]]

@@ -83,14 +83,14 @@ def deck(cell, ref, corner, standby, tie, wr):
     w0, w1 = tm["win"]
     p0, p1 = tm["prev"]
     for d in (0, 1):
-        for kind, (_, sub, conn, toks) in (("sb", cell), ("ac", cell), ("rf", ref)) if ref else (("sb", cell), ("ac", cell)):
+        for kind, (path, sub, conn, toks) in (("sb", cell), ("ac", cell), ("rf", ref)) if ref else (("sb", cell), ("ac", cell)):
             k = f"{kind}{d}"
             nets = {"D": f"d{d}", "CLK": "clk", "EN": "hi" if kind == "ac" or tie and kind == "sb" else "en",
                     "Q": f"{k}q", "QB": f"{k}qb", "VPWR": f"{k}v", "VGND": "0"}
             L.append(f"Vp{k} {k}v 0 {vdd}")
             L.append(f"X{k} {' '.join(nets[s] for s in conn)} {sub}")
             L.append(f"Cq{k} {k}q 0 2f")
-            ics.append(f"v({k}q)={vdd * (1 - d)} v({k}qb)={vdd * d}")
+            ics += [f"v({k}q)={vdd * (1 - d)} v({k}qb)={vdd * d}"] + bench.latch_ic(path, sub, f"X{k}", 1 - d, vdd)
             wrv += [f"v({k}q)", f"v({k}qb)"]
             meas.append(f".meas tran i_{k} avg i(vp{k}) from={w0:.6e} to={w1:.6e}")
             for nm in ("vgndv", "vpwrv"):

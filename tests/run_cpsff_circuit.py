@@ -24,6 +24,7 @@ WD = os.path.join(REPO, "build", "test_cpsff")
 os.makedirs(WD, exist_ok=True)
 # Device count of the schematic, read from it so resizing (e.g. a device split into fingers) needs no edit here.
 NT = sum(1 for l in open(SCH) if l[:1] in "Xx")
+NTX = sum(1 for l in open(XSCH) if l[:1] in "Xx")
 
 
 def run(*args):
@@ -96,7 +97,7 @@ jobs = {
 rc, out = run(COUNT, SCH, "--expect", "4")
 record(rc == 0 and f"cpsff: 4 clocked of {NT} transistors" in out, f"clock count schematic = 4 of {NT}", out.strip())
 rc, out = run(COUNT, XSCH, "--expect", "2")
-record(rc == 0 and "cpsff_xclk: 2 clocked of 14 transistors" in out, "clock count cpsff_xclk = 2 of 14",
+record(rc == 0 and f"cpsff_xclk: 2 clocked of {NTX} transistors" in out, f"clock count cpsff_xclk = 2 of {NTX}",
        out.strip())
 rc, out = run(COUNT, magic, "--subckt", "CPSFF", "--expect", "4")
 record(rc == 0 and "cpsff: 4 clocked" in out, "clock count Magic-style netlist (VPB/VNB, '+' line) = 4",

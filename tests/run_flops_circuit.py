@@ -13,8 +13,8 @@ header: pfet_01v8_hvt over a standard-Vt core), on the hand-written schematics:
     CDFF pulse width (own generator and pulsegen with 8 bits), MT-CPSFF overlap (footer and header);
   * MT-CPSFF, every variant, tt and ss (sim/sleep.py): sleep leakage below active leakage, and Q right on the
     first edges after a wake-up;
-  * planted faults that must fail: cdff_n4x (N4 gated by X: glitch), cdmff_dtop (data devices on top and no X
-    keeper, the published floating X: X charge sharing, fails at ss), a one-stage pulse chain (short pulse), the
+  * planted faults that must fail: cdff_n4x (N4 gated by X: glitch), cdmff_dtop (data devices on top, no X keeper and
+    no output stage: the published floating X; X charge sharing, fails at ss), a one-stage pulse chain (short pulse), the
     footer gate tied on (no sleep).
 Without --full (make test) only the margins of cdmff, mt_cpsff and cdff (own and pulsegen) and the planted faults
 run: the other simulations are repeated on the extracted cells by tests/run_cells.py.
@@ -171,15 +171,20 @@ n4x = write("cdff_n4x.cdl", "\n".join(ln for ln in cd.replace("XN4 Q DB b1", "XN
 dm = open(sch("cdmff.cdl")).read()
 dm = dm[:dm.index("\n* cdmff_sh:")] + "\n"
 for a_, b_ in {"XN4 X CLKDB a1": "XN4 a2 CLKDB a3", "XN3 a1 CLK a2": "XN3 a3 CLK VGND",
-               "XN1 a2 D a3": "XN1 X D a1", "XN2 a3 QB VGND": "XN2 a1 QB a2",
-               "XN8 Q CLKDB b1": "XN8 b2 CLKDB b3", "XN7 b1 CLK b2": "XN7 b3 CLK VGND",
-               "XN5 b2 DB b3": "XN5 Q DB b1", "XN6 b3 Q VGND": "XN6 b1 Q b2"}.items():
+               "XN1 a2 D a3": "XN1 X D a1", "XN2 a3 QBL VGND": "XN2 a1 QBL a2",
+               "XN8 QL CLKDB b1": "XN8 b2 CLKDB b3", "XN7 b1 CLK b2": "XN7 b3 CLK VGND",
+               "XN5 b2 DB b3": "XN5 QL DB b1", "XN6 b3 QL VGND": "XN6 b1 QL b2"}.items():
     assert a_ in dm, a_
     dm = dm.replace(a_, b_)
 # the published floating X: the X keeper (PKL/PKQ) is dropped too.  With it, the keeper restores X after the charge
 # sharing and the misordered stack only slows a captured 0 (measured: ss CLK->Q fall 1019-1132 ps, 40 cycles match)
 assert re.search(r"^XPK[LQ] ", dm, re.M), "cdmff.cdl: the X keeper PKL/PKQ is gone; the dtop fault drops it"
 dm = "\n".join(ln for ln in dm.splitlines() if not ln.startswith(("XPKL ", "XPKQ "))) + "\n"
+# and, as published, the pins are the latch nodes (no output stage, schematics/cpsff.cdl): with the stage the flip back
+# stays on the latch node (QL rose to 0.49 V while held at 0, ss) and the pins do not show it
+assert re.search(r"^XMO[YQB][NP] ", dm, re.M), "cdmff.cdl: no output stage MOY/MOQ/MOB; the dtop fault drops it"
+dm = "\n".join(ln for ln in dm.splitlines() if not ln.startswith("XMO"))
+dm = re.sub(r"\bQBL\b", "QB", re.sub(r"\bQL\b", "Q", dm)) + "\n"
 dtop = write("cdmff_dtop.cdl", dm.replace(".subckt cdmff ", ".subckt cdmff_dtop ").replace(".ends cdmff",
                                                                                            ".ends cdmff_dtop"))
 short = cd[:cd.index("\n* cdff_sh:")] + "\n"

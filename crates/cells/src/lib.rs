@@ -32,7 +32,8 @@ pub struct CellSpec {
     /// Pins on an li1 gate pad or contact strap inside the cell (cells with more pins than edges).
     pub internal_pins: Vec<String>,
     pub max_right: Option<i64>,
-    /// Floorplan of a large cell: blocks of device names, left to right (empty: one free block).
+    /// Floorplan of a large cell: blocks of device names, left to right (none: one free block; an empty block: every
+    /// device no other block names).
     pub blocks: Vec<Vec<String>>,
     /// Solver effort (CP-SAT deterministic time, roughly seconds).
     pub effort_s: f64,
@@ -75,6 +76,15 @@ impl CellSpec {
             CellSpec::new(repo, name, sub, clocks, spines, vec![pin("D", Left, Any), pin("Q", Right, N), pin("QB", Right, P)], &[])
         };
         let named = |v: &[&str]| v.iter().map(|d| format!("X{d}")).collect::<Vec<_>>();
+        // The flip-flops whose pins are driven by an output stage (MOY, MOQ, MOB: static inverters from the latch node QL,
+        // schematics/cpsff.cdl): the stage is a block at the right edge, next to the Q and QB pins, after the
+        // cell's own floorplan (default: one block of every other device).  cpsff with a 4-device stage in one free block
+        // found no placement in 30 s of solver time.
+        let out_stage = |mut spec: CellSpec, core: Vec<Vec<String>>| {
+            spec.blocks = if core.is_empty() { vec![vec![]] } else { core };
+            spec.blocks.push(named(&["MOYN", "MOYP", "MOQN", "MOQP", "MOBN", "MOBP"]));
+            spec
+        };
         // eq4 floorplan: bit 0, bit 1, NAND(E0,E1), bit 2, bit 3, NAND(E2,E3) + output NOR: each E net
         // and F01 cross at most one neighbouring block, and the four identical bit blocks keep their order
         // (52 devices as six small placement problems in one model).
@@ -102,9 +112,10 @@ impl CellSpec {
         // cpsff_svl2 floorplan: the SVL footer (n-SW fingers, p-SW chain), the CLKDB chain, the rest of the CPSFF
         // core, left to right.  Searched on this machine: the 27 devices in one free block, and footer | core,
         // found no placement in 30 s of solver time; this floorplan did (17.94 um).
-        let mut svl2 = flop("orslice_cpsff_svl2", "cpsff_svl2", &["CLK", "CLKDB"], &["CLK", "ACT"]);
+        let svl2 = CellSpec { effort_s: 120.0, ..flop("orslice_cpsff_svl2", "cpsff_svl2", &["CLK", "CLKDB"], &["CLK", "ACT"]) };
         let core = ["M1", "M2", "M7", "M3", "M4", "M8", "M5", "M6", "MIDN", "MIDP", "MQN", "MQPa", "MQPb", "MKN", "MKP"];
-        svl2.blocks = vec![named(&["MSWa", "MSWb", "MRS1", "MRS2", "MRS3", "MRS4"]), named(&["MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P"]), named(&core)];
+        let chain = named(&["MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P"]);
+        let svl2 = out_stage(svl2, vec![named(&["MSWa", "MSWb", "MRS1", "MRS2", "MRS3", "MRS4"]), chain.clone(), named(&core)]);
         // buf_2: A and Ab weighed like clock nets, so the model keeps stage 1 next to the A pin and both wires short
         // (A's pin capacitance is the load on the flop output it buffers).  Measured (extracted, tt, the datasheet's
         // kit bench): no weighed net put stage 1 mid-cell, C(A) 3.34 fF (kit buf_2 1.92), 31.8 fJ per A edge; A alone
@@ -112,12 +123,12 @@ impl CellSpec {
         let mut buf_2 = CellSpec::new(repo, "orslice_buf_2", "buf_2", &[], &[], vec![pin("A", Left, Any), pin("X", Right, Any)], &[]);
         buf_2.critical_nets = vec!["A".into(), "Ab".into()];
         vec![
-            flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]),
+            out_stage(flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]), vec![]),
             // With the X keeper (PKL/PKQ, 25 devices) 30 s of solver time gave a 22.08 um cell (17.94 um with the 23 devices
             // before it); 120 s gave 17.94 um again.  X weighed as a critical net (as chgdet's) gave 17.02 um but a short X,
             // whose charge then shared with the set stack's a1/a2 when the window opened with Q = 1: X fell to 0.7 V, P2
             // held Q up and a 0 was not captured (extracted, tt and ss).
-            CellSpec { effort_s: 120.0, ..flop("orslice_cdmff", "cdmff", &["CLK", "CLKDB"], &["CLK"]) },
+            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_cdmff", "cdmff", &["CLK", "CLKDB"], &["CLK"]) }, vec![chain.clone(), vec![]]),
             cdff,
             CellSpec::new(repo, "orslice_xor2", "xor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("X", Right, Any)], &[]),
             CellSpec::new(repo, "orslice_xnor2", "xnor2", &[], &[], vec![pin("A", Left, N), pin("B", Left, P), pin("Y", Right, Any)], &[]),
@@ -127,13 +138,13 @@ impl CellSpec {
             // Issue 5: the pulse generator a slice shares (CLKDB, PULSE, PULSEB on spines for the bits), the
             // flop variants without their own chain, and MT-CPSFF with its sleep pin S on its own met2 spine.
             CellSpec::new(repo, "orslice_pulsegen", "pulsegen", &["CLK", "CLKDB", "PULSE", "PULSEB"], &["CLK", "CLKDB", "PULSE", "PULSEB"], vec![], &[]),
-            CellSpec { cdl: cdl("pulsegen"), ..flop("orslice_cpsff_sh", "cpsff_sh", &["CLK", "CLKDB"], &["CLK", "CLKDB"]) },
-            CellSpec { cdl: cdl("cdmff"), ..flop("orslice_cdmff_sh", "cdmff_sh", &["CLK", "CLKDB"], &["CLK", "CLKDB"]) },
+            out_stage(CellSpec { cdl: cdl("pulsegen"), ..flop("orslice_cpsff_sh", "cpsff_sh", &["CLK", "CLKDB"], &["CLK", "CLKDB"]) }, vec![]),
+            out_stage(CellSpec { cdl: cdl("cdmff"), ..flop("orslice_cdmff_sh", "cdmff_sh", &["CLK", "CLKDB"], &["CLK", "CLKDB"]) }, vec![]),
             CellSpec { cdl: cdl("cdff"), ..flop("orslice_cdff_sh", "cdff_sh", &["PULSE", "PULSEB"], &["PULSE", "PULSEB"]) },
             // With rail vias kept off track 0 (template.rs: the rail tab) 30 s of solver time found no
             // placement of the footer variant; 120 s did.
-            CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]) },
-            flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]),
+            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]) }, vec![]),
+            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]) }, vec![]),
             // Issue 10: CPSFF with a Type-2 SVL footer (m = 4 p-SW), its enable ACT on its own met2 spine as S.
             svl2,
             // The buffer (hold fixing and flop-output loads in a block): A on li1 at the left edge, X at the right.
@@ -227,7 +238,10 @@ pub fn problem(t: &RuleTable, spec: &CellSpec, sch: &netlist::Subckt) -> Result<
             block: if spec.blocks.is_empty() {
                 0
             } else {
-                spec.blocks.iter().position(|b| b.contains(&d.name)).ok_or_else(|| format!("{at}: in no block of the floorplan of {}", spec.name))?
+                // an empty block holds every device no other block names
+                (spec.blocks.iter().position(|b| b.contains(&d.name)))
+                    .or_else(|| spec.blocks.iter().position(|b| b.is_empty()))
+                    .ok_or_else(|| format!("{at}: in no block of the floorplan of {}", spec.name))?
             },
         });
     }
