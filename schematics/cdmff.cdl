@@ -2,16 +2,20 @@
 * Rising-edge pulsed flop: implicit window CLK high and CLKDB high after the rising edge. X precharged by a
 * clocked pFET. Stack order per CIRCUITS.md: the CLKDB device sits next to X and Q (isolates them outside the
 * window); data and mapping devices at the bottom.
-* Departure from the published CDMFF: X is NOT left floating while CLK is high. A weak conditional keeper (PKL in
-* series with PKQ, VPWR -> k1 -> X) holds X high while Q = 0, the only state in which X must stay high through the
-* CLK-high phase. Without it (measured, extracted): at ff (1.95 V, -40 C) with CLK held high and Q = 0, X leaked
-* down, P2 turned on against the weak keeper MKN and the cell drew 48 uW rising to 53 uW (a crowbar; the schematic
-* alone: 53.3 uW); and in cdmff_sh at ss, X shared its charge with the set stack's nodes when the window opened
-* (a2 2.8 fF against X 4.9 fF), so P2 conducted weakly and Q sat at 33-40 mV for the whole CLK-high phase.
-* The keeper is gated by Q, not by a clock net: it turns off once Q = 1 (no static current after capturing a 1,
-* when X may float low harmlessly: P2 then only pulls Q where it already is), and the clocked count is unchanged.
+* Departure from the published CDMFF: X is NOT left floating while CLK is high. A weak always-on keeper PKL (W 0.42 /
+* L 1.0, gate VGND, as CPSFF's M1) holds X high; the set stack overrides it when it discharges X in the window.
+* Without a keeper (measured, extracted): at ff (1.95 V, -40 C) with CLK held high and Q = 0, X leaked down, P2
+* turned on against the weak keeper MKN and the cell drew 48 uW rising to 53 uW (a crowbar; the schematic alone:
+* 53.3 uW); and in cdmff_sh at ss, X shared its charge with the set stack's nodes when the window opened (a2 2.8 fF
+* against X 4.9 fF), so P2 conducted weakly and Q sat at 33-40 mV for the whole CLK-high phase.  From 2026-12-16
+* to 2026-12-17 the keeper was gated by Q (PKQ in series, on only while Q = 0); on the layout with the output stage
+* (X 3.6 fF against a1 + a2 2.9 fF) X then fell to 0.9 V by charge sharing when the window opened with Q = 1 and
+* D = 0, P2 fought the reset, QL stopped at 0.8 V as the window closed and a 0 was not captured at ss and fs (40
+* random cycles); with the keeper always on the same extracted netlist passed at tt, ss, ff, sf and fs.  It draws
+* no static current: X is pulled down only through the set stack, which is open outside the window (N4, gate
+* CLKDB) and while CLK is low (N3); the clocked count is unchanged.
 * Counting rule (CIRCUITS.md): a transistor is clocked when its gate is on CLK or on CLKDB; the inner chain
-* nets c1, c2 are not clock nets.  Clocked here: MI1N, MI1P, P1, N3, N4, N7, N8 = 7.  Transistors: 31
+* nets c1, c2 are not clock nets.  Clocked here: MI1N, MI1P, P1, N3, N4, N7, N8 = 7.  Transistors: 30
 * (6 in the output stage: static inverters drive Q and QB from the latch node QL, as in schematics/cpsff.cdl,
 * whose header says why; CDMFF's QL had the same slow fall: 0.7-1.05 ns 20-80 % at tt).
 * Sizing for low CLK-pin load: every CLK-gated device (MI1N, MI1P, P1, N3, N7) is minimum size (0.42/0.15 um).
@@ -32,15 +36,13 @@ XN3 a1 CLK a2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XN1 a2 D a3 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * N2: set stack, mapping device, gate QBL (conducts only while QL is 0)
 XN2 a3 QBL VGND VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-* X keeper (see the header): PKL is the weak part, PKQ the switch.  Schematic sweep (sim/run_func.py --glitch seed 21,
-* sim/margin.py; ss CLK->QL rise / min overlap; no keeper 166 ps / 178.7 ps): one QL-gated device of L 1.0 (the suggested
-* form) puts 3.7 fF of gate on QL and gave 218 ps / 194.3 ps, L 0.5 212 / 187.5, L 0.2 241 / 184.6; the series pair
-* with the long device on VPWR gave 202 / 183.6 (L 1.0), 204 / 183.6 (L 0.5), 209 / 182.6 (L 2.0).  Leakage at ff
-* with CLK = 1, QL = 0 (schematic): 53.3 uW without the keeper, 0.18 nW with it.
+* X keeper (see the header).  Schematic sweep of the Q-gated forms before (sim/run_func.py --glitch seed 21,
+* sim/margin.py; ss CLK->Q rise / min overlap; no keeper 166 ps / 178.7 ps): one Q-gated device of L 1.0 put 3.7 fF
+* of gate on Q and gave 218 ps / 194.3 ps, L 0.5 212 / 187.5, L 0.2 241 / 184.6; the series pair with the long device
+* on VPWR gave 202 / 183.6 (L 1.0), 204 / 183.6 (L 0.5), 209 / 182.6 (L 2.0).  Leakage at ff with CLK = 1, Q = 0
+* (schematic): 53.3 uW without a keeper, 0.18 nW with the pair.
 * PKL: keeper load, always on (gate VGND), long L = weak: the set stack overrides it when it discharges X
-XPKL k1 VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-* PKQ: keeper switch, gate QL (on only while QL = 0); minimum size: 0.56 fF of gate on QL
-XPKQ X QL k1 VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XPKL X VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
 * P2: QL pull-up, gate X (captures D 1)
 XP2 QL X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 * reset stage on QL
@@ -86,7 +88,7 @@ XMI3P CLKDB c2 VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
 XMOYN QLN QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MOYP: QL inverter pull-up, strong
-XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.6 L=0.15
 * MOQN: Q driver pull-down, gate QLN (Q = QL)
 XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * MOQP: Q driver pull-up, gate QLN
@@ -98,8 +100,8 @@ XMOBP QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends cdmff
 
 * cdmff_sh: the cdmff core above WITHOUT its delay chain, for a slice sharing schematics/pulsegen.cdl (CLKDB is a port).
-* Same devices and sizes as cdmff minus MI1..MI3 (with the X keeper PKL/PKQ).  Clocked (gate on CLK or CLKDB): P1, N3, N4,
-* N7, N8 = 5.  Transistors: 25 (with the output stage).
+* Same devices and sizes as cdmff minus MI1..MI3 (with the X keeper PKL).  Clocked (gate on CLK or CLKDB): P1, N3, N4,
+* N7, N8 = 5.  Transistors: 24 (with the output stage).
 .subckt cdmff_sh D CLK CLKDB Q QB VPWR VGND
 * set stage (node X, precharged while CLK is low, kept while QL = 0)
 * P1: precharges X while CLK is low (clocked, gate CLK, minimum width)
@@ -112,11 +114,9 @@ XN3 a1 CLK a2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XN1 a2 D a3 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * N2: set stack, mapping device, gate QBL (conducts only while QL is 0)
 XN2 a3 QBL VGND VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-* X keeper: as in cdmff above (sizing and sweep there)
+* X keeper: as in cdmff above (why there)
 * PKL: keeper load, always on (gate VGND), long L = weak: the set stack overrides it when it discharges X
-XPKL k1 VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-* PKQ: keeper switch, gate QL (on only while QL = 0); minimum size: 0.56 fF of gate on QL
-XPKQ X QL k1 VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XPKL X VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
 * P2: QL pull-up, gate X (captures D 1)
 XP2 QL X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 * reset stage on QL
@@ -149,7 +149,7 @@ XMKP QL QBL VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
 * MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
 XMOYN QLN QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MOYP: QL inverter pull-up, strong
-XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.6 L=0.15
 * MOQN: Q driver pull-down, gate QLN (Q = QL)
 XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * MOQP: Q driver pull-up, gate QLN

@@ -7,9 +7,12 @@
 * through 50 % and returned to 1.76 V at tt); its table limit was 3 fF, less than one logic input (xor2 A 8.75 fF, a
 * flip-flop D 9.5 fF).  Now QL drives one skewed inverter MOY (QLN; weak n, so its high trip point answers QL's slow
 * fall early), QLN the Q driver MOQ (n 0.65 / p 1.0, the kit dfxtp_1's output inverter), and Q the QB driver MOB.
-* QL carries about 2 fF of MOY gate, inside the range the latch was characterized with (3 fF).  Sizing, on the
+* QL carries about 2.5 fF of MOY gate, inside the range the latch was characterized with (3 fF).  Sizing, on the
 * previous extracted layout with ideal stages (2 / 20 fF on both pins, tt): Q from QBL through one inverter 525-665 ps
 * rise, 653-864 fall (QBL, loaded by the keeper's long gates, rises late); this form 374-475 / 375-465 ps, QB 406-672.
+* On the drawn cell (2 fF, tt) MOY p 0.84 / 1.26 / 1.68 um gave Q rise 426 / 432 / 438 ps, fall 571 / 481 / 434 ps
+* (QL falls through 50 % at 169 ps, then slowly: the higher MOY's trip point, the sooner QLN answers); 1.6 um is the
+* widest one finger of the template's pMOS row.
 * With n 0.42 / p 0.84 inverters on QL and QBL both captured cleanly (one crossing) into 1 to 60 fF on both pins at
 * tt, ss, ff, sf, fs, tt -40 C and tt 125 C with 0.01 and 0.65 ns CLK slews.  Clocked devices unchanged.
 .subckt cpsff D CLK Q QB VPWR VGND
@@ -69,7 +72,7 @@ XMI3P CLKDB c2 VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
 XMOYN QLN QL VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MOYP: QL inverter pull-up, strong
-XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.6 L=0.15
 * MOQN: Q driver pull-down, gate QLN (Q = QL)
 XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * MOQP: Q driver pull-up, gate QLN

@@ -77,7 +77,7 @@ XMSb VGNDV S VGND VGND sky130_fd_pr__nfet_01v8 W=1.9 L=0.25
 * MOYN: QL inverter pull-down, weak: a high trip point answers QL's slow fall early
 XMOYN QLN QL VGNDV VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * MOYP: QL inverter pull-up, strong
-XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+XMOYP QLN QL VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.6 L=0.15
 * MOQN: Q driver pull-down, gate QLN (Q = QL)
 XMOQN Q QLN VGNDV VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * MOQP: Q driver pull-up, gate QLN

@@ -176,10 +176,10 @@ for a_, b_ in {"XN4 X CLKDB a1": "XN4 a2 CLKDB a3", "XN3 a1 CLK a2": "XN3 a3 CLK
                "XN5 b2 DB b3": "XN5 QL DB b1", "XN6 b3 QL VGND": "XN6 b1 QL b2"}.items():
     assert a_ in dm, a_
     dm = dm.replace(a_, b_)
-# the published floating X: the X keeper (PKL/PKQ) is dropped too.  With it, the keeper restores X after the charge
+# the published floating X: the X keeper (PKL) is dropped too.  With it, the keeper restores X after the charge
 # sharing and the misordered stack only slows a captured 0 (measured: ss CLK->Q fall 1019-1132 ps, 40 cycles match)
-assert re.search(r"^XPK[LQ] ", dm, re.M), "cdmff.cdl: the X keeper PKL/PKQ is gone; the dtop fault drops it"
-dm = "\n".join(ln for ln in dm.splitlines() if not ln.startswith(("XPKL ", "XPKQ "))) + "\n"
+assert re.search(r"^XPKL ", dm, re.M), "cdmff.cdl: the X keeper PKL is gone; the dtop fault drops it"
+dm = "\n".join(ln for ln in dm.splitlines() if not ln.startswith("XPKL ")) + "\n"
 # and, as published, the pins are the latch nodes (no output stage, schematics/cpsff.cdl): with the stage the flip back
 # stays on the latch node (QL rose to 0.49 V while held at 0, ss) and the pins do not show it
 assert re.search(r"^XMO[YQB][NP] ", dm, re.M), "cdmff.cdl: no output stage MOY/MOQ/MOB; the dtop fault drops it"

@@ -124,7 +124,7 @@ impl CellSpec {
         buf_2.critical_nets = vec!["A".into(), "Ab".into()];
         vec![
             out_stage(flop("orslice_cpsff", "cpsff", &["CLK", "CLKDB"], &["CLK"]), vec![]),
-            // With the X keeper (PKL/PKQ, 25 devices) 30 s of solver time gave a 22.08 um cell (17.94 um with the 23 devices
+            // With the X keeper (then PKL/PKQ, 25 devices) 30 s of solver time gave a 22.08 um cell (17.94 um with the 23 devices
             // before it); 120 s gave 17.94 um again.  X weighed as a critical net (as chgdet's) gave 17.02 um but a short X,
             // whose charge then shared with the set stack's a1/a2 when the window opened with Q = 1: X fell to 0.7 V, P2
             // held Q up and a 0 was not captured (extracted, tt and ss).
@@ -143,8 +143,8 @@ impl CellSpec {
             CellSpec { cdl: cdl("cdff"), ..flop("orslice_cdff_sh", "cdff_sh", &["PULSE", "PULSEB"], &["PULSE", "PULSEB"]) },
             // With rail vias kept off track 0 (template.rs: the rail tab) 30 s of solver time found no
             // placement of the footer variant; 120 s did.
-            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]) }, vec![]),
-            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]) }, vec![]),
+            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff", "mt_cpsff", &["CLK", "CLKDB"], &["CLK", "S"]) }, vec![named(&["MSa", "MSb"]), chain.clone(), vec![]]),
+            out_stage(CellSpec { effort_s: 120.0, ..flop("orslice_mt_cpsff_hdr", "mt_cpsff_hdr", &["CLK", "CLKDB"], &["CLK", "S"]) }, vec![named(&["MHa", "MHb", "MSIN", "MSIP"]), chain.clone(), vec![]]),
             // Issue 10: CPSFF with a Type-2 SVL footer (m = 4 p-SW), its enable ACT on its own met2 spine as S.
             svl2,
             // The buffer (hold fixing and flop-output loads in a block): A on li1 at the left edge, X at the right.
