@@ -18,7 +18,8 @@
 * nets c1, c2 are not clock nets.  Clocked here: MI1N, MI1P, P1, N3, N4, N7, N8 = 7.  Transistors: 30
 * (6 in the output stage: static inverters drive Q and QB from the latch node QL, as in schematics/cpsff.cdl,
 * whose header says why; CDMFF's QL had the same slow fall: 0.7-1.05 ns 20-80 % at tt).
-* Sizing for low CLK-pin load: every CLK-gated device (MI1N, MI1P, P1, N3, N7) is minimum size (0.42/0.15 um).
+* Sizing for low CLK-pin load: every CLK-gated device (MI1N, MI1P, P1, N3) is minimum size (0.42/0.15 um), and N7
+* 0.84 um (see N7).
 * The CLKDB-gated N4, N8 load only the local chain; at 1.0 um the ss overlap margin (sim/margin.py, ideal CLKDB on
 * cdmff_sh) is 1.45 x with the X keeper (min 184 ps, own 266 ps; 1.48 x before it), close to cpsff's 1.55; without the
 * keeper 1.5 um gave 1.67 x, 0.84 um 1.40 x.
@@ -48,8 +49,12 @@ XP2 QL X VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 * reset stage on QL
 * N8: reset stack, clocked device next to QL, gate CLKDB
 XN8 QL CLKDB b1 VGND sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-* N7: reset stack, clocked device, gate CLK (minimum width: CLK-pin load)
-XN7 b1 CLK b2 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* N7: reset stack, clocked device, gate CLK.  0.84 um, not the minimum 0.42 (as CPSFF's M5): on the layout with the
+* output stage the extracted cell did not capture a 0 with a 0.65 ns CLK slew (20-80 %) at tt (QL stopped at 0.90 V as
+* the window closed) and left QL at 0.35-0.80 V at ss (2 fF on Q and QB); with 0.84 um QL reaches 0.00 V (tt) and
+* 0.05-0.07 V (ss) at every slew of the tables, for about 0.6 fF more CLK load.  A wider window (MI2/MI3 L 0.5) also
+* captured, but left QL at 0.34 V at ss with the 0.65 ns slew and lengthens the hold time.
+XN7 b1 CLK b2 VGND sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * N5: reset stack, data device, gate DB (D inverted)
 XN5 b2 DB b3 VGND sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * N6: reset stack, mapping device, gate QL (conducts only while QL is 1)
@@ -100,7 +105,8 @@ XMOBP QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends cdmff
 
 * cdmff_sh: the cdmff core above WITHOUT its delay chain, for a slice sharing schematics/pulsegen.cdl (CLKDB is a port).
-* Same devices and sizes as cdmff minus MI1..MI3 (with the X keeper PKL).  Clocked (gate on CLK or CLKDB): P1, N3, N4,
+* Same devices and sizes as cdmff minus MI1..MI3 (with the X keeper PKL), but N7 0.42 um: with the pulsegen's CLKDB
+* it captures at every slew of its tables at tt and ss (sim/characterize.py).  Clocked (gate on CLK or CLKDB): P1, N3, N4,
 * N7, N8 = 5.  Transistors: 24 (with the output stage).
 .subckt cdmff_sh D CLK CLKDB Q QB VPWR VGND
 * set stage (node X, precharged while CLK is low, kept while QL = 0)
