@@ -6,8 +6,8 @@ The verdict lists every violation: each pin past a max_slew, max_capacitance or 
 the constraints': OpenSTA's report_check_types, read by flow/sta_checks.py), worst setup slack < 0, worst hold slack
 < 0, and a report that does not read. A limit is a limit: no kind is a note.
 
-    python3 flow/block_signoff.py NETLIST --top TOP --corner tt|ss [--spef FILE] [--set KEY=VALUE]... [--workdir DIR]
-        [--black-box CELL]...
+    python3 flow/block_signoff.py NETLIST --top TOP --corner tt|ss [--spef FILE] [--liberty FILE] [--set KEY=VALUE]...
+        [--workdir DIR] [--black-box CELL]...
 prints one line per violation; exit 0 none, 1 violations, 2 bad input (`ERROR: file:line: ...`, one line: a netlist
 that does not exist, does not read or does not link, a corner without a committed Liberty, a SPEF that does not
 read, a constraint naming what the design does not have) or a tool that could not run.
@@ -77,8 +77,12 @@ def _where_line(needle):
     return f"{os.path.relpath(__file__, REPO)}:{n}"
 
 
-def liberty(corner):
-    """The committed Liberty file of CORNER."""
+def liberty(corner, path=None):
+    """The Liberty file of CORNER: PATH if given (another file of that corner), else the committed one."""
+    if path is not None:
+        if not os.path.isfile(path):
+            raise InputError(f"{path}:1: Liberty does not exist")
+        return os.path.abspath(path)
     if corner not in CORNERS:
         raise InputError(f"{_where_line('CORNERS = {')}: corner {corner!r} has no committed Liberty "
                          f"(corners: {', '.join(CORNERS)})")
@@ -168,10 +172,10 @@ def _input_error(out, lib, netlist, spef, top, black_boxes):
     return InputError(min(found, key=lambda f: f[0])[1]) if found else None
 
 
-def run_sta(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=None, case=None, black_boxes=()):
+def run_sta(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=None, case=None, black_boxes=(), lib=None):
     """OpenSTA on NETLIST at CORNER; returns (output, log path). Raises InputError for bad input, signoff.SignoffError
     when the tool cannot run (a hang guard that fires: signoff.SignoffHang)."""
-    lib = liberty(corner)
+    lib = liberty(corner, lib)
     c = checked_constraints(constraints)
     for path, what in ((netlist, "netlist"), (spef, "SPEF")):
         if path is not None and not os.path.isfile(path):
@@ -191,7 +195,7 @@ def run_sta(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=No
     return out, log
 
 
-def verdict_of(out, corner, c, where, case=None, black_boxes=()):
+def verdict_of(out, corner, c, where, case=None, black_boxes=(), lib=None):
     """The Verdict of OpenSTA's output OUT (run_sta) under constraints C; WHERE names the output in errors."""
     violations = []
 
@@ -213,7 +217,7 @@ def verdict_of(out, corner, c, where, case=None, black_boxes=()):
         if worst[kind] and worst[kind][0] < 0:
             violations.append(Violation(kind, m.group(2), worst[kind][0], 0.0, "ns",
                                         f"{kind} slack {m.group(1)} ns < 0 at {m.group(2)}"))
-    lib_text = open(liberty(corner)).read()
+    lib_text = open(liberty(corner, lib)).read()
     # a limit set by the constraints is checked as one of the Liberty's: its section must be there
     required = sorted(set(sta_checks.required_kinds(lib_text)) | {k for k, key in LIMIT_KEY.items() if key in c})
     try:
@@ -229,11 +233,12 @@ def verdict_of(out, corner, c, where, case=None, black_boxes=()):
     return Verdict(corner, violations, worst["setup"], worst["hold"], checks, out, where, boxes)
 
 
-def sign_off(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=None, black_boxes=(), case=None):
-    """The Verdict of NETLIST (module TOP) at CORNER (tt or ss), with SPEF if given (else pin loads only)."""
+def sign_off(netlist, top, corner, spef=None, constraints=CONSTRAINTS, workdir=None, black_boxes=(), case=None, lib=None):
+    """The Verdict of NETLIST (module TOP) at CORNER (tt or ss), with SPEF if given (else pin loads only), against the
+    committed Liberty of CORNER or the file LIB."""
     c = checked_constraints(constraints)
-    out, log = run_sta(netlist, top, corner, spef, c, workdir, case, black_boxes)
-    return verdict_of(out, corner, c, os.path.relpath(log, REPO), case, black_boxes)
+    out, log = run_sta(netlist, top, corner, spef, c, workdir, case, black_boxes, lib)
+    return verdict_of(out, corner, c, os.path.relpath(log, REPO), case, black_boxes, lib)
 
 
 def sign_off_corners(verdicts):
@@ -265,6 +270,7 @@ def main(argv=None):
     ap.add_argument("--top", required=True)
     ap.add_argument("--corner", required=True, help=f"one of {', '.join(CORNERS)}")
     ap.add_argument("--spef", help="parasitics of the routed block (default: none, pin loads only)")
+    ap.add_argument("--liberty", help="the corner's Liberty file (default: the committed one)")
     ap.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
                     help=f"a constraint other than the block's ({', '.join(list(CONSTRAINTS) + list(OPTIONAL))}; "
                          "port_transition.PORT=ns, port_load.PORT=pF)")
@@ -280,7 +286,7 @@ def main(argv=None):
                 c.setdefault(key[0], {})[key[1]] = v
             else:
                 c[key[0]] = v
-        v = sign_off(a.netlist, a.top, a.corner, a.spef, c, a.workdir, a.black_box)
+        v = sign_off(a.netlist, a.top, a.corner, a.spef, c, a.workdir, a.black_box, lib=a.liberty)
     except (InputError, signoff.SignoffError, guards.HangGuardError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2

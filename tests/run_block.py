@@ -38,6 +38,7 @@ import sta_checks
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 from bench import subckt_ports  # noqa: E402
+from run_slice import CL as SLICE_LOAD  # noqa: E402  (F, the load on each slice output in its simulation)
 import liberty  # noqa: E402
 
 OUT = os.path.join(REPO, "build", "block")
@@ -49,6 +50,8 @@ CHECK_TYPES_V = os.path.join(REPO, "tests", "cases", "sta_check_types.v")
 # from r0/Q, the fanout of n from b0/X), and c-flopload (tests/fixtures/README.md)
 CHECK_TYPES_NETS = {"max_slew": "d", "max_capacitance": "q0", "max_fanout": "n"}
 FLOPLOAD = os.path.join(REPO, "tests", "fixtures", "c-flopload", "flopload.v")
+# the Liberty the issue timed it with (flop Q max_capacitance 3 fF), cut to its two cells (tests/fixtures/README.md)
+FLOPLOAD_LIB = os.path.join(REPO, "tests", "fixtures", "c-flopload", "orslice__{corner}.lib")
 CASES_WD = os.path.join(OUT, "signoff_cases")
 # sta_check_types.v's two cases: input transition on d (into b0/A, limit 1.5 ns), load on q0 (r0/Q, limit 3 fF),
 # max fanout of the design (b0/X drives 2): every limit just met, every limit just missed.
@@ -380,6 +383,32 @@ def edge_cases(corner):
     return cases
 
 
+def flopload_past(n, corner):
+    """c-flopload with N xor2 A pins on u0/Q (written to CASES_WD)."""
+    loads = "\n".join(f"  orslice_xor2 g{i} (.A(q), .B(b), .X(x[{i}]));" for i in range(n))
+    path = os.path.join(CASES_WD, f"flopload_past_{corner}.v")
+    os.makedirs(CASES_WD, exist_ok=True)
+    write_atomic(path, f"""// tests/run_block.py: c-flopload with {n} orslice_xor2 A pins on u0/Q
+module flopload_past (input clk, input d, input b, output [{n - 1}:0] x, output qb);
+  wire q;
+  orslice_cpsff u0 (.D(d), .CLK(clk), .Q(q), .QB(qb));
+{loads}
+endmodule
+""")
+    return path
+
+
+def spef_net_caps(path):
+    """{net: total capacitance in the SPEF's C_UNIT, as pF} of every *D_NET of a SPEF (name map resolved)."""
+    text = open(path).read()
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
+    scale = float(unit.group(1)) * {"PF": 1.0, "FF": 1e-3}[unit.group(2).upper()]
+    names = dict(re.findall(r"^\*(\d+)\s+(\S+)$", text, re.M))
+    unesc = lambda n: n.replace("\\", "")   # noqa: E731  (SPEF escapes [ ] as \[ \])
+    return {unesc(names.get(n[1:], n) if n.startswith("*") else n): float(c) * scale
+            for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M)}
+
+
 def verdict_text(v):
     return "pass" if v.ok else f"FAIL: {'; '.join(v.lines())}"
 
@@ -390,12 +419,29 @@ def signoff_cases(n_jobs):
     corners with one corner failing; a report cut short and a negative slack planted in a report."""
     top = read_verilog(FLOPLOAD)[0]
     for corner in block_signoff.CORNERS:
+        # the case as the issue states it: its Liberty (Q's limit 3 fF), the CLI, one corner per run
+        lib = FLOPLOAD_LIB.format(corner=block_signoff.CORNERS[corner][len("orslice__"):-len(".lib")])
         r = guards.capture([sys.executable, os.path.join(REPO, "flow", "block_signoff.py"), FLOPLOAD, "--top", top,
-                            "--corner", corner, "--workdir", os.path.join(CASES_WD, f"flopload_{corner}")], "script")
+                            "--corner", corner, "--liberty", lib, "--workdir", os.path.join(CASES_WD, f"flopload_{corner}")], "script")
         hit = [ln for ln in r.stdout.splitlines() if re.fullmatch(rf"{corner}: max_capacitance u0/Q \S+ fF > \S+ fF", ln)]
         record(r.returncode == 1 and len(hit) == 1, f"c-flopload: signoff at {corner} fails on u0/Q max_capacitance",
                f"exit {r.returncode}; " + (hit[0] if hit else f"no u0/Q max_capacitance line: {(r.stdout + r.stderr).strip()[-300:]}")
-               + f" ({len(r.stdout.splitlines())} violations)")
+               + f" ({len(r.stdout.splitlines())} violations; {os.path.relpath(lib, REPO)})")
+        # the committed library: Q is driven by the output stage now (schematics/cpsff.cdl), so u0/Q is within its limit
+        # with these three loads, and as many xor2 A pins as pass the limit must fail it
+        flat = liberty.flatten(open(block_signoff.liberty(corner)).read())
+        key = lambda cell, pin, k: float(flat[f"library({liberty.flat_lib(flat)})/cell({cell})/pin({pin})/{k}"])  # noqa: E731
+        limit, load = key("orslice_cpsff", "Q", "max_capacitance"), key("orslice_xor2", "A", "capacitance")
+        v = block_signoff.sign_off(FLOPLOAD, top, corner, workdir=os.path.join(CASES_WD, f"flopload_now_{corner}"))
+        row = next((x for x in (v.checks or {}).get("max_capacitance", {}).get("rows", []) if x.pin == "u0/Q"), None)
+        record(row is not None and not row.violated, f"c-flopload, committed Liberty, {corner}: u0/Q within its max_capacitance",
+               f"{sta_checks.fmt('max_capacitance', row) if row else 'no u0/Q row'}; verdict {verdict_text(v)}")
+        n = math.floor(limit / load) + 1
+        past = flopload_past(n, corner)
+        v = block_signoff.sign_off(past, "flopload_past", corner, workdir=os.path.join(CASES_WD, f"flopload_past_{corner}"))
+        hit = [x for x in v.violations if (x.kind, x.pin) == ("max_capacitance", "u0/Q")]
+        record(bool(hit), f"c-flopload, committed Liberty, {corner}: u0/Q on as many xor2 A pins as pass its limit -> verdict fails on it",
+               f"{n} x {load * 1000:.2f} fF against {limit * 1000:.1f} fF: " + (hit[0].text if hit else f"verdict {verdict_text(v)}"))
     cases = {corner: edge_cases(corner) for corner in block_signoff.CORNERS}
     jobs = [(f"{corner} {kind} {side}", block_signoff.sign_off,
              (CHECK_TYPES_V, "sta_check_types", corner, None, c, os.path.join(CASES_WD, f"{corner}_{kind}_{side}")))
@@ -562,6 +608,17 @@ def main():
     target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
            "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or
            f"all {len(CELLS)} cells in {', '.join(no_lib)}")
+    # A cell without Liberty has no limits on its pins: the slice's outputs are its bits' latch nodes, simulated with
+    # SLICE_LOAD on each (sim/run_slice.py); what they drive here (route + the output port's load) is a figure.
+    caps = spef_net_caps(os.path.join(wd, f"{TOP}.spef"))
+    port_load = block_signoff.CONSTRAINTS["output_load"] * 1e-12
+    outs = {f"{inst}/{pin}": net for m, inst, pins in insts if m[len("orslice_"):] in missing_lib
+            for pin, net in pins.items() if dirs.get(net.split("[")[0]) == "output"}
+    loads = {pin: caps.get(net, 0.0) * 1e-12 + port_load for pin, net in outs.items()}
+    over = {p: c for p, c in loads.items() if c > SLICE_LOAD}
+    target(bool(loads) and not over, f"outputs of cells without Liberty load no more than the {SLICE_LOAD * 1e15:g} fF their simulation covers",
+           f"{len(over)} of {len(loads)} over: " + ", ".join(f"{p} {c * 1e15:.1f} fF" for p, c in sorted(over.items(), key=lambda x: -x[1]))
+           if loads else "no such output")
 
     # 4. merged GDS, DRC, LVS
     step("Magic: cell GDS under the routed DEF")

@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.2812 ns, hold 0.8511 ns.
+// $setup/$hold limits are non-negative): setup 0.2219 ns, hold 0.5266 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 `timescale 1ns/1ps
 `celldefine
@@ -26,12 +26,12 @@ module orslice_cpsff (D, CLK, Q, QB
   buf (Q, IQ);
   not (QB, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.2531, 0.1816);
-    (posedge CLK => (QB -: D)) = (0.5255, 0.4381);
-    $setup(D, posedge CLK, 0.2812, notifier);
-    $hold(posedge CLK, D, 0.8511, notifier);
-    $width(posedge CLK, 0.2150, 0, notifier);
-    $width(negedge CLK, 0.4283, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.4267, 0.4444);
+    (posedge CLK => (QB -: D)) = (0.5160, 0.4897);
+    $setup(D, posedge CLK, 0.2219, notifier);
+    $hold(posedge CLK, D, 0.5266, notifier);
+    $width(posedge CLK, 0.2583, 0, notifier);
+    $width(negedge CLK, 0.4636, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

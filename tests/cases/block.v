@@ -9,7 +9,8 @@
 //   of key bit 1 (it pulses only when k[1] differs from that register's Q); a shared pulse generator
 //   clocks the chain-less CPSFF, CDMFF and CDFF variants holding k[0], k[2], k[3]; and the 8-bit slice registers
 //   the data word and the key {k, d} with their parity.
-// Buffers (orslice_buf_2) delay the input branches into flop D pins that violated hold (end of the module).
+// Buffers (orslice_buf_2) delay the input branches into flop D pins that violated hold, and sharpen the xor outputs
+// into flop D pins that were past their max_transition (end of the module).
 // Every row cell of the block cell table (tests/run_block.py CELLS) is instantiated at least once;
 // a cell joins the block by an entry there and its instances here.
 module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, par3_v, g1, h0, h2, h3, w, wpar);
@@ -22,6 +23,8 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   wire [3:0] a, s, qn;
   wire p012, pe, pa012_n, pa, pk012, pkn, chgp, par, chg_n, eq, same_n, odd3_n, par_s_n;
   wire [3:0] an;
+  // the slew buffers' nets (end of the module)
+  wire rx_d, rv_d, pe_d, rc_d, rm_d;
   // the hold buffers' chain nets (end of the module)
   wire ra0_d1, ra0_d2, ra1_d1, ra1_d2, ra2_d1, ra2_d2, ra3_d1, ra3_d2, rg_d1, rg_d2, h0r_d1, h0r_d2, h0r_d3, h0r_d4, h0r_d5, h0r_d6, h2r_d1, h3r_d1;
 
@@ -43,7 +46,7 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   // parity of q from the complementary outputs (an even number of inversions)
   orslice_xor3  px  (.A(qn[0]), .B(qn[1]), .C(qn[2]), .X(p012));
   orslice_xnor2 pxn (.A(p012), .B(qn[3]), .Y(pe));
-  orslice_cpsff rp  (.D(pe), .CLK(clk), .Q(par), .QB(par_n));
+  orslice_cpsff rp  (.D(pe_d), .CLK(clk), .Q(par), .QB(par_n));
   // change detection: the parity of the bits that will change in q at the next edge, parity(s xor q),
   // taken as parity(a) ^ parity(k) ^ parity(q): three xor levels after a flop instead of four
   // parity(a) from stage A's QB outputs of bits 0-2 (xnor2 undoes their three inversions): a[0] already drives
@@ -53,16 +56,16 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   orslice_xor3  ck  (.A(k[0]), .B(k[1]), .C(k[2]), .X(pk012));
   orslice_xnor2 cl  (.A(pk012), .B(k[3]), .Y(pkn));
   orslice_xor3  cf  (.A(pa), .B(pkn), .C(pe), .X(chgp));
-  orslice_cpsff rc  (.D(chgp), .CLK(clk), .Q(chg), .QB(chg_n));
+  orslice_cpsff rc  (.D(rc_d), .CLK(clk), .Q(chg), .QB(chg_n));
   // equality of stage A and q (eq4), registered by a CDFF
   orslice_eq4   ce (.A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .B0(q[0]), .B1(q[1]), .B2(q[2]), .B3(q[3]), .EQ(eq));
   orslice_cdff  re (.D(eq), .CLK(clk), .Q(same), .QB(same_n));
   // key parity of bits 0-2 in a CDMFF; parity copy in a sleepable MT-CPSFF
-  orslice_cdmff rx (.D(pk012), .CLK(clk), .Q(odd3), .QB(odd3_n));
-  orslice_mt_cpsff_hdr rs (.D(pe), .CLK(clk), .S(sleep), .Q(par_s), .QB(par_s_n));
+  orslice_cdmff rx (.D(rx_d), .CLK(clk), .Q(odd3), .QB(odd3_n));
+  orslice_mt_cpsff_hdr rs (.D(pe_d), .CLK(clk), .S(sleep), .Q(par_s), .QB(par_s_n));
   // the key's inverted parity in a footer MT-CPSFF (S = sleep), q's bits 0-2 in an SVL-footer CPSFF (ACT = act)
-  orslice_mt_cpsff rm (.D(pkn), .CLK(clk), .S(sleep), .Q(par_m), .QB(par_m_n));
-  orslice_cpsff_svl2 rv (.D(p012), .CLK(clk), .ACT(act), .Q(par3_v), .QB(par3_v_n));
+  orslice_mt_cpsff rm (.D(rm_d), .CLK(clk), .S(sleep), .Q(par_m), .QB(par_m_n));
+  orslice_cpsff_svl2 rv (.D(rv_d), .CLK(clk), .ACT(act), .Q(par3_v), .QB(par3_v_n));
   // a clock-gated register of k[1]: its clock pulses only when k[1] differs from its Q
   orslice_chgdet gd (.D(k[1]), .QB(g1_n), .CLK(clk), .GCLK(gclk));
   orslice_cpsff  rg (.D(rg_d2), .CLK(gclk), .Q(g1), .QB(g1_n));
@@ -91,4 +94,12 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   orslice_buf_2 h0r_b4 (.A(h0r_d3), .X(h0r_d4)); orslice_buf_2 h0r_b5 (.A(h0r_d4), .X(h0r_d5)); orslice_buf_2 h0r_b6 (.A(h0r_d5), .X(h0r_d6));
   orslice_buf_2 h2r_b1 (.A(k[2]), .X(h2r_d1));
   orslice_buf_2 h3r_b1 (.A(k[3]), .X(h3r_d1));
+  // slew buffers (orslice_buf_2): a flip-flop's D takes at most a 0.65 ns transition (the slews its setup and hold are
+  // characterized at); the xor3 and xnor2 outputs that also drive other gates and the route did not make that at ss
+  // (0.70-1.24 ns: reports/block.md before them, 2026-12-17). One buffer per such D branch (pe's serves rp and rs).
+  orslice_buf_2 rx_db (.A(pk012), .X(rx_d));
+  orslice_buf_2 rv_db (.A(p012), .X(rv_d));
+  orslice_buf_2 pe_db (.A(pe), .X(pe_d));
+  orslice_buf_2 rc_db (.A(chgp), .X(rc_d));
+  orslice_buf_2 rm_db (.A(pkn), .X(rm_d));
 endmodule

@@ -170,8 +170,8 @@ characterization of the four cells: CPSFF 1375 s ngspice CPU, the three XOR cell
 full runs are identical (CPSFF likewise: two full tt+ss runs gave identical results). With CDMFF and CDFF added
 (full tt+ss: 2049 s and 2400 s ngspice CPU), the stage took 2340 s wall / 2219 s CPU at load ~38: the ci subset
 739 s, the datasheets (two margin runs and four kit comparisons more) 1317 s. Each cell's table range is where it
-captures at both corners (sim/cells.json notes, the datasheet's Limits): CPSFF 3 fF / 0.65 ns, CDMFF 5.5 fF /
-0.65 ns, CDFF 23.6 fF / 1.5 ns (the kit's slew index). `characterize.py --results F` keeps the finished jobs in
+captures at both corners (sim/cells.json notes, the datasheet's Limits): CPSFF and CDMFF 61.8 fF / 0.65 ns since
+their output stage (3 fF and 5.5 fF before, below), CDFF 23.6 fF / 1.5 ns (the kit's slew index). `characterize.py --results F` keeps the finished jobs in
 F.partial when a job fails, and `--reuse F` takes them instead of running them again.
 With the two MT-CPSFFs (8 cells) the stage took 591 s wall / 1283 s CPU at load ~10 (75 checks; ci subset 91 s).
 With eq4 (9 cells): 547 s wall / 1415 s CPU at load ~10 (81 checks; ci subset 209 s, 671 s ngspice CPU).
@@ -194,6 +194,36 @@ CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.4
 15.18 um layout did not capture a 0 into 3 fF at a 0.65 ns CLK slew at tt and left Q near mid-rail for up to
 2.6 ns at ss; with 0.84 um it captures over the whole table at both corners (the datasheet's Limits section
 has the measured numbers), for about 0.5 fF more CLK load.
+
+### Output stage of the flip-flops (issue 28)
+Until 2026-12-17 the Q and QB pins of CPSFF, CDMFF, their chain-less (_sh), MT and SVL variants were the latch nodes
+themselves. Q falls through the self-limiting reset (M8 / N6 turn themselves off as Q falls), so its 20-80 % fall
+took 1.0-1.1 ns at tt and 1.7-1.8 ns at ss already at 0.5-3 fF, the tables stopped at 3 fF (CDMFF 5.5 fF), less than
+one logic input (xor2 A 8.75 fF, a flip-flop D 9.5 fF), and in the routed block eight of them drove 24-32 fF and lost
+a captured 0. The pins are now driven by a static output stage on the latch node QL (`schematics/cpsff.cdl` says why
+and how it was sized): MOY (a skewed inverter, n 0.42 / p 1.6 um: its high trip point answers QL's slow fall early),
+MOQ (the Q driver, n 0.65 / p 1.0, the kit dfxtp_1's output inverter) and MOB (QB = not Q, n 0.42 / p 0.84), on the
+cell's own (virtual) rails; 6 transistors, none clocked, so the clocked counts stay 4 / 7 / 13. The stage is the last
+floorplan block, next to the Q/QB pins (`CellSpec::library`, `out_stage`). Benches that start a flop in a stored state
+set QL/QBL with their `.ic` (`sim/bench.py latch_ic`). The output tables now reach the kit's 61.8 fF (cdff_sh: cdff's
+23.6 fF); characterization fails loudly if any table point does not capture or settle. Two circuits changed with it
+on their new layouts: CDMFF's X keeper is always on (above) and its N7 is 0.84 um (`schematics/cdmff.cdl`: with 0.42 um
+the extracted cell did not capture a 0 with a 0.65 ns CLK slew at tt).
+
+Measured (extracted with C, 2 fF on Q, 40 random cycles against the Verilog model, `tests/run_cells.py`; before ->
+after, CLK->Q rise / fall in ps, C(CLK) in fF, energy per cycle in fJ, all at tt; width in um):
+| cell | width | CLK->Q rise / fall | C(CLK) | E / cycle |
+|---|---|---|---|---|
+| orslice_cpsff | 14.26 -> 16.56 | 254 / 184 -> 427 / 442 | 5.10 -> 5.19 | 154.8 -> 177.3 |
+| orslice_cdmff | 17.94 -> 19.32 | 339 / 188 -> 479 / 390 | 6.10 -> 7.82 | 149.4 -> 156.6 |
+| orslice_mt_cpsff | 16.10 -> 19.32 | 254 / 219 -> 455 / 476 | 5.43 -> 5.07 | 162.4 -> 164.7 |
+| orslice_mt_cpsff_hdr | 17.02 -> 20.24 | 313 / 148 -> 571 / 610 | 4.80 -> 5.28 | 154.8 -> 167.6 |
+| orslice_cpsff_svl2 | 17.94 -> 20.24 | 259 / 193 -> 496 / 517 | 5.30 -> 5.42 | 142.2 -> 164.1 |
+| orslice_cpsff_sh (8 on pulsegen, per slice) | 9.66 -> 13.34 | 329 / 289 -> 509 / 580 | 21.41 -> 27.48 | 877.4 -> 961.2 |
+| orslice_cdmff_sh (8 on pulsegen, per slice) | 11.96 -> 15.18 | 293 / 187 -> 509 / 443 | 44.47 -> 39.55 | 855.6 -> 933.1 |
+The outputs are 120-460 ps later at 2 fF and the cells wider; CDMFF's CLK pin carries 1.7 fF more (0.45 fF of it N7, the
+rest the longer CLK wire of the 19.32 um layout, which CP-SAT proved optimal for its model: `optimal true` in its record). In exchange Q drives the loads a block gives it: the latch node carries a fixed 2.5 fF of MOY gate whatever the
+pin drives.
 
 ### Views of the slice cells, the change detector and the SVL flop (issues 5, 6, 10)
 Six more kinds of cell go through the same path (sim/cells.json "library"; `flow/regen_views.py` regenerates every
@@ -234,7 +264,12 @@ view of every library cell in order: build + extraction, Liberty + Verilog, LEF,
   ps at 0.5 fF (about 40 ps the keeper's k1 charge, the rest the layout), for C(CLK) 9.41 -> 5.87 fF and leakage
   1.67 -> 0.89 nW. The constraint and leakage decks of cdmff start from the captured state (`starts_captured`, every flip-flop; why: its
   sim/cells.json notes). The CDL header says why and how it departs from the paper; the schematic sweep of keeper forms
-  is in its comments.
+  is in its comments. Since 2026-12-17 (issue 28) the keeper is PKL alone, always on (as CPSFF's M1): on the layout
+  with the output stage below (X 3.6 fF against the set stack's a1 + a2 2.9 fF) the Q-gated pair let X fall to 0.9 V by
+  charge sharing when the window opened with Q = 1 and D = 0; P2 then fought the reset, the latch node stopped at 0.8 V
+  as the window closed and a 0 was not captured at ss and fs (extracted, 40 random cycles). With PKL always on the same
+  netlist passed at tt, ss, ff, sf and fs. It draws no static current: X is pulled down only through the set stack,
+  open outside the window (N4, gate CLKDB) and while CLK is low (N3).
 
 ## Buffer: `orslice_buf_2`
 X = A in two static CMOS inverters (`schematics/buf_2.cdl`, 6 T), sized as sky130_fd_sc_hd__buf_2 (stage 1 0.42 /
