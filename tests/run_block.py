@@ -680,7 +680,7 @@ def main():
     finish()
 
 
-DRC_NOTE = {"max_slew": " (ns)", "max_capacitance": " (fF; flop Q/QB drive their routes unbuffered)"}
+DRC_NOTE = {"max_slew": " (ns)", "max_capacitance": " (fF)"}
 
 
 def check_rows(checks):

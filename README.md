@@ -317,26 +317,42 @@ h0r -0.670, ra0-ra3 -0.18 to -0.20, rg -0.142; h3r / h2r held by +0.004 / +0.028
 orslice_buf_2, hand-inserted as a designer would (so LVS against block.v + the CDLs still applies) on the branch into
 each of those D pins only (the port's other loads stay unbuffered): 2 for ra0-ra3 and rg, 6 for h0r, 1 for h2r and
 h3r. A buffered D is a sharper edge, and the flops' hold time grows as the D transition falls (ra0's required hold at
-ss 0.704 -> 0.762 ns), so the chains are longer than violation / buffer delay. Routed (94 um die, was 89): tt setup /
-hold +1.759 / +0.271 ns, ss +0.444 / +0.107 (worst hold ra1, worst setup rc), 0 DRVs, Magic 0, KLayout 0, LVS
-unique; `tests/run_block.py` asserts hold >= 0 at tt and ss (it printed a NOTE before), 40 passed, 0 failed.
-Open: flop Q outputs (CPSFF Q max_capacitance 3 fF) still drive 10-33 fF of route and gates unbuffered (the
-max_capacitance row in reports/block.md: 27 pins at tt and ss). A buffer there adds its delay to the setup paths (ss setup +0.444 ns on
-rc), and its own C(A) of 2.69 fF leaves 0.3 fF of wire under CPSFF Q's 3 fF: it would have to sit against its flop,
-which the flow has no constraint for. The max_slew row (19 pins at tt, 22 at ss) is the other end of such nets:
-eq4/xor inputs on flop Q nets over their 1.5 ns, flop D pins on xor/xnor outputs and gd/QB (on rg/QB) over 0.65 ns.
+ss 0.704 -> 0.762 ns), so the chains are longer than violation / buffer delay. The figures of that state (tt setup /
+hold +1.759 / +0.271 ns, ss +0.444 / +0.107) were measured on a block that was NOT within its limits: 27 flop outputs
+over max_capacitance (Q 24-32 fF against 3 fF) and 19-22 pins over max_transition, which the stage printed as unmet
+figures while it passed; at those loads eight of the registers did not capture a 0 (issue 28).
+
+Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within them:
+- the flip-flops drive their pins through an output stage (above: Q max_capacitance 61.8 fF, output transitions under
+  0.82 ns at ss), so no flop output needs a buffer;
+- five `slew buffers` (orslice_buf_2, end of `block.v`) sit on the branches of xor3/xnor2 outputs into flop D pins: a
+  flip-flop's D takes at most 0.65 ns (the slews its setup and hold are characterized at), and rx, rv, rp, rs, rc and
+  rm's D pins saw 0.70-1.24 ns at ss without them.
+Routed (98 um die): tt setup / hold +1.750 / +0.283 ns, ss +1.563 / +0.226 ns (worst ss setup rc/D), 0 pins past a
+max_transition or max_capacitance limit at tt and at ss (closest: h3r/Q 17.0 of 23.6 fF, rb3/D 0.507 of 0.651 ns at
+ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`reports/block.md`, `tests/run_block.py`, 93 passed, 0 failed, JOBS=3).
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
-fuzzy zero of 1e-15 F). Issue 28: these limits are gates, not notes. `flow/block_signoff.py` signs a block off at
-one corner (tt or ss: the committed Liberty; the routed block's SPEF, or pin loads alone; the constraints of its
-`CONSTRAINTS`): its verdict lists every pin past a max_slew, max_capacitance or max_fanout limit, the Liberty's or
-the constraints', a negative worst setup or hold slack, and a report that does not read (CLI: one line each, exit 1;
-bad input exit 2 with `ERROR: file:line: ...`). The block stage makes each corner's verdict a gate, and each kind's
-count (`tt: 0 max_slew violations` ...) too; it first runs the sign-off on tests/fixtures/c-flopload (a flop Q
-loaded past its 3 fF: must fail at tt and at ss) and on `tests/cases/sta_check_types.v` one printed digit inside and
-past each limit read from each corner's Liberty. `every cell of the block has Liberty (all arcs timed)` stays a
-figure of the list (orslice_slice8 has none: the sign-off leaves it unlinked by name, any other cell without Liberty
-stops it). The Liberty sets no max_fanout, so OpenSTA checks none unless the constraints set one.
+fuzzy zero of 1e-15 F). `flow/block_signoff.py` signs a block off at one corner (tt or ss: the committed Liberty, or
+another file with `--liberty`; the routed block's SPEF, or pin loads alone; the constraints of its `CONSTRAINTS`): its
+verdict lists every pin past a max_slew, max_capacitance or max_fanout limit, the Liberty's or the constraints', a
+negative worst setup or hold slack, and a report that does not read (CLI: one line each, exit 1; bad input exit 2 with
+`ERROR: file:line: ...`). The block stage makes each corner's verdict a gate, and each kind's count (`tt: 0 max_slew
+violations` ...) too. Before routing it runs the sign-off on:
+- `tests/fixtures/c-flopload` (one orslice_cpsff Q on three xor2 A pins, 26 fF) with the Liberty the issue timed it
+  with (`tests/fixtures/c-flopload/orslice__*.lib`: Q max_capacitance 3 fF): it must fail at tt and at ss, each run on
+  its own, naming u0/Q. With the committed Liberty u0/Q is within its limit (26.3 of 61.8 fF) and the verdict passes;
+  the same flop on as many xor2 A pins as pass the limit (8, 70 fF) must fail it at each corner;
+- `tests/cases/sta_check_types.v` one printed digit inside and past each limit (max_slew, max_capacitance, max_fanout)
+  read from each corner's Liberty, a limit of the constraints one digit under the planted value, and the sign-off over
+  both corners with one corner past and the other met (it fails naming that corner only).
+What the gates cannot see: a cell without Liberty has no limits on its pins. orslice_slice8 has none (`every cell of
+the block has Liberty (all arcs timed)` is a figure of the list; the sign-off leaves it unlinked by name, any other cell
+without Liberty stops it). Its outputs are its bits' latch nodes, with no output stage, and its own simulation
+(`sim/run_slice.py`) loads each with 2 fF; in the block they drive 5.1-25.7 fF of route and port load (the figure
+`outputs of cells without Liberty load no more than the 2 fF their simulation covers`, unmet): whether the slice's bits
+capture at those loads is not checked. The Liberty sets no max_fanout, so OpenSTA checks none unless the constraints set
+one.
 
 LEF pins (all cells): a signal pin's port holds every li1/met1/met2 shape of its net, not only the
 labelled edge strip (the met1 wire joining an edge pin to its gates lay over the pin as an obstruction,
