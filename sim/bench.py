@@ -136,21 +136,29 @@ def parallel_jobs():
     return max(1, int(os.environ.get("JOBS") or 0) or len(os.sched_getaffinity(0)))
 
 
-def subckt_ports(netlist, subckt):
-    """Port names of `.subckt SUBCKT ...` in NETLIST (handles '+' continuations)."""
+def _read(netlist):
     try:
         with open(netlist) as f:
-            lines = f.read().splitlines()
+            return f.read()
     except OSError as e:
         raise BenchError(f"cannot read {netlist}: {e}")
+
+
+def _joined(text):
+    """The lines of a SPICE text, stripped, each '+' continuation joined to its line."""
     joined = []
-    for ln in lines:
+    for ln in text.splitlines():
         s = ln.strip()
         if s.startswith("+") and joined:
             joined[-1] += " " + s[1:]
         else:
             joined.append(s)
-    for s in joined:
+    return joined
+
+
+def subckt_ports(netlist, subckt):
+    """Port names of `.subckt SUBCKT ...` in NETLIST (handles '+' continuations)."""
+    for s in _joined(_read(netlist)):
         tok = s.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == subckt.lower():
             return [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
@@ -168,26 +176,14 @@ def _subckts(netlist, seen=None):
     joined)."""
     seen = seen if seen is not None else set()
     seen.add(os.path.abspath(netlist))
-    try:
-        with open(netlist) as f:
-            text = f.read()
-    except OSError as e:
-        raise BenchError(f"cannot read {netlist}: {e}")
+    text = _read(netlist)
     out = {}
     for inc in re.findall(r"^\.include\s+\"?([^\s\"]+)", text, re.M | re.I):
         inc = os.path.join(os.path.dirname(os.path.abspath(netlist)), os.path.expandvars(inc))
         if os.path.abspath(inc) not in seen and os.path.isfile(inc):
             out.update(_subckts(inc, seen))
-    lines = text.lower().splitlines()
-    joined = []
-    for ln in lines:
-        s = ln.strip()
-        if s.startswith("+") and joined:
-            joined[-1] += " " + s[1:]
-        else:
-            joined.append(s)
     cur = None
-    for s in joined:
+    for s in _joined(text.lower()):
         tok = s.split()
         if tok[:1] == [".subckt"] and len(tok) > 1:
             cur = out.setdefault(tok[1], [])
