@@ -13,8 +13,9 @@ header: pfet_01v8_hvt over a standard-Vt core), on the hand-written schematics:
     CDFF pulse width (own generator and pulsegen with 8 bits), MT-CPSFF overlap (footer and header);
   * MT-CPSFF, every variant, tt and ss (sim/sleep.py): sleep leakage below active leakage, and Q right on the
     first edges after a wake-up;
-  * planted faults that must fail: cdff_n4x (N4 gated by X: glitch), cdmff_dtop (data devices on top, no X keeper and
-    no output stage: the published floating X; X charge sharing, fails at ss), a one-stage pulse chain (short pulse), the
+  * planted faults that must fail: cdff_n4x (N4 gated by X: glitch), cdmff_dtop (data devices on top, and none of our
+    departures: no X keeper, no output stage, N7 minimum; the published floating X: X charge sharing, fails at ss),
+    a one-stage pulse chain (short pulse), the
     footer gate tied on (no sleep).
 Without --full (make test) only the margins of cdmff, mt_cpsff and cdff (own and pulsegen) and the planted faults
 run: the other simulations are repeated on the extracted cells by tests/run_cells.py.
@@ -185,6 +186,9 @@ dm = "\n".join(ln for ln in dm.splitlines() if not ln.startswith("XPKL ")) + "\n
 assert re.search(r"^XMO[YQB][NP] ", dm, re.M), "cdmff.cdl: no output stage MOY/MOQ/MOB; the dtop fault drops it"
 dm = "\n".join(ln for ln in dm.splitlines() if not ln.startswith("XMO"))
 dm = re.sub(r"\bQBL\b", "QB", re.sub(r"\bQL\b", "Q", dm)) + "\n"
+# and N7 at the minimum width of the other CLK-gated devices (0.84 um is ours too: with it the flip back stops at 0.49 V)
+assert re.search(r"^XN7 .* W=0\.84 ", dm, re.M), "cdmff.cdl: N7 is not 0.84 um; the dtop fault puts it back to 0.42"
+dm = re.sub(r"^(XN7 .*) W=0\.84 ", r"\1 W=0.42 ", dm, flags=re.M)
 dtop = write("cdmff_dtop.cdl", dm.replace(".subckt cdmff ", ".subckt cdmff_dtop ").replace(".ends cdmff",
                                                                                            ".ends cdmff_dtop"))
 short = cd[:cd.index("\n* cdff_sh:")] + "\n"
