@@ -11,13 +11,13 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | tt: worst setup / hold slack (ns), clock 5.0 ns | 1.750 / 0.283 |
 | tt: clock net load (pF, min-max) | 21 pins: pin 0.10245-0.10253, wire 0.06901-0.06901, total 0.17145-0.17153 |
 | tt: max_slew violations (ns) | 0 (worst h3r/D 0.0747 ns <= 0.2823 ns) |
-| tt: max_capacitance violations (fF; flop Q/QB drive their routes unbuffered) | 0 (worst h3r/Q 17.0 fF <= 23.6 fF) |
+| tt: max_capacitance violations (fF) | 0 (worst h3r/Q 17.0 fF <= 23.6 fF) |
 | tt: max_fanout violations | not checked: no limit in the Liberty or the constraints |
 | tt: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | pass |
 | ss: worst setup / hold slack (ns), clock 5.0 ns | 1.563 / 0.226 |
 | ss: clock net load (pF, min-max) | 21 pins: pin 0.10122-0.10125, wire 0.06901, total 0.17022-0.17025 |
 | ss: max_slew violations (ns) | 0 (worst rb3/D 0.5065 ns <= 0.6507 ns) |
-| ss: max_capacitance violations (fF; flop Q/QB drive their routes unbuffered) | 0 (worst h3r/Q 17.0 fF <= 23.6 fF) |
+| ss: max_capacitance violations (fF) | 0 (worst h3r/Q 17.0 fF <= 23.6 fF) |
 | ss: max_fanout violations | not checked: no limit in the Liberty or the constraints |
 | ss: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | pass |
 | timing sign-off over tt, ss | pass |
@@ -25,4 +25,4 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | Magic DRC (full), merged GDS | 0 errors |
 | KLayout sky130A_mr.drc, merged GDS | 0 errors |
 | netgen LVS | Circuits match uniquely. |
-| stage time | 248 s wall, 271 s CPU (tools) |
+| stage time | 207 s wall, 222 s CPU (tools) |

@@ -28,19 +28,19 @@ Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of fresh
 - cdff_sh contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
 - cdff_sh cut: li1 box (8795,405;8965,2195) of net DB cut at (8795,1215;8965,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind sh
 - cdff_sh lef-pin: undamaged: 52 rects pass; pin D moved 670 nm right: orslice_cdff_sh pin D li1 (825 425 995 4860) nm: 674750 nm2 not on drawn li1
-- cdff_sh liberty: re-simulated 197.4 ps: committed 197.0 ps within 10 %, halved 98.5 ps rejected
+- cdff_sh liberty: re-simulated 232.2 ps: committed 231.9 ps within 10 %, halved 115.9 ps rejected
 - cdff_sh spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - cdff_sh swap: D <-> PULSE (9 labels). LVS: Top level cell failed pin matching.; sim: none for kind sh
-- cdmff contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- cdmff cut: li1 box (3515,405;3685,2195) of net CLKDB cut at (3515,1215;3685,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
-- cdmff lef-pin: undamaged: 59 rects pass; pin CLK moved 670 nm right: orslice_cdmff pin CLK li1 (6825 2410 6995 2740) nm: 56100 nm2 not on drawn li1
-- cdmff liberty: re-simulated 352.4 ps: committed 352.3 ps within 10 %, halved 176.2 ps rejected
+- cdmff contact: licon (1115,2490;1285,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- cdmff cut: li1 box (3995,405;4165,2195) of net CLKDB cut at (3995,1215;4165,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cdmff lef-pin: undamaged: 42 rects pass; pin CLK moved 670 nm right: orslice_cdmff pin CLK li1 (3465 2410 3635 2740) nm: 16500 nm2 not on drawn li1
+- cdmff liberty: re-simulated 526.9 ps: committed 527.1 ps within 10 %, halved 263.6 ps rejected
 - cdmff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - cdmff swap: D <-> CLK (10 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
 - cdmff_sh contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- cdmff_sh cut: li1 box (6395,405;6565,2195) of net a2 cut at (6395,1215;6565,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind sh
-- cdmff_sh lef-pin: undamaged: 60 rects pass; pin CLK moved 670 nm right: orslice_cdmff_sh pin CLK li1 (5865 2410 6035 2740) nm: 56100 nm2 not on drawn li1
-- cdmff_sh liberty: re-simulated 301.0 ps: committed 300.9 ps within 10 %, halved 150.5 ps rejected
+- cdmff_sh cut: li1 box (8315,405;8485,2195) of net a2 cut at (8315,1215;8485,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind sh
+- cdmff_sh lef-pin: undamaged: 39 rects pass; pin CLK moved 670 nm right: orslice_cdmff_sh pin CLK li1 (8745 2410 8915 2740) nm: 56100 nm2 not on drawn li1
+- cdmff_sh liberty: re-simulated 547.2 ps: committed 547.5 ps within 10 %, halved 273.7 ps rejected
 - cdmff_sh spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - cdmff_sh swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: none for kind sh
 - chgdet contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
@@ -50,21 +50,21 @@ Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of fresh
 - chgdet spacing: li1 box (445,1835;615,2185) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - chgdet swap: D <-> QB (10 labels). LVS: Top level cell failed pin matching.; sim: none for kind chgdet
 - cpsff contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- cpsff cut: li1 box (5435,405;5605,2195) of net CLKDB cut at (5435,1215;5605,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
-- cpsff lef-pin: undamaged: 49 rects pass; pin CLK moved 670 nm right: orslice_cpsff pin CLK li1 (7785 2410 7955 2740) nm: 56100 nm2 not on drawn li1
-- cpsff liberty: re-simulated 261.1 ps: committed 260.6 ps within 10 %, halved 130.3 ps rejected
+- cpsff cut: li1 box (8315,375;8485,2195) of net X cut at (8315,1200;8485,1370); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cpsff lef-pin: undamaged: 35 rects pass; pin CLK moved 670 nm right: orslice_cpsff pin CLK li1 (5865 2410 6035 2740) nm: 56100 nm2 not on drawn li1
+- cpsff liberty: re-simulated 478.5 ps: committed 476.0 ps within 10 %, halved 238.0 ps rejected
 - cpsff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- cpsff swap: D <-> CLK (7 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
-- cpsff_sh contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Top level cell failed pin matching.
-- cpsff_sh cut: li1 box (2555,375;2725,2195) of net X cut at (2555,1200;2725,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind sh
-- cpsff_sh lef-pin: undamaged: 52 rects pass; pin CLK moved 670 nm right: orslice_cpsff_sh pin CLK li1 (5385 2410 5555 2740) nm: 56100 nm2 not on drawn li1
-- cpsff_sh liberty: re-simulated 337.1 ps: committed 337.0 ps within 10 %, halved 168.5 ps rejected
+- cpsff swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
+- cpsff_sh contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- cpsff_sh cut: li1 box (3035,405;3205,2195) of net QL cut at (3035,1215;3205,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind sh
+- cpsff_sh lef-pin: undamaged: 37 rects pass; pin CLK moved 670 nm right: orslice_cpsff_sh pin CLK li1 (8265 2410 8435 2740) nm: 56100 nm2 not on drawn li1
+- cpsff_sh liberty: re-simulated 562.2 ps: committed 562.2 ps within 10 %, halved 281.1 ps rejected
 - cpsff_sh spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- cpsff_sh swap: D <-> CLK (6 labels). LVS: Top level cell failed pin matching.; sim: none for kind sh
+- cpsff_sh swap: D <-> CLK (5 labels). LVS: Top level cell failed pin matching.; sim: none for kind sh
 - cpsff_svl2 contact: licon (875,3030;1045,3200) removed (the only contact of its poly). LVS: Netlists do not match.
-- cpsff_svl2 cut: li1 box (4475,405;4645,2195) of net c2 cut at (4475,1215;4645,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind svl
-- cpsff_svl2 lef-pin: undamaged: 61 rects pass; pin ACT moved 670 nm right: orslice_cpsff_svl2 pin ACT li1 (1785 2410 1955 2740) nm: 56100 nm2 not on drawn li1
-- cpsff_svl2 liberty: re-simulated 266.4 ps: committed 266.1 ps within 10 %, halved 133.1 ps rejected
+- cpsff_svl2 cut: li1 box (14555,375;14725,2195) of net Z cut at (14555,1200;14725,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind svl
+- cpsff_svl2 lef-pin: undamaged: 43 rects pass; pin ACT moved 670 nm right: orslice_cpsff_svl2 pin ACT li1 (1785 2410 1955 2740) nm: 56100 nm2 not on drawn li1
+- cpsff_svl2 liberty: re-simulated 546.6 ps: committed 546.7 ps within 10 %, halved 273.3 ps rejected
 - cpsff_svl2 spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - cpsff_svl2 swap: D <-> ACT (7 labels). LVS: Top level cell failed pin matching.; sim: none for kind svl
 - eq4 contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
@@ -73,18 +73,18 @@ Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of fresh
 - eq4 liberty: re-simulated 405.7 ps: committed 410.8 ps within 10 %, halved 205.4 ps rejected
 - eq4 spacing: li1 box (345,510;515,860) at 120 nm. Magic 22 errors (10 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - eq4 swap: A0 <-> B1 (10 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
-- mt_cpsff contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- mt_cpsff cut: li1 box (14075,375;14245,2195) of net Z cut at (14075,1200;14245,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind mt
-- mt_cpsff lef-pin: undamaged: 62 rects pass; pin CLK moved 670 nm right: orslice_mt_cpsff pin CLK li1 (9225 2410 9395 2740) nm: 56100 nm2 not on drawn li1
-- mt_cpsff liberty: re-simulated 262.7 ps: committed 262.2 ps within 10 %, halved 131.1 ps rejected
+- mt_cpsff contact: licon (1115,2490;1285,2660) removed (the only contact of its poly). LVS: Netlists do not match.
+- mt_cpsff cut: li1 box (12155,375;12325,2195) of net Z cut at (12155,1200;12325,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind mt
+- mt_cpsff lef-pin: undamaged: 42 rects pass; pin CLK moved 670 nm right: orslice_mt_cpsff pin CLK li1 (7305 2410 7475 2740) nm: 56100 nm2 not on drawn li1
+- mt_cpsff liberty: re-simulated 506.5 ps: committed 506.2 ps within 10 %, halved 253.1 ps rejected
 - mt_cpsff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - mt_cpsff swap: D <-> S (7 labels). LVS: Top level cell failed pin matching.; sim: none for kind mt
-- mt_cpsff_hdr contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
-- mt_cpsff_hdr cut: li1 box (3035,375;3205,2195) of net X cut at (3035,1200;3205,1370); rule-clean. LVS: Netlists do not match.; sim: none for kind mt
-- mt_cpsff_hdr lef-pin: undamaged: 56 rects pass; pin CLK moved 670 nm right: orslice_mt_cpsff_hdr pin CLK li1 (8745 2410 8915 2740) nm: 56100 nm2 not on drawn li1
-- mt_cpsff_hdr liberty: re-simulated 320.7 ps: committed 320.2 ps within 10 %, halved 160.1 ps rejected
+- mt_cpsff_hdr contact: licon (1115,2490;1285,2660) removed (the only contact of its poly). LVS: Top level cell failed pin matching.
+- mt_cpsff_hdr cut: li1 box (6395,405;6565,2195) of net CLKDB cut at (6395,1215;6565,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind mt
+- mt_cpsff_hdr lef-pin: undamaged: 42 rects pass; pin CLK moved 670 nm right: orslice_mt_cpsff_hdr pin CLK li1 (8265 2410 8435 2740) nm: 56100 nm2 not on drawn li1
+- mt_cpsff_hdr liberty: re-simulated 642.1 ps: committed 643.1 ps within 10 %, halved 321.6 ps rejected
 - mt_cpsff_hdr spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
-- mt_cpsff_hdr swap: D <-> S (7 labels). LVS: Top level cell failed pin matching.; sim: none for kind mt
+- mt_cpsff_hdr swap: D <-> S (6 labels). LVS: Top level cell failed pin matching.; sim: none for kind mt
 - pulsegen contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
 - pulsegen cut: li1 box (7355,405;7525,1795) of net c2 cut at (7355,1015;7525,1185); rule-clean. LVS: Netlists do not match.; sim: none for kind gen
 - pulsegen lef-pin: undamaged: 36 rects pass; pin CLK moved 670 nm right: orslice_pulsegen pin CLK li1 (5385 2410 5555 2740) nm: 56100 nm2 not on drawn li1
