@@ -221,8 +221,9 @@ after, CLK->Q rise / fall in ps, C(CLK) in fF, energy per cycle in fJ, all at tt
 | orslice_cpsff_svl2 | 17.94 -> 20.24 | 259 / 193 -> 496 / 517 | 5.30 -> 5.42 | 142.2 -> 164.1 |
 | orslice_cpsff_sh (8 on pulsegen, per slice) | 9.66 -> 13.34 | 329 / 289 -> 509 / 580 | 21.41 -> 27.48 | 877.4 -> 961.2 |
 | orslice_cdmff_sh (8 on pulsegen, per slice) | 11.96 -> 15.18 | 293 / 187 -> 509 / 443 | 44.47 -> 39.55 | 855.6 -> 933.1 |
-The outputs are 120-460 ps later at 2 fF and the cells wider; CDMFF's CLK pin carries 1.7 fF more (0.45 fF of it N7, the
-rest the longer CLK wire of the 19.32 um layout, which CP-SAT proved optimal for its model: `optimal true` in its record). In exchange Q drives the loads a block gives it: the latch node carries a fixed 2.5 fF of MOY gate whatever the
+The outputs are 140-460 ps later at 2 fF and the cells wider; CDMFF's CLK pin carries 1.7 fF more (0.45 fF of it N7,
+the rest the longer CLK wire of the 19.32 um layout, which CP-SAT proved optimal for its model: `optimal true` in its
+record). In exchange Q drives the loads a block gives it: the latch node carries a fixed 2.5 fF of MOY gate whatever the
 pin drives. What the tables do not hold: QB is driven from Q (MOB), so a load on Q delays QB by Q's own delay
 increase; the tables of one output carry the other at the first load index (0.5 fF), as the Liberty header says, so
 STA times QB early when Q is loaded.
