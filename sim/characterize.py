@@ -1436,6 +1436,17 @@ def write_outputs(cells, corners, raw, out_dir, check=False, merge=None):
     return diffs
 
 
+# keys of a cell (sim/cells.json entry and what cell_spec adds) that no deck reads: a change to them keeps results valid
+NOT_IN_DECKS = ("notes", "netlist", "layout", "name", "netlist_abs", "ports", "pins_u", "outs")
+
+
+def spec_hash(c):
+    """sha256 of what a cell's decks are made from besides its netlist: its sim/cells.json entry (index points, loads,
+    pins, roles, ...) without NOT_IN_DECKS. Earlier results are taken again only when it and the netlist hash match."""
+    spec = {k: v for k, v in c.items() if k not in NOT_IN_DECKS}
+    return hashlib.sha256(json.dumps(spec, sort_keys=True).encode()).hexdigest()
+
+
 def load_results(path):
     """Raw results from a --results JSON (the inverse of its dump)."""
     import ast
@@ -1468,7 +1479,7 @@ def dump_results(path, cells, raw):
             return [plain(v) for v in o]
         return o
     bench.write_atomic(path, json.dumps(
-        {"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"])] for c in cells},
+        {"netlists": {c["name"]: [c["netlist"], netlist_hash(c["netlist_abs"]), spec_hash(c)] for c in cells},
          "results": {"/".join(map(str, k)): plain(v) for k, v in raw.items()}}, indent=1, sort_keys=True))
 
 
@@ -1490,8 +1501,8 @@ def main(argv=None):
     ap.add_argument("--merge", action="store_true",
                     help="write the --cells given into the Liberty files in --out, keeping every other library cell there")
     ap.add_argument("--reuse", action="append", default=[],
-                    help="take the jobs found in this --results (or .partial) JSON of the same netlists instead of "
-                         "running them again (repeatable; only valid while the decks of those jobs are unchanged)")
+                    help="take the jobs found in this --results (or .partial) JSON of the same netlists and sim/cells.json "
+                         "parameters (spec_hash) instead of running them again (repeatable)")
     ap.add_argument("--workdir")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="use another extracted netlist for CELL (default: cells.json)")
@@ -1523,15 +1534,19 @@ def main(argv=None):
                 raw.update(r_)
                 used.update({k: (v, fr) for k, v in u_.items()})
             for c in cells:
-                u, fr = used.get(c["name"], ([None, None], "no --from-results file"))
+                u, fr = used.get(c["name"], ([None, None, None], "no --from-results file"))
                 if u[1] != netlist_hash(c["netlist_abs"]):
                     raise CharError(f"{fr} was made from another netlist than {c['netlist']} (sha256 {u[1]})")
+                if u[2:] != [spec_hash(c)]:
+                    raise CharError(f"{fr}: {c['name']} was characterized with other parameters than its {CELLS_JSON} "
+                                    "entry now holds (index points, loads, pins ...)")
             times, total = {"cpu": 0.0}, 0.0
         else:
             reuse = {}
             for fr in a.reuse:
                 r_, u_ = load_results(fr)
-                ok = {c["name"] for c in cells if u_.get(c["name"], [None, None])[1] == netlist_hash(c["netlist_abs"])}
+                ok = {c["name"] for c in cells
+                      if u_.get(c["name"], [None, None])[1:] == [netlist_hash(c["netlist_abs"]), spec_hash(c)]}
                 reuse.update({k: v for k, v in r_.items() if k[0] in ok})
                 print(f"reusing {sum(1 for k in r_ if k[0] in ok)} job results of {fr} ({', '.join(sorted(ok)) or 'none'})")
             try:

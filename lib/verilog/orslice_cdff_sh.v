@@ -29,7 +29,7 @@ module orslice_cdff_sh (D, PULSE, PULSEB, Q, QB
   not (QB, IQ);
   specify
     (posedge PULSE => (Q +: D)) = (0.1910, 0.1022);
-    (posedge PULSE => (QB -: D)) = (0.2316, 0.2955);
+    (posedge PULSE => (QB -: D)) = (0.2315, 0.2955);
     $setup(D, posedge PULSE, 0.1443, notifier);
     $hold(posedge PULSE, D, 0.3896, notifier);
     $width(posedge PULSE, 0.1906, 0, notifier);

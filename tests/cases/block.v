@@ -23,8 +23,8 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   wire [3:0] a, s, qn;
   wire p012, pe, pa012_n, pa, pk012, pkn, chgp, par, chg_n, eq, same_n, odd3_n, par_s_n;
   wire [3:0] an;
-  // the slew buffers' nets (end of the module)
-  wire rx_d, rv_d, pe_d, rc_d, rm_d;
+  // the slew and output buffers' nets (end of the module)
+  wire rx_d, rv_d, pe_d, rc_d, rm_d, h3_q;
   // the hold buffers' chain nets (end of the module)
   wire ra0_d1, ra0_d2, ra1_d1, ra1_d2, ra2_d1, ra2_d2, ra3_d1, ra3_d2, rg_d1, rg_d2, h0r_d1, h0r_d2, h0r_d3, h0r_d4, h0r_d5, h0r_d6, h2r_d1, h3r_d1;
 
@@ -73,7 +73,7 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   orslice_pulsegen pg (.CLK(clk), .CLKDB(clkdb), .PULSE(pulse), .PULSEB(pulseb));
   orslice_cpsff_sh  h0r (.D(h0r_d6), .CLK(clk), .CLKDB(clkdb), .Q(h0), .QB(h0_n));
   orslice_cdmff_sh  h2r (.D(h2r_d1), .CLK(clk), .CLKDB(clkdb), .Q(h2), .QB(h2_n));
-  orslice_cdff_sh   h3r (.D(h3r_d1), .PULSE(pulse), .PULSEB(pulseb), .Q(h3), .QB(h3_n));
+  orslice_cdff_sh   h3r (.D(h3r_d1), .PULSE(pulse), .PULSEB(pulseb), .Q(h3_q), .QB(h3_n));
   // the 8-bit register slice (a macro): the data word and the key, with their parity
   orslice_slice8 slice (.D0(d[0]), .D1(d[1]), .D2(d[2]), .D3(d[3]), .D4(k[0]), .D5(k[1]), .D6(k[2]), .D7(k[3]),
                         .Q0(w[0]), .Q1(w[1]), .Q2(w[2]), .Q3(w[3]), .Q4(w[4]), .Q5(w[5]), .Q6(w[6]), .Q7(w[7]),
@@ -102,4 +102,6 @@ module block (clk, sleep, act, d, k, q, par_n, chg, same, odd3, par_s, par_m, pa
   orslice_buf_2 pe_db (.A(pe), .X(pe_d));
   orslice_buf_2 rc_db (.A(chgp), .X(rc_d));
   orslice_buf_2 rm_db (.A(pkn), .X(rm_d));
+  // an output buffer: orslice_cdff_sh's Q drives at most 9 fF (its Liberty), the route to port h3 took 17 fF
+  orslice_buf_2 h3_qb (.A(h3_q), .X(h3));
 endmodule

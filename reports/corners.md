@@ -37,86 +37,86 @@ Choice: the kit's sky130_fd_sc_hd Liberty files are ff/ss/tt only, -40 C to 100 
 
 Per-corner lines (CLK->Q over the random run, C(CLK), energy per cycle; combinational: delays):
 
-- orslice_cpsff ff: PASS ff: 40 cycles match; CLK->Q rise 201-202 ps; CLK->Q fall 104-106 ps; C(CLK) 5.12 fF; E 181.9 fJ/cycle [2.3 s]
-- orslice_cpsff sf: PASS sf: 40 cycles match; CLK->Q rise 261-266 ps; CLK->Q fall 130-135 ps; C(CLK) 5.08 fF; E 153.5 fJ/cycle [2.2 s]
-- orslice_cpsff fs: PASS fs: 40 cycles match; CLK->Q rise 259-261 ps; CLK->Q fall 302-306 ps; C(CLK) 5.11 fF; E 156.4 fJ/cycle [2.2 s]
-- orslice_cpsff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 255-259 ps; CLK->Q fall 169-173 ps; C(CLK) 5.06 fF; E 153.8 fJ/cycle [2.3 s]
-- orslice_cpsff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 262-265 ps; CLK->Q fall 224-231 ps; C(CLK) 5.14 fF; E 161.1 fJ/cycle [2.6 s]
-- orslice_xor2 ff: PASS ff (1.95 V, -40 C): all 4 combinations match, full swing; X rise 119-163 ps (single-input toggles); X fall 49-190 ps (single-input toggles); E 22.99 fJ per input toggle (14 toggles); full-swing margin X 195 mV [0.3 s]
-- orslice_xor2 sf: PASS sf (1.80 V, 25 C): all 4 combinations match, full swing; X rise 158-214 ps (single-input toggles); X fall 62-272 ps (single-input toggles); E 19.76 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.3 s]
-- orslice_xor2 fs: PASS fs (1.80 V, 25 C): all 4 combinations match, full swing; X rise 122-208 ps (single-input toggles); X fall 85-244 ps (single-input toggles); E 20.83 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.3 s]
-- orslice_xor2 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 4 combinations match, full swing; X rise 148-213 ps (single-input toggles); X fall 64-268 ps (single-input toggles); E 19.79 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.3 s]
-- orslice_xor2 tt_125C: PASS tt_125C (1.80 V, 125 C): all 4 combinations match, full swing; X rise 125-202 ps (single-input toggles); X fall 87-240 ps (single-input toggles); E 21.30 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.3 s]
-- orslice_xnor2 ff: PASS ff (1.95 V, -40 C): all 4 combinations match, full swing; Y rise 113-132 ps (single-input toggles); Y fall 50-194 ps (single-input toggles); E 23.37 fJ per input toggle (14 toggles); full-swing margin Y 195 mV [0.3 s]
-- orslice_xnor2 sf: PASS sf (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 148-176 ps (single-input toggles); Y fall 64-314 ps (single-input toggles); E 20.21 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.3 s]
-- orslice_xnor2 fs: PASS fs (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 118-158 ps (single-input toggles); Y fall 86-260 ps (single-input toggles); E 20.62 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.3 s]
-- orslice_xnor2 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 4 combinations match, full swing; Y rise 143-164 ps (single-input toggles); Y fall 66-283 ps (single-input toggles); E 20.00 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.3 s]
-- orslice_xnor2 tt_125C: PASS tt_125C (1.80 V, 125 C): all 4 combinations match, full swing; Y rise 119-160 ps (single-input toggles); Y fall 86-272 ps (single-input toggles); E 21.21 fJ per input toggle (14 toggles); full-swing margin Y 179 mV [0.3 s]
-- orslice_xor3 ff: PASS ff (1.95 V, -40 C): all 8 combinations match, full swing; X rise 71-364 ps (single-input toggles); X fall 34-325 ps (single-input toggles); E 45.10 fJ per input toggle (38 toggles); full-swing margin X 195 mV [0.8 s]
-- orslice_xor3 sf: PASS sf (1.80 V, 25 C): all 8 combinations match, full swing; X rise 98-499 ps (single-input toggles); X fall 42-433 ps (single-input toggles); E 38.60 fJ per input toggle (38 toggles); full-swing margin X 179 mV [0.9 s]
-- orslice_xor3 fs: PASS fs (1.80 V, 25 C): all 8 combinations match, full swing; X rise 72-403 ps (single-input toggles); X fall 54-429 ps (single-input toggles); E 39.78 fJ per input toggle (38 toggles); full-swing margin X 179 mV [0.9 s]
-- orslice_xor3 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 8 combinations match, full swing; X rise 92-512 ps (single-input toggles); X fall 43-437 ps (single-input toggles); E 38.37 fJ per input toggle (38 toggles); full-swing margin X 179 mV [1.0 s]
-- orslice_xor3 tt_125C: PASS tt_125C (1.80 V, 125 C): all 8 combinations match, full swing; X rise 73-387 ps (single-input toggles); X fall 54-414 ps (single-input toggles); E 41.20 fJ per input toggle (38 toggles); full-swing margin X 179 mV [0.8 s]
-- orslice_cdmff ff: PASS ff: 40 cycles match; CLK->Q rise 271-274 ps; CLK->Q fall 123-126 ps; C(CLK) 6.18 fF; E 174.8 fJ/cycle; held-Q worst excursion 0.12 V [2.7 s]
-- orslice_cdmff sf: PASS sf: 40 cycles match; CLK->Q rise 344-347 ps; CLK->Q fall 155-163 ps; C(CLK) 6.09 fF; E 148.6 fJ/cycle; held-Q worst excursion 0.14 V [2.6 s]
-- orslice_cdmff fs: PASS fs: 40 cycles match; CLK->Q rise 353-354 ps; CLK->Q fall 243-250 ps; C(CLK) 6.11 fF; E 150.2 fJ/cycle; held-Q worst excursion 0.13 V [2.7 s]
-- orslice_cdmff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 343-345 ps; CLK->Q fall 165-173 ps; C(CLK) 6.04 fF; E 149.4 fJ/cycle; held-Q worst excursion 0.13 V [2.7 s]
-- orslice_cdmff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 347-348 ps; CLK->Q fall 227-235 ps; C(CLK) 6.19 fF; E 152.0 fJ/cycle; held-Q worst excursion 0.14 V [2.6 s]
-- orslice_cdff ff: PASS ff: 40 cycles match; CLK->Q rise 257-258 ps; CLK->Q fall 212-213 ps; C(CLK) 6.66 fF; E 220.3 fJ/cycle; held-Q worst excursion 0.17 V [3.2 s]
-- orslice_cdff sf: PASS sf: 40 cycles match; CLK->Q rise 348-349 ps; CLK->Q fall 281-282 ps; C(CLK) 6.57 fF; E 188.0 fJ/cycle; held-Q worst excursion 0.16 V [3.0 s]
-- orslice_cdff fs: PASS fs: 40 cycles match; CLK->Q rise 373-375 ps; CLK->Q fall 330-331 ps; C(CLK) 6.68 fF; E 191.2 fJ/cycle; held-Q worst excursion 0.16 V [2.9 s]
-- orslice_cdff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 347-348 ps; CLK->Q fall 288-289 ps; C(CLK) 6.59 fF; E 187.4 fJ/cycle; held-Q worst excursion 0.16 V [2.8 s]
-- orslice_cdff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 364-365 ps; CLK->Q fall 317-318 ps; C(CLK) 6.69 fF; E 194.8 fJ/cycle; held-Q worst excursion 0.17 V [2.5 s]
-- orslice_mt_cpsff ff: PASS ff: 40 cycles match; CLK->Q rise 204-205 ps; CLK->Q fall 127-128 ps; C(CLK) 5.45 fF; E 191.8 fJ/cycle [2.1 s]
-- orslice_mt_cpsff sf: PASS sf: 40 cycles match; CLK->Q rise 265-267 ps; CLK->Q fall 162-166 ps; C(CLK) 5.42 fF; E 160.8 fJ/cycle [2.1 s]
-- orslice_mt_cpsff fs: PASS fs: 40 cycles match; CLK->Q rise 256-258 ps; CLK->Q fall 344-347 ps; C(CLK) 5.44 fF; E 163.8 fJ/cycle [2.1 s]
-- orslice_mt_cpsff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 257-258 ps; CLK->Q fall 196-199 ps; C(CLK) 5.39 fF; E 161.0 fJ/cycle [2.2 s]
-- orslice_mt_cpsff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 263-265 ps; CLK->Q fall 273-280 ps; C(CLK) 5.47 fF; E 171.1 fJ/cycle [2.0 s]
-- orslice_mt_cpsff_hdr ff: PASS ff: 40 cycles match; CLK->Q rise 261-262 ps; CLK->Q fall 93-94 ps; C(CLK) 4.82 fF; E 182.8 fJ/cycle [2.3 s]
-- orslice_mt_cpsff_hdr sf: PASS sf: 40 cycles match; CLK->Q rise 339-350 ps; CLK->Q fall 118-122 ps; C(CLK) 4.79 fF; E 153.3 fJ/cycle [2.5 s]
-- orslice_mt_cpsff_hdr fs: PASS fs: 40 cycles match; CLK->Q rise 309-313 ps; CLK->Q fall 198-202 ps; C(CLK) 4.81 fF; E 156.1 fJ/cycle [2.2 s]
-- orslice_mt_cpsff_hdr tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 334-344 ps; CLK->Q fall 136-138 ps; C(CLK) 4.77 fF; E 153.6 fJ/cycle [2.3 s]
-- orslice_mt_cpsff_hdr tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 314-320 ps; CLK->Q fall 170-175 ps; C(CLK) 4.85 fF; E 163.0 fJ/cycle [2.3 s]
-- orslice_eq4 ff: PASS ff (1.95 V, -40 C): all 256 combinations match, full swing; EQ rise 260-270 ps (single-input toggles); EQ fall 282-293 ps (single-input toggles); E 35.96 fJ per input toggle (510 toggles); full-swing margin EQ 195 mV [14.3 s]
-- orslice_eq4 sf: PASS sf (1.80 V, 25 C): all 256 combinations match, full swing; EQ rise 351-361 ps (single-input toggles); EQ fall 435-447 ps (single-input toggles); E 31.78 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [15.8 s]
-- orslice_eq4 fs: PASS fs (1.80 V, 25 C): all 256 combinations match, full swing; EQ rise 353-363 ps (single-input toggles); EQ fall 417-428 ps (single-input toggles); E 31.10 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [15.6 s]
-- orslice_eq4 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 256 combinations match, full swing; EQ rise 343-353 ps (single-input toggles); EQ fall 409-420 ps (single-input toggles); E 30.99 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [15.9 s]
-- orslice_eq4 tt_125C: PASS tt_125C (1.80 V, 125 C): all 256 combinations match, full swing; EQ rise 352-362 ps (single-input toggles); EQ fall 426-437 ps (single-input toggles); E 32.51 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [22.0 s]
+- orslice_cpsff ff: PASS ff: 40 cycles match; CLK->Q rise 337-340 ps; CLK->Q fall 282-283 ps; C(CLK) 5.22 fF; E 209.1 fJ/cycle [8.3 s]
+- orslice_cpsff sf: PASS sf: 40 cycles match; CLK->Q rise 425-434 ps; CLK->Q fall 485-489 ps; C(CLK) 5.18 fF; E 176.6 fJ/cycle [8.7 s]
+- orslice_cpsff fs: PASS fs: 40 cycles match; CLK->Q rise 443-450 ps; CLK->Q fall 420-424 ps; C(CLK) 5.20 fF; E 178.9 fJ/cycle [7.9 s]
+- orslice_cpsff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 449-463 ps; CLK->Q fall 598-601 ps; C(CLK) 5.16 fF; E 175.4 fJ/cycle [8.0 s]
+- orslice_cpsff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 426-433 ps; CLK->Q fall 363-368 ps; C(CLK) 5.24 fF; E 189.3 fJ/cycle [8.2 s]
+- orslice_xor2 ff: PASS ff (1.95 V, -40 C): all 4 combinations match, full swing; X rise 119-163 ps (single-input toggles); X fall 49-190 ps (single-input toggles); E 22.99 fJ per input toggle (14 toggles); full-swing margin X 195 mV [0.9 s]
+- orslice_xor2 sf: PASS sf (1.80 V, 25 C): all 4 combinations match, full swing; X rise 158-214 ps (single-input toggles); X fall 62-272 ps (single-input toggles); E 19.76 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.8 s]
+- orslice_xor2 fs: PASS fs (1.80 V, 25 C): all 4 combinations match, full swing; X rise 122-208 ps (single-input toggles); X fall 85-244 ps (single-input toggles); E 20.83 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.6 s]
+- orslice_xor2 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 4 combinations match, full swing; X rise 148-213 ps (single-input toggles); X fall 64-268 ps (single-input toggles); E 19.79 fJ per input toggle (14 toggles); full-swing margin X 180 mV [1.0 s]
+- orslice_xor2 tt_125C: PASS tt_125C (1.80 V, 125 C): all 4 combinations match, full swing; X rise 125-202 ps (single-input toggles); X fall 87-240 ps (single-input toggles); E 21.30 fJ per input toggle (14 toggles); full-swing margin X 180 mV [0.6 s]
+- orslice_xnor2 ff: PASS ff (1.95 V, -40 C): all 4 combinations match, full swing; Y rise 113-132 ps (single-input toggles); Y fall 50-194 ps (single-input toggles); E 23.37 fJ per input toggle (14 toggles); full-swing margin Y 195 mV [0.9 s]
+- orslice_xnor2 sf: PASS sf (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 148-176 ps (single-input toggles); Y fall 64-314 ps (single-input toggles); E 20.21 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.9 s]
+- orslice_xnor2 fs: PASS fs (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 118-158 ps (single-input toggles); Y fall 86-260 ps (single-input toggles); E 20.62 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.8 s]
+- orslice_xnor2 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 4 combinations match, full swing; Y rise 143-164 ps (single-input toggles); Y fall 66-283 ps (single-input toggles); E 20.00 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.7 s]
+- orslice_xnor2 tt_125C: PASS tt_125C (1.80 V, 125 C): all 4 combinations match, full swing; Y rise 119-160 ps (single-input toggles); Y fall 86-272 ps (single-input toggles); E 21.21 fJ per input toggle (14 toggles); full-swing margin Y 179 mV [0.8 s]
+- orslice_xor3 ff: PASS ff (1.95 V, -40 C): all 8 combinations match, full swing; X rise 71-364 ps (single-input toggles); X fall 34-325 ps (single-input toggles); E 45.10 fJ per input toggle (38 toggles); full-swing margin X 195 mV [2.2 s]
+- orslice_xor3 sf: PASS sf (1.80 V, 25 C): all 8 combinations match, full swing; X rise 98-499 ps (single-input toggles); X fall 42-433 ps (single-input toggles); E 38.60 fJ per input toggle (38 toggles); full-swing margin X 179 mV [2.4 s]
+- orslice_xor3 fs: PASS fs (1.80 V, 25 C): all 8 combinations match, full swing; X rise 72-403 ps (single-input toggles); X fall 54-429 ps (single-input toggles); E 39.78 fJ per input toggle (38 toggles); full-swing margin X 179 mV [2.2 s]
+- orslice_xor3 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 8 combinations match, full swing; X rise 92-512 ps (single-input toggles); X fall 43-437 ps (single-input toggles); E 38.37 fJ per input toggle (38 toggles); full-swing margin X 179 mV [2.6 s]
+- orslice_xor3 tt_125C: PASS tt_125C (1.80 V, 125 C): all 8 combinations match, full swing; X rise 73-387 ps (single-input toggles); X fall 54-414 ps (single-input toggles); E 41.20 fJ per input toggle (38 toggles); full-swing margin X 179 mV [2.3 s]
+- orslice_cdmff ff: PASS ff: 40 cycles match; CLK->Q rise 379-380 ps; CLK->Q fall 250-254 ps; C(CLK) 7.90 fF; E 182.9 fJ/cycle; held-Q worst excursion 0.01 V [9.7 s]
+- orslice_cdmff sf: PASS sf: 40 cycles match; CLK->Q rise 483-484 ps; CLK->Q fall 414-424 ps; C(CLK) 7.82 fF; E 156.6 fJ/cycle; held-Q worst excursion 0.01 V [8.6 s]
+- orslice_cdmff fs: PASS fs: 40 cycles match; CLK->Q rise 493-496 ps; CLK->Q fall 385-392 ps; C(CLK) 7.82 fF; E 156.9 fJ/cycle; held-Q worst excursion 0.01 V [9.5 s]
+- orslice_cdmff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 503-504 ps; CLK->Q fall 576-606 ps; C(CLK) 7.77 fF; E 156.6 fJ/cycle; held-Q worst excursion 0.01 V [9.9 s]
+- orslice_cdmff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 471-472 ps; CLK->Q fall 332-340 ps; C(CLK) 7.92 fF; E 160.5 fJ/cycle; held-Q worst excursion 0.01 V [9.9 s]
+- orslice_cdff ff: PASS ff: 40 cycles match; CLK->Q rise 257-258 ps; CLK->Q fall 212-213 ps; C(CLK) 6.66 fF; E 220.3 fJ/cycle; held-Q worst excursion 0.17 V [8.8 s]
+- orslice_cdff sf: PASS sf: 40 cycles match; CLK->Q rise 348-349 ps; CLK->Q fall 281-282 ps; C(CLK) 6.57 fF; E 188.0 fJ/cycle; held-Q worst excursion 0.16 V [8.9 s]
+- orslice_cdff fs: PASS fs: 40 cycles match; CLK->Q rise 373-375 ps; CLK->Q fall 330-331 ps; C(CLK) 6.68 fF; E 191.2 fJ/cycle; held-Q worst excursion 0.16 V [8.0 s]
+- orslice_cdff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 347-348 ps; CLK->Q fall 288-289 ps; C(CLK) 6.59 fF; E 187.4 fJ/cycle; held-Q worst excursion 0.16 V [8.6 s]
+- orslice_cdff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 364-365 ps; CLK->Q fall 317-318 ps; C(CLK) 6.69 fF; E 194.8 fJ/cycle; held-Q worst excursion 0.17 V [8.0 s]
+- orslice_mt_cpsff ff: PASS ff: 40 cycles match; CLK->Q rise 350-352 ps; CLK->Q fall 303-304 ps; C(CLK) 5.09 fF; E 194.0 fJ/cycle [8.4 s]
+- orslice_mt_cpsff sf: PASS sf: 40 cycles match; CLK->Q rise 450-457 ps; CLK->Q fall 511-515 ps; C(CLK) 5.06 fF; E 163.8 fJ/cycle [9.2 s]
+- orslice_mt_cpsff fs: PASS fs: 40 cycles match; CLK->Q rise 478-484 ps; CLK->Q fall 462-466 ps; C(CLK) 5.08 fF; E 166.0 fJ/cycle [8.8 s]
+- orslice_mt_cpsff tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 465-478 ps; CLK->Q fall 660-663 ps; C(CLK) 5.04 fF; E 163.0 fJ/cycle [9.3 s]
+- orslice_mt_cpsff tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 465-471 ps; CLK->Q fall 399-405 ps; C(CLK) 5.11 fF; E 174.8 fJ/cycle [9.6 s]
+- orslice_mt_cpsff_hdr ff: PASS ff: 40 cycles match; CLK->Q rise 457-459 ps; CLK->Q fall 399-401 ps; C(CLK) 5.31 fF; E 196.5 fJ/cycle [10.3 s]
+- orslice_mt_cpsff_hdr sf: PASS sf: 40 cycles match; CLK->Q rise 595-606 ps; CLK->Q fall 681-686 ps; C(CLK) 5.26 fF; E 167.0 fJ/cycle [10.3 s]
+- orslice_mt_cpsff_hdr fs: PASS fs: 40 cycles match; CLK->Q rise 572-579 ps; CLK->Q fall 577-582 ps; C(CLK) 5.29 fF; E 169.1 fJ/cycle [10.5 s]
+- orslice_mt_cpsff_hdr tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 627-643 ps; CLK->Q fall 932-939 ps; C(CLK) 5.24 fF; E 167.3 fJ/cycle [10.4 s]
+- orslice_mt_cpsff_hdr tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 546-552 ps; CLK->Q fall 479-486 ps; C(CLK) 5.32 fF; E 179.0 fJ/cycle [8.8 s]
+- orslice_eq4 ff: PASS ff (1.95 V, -40 C): all 256 combinations match, full swing; EQ rise 260-270 ps (single-input toggles); EQ fall 282-293 ps (single-input toggles); E 35.96 fJ per input toggle (510 toggles); full-swing margin EQ 195 mV [42.7 s]
+- orslice_eq4 sf: PASS sf (1.80 V, 25 C): all 256 combinations match, full swing; EQ rise 351-361 ps (single-input toggles); EQ fall 435-447 ps (single-input toggles); E 31.78 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [40.9 s]
+- orslice_eq4 fs: PASS fs (1.80 V, 25 C): all 256 combinations match, full swing; EQ rise 353-363 ps (single-input toggles); EQ fall 417-428 ps (single-input toggles); E 31.10 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [36.3 s]
+- orslice_eq4 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 256 combinations match, full swing; EQ rise 343-353 ps (single-input toggles); EQ fall 409-420 ps (single-input toggles); E 30.99 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [40.1 s]
+- orslice_eq4 tt_125C: PASS tt_125C (1.80 V, 125 C): all 256 combinations match, full swing; EQ rise 352-362 ps (single-input toggles); EQ fall 426-437 ps (single-input toggles); E 32.51 fJ per input toggle (510 toggles); full-swing margin EQ 180 mV [37.3 s]
 - orslice_pulsegen ff: no bench of its own; clocks the 8-bit extracted slices of orslice_cpsff_sh, orslice_cdmff_sh, orslice_cdff_sh: all PASS
 - orslice_pulsegen sf: no bench of its own; clocks the 8-bit extracted slices of orslice_cpsff_sh, orslice_cdmff_sh, orslice_cdff_sh: all PASS
 - orslice_pulsegen fs: no bench of its own; clocks the 8-bit extracted slices of orslice_cpsff_sh, orslice_cdmff_sh, orslice_cdff_sh: all PASS
 - orslice_pulsegen tt_n40C: no bench of its own; clocks the 8-bit extracted slices of orslice_cpsff_sh, orslice_cdmff_sh, orslice_cdff_sh: all PASS
 - orslice_pulsegen tt_125C: no bench of its own; clocks the 8-bit extracted slices of orslice_cpsff_sh, orslice_cdmff_sh, orslice_cdff_sh: all PASS
-- orslice_cpsff_sh ff: PASS ff: 40 cycles match; CLK->Q rise 256-257 ps; CLK->Q fall 171-172 ps; C(CLK) 21.45 fF; E 1061.6 fJ/cycle [22.4 s]
-- orslice_cpsff_sh sf: PASS sf: 40 cycles match; CLK->Q rise 327-334 ps; CLK->Q fall 212-215 ps; C(CLK) 21.37 fF; E 867.8 fJ/cycle [22.7 s]
-- orslice_cpsff_sh fs: PASS fs: 40 cycles match; CLK->Q rise 353-356 ps; CLK->Q fall 434-439 ps; C(CLK) 21.44 fF; E 886.9 fJ/cycle [22.8 s]
-- orslice_cpsff_sh tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 330-336 ps; CLK->Q fall 265-268 ps; C(CLK) 21.33 fF; E 871.5 fJ/cycle [16.6 s]
-- orslice_cpsff_sh tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 340-346 ps; CLK->Q fall 340-346 ps; C(CLK) 21.50 fF; E 927.6 fJ/cycle [16.2 s]
-- orslice_cdmff_sh ff: PASS ff: 40 cycles match; CLK->Q rise 235-238 ps; CLK->Q fall 121-125 ps; C(CLK) 44.90 fF; E 994.2 fJ/cycle; held-Q worst excursion 0.14 V [21.3 s]
-- orslice_cdmff_sh sf: PASS sf: 40 cycles match; CLK->Q rise 297-300 ps; CLK->Q fall 154-160 ps; C(CLK) 44.45 fF; E 840.4 fJ/cycle; held-Q worst excursion 0.17 V [20.6 s]
-- orslice_cdmff_sh fs: PASS fs: 40 cycles match; CLK->Q rise 303-304 ps; CLK->Q fall 240-250 ps; C(CLK) 44.53 fF; E 862.0 fJ/cycle; held-Q worst excursion 0.16 V [21.9 s]
-- orslice_cdmff_sh tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 298-299 ps; CLK->Q fall 164-170 ps; C(CLK) 44.20 fF; E 846.7 fJ/cycle; held-Q worst excursion 0.16 V [21.4 s]
-- orslice_cdmff_sh tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 297-298 ps; CLK->Q fall 224-236 ps; C(CLK) 44.87 fF; E 868.5 fJ/cycle; held-Q worst excursion 0.17 V [20.7 s]
-- orslice_cdff_sh ff: PASS ff: 40 cycles match; CLK->Q rise 447-448 ps; CLK->Q fall 390-392 ps; C(CLK) 5.34 fF; E 834.8 fJ/cycle; held-Q worst excursion 0.21 V [17.1 s]
-- orslice_cdff_sh sf: PASS sf: 40 cycles match; CLK->Q rise 595-596 ps; CLK->Q fall 505-510 ps; C(CLK) 5.25 fF; E 704.1 fJ/cycle; held-Q worst excursion 0.23 V [17.2 s]
-- orslice_cdff_sh fs: PASS fs: 40 cycles match; CLK->Q rise 616-618 ps; CLK->Q fall 558-560 ps; C(CLK) 5.36 fF; E 719.5 fJ/cycle; held-Q worst excursion 0.22 V [17.4 s]
-- orslice_cdff_sh tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 594-595 ps; CLK->Q fall 513-517 ps; C(CLK) 5.26 fF; E 706.6 fJ/cycle; held-Q worst excursion 0.22 V [16.9 s]
-- orslice_cdff_sh tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 607-609 ps; CLK->Q fall 545-548 ps; C(CLK) 5.36 fF; E 745.4 fJ/cycle; held-Q worst excursion 0.22 V [18.3 s]
-- orslice_chgdet ff: PASS ff (1.95 V, -40 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 82-82 ps; CLK->GCLK fall 197-211 ps; C(CLK) detector 4.93 fF; worst GCLK in held cycles 16 mV; E held cycle 46.8 fJ; E pulsing cycle 286.3 fJ
-- orslice_chgdet sf: PASS sf (1.80 V, 25 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 107-107 ps; CLK->GCLK fall 309-332 ps; C(CLK) detector 4.85 fF; worst GCLK in held cycles 19 mV; E held cycle 40.0 fJ; E pulsing cycle 241.2 fJ
-- orslice_chgdet fs: PASS fs (1.80 V, 25 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 105-105 ps; CLK->GCLK fall 269-282 ps; C(CLK) detector 4.87 fF; worst GCLK in held cycles 22 mV; E held cycle 42.7 fJ; E pulsing cycle 246.6 fJ
-- orslice_chgdet tt_n40C: PASS tt_n40C (1.80 V, -40 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 102-102 ps; CLK->GCLK fall 284-306 ps; C(CLK) detector 4.82 fF; worst GCLK in held cycles 17 mV; E held cycle 39.8 fJ; E pulsing cycle 238.9 fJ
-- orslice_chgdet tt_125C: PASS tt_125C (1.80 V, 125 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 109-110 ps; CLK->GCLK fall 276-284 ps; C(CLK) detector 4.92 fF; worst GCLK in held cycles 26 mV; E held cycle 44.6 fJ; E pulsing cycle 254.8 fJ
-- orslice_cpsff_svl2 ff: PASS ff: 40 cycles match; CLK->Q rise 202-203 ps; CLK->Q fall 116-117 ps; C(CLK) 5.32 fF; E 167.2 fJ/cycle [5.4 s]
-- orslice_cpsff_svl2 sf: PASS sf: 40 cycles match; CLK->Q rise 263-267 ps; CLK->Q fall 149-153 ps; C(CLK) 5.29 fF; E 141.0 fJ/cycle [5.1 s]
-- orslice_cpsff_svl2 fs: PASS fs: 40 cycles match; CLK->Q rise 266-267 ps; CLK->Q fall 280-284 ps; C(CLK) 5.32 fF; E 143.6 fJ/cycle [4.1 s]
-- orslice_cpsff_svl2 tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 257-260 ps; CLK->Q fall 171-174 ps; C(CLK) 5.27 fF; E 141.5 fJ/cycle [4.4 s]
-- orslice_cpsff_svl2 tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 271-273 ps; CLK->Q fall 237-243 ps; C(CLK) 5.35 fF; E 148.0 fJ/cycle [3.6 s]
-- orslice_buf_2 ff: PASS ff (1.95 V, -40 C): all 2 combinations match, full swing; X rise 69-69 ps (single-input toggles); X fall 84-84 ps (single-input toggles); E 27.38 fJ per input toggle (4 toggles); full-swing margin X 195 mV [0.3 s]
-- orslice_buf_2 sf: PASS sf (1.80 V, 25 C): all 2 combinations match, full swing; X rise 86-86 ps (single-input toggles); X fall 122-122 ps (single-input toggles); E 23.31 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.3 s]
-- orslice_buf_2 fs: PASS fs (1.80 V, 25 C): all 2 combinations match, full swing; X rise 98-98 ps (single-input toggles); X fall 109-109 ps (single-input toggles); E 23.87 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.3 s]
-- orslice_buf_2 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 2 combinations match, full swing; X rise 89-89 ps (single-input toggles); X fall 119-119 ps (single-input toggles); E 23.16 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.2 s]
-- orslice_buf_2 tt_125C: PASS tt_125C (1.80 V, 125 C): all 2 combinations match, full swing; X rise 93-93 ps (single-input toggles); X fall 109-109 ps (single-input toggles); E 24.91 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.3 s]
+- orslice_cpsff_sh ff: PASS ff: 40 cycles match; CLK->Q rise 388-389 ps; CLK->Q fall 371-372 ps; C(CLK) 27.48 fF; E 1149.1 fJ/cycle [56.6 s]
+- orslice_cpsff_sh sf: PASS sf: 40 cycles match; CLK->Q rise 492-500 ps; CLK->Q fall 606-611 ps; C(CLK) 27.45 fF; E 956.2 fJ/cycle [49.9 s]
+- orslice_cpsff_sh fs: PASS fs: 40 cycles match; CLK->Q rise 550-559 ps; CLK->Q fall 580-586 ps; C(CLK) 27.50 fF; E 971.5 fJ/cycle [57.3 s]
+- orslice_cpsff_sh tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 523-537 ps; CLK->Q fall 764-767 ps; C(CLK) 27.41 fF; E 947.5 fJ/cycle [37.5 s]
+- orslice_cpsff_sh tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 515-523 ps; CLK->Q fall 488-495 ps; C(CLK) 27.57 fF; E 1049.4 fJ/cycle [38.4 s]
+- orslice_cdmff_sh ff: PASS ff: 40 cycles match; CLK->Q rise 388-389 ps; CLK->Q fall 272-276 ps; C(CLK) 44.19 fF; E 1105.1 fJ/cycle; held-Q worst excursion 0.01 V [71.8 s]
+- orslice_cdmff_sh sf: PASS sf: 40 cycles match; CLK->Q rise 491-493 ps; CLK->Q fall 425-434 ps; C(CLK) 43.84 fF; E 933.1 fJ/cycle; held-Q worst excursion 0.01 V [82.4 s]
+- orslice_cdmff_sh fs: PASS fs: 40 cycles match; CLK->Q rise 517-521 ps; CLK->Q fall 436-443 ps; C(CLK) 43.85 fF; E 934.1 fJ/cycle; held-Q worst excursion 0.00 V [88.9 s]
+- orslice_cdmff_sh tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 516-519 ps; CLK->Q fall 543-560 ps; C(CLK) 43.55 fF; E 933.1 fJ/cycle; held-Q worst excursion 0.00 V [88.2 s]
+- orslice_cdmff_sh tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 491-494 ps; CLK->Q fall 378-384 ps; C(CLK) 44.24 fF; E 963.1 fJ/cycle; held-Q worst excursion 0.00 V [88.6 s]
+- orslice_cdff_sh ff: PASS ff: 40 cycles match; CLK->Q rise 447-448 ps; CLK->Q fall 390-392 ps; C(CLK) 5.34 fF; E 834.8 fJ/cycle; held-Q worst excursion 0.21 V [57.3 s]
+- orslice_cdff_sh sf: PASS sf: 40 cycles match; CLK->Q rise 595-596 ps; CLK->Q fall 505-510 ps; C(CLK) 5.25 fF; E 704.1 fJ/cycle; held-Q worst excursion 0.23 V [52.0 s]
+- orslice_cdff_sh fs: PASS fs: 40 cycles match; CLK->Q rise 616-618 ps; CLK->Q fall 558-560 ps; C(CLK) 5.36 fF; E 719.5 fJ/cycle; held-Q worst excursion 0.22 V [48.0 s]
+- orslice_cdff_sh tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 594-595 ps; CLK->Q fall 513-517 ps; C(CLK) 5.26 fF; E 706.6 fJ/cycle; held-Q worst excursion 0.22 V [48.9 s]
+- orslice_cdff_sh tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 607-609 ps; CLK->Q fall 545-548 ps; C(CLK) 5.36 fF; E 745.4 fJ/cycle; held-Q worst excursion 0.22 V [40.5 s]
+- orslice_chgdet ff: PASS ff (1.95 V, -40 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 82-82 ps; CLK->GCLK fall 197-211 ps; C(CLK) detector 4.93 fF; worst GCLK in held cycles 16 mV; E held cycle 46.9 fJ; E pulsing cycle 302.9 fJ
+- orslice_chgdet sf: PASS sf (1.80 V, 25 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 107-107 ps; CLK->GCLK fall 309-332 ps; C(CLK) detector 4.85 fF; worst GCLK in held cycles 19 mV; E held cycle 40.0 fJ; E pulsing cycle 255.0 fJ
+- orslice_chgdet fs: PASS fs (1.80 V, 25 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 105-105 ps; CLK->GCLK fall 269-283 ps; C(CLK) detector 4.87 fF; worst GCLK in held cycles 22 mV; E held cycle 42.8 fJ; E pulsing cycle 259.7 fJ
+- orslice_chgdet tt_n40C: PASS tt_n40C (1.80 V, -40 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 102-102 ps; CLK->GCLK fall 284-306 ps; C(CLK) detector 4.82 fF; worst GCLK in held cycles 17 mV; E held cycle 39.9 fJ; E pulsing cycle 251.2 fJ
+- orslice_chgdet tt_125C: PASS tt_125C (1.80 V, 125 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 109-110 ps; CLK->GCLK fall 276-284 ps; C(CLK) detector 4.92 fF; worst GCLK in held cycles 25 mV; E held cycle 45.0 fJ; E pulsing cycle 272.7 fJ
+- orslice_cpsff_svl2 ff: PASS ff: 40 cycles match; CLK->Q rise 379-380 ps; CLK->Q fall 328-329 ps; C(CLK) 5.44 fF; E 193.4 fJ/cycle [8.2 s]
+- orslice_cpsff_svl2 sf: PASS sf: 40 cycles match; CLK->Q rise 490-495 ps; CLK->Q fall 554-558 ps; C(CLK) 5.41 fF; E 163.5 fJ/cycle [9.3 s]
+- orslice_cpsff_svl2 fs: PASS fs: 40 cycles match; CLK->Q rise 519-523 ps; CLK->Q fall 502-507 ps; C(CLK) 5.44 fF; E 165.5 fJ/cycle [8.6 s]
+- orslice_cpsff_svl2 tt_n40C: PASS tt_n40C: 40 cycles match; CLK->Q rise 507-517 ps; CLK->Q fall 779-786 ps; C(CLK) 5.39 fF; E 163.0 fJ/cycle [8.5 s]
+- orslice_cpsff_svl2 tt_125C: PASS tt_125C: 40 cycles match; CLK->Q rise 504-508 ps; CLK->Q fall 431-438 ps; C(CLK) 5.46 fF; E 173.4 fJ/cycle [8.4 s]
+- orslice_buf_2 ff: PASS ff (1.95 V, -40 C): all 2 combinations match, full swing; X rise 69-69 ps (single-input toggles); X fall 84-84 ps (single-input toggles); E 27.38 fJ per input toggle (4 toggles); full-swing margin X 195 mV [0.4 s]
+- orslice_buf_2 sf: PASS sf (1.80 V, 25 C): all 2 combinations match, full swing; X rise 86-86 ps (single-input toggles); X fall 122-122 ps (single-input toggles); E 23.31 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.4 s]
+- orslice_buf_2 fs: PASS fs (1.80 V, 25 C): all 2 combinations match, full swing; X rise 98-98 ps (single-input toggles); X fall 109-109 ps (single-input toggles); E 23.87 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.4 s]
+- orslice_buf_2 tt_n40C: PASS tt_n40C (1.80 V, -40 C): all 2 combinations match, full swing; X rise 89-89 ps (single-input toggles); X fall 119-119 ps (single-input toggles); E 23.16 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.3 s]
+- orslice_buf_2 tt_125C: PASS tt_125C (1.80 V, 125 C): all 2 combinations match, full swing; X rise 93-93 ps (single-input toggles); X fall 109-109 ps (single-input toggles); E 24.91 fJ per input toggle (4 toggles); full-swing margin X 180 mV [0.4 s]
 
 ## Liberty: a few values
 
@@ -124,144 +124,124 @@ Flip-flops: Q cell_rise / cell_fall (ns) at the cell's cap_slew_index and the fi
 
 | cell | corner | values |
 |---|---|---|
-| orslice_cpsff | tt | CLK->Q rise 0.2531 fall 0.1816; setup -0.0293 hold 0.6731; C(CLK) 5.39; leakage 0.90445 |
-| orslice_cpsff | ss | CLK->Q rise 0.3792 fall 0.4457; setup -0.0520 hold 1.2627; C(CLK) 5.32; leakage 4.93865 |
-| orslice_cpsff | ff | CLK->Q rise 0.1986 fall 0.1041; setup -0.0190 hold 0.2314; C(CLK) 5.45; leakage 0.23608 |
-| orslice_cpsff | sf | CLK->Q rise 0.2575 fall 0.1307; setup -0.0264 hold 0.3552; C(CLK) 5.40; leakage 0.13499 |
-| orslice_cpsff | fs | CLK->Q rise 0.2603 fall 0.3042; setup -0.0359 hold 0.6665; C(CLK) 5.34; leakage 5.26882 |
-| orslice_cpsff | tt_n40C | CLK->Q rise 0.2534 fall 0.1655; setup -0.0278 hold 1.1191; C(CLK) 5.36; leakage 0.04549 |
-| orslice_cpsff | tt_125C | CLK->Q rise 0.2619 fall 0.2226; setup -0.0352 hold 0.5369; C(CLK) 5.44; leakage 91.80628 |
+| orslice_cpsff | tt | CLK->Q rise 0.4267 fall 0.4444; setup -0.0403 hold 0.1875; C(CLK) 5.41; leakage 1.65490 |
+| orslice_cpsff | ss | CLK->Q rise 0.6466 fall 0.7317; setup -0.0754 hold 0.3135; C(CLK) 5.34; leakage 8.89296 |
+| orslice_cpsff | ff | CLK->Q rise 0.3356 fall 0.2833; setup -0.0300 hold 0.1135; C(CLK) 5.50; leakage 0.43257 |
+| orslice_cpsff | sf | CLK->Q rise 0.4223 fall 0.4849; setup -0.0381 hold 0.1912; C(CLK) 5.42; leakage 0.23625 |
+| orslice_cpsff | fs | CLK->Q rise 0.4451 fall 0.4247; setup -0.0527 hold 0.1868; C(CLK) 5.41; leakage 9.26707 |
+| orslice_cpsff | tt_n40C | not characterized |
+| orslice_cpsff | tt_125C | not characterized |
 | orslice_xor2 | tt | worst delay 0.2444; leakage 0.37904 |
 | orslice_xor2 | ss | worst delay 0.3561; leakage 2.44913 |
 | orslice_xor2 | ff | worst delay 0.1860; leakage 0.08637 |
 | orslice_xor2 | sf | worst delay 0.2624; leakage 0.05197 |
 | orslice_xor2 | fs | worst delay 0.2360; leakage 2.28409 |
-| orslice_xor2 | tt_n40C | worst delay 0.2571; leakage 0.01605 |
-| orslice_xor2 | tt_125C | worst delay 0.2322; leakage 43.95866 |
+| orslice_xor2 | tt_n40C | not characterized |
+| orslice_xor2 | tt_125C | not characterized |
 | orslice_xnor2 | tt | worst delay 0.2715; leakage 0.45634 |
 | orslice_xnor2 | ss | worst delay 0.4051; leakage 2.56180 |
 | orslice_xnor2 | ff | worst delay 0.1928; leakage 0.11806 |
 | orslice_xnor2 | sf | worst delay 0.3085; leakage 0.06501 |
 | orslice_xnor2 | fs | worst delay 0.2503; leakage 2.71547 |
-| orslice_xnor2 | tt_n40C | worst delay 0.2794; leakage 0.01736 |
-| orslice_xnor2 | tt_125C | worst delay 0.2628; leakage 48.92016 |
+| orslice_xnor2 | tt_n40C | not characterized |
+| orslice_xnor2 | tt_125C | not characterized |
 | orslice_xor3 | tt | worst delay 0.4298; leakage 1.34546 |
 | orslice_xor3 | ss | worst delay 0.6359; leakage 7.64853 |
 | orslice_xor3 | ff | worst delay 0.3439; leakage 0.33541 |
 | orslice_xor3 | sf | worst delay 0.4682; leakage 0.18019 |
 | orslice_xor3 | fs | worst delay 0.4325; leakage 7.58943 |
-| orslice_xor3 | tt_n40C | worst delay 0.4871; leakage 0.04355 |
-| orslice_xor3 | tt_125C | worst delay 0.4204; leakage 141.31769 |
-| orslice_cdmff | tt | CLK->Q rise 0.3412 fall 0.1883; setup 0.0044 hold 0.3149; C(CLK) 5.87; leakage 0.88714 |
-| orslice_cdmff | ss | CLK->Q rise 0.5218 fall 0.3355; setup 0.0088 hold 0.8811; C(CLK) 5.80; leakage 4.91700 |
-| orslice_cdmff | ff | CLK->Q rise 0.2701 fall 0.1236; setup 0.0000 hold 0.0798; C(CLK) 5.84; leakage 0.22974 |
-| orslice_cdmff | sf | CLK->Q rise 0.3418 fall 0.1570; setup 0.0022 hold 0.1743; C(CLK) 5.83; leakage 0.12802 |
-| orslice_cdmff | fs | CLK->Q rise 0.3563 fall 0.2378; setup 0.0051 hold 0.4687; C(CLK) 5.83; leakage 5.26337 |
-| orslice_cdmff | tt_n40C | CLK->Q rise 0.3423 fall 0.1667; setup 0.0000 hold 0.3494; C(CLK) 5.74; leakage 0.04061 |
-| orslice_cdmff | tt_125C | CLK->Q rise 0.3475 fall 0.2263; setup 0.0095 hold 0.1611; C(CLK) 5.86; leakage 91.70130 |
+| orslice_xor3 | tt_n40C | not characterized |
+| orslice_xor3 | tt_125C | not characterized |
+| orslice_cdmff | tt | CLK->Q rise 0.4774 fall 0.3977; setup -0.0352 hold 0.0623; C(CLK) 7.49; leakage 1.63828 |
+| orslice_cdmff | ss | CLK->Q rise 0.7202 fall 0.6782; setup -0.0549 hold 0.0974; C(CLK) 7.41; leakage 8.86958 |
+| orslice_cdmff | ff | CLK->Q rise 0.3785 fall 0.2552; setup -0.0176 hold 0.0403; C(CLK) 7.55; leakage 0.42630 |
+| orslice_cdmff | sf | CLK->Q rise 0.4780 fall 0.4227; setup -0.0234 hold 0.0637; C(CLK) 7.45; leakage 0.22947 |
+| orslice_cdmff | fs | CLK->Q rise 0.4923 fall 0.3923; setup -0.0337 hold 0.0593; C(CLK) 7.52; leakage 9.26148 |
+| orslice_cdmff | tt_n40C | not characterized |
+| orslice_cdmff | tt_125C | not characterized |
 | orslice_cdff | tt | CLK->Q rise 0.3572 fall 0.2983; setup -0.2549 hold 0.6196; C(CLK) 6.62; leakage 1.10326 |
 | orslice_cdff | ss | CLK->Q rise 0.5638 fall 0.4804; setup -0.4043 hold 0.9368; C(CLK) 6.58; leakage 6.12967 |
 | orslice_cdff | ff | CLK->Q rise 0.2590 fall 0.2128; setup -0.1846 hold 0.4255; C(CLK) 6.66; leakage 0.28510 |
 | orslice_cdff | sf | CLK->Q rise 0.3480 fall 0.2791; setup -0.2446 hold 0.6680; C(CLK) 6.56; leakage 0.16138 |
 | orslice_cdff | fs | CLK->Q rise 0.3772 fall 0.3281; setup -0.2695 hold 0.5896; C(CLK) 6.67; leakage 6.69918 |
-| orslice_cdff | tt_n40C | CLK->Q rise 0.3496 fall 0.2879; setup -0.2483 hold 0.6233; C(CLK) 6.58; leakage 0.05520 |
-| orslice_cdff | tt_125C | CLK->Q rise 0.3657 fall 0.3135; setup -0.2629 hold 0.6130; C(CLK) 6.68; leakage 113.59319 |
-| orslice_mt_cpsff | tt | CLK->Q rise 0.2547 fall 0.2157; setup -0.0388 hold 0.7068; C(CLK) 5.61; leakage 0.89249 |
-| orslice_mt_cpsff | ss | CLK->Q rise 0.3780 fall 0.4919; setup -0.0593 hold 1.2913; C(CLK) 5.54; leakage 4.93569 |
-| orslice_mt_cpsff | ff | CLK->Q rise 0.2026 fall 0.1260; setup -0.0286 hold 0.3721; C(CLK) 5.67; leakage 0.23566 |
-| orslice_mt_cpsff | sf | CLK->Q rise 0.2626 fall 0.1617; setup -0.0374 hold 0.6709; C(CLK) 5.62; leakage 0.13453 |
-| orslice_mt_cpsff | fs | CLK->Q rise 0.2588 fall 0.3410; setup -0.0417 hold 0.7178; C(CLK) 5.61; leakage 5.26820 |
-| orslice_mt_cpsff | tt_n40C | CLK->Q rise 0.2560 fall 0.1924; setup -0.0352 hold 0.9492; C(CLK) 5.58; leakage 0.04538 |
-| orslice_mt_cpsff | tt_125C | CLK->Q rise 0.2646 fall 0.2693; setup -0.0439 hold 0.6233; C(CLK) 5.65; leakage 91.84132 |
-| orslice_mt_cpsff_hdr | tt | CLK->Q rise 0.3082 fall 0.1481; setup -0.0505 hold 0.1487; C(CLK) 5.06; leakage 0.90100 |
-| orslice_mt_cpsff_hdr | ss | CLK->Q rise 0.4540 fall 0.2751; setup -0.0798 hold 0.3384; C(CLK) 4.99; leakage 4.95506 |
-| orslice_mt_cpsff_hdr | ff | CLK->Q rise 0.2539 fall 0.0944; setup -0.0337 hold 0.0872; C(CLK) 5.12; leakage 0.24955 |
-| orslice_mt_cpsff_hdr | sf | CLK->Q rise 0.3300 fall 0.1201; setup -0.0447 hold 0.1384; C(CLK) 5.07; leakage 0.14288 |
-| orslice_mt_cpsff_hdr | fs | CLK->Q rise 0.3080 fall 0.1947; setup -0.0557 hold 0.2197; C(CLK) 5.06; leakage 5.27977 |
-| orslice_mt_cpsff_hdr | tt_n40C | CLK->Q rise 0.3249 fall 0.1361; setup -0.0447 hold 0.1758; C(CLK) 5.03; leakage 0.05373 |
-| orslice_mt_cpsff_hdr | tt_125C | CLK->Q rise 0.3127 fall 0.1701; setup -0.0586 hold 0.1362; C(CLK) 5.11; leakage 92.02275 |
+| orslice_cdff | tt_n40C | not characterized |
+| orslice_cdff | tt_125C | not characterized |
+| orslice_mt_cpsff | tt | CLK->Q rise 0.4568 fall 0.4771; setup -0.0557 hold 0.3691; C(CLK) 5.33; leakage 1.64358 |
+| orslice_mt_cpsff | ss | CLK->Q rise 0.7063 fall 0.7905; setup -0.0908 hold 0.6248; C(CLK) 5.26; leakage 8.88643 |
+| orslice_mt_cpsff | ff | CLK->Q rise 0.3493 fall 0.3042; setup -0.0300 hold 0.2336; C(CLK) 5.39; leakage 0.43192 |
+| orslice_mt_cpsff | sf | CLK->Q rise 0.4487 fall 0.5104; setup -0.0476 hold 0.3083; C(CLK) 5.33; leakage 0.23559 |
+| orslice_mt_cpsff | fs | CLK->Q rise 0.4805 fall 0.4653; setup -0.0571 hold 0.3560; C(CLK) 5.33; leakage 9.26628 |
+| orslice_mt_cpsff | tt_n40C | not characterized |
+| orslice_mt_cpsff | tt_125C | not characterized |
+| orslice_mt_cpsff_hdr | tt | CLK->Q rise 0.5668 fall 0.6129; setup -0.0703 hold 0.3083; C(CLK) 5.49; leakage 1.65209 |
+| orslice_mt_cpsff_hdr | ss | CLK->Q rise 0.8507 fall 0.9985; setup -0.1157 hold 0.4666; C(CLK) 5.42; leakage 8.90993 |
+| orslice_mt_cpsff_hdr | ff | CLK->Q rise 0.4519 fall 0.3999; setup -0.0505 hold 0.1941; C(CLK) 5.55; leakage 0.44582 |
+| orslice_mt_cpsff_hdr | sf | CLK->Q rise 0.5864 fall 0.6824; setup -0.0681 hold 0.3479; C(CLK) 5.50; leakage 0.24394 |
+| orslice_mt_cpsff_hdr | fs | CLK->Q rise 0.5711 fall 0.5823; setup -0.0776 hold 0.2739; C(CLK) 5.48; leakage 9.27757 |
+| orslice_mt_cpsff_hdr | tt_n40C | not characterized |
+| orslice_mt_cpsff_hdr | tt_125C | not characterized |
 | orslice_eq4 | tt | worst delay 0.5931; leakage 2.01195 |
 | orslice_eq4 | ss | worst delay 0.9167; leakage 11.42805 |
 | orslice_eq4 | ff | worst delay 0.4172; leakage 0.53141 |
 | orslice_eq4 | sf | worst delay 0.6662; leakage 0.29859 |
 | orslice_eq4 | fs | worst delay 0.5636; leakage 12.29085 |
-| orslice_eq4 | tt_n40C | worst delay 0.6051; leakage 0.08866 |
-| orslice_eq4 | tt_125C | worst delay 0.5808; leakage 220.40232 |
+| orslice_eq4 | tt_n40C | not characterized |
+| orslice_eq4 | tt_125C | not characterized |
 | orslice_pulsegen | tt | worst delay 0.6169; leakage 1.17701 |
 | orslice_pulsegen | ss | worst delay 0.9035; leakage 5.92763 |
 | orslice_pulsegen | ff | worst delay 0.4517; leakage 0.33283 |
 | orslice_pulsegen | sf | worst delay 0.6489; leakage 0.18252 |
 | orslice_pulsegen | fs | worst delay 0.6031; leakage 5.96066 |
-| orslice_pulsegen | tt_n40C | worst delay 0.6304; leakage 0.03135 |
-| orslice_pulsegen | tt_125C | worst delay 0.5994; leakage 130.45104 |
-| orslice_cpsff_sh | tt | CLK->Q rise 0.3286 fall 0.2813; setup -0.0615 hold 0.7668; C(CLK) 2.17; leakage 0.88464 |
-| orslice_cpsff_sh | ss | CLK->Q rise 0.5183 fall 0.5948; setup -0.1084 hold 1.4260; C(CLK) 2.15; leakage 4.82127 |
-| orslice_cpsff_sh | ff | CLK->Q rise 0.2540 fall 0.1674; setup -0.0403 hold 0.3552; C(CLK) 2.19; leakage 0.22156 |
-| orslice_cpsff_sh | sf | CLK->Q rise 0.3236 fall 0.2066; setup -0.0513 hold 0.5229; C(CLK) 2.18; leakage 0.12132 |
-| orslice_cpsff_sh | fs | CLK->Q rise 0.3549 fall 0.4235; setup -0.0747 hold 0.7954; C(CLK) 2.15; leakage 4.95560 |
-| orslice_cpsff_sh | tt_n40C | CLK->Q rise 0.3289 fall 0.2574; setup -0.0586 hold 1.0400; C(CLK) 2.16; leakage 0.03455 |
-| orslice_cpsff_sh | tt_125C | CLK->Q rise 0.3407 fall 0.3314; setup -0.0688 hold 0.6592; C(CLK) 2.17; leakage 89.16890 |
-| orslice_cdmff_sh | tt | CLK->Q rise 0.2940 fall 0.1861; setup -0.0037 hold 0.4080; C(CLK) 4.60; leakage 0.86530 |
-| orslice_cdmff_sh | ss | CLK->Q rise 0.4440 fall 0.3348; setup -0.0059 hold 0.8394; C(CLK) 4.57; leakage 4.79748 |
-| orslice_cdmff_sh | ff | CLK->Q rise 0.2347 fall 0.1228; setup -0.0044 hold 0.0593; C(CLK) 4.63; leakage 0.21502 |
-| orslice_cdmff_sh | sf | CLK->Q rise 0.2951 fall 0.1535; setup -0.0022 hold 0.0894; C(CLK) 4.58; leakage 0.11441 |
-| orslice_cdmff_sh | fs | CLK->Q rise 0.3056 fall 0.2399; setup -0.0051 hold 0.4995; C(CLK) 4.62; leakage 4.94996 |
-| orslice_cdmff_sh | tt_n40C | CLK->Q rise 0.2973 fall 0.1642; setup -0.0059 hold 0.5310; C(CLK) 4.57; leakage 0.02940 |
-| orslice_cdmff_sh | tt_125C | CLK->Q rise 0.2981 fall 0.2269; setup 0.0007 hold 0.1172; C(CLK) 4.63; leakage 89.05018 |
-| orslice_cdff_sh | tt | CLK->Q rise 0.1909 fall 0.1022; setup -0.0476 hold 0.3896; C(CLK) 4.87; leakage 0.69313 |
-| orslice_cdff_sh | ss | CLK->Q rise 0.2989 fall 0.1680; setup -0.0813 hold 0.5200; C(CLK) 4.80; leakage 3.76963 |
-| orslice_cdff_sh | ff | CLK->Q rise 0.1392 fall 0.0719; setup -0.0344 hold 0.2622; C(CLK) 4.92; leakage 0.18063 |
-| orslice_cdff_sh | sf | CLK->Q rise 0.1842 fall 0.0866; setup -0.0417 hold 0.4226; C(CLK) 4.85; leakage 0.10120 |
-| orslice_cdff_sh | fs | CLK->Q rise 0.2026 fall 0.1217; setup -0.0571 hold 0.3640; C(CLK) 4.88; leakage 4.01187 |
-| orslice_cdff_sh | tt_n40C | CLK->Q rise 0.1833 fall 0.0934; setup -0.0432 hold 0.4189; C(CLK) 4.81; leakage 0.03173 |
-| orslice_cdff_sh | tt_125C | CLK->Q rise 0.1994 fall 0.1154; setup -0.0557 hold 0.3472; C(CLK) 4.91; leakage 71.31750 |
+| orslice_pulsegen | tt_n40C | not characterized |
+| orslice_pulsegen | tt_125C | not characterized |
+| orslice_cpsff_sh | tt | CLK->Q rise 0.5120 fall 0.5834; setup -0.0967 hold 0.3296; C(CLK) 2.90; leakage 1.63521 |
+| orslice_cpsff_sh | ss | CLK->Q rise 0.8111 fall 0.9768; setup -0.1685 hold 0.5750; C(CLK) 2.88; leakage 8.77553 |
+| orslice_cpsff_sh | ff | CLK->Q rise 0.3890 fall 0.3726; setup -0.0615 hold 0.1978; C(CLK) 2.92; leakage 0.41771 |
+| orslice_cpsff_sh | sf | CLK->Q rise 0.4915 fall 0.6067; setup -0.0813 hold 0.3171; C(CLK) 2.92; leakage 0.22236 |
+| orslice_cpsff_sh | fs | CLK->Q rise 0.5555 fall 0.5864; setup -0.1128 hold 0.3428; C(CLK) 2.89; leakage 8.95364 |
+| orslice_cpsff_sh | tt_n40C | not characterized |
+| orslice_cpsff_sh | tt_125C | not characterized |
+| orslice_cdmff_sh | tt | CLK->Q rise 0.4980 fall 0.4276; setup -0.0051 hold 0.1348; C(CLK) 4.58; leakage 1.61641 |
+| orslice_cdmff_sh | ss | CLK->Q rise 0.7625 fall 0.7280; setup -0.0110 hold 0.2336; C(CLK) 4.52; leakage 8.75000 |
+| orslice_cdmff_sh | ff | CLK->Q rise 0.3889 fall 0.2776; setup -0.0073 hold 0.0842; C(CLK) 4.57; leakage 0.41159 |
+| orslice_cdmff_sh | sf | CLK->Q rise 0.4905 fall 0.4331; setup -0.0095 hold 0.1238; C(CLK) 4.56; leakage 0.21578 |
+| orslice_cdmff_sh | fs | CLK->Q rise 0.5209 fall 0.4476; setup -0.0154 hold 0.1531; C(CLK) 4.62; leakage 8.94805 |
+| orslice_cdmff_sh | tt_n40C | not characterized |
+| orslice_cdmff_sh | tt_125C | not characterized |
+| orslice_cdff_sh | tt | CLK->Q rise 0.1910 fall 0.1022; setup -0.0476 hold 0.3896; C(CLK) 4.87; leakage 0.69313 |
+| orslice_cdff_sh | ss | CLK->Q rise 0.2992 fall 0.1681; setup -0.0813 hold 0.5200; C(CLK) 4.79; leakage 3.76963 |
+| orslice_cdff_sh | ff | not characterized |
+| orslice_cdff_sh | sf | CLK->Q rise 0.1843 fall 0.0867; setup -0.0417 hold 0.4226; C(CLK) 4.84; leakage 0.10120 |
+| orslice_cdff_sh | fs | not characterized |
+| orslice_cdff_sh | tt_n40C | not characterized |
+| orslice_cdff_sh | tt_125C | not characterized |
 | orslice_chgdet | tt | worst delay 0.3194; leakage 0.77827 |
 | orslice_chgdet | ss | worst delay 0.4818; leakage 4.31764 |
 | orslice_chgdet | ff | worst delay 0.2314; leakage 0.21086 |
 | orslice_chgdet | sf | worst delay 0.3643; leakage 0.12095 |
 | orslice_chgdet | fs | worst delay 0.2985; leakage 4.18858 |
-| orslice_chgdet | tt_n40C | worst delay 0.3287; leakage 0.02966 |
-| orslice_chgdet | tt_125C | worst delay 0.3113; leakage 91.16979 |
-| orslice_cpsff_svl2 | tt | CLK->Q rise 0.2583 fall 0.1902; setup -0.0352 hold 0.6292; C(CLK) 5.58; leakage 0.91546 |
-| orslice_cpsff_svl2 | ss | CLK->Q rise 0.3911 fall 0.3809; setup -0.0535 hold 1.1733; C(CLK) 5.51; leakage 4.96048 |
-| orslice_cpsff_svl2 | ff | CLK->Q rise 0.2003 fall 0.1165; setup -0.0242 hold 0.3164; C(CLK) 5.64; leakage 0.26189 |
-| orslice_cpsff_svl2 | sf | CLK->Q rise 0.2607 fall 0.1493; setup -0.0300 hold 0.5793; C(CLK) 5.53; leakage 0.15577 |
-| orslice_cpsff_svl2 | fs | CLK->Q rise 0.2674 fall 0.2732; setup -0.0381 hold 0.6409; C(CLK) 5.51; leakage 5.29276 |
-| orslice_cpsff_svl2 | tt_n40C | CLK->Q rise 0.2561 fall 0.1692; setup -0.0315 hold 0.9617; C(CLK) 5.55; leakage 0.06664 |
-| orslice_cpsff_svl2 | tt_125C | CLK->Q rise 0.2714 fall 0.2340; setup -0.0396 hold 0.5566; C(CLK) 5.62; leakage 91.90697 |
+| orslice_chgdet | tt_n40C | not characterized |
+| orslice_chgdet | tt_125C | not characterized |
+| orslice_cpsff_svl2 | tt | CLK->Q rise 0.4962 fall 0.5192; setup -0.0667 hold 0.3545; C(CLK) 5.67; leakage 1.66656 |
+| orslice_cpsff_svl2 | ss | CLK->Q rise 0.7672 fall 0.8730; setup -0.1099 hold 0.6746; C(CLK) 5.60; leakage 8.91404 |
+| orslice_cpsff_svl2 | ff | CLK->Q rise 0.3785 fall 0.3293; setup -0.0439 hold 0.1875; C(CLK) 5.73; leakage 0.45815 |
+| orslice_cpsff_svl2 | sf | CLK->Q rise 0.4879 fall 0.5543; setup -0.0615 hold 0.3274; C(CLK) 5.68; leakage 0.25683 |
+| orslice_cpsff_svl2 | fs | CLK->Q rise 0.5213 fall 0.5063; setup -0.0754 hold 0.3750; C(CLK) 5.66; leakage 9.29084 |
+| orslice_cpsff_svl2 | tt_n40C | not characterized |
+| orslice_cpsff_svl2 | tt_125C | not characterized |
 | orslice_buf_2 | tt | worst delay 0.1146; leakage 0.61163 |
 | orslice_buf_2 | ss | worst delay 0.1596; leakage 3.42372 |
 | orslice_buf_2 | ff | worst delay 0.0895; leakage 0.15329 |
 | orslice_buf_2 | sf | worst delay 0.1260; leakage 0.07678 |
 | orslice_buf_2 | fs | worst delay 0.1093; leakage 3.58999 |
-| orslice_buf_2 | tt_n40C | worst delay 0.1228; leakage 0.01530 |
-| orslice_buf_2 | tt_125C | worst delay 0.1076; leakage 63.07317 |
+| orslice_buf_2 | tt_n40C | not characterized |
+| orslice_buf_2 | tt_125C | not characterized |
+
+## Failed characterization jobs
+
+- orslice_cdff_sh/ff/arc/4: orslice_cdff_sh ff slew 0.282311 ns: Q load 0.0235923 pF edge 2: no capture (1.950 V before CLK falls)
+- orslice_cdff_sh/fs/arc/4: orslice_cdff_sh fs slew 0.282311 ns: Q load 0.0235923 pF edge 2: no capture (1.800 V before CLK falls)
 
 ## Time
 
-1309 s wall, 3135 s CPU (the driver and all its children: ngspice, Icarus, Magic when a cell is rebuilt), JOBS=4, load average at the end 1.2, 8 cores. Not part of `make test`.
-
-## Notes on this run (hand-written, 2026-12-16)
-- The numbers above are one complete set: every library cell (16) at all five corners, functional check, Liberty
-  and OpenSTA (shift4 and the register path through every combinational cell), 0 failures. The run above is the
-  last of five on the same tree; each reused the jobs of the earlier ones whose netlist and deck were unchanged
-  (CORNERS_REUSE, the changed cells' jobs taken out of the reuse file):
-  1. 12 cells (cdmff, cdmff_sh, cpsff_svl2 were being changed): 2797 s wall, 8369 s CPU, JOBS=4; 116 passed, 5 failed.
-  2. the three changed cells plus cpsff, cpsff_sh, cdff_sh after the fixes below: 1890 s wall, 5726 s CPU, JOBS=4;
-     150 passed, 1 failed (cpsff_svl2 standby at sf).
-  3. cpsff_svl2 after its 20 ms hold: 328 s wall, 1392 s CPU, JOBS=5; 151 passed, 0 failed.
-  4. orslice_buf_2 added: 183 s wall, 414 s CPU, JOBS=3; 161 passed, 0 failed.
-  5. cdff, cdff_sh, cdmff_sh again after every flip-flop deck starts from the captured state: the run above.
-  A complete `make corners` from scratch is therefore about 15,500 s of CPU: about 2 h 10 min wall with 2 jobs on two
-  free cores, about 50 min with JOBS=5 on six. It is not part of `make test` (60 min on 2 cores for everything).
-- Failures found and fixed (no threshold changed; each cell's sim/cells.json notes and datasheet say why):
-  - orslice_cdmff at ff: leakage with CLK = 1, Q = 0 rose 48 -> 53 uW (X floating, a crowbar through P2): X keeper
-    (schematics/cdmff.cdl), now 0.18 / 0.26 nW.
-  - orslice_cpsff_svl2 at ff, 0.65 ns CLK slew: no capture of a 0: M5 0.84 um as cpsff.
-  - orslice_cpsff (fs, Q = 1 leakage states) and orslice_cpsff_sh (sf, tt_n40C: every constraint deck): the deck's
-    DC operating point sat at the latch's balance point and the first edge did not capture D = 1; every flip-flop
-    deck now starts from the captured state (sim/characterize.py starts_captured).
-  - orslice_cdff_sh at fs, PULSE slew 0.65 ns: no capture; a pulse of the generator's width with 0.65 ns edges never
-    reaches the rail, and the generator's own PULSE transition is at most 0.253 ns: the PULSE slews stop at 0.282 ns
-    (max_transition) at every corner.
-  - orslice_cpsff_svl2 at sf: standby current still rising 9 % inside a 2 ms hold: held 20 ms.
+(run still going: 3 of 5 corners written) 4780 s wall, 25199 s CPU (the driver and all its children: ngspice, Icarus, Magic when a cell is rebuilt), JOBS=6, load average at the end 3.4, 8 cores. Not part of `make test`.
