@@ -205,8 +205,9 @@ and how it was sized): MOY (a skewed inverter, n 0.42 / p 1.6 um: its high trip 
 MOQ (the Q driver, n 0.65 / p 1.0, the kit dfxtp_1's output inverter) and MOB (QB = not Q, n 0.42 / p 0.84), on the
 cell's own (virtual) rails; 6 transistors, none clocked, so the clocked counts stay 4 / 7 / 13. The stage is the last
 floorplan block, next to the Q/QB pins (`CellSpec::library`, `out_stage`). Benches that start a flop in a stored state
-set QL/QBL with their `.ic` (`sim/bench.py latch_ic`). The output tables now reach the kit's 61.8 fF (cdff_sh: cdff's
-23.6 fF); characterization fails loudly if any table point does not capture or settle. Two circuits changed with it
+set QL/QBL with their `.ic` (`sim/bench.py latch_ic`). The output tables now reach the kit's 61.8 fF (cdff_sh, whose
+Q is static already: 9.0 fF, from 3; with cdff's 23.6 fF `make corners` found no capture at ff and fs with the 0.28 ns
+PULSE slew); characterization fails loudly if any table point does not capture or settle. Two circuits changed with it
 on their new layouts: CDMFF's X keeper is always on (above) and its N7 is 0.84 um (`schematics/cdmff.cdl`: with 0.42 um
 the extracted cell did not capture a 0 with a 0.65 ns CLK slew at tt).
 
@@ -330,10 +331,12 @@ Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within
   0.82 ns at ss), so no flop output needs a buffer;
 - five `slew buffers` (orslice_buf_2, end of `block.v`) sit on the branches of xor3/xnor2 outputs into flop D pins: a
   flip-flop's D takes at most 0.65 ns (the slews its setup and hold are characterized at), and rx, rv, rp, rs, rc and
-  rm's D pins saw 0.70-1.24 ns at ss without them.
-Routed (98 um die): tt setup / hold +1.750 / +0.283 ns, ss +1.563 / +0.226 ns (worst ss setup rc/D), 0 pins past a
-max_transition or max_capacitance limit at tt and at ss (closest: h3r/Q 17.0 of 23.6 fF, rb3/D 0.507 of 0.651 ns at
-ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`reports/block.md`, `tests/run_block.py`, 93 passed, 0 failed, JOBS=3).
+  rm's D pins saw 0.70-1.24 ns at ss without them; one output buffer takes h3r's Q (orslice_cdff_sh, 9.0 fF at most)
+  to its port, whose route took 17 fF.
+Routed (98 um die): tt setup / hold +1.604 / +0.283 ns, ss +1.395 / +0.226 ns (worst setup at h3), 0 pins past a
+max_transition or max_capacitance limit at tt and at ss (the rows nearest their limits in `reports/block.md`: h3r/Q
+4.6 of 9.0 fF, h3r/D 0.102 of 0.282 ns at ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`, 93
+passed, 0 failed).
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
 fuzzy zero of 1e-15 F). `flow/block_signoff.py` signs a block off at one corner (tt or ss: the committed Liberty, or
@@ -352,7 +355,7 @@ violations` ...) too. Before routing it runs the sign-off on:
 What the gates cannot see: a cell without Liberty has no limits on its pins. orslice_slice8 has none (`every cell of
 the block has Liberty (all arcs timed)` is a figure of the list; the sign-off leaves it unlinked by name, any other cell
 without Liberty stops it). Its outputs are its bits' latch nodes, with no output stage, and its own simulation
-(`sim/run_slice.py`) loads each with 2 fF; in the block they drive 5.1-25.7 fF of route and port load (the figure
+(`sim/run_slice.py`) loads each with 2 fF; in the block they drive 5.1-19.4 fF of route and port load (the figure
 `outputs of cells without Liberty load no more than the 2 fF their simulation covers`, unmet): whether the slice's bits
 capture at those loads is not checked. The Liberty sets no max_fanout, so OpenSTA checks none unless the constraints set
 one.

@@ -4,20 +4,20 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 
 | quantity | value |
 |---|---|
-| instances | orslice_tap 78, orslice_fill_8 109, orslice_fill_4 39, orslice_fill_2 44, orslice_fill_1 36, orslice_cpsff 11, orslice_xor2 2, orslice_xnor2 5, orslice_xor3 4, orslice_eq4 1, orslice_cdff 1, orslice_cdmff 1, orslice_mt_cpsff_hdr 1, orslice_mt_cpsff 1, orslice_cpsff_svl2 1, orslice_chgdet 1, orslice_pulsegen 1, orslice_cpsff_sh 1, orslice_cdmff_sh 1, orslice_cdff_sh 1, orslice_slice8 1, orslice_buf_2 23 |
+| instances | orslice_tap 78, orslice_fill_8 110, orslice_fill_4 36, orslice_fill_2 41, orslice_fill_1 37, orslice_cpsff 11, orslice_xor2 2, orslice_xnor2 5, orslice_xor3 4, orslice_eq4 1, orslice_cdff 1, orslice_cdmff 1, orslice_mt_cpsff_hdr 1, orslice_mt_cpsff 1, orslice_cpsff_svl2 1, orslice_chgdet 1, orslice_pulsegen 1, orslice_cpsff_sh 1, orslice_cdmff_sh 1, orslice_cdff_sh 1, orslice_slice8 1, orslice_buf_2 24 |
 | floorplan | 98 x 98 um die, site unithddbl, tap columns every 28.06 um, met1 rails + 0.48 um met4 straps over the tap columns (VGND/VPWR alternating), signals on met1-met3 |
 | clock | routed as a signal net (no clock tree: the library's one buffer, orslice_buf_2, delays the hold-critical data inputs) |
 | detailed route DRC violations | 0 |
-| tt: worst setup / hold slack (ns), clock 5.0 ns | 1.750 / 0.283 |
-| tt: clock net load (pF, min-max) | 21 pins: pin 0.10245-0.10253, wire 0.06901-0.06901, total 0.17145-0.17153 |
-| tt: max_slew violations (ns) | 0 (worst h3r/D 0.0747 ns <= 0.2823 ns) |
-| tt: max_capacitance violations (fF) | 0 (worst h3r/Q 17.0 fF <= 23.6 fF) |
+| tt: worst setup / hold slack (ns), clock 5.0 ns | 1.604 / 0.283 |
+| tt: clock net load (pF, min-max) | 21 pins: pin 0.10245-0.10253, wire 0.06974-0.06974, total 0.17219-0.17227 |
+| tt: max_slew violations (ns) | 0 (worst h3r/D 0.0748 ns <= 0.2823 ns) |
+| tt: max_capacitance violations (fF) | 0 (worst h3r/Q 4.6 fF <= 9.0 fF) |
 | tt: max_fanout violations | not checked: no limit in the Liberty or the constraints |
 | tt: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | pass |
-| ss: worst setup / hold slack (ns), clock 5.0 ns | 1.563 / 0.226 |
-| ss: clock net load (pF, min-max) | 21 pins: pin 0.10122-0.10125, wire 0.06901, total 0.17022-0.17025 |
-| ss: max_slew violations (ns) | 0 (worst rb3/D 0.5065 ns <= 0.6507 ns) |
-| ss: max_capacitance violations (fF) | 0 (worst h3r/Q 17.0 fF <= 23.6 fF) |
+| ss: worst setup / hold slack (ns), clock 5.0 ns | 1.395 / 0.226 |
+| ss: clock net load (pF, min-max) | 21 pins: pin 0.10122-0.10125, wire 0.06974-0.06974, total 0.17096-0.17099 |
+| ss: max_slew violations (ns) | 0 (worst h3r/D 0.1022 ns <= 0.2823 ns) |
+| ss: max_capacitance violations (fF) | 0 (worst h3r/Q 4.6 fF <= 9.0 fF) |
 | ss: max_fanout violations | not checked: no limit in the Liberty or the constraints |
 | ss: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | pass |
 | timing sign-off over tt, ss | pass |
@@ -25,4 +25,4 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | Magic DRC (full), merged GDS | 0 errors |
 | KLayout sky130A_mr.drc, merged GDS | 0 errors |
 | netgen LVS | Circuits match uniquely. |
-| stage time | 207 s wall, 222 s CPU (tools) |
+| stage time | 376 s wall, 386 s CPU (tools) |
