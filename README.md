@@ -327,8 +327,8 @@ over max_capacitance (Q 24-32 fF against 3 fF) and 19-22 pins over max_transitio
 figures while it passed; at those loads eight of the registers did not capture a 0 (issue 28).
 
 Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within them:
-- the flip-flops drive their pins through an output stage (above: Q max_capacitance 61.8 fF, output transitions under
-  0.82 ns at ss), so no flop output needs a buffer;
+- the CPSFF and CDMFF families drive their pins through an output stage (above: Q max_capacitance 61.8 fF, output
+  transitions under 0.82 ns at ss), so none of their outputs needs a buffer;
 - five `slew buffers` (orslice_buf_2, end of `block.v`) sit on the branches of xor3/xnor2 outputs into flop D pins: a
   flip-flop's D takes at most 0.65 ns (the slews its setup and hold are characterized at), and rx, rv, rp, rs, rc and
   rm's D pins saw 0.70-1.24 ns at ss without them; one output buffer takes h3r's Q (orslice_cdff_sh, 9.0 fF at most)
