@@ -541,7 +541,12 @@ at ff had not finished after 3600 s).
 The corner Liberty files are build-only (`build/corners/liberty/`, not committed): one corner of the 15-cell library
 is about an hour of two ngspice jobs, so keeping five committed files equal to the layout would cost hours of
 simulation on every template change, and even a ci-subset check per corner would add ~5x the tt subset to `make
-test`. `make corners` is not part of `make test`. Measured on 2026-12-16 (reports/corners.md): all 16 cells at all five
+test`. `make corners` is not part of `make test`. Measured on 2026-12-17, with the flip-flops' output stage (issue 28;
+reports/corners.md, `JOBS=6 taskset -c 2-7 make corners`, 7297 s wall): 168 passed, 3 failed: orslice_cdff_sh's Q into
+23.6 fF with the 0.28 ns PULSE slew did not capture a 0 at ff, fs and tt_125C (every other cell and load passed at
+every corner). Its tables now stop at 9.0 fF, and `CORNER_CELLS=orslice_cdff_sh REPORT=0 JOBS=7 make corners` passed
+(11 passed, 0 failed, 1190 s wall: functional and Liberty at all five corners); reports/corners.md is the full run's,
+with the 23.6 fF tables. Before it, on 2026-12-16: all 16 cells at all five
 corners, 80 functional checks, five Liberty files of 16 cells each and their OpenSTA checks, 171 passed, 0 failed; from scratch about
 15,500 s of CPU: about 2 h 10 min with two jobs on two free cores, about 50 min with JOBS=5 on six. `CORNERS_LIBERTY=0`
 runs the functional checks only (about 5 min), `CORNERS_REUSE=results.json` takes the finished jobs of an earlier run.

@@ -130,84 +130,84 @@ Flip-flops: Q cell_rise / cell_fall (ns) at the cell's cap_slew_index and the fi
 | orslice_cpsff | sf | CLK->Q rise 0.4223 fall 0.4849; setup -0.0381 hold 0.1912; C(CLK) 5.42; leakage 0.23625 |
 | orslice_cpsff | fs | CLK->Q rise 0.4451 fall 0.4247; setup -0.0527 hold 0.1868; C(CLK) 5.41; leakage 9.26707 |
 | orslice_cpsff | tt_n40C | CLK->Q rise 0.4483 fall 0.5956; setup -0.0417 hold 0.2285; C(CLK) 5.41; leakage 0.06133 |
-| orslice_cpsff | tt_125C | not characterized |
+| orslice_cpsff | tt_125C | CLK->Q rise 0.4263 fall 0.3690; setup -0.0476 hold 0.1736; C(CLK) 5.46; leakage 171.78624 |
 | orslice_xor2 | tt | worst delay 0.2444; leakage 0.37904 |
 | orslice_xor2 | ss | worst delay 0.3561; leakage 2.44913 |
 | orslice_xor2 | ff | worst delay 0.1860; leakage 0.08637 |
 | orslice_xor2 | sf | worst delay 0.2624; leakage 0.05197 |
 | orslice_xor2 | fs | worst delay 0.2360; leakage 2.28409 |
 | orslice_xor2 | tt_n40C | worst delay 0.2571; leakage 0.01605 |
-| orslice_xor2 | tt_125C | not characterized |
+| orslice_xor2 | tt_125C | worst delay 0.2322; leakage 43.95866 |
 | orslice_xnor2 | tt | worst delay 0.2715; leakage 0.45634 |
 | orslice_xnor2 | ss | worst delay 0.4051; leakage 2.56180 |
 | orslice_xnor2 | ff | worst delay 0.1928; leakage 0.11806 |
 | orslice_xnor2 | sf | worst delay 0.3085; leakage 0.06501 |
 | orslice_xnor2 | fs | worst delay 0.2503; leakage 2.71547 |
 | orslice_xnor2 | tt_n40C | worst delay 0.2794; leakage 0.01736 |
-| orslice_xnor2 | tt_125C | not characterized |
+| orslice_xnor2 | tt_125C | worst delay 0.2628; leakage 48.92016 |
 | orslice_xor3 | tt | worst delay 0.4298; leakage 1.34546 |
 | orslice_xor3 | ss | worst delay 0.6359; leakage 7.64853 |
 | orslice_xor3 | ff | worst delay 0.3439; leakage 0.33541 |
 | orslice_xor3 | sf | worst delay 0.4682; leakage 0.18019 |
 | orslice_xor3 | fs | worst delay 0.4325; leakage 7.58943 |
 | orslice_xor3 | tt_n40C | worst delay 0.4871; leakage 0.04355 |
-| orslice_xor3 | tt_125C | not characterized |
+| orslice_xor3 | tt_125C | worst delay 0.4204; leakage 141.31769 |
 | orslice_cdmff | tt | CLK->Q rise 0.4774 fall 0.3977; setup -0.0352 hold 0.0623; C(CLK) 7.49; leakage 1.63828 |
 | orslice_cdmff | ss | CLK->Q rise 0.7202 fall 0.6782; setup -0.0549 hold 0.0974; C(CLK) 7.41; leakage 8.86958 |
 | orslice_cdmff | ff | CLK->Q rise 0.3785 fall 0.2552; setup -0.0176 hold 0.0403; C(CLK) 7.55; leakage 0.42630 |
 | orslice_cdmff | sf | CLK->Q rise 0.4780 fall 0.4227; setup -0.0234 hold 0.0637; C(CLK) 7.45; leakage 0.22947 |
 | orslice_cdmff | fs | CLK->Q rise 0.4923 fall 0.3923; setup -0.0337 hold 0.0593; C(CLK) 7.52; leakage 9.26148 |
 | orslice_cdmff | tt_n40C | CLK->Q rise 0.5005 fall 0.5987; setup -0.0454 hold 0.0476; C(CLK) 7.44; leakage 0.05653 |
-| orslice_cdmff | tt_125C | not characterized |
+| orslice_cdmff | tt_125C | CLK->Q rise 0.4709 fall 0.3415; setup -0.0308 hold 0.0688; C(CLK) 7.56; leakage 171.67945 |
 | orslice_cdff | tt | CLK->Q rise 0.3572 fall 0.2983; setup -0.2549 hold 0.6196; C(CLK) 6.62; leakage 1.10326 |
 | orslice_cdff | ss | CLK->Q rise 0.5638 fall 0.4804; setup -0.4043 hold 0.9368; C(CLK) 6.58; leakage 6.12967 |
 | orslice_cdff | ff | CLK->Q rise 0.2590 fall 0.2128; setup -0.1846 hold 0.4255; C(CLK) 6.66; leakage 0.28510 |
 | orslice_cdff | sf | CLK->Q rise 0.3480 fall 0.2791; setup -0.2446 hold 0.6680; C(CLK) 6.56; leakage 0.16138 |
 | orslice_cdff | fs | CLK->Q rise 0.3772 fall 0.3281; setup -0.2695 hold 0.5896; C(CLK) 6.67; leakage 6.69918 |
 | orslice_cdff | tt_n40C | CLK->Q rise 0.3496 fall 0.2879; setup -0.2483 hold 0.6233; C(CLK) 6.58; leakage 0.05520 |
-| orslice_cdff | tt_125C | not characterized |
+| orslice_cdff | tt_125C | CLK->Q rise 0.3657 fall 0.3135; setup -0.2629 hold 0.6130; C(CLK) 6.68; leakage 113.59319 |
 | orslice_mt_cpsff | tt | CLK->Q rise 0.4568 fall 0.4771; setup -0.0557 hold 0.3691; C(CLK) 5.33; leakage 1.64358 |
 | orslice_mt_cpsff | ss | CLK->Q rise 0.7063 fall 0.7905; setup -0.0908 hold 0.6248; C(CLK) 5.26; leakage 8.88643 |
 | orslice_mt_cpsff | ff | CLK->Q rise 0.3493 fall 0.3042; setup -0.0300 hold 0.2336; C(CLK) 5.39; leakage 0.43192 |
 | orslice_mt_cpsff | sf | CLK->Q rise 0.4487 fall 0.5104; setup -0.0476 hold 0.3083; C(CLK) 5.33; leakage 0.23559 |
 | orslice_mt_cpsff | fs | CLK->Q rise 0.4805 fall 0.4653; setup -0.0571 hold 0.3560; C(CLK) 5.33; leakage 9.26628 |
 | orslice_mt_cpsff | tt_n40C | CLK->Q rise 0.4664 fall 0.6554; setup -0.0527 hold 0.5625; C(CLK) 5.30; leakage 0.06104 |
-| orslice_mt_cpsff | tt_125C | not characterized |
+| orslice_mt_cpsff | tt_125C | CLK->Q rise 0.4657 fall 0.4047; setup -0.0615 hold 0.3047; C(CLK) 5.38; leakage 171.79757 |
 | orslice_mt_cpsff_hdr | tt | CLK->Q rise 0.5668 fall 0.6129; setup -0.0703 hold 0.3083; C(CLK) 5.49; leakage 1.65209 |
 | orslice_mt_cpsff_hdr | ss | CLK->Q rise 0.8507 fall 0.9985; setup -0.1157 hold 0.4666; C(CLK) 5.42; leakage 8.90993 |
 | orslice_mt_cpsff_hdr | ff | CLK->Q rise 0.4519 fall 0.3999; setup -0.0505 hold 0.1941; C(CLK) 5.55; leakage 0.44582 |
 | orslice_mt_cpsff_hdr | sf | CLK->Q rise 0.5864 fall 0.6824; setup -0.0681 hold 0.3479; C(CLK) 5.50; leakage 0.24394 |
 | orslice_mt_cpsff_hdr | fs | CLK->Q rise 0.5711 fall 0.5823; setup -0.0776 hold 0.2739; C(CLK) 5.48; leakage 9.27757 |
 | orslice_mt_cpsff_hdr | tt_n40C | CLK->Q rise 0.6230 fall 0.9300; setup -0.0688 hold 0.4043; C(CLK) 5.46; leakage 0.06939 |
-| orslice_mt_cpsff_hdr | tt_125C | not characterized |
+| orslice_mt_cpsff_hdr | tt_125C | CLK->Q rise 0.5429 fall 0.4888; setup -0.0776 hold 0.2644; C(CLK) 5.54; leakage 171.93078 |
 | orslice_eq4 | tt | worst delay 0.5931; leakage 2.01195 |
 | orslice_eq4 | ss | worst delay 0.9167; leakage 11.42805 |
 | orslice_eq4 | ff | worst delay 0.4172; leakage 0.53141 |
 | orslice_eq4 | sf | worst delay 0.6662; leakage 0.29859 |
 | orslice_eq4 | fs | worst delay 0.5636; leakage 12.29085 |
 | orslice_eq4 | tt_n40C | worst delay 0.6051; leakage 0.08866 |
-| orslice_eq4 | tt_125C | not characterized |
+| orslice_eq4 | tt_125C | worst delay 0.5808; leakage 220.40232 |
 | orslice_pulsegen | tt | worst delay 0.6169; leakage 1.17701 |
 | orslice_pulsegen | ss | worst delay 0.9035; leakage 5.92763 |
 | orslice_pulsegen | ff | worst delay 0.4517; leakage 0.33283 |
 | orslice_pulsegen | sf | worst delay 0.6489; leakage 0.18252 |
 | orslice_pulsegen | fs | worst delay 0.6031; leakage 5.96066 |
 | orslice_pulsegen | tt_n40C | worst delay 0.6304; leakage 0.03135 |
-| orslice_pulsegen | tt_125C | not characterized |
+| orslice_pulsegen | tt_125C | worst delay 0.5994; leakage 130.45104 |
 | orslice_cpsff_sh | tt | CLK->Q rise 0.5120 fall 0.5834; setup -0.0967 hold 0.3296; C(CLK) 2.90; leakage 1.63521 |
 | orslice_cpsff_sh | ss | CLK->Q rise 0.8111 fall 0.9768; setup -0.1685 hold 0.5750; C(CLK) 2.88; leakage 8.77553 |
 | orslice_cpsff_sh | ff | CLK->Q rise 0.3890 fall 0.3726; setup -0.0615 hold 0.1978; C(CLK) 2.92; leakage 0.41771 |
 | orslice_cpsff_sh | sf | CLK->Q rise 0.4915 fall 0.6067; setup -0.0813 hold 0.3171; C(CLK) 2.92; leakage 0.22236 |
 | orslice_cpsff_sh | fs | CLK->Q rise 0.5555 fall 0.5864; setup -0.1128 hold 0.3428; C(CLK) 2.89; leakage 8.95364 |
 | orslice_cpsff_sh | tt_n40C | CLK->Q rise 0.5253 fall 0.7619; setup -0.0923 hold 0.4058; C(CLK) 2.90; leakage 0.04992 |
-| orslice_cpsff_sh | tt_125C | not characterized |
+| orslice_cpsff_sh | tt_125C | CLK->Q rise 0.5192 fall 0.4961; setup -0.1121 hold 0.2959; C(CLK) 2.91; leakage 169.16121 |
 | orslice_cdmff_sh | tt | CLK->Q rise 0.4980 fall 0.4276; setup -0.0051 hold 0.1348; C(CLK) 4.58; leakage 1.61641 |
 | orslice_cdmff_sh | ss | CLK->Q rise 0.7625 fall 0.7280; setup -0.0110 hold 0.2336; C(CLK) 4.52; leakage 8.75000 |
 | orslice_cdmff_sh | ff | CLK->Q rise 0.3889 fall 0.2776; setup -0.0073 hold 0.0842; C(CLK) 4.57; leakage 0.41159 |
 | orslice_cdmff_sh | sf | CLK->Q rise 0.4905 fall 0.4331; setup -0.0095 hold 0.1238; C(CLK) 4.56; leakage 0.21578 |
 | orslice_cdmff_sh | fs | CLK->Q rise 0.5209 fall 0.4476; setup -0.0154 hold 0.1531; C(CLK) 4.62; leakage 8.94805 |
 | orslice_cdmff_sh | tt_n40C | CLK->Q rise 0.5184 fall 0.5584; setup -0.0190 hold 0.1230; C(CLK) 4.52; leakage 0.04533 |
-| orslice_cdmff_sh | tt_125C | not characterized |
+| orslice_cdmff_sh | tt_125C | CLK->Q rise 0.4922 fall 0.3874; setup 0.0007 hold 0.1509; C(CLK) 4.59; leakage 169.02695 |
 | orslice_cdff_sh | tt | CLK->Q rise 0.1910 fall 0.1022; setup -0.0476 hold 0.3896; C(CLK) 4.88; leakage 0.69313 |
 | orslice_cdff_sh | ss | CLK->Q rise 0.2990 fall 0.1680; setup -0.0813 hold 0.5200; C(CLK) 4.81; leakage 3.76963 |
 | orslice_cdff_sh | ff | not characterized |
@@ -221,27 +221,28 @@ Flip-flops: Q cell_rise / cell_fall (ns) at the cell's cap_slew_index and the fi
 | orslice_chgdet | sf | worst delay 0.3643; leakage 0.12095 |
 | orslice_chgdet | fs | worst delay 0.2985; leakage 4.18858 |
 | orslice_chgdet | tt_n40C | worst delay 0.3287; leakage 0.02966 |
-| orslice_chgdet | tt_125C | not characterized |
+| orslice_chgdet | tt_125C | worst delay 0.3113; leakage 91.16979 |
 | orslice_cpsff_svl2 | tt | CLK->Q rise 0.4962 fall 0.5192; setup -0.0667 hold 0.3545; C(CLK) 5.67; leakage 1.66656 |
 | orslice_cpsff_svl2 | ss | CLK->Q rise 0.7672 fall 0.8730; setup -0.1099 hold 0.6746; C(CLK) 5.60; leakage 8.91404 |
 | orslice_cpsff_svl2 | ff | CLK->Q rise 0.3785 fall 0.3293; setup -0.0439 hold 0.1875; C(CLK) 5.73; leakage 0.45815 |
 | orslice_cpsff_svl2 | sf | CLK->Q rise 0.4879 fall 0.5543; setup -0.0615 hold 0.3274; C(CLK) 5.68; leakage 0.25683 |
 | orslice_cpsff_svl2 | fs | CLK->Q rise 0.5213 fall 0.5063; setup -0.0754 hold 0.3750; C(CLK) 5.66; leakage 9.29084 |
 | orslice_cpsff_svl2 | tt_n40C | CLK->Q rise 0.5074 fall 0.7781; setup -0.0623 hold 0.6855; C(CLK) 5.64; leakage 0.08230 |
-| orslice_cpsff_svl2 | tt_125C | not characterized |
+| orslice_cpsff_svl2 | tt_125C | CLK->Q rise 0.5054 fall 0.4378; setup -0.0762 hold 0.2996; C(CLK) 5.72; leakage 171.88627 |
 | orslice_buf_2 | tt | worst delay 0.1146; leakage 0.61163 |
 | orslice_buf_2 | ss | worst delay 0.1596; leakage 3.42372 |
 | orslice_buf_2 | ff | worst delay 0.0895; leakage 0.15329 |
 | orslice_buf_2 | sf | worst delay 0.1260; leakage 0.07678 |
 | orslice_buf_2 | fs | worst delay 0.1093; leakage 3.58999 |
 | orslice_buf_2 | tt_n40C | worst delay 0.1228; leakage 0.01530 |
-| orslice_buf_2 | tt_125C | not characterized |
+| orslice_buf_2 | tt_125C | worst delay 0.1076; leakage 63.07317 |
 
 ## Failed characterization jobs
 
 - orslice_cdff_sh/ff/arc/4: orslice_cdff_sh ff slew 0.282311 ns: Q load 0.0235923 pF edge 2: no capture (1.950 V before CLK falls)
 - orslice_cdff_sh/fs/arc/4: orslice_cdff_sh fs slew 0.282311 ns: Q load 0.0235923 pF edge 2: no capture (1.800 V before CLK falls)
+- orslice_cdff_sh/tt_125C/arc/4: orslice_cdff_sh tt_125C slew 0.282311 ns: Q load 0.0235923 pF edge 2: no capture (1.800 V before CLK falls)
 
 ## Time
 
-(run still going: 4 of 5 corners written) 6157 s wall, 32625 s CPU (the driver and all its children: ngspice, Icarus, Magic when a cell is rebuilt), JOBS=6, load average at the end 3.4, 8 cores. Not part of `make test`.
+7297 s wall, 38806 s CPU (the driver and all its children: ngspice, Icarus, Magic when a cell is rebuilt), JOBS=6, load average at the end 1.7, 8 cores. Not part of `make test`.
