@@ -1,0 +1,684 @@
+"""Checkers of tests/libtruth.py for the output arcs and the pins: delay, transition, internal power and pin
+capacitance of combinational cells (timing_type combinational, combinational_rise), of cells with a latch group (a
+clock gate) and of flip-flops (ff group: rising_edge arcs, clock and data pin power and capacitance).
+
+Stimulus (written here, from the Liberty's own description of each cell):
+  combinational: one instance per (arc state, table point); the related input rises at 1 ns and falls half a
+    period later, the other inputs sit at a state that sensitizes the arc with the group's timing_sense (the cell's
+    function decides; a latch's IQ at its enabling value); the Liberty's table is the worst over those states.
+    Internal power (per related pin): supply energy of the edge minus 1/2 C V^2 per output toggle, the mean over
+    the states. Pin capacitance: charge through the input's source over each edge / VDD, mean over the states.
+  flip-flops: CLK edge 0 captures D = 0, edge 1 captures D = 1, edge 2 captures D = 0 (D moves in the middle of
+    the low phase); instances with D held at 0 and at 1 give the clock pin's no-change energy and charge per edge.
+    An output arc's internal energy is the edge's supply energy minus the clock's no-change energy minus 1/2 C V^2
+    of each output that toggles; Q and QB toggle together, so what is compared is the sum of the two groups'
+    entries the event spends (Q rise_power + QB fall_power, both at the loads of the instance).
+"""
+import json
+import os
+
+import libtruth as T
+
+GUARD = 20e-12
+
+
+def cap_slew(cell):
+    """The input slew at which the Liberty's pin capacitances were taken (sim/cells.json cap_slew_index, the cell's
+    description; the header names it), else the middle of the clock or first input's power index."""
+    cfg = json.load(open(os.path.join(T.REPO, "sim", "cells.json")))["cells"].get(cell.name, {})
+    if "slews" in cfg and "cap_slew_index" in cfg:
+        return cfg["slews"][cfg["cap_slew_index"]]
+    return 0.0531329
+
+
+def swings(w, y, a, b):
+    """(up, down): the largest rise and the largest fall of the running integral of y over [a, b]."""
+    t = w.t
+    q = lo = hi = up = down = 0.0
+    for k in range(1, len(t)):
+        x0, x1 = max(t[k - 1], a), min(t[k], b)
+        if x1 <= x0:
+            continue
+        q += (w.at(y, x0) + w.at(y, x1)) / 2 * (x1 - x0)
+        lo, hi = min(lo, q), max(hi, q)
+        up, down = max(up, q - lo), max(down, hi - q)
+    return up, down
+
+
+def fmt_pt(tbl, i, j):
+    s = f"[{i},{j}] slew {tbl.i1[i]:g}"
+    return s + (f" load {tbl.i2[j]:g}" if tbl.i2 else "")
+
+
+def out_load_index(cell, pin):
+    """First load index point of an output's tables (what the other outputs carry while one is indexed)."""
+    for g in cell.timing(pin):
+        for n in ("cell_rise", "cell_fall"):
+            tb = cell.table(pin, g, n)
+            if tb and tb.i2:
+                return tb.i2
+    return [0.0005]
+
+
+# ------------------------------------------------------------------------------------------------ combinational
+def sensitizing(cell, out, rel, sense, when=None):
+    """States of the other inputs under which OUT follows REL with SENSE ('positive_unate', 'negative_unate';
+    'non_unate': either). A latch's IQ is at its enabling value: the inputs that make data_in 1."""
+    fn = cell.pins[out].get("function")
+    others = [p for p in cell.inputs if p != rel and p not in cell.modes()]
+    res = []
+    for st in T.states(others):
+        env = dict(st, **cell.modes())
+        if cell.latch is not None:
+            if not T.logic(cell.latch.get("data_in"), env):
+                continue
+            env["IQ"], env["IQ_N"] = 1, 0
+        if when and not T.logic(when, dict(env, **{rel: 0})):
+            continue
+        lo, hi = T.logic(fn, dict(env, **{rel: 0})), T.logic(fn, dict(env, **{rel: 1}))
+        if lo == hi:
+            continue
+        s = "positive_unate" if hi else "negative_unate"
+        if sense in (s, "non_unate"):
+            res.append(st)
+    return res
+
+
+def comb_groups(cell):
+    """[(out, timing group)] of the combinational arcs (not the pulse outputs, see pulse_groups)."""
+    return [(o, g) for o in cell.outputs for g in cell.timing(o) if g.get("timing_type", "combinational") ==
+            "combinational"]
+
+
+def comb_window(slew, load, th):
+    r = T.ramp_full(slew, th)
+    H = 2.5e-9 + 2 * r + load * 60e-9          # load in pF: 0.077 pF -> +4.6 ns to settle
+    return r, H
+
+
+def comb_measure(lib, cell, rel, out, state, slew, load, wd):
+    """One instance: REL rises at e0 and falls at e1 with the other inputs at STATE, OUT loaded with LOAD (pF),
+    every other output at its first load point. Returns delay/transition of both output edges, the supply energy
+    of each edge window and the charge through REL's source on each edge."""
+    vdd, th = lib["vdd"], lib["th"]
+    r, H = comb_window(slew, load, th)
+    e0, e1 = 1e-9, 1e-9 + H
+    d = T.Deck(lib, f"{cell.name} {rel}->{out} {state} slew {slew} load {load}")
+    drives = {p: f"dc {v * vdd}" for p, v in dict(state, **cell.modes()).items()}
+    drives[rel] = T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)
+    loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
+    loads[out] = load
+    d.add(cell, "u", drives, loads)
+    d.watch("u", [out], [rel])
+    w = T.run(d, e1 + H, wd, "comb")
+    y = w.v("u", out)
+    res = {}
+    for k, (e, a, b) in enumerate(((e0, e0 - GUARD, e1 - GUARD), (e1, e1 - GUARD, e1 + H - GUARD))):
+        end = w.at(y, b)
+        rising = end > vdd / 2
+        if min(abs(end), abs(end - vdd)) > 0.02 * vdd:
+            return {"error": f"{rel} edge {k}: {out} not settled ({end:.3f} V)"}
+        t50, tr = T.edge_times(w, y, vdd, th, e, b, rising)
+        if t50 is None:
+            return {"error": f"{rel} edge {k}: {out} makes no full edge"}
+        thr = th["input_threshold_pct_rise" if k == 0 else "input_threshold_pct_fall"] / 100
+        t_in = e + thr * r
+        res[f"e{k}"] = {"out_rise": rising, "delay": (t50 - t_in) * 1e9, "tr": tr * 1e9,
+                        "energy": w.energy("u", vdd, a, b) * 1e12,
+                        "charge": abs(w.charge("u", rel, a, b)) * 1e12}
+    return res
+
+
+def comb_tasks(lib, cell):
+    tasks = []
+    vdd = lib["vdd"]
+    groups = comb_groups(cell)
+    # one measurement per (related pin, state, slew, load)
+    need = {}
+    for out, g in groups:
+        rel, sense, when = g.get("related_pin"), g.get("timing_sense", "non_unate"), g.get("when")
+        sts = sensitizing(cell, out, rel, sense, when)
+        if not sts:
+            tasks.append(T.Task(T.task_key(lib, cell, "nostate", out, rel, sense, when),
+                                lambda wd: {"error": "no input state sensitizes this arc"},
+                                lambda m: []))
+            continue
+        tb = cell.table(out, g, "cell_rise") or cell.table(out, g, "cell_fall")
+        for (i, j) in T.points(tb):
+            for st in sts:
+                need[(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j])] = None
+
+    def key(k):
+        return T.task_key(lib, cell, "comb", *k)
+
+    def mk(k):
+        rel, out, st, slew, load = k
+        return lambda wd: comb_measure(lib, cell, rel, out, json.loads(st), slew, load, wd)
+
+    # the measurements are shared by the judges below: one Task per measurement, and one judging Task per group
+    # that reads them from the cache-backed results (a Task's judge sees only its own measurement, so each group's
+    # judge gets a combined measurement task)
+    for out, g in groups:
+        rel, sense, when = g.get("related_pin"), g.get("timing_sense", "non_unate"), g.get("when")
+        sts = sensitizing(cell, out, rel, sense, when)
+        if not sts:
+            continue
+        tb = cell.table(out, g, "cell_rise") or cell.table(out, g, "cell_fall")
+        pts = T.points(tb)
+        ks = [(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]) for (i, j) in pts for st in sts]
+
+        def fn(wd, ks=ks):
+            out_ = {}
+            for n, k in enumerate(ks):
+                out_[json.dumps(k)] = mk(k)(os.path.join(wd, str(n)))
+            return out_
+
+        def judge(m, out=out, g=g, rel=rel, sense=sense, pts=pts, sts=sts):
+            es = []
+            where0 = f"pin {out} related {rel} {sense}" + (f" when {g.get('when')}" if g.get("when") else "")
+            for (i, j) in pts:
+                rs = []
+                for st in sts:
+                    r = m[json.dumps((rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]))]
+                    if "error" in r:
+                        es.append(T.entry(cell, f"{where0} {fmt_pt(tb, i, j)} state {st}", "error", None, None,
+                                          r["error"]))
+                        continue
+                    rs.append(r)
+                if not rs:
+                    continue
+                for name, kind, fld in (("cell_rise", "delay", "delay"), ("cell_fall", "delay", "delay"),
+                                        ("rise_transition", "transition", "tr"),
+                                        ("fall_transition", "transition", "tr")):
+                    t = cell.table(out, g, name)
+                    if t is None:
+                        continue
+                    want_rise = name.startswith("cell_rise") or name.startswith("rise")
+                    vals = [e[fld] for r in rs for e in (r["e0"], r["e1"]) if e["out_rise"] == want_rise]
+                    if not vals:
+                        es.append(T.entry(cell, f"{where0} {name} {fmt_pt(t, i, j)}", kind, t.at(i, j), None,
+                                          "the output never makes this edge in a sensitizing state"))
+                        continue
+                    es.append(T.entry(cell, f"{where0} {name} {fmt_pt(t, i, j)}", kind, t.at(i, j), max(vals),
+                                      f"worst of {len(rs)} state(s)"))
+            return es
+
+        tasks.append(T.Task(T.task_key(lib, cell, "combarc", out, rel, sense, g.get("when"),
+                                       [k[2:] for k in ks]), fn, judge))
+    # internal power per (output, related pin) and input capacitance: means over every sensitizing state
+    for out in cell.outputs:
+        for pg in cell.pins[out].all("internal_power"):
+            rel = pg.get("related_pin")
+            if cell.ff is not None or rel is None:
+                continue
+            sts = sensitizing(cell, out, rel, "non_unate", pg.get("when"))
+            tb = cell.table(out, pg, "rise_power") or cell.table(out, pg, "fall_power")
+            if tb is None or not sts:
+                continue
+            pts = T.points(tb)
+            ks = [(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]) for (i, j) in pts for st in sts]
+
+            def fn(wd, ks=ks):
+                return {json.dumps(k): mk(k)(os.path.join(wd, str(n))) for n, k in enumerate(ks)}
+
+            def judge(m, out=out, pg=pg, rel=rel, pts=pts, sts=sts, tb=tb):
+                es = []
+                for (i, j) in pts:
+                    c_load = tb.i2[j] if tb.i2 else 0.0
+                    acc = {True: [], False: []}
+                    for st in sts:
+                        r = m[json.dumps((rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]))]
+                        if "error" in r:
+                            continue
+                        for e in (r["e0"], r["e1"]):
+                            acc[e["out_rise"]].append(e["energy"] - 0.5 * c_load * vdd * vdd)
+                    for name, rising in (("rise_power", True), ("fall_power", False)):
+                        t = cell.table(out, pg, name)
+                        if t is None:
+                            continue
+                        meas = sum(acc[rising]) / len(acc[rising]) if acc[rising] else None
+                        es.append(T.entry(cell, f"pin {out} related {rel} internal_power {name} {fmt_pt(t, i, j)}",
+                                          "power", t.at(i, j), meas, f"mean of {len(acc[rising])} edge(s)"))
+                return es
+
+            tasks.append(T.Task(T.task_key(lib, cell, "combpow", out, rel, [k[2:] for k in ks]), fn, judge))
+    # input pin capacitance at the cap slew, first load, mean over the sensitizing states of every arc it has
+    cs = cap_slew(cell)
+    for p in cell.inputs:
+        if p in cell.modes() or cell.ff is not None:
+            continue
+        arcs = [(o, g) for o, g in groups if g.get("related_pin") == p]
+        if not arcs:
+            continue
+        o = arcs[0][0]
+        sts = sensitizing(cell, o, p, "non_unate")
+        ld = out_load_index(cell, o)[0]
+        ks = [(p, o, json.dumps(st, sort_keys=True), cs, ld) for st in sts]
+
+        def fn(wd, ks=ks):
+            return {json.dumps(k): mk(k)(os.path.join(wd, str(n))) for n, k in enumerate(ks)}
+
+        def judge(m, p=p, ks=ks):
+            rs = [m[json.dumps(k)] for k in ks if "error" not in m[json.dumps(k)]]
+            es = []
+            for name, k in (("rise_capacitance", "e0"), ("fall_capacitance", "e1")):
+                lv = cell.pins[p].get(name)
+                if lv is None:
+                    continue
+                meas = sum(r[k]["charge"] for r in rs) / len(rs) / vdd if rs else None
+                es.append(T.entry(cell, f"pin {p} {name} at slew {cs:g}", "cap", float(lv), meas,
+                                  f"mean of {len(rs)} state(s)"))
+            return es
+
+        tasks.append(T.Task(T.task_key(lib, cell, "combcap", p, [k[2:] for k in ks]), fn, judge))
+    return tasks
+
+
+@T.checker
+def combinational(lib, cell):
+    if cell.ff is not None:
+        return []
+    return comb_tasks(lib, cell) + pulse_tasks(lib, cell)
+
+
+# ------------------------------------------------------------------------------------------------ pulse outputs
+def pulse_tasks(lib, cell):
+    """Outputs with timing_type combinational_rise, non_unate (one pulse per rising related pin): cell_rise /
+    rise_transition are the output's rising edge after the related pin rises, cell_fall / fall_transition its
+    falling edge; the output must be back at rest before the related pin falls, and make no pulse after it."""
+    tasks = []
+    vdd, th = lib["vdd"], lib["th"]
+    for out in cell.outputs:
+        for g in cell.timing(out):
+            if g.get("timing_type") != "combinational_rise":
+                continue
+            rel = g.get("related_pin")
+            tb = cell.table(out, g, "cell_rise") or cell.table(out, g, "cell_fall")
+            pts = T.points(tb)
+
+            def fn(wd, out=out, rel=rel, pts=pts, tb=tb):
+                res = {}
+                for (i, j) in pts:
+                    slew, load = tb.i1[i], tb.i2[j]
+                    r, H = comb_window(slew, load, th)
+                    e0, e1 = 1e-9, 1e-9 + H
+                    d = T.Deck(lib, f"{cell.name} {rel}->{out} pulse slew {slew} load {load}")
+                    loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
+                    loads[out] = load
+                    d.add(cell, "u", {rel: T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)}, loads)
+                    d.watch("u", cell.outputs, [rel])
+                    w = T.run(d, e1 + H, os.path.join(wd, f"{i}_{j}"), "pulse")
+                    y = w.v("u", out)
+                    rest = w.at(y, e0 - GUARD)
+                    t_in = e0 + th["input_threshold_pct_rise"] / 100 * r
+                    one = {}
+                    for rising in (True, False):
+                        t50, tr = T.edge_times(w, y, vdd, th, e0, e1 - GUARD, rising)
+                        one["rise" if rising else "fall"] = None if t50 is None else ((t50 - t_in) * 1e9, tr * 1e9)
+                    back = abs(w.at(y, e1 - GUARD) - rest) < 0.05 * vdd
+                    quiet = max(abs(v - rest) for tt, v in zip(w.t, y) if e1 <= tt <= e1 + H - GUARD) < 0.5 * vdd
+                    one["ok"] = back and quiet
+                    res[f"{i},{j}"] = one
+                return res
+
+            def judge(m, out=out, rel=rel, g=g, pts=pts):
+                es = []
+                for (i, j) in pts:
+                    one = m[f"{i},{j}"]
+                    for name, kind, edge, k in (("cell_rise", "delay", "rise", 0), ("cell_fall", "delay", "fall", 0),
+                                                ("rise_transition", "transition", "rise", 1),
+                                                ("fall_transition", "transition", "fall", 1)):
+                        t = cell.table(out, g, name)
+                        if t is None:
+                            continue
+                        v = one[edge][k] if one[edge] and one["ok"] else None
+                        es.append(T.entry(cell, f"pin {out} related {rel} combinational_rise {name} {fmt_pt(t, i, j)}",
+                                          kind, t.at(i, j), v, "" if one["ok"] else "no single clean pulse"))
+                return es
+
+            tasks.append(T.Task(T.task_key(lib, cell, "pulse", out, rel, pts, tb.i1, tb.i2), fn, judge))
+    # the internal power of a pulse generator's clock edges is written in its other outputs' groups (the Liberty
+    # header says so): what a rising and a falling related-pin edge spend must equal the sum of the groups'
+    # entries for the edges of that event, at the instance's loads
+    pulse_outs = [o for o in cell.outputs if any(g.get("timing_type") == "combinational_rise" for g in cell.timing(o))]
+    if pulse_outs:
+        for out in cell.outputs:
+            for pg in cell.pins[out].all("internal_power"):
+                rel = pg.get("related_pin")
+                tb = cell.table(out, pg, "rise_power") or cell.table(out, pg, "fall_power")
+                pts = T.points(tb)
+
+                def fn(wd, out=out, rel=rel, pts=pts, tb=tb):
+                    res = {}
+                    for (i, j) in pts:
+                        slew, load = tb.i1[i], tb.i2[j]
+                        r, H = comb_window(slew, load, th)
+                        e0, e1 = 1e-9, 1e-9 + H
+                        d = T.Deck(lib, f"{cell.name} {rel} energy slew {slew} {out} load {load}")
+                        loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
+                        loads[out] = load
+                        d.add(cell, "u", {rel: T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)}, loads)
+                        d.watch("u", cell.outputs, [rel])
+                        w = T.run(d, e1 + H, os.path.join(wd, f"{i}_{j}"), "pulsepow")
+                        toggles = {}
+                        for k, (a, b) in enumerate(((e0 - GUARD, e1 - GUARD), (e1 - GUARD, e1 + H - GUARD))):
+                            toggles[str(k)] = {o: _toggles(w, w.v("u", o), vdd, a, b) for o in cell.outputs}
+                        res[f"{i},{j}"] = {"e": [w.energy("u", vdd, e0 - GUARD, e1 - GUARD) * 1e12,
+                                                 w.energy("u", vdd, e1 - GUARD, e1 + H - GUARD) * 1e12],
+                                           "toggles": toggles, "loads": loads}
+                    return res
+
+                def judge(m, out=out, rel=rel, pg=pg, pts=pts):
+                    es = []
+                    for (i, j) in pts:
+                        one = m[f"{i},{j}"]
+                        for k in (0, 1):
+                            tg = one["toggles"][str(k)]
+                            sw = sum(0.5 * one["loads"][o] * vdd * vdd * n for o, n in tg.items())
+                            meas = one["e"][k] - sw
+                            # the group entry of OUT's edge in this event (OUT toggles once per event)
+                            rising = _final_rise(cell, out, k)
+                            t = cell.table(out, pg, "rise_power" if rising else "fall_power")
+                            if t is None:
+                                continue
+                            es.append(T.entry(cell, f"pin {out} related {rel} internal_power "
+                                              f"{'rise' if rising else 'fall'}_power {fmt_pt(t, i, j)} (the whole "
+                                              f"{'rising' if k == 0 else 'falling'} {rel} event)",
+                                              "power", t.at(i, j), meas))
+                    return es
+
+                tasks.append(T.Task(T.task_key(lib, cell, "pulsepow", out, rel, pts, tb.i1, tb.i2), fn, judge))
+    return tasks
+
+
+def _toggles(w, y, vdd, a, b):
+    n, prev = 0, None
+    for tt, v in zip(w.t, y):
+        if tt < a or tt > b:
+            continue
+        s = v > vdd / 2
+        if prev is not None and s != prev:
+            n += 1
+        prev = s
+    return n
+
+
+def _final_rise(cell, out, k):
+    """Whether OUT (a plain output of a pulse generator, function of the related pin) rises in event k (0: the
+    related pin rises)."""
+    fn = cell.pins[out].get("function")
+    rel_val = 1 if k == 0 else 0
+    env = {p: rel_val for p in cell.inputs}
+    return bool(T.logic(fn, env))
+
+
+# ------------------------------------------------------------------------------------------------ flip-flops
+def flop_outputs(cell):
+    """{output: 1 if it follows the stored value (function IQ), 0 if inverted (IQ_N)}."""
+    q, qn = cell.ff.args[0], cell.ff.args[1]
+    res = {}
+    for o in cell.outputs:
+        f = (cell.pins[o].get("function") or "").replace(" ", "")
+        if f == q:
+            res[o] = 1
+        elif f in (qn, f"!{q}", f"{q}'"):
+            res[o] = 0
+        else:
+            raise T.CheckError(f"{cell.name}: output {o} function {f!r} is neither {q} nor {qn}")
+    return res
+
+
+def aux_pins(cell):
+    """Liberty pins that are not ports of the netlist the header names: pins a bench wrapper drives inside
+    (CLKDB of a bit run by a pulse generator); their charge is read from the wrapper's ammeter Vm<pin>."""
+    return [p for p in cell.pins if p not in cell.ports]
+
+
+def flop_period(slew, loads, th):
+    r = T.ramp_full(slew, th)
+    H = 3.0e-9 + 2 * r + max(loads) * 40e-9      # loads in pF: 61.8 fF -> +2.5 ns to settle
+    return r, H
+
+
+def flop_measure(lib, cell, slew, loads, d_slew, wd):
+    """Three instances at CLK slew SLEW and output LOADS: 'ev' (edge 0 captures 0, edge 1 captures 1, edge 2
+    captures 0; D moves at the middle of the low phases with slew D_SLEW), 'h0' and 'h1' (D held at 0 / 1). Per edge
+    window: supply energy, clock-source charge swings, aux-pin charge swings; per output edge of 'ev': delay and
+    transition."""
+    vdd, th = lib["vdd"], lib["th"]
+    clk, dpin = cell.clock, cell.data
+    r, H = flop_period(slew, list(loads.values()), th)
+    rd = T.ramp_full(d_slew, th)
+    e = [1e-9 + k * 2 * H for k in range(4)]          # rising edges (ramp starts); edge 3 closes the last window
+    clk_src = T.pwl([x for k in e[:3] for x in ((k, r, 1), (k + H, r, 0))], vdd, 0)
+    d_ev = T.pwl([(e[0] + 1.5 * H, rd, 1), (e[1] + 1.5 * H, rd, 0)], vdd, 0)
+    d = T.Deck(lib, f"{cell.name} arcs slew {slew} loads {loads}")
+    modes = {p: f"dc {v * vdd}" for p, v in cell.modes().items()}
+    for inst, dsrc in (("ev", d_ev), ("h0", "dc 0"), ("h1", f"dc {vdd}")):
+        d.add(cell, inst, dict(modes, **{clk: clk_src, dpin: dsrc}), loads)
+        d.watch(inst, list(loads), [clk, dpin])
+        for p in aux_pins(cell):
+            d.vecs.append(f"v.x{inst}.vm{p.lower()}#branch")
+    tstop = e[3] - GUARD
+    w = T.run(d, tstop, wd, "flop")
+    res = {"edges": {}, "hold": {}, "aux": {}}
+    wins = {}
+    for k in range(3):
+        wins[f"r{k}"] = (e[k] - GUARD, e[k] + H - GUARD)
+        wins[f"f{k}"] = (e[k] + H - GUARD, e[k] + 1.5 * H - GUARD)      # before D moves (ev) in the low phase
+    wins["d_rise"] = (e[0] + 1.5 * H - GUARD, e[1] - GUARD)
+    wins["d_fall"] = (e[1] + 1.5 * H - GUARD, e[2] - GUARD)
+    for inst in ("ev", "h0", "h1"):
+        res["hold"][inst] = {}
+        for nm, (a, b) in wins.items():
+            up, down = swings(w, w.i_src(inst, clk), a, b)
+            dup, ddown = swings(w, w.i_src(inst, dpin), a, b)
+            # the sources' branch current is positive into the + node from outside: charge into the pin is -i
+            res["hold"][inst][nm] = {"E": w.energy(inst, vdd, a, b) * 1e12,
+                                     "clk_in": down * 1e12, "clk_out": up * 1e12,
+                                     "d_in": ddown * 1e12, "d_out": dup * 1e12}
+        for p in aux_pins(cell):
+            y = w.c[f"v.x{inst}.vm{p.lower()}#branch"]
+            res["aux"].setdefault(inst, {})[p] = [list(swings(w, y, e[k] - GUARD, e[k + 1] - GUARD))
+                                                  for k in (1, 2)]
+    pol = flop_outputs(cell)
+    fails = []
+    for inst, want in (("h0", 0), ("h1", 1)):
+        for o, pl in pol.items():
+            lvl = (want if pl else 1 - want) * vdd
+            for k in (1, 2):
+                if abs(w.at(w.v(inst, o), e[k] + H - GUARD) - lvl) > 0.1 * vdd:
+                    fails.append(f"{inst}: {o} not held at {lvl:.2f} V")
+    t_in = th["input_threshold_pct_rise"] / 100 * r
+    for k, dv in ((1, 1), (2, 0)):
+        a, b = wins[f"r{k}"]
+        for o, pl in pol.items():
+            val = dv if pl else 1 - dv
+            y = w.v("ev", o)
+            if abs(w.at(y, b) - val * vdd) > 0.02 * vdd:
+                fails.append(f"edge {k}: {o} not at {val * vdd:.2f} V before CLK falls ({w.at(y, b):.3f} V)")
+                continue
+            t50, tr = T.edge_times(w, y, vdd, th, e[k], b, val == 1)
+            if t50 is None:
+                fails.append(f"edge {k}: {o} makes no full edge")
+                continue
+            res["edges"].setdefault(o, {})["rise" if val else "fall"] = {"delay": (t50 - e[k] - t_in) * 1e9,
+                                                                         "tr": tr * 1e9, "k": k}
+    if fails:
+        return {"error": "; ".join(fails[:3])}
+    return res
+
+
+@T.checker
+def flop(lib, cell):
+    if cell.ff is None:
+        return []
+    vdd = lib["vdd"]
+    pol = flop_outputs(cell)
+    clk, dpin = cell.clock, cell.data
+    first = {o: out_load_index(cell, o)[0] for o in pol}
+    d_slew = 0.0531329
+    tasks = []
+    # output arcs: one measurement per (CLK slew, the indexed output, its load), the others at their first load
+    for o in pol:
+        for g in cell.timing(o):
+            if g.get("timing_type") != "rising_edge":
+                continue
+            tb = cell.table(o, g, "cell_rise") or cell.table(o, g, "cell_fall")
+            pts = T.points(tb)
+
+            def fn(wd, o=o, tb=tb, pts=pts):
+                res = {}
+                for (i, j) in pts:
+                    loads = dict(first, **{o: tb.i2[j]})
+                    res[f"{i},{j}"] = flop_measure(lib, cell, tb.i1[i], loads, d_slew, os.path.join(wd, f"{i}_{j}"))
+                return res
+
+            def judge(m, o=o, g=g, tb=tb, pts=pts):
+                es = []
+                where0 = f"pin {o} related {g.get('related_pin')} rising_edge"
+                for (i, j) in pts:
+                    r = m[f"{i},{j}"]
+                    if "error" in r:
+                        es.append(T.entry(cell, f"{where0} {fmt_pt(tb, i, j)}", "error", None, None, r["error"]))
+                        continue
+                    for name, kind, edge, fld in (("cell_rise", "delay", "rise", "delay"),
+                                                  ("cell_fall", "delay", "fall", "delay"),
+                                                  ("rise_transition", "transition", "rise", "tr"),
+                                                  ("fall_transition", "transition", "fall", "tr")):
+                        t = cell.table(o, g, name)
+                        if t is not None:
+                            es.append(T.entry(cell, f"{where0} {name} {fmt_pt(t, i, j)}", kind, t.at(i, j),
+                                              r["edges"][o][edge][fld]))
+                    # internal power of the capture events: the sum of the groups' entries the event spends
+                    h = r["hold"]
+                    loads = dict(first, **{o: tb.i2[j]})
+                    for k, dv in ((1, 1), (2, 0)):
+                        e_clk = (h["h0"][f"r{k}"]["E"] + h["h1"][f"r{k}"]["E"]) / 2
+                        meas = h["ev"][f"r{k}"]["E"] - e_clk - sum(0.5 * c * vdd * vdd for c in loads.values())
+                        lv, parts = 0.0, []
+                        for oo, pl in pol.items():
+                            rising = (dv if pl else 1 - dv) == 1
+                            pg = next((x for x in cell.pins[oo].all("internal_power")
+                                       if x.get("related_pin") == clk), None)
+                            t = cell.table(oo, pg, "rise_power" if rising else "fall_power") if pg else None
+                            if t is None:
+                                lv = None
+                                break
+                            jj = j if oo == o else 0
+                            lv += t.at(i, jj)
+                            parts.append(f"{oo} {'rise' if rising else 'fall'}_power[{i},{jj}]")
+                        es.append(T.entry(cell, f"internal_power {' + '.join(parts)} (capture of {dv}, {o} load "
+                                          f"{tb.i2[j]:g}, slew {tb.i1[i]:g})", "power", lv, meas))
+                return es
+
+            tasks.append(T.Task(T.task_key(lib, cell, "floparc", o, pts, tb.i1, tb.i2, first, d_slew), fn, judge))
+    # clock pin: no-change energy per edge (mean of D = Q = 0 and 1) at the power index points; pin
+    # capacitance at the cap slew; data pin: energy and charge of its edges while CLK is low; aux pins
+    pc = next((x for x in cell.pins[clk].all("internal_power")), None)
+    pd = next((x for x in cell.pins[dpin].all("internal_power")), None)
+    cs = cap_slew(cell)
+    slews = set()
+    for grp, pin in ((pc, clk), (pd, dpin)):
+        tb = cell.table(pin, grp, "rise_power") if grp else None
+        if tb:
+            slews |= {tb.i1[i] for i, _ in T.points(tb)}
+    slews.add(cs)
+    slews = sorted(slews)
+
+    def fn(wd):
+        res = {}
+        for s in slews:
+            res[f"{s:g}"] = flop_measure(lib, cell, s, first, s, os.path.join(wd, f"{s:g}"))
+        return res
+
+    def judge(m):
+        es = []
+        for grp, pin in ((pc, clk), (pd, dpin)):
+            for name in ("rise_power", "fall_power"):
+                t = cell.table(pin, grp, name) if grp else None
+                if t is None:
+                    continue
+                for i, _ in T.points(t):
+                    r = m[f"{t.i1[i]:g}"]
+                    if "error" in r:
+                        es.append(T.entry(cell, f"pin {pin} internal_power {name} [{i}]", "error", None, None,
+                                          r["error"]))
+                        continue
+                    h = r["hold"]
+                    if pin == clk:
+                        ws = [f"{name[0]}{k}" for k in (1, 2)]
+                        meas = sum(h[x][wn]["E"] for x in ("h0", "h1") for wn in ws) / 4
+                        note = "no-change edges, mean of D = Q = 0 and 1"
+                    else:
+                        meas = h["ev"]["d_rise" if name == "rise_power" else "d_fall"]["E"]
+                        note = "D edge while CLK is low"
+                    es.append(T.entry(cell, f"pin {pin} internal_power {name} [{i}] slew {t.i1[i]:g}", "power",
+                                      t.at(i), meas, note))
+        r = m[f"{cs:g}"]
+        if "error" in r:
+            return es + [T.entry(cell, f"pin capacitance at slew {cs:g}", "error", None, None, r["error"])]
+        h = r["hold"]
+        for pin, key_in, key_out, wr, wf in ((clk, "clk_in", "clk_out", "r", "f"),):
+            if pin in cell.ports:
+                qin = sum(h[x][f"{wr}{k}"][key_in] for x in ("h0", "h1") for k in (1, 2)) / 4
+                qout = sum(h[x][f"{wf}{k}"][key_out] for x in ("h0", "h1") for k in (1, 2)) / 4
+                for name, q in (("rise_capacitance", qin), ("fall_capacitance", qout)):
+                    lv = cell.pins[pin].get(name)
+                    if lv is not None:
+                        es.append(T.entry(cell, f"pin {pin} {name} at slew {cs:g}", "cap", float(lv), q / vdd))
+        for name, wn, kk in (("rise_capacitance", "d_rise", "d_in"), ("fall_capacitance", "d_fall", "d_out")):
+            lv = cell.pins[dpin].get(name)
+            if lv is not None:
+                es.append(T.entry(cell, f"pin {dpin} {name} at slew {cs:g}", "cap", float(lv),
+                                  h["ev"][wn][kk] / vdd))
+        for p in aux_pins(cell):
+            sw = [x for inst in ("h0", "h1") for x in r["aux"][inst][p]]
+            for name, n in (("rise_capacitance", 0), ("fall_capacitance", 1)):
+                lv = cell.pins[p].get(name)
+                if lv is not None:
+                    es.append(T.entry(cell, f"pin {p} {name} (charge the bit draws on it per transition, inside the "
+                                      f"bench wrapper) at slew {cs:g}", "cap", float(lv),
+                                      sum(x[n] for x in sw) / len(sw) / vdd))
+        return es
+
+    tasks.append(T.Task(T.task_key(lib, cell, "floppins", slews, first), fn, judge))
+    tasks += mode_cap_tasks(lib, cell)
+    return tasks
+
+
+def mode_cap_tasks(lib, cell):
+    """A sleep / standby enable's capacitance: charge through its source over a falling (entering) and a rising
+    (leaving) edge / VDD, with CLK low and D at 0, at the cap slew."""
+    tasks = []
+    vdd, th = lib["vdd"], lib["th"]
+    cs = cap_slew(cell)
+    for p, lvl in cell.modes().items():
+        def fn(wd, p=p, lvl=lvl):
+            r = T.ramp_full(cs, th)
+            H = 10e-9
+            e0, e1 = 2e-9, 2e-9 + H
+            d = T.Deck(lib, f"{cell.name} {p} capacitance")
+            drives = {cell.clock: "dc 0", cell.data: "dc 0"}
+            drives.update({q: f"dc {v * vdd}" for q, v in cell.modes().items() if q != p})
+            drives[p] = T.pwl([(e0, r, 1 - lvl), (e1, r, lvl)], vdd, lvl)
+            d.add(cell, "u", drives, {o: out_load_index(cell, o)[0] for o in cell.outputs})
+            d.watch("u", [], [p])
+            w = T.run(d, e1 + H, wd, "mode")
+            i = w.i_src("u", p)
+            first = swings(w, i, e0 - GUARD, e1 - GUARD)
+            second = swings(w, i, e1 - GUARD, e1 + H - GUARD)
+            # the source's branch current is minus the current into the pin: a fall draws charge out (swing up)
+            q_fall, q_rise = (first[0], second[1]) if lvl == 1 else (second[0], first[1])
+            return {"rise": q_rise * 1e12, "fall": q_fall * 1e12}
+
+        def judge(m, p=p):
+            es = []
+            for name, k in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
+                lv = cell.pins[p].get(name)
+                if lv is not None:
+                    es.append(T.entry(cell, f"pin {p} {name} at slew {cs:g}", "cap", float(lv), m[k] / vdd))
+            return es
+
+        tasks.append(T.Task(T.task_key(lib, cell, "modecap", p, cs), fn, judge))
+    return tasks
