@@ -27,7 +27,8 @@ Method (stated in the Liberty header too):
     the same slew. Each output is loaded in turn (the other outputs carry the first load index).
   * Internal power (pJ): supply energy in the window of the capturing edge minus the no-change clock energy
     at the same slew (that is the CLK pin's own internal power) minus 1/2 C V^2 of every switching load,
-    split evenly over the outputs that switch on that edge (so STA does not count it twice). CLK pin
+    split over the outputs that switch on that edge so that the entries of Q and QB, each at its own load,
+    sum to the event's energy (run_arc; STA adds both and must not count it twice). CLK pin
     internal power: supply energy of a clock edge with D = Q (no output change), mean of Q=0 and Q=1.
     D pin internal power: supply energy of a D transition while CLK is low.
   * Pin capacitance: charge through the pin's source over the transition / VDD, at slew index cap_slew_index.
@@ -43,7 +44,7 @@ Combinational cells (sim/cells.json kind 'comb'; the function of each output is 
   * One ngspice process per input slew: every (input, state of the other inputs that lets it switch an
     output, load) is a parallel instance; the input rises, then falls. Each (input, output, timing_sense)
     table holds the worst over those states; internal power per related input is the mean (supply energy
-    of the edge minus the C V^2 put into the load on an output rise); input capacitance is the charge
+    of the edge minus 1/2 C V^2 per output toggle, as the kit's cells); input capacitance is the charge
     through the input's source over its edge / VDD (mean over the states, first load).
   * Leakage: one DC operating point per input state.
 Netlists are put in a canonical order first (canonical_netlist: Magic writes them in a run-dependent order).
@@ -70,9 +71,9 @@ CELLS_JSON = os.path.join(bench.SIM, "cells.json")
 # one Liberty file per corner of sim/bench.py, named as the kit names its own (tt -> orslice__tt_025C_1v80)
 LIB_NAMES = {cn: "orslice__" + bench.corner_name(cn) for cn in bench.CORNERS}
 GUARD = 20e-12        # window guard before a ramp starts
-TMAX = float(os.environ.get("CHAR_TMAX", "10e-12"))       # transient max step (output tables)
-TMAX_COMB = float(os.environ.get("CHAR_TMAX_COMB", "50e-12"))  # transient max step (combinational tables)
-TMAX_CON = float(os.environ.get("CHAR_TMAX_CON", "50e-12"))  # transient max step (constraint bisection)
+# transient max step of every deck (output tables, combinational tables, constraint bisection): 50 ps put the
+# combinational transitions 8-16 % high and a pulse edge 1.6x (issue 29); 10 ps is within 1 % of 2 ps
+TMAX = 10e-12
 DEGRADE = 1.10        # constraint pass: CLK->Q at most 10 % above the relaxed value
 CON_RANGE = (-3e-9, 3e-9)   # setup / hold bisection bracket (s)
 MPW_HI = 3e-9
@@ -402,6 +403,17 @@ def last_crossing(t, y, level, t_from, t_to, rising):
     return last
 
 
+def toggles(t, y, level, a, b):
+    """How many times y crosses level within [a, b] (each toggle of an output net costs 1/2 C V^2)."""
+    n, prev = 0, None
+    for tk, v in zip(t, y):
+        if a <= tk <= b:
+            s = v > level
+            n += prev is not None and s != prev
+            prev = s
+    return n
+
+
 def run_arc(c, corner, si, wd):
     vdd = bench.CORNERS[corner]["vdd"]
     slew = c["slews"][si]
@@ -477,11 +489,22 @@ def run_arc(c, corner, si, wd):
     res["d"] = {"rise_power": energy(d_inst, *w_d[0]) * 1e12, "fall_power": energy(d_inst, *w_d[1]) * 1e12,
                 "rise_capacitance": abs(charge("d", d_inst, *w_d[0])) / vdd * 1e12,
                 "fall_capacitance": abs(charge("d", d_inst, *w_d[1])) / vdd * 1e12}
+    # internal energy of a capture: the edge's supply energy minus the clock's no-change energy minus 1/2 C V^2 of
+    # every output that toggles. Q and QB toggle together, so a tool adds the entries of both, each at its own load:
+    # the loaded output's entry is E_int(it at load j, the others at the first load) minus the others' share
+    # (n-1)/n of base = E_int(all at the first load), and each output's first-load entry is base/n. Any pair of
+    # entries then sums to the energy of that event.
     n_sw = len(c["outs"])
+
+    def e_int(inst, j, k):
+        c_sw = (c["loads"][j] + (n_sw - 1) * c["loads"][0]) * 1e-12
+        return energy(inst, *w_rise[k]) - e_clk_r - 0.5 * c_sw * vdd * vdd
+
+    base = {k: sum(e_int(inst, j, k) for inst, _, j in insts if j == 0) / sum(1 for x in insts if x[2] == 0)
+            for k in (1, 2)}
     for inst, o, j in insts:
         pol = c["outputs"][o]
         ld = c["loads"][j]
-        c_sw = (ld + (n_sw - 1) * c["loads"][0]) * 1e-12
         for k, dval in ((1, 1), (2, 0)):
             val = dval if pol else 1 - dval
             rising = val == 1
@@ -504,12 +527,11 @@ def run_arc(c, corner, si, wd):
                 fails.append(f"{o} load {ld} pF edge {k}: no clean output transition")
                 continue
             tr = (t80 - t20) if rising else (t20 - t80)
-            e_int = (energy(inst, a, b) - e_clk_r - 0.5 * c_sw * vdd * vdd) / n_sw
             d = res["out"].setdefault(o, {})
             key = "rise" if rising else "fall"
             d.setdefault(f"cell_{key}", {})[j] = (t50 - e[k]) * 1e9
             d.setdefault(f"{key}_transition", {})[j] = tr * 1e9
-            d.setdefault(f"{key}_power", {})[j] = e_int * 1e12
+            d.setdefault(f"{key}_power", {})[j] = (e_int(inst, j, k) - (n_sw - 1) / n_sw * base[k]) * 1e12
     if fails:
         raise CharError(f"{c['name']} {corner} slew {slew} ns:\n  " + "\n  ".join(fails))
     try:
@@ -562,16 +584,16 @@ def comb_deck(c, corner, si, wr, only=None):
             L += instance_src(c, inst, vdd, {p: pwl([(e[0], 1), (e[1], 0)], vdd, r, 0)}, loads)
     vecs = []
     for inst, p, o, *_ in insts:
-        vecs += [f"v({node(o, inst)})", f"vvpwr_{inst}#branch", f"v{p.lower()}_{inst}#branch"]
+        vecs += [f"v({node(x, inst)})" for x in c["outs"]] + [f"vvpwr_{inst}#branch", f"v{p.lower()}_{inst}#branch"]
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-          f"tran 1p {tstop:.6e} 0 {TMAX_COMB:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo ARC_DONE", ".endc", ".end"]
+          f"tran 1p {tstop:.6e} 0 {TMAX:.3e}", f"wrdata {wr} {' '.join(vecs)}", "echo ARC_DONE", ".endc", ".end"]
     return "\n".join(L) + "\n", insts
 
 
 def run_comb(c, corner, si, wd, only=None):
     """Delay, transition and internal energy of every arc at one input slew, and the input pin charge.
-    Internal energy (pJ) = supply energy of the edge minus the energy put into the load (C V^2 when the
-    output rises, nothing when it falls)."""
+    Internal energy (pJ) = supply energy of the edge minus 1/2 C V^2 for every toggle of every output net of the
+    instance (the kit's convention, and the flip-flops': the energy a power tool adds per output toggle)."""
     vdd = bench.CORNERS[corner]["vdd"]
     r, H, e, tstop = comb_timeline(c, c["slews"][si])
     tag = f"comb_{c['name']}_{corner}_{si}" + ("" if only is None else f"_{c['inputs'][only]}")
@@ -586,7 +608,6 @@ def run_comb(c, corner, si, wd, only=None):
     res, fails = {"slew": c["slews"][si], "arcs": [], "pin": {}}, []
     for inst, p, o, side, sense, j in insts:
         y = col[f"v({node(o, inst)})"]
-        ld = c["loads"][j] * 1e-12
         if sense == "pulse":
             # one pulse after the rising input edge (leading edge, then trailing edge), none after the falling one
             pol = c["pulses"][o]
@@ -629,10 +650,12 @@ def run_comb(c, corner, si, wd, only=None):
                 fails.append(f"{o} after {where}: no clean output transition")
                 continue
             e_sup = -integ(t, col[f"vvpwr_{inst}#branch"], a, b) * vdd
+            e_sw = sum(0.5 * (c["loads"][j] if x == o else c["loads"][0]) * 1e-12 * vdd * vdd
+                       * toggles(t, col[f"v({node(x, inst)})"], vdd / 2, a, b) for x in c["outs"])
             res["arcs"].append({"pin": p, "out": o, "sense": sense, "side": side, "load": j,
                                 "in_rise": bool(vin), "out_rise": rising, "delay": (t50 - e[k]) * 1e9,
                                 "transition": ((t80 - t20) if rising else (t20 - t80)) * 1e9,
-                                "energy": (e_sup - (ld * vdd * vdd if rising else 0.0)) * 1e12})
+                                "energy": (e_sup - e_sw) * 1e12})
             if j == 0:
                 q = abs(integ(t, col[f"v{p.lower()}_{inst}#branch"], a, b)) / vdd * 1e12
                 res["pin"].setdefault(p, {"rise": [], "fall": []})["rise" if vin else "fall"].append(q)
@@ -777,20 +800,34 @@ def con_probes(c, ci, dj):
     return probes, e0 + 2 * Hn + MPW_HI + 5e-9
 
 
+def enable_ties(c, dp):
+    """Levels of a clock gate's other enable inputs under which enable input dp moves the enable."""
+    others = [q for q in c["data_pins"] if q != dp]
+    res = []
+    for k in range(2 ** len(others)):
+        tie = {q: (k >> n) & 1 for n, q in enumerate(others)}
+        if logic(c["enable"], dict(tie, **{dp: 0})) != logic(c["enable"], dict(tie, **{dp: 1})):
+            res.append(tie)
+    return res
+
+
 def con_deck(c, corner, ci, dj):
     vdd = bench.CORNERS[corner]["vdd"]
     cg = c["kind"] == "cg"
     if cg:
-        # the clock gate: the probes of a flip-flop's D, once per enable input (sim/cells.json 'data_pins': the
-        # other enable input's level, and which edge of this one enables). The outcome is the pulse: 'want' 1 =
-        # GCLK must make a full pulse on the edge (CLK->GCLK within 10 % of the relaxed delay), 0 = none at all.
+        # the clock gate: the probes of a flip-flop's D, for each enable input at every level of the other enable
+        # inputs under which it moves the enable (enable_ties: an edge of it enables at one level and disables at
+        # the other, and the Liberty's table holds for both, so assemble keeps the larger). The outcome is the
+        # pulse: 'want' 1 = GCLK must make a full pulse on the edge (CLK->GCLK within 10 % of the relaxed
+        # delay), 0 = none at all.
         probes = []
-        for dp, spec in c["data_pins"].items():
-            ps, tstop = con_probes(c, ci, dj)
-            for p in ps:
-                p.name, p.pin, p.others = f"{dp.lower()}{p.name}", dp, spec["tie"]
-                p.b = p.b if spec["enable_on"] == "rise" else 1 - p.b
-                probes.append(p)
+        for dp in c["data_pins"]:
+            for ti, tie in enumerate(enable_ties(c, dp)):
+                ps, tstop = con_probes(c, ci, dj)
+                for p in ps:
+                    p.name, p.pin, p.others = f"{dp.lower()}{ti}{p.name}", dp, tie
+                    p.b = logic(c["enable"], dict(tie, **{dp: p.b}))
+                    probes.append(p)
     else:
         probes, tstop = con_probes(c, ci, dj)
     obs = c["outs"][0] if cg else next(o for o in c["outs"] if c["outputs"][o] == 1)
@@ -856,7 +893,7 @@ def con_deck(c, corner, ci, dj):
                 f"let ok_{p.name} = (dl_{p.name} gt 0) and "
                 + (f"(fin_{p.name} gt {0.8 * vdd})" if want else f"(fin_{p.name} lt {0.2 * vdd}) and (fin_{p.name} gt -1)")]
 
-    tran = f"tran 1p {tstop:.6e} 0 {TMAX_CON:.3e}"
+    tran = f"tran 1p {tstop:.6e} 0 {TMAX:.3e}"
     # vectors that live across transients must exist before the first one (they then sit in the 'const'
     # plot; each tran makes a new plot, destroyed after its bookkeeping to bound memory)
     for p in probes:
@@ -1301,8 +1338,9 @@ def assemble_comb(c, corner, raw):
             continue
         if kind == "con":
             ci, dj = i
-            for p in r.values():
-                R["con"][p["pin"]][f"{p['kind']}_{p['dir']}"][ci][dj] = p["value"]
+            for p in r.values():       # the larger over the other enable inputs' levels (enable_ties)
+                tab = R["con"][p["pin"]][f"{p['kind']}_{p['dir']}"]
+                tab[ci][dj] = p["value"] if tab[ci][dj] is None else max(tab[ci][dj], p["value"])
             continue
         for pr in r.get("pulses", []):
             for k in ("lead", "trail", "lead_tr", "trail_tr"):

@@ -52,9 +52,13 @@ def header(lib_name, corner, per_cell):
           " *   stays on the new side).",
           " * Inputs: linear ramps, the index slew is their 20-80 % time (0-100 % = slew / 0.6).",
           " * Output tables: edge 0 sets Q=0, edge 1 captures D=1, edge 2 captures D=0; the other outputs carry",
-          " *   the first load index. Internal power (pJ): supply energy of the capturing edge minus the CLK pin's",
-          " *   no-change energy at that slew minus 1/2 C V^2 of the switching loads, split evenly over the outputs",
-          " *   that switch together. CLK pin power: supply energy of a clock edge with D = Q (mean of Q=0, Q=1).",
+          " *   the first load index. Internal power (pJ), here and in every cell: supply energy of the event minus",
+          " *   1/2 C V^2 for every toggle of every output net (a power tool adds 1/2 C V^2 per output toggle; a",
+          " *   fall_power can be negative). Flip-flops: the capturing edge's energy also less the CLK pin's no-change",
+          " *   energy at that slew; Q and QB switch together, so the event's energy is split so that a tool adding",
+          " *   both outputs' entries, each at its own load, gets it: the loaded output's entry is E(it at load j, the",
+          " *   other at the first load) - E(both at the first load)/2, and the first-load entries are E(both at the",
+          " *   first load)/2. CLK pin power: supply energy of a clock edge with D = Q (mean of Q=0, Q=1).",
           " *   D pin power: supply energy of a D transition while CLK is low. Pin capacitance: charge through the",
           " *   pin's source over its transition / VDD, at the input slew index 'cap_slew_index' of sim/cells.json.",
           " * Setup/hold/min_pulse_width: bisection (1 ps) to the passing bound where the captured value is",
@@ -69,8 +73,8 @@ def header(lib_name, corner, per_cell):
                  "leak_hold: the supply current settles slower than at tt/ss).")
     L += [" * Combinational cells: one transient per input slew, one instance per (input, state of the other",
           " *   inputs, load); the input rises then falls. Each table holds the worst over the other inputs' states",
-          " *   of that timing_sense; internal power (pJ, per related input): supply energy of the edge minus the",
-          " *   C V^2 put into the load on an output rise, mean over the states. Input capacitance: charge through",
+          " *   of that timing_sense; internal power (pJ, per related input): supply energy of the edge minus",
+          " *   1/2 C V^2 per output toggle, mean over the states. Input capacitance: charge through",
           " *   the input's source over its edge / VDD, mean over the states, at 'cap_slew_index', first load.",
           " *   Leakage: DC operating point per input state."]
     for c, *_ in per_cell:
@@ -114,7 +118,8 @@ def header(lib_name, corner, per_cell):
             L += [f" *   {c['name']}: clock gate. {c['outs'][0]} = CLK and the enable latched while CLK is low",
                   f" *   (latch group). CLK->{c['outs'][0]} tables with the enable inputs tied enabling "
                   f"({', '.join(f'{k}={v}' for k, v in c['tie'].items())}).",
-                  " *   Setup/hold of each enable input against the rising CLK (bisection, 1 ps): the bound where a wanted",
+                  " *   Setup/hold of each enable input against the rising CLK (bisection, 1 ps), the larger over the",
+                  " *   other enable input's levels (at one the input's edge enables, at the other it disables): the bound where a wanted",
                   f" *   pulse is full (above 0.9 VDD, CLK->{c['outs'][0]} at most 10 % above its relaxed value) and an",
                   " *   unwanted one stays below 0.1 VDD. Leakage per CLK/D/QB state (20 us transient hold)."]
     L += [" * No date or host in this file: it is a pure function of the netlists, the models and the scripts.",

@@ -209,8 +209,8 @@ def comb_tasks(lib, cell):
     for out in cell.outputs:
         for pg in cell.pins[out].all("internal_power"):
             rel = pg.get("related_pin")
-            if cell.ff is not None or rel is None:
-                continue
+            if cell.ff is not None or rel is None or pulse_outputs(cell):
+                continue            # a pulse generator's power: the whole event, below (pulse_tasks)
             sts = sensitizing(cell, out, rel, "non_unate", pg.get("when"))
             tb = cell.table(out, pg, "rise_power") or cell.table(out, pg, "fall_power")
             if tb is None or not sts:
@@ -282,6 +282,10 @@ def combinational(lib, cell):
 
 
 # ------------------------------------------------------------------------------------------------ pulse outputs
+def pulse_outputs(cell):
+    return [o for o in cell.outputs if any(g.get("timing_type") == "combinational_rise" for g in cell.timing(o))]
+
+
 def pulse_tasks(lib, cell):
     """Outputs with timing_type combinational_rise, non_unate (one pulse per rising related pin): cell_rise /
     rise_transition are the output's rising edge after the related pin rises, cell_fall / fall_transition its
@@ -340,8 +344,7 @@ def pulse_tasks(lib, cell):
     # the internal power of a pulse generator's clock edges is written in its other outputs' groups (the Liberty
     # header says so): what a rising and a falling related-pin edge spend must equal the sum of the groups'
     # entries for the edges of that event, at the instance's loads
-    pulse_outs = [o for o in cell.outputs if any(g.get("timing_type") == "combinational_rise" for g in cell.timing(o))]
-    if pulse_outs:
+    if pulse_outputs(cell):
         for out in cell.outputs:
             for pg in cell.pins[out].all("internal_power"):
                 rel = pg.get("related_pin")
@@ -440,47 +443,52 @@ def flop_period(slew, loads, th):
     return r, H
 
 
-def flop_measure(lib, cell, slew, loads, d_slew, wd):
-    """Three instances at CLK slew SLEW and output LOADS: 'ev' (edge 0 captures 0, edge 1 captures 1, edge 2
-    captures 0; D moves at the middle of the low phases with slew D_SLEW), 'h0' and 'h1' (D held at 0 / 1). Per edge
-    window: supply energy, clock-source charge swings, aux-pin charge swings; per output edge of 'ev': delay and
-    transition."""
+def flop_measure(lib, cell, slew, ev_loads, d_slew, wd):
+    """One deck at CLK slew SLEW: an 'ev' instance per entry of EV_LOADS (output -> pF; edge 0 captures 0, edge 1
+    captures 1, edge 2 captures 0; D moves at the middle of the low phases with slew D_SLEW) and 'h0', 'h1' (D held
+    at 0 / 1, outputs at EV_LOADS[0]). Per instance and edge window: supply energy, clock and data source charge
+    swings, aux-pin charge swings; per output edge of each 'ev': delay and transition."""
     vdd, th = lib["vdd"], lib["th"]
     clk, dpin = cell.clock, cell.data
-    r, H = flop_period(slew, list(loads.values()), th)
+    r, H = flop_period(slew, [c for ld in ev_loads for c in ld.values()], th)
     rd = T.ramp_full(d_slew, th)
     e = [1e-9 + k * 2 * H for k in range(4)]          # rising edges (ramp starts); edge 3 closes the last window
     clk_src = T.pwl([x for k in e[:3] for x in ((k, r, 1), (k + H, r, 0))], vdd, 0)
     d_ev = T.pwl([(e[0] + 1.5 * H, rd, 1), (e[1] + 1.5 * H, rd, 0)], vdd, 0)
-    d = T.Deck(lib, f"{cell.name} arcs slew {slew} loads {loads}")
+    d = T.Deck(lib, f"{cell.name} arcs slew {slew}")
     modes = {p: f"dc {v * vdd}" for p, v in cell.modes().items()}
-    for inst, dsrc in (("ev", d_ev), ("h0", "dc 0"), ("h1", f"dc {vdd}")):
-        d.add(cell, inst, dict(modes, **{clk: clk_src, dpin: dsrc}), loads)
-        d.watch(inst, list(loads), [clk, dpin])
+    insts = [(f"ev{n}", d_ev, ld) for n, ld in enumerate(ev_loads)]
+    insts += [("h0", "dc 0", ev_loads[0]), ("h1", f"dc {vdd}", ev_loads[0])]
+    for inst, dsrc, ld in insts:
+        d.add(cell, inst, dict(modes, **{clk: clk_src, dpin: dsrc}), ld)
+        d.watch(inst, list(ld), [clk, dpin])
         for p in aux_pins(cell):
             d.vecs.append(f"v.x{inst}.vm{p.lower()}#branch")
-    tstop = e[3] - GUARD
-    w = T.run(d, tstop, wd, "flop")
-    res = {"edges": {}, "hold": {}, "aux": {}}
+    w = T.run(d, e[3] - GUARD, wd, "flop")
     wins = {}
     for k in range(3):
         wins[f"r{k}"] = (e[k] - GUARD, e[k] + H - GUARD)
         wins[f"f{k}"] = (e[k] + H - GUARD, e[k] + 1.5 * H - GUARD)      # before D moves (ev) in the low phase
     wins["d_rise"] = (e[0] + 1.5 * H - GUARD, e[1] - GUARD)
     wins["d_fall"] = (e[1] + 1.5 * H - GUARD, e[2] - GUARD)
-    for inst in ("ev", "h0", "h1"):
-        res["hold"][inst] = {}
+    res = {"win": {}, "aux": {}, "edges": {}}
+    for inst, _, _ in insts:
+        res["win"][inst] = {}
         for nm, (a, b) in wins.items():
+            # a source's branch current is minus the current it drives into the pin: charge in = the down swing
             up, down = swings(w, w.i_src(inst, clk), a, b)
             dup, ddown = swings(w, w.i_src(inst, dpin), a, b)
-            # the sources' branch current is positive into the + node from outside: charge into the pin is -i
-            res["hold"][inst][nm] = {"E": w.energy(inst, vdd, a, b) * 1e12,
-                                     "clk_in": down * 1e12, "clk_out": up * 1e12,
-                                     "d_in": ddown * 1e12, "d_out": dup * 1e12}
+            res["win"][inst][nm] = {"E": w.energy(inst, vdd, a, b) * 1e12, "clk_in": down * 1e12,
+                                    "clk_out": up * 1e12, "d_in": ddown * 1e12, "d_out": dup * 1e12}
         for p in aux_pins(cell):
             y = w.c[f"v.x{inst}.vm{p.lower()}#branch"]
-            res["aux"].setdefault(inst, {})[p] = [list(swings(w, y, e[k] - GUARD, e[k + 1] - GUARD))
+            res["aux"].setdefault(inst, {})[p] = [[x * 1e12 for x in swings(w, y, e[k] - GUARD, e[k + 1] - GUARD)]
                                                   for k in (1, 2)]
+        # the clock pin over whole cycles: a pin that pulses (a bench wrapper's pulse source) moves both ways in
+        # one window, so its charge is the largest swing of the running integral each way
+        res["clk_cycle"] = res.get("clk_cycle", {})
+        res["clk_cycle"][inst] = [[x * 1e12 for x in swings(w, w.i_src(inst, clk), e[k] - GUARD, e[k + 1] - GUARD)]
+                                  for k in (1, 2)]
     pol = flop_outputs(cell)
     fails = []
     for inst, want in (("h0", 0), ("h1", 1)):
@@ -490,20 +498,21 @@ def flop_measure(lib, cell, slew, loads, d_slew, wd):
                 if abs(w.at(w.v(inst, o), e[k] + H - GUARD) - lvl) > 0.1 * vdd:
                     fails.append(f"{inst}: {o} not held at {lvl:.2f} V")
     t_in = th["input_threshold_pct_rise"] / 100 * r
-    for k, dv in ((1, 1), (2, 0)):
-        a, b = wins[f"r{k}"]
-        for o, pl in pol.items():
-            val = dv if pl else 1 - dv
-            y = w.v("ev", o)
-            if abs(w.at(y, b) - val * vdd) > 0.02 * vdd:
-                fails.append(f"edge {k}: {o} not at {val * vdd:.2f} V before CLK falls ({w.at(y, b):.3f} V)")
-                continue
-            t50, tr = T.edge_times(w, y, vdd, th, e[k], b, val == 1)
-            if t50 is None:
-                fails.append(f"edge {k}: {o} makes no full edge")
-                continue
-            res["edges"].setdefault(o, {})["rise" if val else "fall"] = {"delay": (t50 - e[k] - t_in) * 1e9,
-                                                                         "tr": tr * 1e9, "k": k}
+    for inst, _, ld in insts[:-2]:
+        for k, dv in ((1, 1), (2, 0)):
+            b = wins[f"r{k}"][1]
+            for o, pl in pol.items():
+                val = dv if pl else 1 - dv
+                y = w.v(inst, o)
+                if abs(w.at(y, b) - val * vdd) > 0.02 * vdd:
+                    fails.append(f"{inst} edge {k}: {o} not at {val * vdd:.2f} V before CLK falls ({w.at(y, b):.3f} V)")
+                    continue
+                t50, tr = T.edge_times(w, y, vdd, th, e[k], b, val == 1)
+                if t50 is None:
+                    fails.append(f"{inst} edge {k}: {o} makes no full edge")
+                    continue
+                res["edges"].setdefault(inst, {}).setdefault(o, {})["rise" if val else "fall"] = {
+                    "delay": (t50 - e[k] - t_in) * 1e9, "tr": tr * 1e9}
     if fails:
         return {"error": "; ".join(fails[:3])}
     return res
@@ -511,140 +520,124 @@ def flop_measure(lib, cell, slew, loads, d_slew, wd):
 
 @T.checker
 def flop(lib, cell):
+    """One Task per CLK slew the tables need: the output tables' points (the indexed output at its load, the others
+    at their first load), the clock and data pins' power index points and the capacitance slew."""
     if cell.ff is None:
         return []
     vdd = lib["vdd"]
     pol = flop_outputs(cell)
     clk, dpin = cell.clock, cell.data
     first = {o: out_load_index(cell, o)[0] for o in pol}
-    d_slew = 0.0531329
-    tasks = []
-    # output arcs: one measurement per (CLK slew, the indexed output, its load), the others at their first load
+    cs = cap_slew(cell)
+    pc = next(iter(cell.pins[clk].all("internal_power")), None)
+    pd = next(iter(cell.pins[dpin].all("internal_power")), None)
+    plan = {}                      # slew -> list of load dicts (the first is every output at its first load)
+
+    def need(slew, ld):
+        lst = plan.setdefault(slew, [dict(first)])
+        if ld not in lst:
+            lst.append(ld)
+        return lst.index(ld)
+
+    arcs = []
     for o in pol:
         for g in cell.timing(o):
             if g.get("timing_type") != "rising_edge":
                 continue
             tb = cell.table(o, g, "cell_rise") or cell.table(o, g, "cell_fall")
-            pts = T.points(tb)
-
-            def fn(wd, o=o, tb=tb, pts=pts):
-                res = {}
-                for (i, j) in pts:
-                    loads = dict(first, **{o: tb.i2[j]})
-                    res[f"{i},{j}"] = flop_measure(lib, cell, tb.i1[i], loads, d_slew, os.path.join(wd, f"{i}_{j}"))
-                return res
-
-            def judge(m, o=o, g=g, tb=tb, pts=pts):
-                es = []
-                where0 = f"pin {o} related {g.get('related_pin')} rising_edge"
-                for (i, j) in pts:
-                    r = m[f"{i},{j}"]
-                    if "error" in r:
-                        es.append(T.entry(cell, f"{where0} {fmt_pt(tb, i, j)}", "error", None, None, r["error"]))
-                        continue
-                    for name, kind, edge, fld in (("cell_rise", "delay", "rise", "delay"),
-                                                  ("cell_fall", "delay", "fall", "delay"),
-                                                  ("rise_transition", "transition", "rise", "tr"),
-                                                  ("fall_transition", "transition", "fall", "tr")):
-                        t = cell.table(o, g, name)
-                        if t is not None:
-                            es.append(T.entry(cell, f"{where0} {name} {fmt_pt(t, i, j)}", kind, t.at(i, j),
-                                              r["edges"][o][edge][fld]))
-                    # internal power of the capture events: the sum of the groups' entries the event spends
-                    h = r["hold"]
-                    loads = dict(first, **{o: tb.i2[j]})
-                    for k, dv in ((1, 1), (2, 0)):
-                        e_clk = (h["h0"][f"r{k}"]["E"] + h["h1"][f"r{k}"]["E"]) / 2
-                        meas = h["ev"][f"r{k}"]["E"] - e_clk - sum(0.5 * c * vdd * vdd for c in loads.values())
-                        lv, parts = 0.0, []
-                        for oo, pl in pol.items():
-                            rising = (dv if pl else 1 - dv) == 1
-                            pg = next((x for x in cell.pins[oo].all("internal_power")
-                                       if x.get("related_pin") == clk), None)
-                            t = cell.table(oo, pg, "rise_power" if rising else "fall_power") if pg else None
-                            if t is None:
-                                lv = None
-                                break
-                            jj = j if oo == o else 0
-                            lv += t.at(i, jj)
-                            parts.append(f"{oo} {'rise' if rising else 'fall'}_power[{i},{jj}]")
-                        es.append(T.entry(cell, f"internal_power {' + '.join(parts)} (capture of {dv}, {o} load "
-                                          f"{tb.i2[j]:g}, slew {tb.i1[i]:g})", "power", lv, meas))
-                return es
-
-            tasks.append(T.Task(T.task_key(lib, cell, "floparc", o, pts, tb.i1, tb.i2, first, d_slew), fn, judge))
-    # clock pin: no-change energy per edge (mean of D = Q = 0 and 1) at the power index points; pin
-    # capacitance at the cap slew; data pin: energy and charge of its edges while CLK is low; aux pins
-    pc = next((x for x in cell.pins[clk].all("internal_power")), None)
-    pd = next((x for x in cell.pins[dpin].all("internal_power")), None)
-    cs = cap_slew(cell)
-    slews = set()
+            for (i, j) in T.points(tb):
+                arcs.append((o, g, tb, i, j, tb.i1[i], need(tb.i1[i], dict(first, **{o: tb.i2[j]}))))
+    pins = []
     for grp, pin in ((pc, clk), (pd, dpin)):
-        tb = cell.table(pin, grp, "rise_power") if grp else None
-        if tb:
-            slews |= {tb.i1[i] for i, _ in T.points(tb)}
-    slews.add(cs)
-    slews = sorted(slews)
-
-    def fn(wd):
-        res = {}
-        for s in slews:
-            res[f"{s:g}"] = flop_measure(lib, cell, s, first, s, os.path.join(wd, f"{s:g}"))
-        return res
-
-    def judge(m):
-        es = []
-        for grp, pin in ((pc, clk), (pd, dpin)):
-            for name in ("rise_power", "fall_power"):
-                t = cell.table(pin, grp, name) if grp else None
-                if t is None:
-                    continue
+        for name in ("rise_power", "fall_power"):
+            t = cell.table(pin, grp, name) if grp else None
+            if t is not None:
                 for i, _ in T.points(t):
-                    r = m[f"{t.i1[i]:g}"]
-                    if "error" in r:
-                        es.append(T.entry(cell, f"pin {pin} internal_power {name} [{i}]", "error", None, None,
-                                          r["error"]))
-                        continue
-                    h = r["hold"]
-                    if pin == clk:
-                        ws = [f"{name[0]}{k}" for k in (1, 2)]
-                        meas = sum(h[x][wn]["E"] for x in ("h0", "h1") for wn in ws) / 4
-                        note = "no-change edges, mean of D = Q = 0 and 1"
-                    else:
-                        meas = h["ev"]["d_rise" if name == "rise_power" else "d_fall"]["E"]
-                        note = "D edge while CLK is low"
-                    es.append(T.entry(cell, f"pin {pin} internal_power {name} [{i}] slew {t.i1[i]:g}", "power",
-                                      t.at(i), meas, note))
-        r = m[f"{cs:g}"]
-        if "error" in r:
-            return es + [T.entry(cell, f"pin capacitance at slew {cs:g}", "error", None, None, r["error"])]
-        h = r["hold"]
-        for pin, key_in, key_out, wr, wf in ((clk, "clk_in", "clk_out", "r", "f"),):
-            if pin in cell.ports:
-                qin = sum(h[x][f"{wr}{k}"][key_in] for x in ("h0", "h1") for k in (1, 2)) / 4
-                qout = sum(h[x][f"{wf}{k}"][key_out] for x in ("h0", "h1") for k in (1, 2)) / 4
-                for name, q in (("rise_capacitance", qin), ("fall_capacitance", qout)):
-                    lv = cell.pins[pin].get(name)
-                    if lv is not None:
-                        es.append(T.entry(cell, f"pin {pin} {name} at slew {cs:g}", "cap", float(lv), q / vdd))
-        for name, wn, kk in (("rise_capacitance", "d_rise", "d_in"), ("fall_capacitance", "d_fall", "d_out")):
-            lv = cell.pins[dpin].get(name)
-            if lv is not None:
-                es.append(T.entry(cell, f"pin {dpin} {name} at slew {cs:g}", "cap", float(lv),
-                                  h["ev"][wn][kk] / vdd))
-        for p in aux_pins(cell):
-            sw = [x for inst in ("h0", "h1") for x in r["aux"][inst][p]]
-            for name, n in (("rise_capacitance", 0), ("fall_capacitance", 1)):
-                lv = cell.pins[p].get(name)
-                if lv is not None:
-                    es.append(T.entry(cell, f"pin {p} {name} (charge the bit draws on it per transition, inside the "
-                                      f"bench wrapper) at slew {cs:g}", "cap", float(lv),
-                                      sum(x[n] for x in sw) / len(sw) / vdd))
-        return es
+                    need(t.i1[i], dict(first))
+                    pins.append((pin, name, t, i))
+    need(cs, dict(first))
+    tasks = []
+    for slew in sorted(plan):
+        lds = plan[slew]
 
-    tasks.append(T.Task(T.task_key(lib, cell, "floppins", slews, first), fn, judge))
-    tasks += mode_cap_tasks(lib, cell)
-    return tasks
+        def fn(wd, slew=slew, lds=lds):
+            return flop_measure(lib, cell, slew, lds, slew, wd)
+
+        def judge(m, slew=slew, lds=lds):
+            es = []
+            if "error" in m:
+                return [T.entry(cell, f"arcs at CLK slew {slew:g}", "error", None, None, m["error"])]
+            win = m["win"]
+            e_clk = {k: (win["h0"][f"r{k}"]["E"] + win["h1"][f"r{k}"]["E"]) / 2 for k in (1, 2)}
+            for o, g, tb, i, j, s, n in arcs:
+                if s != slew:
+                    continue
+                where0 = f"pin {o} related {g.get('related_pin')} rising_edge"
+                ed = m["edges"][f"ev{n}"][o]
+                for name, kind, edge, fld in (("cell_rise", "delay", "rise", "delay"),
+                                              ("cell_fall", "delay", "fall", "delay"),
+                                              ("rise_transition", "transition", "rise", "tr"),
+                                              ("fall_transition", "transition", "fall", "tr")):
+                    t = cell.table(o, g, name)
+                    if t is not None:
+                        es.append(T.entry(cell, f"{where0} {name} {fmt_pt(t, i, j)}", kind, t.at(i, j), ed[edge][fld]))
+                # internal power of a capture: the sum of the entries of the outputs that toggle, each at its load
+                for k, dv in ((1, 1), (2, 0)):
+                    meas = win[f"ev{n}"][f"r{k}"]["E"] - e_clk[k] - sum(0.5 * c * vdd * vdd for c in lds[n].values())
+                    lv, parts = 0.0, []
+                    for oo, pl in pol.items():
+                        rising = (dv if pl else 1 - dv) == 1
+                        pg = next((x for x in cell.pins[oo].all("internal_power") if x.get("related_pin") == clk), None)
+                        t = cell.table(oo, pg, "rise_power" if rising else "fall_power") if pg else None
+                        if t is None:
+                            lv = None
+                            break
+                        jj = j if oo == o else 0
+                        lv += t.at(i, jj)
+                        parts.append(f"{oo} {'rise' if rising else 'fall'}_power[{i},{jj}]")
+                    es.append(T.entry(cell, f"internal_power {' + '.join(parts)} (capture of {dv}, {o} load "
+                                      f"{tb.i2[j]:g}, slew {tb.i1[i]:g})", "power", lv, meas))
+            for pin, name, t, i in pins:
+                if t.i1[i] != slew:
+                    continue
+                if pin == clk:
+                    meas = sum(win[x][f"{name[0]}{k}"]["E"] for x in ("h0", "h1") for k in (1, 2)) / 4
+                else:
+                    meas = win["ev0"]["d_rise" if name == "rise_power" else "d_fall"]["E"]
+                es.append(T.entry(cell, f"pin {pin} internal_power {name} [{i}] slew {t.i1[i]:g}", "power",
+                                  t.at(i), meas, "no-change edges, mean of D = Q = 0 and 1" if pin == clk else
+                                  "D edge while CLK is low"))
+            if slew == cs:
+                es += flop_caps(cell, m, cs, vdd)
+            return es
+
+        tasks.append(T.Task(T.task_key(lib, cell, "flop", slew, lds), fn, judge))
+    return tasks + mode_cap_tasks(lib, cell)
+
+
+def flop_caps(cell, m, cs, vdd):
+    win, es = m["win"], []
+    clk, dpin = cell.clock, cell.data
+    if clk in cell.ports:
+        cyc = [x for inst in ("h0", "h1") for x in m["clk_cycle"][inst]]
+        qin = sum(x[1] for x in cyc) / len(cyc)         # the branch current is minus the pin's: in = down swing
+        qout = sum(x[0] for x in cyc) / len(cyc)
+        for name, q in (("rise_capacitance", qin), ("fall_capacitance", qout)):
+            lv = cell.pins[clk].get(name)
+            if lv is not None:
+                es.append(T.entry(cell, f"pin {clk} {name} at slew {cs:g}", "cap", float(lv), q / vdd))
+    for name, wn, kk in (("rise_capacitance", "d_rise", "d_in"), ("fall_capacitance", "d_fall", "d_out")):
+        lv = cell.pins[dpin].get(name)
+        if lv is not None:
+            es.append(T.entry(cell, f"pin {dpin} {name} at slew {cs:g}", "cap", float(lv), win["ev0"][wn][kk] / vdd))
+    for p in aux_pins(cell):
+        sw = [x for inst in ("h0", "h1") for x in m["aux"][inst][p]]
+        for name, n in (("rise_capacitance", 0), ("fall_capacitance", 1)):
+            lv = cell.pins[p].get(name)
+            if lv is not None:
+                es.append(T.entry(cell, f"pin {p} {name} (charge the bit draws on it per transition, inside the "
+                                  f"bench wrapper) at slew {cs:g}", "cap", float(lv), sum(x[n] for x in sw) / len(sw) / vdd))
+    return es
 
 
 def mode_cap_tasks(lib, cell):
