@@ -331,7 +331,10 @@ def arc_deck(c, corner, si, wr):
     slew = c["slews"][si]
     r, H, e, tstop = arc_timeline(c, slew)
     clk = pwl([(x, v) for k in e for x, v in ((k, 1), (k + H, 0))], vdd, r, 0)
-    d_cap = pwl([(e[0] + 1.5 * H, 1), (e[1] + 1.5 * H, 0)], vdd, r, 0)
+    # D rises after edges 0 and 2 and falls after edge 1; the D pin's rise is measured on its second rise: a
+    # first edge after the start is not the cell's steady cycle (cpsff tt: 6.1 fJ from the captured state,
+    # 4.1 fJ from the DC point, every later rise 3.6 fJ)
+    d_cap = pwl([(e[0] + 1.5 * H, 1), (e[1] + 1.5 * H, 0), (e[2] + 1.5 * H, 1)], vdd, r, 0)
     L = head(c, corner, f"output tables, slew {slew} ns")
     insts = []
     for o in c["outs"]:
@@ -341,9 +344,13 @@ def arc_deck(c, corner, si, wr):
             inst = f"a{o.lower()}{j}"
             insts.append((inst, o, j))
             L += instance_lines(c, inst, vdd, clk, d_cap, loads)
+            if starts_captured(c):
+                L.append(captured_ic(c, inst, 0, vdd))
     for h in (0, 1):
         loads = {x: c["loads"][0] for x in c["outs"]}
         L += instance_lines(c, f"h{h}", vdd, clk, f"dc {h * vdd}", loads)
+        if starts_captured(c):        # from the DC point cdmff_sh's h1 still captured on edge 1 (157 fJ)
+            L.append(captured_ic(c, f"h{h}", h, vdd))
     vecs = ["v(" + node(c["clock"], "h0") + ")"]
     for inst in [i[0] for i in insts] + ["h0", "h1"]:
         vecs += [f"v({node(o, inst)})" for o in c["outs"]]
@@ -440,7 +447,7 @@ def run_arc(c, corner, si, wd):
     g = GUARD
     w_rise = [(k - r / 2 - g, k + H - r / 2 - g) for k in e]                 # CLK rising edge windows
     w_fall = [(k + H - r / 2 - g, k + 1.5 * H - r / 2 - g) for k in e]       # CLK falling edge windows
-    w_d = [(e[0] + 1.5 * H - r / 2 - g, e[1] - r / 2 - g), (e[1] + 1.5 * H - r / 2 - g, e[2] - r / 2 - g)]
+    w_d = [(e[2] + 1.5 * H - r / 2 - g, e[2] + 2 * H - r / 2 - g), (e[1] + 1.5 * H - r / 2 - g, e[2] - r / 2 - g)]
     fails = []
     res = {"slew": slew, "out": {}, "clk": {}, "d": {}}
     # no-change clock edges (h0: D=Q=0, h1: D=Q=1), edges 1 and 2
@@ -1143,10 +1150,7 @@ def run_sleep(c, corner, wd):
                 L += instance_src(c, inst, vdd, srcs, {o: c["loads"][0] for o in c["outs"]})
                 if q is not None and starts_captured(c):
                     L.append(captured_ic(c, inst, q, vdd))
-    t_cw = t_sl + 10e-9
-    L += instance_src(c, "sc", vdd, {c["clock"]: "dc 0", c["data"]: "dc 0", sp: pwl([(t_sl, 0), (t_cw, 1)], vdd, r, 1)},
-                      {o: c["loads"][0] for o in c["outs"]})
-    vecs = [f"v{sp.lower()}_sc#branch"]
+    vecs = []
     for inst, *_ in states:
         vecs += [f"vvpwr_{inst}#branch"]
         if keep:
@@ -1178,11 +1182,29 @@ def run_sleep(c, corner, wd):
             res["leak"][(ck, d, q)] = p * 1e9
         else:
             res["leak"][(ck, d)] = p * 1e9
-    i_s = col[f"v{sp.lower()}_sc#branch"]
-    qf = abs(integ(t, i_s, t_sl - r / 2 - GUARD, t_sl + 4e-9)) / vdd * 1e12
-    qr = abs(integ(t, i_s, t_cw - r / 2 - GUARD, t_cw + 4e-9)) / vdd * 1e12
     if errs:
         raise CharError(f"{c['name']} {corner}:\n  " + "\n  ".join(errs))
+    try:
+        os.remove(wr)
+    except OSError:
+        pass
+    # the enable's capacitance in a deck of its own, at the output tables' max step (the leakage deck's is the hold
+    # / 200: 100 us for a 20 ms hold, and cpsff_svl2's ACT fall came out 6 % high), from the captured state
+    t_cw = t_sl + 10e-9
+    wr = os.path.join(wd, f"sleepcap_{c['name']}_{corner}.dat")
+    L = head(c, corner, f"{sp} pin capacitance")
+    L += instance_src(c, "sc", vdd, {c["clock"]: "dc 0", c["data"]: "dc 0", sp: pwl([(t_sl, 0), (t_cw, 1)], vdd, r, 1)},
+                      {o: c["loads"][0] for o in c["outs"]})
+    if starts_captured(c):
+        L.append(captured_ic(c, "sc", 0, vdd))
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 1p {t_cw + 5e-9:.3e} 0 {TMAX:.3e}", f"wrdata {wr} v{sp.lower()}_sc#branch", ".endc", ".end"]
+    bench.run_ngspice("\n".join(L) + "\n", wd, f"sleepcap_{c['name']}_{corner}")
+    names, cols = bench.read_wrdata(wr)
+    col = dict(zip(names, cols))
+    t, i_s = col["time"], col[f"v{sp.lower()}_sc#branch"]
+    qf = abs(integ(t, i_s, t_sl - r / 2 - GUARD, t_sl + 4e-9)) / vdd * 1e12
+    qr = abs(integ(t, i_s, t_cw - r / 2 - GUARD, t_cw + 4e-9)) / vdd * 1e12
     res["cap"] = (qr, qf)
     try:
         os.remove(wr)

@@ -62,7 +62,8 @@ def header(lib_name, corner, per_cell):
           " *   D pin power: supply energy of a D transition while CLK is low. Pin capacitance: charge through the",
           " *   pin's source over its transition / VDD, at the input slew index 'cap_slew_index' of sim/cells.json.",
           " * Setup/hold/min_pulse_width: bisection (1 ps) to the passing bound where the captured value is",
-          " *   right at the end and CLK->Q (last 50 % crossing) is at most 10 % above its relaxed value.",
+          " *   right at the end and CLK->Q (last 50 % crossing) is at most 10 % above its relaxed value (the data",
+          " *   pin 3 ns from the edge, or the pulse 3 ns wide; a hold's captured value set 3.5 ns + its ramp before).",
           " * Leakage (nW): VDD x mean supply current over the last 10 % of a 20 us hold, per CLK/D/Q state."]
     for c, *_ in per_cell:
         if "leak_hold" in c:

@@ -98,6 +98,20 @@ class Cell:
         self.ports = [t for t in m.group(1).replace("\n+", " ").split() if "=" not in t]
         return self
 
+    def ic(self, inst, q, vdd):
+        """.ic of instance INST at stored value q: the outputs at their function's level and every latch (QL/QBL,
+        found by sim/bench.py latch_paths) behind them. A latch's DC operating point can sit at its balance point,
+        a simulator artefact from which the first edge may not capture (the wrapped CDMFF captures a 0 with D = 1)."""
+        iq, iqn = self.ff.args[:2]
+        terms = []
+        for o in self.outputs:
+            f = (self.pins[o].get("function") or "").replace(" ", "")
+            lvl = q if f == iq else (1 - q) if f in (iqn, f"!{iq}", f"{iq}'") else None
+            if lvl is not None and o in self.ports:
+                terms.append(f"v({inst}_{o.lower()})={lvl * vdd:.4f}")
+        terms += bench.latch_ic(self.netlist, self.subckt, f"X{inst}", q, vdd)
+        return ".ic " + " ".join(terms)
+
     def table(self, pin, group, name):
         g = group.one(name)
         return libread.Table(g, self.tpl) if g else None
@@ -232,9 +246,10 @@ class Deck:
         self.lib, self.vdd, self.title = lib, lib["vdd"], title
         self.lines, self.vecs, self.params = [], ["time"], set()
 
-    def add(self, cell, inst, drives, loads=None, ic=None):
+    def add(self, cell, inst, drives, loads=None, state=None):
         """drives: pin -> source text ('dc 1.8' or 'pwl(...)'); loads: output pin -> pF (0 = none);
-        ports named like a Liberty pin connect to it, VPWR/VPB to the instance's supply, VGND/VNB to ground."""
+        ports named like a Liberty pin connect to it, VPWR/VPB to the instance's supply, VGND/VNB to ground;
+        state: a flip-flop's stored value at the start (Cell.ic), the one its first clock edge captures."""
         loads = loads or {}
         conn = []
         for p in cell.ports:
@@ -256,8 +271,8 @@ class Deck:
             if c > 0:
                 self.lines.append(f"Cl_{inst}_{p.lower()} {inst}_{p.lower()} 0 {c * 1e-12:.6e}")
         self.lines.append(f"X{inst} {' '.join(conn)} {cell.subckt}")
-        if ic:
-            self.lines.append(".ic " + " ".join(f"v({inst}_{p.lower()})={v * self.vdd:.4f}" for p, v in ic.items()))
+        if state is not None and cell.ff is not None:
+            self.lines.append(cell.ic(inst, state, self.vdd))
         self.params.update(cell.params)
         self.includes = getattr(self, "includes", set()) | {cell.netlist}
 
@@ -383,8 +398,11 @@ def entry(cell, where, kind, lib, meas, note=""):
     return {"cell": cell.name, "where": where, "kind": kind, "lib": lib, "meas": meas, "ok": ok, "note": note}
 
 
+DECKS = 3     # the decks' version in every task key: a change to how a deck is written must not reuse old results
+
+
 def task_key(lib, cell, *spec):
-    return "|".join([lib["corner"], cell.name, cell.sha[:16]] + [str(s) for s in spec])
+    return "|".join([lib["corner"], cell.name, cell.sha[:16]] + [str(s) for s in spec] + [f"decks {DECKS}"])
 
 
 CHECKERS = []        # functions (lib, cell) -> [Task], registered by the modules below

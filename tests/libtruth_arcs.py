@@ -8,8 +8,9 @@ Stimulus (written here, from the Liberty's own description of each cell):
     function decides; a latch's IQ at its enabling value); the Liberty's table is the worst over those states.
     Internal power (per related pin): supply energy of the edge minus 1/2 C V^2 per output toggle, the mean over
     the states. Pin capacitance: charge through the input's source over each edge / VDD, mean over the states.
-  flip-flops: CLK edge 0 captures D = 0, edge 1 captures D = 1, edge 2 captures D = 0 (D moves in the middle of
-    the low phase); instances with D held at 0 and at 1 give the clock pin's no-change energy and charge per edge.
+  flip-flops: from the state edge 0 captures (.ic), CLK edge 0 captures D = 0, edge 1 captures D = 1, edge 2
+    captures D = 0 (D moves in the middle of the low phase, and rises once more after edge 2: the D pin's rise is
+    measured there, its fall after edge 1); instances with D held at 0 and at 1 give the clock pin's no-change energy and charge per edge.
     An output arc's internal energy is the edge's supply energy minus the clock's no-change energy minus 1/2 C V^2
     of each output that toggles; Q and QB toggle together, so what is compared is the sum of the two groups'
     entries the event spends (Q rise_power + QB fall_power, both at the loads of the instance).
@@ -454,13 +455,15 @@ def flop_measure(lib, cell, slew, ev_loads, d_slew, wd):
     rd = T.ramp_full(d_slew, th)
     e = [1e-9 + k * 2 * H for k in range(4)]          # rising edges (ramp starts); edge 3 closes the last window
     clk_src = T.pwl([x for k in e[:3] for x in ((k, r, 1), (k + H, r, 0))], vdd, 0)
-    d_ev = T.pwl([(e[0] + 1.5 * H, rd, 1), (e[1] + 1.5 * H, rd, 0)], vdd, 0)
+    # D rises after edges 0 and 2, falls after edge 1: its rise is measured on the second (the first after the
+    # start is not the cell's steady cycle: cpsff tt 6.1 fJ, every later rise 3.6 fJ)
+    d_ev = T.pwl([(e[0] + 1.5 * H, rd, 1), (e[1] + 1.5 * H, rd, 0), (e[2] + 1.5 * H, rd, 1)], vdd, 0)
     d = T.Deck(lib, f"{cell.name} arcs slew {slew}")
     modes = {p: f"dc {v * vdd}" for p, v in cell.modes().items()}
     insts = [(f"ev{n}", d_ev, ld) for n, ld in enumerate(ev_loads)]
     insts += [("h0", "dc 0", ev_loads[0]), ("h1", f"dc {vdd}", ev_loads[0])]
     for inst, dsrc, ld in insts:
-        d.add(cell, inst, dict(modes, **{clk: clk_src, dpin: dsrc}), ld)
+        d.add(cell, inst, dict(modes, **{clk: clk_src, dpin: dsrc}), ld, 1 if inst == "h1" else 0)
         d.watch(inst, list(ld), [clk, dpin])
         for p in aux_pins(cell):
             d.vecs.append(f"v.x{inst}.vm{p.lower()}#branch")
@@ -469,7 +472,7 @@ def flop_measure(lib, cell, slew, ev_loads, d_slew, wd):
     for k in range(3):
         wins[f"r{k}"] = (e[k] - GUARD, e[k] + H - GUARD)
         wins[f"f{k}"] = (e[k] + H - GUARD, e[k] + 1.5 * H - GUARD)      # before D moves (ev) in the low phase
-    wins["d_rise"] = (e[0] + 1.5 * H - GUARD, e[1] - GUARD)
+    wins["d_rise"] = (e[2] + 1.5 * H - GUARD, e[3] - GUARD)
     wins["d_fall"] = (e[1] + 1.5 * H - GUARD, e[2] - GUARD)
     res = {"win": {}, "aux": {}, "edges": {}}
     for inst, _, _ in insts:
@@ -655,7 +658,7 @@ def mode_cap_tasks(lib, cell):
             drives = {cell.clock: "dc 0", cell.data: "dc 0"}
             drives.update({q: f"dc {v * vdd}" for q, v in cell.modes().items() if q != p})
             drives[p] = T.pwl([(e0, r, 1 - lvl), (e1, r, lvl)], vdd, lvl)
-            d.add(cell, "u", drives, {o: out_load_index(cell, o)[0] for o in cell.outputs})
+            d.add(cell, "u", drives, {o: out_load_index(cell, o)[0] for o in cell.outputs}, 0)
             d.watch("u", [], [p])
             w = T.run(d, e1 + H, wd, "mode")
             i = w.i_src("u", p)

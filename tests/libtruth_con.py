@@ -30,8 +30,10 @@ import os
 
 import libtruth as T
 
-METHOD = "con3"            # in every task key: a change of the method below must not reuse old measurements
-RELAX = 2.0e-9             # the relaxed setup, hold and pulse width
+METHOD = "con5"            # in every task key: a change of the method below must not reuse old measurements
+RELAX = 3.0e-9             # the relaxed setup, hold and pulse width (the Liberty header's)
+SU_HOLD = 3.5e-9           # hold: the captured value set this long (+ its 0-100 % ramp) before the edge (the header's;
+                           # CLK->Q still moves with it: cpsff tt 457 / 468 / 470 ps at 1.2 / 3.9 / 10 ns)
 PUSH = 1.10                # CLK->Q at most 10 % above relaxed
 HI0, LO0 = 1.0e-9, 1.0e-9  # flip-flop edge 0: CLK high, then low before the edge under test (at least)
 H0 = 1.2e-9                # the data pin moves no earlier than this after edge 0 (its hold)
@@ -140,7 +142,7 @@ class Bench:
             t1 = max(lo1, t0 + H0 + rd / 2 + x)
             dev, cev = [(t1 - x, v)], [(t0, 1), (t0 + hi0, 0), (t1, 1)]
         elif kind == "hold":
-            su = max(SU, rd + 0.1e-9 - x)
+            su = max(SU_HOLD + rd, rd + 0.1e-9 - x)
             t1 = max(lo1, t0 + H0 + rd / 2 + su)
             dev, cev = [(t1 - su, v), (t1 + x, 1 - v)], [(t0, 1), (t0 + hi0, 0), (t1, 1)]
         elif kind == "mpw_hi":                                  # CLK high for x from t1
@@ -210,7 +212,7 @@ class Bench:
             for k, (x, v) in enumerate(items):
                 inst = f"i{k}"
                 drv, t1, tend = self.stim(kind, pin, v, RELAX if x is None else x, rc, rd, tie)
-                deck.add(self.cell, inst, drv, self.loads)
+                deck.add(self.cell, inst, drv, self.loads, None if self.kind == "gate" else 1 - v)
                 deck.watch(inst, [self.q])
                 jobs.append((inst, x, v, t1))
                 tstop = max(tstop, tend)

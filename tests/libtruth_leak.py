@@ -337,7 +337,7 @@ def limits(lib, cell):
                 end = t0 + 2 * P
             loads = {o: first_load(cell, o) for o in cell.outputs if o in cell.ports}
             loads[a["out"]] = a["mc"]
-            deck.add(cell, inst, drives, loads)
+            deck.add(cell, inst, drives, loads, 0 if a["kind"] == "ff" else None)
             deck.watch(inst, [a["out"]])
             a["_win"] = win
             tstop = max(tstop, end)

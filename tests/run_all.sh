@@ -56,6 +56,7 @@ run_stage block       python3 tests/run_block.py
 run_stage slice       python3 tests/run_slice.py
 run_stage slice-det   python3 tests/run_slice_det.py
 run_stage views       python3 tests/run_views.py
+run_stage libtruth    python3 tests/run_libtruth.py
 run_stage unmet-list  python3 tests/run_unmet.py
 # --wall: the brief's budget (CI ends within 60 minutes), a row of the list measured on this run's wall time so far
 # since `make test` began (ORSLICE_T0 from the Makefile, the build included), else since this script began
