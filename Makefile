@@ -69,7 +69,7 @@ cells: build
 	$(ORSLICE) build $(BUILD_TARGETS) --out build
 
 # Every view of the library from the layouts: extraction, Liberty (tt, ss) and Verilog by our ngspice runs, the
-# library LEF, the datasheets (flow/regen_views.py; about 2 h of ngspice CPU, JOBS at a time). The committed views
+# library LEF, the datasheets (flow/regen_views.py; about 5 h of ngspice CPU, JOBS at a time). The committed views
 # are these files: a rebuild that changes one shows up in `git diff` (and fails the views stage of `make test`).
 views: cells
 	$(PYTHON) $(strip flow/regen_views.py $(VIEWS_ARGS))

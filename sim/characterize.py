@@ -23,14 +23,16 @@ Method (stated in the Liberty header too):
     supply energy and input charge are measured per instance. Inputs are linear ramps whose 20-80 % time is
     the table's slew (0-100 % = slew / 0.6). Delays 50 % -> 50 %; transitions 20 % -> 80 % (slew_derate 1).
   * Output tables (one ngspice process per input slew, all loads as parallel instances in ONE transient):
-    edge 0 initialises Q=0, edge 1 captures D=1, edge 2 captures D=0; D moves in the middle of CLK-low with
+    every instance starts from the state its first edge captures (.ic, starts_captured); edge 0 captures D=0,
+    edge 1 captures D=1, edge 2 captures D=0; D moves in the middle of CLK-low (and rises once more after edge 2) with
     the same slew. Each output is loaded in turn (the other outputs carry the first load index).
   * Internal power (pJ): supply energy in the window of the capturing edge minus the no-change clock energy
     at the same slew (that is the CLK pin's own internal power) minus 1/2 C V^2 of every switching load,
     split over the outputs that switch on that edge so that the entries of Q and QB, each at its own load,
     sum to the event's energy (run_arc; STA adds both and must not count it twice). CLK pin
     internal power: supply energy of a clock edge with D = Q (no output change), mean of Q=0 and Q=1.
-    D pin internal power: supply energy of a D transition while CLK is low.
+    D pin internal power: supply energy of a D transition while CLK is low (its second rise, after edge 2, and
+    its fall after edge 1: the first edge after the start is not the steady cycle).
   * Pin capacitance: charge through the pin's source over the transition / VDD, at slew index cap_slew_index.
   * Setup / hold / min pulse width (one ngspice process per clock slew, every probe a parallel instance,
     bisected in lockstep in a .control loop, 1 ps resolution): the passing bound where the captured
@@ -916,6 +918,9 @@ def con_deck(c, corner, ci, dj):
             C += measure(p)
             if phase == "HI":
                 C.append(f"let ref_{p.name} = dl_{p.name}")
+            else:       # the bracket's low end passes only as the bisection's points do (a min pulse width's floor:
+                # cdff_sh at ss captured with a pulse of its ramps, 0.47 ns, but CLK->Q was 30 % late)
+                C.append(f"let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})")
             C.append(f"let ok{phase.lower()}_{p.name} = ok_{p.name}")
             C.append(f"echo {phase} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
         C.append("destroy all")

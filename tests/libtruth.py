@@ -51,7 +51,7 @@ TOL = {
     "leakage": (0.10, 0.02),         # nW
 }
 LIB_CORNER = {"tt_025C_1v80": "tt", "ss_100C_1v60": "ss"}
-TMAX = 5e-12                         # transient max step: against 2 ps, delays within 0.1 ps, transitions 0.3 %
+TMAX = 10e-12                        # transient max step: against 2 ps, delays within 0.2 ps, transitions 1 %
 MODE_LEVEL = {"S": 1, "ACT": 1}      # sleep / standby enables: every table is for the awake, active cell
 
 
@@ -148,6 +148,8 @@ def read_library(path):
         raise CheckError(f"{path}:{lib.line}: a threshold attribute is missing")
     tpl = libread.templates(lib)
     cells = [Cell(g, tpl, netlists, params) for g in lib.all("cell")]
+    for c in cells:
+        c.lib_path = path
     vdd = float(lib.one("operating_conditions").get("voltage"))
     return {"lib": lib, "corner": corner, "vdd": vdd, "th": th, "cells": {c.name: c for c in cells}, "path": path}
 
@@ -235,7 +237,9 @@ def pwl(edges, vdd, init):
             raise CheckError(f"internal: overlapping edges {edges}")
         pts += [(t0, v * vdd), (t0 + tr, lvl * vdd)]
         v = lvl
-    return "pwl(" + " ".join(f"{t:.6e} {x:.5f}" for t, x in pts) + ")"
+    # times on a 1 ps grid: breakpoints a fraction of a ps from another instance's stalled ngspice ("timestep too
+    # small" on cdmff at ss, a held instance's D source) and the grid moves no 50 % point by more than 0.5 ps
+    return "pwl(" + " ".join(f"{round(t * 1e12) * 1e-12:.6e} {x:.5f}" for t, x in pts) + ")"
 
 
 class Deck:
@@ -246,24 +250,33 @@ class Deck:
         self.lib, self.vdd, self.title = lib, lib["vdd"], title
         self.lines, self.vecs, self.params = [], ["time"], set()
 
-    def add(self, cell, inst, drives, loads=None, state=None):
+    def add(self, cell, inst, drives, loads=None, state=None, tie_modes=True):
         """drives: pin -> source text ('dc 1.8' or 'pwl(...)'); loads: output pin -> pF (0 = none);
         ports named like a Liberty pin connect to it, VPWR/VPB to the instance's supply, VGND/VNB to ground;
         state: a flip-flop's stored value at the start (Cell.ic), the one its first clock edge captures."""
         loads = loads or {}
-        conn = []
+        conn, tied = [], set()
         for p in cell.ports:
             u = p.upper()
+            src = drives.get(p, "").split()
             if u in ("VPWR", "VPB"):
                 conn.append(f"vp_{inst}")
             elif u in ("VGND", "VNB"):
                 conn.append("0")
+            elif (tie_modes and p in cell.modes() and len(src) == 2 and src[0] == "dc"
+                  and float(src[1]) in (0.0, self.vdd)):
+                # a sleep / standby enable held at a rail is tied to it, as the header states (its coupling
+                # current is then the supply's, in the energies)
+                conn.append(f"vp_{inst}" if float(src[1]) else "0")
+                tied.add(p)
             elif p in cell.pins:
                 conn.append(f"{inst}_{p.lower()}")
             else:
                 raise CheckError(f"{cell.netlist}:1: port {p} of {cell.subckt} is neither a supply nor a Liberty pin")
         self.lines.append(f"Vvp_{inst} vp_{inst} 0 dc {self.vdd}")
         for p, src in drives.items():
+            if p in tied:
+                continue
             if p not in cell.ports:
                 raise CheckError(f"internal: {cell.name} has no port {p}")
             self.lines.append(f"Vin_{inst}_{p.lower()} {inst}_{p.lower()} 0 {src}")
@@ -398,7 +411,7 @@ def entry(cell, where, kind, lib, meas, note=""):
     return {"cell": cell.name, "where": where, "kind": kind, "lib": lib, "meas": meas, "ok": ok, "note": note}
 
 
-DECKS = 3     # the decks' version in every task key: a change to how a deck is written must not reuse old results
+DECKS = 9     # the decks' version in every task key: a change to how a deck is written must not reuse old results
 
 
 def task_key(lib, cell, *spec):
@@ -455,15 +468,20 @@ def check(lib, cells=None, wd=None, jobs=None, cache=None, log=print):
     done = [0]
     lock = threading.Lock()
 
+    spent = {}
+
     def one(ct):
         c, t = ct
         m = cache.get(t.key)
         if m is None:
             sub = os.path.join(wd, re.sub(r"[^A-Za-z0-9_.-]+", "_", t.key)[:120])
+            t1 = time.monotonic()
             try:
                 m = t.fn(sub)
             except (bench.BenchError, CheckError) as e:
                 m = {"error": str(e).splitlines()[0][:300]}
+            with lock:
+                spent[t.key] = time.monotonic() - t1
             cache.put(t.key, m)
         with lock:
             done[0] += 1
@@ -476,6 +494,13 @@ def check(lib, cells=None, wd=None, jobs=None, cache=None, log=print):
     jobs = jobs or int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         out = [e for es in ex.map(one, tasks) for e in es]
+    if spent:
+        by = {}
+        for k, v in spent.items():
+            cell, what = k.split("|")[1], k.split("|")[3]
+            by[(cell, what)] = by.get((cell, what), 0.0) + v
+        log(f"libtruth {lib['corner']}: {len(spent)} measurements took {sum(spent.values()):.0f} s in all; the most: "
+            + ", ".join(f"{c} {w} {v:.0f} s" for (c, w), v in sorted(by.items(), key=lambda x: -x[1])[:8]))
     return sorted(out, key=lambda e: (e["cell"], e["where"]))
 
 

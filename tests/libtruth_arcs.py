@@ -17,6 +17,7 @@ Stimulus (written here, from the Liberty's own description of each cell):
 """
 import json
 import os
+import re
 
 import libtruth as T
 
@@ -62,13 +63,27 @@ def out_load_index(cell, pin):
 
 
 # ------------------------------------------------------------------------------------------------ combinational
+def partners(cell):
+    """sim/cells.json 'partners' of the cell (the cell's description; the Liberty header says its tables hold the
+    worst over the switching input's partner at 0 and at 1, every other input at 0), else None."""
+    cfg = json.load(open(os.path.join(T.REPO, "sim", "cells.json")))["cells"].get(cell.name, {})
+    head = T.libread.header_comment(cell.lib_path) if getattr(cell, "lib_path", None) else ""
+    if "partners" in cfg and re.search(rf"{cell.name}: its tables hold the worst over a subset", head):
+        return cfg["partners"]
+    return None
+
+
 def sensitizing(cell, out, rel, sense, when=None):
     """States of the other inputs under which OUT follows REL with SENSE ('positive_unate', 'negative_unate';
-    'non_unate': either). A latch's IQ is at its enabling value: the inputs that make data_in 1."""
+    'non_unate': either). A latch's IQ is at its enabling value: the inputs that make data_in 1. A cell whose header
+    states a subset (partners): only the states with every input but REL's partner at 0."""
     fn = cell.pins[out].get("function")
     others = [p for p in cell.inputs if p != rel and p not in cell.modes()]
+    pt = partners(cell)
     res = []
     for st in T.states(others):
+        if pt and any(v for p, v in st.items() if p != pt.get(rel)):
+            continue
         env = dict(st, **cell.modes())
         if cell.latch is not None:
             if not T.logic(cell.latch.get("data_in"), env):
@@ -97,36 +112,55 @@ def comb_window(slew, load, th):
     return r, H
 
 
-def comb_measure(lib, cell, rel, out, state, slew, load, wd):
-    """One instance: REL rises at e0 and falls at e1 with the other inputs at STATE, OUT loaded with LOAD (pF),
-    every other output at its first load point. Returns delay/transition of both output edges, the supply energy
-    of each edge window and the charge through REL's source on each edge."""
+def comb_measure(lib, cell, rel, out, states, slew, load, wd):
+    """One deck, one instance per state of the other inputs (STATES): REL rises at e0 and falls at e1, OUT loaded
+    with LOAD (pF), every other output at its first load point. Returns per state (its JSON) the delay/transition of
+    both output edges, the supply energy of each edge window and the charge through REL's source on each edge."""
     vdd, th = lib["vdd"], lib["th"]
     r, H = comb_window(slew, load, th)
     e0, e1 = 1e-9, 1e-9 + H
-    d = T.Deck(lib, f"{cell.name} {rel}->{out} {state} slew {slew} load {load}")
-    drives = {p: f"dc {v * vdd}" for p, v in dict(state, **cell.modes()).items()}
-    drives[rel] = T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)
+    d = T.Deck(lib, f"{cell.name} {rel}->{out} {len(states)} states slew {slew} load {load}")
     loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
     loads[out] = load
-    d.add(cell, "u", drives, loads)
-    d.watch("u", [out], [rel])
+    for n, state in enumerate(states):
+        drives = {p: f"dc {v * vdd}" for p, v in dict(state, **cell.modes()).items()}
+        drives[rel] = T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)
+        d.add(cell, f"u{n}", drives, loads)
+        d.watch(f"u{n}", [out], [rel])
     w = T.run(d, e1 + H, wd, "comb")
-    y = w.v("u", out)
+    out_ = {}
+    for n, state in enumerate(states):
+        inst, y, res = f"u{n}", w.v(f"u{n}", out), {}
+        for k, (e, a, b) in enumerate(((e0, e0 - GUARD, e1 - GUARD), (e1, e1 - GUARD, e1 + H - GUARD))):
+            end = w.at(y, b)
+            rising = end > vdd / 2
+            if min(abs(end), abs(end - vdd)) > 0.02 * vdd:
+                res = {"error": f"{rel} edge {k} ({state}): {out} not settled ({end:.3f} V)"}
+                break
+            t50, tr = T.edge_times(w, y, vdd, th, e, b, rising)
+            if t50 is None:
+                res = {"error": f"{rel} edge {k} ({state}): {out} makes no full edge"}
+                break
+            thr = th["input_threshold_pct_rise" if k == 0 else "input_threshold_pct_fall"] / 100
+            t_in = e + thr * r
+            res[f"e{k}"] = {"out_rise": rising, "delay": (t50 - t_in) * 1e9, "tr": tr * 1e9,
+                            "energy": w.energy(inst, vdd, a, b) * 1e12,
+                            "charge": abs(w.charge(inst, rel, a, b)) * 1e12}
+        out_[json.dumps(state, sort_keys=True)] = res
+    return out_
+
+
+def measure_keys(lib, cell, ks, wd):
+    """{json.dumps(k): result} for keys k = (rel, out, state JSON, slew, load): one deck per (rel, out, slew, load)
+    with every state in it."""
+    groups = {}
+    for k in ks:
+        groups.setdefault((k[0], k[1], k[3], k[4]), []).append(k[2])
     res = {}
-    for k, (e, a, b) in enumerate(((e0, e0 - GUARD, e1 - GUARD), (e1, e1 - GUARD, e1 + H - GUARD))):
-        end = w.at(y, b)
-        rising = end > vdd / 2
-        if min(abs(end), abs(end - vdd)) > 0.02 * vdd:
-            return {"error": f"{rel} edge {k}: {out} not settled ({end:.3f} V)"}
-        t50, tr = T.edge_times(w, y, vdd, th, e, b, rising)
-        if t50 is None:
-            return {"error": f"{rel} edge {k}: {out} makes no full edge"}
-        thr = th["input_threshold_pct_rise" if k == 0 else "input_threshold_pct_fall"] / 100
-        t_in = e + thr * r
-        res[f"e{k}"] = {"out_rise": rising, "delay": (t50 - t_in) * 1e9, "tr": tr * 1e9,
-                        "energy": w.energy("u", vdd, a, b) * 1e12,
-                        "charge": abs(w.charge("u", rel, a, b)) * 1e12}
+    for n, ((rel, out, slew, load), sts) in enumerate(sorted(groups.items(), key=lambda x: json.dumps(x[0]))):
+        m = comb_measure(lib, cell, rel, out, [json.loads(x) for x in sts], slew, load, os.path.join(wd, str(n)))
+        for st in sts:
+            res[json.dumps((rel, out, st, slew, load))] = m[json.dumps(json.loads(st), sort_keys=True)]
     return res
 
 
@@ -134,31 +168,19 @@ def comb_tasks(lib, cell):
     tasks = []
     vdd = lib["vdd"]
     groups = comb_groups(cell)
-    # one measurement per (related pin, state, slew, load)
-    need = {}
     for out, g in groups:
         rel, sense, when = g.get("related_pin"), g.get("timing_sense", "non_unate"), g.get("when")
-        sts = sensitizing(cell, out, rel, sense, when)
-        if not sts:
-            tasks.append(T.Task(T.task_key(lib, cell, "nostate", out, rel, sense, when),
-                                lambda wd: {"error": "no input state sensitizes this arc"},
-                                lambda m: []))
+        if sensitizing(cell, out, rel, sense, when):
             continue
-        tb = cell.table(out, g, "cell_rise") or cell.table(out, g, "cell_fall")
-        for (i, j) in T.points(tb):
-            for st in sts:
-                need[(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j])] = None
-
-    def key(k):
-        return T.task_key(lib, cell, "comb", *k)
-
-    def mk(k):
-        rel, out, st, slew, load = k
-        return lambda wd: comb_measure(lib, cell, rel, out, json.loads(st), slew, load, wd)
-
-    # the measurements are shared by the judges below: one Task per measurement, and one judging Task per group
-    # that reads them from the cache-backed results (a Task's judge sees only its own measurement, so each group's
-    # judge gets a combined measurement task)
+        # the Liberty names an arc the function does not have (a timing_sense written wrong)
+        where = f"pin {out} related {rel} {sense}" + (f" when {when}" if when else "")
+        tasks.append(T.Task(T.task_key(lib, cell, "nostate", out, rel, sense, when), lambda wd: {"none": 1},
+                            lambda m, where=where, g=g, out=out: [
+                                T.entry(cell, f"{where} {n}", "delay", cell.table(out, g, n).at(0, 0), None,
+                                        "no state of the other inputs makes the output follow the pin so")
+                                for n in ("cell_rise", "cell_fall") if cell.table(out, g, n)]))
+    # per timing group and power group: its states at its compared points (merged below: one deck per point)
+    merged = {}
     for out, g in groups:
         rel, sense, when = g.get("related_pin"), g.get("timing_sense", "non_unate"), g.get("when")
         sts = sensitizing(cell, out, rel, sense, when)
@@ -168,13 +190,7 @@ def comb_tasks(lib, cell):
         pts = T.points(tb)
         ks = [(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]) for (i, j) in pts for st in sts]
 
-        def fn(wd, ks=ks):
-            out_ = {}
-            for n, k in enumerate(ks):
-                out_[json.dumps(k)] = mk(k)(os.path.join(wd, str(n)))
-            return out_
-
-        def judge(m, out=out, g=g, rel=rel, sense=sense, pts=pts, sts=sts):
+        def judge(m, out=out, g=g, rel=rel, sense=sense, pts=pts, sts=sts, tb=tb):
             es = []
             where0 = f"pin {out} related {rel} {sense}" + (f" when {g.get('when')}" if g.get("when") else "")
             for (i, j) in pts:
@@ -204,8 +220,7 @@ def comb_tasks(lib, cell):
                                       f"worst of {len(rs)} state(s)"))
             return es
 
-        tasks.append(T.Task(T.task_key(lib, cell, "combarc", out, rel, sense, g.get("when"),
-                                       [k[2:] for k in ks]), fn, judge))
+        merged.setdefault((out, rel), []).append((ks, judge))
     # internal power per (output, related pin) and input capacitance: means over every sensitizing state
     for out in cell.outputs:
         for pg in cell.pins[out].all("internal_power"):
@@ -218,9 +233,6 @@ def comb_tasks(lib, cell):
                 continue
             pts = T.points(tb)
             ks = [(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]) for (i, j) in pts for st in sts]
-
-            def fn(wd, ks=ks):
-                return {json.dumps(k): mk(k)(os.path.join(wd, str(n))) for n, k in enumerate(ks)}
 
             def judge(m, out=out, pg=pg, rel=rel, pts=pts, sts=sts, tb=tb):
                 es = []
@@ -242,7 +254,18 @@ def comb_tasks(lib, cell):
                                           "power", t.at(i, j), meas, f"mean of {len(acc[rising])} edge(s)"))
                 return es
 
-            tasks.append(T.Task(T.task_key(lib, cell, "combpow", out, rel, [k[2:] for k in ks]), fn, judge))
+            merged.setdefault((out, rel), []).append((ks, judge))
+    # one Task per (output, related pin): the timing groups (each sense) and the power group share their decks
+    for (out, rel), parts in sorted(merged.items()):
+        ks = sorted({k for kk, _ in parts for k in kk}, key=json.dumps)
+
+        def fn(wd, ks=ks):
+            return measure_keys(lib, cell, ks, wd)
+
+        def judge(m, parts=parts):
+            return [e for _, j in parts for e in j(m)]
+
+        tasks.append(T.Task(T.task_key(lib, cell, "comb", out, rel, [k[2:] for k in ks]), fn, judge))
     # input pin capacitance at the cap slew, first load, mean over the sensitizing states of every arc it has
     cs = cap_slew(cell)
     for p in cell.inputs:
@@ -257,7 +280,7 @@ def comb_tasks(lib, cell):
         ks = [(p, o, json.dumps(st, sort_keys=True), cs, ld) for st in sts]
 
         def fn(wd, ks=ks):
-            return {json.dumps(k): mk(k)(os.path.join(wd, str(n))) for n, k in enumerate(ks)}
+            return measure_keys(lib, cell, ks, wd)
 
         def judge(m, p=p, ks=ks):
             rs = [m[json.dumps(k)] for k in ks if "error" not in m[json.dumps(k)]]
@@ -287,6 +310,19 @@ def pulse_outputs(cell):
     return [o for o in cell.outputs if any(g.get("timing_type") == "combinational_rise" for g in cell.timing(o))]
 
 
+def pulse_run(lib, cell, rel, out, slew, load, wd):
+    """The related pin rises at e0 and falls at e1 (slew SLEW), OUT at LOAD and the other outputs at their first
+    load: (wave, ramp, e0, e1, H, loads)."""
+    r, H = comb_window(slew, load, lib["th"])
+    e0, e1 = 1e-9, 1e-9 + H
+    d = T.Deck(lib, f"{cell.name} {rel} rise and fall, slew {slew}, {out} load {load}")
+    loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
+    loads[out] = load
+    d.add(cell, "u", {rel: T.pwl([(e0, r, 1), (e1, r, 0)], lib["vdd"], 0)}, loads)
+    d.watch("u", cell.outputs, [rel])
+    return T.run(d, e1 + H, wd, "pulse"), r, e0, e1, H, loads
+
+
 def pulse_tasks(lib, cell):
     """Outputs with timing_type combinational_rise, non_unate (one pulse per rising related pin): cell_rise /
     rise_transition are the output's rising edge after the related pin rises, cell_fall / fall_transition its
@@ -304,15 +340,7 @@ def pulse_tasks(lib, cell):
             def fn(wd, out=out, rel=rel, pts=pts, tb=tb):
                 res = {}
                 for (i, j) in pts:
-                    slew, load = tb.i1[i], tb.i2[j]
-                    r, H = comb_window(slew, load, th)
-                    e0, e1 = 1e-9, 1e-9 + H
-                    d = T.Deck(lib, f"{cell.name} {rel}->{out} pulse slew {slew} load {load}")
-                    loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
-                    loads[out] = load
-                    d.add(cell, "u", {rel: T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)}, loads)
-                    d.watch("u", cell.outputs, [rel])
-                    w = T.run(d, e1 + H, os.path.join(wd, f"{i}_{j}"), "pulse")
+                    w, r, e0, e1, H, _ = pulse_run(lib, cell, rel, out, tb.i1[i], tb.i2[j], os.path.join(wd, f"{i}_{j}"))
                     y = w.v("u", out)
                     rest = w.at(y, e0 - GUARD)
                     t_in = e0 + th["input_threshold_pct_rise"] / 100 * r
@@ -355,15 +383,8 @@ def pulse_tasks(lib, cell):
                 def fn(wd, out=out, rel=rel, pts=pts, tb=tb):
                     res = {}
                     for (i, j) in pts:
-                        slew, load = tb.i1[i], tb.i2[j]
-                        r, H = comb_window(slew, load, th)
-                        e0, e1 = 1e-9, 1e-9 + H
-                        d = T.Deck(lib, f"{cell.name} {rel} energy slew {slew} {out} load {load}")
-                        loads = {o: out_load_index(cell, o)[0] for o in cell.outputs}
-                        loads[out] = load
-                        d.add(cell, "u", {rel: T.pwl([(e0, r, 1), (e1, r, 0)], vdd, 0)}, loads)
-                        d.watch("u", cell.outputs, [rel])
-                        w = T.run(d, e1 + H, os.path.join(wd, f"{i}_{j}"), "pulsepow")
+                        w, r, e0, e1, H, loads = pulse_run(lib, cell, rel, out, tb.i1[i], tb.i2[j],
+                                                           os.path.join(wd, f"{i}_{j}"))
                         toggles = {}
                         for k, (a, b) in enumerate(((e0 - GUARD, e1 - GUARD), (e1 - GUARD, e1 + H - GUARD))):
                             toggles[str(k)] = {o: _toggles(w, w.v("u", o), vdd, a, b) for o in cell.outputs}
@@ -438,10 +459,11 @@ def aux_pins(cell):
     return [p for p in cell.pins if p not in cell.ports]
 
 
-def flop_period(slew, loads, th):
+def flop_period(slew, cell, th):
+    """(ramp, phase): the header's phase of the output-table decks, 5 ns + two ramps + 30 ns per pF of the largest
+    load of the tables (a slow node keeps the history of the cycles: the D pin's energy moves with the phase)."""
     r = T.ramp_full(slew, th)
-    H = 3.0e-9 + 2 * r + max(loads) * 40e-9      # loads in pF: 61.8 fF -> +2.5 ns to settle
-    return r, H
+    return r, 5e-9 + 2 * r + max(max(out_load_index(cell, o)) for o in flop_outputs(cell)) * 30e-9
 
 
 def flop_measure(lib, cell, slew, ev_loads, d_slew, wd):
@@ -451,9 +473,9 @@ def flop_measure(lib, cell, slew, ev_loads, d_slew, wd):
     swings, aux-pin charge swings; per output edge of each 'ev': delay and transition."""
     vdd, th = lib["vdd"], lib["th"]
     clk, dpin = cell.clock, cell.data
-    r, H = flop_period(slew, [c for ld in ev_loads for c in ld.values()], th)
+    r, H = flop_period(slew, cell, th)
     rd = T.ramp_full(d_slew, th)
-    e = [1e-9 + k * 2 * H for k in range(4)]          # rising edges (ramp starts); edge 3 closes the last window
+    e = [0.5e-9 + r / 2 + k * 2 * H for k in range(4)]   # rising edges (ramp starts; 50 % at 0.5 ns + a ramp); edge 3 closes the last window
     clk_src = T.pwl([x for k in e[:3] for x in ((k, r, 1), (k + H, r, 0))], vdd, 0)
     # D rises after edges 0 and 2, falls after edge 1: its rise is measured on the second (the first after the
     # start is not the cell's steady cycle: cpsff tt 6.1 fJ, every later rise 3.6 fJ)
@@ -482,7 +504,8 @@ def flop_measure(lib, cell, slew, ev_loads, d_slew, wd):
             up, down = swings(w, w.i_src(inst, clk), a, b)
             dup, ddown = swings(w, w.i_src(inst, dpin), a, b)
             res["win"][inst][nm] = {"E": w.energy(inst, vdd, a, b) * 1e12, "clk_in": down * 1e12,
-                                    "clk_out": up * 1e12, "d_in": ddown * 1e12, "d_out": dup * 1e12}
+                                    "clk_out": up * 1e12, "d_in": ddown * 1e12, "d_out": dup * 1e12,
+                                    "clk_q": w.charge(inst, clk, a, b) * 1e12, "d_q": w.charge(inst, dpin, a, b) * 1e12}
         for p in aux_pins(cell):
             y = w.c[f"v.x{inst}.vm{p.lower()}#branch"]
             res["aux"].setdefault(inst, {})[p] = [[x * 1e12 for x in swings(w, y, e[k] - GUARD, e[k + 1] - GUARD)]
@@ -618,21 +641,38 @@ def flop(lib, cell):
     return tasks + mode_cap_tasks(lib, cell)
 
 
+def pin_charge(net, swing):
+    """The charge of a pin's transition, as the Liberty header states it: the net charge through its source over the
+    phase that follows the edge (to the next opposite edge; a fall: the first half of the low phase), coupling from
+    the nodes the edge switches included. A pin that pulses inside that phase (a bench wrapper's pulse source) nets
+    about nothing: then the charge it draws per transition, the largest swing of the running integral."""
+    return net if abs(net) >= 0.5 * swing else None
+
+
 def flop_caps(cell, m, cs, vdd):
     win, es = m["win"], []
     clk, dpin = cell.clock, cell.data
     if clk in cell.ports:
         cyc = [x for inst in ("h0", "h1") for x in m["clk_cycle"][inst]]
-        qin = sum(x[1] for x in cyc) / len(cyc)         # the branch current is minus the pin's: in = down swing
-        qout = sum(x[0] for x in cyc) / len(cyc)
-        for name, q in (("rise_capacitance", qin), ("fall_capacitance", qout)):
+        # a pin that pulses inside its high phase (in and out again) nets about nothing there: then both of its
+        # charges are the cycle's swings
+        pulses = any(pin_charge(win[h][f"r{k}"]["clk_q"], win[h][f"r{k}"]["clk_in"]) is None for h in ("h0", "h1")
+                     for k in (1, 2))
+        for name, ph, sgn, n in (("rise_capacitance", "r", 1, 1), ("fall_capacitance", "f", -1, 0)):
+            # the branch current is minus the pin's: charge in = the down swing (cycle swings: [up, down])
+            q = (sum(x[n] for x in cyc) / len(cyc) if pulses else
+                 sum(sgn * win[h][f"{ph}{k}"]["clk_q"] for h in ("h0", "h1") for k in (1, 2)) / 4)
             lv = cell.pins[clk].get(name)
             if lv is not None:
-                es.append(T.entry(cell, f"pin {clk} {name} at slew {cs:g}", "cap", float(lv), q / vdd))
-    for name, wn, kk in (("rise_capacitance", "d_rise", "d_in"), ("fall_capacitance", "d_fall", "d_out")):
+                es.append(T.entry(cell, f"pin {clk} {name} at slew {cs:g}", "cap", float(lv), q / vdd,
+                                  "pulses inside the phase: the cycle's swing" if pulses else "net charge of the phase"))
+    for name, wn, kk, sgn in (("rise_capacitance", "d_rise", "d_in", 1), ("fall_capacitance", "d_fall", "d_out", -1)):
         lv = cell.pins[dpin].get(name)
+        x = win["ev0"][wn]
+        q = pin_charge(sgn * x["d_q"], x[kk])
         if lv is not None:
-            es.append(T.entry(cell, f"pin {dpin} {name} at slew {cs:g}", "cap", float(lv), win["ev0"][wn][kk] / vdd))
+            es.append(T.entry(cell, f"pin {dpin} {name} at slew {cs:g}", "cap", float(lv),
+                              (x[kk] if q is None else q) / vdd))
     for p in aux_pins(cell):
         sw = [x for inst in ("h0", "h1") for x in m["aux"][inst][p]]
         for name, n in (("rise_capacitance", 0), ("fall_capacitance", 1)):

@@ -4,23 +4,23 @@ Magic-extracted netlist with decks of its own (nothing from sim/characterize.py 
 
 What an entry means, as the Liberty header states it: the passing bound (bisection, ~1 ps) where the captured value
 is right at the end and CLK->Q (last 50 % crossing) is at most 10 % above its relaxed value (the same sequence with
-a 2 ns setup, hold or pulse). rise_constraint is for the data pin rising (capturing a 1), fall_constraint for it
-falling (capturing a 0). Offsets are between 50 % points; inputs are linear ramps whose 20-80 % time is the index
-slew (index_1 the related (clock) pin's, index_2 the constrained pin's); the outputs carry the first load index of
-their delay tables; mode pins (sleep, standby enables) are held at their Liberty level.
+a 3 ns setup, hold or pulse). rise_constraint is for the data pin rising, fall_constraint for it falling. Offsets are
+between 50 % points; inputs are linear ramps whose 20-80 % time is the index slew (index_1 the related (clock)
+pin's, index_2 the constrained pin's); the outputs carry the first load index of their delay tables; mode pins
+(sleep, standby enables) are held at their Liberty level; a flip-flop starts in the state its first edge captures.
 
-Sequences (T0: a first clock edge, T1: the edge under test, CLK staying high after it):
-  setup   D starts at the opposite value, edge T0 captures it (Q opposite), D moves to the value at T1 - x.
-  hold    as setup with D at the value 2.5 ns before T1; D moves back to the opposite value at T1 + x.
-  mpw high  Q opposite from T0, D at the value well before T1; CLK high for x from T1 (the worst of capturing
-          a 1 and a 0; a pulse is never narrower than its clock ramp, 0-100 %).
-  mpw low   edge T0 captures the opposite value, D moves to the value 1.25 ns later, CLK falls 2.5 ns after T0
-          and rises again x later (T1); the worst of capturing a 1 and a 0.
-Clock gate (latch group, enable "!CLK", an output function CLK&IQ): each enable input with the other enable input
-tied enabling (the level at which the latch's data_in follows the pin under test); rise_constraint: the pin
-rising makes a wanted GCLK pulse, which must be full (above 0.9 VDD while CLK is high, CLK->GCLK at most 10 %
-above its relaxed value); fall_constraint: the pin falling makes an unwanted pulse, which must stay below 0.1 VDD.
-No flip-flop edge T0 is needed: the latch is transparent while CLK is low.
+Sequences (the header's timeline, Bench.stim: T0 a first clock edge at 0.5 ns + its ramp, phases of 3.5 ns + the
+clock and data ramps, T1 the edge under test ending the low phase, CLK staying high after it):
+  setup     D starts at the opposite value (T0 captures it), moves to the value at T1 - x.
+  hold      D moves to the value 3.5 ns + its ramp before T1 and back to the opposite value at T1 + x.
+  mpw high  phases of 3.5 ns + two clock ramps; D moves to the value in the middle of the low phase; CLK high
+            for x from T1 (the worst of capturing a 1 and a 0; a pulse is never narrower than its ramps, 0-100 %).
+  mpw low   D moves to the value 2 ns + a clock ramp after T0; CLK falls a phase after T0 and rises again x later
+            (T1); the worst of capturing a 1 and a 0.
+Clock gate (latch group, enable "!CLK", an output function CLK&IQ): the same timeline for each enable input, at
+every level of the other enable inputs that lets it move the enable (the largest bound is the table's); a wanted
+GCLK pulse (the enable 1 after the move) must be full (above 0.9 VDD while CLK is high, CLK->GCLK at most 10 %
+above its relaxed value), an unwanted one must stay below 0.1 VDD.
 
 Bisection: one deck per step with N_OFF instances at different offsets (the relaxed instance in the first); the
 first step's grid spans the search range (extended when every offset passes or every one fails), each later step
@@ -30,18 +30,14 @@ import os
 
 import libtruth as T
 
-METHOD = "con5"            # in every task key: a change of the method below must not reuse old measurements
+METHOD = "con6"            # in every task key: a change of the method below must not reuse old measurements
 RELAX = 3.0e-9             # the relaxed setup, hold and pulse width (the Liberty header's)
 SU_HOLD = 3.5e-9           # hold: the captured value set this long (+ its 0-100 % ramp) before the edge (the header's;
                            # CLK->Q still moves with it: cpsff tt 457 / 468 / 470 ps at 1.2 / 3.9 / 10 ns)
 PUSH = 1.10                # CLK->Q at most 10 % above relaxed
-HI0, LO0 = 1.0e-9, 1.0e-9  # flip-flop edge 0: CLK high, then low before the edge under test (at least)
-H0 = 1.2e-9                # the data pin moves no earlier than this after edge 0 (its hold)
-SU = 1.2e-9                # the data pin's setup where it is not the offset under test
 SETTLE = 1.5e-9            # after the edge under test: the output has switched (checked against the relaxed delay)
 AFTER = 1.0e-9             # after a data move or a clock fall that follows the edge: the value stays right
 HIGH = 1.0e-9              # clock gate: CLK high from the end of its rising ramp
-TMAX_CON = 5e-12           # transient max step of these decks (agrees with T.TMAX = 2 ps, see the report)
 # Guided probes: the bound is bracketed at the Liberty's value +- GUIDE (constraint: within the 8 ps tolerance;
 # mpw: 4.5 % of the value, at least 7.5 ps); a bracket that does not hold falls back to the full search.
 GUIDE_ABS, GUIDE_REL = 7.5e-12, 0.045
@@ -118,40 +114,35 @@ class Bench:
 
     # ---------------------------------------------------------------- stimulus of one instance
     def stim(self, kind, pin, v, x, rc, rd, tie=None):
-        """(drives, t1, t_end) of one instance: kind setup|hold|mpw_hi|mpw_lo, captured value v, offset x (s);
-        t1: the 50 % point of the clock edge under test; every event time is a 50 % point."""
+        """(drives, t1, t_end) of one instance: kind setup|hold|mpw_hi|mpw_lo, the pin's value v, offset x (s);
+        t1: the 50 % point of the clock edge under test; every event time is a 50 % point. The timeline is the one
+        the Liberty header states: a first clock edge at 0.5 ns + its ramp (0-100 %), then phases of 3.5 ns + the
+        clock and data ramps (a min pulse width: + two clock ramps); the edge under test ends the low phase
+        (CLK->Q moves with how long the data has been set, so the relaxed reference needs the same history)."""
         vdd = self.vdd
         drv = dict(self.modes)
+        t0 = 0.5e-9 + rc                                        # edge 0 (a flip-flop: captures 1 - v)
+        P = 3.5e-9 + rc + (rc if kind.startswith("mpw") else rd)
+        t1 = t0 + 2 * P
+        if kind == "setup":                                     # the pin moves to v at t1 - x
+            dev = [(t1 - x, v)]
+        elif kind == "hold":                                    # to v 3.5 ns + its ramp before t1, back at t1 + x
+            dev = [(t1 - SU_HOLD - rd, v), (t1 + x, 1 - v)]
         if self.kind == "gate":
-            H = rc / 2 + HIGH                                   # CLK high phase (50 % to 50 %)
-            if kind == "setup":                                 # the pin moves to v at t1 - x
-                t1 = 0.1e-9 + rc / 2 + rd + max(0.0, x)
-                dev, init = [(t1 - x, v)], 1 - v
-            else:                                               # at v from the start, back at t1 + x
-                t1 = 0.1e-9 + rc / 2 + rd + max(0.0, -x)
-                dev, init = [(t1 + x, 1 - v)], v
-            drv[self.clk] = T.pwl(_edges([(t1, 1), (t1 + H, 0)], rc), vdd, 0)
-            drv[pin] = T.pwl(_edges(dev, rd), vdd, init)
+            H = rc / 2 + HIGH                                   # CLK high after the edge under test
+            drv[self.clk] = T.pwl(_edges([(t0, 1), (t0 + P, 0), (t1, 1), (t1 + H, 0)], rc), vdd, 0)
+            drv[pin] = T.pwl(_edges(dev, rd), vdd, 1 - v)
             for p, lvl in (tie or {}).items():
                 drv[p] = f"dc {lvl * vdd}"
             return drv, t1, t1 + H + rc / 2 + 0.05e-9
-        t0 = rc / 2 + 0.1e-9                                    # edge 0: captures 1 - v
-        hi0, lo0 = max(HI0, rc + 0.3e-9), max(LO0, rc + 0.3e-9)
-        lo1 = t0 + hi0 + lo0                                    # earliest test edge: CLK high, then low
-        if kind == "setup":
-            t1 = max(lo1, t0 + H0 + rd / 2 + x)
-            dev, cev = [(t1 - x, v)], [(t0, 1), (t0 + hi0, 0), (t1, 1)]
-        elif kind == "hold":
-            su = max(SU_HOLD + rd, rd + 0.1e-9 - x)
-            t1 = max(lo1, t0 + H0 + rd / 2 + su)
-            dev, cev = [(t1 - su, v), (t1 + x, 1 - v)], [(t0, 1), (t0 + hi0, 0), (t1, 1)]
-        elif kind == "mpw_hi":                                  # CLK high for x from t1
-            t1 = max(lo1, t0 + H0 + rd / 2 + SU)
-            dev, cev = [(t1 - SU, v)], [(t0, 1), (t0 + hi0, 0), (t1, 1), (t1 + x, 0)]
-        else:                                                   # mpw_lo: CLK low for x before t1
-            tf = max(t0 + hi0, t0 + H0 + rd + 0.1e-9, t0 + H0 + rd / 2 + SU - x)
-            t1 = tf + x
-            dev, cev = [(t0 + H0 + rd / 2, v)], [(t0, 1), (tf, 0), (t1, 1)]
+        cev = [(t0, 1), (t0 + P, 0), (t1, 1)]
+        if kind == "mpw_hi":                                    # CLK high for x from t1; D moved mid-low
+            cev.append((t1 + x, 0))
+            dev = [(t0 + 1.5 * P, v)]
+        elif kind == "mpw_lo":                                  # CLK low for x before t1; D moved 2 ns + ramp in
+            t1 = t0 + P + x
+            cev = [(t0, 1), (t0 + P, 0), (t1, 1)]
+            dev = [(t0 + 2e-9 + rc, v)]
         drv[self.clk] = T.pwl(_edges(cev, rc), vdd, 0)
         drv[pin] = T.pwl(_edges(dev, rd), vdd, 1 - v)
         end = t1 + SETTLE + rc / 2
@@ -217,7 +208,7 @@ class Bench:
                 jobs.append((inst, x, v, t1))
                 tstop = max(tstop, tend)
             runs[0] += 1
-            w = T.run(deck, tstop, wd, f"{kind}_{runs[0]}", TMAX_CON)
+            w = T.run(deck, tstop, wd, f"{kind}_{runs[0]}")
             for inst, x, v, t1 in jobs:
                 if x is not None:
                     continue

@@ -19,6 +19,7 @@ import os
 import re
 
 import libtruth as T
+import libtruth_arcs as A
 import bench
 
 MAX_STATES = 8          # leakage states compared per cell
@@ -156,7 +157,7 @@ def leakage(lib, cell):
         os.makedirs(wd, exist_ok=True)
         deck = T.Deck(lib, f"{cell.name} leakage per state, DC operating point")
         drv = [p for p in cell.inputs if p in cell.ports]
-        deck.add(cell, "s", {p: "dc 0" for p in drv})
+        deck.add(cell, "s", {p: "dc 0" for p in drv}, tie_modes=False)      # each state alters the sources
         deck.lines.append("Vctl ctl 0 dc 0")
         for k, (node, _) in enumerate(forced):
             deck.lines += [f"Vtg{k} tg{k} 0 dc 0", f"Bfrc{k} {node} 0 I = {FORCE_G} * (v({node}) - v(tg{k}))"]
@@ -247,7 +248,10 @@ def sens_states(cell, out, rel, sense):
     modes = cell.modes()
     others = [p for p in cell.inputs if p in cell.ports and p != rel and p not in modes]
     found = []
+    pt = A.partners(cell)          # a cell whose header states a subset of states: only those (libtruth_arcs)
     for st in sorted(T.states(others), key=lambda s: sum(s.values())):
+        if pt and any(v for p, v in st.items() if p != pt.get(rel)):
+            continue
         lv = []
         for r in (0, 1):
             env = dict(st, **modes, **{rel: r})
@@ -309,7 +313,12 @@ def first_load(cell, out):
 
 @T.checker
 def limits(lib, cell):
-    arcs = limit_arcs(lib, cell)
+    try:
+        arcs = limit_arcs(lib, cell)
+    except T.CheckError as e:        # an arc the cell's function does not have: that arc fails, the rest runs
+        msg = str(e)
+        return [T.Task(T.task_key(lib, cell, "limits", msg), lambda wd: {"none": 1},
+                       lambda m: [limit_dict(cell, f"limit {msg}", False, "the arc cannot be driven")])]
     if not arcs:
         return []
     vdd, th = lib["vdd"], lib["th"]

@@ -71,7 +71,7 @@ def prepare():
 def run(path, corner, cells=None, log=None):
     lib = T.read_library(path)
     cache = T.Cache(os.path.join(WD, f"cache_{corner}.json"))
-    es = T.check(lib, cells, os.path.join(WD, corner), JOBS, cache, log or step)
+    es = T.check(lib, cells, os.path.join(WD, corner), JOBS, cache, log or (lambda s: print(s, flush=True)))
     return lib, es
 
 
@@ -156,7 +156,7 @@ def plants(lib, es, cache):
         rows[i][j] *= 2
         t = Text(path)
         t.set_table(g, rows)
-        out.append((f"{kind} x2", t, cname, where_fmt.format(A.fmt_pt(tb, i, j) if tb.i2 else f"[{i}]")))
+        out.append((f"{kind} x2", t, cname, where_fmt.format(f"[{i},{j}]" if tb.i2 else f"[{i}]")))
 
     xor2, buf, ff = cells["orslice_xor2"], cells["orslice_buf_2"], cells["orslice_cpsff"]
     g = timing(xor2, "X", related_pin="A", timing_sense="positive_unate")
@@ -209,45 +209,46 @@ def plants(lib, es, cache):
 def min_for_max(lib, cache):
     """A combinational table that holds the worst over the side inputs' states, written with the best state's
     measured value at one compared point: the arc and point where the states differ most."""
-    best = None
+    cand = []
     for cname in sorted(lib["cells"]):
         c = lib["cells"][cname]
         if c.ff is not None:
             continue
-        for task in A.comb_tasks(lib, c.load_ports()):
-            if "|combarc|" not in task.key:
+        c.load_ports()
+        tasks = {"|".join(t.key.split("|")[4:6]): t for t in A.comb_tasks(lib, c)
+                 if t.key.split("|")[3] == "comb"}
+        for out, g in A.comb_groups(c):
+            rel, sense = g.get("related_pin"), g.get("timing_sense")
+            t = tasks.get(f"{out}|{rel}")
+            m = cache.get(t.key) if t else None
+            sts = A.sensitizing(c, out, rel, sense, g.get("when"))
+            if not m or len(sts) < 2:
                 continue
-            m = cache.get(task.key)
-            if not m:
-                continue
-            for k, r in m.items():
-                if "error" in r:
-                    continue
-                rel, out, st, slew, load = json.loads(k)
-                for e in (r["e0"], r["e1"]):
-                    key = (cname, rel, out, slew, load, e["out_rise"], task.key)
-                    best = best or {}
-                    best.setdefault(key, []).append(e["delay"])
-    cand = []
-    for (cname, rel, out, slew, load, rise, tkey), ds in (best or {}).items():
-        if len(ds) > 1 and min(ds) > 0:
-            cand.append(((max(ds) - min(ds)) / max(ds), cname, rel, out, slew, load, rise, min(ds), tkey))
+            for name in ("cell_rise", "cell_fall"):
+                gt, tb = table_of(c, g, name)
+                for (i, j) in T.points(tb):
+                    ds = []
+                    for st in sts:
+                        r = m.get(json.dumps((rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j])))
+                        if r and "error" not in r:
+                            ds += [e["delay"] for e in (r["e0"], r["e1"]) if e["out_rise"] == (name == "cell_rise")]
+                    if len(ds) > 1 and min(ds) > 0:
+                        cand.append(((max(ds) - min(ds)) / max(ds), cname, out, rel, sense, name, i, j, min(ds)))
     if not cand:
         raise T.CheckError("min for max: no combinational arc with two states measured")
-    spread, cname, rel, out, slew, load, rise, dmin, tkey = max(cand)
+    spread, cname, out, rel, sense, name, i, j, dmin = max(cand)
+    if spread < 2 * T.TOL["delay"][0]:
+        raise T.CheckError(f"min for max: the states of no combinational arc differ by more than {spread:.1%}")
     c = lib["cells"][cname]
-    sense = tkey.split("|")[6]           # corner|cell|sha|combarc|out|rel|sense|...
     g = next(x for x in c.timing(out) if x.get("related_pin") == rel and x.get("timing_sense") == sense)
-    name = "cell_rise" if rise else "cell_fall"
     gt, tb = table_of(c, g, name)
-    i, j = tb.i1.index(slew), tb.i2.index(load)
     rows = [list(r) for r in tb.v]
     rows[i][j] = round(dmin, 4)
     t = Text(lib["path"])
     t.set_table(gt, rows)
     step(f"min for max: {cname} {rel}->{out} {sense} {name} {A.fmt_pt(tb, i, j)}: the states span {spread:.0%}; "
          f"the best state's {dmin:.4f} ns written for the worst")
-    return ("min for max", t, cname, f"pin {out} related {rel} {sense} {name} {A.fmt_pt(tb, i, j)}")
+    return ("min for max", t, cname, f"pin {out} related {rel} {sense} {name} [{i},{j}]")
 
 
 # ------------------------------------------------------------------------------------------------ main

@@ -17,7 +17,7 @@ module orslice_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.0942, 0.1146);
+    (A => X) = (0.0942, 0.1173);
   endspecify
 endmodule
 `endcelldefine

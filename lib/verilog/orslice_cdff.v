@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup -0.0139 ns, hold 0.7551 ns.
+// $setup/$hold limits are non-negative): setup -0.0110 ns, hold 0.7522 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 `timescale 1ns/1ps
 `celldefine
@@ -29,9 +29,9 @@ module orslice_cdff (D, CLK, Q, QB
     (posedge CLK => (Q +: D)) = (0.3572, 0.2983);
     (posedge CLK => (QB -: D)) = (0.4073, 0.4400);
     $setup(D, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, D, 0.7551, notifier);
-    $width(posedge CLK, 0.1673, 0, notifier);
-    $width(negedge CLK, 0.4403, 0, notifier);
+    $hold(posedge CLK, D, 0.7522, notifier);
+    $width(posedge CLK, 0.1655, 0, notifier);
+    $width(negedge CLK, 0.4374, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

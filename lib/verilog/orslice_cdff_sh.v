@@ -4,7 +4,7 @@
 // hold_rising of D against PULSE, min_pulse_width of PULSE (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.1443 ns, hold 0.3896 ns.
+// $setup/$hold limits are non-negative): setup 0.1472 ns, hold 0.3838 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 // PULSEB: driven by the slice's shared orslice_pulsegen (not used by this model; the timing of PULSE
 // holds with them driven so, see the Liberty header).
@@ -30,10 +30,10 @@ module orslice_cdff_sh (D, PULSE, PULSEB, Q, QB
   specify
     (posedge PULSE => (Q +: D)) = (0.1910, 0.1022);
     (posedge PULSE => (QB -: D)) = (0.2315, 0.2955);
-    $setup(D, posedge PULSE, 0.1443, notifier);
-    $hold(posedge PULSE, D, 0.3896, notifier);
-    $width(posedge PULSE, 0.1906, 0, notifier);
-    $width(negedge PULSE, 0.4789, 0, notifier);
+    $setup(D, posedge PULSE, 0.1472, notifier);
+    $hold(posedge PULSE, D, 0.3838, notifier);
+    $width(posedge PULSE, 0.1920, 0, notifier);
+    $width(negedge PULSE, 0.4778, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

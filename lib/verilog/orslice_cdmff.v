@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.2505 ns, hold 0.4219 ns.
+// $setup/$hold limits are non-negative): setup 0.2512 ns, hold 0.4233 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 `timescale 1ns/1ps
 `celldefine
@@ -26,12 +26,12 @@ module orslice_cdmff (D, CLK, Q, QB
   buf (Q, IQ);
   not (QB, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.4774, 0.3977);
-    (posedge CLK => (QB -: D)) = (0.4651, 0.5349);
-    $setup(D, posedge CLK, 0.2505, notifier);
-    $hold(posedge CLK, D, 0.4219, notifier);
-    $width(posedge CLK, 0.2914, 0, notifier);
-    $width(negedge CLK, 0.3799, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.4808, 0.3976);
+    (posedge CLK => (QB -: D)) = (0.4651, 0.5383);
+    $setup(D, posedge CLK, 0.2512, notifier);
+    $hold(posedge CLK, D, 0.4233, notifier);
+    $width(posedge CLK, 0.2947, 0, notifier);
+    $width(negedge CLK, 0.3814, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

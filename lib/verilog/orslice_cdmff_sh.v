@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.1882 ns, hold 0.4878 ns.
+// $setup/$hold limits are non-negative): setup 0.1868 ns, hold 0.4871 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 // CLKDB: driven by the slice's shared orslice_pulsegen (not used by this model; the timing of CLK
 // holds with them driven so, see the Liberty header).
@@ -30,10 +30,10 @@ module orslice_cdmff_sh (D, CLK, CLKDB, Q, QB
   specify
     (posedge CLK => (Q +: D)) = (0.4980, 0.4276);
     (posedge CLK => (QB -: D)) = (0.4865, 0.5491);
-    $setup(D, posedge CLK, 0.1882, notifier);
-    $hold(posedge CLK, D, 0.4878, notifier);
-    $width(posedge CLK, 0.3220, 0, notifier);
-    $width(negedge CLK, 0.5288, 0, notifier);
+    $setup(D, posedge CLK, 0.1868, notifier);
+    $hold(posedge CLK, D, 0.4871, notifier);
+    $width(posedge CLK, 0.3224, 0, notifier);
+    $width(negedge CLK, 0.5255, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

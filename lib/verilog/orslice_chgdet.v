@@ -23,11 +23,11 @@ module orslice_chgdet (D, QB, CLK, GCLK
   always @(notifier) IQ <= 1'bx;   // a timing-check violation makes the enable unknown
   assign GCLK = CLK & IQ;
   specify
-    (CLK => GCLK) = (0.1111, 0.3194);
-    $setup(D, posedge CLK, 0.4373, notifier);
-    $hold(posedge CLK, D, 0.0989, notifier);
+    (CLK => GCLK) = (0.1115, 0.3224);
+    $setup(D, posedge CLK, 0.5325, notifier);
+    $hold(posedge CLK, D, 0.1399, notifier);
     $setup(QB, posedge CLK, 0.5530, notifier);
-    $hold(posedge CLK, QB, 0.1436, notifier);
+    $hold(posedge CLK, QB, 0.1458, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.2219 ns, hold 0.5266 ns.
+// $setup/$hold limits are non-negative): setup 0.2197 ns, hold 0.5281 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 `timescale 1ns/1ps
 `celldefine
@@ -26,12 +26,12 @@ module orslice_cpsff (D, CLK, Q, QB
   buf (Q, IQ);
   not (QB, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.4267, 0.4444);
+    (posedge CLK => (Q +: D)) = (0.4268, 0.4444);
     (posedge CLK => (QB -: D)) = (0.5160, 0.4897);
-    $setup(D, posedge CLK, 0.2219, notifier);
-    $hold(posedge CLK, D, 0.5266, notifier);
-    $width(posedge CLK, 0.2583, 0, notifier);
-    $width(negedge CLK, 0.4636, 0, notifier);
+    $setup(D, posedge CLK, 0.2197, notifier);
+    $hold(posedge CLK, D, 0.5281, notifier);
+    $width(posedge CLK, 0.2612, 0, notifier);
+    $width(negedge CLK, 0.4585, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

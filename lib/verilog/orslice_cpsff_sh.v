@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.1428 ns, hold 0.6863 ns.
+// $setup/$hold limits are non-negative): setup 0.1465 ns, hold 0.6834 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 // CLKDB: driven by the slice's shared orslice_pulsegen (not used by this model; the timing of CLK
 // holds with them driven so, see the Liberty header).
@@ -30,10 +30,10 @@ module orslice_cpsff_sh (D, CLK, CLKDB, Q, QB
   specify
     (posedge CLK => (Q +: D)) = (0.5120, 0.5834);
     (posedge CLK => (QB -: D)) = (0.6506, 0.5652);
-    $setup(D, posedge CLK, 0.1428, notifier);
-    $hold(posedge CLK, D, 0.6863, notifier);
-    $width(posedge CLK, 0.3431, 0, notifier);
-    $width(negedge CLK, 0.4847, 0, notifier);
+    $setup(D, posedge CLK, 0.1465, notifier);
+    $hold(posedge CLK, D, 0.6834, notifier);
+    $width(posedge CLK, 0.3446, 0, notifier);
+    $width(negedge CLK, 0.4797, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.1963 ns, hold 0.5969 ns.
+// $setup/$hold limits are non-negative): setup 0.1941 ns, hold 0.5962 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 // ACT: standby enable (1 = active, 0 = standby: the state is kept, models/cpsff_svl2.v); a rising CLK while ACT is not 1
 // makes Q unknown (CLK is parked low in standby).
@@ -30,10 +30,10 @@ module orslice_cpsff_svl2 (D, CLK, ACT, Q, QB
   specify
     (posedge CLK => (Q +: D)) = (0.4962, 0.5192);
     (posedge CLK => (QB -: D)) = (0.5943, 0.5616);
-    $setup(D, posedge CLK, 0.1963, notifier);
-    $hold(posedge CLK, D, 0.5969, notifier);
-    $width(posedge CLK, 0.2183, 0, notifier);
-    $width(negedge CLK, 0.3886, 0, notifier);
+    $setup(D, posedge CLK, 0.1941, notifier);
+    $hold(posedge CLK, D, 0.5962, notifier);
+    $width(posedge CLK, 0.2219, 0, notifier);
+    $width(negedge CLK, 0.3850, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

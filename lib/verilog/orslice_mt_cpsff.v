@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.2124 ns, hold 0.5757 ns.
+// $setup/$hold limits are non-negative): setup 0.2139 ns, hold 0.5720 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 // S: sleep enable (1 = awake, 0 = asleep: the virtual rail is cut off and the state is lost; Q is unknown
 // until the next capture while S = 1).
@@ -29,12 +29,12 @@ module orslice_mt_cpsff (D, CLK, S, Q, QB
   buf (Q, IQ);
   not (QB, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.4568, 0.4771);
+    (posedge CLK => (Q +: D)) = (0.4567, 0.4771);
     (posedge CLK => (QB -: D)) = (0.5433, 0.5165);
-    $setup(D, posedge CLK, 0.2124, notifier);
-    $hold(posedge CLK, D, 0.5757, notifier);
-    $width(posedge CLK, 0.2103, 0, notifier);
-    $width(negedge CLK, 0.3952, 0, notifier);
+    $setup(D, posedge CLK, 0.2139, notifier);
+    $hold(posedge CLK, D, 0.5720, notifier);
+    $width(posedge CLK, 0.2124, 0, notifier);
+    $width(negedge CLK, 0.3923, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -4,7 +4,7 @@
 // hold_rising of D against CLK, min_pulse_width of CLK (high: rise_constraint, low: fall_constraint).
 // Path delays: the Liberty tables at input slew 0.0531329 ns and load 0.0005 pF (tt).
 // $setup/$hold: the largest value of the Liberty setup/hold tables (any slew), clamped at 0 (Verilog
-// $setup/$hold limits are non-negative): setup 0.1633 ns, hold 0.5186 ns.
+// $setup/$hold limits are non-negative): setup 0.1597 ns, hold 0.5178 ns.
 // Initial state: IQ = 0 (the project's convention, as models/cpsff.v and the SPICE benches).
 // S: sleep enable (1 = awake, 0 = asleep: the virtual rail is cut off and the state is lost; Q is unknown
 // until the next capture while S = 1).
@@ -31,10 +31,10 @@ module orslice_mt_cpsff_hdr (D, CLK, S, Q, QB
   specify
     (posedge CLK => (Q +: D)) = (0.5668, 0.6129);
     (posedge CLK => (QB -: D)) = (0.7013, 0.6192);
-    $setup(D, posedge CLK, 0.1633, notifier);
-    $hold(posedge CLK, D, 0.5186, notifier);
-    $width(posedge CLK, 0.2103, 0, notifier);
-    $width(negedge CLK, 0.4509, 0, notifier);
+    $setup(D, posedge CLK, 0.1597, notifier);
+    $hold(posedge CLK, D, 0.5178, notifier);
+    $width(posedge CLK, 0.2139, 0, notifier);
+    $width(negedge CLK, 0.4407, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -18,16 +18,16 @@ module orslice_pulsegen (CLK, CLKDB, PULSE, PULSEB
   assign CLKDB = ~CLK;
   reg pulse_i;
   initial pulse_i = 1'b0;
-  always @(posedge CLK) begin pulse_i = 1'b1; #(0.5168) pulse_i = 1'b0; end
+  always @(posedge CLK) begin pulse_i = 1'b1; #(0.5181) pulse_i = 1'b0; end
   assign PULSE = pulse_i;
   reg pulseb_i;
   initial pulseb_i = 1'b1;
-  always @(posedge CLK) begin pulseb_i = 1'b0; #(0.5356) pulseb_i = 1'b1; end
+  always @(posedge CLK) begin pulseb_i = 1'b0; #(0.5308) pulseb_i = 1'b1; end
   assign PULSEB = pulseb_i;
   specify
-    (CLK => CLKDB) = (0.4604, 0.4703);
-    (CLK => PULSE) = (0.1001, 0.1001);
-    (CLK => PULSEB) = (0.0542, 0.0542);
+    (CLK => CLKDB) = (0.4651, 0.4739);
+    (CLK => PULSE) = (0.1003, 0.1003);
+    (CLK => PULSEB) = (0.0556, 0.0556);
   endspecify
 endmodule
 `endcelldefine

@@ -17,8 +17,8 @@ module orslice_xnor2 (A, B, Y
 `endif
   assign Y = ~(A^B);
   specify
-    (A => Y) = (0.1546, 0.2715);
-    (B => Y) = (0.1468, 0.2528);
+    (A => Y) = (0.1539, 0.2744);
+    (B => Y) = (0.1448, 0.2576);
   endspecify
 endmodule
 `endcelldefine

@@ -17,8 +17,8 @@ module orslice_xor2 (A, B, X
 `endif
   assign X = (A&~B) | (~A&B);
   specify
-    (A => X) = (0.1891, 0.2444);
-    (B => X) = (0.1977, 0.2285);
+    (A => X) = (0.1868, 0.2493);
+    (B => X) = (0.1968, 0.2303);
   endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module orslice_xor3 (A, B, C, X
 `endif
   assign X = A^B^C;
   specify
-    (A => X) = (0.3946, 0.3912);
-    (B => X) = (0.4209, 0.4298);
-    (C => X) = (0.1134, 0.1163);
+    (A => X) = (0.3972, 0.3940);
+    (B => X) = (0.4256, 0.4318);
+    (C => X) = (0.1156, 0.1177);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ make release # tag v<version>: refused while the list holds a row
 `make` is `make cells` (every layout into build/: PCell sweep, rule cases, the 16 library cells with their tap and
 abutment views, tap/fill cells, slice8 and slice8_det; about 4 min) and then `make views` (flow/regen_views.py: the
 extraction, Liberty tt/ss, Verilog, library LEF and datasheets of every library cell rewritten in lib/ and
-reports/datasheet/ from those layouts; about 2 h of ngspice CPU, JOBS at a time). `make corners` adds the ff, sf, fs,
+reports/datasheet/ from those layouts; about 5 h of ngspice CPU since every deck has the 10 ps step: 38 min wall with JOBS=8, 2026-12-17). `make corners` adds the ff, sf, fs,
 -40 C and 125 C corners (build/corners/, below).
 `make bench` prints how long the PCell sweep takes to generate and rule-check, and how long Magic,
 KLayout and extraction + netgen take on it, and how long characterizing one flip-flop (orslice_cpsff,
@@ -148,7 +148,8 @@ JOBS=2 on cores 0-1 at load 5-9 (cargo build 51-96 s, Liberty subset 19 s, datas
 
 | piece | what it does |
 |---|---|
-| `sim/characterize.py` | NLDM tables from our ngspice runs on the Magic-extracted netlist (C parasitics), jobs in parallel; flip-flops: delay/transition/power over slew x load, setup/hold, min pulse width, pin caps, CLK/D/Q leakage states; combinational cells: one timing group per (input, sense) as the kit writes them, internal power per related input, input caps, leakage per input state |
+| `sim/characterize.py` | NLDM tables from our ngspice runs on the Magic-extracted netlist (C parasitics), jobs in parallel; flip-flops: delay/transition/power over slew x load, setup/hold, min pulse width, pin caps, CLK/D/Q leakage states; combinational cells: one timing group per (input, sense) as the kit writes them, internal power per related input, input caps, leakage per input state; internal power everywhere: supply energy less 1/2 C V^2 per output toggle (the header states every convention) |
+| `tests/libtruth.py` | the committed Liberty against our own independent decks and reader, every entry type at tt and ss (issue 29, below) |
 | `sim/liberty.py`, `sim/verilog_view.py` | the Liberty writer/reader and the Verilog model with a `specify` block naming the same arcs |
 | `sim/compare.py` | the same bench on our cell and the kit's (extracted by Magic from the kit GDS into build/views/kit/) |
 | `sim/datasheet.py` | one page per cell from the Liberty files, the build and re-run benches; KLayout draws the PNG |
@@ -228,6 +229,76 @@ record). In exchange Q drives the loads a block gives it: the latch node carries
 pin drives. What the tables do not hold: QB is driven from Q (MOB), so a load on Q delays QB by Q's own delay
 increase; the tables of one output carry the other at the first load index (0.5 fF), as the Liberty header says, so
 STA times QB early when Q is loaded.
+
+### The Liberty against an independent simulation (issue 29)
+`tests/libtruth.py` checks a Liberty file against ngspice on the cells' Magic-extracted netlists (the files and hashes
+its header names) with its own decks and its own Liberty reader (`tests/libread.py`); nothing comes from
+`sim/characterize.py` or `sim/liberty.py`. What an entry means is read from the Liberty (thresholds, slew derate, arcs,
+timing_sense, timing_type, `when`, function, ff / latch groups, index points) and from the header's statement of the
+method. Every entry type is compared at the middle and the far corner point of every table (1-D: the middle and the
+last): delay, transition, internal power (output arcs; a flip-flop's Q + QB entries of one capture, each at its own
+load, against that event's energy; CLK and D pin power), pin capacitance, setup / hold (guided bisection: passes at the
+Liberty's value + 7.5 ps and fails at - 7.5 ps, else a full search), min pulse width, leakage per `when` state (DC
+operating point, the stored state forced then released) and the limits (every arc still makes a full swing at
+max_transition into max_capacitance). Tolerances, written once in `libtruth.py`: delay 5 % / 2 ps, transition
+7 % / 3 ps, power 10 % / 1 fJ, capacitance 5 % / 0.1 fF, setup / hold 8 ps, min pulse width 5 % / 8 ps, leakage
+10 % / 0.02 nW. `tests/run_libtruth.py` (stage `libtruth` of `make test`) runs it on both committed files, on
+planted copies of the tt file and on the case's Liberty (below).
+
+What it found in the Liberty committed before, and the causes mended in `sim/characterize.py`:
+- Transitions 8-16 % high, pulsegen PULSE fall 1.6x: the combinational and constraint decks ran with a 50 ps maximum
+  step (the output tables with 10 ps). Every deck now has one `TMAX`, 10 ps (within 1 % of 2 ps).
+- Internal power of three conventions: combinational cells, pulsegen and chgdet took C V^2 off an output rise and
+  nothing off a fall; flip-flops 1/2 C V^2 per edge. Now every cell: supply energy of the event minus 1/2 C V^2 per
+  toggle of every output net (the kit's convention; a fall_power can be negative), stated in the header.
+- Q and QB power: each output's entry was half of its own instance's energy, so Q[i][j] + QB[i][0] was not the energy
+  of any event (cpsff at 61.8 fF: 5x / 0.76x). Now the loaded output's entry is E(it at load j) - E(both at the first
+  load)/2 and the first-load entries are E(both at the first load)/2: any pair sums to the event.
+- The arc decks started from the DC operating point, unlike the constraint and leakage decks: cdmff_sh's D = 1
+  no-change instance still captured on edge 1 (157 fJ), so its CLK rise_power read 41 fJ for about 0 (the issue's
+  cdmff rows, CLK rise_power 0.53x and Q / QB power 1.3-1.9x, are the same mechanism on the older cdmff). Every
+  flip-flop deck now starts from the state its first edge captures (`captured_ic`).
+- The D pin's rise power and capacitance were taken on its first rise after the start: cpsff 6.1 fJ from the captured
+  state, 4.1 fJ from the DC point, 3.6 fJ on every later rise. D now rises once more after edge 2 and is measured there.
+- The sleep / standby enable's capacitance came from the leakage deck, whose maximum step is the hold / 200 (100 us):
+  cpsff_svl2 ACT fall 6 % high. It has a deck of its own now.
+- The clock gate's enable inputs were characterized at one level of the other input only (D at QB = 1, QB at D = 0),
+  but an edge of D enables at one level of QB and disables at the other: QB setup rise was -10 ps, and with D = 1 it
+  is +240 ps. Setup / hold are now the larger over every level that lets the input move the enable (`enable_ties`).
+- The relaxed reference of setup / hold is stated (data 3 ns from the edge; a hold's captured value set 3.5 ns + its
+  ramp before): CLK->Q still moves with how long D has been set (cpsff tt 457 / 468 / 470 ps at 1.2 / 3.9 / 10 ns).
+
+- The arc decks' CLK phase and the constraint decks' timeline are stated in the header now (CLK->Q and the D
+  pin's energy move with how long ago D last changed: a slow node), and the checker follows the statement.
+- A min pulse width could be written as the bracket's low end (the pulse of the ramps alone) when the cell captured
+  there with CLK->Q far past the 10 % criterion (cdff_sh at ss: 0.47 ns written, 0.68 ns measured); the low end now
+  passes only by the same criterion as every bisection point.
+- Pin capacitance is the net charge of the phase that follows the edge (stated); a pin that pulses inside its phase
+  (the reference-pulse wrapper of cdff_sh) is the cycle's swing, as before.
+
+Stage `libtruth` (`tests/run_libtruth.py`, JOBS ngspice processes): 1154 of 1154 entries within tolerance at tt and 1154 of 1154 at ss (delay 212, transition 288, internal power 216, pin capacitance 84, setup / hold 88, min pulse width 36, leakage 110, limits 120 per corner; 265 s wall, 1434 s CPU with JOBS=8 on 8 cores, 2026-12-17). Every check
+by kind and corner is a row of the list (issue16.delay ... issue16.limits). Planted copies of the tt file, each of
+which must fail on the planted entry (row issue16.planted, 12 of 12 caught): one entry x2 for each kind (xor2
+cell_rise, buf_2 fall_transition, xor2 rise_power, cpsff hold rise, cpsff CLK min pulse width, xor2 A
+rise_capacitance, xor2's largest leakage state), buf_2 cell_rise and cell_fall swapped, buf_2's positive_unate
+written negative_unate, cpsff's setup_rising and hold_rising swapped, xor2's largest and smallest leakage `when`s
+swapped, and the table whose states differ most (xor3 B->X negative_unate cell_fall, 40 %) holding its best state
+where the worst belongs. The case c-libtruth (row issue29.case): `tests/fixtures/c-libtruth/` holds the groups of
+orslice_pulsegen, orslice_xor2 and orslice_buf_2 from lib/liberty/ at commit 36ff117 (their netlists are unchanged
+since), and each of the case's six rows of those cells fails with the case's independent value (pulsegen PULSE fall
+0.0631 vs 0.0393 ns tt and 0.0658 vs 0.0545 ns ss, CLKDB rise 0.0918 vs 0.0822, xor2 B fall 0.0942 vs 0.0830, buf_2
+rise 0.0867 vs 0.0755 tt, fall 0.0864 vs 0.0785 ss).
+
+What does not hold, plainly:
+- The case's rows of orslice_cdmff (CLK rise_power 0.53x, Q / QB power) and of orslice_cpsff (ss setup fall 14 ps)
+  are of netlists that have changed since (issue 28's output stage); the check refuses a Liberty whose header names
+  a netlist whose sha256 is not the file's, so those rows are not re-run. Their causes (the DC start of the arc
+  decks; the 50 ps step and the unstated constraint timeline) are mended above and hold for the current cells.
+- orslice_eq4's tables are the worst over a subset of the other inputs' states (the header says so); the check takes
+  the worst over the same subset, not over all 128 states.
+- The check compares two points of each table (the middle and the far corner), not every point.
+- `reports/corners.md` (`make corners`) predates these changes: it was made with the 50 ps step and the old power
+  convention, and was not re-run (about 4x the CPU of before).
 
 ### Views of the slice cells, the change detector and the SVL flop (issues 5, 6, 10)
 Six more kinds of cell go through the same path (sim/cells.json "library"; `flow/regen_views.py` regenerates every
