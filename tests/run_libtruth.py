@@ -23,6 +23,7 @@ import json
 import os
 import re
 import sys
+from types import SimpleNamespace
 
 from checks import REPO, finish, record, step
 
@@ -274,6 +275,24 @@ def main():
         errs = [e for e in es if e["kind"] == "error"]
         record(not errs, f"libtruth {corner} every measurement ran",
                f"{len(errs)} failed" + (f": {errs[0]['cell']} {errs[0]['where']}: {errs[0]['note']}" if errs else ""))
+    # the tolerance gate just past its limit on each side, and just inside it, for every kind, where its relative and
+    # where its absolute part is the limit (on measured entries)
+    es = libs["tt"][1] + libs["ss"][1]
+    for kind, (rel, ab) in sorted(T.TOL.items()):
+        for part in ("relative", "absolute"):
+            if part == "relative" and rel == 0:
+                continue
+            e = next((x for x in es if x["kind"] == kind and x["meas"] is not None and x["lib"] is not None
+                      and (rel * abs(x["meas"]) > ab) == (part == "relative")), None)
+            name = f"libtruth gate {kind} ({part} part): fails 1 % past the tolerance on each side, passes 1 % inside"
+            if e is None:       # no entry is that small: a value at half the size where the parts cross
+                e = {"cell": "-", "where": "a value where the absolute part is the limit", "meas": 0.5 * ab / rel}
+            m, lim = e["meas"], max(rel * abs(e["meas"]), ab)
+            got = {f: T.entry(SimpleNamespace(name=e["cell"]), "", kind, m + f * lim, m)["ok"]
+                   for f in (1.01, -1.01, 0.99, -0.99)}
+            record(got == {1.01: False, -1.01: False, 0.99: True, -0.99: True}, name,
+                   f"{e['cell']} {e['where'][:60]}: measured {m:.6g}, limit +-{lim:.3g}: "
+                   + ", ".join(f"{f:+.2f}: {'pass' if ok else 'fail'}" for f, ok in got.items()))
     # planted copies of the tt file
     lib, _ = libs["tt"]
     cache = T.Cache(os.path.join(WD, "cache_tt.json"))
