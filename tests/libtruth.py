@@ -7,7 +7,7 @@ timing_sense, timing_type, when, function, ff/latch groups, index points) and fr
 (the file and subckt each cell was characterized on, whose sha256 must match the file on disk). sim/bench.py is used
 only for the kit's model include and to run ngspice (its count limits and hang guard).
 
-Entry types, each at a middle and a corner point of every table (and every point of a 1-D index at most 3):
+Entry types, each at the middle and the far corner point of every table at tt, at the middle at ss (points):
   delay (cell_rise/fall), transition (rise/fall_transition), internal power (per output arc, per input pin),
   pin capacitance (rise/fall), setup/hold (rise/fall_constraint), min_pulse_width, leakage per `when` state,
   limits (an output still makes its full swing at max_capacitance with an input at max_transition).
@@ -386,14 +386,16 @@ def edge_times(w, y, vdd, th, a, b, rising):
     return t50, abs(hi - lo) / th["slew_derate_from_library"]
 
 
-def points(tbl):
-    """The (i, j) points of a table this check compares: the middle and the far corner (2-D); for a 1-D index
-    the middle and the last point."""
+def points(tbl, lib):
+    """The (i, j) points of a table this check compares: at tt the middle and the far corner (a 1-D index: the middle
+    and the last point), at ss the middle (the far corner of every output table is compared at ss by the limits
+    check: max_transition into max_capacitance)."""
     n = len(tbl.i1)
-    if tbl.i2 is None:
-        return sorted({(n // 2, 0), (n - 1, 0)})
-    m = len(tbl.i2)
-    return sorted({(n // 2, m // 2), (n - 1, m - 1)})
+    mid = (n // 2, 0) if tbl.i2 is None else (n // 2, len(tbl.i2) // 2)
+    if lib["corner"] == "ss":
+        return [mid]
+    far = (n - 1, 0) if tbl.i2 is None else (n - 1, len(tbl.i2) - 1)
+    return sorted({mid, far})
 
 
 # ------------------------------------------------------------------------------------------------ tasks

@@ -187,7 +187,7 @@ def comb_tasks(lib, cell):
         if not sts:
             continue
         tb = cell.table(out, g, "cell_rise") or cell.table(out, g, "cell_fall")
-        pts = T.points(tb)
+        pts = T.points(tb, lib)
         ks = [(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]) for (i, j) in pts for st in sts]
 
         def judge(m, out=out, g=g, rel=rel, sense=sense, pts=pts, sts=sts, tb=tb):
@@ -231,7 +231,7 @@ def comb_tasks(lib, cell):
             tb = cell.table(out, pg, "rise_power") or cell.table(out, pg, "fall_power")
             if tb is None or not sts:
                 continue
-            pts = T.points(tb)
+            pts = T.points(tb, lib)
             ks = [(rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j]) for (i, j) in pts for st in sts]
 
             def judge(m, out=out, pg=pg, rel=rel, pts=pts, sts=sts, tb=tb):
@@ -335,7 +335,7 @@ def pulse_tasks(lib, cell):
                 continue
             rel = g.get("related_pin")
             tb = cell.table(out, g, "cell_rise") or cell.table(out, g, "cell_fall")
-            pts = T.points(tb)
+            pts = T.points(tb, lib)
 
             def fn(wd, out=out, rel=rel, pts=pts, tb=tb):
                 res = {}
@@ -378,7 +378,7 @@ def pulse_tasks(lib, cell):
             for pg in cell.pins[out].all("internal_power"):
                 rel = pg.get("related_pin")
                 tb = cell.table(out, pg, "rise_power") or cell.table(out, pg, "fall_power")
-                pts = T.points(tb)
+                pts = T.points(tb, lib)
 
                 def fn(wd, out=out, rel=rel, pts=pts, tb=tb):
                     res = {}
@@ -571,14 +571,14 @@ def flop(lib, cell):
             if g.get("timing_type") != "rising_edge":
                 continue
             tb = cell.table(o, g, "cell_rise") or cell.table(o, g, "cell_fall")
-            for (i, j) in T.points(tb):
+            for (i, j) in T.points(tb, lib):
                 arcs.append((o, g, tb, i, j, tb.i1[i], need(tb.i1[i], dict(first, **{o: tb.i2[j]}))))
     pins = []
     for grp, pin in ((pc, clk), (pd, dpin)):
         for name in ("rise_power", "fall_power"):
             t = cell.table(pin, grp, name) if grp else None
             if t is not None:
-                for i, _ in T.points(t):
+                for i, _ in T.points(t, lib):
                     need(t.i1[i], dict(first))
                     pins.append((pin, name, t, i))
     need(cs, dict(first))

@@ -300,7 +300,7 @@ def constraints(lib, cell):
                 tbl = cell.table(pin, tg, tname)
                 if tbl is None:
                     continue
-                for (i, j) in T.points(tbl):
+                for (i, j) in T.points(tbl, lib):
                     tasks.append(_task(lib, cell, bench, pin, rel, ttype, tname, tbl, i, j))
     return tasks
 

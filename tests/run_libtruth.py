@@ -133,9 +133,9 @@ def failed(es, cell, where):
     return any(not e["ok"] for e in hit), hit
 
 
-def biggest(tbl):
+def biggest(tbl, lib):
     """The compared point of a table with the largest |value| (so that x2 moves it past any absolute tolerance)."""
-    return max(T.points(tbl), key=lambda p: abs(tbl.at(*p)))
+    return max(T.points(tbl, lib), key=lambda p: abs(tbl.at(*p)))
 
 
 def plants(lib, es, cache):
@@ -152,7 +152,7 @@ def plants(lib, es, cache):
     def x2(kind, cname, pin, group, tname, where_fmt):
         c = cells[cname]
         g, tb = table_of(c, group, tname)
-        i, j = biggest(tb)
+        i, j = biggest(tb, lib)
         rows = [list(r) for r in tb.v]
         rows[i][j] *= 2
         t = Text(path)
@@ -227,7 +227,7 @@ def min_for_max(lib, cache):
                 continue
             for name in ("cell_rise", "cell_fall"):
                 gt, tb = table_of(c, g, name)
-                for (i, j) in T.points(tb):
+                for (i, j) in T.points(tb, lib):
                     ds = []
                     for st in sts:
                         r = m.get(json.dumps((rel, out, json.dumps(st, sort_keys=True), tb.i1[i], tb.i2[j])))

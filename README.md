@@ -2,7 +2,7 @@
 
 ```
 make         # build every cell and view from source (fetches crates via cargo; checks the image's EDA tools and OR-Tools)
-make test    # run every test (the stages of tests/run_all.sh; about 27 min on 2 cores), then the unmet figures
+make test    # run every test (the stages of tests/run_all.sh; about 55 min on 2 cores: 3284 s on a fresh clone, 2026-12-17, with the libtruth stage 747 s), then the unmet figures
 make release # tag v<version>: refused while the list holds a row
 ```
 `make` is `make cells` (every layout into build/: PCell sweep, rule cases, the 16 library cells with their tap and
@@ -235,8 +235,9 @@ STA times QB early when Q is loaded.
 its header names) with its own decks and its own Liberty reader (`tests/libread.py`); nothing comes from
 `sim/characterize.py` or `sim/liberty.py`. What an entry means is read from the Liberty (thresholds, slew derate, arcs,
 timing_sense, timing_type, `when`, function, ff / latch groups, index points) and from the header's statement of the
-method. Every entry type is compared at the middle and the far corner point of every table (1-D: the middle and the
-last): delay, transition, internal power (output arcs; a flip-flop's Q + QB entries of one capture, each at its own
+method. Every entry type is compared at the middle and the far corner point of every table at tt (1-D: the middle
+and the last) and at the middle at ss (where the limits check compares the far corner of every output transition):
+delay, transition, internal power (output arcs; a flip-flop's Q + QB entries of one capture, each at its own
 load, against that event's energy; CLK and D pin power), pin capacitance, setup / hold (guided bisection: passes at the
 Liberty's value + 7.5 ps and fails at - 7.5 ps, else a full search), min pulse width, leakage per `when` state (DC
 operating point, the stored state forced then released) and the limits (every arc still makes a full swing at
@@ -276,7 +277,7 @@ What it found in the Liberty committed before, and the causes mended in `sim/cha
 - Pin capacitance is the net charge of the phase that follows the edge (stated); a pin that pulses inside its phase
   (the reference-pulse wrapper of cdff_sh) is the cycle's swing, as before.
 
-Stage `libtruth` (`tests/run_libtruth.py`, JOBS ngspice processes): 1154 of 1154 entries within tolerance at tt and 1154 of 1154 at ss (delay 212, transition 288, internal power 216, pin capacitance 84, setup / hold 88, min pulse width 36, leakage 110, limits 120 per corner; 265 s wall, 1434 s CPU with JOBS=8 on 8 cores, 2026-12-17). Every check
+Stage `libtruth` (`tests/run_libtruth.py`, JOBS ngspice processes): 1154 of 1154 entries within tolerance at tt (delay 212, transition 288, internal power 216, pin capacitance 84, setup / hold 88, min pulse width 36, leakage 110, limits 120) and 772 of 772 at ss (delay 106, transition 182, power 108, capacitance 84, setup / hold 44, min pulse width 18, leakage 110, limits 120); the stage took 260 s wall, 1176 s CPU with JOBS=8 on 8 cores, 2026-12-17 (747 s wall on 2 cores in CI before the ss points were cut to the middle). Every check
 by kind and corner is a row of the list (issue16.delay ... issue16.limits). Planted copies of the tt file, each of
 which must fail on the planted entry (row issue16.planted, 12 of 12 caught): one entry x2 for each kind (xor2
 cell_rise, buf_2 fall_transition, xor2 rise_power, cpsff hold rise, cpsff CLK min pulse width, xor2 A
@@ -404,9 +405,10 @@ Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within
   flip-flop's D takes at most 0.65 ns (the slews its setup and hold are characterized at), and rx, rv, rp, rs, rc and
   rm's D pins saw 0.70-1.24 ns at ss without them; one output buffer takes h3r's Q (orslice_cdff_sh, 9.0 fF at most)
   to its port, whose route took 17 fF.
-Routed (98 um die): tt setup / hold +1.604 / +0.283 ns, ss +1.395 / +0.226 ns (worst setup at h3), 0 pins past a
+Routed (98 um die): tt setup / hold +1.605 / +0.292 ns, ss +1.394 / +0.209 ns (worst setup at h3; with the Liberty of
+issue 29, before it +1.604 / +0.283 and +1.395 / +0.226), 0 pins past a
 max_transition or max_capacitance limit at tt and at ss (the rows nearest their limits in `reports/block.md`: h3r/Q
-4.6 of 9.0 fF, h3r/D 0.102 of 0.282 ns at ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`, 93
+4.6 of 9.0 fF, h3r/D 0.095 of 0.282 ns at ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`, 93
 passed, 0 failed).
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its

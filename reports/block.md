@@ -8,15 +8,15 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | floorplan | 98 x 98 um die, site unithddbl, tap columns every 28.06 um, met1 rails + 0.48 um met4 straps over the tap columns (VGND/VPWR alternating), signals on met1-met3 |
 | clock | routed as a signal net (no clock tree: the library's one buffer, orslice_buf_2, delays the hold-critical data inputs) |
 | detailed route DRC violations | 0 |
-| tt: worst setup / hold slack (ns), clock 5.0 ns | 1.604 / 0.283 |
-| tt: clock net load (pF, min-max) | 21 pins: pin 0.10245-0.10253, wire 0.06974-0.06974, total 0.17219-0.17227 |
-| tt: max_slew violations (ns) | 0 (worst h3r/D 0.0748 ns <= 0.2823 ns) |
+| tt: worst setup / hold slack (ns), clock 5.0 ns | 1.605 / 0.292 |
+| tt: clock net load (pF, min-max) | 21 pins: pin 0.10238-0.10245, wire 0.06974-0.06974, total 0.17213-0.17220 |
+| tt: max_slew violations (ns) | 0 (worst h3r/D 0.0717 ns <= 0.2823 ns) |
 | tt: max_capacitance violations (fF) | 0 (worst h3r/Q 4.6 fF <= 9.0 fF) |
 | tt: max_fanout violations | not checked: no limit in the Liberty or the constraints |
 | tt: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | pass |
-| ss: worst setup / hold slack (ns), clock 5.0 ns | 1.395 / 0.226 |
-| ss: clock net load (pF, min-max) | 21 pins: pin 0.10122-0.10125, wire 0.06974-0.06974, total 0.17096-0.17099 |
-| ss: max_slew violations (ns) | 0 (worst h3r/D 0.1022 ns <= 0.2823 ns) |
+| ss: worst setup / hold slack (ns), clock 5.0 ns | 1.394 / 0.209 |
+| ss: clock net load (pF, min-max) | 21 pins: pin 0.10117-0.10125, wire 0.06974-0.06974, total 0.17091-0.17099 |
+| ss: max_slew violations (ns) | 0 (worst h3r/D 0.0950 ns <= 0.2823 ns) |
 | ss: max_capacitance violations (fF) | 0 (worst h3r/Q 4.6 fF <= 9.0 fF) |
 | ss: max_fanout violations | not checked: no limit in the Liberty or the constraints |
 | ss: timing sign-off (flow/block_signoff.py: every limit, setup, hold) | pass |
@@ -25,4 +25,4 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | Magic DRC (full), merged GDS | 0 errors |
 | KLayout sky130A_mr.drc, merged GDS | 0 errors |
 | netgen LVS | Circuits match uniquely. |
-| stage time | 376 s wall, 386 s CPU (tools) |
+| stage time | 158 s wall, 166 s CPU (tools) |
