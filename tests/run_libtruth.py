@@ -309,6 +309,21 @@ def main():
         record(bad, f"libtruth planted {name}: fails", f"{cell} {where}: " + (
             f"{shown['where']} Liberty {shown['lib']}, measured {shown['meas']} {shown['note']}" if shown else
             "no such entry was compared"))
+    # the ss file too (the case c-views): orslice_xor2's cell_rise / cell_fall rows at input slews from 0.28 ns halved
+    lib_ss = libs["ss"][0]
+    x = lib_ss["cells"]["orslice_xor2"]
+    t = Text(lib_ss["path"])
+    for out, g in A.comb_groups(x):
+        for name in ("cell_rise", "cell_fall"):
+            gt, tb = table_of(x, g, name)
+            t.set_table(gt, [[v / 2 if tb.i1[i] >= 0.28 else v for v in row] for i, row in enumerate(tb.v)])
+    p = os.path.join(WD, "planted", "ss_xor2_delay_halved.lib")
+    t.write(p)
+    _, es = run(p, "ss", ["orslice_xor2"], log=lambda s: None)
+    bad = [e for e in es if not e["ok"] and e["kind"] == "delay"]
+    record(len(bad) > 0, "libtruth planted ss: orslice_xor2 delay rows from 0.28 ns halved: fails",
+           f"{len(bad)} delay entries outside" + (f", e.g. {bad[0]['where']}: Liberty {bad[0]['lib']}, measured "
+                                                  f"{bad[0]['meas']}" if bad else ""))
     # the case: the rows' Liberty (the fixture) must fail on each row
     for corner in CORNERS:
         rows = [r for r in CASE_ROWS if r[0] == corner]

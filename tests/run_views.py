@@ -15,7 +15,10 @@ older than the orslice binary or the schematic.
     combinational cell's arc); tests/cases/views_cg.v: the change detector's D setup is timed against CLK and the
     gated flop's clock goes through its CLK->GCLK arc.
   * Icarus compiles every lib/verilog/<cell>.v (-g2012 -gspecify) with no message; the shift register of
-    every flip-flop model shifts with the specify CLK->Q delay (with the pulsegen model for the chain-less ones);
+    every flip-flop model shifts with the specify CLK->Q delay (with the pulsegen model for the chain-less ones)
+    and every output but Q of its four bits follows its function of Q (QB = !Q; a copy of orslice_cdff.v with QB
+    made equal to Q must fail); every lib/verilog/<cell>.v equals the model sim/verilog_view.py writes from the
+    committed tt Liberty (a copy of orslice_cdmff.v with its CLK->Q rise doubled must differ) (issue 30);
     every combinational model (and the pulsegen's CLKDB) gives its function on every input state; the clock
     gate's model pulses exactly in the cycles enabled at the rising CLK.
   * The committed Liberty equals a regenerated one: sim/characterize.py --check. By default a deterministic
@@ -262,6 +265,7 @@ module tb;
         errors = errors + 1;
         $display("MISMATCH cycle %0d q3=%b expected %b", k, q3, pat[k - 4]);
       end
+@OTHER_OUTPUTS@
     end
     $display("RESULT errors=%0d last_clk_to_q0=%0.4f", errors, d_q);
     $finish;
@@ -270,30 +274,51 @@ endmodule
 """
 
 
-def icarus(vfile, cell=FLOP):
+def other_outputs(spec):
+    """TB lines checking every output of each of the four bits other than Q against its function of Q (QB = !Q):
+    what the cell's function, its Liberty (function IQ_N) and its extracted simulation say."""
+    lines = []
+    for o, pol in spec["outputs"].items():
+        if o == "Q":
+            continue
+        want = "dut.u{n}.Q" if pol else "~dut.u{n}.Q"
+        for n in range(4):
+            w = want.format(n=n)
+            lines += [f"      if (k >= 1 && dut.u{n}.{o} !== {w}) begin",
+                      "        errors = errors + 1;",
+                      f'        $display("MISMATCH cycle %0d u{n}.{o}=%b, expected %b", k, dut.u{n}.{o}, {w});',
+                      "      end"]
+    return "\n".join(lines)
+
+
+def icarus(vfile, cell=FLOP, report=True):
+    """Compiles and runs the shift register of CELL's model VFILE; records the outcome (report) and returns
+    whether it passed."""
     os.makedirs(WD, exist_ok=True)
-    tb = os.path.join(WD, "tb_shift4.v")
-    with open(tb, "w") as f:
-        f.write(TB)
-    exe = os.path.join(WD, f"tb_shift4_{cell}.vvp")
     spec = ch.load_cells()["cells"][cell]
+    tb = os.path.join(WD, f"tb_shift4_{cell}.v")
+    with open(tb, "w") as f:
+        f.write(TB.replace("@OTHER_OUTPUTS@", other_outputs(spec)))
+    exe = os.path.join(WD, f"tb_shift4_{cell}.vvp")
     gen = [os.path.join(REPO, "lib", "verilog", "orslice_pulsegen.v")] if spec.get("aux_pins") else []
     r = run_tool(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, *gen, shift4_for(cell), tb], "icarus")
     # Icarus parses but does not run timing checks, and says so once per check: that warning is expected
     msgs = [l for l in (r.stdout + r.stderr).splitlines()
             if l.strip() and "Timing checks are not supported" not in l]
     comp = r.returncode == 0 and not msgs
-    record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
-           "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
+    if report:
+        record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
+               "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
     if not comp:
-        return
+        return False
     r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
     m = re.search(r"RESULT errors=(\d+) last_clk_to_q0=([-\d.]+)", r.stdout)
     spec_c = spec
     spec = re.search(rf"\(posedge {spec_c['clock']} => \(Q \+: D\)\) = \(([\d.]+), ([\d.]+)\)", open(vfile).read())
     if not m or not spec:
-        record(False, "Icarus: shift register on the Verilog model", (r.stdout + r.stderr)[-300:])
-        return
+        if report:
+            record(False, "Icarus: shift register on the Verilog model", (r.stdout + r.stderr)[-300:])
+        return False
     d = float(m.group(2))
     # a flip-flop clocked by the generator's PULSE: the clock reaches it the pulsegen's CLK->PULSE later
     lead = 0.0
@@ -301,10 +326,13 @@ def icarus(vfile, cell=FLOP):
         lm = re.search(r"\(CLK => PULSE\) = \(([\d.]+), ([\d.]+)\)", open(gen[0]).read())
         lead = float(lm.group(1)) if lm else float("nan")
     okd = min(abs(d - lead - float(spec.group(1))), abs(d - lead - float(spec.group(2)))) < 0.002
-    record(m.group(1) == "0" and okd, f"Icarus: shift register of {cell} models shifts, specify CLK->Q applied"
-           + (" (after the pulsegen model's CLK->PULSE)" if lead else ""),
-           f"{m.group(1)} mismatches; u0 CLK->Q {d:.4f} ns (specify rise/fall {spec.group(1)}/{spec.group(2)}"
-           + (f", + CLK->PULSE {lead:.4f}" if lead else "") + ")")
+    ok = m.group(1) == "0" and okd
+    if report:
+        record(ok, f"Icarus: shift register of {cell} models shifts, every other output follows its function of Q, "
+               f"specify CLK->Q applied" + (" (after the pulsegen model's CLK->PULSE)" if lead else ""),
+               f"{m.group(1)} mismatches; u0 CLK->Q {d:.4f} ns (specify rise/fall {spec.group(1)}/{spec.group(2)}"
+               + (f", + CLK->PULSE {lead:.4f}" if lead else "") + ")")
+    return ok
 
 
 CG_TB = """`timescale 1ns/1ps
@@ -342,10 +370,11 @@ def icarus_cg(c, vfile):
     r = run_tool(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, tb], "icarus")
     msgs = [l for l in (r.stdout + r.stderr).splitlines() if l.strip() and "Timing checks are not supported" not in l]
     comp = r.returncode == 0 and not msgs
-    record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
-           "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
+    if report:
+        record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
+               "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
     if not comp:
-        return
+        return False
     r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
     m = re.search(r"RESULT errors=(\d+)", r.stdout)
     record(bool(m) and m.group(1) == "0", f"Icarus: {c['name']} model gates CLK by the enable latched at the rising edge",
@@ -548,6 +577,8 @@ def main():
         else:
             icarus(vfile, c["name"])
 
+    planted_verilog(cells)
+
     full = bool(os.environ.get("CHAR_FULL"))
     corners = ["tt", "ss"] if full else ["tt"]
     step(f"regenerating the Liberty ({'full, tt+ss' if full else 'subset ci: tt'}) of {len(cells)} cells and "
@@ -609,6 +640,54 @@ def main():
         png_size = os.path.getsize(os.path.join(dsd, f"{name}.png"))
         record(png_size < 100_000, f"{name}: datasheet layout picture drawn by KLayout, under 100 kB", f"{png_size} bytes")
     finish()
+
+
+def planted_verilog(cells):
+    """Every lib/verilog/<cell>.v equals the model sim/verilog_view.py writes from the committed tt Liberty (paths,
+    delays and functions from the Liberty), and two planted copies fail: a CLK->Q delay of orslice_cdmff.v doubled
+    (the equality) and orslice_cdff.v's QB made equal to Q (the equality and the shift register's output check)."""
+    import verilog_view
+    tt = os.path.join(LIBDIR, ch.LIB_NAMES["tt"] + ".lib")
+    vdir = os.path.join(WD, "verilog_regen")
+    shutil.rmtree(vdir, ignore_errors=True)
+    os.makedirs(vdir)
+    regen = {}
+    for c in cells:
+        committed = os.path.join(REPO, "lib", "verilog", f"{c['name']}.v")
+        try:
+            regen[c["name"]] = verilog_view.write(c, tt, vdir)
+            d = file_difference(committed, regen[c["name"]])
+        except (ch.CharError, KeyError, OSError, ValueError) as e:
+            d = f"not written: {e}"
+        record(not d, f"lib/verilog/{c['name']}.v equals the model written from the committed tt Liberty", d)
+    pdir = os.path.join(WD, "planted_verilog")
+    shutil.rmtree(pdir, ignore_errors=True)
+    os.makedirs(pdir)
+
+    def plant(cell, old_re, new_fn, what):
+        src = open(os.path.join(REPO, "lib", "verilog", f"{cell}.v")).read()
+        m = re.search(old_re, src)
+        if not m:
+            record(False, f"planted: {what}", f"{old_re!r} not found in lib/verilog/{cell}.v")
+            return None
+        path = os.path.join(pdir, f"{cell}.v")
+        with open(path, "w") as f:
+            f.write(src[:m.start()] + new_fn(m) + src[m.end():])
+        return path
+
+    p = plant("orslice_cdmff", r"\(posedge CLK => \(Q \+: D\)\) = \(([\d.]+),",
+              lambda m: f"(posedge CLK => (Q +: D)) = ({2 * float(m.group(1)):.4f},", "orslice_cdmff.v CLK->Q x2")
+    if p and "orslice_cdmff" in regen:
+        d = file_difference(p, regen["orslice_cdmff"])
+        record(bool(d), "planted: orslice_cdmff.v's CLK->Q rise delay doubled -> differs from the model of the "
+               "committed Liberty", d or "not detected")
+    p = plant("orslice_cdff", r"not \(QB, IQ\);", lambda m: "buf (QB, IQ);", "orslice_cdff.v QB = Q")
+    if p and "orslice_cdff" in regen:
+        d = file_difference(p, regen["orslice_cdff"])
+        ok = icarus(p, "orslice_cdff", report=False)
+        record(bool(d) and not ok, "planted: orslice_cdff.v's QB made equal to Q -> differs from the model of the "
+               "committed Liberty and fails the Icarus output check", f"{d or 'no difference'}; Icarus "
+               f"{'passed (not detected)' if ok else 'failed'}")
 
 
 def merge_keeps_cells():

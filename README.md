@@ -301,6 +301,17 @@ What does not hold, plainly:
 - `reports/corners.md` (`make corners`) predates these changes: it was made with the 50 ps step and the old power
   convention, and was not re-run (about 4x the CPU of before).
 
+### Every committed view against something (issue 30)
+The views stage regenerates only a tt subset of the Liberty with the characterizer's own decks; the ss file is
+read against a simulation by the libtruth stage (every cell, above), and a copy of it with orslice_xor2's delay
+rows from 0.28 ns halved must fail there (8 delay entries outside). Every `lib/verilog/<cell>.v` (16 of 16) must
+equal the model `sim/verilog_view.py` writes from the committed tt Liberty (delays, paths, functions), and the
+Icarus shift register of every flip-flop model checks each bit's QB against !Q as well as Q; a copy of
+orslice_cdmff.v with its CLK->Q rise doubled and one of orslice_cdff.v with `buf (QB, IQ)` for `not (QB, IQ)`
+must each fail (`tests/run_views.py planted_verilog`). The case c-views names a CLK->Q of 0.3412 ns for
+orslice_cdmff: that is the model from before issue 28's output stage; the planted copy doubles today's 0.4808 ns.
+The Verilog views are tt only (their header says so): no ss model is committed, so none is compared.
+
 ### Views of the slice cells, the change detector and the SVL flop (issues 5, 6, 10)
 Six more kinds of cell go through the same path (sim/cells.json "library"; `flow/regen_views.py` regenerates every
 view of every library cell in order: build + extraction, Liberty + Verilog, LEF, datasheets):
