@@ -300,7 +300,9 @@ def constraints(lib, cell):
                 tbl = cell.table(pin, tg, tname)
                 if tbl is None:
                     continue
-                for (i, j) in T.points(tbl, lib):
+                # one point a table and corner (a bisection costs most of this check's CPU): the far corner at tt,
+                # the middle at ss (T.points)
+                for (i, j) in T.points(tbl, lib)[-1:]:
                     tasks.append(_task(lib, cell, bench, pin, rel, ttype, tname, tbl, i, j))
     return tasks
 

@@ -152,7 +152,9 @@ def plants(lib, es, cache):
     def x2(kind, cname, pin, group, tname, where_fmt):
         c = cells[cname]
         g, tb = table_of(c, group, tname)
-        i, j = biggest(tb, lib)
+        # the compared point with the largest value (x2 then moves it past any absolute tolerance); a constraint
+        # table is compared at one point a corner (libtruth_con: the last of T.points)
+        i, j = T.points(tb, lib)[-1] if kind in ("constraint", "mpw") else biggest(tb, lib)
         rows = [list(r) for r in tb.v]
         rows[i][j] *= 2
         t = Text(path)

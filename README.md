@@ -236,8 +236,9 @@ its header names) with its own decks and its own Liberty reader (`tests/libread.
 `sim/characterize.py` or `sim/liberty.py`. What an entry means is read from the Liberty (thresholds, slew derate, arcs,
 timing_sense, timing_type, `when`, function, ff / latch groups, index points) and from the header's statement of the
 method. Every entry type is compared at the middle and the far corner point of every table at tt (1-D: the middle
-and the last) and at the middle at ss (where the limits check compares the far corner of every output transition):
-delay, transition, internal power (output arcs; a flip-flop's Q + QB entries of one capture, each at its own
+and the last) and at the middle at ss (where the limits check compares the far corner of every output transition);
+setup / hold and min pulse width, whose bisections cost most, at one point a corner (the far corner at tt, the middle
+at ss): delay, transition, internal power (output arcs; a flip-flop's Q + QB entries of one capture, each at its own
 load, against that event's energy; CLK and D pin power), pin capacitance, setup / hold (guided bisection: passes at the
 Liberty's value + 7.5 ps and fails at - 7.5 ps, else a full search), min pulse width, leakage per `when` state (DC
 operating point, the stored state forced then released) and the limits (every arc still makes a full swing at
