@@ -243,10 +243,13 @@ impl Model {
         if !Path::new(&runner).exists() {
             return Err(format!("CP-SAT runner {runner} not found (OR-Tools; set ORSLICE_SAT_RUNNER)"));
         }
-        std::fs::create_dir_all(workdir).map_err(|e| format!("{}: {e}", workdir.display()))?;
-        let input = workdir.join("model.pb.txt");
-        let output = workdir.join("response.pb.txt");
-        let _ = std::fs::remove_file(&output);
+        // a folder of its own per solve: two solves of one cell at once (the test threads of one binary) shared
+        // workdir/model.pb.txt, and sat_runner aborted on the other's half-written model
+        static SOLVES: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let dir = workdir.join(format!("solve_{}_{}", std::process::id(), SOLVES.fetch_add(1, std::sync::atomic::Ordering::Relaxed)));
+        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        let input = dir.join("model.pb.txt");
+        let output = dir.join("response.pb.txt");
         std::fs::write(&input, model_text).map_err(|e| format!("{}: {e}", input.display()))?;
         let params = format!("num_workers:1,max_deterministic_time:{effort},log_search_progress:false,random_seed:1{extra_params}");
         let out = Command::new(&runner)
@@ -256,8 +259,10 @@ impl Model {
             .output()
             .map_err(|e| format!("{runner}: {e}"))?;
         let text = std::fs::read_to_string(&output).map_err(|_| {
-            format!("{runner} wrote no response (exit {:?}): {}", out.status.code(), String::from_utf8_lossy(&out.stderr).lines().last().unwrap_or(""))
+            format!("{runner} wrote no response (exit {:?}; model kept in {}): {}", out.status.code(), dir.display(),
+                    String::from_utf8_lossy(&out.stderr).lines().last().unwrap_or(""))
         })?;
+        let _ = std::fs::remove_dir_all(&dir);
         let field = |k: &'static str| text.lines().filter_map(move |l| l.strip_prefix(k)).map(|v| v.trim().trim_matches('"').to_string()).collect::<Vec<String>>().into_iter();
         let status = field("status:").next().unwrap_or_default();
         match status.as_str() {
