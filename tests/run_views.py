@@ -370,11 +370,10 @@ def icarus_cg(c, vfile):
     r = run_tool(["iverilog", "-g2012", "-gspecify", "-o", exe, vfile, tb], "icarus")
     msgs = [l for l in (r.stdout + r.stderr).splitlines() if l.strip() and "Timing checks are not supported" not in l]
     comp = r.returncode == 0 and not msgs
-    if report:
-        record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
-               "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
+    record(comp, f"Icarus compiles {os.path.relpath(vfile, REPO)} (-g2012 -gspecify)",
+           "; ".join(msgs)[:300] or "only Icarus's own 'Timing checks are not supported' notes")
     if not comp:
-        return False
+        return
     r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
     m = re.search(r"RESULT errors=(\d+)", r.stdout)
     record(bool(m) and m.group(1) == "0", f"Icarus: {c['name']} model gates CLK by the enable latched at the rising edge",
