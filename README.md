@@ -278,7 +278,7 @@ What it found in the Liberty committed before, and the causes mended in `sim/cha
 - Pin capacitance is the net charge of the phase that follows the edge (stated); a pin that pulses inside its phase
   (the reference-pulse wrapper of cdff_sh) is the cycle's swing, as before.
 
-Stage `libtruth` (`tests/run_libtruth.py`, JOBS ngspice processes): 1154 of 1154 entries within tolerance at tt (delay 212, transition 288, internal power 216, pin capacitance 84, setup / hold 88, min pulse width 36, leakage 110, limits 120) and 772 of 772 at ss (delay 106, transition 182, power 108, capacitance 84, setup / hold 44, min pulse width 18, leakage 110, limits 120); the stage took 260 s wall, 1176 s CPU with JOBS=8 on 8 cores, 2026-12-17 (in CI on 2 cores, with setup / hold and min pulse width at one point a corner: 465 s wall, 866 s CPU). Every check
+Stage `libtruth` (`tests/run_libtruth.py`, JOBS ngspice processes): 1092 of 1092 entries within tolerance at tt (delay 212, transition 288, internal power 216, pin capacitance 84, setup / hold 44, min pulse width 18, leakage 110, limits 120) and 772 of 772 at ss (delay 106, transition 182, power 108, capacitance 84, setup / hold 44, min pulse width 18, leakage 110, limits 120); the stage took 319 s wall, 929 s CPU with JOBS=4 on 4 cores, 2026-12-17 (in CI on 2 cores, with setup / hold and min pulse width at one point a corner: 465 s wall, 866 s CPU). Every check
 by kind and corner is a row of the list (issue16.delay ... issue16.limits). Planted copies of the tt file, each of
 which must fail on the planted entry (row issue16.planted, 12 of 12 caught): one entry x2 for each kind (xor2
 cell_rise, buf_2 fall_transition, xor2 rise_power, cpsff hold rise, cpsff CLK min pulse width, xor2 A
