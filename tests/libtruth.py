@@ -293,7 +293,7 @@ class Deck:
         self.vecs += [f"v({inst}_{p.lower()})" for p in pins]
         self.vecs += [f"vin_{inst}_{p.lower()}#branch" for p in srcs] + [f"vvp_{inst}#branch"]
 
-    def text(self, tstop, wr, tmax=TMAX):
+    def text(self, tstop, wr):
         c = bench.CORNERS[self.lib["corner"]]
         L = [f"* {self.title} (tests/libtruth.py)", bench.lib_line(self.lib["corner"])]
         L += [f".include {n}" for n in sorted(self.includes)]
@@ -301,17 +301,14 @@ class Deck:
         L += self.lines
         vecs = list(dict.fromkeys(self.vecs))
         L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran 1p {tstop:.6e} 0 {tmax:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
+              f"tran 1p {tstop:.6e} 0 {TMAX:.3e}", f"wrdata {wr} {' '.join(vecs)}", ".endc", ".end"]
         return "\n".join(L) + "\n"
 
 
-_RUN_LOCK = threading.Lock()
-
-
-def run(deck, tstop, wd, name, tmax=TMAX):
+def run(deck, tstop, wd, name):
     os.makedirs(wd, exist_ok=True)
     wr = os.path.join(wd, name + ".dat")
-    bench.run_ngspice(deck.text(tstop, wr, tmax), wd, name)
+    bench.run_ngspice(deck.text(tstop, wr), wd, name)
     names, cols = bench.read_wrdata(wr)
     os.remove(wr)
     return Wave(dict(zip(names, cols)))

@@ -26,11 +26,11 @@ GUARD = 20e-12
 
 def cap_slew(cell):
     """The input slew at which the Liberty's pin capacitances were taken (sim/cells.json cap_slew_index, the cell's
-    description; the header names it), else the middle of the clock or first input's power index."""
+    description; the header names it)."""
     cfg = json.load(open(os.path.join(T.REPO, "sim", "cells.json")))["cells"].get(cell.name, {})
-    if "slews" in cfg and "cap_slew_index" in cfg:
-        return cfg["slews"][cfg["cap_slew_index"]]
-    return 0.0531329
+    if "slews" not in cfg or "cap_slew_index" not in cfg:
+        raise T.CheckError(f"sim/cells.json:1: {cell.name} has no slews / cap_slew_index (the pin capacitances' slew)")
+    return cfg["slews"][cfg["cap_slew_index"]]
 
 
 def swings(w, y, a, b):

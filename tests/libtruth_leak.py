@@ -25,7 +25,6 @@ import bench
 MAX_STATES = 8          # leakage states compared per cell
 RAIL = 0.10             # a node within 10 % of VDD of its rail is at that level
 SENS_STATES = 2         # sensitizing states per combinational arc in the limit decks
-LIMIT_TMAX = 10e-12     # max step of the limit decks (their edges are 0.1-2 ns)
 
 
 # ------------------------------------------------------------------------------------------------ states
@@ -350,7 +349,7 @@ def limits(lib, cell):
             deck.watch(inst, [a["out"]])
             a["_win"] = win
             tstop = max(tstop, end)
-        w = T.run(deck, tstop, wd, "limits", LIMIT_TMAX)
+        w = T.run(deck, tstop, wd, "limits")
         res = []
         for k, a in enumerate(arcs):
             y = w.v(f"a{k}", a["out"])
@@ -386,7 +385,7 @@ def limits(lib, cell):
         return [e for e in es if e["kind"] != "transition"] + [T.entry(cell, e["where"], "transition", e["lib"],
                                                                          e["meas"], e["note"]) for e in worst.values()]
 
-    key = T.task_key(lib, cell, "limits", LIMIT_TMAX, D_RAMP, cell.params, f"{t0:.3e}",
+    key = T.task_key(lib, cell, "limits", T.TMAX, D_RAMP, cell.params, f"{t0:.3e}",
                      [(a["out"], a["rel"], a["tt"], a["kind"], sorted(a["state"].items()), a["first"], a["mt"],
                        a["mc"], f"{P:.4e}", sorted((o, first_load(cell, o)) for o in cell.outputs)) for a, P in
                       zip(arcs, phase)])
