@@ -1,4 +1,4 @@
-# Unmet figures: 73 of 180 rows
+# Unmet figures: 63 of 184 rows
 
 Written by tests/unmet.py at the end of `make test` (rows: tests/targets.toml). A row is met only when its
 checks ran in that run and passed; `not built` rows have no check yet.
@@ -11,20 +11,10 @@ checks ran in that run and passed; `not built` rows have no check yet.
 | brief.place.objective | The objective minimises clock-net wire and clocked gate area | clock-net wire capacitance and clocked gate area of the solved placement against a placement the objective did not prefer | the solved placement is no worse on either (a test that can fail) | not built |
 | brief.next.det_slice | a double-edge slice | slice8_det: DRC, LVS, extracted sim vs models/slice8_det.v (every Q and PAR at every edge) at tt and ss | pass at tt and ss | extracted slice8_det (with C) vs models/slice8_det.v, gating, pulse at ss: func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.685 V (>0.9 VDD for >= 800 ps), held GCLK  |
 | brief.next.corners | ff, sf and fs corners and -40/125 C runs behind a make target | every library cell's Liberty and functional check at ff, sf, fs, tt -40 C, tt 125 C (make corners), run in make test | every cell at every corner | not run: no check 'orslice_cpsff: Liberty at ff (*), every job finished' in tests/run_corners.py this run (and 84 more) |
-| brief.ci.time | CI ends within 60 minutes | wall time of make test on the machine it ran on (s, cores) | <= 3600 s (on 2 cores) | make test ends within 60 minutes on 2 cores: 1778 s wall on 8 cores (more than 2: not the budget's machine) |
+| brief.ci.time | CI ends within 60 minutes | wall time of make test on the machine it ran on (s, cores) | <= 3600 s (on 2 cores) | make test ends within 60 minutes on 2 cores: 1309 s wall on 8 cores (more than 2: not the budget's machine) |
 | issue15.full_make | A fresh clone's `make` (every cell and view, full characterization) passes with JOBS=8 and rewrites every committed view byte for byte | make's exit status and `git status` of the committed views after it, on a fresh clone with JOBS=8 | 0; unchanged | not built |
-| issue15.flops_circuit | tests/run_flops_circuit.py runs in make test | its checks in this run | all pass | planted fault: cdmff_dtop (data devices on top, floating X) -> FAIL at ss: PASS ss: 40 cycles match; CLK->Q rise 185-189 ps; CLK->Q fall 219-222 ps; C(CLK) 3.15 fF; E 56.1 fJ/cycle; held-Q worst excursion 0.49 V [3.1 s] |
 | block.all_timed | Every cell of the block has Liberty, so every arc is timed (today orslice_slice8 has none) | cells of the block without Liberty | 0 | every cell of the block has Liberty (all arcs timed): no Liberty in tt, ss: orslice_slice8 |
-| issue28.no_liberty_loads | Outputs of the block's cells without Liberty (orslice_slice8: its bits' latch nodes) drive no more than the load their extracted simulation covers (sim/run_slice.py: 2 fF on each Q) | route (SPEF) plus the output port's load on each such output of the routed block | <= 2 fF each | outputs of cells without Liberty load no more than the 2 fF their simulation covers: 9 of 9 over: slice/Q3 25.7 fF, slice/Q2 18.6 fF, slice/Q1 15.2 fF, slice/Q5 14.2 fF, slice/Q4 13.5 fF, slice/Q6 12.0 fF, slice/Q0 10.7 fF, slice/Q7 5.4 fF, slice/PAR 5.1 fF |
-| issue16.delay | cell_rise / cell_fall of every cell within the independent verifier's tolerance | independent re-simulation against the Liberty, at a middle and a corner table point, tt and ss | within the tolerance written once in the verifier | not built |
-| issue16.transition | rise / fall_transition of every cell within tolerance (combinational decks' 50 ps step today: pulsegen PULSE fall 63.1 vs 39.3 ps) | independent re-simulation against the Liberty, tt and ss | within tolerance | not built |
-| issue16.setup_hold | setup and hold (rising and falling) of every flip-flop within tolerance (ss setup fall of cpsff / mt_cpsff 11-14 ps off today) | independent bisection against the Liberty, tt and ss | within tolerance | not built |
-| issue16.min_pulse_width | min_pulse_width of every flip-flop within tolerance | independent bisection against the Liberty, tt and ss | within tolerance | not built |
-| issue16.internal_power | internal_power per arc and per pin within tolerance (cdmff CLK rise_power 61.4 vs 32.7 fJ at tt today) | independent energy measurement against the Liberty, tt and ss | within tolerance | not built |
-| issue16.leakage | leakage_power per `when` state within tolerance | independent operating points against the Liberty, tt and ss | within tolerance | not built |
-| issue16.pin_cap | pin (rise / fall) capacitance within tolerance (cpsff_svl2 ACT fall 10.09 vs 9.56 fF today) | independent charge measurement against the Liberty, tt and ss | within tolerance | not built |
-| issue16.limits | outputs still switch fully at max_capacitance and max_transition | output swing at the limits, tt and ss | full swing | not built |
-| issue16.planted | Planted Liberty copies (factor 2, rise/fall swap, timing_sense swap, setup/hold swap, `when` swap, min-for-max) each fail the verifier | planted faults caught of 6 | 6 | not built |
+| issue28.no_liberty_loads | Outputs of the block's cells without Liberty (orslice_slice8: its bits' latch nodes) drive no more than the load their extracted simulation covers (sim/run_slice.py: 2 fF on each Q) | route (SPEF) plus the output port's load on each such output of the routed block | <= 2 fF each | outputs of cells without Liberty load no more than the 2 fF their simulation covers: 9 of 9 over: slice/Q3 19.4 fF, slice/Q2 18.6 fF, slice/Q1 16.9 fF, slice/Q5 14.2 fF, slice/Q4 13.5 fF, slice/Q6 11.0 fF, slice/Q0 10.7 fF, slice/Q7 5.4 fF, slice/PAR 5.1 fF |
 | issue17.names | A cell is described once: cell names listed outside the registry | cell names outside the registry (schematics, models, committed views, reports and records excepted) | 0 | not built |
 | issue17.cycles | Import cycles in sim/ and flow/ | import cycles | 0 | not built |
 | issue17.add_cell | Files edited to add a cell (a scratch inverter added through the registry alone, in a temporary copy) | files edited | 3 (CDL, Verilog model, registry entry) | not built |
