@@ -131,9 +131,10 @@ def sta_tcl(netlist, top, lib, spef, c, case):
     inputs.append(("constraints", constraints_tcl(c)))
     text = "".join(f'if {{[catch {{\n{body}\n}} err]}} {{ puts "SIGNOFF_INPUT_ERROR {what}: $err"; exit 2 }}\n'
                    f'puts "SIGNOFF_DONE {what}"\n' for what, body in inputs)
-    # the design's worst slack (ns) and the endpoint of its worst path; none without a timed path
+    # the design's worst slack (ns, to 1 fs: a planted case just past zero reads as such) and the endpoint of its
+    # worst path; none without a timed path
     # (OpenSTA 3.1 crashes in worst_slack_cmd called while a path end of find_timing_paths is held: slack first)
-    worst = "\n".join(f"""set ws [sta::format_time [sta::worst_slack_cmd {side}] 3]
+    worst = "\n".join(f"""set ws [sta::format_time [sta::worst_slack_cmd {side}] 6]
 set pe [lindex [find_timing_paths -path_delay {side} -group_path_count 1 -sort_by_slack] 0]
 if {{$pe eq ""}} {{ puts "WORST_{name} none" }} else {{ puts "WORST_{name} $ws [get_full_name [get_property $pe endpoint]]" }}
 unset pe"""

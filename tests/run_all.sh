@@ -58,10 +58,12 @@ run_stage slice-det   python3 tests/run_slice_det.py
 run_stage views       python3 tests/run_views.py
 run_stage libtruth    python3 tests/run_libtruth.py
 run_stage unmet-list  python3 tests/run_unmet.py
-# --wall: the brief's budget (CI ends within 60 minutes), a row of the list measured on this run's wall time so far
+# --wall: the brief's budget (CI ends within 60 minutes), a gate (a run past it fails) and a row of the list (met on
+# 2 cores or fewer) measured on this run's wall time so far
 # since `make test` began (ORSLICE_T0 from the Makefile, the build included), else since this script began
 if [ -n "${ORSLICE_T0:-}" ]; then wall=$(( $(date +%s) - ORSLICE_T0 )); else wall=$((SECONDS - t_run)); fi
-run_stage unmet       python3 tests/unmet.py --block "$LOGS/unmet.txt" --wall $wall
+cpu_s > "$LOGS/.c1"
+run_stage unmet       python3 tests/unmet.py --block "$LOGS/unmet.txt" --wall $wall --cpu "$(cat "$LOGS/.c1")"
 printf '{"run": "%s", "head": "%s", "dirty": %s, "complete": true, "passed": %d, "failed": %d}\n' \
   "$ORSLICE_RUN_ID" "$run_head" "$run_dirty" "$total_pass" "$total_fail" > "$LOGS/run.json"
 echo "== stage times"

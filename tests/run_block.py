@@ -497,6 +497,92 @@ def signoff_cases(n_jobs):
         record(not pv.ok and {x.kind for x in pv.violations} == {kind}, f"signoff: {name}", verdict_text(pv))
 
 
+# ---- c-gates (../shared/cases/c-gates): the routed block's setup and hold gates just past and just inside zero
+SLACK_STEP = 0.001          # ns: the planted slack on each side of the gate
+SLACK_MATCH = 0.0001        # ns: how near the planted slack a run must land to be the case it says
+PROBE_DELAY = -50.0         # ns: an input delay under which an input path is the worst hold path at any corner
+PERIOD_STEPS = 8            # STA runs at most in the search for a period
+
+
+def slack_gate_cases(base, spef, n_jobs):
+    """The sign-off over tt and ss on the routed block with one corner's worst slack planted just past zero (must
+    fail, naming that corner and that kind only) and just inside it (must pass): setup at a clock period that leaves
+    ss at -/+SLACK_STEP while tt stays positive (both corners at that period); hold at an input delay that leaves one
+    corner at -/+SLACK_STEP, the other corner timed at the spec's (each corner in turn). The period and the input
+    delay are found from the runs' own slacks (BASE: {corner: Verdict} at the spec; the period by period_for();
+    an input path's hold slack moves 1:1 with the input delay, read at PROBE_DELAY, where an input path is the
+    worst), then each case is run and must land within SLACK_MATCH of its planted slack."""
+    spec = block_signoff.CONSTRAINTS
+    cwd = os.path.join(CASES_WD, "slack")
+
+    def run_all(plan):
+        """{name: Verdict} of plan {name: (corner, constraints)}, the block's SPEF, in parallel (a corner at the
+        spec's constraints is BASE's verdict)."""
+        jobs = [(name, block_signoff.sign_off, (VERILOG, TOP, corner, spef, c, os.path.join(cwd, name), BLACK_BOXES))
+                for name, (corner, c) in plan.items() if c != spec]
+        got = signoff.run_parallel(jobs, n_jobs)
+        got.update({name: base[corner] for name, (corner, c) in plan.items() if c == spec})
+        bad = {k: v for k, v in got.items() if isinstance(v, Exception) or v.setup is None or v.hold is None}
+        if bad:
+            raise RuntimeError("; ".join(f"{k}: {v if isinstance(v, Exception) else 'no timed path'}" for k, v in bad.items()))
+        return got
+
+    def period_for(target):
+        """The clock period at which the ss setup slack is TARGET: secant steps from the spec's period (the slack is
+        piecewise linear in it: a path launched on the other clock edge moves at half the rate), at most
+        PERIOD_STEPS runs."""
+        pts = [(spec["period"], base["ss"].setup[0])]
+        p = spec["period"] - pts[0][1] + target
+        for k in range(PERIOD_STEPS):
+            got = run_all({f"period_{target:+.3f}_{k}": ("ss", dict(spec, period=p))})
+            pts.append((p, got[f"period_{target:+.3f}_{k}"].setup[0]))
+            if abs(pts[-1][1] - target) <= SLACK_MATCH / 2:
+                return p
+            (p0, s0), (p1, s1) = pts[-2:]
+            slope = (s1 - s0) / (p1 - p0) if p1 != p0 else 1.0
+            p = round(p1 + (target - s1) / (slope if slope > 0.1 else 1.0), 6)
+        raise RuntimeError(f"ss setup slack {target:+.3f} ns not reached in {PERIOD_STEPS} runs: " +
+                           ", ".join(f"period {a} ns -> {b:+.6f} ns" for a, b in pts))
+
+    try:
+        probe = run_all({f"probe_{c}": (c, dict(spec, input_delay=PROBE_DELAY)) for c in block_signoff.CORNERS})
+        # the input path's hold slack at delay 0 of each corner
+        a = {c: probe[f"probe_{c}"].hold[0] - PROBE_DELAY for c in block_signoff.CORNERS}
+        plan = {}
+        for side, sign in (("past", -1), ("met", 1)):
+            target = sign * SLACK_STEP
+            period = period_for(target)
+            for c in block_signoff.CORNERS:
+                plan[f"setup_{side}_{c}"] = (c, dict(spec, period=period))
+            for hc in block_signoff.CORNERS:
+                delay = round(target - a[hc], 6)
+                for c in block_signoff.CORNERS:
+                    plan[f"hold_{hc}_{side}_{c}"] = (c, dict(spec, input_delay=delay) if c == hc else spec)
+        got = run_all(plan)
+    except (RuntimeError, block_signoff.InputError, signoff.SignoffError) as e:
+        record(False, "c-gates: block setup / hold just past and just inside zero", str(e))
+        return
+    for side, sign in (("past", -1), ("met", 1)):
+        target = sign * SLACK_STEP
+        cases = [("setup", "ss", f"setup_{side}", f"the clock period {plan[f'setup_{side}_ss'][1]['period']} ns")]
+        cases += [("hold", hc, f"hold_{hc}_{side}", f"the input delay {plan[f'hold_{hc}_{side}_{hc}'][1]['input_delay']} ns at {hc}")
+                  for hc in block_signoff.CORNERS]
+        for kind, corner, key, how in cases:
+            verdicts = {c: got[f"{key}_{c}"] for c in block_signoff.CORNERS}
+            slacks = {c: getattr(v, kind)[0] for c, v in verdicts.items()}
+            others = [c for c in verdicts if c != corner]
+            # the case is what it says: the planted corner at the planted slack, every other corner positive
+            planted = abs(slacks[corner] - target) <= SLACK_MATCH and all(slacks[c] > 0 for c in others)
+            ok, failing, lines = block_signoff.sign_off_corners(verdicts)
+            kinds = {x.kind for c in failing for x in verdicts[c].violations}
+            as_meant = (not ok and failing == [corner] and kinds == {kind}) if side == "past" else ok
+            record(planted and as_meant,
+                   f"c-gates: block {kind} slack {target:+.3f} ns at {corner}, other corners positive -> sign-off over "
+                   + ", ".join(block_signoff.CORNERS) + (f" fails naming {corner} {kind} only" if side == "past" else " passes"),
+                   f"{how}: {kind} slack " + ", ".join(f"{c} {slacks[c]:+.6f} ns" for c in verdicts)
+                   + f"; {'pass' if ok else 'FAIL'}: " + ("; ".join(lines) or "no violation"))
+
+
 def magic_merge(gds_files, lef, defp, gds_out, wd):
     sizes = re.findall(r"^MACRO (\S+)\n.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", open(lef).read(), re.S | re.M)
     env = {"GDS_FILES": " ".join(gds_files), "CELL_SIZES": " ".join(" ".join(t) for t in sizes), "TLEF": os.path.join(os.environ["FLOW_HOME"], "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"),
@@ -604,6 +690,9 @@ def main():
             record(ok_k, name, measured)
         record(v.ok, gate, f"{len(v.violations)} violations: " + "; ".join(x.text for x in v.violations) if v.violations else
                f"0 violations; worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns")
+    if all(c in verdicts for c in block_signoff.CORNERS):
+        step("c-gates: the block's setup and hold slack planted just past and just inside zero, one corner at a time")
+        slack_gate_cases(verdicts, os.path.join(wd, f"{TOP}.spef"), n_jobs)
     missing_lib = sorted({n for c in no_lib for n in no_lib[c]})
     target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
            "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or

@@ -327,12 +327,7 @@ def liberty_damage(cellname, wd):
     if not ok:
         return None, f"undamaged Liberty {v * 1e3:.1f} ps is not within 10 % of the re-simulated {meas * 1e3:.1f} ps"
     # the arc's own table (a combinational pin has one per related input)
-    flat = rv.liberty.flatten(lib)
-    pin, timing = rv.arc_key(c)
-    key = (f"library({rv.liberty.flat_lib(flat)})/cell({c['name']})/pin({pin})/timing({timing[0]},{timing[1]})/"
-           f"{ca['table']}/values[{si}][{lj}]")
-    bad = dict(flat, **{key: f"{float(flat[key]) / 2:.4f}"})
-    ok2, v2 = rv.arc_within(bad, c, meas, si, lj)
+    ok2, v2 = rv.arc_within(rv.arc_copy(lib, c, v / 2), c, meas, si, lj)
     return (["arc re-simulation (10 %)"] if not ok2 else []), (f"re-simulated {meas * 1e3:.1f} ps: committed {v * 1e3:.1f} ps "
                                                                f"within 10 %, halved {v2 * 1e3:.1f} ps " + ("rejected" if not ok2 else "accepted"))
 

@@ -29,7 +29,8 @@ older than the orslice binary or the schematic.
     CHAR_FULL=1 regenerates and compares everything (tt+ss). A planted fault (one committed value changed)
     must fail the same comparison.
   * One arc per cell (sim/cells.json "check_arc") re-simulated from scratch by an independent deck lands
-    within 10 % of the Liberty table value; a copy of the Liberty with that value halved must fail.
+    within 10 % of the simulated value (the tolerance is of the simulation); copies of the Liberty with that value
+    1.11x and 0.89x the simulation must fail, 1.09x and 0.91x must pass (../shared/cases/c-gates).
   * Each cell's datasheet regenerates (sim/datasheet.py into build/) equal to reports/datasheet/<cell>.md.
 BENCH=1: only characterize one flip-flop at one corner (full tables, tt) and print the time.
 """
@@ -246,7 +247,7 @@ module tb;
   shift4 dut(.clk(clk), .din(din), .q3(q3));
   reg [15:0] pat = 16'b1011_0010_1110_0101;
   integer k, m, errors = 0;
-  real t_edge, d_q;
+  real t_edge, d_rise = -1, d_fall = -1;
   always #5 clk = ~clk;
   initial begin
     for (m = 0; m < 16; m = m + 1) begin
@@ -254,7 +255,8 @@ module tb;
     end
   end
   always @(posedge clk) t_edge = $realtime;
-  always @(dut.q0) d_q = $realtime - t_edge;   // CLK->Q of u0 (the specify path delay)
+  // CLK->Q of u0 (the specify path delay), the last rise and the last fall of Q each
+  always @(dut.q0) if (dut.q0 === 1'b1) d_rise = $realtime - t_edge; else if (dut.q0 === 1'b0) d_fall = $realtime - t_edge;
   initial begin
     // rising edges k = 0, 1, ... at 5 + 10k ns; din = pat[m] is set at the negedge before edge m+1, so
     // u0 takes it at edge m+1 and q3 carries it after edge m+4: after edge k, q3 must be pat[k-4]
@@ -267,7 +269,7 @@ module tb;
       end
 @OTHER_OUTPUTS@
     end
-    $display("RESULT errors=%0d last_clk_to_q0=%0.4f", errors, d_q);
+    $display("RESULT errors=%0d clk_to_q0_rise=%0.4f clk_to_q0_fall=%0.4f", errors, d_rise, d_fall);
     $finish;
   end
 endmodule
@@ -312,27 +314,50 @@ def icarus(vfile, cell=FLOP, report=True):
     if not comp:
         return False
     r = run_tool(["vvp", "-n", exe], "icarus", cwd=WD)
-    m = re.search(r"RESULT errors=(\d+) last_clk_to_q0=([-\d.]+)", r.stdout)
+    m = re.search(r"RESULT errors=(\d+) clk_to_q0_rise=([-\d.]+) clk_to_q0_fall=([-\d.]+)", r.stdout)
     spec_c = spec
     spec = re.search(rf"\(posedge {spec_c['clock']} => \(Q \+: D\)\) = \(([\d.]+), ([\d.]+)\)", open(vfile).read())
     if not m or not spec:
         if report:
             record(False, "Icarus: shift register on the Verilog model", (r.stdout + r.stderr)[-300:])
         return False
-    d = float(m.group(2))
     # a flip-flop clocked by the generator's PULSE: the clock reaches it the pulsegen's CLK->PULSE later
     lead = 0.0
     if gen and spec_c["clock"] == "PULSE":
         lm = re.search(r"\(CLK => PULSE\) = \(([\d.]+), ([\d.]+)\)", open(gen[0]).read())
         lead = float(lm.group(1)) if lm else float("nan")
-    okd = min(abs(d - lead - float(spec.group(1))), abs(d - lead - float(spec.group(2)))) < 0.002
-    ok = m.group(1) == "0" and okd
+    got = (float(m.group(2)) - lead, float(m.group(3)) - lead)
+    want = (float(spec.group(1)), float(spec.group(2)))
+    ok = m.group(1) == "0" and clk_q_applied(got, want)
     if report:
         record(ok, f"Icarus: shift register of {cell} models shifts, every other output follows its function of Q, "
-               f"specify CLK->Q applied" + (" (after the pulsegen model's CLK->PULSE)" if lead else ""),
-               f"{m.group(1)} mismatches; u0 CLK->Q {d:.4f} ns (specify rise/fall {spec.group(1)}/{spec.group(2)}"
-               + (f", + CLK->PULSE {lead:.4f}" if lead else "") + ")")
+               f"specify CLK->Q applied, each edge its own" + (" (after the pulsegen model's CLK->PULSE)" if lead else ""),
+               f"{m.group(1)} mismatches; u0 CLK->Q rise/fall {got[0]:.4f}/{got[1]:.4f} ns (specify {want[0]}/{want[1]}"
+               + (f", after CLK->PULSE {lead:.4f}" if lead else "") + ")")
     return ok
+
+
+# The simulated CLK->Q of each edge within CLK_Q_TOL of the model's specify value of that edge (Icarus runs at 1 ps).
+CLK_Q_TOL = 0.002
+
+
+def clk_q_applied(got, want):
+    """Whether the simulated (rise, fall) CLK->Q GOT (ns) is the specify (rise, fall) WANT, edge by edge."""
+    return all(abs(g - w) < CLK_Q_TOL for g, w in zip(got, want))
+
+
+def clk_q_gate_cases():
+    """The CLK->Q gate just inside and just past its tolerance on each edge and side, and with the edges swapped."""
+    want = (0.4808, 0.3412)
+    for edge in (0, 1):
+        for d, passes in ((CLK_Q_TOL - 0.0001, True), (CLK_Q_TOL + 0.0001, False), (-CLK_Q_TOL + 0.0001, True),
+                          (-CLK_Q_TOL - 0.0001, False)):
+            got = tuple(w + (d if k == edge else 0.0) for k, w in enumerate(want))
+            record(clk_q_applied(got, want) == passes,
+                   f"CLK->Q gate: {'rise' if edge == 0 else 'fall'} {d * 1e3:+.1f} ps off its specify value -> "
+                   + ("passes" if passes else "fails"), f"simulated {got}, specify {want}")
+    record(not clk_q_applied(want[::-1], want), "CLK->Q gate: rise and fall swapped -> fails",
+           f"simulated {want[::-1]}, specify {want}")
 
 
 CG_TB = """`timescale 1ns/1ps
@@ -493,10 +518,30 @@ def arc_key(c):
     return ca["pin"], (c["clock"], "rising_edge")
 
 
+# The gate: the Liberty value within ARC_TOL of the re-simulated one, relative to the simulation (the reference: a
+# tolerance of the value under test would let a Liberty 1.11x the simulation pass). c-gates (../shared/cases/c-gates):
+# copies whose value is each factor x the simulation, the first two just past the gate (must fail), the others just
+# inside it (must pass); the halved copy is the damage stage's fault (tests/run_damage.py).
+ARC_TOL = 0.10
+ARC_GATE_CASES = {1.11: False, 0.89: False, 1.09: True, 0.91: True}
+
+
 def arc_within(lib, c, measured, si, lj):
     pin, timing = arc_key(c)
     v = liberty.table_value(lib, c["name"], pin, timing, c["check_arc"]["table"], si, lj)
-    return abs(measured - v) <= 0.10 * v, v
+    return abs(v - measured) <= ARC_TOL * measured, v
+
+
+def arc_copy(lib_text, c, value):
+    """A (flattened) copy of Liberty LIB_TEXT with the check_arc's table value set to VALUE (ns)."""
+    ca = c["check_arc"]
+    pin, timing = arc_key(c)
+    flat = liberty.flatten(lib_text)
+    key = (f"library({liberty.flat_lib(flat)})/cell({c['name']})/pin({pin})/timing({timing[0]},{timing[1]})/"
+           f"{ca['table']}/values[{ca['slew_index']}][{ca['load_index']}]")
+    if key not in flat:
+        raise KeyError(f"{key}: not in the Liberty")
+    return dict(flat, **{key: f"{value:.6f}"})
 
 
 def arc_check(c, lib_text):
@@ -508,16 +553,14 @@ def arc_check(c, lib_text):
     pin, timing = arc_key(c)
     what = (f"{c['name']} {timing[0]}->{pin} {ca['table']}{' (' + ca['sense'] + ')' if 'sense' in ca else ''} tt at "
             f"slew {c['slews'][si]} ns, load {c['loads'][lj]} pF")
-    record(ok, f"re-simulated {what} within 10 % of the Liberty",
-           f"simulated {meas * 1e3:.1f} ps, Liberty {v * 1e3:.1f} ps ({(meas / v - 1) * 100:+.1f} %)")
-    # planted fault: the same value halved in a copy of the (flattened) Liberty must fail the same check
-    flat = liberty.flatten(lib_text)
-    key = (f"library({liberty.flat_lib(flat)})/cell({c['name']})/pin({pin})/timing({timing[0]},{timing[1]})/"
-           f"{ca['table']}/values[{si}][{lj}]")
-    bad = dict(flat, **{key: f"{float(flat[key]) / 2:.4f}"})
-    ok2, v2 = arc_within(bad, c, meas, si, lj)
-    record(not ok2, f"planted fault: {c['name']} Liberty delay halved -> the 10 % check fails",
-           f"Liberty copy {v2 * 1e3:.1f} ps vs simulated {meas * 1e3:.1f} ps")
+    record(ok, f"re-simulated {what} within {ARC_TOL:.0%} of the Liberty",
+           f"simulated {meas * 1e3:.1f} ps, Liberty {v * 1e3:.1f} ps ({(v / meas - 1) * 100:+.1f} % of the simulation)")
+    # c-gates: the same gate on copies just past and just inside it, on each side
+    for factor, passes in ARC_GATE_CASES.items():
+        ok2, v2 = arc_within(arc_copy(lib_text, c, factor * meas), c, meas, si, lj)
+        record(ok2 == passes, f"c-gates: {c['name']} Liberty arc {factor:g}x the simulation -> the {ARC_TOL:.0%} check "
+               + ("passes" if passes else "fails"),
+               f"Liberty copy {v2 * 1e3:.2f} ps vs simulated {meas * 1e3:.2f} ps: {'within' if ok2 else 'outside'}")
 
 
 # ------------------------------------------------------------------------------------------- main
@@ -567,6 +610,7 @@ def main():
         sta_paths(lib, cells)
 
     step("Icarus on the Verilog views")
+    clk_q_gate_cases()
     for c in cells:
         vfile = os.path.join(REPO, "lib", "verilog", f"{c['name']}.v")
         if c["kind"] in ("comb", "gen"):

@@ -268,6 +268,16 @@ def release(a):
     return 0
 
 
+# The brief's budget: make test, its build included, ends within 60 minutes on 2 cores.
+BUDGET_S = 3600
+
+
+def budget_gate(wall, cores):
+    """(within the budget, measured on the budget's machine). A run past the budget fails on any machine (more cores
+    than 2 only make it faster); one within it meets the brief's row only on 2 cores or fewer."""
+    return wall <= BUDGET_S, cores <= 2
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--targets", default=TARGETS)
@@ -276,7 +286,8 @@ def main(argv=None):
     ap.add_argument("--run-id", default=os.environ.get("ORSLICE_RUN_ID"))
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--block", help="also write the printed block here")
-    ap.add_argument("--wall", type=int, help="wall time so far of make test, its build included (s): the 60-minute row")
+    ap.add_argument("--wall", type=int, help="wall time so far of make test, its build included (s): the 60-minute gate and row")
+    ap.add_argument("--cpu", type=int, help="CPU time of the run's finished children (s), for the record")
     ap.add_argument("--release", action="store_true")
     ap.add_argument("--dry-run", action="store_true", help="release: every check, then say the tag instead of making it")
     ap.add_argument("--repo", default=REPO, help="release: the git repository whose HEAD is tagged")
@@ -294,9 +305,21 @@ def main(argv=None):
         finish()
     if a.wall is not None:
         cores = len(os.sched_getaffinity(0))
-        # the brief's budget is for 2 cores: a run on more measures another machine
-        target(a.wall <= 3600 and cores <= 2, "make test ends within 60 minutes on 2 cores",
-               f"{a.wall} s wall on {cores} cores" + ("" if cores <= 2 else " (more than 2: not the budget's machine)"))
+        # c-gates (../shared/cases/c-gates): the gate on runs just past and just inside the budget (the case's own
+        # figures, not ones derived from BUDGET_S), then this run; the row is met on 2 cores, not on 3
+        for wall, n, passes, row in ((3601, 2, False, False), (3599, 2, True, True), (3601, 8, False, False),
+                                     (3599, 3, True, False)):
+            ok, budget_machine = budget_gate(wall, n)
+            record((ok, ok and budget_machine) == (passes, row),
+                   f"c-gates: a make test of {wall} s on {n} cores -> the 60-minute gate " + ("passes" if passes else "fails")
+                   + (", the row is met" if row else ", the row is not met"),
+                   f"gate {'passes' if ok else 'fails'}, row {'met' if ok and budget_machine else 'not met'}")
+        ok, on_budget_machine = budget_gate(a.wall, cores)
+        text = f"{a.wall} s wall on {cores} cores" + (f", {a.cpu} s CPU (children)" if a.cpu is not None else "")
+        record(ok, f"make test ends within {BUDGET_S // 60} minutes", text)
+        # the brief's figure is for 2 cores: a run on more passes the gate above without meeting the row
+        target(ok and on_budget_machine, "make test ends within 60 minutes on 2 cores",
+               text + ("" if on_budget_machine else " (more than 2 cores: not the budget's machine)"))
     hits = skip_markers([os.path.join(REPO, "tests"), os.path.join(REPO, "crates")])
     record(not hits, "no skip or expect-fail marker in tests/ or crates/ outside the list",
            "; ".join(f"{p}:{i}: {t[:80]}" for p, i, t in hits[:5]) or "none")

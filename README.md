@@ -35,7 +35,9 @@ rows, unless the last complete `make test` began on this commit with no uncommit
 reports/ themselves, so the state at the start is what was tested), failed no check and met every row; the
 `unmet-list` stage runs it and expects the refusal today, and checks the mechanism on `tests/cases/unmet/` (the
 go-ahead, a real tag and each refusal in a scratch repository). The 60-minute row counts from the start of
-`make test`, the build included, and is met only on a machine of 2 cores or fewer (the budget's machine).
+`make test`, the build included, and is met only on a machine of 2 cores or fewer (the budget's machine). It is also
+a gate (issue 31): a run past 3600 s fails `make test` on any machine (the `unmet` stage, after the gate's own cases:
+3601 s on 2 cores fails, 3599 s passes and meets the row, 3599 s on 3 cores passes without meeting it).
 
 ## Layout of the repository (follows the data flow)
 | path | what |
@@ -437,6 +439,13 @@ violations` ...) too. Before routing it runs the sign-off on:
 - `tests/cases/sta_check_types.v` one printed digit inside and past each limit (max_slew, max_capacitance, max_fanout)
   read from each corner's Liberty, a limit of the constraints one digit under the planted value, and the sign-off over
   both corners with one corner past and the other met (it fails naming that corner only).
+After routing, the setup and hold gates on the routed block itself, one corner at a time (issue 31, case c-gates): a
+clock period that leaves the worst ss setup slack at -0.001 ns while tt stays positive must fail the sign-off over tt
+and ss naming ss setup only, and the period that leaves it at +0.001 ns must pass; an input delay that leaves the worst
+tt hold slack at -0.001 ns, ss timed at the spec's, must fail naming tt hold only (and the mirror: ss at -0.001 ns, tt
+at the spec's), +0.001 ns must pass. The period is found by secant steps on the ss slack (at most 8 STA runs: a path
+launched on the other edge moves at half the rate), the input delay from the hold slack with an input path the worst
+(input delay -50 ns); each case must land within 0.1 ps of its planted slack (slacks are read to 1 fs).
 What the gates cannot see: a cell without Liberty has no limits on its pins. orslice_slice8 has none (`every cell of
 the block has Liberty (all arcs timed)` is a figure of the list; the sign-off leaves it unlinked by name, any other cell
 without Liberty stops it). Its outputs are its bits' latch nodes, with no output stage, and its own simulation
@@ -458,7 +467,10 @@ metal must not half-overlap the cell's own cut).
   internal net's wire cut in two (both rule-clean per our checker: LVS and/or the extracted simulation vs
   the Verilog model); a LEF pin moved off its shape (the LEF-versus-GDS pin check, which must first pass on
   the undamaged LEF); a Liberty delay halved for cells with a `check_arc` in `sim/cells.json` (the one-arc
-  re-simulation of `tests/run_views.py`, which must first pass on the committed Liberty). Simulation runs
+  re-simulation of `tests/run_views.py`, which must first pass on the committed Liberty). That check's 10 % is of
+  the simulated value (the reference), and every cell's arc is also tried just past it and just inside it on each
+  side (c-gates): Liberty copies at 1.11x and 0.89x the simulation must fail, 1.09x and 0.91x must pass (until
+  issue 31 the 10 % was of the Liberty value, and a copy 1.11x the simulation passed). Simulation runs
   where LVS did not already catch the damage (`DAMAGE_SIM=all`: always). Catch table: `reports/damage.md`.
   The cut damage found a hole: Magic's ext2spice joined same-named labels on unconnected metal, so a cut
   labelled wire extracted as connected and passed LVS; `flow/magic_extract.tcl` now runs `extract unique`.

@@ -25,4 +25,4 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | Magic DRC (full), merged GDS | 0 errors |
 | KLayout sky130A_mr.drc, merged GDS | 0 errors |
 | netgen LVS | Circuits match uniquely. |
-| stage time | 158 s wall, 166 s CPU (tools) |
+| stage time | 327 s wall, 344 s CPU (tools) |
