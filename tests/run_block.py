@@ -35,6 +35,7 @@ import block_signoff
 import guards
 import signoff
 import sta_checks
+import timing_spec
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 from bench import subckt_ports  # noqa: E402
@@ -227,8 +228,18 @@ def floorplan(lef, insts):
 
 # ---- tools
 def openroad(lef, libs, wd, die, tap_dist):
+    """OpenROAD's place and route (flow/openroad/block.tcl) under the spec's SDC (no derates: a placement has no
+    corner), extracting each RC corner the spec pairs with a Liberty corner."""
+    spec = block_signoff.spec()
+    sdc = os.path.join(wd, "spec.sdc")
+    write_atomic(sdc, timing_spec.sdc(spec.constraints) + "\n")
+    rcs = {cn.rc: cn.rules for cn in spec.corners.values()}
+    for rc, rules in rcs.items():
+        if not os.path.isfile(rules):
+            raise block_signoff.InputError(f"{os.path.relpath(spec.path, REPO)}:1: RC corner {rc}: no rule file {rules}")
     env = {"LEFS": lef, "LIB": libs, "NETLIST": VERILOG, "TOP": TOP, "OUT": wd, "DIE": str(die),
-           "TAP_DIST": str(tap_dist), "FILLERS": " ".join(FILLERS),
+           "TAP_DIST": str(tap_dist), "FILLERS": " ".join(FILLERS), "SDC": sdc,
+           "RC_CORNERS": " ".join(f"{rc} {rules}" for rc, rules in rcs.items()),
            "MACROS": " ".join(f"{inst} {c} {r}" for inst, (c, r) in MACRO_SPOTS.items())}
     rc, out = signoff._run([signoff._tool("openroad"), "-no_init", "-exit", os.path.join(REPO, "flow", "openroad", "block.tcl")],
                            wd, "openroad", env=env, log=os.path.join(wd, "openroad.log"), what="openroad block")
@@ -244,13 +255,13 @@ def capture_check_types():
     """Writes tests/cases/sta_check_types.txt from OpenSTA runs: the routed block at tt (build/block/pnr)
     and sta_check_types.v in each of CHECK_TYPES_LIMITS (tt Liberty)."""
     wd = os.path.join(OUT, "check_types")
-    spef = os.path.join(OUT, "pnr", f"{TOP}.spef")
+    spef = corner_spefs(os.path.join(OUT, "pnr"))["tt"]
     if not os.path.isfile(spef):
         sys.exit(f"{os.path.relpath(spef, REPO)}: missing: route the block first (python3 tests/run_block.py)")
     os.makedirs(wd, exist_ok=True)
     lib = block_signoff.liberty("tt")
     try:
-        block_out, _ = block_signoff.run_sta(VERILOG, TOP, "tt", spef, workdir=wd, case="block_tt", black_boxes=BLACK_BOXES)
+        block_out, _, _ = block_signoff.run_sta(VERILOG, TOP, "tt", spef, workdir=wd, case="block_tt", black_boxes=BLACK_BOXES)
     except (block_signoff.InputError, signoff.SignoffError) as e:
         sys.exit(f"ERROR: {e}")
     tcl = os.path.join(wd, "sta_check_types.tcl")
@@ -367,7 +378,9 @@ def edge_cases(corner):
     on_n = net_pins(insts, CHECK_TYPES_NETS["max_fanout"])
     (fi, _, fp), = [(i, c, p) for i, c, p in on_n if flat.get(f"library({lib})/cell({c})/pin({p})/direction") == "output"]
     slew, cap, fanout = attr(sc, sp, "max_transition"), attr(cc, cp, "max_capacitance"), len(on_n) - 1
-    base = dict(block_signoff.CONSTRAINTS, output_load=float(cap - digit))
+    # the spec's constraints without its design limits: the cases are the Liberty's limits (side "design" adds one)
+    base = {k: v for k, v in block_signoff.spec().constraints.items() if k not in timing_spec.LIMITS}
+    base["output_load"] = float(cap - digit)
     cases = {}
     for side, sign in (("met", -1), ("past", 1)):
         cases["max_slew", side] = (dict(base, port_transition={CHECK_TYPES_NETS["max_slew"]: float(slew + sign * digit)}),
@@ -418,9 +431,10 @@ def signoff_cases(n_jobs):
     max_capacitance); sta_check_types.v just inside and just past each limit at each corner; the sign-off over the
     corners with one corner failing; a report cut short and a negative slack planted in a report."""
     top = read_verilog(FLOPLOAD)[0]
-    for corner in block_signoff.CORNERS:
+    corners = block_signoff.spec().corners
+    for corner in corners:
         # the case as the issue states it: its Liberty (Q's limit 3 fF), the CLI, one corner per run
-        lib = FLOPLOAD_LIB.format(corner=block_signoff.CORNERS[corner][len("orslice__"):-len(".lib")])
+        lib = FLOPLOAD_LIB.format(corner=os.path.basename(corners[corner].liberty)[len("orslice__"):-len(".lib")])
         r = guards.capture([sys.executable, os.path.join(REPO, "flow", "block_signoff.py"), FLOPLOAD, "--top", top,
                             "--corner", corner, "--liberty", lib, "--workdir", os.path.join(CASES_WD, f"flopload_{corner}")], "script")
         hit = [ln for ln in r.stdout.splitlines() if re.fullmatch(rf"{corner}: max_capacitance u0/Q \S+ fF > \S+ fF", ln)]
@@ -442,7 +456,7 @@ def signoff_cases(n_jobs):
         hit = [x for x in v.violations if (x.kind, x.pin) == ("max_capacitance", "u0/Q")]
         record(bool(hit), f"c-flopload, committed Liberty, {corner}: u0/Q on as many xor2 A pins as pass its limit -> verdict fails on it",
                f"{n} x {load * 1000:.2f} fF against {limit * 1000:.1f} fF: " + (hit[0].text if hit else f"verdict {verdict_text(v)}"))
-    cases = {corner: edge_cases(corner) for corner in block_signoff.CORNERS}
+    cases = {corner: edge_cases(corner) for corner in corners}
     jobs = [(f"{corner} {kind} {side}", block_signoff.sign_off,
              (CHECK_TYPES_V, "sta_check_types", corner, None, c, os.path.join(CASES_WD, f"{corner}_{kind}_{side}")))
             for corner in cases for (kind, side), (c, *_) in cases[corner].items()]
@@ -504,7 +518,7 @@ PROBE_DELAY = -50.0         # ns: an input delay under which an input path is th
 PERIOD_STEPS = 8            # STA runs at most in the search for a period
 
 
-def slack_gate_cases(base, spef, n_jobs):
+def slack_gate_cases(base, spefs, n_jobs):
     """The sign-off over tt and ss on the routed block with one corner's worst slack planted just past zero (must
     fail, naming that corner and that kind only) and just inside it (must pass): setup at a clock period that leaves
     ss at -/+SLACK_STEP while tt stays positive (both corners at that period); hold at an input delay that leaves one
@@ -512,13 +526,14 @@ def slack_gate_cases(base, spef, n_jobs):
     delay are found from the runs' own slacks (BASE: {corner: Verdict} at the spec; the period by period_for();
     an input path's hold slack moves 1:1 with the input delay, read at PROBE_DELAY, where an input path is the
     worst), then each case is run and must land within SLACK_MATCH of its planted slack."""
-    spec = block_signoff.CONSTRAINTS
+    spec = block_signoff.spec().constraints
+    corners = list(block_signoff.spec().corners)
     cwd = os.path.join(CASES_WD, "slack")
 
     def run_all(plan):
         """{name: Verdict} of plan {name: (corner, constraints)}, the block's SPEF, in parallel (a corner at the
         spec's constraints is BASE's verdict)."""
-        jobs = [(name, block_signoff.sign_off, (VERILOG, TOP, corner, spef, c, os.path.join(cwd, name), BLACK_BOXES))
+        jobs = [(name, block_signoff.sign_off, (VERILOG, TOP, corner, spefs[corner], c, os.path.join(cwd, name), BLACK_BOXES))
                 for name, (corner, c) in plan.items() if c != spec]
         got = signoff.run_parallel(jobs, n_jobs)
         got.update({name: base[corner] for name, (corner, c) in plan.items() if c == spec})
@@ -545,18 +560,18 @@ def slack_gate_cases(base, spef, n_jobs):
                            ", ".join(f"period {a} ns -> {b:+.6f} ns" for a, b in pts))
 
     try:
-        probe = run_all({f"probe_{c}": (c, dict(spec, input_delay=PROBE_DELAY)) for c in block_signoff.CORNERS})
+        probe = run_all({f"probe_{c}": (c, dict(spec, input_delay=PROBE_DELAY)) for c in corners})
         # the input path's hold slack at delay 0 of each corner
-        a = {c: probe[f"probe_{c}"].hold[0] - PROBE_DELAY for c in block_signoff.CORNERS}
+        a = {c: probe[f"probe_{c}"].hold[0] - PROBE_DELAY for c in corners}
         plan = {}
         for side, sign in (("past", -1), ("met", 1)):
             target = sign * SLACK_STEP
             period = period_for(target)
-            for c in block_signoff.CORNERS:
+            for c in corners:
                 plan[f"setup_{side}_{c}"] = (c, dict(spec, period=period))
-            for hc in block_signoff.CORNERS:
+            for hc in corners:
                 delay = round(target - a[hc], 6)
-                for c in block_signoff.CORNERS:
+                for c in corners:
                     plan[f"hold_{hc}_{side}_{c}"] = (c, dict(spec, input_delay=delay) if c == hc else spec)
         got = run_all(plan)
     except (RuntimeError, block_signoff.InputError, signoff.SignoffError) as e:
@@ -566,9 +581,9 @@ def slack_gate_cases(base, spef, n_jobs):
         target = sign * SLACK_STEP
         cases = [("setup", "ss", f"setup_{side}", f"the clock period {plan[f'setup_{side}_ss'][1]['period']} ns")]
         cases += [("hold", hc, f"hold_{hc}_{side}", f"the input delay {plan[f'hold_{hc}_{side}_{hc}'][1]['input_delay']} ns at {hc}")
-                  for hc in block_signoff.CORNERS]
+                  for hc in corners]
         for kind, corner, key, how in cases:
-            verdicts = {c: got[f"{key}_{c}"] for c in block_signoff.CORNERS}
+            verdicts = {c: got[f"{key}_{c}"] for c in corners}
             slacks = {c: getattr(v, kind)[0] for c, v in verdicts.items()}
             others = [c for c in verdicts if c != corner]
             # the case is what it says: the planted corner at the planted slack, every other corner positive
@@ -578,9 +593,110 @@ def slack_gate_cases(base, spef, n_jobs):
             as_meant = (not ok and failing == [corner] and kinds == {kind}) if side == "past" else ok
             record(planted and as_meant,
                    f"c-gates: block {kind} slack {target:+.3f} ns at {corner}, other corners positive -> sign-off over "
-                   + ", ".join(block_signoff.CORNERS) + (f" fails naming {corner} {kind} only" if side == "past" else " passes"),
+                   + ", ".join(corners) + (f" fails naming {corner} {kind} only" if side == "past" else " passes"),
                    f"{how}: {kind} slack " + ", ".join(f"{c} {slacks[c]:+.6f} ns" for c in verdicts)
                    + f"; {'pass' if ok else 'FAIL'}: " + ("; ".join(lines) or "no violation"))
+
+
+def corner_spefs(wd):
+    """{Liberty corner: the SPEF of the RC corner the spec pairs it with} of the routed block in WD."""
+    return {c: os.path.join(wd, f"{TOP}.{cn.rc}.spef") for c, cn in block_signoff.spec().corners.items()}
+
+
+# ---- the timing spec (issue 32): what the tools applied, read back from them, against tests/cases/block_timing.toml
+def sta_ports(out):
+    """(inputs, outputs): the design's ports as OpenSTA lists them (SIGNOFF_INPUTS / SIGNOFF_OUTPUTS)."""
+    # a Tcl list: names with brackets come braced ({d[0]})
+    get = lambda d: [t.strip("{}") for t in (re.search(rf"^SIGNOFF_{d} (.*)$", out, re.M) or [None, ""])[1].split()]  # noqa: E731
+    return get("INPUTS"), get("OUTPUTS")
+
+
+def applied_vs_spec(v, corner, rc_spefs):
+    """[differences] between what OpenSTA applied in verdict V (its write_sdc, the library it linked, the wire
+    capacitance it annotated on the clock net) and the spec at CORNER; RC_SPEFS {rc: SPEF} of every RC corner."""
+    spec = block_signoff.spec()
+    cn = spec.corners[corner]
+    inputs, outputs = sta_ports(v.out)
+    if not inputs or not outputs or v.sdc is None or not os.path.isfile(v.sdc):
+        return [f"OpenSTA wrote no ports or no SDC ({v.log})"]
+    try:
+        applied = timing_spec.read_sdc(open(v.sdc).read(), os.path.relpath(v.sdc, REPO))
+    except timing_spec.SpecError as e:
+        return [str(e)]
+    diffs = timing_spec.compare(applied, spec.constraints, cn.derate, inputs, outputs)
+    lib = re.search(r"^SIGNOFF_LIBRARY (\S+)", v.out, re.M)
+    want_lib = timing_spec.library_name(cn.liberty)
+    if not lib or lib.group(1) != want_lib:
+        diffs.append(f"Liberty {lib.group(1) if lib else 'not reported'}, the spec's {want_lib}")
+    clock = spec.constraints["clock"]
+    wire = re.search(r"^ Wire capacitance:\s*([\d.]+(?:e[-+]?\d+)?)", v.out, re.M)
+    if not wire:
+        diffs.append(f"no wire capacitance reported on {clock}")
+    else:
+        rc, found = timing_spec.rc_of(float(wire.group(1)), rc_spefs, clock)
+        if rc != cn.rc:
+            diffs.append(f"RC corner {rc or 'none of the spec'} ({clock} wire {float(wire.group(1)) * 1e3:.2f} fF; "
+                         + ", ".join(f"{k} {x * 1e3:.2f} fF" for k, x in found.items() if x is not None)
+                         + f"), the spec's {cn.rc}")
+    return diffs
+
+
+def spec_readback(verdicts, wd, n_jobs):
+    """What OpenROAD (its write_sdc after routing) and OpenSTA at each corner (verdicts: the block's sign-off) applied,
+    compared with the spec; then the planted copies of c-timingspec (../shared/cases/c-timingspec): OpenSTA run with
+    one thing other than the spec says, each must show that difference and no other."""
+    spec = block_signoff.spec()
+    rel = os.path.relpath(spec.path, REPO)
+    rc_spefs = {cn.rc: os.path.join(wd, f"{TOP}.{cn.rc}.spef") for cn in spec.corners.values()}
+    inputs, outputs = sta_ports(next(iter(verdicts.values())).out)
+    for corner, v in verdicts.items():
+        diffs = applied_vs_spec(v, corner, rc_spefs)
+        cn = spec.corners[corner]
+        record(not diffs, f"timing spec: OpenSTA at {corner} applied {rel} (clock, delays, transitions, loads, derates, "
+               f"limits, Liberty {os.path.basename(cn.liberty)}, RC corner {cn.rc})",
+               "; ".join(diffs) or f"{len(inputs)} inputs, {len(outputs)} outputs, derates "
+               + ", ".join(f"{k} {x:g}" for k, x in cn.derate.items()) + f" (read back from {os.path.relpath(v.sdc, REPO)})")
+    placed = os.path.join(wd, "openroad.sdc")
+    try:
+        diffs = timing_spec.compare(timing_spec.read_sdc(open(placed).read(), os.path.relpath(placed, REPO)),
+                                    spec.constraints, None, inputs, outputs)
+    except (OSError, timing_spec.SpecError) as e:
+        diffs = [str(e)]
+    record(not diffs, f"timing spec: OpenROAD placed and routed under {rel}'s SDC (its write_sdc)", "; ".join(diffs) or
+           f"clock {spec.constraints['clock']} {spec.constraints['period']} ns, every port's delay, transition and load")
+    # c-timingspec: each planted run must differ from the spec in what it planted, and in nothing else
+    c = spec.constraints
+    d0 = next(p for p in inputs if p != c["clock"])      # one data input (OpenSTA's first in name order)
+    others = [x for x in spec.corners if x != "ss"]
+    tt = others[0] if others else "ss"
+    no_cell_late = {k: x for k, x in spec.corners["ss"].derate.items() if k != "cell_late"}
+    planted = {
+        "period": (tt, dict(c, period=round(c["period"] - 0.1, 6)), None, None,
+                   re.escape(f"clock {c['clock']} period {c['period'] - 0.1:g} ns, the spec's {c['period']:g} ns")),
+        "input_delay": (tt, dict(c, port_input_delay={d0: round(c["input_delay"] - 0.1, 6)}), None, None,
+                        re.escape(f"input_delay of {d0}: {c['input_delay'] - 0.1:g} ns, the spec's {c['input_delay']:g} ns")),
+        "derate": ("ss", c, no_cell_late, None,
+                   re.escape(f"derate cell late 1 (none applied), the spec's {spec.corners['ss'].derate['cell_late']:g}")),
+        "rc_ss": ("ss", c, None, spec.corners[tt].rc, rf"RC corner {spec.corners[tt].rc} .*the spec's {spec.corners['ss'].rc}"),
+        "rc_tt": (tt, c, None, spec.corners["ss"].rc, rf"RC corner {spec.corners['ss'].rc} .*the spec's {spec.corners[tt].rc}"),
+        "max_capacitance": (tt, {k: x for k, x in c.items() if k != "max_capacitance"}, None, None,
+                            re.escape(f"max_capacitance not applied, the spec's {c['max_capacitance']:g}")),
+    }
+    what = {"period": f"the clock period {c['period']:g} -> {c['period'] - 0.1:g} ns",
+            "input_delay": f"the input delay of {d0} {c['input_delay']:g} -> {c['input_delay'] - 0.1:g} ns",
+            "derate": "the ss cell late derate missing", "rc_ss": f"ss timed with the {spec.corners[tt].rc} RC corner ({tt}'s)",
+            "rc_tt": f"{tt} timed with the {spec.corners['ss'].rc} RC corner (ss's)",
+            "max_capacitance": "the design's max_capacitance limit not applied"}
+    jobs = [(name, block_signoff.sign_off, (VERILOG, TOP, corner, rc_spefs[rc] if rc else corner_spefs(wd)[corner], cc,
+                                             os.path.join(CASES_WD, "spec", name), BLACK_BOXES, None, None, dr))
+            for name, (corner, cc, dr, rc, _) in planted.items()]
+    got = signoff.run_parallel(jobs, n_jobs)
+    for name, (corner, _, _, _, want) in planted.items():
+        v = got[name]
+        diffs = [str(v)] if isinstance(v, Exception) else applied_vs_spec(v, corner, rc_spefs)
+        record(len(diffs) == 1 and re.fullmatch(want, diffs[0]) is not None,
+               f"c-timingspec: {what[name]} in what OpenSTA applied at {corner} -> the comparison with {rel} fails on it alone",
+               "; ".join(diffs) or "no difference found")
 
 
 def magic_merge(gds_files, lef, defp, gds_out, wd):
@@ -598,6 +714,13 @@ def main():
     os.makedirs(os.path.join(OUT, "pnr"), exist_ok=True)
     wd = os.path.join(OUT, "pnr")
     n_jobs = int(os.environ.get("JOBS", 3))
+    try:
+        spec = block_signoff.spec()
+        record(True, "timing spec reads", f"{os.path.relpath(spec.path, REPO)}: corners " + ", ".join(
+            f"{c} ({os.path.basename(cn.liberty)}, RC {cn.rc})" for c, cn in spec.corners.items()))
+    except block_signoff.InputError as e:
+        record(False, "timing spec reads", str(e))
+        finish()
 
     step("the design-rule check parser on tests/cases/sta_check_types.txt")
     check_parser()
@@ -626,7 +749,10 @@ def main():
     step("OpenROAD: floorplan, taps, power grid, placement, fill, routing")
     die, tap_dist = floorplan(lef, insts)
     step(f"floorplan: {die} x {die} um die, tap columns every {tap_dist} um")
-    rc, out = openroad(lef, libs, wd, die, tap_dist)
+    try:
+        rc, out = openroad(lef, libs, wd, die, tap_dist)
+    except block_signoff.InputError as e:
+        rc, out = 2, f"OPENROAD_SCRIPT_ERROR: {e}"
     err = re.search(r"OPENROAD_SCRIPT_ERROR: .*", out)
     drvs = re.search(r"^DRVS (\d+)", out, re.M)
     unrouted = re.search(r"^UNROUTED (\d+)", out, re.M)
@@ -643,17 +769,21 @@ def main():
            ", ".join(f"{m} {c}" for m, c in masters.items()))
 
     # 3. timing: flow/block_signoff.py at each corner, its verdict a gate
-    step("OpenSTA tt, ss with OpenROAD's parasitics (flow/block_signoff.py)")
+    step("OpenSTA at each corner of the spec with the SPEF of its RC corner (flow/block_signoff.py)")
     timing = {}
     no_lib = {}
     verdicts = {}
-    period = block_signoff.CONSTRAINTS["period"]
-    for corner in block_signoff.CORNERS:
+    spec = block_signoff.spec()
+    period = spec.constraints["period"]
+    spefs = corner_spefs(wd)
+    corners = list(spec.corners)
+    for corner in corners:
         no_lib[corner] = cells_without_liberty(open(block_signoff.liberty(corner)).read(), CELLS)
         gate = f"{corner}: block signoff: no pin past a Liberty limit, setup and hold met"
         timing[corner] = dict(setup="?", hold="?", pins="?", pin_c="?", wire_c="?", total_c="?", checks=None, verdict=None)
         try:
-            v = block_signoff.sign_off(VERILOG, TOP, corner, os.path.join(wd, f"{TOP}.spef"), workdir=wd, black_boxes=BLACK_BOXES)
+            v = block_signoff.sign_off(VERILOG, TOP, corner, spefs[corner], workdir=os.path.join(wd, f"sta_{corner}"),
+                                       black_boxes=BLACK_BOXES)
         except (block_signoff.InputError, signoff.SignoffError) as err:
             record(False, f"OpenSTA {corner}: our Liberty, routed block with SPEF, timing reported", str(err))
             record(False, gate, f"no verdict: {err}")
@@ -690,17 +820,23 @@ def main():
             record(ok_k, name, measured)
         record(v.ok, gate, f"{len(v.violations)} violations: " + "; ".join(x.text for x in v.violations) if v.violations else
                f"0 violations; worst setup {timing[corner]['setup']} ns, hold {timing[corner]['hold']} ns")
-    if all(c in verdicts for c in block_signoff.CORNERS):
+    if all(c in verdicts for c in corners):
         step("c-gates: the block's setup and hold slack planted just past and just inside zero, one corner at a time")
-        slack_gate_cases(verdicts, os.path.join(wd, f"{TOP}.spef"), n_jobs)
+        slack_gate_cases(verdicts, spefs, n_jobs)
+        step("timing spec: what OpenROAD and OpenSTA applied against tests/cases/block_timing.toml, and its planted copies")
+        spec_readback(verdicts, wd, n_jobs)
     missing_lib = sorted({n for c in no_lib for n in no_lib[c]})
     target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
            "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or
            f"all {len(CELLS)} cells in {', '.join(no_lib)}")
     # A cell without Liberty has no limits on its pins: the slice's outputs are its bits' latch nodes, simulated with
     # SLICE_LOAD on each (sim/run_slice.py); what they drive here (route + the output port's load) is a figure.
-    caps = spef_net_caps(os.path.join(wd, f"{TOP}.spef"))
-    port_load = block_signoff.CONSTRAINTS["output_load"] * 1e-12
+    # each net's largest wire capacitance over the spec's RC corners
+    caps = {}
+    for path in set(spefs.values()):
+        for n, c in spef_net_caps(path).items():
+            caps[n] = max(c, caps.get(n, 0.0))
+    port_load = spec.constraints["output_load"] * 1e-12
     outs = {f"{inst}/{pin}": net for m, inst, pins in insts if m[len("orslice_"):] in missing_lib
             for pin, net in pins.items() if dirs.get(net.split("[")[0]) == "output"}
     loads = {pin: caps.get(net, 0.0) * 1e-12 + port_load for pin, net in outs.items()}
@@ -810,11 +946,20 @@ def write_report(drvs, masters, timing, no_lib, res, wall, cpu, die, tap_dist):
         "|---|---|",
         f"| instances | " + ", ".join(f"{m} {c}" for m, c in masters.items()) + " |",
         f"| floorplan | {die} x {die} um die, site unithddbl, tap columns every {tap_dist} um, met1 rails + 0.48 um met4 straps over the tap columns (VGND/VPWR alternating), signals on met1-met3 |",
-        "| clock | routed as a signal net (no clock tree: the library's one buffer, orslice_buf_2, delays the hold-critical data inputs) |",
+        "| clock | routed as a signal net (no clock tree: the library's one buffer, orslice_buf_2, delays the hold-critical data inputs), timed ideal |",
         f"| detailed route DRC violations | {drvs} |",
     ]
+    spec = block_signoff.spec()
+    c = spec.constraints
+    lines.append(f"| timing spec ({os.path.relpath(spec.path, REPO)}) | clock {c['clock']} {c['period']:g} ns; input delay "
+                 f"{c['input_delay']:g} ns, output delay {c['output_delay']:g} ns, input transition {c['input_transition']:g} ns, "
+                 f"output load {c['output_load'] * 1e3:g} fF; design limits max_transition {c['max_transition']:g} ns, "
+                 f"max_capacitance {c['max_capacitance'] * 1e3:g} fF, max_fanout {c['max_fanout']} |")
     for corner, t in timing.items():
-        lines.append(f"| {corner}: worst setup / hold slack (ns), clock {block_signoff.CONSTRAINTS['period']} ns | {t['setup']} / {t['hold']} |")
+        cn = spec.corners[corner]
+        lines.append(f"| {corner}: Liberty, RC corner, derates | {os.path.basename(cn.liberty)}, {cn.rc} (OpenRCX, "
+                     f"{os.path.basename(cn.rules)}), " + ", ".join(f"{k} {x:g}" for k, x in cn.derate.items()) + " |")
+        lines.append(f"| {corner}: worst setup / hold slack (ns), clock {c['period']:g} ns | {t['setup']} / {t['hold']} |")
         lines.append(f"| {corner}: clock net load (pF, min-max) | {t['pins']} pins: pin {t['pin_c']}, wire {t['wire_c']}, total {t['total_c']} |")
         lines += [f"| {corner}: {k} violations{DRC_NOTE.get(k, '')} | {v} |" for k, v in check_rows(t["checks"])]
         v = t["verdict"]

@@ -91,7 +91,21 @@ def main():
                    signoff_cmd + [missing, "--top", "x", "--corner", "tt"], rf"^ERROR: {re.escape(missing)}:1: netlist does not exist$", rc=2)
     one_line_error("block sign-off: corner ff (no committed Liberty) -> exit 2, file and line",
                    signoff_cmd + [small, "--top", "sta_check_types", "--corner", "ff"],
-                   r"^ERROR: flow/block_signoff\.py:\d+: corner 'ff' has no committed Liberty", rc=2)
+                   r"^ERROR: tests/cases/block_timing\.toml:1: corner 'ff' has no committed Liberty", rc=2)
+    # the timing spec (flow/timing_spec.py): a file that does not read, an illegal value, a corner naming no RC corner
+    spec_text = open(os.path.join(REPO, "tests", "cases", "block_timing.toml")).read()
+    for stem, what, old, new, expect in [
+            ("toml", "a spec that is not TOML", "period = 5.0", "period = = 5.0", "Invalid value"),
+            ("period", "a spec with a negative clock period", "period = 5.0", "period = -5.0", r"\[clock\] period = -5\.0: must be > 0"),
+            ("rc", "a spec pairing ss with an RC corner it does not define", 'rc = "max"', 'rc = "worst"',
+             r"\[corner\.ss\] rc 'worst': no \[rc\.worst\]")]:
+        bad = os.path.join(WD, f"block_timing_{stem}.toml")
+        with open(bad, "w") as f:
+            f.write(spec_text.replace(old, new, 1))
+        line = spec_text[:spec_text.index(old)].count("\n") + 1
+        one_line_error(f"block sign-off: {what} -> exit 2, file and line",
+                       signoff_cmd + [small, "--top", "sta_check_types", "--corner", "tt", "--spec", bad],
+                       rf"^ERROR: {re.escape(os.path.relpath(bad, REPO))}:{line}: {expect}", rc=2)
     # planted: a cell with no Liberty (the buffer renamed), and a connection without its comma
     for stem, what, old, new, expect in [
             ("nolib", "a netlist that does not link (a cell with no Liberty)", "orslice_buf_2 b0", "orslice_buf_2_nolib b0",

@@ -4,9 +4,11 @@
 # the library has no buffer or inverter, so CTS has nothing to build a tree from.
 # env: LEFS (space-separated, our macros), MACROS (inst site-column row ..., fixed block macros), LIB (Liberty, for pin directions and parasitics estimation),
 #      NETLIST (structural Verilog), TOP, OUT (work dir), DIE (um, square), TAP_DIST (um),
-#      FILLERS (fill masters).
-# Writes OUT/TOP.def, OUT/TOP.pwr.v (netlist with supplies, taps and fills), OUT/TOP.spef (RC from the
-# global routes), OUT/drc.rpt. Prints "DRVS n", "UNROUTED n" and "OPENROAD_SCRIPT_ERROR: ..." on failure.
+#      FILLERS (fill masters), SDC (the block's timing spec as SDC: flow/timing_spec.py), RC_CORNERS ("name rules ...":
+#      each RC corner of the spec with the kit's OpenRCX rule file).
+# Writes OUT/TOP.def, OUT/TOP.pwr.v (netlist with supplies, taps and fills), OUT/TOP.<rc>.spef for each RC corner
+# (OpenRCX on the detailed routes), OUT/openroad.sdc (OpenROAD's write_sdc: what it placed and routed under),
+# OUT/drc.rpt. Prints "DRVS n", "UNROUTED n" and "OPENROAD_SCRIPT_ERROR: ..." on failure.
 set P $::env(FLOW_HOME)/platforms/sky130hd
 set out $::env(OUT)
 set top $::env(TOP)
@@ -16,6 +18,7 @@ if {[catch {
     foreach l $::env(LIB) { read_liberty $l }
     read_verilog $::env(NETLIST)
     link_design $top
+    read_sdc $::env(SDC)
     set d $::env(DIE)
     initialize_floorplan -die_area "0 0 $d $d" -core_area "5.52 5.44 [expr {$d - 5.52}] [expr {$d - 5.44}]" -site unithddbl
     source $P/make_tracks.tcl
@@ -112,7 +115,8 @@ if {[catch {
     pdngen
 
     place_pins -hor_layers met3 -ver_layers met2
-    # timing-driven: the library's outputs are weak, so the placer keeps the flop -> xor chains short
+    # timing-driven: the library's outputs are weak, so the placer keeps the flop -> xor chains short (its wire
+    # estimates use the platform's layer RC; the sign-off uses the spec's RC corners, extracted below)
     source $P/setRC.tcl
     global_placement -density 0.6 -skip_io -timing_driven
     detailed_placement
@@ -135,7 +139,13 @@ if {[catch {
         if {[$net getWire] == "NULL"} { incr unrouted; puts "UNROUTED_NET [$net getName]" }
     }
     puts "UNROUTED $unrouted"
-    estimate_parasitics -global_routing -spef_file $out/$top.spef
+    # each RC corner of the spec: the kit's OpenRCX rules on the detailed routes
+    foreach {rc rules} $::env(RC_CORNERS) {
+        define_process_corner -ext_model_index 0 $rc
+        extract_parasitics -ext_model_file $rules
+        write_spef $out/$top.$rc.spef
+    }
+    write_sdc -no_timestamp $out/openroad.sdc
     write_def $out/$top.def
     write_verilog -include_pwr_gnd $out/$top.pwr.v
 } err]} { puts "OPENROAD_SCRIPT_ERROR: $err"; exit 2 }

@@ -391,14 +391,34 @@ strap via stacks land on tap cells; a row segment beside the macro that holds no
 one a site from the macro's edge, since pdngen would otherwise add a strap of its own whose via stacks land
 on cells: that shorted VPWR to a signal, which LVS caught and DRC did not), timing-driven global placement, detailed placement,
 fill, global and detailed routing on met1-met3. The clock is routed as a signal (no clock tree is built; the
-library's one buffer, orslice_buf_2, is used for hold, below). OpenSTA then reads our Liberty (tt, ss) with
-the SPEF OpenROAD estimates from the global routes (cells without Liberty, such as the slice macro, are
+library's one buffer, orslice_buf_2, is used for hold, below). OpenSTA then reads our Liberty (tt, ss), each with
+the SPEF of the RC corner the timing spec pairs it with (cells without Liberty, such as the slice macro, are
 black boxes and listed in the report); Magic merges our cell GDS under the routed DEF
 (`flow/magic_def.tcl`; FIXED_BBOX from the LEF size, else `def read` places cells by their bounding box,
 which our rails and wells overhang); Magic DRC (full) and the KLayout deck run on the merged GDS, and netgen
 compares the extracted block with `block.v` expanded with `schematics/*.cdl` (includes inlined, every
 subckt named as the layout names it). Results are in `reports/block.md`. A cell joins the block by an entry
 in `CELLS` of `tests/run_block.py` and its instances in `block.v`.
+
+The block's timing spec (issue 32) is one file, `tests/cases/block_timing.toml`: the clock (port, period), the
+input and output delays, input transition and output load, the design's limits (max_transition 1.5 ns,
+max_capacitance 0.2 pF, max_fanout 10, beside each pin's Liberty limits), and each Liberty corner with its RC
+corner and derates: tt with the kit's nominal interconnect (`rules.openrcx.sky130A.nom.calibre`), ss with its
+worst (`...max.calibre`), cell and net delays derated 5 % late / 5 % early at both. `flow/timing_spec.py` reads
+it (a bad file or value is one line naming the file and line) and writes the one SDC every tool reads: OpenROAD
+places and routes under it (`read_sdc` in `flow/openroad/block.tcl`) and extracts each RC corner with OpenRCX on
+the detailed routes (`TOP.nom.spef`, `TOP.max.spef`; until issue 32 one SPEF estimated from the global routes with
+the sky130hd platform's layer RC served both corners, and the clock period, delays and loads were literals of
+`flow/block_signoff.py`); OpenSTA times each corner with its Liberty, its derates and its RC corner's SPEF. The
+stage then reads back what the tools applied, from the tools themselves: OpenSTA's and OpenROAD's own
+`write_sdc` (clock, every port's delay, transition and load, derates, design limits, and no other command),
+the library OpenSTA linked, and the wire capacitance it annotated on the clock net, which must be the one in the
+SPEF of the spec's RC corner and not another's (nom 37.9 fF, max 40.8 fF on clk). The planted copies of
+c-timingspec must each fail that comparison on what they planted alone: OpenSTA run with the period 4.9 ns, one
+input's delay 0.4 ns, the ss cell-late derate missing, ss with the nom SPEF, tt with the max SPEF, and no
+max_capacitance limit. What the spec does not hold: the clock is timed ideal (no tree is built; with
+`set_propagated_clock` the ss hold slack at h3r, from k[3] through the pulse generator's clock, was -0.027 ns on
+the routed block of 2026-12-17), and placement's timing-driven wire estimates still use the platform's layer RC.
 
 Hold (2026-12-16): before buffers the block met setup (ss +0.104 ns) but violated hold at ss by -0.669 ns (tt +0.092):
 every violator was an input port straight into a flop's D (input delay 0.5 ns against a hold time of 0.68-0.70 ns
@@ -427,7 +447,8 @@ passed, 0 failed).
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
 fuzzy zero of 1e-15 F). `flow/block_signoff.py` signs a block off at one corner (tt or ss: the committed Liberty, or
-another file with `--liberty`; the routed block's SPEF, or pin loads alone; the constraints of its `CONSTRAINTS`): its
+another file with `--liberty`; the routed block's SPEF, or pin loads alone; the constraints of the timing spec,
+`--spec`, default `tests/cases/block_timing.toml`, with `--set KEY=VALUE` variants): its
 verdict lists every pin past a max_slew, max_capacitance or max_fanout limit, the Liberty's or the constraints', a
 negative worst setup or hold slack, and a report that does not read (CLI: one line each, exit 1; bad input exit 2 with
 `ERROR: file:line: ...`). The block stage makes each corner's verdict a gate, and each kind's count (`tt: 0 max_slew
