@@ -439,8 +439,9 @@ Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within
   flip-flop's D takes at most 0.65 ns (the slews its setup and hold are characterized at), and rx, rv, rp, rs, rc and
   rm's D pins saw 0.70-1.24 ns at ss without them; one output buffer takes h3r's Q (orslice_cdff_sh, 9.0 fF at most)
   to its port, whose route took 17 fF.
-Routed (98 um die): tt setup / hold +1.605 / +0.292 ns, ss +1.394 / +0.209 ns (worst setup at h3; with the Liberty of
-issue 29, before it +1.604 / +0.283 and +1.395 / +0.226), 0 pins past a
+Routed (98 um die), under the timing spec (5 % derates, OpenRCX nom at tt / max at ss): tt setup / hold +1.631 /
++0.277 ns, ss +1.422 / +0.189 ns (worst setup at h3, worst hold at h3r/D; `tests/run_block.py`, 2026-12-17; before
+issue 32, no derates and one global-route estimate: +1.605 / +0.292 and +1.394 / +0.209), 0 pins past a
 max_transition or max_capacitance limit at tt and at ss (the rows nearest their limits in `reports/block.md`: h3r/Q
 4.6 of 9.0 fF, h3r/D 0.095 of 0.282 ns at ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`, 93
 passed, 0 failed).
