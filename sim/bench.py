@@ -216,6 +216,57 @@ def latch_ic(netlist, subckt, inst, q, vdd):
     return [f"v({inst.lower()}.{p}{n})={(q if n == 'ql' else 1 - q) * vdd:.4f}" for p in latch_paths(netlist, subckt) for n in LATCH]
 
 
+def cut_nets(netlist, subckt, nets, out_dir, keep_drivers=False):
+    """A copy of SUBCKT of NETLIST (an extracted cell) in which each net of NETS is a port (appended to the ports) and
+    every transistor with a source or drain on one of them is taken out: an ideal source then drives the net, which
+    keeps its extracted wire and coupling capacitance and the gates it drives. The margin benches measure a cell's
+    need on its own extracted netlist this way (sim/margin.py, sim/pulse_margin.py). KEEP_DRIVERS: the transistors
+    stay (the ideal source overrides them: the second way of the same measurement). Returns (path, subckt name);
+    a net the subckt does not have, or one that no transistor drives, is a BenchError."""
+    text = _read(netlist)
+    lines = _joined(text)
+    start = next((i for i, s in enumerate(lines) if s.split()[:2] and s.split()[0].lower() == ".subckt"
+                  and s.split()[1].lower() == subckt.lower()), None)
+    if start is None:
+        raise BenchError(f"no .subckt {subckt} in {netlist}")
+    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends")
+    body = lines[start + 1:end]
+    ports = subckt_ports(netlist, subckt)
+    cut = {n.lower() for n in nets}
+    have = {t.lower() for s in body for t in s.split()[1:] if "=" not in t}
+    missing = sorted(cut - have)
+    if missing:
+        raise BenchError(f"{netlist}: .subckt {subckt} has no net {', '.join(missing)}")
+    if cut & {p.lower() for p in ports}:
+        raise BenchError(f"{netlist}: {', '.join(sorted(cut))}: already a port of {subckt}")
+    kept, removed = [], []
+    for s in body:
+        tok = s.split()
+        # a transistor: X/M name, drain gate source bulk, model (a sky130_fd_pr FET)
+        fet = tok and tok[0][0].lower() in "xm" and len(tok) > 5 and "fet" in tok[5].lower()
+        if fet and (tok[1].lower() in cut or tok[3].lower() in cut):
+            removed.append(tok[0])
+            if keep_drivers:
+                kept.append(s)
+        else:
+            kept.append(s)
+    for n in sorted(cut):
+        if not any(n in (s.split()[1].lower(), s.split()[3].lower()) for s in body
+                   if s.split()[0] in removed):
+            raise BenchError(f"{netlist}: no transistor of {subckt} drives {n}")
+    name = f"{subckt}_{'port' if keep_drivers else 'cut'}_{'_'.join(sorted(cut))}"
+    os.makedirs(out_dir, exist_ok=True)
+    path = os.path.join(out_dir, f"{name}.spice")
+    how = f"made ports, their drivers {' '.join(removed)} kept" if keep_drivers else \
+        f"cut from their drivers, {' '.join(removed)} taken out"
+    head = [f"* {subckt} of {netlist} with {', '.join(nets)} {how} (sim/bench.py cut_nets)",
+            f".subckt {name} {' '.join(ports + list(nets))}"]
+    with open(path + ".tmp", "w") as f:
+        f.write("\n".join(head + kept + [".ends", ""]))
+    os.replace(path + ".tmp", path)
+    return path, name
+
+
 def parse_port_overrides(spec):
     """'D=D,CLK=CLK' -> {'d': 'D', 'clk': 'CLK'}: cell port (left) -> bench signal (right)."""
     out = {}

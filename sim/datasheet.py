@@ -43,6 +43,21 @@ def png(c, out):
     return os.path.getsize(out)
 
 
+def margin_ramp_ps(c):
+    """The margin benches' 0-100 % ramp (ps) for cell spec C: its pin-capacitance slew (20-80 %) / 0.6."""
+    return c["slews"][c["cap_slew_index"]] / 0.6 * 1e3
+
+
+def margin_setup(c):
+    """The margin benches' setup, as the datasheet states it (sim/margin.py's constants)."""
+    import margin
+    return (f"Kit models at each corner; {margin.LOAD[:-1]} fF on Q and on QB; CLK, D and the ideal source ramp "
+            f"{margin_ramp_ps(c) / 1e3:.4f} ns 0-100 % (the {c['slews'][c['cap_slew_index']]:.4f} ns 20-80 % slew of "
+            f"the pin capacitances); captures = Q above {margin.CAPTURED[0]:g} VDD {margin.SAMPLE * 1e9:g} ns after the "
+            f"edge that captures D = 1 (Q from 0) and below {margin.CAPTURED[1]:g} VDD {margin.SAMPLE * 1e9:g} ns after "
+            "the next, which captures D = 0.")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cell", default="orslice_cpsff")
@@ -87,8 +102,10 @@ def main(argv=None):
             with open(cj) as f:
                 cmpres = json.load(f)
         # --- timing margin of the cell's own clock pulse (tt and ss; flip-flops only), sim/cells.json "margin":
-        #     kind 'overlap' (sim/margin.py: CLK/CLKDB overlap, ideal CLKDB on the 'xclk' netlist, default
-        #     schematics/cpsff_xclk.cdl) or 'pulse' (sim/pulse_margin.py: ideal PULSE on the 'core' netlist)
+        #     kind 'overlap' (sim/margin.py: CLK/CLKDB overlap, ideal CLKDB on the 'xclk' netlist, else on the cell's
+        #     own extracted netlist with CLKDB cut from its chain) or 'pulse' (sim/pulse_margin.py: ideal PULSE on the
+        #     'core' netlist, else on the cell's own extracted netlist with PULSE/PULSEB cut from its generator); the
+        #     ramp is the cell's pin-capacitance slew (issue 33: the need on the same extracted netlist as the supply)
         mg = dict(c.get("margin", {}))
         mg.setdefault("kind", "overlap")
         if c["kind"] != "flop" or mg["kind"] == "none":
@@ -98,16 +115,20 @@ def main(argv=None):
                 mout = f.read()
         elif mg["kind"] == "pulse":
             g = ch.cell_spec(cfg, mg["gen_cell"]) if "gen_cell" in mg else c
-            rc, mout = run([sys.executable, os.path.join(bench.SIM, "pulse_margin.py"), "--corner", "tt,ss",
-                            "--core", os.path.join(REPO, mg["core"][0]), mg["core"][1],
+            core = (["--core", os.path.join(REPO, mg["core"][0]), mg["core"][1]] if "core" in mg
+                    else ["--cut", c["netlist_abs"], c["subckt"]])
+            rc, mout = run([sys.executable, os.path.join(bench.SIM, "pulse_margin.py"), "--corner", "tt,ss", *core,
+                            "--ramp", f"{margin_ramp_ps(c):.4f}",
                             "--gen", g["netlist_abs"], g["subckt"], mg["node"],
                             "--workdir", os.path.join(REPO, "build", "sim", f"datasheet_margin_{c['name']}")])
         else:
-            xclk = (["--xclk", os.path.join(REPO, mg["xclk"][0]), mg["xclk"][1]] if "xclk" in mg else [])
+            xclk = (["--xclk", os.path.join(REPO, mg["xclk"][0]), mg["xclk"][1]] if "xclk" in mg else ["--cut"])
             wdir = "datasheet_margin" if not mg else f"datasheet_margin_{c['name']}"
             g = ch.cell_spec(cfg, mg["full_cell"]) if "full_cell" in mg else c
             rc, mout = run([sys.executable, os.path.join(bench.SIM, "margin.py"), "--corner", "tt,ss"] + xclk
-                           + ["--full", g["netlist_abs"], g["subckt"], "--clkdb-node", mg.get("clkdb_node", "xf.CLKDB"),
+                           + (["--ports-full", mg["ties"]] if "ties" in mg else [])
+                           + ["--ramp", f"{margin_ramp_ps(c):.4f}",
+                              "--full", g["netlist_abs"], g["subckt"], "--clkdb-node", mg.get("clkdb_node", "xf.CLKDB"),
                               "--workdir", os.path.join(REPO, "build", "sim", wdir)])
         margins = {}
         for ln in mout.splitlines():
@@ -437,17 +458,23 @@ def flop_sheet(c, libs, counts, info, margins, cmpres):
     if mg["kind"] == "none":
         L += ["", "## Clock-pulse margin", "", mg["reason"]]
     elif mg["kind"] == "pulse":
+        core = (f"{mg['core'][0]} {mg['core'][1]}" if "core" in mg else
+                "the cell's extracted netlist with PULSE and PULSEB cut from its generator (sim/bench.py cut_nets)")
         L += ["", "## Pulse-width margin (sim/pulse_margin.py)", "",
-              f"Narrowest pulse that still captures 0 and 1 (bisection on an ideal PULSE/PULSEB source driving "
-              f"{mg['core'][0]} {mg['core'][1]}) against the pulse the cell's own generator makes (node {mg['node']} "
-              "of the extracted netlist, 50 % width).", "",
+              f"Narrowest pulse that still captures 0 and 1 (bisection to 1 ps on an ideal PULSE/PULSEB source driving "
+              f"{core}) against the pulse the cell's own generator makes (node {mg['node']} of the extracted netlist, "
+              f"50 % width). {margin_setup(c)}", "",
               "| corner | narrowest pulse that captures (ps) | own generator's pulse (ps) | ratio | slack (ps) |",
               "|---|---|---|---|---|"]
     else:
-        xclk = " ".join(mg["xclk"]) if "xclk" in mg else "schematics/cpsff_xclk.cdl"
+        xclk = (" ".join(mg["xclk"]) if "xclk" in mg else
+                "the cell's extracted netlist with CLKDB cut from its chain's last stage (sim/bench.py cut_nets), so the net "
+                "keeps its extracted wire, coupling and gate capacitance")
         L += ["", "## CLK/CLKDB overlap margin (sim/margin.py)", "",
-              "Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection on an ideal CLKDB source driving "
-              f"{xclk}) against the overlap the cell's own chain makes (extracted netlist).", "",
+              "Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection to 1 ps on an ideal CLKDB source falling "
+              f"that long after CLK's 50 % point, driving {xclk}) against the overlap the cell's own chain makes (CLK 50 % "
+              f"rise to CLKDB 50 % fall, extracted netlist). {margin_setup(c)}"
+              + (f" Tied: {mg['ties'].replace('=', ' to ')} (awake)." if "ties" in mg else ""), "",
               "| corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |",
               "|---|---|---|---|---|"]
     for cn in (("tt", "ss") if mg["kind"] != "none" else ()):

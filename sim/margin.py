@@ -2,23 +2,31 @@
 """Overlap margin of the CPSFF implicit pulse: the narrowest CLK/CLKDB overlap that still captures, versus
 the overlap the cell's own delay chain gives.
 
-usage: sim/margin.py [--xclk NETLIST SUBCKT] [--full NETLIST SUBCKT] [--corner ss[,tt]]
-                     [--clkdb-node xfull.clkdb] [--ports-xclk ..] [--ports-full ..]
+usage: sim/margin.py [--xclk NETLIST SUBCKT | --cut] [--full NETLIST SUBCKT] [--corner ss[,tt]]
+                     [--clkdb-node xfull.clkdb] [--ports-xclk ..] [--ports-full ..] [--ramp PS]
 defaults: schematics/cpsff_xclk.cdl cpsff_xclk and schematics/cpsff.cdl cpsff, corner ss.
 
 One ngspice process per corner (models load once) holds two instances:
   * XX, the core with CLKDB as a port, driven by an ideal CLKDB = CLK inverted and delayed: its falling
     50 % point follows CLK's rising 50 % point by the overlap OVL (and its rise follows CLK's fall by OVL).
+    --cut (issue 33): XX is the --full netlist itself with its CLKDB net (the net of --clkdb-node) cut from the
+    chain's last stage (sim/bench.py cut_nets): on an extracted cell the need is then measured on the same
+    netlist, wire and coupling capacitance and all, as the overlap the cell makes. --override: the same netlist
+    with the chain left on CLKDB, which the ideal source overrides (a second way; they agree within a few ps).
+    Else XX is --xclk.
     The test from Q=0 (.ic): edge 1 captures D=1, D moves to 0 while CLK is low, edge 2 captures D=0.
-    Pass = Q above 0.8 VDD before edge 2 and below 0.2 VDD before edge 3 (3.9 ns after each edge).
+    Pass ("captures") = Q above 0.9 VDD 4.8 ns after edge 1 and below 0.1 VDD 4.8 ns after edge 2.
     A .control loop bisects OVL (alter of the pulse source, no reload) between 0 and 1000 ps to 1 ps,
     after checking that the upper end passes and the lower end fails.
   * XF, the full cell with its own chain, on the same CLK: the overlap it makes = CLK 50 % rise to its
     internal CLKDB 50 % fall (node --clkdb-node, default xf.clkdb).
 Prints, per corner, `min overlap N ps`, `own overlap N ps`, their ratio; exit 0 if own > min, else 1.
-Ramps: 50 ps 0-100 % on CLK, CLKDB and D.  Corners as in run_func.py (ss = 1.60 V, 100 C).
+Loads: 2 fF on Q and on QB of both instances. Ramps (0-100 %) on CLK, CLKDB and D: --ramp, default the slew
+orslice_cpsff's pin capacitances are characterized at (sim/cells.json slews[cap_slew_index], 20-80 %) / 0.6,
+0.0886 ns. Corners as in run_func.py (ss = 1.60 V, 100 C).
 """
 import argparse
+import json
 import os
 import re
 import sys
@@ -28,15 +36,29 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 
-TR = 50e-12
 PER = 8e-9           # CLK period; edges (50 %) at 1 ns and 9 ns
 E1, E2 = 1e-9, 9e-9
 HI, LO, RES = 1000e-12, 0.0, 1e-12
+SAMPLE = 4.8e-9      # Q is read this long after each edge
+CAPTURED = (0.9, 0.1)   # captured 1: Q above 0.9 VDD; captured 0: below 0.1 VDD
+LOAD = "2f"          # on Q and on QB
+# D falls (1 -> 0) while CLK is low, after Q is read for the first edge: what Q shows is the capture alone, not a
+# disturbance of the held state by D moving (the set of orslice_cpsff before issue 28's output stage, whose Q was
+# the latch node, lost charge to the reset path when D fell: 1.29 V at ss 0.3 ns later)
+D_FALL = E1 + SAMPLE + 0.7e-9
+
+
+def default_ramp(cell="orslice_cpsff"):
+    """The 0-100 % ramp (s) of CELL's pin-capacitance slew (sim/cells.json): the margin benches' ramp."""
+    with open(os.path.join(bench.SIM, "cells.json")) as f:
+        c = json.load(f)["cells"][cell]
+    return c["slews"][c["cap_slew_index"]] * 1e-9 / 0.6
 
 
 def deck(a, corner, cx, cf):
     c = bench.CORNERS[corner]
     vdd = c["vdd"]
+    TR = a.ramp
     pw = PER / 2 - TR
 
     def nets(conn, pre):
@@ -46,9 +68,9 @@ def deck(a, corner, cx, cf):
 
     # CLKDB pulse: high, falls at E1 + ovl (50 %), low for PER/2 (rises OVL after CLK falls).
     ovl0 = 200e-12
-    t_sample1, t_sample2 = E1 + 3.9e-9, E2 + 3.9e-9
+    t_sample1, t_sample2 = E1 + SAMPLE, E2 + SAMPLE
     tstop = t_sample2 + 0.05e-9
-    d_fall = E1 + PER / 2 + 0.5e-9          # D: 1 -> 0 while CLK is low
+    d_fall = D_FALL                          # D: 1 -> 0 while CLK is low, after Q is read
     L = [
         f"* margin: {a.xclk[1]} (ideal CLKDB) and {a.full[1]} (own chain), corner {corner}",
         bench.lib_line(corner),
@@ -64,8 +86,8 @@ def deck(a, corner, cx, cf):
         f"Vd d 0 pwl(0 {vdd} {d_fall - TR / 2:.5e} {vdd} {d_fall + TR / 2:.5e} 0)",
         f"XX {nets(cx, 'x')} {a.xclk[1]}",
         f"XF {nets(cf, 'f')} {a.full[1]}",
-        "Cqx xq 0 2f",
-        "Cqf fq 0 2f",
+        f"Cqx xq 0 {LOAD}", f"Cqbx xqb 0 {LOAD}",
+        f"Cqf fq 0 {LOAD}", f"Cqbf fqb 0 {LOAD}",
         " ".join([f".ic v(xq)=0 v(xqb)={vdd} v(fq)=0 v(fqb)={vdd}"] + bench.latch_ic(a.xclk[0], a.xclk[1], "XX", 0, vdd)
                  + bench.latch_ic(a.full[0], a.full[1], "XF", 0, vdd)),
         ".control",
@@ -89,7 +111,7 @@ def deck(a, corner, cx, cf):
         f"  tran 5p {tstop:.5e} 0 10p",
         f"  meas tran qa find v(xq) at={t_sample1:.5e}",
         f"  meas tran qb find v(xq) at={t_sample2:.5e}",
-        "  let ok = (qa gt 0.8*vdd) and (qb lt 0.2*vdd)",
+        f"  let ok = (qa gt {CAPTURED[0]}*vdd) and (qb lt {CAPTURED[1]}*vdd)",
         "  echo ENDPOINT $&ovl $&qa $&qb $&ok",
         "  if mode = 0",
         f"    meas tran own trig v(clk) val={vdd / 2} rise=1 targ v({a.clkdb_node}) val={vdd / 2} fall=1",
@@ -104,7 +126,7 @@ def deck(a, corner, cx, cf):
         f"  tran 5p {tstop:.5e} 0 10p",
         f"  meas tran qa find v(xq) at={t_sample1:.5e}",
         f"  meas tran qb find v(xq) at={t_sample2:.5e}",
-        "  let ok = (qa gt 0.8*vdd) and (qb lt 0.2*vdd)",
+        f"  let ok = (qa gt {CAPTURED[0]}*vdd) and (qb lt {CAPTURED[1]}*vdd)",
         "  echo TRIAL $&ovl $&qa $&qb $&ok",
         "  if ok",
         "    let hi = ovl",
@@ -143,6 +165,12 @@ def main(argv=None):
                     default=[os.path.join(S, "cpsff.cdl"), "cpsff"])
     ap.add_argument("--corner", default="ss")
     ap.add_argument("--clkdb-node", default="xf.clkdb", help="the full cell's internal CLKDB node")
+    ap.add_argument("--cut", action="store_true",
+                    help="XX = the --full netlist with the --clkdb-node net cut from its drivers (not --xclk)")
+    ap.add_argument("--override", action="store_true",
+                    help="XX = the --full netlist with the --clkdb-node net a port, its drivers kept: the ideal source "
+                         "overrides the chain (the second way of --cut)")
+    ap.add_argument("--ramp", type=float, help="0-100 %% ramp of CLK, CLKDB and D (ps); default: default_ramp()")
     ap.add_argument("--ports-xclk", default="")
     ap.add_argument("--ports-full", default="")
     ap.add_argument("--workdir")
@@ -150,6 +178,14 @@ def main(argv=None):
     bench.require_kit()
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     try:
+        a.ramp = a.ramp * 1e-12 if a.ramp else default_ramp()
+        if a.cut or a.override:
+            node = a.clkdb_node.split(".")
+            if len(node) != 2 or node[0].lower() != "xf":
+                raise bench.BenchError(f"--cut: --clkdb-node {a.clkdb_node} is not a net of the full cell itself (xf.NET)")
+            a.xclk = list(bench.cut_nets(a.full[0], a.full[1], [node[1]], a.workdir or bench.tmpdir("margin_cut_"),
+                                         keep_drivers=a.override))
+            a.ports_xclk = a.ports_xclk or a.ports_full     # the same cell: the same ties
         for c in corners:
             if c not in bench.CORNERS:
                 raise bench.BenchError(f"unknown corner {c}")

@@ -2,14 +2,18 @@
 """Pulse-width margin of an explicit-pulse flop (CDFF): the narrowest PULSE that still captures, versus the
 PULSE width that real generators make.
 
-usage: sim/pulse_margin.py [--core NETLIST SUBCKT] [--gen NETLIST SUBCKT NODE]... [--corner ss[,tt]]
+usage: sim/pulse_margin.py [--core NETLIST SUBCKT | --cut NETLIST SUBCKT] [--gen NETLIST SUBCKT NODE]...
+                           [--corner ss[,tt]] [--ramp PS]
 defaults: schematics/cdff.cdl cdff_sh, and --gen schematics/cdff.cdl cdff pulse (the standalone cell).
+--cut (issue 33): the core is that netlist (an extracted cell with its own generator) with its PULSE and PULSEB nets
+cut from the generator (sim/bench.py cut_nets): the need is measured on the same extracted netlist as the pulse.
 
 One ngspice process per corner (models load once) holds:
-  * XX, the core with PULSE and PULSEB as ports (ports named PULSE, PULSEB, D, Q, QB, VPWR, VGND), driven by
-    an ideal PULSE of 50 %-width W (50 ps 0-100 % ramps, rising at each CLK edge) and PULSEB = its complement.
-    From Q=0 (.ic): pulse 1 captures D=1, D moves to 0 between pulses, pulse 2 captures D=0.  Pass = Q above
-    0.8 VDD 3.9 ns after pulse 1 and below 0.2 VDD 3.9 ns after pulse 2.  A .control loop bisects W
+  * XX, the core with PULSE and PULSEB as ports (ports named PULSE, PULSEB, D, Q, QB, VPWR, VGND, and CLK, which
+    the clock drives, if it has one), driven by an ideal PULSE of 50 %-width W (rising at each CLK edge) and
+    PULSEB = its complement. From Q=0 (.ic): pulse 1 captures D=1, D moves to 0 between pulses, pulse 2 captures
+    D=0. Pass, ramps and loads as sim/margin.py's (Q above 0.9 VDD 4.8 ns after pulse 1, below 0.1 VDD 4.8 ns after
+    pulse 2; 2 fF on Q and QB; --ramp, default margin.default_ramp()).  A .control loop bisects W
     (alter of the pulse sources, no reload) between 50 ps and 1000 ps to 1 ps, after checking that the upper
     end passes and the lower end fails.
   * One instance per --gen, on the same CLK (a port named CLK) and D: the 50 % width of its pulse node NODE
@@ -28,22 +32,23 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
+from margin import CAPTURED, D_FALL, LOAD, SAMPLE, default_ramp  # noqa: E402
 
-TR = 50e-12
 PER = 8e-9
 E1, E2 = 1e-9, 9e-9
-HI, LO, RES = 1000e-12, 50e-12, 1e-12
+HI, LO, RES = 1000e-12, 50e-12, 1e-12   # LO: or the ramp, if longer (the narrowest pulse of that ramp)
 
 
 def deck(a, corner, cx, gens, wr):
     c = bench.CORNERS[corner]
     vdd = c["vdd"]
+    TR = a.ramp
     pw_clk = PER / 2 - TR
     m_core = {"D": "d", "PULSE": "xpulse", "PULSEB": "xpulseb", "Q": "xq", "QB": "xqb", "VPWR": "vpwr",
-              "VGND": "0"}
-    t_s1, t_s2 = E1 + 3.9e-9, E2 + 3.9e-9
+              "VGND": "0", "CLK": "clk"}
+    t_s1, t_s2 = E1 + SAMPLE, E2 + SAMPLE
     tstop = t_s2 + 0.05e-9
-    d_fall = E1 + PER / 2 + 0.5e-9
+    d_fall = D_FALL
     incs = {os.path.abspath(a.core[0])} | {os.path.abspath(g[0]) for g in a.gen}
     L = [f"* pulse_margin: {a.core[1]} (ideal PULSE), corner {corner}", bench.lib_line(corner)]
     L += [f".include {p}" for p in sorted(incs)]
@@ -55,13 +60,14 @@ def deck(a, corner, cx, gens, wr):
         f"Vpb xpulseb 0 pulse({vdd} 0 {E1 - TR / 2:.5e} {TR:.3e} {TR:.3e} {200e-12:.5e} {PER:.5e})",
         f"Vd d 0 pwl(0 {vdd} {d_fall - TR / 2:.5e} {vdd} {d_fall + TR / 2:.5e} 0)",
         f"XX {' '.join(m_core[s] for s in cx)} {a.core[1]}",
-        "Cqx xq 0 2f",
+        f"Cqx xq 0 {LOAD}", f"Cqbx xqb 0 {LOAD}",
     ]
     ics = [f"v(xq)=0 v(xqb)={vdd}"] + bench.latch_ic(a.core[0], a.core[1], "XX", 0, vdd)
     for i, (conn, (path, sub, _)) in enumerate(gens):
         m = {"D": "d", "CLK": "clk", "Q": f"g{i}q", "QB": f"g{i}qb", "VPWR": "vpwr", "VGND": "0"}
         L.append(f"XG{i} {' '.join(m[s] for s in conn)} {sub}")
-        L.append(f"Cg{i} g{i}q 0 2f")
+        L.append(f"Cg{i} g{i}q 0 {LOAD}")
+        L.append(f"Cgb{i} g{i}qb 0 {LOAD}")
         ics += [f"v(g{i}q)=0 v(g{i}qb)={vdd}"] + bench.latch_ic(path, sub, f"XG{i}", 0, vdd)
     L.append(".ic " + " ".join(ics))
 
@@ -73,12 +79,12 @@ def deck(a, corner, cx, gens, wr):
             f"  tran 5p {tstop:.5e} 0 10p",
             f"  meas tran qa find v(xq) at={t_s1:.5e}",
             f"  meas tran qb find v(xq) at={t_s2:.5e}",
-            "  let ok = (qa gt 0.8*vdd) and (qb lt 0.2*vdd)",
+            f"  let ok = (qa gt {CAPTURED[0]}*vdd) and (qb lt {CAPTURED[1]}*vdd)",
             f"  echo {tag} $&w $&qa $&qb $&ok",
         ]
     nodes = " ".join(f"v(xg{i}.{g[2].lower()})" for i, g in enumerate(a.gen))
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"let vdd = {vdd}",
-          f"let lo = {LO}", f"let hi = {HI}", "let w = hi"] + trial("ENDPOINT", "w")
+          f"let lo = {max(LO, TR)}", f"let hi = {HI}", "let w = hi"] + trial("ENDPOINT", "w")
     # the generators' pulses are measured in Python from this first run (a missing pulse is width 0, not an error)
     L += [f"  wrdata {wr} {nodes}"]
     L += ["let w = lo"] + trial("ENDPOINT", "w")
@@ -116,7 +122,10 @@ def main(argv=None):
     ap.add_argument("--core", nargs=2, metavar=("NETLIST", "SUBCKT"),
                     default=[os.path.join(S, "cdff.cdl"), "cdff_sh"])
     ap.add_argument("--gen", nargs=3, action="append", metavar=("NETLIST", "SUBCKT", "NODE"))
+    ap.add_argument("--cut", nargs=2, metavar=("NETLIST", "SUBCKT"),
+                    help="the core: this netlist with PULSE and PULSEB cut from their drivers (not --core)")
     ap.add_argument("--corner", default="ss")
+    ap.add_argument("--ramp", type=float, help="0-100 %% ramp of CLK, PULSE and D (ps); default: margin.default_ramp()")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
     bench.require_kit()
@@ -127,8 +136,12 @@ def main(argv=None):
         for c in corners:
             if c not in bench.CORNERS:
                 raise bench.BenchError(f"unknown corner {c}")
+        a.ramp = a.ramp * 1e-12 if a.ramp else default_ramp()
+        if a.cut:
+            a.core = list(bench.cut_nets(a.cut[0], a.cut[1], ["PULSE", "PULSEB"],
+                                         a.workdir or bench.tmpdir("pulse_margin_cut_")))
         core_sig = ("D", "PULSE", "PULSEB", "Q", "QB", "VPWR", "VGND")
-        cx = bench.map_ports(bench.subckt_ports(*a.core), {}, core_sig)
+        cx = bench.map_ports(bench.subckt_ports(*a.core), {}, core_sig + ("CLK",))
         for need in core_sig:
             if need not in cx:
                 raise bench.BenchError(f"{a.core[1]}: no port connected to {need}")

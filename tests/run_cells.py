@@ -15,6 +15,7 @@ planted via that must be caught). Counts use one rule for every cell: gate on CL
 Writes reports/<cell>.md."""
 import os
 import re
+import shutil
 import sys
 import time
 
@@ -67,6 +68,42 @@ GLITCH = {"cdmff", "cdff", "cdmff_sh", "cdff_sh"}
 # Per-bit clock load of both arrangements (issue 5): the standalone flops (own chain) and 8 chain-less bits sharing
 # the pulsegen, all extracted (sim/clock_load.py --extracted); needs every one of these cells in the run.
 CLOCK_LOAD_CELLS = ("pulsegen", "cpsff", "cdmff", "cdff", "cpsff_sh", "cdmff_sh", "cdff_sh")
+
+
+# c-overlap: the narrowest overlap measured with CLKDB cut from the chain and with the chain overridden (ps apart at most)
+OVERLAP_AGREE = 4.0
+# c-overlap (../shared/cases/c-overlap): the cell the case measured, orslice_cpsff as `make` built it at this commit
+# (before issue 28's output stage), rebuilt from this clone's history with that commit's generator and extracted as
+# today; its narrowest overlap at ss must land within 5 % of the case's 334-338 ps.
+OVERLAP_CASE = {"commit": "36ff117", "range_ps": (334.0, 338.0), "within": 0.05}
+
+
+def overlap_case(wd):
+    """c-overlap on the case's own cell: (exit code, margin.py's output). The commit's tree from `git archive`, its
+    orslice built into its own target dir, orslice_cpsff built, extracted by flow/signoff.py, sim/margin.py --cut."""
+    commit = OVERLAP_CASE["commit"]
+    wd = os.path.join(wd, "c_overlap")
+    tree = os.path.join(wd, "tree")
+    if os.path.isdir(tree):
+        shutil.rmtree(tree)
+    os.makedirs(tree)
+    r = run_tool(["git", "-C", REPO, "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}"], "command")
+    if r.returncode != 0:
+        return 2, f"commit {commit} is not in this clone's history: the case's cell cannot be rebuilt"
+    arch = run_tool(["bash", "-c", f"git -C {REPO} archive {commit} | tar -x -C {tree}"], "command")
+    if arch.returncode != 0:
+        return 2, f"git archive {commit}: {(arch.stdout + arch.stderr).strip()[-300:]}"
+    env = dict(os.environ, CARGO_TARGET_DIR=os.path.join(wd, "target"))
+    b = run_tool(["cargo", "build", "-p", "orslice", "--locked", "--quiet"], "cargo", cwd=tree, env=env)
+    if b.returncode != 0:
+        return 2, f"cargo build of {commit}: {(b.stdout + b.stderr).strip()[-300:]}"
+    o = run_tool([os.path.join(wd, "target", "debug", "orslice"), "build", "cpsff", "--out", os.path.join(wd, "build")],
+                 "orslice", cwd=tree)
+    if o.returncode != 0:
+        return 2, f"orslice build cpsff at {commit}: {(o.stdout + o.stderr).strip()[-300:]}"
+    pex = signoff.extract(os.path.join(wd, "build", "cpsff", "orslice_cpsff.gds"), "orslice_cpsff", os.path.join(wd, "work"))[1]
+    return tool(os.path.join(REPO, "sim", "margin.py"), "--corner", "ss", "--cut", "--full", pex, "orslice_cpsff",
+                "--clkdb-node", "xf.CLKDB", "--workdir", os.path.join(wd, "margin"))
 
 
 def tool(*args):
@@ -206,8 +243,13 @@ def signoff_jobs(name, d, cell, devices):
             ("cpsff sim D/CLK swapped", tool, (os.path.join(REPO, "sim", "run_func.py"), pex, cell, "--corner", "tt", "--cycles", "32", "--seed", "3",
                                                 "--ports", "D=CLK,CLK=D", "--workdir", os.path.join(wd, "swapped"))),
             ("cpsff openroad", openroad_block, (d, cell, wd)),
-            ("cpsff margin ss", tool, (os.path.join(REPO, "sim", "margin.py"), "--corner", "ss", "--xclk", os.path.join(REPO, "schematics", "cpsff_xclk.cdl"),
-                                       "cpsff_xclk", "--full", pex, cell, "--clkdb-node", "xf.CLKDB", "--workdir", os.path.join(wd, "margin"))),
+            # the need on the extracted cell itself, CLKDB cut from the chain's last stage (issue 33, c-overlap), and the
+            # same with the chain left on CLKDB and the ideal source overriding it
+            ("cpsff margin ss", tool, (os.path.join(REPO, "sim", "margin.py"), "--corner", "ss", "--cut", "--full", pex, cell,
+                                       "--clkdb-node", "xf.CLKDB", "--workdir", os.path.join(wd, "margin"))),
+            ("cpsff margin ss override", tool, (os.path.join(REPO, "sim", "margin.py"), "--corner", "ss", "--override", "--full", pex,
+                                                cell, "--clkdb-node", "xf.CLKDB", "--workdir", os.path.join(wd, "margin_override"))),
+            ("cpsff margin c-overlap", overlap_case, (wd,)),
         ]
     return j
 
@@ -309,10 +351,25 @@ def judge(name, cell, info, res):
         r = get("openroad")
         if r is not None:
             record(r[0] == 0 and r[2] == 0, "OpenROAD reads the LEF and routes a 4-bit shift register with 0 DRC violations", r[1])
-        r = get("margin ss")
+        r, r2 = get("margin ss"), get("margin ss override")
         if r is not None:
             margin_line = next((l for l in r[1].splitlines() if l.startswith(("PASS", "FAIL"))), r[1][-300:])
             record(r[0] == 0 and margin_line.startswith("PASS"), "ss: the cell's own chain gives a wider overlap than the narrowest that captures", margin_line)
+        if r is not None and r2 is not None:
+            # c-overlap: the two ways of the same measurement (chain cut / chain overridden) agree
+            need = [re.search(r"min overlap ([\d.]+) ps", x[1]) for x in (r, r2)]
+            ok = all(need) and abs(float(need[0].group(1)) - float(need[1].group(1))) <= OVERLAP_AGREE
+            record(ok, f"c-overlap: narrowest overlap at ss on the extracted cell, CLKDB cut vs overridden, within {OVERLAP_AGREE:g} ps",
+                   " vs ".join(f"{m.group(1)} ps" if m else "no result" for m in need))
+        r = get("margin c-overlap")
+        if r is not None:
+            m = re.search(r"min overlap ([\d.]+) ps", r[1])
+            lo, hi = OVERLAP_CASE["range_ps"]
+            w = OVERLAP_CASE["within"]
+            ok = m is not None and lo * (1 - w) <= float(m.group(1)) <= hi * (1 + w)
+            record(ok, f"c-overlap: the case's cell (orslice_cpsff at {OVERLAP_CASE['commit']}, rebuilt and extracted) needs "
+                   f"{lo:g}-{hi:g} ps of overlap at ss within {w:.0%}",
+                   next((ln for ln in r[1].splitlines() if ln.startswith(("PASS", "FAIL"))), r[1][-300:]))
     write_report(name, cell, info, counts, margin_line, sims)
 
 
@@ -339,7 +396,8 @@ def write_report(name, cell, info, counts, margin_line, sims=None):
             per = f"per bit in an {NBITS}-bit slice sharing the extracted pulsegen" if CELLS[name][1] == "sh" else "standalone (own chain)"
             rows.append((f"clock load at {k}", f"C(CLK) {c:.2f} fF {per}"))
     if margin_line:
-        rows.append(("overlap margin at ss (ideal CLKDB bisection on cpsff_xclk vs the cell's own chain, extracted with C)", margin_line))
+        rows.append(("overlap margin at ss (ideal CLKDB bisection on the extracted cell with CLKDB cut from its chain vs the "
+                     "cell's own chain; sim/margin.py --cut)", margin_line))
     write_atomic(os.path.join(REPO, "reports", f"{name}.md"),
                  f"# {cell}\n\nRebuilt and measured by `tests/run_cells.py` (part of `make test`).\n\n| quantity | value |\n|---|---|\n"
                  + "".join(f"| {k} | {v} |\n" for k, v in rows) + (SVL_NOTE if CELLS[name][1] == "svl" else ""))

@@ -315,6 +315,30 @@ must each fail (`tests/run_views.py planted_verilog`). The case c-views names a 
 orslice_cdmff: that is the model from before issue 28's output stage; the planted copy doubles today's 0.4808 ns.
 The Verilog views are tt only (their header says so): no ss model is committed, so none is compared.
 
+### Clock-pulse margins on the extracted cell (issue 33)
+Each flip-flop's datasheet states the narrowest CLK/CLKDB overlap (or, for the explicit-pulse CDFF, the narrowest
+pulse) that still captures at tt and ss, against what the cell's own chain (generator) makes. Both are measured on
+the same Magic-extracted netlist (with C): the need by `sim/margin.py --cut` (`sim/pulse_margin.py --cut`), an ideal
+CLKDB (PULSE/PULSEB) source on the extracted cell with that net cut from the chain's last stage
+(`sim/bench.py cut_nets` takes out the transistors whose source or drain is on the net; the net keeps its wire,
+coupling and gate capacitance), the supply on the same netlist left whole. Setup, stated in each datasheet: kit
+models at the corner, 2 fF on Q and on QB, CLK / D / the ideal source ramping 0.0886 ns 0-100 % (the cell's 0.0531 ns
+pin-capacitance slew), captured = Q above 0.9 VDD 4.8 ns after the edge that captures D = 1 (from Q = 0) and below
+0.1 VDD 4.8 ns after the next, which captures D = 0 (D falls after Q is read), bisection to 1 ps. Until issue 33 the
+need came from the schematic (`schematics/cpsff_xclk.cdl`, no parasitics), with 50 ps ramps and a 0.8 / 0.2 VDD
+criterion at 3.9 ns, and the supply from the extracted cell: orslice_cpsff's ss margin read 182.6 ps needed against
+659.8 ps made (ratio 3.61); on the extracted cell it is 261.7 ps against 669.7 ps (ratio 2.56). The MT-CPSFFs (S
+tied awake) and the SVL flop (ACT tied active), which had no margin (their cores are not `cpsff_xclk.cdl`), now have
+one: ss needs 302.7 / 364.3 / 294.9 ps against 631.7 / 791.7 / 582.7 ps made. The cells stage checks it on orslice_cpsff at ss:
+- the second way of the same measurement, the chain left on CLKDB and the ideal source overriding it
+  (`sim/margin.py --override`), within 4 ps of the cut (259.8 vs 261.7 ps);
+- the case c-overlap on the cell it was measured on: orslice_cpsff as `make` built it at commit 36ff117 (before
+  issue 28's output stage; the case's figures, 334-338 ps needed and 579 ps made at ss, are of that cell), rebuilt
+  in CI from the clone's history with that commit's generator and extracted as today: 329.1 ps needed, 536.5 ps
+  made (ratio 1.63); it must land within 5 % of 334-338 ps. A clone without that commit fails the check.
+What does not hold: the margins are measured at one load (2 fF) and one ramp; a slower CLK edge or a heavier Q
+narrows them (not swept).
+
 ### Views of the slice cells, the change detector and the SVL flop (issues 5, 6, 10)
 Six more kinds of cell go through the same path (sim/cells.json "library"; `flow/regen_views.py` regenerates every
 view of every library cell in order: build + extraction, Liberty + Verilog, LEF, datasheets):

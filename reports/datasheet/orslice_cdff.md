@@ -50,12 +50,12 @@ Input slew 0.0531329 ns (20-80 %), loads as stated; delays 50 % -> 50 %.
 
 ## Pulse-width margin (sim/pulse_margin.py)
 
-Narrowest pulse that still captures 0 and 1 (bisection on an ideal PULSE/PULSEB source driving schematics/cdff.cdl cdff_sh) against the pulse the cell's own generator makes (node PULSE of the extracted netlist, 50 % width).
+Narrowest pulse that still captures 0 and 1 (bisection to 1 ps on an ideal PULSE/PULSEB source driving the cell's extracted netlist with PULSE and PULSEB cut from its generator (sim/bench.py cut_nets)) against the pulse the cell's own generator makes (node PULSE of the extracted netlist, 50 % width). Kit models at each corner; 2 fF on Q and on QB; CLK, D and the ideal source ramp 0.0886 ns 0-100 % (the 0.0531 ns 20-80 % slew of the pin capacitances); captures = Q above 0.9 VDD 4.8 ns after the edge that captures D = 1 (Q from 0) and below 0.1 VDD 4.8 ns after the next, which captures D = 0.
 
 | corner | narrowest pulse that captures (ps) | own generator's pulse (ps) | ratio | slack (ps) |
 |---|---|---|---|---|
-| tt | 75.0 | 581.4 | 7.75 | 506.4 |
-| ss | 120.5 | 879.2 | 7.30 | 758.7 |
+| tt | 199.8 | 580.7 | 2.91 | 380.9 |
+| ss | 325.3 | 879.3 | 2.70 | 554.0 |
 
 ## Beside the kit (sky130_fd_sc_hd__dfxtp_1, extracted by Magic from the kit GDS, same bench)
 

@@ -51,12 +51,12 @@ Input slew 0.0531329 ns (20-80 %), loads as stated; delays 50 % -> 50 %.
 
 ## Pulse-width margin (sim/pulse_margin.py)
 
-Narrowest pulse that still captures 0 and 1 (bisection on an ideal PULSE/PULSEB source driving build/cdff_sh/work/orslice_cdff_sh.pex.spice orslice_cdff_sh) against the pulse the cell's own generator makes (node gpulse of the extracted netlist, 50 % width).
+Narrowest pulse that still captures 0 and 1 (bisection to 1 ps on an ideal PULSE/PULSEB source driving build/cdff_sh/work/orslice_cdff_sh.pex.spice orslice_cdff_sh) against the pulse the cell's own generator makes (node gpulse of the extracted netlist, 50 % width). Kit models at each corner; 2 fF on Q and on QB; CLK, D and the ideal source ramp 0.0886 ns 0-100 % (the 0.0531 ns 20-80 % slew of the pin capacitances); captures = Q above 0.9 VDD 4.8 ns after the edge that captures D = 1 (Q from 0) and below 0.1 VDD 4.8 ns after the next, which captures D = 0.
 
 | corner | narrowest pulse that captures (ps) | own generator's pulse (ps) | ratio | slack (ps) |
 |---|---|---|---|---|
-| tt | 206.8 | 475.5 | 2.30 | 268.7 |
-| ss | 336.7 | 675.1 | 2.01 | 338.4 |
+| tt | 213.2 | 471.2 | 2.21 | 258.0 |
+| ss | 345.8 | 674.5 | 1.95 | 328.7 |
 
 ## Beside the kit (sky130_fd_sc_hd__dfxtp_1, extracted by Magic from the kit GDS, same bench)
 

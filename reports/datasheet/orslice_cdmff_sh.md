@@ -51,12 +51,12 @@ Input slew 0.0531329 ns (20-80 %), loads as stated; delays 50 % -> 50 %.
 
 ## CLK/CLKDB overlap margin (sim/margin.py)
 
-Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection on an ideal CLKDB source driving build/cdmff_sh/work/orslice_cdmff_sh.pex.spice orslice_cdmff_sh) against the overlap the cell's own chain makes (extracted netlist).
+Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection to 1 ps on an ideal CLKDB source falling that long after CLK's 50 % point, driving build/cdmff_sh/work/orslice_cdmff_sh.pex.spice orslice_cdmff_sh) against the overlap the cell's own chain makes (CLK 50 % rise to CLKDB 50 % fall, extracted netlist). Kit models at each corner; 2 fF on Q and on QB; CLK, D and the ideal source ramp 0.0886 ns 0-100 % (the 0.0531 ns 20-80 % slew of the pin capacitances); captures = Q above 0.9 VDD 4.8 ns after the edge that captures D = 1 (Q from 0) and below 0.1 VDD 4.8 ns after the next, which captures D = 0.
 
 | corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |
 |---|---|---|---|---|
-| tt | 220.7 | 554.7 | 2.51 | 334.0 |
-| ss | 365.2 | 819.7 | 2.24 | 454.5 |
+| tt | 243.2 | 562.8 | 2.31 | 319.6 |
+| ss | 389.6 | 829.8 | 2.13 | 440.2 |
 
 ## Beside the kit (sky130_fd_sc_hd__dfxtp_1, extracted by Magic from the kit GDS, same bench)
 

@@ -50,12 +50,12 @@ Input slew 0.0531329 ns (20-80 %), loads as stated; delays 50 % -> 50 %.
 
 ## CLK/CLKDB overlap margin (sim/margin.py)
 
-Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection on an ideal CLKDB source driving schematics/cpsff_xclk.cdl) against the overlap the cell's own chain makes (extracted netlist).
+Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection to 1 ps on an ideal CLKDB source falling that long after CLK's 50 % point, driving the cell's extracted netlist with CLKDB cut from its chain's last stage (sim/bench.py cut_nets), so the net keeps its extracted wire, coupling and gate capacitance) against the overlap the cell's own chain makes (CLK 50 % rise to CLKDB 50 % fall, extracted netlist). Kit models at each corner; 2 fF on Q and on QB; CLK, D and the ideal source ramp 0.0886 ns 0-100 % (the 0.0531 ns 20-80 % slew of the pin capacitances); captures = Q above 0.9 VDD 4.8 ns after the edge that captures D = 1 (Q from 0) and below 0.1 VDD 4.8 ns after the next, which captures D = 0.
 
 | corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |
 |---|---|---|---|---|
-| tt | 119.1 | 441.6 | 3.71 | 322.4 |
-| ss | 182.6 | 659.8 | 3.61 | 477.2 |
+| tt | 185.5 | 449.8 | 2.42 | 264.2 |
+| ss | 261.7 | 669.7 | 2.56 | 408.0 |
 
 ## Beside the kit (sky130_fd_sc_hd__dfxtp_1, extracted by Magic from the kit GDS, same bench)
 

@@ -51,9 +51,14 @@ Input slew 0.0531329 ns (20-80 %), loads as stated; delays 50 % -> 50 %.
 | leakage active (ACT = 1), min - max over CLK/D/Q states (nW) | 1.111 - 2.210 | 5.638 - 12.160 |
 | max_transition on inputs (ns) / max_capacitance on outputs (fF) | 0.651 / 61.8 | 0.651 / 61.8 |
 
-## Clock-pulse margin
+## CLK/CLKDB overlap margin (sim/margin.py)
 
-Not measured here: sim/margin.py bisects the overlap on schematics/cpsff_xclk.cdl, the CPSFF core without the footer, which is not this cell's core. Standby retention and wake are checked by sim/standby.py (reports/cpsff_svl2.md).
+Narrowest CLK/CLKDB overlap that still captures 0 and 1 (bisection to 1 ps on an ideal CLKDB source falling that long after CLK's 50 % point, driving the cell's extracted netlist with CLKDB cut from its chain's last stage (sim/bench.py cut_nets), so the net keeps its extracted wire, coupling and gate capacitance) against the overlap the cell's own chain makes (CLK 50 % rise to CLKDB 50 % fall, extracted netlist). Kit models at each corner; 2 fF on Q and on QB; CLK, D and the ideal source ramp 0.0886 ns 0-100 % (the 0.0531 ns 20-80 % slew of the pin capacitances); captures = Q above 0.9 VDD 4.8 ns after the edge that captures D = 1 (Q from 0) and below 0.1 VDD 4.8 ns after the next, which captures D = 0. Tied: ACT to VPWR (awake).
+
+| corner | narrowest overlap that captures (ps) | own chain's overlap (ps) | ratio | slack (ps) |
+|---|---|---|---|---|
+| tt | 180.7 | 385.8 | 2.14 | 205.2 |
+| ss | 294.9 | 582.7 | 1.98 | 287.8 |
 
 ## Beside the kit (sky130_fd_sc_hd__dfxtp_1, extracted by Magic from the kit GDS, same bench)
 
