@@ -145,7 +145,25 @@ def klayout_drc(gds, cell, workdir=None, threads=1):
     return parse_lyrdb(report, cell)
 
 
-def parse_lyrdb(path, cell=None):
+def klayout_drc_set(views, workdir, threads=1, tag="set"):
+    """The kit's KLayout deck on many views in one run (flow/drc_set.py): VIEWS [(gds, cell)] placed apart under
+    one top cell; returns {(gds, cell): [(category, value), ...]}, each report item given to the view it lies in."""
+    import drc_set   # KLayout's Python module, needed here only
+    wd = os.path.abspath(workdir)
+    os.makedirs(wd, exist_ok=True)
+    gds = os.path.join(wd, f"drc_{tag}.gds")
+    top = f"drc_{tag}"
+    try:
+        regions = drc_set.compose([(os.path.abspath(g), c) for g, c in views], gds, top)
+        klayout_drc(gds, top, wd, threads)
+        got = drc_set.attribute(parse_lyrdb(os.path.join(wd, f"{top}.lyrdb"), top, with_cell=True), regions, top)
+    except drc_set.SetError as e:
+        raise SignoffError(f"klayout DRC set {tag}: {e}") from None
+    return {(g, c): got[os.path.abspath(g), c] for g, c in views}
+
+
+def parse_lyrdb(path, cell=None, with_cell=False):
+    """[(category, values)] of a KLayout report database, or with WITH_CELL [(category, values, cell reported in)]."""
     root = ET.parse(path).getroot()
     top = root.findtext("top-cell")
     if cell is not None and top != cell:
@@ -154,7 +172,7 @@ def parse_lyrdb(path, cell=None):
     for it in root.iter("item"):
         cat = (it.findtext("category") or "").strip().strip("'")
         vals = [v.text or "" for v in it.iter("value")]
-        items.append((cat, " ; ".join(vals)))
+        items.append((cat, " ; ".join(vals)) + (((it.findtext("cell") or top).strip(),) if with_cell else ()))
     return items
 
 

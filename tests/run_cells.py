@@ -162,6 +162,21 @@ def extracted_slice(name, path):
     return path
 
 
+def planted_set(views):
+    """The KLayout set on one cell's three VIEWS with a spacing fault planted in the second: (errors per view, rules)."""
+    import drc_set
+    wd = os.path.join(OUT, "cells_klayout_planted")
+    os.makedirs(wd, exist_ok=True)
+    bad = drc_set.plant_spacing(views[1][0], views[1][1], os.path.join(wd, "planted.gds"))
+    got = signoff.klayout_drc_set([(bad, v) for _, v in views], wd, 1, "planted")
+    return [len(got[bad, v]) for _, v in views], {k for _, v in views for k, _ in got[bad, v]}
+
+
+def cell_views(cell):
+    """The layouts of a cell every DRC checks: alone, between tap cells, abutted 3 x 3."""
+    return [cell, f"{cell}_tapped", f"{cell}_array3x3"]
+
+
 def signoff_jobs(name, d, cell, devices):
     """The tool runs for one cell as (label, fn, args) jobs; results are judged in judge()."""
     clocked, kind, model = CELLS[name]
@@ -169,9 +184,9 @@ def signoff_jobs(name, d, cell, devices):
     gds = os.path.join(d, f"{cell}.gds")
     sch = os.path.join(REPO, "schematics", f"{CDL.get(name, name)}.cdl")
     lay, pex = signoff.extract(gds, cell, wd)
-    views = [cell, f"{cell}_tapped", f"{cell}_array3x3"]
+    views = cell_views(cell)
     j = [(f"{name} magic-drc", signoff.magic_drc, (gds, views, wd))]
-    j += [(f"{name} klayout-drc {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in views]
+    # the KLayout deck runs once on every cell's views together (main(): klayout-drc set)
     j += [(f"{name} lvs", signoff.lvs, (lay, cell, sch, name, wd))]
     count = os.path.join(REPO, "flow", "clock_count.py")
     j += [(f"{name} count schematic", tool, (count, sch, "--subckt", name, "--clock-nets", CLOCK_NETS, "--expect", str(clocked)))]
@@ -262,7 +277,7 @@ def judge(name, cell, info, res):
             return None
         return r
 
-    views = [cell, f"{cell}_tapped", f"{cell}_array3x3"]
+    views = cell_views(cell)
     drc = get("magic-drc")
     if drc is not None:
         for v in views:
@@ -440,12 +455,26 @@ def main():
             record(False, f"{n} extraction / set-up", str(e)[:300])
             continue
         ok.append((n, cell, info))
+    # the KLayout deck once over every view of every cell (flow/drc_set.py), first: the longest single job
+    kviews = [(os.path.join(built[n][0], f"{cell}.gds"), v) for n, cell, _ in ok for v in cell_views(cell)]
+    if kviews:
+        jobs.insert(0, ("klayout-drc set", signoff.klayout_drc_set, (kviews, os.path.join(OUT, "cells_klayout"), 1, "cells")))
+        jobs.append(("klayout-drc set planted", planted_set, (kviews[:3],)))
     loaded = all(n in [x[0] for x in ok] for n in CLOCK_LOAD_CELLS)
     if loaded:
         jobs.append(("clock load", tool, (os.path.join(REPO, "sim", "clock_load.py"), "--extracted", "--corner", "tt,ss",
                                           "--workdir", os.path.join(OUT, "pulsegen", "work", "clock_load"))))
     step("DRC, LVS, counts, simulations in parallel")
     res = signoff.run_parallel(jobs, n_jobs)
+    r = res.pop("klayout-drc set planted", None)
+    if r is not None:
+        record(not isinstance(r, Exception) and r[0] == [0, 1, 0] and r[1] == {"li.3"},
+               f"KLayout deck over a set of views: a li.3 fault planted in {kviews[1][1]} alone is reported there alone",
+               str(r) if isinstance(r, Exception) else f"errors per view {r[0]}, rules {sorted(r[1])}")
+    kset = res.pop("klayout-drc set", None)
+    for n, cell, _ in ok:
+        for v in cell_views(cell):
+            res[f"{n} klayout-drc {v}"] = kset if isinstance(kset, Exception) else kset[os.path.join(built[n][0], f"{cell}.gds"), v]
     for n, cell, info in ok:
         judge(n, cell, info, res)
     if loaded:
