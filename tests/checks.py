@@ -33,6 +33,15 @@ _unmet = []
 _lock = threading.Lock()
 
 
+def empty_home_env(home):
+    """The environment CI gives `.ci/run` with HOME empty: no rustup/cargo homes, no target dir, no enclosing make's
+    flags (tests/run_house.py's deps.sh check, tests/run_fresh_make.py's make)."""
+    env = {k: v for k, v in os.environ.items()
+           if k not in ("RUSTUP_HOME", "CARGO_HOME", "CARGO_TARGET_DIR", "ORSLICE", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["HOME"] = home
+    return env
+
+
 def elapsed():
     return f"[{time.monotonic() - T0:6.1f}s]"
 

@@ -32,7 +32,7 @@ import subprocess
 import sys
 import time
 
-from checks import REPO, finish, record, step
+from checks import REPO, empty_home_env, finish, record, step
 from run_views import edit_table_value
 from views import file_difference
 import guards
@@ -43,6 +43,7 @@ import characterize as ch  # noqa: E402
 PY = sys.executable
 WD = os.path.join(REPO, "build", "fresh_make")
 TREE = os.path.join(WD, "tree")
+HOME = os.path.join(WD, "empty_home")     # the HOME of the make (CI runs with HOME an empty folder)
 STEMS = ("cpsff", "xor2")                 # one flip-flop, one combinational cell
 CELLS = [f"orslice_{s}" for s in STEMS]
 FLOP = CELLS[0]
@@ -76,9 +77,9 @@ def run_make(jobs, stems, log):
     WD/<log>. Returns (exit code, output); a make killed by its hang guard gives exit code None."""
     cmd = ["make", "views", f"LIBRARY={' '.join(stems)}", "LAYOUTS=", "VIEWS=ci", f"JOBS={jobs}"]
     step(f"in {os.path.relpath(TREE, REPO)}: {' '.join(cmd)}")
-    # as a fresh shell would: no target dir or binary of the main tree, nothing of a calling make's command line
-    env = {k: v for k, v in os.environ.items()
-           if k not in ("CARGO_TARGET_DIR", "ORSLICE", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    # as CI's fresh shell would: HOME an empty folder (crates from crates.io into it; the Makefile finds rustup's
+    # toolchains), no target dir or binary of the main tree, nothing of a calling make's command line
+    env = empty_home_env(HOME)
     out = []
 
     def each(ln):
@@ -218,6 +219,8 @@ def main():
         record(False, "fresh make: a copy of the working tree's files", str(e)[:300])
         finish()
     step(f"  {n} files (no build/, no target/)")
+    shutil.rmtree(HOME, ignore_errors=True)
+    os.makedirs(HOME)
     t0, start = time.monotonic(), time.time()
     c0 = os.times()
     rc, out = run_make(jobs, STEMS, "make.log")
@@ -232,6 +235,16 @@ def main():
            f"exit {rc}, {time.monotonic() - t0:.0f} s wall, {cpu:.0f} s CPU, JOBS={jobs}"
            + ("" if built else f"; {os.path.relpath(exe, REPO)} not built by this make")
            + (f"; {'; '.join(fails[:3])[:400]}" if fails else ""))
+    # the README's make with HOME empty (issue 15): cargo --version under the Makefile's environment, the workspace
+    # built, crates fetched into the empty HOME
+    ver = re.search(r"== cargo build \(workspace\): (cargo \d+\.\d+\.\d+\S*)", out)
+    record(rc == 0 and ver is not None, "cargo --version with HOME empty under the Makefile's environment",
+           ver.group(1) if ver else f"exit {rc}: no '== cargo build (workspace): cargo ...' line")
+    crates = os.path.isdir(os.path.join(HOME, ".cargo", "registry"))
+    runs = built and guards.capture([exe, "--help"], "orslice").returncode == 0
+    record(rc == 0 and runs and crates, "make build with HOME empty builds the workspace",
+           f"orslice --help {'runs' if runs else 'MISSING'}; crates {'fetched into the empty HOME' if crates else 'NOT under the empty HOME'}"
+           f" ({os.path.relpath(HOME, REPO)})")
     step("comparisons on the copy (the code make views uses)")
     liberty_checks()
     verilog_checks()

@@ -11,10 +11,8 @@
     resolves to a file a Debian package owns (`dpkg -S`) must be a package on that list; the scan must report a
     planted Python (subprocess.run, a function imported from subprocess under another name, os.execvp), shell and
     Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
-    empty passes and installs nothing on this machine (the dpkg database before and after is compared), and
-    `make build` with HOME empty (the Makefile's environment: RUSTUP_HOME for rustup's proxies; CARGO_HOME under
-    the empty HOME, so crates come from crates.io) prints `cargo --version` and builds the workspace
-    (--locked, into a target folder of its own: about 2 min with JOBS=2).
+    empty passes and installs nothing on this machine (the dpkg database before and after is compared); `make` with
+    HOME empty is run by tests/run_fresh_make.py.
 """
 import ast
 import os
@@ -22,7 +20,7 @@ import re
 import shutil
 import time
 
-from checks import REPO, finish, record, step
+from checks import REPO, empty_home_env, finish, record, step
 import guards
 
 WD = os.path.join(REPO, "build", "house")
@@ -425,14 +423,6 @@ def dpkg_state():
     return r.stdout
 
 
-def empty_home_env(home):
-    """The environment CI gives `.ci/run` with HOME empty: no rustup/cargo homes, no enclosing make's flags."""
-    env = {k: v for k, v in os.environ.items()
-           if k not in ("RUSTUP_HOME", "CARGO_HOME", "CARGO_TARGET_DIR", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    env["HOME"] = home
-    return env
-
-
 def check_empty_home():
     step("(b) deps.sh and the build with HOME empty")
     home = os.path.join(WD, "empty_home")
@@ -462,27 +452,10 @@ def check_empty_home():
     why = [ln for ln in (bare.stdout + bare.stderr).splitlines() if ln.startswith(("error", "cargo"))][:1]
     step(f"note: cargo --version with HOME empty and no RUSTUP_HOME: rc={bare.returncode} {why}")
 
-    # The Makefile's own environment: make build (deps, cargo --version, cargo build --workspace --locked).
-    target = os.path.join(home, "target")
-    env = dict(env, CARGO_TARGET_DIR=target, CARGO_BUILD_JOBS=JOBS)
-    t0 = time.monotonic()
-    r = guards.capture(["make", "-s", "build"], "cargo", cwd=REPO, env=env)
-    wall = time.monotonic() - t0
-    out = r.stdout + r.stderr
-    with open(os.path.join(WD, "make_build_empty_home.txt"), "w") as f:
-        f.write(out)
-    ver = re.search(r"== cargo build \(workspace\): (cargo \d+\.\d+\.\d+\S*)", out)
-    record(r.returncode == 0 and ver is not None, "cargo --version with HOME empty under the Makefile's environment",
-           ver.group(1) if ver else f"rc={r.returncode}: {out.strip()[-300:]}")
-    exe = os.path.join(target, "debug", "orslice")
-    runs = os.path.isfile(exe) and guards.capture([exe, "--help"], "orslice").returncode == 0
-    crates = os.path.isdir(os.path.join(home, ".cargo", "registry"))
-    record(r.returncode == 0 and runs and crates, "make build with HOME empty builds the workspace",
-           f"{wall:.0f} s wall, CARGO_BUILD_JOBS={JOBS}; orslice --help {'runs' if runs else 'MISSING'}; crates "
-           f"{'fetched into the empty HOME' if crates else 'NOT under the empty HOME'} (log build/house/"
-           f"make_build_empty_home.txt)" + ("" if r.returncode == 0 else f"; rc={r.returncode}: {out.strip()[-300:]}"))
-    if r.returncode == 0:
-        shutil.rmtree(home, ignore_errors=True)   # ~400 MB of crates and objects
+    # `make` itself with HOME empty (cargo --version, the workspace built, crates fetched under HOME) is the fresh-make
+    # stage's: tests/run_fresh_make.py runs the README's make that way, on a copy of the tree (one cargo build from
+    # scratch, not two)
+    shutil.rmtree(home, ignore_errors=True)
 
 
 def main():
