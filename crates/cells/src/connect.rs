@@ -89,6 +89,12 @@ fn conductors(lay: &Layout) -> (Vec<(Layer, Rect)>, Dsu) {
 /// The li1, met1 and met2 pieces of every labelled net, by net name: what a LEF pin may offer the
 /// router (an edge pin's whole net, not only its label shape).
 pub fn net_shapes(lay: &Layout) -> BTreeMap<String, Vec<(Layer, Rect)>> {
+    net_shapes_on(lay, &[Layer::Li1, Layer::Met1, Layer::Met2])
+}
+
+/// `net_shapes` on the given conductor layers (diff, tap, poly, li1, met1, met2). The pieces of a layer do not
+/// overlap (merged, then cut into rectangles), so their areas add up.
+pub fn net_shapes_on(lay: &Layout, layers: &[Layer]) -> BTreeMap<String, Vec<(Layer, Rect)>> {
     let (ps, mut dsu) = conductors(lay);
     let mut root_name: BTreeMap<usize, String> = BTreeMap::new();
     for l in &lay.labels {
@@ -99,7 +105,7 @@ pub fn net_shapes(lay: &Layout) -> BTreeMap<String, Vec<(Layer, Rect)>> {
     }
     let mut out: BTreeMap<String, Vec<(Layer, Rect)>> = BTreeMap::new();
     for i in 0..ps.len() {
-        if matches!(ps[i].0, Layer::Li1 | Layer::Met1 | Layer::Met2) {
+        if layers.contains(&ps[i].0) {
             if let Some(name) = root_name.get(&dsu.find(i)) {
                 out.entry(name.clone()).or_default().push(ps[i]);
             }

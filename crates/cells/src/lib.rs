@@ -368,11 +368,7 @@ pub fn build(t: &RuleTable, spec: &CellSpec) -> Result<Cell, String> {
 /// `build` with the placement record at `record` (None: always search).
 pub fn build_recorded(t: &RuleTable, spec: &CellSpec, record: Option<&Path>) -> Result<Cell, String> {
     let cell = draw_recorded(t, spec, record)?;
-    let violations = rules::check(t, &cell.layout);
-    if !violations.is_empty() {
-        let v: Vec<String> = violations.iter().take(30).map(|v| v.to_string()).collect();
-        return Err(format!("{}: {} rule violation(s):\n  {}", spec.name, violations.len(), v.join("\n  ")));
-    }
+    rule_check(t, &cell)?;
     // A searched placement becomes the record only now that its cell passed every check.
     if let Some(r) = &cell.solution.pending_record {
         r.write().map_err(|e| format!("{}: {e}", spec.name))?;
@@ -380,13 +376,41 @@ pub fn build_recorded(t: &RuleTable, spec: &CellSpec, record: Option<&Path>) -> 
     Ok(cell)
 }
 
+/// A cell drawn from an answer of its model found elsewhere (`place::solve_variant`: a placement the objective
+/// did not prefer), through every check `build` makes. `sch` and `problem` come from `model`.
+pub fn build_solved(t: &RuleTable, spec: &CellSpec, sch: netlist::Subckt, problem: Problem, solution: Solution) -> Result<Cell, String> {
+    let cell = drawn(t, spec, sch, problem, solution)?;
+    rule_check(t, &cell)?;
+    Ok(cell)
+}
+
+fn rule_check(t: &RuleTable, cell: &Cell) -> Result<(), String> {
+    let violations = rules::check(t, &cell.layout);
+    if violations.is_empty() {
+        return Ok(());
+    }
+    let v: Vec<String> = violations.iter().take(30).map(|v| v.to_string()).collect();
+    Err(format!("{}: {} rule violation(s):\n  {}", cell.spec.name, violations.len(), v.join("\n  ")))
+}
+
+/// A cell's schematic and its placement problem.
+pub fn model(t: &RuleTable, spec: &CellSpec) -> Result<(netlist::Subckt, Problem), String> {
+    let sch = netlist::read_flat(&spec.cdl, &spec.subckt).map_err(|e| e.to_string())?;
+    let problem = problem(t, spec, &sch)?;
+    Ok((sch, problem))
+}
+
 /// `build_recorded` up to, not including, the rule check: schematic -> model -> shapes -> connectivity
 /// and met2 keep-in checks. Only `build_recorded` and the inspection of a layout the rule check refused
 /// (`orslice`, ORSLICE_REFUSED_DIR) use it; a cell from here alone is not a valid output.
 pub fn draw_recorded(t: &RuleTable, spec: &CellSpec, record: Option<&Path>) -> Result<Cell, String> {
-    let sch = netlist::read_flat(&spec.cdl, &spec.subckt).map_err(|e| e.to_string())?;
-    let problem = problem(t, spec, &sch)?;
+    let (sch, problem) = model(t, spec)?;
     let solution = place::solve_recorded(&problem, record).map_err(|e| format!("{}: {e}", spec.name))?;
+    drawn(t, spec, sch, problem, solution)
+}
+
+/// Shapes of an answer, with the connectivity and met2 keep-in checks.
+fn drawn(t: &RuleTable, spec: &CellSpec, sch: netlist::Subckt, problem: Problem, solution: Solution) -> Result<Cell, String> {
     let vt = vt_bands(spec, &sch)?;
     let (mut layout, width, spines) = draw(t, spec, &problem, &solution, &vt);
     draw::hvtp_islands(t, &mut layout, &problem, &solution, &hvt_islands(&sch));

@@ -138,6 +138,11 @@ pub enum GateMode {
     Rail,
 }
 
+impl GateMode {
+    /// Every mode, in the order of each device's mode literals (`gm_direct_t` ... `gm_rail_t`).
+    pub const ALL: [GateMode; 6] = [GateMode::Direct, GateMode::ToN, GateMode::ToP, GateMode::Shared, GateMode::Spine, GateMode::Rail];
+}
+
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub struct Trunk {
     pub track: usize,
@@ -249,6 +254,37 @@ fn apart_blocks(a: (usize, usize), b: (usize, usize)) -> bool {
     a.1 + 1 < b.0 || b.1 + 1 < a.0
 }
 
+/// A variant of the model, to test its objective against answers it did not prefer: the same constraints,
+/// searched (never through a record) without the objective, or with decisions of another answer kept or forbidden.
+#[derive(Clone, Debug)]
+pub struct Variant {
+    /// Minimise the model's objective; false: the first feasible answer the solver reaches.
+    pub minimise: bool,
+    /// Decisions the answer must take.
+    pub keep: Vec<Decision>,
+    /// Decisions the answer must not take.
+    pub avoid: Vec<Decision>,
+    /// Deterministic time (CP-SAT's effort unit) for this search.
+    pub effort: f64,
+}
+
+/// One decision of an answer, as `Variant` keeps or forbids it.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Decision {
+    /// Device t's gate reached this way.
+    GateMode(usize, GateMode),
+    /// Device t's left contact column.
+    Left(usize, i64),
+    /// Device t's terminals flipped (`Solution::flip`).
+    Flip(usize, bool),
+}
+
+/// How `solve_model` gets its answer.
+enum Search<'a> {
+    Record(Option<&'a std::path::Path>),
+    Variant(&'a Variant),
+}
+
 pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
     solve_recorded(p, None)
 }
@@ -256,6 +292,16 @@ pub fn solve(p: &Problem) -> Result<Solution, PlaceError> {
 /// `solve` through a placement record (see `cp::Model::solve_recorded`): a committed answer of the same
 /// model is checked by the solver and reused instead of searched again.
 pub fn solve_recorded(p: &Problem, record: Option<&std::path::Path>) -> Result<Solution, PlaceError> {
+    solve_model(p, Search::Record(record))
+}
+
+/// The answer of a variant of `p`'s model (see `Variant`); its `clock_cost` is the model's expression, whose
+/// length terms only bound the wire from above when nothing minimises them.
+pub fn solve_variant(p: &Problem, v: &Variant) -> Result<Solution, PlaceError> {
+    solve_model(p, Search::Variant(v))
+}
+
+fn solve_model(p: &Problem, search: Search) -> Result<Solution, PlaceError> {
     let start = Instant::now();
     validate(p)?;
     let mut m = Model::default();
@@ -732,11 +778,45 @@ pub fn solve_recorded(p: &Problem, record: Option<&std::path::Path>) -> Result<S
         }
     }
     // Lexicographic: any clock-cost unit outweighs the whole width range.
-    m.minimize(cost.scale(xmax + 10).plus(&rp));
+    let objective = cost.scale(xmax + 10).plus(&rp);
 
-    let (outcome, record_use, pending_record) = match record {
-        Some(r) => m.solve_recorded(&p.workdir, p.effort_s, r).map_err(PlaceError::BadInput)?,
-        None => (m.solve(&p.workdir, p.effort_s).map_err(PlaceError::BadInput)?, RecordUse::Searched("no record kept"), None),
+    let effort = match search {
+        Search::Record(_) => p.effort_s,
+        Search::Variant(v) => v.effort,
+    };
+    let (outcome, record_use, pending_record) = match search {
+        Search::Record(record) => {
+            m.minimize(objective);
+            match record {
+                Some(r) => m.solve_recorded(&p.workdir, effort, r).map_err(PlaceError::BadInput)?,
+                None => (m.solve(&p.workdir, effort).map_err(PlaceError::BadInput)?, RecordUse::Searched("no record kept"), None),
+            }
+        }
+        Search::Variant(v) => {
+            if v.minimise {
+                m.minimize(objective);
+            }
+            // A group of their own, so an infeasible variant names them in its conflict.
+            let gv = g.lit(&mut m, "variant decisions");
+            for (d, keep) in v.keep.iter().map(|d| (d, true)).chain(v.avoid.iter().map(|d| (d, false))) {
+                let holds = |l: Lit| if keep { l } else { l.not() };
+                match *d {
+                    Decision::GateMode(t, mode) => {
+                        let k = GateMode::ALL.iter().position(|g| *g == mode).unwrap();
+                        m.clause(&[gv], &[holds(modes[t][k])]);
+                    }
+                    Decision::Flip(t, f) => m.clause(&[gv], &[holds(if f { flip[t] } else { flip[t].not() })]),
+                    Decision::Left(t, c) if keep => m.eq(&[gv], &left[t], &Lin::c(c)),
+                    Decision::Left(t, c) => {
+                        // Avoided: left of that column or right of it.
+                        let below = m.bool(&format!("avoid_left_{t}"));
+                        m.le(&[gv, below], &left[t], &Lin::c(c - 1));
+                        m.le(&[gv, below.not()], &Lin::c(c + 1), &left[t]);
+                    }
+                }
+            }
+            (m.solve(&p.workdir, effort).map_err(PlaceError::BadInput)?, RecordUse::Searched("a variant of the model"), None)
+        }
     };
     let (values, optimal) = match outcome {
         Outcome::Solved { values, optimal, .. } => (values, optimal),
@@ -747,13 +827,13 @@ pub fn solve_recorded(p: &Problem, record: Option<&std::path::Path>) -> Result<S
             }
             return Err(PlaceError::Infeasible(names));
         }
-        Outcome::Unknown => return Err(PlaceError::Timeout(p.effort_s)),
+        Outcome::Unknown => return Err(PlaceError::Timeout(effort)),
     };
     let iv = |v: Var| values[v.0];
     let eval = |e: &Lin| e.terms.iter().map(|&(v, c)| values[v] * c).sum::<i64>() + e.constant;
     let bv = |l: Lit| eval(&Lin::lit(l)) == 1;
     let gate_mode = (0..nt)
-        .map(|t| [GateMode::Direct, GateMode::ToN, GateMode::ToP, GateMode::Shared, GateMode::Spine, GateMode::Rail][(0..6).find(|&i| bv(modes[t][i])).unwrap()])
+        .map(|t| GateMode::ALL[(0..6).find(|&i| bv(modes[t][i])).unwrap()])
         .collect();
     let routes = nv
         .iter()
