@@ -8,7 +8,7 @@ import os
 import re
 import subprocess
 
-from checks import REPO, finish, record, step
+from checks import REPO, finish, record, step, target
 import guards
 
 
@@ -57,10 +57,39 @@ def main():
             name, verdict = m.groups()
             record(verdict == "ok", f"{at['src']}::{name}", "ignored: a skipped test (only the list may hold a skip)"
                    if verdict == "ignored" else ("" if verdict == "ok" else "FAILED"))
+    for f in OBJECTIVE_CELLS:   # a figure of an earlier run must not stand for this one
+        if os.path.exists(objective_file(f)):
+            os.remove(objective_file(f))
     rc = guards.stream(["cargo", "test", "--workspace", "--locked"], "cargo", each, cwd=REPO, stdin=subprocess.DEVNULL)
     seen = at["seen"]
     record(rc == 0 and seen > 0, "cargo test --workspace exits 0", f"rc={rc}, {seen} tests")
+    objective_claim()
     finish()
+
+
+# The placement objective against the drawn clock nets (crates/cells/tests/objective.rs writes the figures).
+OBJECTIVE_CELLS = ("orslice_pulsegen", "orslice_cdff_sh")
+
+
+def objective_file(cell):
+    return os.path.join(REPO, "build", "place", "test_objective", f"{cell}.objective")
+
+
+def objective_claim():
+    """The brief's "the objective minimises clock-net wire and clocked gate area": no placement the objective did not
+    prefer beats the solved one on the drawn clock nets (a figure of the list of unmet figures while it does not)."""
+    better, missing = [], []
+    for c in OBJECTIVE_CELLS:
+        try:
+            lines = open(objective_file(c)).read().splitlines()
+        except OSError:
+            missing.append(c)
+            continue
+        better += [ln[len("BETTER "):] for ln in lines if ln.startswith("BETTER ")]
+    record(not missing, "placement objective: figures written for every cell measured",
+           f"missing: {', '.join(missing)}" if missing else ", ".join(OBJECTIVE_CELLS))
+    target(not missing and not better, "placement objective: no placement it did not prefer is better on the drawn clock nets",
+           "; ".join(better) or f"{', '.join(OBJECTIVE_CELLS)}: the solved placements are no worse")
 
 
 if __name__ == "__main__":

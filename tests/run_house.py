@@ -458,11 +458,40 @@ def check_empty_home():
     shutil.rmtree(home, ignore_errors=True)
 
 
+# ---------------------------------------------------------------- (c) the README's solver claim (issue 34)
+SOLVER_CLAIM = re.compile(r"CP-SAT proves the optimum of its model for (\d+)\s+of the (\d+) library records")
+
+
+def optimal_counts(readme_text, records):
+    """(stated (proven, total), the records' (proven, total)) of the README's solver sentence and RECORDS
+    {cell: text of its .place}; stated is None when the sentence is not there."""
+    m = SOLVER_CLAIM.search(readme_text)
+    proven = sum(1 for t in records.values() if re.search(r"^optimal true$", t, re.M))
+    return ((int(m.group(1)), int(m.group(2))) if m else None), (proven, len(records))
+
+
+def check_solver_claim():
+    step("(c) the README's count of proven-optimal placement records against the records")
+    pdir = os.path.join(REPO, "crates", "cells", "placements")
+    records = {f: open(os.path.join(pdir, f)).read() for f in sorted(os.listdir(pdir)) if f.endswith(".place")}
+    readme = open(os.path.join(REPO, "README.md")).read()
+    stated, real = optimal_counts(readme, records)
+    record(stated == real, "README: the proven-optimal placement records it counts are the records'",
+           f"README {stated}, records {real} (optimal true, of all)")
+    # planted: one record more proven than the README says must differ
+    one = next(f for f, t in records.items() if re.search(r"^optimal false$", t, re.M))
+    planted = dict(records, **{one: re.sub(r"^optimal false$", "optimal true", records[one], flags=re.M)})
+    got = optimal_counts(readme, planted)
+    record(got[0] != got[1], f"planted: {one} proven optimal in a copy of the records -> the README's count differs",
+           f"README {got[0]}, records {got[1]}")
+
+
 def main():
     os.makedirs(WD, exist_ok=True)
     check_gitignore()
     check_debian_list()
     check_empty_home()
+    check_solver_claim()
     finish()
 
 

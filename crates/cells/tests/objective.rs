@@ -3,6 +3,12 @@
 //! not prefer must then be no better on either figure than the solved one (a library record proven optimal),
 //! measured on the drawn shapes of the clock nets (`connect::net_shapes_on`: conductors joined through the cuts,
 //! named by their labels), not on the model's own expression.
+//!
+//! The claim does not hold today (README, "The objective against the drawn clock nets"): the tests here measure and
+//! write every placement's figures to build/place/test_objective/<cell>.objective, one `SOLVED`, `ALT` and (where an
+//! alternative beats the solved one) `BETTER` line each, and assert that the measurement itself works (alternatives
+//! drawn, one strictly worse, a worse placement passed as solved reported worse). tests/run_cargo.py reads the files
+//! into the list of unmet figures (row brief.place.objective): the claim is met when no file holds a BETTER line.
 use std::path::Path;
 use std::sync::OnceLock;
 
@@ -126,27 +132,31 @@ fn pulsegen() -> &'static (Measured, Vec<Measured>) {
     M.get_or_init(|| measured("orslice_pulsegen"))
 }
 
-fn assert_no_alternative_is_better(solved: &Measured, alternatives: &[Measured]) {
-    println!("{}", solved.line());
-    for a in alternatives {
-        println!("{}", a.line());
-    }
-    let better = better_than_solved(solved, alternatives);
-    assert!(better.is_empty(), "placements the objective did not prefer are better on the drawn clock nets:\n  {}", better.join("\n  "));
-    // The comparison can fail: some alternative must be strictly worse on the objective's first terms.
+/// Writes the figures of CELL's solved placement and its alternatives (and the BETTER lines of the claim) for
+/// tests/run_cargo.py; asserts the comparison can fail: some alternative is strictly worse on the objective's terms.
+fn write_figures(cell: &str, solved: &Measured, alternatives: &[Measured]) {
     assert!(alternatives.iter().any(|a| a.wire() + a.gate() > solved.wire() + solved.gate()), "{}: no alternative is worse", solved.name);
+    let mut text = format!("SOLVED {}\n", solved.line());
+    text += &alternatives.iter().map(|a| format!("ALT {}\n", a.line())).collect::<String>();
+    text += &better_than_solved(solved, alternatives).iter().map(|b| format!("BETTER {b}\n")).collect::<String>();
+    let dir = repo().join("build/place/test_objective");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join(format!("{cell}.objective"));
+    let tmp = path.with_extension("objective.tmp");
+    std::fs::write(&tmp, text).unwrap();
+    std::fs::rename(&tmp, &path).unwrap();
 }
 
 #[test]
-fn pulsegen_solved_placement_is_no_worse_on_the_clock_nets() {
+fn pulsegen_placements_measured_on_the_clock_nets() {
     let (solved, alternatives) = pulsegen();
-    assert_no_alternative_is_better(solved, alternatives);
+    write_figures("orslice_pulsegen", solved, alternatives);
 }
 
 #[test]
-fn cdff_sh_solved_placement_is_no_worse_on_the_clock_nets() {
+fn cdff_sh_placements_measured_on_the_clock_nets() {
     let (solved, alternatives) = measured("orslice_cdff_sh");
-    assert_no_alternative_is_better(&solved, &alternatives);
+    write_figures("orslice_cdff_sh", &solved, &alternatives);
 }
 
 /// The comparison itself: pulsegen's no-objective answer passed as "solved" must be reported worse than the record.

@@ -85,12 +85,24 @@ inside the edge with a met1 tab over the rail, and the placement model keeps tra
 tab. The slice joins its bits' spines itself. The devices come from the hand-written CDL (`schematics/`); device order,
 orientation (diffusion sharing), gate connection, met1 track use and met2 columns are one constraint
 model (`crates/place`), minimising clock-net wire capacitance (met1/met2 area x tech area cap) and
-clocked gate poly first, then cell width.
+clocked gate poly first, then cell width, as the model prices them. On the drawn shapes that claim does not hold
+(issue 34, `crates/cells/tests/objective.rs`): with the devices of the proven-optimal records of orslice_pulsegen
+and orslice_cdff_sh kept in place and one clocked pMOS made to share its nMOS's poly (the decision the model's poly
+term prices), the drawn clock nets carry less wire (pulsegen 179.1-179.5 vs 184.1 aF, cdff_sh 64.3 vs 70.4 aF, met1
+and met2 area x the tech's area cap) and less clocked poly (-8100 nm2) at the same width. The model charges a shared
+gate 81,000 nm2 of extra poly where the drawing has 8,100 nm2 less (the pMOS gate pad becomes 150 nm wide poly), and
+misses the met1 landing and the longer met2 stack of a gate that does not share. Mending the objective changes every
+model hash, so every record is searched again and every cell and view changes; that was not done here. The list of
+unmet figures holds the row (brief.place.objective) with the measured figures; the measurement itself must pass
+(alternatives drawn and rule-checked, one strictly worse, a worse placement passed as solved reported worse).
 
 **Solver: OR-Tools CP-SAT** through its `sat_runner` binary (`/opt/or-tools/bin/sat_runner` on the image;
 the model is written as a CpModelProto text file by `crates/place/src/cp.rs`). The z3 crate was tried
 first: with the system libz3 it needed ~2 min for the 21-device CPSFF without proving optimality, and
-found no feasible answer at all for a 40-device cell within 10 minutes; CP-SAT proves the CPSFF optimum.
+found no feasible answer at all for a 40-device cell within 10 minutes. CP-SAT proves the optimum of its model for 12
+of the 16 library records (`optimal true`); for orslice_cpsff, cdff, chgdet and eq4 the record is the best answer
+found within the deterministic effort (`optimal false`), not a proven optimum (`grep -H '^optimal'
+crates/cells/placements/*.place`; the house stage checks these counts against the records).
 CP-SAT runs with one worker and a *deterministic* time limit, so the same source gives the same cell
 (and byte-identical GDS/LEF) on any machine. An infeasible model (e.g. a width cap too small) reports
 the constraint groups in conflict, from CP-SAT's assumptions.
