@@ -187,6 +187,9 @@ def drc_verdicts(res, views):
             return None
         return r
 
+    kset = res.pop("klayout set", None)
+    for (_, v), r in (kset.items() if isinstance(kset, dict) else ((("", v), kset) for v in views)):
+        res[f"klayout {v}"] = r
     drc = get("magic-drc")
     drc_n, kl_n = {}, {}
     if drc is not None:
@@ -222,7 +225,8 @@ def main():
     lay, pex = signoff.extract(gds, CELL, wd)
     sim = os.path.join(REPO, "sim", "run_slice.py")
     jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd))]
-    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in VIEWS]
+    # the kit's KLayout deck once over every view (flow/drc_set.py); drc_verdicts() reads it per view
+    jobs += [("klayout set", signoff.klayout_drc_set, ([(gds, v) for v in VIEWS], os.path.join(wd, "klayout_set"), 1, CELL))]
     jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8", wd))]
     jobs += [("planted", planted, (gds, info, wd))]
     jobs += [("func", tool, (sim, "func", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "7",

@@ -148,7 +148,8 @@ def main():
     step("extraction")
     lay, pex = signoff.extract(gds, CELL, wd)
     jobs = [("magic-drc", signoff.magic_drc, (gds, VIEWS, wd))]
-    jobs += [(f"klayout {v}", signoff.klayout_drc, (gds, v, wd, 1)) for v in VIEWS]
+    # the kit's KLayout deck once over every view (flow/drc_set.py); drc_verdicts() reads it per view
+    jobs += [("klayout set", signoff.klayout_drc_set, ([(gds, v) for v in VIEWS], os.path.join(wd, "klayout_set"), 1, CELL))]
     jobs += [("lvs", signoff.lvs, (lay, CELL, SCH, "slice8_det", wd))]
     jobs += [("planted", planted_open, (gds, info, wd))]
     jobs += [("func", run_slice.tool, (SIM, "func", "--netlist", pex, "--subckt", CELL, "--corner", "tt,ss", "--cycles", "40", "--seed", "7",
