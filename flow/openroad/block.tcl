@@ -10,6 +10,9 @@
 # (OpenRCX on the detailed routes), OUT/openroad.sdc (OpenROAD's write_sdc: what it placed and routed under),
 # OUT/drc.rpt. Prints "DRVS n", "UNROUTED n" and "OPENROAD_SCRIPT_ERROR: ..." on failure.
 set P $::env(FLOW_HOME)/platforms/sky130hd
+# Two threads whatever the machine: the pin access of our cells (each signal pin's port holds its whole net) is
+# most of the run (300 s on one core, 172 s on two), and one fixed count gives every machine the same result.
+set_thread_count 2
 set out $::env(OUT)
 set top $::env(TOP)
 if {[catch {
