@@ -8,9 +8,10 @@ usage: sim/characterize.py [--cells orslice_cpsff,...] [--corner tt,ss] [--out l
   default: every cell of sim/cells.json "library", corners tt and ss, writes
   lib/liberty/orslice__tt_025C_1v80.lib and lib/liberty/orslice__ss_100C_1v60.lib and lib/verilog/<cell>.v.
   --subset ci   characterize only a deterministic subset (tt; one input-slew row of every output table, which
-                also holds the pin capacitances and input/clock power; one related-pin-slew row of the
-                setup/hold tables and one min-pulse-width point; all leakage states). The decks of the subset
-                are the very decks of the full run, so its numbers are byte-identical to the full run's.
+                also holds the pin capacitances and input/clock power; all leakage states; for one flip-flop of
+                each family (CI_CONSTRAINT_CELLS) and the clock gate, one related-pin-slew row of the setup/hold
+                tables and one min-pulse-width point). The decks of the subset are the very decks of the full
+                run, so its numbers are byte-identical to the full run's.
   --check       compare against the committed Liberty instead of writing: every value that was (re)computed
                 must equal the committed text (after the fixed formatting); exit 1 on any difference.
   --merge       with --cells: write those cells into the Liberty files already in --out, keeping every other library
@@ -1219,6 +1220,13 @@ def run_sleep(c, corner, wd):
 
 
 # ---------------------------------------------------------------------------------------------- driver
+# The flip-flops whose constraint decks (setup/hold bisection, min pulse width) the ci subset re-runs: one of each
+# family's constraint code path (implicit pulse, conditional precharge, explicit pulse). Those decks are half the
+# subset's CPU (about 50 s each at tt on one core); the stage after it (tests/run_libtruth.py) checks every cell's
+# committed setup / hold and min pulse width at tt and ss against an independent bisection.
+CI_CONSTRAINT_CELLS = ("orslice_cpsff", "orslice_cdmff", "orslice_cdff")
+
+
 def subset_plan(c, subset):
     """Job list [(kind, index)] of a cell: 'con' (clock slew i, data slew j), 'mpw' i, 'arc' i, 'leak' 0.
     Longest first: constraint decks, then arc decks (slow slews first), then leakage."""
@@ -1255,7 +1263,8 @@ def subset_plan(c, subset):
         return ([("con", (i, j)) for i in range(nc) for j in range(nc)] + [("mpw", i) for i in range(nc)]
                 + [("arc", i) for i in reversed(range(ns))] + [("leak", 0)] + sl)
     if subset == "ci":
-        return [("con", (0, 0)), ("mpw", 0), ("arc", c["cap_slew_index"]), ("leak", 0)] + sl
+        con = [("con", (0, 0)), ("mpw", 0)] if c["name"] in CI_CONSTRAINT_CELLS else []
+        return con + [("arc", c["cap_slew_index"]), ("leak", 0)] + sl
     raise CharError(f"unknown --subset {subset} (have: ci)")
 
 

@@ -22,8 +22,9 @@ older than the orslice binary or the schematic.
     every combinational model (and the pulsegen's CLKDB) gives its function on every input state; the clock
     gate's model pulses exactly in the cycles enabled at the rising CLK.
   * The committed Liberty equals a regenerated one: sim/characterize.py --check. By default a deterministic
-    subset (--subset ci: tt; flip-flops: one input-slew row of every table incl. pin caps and pin power,
-    one clock-slew row of setup/hold, one min-pulse-width point, all leakage states; combinational cells:
+    subset (--subset ci: tt; flip-flops: one input-slew row of every table incl. pin caps and pin power, all
+    leakage states, and for orslice_cpsff, cdmff and cdff (one of each family: characterize.CI_CONSTRAINT_CELLS)
+    one clock-slew row of setup/hold and one min-pulse-width point; combinational cells:
     the cap_slew_index row of every table and all leakage states), because the full tt+ss run is too slow
     for every CI run. The subset's decks are the full run's decks, so its numbers must be byte-identical.
     CHAR_FULL=1 regenerates and compares everything (tt+ss). A planted fault (one committed value changed)
