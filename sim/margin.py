@@ -48,6 +48,12 @@ LOAD = "2f"          # on Q and on QB
 D_FALL = E1 + SAMPLE + 0.7e-9
 
 
+def covers(own, need):
+    """The margin gate (sim/margin.py, sim/pulse_margin.py): what the cell's own chain or generator makes (s) is wider
+    than the narrowest that captures (s); equal is not enough."""
+    return own > need
+
+
 def default_ramp(cell="orslice_cpsff"):
     """The 0-100 % ramp (s) of CELL's pin-capacitance slew (sim/cells.json): the margin benches' ramp."""
     with open(os.path.join(bench.SIM, "cells.json")) as f:
@@ -222,7 +228,7 @@ def main(argv=None):
         for o, qa, qb, okt in r["trials_raw"]:
             if abs(float(o) - r["lo"]) < 1e-15:
                 why = (" (there Q after the D=1 edge " f"{float(qa):.2f} V, after the D=0 edge {float(qb):.2f} V)")
-        good = own > mn
+        good = covers(own, mn)
         ok &= good
         print(f"{'PASS' if good else 'FAIL'} {head}: min overlap {mn * 1e12:.1f} ps "
               f"(captures at {r['hi'] * 1e12:.1f}, fails at {r['lo'] * 1e12:.1f}{why}), own overlap "

@@ -32,7 +32,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
-from margin import CAPTURED, D_FALL, LOAD, SAMPLE, default_ramp  # noqa: E402
+from margin import CAPTURED, D_FALL, LOAD, SAMPLE, covers, default_ramp  # noqa: E402
 
 PER = 8e-9
 E1, E2 = 1e-9, 9e-9
@@ -172,7 +172,7 @@ def main(argv=None):
         mn = r["hi"]
         for i, (_, g) in enumerate(gens):
             w = r["own"][i]
-            good = w > mn
+            good = covers(w, mn)
             ok &= good
             print(f"{'PASS' if good else 'FAIL'} {head}: min pulse {mn * 1e12:.1f} ps (fails at "
                   f"{r['lo'] * 1e12:.1f}), {g[1]} makes {w * 1e12:.1f} ps ({g[2]}), ratio {w / mn:.2f} "

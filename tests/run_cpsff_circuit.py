@@ -145,4 +145,11 @@ record(rc == 0 and "PASS ss" in out, "ss: own CLK/CLKDB overlap wider than the m
 rc, out = collect(jobs["short"])
 record(rc == 1 and "FAIL ss" in out, "planted fault: one-stage chain (short window) fails the margin check",
        next((ln for ln in out.splitlines() if ln.startswith(("PASS", "FAIL", "ERROR"))), out[-300:]))
+# the margin gate itself just past and just inside its limit (own overlap against the need, 1 ps either side)
+sys.path.insert(0, os.path.join(REPO, "sim"))
+import margin  # noqa: E402
+need = 261.7e-12
+for own, passes in ((need + 1e-12, True), (need, False), (need - 1e-12, False)):
+    record(margin.covers(own, need) == passes, f"margin gate: own {own * 1e12:.1f} ps against a need of "
+           f"{need * 1e12:.1f} ps -> {'passes' if passes else 'fails'}", f"covers: {margin.covers(own, need)}")
 finish()
