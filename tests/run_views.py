@@ -21,7 +21,8 @@ older than the orslice binary or the schematic.
     committed tt Liberty (a copy of orslice_cdmff.v with its CLK->Q rise doubled must differ) (issue 30);
     every combinational model (and the pulsegen's CLKDB) gives its function on every input state; the clock
     gate's model pulses exactly in the cycles enabled at the rising CLK.
-  * The committed Liberty equals a regenerated one: sim/characterize.py --check. By default a deterministic
+  * The committed Liberty equals a regenerated one: sim/characterize.py --check, for the cells of LIBERTY_SAMPLE
+    (the fresh-make stage does orslice_cpsff and orslice_xor2). By default a deterministic
     subset (--subset ci: tt; flip-flops: one input-slew row of every table incl. pin caps and pin power, all
     leakage states, and for orslice_cpsff, cdmff and cdff (one of each family: characterize.CI_CONSTRAINT_CELLS)
     one clock-slew row of setup/hold and one min-pulse-width point; combinational cells:
@@ -58,6 +59,13 @@ TECH_LEF = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platform
                         "sky130_fd_sc_hd.tlef")
 JOBS = int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
 FLOP = "orslice_cpsff"       # the flip-flop of BENCH=1 and of the shift-register checks
+# The cells whose ci Liberty subset this stage regenerates and compares (the 60-minute budget: the whole library's
+# took 946 s of a 2-core make test). The fresh-make stage regenerates orslice_cpsff's and orslice_xor2's in its fresh
+# copy (its `make views`); these cover every other kind of deck: the explicit-pulse flop (constraint bisection), the
+# clock gate, the sleepable flop (sleep decks), the split-input comparator and the pulse generator. Every cell's
+# Liberty is checked against an independent simulation by the libtruth stage, and its header's netlist hashes against
+# the files there; CHAR_FULL=1 regenerates every cell at both corners.
+LIBERTY_SAMPLE = ("orslice_cdff", "orslice_chgdet", "orslice_mt_cpsff", "orslice_eq4", "orslice_pulsegen")
 
 
 # ------------------------------------------------------------------------------------------- LEF
@@ -625,13 +633,14 @@ def main():
 
     full = bool(os.environ.get("CHAR_FULL"))
     corners = ["tt", "ss"] if full else ["tt"]
-    step(f"regenerating the Liberty ({'full, tt+ss' if full else 'subset ci: tt'}) of {len(cells)} cells and "
-         "comparing with lib/liberty/")
+    lcells = cells if full else [c for c in cells if c["name"] in LIBERTY_SAMPLE]
+    step(f"regenerating the Liberty ({'full, tt+ss' if full else 'subset ci: tt'}) of {len(lcells)} cells "
+         f"({', '.join(c['name'] for c in lcells)}) and comparing with lib/liberty/")
     t0 = time.monotonic()
     try:
-        raw, times, total = ch.characterize(cells, corners, None if full else "ci", None, os.path.join(WD, "char"),
+        raw, times, total = ch.characterize(lcells, corners, None if full else "ci", None, os.path.join(WD, "char"),
                                             log=lambda s: None)
-        diffs = ch.write_outputs(cells, corners, raw, LIBDIR, check=True)
+        diffs = ch.write_outputs(lcells, corners, raw, LIBDIR, check=True)
         record(not diffs, f"committed Liberty equals the regenerated {'files' if full else 'subset'}",
                f"{len(diffs)} differences" + (": " + "; ".join(diffs[:3]) if diffs else "")
                + f" [{total:.1f} s wall, {times['cpu']:.0f} s ngspice CPU, {len(raw)} ngspice jobs]")
@@ -641,13 +650,13 @@ def main():
         os.makedirs(planted)
         for lib in libs:
             shutil.copy(lib, planted)
-        fl = next(c for c in cells if c["name"] == FLOP)
+        fl = next(c for c in lcells if c["kind"] == "flop")
         tt = os.path.join(planted, ch.LIB_NAMES["tt"] + ".lib")
         txt = edit_table_value(open(tt).read(), fl["outs"][0], "cell_rise", fl["cap_slew_index"], 0,
                                lambda v: f"{float(v) + 0.0001:.4f}")
         with open(tt, "w") as f:
             f.write(txt)
-        pd = ch.write_outputs(cells, corners, raw, planted, check=True)
+        pd = ch.write_outputs(lcells, corners, raw, planted, check=True)
         record(len(pd) >= 1, "planted fault: one committed Liberty value changed by 0.1 ps -> comparison fails",
                pd[0] if pd else "not detected")
     except (ch.CharError, bench.BenchError) as e:
@@ -663,6 +672,7 @@ def main():
         except (bench.BenchError, KeyError, ValueError) as e:
             record(False, f"{c['name']}: arc re-simulation", str(e)[:300])
 
+    dcells = cells
     step("datasheets regenerate equal to the committed ones")
     dsd = os.path.join(WD, "datasheet")
 
@@ -671,8 +681,8 @@ def main():
                            cwd=REPO)
     # each datasheet runs its own ngspice benches (two corners at once): JOBS // 2 sheets at a time
     with ThreadPoolExecutor(max(1, JOBS // 2)) as ex:
-        runs = list(ex.map(sheet, [c["name"] for c in cells]))
-    for c, r in zip(cells, runs):
+        runs = list(ex.map(sheet, [c["name"] for c in dcells]))
+    for c, r in zip(dcells, runs):
         name = c["name"]
         committed = os.path.join(REPO, "reports", "datasheet", f"{name}.md")
         new = os.path.join(dsd, f"{name}.md")

@@ -179,7 +179,9 @@ extracted netlist, and the `views` stage then fails until the views are regenera
 `python3 sim/characterize.py` (tt+ss, all cells; `--results F.json` keeps the raw numbers,
 `--from-results` rewrites the files from them), `python3 flow/lef_lib.py`, `python3 sim/datasheet.py --cell X`.
 
-`tests/run_views.py` (35 checks) took 645 s wall / 845 s CPU with JOBS=3 on a machine at load ~25 (8 cores): the ci
+Earlier states of the views stage (each sentence names the library it measured; none is this commit's figure, which
+is the `views` line of `make test`'s stage times): `tests/run_views.py` (35 checks) took 645 s wall / 845 s CPU with
+JOBS=3 on a machine at load ~25 (8 cores): the ci
 Liberty subset 143 s, the datasheet re-runs (kit comparison at tt+ss, CPSFF overlap margin) ~460 s. A full tt+ss
 characterization of the four cells: CPSFF 1375 s ngspice CPU, the three XOR cells 668 s; the XOR results of two
 full runs are identical (CPSFF likewise: two full tt+ss runs gave identical results). With CDMFF and CDFF added
@@ -546,7 +548,20 @@ metal must not half-overlap the cell's own cut).
   `tests/run_models.py` (stage `models`) checks byte-identical waveforms with both at tt/ss/ff, and that the
   wrong corner differs. `ORSLICE_FULL_MODELS=1` loads the whole section.
 - `tests/run_all.sh` prints wall and CPU seconds per stage (on a shared machine wall time alone misleads).
-- Budget (60 min on 2 cores): `HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of cf5103a
+- The 60-minute budget on 2 cores (issue 31 made it a gate; see `make test`'s last stage times for this commit's
+  figures). What was done for it, none of it a check dropped: two stages run beside the others (`run_stage_bg`:
+  fresh-make from the start, on its own copy of the tree; libtruth after the cells stage, on the cells' extracted
+  netlists), so one stage's serial phases (a build, an extraction, a report) leave no core idle; the KLayout deck
+  runs once over a set of views instead of once per view (`flow/drc_set.py`: 48 cell views in 28 s, not 48 runs of
+  8-25 s); OpenROAD routes the block with two threads (the same DEF); one cargo build from scratch, not two (the
+  fresh-make stage's make runs with HOME empty). One check is now a sample: the views stage regenerates the ci
+  Liberty subset of five cells (cdff, chgdet, mt_cpsff, eq4, pulsegen; the fresh-make stage does cpsff and xor2),
+  not of all 16 (946 s of a 2-core run), and within it the constraint decks of cpsff, cdmff and cdff only; every
+  cell's committed Liberty is still checked entry by entry against an independent simulation (libtruth, tt and ss),
+  and its header's netlist hashes against the files. `CHAR_FULL=1 python3 tests/run_views.py` regenerates all.
+  Per-stage CPU of a stage run beside another is its own; a foreground stage's CPU can include a beside stage that
+  ended during it.
+- Budget (60 min on 2 cores), an earlier state: `HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of cf5103a
   (2026-12-17, with the stages of issue 15: house, guards, fresh-make, flops-circuit, slice-det, unmet-list, unmet):
   1633 passed, 0 failed and 73 of 163 rows of the list unmet, in 26.7 min wall (43 min CPU), the cargo build
   included, with four other cores busy. Stages (wall / CPU s): cells 337 / 660, views 251 / 442, slice-det 239 / 450,
