@@ -55,7 +55,8 @@ run_stage_bg() {   # name, command...
   bg_pid[$name]=$!
 }
 join_stage() {     # name
-  local name=$1 rc=1 wall=0 cpu=0 p f log="$LOGS/$name.log"
+  local name=$1
+  local rc=1 wall=0 cpu=0 p f log="$LOGS/$name.log"
   wait "${bg_pid[$name]}"
   [ -f "$LOGS/.$name.rc" ] && read -r rc wall < "$LOGS/.$name.rc"
   [ -f "$LOGS/.$name.times" ] && cpu=$(tail -n 1 "$LOGS/.$name.times" | awk '{ s = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); s += a[1] * 60 + a[2] } printf "%d", s }')

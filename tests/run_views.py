@@ -640,7 +640,9 @@ def main():
     try:
         raw, times, total = ch.characterize(lcells, corners, None if full else "ci", None, os.path.join(WD, "char"),
                                             log=lambda s: None)
-        diffs = ch.write_outputs(lcells, corners, raw, LIBDIR, check=True)
+        # the sample's groups regenerated, every other cell kept from the committed file (as `make views --cells`)
+        merge = None if full else cfg
+        diffs = ch.write_outputs(lcells, corners, raw, LIBDIR, check=True, merge=merge)
         record(not diffs, f"committed Liberty equals the regenerated {'files' if full else 'subset'}",
                f"{len(diffs)} differences" + (": " + "; ".join(diffs[:3]) if diffs else "")
                + f" [{total:.1f} s wall, {times['cpu']:.0f} s ngspice CPU, {len(raw)} ngspice jobs]")
@@ -656,7 +658,7 @@ def main():
                                lambda v: f"{float(v) + 0.0001:.4f}")
         with open(tt, "w") as f:
             f.write(txt)
-        pd = ch.write_outputs(lcells, corners, raw, planted, check=True)
+        pd = ch.write_outputs(lcells, corners, raw, planted, check=True, merge=merge)
         record(len(pd) >= 1, "planted fault: one committed Liberty value changed by 0.1 ps -> comparison fails",
                pd[0] if pd else "not detected")
     except (ch.CharError, bench.BenchError) as e:
