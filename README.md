@@ -2,7 +2,7 @@
 
 ```
 make         # build every cell and view from source (fetches crates via cargo; checks the image's EDA tools and OR-Tools)
-make test    # run every test (the stages of tests/run_all.sh; about 50 min on 2 cores: 2957 s on a fresh clone, 2026-12-17, the libtruth stage 465 s of it), then the unmet figures
+make test    # run every test (the stages of tests/run_all.sh), then the unmet figures; a run past 60 minutes fails (see "The 60-minute budget")
 make release # tag v<version>: refused while the list holds a row
 ```
 `make` is `make cells` (every layout into build/: PCell sweep, rule cases, the 16 library cells with their tap and
@@ -548,8 +548,15 @@ metal must not half-overlap the cell's own cut).
   `tests/run_models.py` (stage `models`) checks byte-identical waveforms with both at tt/ss/ff, and that the
   wrong corner differs. `ORSLICE_FULL_MODELS=1` loads the whole section.
 - `tests/run_all.sh` prints wall and CPU seconds per stage (on a shared machine wall time alone misleads).
-- The 60-minute budget on 2 cores (issue 31 made it a gate; see `make test`'s last stage times for this commit's
-  figures). What was done for it, none of it a check dropped: two stages run beside the others (`run_stage_bg`:
+- The 60-minute budget on 2 cores is NOT met on this machine (an 8-vCPU Xeon VM at 2.0 GHz): a fresh clone's
+  `CI=true HOME=<empty> taskset -c 0,1 bash .ci/run` of cba94a4 (this commit's stages, 2026-12-17) took 4304 s to the
+  end of its views stage (cargo to xor-circuit 9.4 min, cells 12.9, damage 4.3, kit-xor 0.7, block 9.0, slice 10.5,
+  slice-det 12.8, views 12.2, with fresh-make and libtruth beside them), about 73 min in all: the 60-minute gate
+  (issue 31) fails such a run, and the row brief.ci.time stays unmet. On all 8 cores the same run ends well inside
+  the budget (the closing figures of `make test`); the earlier measurements below were made on faster machines
+  (2957 s for c1fce8a, 2026-12-17). The budget's cost is in the simulations every claim rests on (the cells' tt and
+  ss runs, the slices', the datasheets' benches, the independent Liberty check); beyond the one sample named below,
+  cutting them to fit was not done. What was done for it, none of it a check dropped: two stages run beside the others (`run_stage_bg`:
   fresh-make from the start, on its own copy of the tree; libtruth after the cells stage, on the cells' extracted
   netlists), so one stage's serial phases (a build, an extraction, a report) leave no core idle; the KLayout deck
   runs once over a set of views instead of once per view (`flow/drc_set.py`: 48 cell views in 28 s, not 48 runs of
