@@ -654,7 +654,7 @@ def main():
             shutil.copy(lib, planted)
         fl = next(c for c in lcells if c["kind"] == "flop")
         tt = os.path.join(planted, ch.LIB_NAMES["tt"] + ".lib")
-        txt = edit_table_value(open(tt).read(), fl["outs"][0], "cell_rise", fl["cap_slew_index"], 0,
+        txt = edit_table_value(open(tt).read(), fl["outs"][0], "cell_rise", fl["cap_slew_index"], 0, cell=fl["name"], fn=
                                lambda v: f"{float(v) + 0.0001:.4f}")
         with open(tt, "w") as f:
             f.write(txt)
@@ -761,12 +761,16 @@ def merge_keeps_cells():
             record(False, f"--merge rewrites {os.path.basename(path)}", str(e)[:300])
 
 
-def edit_table_value(text, pin, table, row_i, col_j, fn):
-    """Liberty text with one element of a pin's (first) table replaced by fn(old text); nothing else changes."""
+def edit_table_value(text, pin, table, row_i, col_j, fn, cell=None):
+    """Liberty text with one element of a pin's (first) table replaced by fn(old text); nothing else changes. CELL:
+    the pin of that cell's group (default: the file's first pin of that name)."""
     lines = text.split("\n")
     in_pin = in_tab = False
     row = -1
+    start = 0 if cell is None else next(n for n, ln in enumerate(lines) if ln.strip().startswith(f'cell ("{cell}")'))
     for n, ln in enumerate(lines):
+        if n < start:
+            continue
         s = ln.strip()
         if s.startswith(f'pin ("{pin}")'):
             in_pin = True
