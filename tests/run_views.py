@@ -562,12 +562,16 @@ def arc_check(c, lib_text):
     pin, timing = arc_key(c)
     what = (f"{c['name']} {timing[0]}->{pin} {ca['table']}{' (' + ca['sense'] + ')' if 'sense' in ca else ''} tt at "
             f"slew {c['slews'][si]} ns, load {c['loads'][lj]} pF")
-    record(ok, f"re-simulated {what} within {ARC_TOL:.0%} of the Liberty",
+    record(ok, f"re-simulated {what} within {ARC_TOL * 100:g} % of the Liberty",
            f"simulated {meas * 1e3:.1f} ps, Liberty {v * 1e3:.1f} ps ({(v / meas - 1) * 100:+.1f} % of the simulation)")
+    # planted fault: the value halved in a copy of the Liberty must fail the same check
+    ok2, v2 = arc_within(arc_copy(lib_text, c, v / 2), c, meas, si, lj)
+    record(not ok2, f"planted fault: {c['name']} Liberty delay halved -> the {ARC_TOL * 100:g} % check fails",
+           f"Liberty copy {v2 * 1e3:.1f} ps vs simulated {meas * 1e3:.1f} ps")
     # c-gates: the same gate on copies just past and just inside it, on each side
     for factor, passes in ARC_GATE_CASES.items():
         ok2, v2 = arc_within(arc_copy(lib_text, c, factor * meas), c, meas, si, lj)
-        record(ok2 == passes, f"c-gates: {c['name']} Liberty arc {factor:g}x the simulation -> the {ARC_TOL:.0%} check "
+        record(ok2 == passes, f"c-gates: {c['name']} Liberty arc {factor:g}x the simulation -> the {ARC_TOL * 100:g} % check "
                + ("passes" if passes else "fails"),
                f"Liberty copy {v2 * 1e3:.2f} ps vs simulated {meas * 1e3:.2f} ps: {'within' if ok2 else 'outside'}")
 
