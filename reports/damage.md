@@ -22,7 +22,7 @@ Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of fresh
 - cdff contact: licon (1115,2490;1285,2660) removed (the only contact of its poly). LVS: Netlists do not match.
 - cdff cut: li1 box (2075,405;2245,2195) of net c1 cut at (2075,1215;2245,1385); rule-clean. LVS: Netlists do not match.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
 - cdff lef-pin: undamaged: 44 rects pass; pin CLK moved 670 nm right: orslice_cdff pin CLK li1 (2505 2410 2675 2740) nm: 56100 nm2 not on drawn li1
-- cdff liberty: re-simulated 399.6 ps: committed 399.3 ps within 10 %, halved 199.6 ps rejected
+- cdff liberty: re-simulated 399.6 ps: committed 399.3 ps within 10 %, halved 199.7 ps rejected
 - cdff spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - cdff swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: not run (LVS caught it; DAMAGE_SIM=all runs it)
 - cdff_sh contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
@@ -40,7 +40,7 @@ Made by `tests/run_damage.py` (stage `damage` of `make test`) on copies of fresh
 - cdmff_sh contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
 - cdmff_sh cut: li1 box (8315,405;8485,2195) of net a2 cut at (8315,1215;8485,1385); rule-clean. LVS: Netlists do not match.; sim: none for kind sh
 - cdmff_sh lef-pin: undamaged: 39 rects pass; pin CLK moved 670 nm right: orslice_cdmff_sh pin CLK li1 (8745 2410 8915 2740) nm: 56100 nm2 not on drawn li1
-- cdmff_sh liberty: re-simulated 547.2 ps: committed 547.5 ps within 10 %, halved 273.7 ps rejected
+- cdmff_sh liberty: re-simulated 547.2 ps: committed 547.5 ps within 10 %, halved 273.8 ps rejected
 - cdmff_sh spacing: li1 box (445,2465;615,2815) at 120 nm. Magic 4 errors (4 li.3 at the gap), KLayout 1 (1 li.3 at the gap)
 - cdmff_sh swap: D <-> CLK (8 labels). LVS: Top level cell failed pin matching.; sim: none for kind sh
 - chgdet contact: licon (875,2490;1045,2660) removed (the only contact of its poly). LVS: Netlists do not match.
