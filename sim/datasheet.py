@@ -44,8 +44,9 @@ def png(c, out):
 
 
 def margin_ramp_ps(c):
-    """The margin benches' 0-100 % ramp (ps) for cell spec C: its pin-capacitance slew (20-80 %) / 0.6."""
-    return c["slews"][c["cap_slew_index"]] / 0.6 * 1e3
+    """sim/margin.py's ramp for cell spec C, in ps (its --ramp)."""
+    import margin
+    return margin.ramp(c) * 1e12
 
 
 def margin_setup(c):

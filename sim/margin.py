@@ -54,11 +54,16 @@ def covers(own, need):
     return own > need
 
 
+def ramp(spec):
+    """The margin benches' 0-100 % ramp (s) for a cell's sim/cells.json entry SPEC: its pin-capacitance slew
+    (20-80 %, ns) / 0.6."""
+    return spec["slews"][spec["cap_slew_index"]] * 1e-9 / 0.6
+
+
 def default_ramp(cell="orslice_cpsff"):
-    """The 0-100 % ramp (s) of CELL's pin-capacitance slew (sim/cells.json): the margin benches' ramp."""
+    """ramp() of CELL's sim/cells.json entry."""
     with open(os.path.join(bench.SIM, "cells.json")) as f:
-        c = json.load(f)["cells"][cell]
-    return c["slews"][c["cap_slew_index"]] * 1e-9 / 0.6
+        return ramp(json.load(f)["cells"][cell])
 
 
 def deck(a, corner, cx, cf):
@@ -188,7 +193,8 @@ def main(argv=None):
         if a.cut or a.override:
             node = a.clkdb_node.split(".")
             if len(node) != 2 or node[0].lower() != "xf":
-                raise bench.BenchError(f"--cut: --clkdb-node {a.clkdb_node} is not a net of the full cell itself (xf.NET)")
+                raise bench.BenchError(f"--cut / --override: --clkdb-node {a.clkdb_node} is not a net of the full cell "
+                                       "itself (xf.NET)")
             a.xclk = list(bench.cut_nets(a.full[0], a.full[1], [node[1]], a.workdir or bench.tmpdir("margin_cut_"),
                                          keep_drivers=a.override))
             a.ports_xclk = a.ports_xclk or a.ports_full     # the same cell: the same ties

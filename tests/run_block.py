@@ -598,6 +598,30 @@ def slack_gate_cases(base, spefs, n_jobs):
                    + f"; {'pass' if ok else 'FAIL'}: " + ("; ".join(lines) or "no violation"))
 
 
+# The README's sentence of the routed block's slacks (issue 34: a figure the landed build does not print is a defect)
+README_SLACKS = re.compile(r"Routed \(98 um die\), under the timing spec.*?tt setup / hold ([-+][\d.]+) /\s+([-+][\d.]+) ns, "
+                           r"ss ([-+][\d.]+) / ([-+][\d.]+) ns", re.S)
+
+
+def readme_slacks(verdicts, readme=None):
+    """The README's tt / ss setup and hold slacks against this run's verdicts (to 3 decimals), and a copy of the
+    README with one figure changed, which must differ."""
+    text = readme if readme is not None else open(os.path.join(REPO, "README.md")).read()
+    got = [f"{getattr(verdicts[c], k)[0]:+.3f}" if c in verdicts and getattr(verdicts[c], k) else "?"
+           for c in ("tt", "ss") for k in ("setup", "hold")]
+
+    def stated(t):
+        m = README_SLACKS.search(t)
+        return list(m.groups()) if m else None
+    said = stated(text)
+    record(said == got, "README: the routed block's slacks it states are this run's",
+           f"README {said}, this run tt setup / hold {got[0]} / {got[1]}, ss {got[2]} / {got[3]} ns")
+    if said:
+        m = README_SLACKS.search(text)
+        bad = text[:m.start(1)] + (f"{float(got[0]) + 0.001:+.3f}" if got[0] != "?" else "+9.999") + text[m.end(1):]
+        record(stated(bad) != got, "planted: a README copy with one slack changed -> differs", f"copy {stated(bad)}")
+
+
 def corner_spefs(wd):
     """{Liberty corner: the SPEF of the RC corner the spec pairs it with} of the routed block in WD."""
     return {c: os.path.join(wd, f"{TOP}.{cn.rc}.spef") for c, cn in block_signoff.spec().corners.items()}
@@ -825,6 +849,7 @@ def main():
         slack_gate_cases(verdicts, spefs, n_jobs)
         step("timing spec: what OpenROAD and OpenSTA applied against tests/cases/block_timing.toml, and its planted copies")
         spec_readback(verdicts, wd, n_jobs)
+    readme_slacks(verdicts)
     missing_lib = sorted({n for c in no_lib for n in no_lib[c]})
     target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
            "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or

@@ -13,18 +13,18 @@
     Makefile source running `diff` (diffutils, not on the list). deps.sh run with HOME
     empty passes and installs nothing on this machine (the dpkg database before and after is compared); `make` with
     HOME empty is run by tests/run_fresh_make.py.
+(c) The README's solver sentence (issue 34): the number of placement records CP-SAT proved optimal, of all, equals
+    crates/cells/placements/*.place's; a copy of the records with one decision flipped must differ.
 """
 import ast
 import os
 import re
 import shutil
-import time
 
 from checks import REPO, empty_home_env, finish, record, step
 import guards
 
 WD = os.path.join(REPO, "build", "house")
-JOBS = os.environ.get("JOBS") or "2"
 IGNORED = ("*.spef", "*.def", "*.log")
 TRACKED_DIRS = ("tests/cases", "tests/fixtures")
 PLANTED_CMD, PLANTED_PKG = "diff", "diffutils"   # a command every Debian has (Priority: required) and we never run
@@ -479,10 +479,11 @@ def check_solver_claim():
     record(stated == real, "README: the proven-optimal placement records it counts are the records'",
            f"README {stated}, records {real} (optimal true, of all)")
     # planted: one record more proven than the README says must differ
-    one = next(f for f, t in records.items() if re.search(r"^optimal false$", t, re.M))
-    planted = dict(records, **{one: re.sub(r"^optimal false$", "optimal true", records[one], flags=re.M)})
+    one = sorted(records)[0]
+    flip = {"optimal false": "optimal true", "optimal true": "optimal false"}
+    planted = dict(records, **{one: re.sub(r"^optimal (true|false)$", lambda m: flip[m.group(0)], records[one], flags=re.M)})
     got = optimal_counts(readme, planted)
-    record(got[0] != got[1], f"planted: {one} proven optimal in a copy of the records -> the README's count differs",
+    record(got[0] != got[1], f"planted: {one}'s optimal flag flipped in a copy of the records -> the README's count differs",
            f"README {got[0]}, records {got[1]}")
 
 
