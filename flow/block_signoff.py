@@ -119,7 +119,7 @@ def checked_constraints(constraints, spec_path=None):
     return c
 
 
-def sta_tcl(netlist, top, lib, spef, c, case, derate, applied):
+def sta_tcl(netlist, top, lib, spef, c, case, derate, applied, propagated=False):
     """The OpenSTA script: inputs (each failure a SIGNOFF_INPUT_ERROR line), constraints and derates (the spec's SDC,
     timing_spec.sdc), then the reports: what OpenSTA applied (its write_sdc into APPLIED, the library it linked, the
     design's ports), worst setup and hold slack with their endpoints, the clock net's load, the design-rule report
@@ -128,7 +128,8 @@ def sta_tcl(netlist, top, lib, spef, c, case, derate, applied):
               ("link", f"link_design {{{top}}}")]
     if spef:
         inputs.append(("spef", f"read_spef {{{spef}}}"))
-    inputs.append(("constraints", timing_spec.sdc(c, derate)))
+    # propagated: the clock's own net delays instead of the spec's ideal clock (what the spec does not hold, measured)
+    inputs.append(("constraints", timing_spec.sdc(c, derate) + ("\nset_propagated_clock [all_clocks]" if propagated else "")))
     text = "".join(f'if {{[catch {{\n{body}\n}} err]}} {{ puts "SIGNOFF_INPUT_ERROR {what}: $err"; exit 2 }}\n'
                    f'puts "SIGNOFF_DONE {what}"\n' for what, body in inputs)
     # the design's worst slack (ns, to 1 fs: a planted case just past zero reads as such) and the endpoint of its
@@ -177,7 +178,7 @@ def _input_error(out, lib, netlist, spef, top, black_boxes):
 
 
 def run_sta(netlist, top, corner, spef=None, constraints=None, workdir=None, case=None, black_boxes=(), lib=None,
-            derate=None, spec_path=None):
+            derate=None, spec_path=None, propagated=False):
     """OpenSTA on NETLIST at CORNER under CONSTRAINTS (default: the spec's) and DERATE (default: the spec corner's;
     {}: none); returns (output, log path, applied SDC path). Raises InputError for bad input, signoff.SignoffError
     when the tool cannot run (a hang guard that fires: signoff.SignoffHang)."""
@@ -197,7 +198,7 @@ def run_sta(netlist, top, corner, spef=None, constraints=None, workdir=None, cas
     if os.path.exists(applied):
         os.remove(applied)
     with open(tcl, "w") as f:
-        f.write(sta_tcl(netlist, top, lib, spef, c, case or corner, derate, applied))
+        f.write(sta_tcl(netlist, top, lib, spef, c, case or corner, derate, applied, propagated))
     _, out = signoff._run([signoff._tool("sta"), "-no_init", "-no_splash", "-exit", tcl], wd, "openroad", log=log,
                           what=f"sta {top} {corner}")
     err = _input_error(out, lib, netlist, spef, top, set(black_boxes))
@@ -245,11 +246,13 @@ def verdict_of(out, corner, c, where, case=None, black_boxes=(), lib=None, spec_
 
 
 def sign_off(netlist, top, corner, spef=None, constraints=None, workdir=None, black_boxes=(), case=None, lib=None,
-             derate=None, spec_path=None):
+             derate=None, spec_path=None, propagated=False):
     """The Verdict of NETLIST (module TOP) at CORNER (a corner of the spec), with SPEF if given (else pin loads only),
-    against the spec's Liberty of CORNER or the file LIB, under CONSTRAINTS and DERATE (run_sta's defaults)."""
+    against the spec's Liberty of CORNER or the file LIB, under CONSTRAINTS and DERATE (run_sta's defaults);
+    propagated: the clock timed through its own net (not the spec's ideal clock)."""
     c = checked_constraints(spec(spec_path).constraints if constraints is None else constraints, spec_path)
-    out, log, applied = run_sta(netlist, top, corner, spef, c, workdir, case, black_boxes, lib, derate, spec_path)
+    out, log, applied = run_sta(netlist, top, corner, spef, c, workdir, case, black_boxes, lib, derate, spec_path,
+                                propagated)
     v = verdict_of(out, corner, c, os.path.relpath(log, REPO), case, black_boxes, lib, spec_path)
     return v._replace(sdc=applied)
 

@@ -14,6 +14,12 @@ usage: sim/characterize.py [--cells orslice_cpsff,...] [--corner tt,ss] [--out l
                 run, so its numbers are byte-identical to the full run's.
   --check       compare against the committed Liberty instead of writing: every value that was (re)computed
                 must equal the committed text (after the fixed formatting); exit 1 on any difference.
+  --verify      with --check (no --subset): every value of every table of the cells at the corners, at a fraction
+                of a full run's cost: every output-table, power, capacitance, leakage and sleep deck runs again
+                (byte-equal values), and every setup, hold and min pulse width is verified at its committed value
+                instead of bisected: each probe must pass VERIFY_UP (2.5 ps) above it, and one probe of the entry
+                must fail its bisection's final width (0.73 ps; min pulse width 0.37 ps) + 2.5 ps below it (4
+                transients a job, not 15). A committed constraint is so held to about 5 ps.
   --merge       with --cells: write those cells into the Liberty files already in --out, keeping every other library
                 cell's group and header line there unchanged (flow/regen_views.py --cells).
   --cells X     also works for kit cells in sim/cells.json (e.g. sky130_fd_sc_hd__dfxtp_1, a sanity check of
@@ -81,6 +87,12 @@ DEGRADE = 1.10        # constraint pass: CLK->Q at most 10 % above the relaxed v
 CON_RANGE = (-3e-9, 3e-9)   # setup / hold bisection bracket (s)
 MPW_HI = 3e-9
 RES = 1e-12           # bisection resolution (s)
+# verifying a committed constraint (--verify): a probe VERIFY_UP above the committed value must pass, and one its
+# bisection's final width + VERIFY_UP below it must fail. The verifying transients hold the probes at other points
+# than the bisection's did, and a probe's pass / fail point moves with them (the shared time steps): over all 900
+# committed entries (2026-12-18) it lay within 1.0 ps above and 1.5 ps + the final width below the bisected value
+# (0.1 ps failed 45 entries). 2.5 ps covers that; a constraint moved by 5 ps or more fails.
+VERIFY_UP = 2.5e-12
 
 
 KINDS = ("flop", "comb", "gen", "cg")
@@ -821,7 +833,11 @@ def enable_ties(c, dp):
     return res
 
 
-def con_deck(c, corner, ci, dj):
+def con_deck(c, corner, ci, dj, claims=None):
+    """The constraint deck of clock slew ci, data slew dj (dj None: min pulse width). claims: {probe name: a value (s)}
+    to verify instead of bisecting (the committed Liberty's): after the reference and bracket transients, one
+    transient with every probe at its claim + VERIFY_UP (must pass) and one at its claim - (its bisection's final
+    width + VERIFY_UP) (must fail where the claim is that probe's bound): 4 transients, not 15."""
     vdd = bench.CORNERS[corner]["vdd"]
     cg = c["kind"] == "cg"
     if cg:
@@ -925,6 +941,22 @@ def con_deck(c, corner, ci, dj):
             C.append(f"let ok{phase.lower()}_{p.name} = ok_{p.name}")
             C.append(f"echo {phase} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
         C.append("destroy all")
+    if claims is not None:
+        for phase, sign in (("VP", 1), ("VF", -1)):
+            for p in probes:
+                x = claims[p.name] + (VERIFY_UP if sign > 0 else -(final_width(p, n_iter) + VERIFY_UP))
+                C.append(f"let x_{p.name} = {x:.6e}")
+                C += set_sources(p)
+            C.append(tran)
+            for p in probes:
+                C += measure(p)
+                C.append(f"let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})")
+                C.append(f"echo {phase} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
+            C.append("destroy all")
+        for p in probes:
+            C.append(f"echo RES {p.name} $&okhi_{p.name} $&oklo_{p.name} $&ref_{p.name}")
+        C += [".endc", ".end"]
+        return "\n".join(L + C) + "\n", probes
     for p in probes:
         C.append(f"let lo_{p.name} = {p.lo:.6e}")
         C.append(f"let hi_{p.name} = {p.hi:.6e}")
@@ -950,17 +982,29 @@ def con_deck(c, corner, ci, dj):
     return "\n".join(L + C) + "\n", probes
 
 
-def run_con(c, corner, ci, dj, wd):
-    deck, probes = con_deck(c, corner, ci, dj)
-    name = f"con_{c['name']}_{corner}_{ci}_{'mpw' if dj is None else dj}"
+def final_width(p, n_iter):
+    """Width (s) of a probe's bisection interval after n_iter halvings: its bound lies within it."""
+    return (p.hi - p.lo) / 2 ** n_iter
+
+
+def run_con(c, corner, ci, dj, wd, claims=None):
+    """Bisects every probe of the job to its bound; with claims ({probe name: value in ns}) verifies them instead:
+    each probe's "value" is then its claim and its "verify" says whether it passed just above the claim ("above")
+    and failed just below it ("below"); con_verdicts judges the Liberty entries from them."""
+    deck, probes = con_deck(c, corner, ci, dj, None if claims is None else
+                            {p: v * 1e-9 for p, v in claims.items()})
+    name = f"con{'v' if claims is not None else ''}_{c['name']}_{corner}_{ci}_{'mpw' if dj is None else dj}"
     out, log = run_deck(deck, wd, name)
     num = r"([-+0-9.eE]+)"
     hi = {m[0]: m for m in re.findall(rf"^HI (\S+) {num} {num} {num} {num} {num}", out, re.M)}
     lo = {m[0]: m for m in re.findall(rf"^LO (\S+) {num} {num} {num} {num} {num}", out, re.M)}
     rs = {m[0]: m for m in re.findall(rf"^RES (\S+) {num} {num} {num}", out, re.M)}
+    vp = {m[0]: m for m in re.findall(rf"^VP (\S+) {num} {num} {num} {num} {num}", out, re.M)}
+    vf = {m[0]: m for m in re.findall(rf"^VF (\S+) {num} {num} {num} {num} {num}", out, re.M)}
     errs, res = [], {}
     for p in probes:
-        if p.name not in hi or p.name not in lo or p.name not in rs:
+        if p.name not in hi or p.name not in lo or p.name not in rs or (
+                claims is not None and (p.name not in vp or p.name not in vf)):
             errs.append(f"{p.name}: no result (see {log})")
             continue
         if float(hi[p.name][5]) != 1:
@@ -972,9 +1016,18 @@ def run_con(c, corner, ci, dj, wd):
             errs.append(f"{p.name} ({p.kind} {p.cdir}): passes even at x = {p.lo * 1e9:.2f} ns; bracket too small; see {log}")
             continue
         # lo passing (only a min pulse width): the ramp itself is the limit; the kit reports the same
-        val = p.lo if lo_ok else float(rs[p.name][2])
+        if claims is not None and not lo_ok:
+            val = claims[p.name] * 1e-9
+        else:
+            val = p.lo if lo_ok else float(rs[p.name][2])
         res[p.name] = {"kind": p.kind, "dir": p.cdir, "value": val * 1e9, "ref": float(rs[p.name][3]) * 1e9,
                        "at_ramp": lo_ok}
+        if claims is not None:
+            res[p.name]["claim"] = claims[p.name]
+        if claims is not None and not lo_ok:
+            res[p.name]["verify"] = {"claim": claims[p.name], "above": float(vp[p.name][5]) == 1,
+                                     "below": float(vf[p.name][5]) == 1,
+                                     "x_above": float(vp[p.name][1]) * 1e9, "x_below": float(vf[p.name][1]) * 1e9}
         if getattr(p, "pin", None):
             res[p.name]["pin"] = p.pin
     if errs:
@@ -1268,10 +1321,11 @@ def subset_plan(c, subset):
     raise CharError(f"unknown --subset {subset} (have: ci)")
 
 
-def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print, reuse=None):
+def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print, reuse=None, claims=None):
     """Runs every job of the plan in a pool of `jobs` ngspice processes. `reuse`: raw results of an earlier run
-    of the same netlists (load_results) whose jobs are taken as they are instead of being run again. On a
-    failure the CharError carries the finished jobs as .partial."""
+    of the same netlists (load_results) whose jobs are taken as they are instead of being run again. `claims`:
+    {(cell, corner, kind, i): {probe: ns}}: the constraint jobs verify those values instead of bisecting (run_con).
+    On a failure the CharError carries the finished jobs as .partial."""
     # one thread per ngspice process: the pool already fills the cores, and OpenMP threads of many
     # processes only fight each other
     os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -1285,10 +1339,11 @@ def characterize(cells, corners, subset=None, jobs=None, wd=None, log=print, reu
             for kind, i in subset_plan(c, subset):
                 if (c["name"], corner, kind, i) in reuse:
                     continue
+                cl = None if claims is None else claims[(c["name"], corner, kind, i)] if kind in ("con", "mpw") else None
                 if kind == "con":
-                    work.append(((c["name"], corner, kind, i), run_con, (c, corner, i[0], i[1], wd)))
+                    work.append(((c["name"], corner, kind, i), run_con, (c, corner, i[0], i[1], wd, cl)))
                 elif kind == "mpw":
-                    work.append(((c["name"], corner, kind, i), run_con, (c, corner, i, None, wd)))
+                    work.append(((c["name"], corner, kind, i), run_con, (c, corner, i, None, wd, cl)))
                 elif kind == "arc":
                     work.append(((c["name"], corner, kind, i), run_arc, (c, corner, i, wd)))
                 elif kind == "comb":
@@ -1483,14 +1538,132 @@ def kept_library(cfg, cells, path):
     return out
 
 
+def con_groups(c, corner):
+    """{(kind, i): {probe name: group}} over a cell's constraint jobs ('con', 'mpw'): the probes whose bounds one
+    Liberty entry holds (assemble keeps the larger of them) share a group."""
+    out = {}
+    for kind, i in subset_plan(c, None):
+        if kind not in ("con", "mpw"):
+            continue
+        ci, dj = (i if kind == "con" else (i, None))
+        _, probes = con_deck(c, corner, ci, dj)
+        out[(kind, i)] = {p.name: ("mpw", p.cdir, ci) if dj is None else
+                          (getattr(p, "pin", None), f"{p.kind}_{p.cdir}", ci, dj) for p in probes}
+    return out
+
+
+SENTINEL = 1000.0     # con_claims: group k is written as SENTINEL + k, a value no constraint can hold
+
+
+def con_claims(cells, corner, lib_path):
+    """The committed Liberty's value of every constraint probe of the cells: {(cell, kind, i): {probe: ns}} and
+    {(cell, kind, i, probe): Liberty key}. Found by writing the cells' Liberty with each entry a sentinel (what
+    assemble and the writer do with a probe's value, nothing restated here) and reading the committed value there."""
+    groups, raw = {}, {}
+    for c in cells:
+        for (kind, i), probes in con_groups(c, corner).items():
+            res = {}
+            for pn, g in probes.items():
+                k = groups.setdefault((c["name"], g), len(groups))
+                res[pn] = {"kind": g[1].split("_")[0] if g[0] != "mpw" else "mpw", "dir": g[1].split("_")[-1]
+                           if g[0] != "mpw" else g[1], "value": SENTINEL + k, "ref": 0.0, "at_ramp": False, "pin": g[0]}
+            raw[(c["name"], corner, kind, i)] = res
+    flat = liberty.flatten(library_text(cells, corner, raw))
+    where = {}
+    for key, v in flat.items():
+        try:
+            x = float(v)
+        except ValueError:
+            continue
+        if "/values[" in key and x >= SENTINEL and x == int(x):
+            where.setdefault(int(x - SENTINEL), []).append(key)
+    try:
+        with open(lib_path) as f:
+            committed = liberty.flatten(f.read())
+    except (OSError, ValueError) as e:
+        raise CharError(f"{os.path.relpath(lib_path, REPO)}: {e}")
+    claims, keys = {}, {}
+    for (cn, kind, i), res in ((k[:1] + k[2:], v) for k, v in raw.items()):
+        for pn, r in res.items():
+            ks = where.get(int(r["value"] - SENTINEL))
+            if not ks or len(ks) != 1:
+                raise CharError(f"{cn} {kind} {i} {pn}: its Liberty entry was not found once in the written file")
+            if ks[0] not in committed:
+                raise CharError(f"{os.path.relpath(lib_path, REPO)}:1: no {ks[0]}")
+            try:
+                claims.setdefault((cn, kind, i), {})[pn] = float(committed[ks[0]])
+            except ValueError:
+                raise CharError(f"{os.path.relpath(lib_path, REPO)}:1: {ks[0]} is {committed[ks[0]]!r}, not a number")
+            keys[(cn, kind, i, pn)] = ks[0]
+    return claims, keys
+
+
+def con_verdicts(cells, corner, raw, keys, lib_path):
+    """Differences found by verifying (run_con with claims): for each Liberty entry, every probe it holds must pass
+    just above the committed value, and one of them must fail just below it (unless a probe's bound is its ramp,
+    which the text comparison checks exactly)."""
+    entries = {}
+    for (cn, cor, kind, i), res in raw.items():
+        if cor != corner or kind not in ("con", "mpw"):
+            continue
+        for pn, r in res.items():
+            entries.setdefault(keys[(cn, kind, i, pn)], []).append((pn, r))
+    diffs, name = [], os.path.relpath(lib_path, REPO)
+    for key, ps in sorted(entries.items()):
+        ver = [(pn, r["verify"]) for pn, r in ps if r.get("verify")]
+        if not ver:
+            continue
+        claim = ver[0][1]["claim"]
+        high = [(pn, v) for pn, v in ver if not v["above"]]
+        if high:
+            pn, v = high[0]
+            diffs.append(f"{name}: {key}: committed {claim:.4f} ns, but probe {pn} fails at {v['x_above']:.4f} ns: "
+                         "its bound lies above the committed value")
+        elif all(v["below"] for _, v in ver) and not any(r["at_ramp"] and round(r["value"], 4) == round(claim, 4)
+                                                         for _, r in ps):
+            diffs.append(f"{name}: {key}: committed {claim:.4f} ns, but every probe of it passes at "
+                         f"{ver[0][1]['x_below']:.4f} ns too: the bound lies below the committed value")
+    return diffs
+
+
+def verify_library(cells, corners, lib_dir, jobs=None, wd=None, log=print, reuse=None, merge=None):
+    """Every value of every table of the cells at the corners against the Liberty files in lib_dir: every output,
+    power, capacitance, leakage and sleep deck is run again (its values must equal the committed text) and every
+    setup, hold and min pulse width is verified at its committed value (con_claims, run_con with claims,
+    con_verdicts): 4 transients a job instead of the bisection's 15. reuse: raw results of an earlier call on the
+    same netlists; its constraint jobs are taken only where they verified the same claims.
+    Returns (differences, raw, times, total wall s)."""
+    claims, keys = {}, {}
+    for corner in corners:
+        path = os.path.join(lib_dir, LIB_NAMES[corner] + ".lib")
+        cl, keys[corner] = con_claims(cells, corner, path)
+        claims.update({(k[0], corner) + k[1:]: v for k, v in cl.items()})
+    reuse = {k: v for k, v in (reuse or {}).items() if k[2] not in ("con", "mpw")
+             or all(r.get("claim") == claims.get(k, {}).get(pn) for pn, r in v.items())}
+    raw, times, total = characterize(cells, corners, None, jobs, wd, log, reuse, claims=claims)
+    diffs = write_outputs(cells, corners, raw, lib_dir, check=True, merge=merge)
+    for corner in corners:
+        diffs += con_verdicts(cells, corner, raw, keys[corner], os.path.join(lib_dir, LIB_NAMES[corner] + ".lib"))
+    return diffs, raw, times, total
+
+
+def per_cell_entries(cells, corner, raw):
+    """liberty.write_library's entries of the cells at a corner from raw job results (not computed: MISSING)."""
+    return [(dict(c, deck_param_text=" ".join(deck_params(c, corner))) if c.get("wrap") else c,
+             assemble(c, corner, raw), cell_area(c), netlist_hash(c["netlist_abs"])) for c in cells]
+
+
+def library_text(cells, corner, raw):
+    return liberty.write_library(LIB_NAMES[corner], corner, per_cell_entries(cells, corner, raw))
+
+
 def write_outputs(cells, corners, raw, out_dir, check=False, merge=None):
     """Writes (or with check=True compares) one Liberty per corner. Returns a list of differences.
     merge: the sim/cells.json config: keep every other library cell from the file already in out_dir (kept_library)."""
     diffs = []
     for corner in corners:
         lib_name = LIB_NAMES[corner]
-        per_cell = [(dict(c, deck_param_text=" ".join(deck_params(c, corner))) if c.get("wrap") else c,
-                     assemble(c, corner, raw), cell_area(c), netlist_hash(c["netlist_abs"])) for c in cells]
+        per_cell = per_cell_entries(cells, corner, raw)
         path = os.path.join(out_dir, lib_name + ".lib")
         if merge is not None:
             per_cell = kept_library(merge, [(e[0]["name"], e) for e in per_cell], path)
@@ -1569,6 +1742,9 @@ def main(argv=None):
     ap.add_argument("--verilog-out", default=os.path.join(REPO, "lib", "verilog"))
     ap.add_argument("--subset", choices=["ci"])
     ap.add_argument("--check", action="store_true", help="compare with the files in --out instead of writing")
+    ap.add_argument("--verify", action="store_true",
+                    help="with --check: every table of every cell, the constraints verified at the committed values "
+                         "instead of bisected (verify_library)")
     ap.add_argument("--results", help="also dump the raw results as JSON here")
     ap.add_argument("--from-results", action="append", default=[],
                     help="no simulation: write the views from --results JSONs of earlier runs (repeatable)")
@@ -1592,6 +1768,8 @@ def main(argv=None):
                 raise CharError(f"unknown corner {cn}")
         if a.subset and not a.check:
             raise CharError("--subset only makes sense with --check")
+        if a.verify and (not a.check or a.subset or a.from_results):
+            raise CharError("--verify needs --check, and takes neither --subset nor --from-results")
         for item in a.netlist:
             cn_, _, path = item.partition("=")
             if cn_ not in cfg["cells"] or not path:
@@ -1624,8 +1802,13 @@ def main(argv=None):
                 reuse.update({k: v for k, v in r_.items() if k[0] in ok})
                 print(f"reusing {sum(1 for k in r_ if k[0] in ok)} job results of {fr} ({', '.join(sorted(ok)) or 'none'})")
             try:
-                raw, times, total = characterize(cells, corners, a.subset, a.j, a.workdir,
-                                                 log=lambda s: print(s, flush=True), reuse=reuse)
+                if a.verify:
+                    vdiffs, raw, times, total = verify_library(cells, corners, a.out, a.j, a.workdir,
+                                                               lambda s: print(s, flush=True), reuse,
+                                                               merge=cfg if a.merge else None)
+                else:
+                    raw, times, total = characterize(cells, corners, a.subset, a.j, a.workdir,
+                                                     log=lambda s: print(s, flush=True), reuse=reuse)
             except CharError as e:
                 if a.results and getattr(e, "partial", None):
                     dump_results(a.results + ".partial", cells, e.partial)
@@ -1643,7 +1826,8 @@ def main(argv=None):
                 print(f"  note: {cn_} {corner} slew {c_slew(cells, cn_, i)} ns: {x}")
         if a.results:
             dump_results(a.results, cells, raw)
-        diffs = write_outputs(cells, corners, raw, a.out, check=a.check, merge=cfg if a.merge else None)
+        diffs = vdiffs if a.verify else write_outputs(cells, corners, raw, a.out, check=a.check,
+                                                      merge=cfg if a.merge else None)
         if a.check:
             if diffs:
                 print(f"FAIL: {len(diffs)} values differ from the committed Liberty:")

@@ -487,6 +487,7 @@ class Group:
         self.name, self.args = name, args
         self.attrs = []       # (name, value text) ; complex attrs: (name, [args])
         self.groups = []
+        self.starts = {}      # attr index -> text offset of each arg of a complex attr, (start, end) of a simple one
 
     def attr(self, k, default=None):
         for n, v in self.attrs:
@@ -516,14 +517,17 @@ def _tokens(text):
         tok = m.group(2) or m.group(3) or m.group(5)
         if tok is None:
             continue
-        yield tok
+        yield tok, m.end() - len(tok)
 
 
 def parse(text):
     """Liberty text -> (header comment, root Group)."""
     m = re.match(r"\s*(/\*.*?\*/)", text, re.S)
     hdr = m.group(1) if m else ""
-    toks = list(_tokens(text))
+    toks, at = [], []
+    for t, p in _tokens(text):
+        toks.append(t)
+        at.append(p)
     i = 0
 
     def unq(s):
@@ -540,18 +544,22 @@ def parse(text):
             i += 1
             if toks[i] == ":":
                 i += 1
-                val = []
+                val, first = [], i
                 while toks[i] != ";":
                     val.append(toks[i])
                     i += 1
                 i += 1
                 g.attrs.append((name, unq(" ".join(val))))
+                if len(val) == 1:
+                    q = 1 if val[0].startswith('"') else 0
+                    g.starts[len(g.attrs) - 1] = (at[first] + q, at[first] + len(val[0]) - q)
             elif toks[i] == "(":
                 i += 1
-                args = []
+                args, starts = [], []
                 while toks[i] != ")":
                     if toks[i] != ",":
                         args.append(unq(toks[i]))
+                        starts.append(at[i] + (1 if toks[i].startswith('"') else 0))
                     i += 1
                 i += 1
                 if i < len(toks) and toks[i] == "{":
@@ -561,6 +569,7 @@ def parse(text):
                     if i < len(toks) and toks[i] == ";":
                         i += 1
                     g.attrs.append((name, args))
+                    g.starts[len(g.attrs) - 1] = starts
             else:
                 raise ValueError(f"liberty: unexpected {toks[i]!r} after {name}")
         return g
@@ -588,21 +597,30 @@ def _gkey(g):
     return f"{g.name}({','.join(g.args)})"
 
 
-def flatten(text):
+def flatten(text, spans=None):
+    """{key: value text} of every attribute and table element. spans: a dict that receives {key: (start, end)},
+    the text offsets of each table element (an edit of one value in place)."""
     hdr, root = parse(text)
     out = {"header": hdr}
 
     def walk(g, path):
-        for n, v in g.attrs:
+        for a, (n, v) in enumerate(g.attrs):
             if isinstance(v, list):
                 if n in ("values", "index_1", "index_2"):
                     for r, s in enumerate(v):
+                        off = g.starts[a][r]
                         for k, x in enumerate(s.split(",")):
                             out[f"{path}/{n}[{r}][{k}]"] = x.strip()
+                            if spans is not None:
+                                b = off + len(x) - len(x.lstrip())
+                                spans[f"{path}/{n}[{r}][{k}]"] = (b, b + len(x.strip()))
+                            off += len(x) + 1
                 else:
                     out[f"{path}/{n}"] = ",".join(v)
             else:
                 out[f"{path}/{n}"] = v
+                if spans is not None and a in g.starts:
+                    spans[f"{path}/{n}"] = g.starts[a]
         for sg in g.groups:
             walk(sg, f"{path}/{_gkey(sg)}" if path else _gkey(sg))
 

@@ -42,6 +42,39 @@ def empty_home_env(home):
     return env
 
 
+def readme_states(pattern, what):
+    """The README's statement of a limit: the first group of `pattern` in README.md (whitespace folded to one space).
+    A gate's just-past cases are built from it, not from the constant the code uses, so that moving the constant
+    fails them. Raises ValueError naming the README when the statement is missing."""
+    import re
+    with open(os.path.join(REPO, "README.md")) as f:
+        text = re.sub(r"\s+", " ", f.read())
+    m = re.search(pattern, text)
+    if not m:
+        raise ValueError(f"README.md:1: does not state {what} (/{pattern}/)")
+    return m.group(1)
+
+
+def readme_figure(name, pattern, want, readme=None):
+    """A figure the README states against the one this run measured: the groups of `pattern` in README.md (whitespace
+    folded) must read `want` (strings, as the run prints them), and a copy of the README with the first figure
+    changed must differ from them (the check can fail). Records both; returns whether the README holds."""
+    import re
+    text = readme if readme is not None else open(os.path.join(REPO, "README.md")).read()
+    text = re.sub(r"\s+", " ", text)
+    want = [str(w) for w in want]
+    m = re.search(pattern, text)
+    said = list(m.groups()) if m else None
+    ok = record(said == want, f"README: {name}", f"README {said}, this run {want}")
+    if m:
+        g = m.group(1)
+        bumped = re.sub(r"(\d)(?!.*\d)", lambda d: str((int(d.group(1)) + 1) % 10), g) if re.search(r"\d", g) else g + "x"
+        m2 = re.search(pattern, text[:m.start(1)] + bumped + text[m.end(1):])
+        record(m2 is None or list(m2.groups()) != want, f"README planted: {name}: one figure changed -> differs",
+               f"{g} -> {bumped}")
+    return ok
+
+
 def elapsed():
     return f"[{time.monotonic() - T0:6.1f}s]"
 

@@ -85,6 +85,9 @@ run_stage cells       python3 tests/run_cells.py
 # libtruth reads the committed Liberty and the cells' extracted netlists, which the cells stage has just made; it
 # writes only build/libtruth/
 run_stage_bg libtruth python3 tests/run_libtruth.py
+# libequal: every value of the committed Liberty against the characterizer's own decks again (issue 39), on the same
+# extractions; it writes only build/libequal/
+run_stage_bg libequal python3 tests/run_libequal.py
 run_stage damage      python3 tests/run_damage.py
 run_stage kit-xor     python3 tests/run_kit_xor.py
 run_stage block       python3 tests/run_block.py
@@ -92,6 +95,7 @@ run_stage slice       python3 tests/run_slice.py
 run_stage slice-det   python3 tests/run_slice_det.py
 run_stage views       python3 tests/run_views.py
 join_stage libtruth
+join_stage libequal
 join_stage fresh-make
 run_stage unmet-list  python3 tests/run_unmet.py
 # --wall: the brief's budget (CI ends within 60 minutes), a gate (a run past it fails) and a row of the list (met on

@@ -29,7 +29,7 @@ import sys
 import time
 from decimal import Decimal
 
-from checks import REPO, finish, orslice, record, step, target
+from checks import readme_figure, REPO, finish, orslice, record, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import block_signoff
 import guards
@@ -599,27 +599,16 @@ def slack_gate_cases(base, spefs, n_jobs):
 
 
 # The README's sentence of the routed block's slacks (issue 34: a figure the landed build does not print is a defect)
-README_SLACKS = re.compile(r"Routed \(98 um die\), under the timing spec.*?tt setup / hold ([-+][\d.]+) /\s+([-+][\d.]+) ns, "
-                           r"ss ([-+][\d.]+) / ([-+][\d.]+) ns", re.S)
-
-
-def readme_slacks(verdicts, readme=None):
-    """The README's tt / ss setup and hold slacks against this run's verdicts (to 3 decimals), and a copy of the
-    README with one figure changed, which must differ."""
-    text = readme if readme is not None else open(os.path.join(REPO, "README.md")).read()
+def readme_slacks(verdicts):
+    """The README's tt / ss setup and hold slacks and the worst paths' endpoints at ss against this run's verdicts
+    (slacks to 3 decimals)."""
     got = [f"{getattr(verdicts[c], k)[0]:+.3f}" if c in verdicts and getattr(verdicts[c], k) else "?"
            for c in ("tt", "ss") for k in ("setup", "hold")]
-
-    def stated(t):
-        m = README_SLACKS.search(t)
-        return list(m.groups()) if m else None
-    said = stated(text)
-    record(said == got, "README: the routed block's slacks it states are this run's",
-           f"README {said}, this run tt setup / hold {got[0]} / {got[1]}, ss {got[2]} / {got[3]} ns")
-    if said:
-        m = README_SLACKS.search(text)
-        bad = text[:m.start(1)] + (f"{float(got[0]) + 0.001:+.3f}" if got[0] != "?" else "+9.999") + text[m.end(1):]
-        record(stated(bad) != got, "planted: a README copy with one slack changed -> differs", f"copy {stated(bad)}")
+    readme_figure("the routed block's slacks it states are this run's",
+                  r"Routed \(98 um die\), under the timing spec.*?tt setup / hold ([-+][\d.]+) / ([-+][\d.]+) ns, "
+                  r"ss ([-+][\d.]+) / ([-+][\d.]+) ns \(worst setup at (\S+), worst hold at (\S+);",
+                  got + [getattr(verdicts["ss"], k)[1] if "ss" in verdicts and getattr(verdicts["ss"], k) else "?"
+                         for k in ("setup", "hold")])
 
 
 def corner_spefs(wd):
@@ -663,6 +652,15 @@ def applied_vs_spec(v, corner, rc_spefs):
                          + ", ".join(f"{k} {x * 1e3:.2f} fF" for k, x in found.items() if x is not None)
                          + f"), the spec's {cn.rc}")
     return diffs
+
+
+def readme_spec():
+    """The README's statement of the spec's clock and design limits against tests/cases/block_timing.toml (what the
+    flow applies is compared with the file by spec_readback): moving a limit in the file fails here."""
+    c = block_signoff.spec().constraints
+    readme_figure("the timing spec's design limits (tests/cases/block_timing.toml)",
+                  r"the design's limits \(max_transition ([0-9.]+) ns, max_capacitance ([0-9.]+) pF, max_fanout (\d+),",
+                  [f"{c['max_transition']:g}", f"{c['max_capacitance']:g}", str(c["max_fanout"])])
 
 
 def spec_readback(verdicts, wd, n_jobs):
@@ -850,6 +848,8 @@ def main():
         step("timing spec: what OpenROAD and OpenSTA applied against tests/cases/block_timing.toml, and its planted copies")
         spec_readback(verdicts, wd, n_jobs)
     readme_slacks(verdicts)
+    readme_spec()
+    propagated_clock(spefs, wd)
     missing_lib = sorted({n for c in no_lib for n in no_lib[c]})
     target(not missing_lib, "every cell of the block has Liberty (all arcs timed)",
            "; ".join(f"no Liberty in {', '.join(c for c in no_lib if n in no_lib[c])}: orslice_{n}" for n in missing_lib) or
@@ -869,6 +869,10 @@ def main():
     target(bool(loads) and not over, f"outputs of cells without Liberty load no more than the {SLICE_LOAD * 1e15:g} fF their simulation covers",
            f"{len(over)} of {len(loads)} over: " + ", ".join(f"{p} {c * 1e15:.1f} fF" for p, c in sorted(over.items(), key=lambda x: -x[1]))
            if loads else "no such output")
+    if loads:
+        readme_figure("the slice's outputs' route and port loads in the block (fF, least and most)",
+                      r"in the block they drive ([0-9.]+)-([0-9.]+) fF of route and port load",
+                      [f"{min(loads.values()) * 1e15:.1f}", f"{max(loads.values()) * 1e15:.1f}"])
 
     # 4. merged GDS, DRC, LVS
     step("Magic: cell GDS under the routed DEF")
@@ -926,8 +930,56 @@ def main():
     cpu1 = os.times()
     cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
     write_report(drvs.group(1), masters, timing, no_lib, res, wall, cpu, die, tap_dist)
+    readme_report_figures()
     print(f"bench: block stage {wall:.0f} s wall, {cpu:.0f} s CPU (children)")
     finish()
+
+
+def readme_report_figures():
+    """The README's sentence on the routed block against the reports/block.md this run wrote: the pins past a limit at
+    tt and ss, the rows nearest their limits at ss, DRVs, Magic, KLayout and LVS."""
+    rep = open(os.path.join(REPO, "reports", "block.md")).read()
+    row = lambda key: (re.search(rf"^\| {re.escape(key)} \| (.*) \|$", rep, re.M) or [None, "?"])[1]  # noqa: E731
+    past = 0
+    for corner in ("tt", "ss"):
+        for k, unit in (("max_slew", "ns"), ("max_capacitance", "fF")):
+            n = re.match(r"(\d+)", row(f"{corner}: {k} violations ({unit})"))
+            past += int(n.group(1)) if n else 10 ** 6
+    near = {}
+    for k, unit in (("max_capacitance", "fF"), ("max_slew", "ns")):
+        m = re.search(rf"worst (\S+) ([0-9.]+) {unit} <= ([0-9.]+) {unit}", row(f"ss: {k} violations ({unit})"))
+        near[k] = list(m.groups()) if m else ["?"] * 3
+    lvs = row("netgen LVS")
+    readme_figure("the routed block's limits, DRVs, DRC and LVS (reports/block.md)",
+                  r"(\d+) pins past a max_transition or max_capacitance limit at tt and at ss \(the rows nearest their "
+                  r"limits in `reports/block\.md` at ss: (\S+) ([0-9.]+) of ([0-9.]+) fF, (\S+) ([0-9.]+) of ([0-9.]+) ns\), "
+                  r"(\S+) DRVs, Magic (\S+), KLayout (\S+), LVS (\w+)",
+                  [str(past)] + near["max_capacitance"] + near["max_slew"]
+                  + [row("detailed route DRC violations"), row("Magic DRC (full), merged GDS").split()[0],
+                     row("KLayout sky130A_mr.drc, merged GDS").split()[0],
+                     "unique" if lvs == "Circuits match uniquely." else lvs])
+
+
+def propagated_clock(spefs, wd):
+    """What the spec's ideal clock leaves out, measured: the worst hold and setup slack at tt and ss with the clock
+    timed through its own routed net (set_propagated_clock), the spec's derates and RC corners otherwise; a figure
+    the README states, not a gate."""
+    got = {}
+    for corner, spef in spefs.items():
+        try:
+            v = block_signoff.sign_off(VERILOG, TOP, corner, spef, workdir=os.path.join(wd, f"sta_{corner}_propagated"),
+                                       black_boxes=BLACK_BOXES, propagated=True)
+        except (block_signoff.InputError, signoff.SignoffError) as e:
+            record(False, f"propagated clock {corner}: OpenSTA ran", str(e)[:300])
+            return
+        got[corner] = v
+        print(f"propagated clock {corner}: worst setup {v.setup[0]:+.3f} ns at {v.setup[1]}, worst hold "
+              f"{v.hold[0]:+.3f} ns at {v.hold[1]}" if v.setup and v.hold else f"propagated clock {corner}: no timed path")
+    if all(got.get(c) and got[c].hold for c in ("tt", "ss")):
+        readme_figure("the block's worst hold slack with the clock propagated (ss, tt)",
+                      r"with `set_propagated_clock` \(the clock timed through its own routed net\) the worst hold slack is "
+                      r"([-+0-9.]+) ns at (\S+) at ss and ([-+0-9.]+) ns at (\S+) at tt",
+                      [f"{got['ss'].hold[0]:+.3f}", got["ss"].hold[1], f"{got['tt'].hold[0]:+.3f}", got["tt"].hold[1]])
 
 
 DRC_NOTE = {"max_slew": " (ns)", "max_capacitance": " (fF)"}

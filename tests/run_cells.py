@@ -19,7 +19,7 @@ import shutil
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, run_tool, step
+from checks import REPO, finish, orslice, readme_figure, readme_states, record, run_tool, step
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 
@@ -76,6 +76,33 @@ OVERLAP_AGREE = 4.0
 # (before issue 28's output stage), rebuilt from this clone's history with that commit's generator and extracted as
 # today; its narrowest overlap at ss must land within 5 % of the case's 334-338 ps.
 OVERLAP_CASE = {"commit": "36ff117", "range_ps": (334.0, 338.0), "within": 0.05}
+
+
+def overlap_agree(a, b):
+    """The c-overlap agreement gate: the two ways' narrowest overlaps (ps) at most OVERLAP_AGREE apart."""
+    return abs(a - b) <= OVERLAP_AGREE
+
+
+def overlap_case_within(x):
+    """The c-overlap case gate: the case's cell's overlap (ps) within OVERLAP_CASE['within'] of its range."""
+    lo, hi = OVERLAP_CASE["range_ps"]
+    w = OVERLAP_CASE["within"]
+    return lo * (1 - w) <= x <= hi * (1 + w)
+
+
+def overlap_gate_cases():
+    """The two c-overlap gates just past and just inside the limits the README states ('within 4 ps of the cut',
+    'within 5 % of 334-338 ps'), on each side: built from the statements, not from OVERLAP_AGREE / OVERLAP_CASE."""
+    agree = float(readme_states(r"within ([0-9.]+) ps of the cut", "the c-overlap agreement"))
+    for d, ok in ((agree + 0.1, False), (agree - 0.1, True)):
+        for a, b in ((261.7, 261.7 + d), (261.7 + d, 261.7)):
+            record(overlap_agree(a, b) == ok, f"c-overlap agreement gate: {a:.1f} vs {b:.1f} ps -> "
+                   + ("passes" if ok else "fails"), f"the README states within {agree:g} ps")
+    w = float(readme_states(r"within ([0-9.]+) % of 334-338 ps", "the c-overlap case's tolerance")) / 100
+    for x, ok in ((334 * (1 - w) - 0.1, False), (334 * (1 - w) + 0.1, True), (338 * (1 + w) + 0.1, False),
+                  (338 * (1 + w) - 0.1, True)):
+        record(overlap_case_within(x) == ok, f"c-overlap case gate: {x:.1f} ps -> " + ("passes" if ok else "fails"),
+               f"the README states within {w:.0%} of 334-338 ps")
 
 
 def overlap_case(wd):
@@ -373,7 +400,7 @@ def judge(name, cell, info, res):
         if r is not None and r2 is not None:
             # c-overlap: the two ways of the same measurement (chain cut / chain overridden) agree
             need = [re.search(r"min overlap ([\d.]+) ps", x[1]) for x in (r, r2)]
-            ok = all(need) and abs(float(need[0].group(1)) - float(need[1].group(1))) <= OVERLAP_AGREE
+            ok = all(need) and overlap_agree(float(need[0].group(1)), float(need[1].group(1)))
             record(ok, f"c-overlap: narrowest overlap at ss on the extracted cell, CLKDB cut vs overridden, within {OVERLAP_AGREE:g} ps",
                    " vs ".join(f"{m.group(1)} ps" if m else "no result" for m in need))
         r = get("margin c-overlap")
@@ -381,7 +408,7 @@ def judge(name, cell, info, res):
             m = re.search(r"min overlap ([\d.]+) ps", r[1])
             lo, hi = OVERLAP_CASE["range_ps"]
             w = OVERLAP_CASE["within"]
-            ok = m is not None and lo * (1 - w) <= float(m.group(1)) <= hi * (1 + w)
+            ok = m is not None and overlap_case_within(float(m.group(1)))
             record(ok, f"c-overlap: the case's cell (orslice_cpsff at {OVERLAP_CASE['commit']}, rebuilt and extracted) needs "
                    f"{lo:g}-{hi:g} ps of overlap at ss within {w:.0%}",
                    next((ln for ln in r[1].splitlines() if ln.startswith(("PASS", "FAIL"))), r[1][-300:]))
@@ -440,6 +467,8 @@ def main():
         # the chain-less variants are simulated on the extracted pulsegen, whose jobs must come first
         names = ["pulsegen"] + [n for n in names if n != "pulsegen"]
     n_jobs = int(os.environ.get("JOBS", os.cpu_count() or 2))
+    if "cpsff" in names:
+        overlap_gate_cases()
     step(f"building {', '.join(names)} (placement model, drawing, connectivity and rule checks), {n_jobs} at a time")
     built = signoff.run_parallel([(n, build, (n,)) for n in names], n_jobs)
     jobs, ok = [], []
@@ -479,7 +508,26 @@ def main():
         judge(n, cell, info, res)
     if loaded:
         clock_load_report(res["clock load"])
+    readme_cells_table([n for n, _, _ in ok])
     finish()
+
+
+def readme_cells_table(names):
+    """The README's before -> after table of the flip-flops (issue 28) against the reports/<cell>.md this run wrote:
+    each row's 'after' width, CLK->Q rise / fall (the fastest of the 40 cycles), C(CLK) and energy at tt."""
+    for n in names:
+        cell = f"orslice_{n}"
+        path = os.path.join(REPO, "reports", f"{n}.md")
+        rep = open(path).read() if os.path.isfile(path) else ""
+        w = re.search(r"^\| cell \| \S+, ([0-9.]+) x", rep, re.M)
+        t = re.search(r"^\| extracted \(with C\), tt \| PASS tt: .*?CLK->Q rise (\d+)-\d+ ps; CLK->Q fall (\d+)-\d+ ps; "
+                      r"C\(CLK\) ([0-9.]+) fF; E ([0-9.]+) fJ/cycle", rep, re.M)
+        pat = (rf"\| {cell}(?: \([^|]*\))? \| [0-9.]+ -> ([0-9.]+) \| \d+ / \d+ -> (\d+) / (\d+) \| [0-9.]+ -> ([0-9.]+) \| "
+               r"[0-9.]+ -> ([0-9.]+) \|")
+        if not re.search(pat, re.sub(r"\s+", " ", open(os.path.join(REPO, "README.md")).read())):
+            continue        # not a row of the table
+        readme_figure(f"{cell}'s row of the flip-flops' before -> after table (reports/{n}.md, tt)", pat,
+                      [f"{float(w.group(1)):.2f}"] + list(t.groups()) if w and t else [f"no tt result in reports/{n}.md"])
 
 
 def clock_load_report(r):

@@ -15,6 +15,8 @@ touched) and the named check must report each damage; a damage that goes unnotic
   liberty   one Liberty delay halved (cells with a check_arc in        -> the re-simulation check of
             sim/cells.json)                                              tests/run_views.py (one arc within
                                                                             10 %), which must pass undamaged
+  lvs-prop  cpsff's MOQN W and XM1 L at 1 +- 1.1 % and 1 +- 0.9 %    -> netgen LVS fails past the README's 1 %
+            in a copy of the CDL                                         (property errors), matches inside it
 The contact and cut copies are also run through our own rule checker (`orslice check`): they are logic
 damages only, so nothing but LVS or simulation can see them.  Simulations run at tt only (the cells stage
 covers ss on the undamaged cells).  Writes the catch table to reports/damage.md.
@@ -29,7 +31,7 @@ import shutil
 import sys
 import tomllib
 
-from checks import REPO, finish, orslice, record, run_tool, step
+from checks import REPO, finish, orslice, readme_states, record, run_tool, step
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 import pins
@@ -423,6 +425,46 @@ def write_table(results, names):
     write_atomic(os.path.join(REPO, "reports", "damage.md"), "\n".join(rows) + "\n")
 
 
+# (CDL device line, property): cpsff's MOQN (W 0.65, the case c-tolerance) and XM1 (L 0.5, a long-L device)
+LVS_PROPERTY_CASES = (("XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15", "W"),
+                      ("XM1 X VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5", "L"))
+
+
+def lvs_property_cases():
+    """netgen's W / L property tolerance, just past and just inside it on each side: a copy of
+    schematics/cpsff.cdl with one device's W (or L) at 1 +- 1.1x and 1 +- 0.9x the stated tolerance must fail
+    LVS (property errors) and must match, against the undamaged cell's extraction (../shared/cases/c-tolerance)."""
+    name, cell = "cpsff", "orslice_cpsff"
+    # netgen's property tolerance as the README states it (the kit's sky130A_setup.tcl): the cases are built from this
+    # statement, not from the setup file they test
+    tol = float(readme_states(r"netgen LVS compares W and L within ([0-9.]+) %", "netgen's W / L tolerance")) / 100
+    wd = os.path.join(WD, "lvs_property")
+    shutil.rmtree(wd, ignore_errors=True)
+    os.makedirs(wd)
+    gds = os.path.join(source_dir(name), f"{cell}.gds")
+    lay, _ = signoff.extract(gds, cell, wd)
+    sch = open(os.path.join(REPO, "schematics", "cpsff.cdl")).read()
+    ok, summ = signoff.lvs(lay, cell, os.path.join(REPO, "schematics", "cpsff.cdl"), name, wd)
+    record(ok, "LVS property cases: the undamaged cpsff matches", summ.split(" (")[0])
+    for line, prop in LVS_PROPERTY_CASES:
+        if sch.count(line + "\n") != 1:
+            record(False, f"LVS property {prop}: schematics/cpsff.cdl holds '{line}' once", "not found")
+            continue
+        old = float(re.search(rf"\b{prop}=([0-9.]+)", line).group(1))
+        for k in (1.1, -1.1, 0.9, -0.9):
+            new = round(old * (1 + k * tol), 6)
+            cdl = os.path.join(wd, f"cpsff_{prop}_{k:+.1f}.cdl")
+            with open(cdl, "w") as f:
+                f.write(sch.replace(line + "\n", re.sub(rf"\b{prop}={old:g}\b", f"{prop}={new:g}", line) + "\n"))
+            d = os.path.join(wd, f"{prop}_{k:+.1f}")
+            os.makedirs(d)
+            m, summ = signoff.lvs(lay, cell, cdl, name, d)
+            want_match = abs(k) < 1
+            record(m == want_match, f"LVS property {prop} {k:+.1f}x the stated {tol:.0%} tolerance "
+                   f"({'must match' if want_match else 'must fail'})",
+                   f"{line.split()[0]} {prop} {old:g} -> {new:g} um: {summ.split(' (')[0]}")
+
+
 def main():
     names = sys.argv[1:] or list(run_cells.CELLS)
     for n in names:
@@ -464,6 +506,8 @@ def main():
             record(ok, f"{label} damage caught by {', '.join(caught) or 'nothing'}", detail)
             results[(n, k)] = (caught, detail, notes[(n, k)])
     write_table(results, names)
+    step("netgen's property tolerance: one device's W and L just past and just inside it")
+    lvs_property_cases()
     finish()
 
 

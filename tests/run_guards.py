@@ -22,7 +22,7 @@ import sys
 import tempfile
 import time
 
-from checks import REPO, finish, record, step
+from checks import readme_figure, readme_states, REPO, finish, record, step
 import guards
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
@@ -50,7 +50,9 @@ def count_limits():
     step("count limits: the options ngspice applies")
     deck = "\n".join(["* options listing", "V1 a 0 1", "R1 a 0 1k", ".control", "op", "option", ".endc", ".end"]) + "\n"
     out, log = bench.run_ngspice(deck, WD, "options")
-    want = dict(re.findall(r"(itl1|itl2|itl4|gminsteps|srcsteps)=(\d+)", bench.NGSPICE_OPTIONS))
+    # the options the README states, against those ngspice lists (bench.NGSPICE_OPTIONS must be written as stated)
+    want = dict(re.findall(r"(itl1|itl2|itl4|gminsteps|srcsteps)=(\d+)",
+                           readme_states(r"`(\.options [^`]*)` after the title", "the ngspice count options")))
     got = dict(re.findall(r"^(itl1|itl2|itl4|gminsteps|srcsteps)\b[^=]*= (\d+)", out, re.M))
     record(len(want) == 5 and got == want, "ngspice 45 applies NGSPICE_OPTIONS as written",
            f"written {want}, listed {got}")
@@ -65,8 +67,10 @@ def count_limits():
         except bench.BenchError as e:
             record("bench.py" in str(e) or ".control" in str(e), f"a deck with {name} is refused", str(e))
 
-    n = bench.TRAN_POINTS
-    step(f"count limits: a transient of {n} - 100 and of {n} + 100 time points (TRAN_POINTS = {n})")
+    # the limit the README states (`stop after N`), not bench.TRAN_POINTS: a limit moved in the code fails here
+    n = int(readme_states(r"`stop after (\d+)` first in the `\.control` section", "the time-point limit"))
+    step(f"count limits: a transient of {n} - 100 and of {n} + 100 time points (the README's limit; "
+         f"TRAN_POINTS = {bench.TRAN_POINTS})")
     t0 = time.monotonic()
     try:
         _, log = bench.run_ngspice(rc_deck(n - 100), WD, "points_under")
@@ -203,11 +207,18 @@ def table():
     step("guard table: each guard at least MARGIN x its measured need")
     record(not guards.below_margin(), f"every guard is at least {guards.MARGIN} x its measured need",
            "; ".join(f"{k} {g} s / {n} s" for k, (g, n) in guards.GUARDS.items()))
+    readme_figure("the hang guards' table (flow/guards.py: guard s / measured need s)",
+                  r"kind -> \(guard s, measured need s\): " + ", ".join(rf"{k} (\S+) / (\S+)" for k in guards.GUARDS)
+                  + r" \(make test",
+                  [x for g, n in guards.GUARDS.values() for x in (f"{g:g}", f"{n:g}")])
+    # just past and just at the margin the README states ('every guard at least 5x its need'), not guards.MARGIN
+    m = int(readme_states(r"guard at least (\d+)x its need", "the guards' margin"))
     need = guards.GUARDS["ngspice"][1]
-    planted = dict(guards.GUARDS, ngspice=(guards.MARGIN * need - 1, need))
-    bad = guards.below_margin(planted)
+    bad = guards.below_margin(dict(guards.GUARDS, ngspice=(m * need - 1, need)))
     record(len(bad) == 1 and bad[0].startswith("ngspice:"),
-           "planted: an ngspice guard 1 s below MARGIN x its need is reported", "; ".join(bad))
+           f"planted: an ngspice guard 1 s below the README's {m} x its need is reported", "; ".join(bad))
+    bad = guards.below_margin(dict(guards.GUARDS, ngspice=(m * need, need)))
+    record(not bad, f"an ngspice guard at exactly the README's {m} x its need passes", "; ".join(bad) or "passes")
 
 
 def source_scan():

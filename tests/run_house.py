@@ -15,13 +15,14 @@
     HOME empty is run by tests/run_fresh_make.py.
 (c) The README's solver sentence (issue 34): the number of placement records CP-SAT proved optimal, of all, equals
     crates/cells/placements/*.place's; a copy of the records with one decision flipped must differ.
+(d) The README's transistor counts of its schematics equal the CDLs' (check_readme_counts).
 """
 import ast
 import os
 import re
 import shutil
 
-from checks import REPO, empty_home_env, finish, record, step
+from checks import REPO, empty_home_env, finish, readme_figure, record, step
 import guards
 
 WD = os.path.join(REPO, "build", "house")
@@ -487,12 +488,39 @@ def check_solver_claim():
            f"README {got[0]}, records {got[1]}")
 
 
+FET = re.compile(r"^[XM]\S*\s.*\bsky130_fd_pr__[np]fet_\w+", re.I)
+
+
+def cdl_fets(path, subckt=None):
+    """Transistors of a hand-written CDL: the fet lines of SUBCKT (default: the subckt named as the file), else of
+    the whole file."""
+    text = open(path).read()
+    name = subckt or os.path.splitext(os.path.basename(path))[0]
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    body = m.group(1) if m else text
+    return sum(1 for ln in body.splitlines() if FET.match(ln.strip()))
+
+
+def check_readme_counts():
+    """(d) Every transistor count the README gives for a schematic ('`schematics/x.cdl` ..., N T') is the CDL's own
+    (issue 41: one stayed at 27 after the cell grew to 33); a README copy with one count changed must differ."""
+    text = open(os.path.join(REPO, "README.md")).read()
+    flat = re.sub(r"\s+", " ", text)
+    stated = re.findall(r"`schematics/(\w+)\.cdl`[^.;]{0,60}?\b(\d+) T\b", flat)
+    record(len(stated) >= 3, "README: its schematics' transistor counts found", f"{len(stated)}: {stated}")
+    for name, n in stated:
+        readme_figure(f"schematics/{name}.cdl has the transistors the README counts",
+                      rf"`schematics/{name}\.cdl`[^.;]{{0,60}}?\b(\d+) T\b",
+                      [str(cdl_fets(os.path.join(REPO, "schematics", f"{name}.cdl")))], readme=text)
+
+
 def main():
     os.makedirs(WD, exist_ok=True)
     check_gitignore()
     check_debian_list()
     check_empty_home()
     check_solver_claim()
+    check_readme_counts()
     finish()
 
 

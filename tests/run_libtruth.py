@@ -25,7 +25,7 @@ import re
 import sys
 from types import SimpleNamespace
 
-from checks import REPO, finish, record, step
+from checks import REPO, finish, readme_figure, record, step
 
 sys.path.insert(0, os.path.join(REPO, "tests"))
 sys.path.insert(0, os.path.join(REPO, "sim"))
@@ -52,6 +52,30 @@ CASE_ROWS = [
     ("ss", "orslice_pulsegen", "pin PULSE related CLK combinational_rise fall_transition [2,2]", 0.0658, 0.0544),
     ("ss", "orslice_buf_2", "pin X related A positive_unate fall_transition [2,2]", 0.0864, 0.0785),
 ]
+
+
+README = os.path.join(REPO, "README.md")
+# the README's sentence that states the tolerances (issue 29), and its units against the Liberty's (ns, pJ, pF, nW)
+STATED_RE = r"Tolerances, written once in `libtruth.py`: (.*?)\.\s"
+UNITS = {"ps": 1e-3, "fJ": 1e-3, "fF": 1e-3, "nW": 1.0, "ns": 1.0}
+STATED_KINDS = {"delay": "delay", "transition": "transition", "power": "power", "capacitance": "cap",
+                "setup / hold": "constraint", "min pulse width": "mpw", "leakage": "leakage"}
+
+
+def stated_tolerances(path=README):
+    """{kind: (relative, absolute in the Liberty's unit)} as the README states them: 'delay 5 % / 2 ps, ..., setup /
+    hold 8 ps, ...' (a kind with no % part has relative 0)."""
+    text = re.sub(r"\s+", " ", open(path).read())
+    m = re.search(STATED_RE, text)
+    if not m:
+        raise T.CheckError(f"{os.path.relpath(path, REPO)}: no sentence 'Tolerances, written once in `libtruth.py`: ...'")
+    out = {}
+    for item in m.group(1).split(", "):
+        t = re.fullmatch(r"(.+?) (?:([0-9.]+) % / )?([0-9.]+) (ps|fJ|fF|nW|ns)", item.strip())
+        if not t or t.group(1) not in STATED_KINDS:
+            raise T.CheckError(f"{os.path.relpath(path, REPO)}: cannot read the tolerance '{item}'")
+        out[STATED_KINDS[t.group(1)]] = (float(t.group(2) or 0) / 100, float(t.group(3)) * UNITS[t.group(4)])
+    return out
 
 
 def lib_path(corner):
@@ -240,7 +264,7 @@ def min_for_max(lib, cache):
     if not cand:
         raise T.CheckError("min for max: no combinational arc with two states measured")
     spread, cname, out, rel, sense, name, i, j, dmin = max(cand)
-    if spread < 2 * T.TOL["delay"][0]:
+    if spread < 2 * stated_tolerances()["delay"][0]:
         raise T.CheckError(f"min for max: the states of no combinational arc differ by more than {spread:.1%}")
     c = lib["cells"][cname]
     g = next(x for x in c.timing(out) if x.get("related_pin") == rel and x.get("timing_sense") == sense)
@@ -277,10 +301,31 @@ def main():
         errs = [e for e in es if e["kind"] == "error"]
         record(not errs, f"libtruth {corner} every measurement ran",
                f"{len(errs)} failed" + (f": {errs[0]['cell']} {errs[0]['where']}: {errs[0]['note']}" if errs else ""))
+    # the README's counts of compared entries (issue 41: a figure the stage prints, compared with its own run)
+    counts = {c: {k: sum(1 for e in libs[c][1] if e["kind"] == k) for k in KINDS} for c in CORNERS}
+    ok_n = {c: sum(1 for e in libs[c][1] if e["ok"]) for c in CORNERS}
+    names = ("delay", "transition", "internal power", "pin capacitance", "setup / hold", "min pulse width", "leakage",
+             "limits")
+    names_ss = ("delay", "transition", "power", "capacitance", "setup / hold", "min pulse width", "leakage", "limits")
+    readme_figure("libtruth's compared entries at tt and ss, by kind",
+                  r"(\d+) of (\d+) entries within tolerance at tt \(" + ", ".join(rf"{n} (\d+)" for n in names)
+                  + r"\) and (\d+) of (\d+) at ss \(" + ", ".join(rf"{n} (\d+)" for n in names_ss) + r"\)",
+                  [ok_n["tt"], len(libs["tt"][1])] + [counts["tt"][k] for k in KINDS]
+                  + [ok_n["ss"], len(libs["ss"][1])] + [counts["ss"][k] for k in KINDS])
     # the tolerance gate just past its limit on each side, and just inside it, for every kind, where its relative and
-    # where its absolute part is the limit (on measured entries)
+    # where its absolute part is the limit (on measured entries): the limits the README states (stated_tolerances),
+    # not T.TOL, so that a tolerance moved in the code fails here
     es = libs["tt"][1] + libs["ss"][1]
-    for kind, (rel, ab) in sorted(T.TOL.items()):
+    try:
+        stated = stated_tolerances()
+    except T.CheckError as e:
+        record(False, "libtruth gate: the README states every tolerance", str(e))
+        stated = {}
+    for kind in sorted(T.TOL):
+        if kind not in stated:
+            record(False, f"libtruth gate {kind}: the README states its tolerance", "not in the README's sentence")
+            continue
+        rel, ab = stated[kind]
         for part in ("relative", "absolute"):
             if part == "relative" and rel == 0:
                 continue

@@ -20,13 +20,14 @@ The slice spec (bit pitch, shared met1 rails, data pins on li1 at the edges, met
 implant edges on the mid-lines, one substrate and one well tap per bit): flow/slice_spec.py on the GDS read back,
 one gate per item, and each of its planted faults (an edited copy) must fail its item.
 Writes reports/slice8.md.  Heavy tools run JOBS (default 3) at a time."""
+import importlib.util
 import os
 import re
 import shutil
 import sys
 import time
 
-from checks import REPO, finish, orslice, record, run_tool, step, target
+from checks import readme_figure, REPO, finish, orslice, record, run_tool, step, target
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import kit
 import signoff
@@ -40,8 +41,12 @@ VIEWS = [CELL, f"{CELL}_self_x", f"{CELL}_mirror_x", f"{CELL}_mirror_y"]
 KIT_GDS = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")   # inside the kit folder
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 HEIGHT_NM = 5440
-# sim/run_slice.py stimulus(): D moves to its next random value 1.2 ns after each edge
-DATA_MOVES_PS = 1200
+# sim/run_slice.py stimulus(): D moves to its next random value DATA_MOVE after each edge (read from there: this file
+# has the same module name)
+_spec = importlib.util.spec_from_file_location("sim_run_slice", os.path.join(REPO, "sim", "run_slice.py"))
+sim_run_slice = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sim_run_slice)
+DATA_MOVES_PS = round(sim_run_slice.DATA_MOVE * 1e12)
 TRACK2_NM = 1310  # cells/src/template.rs TRACKS[2]: the height of the QB -> leaf A wires (crates/slice)
 
 
@@ -302,6 +307,11 @@ def main():
     caps = spine_caps(pex)
     record(caps["CLK"] > 0 and caps["CLKDB"] > 0, "extracted wire C on the clk / clkb spines", f"CLK {caps['CLK']:.2f} fF, CLKDB {caps['CLKDB']:.2f} fF")
     write_report(info, build_s, drc_n, kl_n, lvs, lines, energy, caps, orr, wins, time.monotonic() - t0, rails, sleeps, lef_pin_x(lef, "S"), ps_line, spec)
+    rep = open(os.path.join(REPO, "reports", "slice8.md")).read()
+    par = [re.search(rf"^\* func {c}: .*?PAR (\d+) ps;", rep, re.M) for c in ("tt", "ss")]
+    readme_figure("the parity ripple's valid time after the edge (reports/slice8.md, tt and ss)",
+                  r"the extracted ripple of seven valid (\d+) ps after the edge at tt, (\d+) ps at ss",
+                  [m.group(1) if m else "no func line" for m in par])
     finish()
 
 

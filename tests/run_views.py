@@ -21,15 +21,8 @@ older than the orslice binary or the schematic.
     committed tt Liberty (a copy of orslice_cdmff.v with its CLK->Q rise doubled must differ) (issue 30);
     every combinational model (and the pulsegen's CLKDB) gives its function on every input state; the clock
     gate's model pulses exactly in the cycles enabled at the rising CLK.
-  * The committed Liberty equals a regenerated one: sim/characterize.py --check, for the cells of LIBERTY_SAMPLE
-    (the fresh-make stage does orslice_cpsff and orslice_xor2). By default a deterministic
-    subset (--subset ci: tt; flip-flops: one input-slew row of every table incl. pin caps and pin power, all
-    leakage states, and for orslice_cpsff, cdmff and cdff (one of each family: characterize.CI_CONSTRAINT_CELLS)
-    one clock-slew row of setup/hold and one min-pulse-width point; combinational cells:
-    the cap_slew_index row of every table and all leakage states), because the full tt+ss run is too slow
-    for every CI run. The subset's decks are the full run's decks, so its numbers must be byte-identical.
-    CHAR_FULL=1 regenerates and compares everything (tt+ss). A planted fault (one committed value changed)
-    must fail the same comparison.
+  * The committed Liberty equals a regeneration: the libequal stage (tests/run_libequal.py: every value of every
+    table of every cell at tt and ss). Here: sim/characterize.py --merge keeps every other cell's group verbatim.
   * One arc per cell (sim/cells.json "check_arc") re-simulated from scratch by an independent deck lands
     within 10 % of the simulated value (the tolerance is of the simulation); copies of the Liberty with that value
     1.11x and 0.89x the simulation must fail, 1.09x and 0.91x must pass (../shared/cases/c-gates).
@@ -43,7 +36,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from checks import REPO, finish, record, run_tool, step
+from checks import REPO, finish, readme_figure, readme_states, record, run_tool, step
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
@@ -59,13 +52,6 @@ TECH_LEF = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platform
                         "sky130_fd_sc_hd.tlef")
 JOBS = int(os.environ.get("JOBS", 0) or os.cpu_count() or 2)
 FLOP = "orslice_cpsff"       # the flip-flop of BENCH=1 and of the shift-register checks
-# The cells whose ci Liberty subset this stage regenerates and compares (the 60-minute budget: the whole library's
-# took 946 s of a 2-core make test). The fresh-make stage regenerates orslice_cpsff's and orslice_xor2's in its fresh
-# copy (its `make views`); these cover every other kind of deck: the explicit-pulse flop (constraint bisection), the
-# clock gate, the sleepable flop (sleep decks), the split-input comparator and the pulse generator. Every cell's
-# Liberty is checked against an independent simulation by the libtruth stage, and its header's netlist hashes against
-# the files there; CHAR_FULL=1 regenerates every cell at both corners.
-LIBERTY_SAMPLE = ("orslice_cdff", "orslice_chgdet", "orslice_mt_cpsff", "orslice_eq4", "orslice_pulsegen")
 
 
 # ------------------------------------------------------------------------------------------- LEF
@@ -358,9 +344,10 @@ def clk_q_applied(got, want):
 def clk_q_gate_cases():
     """The CLK->Q gate just inside and just past its tolerance on each edge and side, and with the edges swapped."""
     want = (0.4808, 0.3412)
+    # the tolerance the README states ('within 2 ps of its own specify value'), not CLK_Q_TOL
+    tol = float(readme_states(r"CLK->Q within ([0-9.]+) ps of its own specify value", "the CLK->Q gate")) * 1e-3
     for edge in (0, 1):
-        for d, passes in ((CLK_Q_TOL - 0.0001, True), (CLK_Q_TOL + 0.0001, False), (-CLK_Q_TOL + 0.0001, True),
-                          (-CLK_Q_TOL - 0.0001, False)):
+        for d, passes in ((tol - 0.0001, True), (tol + 0.0001, False), (-tol + 0.0001, True), (-tol - 0.0001, False)):
             got = tuple(w + (d if k == edge else 0.0) for k, w in enumerate(want))
             record(clk_q_applied(got, want) == passes,
                    f"CLK->Q gate: {'rise' if edge == 0 else 'fall'} {d * 1e3:+.1f} ps off its specify value -> "
@@ -635,39 +622,6 @@ def main():
 
     planted_verilog(cells)
 
-    full = bool(os.environ.get("CHAR_FULL"))
-    corners = ["tt", "ss"] if full else ["tt"]
-    lcells = cells if full else [c for c in cells if c["name"] in LIBERTY_SAMPLE]
-    step(f"regenerating the Liberty ({'full, tt+ss' if full else 'subset ci: tt'}) of {len(lcells)} cells "
-         f"({', '.join(c['name'] for c in lcells)}) and comparing with lib/liberty/")
-    t0 = time.monotonic()
-    try:
-        raw, times, total = ch.characterize(lcells, corners, None if full else "ci", None, os.path.join(WD, "char"),
-                                            log=lambda s: None)
-        # the sample's groups regenerated, every other cell kept from the committed file (as `make views --cells`)
-        merge = None if full else cfg
-        diffs = ch.write_outputs(lcells, corners, raw, LIBDIR, check=True, merge=merge)
-        record(not diffs, f"committed Liberty equals the regenerated {'files' if full else 'subset'}",
-               f"{len(diffs)} differences" + (": " + "; ".join(diffs[:3]) if diffs else "")
-               + f" [{total:.1f} s wall, {times['cpu']:.0f} s ngspice CPU, {len(raw)} ngspice jobs]")
-        # planted fault: the comparison must see one changed committed value
-        planted = os.path.join(WD, "planted_lib")
-        shutil.rmtree(planted, ignore_errors=True)
-        os.makedirs(planted)
-        for lib in libs:
-            shutil.copy(lib, planted)
-        fl = next(c for c in lcells if c["kind"] == "flop")
-        tt = os.path.join(planted, ch.LIB_NAMES["tt"] + ".lib")
-        txt = edit_table_value(open(tt).read(), fl["outs"][0], "cell_rise", fl["cap_slew_index"], 0, cell=fl["name"], fn=
-                               lambda v: f"{float(v) + 0.0001:.4f}")
-        with open(tt, "w") as f:
-            f.write(txt)
-        pd = ch.write_outputs(lcells, corners, raw, planted, check=True, merge=merge)
-        record(len(pd) >= 1, "planted fault: one committed Liberty value changed by 0.1 ps -> comparison fails",
-               pd[0] if pd else "not detected")
-    except (ch.CharError, bench.BenchError) as e:
-        record(False, "committed Liberty equals the regenerated one", str(e)[:500])
-    print(f"bench: Liberty regeneration ({'tt+ss full' if full else 'subset ci'}) {time.monotonic() - t0:.1f} s")
     merge_keeps_cells()
 
     step("one arc per cell re-simulated from scratch vs its Liberty table value")
@@ -699,7 +653,24 @@ def main():
         record(not diff, f"reports/datasheet/{name}.md equals the regenerated datasheet", diff[:300])
         png_size = os.path.getsize(os.path.join(dsd, f"{name}.png"))
         record(png_size < 100_000, f"{name}: datasheet layout picture drawn by KLayout, under 100 kB", f"{png_size} bytes")
+    readme_kit_figures(dsd)
     finish()
+
+
+def readme_kit_figures(dsd):
+    """Every README sentence that quotes a datasheet's kit comparison ('CLK->Q rise / fall at 2 fF is A / B ps against
+    dfxtp_1's C / D ps (`reports/datasheet/<cell>.md`') against the datasheet this run regenerated (ss rows)."""
+    flat = re.sub(r"\s+", " ", open(os.path.join(REPO, "README.md")).read())
+    pat = (r"CLK->Q rise / fall at 2 fF is (\d+) / (\d+) ps against dfxtp_1's (\d+) / (\d+) ps "
+           r"\(`reports/datasheet/{cell}\.md`")
+    cells = re.findall(pat.format(cell=r"(\w+)"), flat)
+    record(bool(cells), "README: its quotes of the datasheets' kit comparison found", f"{len(cells)}")
+    for *_, cell in cells:
+        sheet = os.path.join(dsd, f"{cell}.md")
+        m = re.search(r"^\| CLK->Q rise / fall at 2 fF \(ps, for reference\) \| ss \| (\d+) / (\d+) \| (\d+) / (\d+) \|",
+                      open(sheet).read() if os.path.isfile(sheet) else "", re.M)
+        readme_figure(f"{cell}'s ss CLK->Q beside dfxtp_1 (its regenerated datasheet)", pat.format(cell=cell),
+                      list(m.groups()) if m else ["no such row in " + os.path.relpath(sheet, REPO)])
 
 
 def planted_verilog(cells):

@@ -8,7 +8,8 @@ make release # tag v<version>: refused while the list holds a row
 `make` is `make cells` (every layout into build/: PCell sweep, rule cases, the 16 library cells with their tap and
 abutment views, tap/fill cells, slice8 and slice8_det; about 4 min) and then `make views` (flow/regen_views.py: the
 extraction, Liberty tt/ss, Verilog, library LEF and datasheets of every library cell rewritten in lib/ and
-reports/datasheet/ from those layouts; about 5 h of ngspice CPU since every deck has the 10 ps step: 38 min wall with JOBS=8, 2026-12-17). `make corners` adds the ff, sf, fs,
+reports/datasheet/ from those layouts; the characterization alone 1440 s wall, 9664 s of ngspice CPU with 7 jobs on 8
+cores, `sim/characterize.py --check`, 2026-12-18; 38 min wall with JOBS=8 for all of `make views`, 2026-12-17). `make corners` adds the ff, sf, fs,
 -40 C and 125 C corners (build/corners/, below).
 `make bench` prints how long the PCell sweep takes to generate and rule-check, and how long Magic,
 KLayout and extraction + netgen take on it, and how long characterizing one flip-flop (orslice_cpsff,
@@ -18,6 +19,20 @@ full tables, tt: 19 ngspice jobs) takes: 98 s wall, 340 s ngspice CPU with JOBS=
 orslice is a Rust generator of SKY130 (sky130A) standard cells and pitch-matched register slices for low
 clock load: implicit-pulse flip-flops (CPSFF, CDMFF, CDFF, MT-CPSFF) and XOR-based change detectors,
 drawn from device primitives up and signed off with the kit's own tools.
+
+## Figures in this README (issue 41)
+A figure with a date or a commit in its sentence is a measurement of then (an earlier state, kept for the history).
+These figures are compared with the run by the stage that measures them, each time (`tests/checks.py readme_figure`:
+the README's figures against the run's, and a copy of the README with one of them changed, which must differ): the
+routed block's slacks, worst-path endpoints, pins past a limit, the rows nearest their limits, DRVs, Magic, KLayout,
+LVS, the slice's output loads, the spec's design limits and the hold slack with the clock propagated (block stage,
+against `reports/block.md` and its own STA); the flip-flops' before -> after table (cells stage, `reports/<cell>.md`);
+every transistor count given for a schematic (house stage, the CDLs); the datasheets' kit comparisons quoted here
+(views stage, the regenerated datasheets); the hang-guard table (guards stage, `flow/guards.py`); the parity ripple's
+valid time (slice stage, `reports/slice8.md`); libtruth's compared entries (libtruth stage). Until issue 41 only the
+block's slacks were compared, and the figures beside them drifted (the rows nearest the limits, the slice's loads, a
+transistor count, a kit comparison of an earlier layout). Other undated figures are not compared by a stage; where
+one was found wrong it is corrected or dated.
 
 ## The list of unmet figures (issue 15)
 `tests/targets.toml` has one row per item of the brief (input, PCell kind, placement-model property, cell, view,
@@ -107,9 +122,10 @@ CP-SAT runs with one worker and a *deterministic* time limit, so the same source
 (and byte-identical GDS/LEF) on any machine. An infeasible model (e.g. a width cap too small) reports
 the constraint groups in conflict, from CP-SAT's assumptions.
 
-**Placement records** (`crates/cells/placements/<cell>.place`): the search costs 30 s of CP-SAT
-deterministic time per large cell, which is 200-480 s of CPU here (eq4, cdmff, cdff, the MT-CPSFFs: about
-1900 s for the library, a third of the 60-minute CI budget on 2 cores). A search's answer is kept as a
+**Placement records** (`crates/cells/placements/<cell>.place`): the search costs 30 s (eq4, cdff) or 120 s (cdmff,
+the MT-CPSFFs, cpsff_svl2: each record's `effort`) of CP-SAT deterministic time per large cell; at 30 s a cell that
+was 200-480 s of CPU here (eq4, cdmff, cdff, the MT-CPSFFs: about 1900 s for the library, a third of the 60-minute
+CI budget on 2 cores; an earlier state, 2026-12-16, before the 120 s records). A search's answer is kept as a
 committed source file, like a floorplan: the model's hash, the effort, whether it was proven optimal and
 the non-zero variable values. A build whose model hashes the same hands the record to the solver with
 every variable fixed (`fix_variables_to_their_hinted_value`), so CP-SAT itself checks it against every
@@ -157,7 +173,7 @@ The reduced form of `make`: `make views LIBRARY="cpsff xor2" LAYOUTS= VIEWS=ci` 
 their views into build/views/ci/ and compares them with the committed ones (`regen_views.py --ci`: the ci Liberty
 subset at tt, Verilog from the committed tt Liberty, their LEF MACROs, their datasheets); a difference fails.
 `tests/run_fresh_make.py` (stage `fresh-make`) runs exactly that in a fresh copy of the working tree with its own
-target/ (build/fresh_make/tree/), so a `make` broken on a fresh clone fails CI: 113-182 s wall, 173-195 s CPU with
+target/ (build/fresh_make/tree/), so a `make` broken on a fresh clone fails CI: 113-182 s wall, 173-195 s CPU (2026-12-16/17) with
 JOBS=2 on cores 0-1 at load 5-9 (cargo build 51-96 s, Liberty subset 19 s, datasheets 46-49 s, the planted make 12 s).
 
 | piece | what it does |
@@ -197,15 +213,17 @@ pin S (capacitance from a sleep and a wake edge) and leakage when !S per CLK/D s
 rail settles slowly). Both MT cells have CPSFF's 0.84 um M5 (they had the minimum 0.42 um until 2026-12-16: at ss a
 captured 0 then left Q near mid-rail for up to 1.5 ns (footer) / 2.5 ns (header) after the edge, and the header failed
 the kit bench at ss with Q at 0.51 V 2.45 ns after the edge). With 0.84 um, over the 6x6 output tables on the extracted
-cells no arc crosses 50 % more than once at tt or ss (ss Q fall 473-759 ps footer, 256-540 ps header, on the 16.10 / 17.02
-um layouts of the spines-inside-the-edge template) and the header passes the kit bench at ss (CLK->Q rise/fall 462/280
-ps against dfxtp_1's 484/511 ps). Their MQN (Q->QB pull-down) is 0.84 um, not CPSFF's 0.42: with 0.42 the header woke
+cells no arc crosses 50 % more than once at tt or ss. An earlier state (2026-12-16, the 16.10 / 17.02 um layouts of
+the spines-inside-the-edge template, before issue 28's output stage): ss Q fall 473-759 ps footer, 256-540 ps header,
+and the header passed the kit bench at ss (CLK->Q rise/fall 462/280 ps against dfxtp_1's 484/511 ps). Today's cells,
+with the output stage, are slower than dfxtp_1 at ss: the header's CLK->Q rise / fall at 2 fF is 860 / 983 ps against
+dfxtp_1's 484 / 511 ps (`reports/datasheet/orslice_mt_cpsff_hdr.md`, beside the kit). Their MQN (Q->QB pull-down) is 0.84 um, not CPSFF's 0.42: with 0.42 the header woke
 from a long sleep at Q 0.93 V / QB 0.69 V, the latch's balance point, and its first edge captured 0 instead of D = 1
 (tt); with 0.84 Q/QB reach a rail before the first edge, CLK->Q within 1 %. eq4 (`partners`, `split_inputs`
 in sim/cells.json): one deck per (slew, input), the tables over a subset of the other inputs' states (the
 partner bit 0 and 1, all others 0; stated in the Liberty header and the datasheet), leakage over all 256 states in
 16 decks of 16 (one operating point of 256 instances took more than 900 s); full tt+ss: the 80 table decks
-2900 s wall with 2 jobs at load ~35, the leakage 557 s wall / 764 s CPU; its ci subset is one table deck and one leakage deck. No kit comparison for eq4.
+2900 s wall with 2 jobs at load ~35, the leakage 557 s wall / 764 s CPU (2026-12-16); its ci subset is one table deck and one leakage deck. No kit comparison for eq4.
 
 CPSFF sizing: M5 (the CLK-gated device of the clocked pair) is 0.84 um. With 0.42 um the extracted
 15.18 um layout did not capture a 0 into 3 fF at a 0.65 ns CLK slew at tt and left Q near mid-rail for up to
@@ -223,8 +241,8 @@ MOQ (the Q driver, n 0.65 / p 1.0, the kit dfxtp_1's output inverter) and MOB (Q
 cell's own (virtual) rails; 6 transistors, none clocked, so the clocked counts stay 4 / 7 / 13. The stage is the last
 floorplan block, next to the Q/QB pins (`CellSpec::library`, `out_stage`). Benches that start a flop in a stored state
 set QL/QBL with their `.ic` (`sim/bench.py latch_ic`). The output tables now reach the kit's 61.8 fF (cdff_sh, whose
-Q is static already: 9.0 fF, from 3; with cdff's 23.6 fF `make corners` found no capture at ff and fs with the 0.28 ns
-PULSE slew); characterization fails loudly if any table point does not capture or settle. Two circuits changed with it
+Q is static already: 9.0 fF, from 3; with cdff's 23.6 fF `make corners` found no capture at ff, fs and tt_125C with the
+0.28 ns PULSE slew); characterization fails loudly if any table point does not capture or settle. Two circuits changed with it
 on their new layouts: CDMFF's X keeper is always on (above) and its N7 is 0.84 um (`schematics/cdmff.cdl`: with 0.42 um
 the extracted cell did not capture a 0 with a 0.65 ns CLK slew at tt).
 
@@ -238,7 +256,7 @@ after, CLK->Q rise / fall in ps, C(CLK) in fF, energy per cycle in fJ, all at tt
 | orslice_mt_cpsff_hdr | 17.02 -> 20.24 | 313 / 148 -> 571 / 610 | 4.80 -> 5.28 | 154.8 -> 167.6 |
 | orslice_cpsff_svl2 | 17.94 -> 20.24 | 259 / 193 -> 496 / 517 | 5.30 -> 5.42 | 142.2 -> 164.1 |
 | orslice_cpsff_sh (8 on pulsegen, per slice) | 9.66 -> 13.34 | 329 / 289 -> 509 / 580 | 21.41 -> 27.48 | 877.4 -> 961.2 |
-| orslice_cdmff_sh (8 on pulsegen, per slice) | 11.96 -> 15.18 | 293 / 187 -> 509 / 443 | 44.47 -> 39.55 | 855.6 -> 933.1 |
+| orslice_cdmff_sh (8 on pulsegen, per slice) | 11.96 -> 15.18 | 293 / 187 -> 495 / 418 | 44.47 -> 43.81 | 855.6 -> 932.1 |
 The outputs are 140-460 ps later at 2 fF and the cells wider; CDMFF's CLK pin carries 1.7 fF more (0.45 fF of it N7,
 the rest the longer CLK wire of the 19.32 um layout, which CP-SAT proved optimal for its model: `optimal true` in its
 record). In exchange Q drives the loads a block gives it: the latch node carries a fixed 2.5 fF of MOY gate whatever the
@@ -318,12 +336,43 @@ What does not hold, plainly:
 - `reports/corners.md` (`make corners`) predates these changes: it was made with the 50 ps step and the old power
   convention, and was not re-run (about 4x the CPU of before).
 
+### Every value of the committed Liberty against a regeneration (issue 39)
+Stage `libequal` (`tests/run_libequal.py`, beside the foreground stages after the cells stage) holds every value of
+every table of every cell of both committed Liberty files to the characterizer's own decks
+(`sim/characterize.py --check --verify`, `verify_library`): every output-table, internal-power, pin-capacitance,
+leakage and sleep deck runs again and its values must equal the committed text byte for byte (the header with its
+netlist hashes, and the file's structure, too); every setup, hold and min pulse width is verified at its committed
+value instead of bisected again: each probe of the entry must pass 2.5 ps above it, and one must fail the
+bisection's final width (0.73 ps; a min pulse width's at most 0.37 ps) + 2.5 ps below it (`VERIFY_UP`). Why 2.5 ps:
+the verifying transients hold the other probes of a deck at other points than the bisection did, and a probe's
+pass / fail point moves with them (the time steps are shared); over all 900 committed constraint entries it lay
+within 1.0 ps above and 1.5 ps + the final width below the bisected value (measured 2026-12-18 at seven offsets from
+0.1 to 4 ps; at 0.1 ps, 45 of the 900 entries failed). A committed constraint is so held to about 5 ps: a
+constraint moved by 5 ps or more fails; one moved by less may pass. That costs 4 transients a constraint job, not
+the bisection's 15. The stage (`JOBS=8 python3 tests/run_libequal.py`, 2026-12-18, 8 cores): 8780 table values a
+corner (450 of them constraints), 0 differences at tt and at ss; 750 s wall, 88 min CPU (the regeneration 681 s wall,
+5103 s ngspice CPU in 552 jobs, against 1440 s / 9664 s for a full bisecting regeneration).
+Until issue 39 the views stage regenerated a tt sample (five cells, one slew row) and libtruth compares two points a
+table: an ss cell_rise row of orslice_cdmff x1.3 and a tt setup row 150 ps optimistic passed every stage. Now each
+change of the case c-libequal alone (`tests/fixtures/c-libequal/libequal.patch`, applied one file at a time to a copy)
+fails on exactly its entries: the ss row's 6 values (committed 0.9203 ns where the decks give 0.7079 ...) and the
+tt setup row's 3 (committed -0.1068 ns, the probe fails at -0.1043 ns). Planted, per corner: one value of every kind of every cell (cell_rise,
+cell_fall, the transitions, rise / fall power, setup, hold and min pulse width rise / fall, a leakage state, the cell
+leakage, the pin capacitances, max_capacitance and max_transition: 266 values a corner) moved by one unit of its last
+written digit (a constraint by the 5 ps above) must each be reported and nothing else: 266 of 266 at tt and at ss, nothing else (19 constraint jobs simulated
+again a corner).
+What does not hold: the constraints are held to about 5 ps, not to the 0.1 ps they are written with (the full
+bisection, `sim/characterize.py --check` without --verify, does that: 1440 s wall, 9664 s ngspice CPU with 7 jobs on
+8 cores, 0 differences on 2026-12-18); the stage adds its CPU to a `make test` that already does not fit 60 minutes on
+2 cores of this machine (below).
+
 ### Every committed view against something (issue 30)
-The views stage regenerates only a tt subset of the Liberty with the characterizer's own decks; the ss file is
+The committed Liberty is held to a regeneration by the libequal stage (above) at tt and ss; the ss file is also
 read against a simulation by the libtruth stage (every cell, above), and a copy of it with orslice_xor2's delay
 rows from 0.28 ns halved must fail there (8 delay entries outside). Every `lib/verilog/<cell>.v` (16 of 16) must
 equal the model `sim/verilog_view.py` writes from the committed tt Liberty (delays, paths, functions), and the
-Icarus shift register of every flip-flop model checks each bit's QB against !Q as well as Q; a copy of
+Icarus shift register of every flip-flop model checks each bit's QB against !Q as well as Q and each edge's CLK->Q
+within 2 ps of its own specify value (Icarus runs at 1 ps; the gate's cases are 1.9 and 2.1 ps off); a copy of
 orslice_cdmff.v with its CLK->Q rise doubled and one of orslice_cdff.v with `buf (QB, IQ)` for `not (QB, IQ)`
 must each fail (`tests/run_views.py planted_verilog`). The case c-views names a CLK->Q of 0.3412 ns for
 orslice_cdmff: that is the model from before issue 28's output stage; the planted copy doubles today's 0.4808 ns.
@@ -377,7 +426,8 @@ view of every library cell in order: build + extraction, Liberty + Verilog, LEF,
   `sim/compare.py` from the kit GDS extractions).
 - **orslice_cpsff_svl2**: pin ACT has the role `standby_n`: standby leakage per CLK/D/Q state (the state is kept and
   checked after standby and after wake), pin ACT in the Liberty, retention in the Verilog model.
-- Measured: `tests/run_views.py` with the 14 cells, 125 passed, 0 failed: 555 s wall, 968 s CPU (JOBS=2 on cores 2-7 at
+- Measured (earlier states, 2026-12-16, when the views stage still regenerated a Liberty subset): `tests/run_views.py`
+  with the 14 cells, 125 passed, 0 failed: 555 s wall, 968 s CPU (JOBS=2 on cores 2-7 at
   load ~12; ci Liberty subset 285 s, 529 s ngspice CPU). A full regeneration (`flow/regen_views.py`, JOBS=5):
   characterization 3027 s wall / 7376 s CPU, datasheets 332 s wall / 470 s CPU. With 15 cells (2026-12-16, JOBS=3,
   load ~7): 135 passed, 0 failed, 256 s wall. orslice_cdmff_sh joined the library
@@ -408,7 +458,8 @@ A on li1 at the left edge, X at the right; the placement weighs A and Ab like cl
 4.14 um wide (kit 2.76). Measured extracted (datasheet, kit bench at 2 fF): C(A) 2.69 / 2.66 fF tt / ss (kit 1.92 /
 1.88; 3.34 fF with stage 1 mid-cell, before A and Ab were weighed), A->X rise / fall 94 / 117 ps tt (kit 84 / 121),
 141 / 165 ps ss (kit 131 / 178), 23.5 fJ per A edge tt (kit 17.4). Liberty loads to 107.8 fF (5 of the kit's
-points): A->X at 53 ps slew, 107.8 fF: 396 / 313 ps tt, 528 / 455 ps ss. `tests/run_cells.py buf_2` (reports/buf_2.md):
+points): A->X at 53 ps slew, 107.8 fF: 396 / 315 ps tt, 530 / 458 ps ss (the committed Liberty: 396.3 / 314.7 and
+530.0 / 457.7 ps). `tests/run_cells.py buf_2` (reports/buf_2.md):
 Magic/KLayout 0 on the cell, tapped and 3x3, LVS unique, both edges vs models/buf_2.v at tt and ss. Damage (FAMILIES
 swap A/X, a one-input cell): every damage caught, the swap by LVS; with `DAMAGE_SIM=all` the swapped copy cannot be
 simulated (the bench loads X with a capacitor only, so stage 1's gates float: ngspice 'check node out_x'), which that
@@ -454,9 +505,11 @@ the library OpenSTA linked, and the wire capacitance it annotated on the clock n
 SPEF of the spec's RC corner and not another's (nom 37.9 fF, max 40.8 fF on clk). The planted copies of
 c-timingspec must each fail that comparison on what they planted alone: OpenSTA run with the period 4.9 ns, one
 input's delay 0.4 ns, the ss cell-late derate missing, ss with the nom SPEF, tt with the max SPEF, and no
-max_capacitance limit. What the spec does not hold: the clock is timed ideal (no tree is built; with
-`set_propagated_clock` the ss hold slack at h3r, from k[3] through the pulse generator's clock, was -0.027 ns on
-the routed block of 2026-12-17), and placement's timing-driven wire estimates still use the platform's layer RC.
+max_capacitance limit. What the spec does not hold: the clock is timed ideal (no tree is built). With
+`set_propagated_clock` (the clock timed through its own routed net) the worst hold slack is -0.059 ns at h3r/D at ss
+and +0.000 ns at h3r/D at tt: the block does not meet hold at ss with its own clock net's delay (`tests/run_block.py`
+measures it each run under the spec's derates and RC corners; -0.027 ns was an earlier figure of 2026-12-17 without
+the derates). Placement's timing-driven wire estimates still use the platform's layer RC.
 
 Hold (2026-12-16): before buffers the block met setup (ss +0.104 ns) but violated hold at ss by -0.669 ns (tt +0.092):
 every violator was an input port straight into a flop's D (input delay 0.5 ns against a hold time of 0.68-0.70 ns
@@ -471,18 +524,20 @@ over max_capacitance (Q 24-32 fF against 3 fF) and 19-22 pins over max_transitio
 figures while it passed; at those loads eight of the registers did not capture a 0 (issue 28).
 
 Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within them:
-- the CPSFF and CDMFF families drive their pins through an output stage (above: Q max_capacitance 61.8 fF, output
-  transitions under 0.82 ns at ss), so none of their outputs needs a buffer;
+- the CPSFF and CDMFF families drive their pins through an output stage (above: Q max_capacitance 61.8 fF; output
+  transitions at ss under 0.82 ns for cpsff, cdmff, cpsff_sh and cdmff_sh, 0.823 / 0.821 ns for mt_cpsff /
+  cpsff_svl2 and 1.12 ns for mt_cpsff_hdr's QB, in the committed ss Liberty), so none of their outputs needs a buffer;
 - five `slew buffers` (orslice_buf_2, end of `block.v`) sit on the branches of xor3/xnor2 outputs into flop D pins: a
-  flip-flop's D takes at most 0.65 ns (the slews its setup and hold are characterized at), and rx, rv, rp, rs, rc and
-  rm's D pins saw 0.70-1.24 ns at ss without them; one output buffer takes h3r's Q (orslice_cdff_sh, 9.0 fF at most)
-  to its port, whose route took 17 fF.
+  flip-flop's D takes the slews its setup and hold are characterized at (0.65 ns at most for most of them; cdff 1.5 ns,
+  cdff_sh 0.28 ns: each D pin's max_transition in the Liberty), and rx, rv, rp, rs, rc and
+  rm's D pins saw 0.70-1.24 ns at ss without them (2026-12-17); one output buffer takes h3r's Q (orslice_cdff_sh,
+  9.0 fF at most) to its port, whose route took 17 fF (2026-12-17).
 Routed (98 um die), under the timing spec (5 % derates, OpenRCX nom at tt / max at ss): tt setup / hold +1.631 /
 +0.277 ns, ss +1.422 / +0.189 ns (worst setup at h3, worst hold at h3r/D; `tests/run_block.py`, 2026-12-17; before
 issue 32, no derates and one global-route estimate: +1.605 / +0.292 and +1.394 / +0.209), 0 pins past a
-max_transition or max_capacitance limit at tt and at ss (the rows nearest their limits in `reports/block.md`: h3r/Q
-4.6 of 9.0 fF, h3r/D 0.095 of 0.282 ns at ss), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`, 93
-passed, 0 failed).
+max_transition or max_capacitance limit at tt and at ss (the rows nearest their limits in `reports/block.md` at ss:
+h3r/Q 2.9 of 9.0 fF, h3r/D 0.0870 of 0.2823 ns), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`
+compares each figure of this sentence, the slacks and the slice's loads below with its own run; issue 41).
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
 fuzzy zero of 1e-15 F). `flow/block_signoff.py` signs a block off at one corner (tt or ss: the committed Liberty, or
@@ -509,7 +564,7 @@ launched on the other edge moves at half the rate), the input delay from the hol
 What the gates cannot see: a cell without Liberty has no limits on its pins. orslice_slice8 has none (`every cell of
 the block has Liberty (all arcs timed)` is a figure of the list; the sign-off leaves it unlinked by name, any other cell
 without Liberty stops it). Its outputs are its bits' latch nodes, with no output stage, and its own simulation
-(`sim/run_slice.py`) loads each with 2 fF; in the block they drive 5.1-19.4 fF of route and port load (the figure
+(`sim/run_slice.py`) loads each with 2 fF; in the block they drive 2.8-13.5 fF of route and port load (the figure
 `outputs of cells without Liberty load no more than the 2 fF their simulation covers`, unmet): whether the slice's bits
 capture at those loads is not checked. The Liberty sets no max_fanout, so OpenSTA checks none unless the constraints set
 one.
@@ -534,6 +589,21 @@ metal must not half-overlap the cell's own cut).
   where LVS did not already catch the damage (`DAMAGE_SIM=all`: always). Catch table: `reports/damage.md`.
   The cut damage found a hole: Magic's ext2spice joined same-named labels on unconnected metal, so a cut
   labelled wire extracted as connected and passed LVS; `flow/magic_extract.tcl` now runs `extract unique`.
+- Gates tried at the limits this README states (issue 40): a gate's just-past and just-inside cases are built from the
+  limit stated here, read from this text (`tests/checks.py readme_states`), not from the constant the code applies,
+  so that moving the constant fails them: libtruth's tolerances (the sentence "Tolerances, written once in
+  `libtruth.py`" above: an entry 1.01x the stated limit off must fail and 0.99x pass, for every kind, where the
+  relative and where the absolute part is the limit; until issue 40 the cases were computed from `libtruth.TOL`
+  itself, and a delay tolerance of 12 % passed them), the hang guards' margin and the ngspice count limits (below),
+  the Icarus CLK->Q gate's 2 ps, c-overlap's 4 ps and 5 %, and libequal's 5 ps. netgen LVS compares W and L within
+  1 % (the kit's `sky130A_setup.tcl`: `tolerance {w 0.01} {l 0.01}`): the damage stage runs copies of
+  `schematics/cpsff.cdl` with MOQN's W (0.65 um) and XM1's L (0.5 um) at 1 + 1.1 %, 1 - 1.1 % (each must fail with
+  property errors) and 1 + 0.9 %, 1 - 0.9 % (each must match) against the cell's extraction (c-tolerance; until
+  issue 40 no damage case touched a W or an L, so a setup without the property comparison passed them all). Not so
+  built yet (their cases follow the code's value, or there are none): the timing spec's read-back tolerances
+  (`flow/timing_spec.py` SDC_EPS, CAP_EPS), the c-gates cases' 0.1 ps match, libtruth's full-swing check (0.1 VDD),
+  the characterizer's 10 % CLK->Q criterion, `sim/margin.py`'s capture criterion, the benches' logic thresholds and
+  the datasheet picture's 100 kB.
 - `flow/pins.py`: connectivity of a cell GDS (KLayout LayoutToNetlist: diffusion, poly, li1, met1-3 through
   licon/mcon/via/via2, nets named by their labels) and the LEF-versus-GDS pin check: every LEF pin rectangle
   lies wholly on same-layer metal whose net carries the pin's label and no other pin's.
@@ -561,11 +631,11 @@ metal must not half-overlap the cell's own cut).
   netlists), so one stage's serial phases (a build, an extraction, a report) leave no core idle; the KLayout deck
   runs once over a set of views instead of once per view (`flow/drc_set.py`: 48 cell views in 28 s, not 48 runs of
   8-25 s); OpenROAD routes the block with two threads (the same DEF); one cargo build from scratch, not two (the
-  fresh-make stage's make runs with HOME empty). One check is now a sample: the views stage regenerates the ci
-  Liberty subset of five cells (cdff, chgdet, mt_cpsff, eq4, pulsegen; the fresh-make stage does cpsff and xor2),
-  not of all 16 (946 s of a 2-core run), and within it the constraint decks of cpsff, cdmff and cdff only; every
-  cell's committed Liberty is still checked entry by entry against an independent simulation (libtruth, tt and ss),
-  and its header's netlist hashes against the files. `CHAR_FULL=1 python3 tests/run_views.py` regenerates all.
+  fresh-make stage's make runs with HOME empty). From cba94a4 to issue 39 the views stage regenerated a ci sample of
+  the Liberty (five cells, one row a table), which let changed values elsewhere pass (issue 39); the libequal stage
+  (above) now reads every value at both corners, beside the foreground stages, and the views stage no longer
+  regenerates any Liberty (its checks of the views read the committed files). That adds its CPU to the run: the
+  2-core budget is further from met on this machine, not nearer.
   Per-stage CPU of a stage run beside another is its own; a foreground stage's CPU can include a beside stage that
   ended during it.
 - Budget (60 min on 2 cores), an earlier state: `HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of cf5103a
@@ -610,8 +680,8 @@ hung process, and that run then fails.
   200 us hold, `make corners`); in `make test` 52,995 (eq4's comb deck); the limit is 8.6x the longest.
 - Hang guards: `flow/guards.py` holds the one table, kind -> (guard s, measured need s): ngspice 7200 / 299,
   magic 600 / 8.9, klayout 600 / 10.4, netgen 300 / 0.2, openroad 2400 / 217, icarus 300 / 0.1, orslice 3600 / 30.7,
-  cargo 3600 / 93, script 14400 / 90, library 86400 / 7200 (make test, JOBS=2 at load ~8-10, 2026-12-16; every
-  guard at least 5x its need). Every child process of sim/, flow/ and tests/ starts through `guards.run` or
+  cargo 3600 / 93, script 14400 / 90, command 600 / 2.1, make 7200 / 182, library 86400 / 4191 (make test, JOBS=2 at
+  load ~8-10, 2026-12-16; the library's need from `flow/regen_views.py`, 2026-12-17; every guard at least 5x its need). Every child process of sim/, flow/ and tests/ starts through `guards.run` or
   `guards.start` (its own session, the whole group killed); a guard that fires raises HangGuardError, one line
   naming the tool and the guard (`bench.HangError`, `signoff.SignoffHang`; a stage it reaches prints `FAIL hang
   guard: ...` and exits 1). `ORSLICE_GUARD_LOG=FILE` appends kind, seconds and tool of every finished run to FILE.
@@ -635,8 +705,8 @@ change detector (schematics/slicebit.cdl says why both, and why not mt_cpsff's L
 are one met2 line, the slice's S pin on met2 at the top edge (S = 1 active; the state is lost asleep,
 models/slice8.v). `tests/run_slice.py` checks S with `flow/rail_clear.py` (and a planted via onto the VGND
 rail) and runs `sim/run_slice.py sleep` on the extracted slice (leakage asleep/awake, the first edges after wake). The parity column is seven copies of the library
-`orslice_xor2` as a depth-3 tree (schematics/slice8.cdl; the extracted ripple of seven settled 2.8 ns after the
-edge at tt), with met2 columns in a spacer and a channel; one met2 strap per supply joins every row's rail.
+`orslice_xor2` as a depth-3 tree (schematics/slice8.cdl; the extracted ripple of seven valid 1633 ps after the edge at tt, 2468 ps at ss:
+`reports/slice8.md`), with met2 columns in a spacer and a channel; one met2 strap per supply joins every row's rail.
 `orslice build slice8` writes `build/slice8/orslice_slice8.gds` (with the slice abutted to itself and to its
 mirror in x and in y) and its LEF. `tests/run_slice.py` signs it off and writes `reports/slice8.md`.
 The slice spec (5.44 um bit pitch, 0.48 um met1 rails shared by mirrored neighbours, data pins on li1 at the
@@ -685,12 +755,13 @@ The extracted slice passes at ss with a data edge every 5 ns and D held 1.6 ns. 
 per 8 ns, VPWR + CLK source): all held 971 fJ vs slice8's 688 fJ, all changing 6017 vs 5727 fJ: the bits' clock
 gates all sit on P, which the generator charges twice per CLK cycle, so halving the CLK rate saves nothing here (the
 larger generator costs 106 fJ more held than the first one).
-Stage time 248 s wall, 467 s CPU (JOBS=2, pinned to 2 cores with taskset; 301 / 552 s in a run under more load).
+Stage time (an earlier state, 2026-12-16) 248 s wall, 467 s CPU (JOBS=2, pinned to 2 cores with taskset; 301 / 552 s in a
+run under more load); `reports/slice8_det.md` gives each run's.
 
 ## SVL footer (issue 10): `orslice_cpsff_svl2`
 The CPSFF core on a virtual ground VGNDV (as MT-CPSFF) with a Type-2 lower SVL (seed 001, CIRCUITS.md s5): an n-SW
 (two nfet fingers, gate ACT, 1 = active; the same footer as mt_cpsff's) in parallel with m = 4 series pfet p-SW
-devices with their gates on VGND (`schematics/cpsff_svl2.cdl`, hand-written, 27 T, 4 clocked; M5 0.84 um as in
+devices with their gates on VGND (`schematics/cpsff_svl2.cdl`, hand-written, 33 T, 4 clocked; M5 0.84 um as in
 cpsff since 2026-12-16: with 0.42 um it did not capture a 0 at ff with a 0.65 ns CLK slew). In standby the
 chain holds VGNDV near 0.5 V, so the latch keeps logic-valid levels and the state survives (`models/cpsff_svl2.v`:
 retained; a CLK edge in standby gives X). `flow/svl_cdl.py M OUT` writes the variant with M p-SW devices
@@ -715,7 +786,7 @@ sf/fs and nothing above 100 C, so those are written in its pattern: orslice__sf_
 (nominal V and T, only the n/p skew differs from tt), orslice__tt_n40C_1v80, orslice__tt_125C_1v80. At these corners
 a leakage deck holds 200 us (CPSFF at sf still drifted 10 % inside the 20 us default; at 2 ms cdff_sh's deck
 at ff had not finished after 3600 s).
-The corner Liberty files are build-only (`build/corners/liberty/`, not committed): one corner of the 15-cell library
+The corner Liberty files are build-only (`build/corners/liberty/`, not committed): one corner of the 16-cell library
 is about an hour of two ngspice jobs, so keeping five committed files equal to the layout would cost hours of
 simulation on every template change, and even a ci-subset check per corner would add ~5x the tt subset to `make
 test`. `make corners` is not part of `make test`. Measured on 2026-12-17, with the flip-flops' output stage (issue 28;
@@ -727,8 +798,8 @@ with the 23.6 fF tables. Before it, on 2026-12-16: all 16 cells at all five
 corners, 80 functional checks, five Liberty files of 16 cells each and their OpenSTA checks, 171 passed, 0 failed; from scratch about
 15,500 s of CPU: about 2 h 10 min with two jobs on two free cores, about 50 min with JOBS=5 on six. `CORNERS_LIBERTY=0`
 runs the functional checks only (about 5 min), `CORNERS_REUSE=results.json` takes the finished jobs of an earlier run.
-The first complete runs found six failures, each fixed in the circuit or the bench's set-up, none by a threshold
-(reports/corners.md lists them): CDMFF's floating X (a 48 uW crowbar with CLK held high at ff: X keeper), SVL2's M5
+The first complete runs (2026-12-16) found six failures, each fixed in the circuit or the bench's set-up, none by a
+threshold (listed here; reports/corners.md is the later run's): CDMFF's floating X (a 48 uW crowbar with CLK held high at ff: X keeper), SVL2's M5
 (no capture at ff with a 0.65 ns CLK slew: 0.84 um), CPSFF and CPSFF_SH decks starting at the latch's DC balance
 point (the first edge did not capture a 1 at fs / sf / tt_n40C: every flip-flop deck now starts from the captured state, `sim/characterize.py starts_captured`), CDFF_SH at a PULSE slew its generator
 cannot make (0.65 ns at fs: its PULSE slews stop at 0.282 ns) and SVL2's standby current still settling after 2 ms at
@@ -737,4 +808,5 @@ flip-flop written (none, e.g. CORNER_CELLS=orslice_buf_2: no OpenSTA check, said
 combinational cell also times the views stage's register path through all of them (tests/cases/views_paths.v).
 orslice_buf_2 (2026-12-16, `CORNER_CELLS=orslice_buf_2 REPORT=0`, 16 passed, 0 failed, 10 s CPU): functional PASS at all
 five corners; A->X at a 53 ps input slew into 4.3 fF, rise / fall: ff 85 / 96 ps, sf 103 / 138, fs 115 / 126, tt_n40C
-106 / 134, tt_125C 109 / 125 (tt 108 / 131, ss 157 / 182); C(A) 2.65-2.73 fF at every corner.
+106 / 134, tt_125C 109 / 125 (tt 108 / 131, ss 157 / 182; an earlier state: the decks' 50 ps step of then; the
+committed Liberty of today at that point: tt 107.4 / 130.1, ss 158.9 / 181.7 ps); C(A) 2.65-2.73 fF at every corner.
