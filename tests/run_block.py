@@ -977,7 +977,7 @@ def propagated_clock(spefs, wd):
               f"{v.hold[0]:+.3f} ns at {v.hold[1]}" if v.setup and v.hold else f"propagated clock {corner}: no timed path")
     if all(got.get(c) and got[c].hold for c in ("tt", "ss")):
         readme_figure("the block's worst hold slack with the clock propagated (ss, tt)",
-                      r"with `set_propagated_clock` \(the clock timed through its own routed net\) the worst hold slack is "
+                      r"[Ww]ith `set_propagated_clock` \(the clock timed through its own routed net\) the worst hold slack is "
                       r"([-+0-9.]+) ns at (\S+) at ss and ([-+0-9.]+) ns at (\S+) at tt",
                       [f"{got['ss'].hold[0]:+.3f}", got["ss"].hold[1], f"{got['tt'].hold[0]:+.3f}", got["tt"].hold[1]])
 

@@ -403,12 +403,19 @@ def judge(name, cell, info, res):
             ok = all(need) and overlap_agree(float(need[0].group(1)), float(need[1].group(1)))
             record(ok, f"c-overlap: narrowest overlap at ss on the extracted cell, CLKDB cut vs overridden, within {OVERLAP_AGREE:g} ps",
                    " vs ".join(f"{m.group(1)} ps" if m else "no result" for m in need))
+            readme_figure("c-overlap's two ways at ss (sim/margin.py --override, --cut)",
+                          r"within [0-9.]+ ps of the cut \(([0-9.]+) vs ([0-9.]+) ps\)",
+                          [m.group(1) if m else "no result" for m in need[::-1]])
         r = get("margin c-overlap")
         if r is not None:
             m = re.search(r"min overlap ([\d.]+) ps", r[1])
             lo, hi = OVERLAP_CASE["range_ps"]
             w = OVERLAP_CASE["within"]
             ok = m is not None and overlap_case_within(float(m.group(1)))
+            own = re.search(r"own overlap ([\d.]+) ps, ratio ([\d.]+)", r[1])
+            readme_figure("the case c-overlap's cell at ss (needed, made, ratio)",
+                          r"extracted as today: ([0-9.]+) ps needed, ([0-9.]+) ps made \(ratio ([0-9.]+)\)",
+                          [m.group(1), own.group(1), own.group(2)] if m and own else ["no result"])
             record(ok, f"c-overlap: the case's cell (orslice_cpsff at {OVERLAP_CASE['commit']}, rebuilt and extracted) needs "
                    f"{lo:g}-{hi:g} ps of overlap at ss within {w:.0%}",
                    next((ln for ln in r[1].splitlines() if ln.startswith(("PASS", "FAIL"))), r[1][-300:]))

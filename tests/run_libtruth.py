@@ -368,6 +368,8 @@ def main():
     t.write(p)
     _, es = run(p, "ss", ["orslice_xor2"], log=lambda s: None)
     bad = [e for e in es if not e["ok"] and e["kind"] == "delay"]
+    readme_figure("the ss copy with orslice_xor2's delay rows halved: entries outside",
+                  r"rows from 0\.28 ns halved must fail there \((\d+) delay entries outside\)", [len(bad)])
     record(len(bad) > 0, "libtruth planted ss: orslice_xor2 delay rows from 0.28 ns halved: fails",
            f"{len(bad)} delay entries outside" + (f", e.g. {bad[0]['where']}: Liberty {bad[0]['lib']}, measured "
                                                   f"{bad[0]['meas']}" if bad else ""))

@@ -33,7 +33,6 @@ import os
 import re
 import shutil
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 from checks import REPO, finish, readme_figure, readme_states, record, run_tool, step

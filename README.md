@@ -104,7 +104,8 @@ clocked gate poly first, then cell width, as the model prices them. On the drawn
 (issue 34, `crates/cells/tests/objective.rs`): with the devices of the proven-optimal records of orslice_pulsegen
 and orslice_cdff_sh kept in place and one clocked pMOS made to share its nMOS's poly (the decision the model's poly
 term prices), the drawn clock nets carry less wire (pulsegen 179.1-179.5 vs 184.1 aF, cdff_sh 64.3 vs 70.4 aF, met1
-and met2 area x the tech's area cap) and less clocked poly (-8100 nm2) at the same width. The model charges a shared
+and met2 area x the tech's area cap; measured 2026-12-17, 257c532; `make test` prints today's in the row
+brief.place.objective) and less clocked poly (-8100 nm2) at the same width. The model charges a shared
 gate 81,000 nm2 of extra poly where the drawing has 8,100 nm2 less (the pMOS gate pad becomes 150 nm wide poly), and
 misses the met1 landing and the longer met2 stack of a gate that does not share. Mending the objective changes every
 model hash, so every record is searched again and every cell and view changes; that was not done here. The list of
@@ -507,7 +508,7 @@ c-timingspec must each fail that comparison on what they planted alone: OpenSTA 
 input's delay 0.4 ns, the ss cell-late derate missing, ss with the nom SPEF, tt with the max SPEF, and no
 max_capacitance limit. What the spec does not hold: the clock is timed ideal (no tree is built). With
 `set_propagated_clock` (the clock timed through its own routed net) the worst hold slack is -0.059 ns at h3r/D at ss
-and +0.000 ns at h3r/D at tt: the block does not meet hold at ss with its own clock net's delay (`tests/run_block.py`
+and +0.101 ns at h3r/D at tt: the block does not meet hold at ss with its own clock net's delay (`tests/run_block.py`
 measures it each run under the spec's derates and RC corners; -0.027 ns was an earlier figure of 2026-12-17 without
 the derates). Placement's timing-driven wire estimates still use the platform's layer RC.
 
