@@ -199,6 +199,11 @@ def leakage(lib, cell):
     return [T.Task(key, fn, judge)]
 
 
+def at_level(v, level, vdd):
+    """Whether a node at v (V) is at logic level `level` (0 / 1): within RAIL of VDD of that rail."""
+    return abs(v - level * vdd) <= RAIL * vdd
+
+
 def held(s, r, vdd):
     """'' when the op is at the state: awake, every output with a defined level within RAIL of it; in standby or
     asleep with a stored state, every latch on the stored side (QL above QBL for IQ=1) by at least half of VDD."""
@@ -206,7 +211,7 @@ def held(s, r, vdd):
     if s["awake"]:
         for p, want in s["out"].items():
             v = r["v"].get(p)
-            if v is not None and abs(v - want * vdd) > RAIL * vdd:
+            if v is not None and not at_level(v, want, vdd):
                 bad.append(f"{p} at {v:.3f} V, not {want}")
     if s["iq"] is not None:
         for ql, qbl in r["latch"]:
@@ -419,7 +424,7 @@ def judge_arc(lib, cell, a, edges):
         return t[2][i][j] if i is not None and j is not None else None
 
     def full(v, level):
-        return abs(v - level * vdd) <= RAIL * vdd
+        return at_level(v, level, vdd)
 
     def one(d, tm, level_ok, why, state_tag):
         where = f"{tag} {d} {pt}"

@@ -25,7 +25,7 @@ import re
 import sys
 from types import SimpleNamespace
 
-from checks import REPO, finish, readme_figure, record, step
+from checks import REPO, finish, readme_figure, readme_states, record, step
 
 sys.path.insert(0, os.path.join(REPO, "tests"))
 sys.path.insert(0, os.path.join(REPO, "sim"))
@@ -340,6 +340,16 @@ def main():
             record(got == {1.01: False, -1.01: False, 0.99: True, -0.99: True}, name,
                    f"{e['cell']} {e['where'][:60]}: measured {m:.6g}, limit +-{lim:.3g}: "
                    + ", ".join(f"{f:+.2f}: {'pass' if ok else 'fail'}" for f, ok in got.items()))
+    # the full-swing gate of the limits check at the README's 10 % of VDD ('within 10 % of VDD of its rail'), each
+    # rail and side, not libtruth_leak.RAIL
+    import libtruth_leak as L
+    rail = float(readme_states(r"full swing \(within ([0-9.]+) % of VDD of its rail\)", "the full-swing limit")) / 100
+    for level in (0, 1):
+        for f, ok in ((1.01, False), (0.99, True)):
+            v = (level + (-1 if level else 1) * f * rail) * 1.8
+            record(L.at_level(v, level, 1.8) == ok, f"libtruth gate limit: a node {f:g} x the stated {rail:.0%} of VDD "
+                   f"from the {'VPWR' if level else 'VGND'} rail is {'' if ok else 'not '}at its level",
+                   f"{v:.4f} V at VDD 1.8 V")
     # planted copies of the tt file
     lib, _ = libs["tt"]
     cache = T.Cache(os.path.join(WD, "cache_tt.json"))

@@ -188,11 +188,12 @@ JOBS=2 on cores 0-1 at load 5-9 (cargo build 51-96 s, Liberty subset 19 s, datas
 | `flow/sta_checks.py` | OpenSTA's max slew / max capacitance / max fanout checks read by section, values in ns, fF and counts (the block stage) |
 | `flow/block_signoff.py` | a block's timing sign-off at one corner: every limit, setup and hold slack in one verdict (the block stage's gate) |
 | `tests/run_views.py` | the `views` stage of `make test` (see its docstring) |
+| `tests/run_libequal.py` | the `libequal` stage: every value of both committed Liberty files against the characterizer's decks (issue 39, below) |
 
 Magic writes an extracted netlist's devices and capacitors in a run-dependent order; `canonical_netlist`
 sorts them, so the netlist hash in the Liberty header and the simulated numbers repeat exactly. The views
 are a function of the layout: a change to the placement model, the drawing or a schematic changes the
-extracted netlist, and the `views` stage then fails until the views are regenerated:
+extracted netlist, and the `views` and `libequal` stages then fail until the views are regenerated:
 `python3 sim/characterize.py` (tt+ss, all cells; `--results F.json` keeps the raw numbers,
 `--from-results` rewrites the files from them), `python3 flow/lef_lib.py`, `python3 sim/datasheet.py --cell X`.
 
@@ -276,8 +277,8 @@ setup / hold and min pulse width, whose bisections cost most, at one point a cor
 at ss): delay, transition, internal power (output arcs; a flip-flop's Q + QB entries of one capture, each at its own
 load, against that event's energy; CLK and D pin power), pin capacitance, setup / hold (guided bisection: passes at the
 Liberty's value + 7.5 ps and fails at - 7.5 ps, else a full search), min pulse width, leakage per `when` state (DC
-operating point, the stored state forced then released) and the limits (every arc still makes a full swing at
-max_transition into max_capacitance). Tolerances, written once in `libtruth.py`: delay 5 % / 2 ps, transition
+operating point, the stored state forced then released) and the limits (every arc still makes a full swing (within 10 %
+of VDD of its rail) at max_transition into max_capacitance). Tolerances, written once in `libtruth.py`: delay 5 % / 2 ps, transition
 7 % / 3 ps, power 10 % / 1 fJ, capacitance 5 % / 0.1 fF, setup / hold 8 ps, min pulse width 5 % / 8 ps, leakage
 10 % / 0.02 nW. `tests/run_libtruth.py` (stage `libtruth` of `make test`) runs it on both committed files, on
 planted copies of the tt file and on the case's Liberty (below).
@@ -596,14 +597,13 @@ metal must not half-overlap the cell's own cut).
   `libtruth.py`" above: an entry 1.01x the stated limit off must fail and 0.99x pass, for every kind, where the
   relative and where the absolute part is the limit; until issue 40 the cases were computed from `libtruth.TOL`
   itself, and a delay tolerance of 12 % passed them), the hang guards' margin and the ngspice count limits (below),
-  the Icarus CLK->Q gate's 2 ps, c-overlap's 4 ps and 5 %, and libequal's 5 ps. netgen LVS compares W and L within
+  the Icarus CLK->Q gate's 2 ps, c-overlap's 4 ps and 5 %, libtruth's full swing (10 % of VDD) and libequal's 5 ps. netgen LVS compares W and L within
   1 % (the kit's `sky130A_setup.tcl`: `tolerance {w 0.01} {l 0.01}`): the damage stage runs copies of
   `schematics/cpsff.cdl` with MOQN's W (0.65 um) and XM1's L (0.5 um) at 1 + 1.1 %, 1 - 1.1 % (each must fail with
   property errors) and 1 + 0.9 %, 1 - 0.9 % (each must match) against the cell's extraction (c-tolerance; until
   issue 40 no damage case touched a W or an L, so a setup without the property comparison passed them all). Not so
   built yet (their cases follow the code's value, or there are none): the timing spec's read-back tolerances
-  (`flow/timing_spec.py` SDC_EPS, CAP_EPS), the c-gates cases' 0.1 ps match, libtruth's full-swing check (0.1 VDD),
-  the characterizer's 10 % CLK->Q criterion, `sim/margin.py`'s capture criterion, the benches' logic thresholds and
+  (`flow/timing_spec.py` SDC_EPS, CAP_EPS), the c-gates cases' 0.1 ps match, the characterizer's 10 % CLK->Q criterion, `sim/margin.py`'s capture criterion, the benches' logic thresholds and
   the datasheet picture's 100 kB.
 - `flow/pins.py`: connectivity of a cell GDS (KLayout LayoutToNetlist: diffusion, poly, li1, met1-3 through
   licon/mcon/via/via2, nets named by their labels) and the LEF-versus-GDS pin check: every LEF pin rectangle
