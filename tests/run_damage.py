@@ -446,6 +446,17 @@ def lvs_property_cases():
     sch = open(os.path.join(REPO, "schematics", "cpsff.cdl")).read()
     ok, summ = signoff.lvs(lay, cell, os.path.join(REPO, "schematics", "cpsff.cdl"), name, wd)
     record(ok, "LVS property cases: the undamaged cpsff matches", summ.split(" (")[0])
+    # the case c-tolerance as it states it: MOQN W 0.658 um fails, 0.654 um matches
+    line = LVS_PROPERTY_CASES[0][0]
+    for w, want_match in ((0.658, False), (0.654, True)):
+        cdl = os.path.join(wd, f"cpsff_case_W{w:g}.cdl")
+        with open(cdl, "w") as f:
+            f.write(sch.replace(line + "\n", line.replace("W=0.65 ", f"W={w:g} ") + "\n"))
+        d = os.path.join(wd, f"case_W{w:g}")
+        os.makedirs(d)
+        m, summ = signoff.lvs(lay, cell, cdl, name, d)
+        record(m == want_match, f"LVS property case c-tolerance: MOQN W 0.65 -> {w:g} um "
+               f"({'must match' if want_match else 'must fail'})", summ.split(" (")[0])
     for line, prop in LVS_PROPERTY_CASES:
         if sch.count(line + "\n") != 1:
             record(False, f"LVS property {prop}: schematics/cpsff.cdl holds '{line}' once", "not found")

@@ -78,6 +78,33 @@ def stated_tolerances(path=README):
     return out
 
 
+def gate_cases(es, stated):
+    """The tolerance gate (libtruth.entry, with libtruth.TOL) just past its stated limit on each side and just inside
+    it, for every kind, where its relative and where its absolute part is the limit (on measured entries ES; STATED:
+    stated_tolerances()): [(check name, as wanted, detail)]."""
+    out = []
+    for kind in sorted(T.TOL):
+        if kind not in stated:
+            out.append((f"libtruth gate {kind}: the README states its tolerance", False, "not in the README's sentence"))
+            continue
+        rel, ab = stated[kind]
+        for part in ("relative", "absolute"):
+            if part == "relative" and rel == 0:
+                continue
+            e = next((x for x in es if x["kind"] == kind and x["meas"] is not None and x["lib"] is not None
+                      and (rel * abs(x["meas"]) > ab) == (part == "relative")), None)
+            name = f"libtruth gate {kind} ({part} part): fails 1 % past the tolerance on each side, passes 1 % inside"
+            if e is None:       # no entry is that small: a value at half the size where the parts cross
+                e = {"cell": "-", "where": "a value where the absolute part is the limit", "meas": 0.5 * ab / rel}
+            m, lim = e["meas"], max(rel * abs(e["meas"]), ab)
+            got = {f: T.entry(SimpleNamespace(name=e["cell"]), "", kind, m + f * lim, m)["ok"]
+                   for f in (1.01, -1.01, 0.99, -0.99)}
+            out.append((name, got == {1.01: False, -1.01: False, 0.99: True, -0.99: True},
+                        f"{e['cell']} {e['where'][:60]}: measured {m:.6g}, limit +-{lim:.3g}: "
+                        + ", ".join(f"{f:+.2f}: {'pass' if ok else 'fail'}" for f, ok in got.items())))
+    return out
+
+
 def lib_path(corner):
     return os.path.join(REPO, "lib", "liberty", f"orslice__{CORNERS[corner]}.lib")
 
@@ -321,25 +348,20 @@ def main():
     except T.CheckError as e:
         record(False, "libtruth gate: the README states every tolerance", str(e))
         stated = {}
-    for kind in sorted(T.TOL):
-        if kind not in stated:
-            record(False, f"libtruth gate {kind}: the README states its tolerance", "not in the README's sentence")
-            continue
-        rel, ab = stated[kind]
-        for part in ("relative", "absolute"):
-            if part == "relative" and rel == 0:
-                continue
-            e = next((x for x in es if x["kind"] == kind and x["meas"] is not None and x["lib"] is not None
-                      and (rel * abs(x["meas"]) > ab) == (part == "relative")), None)
-            name = f"libtruth gate {kind} ({part} part): fails 1 % past the tolerance on each side, passes 1 % inside"
-            if e is None:       # no entry is that small: a value at half the size where the parts cross
-                e = {"cell": "-", "where": "a value where the absolute part is the limit", "meas": 0.5 * ab / rel}
-            m, lim = e["meas"], max(rel * abs(e["meas"]), ab)
-            got = {f: T.entry(SimpleNamespace(name=e["cell"]), "", kind, m + f * lim, m)["ok"]
-                   for f in (1.01, -1.01, 0.99, -0.99)}
-            record(got == {1.01: False, -1.01: False, 0.99: True, -0.99: True}, name,
-                   f"{e['cell']} {e['where'][:60]}: measured {m:.6g}, limit +-{lim:.3g}: "
-                   + ", ".join(f"{f:+.2f}: {'pass' if ok else 'fail'}" for f, ok in got.items()))
+    for name, ok, detail in gate_cases(es, stated):
+        record(ok, name, detail)
+    # the case c-tolerance: with libtruth.TOL's delay moved to 12 % (the tolerance the README states stays 5 %) the
+    # same cases must fail, for the delay kind alone
+    kept = dict(T.TOL)
+    T.TOL["delay"] = (0.12, T.TOL["delay"][1])
+    try:
+        moved = [(n, ok) for n, ok, _ in gate_cases(es, stated)]
+    finally:
+        T.TOL.clear()
+        T.TOL.update(kept)
+    bad = sorted(n.split(" (")[0] for n, ok in moved if not ok)
+    record(bad and set(bad) == {"libtruth gate delay"}, "libtruth case c-tolerance: libtruth.TOL delay (0.12, 0.002) -> "
+           "the gate's cases at the stated 5 % fail, for delay alone", ", ".join(n for n, ok in moved if not ok) or "none")
     # the full-swing gate of the limits check at the README's 10 % of VDD ('within 10 % of VDD of its rail'), each
     # rail and side, not libtruth_leak.RAIL
     import libtruth_leak as L

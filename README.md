@@ -596,11 +596,13 @@ metal must not half-overlap the cell's own cut).
   so that moving the constant fails them: libtruth's tolerances (the sentence "Tolerances, written once in
   `libtruth.py`" above: an entry 1.01x the stated limit off must fail and 0.99x pass, for every kind, where the
   relative and where the absolute part is the limit; until issue 40 the cases were computed from `libtruth.TOL`
-  itself, and a delay tolerance of 12 % passed them), the hang guards' margin and the ngspice count limits (below),
+  itself, and a delay tolerance of 12 % passed them; the stage now runs the case c-tolerance, `libtruth.TOL` delay
+  set to 12 % in the process, and the delay cases must fail, the others pass), the hang guards' margin and the ngspice count limits (below),
   the Icarus CLK->Q gate's 2 ps, c-overlap's 4 ps and 5 %, libtruth's full swing (10 % of VDD) and libequal's 5 ps. netgen LVS compares W and L within
   1 % (the kit's `sky130A_setup.tcl`: `tolerance {w 0.01} {l 0.01}`): the damage stage runs copies of
   `schematics/cpsff.cdl` with MOQN's W (0.65 um) and XM1's L (0.5 um) at 1 + 1.1 %, 1 - 1.1 % (each must fail with
-  property errors) and 1 + 0.9 %, 1 - 0.9 % (each must match) against the cell's extraction (c-tolerance; until
+  property errors) and 1 + 0.9 %, 1 - 0.9 % (each must match) against the cell's extraction, and the case's own
+  W 0.658 um (fails) and 0.654 um (matches) (c-tolerance; until
   issue 40 no damage case touched a W or an L, so a setup without the property comparison passed them all). Not so
   built yet (their cases follow the code's value, or there are none): the timing spec's read-back tolerances
   (`flow/timing_spec.py` SDC_EPS, CAP_EPS), the c-gates cases' 0.1 ps match, the characterizer's 10 % CLK->Q criterion, `sim/margin.py`'s capture criterion, the benches' logic thresholds and
