@@ -945,6 +945,7 @@ def con_deck(c, corner, ci, dj, claims=None):
         for phase, sign in (("VP", 1), ("VF", -1)):
             for p in probes:
                 x = claims[p.name] + (VERIFY_UP if sign > 0 else -(final_width(p, n_iter) + VERIFY_UP))
+                x = max(x, p.lo)      # not below the bracket's low end (a min pulse width's ramp): the LO transient
                 C.append(f"let x_{p.name} = {x:.6e}")
                 C += set_sources(p)
             C.append(tran)
@@ -1713,6 +1714,8 @@ def load_results(path):
             v = {ast.literal_eval(s): x for s, x in v.items()}
         elif kind == "sleep":
             v = {"leak": {ast.literal_eval(s): x for s, x in v["leak"].items()}, "cap": tuple(v["cap"])}
+        elif kind in ("con", "mpw") and any("claim" in r for r in v.values()):
+            raise CharError(f"{path}:1: {k} holds verified claims (--verify), not bisected bounds")
         raw[(cell, corner, kind, idx)] = v
     return raw, js["netlists"]
 
@@ -1768,8 +1771,9 @@ def main(argv=None):
                 raise CharError(f"unknown corner {cn}")
         if a.subset and not a.check:
             raise CharError("--subset only makes sense with --check")
-        if a.verify and (not a.check or a.subset or a.from_results):
-            raise CharError("--verify needs --check, and takes neither --subset nor --from-results")
+        if a.verify and (not a.check or a.subset or a.from_results or a.results):
+            # its constraint jobs hold the committed values, not bisected bounds: they must never be written back
+            raise CharError("--verify needs --check, and takes none of --subset, --from-results, --results")
         for item in a.netlist:
             cn_, _, path = item.partition("=")
             if cn_ not in cfg["cells"] or not path:

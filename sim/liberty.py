@@ -599,7 +599,7 @@ def _gkey(g):
 
 def flatten(text, spans=None):
     """{key: value text} of every attribute and table element. spans: a dict that receives {key: (start, end)},
-    the text offsets of each table element (an edit of one value in place)."""
+    the text offsets of each table element and of each simple attribute's value (an edit of one value in place)."""
     hdr, root = parse(text)
     out = {"header": hdr}
 

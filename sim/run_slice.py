@@ -76,7 +76,10 @@ def pin_map(netlist, subckt, extra=(), sleep_node="vpwr"):
     return out
 
 
-def stimulus(seed, cycles, moves=1.2e-9):
+DATA_MOVE = 1.2e-9   # D moves this long after an edge (the func bench's stimulus and the sleep bench)
+
+
+def stimulus(seed, cycles, moves=DATA_MOVE):
     """Per-bit D events [(t, v)] and the edges.  Cycle 0 writes 0 everywhere (the model's initial state).
     D is set 1.2 ns before each edge and moves `moves` after it (run_slice_det.py: --data-moves)."""
     rng = random.Random(seed)
@@ -314,7 +317,6 @@ def energy_deck(netlist, subckt, corner, wd, tag, kit, double=False):
 
 SLEEP_PATTERNS = (0x5A, 0xA5)
 T_WAKE = 1e-9
-DATA_MOVE = 1.2e-9   # D moves this long after an edge (stimulus(): 1.2 ns)
 
 
 def sleep_times(wake_delay):

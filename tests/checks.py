@@ -42,16 +42,25 @@ def empty_home_env(home):
     return env
 
 
+class StatementMissing(ValueError):
+    """The README does not state what a gate is tried against: the stage ends with one FAIL line (_hang_hook)."""
+
+
+def readme_text():
+    """README.md with its whitespace folded to one space (a sentence may be wrapped anywhere)."""
+    import re
+    with open(os.path.join(REPO, "README.md")) as f:
+        return re.sub(r"\s+", " ", f.read())
+
+
 def readme_states(pattern, what):
     """The README's statement of a limit: the first group of `pattern` in README.md (whitespace folded to one space).
     A gate's just-past cases are built from it, not from the constant the code uses, so that moving the constant
-    fails them. Raises ValueError naming the README when the statement is missing."""
+    fails them. Raises StatementMissing (one line naming the README and the statement) when it is missing."""
     import re
-    with open(os.path.join(REPO, "README.md")) as f:
-        text = re.sub(r"\s+", " ", f.read())
-    m = re.search(pattern, text)
+    m = re.search(pattern, readme_text())
     if not m:
-        raise ValueError(f"README.md:1: does not state {what} (/{pattern}/)")
+        raise StatementMissing(f"README.md: does not state {what} (no text matching /{pattern}/)")
     return m.group(1)
 
 
@@ -60,15 +69,17 @@ def readme_figure(name, pattern, want, readme=None):
     folded) must read `want` (strings, as the run prints them), and a copy of the README with the first figure
     changed must differ from them (the check can fail). Records both; returns whether the README holds."""
     import re
-    text = readme if readme is not None else open(os.path.join(REPO, "README.md")).read()
-    text = re.sub(r"\s+", " ", text)
+    text = re.sub(r"\s+", " ", readme) if readme is not None else readme_text()
     want = [str(w) for w in want]
     m = re.search(pattern, text)
     said = list(m.groups()) if m else None
     ok = record(said == want, f"README: {name}", f"README {said}, this run {want}")
     if m:
-        g = m.group(1)
-        bumped = re.sub(r"(\d)(?!.*\d)", lambda d: str((int(d.group(1)) + 1) % 10), g) if re.search(r"\d", g) else g + "x"
+        # the copy's first figure differs from the README's and from this run's (its last digit moved on)
+        g = bumped = m.group(1)
+        while bumped in (g, want[0]):
+            bumped = re.sub(r"(\d)(?!.*\d)", lambda d: str((int(d.group(1)) + 1) % 10), bumped) \
+                if re.search(r"\d", bumped) else bumped + "x"
         m2 = re.search(pattern, text[:m.start(1)] + bumped + text[m.end(1):])
         record(m2 is None or list(m2.groups()) != want, f"README planted: {name}: one figure changed -> differs",
                f"{g} -> {bumped}")
@@ -123,8 +134,9 @@ run_tool = guards.capture
 
 
 def _hang_hook(tp, e, tb, _default=sys.excepthook):
-    """A hang guard that reaches the top of a stage ends it with its one line (and exit 1), not a trace."""
-    if issubclass(tp, guards.HangGuardError):
+    """A hang guard (or a README statement a gate needs and does not find) that reaches the top of a stage ends it with
+    its one line (and exit 1), not a trace."""
+    if issubclass(tp, (guards.HangGuardError, StatementMissing)):
         print(f"FAIL {e}", flush=True)
     else:
         _default(tp, e, tb)

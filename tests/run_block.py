@@ -869,7 +869,10 @@ def main():
     target(bool(loads) and not over, f"outputs of cells without Liberty load no more than the {SLICE_LOAD * 1e15:g} fF their simulation covers",
            f"{len(over)} of {len(loads)} over: " + ", ".join(f"{p} {c * 1e15:.1f} fF" for p, c in sorted(over.items(), key=lambda x: -x[1]))
            if loads else "no such output")
-    if loads:
+    if not loads:
+        record(False, "README: the slice's outputs' route and port loads in the block (fF, least and most)",
+               "no output of a cell without Liberty found")
+    else:
         readme_figure("the slice's outputs' route and port loads in the block (fF, least and most)",
                       r"in the block they drive ([0-9.]+)-([0-9.]+) fF of route and port load",
                       [f"{min(loads.values()) * 1e15:.1f}", f"{max(loads.values()) * 1e15:.1f}"])
@@ -975,7 +978,9 @@ def propagated_clock(spefs, wd):
         got[corner] = v
         print(f"propagated clock {corner}: worst setup {v.setup[0]:+.3f} ns at {v.setup[1]}, worst hold "
               f"{v.hold[0]:+.3f} ns at {v.hold[1]}" if v.setup and v.hold else f"propagated clock {corner}: no timed path")
-    if all(got.get(c) and got[c].hold for c in ("tt", "ss")):
+    if not all(got.get(c) and got[c].hold for c in ("tt", "ss")):
+        record(False, "propagated clock: a worst hold path at tt and ss", "no timed hold path")
+    else:
         readme_figure("the block's worst hold slack with the clock propagated (ss, tt)",
                       r"[Ww]ith `set_propagated_clock` \(the clock timed through its own routed net\) the worst hold slack is "
                       r"([-+0-9.]+) ns at (\S+) at ss and ([-+0-9.]+) ns at (\S+) at tt",

@@ -19,7 +19,7 @@ import shutil
 import sys
 import time
 
-from checks import REPO, finish, orslice, readme_figure, readme_states, record, run_tool, step
+from checks import REPO, finish, orslice, readme_figure, readme_states, readme_text, record, run_tool, step
 from atomic import write_atomic  # flow/atomic.py (checks puts flow/ on the path)
 import signoff
 
@@ -522,6 +522,8 @@ def main():
 def readme_cells_table(names):
     """The README's before -> after table of the flip-flops (issue 28) against the reports/<cell>.md this run wrote:
     each row's 'after' width, CLK->Q rise / fall (the fastest of the 40 cycles), C(CLK) and energy at tt."""
+    readme = readme_text()
+    rows = 0
     for n in names:
         cell = f"orslice_{n}"
         path = os.path.join(REPO, "reports", f"{n}.md")
@@ -531,10 +533,13 @@ def readme_cells_table(names):
                       r"C\(CLK\) ([0-9.]+) fF; E ([0-9.]+) fJ/cycle", rep, re.M)
         pat = (rf"\| {cell}(?: \([^|]*\))? \| [0-9.]+ -> ([0-9.]+) \| \d+ / \d+ -> (\d+) / (\d+) \| [0-9.]+ -> ([0-9.]+) \| "
                r"[0-9.]+ -> ([0-9.]+) \|")
-        if not re.search(pat, re.sub(r"\s+", " ", open(os.path.join(REPO, "README.md")).read())):
-            continue        # not a row of the table
+        if f"| {cell} |" not in readme and f"| {cell} (" not in readme:
+            continue        # the cell has no row in the table
+        rows += 1
         readme_figure(f"{cell}'s row of the flip-flops' before -> after table (reports/{n}.md, tt)", pat,
                       [f"{float(w.group(1)):.2f}"] + list(t.groups()) if w and t else [f"no tt result in reports/{n}.md"])
+    if "cpsff" in names:
+        record(rows > 0, "README: the flip-flops' before -> after table has rows of this run's cells", f"{rows} rows")
 
 
 def clock_load_report(r):

@@ -430,6 +430,14 @@ LVS_PROPERTY_CASES = (("XMOQN Q QLN VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0
                       ("XM1 X VGND VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.5", "L"))
 
 
+def property_verdict(match, summary):
+    """True for a match; False only for a failure by property errors on matching circuits (the case's kind); None
+    for any other failure (a broken copy), which neither kind of case accepts."""
+    if match:
+        return True
+    return False if summary.startswith("Circuits match uniquely. + Property errors were found.") else None
+
+
 def lvs_property_cases():
     """netgen's W / L property tolerance, just past and just inside it on each side: a copy of
     schematics/cpsff.cdl with one device's W (or L) at 1 +- 1.1x and 1 +- 0.9x the stated tolerance must fail
@@ -442,7 +450,11 @@ def lvs_property_cases():
     shutil.rmtree(wd, ignore_errors=True)
     os.makedirs(wd)
     gds = os.path.join(source_dir(name), f"{cell}.gds")
-    lay, _ = signoff.extract(gds, cell, wd)
+    try:
+        lay, _ = signoff.extract(gds, cell, wd)
+    except signoff.SignoffError as e:
+        record(False, "LVS property cases: the undamaged cpsff extracted", str(e).splitlines()[0][:300])
+        return
     sch = open(os.path.join(REPO, "schematics", "cpsff.cdl")).read()
     ok, summ = signoff.lvs(lay, cell, os.path.join(REPO, "schematics", "cpsff.cdl"), name, wd)
     record(ok, "LVS property cases: the undamaged cpsff matches", summ.split(" (")[0])
@@ -455,7 +467,7 @@ def lvs_property_cases():
         d = os.path.join(wd, f"case_W{w:g}")
         os.makedirs(d)
         m, summ = signoff.lvs(lay, cell, cdl, name, d)
-        record(m == want_match, f"LVS property case c-tolerance: MOQN W 0.65 -> {w:g} um "
+        record(property_verdict(m, summ) == want_match, f"LVS property case c-tolerance: MOQN W 0.65 -> {w:g} um "
                f"({'must match' if want_match else 'must fail'})", summ.split(" (")[0])
     for line, prop in LVS_PROPERTY_CASES:
         if sch.count(line + "\n") != 1:
@@ -471,7 +483,7 @@ def lvs_property_cases():
             os.makedirs(d)
             m, summ = signoff.lvs(lay, cell, cdl, name, d)
             want_match = abs(k) < 1
-            record(m == want_match, f"LVS property {prop} {k:+.1f}x the stated {tol:.0%} tolerance "
+            record(property_verdict(m, summ) == want_match, f"LVS property {prop} {k:+.1f}x the stated {tol:.0%} tolerance "
                    f"({'must match' if want_match else 'must fail'})",
                    f"{line.split()[0]} {prop} {old:g} -> {new:g} um: {summ.split(' (')[0]}")
 
@@ -518,7 +530,10 @@ def main():
             results[(n, k)] = (caught, detail, notes[(n, k)])
     write_table(results, names)
     step("netgen's property tolerance: one device's W and L just past and just inside it")
-    lvs_property_cases()
+    try:
+        lvs_property_cases()
+    except signoff.SignoffError as e:
+        record(False, "LVS property cases ran", str(e).splitlines()[0][:300])
     finish()
 
 

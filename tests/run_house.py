@@ -22,7 +22,7 @@ import os
 import re
 import shutil
 
-from checks import REPO, empty_home_env, finish, readme_figure, record, step
+from checks import REPO, empty_home_env, finish, readme_figure, readme_text, record, step
 import guards
 
 WD = os.path.join(REPO, "build", "house")
@@ -504,14 +504,13 @@ def cdl_fets(path, subckt=None):
 def check_readme_counts():
     """(d) Every transistor count the README gives for a schematic ('`schematics/x.cdl` ..., N T') is the CDL's own
     (issue 41: one stayed at 27 after the cell grew to 33); a README copy with one count changed must differ."""
-    text = open(os.path.join(REPO, "README.md")).read()
-    flat = re.sub(r"\s+", " ", text)
+    flat = readme_text()
     stated = re.findall(r"`schematics/(\w+)\.cdl`[^.;]{0,60}?\b(\d+) T\b", flat)
     record(len(stated) >= 3, "README: its schematics' transistor counts found", f"{len(stated)}: {stated}")
     for name, n in stated:
         readme_figure(f"schematics/{name}.cdl has the transistors the README counts",
                       rf"`schematics/{name}\.cdl`[^.;]{{0,60}}?\b(\d+) T\b",
-                      [str(cdl_fets(os.path.join(REPO, "schematics", f"{name}.cdl")))], readme=text)
+                      [str(cdl_fets(os.path.join(REPO, "schematics", f"{name}.cdl")))])
 
 
 def main():

@@ -74,8 +74,12 @@ def copy_libs(name):
 
 def judge(name, cells, corners, d, raw, want):
     """The check on the copy in d must fail on exactly the keys `want`."""
-    diffs, _, times, _ = ch.verify_library(cells, corners, d, JOBS, os.path.join(WD, "char"), lambda s: None,
-                                           reuse=raw)
+    try:
+        diffs, _, times, _ = ch.verify_library(cells, corners, d, JOBS, os.path.join(WD, "char"), lambda s: None,
+                                               reuse=raw)
+    except (ch.CharError, bench.BenchError) as e:
+        record(False, name, f"the check could not run: {str(e).splitlines()[0][:300]}")
+        return
     got = reported(diffs)
     missed, extra = sorted(set(want) - got), sorted(got - set(want))
     record(diffs and not missed and not extra, name,
@@ -93,8 +97,9 @@ def stated_resolution():
 
 def plant(path, cells, flip0):
     """Moves one value of every table kind of every cell in the Liberty file at path by the least the check
-    resolves, in place; returns [(key, old, new)]. The element is spread over the table by the cell's and kind's
-    place; a cell's constraint tables are moved at one point (one constraint job and one min pulse width job)."""
+    resolves, in place, and two constraints by a tenth of it (just inside); returns ([(key, old, new)] moved,
+    [(key, old, new)] inside). The element is spread over the table by the cell's and kind's place; a cell's
+    constraint tables are moved at one point (one constraint job and one min pulse width job)."""
     text = open(path).read()
     spans = {}
     flat = liberty.flatten(text, spans)
@@ -122,12 +127,22 @@ def plant(path, cells, flip0):
             dec = len(v.split(".")[1]) if "." in v else 0
             d = stated_resolution() if con else 10 ** -dec
             moved.append((k, v, f"{float(v) + (d if (ci + n + flip0) % 2 == 0 else -d):.{dec}f}"))
-    for k, v, new in sorted(moved, key=lambda x: -spans[x[0]][0]):      # from the end: offsets stay valid
+    # just inside the stated resolution: two constraints of the first cell moved by a tenth of it, at a point no move
+    # above touches (another constraint job): the check must not report them
+    inside = []
+    c0 = cells[0]["name"]
+    for ttype, d in (("setup_rising", 1), ("hold_rising", -1)):
+        k = next((x for x in sorted(spans) if f"/cell({c0})/" in x and f",{ttype})/rise_constraint/values[2][2]" in x),
+                 None)
+        if k:
+            v = flat[k]
+            inside.append((k, v, f"{float(v) + d * stated_resolution() / 10:.{len(v.split('.')[1])}f}"))
+    for k, v, new in sorted(moved + inside, key=lambda x: -spans[x[0]][0]):      # from the end: offsets stay valid
         a, b = spans[k]
         text = text[:a] + new + text[b:]
     with open(path, "w") as f:
         f.write(text)
-    return moved
+    return moved, inside
 
 
 def main():
@@ -151,15 +166,19 @@ def main():
     except (ch.CharError, bench.BenchError) as e:
         record(False, "libequal: the regeneration ran", str(e)[:500])
         finish()
+    counted = 0
     for corner in corners:
         path = lib_file(corner)
         flat = liberty.flatten(open(path).read())
         nval = sum(1 for k in flat if "/values[" in k and "/cell(" in k and "index" not in k)
         ncon = sum(1 for k in flat if "/values[" in k and k.split("/")[-2] in CON_TABLES)
-        mine = [d for d in diffs if d.startswith(os.path.relpath(path, REPO))]
+        mine = [d for d in diffs if os.path.basename(path) in d.split(": ")[0]]
+        counted += len(mine)
         record(not mine, f"libequal {corner}: every value of every table of every cell equals a regeneration",
-               f"{nval} table values ({ncon} constraints verified to {2 * ch.VERIFY_UP * 1e12:g} ps), header and "
-               f"structure; {len(mine)} differ" + (": " + "; ".join(mine[:3]) if mine else ""))
+               f"{nval} table values ({ncon} constraints verified to the stated {stated_resolution() * 1e3:g} ps), "
+               f"header and structure; {len(mine)} differ" + (": " + "; ".join(mine[:3]) if mine else ""))
+    if counted != len(diffs):
+        record(False, "libequal: every difference belongs to a corner's file", "; ".join(diffs)[:300])
     print(f"bench: libequal regeneration {total:.1f} s wall, {times['cpu']:.0f} s ngspice CPU, "
           f"{len(raw)} ngspice jobs", flush=True)
 
@@ -181,13 +200,15 @@ def main():
     step("planted: one value of every table kind of every cell moved by the least the check resolves")
     for k, corner in enumerate(corners):
         d = copy_libs(f"planted_{corner}")
-        moved = plant(lib_file(corner, d), cells, k)
-        want = changed_keys(lib_file(corner), lib_file(corner, d))
-        if len(want) != len(moved):
+        moved, inside = plant(lib_file(corner, d), cells, k)
+        changed = changed_keys(lib_file(corner), lib_file(corner, d))
+        want = sorted(set(changed) - {x[0] for x in inside})
+        if len(changed) != len(moved) + len(inside) or len(inside) != 2:
             record(False, f"libequal planted {corner}: every moved value is reported, nothing else",
-                   f"{len(moved)} values moved, {len(want)} keys changed in the copy")
+                   f"{len(moved)} values moved, {len(inside)} just inside, {len(changed)} keys changed in the copy")
             continue
-        judge(f"libequal planted {corner}: every moved value is reported, nothing else", cells, [corner], d, raw, want)
+        judge(f"libequal planted {corner}: every moved value is reported, nothing else (two constraints moved by a "
+              f"tenth of the stated resolution not reported)", cells, [corner], d, raw, want)
     finish()
 
 

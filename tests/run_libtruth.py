@@ -12,6 +12,10 @@ and ss, planted copies that must fail it, and the case c-libtruth. PASS/FAIL lin
     where the maximum belongs (the measured best state's value written at a compared point). The copies reuse the
     measurements of the committed file (build/libtruth/cache_<corner>.json): only what a fault moves (a constraint
     probed around its value) is simulated again.
+  * libtruth gate <kind>: the tolerance just past (1.01x) and just inside (0.99x) the limits the README states
+    (its sentence "Tolerances, written once in `libtruth.py`: ..."), not libtruth.TOL; the case c-tolerance runs the
+    same cases with libtruth.TOL's delay at 12 % and the delay ones must fail (issue 40). The limits check's full swing
+    at the README's 10 % of VDD. The README's counts of compared entries are this run's (issue 41).
   * libtruth case c-libtruth ...: tests/fixtures/c-libtruth/ holds the Liberty groups the case's rows come from
     (lib/liberty/ at commit 36ff117, the cells whose netlists are unchanged since: orslice_pulsegen, orslice_xor2,
     orslice_buf_2); every such row of ../shared/cases/c-libtruth/README.md must fail the check. The case's rows of
@@ -54,7 +58,6 @@ CASE_ROWS = [
 ]
 
 
-README = os.path.join(REPO, "README.md")
 # the README's sentence that states the tolerances (issue 29), and its units against the Liberty's (ns, pJ, pF, nW)
 STATED_RE = r"Tolerances, written once in `libtruth.py`: (.*?)\.\s"
 UNITS = {"ps": 1e-3, "fJ": 1e-3, "fF": 1e-3, "nW": 1.0, "ns": 1.0}
@@ -62,18 +65,14 @@ STATED_KINDS = {"delay": "delay", "transition": "transition", "power": "power", 
                 "setup / hold": "constraint", "min pulse width": "mpw", "leakage": "leakage"}
 
 
-def stated_tolerances(path=README):
+def stated_tolerances():
     """{kind: (relative, absolute in the Liberty's unit)} as the README states them: 'delay 5 % / 2 ps, ..., setup /
     hold 8 ps, ...' (a kind with no % part has relative 0)."""
-    text = re.sub(r"\s+", " ", open(path).read())
-    m = re.search(STATED_RE, text)
-    if not m:
-        raise T.CheckError(f"{os.path.relpath(path, REPO)}: no sentence 'Tolerances, written once in `libtruth.py`: ...'")
     out = {}
-    for item in m.group(1).split(", "):
+    for item in readme_states(STATED_RE, "libtruth's tolerances").split(", "):
         t = re.fullmatch(r"(.+?) (?:([0-9.]+) % / )?([0-9.]+) (ps|fJ|fF|nW|ns)", item.strip())
         if not t or t.group(1) not in STATED_KINDS:
-            raise T.CheckError(f"{os.path.relpath(path, REPO)}: cannot read the tolerance '{item}'")
+            raise T.CheckError(f"README.md: cannot read libtruth's tolerance '{item}'")
         out[STATED_KINDS[t.group(1)]] = (float(t.group(2) or 0) / 100, float(t.group(3)) * UNITS[t.group(4)])
     return out
 
@@ -94,8 +93,9 @@ def gate_cases(es, stated):
             e = next((x for x in es if x["kind"] == kind and x["meas"] is not None and x["lib"] is not None
                       and (rel * abs(x["meas"]) > ab) == (part == "relative")), None)
             name = f"libtruth gate {kind} ({part} part): fails 1 % past the tolerance on each side, passes 1 % inside"
-            if e is None:       # no entry is that small: a value at half the size where the parts cross
-                e = {"cell": "-", "where": "a value where the absolute part is the limit", "meas": 0.5 * ab / rel}
+            if e is None:       # no such entry: a value where that part is the limit (half / twice the crossing)
+                e = {"cell": "-", "where": f"a value where the {part} part is the limit",
+                     "meas": (2.0 if part == "relative" else 0.5) * ab / rel if rel else 1.0}
             m, lim = e["meas"], max(rel * abs(e["meas"]), ab)
             got = {f: T.entry(SimpleNamespace(name=e["cell"]), "", kind, m + f * lim, m)["ok"]
                    for f in (1.01, -1.01, 0.99, -0.99)}
@@ -360,8 +360,10 @@ def main():
         T.TOL.clear()
         T.TOL.update(kept)
     bad = sorted(n.split(" (")[0] for n, ok in moved if not ok)
-    record(bad and set(bad) == {"libtruth gate delay"}, "libtruth case c-tolerance: libtruth.TOL delay (0.12, 0.002) -> "
-           "the gate's cases at the stated 5 % fail, for delay alone", ", ".join(n for n, ok in moved if not ok) or "none")
+    delay = [n for n, _ in moved if n.startswith("libtruth gate delay ")]
+    record(bad and set(n for n, ok in moved if not ok) == set(delay),
+           "libtruth case c-tolerance: libtruth.TOL delay (0.12, 0.002) -> the gate's delay cases at the stated 5 % / "
+           "2 ps fail, and nothing else", ", ".join(n for n, ok in moved if not ok) or "none")
     # the full-swing gate of the limits check at the README's 10 % of VDD ('within 10 % of VDD of its rail'), each
     # rail and side, not libtruth_leak.RAIL
     import libtruth_leak as L

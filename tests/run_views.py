@@ -26,7 +26,9 @@ older than the orslice binary or the schematic.
   * One arc per cell (sim/cells.json "check_arc") re-simulated from scratch by an independent deck lands
     within 10 % of the simulated value (the tolerance is of the simulation); copies of the Liberty with that value
     1.11x and 0.89x the simulation must fail, 1.09x and 0.91x must pass (../shared/cases/c-gates).
-  * Each cell's datasheet regenerates (sim/datasheet.py into build/) equal to reports/datasheet/<cell>.md.
+  * Each cell's datasheet regenerates (sim/datasheet.py into build/) equal to reports/datasheet/<cell>.md; the
+    README's quotes of a datasheet's kit comparison are the regenerated datasheet's (issue 41). The Icarus CLK->Q
+    gate is tried at the README's 2 ps (issue 40).
 BENCH=1: only characterize one flip-flop at one corner (full tables, tt) and print the time.
 """
 import os
@@ -35,7 +37,7 @@ import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from checks import REPO, finish, readme_figure, readme_states, record, run_tool, step
+from checks import REPO, finish, readme_figure, readme_states, readme_text, record, run_tool, step
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
@@ -659,7 +661,7 @@ def main():
 def readme_kit_figures(dsd):
     """Every README sentence that quotes a datasheet's kit comparison ('CLK->Q rise / fall at 2 fF is A / B ps against
     dfxtp_1's C / D ps (`reports/datasheet/<cell>.md`') against the datasheet this run regenerated (ss rows)."""
-    flat = re.sub(r"\s+", " ", open(os.path.join(REPO, "README.md")).read())
+    flat = readme_text()
     pat = (r"CLK->Q rise / fall at 2 fF is (\d+) / (\d+) ps against dfxtp_1's (\d+) / (\d+) ps "
            r"\(`reports/datasheet/{cell}\.md`")
     cells = re.findall(pat.format(cell=r"(\w+)"), flat)

@@ -29,7 +29,8 @@ LVS, the slice's output loads, the spec's design limits and the hold slack with 
 against `reports/block.md` and its own STA); the flip-flops' before -> after table (cells stage, `reports/<cell>.md`);
 every transistor count given for a schematic (house stage, the CDLs); the datasheets' kit comparisons quoted here
 (views stage, the regenerated datasheets); the hang-guard table (guards stage, `flow/guards.py`); the parity ripple's
-valid time (slice stage, `reports/slice8.md`); libtruth's compared entries (libtruth stage). Until issue 41 only the
+valid time (slice stage, `reports/slice8.md`); c-overlap's needs (cells stage: 259.8 / 261.7 ps, the case's cell
+329.1 / 536.5 ps); libtruth's compared entries and its ss copy's 8 entries (libtruth stage). Until issue 41 only the
 block's slacks were compared, and the figures beside them drifted (the rows nearest the limits, the slice's loads, a
 transistor count, a kit comparison of an earlier layout). Other undated figures are not compared by a stage; where
 one was found wrong it is corrected or dated.
@@ -530,8 +531,8 @@ Limits (issue 28, 2026-12-17). The limits are gates now, and the block is within
   transitions at ss under 0.82 ns for cpsff, cdmff, cpsff_sh and cdmff_sh, 0.823 / 0.821 ns for mt_cpsff /
   cpsff_svl2 and 1.12 ns for mt_cpsff_hdr's QB, in the committed ss Liberty), so none of their outputs needs a buffer;
 - five `slew buffers` (orslice_buf_2, end of `block.v`) sit on the branches of xor3/xnor2 outputs into flop D pins: a
-  flip-flop's D takes the slews its setup and hold are characterized at (0.65 ns at most for most of them; cdff 1.5 ns,
-  cdff_sh 0.28 ns: each D pin's max_transition in the Liberty), and rx, rv, rp, rs, rc and
+  flip-flop's D takes the slews its setup and hold are characterized at (0.65 ns at most; cdff_sh's 0.28 ns; a D pin's
+  max_transition in the Liberty is the larger of those and its output tables' slews, cdff's 1.5 ns), and rx, rv, rp, rs, rc and
   rm's D pins saw 0.70-1.24 ns at ss without them (2026-12-17); one output buffer takes h3r's Q (orslice_cdff_sh,
   9.0 fF at most) to its port, whose route took 17 fF (2026-12-17).
 Routed (98 um die), under the timing spec (5 % derates, OpenRCX nom at tt / max at ss): tt setup / hold +1.631 /
@@ -539,7 +540,8 @@ Routed (98 um die), under the timing spec (5 % derates, OpenRCX nom at tt / max 
 issue 32, no derates and one global-route estimate: +1.605 / +0.292 and +1.394 / +0.209), 0 pins past a
 max_transition or max_capacitance limit at tt and at ss (the rows nearest their limits in `reports/block.md` at ss:
 h3r/Q 2.9 of 9.0 fF, h3r/D 0.0870 of 0.2823 ns), 0 DRVs, Magic 0, KLayout 0, LVS unique (`tests/run_block.py`
-compares each figure of this sentence, the slacks and the slice's loads below with its own run; issue 41).
+compares these counts and rows, the slacks and their endpoints, and the slice's loads below with its own run; the
+derates and RC corners with the spec file; issue 41).
 `flow/sta_checks.py` reads OpenSTA's design-rule checks section by section (every checked pin, `-max_count`, not
 `-violators`: OpenSTA 3.1 leaves out of that list and of its own count a capacitance overload under 1 fF, its
 fuzzy zero of 1e-15 F). `flow/block_signoff.py` signs a block off at one corner (tt or ss: the committed Liberty, or
@@ -597,7 +599,7 @@ metal must not half-overlap the cell's own cut).
   `libtruth.py`" above: an entry 1.01x the stated limit off must fail and 0.99x pass, for every kind, where the
   relative and where the absolute part is the limit; until issue 40 the cases were computed from `libtruth.TOL`
   itself, and a delay tolerance of 12 % passed them; the stage now runs the case c-tolerance, `libtruth.TOL` delay
-  set to 12 % in the process, and the delay cases must fail, the others pass), the hang guards' margin and the ngspice count limits (below),
+  set to 12 % in the process, and its delay cases must fail, and no other kind's), the hang guards' margin and the ngspice count limits (below),
   the Icarus CLK->Q gate's 2 ps, c-overlap's 4 ps and 5 %, libtruth's full swing (10 % of VDD) and libequal's 5 ps. netgen LVS compares W and L within
   1 % (the kit's `sky130A_setup.tcl`: `tolerance {w 0.01} {l 0.01}`): the damage stage runs copies of
   `schematics/cpsff.cdl` with MOQN's W (0.65 um) and XM1's L (0.5 um) at 1 + 1.1 %, 1 - 1.1 % (each must fail with
@@ -689,8 +691,8 @@ hung process, and that run then fails.
   naming the tool and the guard (`bench.HangError`, `signoff.SignoffHang`; a stage it reaches prints `FAIL hang
   guard: ...` and exits 1). `ORSLICE_GUARD_LOG=FILE` appends kind, seconds and tool of every finished run to FILE.
 - `tests/run_guards.py` (stage `guards`, about 1 min): the options ngspice lists are the ones written; a transient
-  of TRAN_POINTS - 100 points passes and one of TRAN_POINTS + 100 fails with ngspice's own message at exactly
-  TRAN_POINTS points (also through `characterize.run_deck` with RES lines printed); a fake ngspice, Magic and
+  of the limit stated above (5000000) - 100 points passes and one of it + 100 fails with ngspice's own message at
+  exactly that many points (also through `characterize.run_deck` with RES lines printed); a fake ngspice, Magic and
   script that hang under a 1 s guard fail with the guard's line (their child killed too) and the same guard passes
   a process that ends; each guard against its need; a source scan finds no `timeout=`, wait/communicate timeout
   or subprocess call in sim/, flow/, tests/ outside `flow/guards.py`, and reports a planted line of each form.
