@@ -28,4 +28,4 @@ Rebuilt and measured by `tests/run_block.py` (part of `make test`); routed resul
 | Magic DRC (full), merged GDS | 0 errors |
 | KLayout sky130A_mr.drc, merged GDS | 0 errors |
 | netgen LVS | Circuits match uniquely. |
-| stage time | 268 s wall, 381 s CPU (tools) |
+| stage time | 315 s wall, 194 s CPU (tools) |

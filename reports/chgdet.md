@@ -7,7 +7,7 @@ Rebuilt and measured by `tests/run_cells.py` (part of `make test`).
 | cell | orslice_chgdet, 11.040 x 5.440 um = 60.057 um2 |
 | transistors (schematic) | 18 |
 | clocked transistors | schematic: chgdet: 3 clocked of 18 transistors; extracted: orslice_chgdet: 3 clocked of 18 transistors |
-| placement model | OR-Tools CP-SAT (deterministic effort), proven optimal: false; this build: replayed from its record, 0.5 s |
+| placement model | OR-Tools CP-SAT (deterministic effort), proven optimal: false; this build: replayed from its record, 0.4 s |
 | objective: clock-net wire capacitance proxy | 13837725 (met1/met2 area x length x tech areacap) |
 | clock spines | CLK@5.760 |
 | extracted (with C), tt | PASS tt (1.80 V, 25 C): 49 edges outside the setup/hold window (18 pulse, 31 held); 0 window edges (0 with GCLK clean, no runt); 0 cycles differ from the Verilog models; CLK->GCLK rise 105-105 ps; CLK->GCLK fall 278-295 ps; C(CLK) detector 4.86 fF; worst GCLK in held cycles 20 mV; E held cycle 41.5 fJ; E pulsing cycle 257.1 fJ |

@@ -10,7 +10,7 @@ Written by `tests/run_slice.py` from the run it reports (layout from `orslice bu
 * sleep: every bit has its own MTCMOS footer (schematics/slicebit.cdl: nfet_01v8 L 0.15, 3 x 1.9 um, gate S) under its flop core AND its change detector; the eight bits' S spines are one met2 line, the S pin at the top edge. The generator and the parity tree are not footed. State is not retained asleep (models/slice8.v).
 * pins: D0..D7 and Q0..Q7 on li1 at the left edge (row i), PAR on li1 at the right edge (row 4), CLK and S on met2 at the top edge, VPWR/VGND rails.
 * LEF: build/slice8/orslice_slice8.lef; OpenROAD: MACRO orslice_slice8 31.74 48.96 pins 21.
-* build (3 placements + assembly + rule checks): 38 s.
+* build (3 placements + assembly + rule checks): 20 s.
 
 ## Slice spec (flow/slice_spec.py on the GDS read back)
 
@@ -29,8 +29,8 @@ Written by `tests/run_slice.py` from the run it reports (layout from `orslice bu
 | KLayout deck errors | 0 | 0 | 0 | 0 |
 
 * LVS against schematics/slice8.cdl: Circuits match uniquely. (/work/ci5/build/slice8/work/orslice_slice8.lvs.out)
-* func tt: 40 cycles, 164 bit captures and 148 held bit-cycles checked at 1.5 ns before each next edge; valid after the edge (worst): Q 1438 ps, PAR 1633 ps; (informative: 0 mismatching edges at 0.1 ns before the next edge); 0 mismatches; 76 s: PASS
-* func ss: 40 cycles, 164 bit captures and 148 held bit-cycles checked at 1.5 ns before each next edge; valid after the edge (worst): Q 1638 ps, PAR 2468 ps; (informative: 0 mismatching edges at 0.1 ns before the next edge); 0 mismatches; 77 s: PASS
+* func tt: 40 cycles, 164 bit captures and 148 held bit-cycles checked at 1.5 ns before each next edge; valid after the edge (worst): Q 1438 ps, PAR 1633 ps; (informative: 0 mismatching edges at 0.1 ns before the next edge); 0 mismatches; 74 s: PASS
+* func ss: 40 cycles, 164 bit captures and 148 held bit-cycles checked at 1.5 ns before each next edge; valid after the edge (worst): Q 1638 ps, PAR 2468 ps; (informative: 0 mismatching edges at 0.1 ns before the next edge); 0 mismatches; 59 s: PASS
 * extracted window tt: CLK->GCLK rise 128 ps, CLK->CLKDB fall 610 ps, window 483 ps; CLK fall->GCLK fall 351 ps, ->CLKDB rise 544 ps, separation 193 ps
 * extracted window ss: CLK->GCLK rise 187 ps, CLK->CLKDB fall 898 ps, window 711 ps; CLK fall->GCLK fall 536 ps, ->CLKDB rise 836 ps, separation 297 ps
 * flow/rail_clear.py S, slice: PASS orslice_slice8: S clear of the met1 rails: met2 spine(s) 1, met1 polygons 32, vias 48
@@ -42,8 +42,8 @@ Written by `tests/run_slice.py` from the run it reports (layout from `orslice bu
 
 Leakage = VPWR current of the whole slice (8 footed bits, the unfooted generator and parity tree): asleep at the DC equilibrium of S = 0, awake after a 20 us hold in the state written after wake-up.
 
-* sleep tt: A=0x5a asleep 2.227 nA, awake 11.103 nA (ratio 5.0; VGNDV asleep >= 1.28 V); A=0xa5 asleep 2.227 nA, awake 11.103 nA (ratio 5.0; VGNDV asleep >= 1.28 V) [awake: Q held 20 us]; first edge 2.0 ns after S rises, 3 edges (capture A, toggle all, hold all) checked 1.5 ns before each next edge: 0 mismatches; 69 s: PASS
-* sleep ss: A=0x5a asleep 14.871 nA, awake 69.603 nA (ratio 4.7; VGNDV asleep >= 1.22 V); A=0xa5 asleep 14.871 nA, awake 69.603 nA (ratio 4.7; VGNDV asleep >= 1.22 V) [awake: Q held 20 us]; first edge 2.0 ns after S rises, 3 edges (capture A, toggle all, hold all) checked 1.5 ns before each next edge: 0 mismatches; 75 s: PASS
+* sleep tt: A=0x5a asleep 2.227 nA, awake 11.103 nA (ratio 5.0; VGNDV asleep >= 1.28 V); A=0xa5 asleep 2.227 nA, awake 11.103 nA (ratio 5.0; VGNDV asleep >= 1.28 V) [awake: Q held 20 us]; first edge 2.0 ns after S rises, 3 edges (capture A, toggle all, hold all) checked 1.5 ns before each next edge: 0 mismatches; 60 s: PASS
+* sleep ss: A=0x5a asleep 14.871 nA, awake 69.603 nA (ratio 4.7; VGNDV asleep >= 1.22 V); A=0xa5 asleep 14.871 nA, awake 69.603 nA (ratio 4.7; VGNDV asleep >= 1.22 V) [awake: Q held 20 us]; first edge 2.0 ns after S rises, 3 edges (capture A, toggle all, hold all) checked 1.5 ns before each next edge: 0 mismatches; 62 s: PASS
 * planted fault (every footer gate on VPWR, schematic, tt): sleep tt: A=0x5a asleep 10.864 nA, awake 11.039 nA (ratio 1.0; VGNDV asleep >= 0.00 V); A=0xa5 asleep 10.864 nA, awake 11.039 nA (ratio 1.0; VGNDV asleep >= 0.00 V) [awake: Q held 20 us]; first edge 2.0 ns after S rises, 3 edges (capture A, toggle all, hold all) checked 1.5 ns before each next edge: 2 mismatches; 31 s: FAIL
 
 ## Clock load and energy (extracted with C, 4 ns clock, 50 ps edges, 2 fF per Q; same bench for both)
@@ -61,4 +61,4 @@ of each bit's detector, the generator's first stage shared by 8, and the spine w
 
 Spine wiring alone (Magic extraction, C elements on the net, gates excluded): clk 21.73 fF = 2.72 fF per bit, clkb 15.38 fF = 1.92 fF per bit.
 
-Stage time: 215 s wall.
+Stage time: 170 s wall.

@@ -12,7 +12,7 @@ Every bit is slice8's `slicebit` unchanged (change detector + chain-less CPSFF);
 * per bit: orslice_slicebit 22.080 um (solver proven optimal: false); parity column of orslice_xor2 (5.980 um) as in slice8.
 * both met2 spines carry P: x = 12.000 um (the bits' CLK pins) and 1.440 um (CLKDB pins), joined to the generator's P pin in the top row; orslice_slicegen_det (18.860 um) at x = 12.880 um; CLK on its own met2 column from the top edge into the generator's right-edge pin. The sleep net S (every bit's footer, schematics/slicebit.cdl) rides the bits' third spine to its pin at the top edge, as in slice8.
 * LEF: build/slice8_det/orslice_slice8_det.lef; OpenROAD: MACRO orslice_slice8_det 34.04 48.96 pins 21.
-* build (3 placements + assembly + rule checks, beside the schematic runs): 70 s.
+* build (3 placements + assembly + rule checks, beside the schematic runs): 67 s.
 
 ## Slice spec (flow/slice_spec.py on the GDS read back)
 
@@ -27,8 +27,8 @@ Every bit is slice8's `slicebit` unchanged (change detector + chain-less CPSFF);
 
 Schematic (the proof before layout, with the planted faults of tests/run_slice_det.py caught):
 
-* schematic func tt: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 253-255 ps, P falls <= 365 ps, window >= 162 ps, GCLK pulses peak >= 1.921 V (>0.9 VDD for >= 280 ps), held GCLK <= 47 mV; fall: P width 244-246 ps, P falls <= 378 ps, window >= 153 ps, GCLK pulses peak >= 1.928 V (>0.9 VDD for >= 240 ps), held GCLK <= 47 mV; valid after the edge (worst): Q 575 ps, PAR 815 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 69 s: PASS
-* schematic func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 359-364 ps, P falls <= 523 ps, window >= 224 ps, GCLK pulses peak >= 1.730 V (>0.9 VDD for >= 400 ps), held GCLK <= 42 mV; fall: P width 358-361 ps, P falls <= 541 ps, window >= 221 ps, GCLK pulses peak >= 1.729 V (>0.9 VDD for >= 380 ps), held GCLK <= 42 mV; valid after the edge (worst): Q 955 ps, PAR 1215 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 67 s: PASS
+* schematic func tt: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 253-255 ps, P falls <= 365 ps, window >= 162 ps, GCLK pulses peak >= 1.921 V (>0.9 VDD for >= 280 ps), held GCLK <= 47 mV; fall: P width 244-246 ps, P falls <= 378 ps, window >= 153 ps, GCLK pulses peak >= 1.928 V (>0.9 VDD for >= 240 ps), held GCLK <= 47 mV; valid after the edge (worst): Q 575 ps, PAR 815 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 66 s: PASS
+* schematic func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 359-364 ps, P falls <= 523 ps, window >= 224 ps, GCLK pulses peak >= 1.730 V (>0.9 VDD for >= 400 ps), held GCLK <= 42 mV; fall: P width 358-361 ps, P falls <= 541 ps, window >= 221 ps, GCLK pulses peak >= 1.729 V (>0.9 VDD for >= 380 ps), held GCLK <= 42 mV; valid after the edge (worst): Q 955 ps, PAR 1215 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 63 s: PASS
 
 | check | slice | slice_self_x | slice_mirror_x | slice_mirror_y |
 |---|---|---|---|---|
@@ -36,9 +36,9 @@ Schematic (the proof before layout, with the planted faults of tests/run_slice_d
 | KLayout deck errors | 0 | 0 | 0 | 0 |
 
 * LVS against schematics/slice8_det.cdl: Circuits match uniquely. (/work/ci5/build/slice8_det/work/orslice_slice8_det.lvs.out)
-* extracted func tt: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 477-479 ps, P falls <= 665 ps, window >= 311 ps, GCLK pulses peak >= 1.893 V (>0.9 VDD for >= 540 ps), held GCLK <= 57 mV; fall: P width 418-421 ps, P falls <= 650 ps, window >= 252 ps, GCLK pulses peak >= 1.897 V (>0.9 VDD for >= 480 ps), held GCLK <= 58 mV; valid after the edge (worst): Q 1255 ps, PAR 1895 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 129 s: PASS
-* extracted func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.685 V (>0.9 VDD for >= 800 ps), held GCLK <= 55 mV; fall: P width 635-638 ps, P falls <= 956 ps, window >= 383 ps, GCLK pulses peak >= 1.686 V (>0.9 VDD for >= 740 ps), held GCLK <= 55 mV; valid after the edge (worst): Q 2295 ps, PAR 2935 ps; 16 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 16), 0 gating errors, 0 pulse errors; 125 s: FAIL
-* extracted func ss at 5 ns per data edge, D moving 1.6 ns after it: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.686 V (>0.9 VDD for >= 800 ps), held GCLK <= 53 mV; fall: P width 635-638 ps, P falls <= 956 ps, window >= 383 ps, GCLK pulses peak >= 1.687 V (>0.9 VDD for >= 760 ps), held GCLK <= 53 mV; valid after the edge (worst): Q 2095 ps, PAR 2935 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 148 s: PASS
+* extracted func tt: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 477-479 ps, P falls <= 665 ps, window >= 311 ps, GCLK pulses peak >= 1.893 V (>0.9 VDD for >= 540 ps), held GCLK <= 57 mV; fall: P width 418-421 ps, P falls <= 650 ps, window >= 252 ps, GCLK pulses peak >= 1.897 V (>0.9 VDD for >= 480 ps), held GCLK <= 58 mV; valid after the edge (worst): Q 1255 ps, PAR 1895 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 107 s: PASS
+* extracted func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.685 V (>0.9 VDD for >= 800 ps), held GCLK <= 55 mV; fall: P width 635-638 ps, P falls <= 956 ps, window >= 383 ps, GCLK pulses peak >= 1.686 V (>0.9 VDD for >= 740 ps), held GCLK <= 55 mV; valid after the edge (worst): Q 2295 ps, PAR 2935 ps; 16 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 16), 0 gating errors, 0 pulse errors; 126 s: FAIL
+* extracted func ss at 5 ns per data edge, D moving 1.6 ns after it: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.686 V (>0.9 VDD for >= 800 ps), held GCLK <= 53 mV; fall: P width 635-638 ps, P falls <= 956 ps, window >= 383 ps, GCLK pulses peak >= 1.687 V (>0.9 VDD for >= 760 ps), held GCLK <= 53 mV; valid after the edge (worst): Q 2095 ps, PAR 2935 ps; 0 Q/PAR mismatches vs models/slice8_det.v (Q wrong at 0 edges, PAR at 0), 0 gating errors, 0 pulse errors; 158 s: PASS
 * func: slice8's bench with CLK toggling at every data edge: 40 data edges (20 rising, 20 falling CLK edges, 4 ns apart), D set 1.2 ns before and moved 1.2 ns after each edge; Q/PAR sampled 1.5 ns before the next edge and compared with models/slice8_det.v; a held bit's GCLK must stay below 0.1 VDD, a changing bit's must make one pulse above 0.9 VDD (at rising and falling edges alike); P one pulse per edge, falling before D moves; window = bit GCLK rise to P fall (50 %).
 * relaxed operating point (ss only, informative for what the strict bench does not meet): a data edge every 5 ns, D moving 1.6 ns after each edge, the same checks otherwise.
 
@@ -57,4 +57,4 @@ VPWR energy = VPWR charge x VDD over 32 ns of slice8_det (4 CLK cycles) / 4, and
 
 Spine wiring alone (Magic extraction, C elements on the net, gates excluded): P 40.13 fF = 5.02 fF per bit (both spines and the generator row), CLK 3.56 fF.
 
-Stage time: 281 s wall.
+Stage time: 274 s wall.

@@ -1,4 +1,4 @@
-# Unmet figures: 63 of 191 rows
+# Unmet figures: 63 of 204 rows
 
 Written by tests/unmet.py at the end of `make test` (rows: tests/targets.toml). A row is met only when its
 checks ran in that run and passed; `not built` rows have no check yet.
@@ -11,7 +11,7 @@ checks ran in that run and passed; `not built` rows have no check yet.
 | brief.place.objective | The objective minimises clock-net wire and clocked gate area | clock-net wire capacitance and clocked gate area of the solved placement against a placement the objective did not prefer | the solved placement is no worse on either (a test that can fail) | placement objective: no placement it did not prefer is better on the drawn clock nets: orslice_pulsegen (no objective) beats orslice_pulsegen (solved) on clocked gate poly: 336.51 < 337.37 aF; orslice_pulsegen (XMI1P shared, devices kept) beats orslice_pulsegen (solved) on clock-net wire: 179.53 < 1 |
 | brief.next.det_slice | a double-edge slice | slice8_det: DRC, LVS, extracted sim vs models/slice8_det.v (every Q and PAR at every edge) at tt and ss | pass at tt and ss | extracted slice8_det (with C) vs models/slice8_det.v, gating, pulse at ss: func ss: 40 edges in 2 deck(s) (half rising, half falling), 156 bit captures, 148 held bit-edges; rise: P width 697-699 ps, P falls <= 973 ps, window >= 444 ps, GCLK pulses peak >= 1.685 V (>0.9 VDD for >= 800 ps), held GCLK  |
 | brief.next.corners | ff, sf and fs corners and -40/125 C runs behind a make target | every library cell's Liberty and functional check at ff, sf, fs, tt -40 C, tt 125 C (make corners), run in make test | every cell at every corner | not run: no check 'orslice_cpsff: Liberty at ff (*), every job finished' in tests/run_corners.py this run (and 84 more) |
-| brief.ci.time | CI ends within 60 minutes | wall time of make test on the machine it ran on (s, cores) | <= 3600 s (on 2 cores) | make test ends within 60 minutes on 2 cores: 1878 s wall on 8 cores, 8189 s CPU (children) (more than 2 cores: not the budget's machine) |
+| brief.ci.time | CI ends within 60 minutes | wall time of make test on the machine it ran on (s, cores) | <= 3600 s (on 2 cores) | make test ends within 60 minutes on 2 cores: 1782 s wall on 8 cores, 11966 s CPU (children) (more than 2 cores: not the budget's machine) |
 | issue15.full_make | A fresh clone's `make` (every cell and view, full characterization) passes with JOBS=8 and rewrites every committed view byte for byte | make's exit status and `git status` of the committed views after it, on a fresh clone with JOBS=8 | 0; unchanged | not built |
 | block.all_timed | Every cell of the block has Liberty, so every arc is timed (today orslice_slice8 has none) | cells of the block without Liberty | 0 | every cell of the block has Liberty (all arcs timed): no Liberty in tt, ss: orslice_slice8 |
 | issue28.no_liberty_loads | Outputs of the block's cells without Liberty (orslice_slice8: its bits' latch nodes) drive no more than the load their extracted simulation covers (sim/run_slice.py: 2 fF on each Q) | route (SPEF) plus the output port's load on each such output of the routed block | <= 2 fF each | outputs of cells without Liberty load no more than the 2 fF their simulation covers: 9 of 9 over: slice/Q2 13.5 fF, slice/Q3 11.5 fF, slice/Q0 9.0 fF, slice/Q1 8.7 fF, slice/Q5 7.4 fF, slice/Q6 6.3 fF, slice/Q4 5.2 fF, slice/Q7 3.9 fF, slice/PAR 2.8 fF |

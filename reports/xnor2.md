@@ -7,8 +7,8 @@ Rebuilt and measured by `tests/run_cells.py` (part of `make test`).
 | cell | orslice_xnor2, 5.980 x 5.440 um = 32.531 um2 |
 | transistors (schematic) | 10 |
 | clocked transistors | schematic: xnor2: 0 clocked of 10 transistors; extracted: orslice_xnor2: 0 clocked of 10 transistors |
-| placement model | OR-Tools CP-SAT (deterministic effort), proven optimal: true; this build: replayed from its record, 0.3 s |
+| placement model | OR-Tools CP-SAT (deterministic effort), proven optimal: true; this build: replayed from its record, 0.2 s |
 | objective: clock-net wire capacitance proxy | 0 (met1/met2 area x length x tech areacap) |
 | clock spines | none |
-| extracted (with C), tt | PASS tt (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 134-154 ps (single-input toggles); Y fall 74-275 ps (single-input toggles); E 20.44 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.8 s] |
-| extracted (with C), ss | PASS ss (1.60 V, 100 C): all 4 combinations match, full swing; Y rise 179-231 ps (single-input toggles); Y fall 119-419 ps (single-input toggles); E 16.56 fJ per input toggle (14 toggles); full-swing margin Y 159 mV [0.7 s] |
+| extracted (with C), tt | PASS tt (1.80 V, 25 C): all 4 combinations match, full swing; Y rise 134-154 ps (single-input toggles); Y fall 74-275 ps (single-input toggles); E 20.44 fJ per input toggle (14 toggles); full-swing margin Y 180 mV [0.5 s] |
+| extracted (with C), ss | PASS ss (1.60 V, 100 C): all 4 combinations match, full swing; Y rise 179-231 ps (single-input toggles); Y fall 119-419 ps (single-input toggles); E 16.56 fJ per input toggle (14 toggles); full-swing margin Y 159 mV [0.5 s] |
