@@ -925,35 +925,33 @@ def con_deck(c, corner, ci, dj, claims=None):
     for p in probes:
         C += [f"let {v}_{p.name} = 0" for v in ("x", "ref", "okhi", "oklo", "lo", "hi")]
     C.append("let it = 0")
+    def judged(p):
+        """The probe's outcome at its x: captured, and CLK->Q at most DEGRADE x the reference."""
+        return measure(p) + [f"let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})"]
+
+    def phase(tag, x_of):
+        """One transient with every probe at x_of(p), each outcome echoed as TAG (HI: the reference, kept)."""
+        out = []
+        for p in probes:
+            out.append(f"let x_{p.name} = {x_of(p):.6e}")
+            out += set_sources(p)
+        out.append(tran)
+        for p in probes:
+            # the bracket's low end passes only as the bisection's points do (a min pulse width's floor: cdff_sh at
+            # ss captured with a pulse of its ramps, 0.47 ns, but CLK->Q was 30 % late)
+            out += measure(p) + [f"let ref_{p.name} = dl_{p.name}"] if tag == "HI" else judged(p)
+            if tag in ("HI", "LO"):
+                out.append(f"let ok{tag.lower()}_{p.name} = ok_{p.name}")
+            out.append(f"echo {tag} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
+        return out + ["destroy all"]
+
     # 1: x = hi (reference delay, must pass); 2: x = lo (must fail, except a min pulse width may pass there)
-    for phase, which in (("HI", "hi"), ("LO", "lo")):
-        for p in probes:
-            C.append(f"let x_{p.name} = {getattr(p, which):.6e}")
-            C += set_sources(p)
-        C.append(tran)
-        for p in probes:
-            C += measure(p)
-            if phase == "HI":
-                C.append(f"let ref_{p.name} = dl_{p.name}")
-            else:       # the bracket's low end passes only as the bisection's points do (a min pulse width's floor:
-                # cdff_sh at ss captured with a pulse of its ramps, 0.47 ns, but CLK->Q was 30 % late)
-                C.append(f"let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})")
-            C.append(f"let ok{phase.lower()}_{p.name} = ok_{p.name}")
-            C.append(f"echo {phase} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
-        C.append("destroy all")
+    C += phase("HI", lambda p: p.hi) + phase("LO", lambda p: p.lo)
     if claims is not None:
-        for phase, sign in (("VP", 1), ("VF", -1)):
-            for p in probes:
-                x = claims[p.name] + (VERIFY_UP if sign > 0 else -(final_width(p, n_iter) + VERIFY_UP))
-                x = max(x, p.lo)      # not below the bracket's low end (a min pulse width's ramp): the LO transient
-                C.append(f"let x_{p.name} = {x:.6e}")
-                C += set_sources(p)
-            C.append(tran)
-            for p in probes:
-                C += measure(p)
-                C.append(f"let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})")
-                C.append(f"echo {phase} {p.name} $&x_{p.name} $&dl_{p.name} $&xc_{p.name} $&fin_{p.name} $&ok_{p.name}")
-            C.append("destroy all")
+        # verifying: every probe just above its claim, then just below (not below the bracket's low end, a min pulse
+        # width's ramp, where the LO transient has judged it)
+        C += phase("VP", lambda p: claims[p.name] + VERIFY_UP)
+        C += phase("VF", lambda p: max(claims[p.name] - (final_width(p, n_iter) + VERIFY_UP), p.lo))
         for p in probes:
             C.append(f"echo RES {p.name} $&okhi_{p.name} $&oklo_{p.name} $&ref_{p.name}")
         C += [".endc", ".end"]
@@ -967,8 +965,7 @@ def con_deck(c, corner, ci, dj, claims=None):
         C += ["  " + s for s in set_sources(p)]
     C.append("  " + tran)
     for p in probes:
-        C += ["  " + s for s in measure(p)]
-        C.append(f"  let ok_{p.name} = ok_{p.name} and (dl_{p.name} le {DEGRADE} * ref_{p.name})")
+        C += ["  " + s for s in judged(p)]
         C.append(f"  if ok_{p.name}")
         C.append(f"    let hi_{p.name} = x_{p.name}")
         C.append("  else")
@@ -1026,7 +1023,7 @@ def run_con(c, corner, ci, dj, wd, claims=None):
         if claims is not None:
             res[p.name]["claim"] = claims[p.name]
         if claims is not None and not lo_ok:
-            res[p.name]["verify"] = {"claim": claims[p.name], "above": float(vp[p.name][5]) == 1,
+            res[p.name]["verify"] = {"above": float(vp[p.name][5]) == 1,
                                      "below": float(vf[p.name][5]) == 1,
                                      "x_above": float(vp[p.name][1]) * 1e9, "x_below": float(vf[p.name][1]) * 1e9}
         if getattr(p, "pin", None):
@@ -1566,8 +1563,9 @@ def con_claims(cells, corner, lib_path):
             res = {}
             for pn, g in probes.items():
                 k = groups.setdefault((c["name"], g), len(groups))
+                # what assemble reads of a probe's result
                 res[pn] = {"kind": g[1].split("_")[0] if g[0] != "mpw" else "mpw", "dir": g[1].split("_")[-1]
-                           if g[0] != "mpw" else g[1], "value": SENTINEL + k, "ref": 0.0, "at_ramp": False, "pin": g[0]}
+                           if g[0] != "mpw" else g[1], "value": SENTINEL + k, "pin": g[0]}
             raw[(c["name"], corner, kind, i)] = res
     flat = liberty.flatten(library_text(cells, corner, raw))
     where = {}
@@ -1614,7 +1612,7 @@ def con_verdicts(cells, corner, raw, keys, lib_path):
         ver = [(pn, r["verify"]) for pn, r in ps if r.get("verify")]
         if not ver:
             continue
-        claim = ver[0][1]["claim"]
+        claim = ps[0][1]["claim"]
         high = [(pn, v) for pn, v in ver if not v["above"]]
         if high:
             pn, v = high[0]

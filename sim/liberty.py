@@ -647,16 +647,32 @@ def compare(committed, regenerated):
     return diffs
 
 
-def table_value(text_or_flat, cell, pin, timing, tab, i, j=None):
-    """One table element as float, e.g. table_value(t, 'orslice_cpsff', 'Q', ('CLK','rising_edge'), 'cell_rise', 2, 3)."""
-    flat = flatten(text_or_flat) if isinstance(text_or_flat, str) else text_or_flat
+def table_key(flat, cell, pin, timing, tab, i, j=None):
+    """The flatten() key of one table element (a 1-D table's element i: values[0][i]); KeyError if it is not there."""
     base = f"library({flat_lib(flat)})/cell({cell})/pin({pin})"
     if timing:
         base += f"/timing({timing[0]},{timing[1]})"
     key = f"{base}/{tab}/values[{i if j is not None else 0}][{j if j is not None else i}]"
     if key not in flat:
         raise KeyError(key)
-    return float(flat[key])
+    return key
+
+
+def table_value(text_or_flat, cell, pin, timing, tab, i, j=None):
+    """One table element as float, e.g. table_value(t, 'orslice_cpsff', 'Q', ('CLK','rising_edge'), 'cell_rise', 2, 3)."""
+    flat = flatten(text_or_flat) if isinstance(text_or_flat, str) else text_or_flat
+    return float(flat[table_key(flat, cell, pin, timing, tab, i, j)])
+
+
+def set_values(text, new):
+    """Liberty TEXT with the values of NEW ({flatten() key: value text}: table elements, simple attributes) written
+    in place; nothing else changes. KeyError for a key the text does not have."""
+    spans = {}
+    flatten(text, spans)
+    for k in sorted(new, key=lambda k: -spans[k][0]):      # from the end: the offsets before stay valid
+        a, b = spans[k]
+        text = text[:a] + new[k] + text[b:]
+    return text
 
 
 def flat_lib(flat):

@@ -71,18 +71,20 @@ def readme_figure(name, pattern, want, readme=None):
     import re
     text = re.sub(r"\s+", " ", readme) if readme is not None else readme_text()
     want = [str(w) for w in want]
-    m = re.search(pattern, text)
-    said = list(m.groups()) if m else None
+
+    def stated(t):
+        m = re.search(pattern, t)
+        return m, (list(m.groups()) if m else None)
+    m, said = stated(text)
     ok = record(said == want, f"README: {name}", f"README {said}, this run {want}")
     if m:
-        # the copy's first figure differs from the README's and from this run's (its last digit moved on)
+        # the same reading of a copy whose first figure differs from the README's and this run's (last digit moved)
         g = bumped = m.group(1)
         while bumped in (g, want[0]):
             bumped = re.sub(r"(\d)(?!.*\d)", lambda d: str((int(d.group(1)) + 1) % 10), bumped) \
                 if re.search(r"\d", bumped) else bumped + "x"
-        m2 = re.search(pattern, text[:m.start(1)] + bumped + text[m.end(1):])
-        record(m2 is None or list(m2.groups()) != want, f"README planted: {name}: one figure changed -> differs",
-               f"{g} -> {bumped}")
+        _, copy = stated(text[:m.start(1)] + bumped + text[m.end(1):])
+        record(copy != want, f"README planted: {name}: one figure changed -> differs", f"{g} -> {bumped}: {copy}")
     return ok
 
 

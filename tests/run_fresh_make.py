@@ -33,12 +33,12 @@ import sys
 import time
 
 from checks import REPO, empty_home_env, finish, record, step
-from run_views import edit_table_value
 from views import file_difference
 import guards
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import characterize as ch  # noqa: E402
+import liberty  # noqa: E402
 
 PY = sys.executable
 WD = os.path.join(REPO, "build", "fresh_make")
@@ -146,8 +146,10 @@ def liberty_checks():
 
     def edit(t):
         # a value the ci subset computes: the first output's cell_rise at the cap_slew_index row
-        return edit_table_value(t, list(fl["outputs"])[0], "cell_rise", fl["cap_slew_index"], 0,
-                                lambda v: f"{float(v) + 0.0001:.4f}")
+        flat = liberty.flatten(t)
+        key = liberty.table_key(flat, FLOP, list(fl["outputs"])[0], (fl["clock"], "rising_edge"), "cell_rise",
+                                fl["cap_slew_index"], 0)
+        return liberty.set_values(t, {key: f"{float(flat[key]) + 0.0001:.4f}"})
     try:
         planted = planted_copy(os.path.join(TREE, "lib", "liberty", tt), os.path.join("liberty", tt), edit)
         rc, out = tool(*base, "--out", os.path.dirname(planted))

@@ -101,12 +101,11 @@ def plant(path, cells, flip0):
     [(key, old, new)] inside). The element is spread over the table by the cell's and kind's place; a cell's
     constraint tables are moved at one point (one constraint job and one min pulse width job)."""
     text = open(path).read()
-    spans = {}
-    flat = liberty.flatten(text, spans)
+    flat = liberty.flatten(text)
     moved = []
     for ci, c in enumerate(cells):
         kinds = {}
-        for k in spans:
+        for k in flat:
             m = re.match(rf"library\([^)]*\)/cell\({re.escape(c['name'])}\)/(.*/)?([a-z_]+)/values\[\d+\]\[\d+\]$", k)
             a = re.match(rf"library\([^)]*\)/cell\({re.escape(c['name'])}\)/(.*/)?({'|'.join(ATTRS)})$", k)
             if m:
@@ -132,16 +131,13 @@ def plant(path, cells, flip0):
     inside = []
     c0 = cells[0]["name"]
     for ttype, d in (("setup_rising", 1), ("hold_rising", -1)):
-        k = next((x for x in sorted(spans) if f"/cell({c0})/" in x and f",{ttype})/rise_constraint/values[2][2]" in x),
+        k = next((x for x in sorted(flat) if f"/cell({c0})/" in x and f",{ttype})/rise_constraint/values[2][2]" in x),
                  None)
         if k:
             v = flat[k]
             inside.append((k, v, f"{float(v) + d * stated_resolution() / 10:.{len(v.split('.')[1])}f}"))
-    for k, v, new in sorted(moved + inside, key=lambda x: -spans[x[0]][0]):      # from the end: offsets stay valid
-        a, b = spans[k]
-        text = text[:a] + new + text[b:]
     with open(path, "w") as f:
-        f.write(text)
+        f.write(liberty.set_values(text, {k: new for k, _, new in moved + inside}))
     return moved, inside
 
 

@@ -534,10 +534,7 @@ def arc_copy(lib_text, c, value):
     ca = c["check_arc"]
     pin, timing = arc_key(c)
     flat = liberty.flatten(lib_text)
-    key = (f"library({liberty.flat_lib(flat)})/cell({c['name']})/pin({pin})/timing({timing[0]},{timing[1]})/"
-           f"{ca['table']}/values[{ca['slew_index']}][{ca['load_index']}]")
-    if key not in flat:
-        raise KeyError(f"{key}: not in the Liberty")
+    key = liberty.table_key(flat, c["name"], pin, timing, ca["table"], ca["slew_index"], ca["load_index"])
     return dict(flat, **{key: f"{value:.6f}"})
 
 
@@ -735,35 +732,6 @@ def merge_keeps_cells():
                    "byte-identical" if same else "differs")
         except (ch.CharError, OSError) as e:
             record(False, f"--merge rewrites {os.path.basename(path)}", str(e)[:300])
-
-
-def edit_table_value(text, pin, table, row_i, col_j, fn, cell=None):
-    """Liberty text with one element of a pin's (first) table replaced by fn(old text); nothing else changes. CELL:
-    the pin of that cell's group (default: the file's first pin of that name)."""
-    lines = text.split("\n")
-    in_pin = in_tab = False
-    row = -1
-    start = 0 if cell is None else next(n for n, ln in enumerate(lines) if ln.strip().startswith(f'cell ("{cell}")'))
-    for n, ln in enumerate(lines):
-        if n < start:
-            continue
-        s = ln.strip()
-        if s.startswith(f'pin ("{pin}")'):
-            in_pin = True
-        elif in_pin and s.startswith("pin ("):
-            break
-        if in_pin and s.startswith(f"{table} ("):
-            in_tab = True
-        if in_tab and ("values(" in s or (row >= 0 and s.startswith('"'))):
-            row += 1
-            if row == row_i:
-                q = ln.index('"')
-                q2 = ln.index('"', q + 1)
-                vals = [x.strip() for x in ln[q + 1:q2].split(",")]
-                vals[col_j] = fn(vals[col_j])
-                lines[n] = ln[:q + 1] + ", ".join(vals) + ln[q2:]
-                return "\n".join(lines)
-    raise ValueError(f"{pin} {table} not found in the Liberty text")
 
 
 if __name__ == "__main__":

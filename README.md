@@ -364,7 +364,11 @@ cell_fall, the transitions, rise / fall power, setup, hold and min pulse width r
 leakage, the pin capacitances, max_capacitance and max_transition: 266 values a corner) moved by one unit of its last
 written digit (a constraint by the 5 ps above) must each be reported and nothing else: 266 of 266 at tt and at ss, nothing else (19 constraint jobs simulated
 again a corner).
-What does not hold: the constraints are held to about 5 ps, not to the 0.1 ps they are written with (the full
+What does not hold: the 2.5 ps window was set after a 0.1 ps window failed 45 of the 900 committed entries, so it is
+a tolerance fitted to the method, not a limit of the cell: its cause, the probes of one deck sharing a transient's
+time steps, would go with one probe per deck (bisection and verification both), which re-bisects every constraint
+and changes the committed files; not done. The constraints are held to about 5 ps, not to the 0.1 ps they are
+written with (the full
 bisection, `sim/characterize.py --check` without --verify, does that: 1440 s wall, 9664 s ngspice CPU with 7 jobs on
 8 cores, 0 differences on 2026-12-18); the stage adds its CPU to a `make test` that already does not fit 60 minutes on
 2 cores of this machine (below).
